@@ -1,0 +1,42 @@
+# Smira build and checks
+
+PYTHON_ENV := build/venv
+PYTHON := $(PYTHON_ENV)/bin/python3
+export PATH := $(CURDIR)/$(PYTHON_ENV)/bin:$(PATH)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all env lock tuning test check clean
+
+all: env model
+
+# Set up the Python environment the benches and tests import from
+env: $(PYTHON_ENV)/.done
+$(PYTHON_ENV)/.done: requirements.txt
+	python3 -m venv $(PYTHON_ENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
+
+include model/model.mk
+
+# Run the transistor loop at the typical corner
+lock: all
+	signoff sim signoff/smira.toml lock --corner tt
+
+tuning: all
+	signoff sim signoff/smira.toml tuning --corner tt
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+# Run the tests, then sign-off on every configuration
+check: test
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,5 @@
+# Measurement errors
+
+
+class MeasureError(Exception):
+    """A waveform or edge train that cannot be measured."""
