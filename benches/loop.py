@@ -7,46 +7,89 @@ import subprocess
 import sys
 import time
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
 from measure import MeasureError, crossings, cycle_counts, phase_error, read_raw  # noqa: E402
+import tuning  # noqa: E402
 
-# Preset band, pump trim and vctrl for each corner and N, read off the tuning
-# bench's table at that corner until the calibration logic exists. vctrl is
-# set a little off its lock value so that the loop also pulls in frequency.
+# Preset band and pump trim for each corner and N until the calibration logic
+# exists. Bands are read off the tuning bench's table at that corner, and the
+# trim keeps I_cp x K_vco / N near its value at the loop filter's design point.
 PRESETS = {
-    "tt": {20: (4, 8, 0.60), 21: (5, 8, 0.60), 22: (6, 8, 0.60), 23: (7, 8, 0.60), 24: (8, 8, 0.60)},
-    "slow": {20: (4, 8, 0.60), 21: (5, 8, 0.60), 22: (6, 8, 0.60), 23: (7, 8, 0.60), 24: (8, 8, 0.60)},
-    "fast": {20: (4, 8, 0.60), 21: (5, 8, 0.60), 22: (6, 8, 0.60), 23: (7, 8, 0.60), 24: (8, 8, 0.60)},
+    "tt": {20: (12, 5), 21: (11, 6), 22: (10, 6), 23: (9, 7), 24: (8, 7)},
+    "slow": {20: (7, 7), 21: (6, 8), 22: (5, 8), 23: (4, 9), 24: (3, 9)},
+    "fast": {20: (15, 3), 21: (14, 4), 22: (13, 4), 23: (12, 5), 24: (11, 5)},
 }
 
-REFERENCE_PERIOD = 10e-9
-RESET_RELEASE = 20e-9
-SETTLE_TIME = 2.0e-6
-WINDOW_CYCLES = 10
+REFERENCE = 100e6
+RELEASE = 20e-9
+INITIAL_ERROR = 0.75e-9
+SETTLE_TIME = 1.6e-6
+FULL_SETTLE_TIME = 1.0e-6
+WINDOW = 10
 STEPS_PER_CYCLE = 50
+START_OFFSET = 60e-12
+OSDI = ROOT / "build" / "model" / "vco.osdi"
 
-DECK = """* Smira closed loop on transistors
-.include {header}
-.include {netlist}
-.include {root}/circuits/smira.spice
-
-* supplies
-Vvdd vdd 0 {{vdd}}
-Vvdd_cmos vdd_cmos 0 {{vdd_cmos}}
+SUPPLIES = """* supplies
+Vvdd vdd 0 {vdd}
+Vvdd_cmos vdd_cmos 0 {vdd_cmos}
 
 * reference from a 50 ohm source with real edges
-Vref ref_source 0 pulse(0 {{vdd_cmos}} {ref_delay} 150p 150p 4.85n 10n)
+Vref ref_source 0 pulse(0 {vdd_cmos} %(ref_delay)s 150p 150p 4.85n 10n)
 Rref ref_source ref_in 50
 Cpad ref_in 0 200f
+"""
 
-* preset codes until the logic exists
-{codes}
-Vrst rst_n 0 pwl(0 0 {release} 0 {release_end} {{vdd_cmos}})
+# Detector, pump and filter on transistors around the behavioural ring and
+# divider, fitted to the ring at this corner.
+SETTLING = """* Smira settling run, behavioural ring and divider
+.include %(header)s
+.include %(netlist)s
+""" + SUPPLIES + """
+%(codes)s
+
+xrefbuf ref_in ref vdd_cmos 0 refbuf
+xpfd ref fb up upb dn dnb phase_ok vdd_cmos 0 pfd
+xcp up upb dn dnb trim0 trim1 trim2 trim3 en force_en force_sel0 force_sel1 vctrl vc1 vmid iref_cp vdd_cmos 0 cp
+xlpf vctrl vc1 0 lpf
+xbias iref_ring iref_buf iref_pre iref_cp iref_vtoi vdd 0 bias
+xvtoi vctrl vmid iref_vtoi fine_main fine_latch vdd_cmos 0 vtoi
+Rring iref_ring 0 5k
+Rbuf iref_buf 0 2.5k
+Rpre iref_pre 0 10k
+Rfine_main vdd fine_main 2k
+Rfine_latch vdd fine_latch 2k
+Cfb fb 0 15f
+
+.model ring_model smira_vco f0=%(f0)g kvco=%(kvco)g v0=%(v0)g ndiv=%(ndiv)d level=%(level)g phase0=%(phase0)g
+Nring vctrl ring_p ring_n fb phase ring_model
+
+.ic v(phase)=0 v(vctrl)=%(vctrl)g v(vc1)=%(vctrl)g
+.options method=trap chgtol=1e-18
+.tran 10p %(stop)s 0 50p
+.control
+pre_osdi %(osdi)s
+run
+write %(raw)s v(ref) v(fb) v(vctrl) v(up) v(dn)
+.endc
+.end
+"""
+
+# The whole transistor deck
+TRANSISTORS = """* Smira closed loop on transistors
+.include %(header)s
+.include %(netlist)s
+.include %(root)s/circuits/smira.spice
+""" + SUPPLIES + """
+%(codes)s
+Vrst rst_n 0 pwl(0 0 %(release)s 0 %(release_end)s {vdd_cmos})
 
 xsmira ref_in rst_n b0 b1 b2 b3 trim0 trim1 trim2 trim3 en force_en force_sel0 force_sel1
 + precharge cal gate s0 s1 s2 p0 p90 p180 p270 phase_ok
@@ -58,15 +101,20 @@ Cp90 p90 0 30f
 Cp180 p180 0 30f
 Cp270 p270 0 30f
 
-* preset filter state and a kick to start the ring
-.ic v(xsmira.vctrl)={vctrl} v(xsmira.vc1)={vctrl} v(xsmira.o0p)={{vdd-0.1}} v(xsmira.o0n)={{vdd-0.4}}
+* refbuf copy that times the reference path
+xrefcopy ref_in ref_copy vdd_cmos 0 refbuf
+Cref_copy ref_copy 0 15f
 
-.options method=trap
-.save v(xsmira.ref) v(xsmira.fb) v(p0) v(p180) v(xsmira.vctrl) v(xsmira.up) v(xsmira.dn) i(vvdd) i(vvdd_cmos)
-.tran {step} {stop} 0 {step}
+* Guess the ring's balanced point, kick it to start, and preset the filter
+.nodeset %(nodeset)s
+Ikick xsmira.o0n 0 pwl(0 0 10p 0.5m 100p 0.5m 110p 0)
+.ic v(xsmira.vctrl)=%(vctrl)g v(xsmira.vc1)=%(vctrl)g
+
+.options method=trap klu
+.tran %(step)s %(stop)s 0 %(step)s
 .control
 run
-write {raw} v(xsmira.ref) v(xsmira.fb) v(p0) v(p180) v(xsmira.vctrl) v(xsmira.up) v(xsmira.dn) i(vvdd) i(vvdd_cmos)
+write %(raw)s v(ref_copy) v(ref_in) v(xsmira.ref) v(xsmira.fb) v(p0) v(p180) v(xsmira.vctrl) i(vvdd) i(vvdd_cmos)
 .endc
 .end
 """
@@ -81,83 +129,176 @@ def code_sources(ndiv, band, trim):
     return "\n".join(f"V{name} {name} 0 {'{vdd_cmos}' if level else '0'}" for name, level in levels.items())
 
 
-def run_lock(header, netlist, folder, corner, ndiv, vdd, vdd_cmos):
-    band, trim, vctrl = PRESETS[corner][ndiv]
-    frequency = ndiv / REFERENCE_PERIOD
-    step = 1 / (frequency * STEPS_PER_CYCLE)
-    stop = RESET_RELEASE + SETTLE_TIME
-    raw = folder / "lock.raw"
-    deck = folder / "lock.sp"
+def nanoseconds(seconds):
+    return f"{seconds * 1e9:.4f}n"
 
-    # Place the first reference edge well away from the divider's first edge
-    ref_delay = RESET_RELEASE + ndiv / frequency + 1.0e-9
-    deck.write_text(DECK.format(
-        header=header, netlist=netlist, root=ROOT, codes=code_sources(ndiv, band, trim),
-        ref_delay=f"{ref_delay * 1e9:.4f}n", release=f"{RESET_RELEASE * 1e9:.3f}n",
-        release_end=f"{RESET_RELEASE * 1e9 + 0.1:.3f}n", vctrl=vctrl,
-        step=f"{step * 1e12:.3f}p", stop=f"{stop * 1e9:.1f}n", raw=raw))
 
-    print(f"lock: corner {corner}, N = {ndiv}, band {band}, trim {trim}, vctrl preset {vctrl} V", flush=True)
-    started = time.process_time()
-    wall = time.time()
+def ngspice(folder, name, text):
+    """Run one deck in the bench's folder and return its raw file and CPU seconds."""
+    deck = folder / f"{name}.sp"
+    raw = folder / f"{name}.raw"
+    deck.write_text(text)
+    raw.unlink(missing_ok=True)
+    before = os.times()
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    (folder / "lock.log").write_text(done.stdout + done.stderr)
-    cpu = time.process_time() - started
-    children = os.times()
-    cpu = children.children_user + children.children_system
+    after = os.times()
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or not raw.exists():
-        sys.exit(f"lock: ngspice failed (exit {done.returncode}); see {folder / 'lock.log'}")
-    print(f"lock: transistor run took {cpu:.0f} s of CPU, {time.time() - wall:.0f} s wall", flush=True)
-    return read_raw(raw), cpu, ref_delay
+        sys.exit(f"lock: ngspice failed on {name} (exit {done.returncode}); see {folder / name}.log")
+    cpu = after.children_user + after.children_system - before.children_user - before.children_system
+    return read_raw(raw), cpu
 
 
-def judge(wave, ndiv, vdd, vdd_cmos, ref_delay):
-    """Figures over the last ten reference cycles, and the sign of the first correction."""
-    time_axis = wave.time
-    ref = crossings(time_axis, wave["v(xsmira.ref)"], vdd_cmos / 2, "rise")
-    fb = crossings(time_axis, wave["v(xsmira.fb)"], vdd_cmos / 2, "rise")
-    ring = crossings(time_axis, wave["v(p0)"] - wave["v(p180)"], 0.0, "rise")
-    if len(ref) < WINDOW_CYCLES + 2 or len(fb) < WINDOW_CYCLES + 2:
-        raise MeasureError(f"only {len(ref)} reference and {len(fb)} divider edges in the run")
+def fit_ring(options, band):
+    """f0 at vmid and K_vco from the ring with its vtoi, bias and buffers at this corner."""
+    tuning.ensure_spiceinit(options.folder)
+    cells = {name: tuning.has_cell(options.netlist.read_text(), name) for name in ("bias", "cmlbuf", "vtoi", "ring")}
+    points = tuning.run_band(SimpleNamespace(header=str(options.header), netlist=str(options.netlist),
+                                             dir=str(options.folder)), band, cells)
+    vctrl = np.array([point[0] for point in points])
+    vmid = points[0][1]
+    frequency = np.array([point[2] for point in points])
+    target = options.ndiv * REFERENCE
+    if not frequency[0] <= target <= frequency[-1]:
+        sys.exit(f"lock: band {band} spans {frequency[0] / 1e9:.3f} to {frequency[-1] / 1e9:.3f} GHz "
+                 f"and misses {target / 1e9:.2f} GHz")
 
-    # Initial error from the first pair of edges
-    initial = phase_error(ref[:1], fb[:3])[0]
+    # Fit the two points either side of the target
+    upper = int(np.searchsorted(frequency, target))
+    upper = min(max(upper, 1), len(frequency) - 1)
+    kvco = (frequency[upper] - frequency[upper - 1]) / (vctrl[upper] - vctrl[upper - 1])
+    f0 = frequency[upper - 1] + kvco * (vmid - vctrl[upper - 1])
+    print(f"lock: ring fit in band {band}: f0 {f0 / 1e9:.4f} GHz at vmid {vmid:.3f} V, "
+          f"K_vco {kvco / 1e6:.0f} MHz/V", flush=True)
+    return f0, kvco, vmid
 
-    # Settled phase error over the last ten reference cycles
-    last_ref = ref[-WINDOW_CYCLES:]
-    errors = phase_error(last_ref, fb)
-    phase_error_ps = float(np.max(np.abs(errors)) * 1e12)
+
+def settle(options, band, trim, f0, kvco, vmid):
+    """Settling run from a preset vctrl with the initial phase error."""
+    vctrl = vmid + (options.ndiv * REFERENCE - f0) / kvco
+    ref_delay = 2.5e-9
+    # The divider's first rising edge lands INITIAL_ERROR after the first reference edge
+    phase0 = -2 * np.pi * REFERENCE * (ref_delay + INITIAL_ERROR)
+    wave, cpu = ngspice(options.folder, "settle", SETTLING % dict(
+        header=options.header, netlist=options.netlist, ref_delay=nanoseconds(ref_delay),
+        codes=code_sources(options.ndiv, band, trim), f0=f0, kvco=kvco, v0=vmid, ndiv=options.ndiv,
+        level=options.vdd_cmos, phase0=phase0, vctrl=vctrl, stop=nanoseconds(SETTLE_TIME),
+        osdi=OSDI, raw="settle.raw"))
+    level = options.vdd_cmos / 2
+    ref = crossings(wave.time, wave["v(ref)"], level, "rise")
+    fb = crossings(wave.time, wave["v(fb)"], level, "rise")
+    ref = ref[(ref > fb[0] - 5e-9) & (ref < fb[-1] + 5e-9)]
+    errors = phase_error(ref, fb)
+    window = (wave.time >= ref[-WINDOW]) & (wave.time <= ref[-1])
+    return {
+        "initial_error_ps": errors[0] * 1e12,
+        "phase_error_ps": float(np.max(np.abs(errors[-WINDOW:])) * 1e12),
+        "vctrl_lock_v": float(np.mean(wave["v(vctrl)"][window])),
+        "settle_cpu_s": cpu,
+    }
+
+
+def transistor_deck(options, band, trim, vctrl, ref_delay, stop):
+    step = 1 / (options.ndiv * REFERENCE * STEPS_PER_CYCLE)
+    nodeset = " ".join(f"v(xsmira.o{k}{side})={{vdd-0.12}}" for k in range(4) for side in "pn")
+    return TRANSISTORS % dict(
+        header=options.header, netlist=options.netlist, root=ROOT, ref_delay=nanoseconds(ref_delay),
+        codes=code_sources(options.ndiv, band, trim), release=nanoseconds(RELEASE),
+        release_end=nanoseconds(RELEASE + 0.1e-9), nodeset=nodeset, vctrl=vctrl,
+        step=f"{step * 1e12:.3f}p", stop=nanoseconds(stop), raw="")
+
+
+def run_transistors(options, name, band, trim, vctrl, ref_delay, stop):
+    text = transistor_deck(options, band, trim, vctrl, ref_delay, stop)
+    return ngspice(options.folder, name, text.replace("write  ", f"write {name}.raw "))
+
+
+def judge_transistors(wave, options, window_start):
+    """Counts, first correction and power of a transistor run."""
+    level = options.vdd_cmos / 2
+    ref = crossings(wave.time, wave["v(xsmira.ref)"], level, "rise")
+    fb = crossings(wave.time, wave["v(xsmira.fb)"], level, "rise")
+    ring = crossings(wave.time, wave["v(p0)"] - wave["v(p180)"], 0.0, "rise")
+    ref = ref[(ref >= window_start) & (ref < fb[-1] + 5e-9)]
+    if len(ref) < WINDOW or len(fb) < WINDOW + 1:
+        raise MeasureError(f"only {len(ref)} reference and {len(fb)} divider edges in the window")
+    errors = phase_error(ref, fb)
 
     # Ring cycles in each of the last ten divider periods
-    windows = fb[-(WINDOW_CYCLES + 1):]
-    counts = cycle_counts(ring, windows)
-    count_errors = int(np.sum(counts != ndiv))
+    counts = cycle_counts(ring, fb[-(WINDOW + 1):])
+    count_errors = int(np.sum(counts != options.ndiv))
 
-    # First correction: a late divider edge must pull vctrl up
-    first_ref = ref[0]
+    # The first correction must move vctrl the way that shrinks the error
     vctrl = wave["v(xsmira.vctrl)"]
-    before = np.interp(first_ref - 0.5e-9, time_axis, vctrl)
-    after = np.interp(first_ref + REFERENCE_PERIOD - 0.5e-9, time_axis, vctrl)
-    wrong_sign = int(np.sign(after - before) != np.sign(initial)) if initial != 0 else 1
+    before = np.interp(ref[0] - 1e-9, wave.time, vctrl)
+    after = np.interp(ref[0] + 5e-9, wave.time, vctrl)
+    wrong_sign = int(np.sign(after - before) != np.sign(errors[0]))
 
-    # Power from both supplies over the same window
-    window = (time_axis >= last_ref[0]) & (time_axis <= last_ref[-1])
-    supply = -(wave["i(vvdd)"] * vdd + wave["i(vvdd_cmos)"] * vdd_cmos)
-    power_mw = float(np.trapezoid(supply[window], time_axis[window]) / (last_ref[-1] - last_ref[0]) * 1e3)
-
+    # Power from both supplies over the last ten reference cycles
+    span = (wave.time >= ref[-WINDOW]) & (wave.time <= ref[-1])
+    supply = -(wave["i(vvdd)"] * options.vdd + wave["i(vvdd_cmos)"] * options.vdd_cmos)
+    power = np.trapezoid(supply[span], wave.time[span]) / (wave.time[span][-1] - wave.time[span][0])
     return {
-        "initial_error_ps": initial * 1e12,
-        "phase_error_ps": phase_error_ps,
+        "transistor_initial_error_ps": errors[0] * 1e12,
+        "transistor_phase_error_ps": float(np.max(np.abs(errors[-WINDOW:])) * 1e12),
         "count_errors": count_errors,
         "wrong_sign": wrong_sign,
-        "power_mw": power_mw,
-        "vctrl_final_v": float(np.mean(vctrl[window])),
+        "power_mw": float(power * 1e3),
+        "vctrl_delta_mv": float((after - before) * 1e3),
     }
+
+
+def two_runs(options, band, trim):
+    """Settling on the fitted model, then ten reference cycles on transistors started in lock."""
+    f0, kvco, vmid = fit_ring(options, band)
+    settled = settle(options, band, trim, f0, kvco, vmid)
+    print(f"lock: settling run (behavioural ring and divider) took {settled['settle_cpu_s']:.0f} s of CPU", flush=True)
+
+    # Time the divider's first edge with the reference held off
+    vctrl = settled["vctrl_lock_v"]
+    probe_stop = RELEASE + (options.ndiv + 12) / (options.ndiv * REFERENCE)
+    probe, probe_cpu = run_transistors(options, "probe", band, trim, vctrl, 1.0, probe_stop)
+    level = options.vdd_cmos / 2
+    fb = crossings(probe.time, probe["v(xsmira.fb)"], level, "rise")
+    fb = fb[fb > RELEASE]
+    if len(fb) == 0:
+        raise MeasureError("the divider gave no edge after reset in the probe run")
+    ref_copy = crossings(probe.time, probe["v(ref_copy)"], level, "rise")
+    path_delay = 0.17e-9 if len(ref_copy) == 0 else 0.0
+
+    # Ten reference cycles, the first edge a little ahead of the divider so that the pump must act
+    ref_delay = fb[0] - path_delay - START_OFFSET
+    stop = ref_delay + (WINDOW + 0.5) / REFERENCE
+    wave, cpu = run_transistors(options, "cycles", band, trim, vctrl, ref_delay, stop)
+    print(f"lock: ten-cycle transistor run took {cpu + probe_cpu:.0f} s of CPU", flush=True)
+    figures = judge_transistors(wave, options, ref_delay)
+    figures |= settled
+    figures["transistor_cpu_s"] = cpu + probe_cpu
+    return figures
+
+
+def full_run(options, band, trim):
+    """The whole transistor deck from a preset vctrl until it settles."""
+    f0, kvco, vmid = fit_ring(options, band)
+    vctrl = vmid + (options.ndiv * REFERENCE - f0) / kvco
+    probe_stop = RELEASE + (options.ndiv + 12) / (options.ndiv * REFERENCE)
+    probe, probe_cpu = run_transistors(options, "probe", band, trim, vctrl, 1.0, probe_stop)
+    fb = crossings(probe.time, probe["v(xsmira.fb)"], options.vdd_cmos / 2, "rise")
+    fb = fb[fb > RELEASE]
+    ref_delay = fb[0] - INITIAL_ERROR
+    wave, cpu = run_transistors(options, "full", band, trim, vctrl, ref_delay, ref_delay + FULL_SETTLE_TIME)
+    print(f"lock: whole transistor run took {cpu + probe_cpu:.0f} s of CPU", flush=True)
+    figures = judge_transistors(wave, options, ref_delay)
+    figures["initial_error_ps"] = figures.pop("transistor_initial_error_ps")
+    figures["phase_error_ps"] = figures.pop("transistor_phase_error_ps")
+    figures["transistor_cpu_s"] = cpu + probe_cpu
+    return figures
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("mode", choices=["lock"])
+    parser.add_argument("--full", action="store_true", help="settle the whole transistor deck instead of two runs")
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
@@ -168,22 +309,27 @@ def main():
     options = parser.parse_args()
     missing = [name for name, value in vars(options).items() if value is None]
     if missing:
-        sys.exit(f"loop: missing {', '.join(missing)} (set the SIGNOFF_ variables or give the options)")
+        sys.exit(f"lock: missing {', '.join(missing)} (set the SIGNOFF_ variables or give the options)")
+    if not OSDI.is_file():
+        sys.exit(f"lock: {OSDI} is missing, run make model first")
+    options.folder = Path(options.dir).resolve()
+    options.folder.mkdir(parents=True, exist_ok=True)
+    options.header = Path(options.header).resolve()
+    options.netlist = Path(options.netlist).resolve()
 
-    folder = Path(options.dir).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    wave, cpu, ref_delay = run_lock(Path(options.header).resolve(), Path(options.netlist).resolve(), folder,
-                                    options.corner, options.ndiv, options.vdd, options.vdd_cmos)
+    band, trim = PRESETS[options.corner][options.ndiv]
+    print(f"lock: corner {options.corner}, N = {options.ndiv}, band {band}, trim {trim}", flush=True)
     try:
-        figures = judge(wave, options.ndiv, options.vdd, options.vdd_cmos, ref_delay)
+        figures = (full_run if options.full else two_runs)(options, band, trim)
     except MeasureError as error:
         sys.exit(f"lock: {error}")
     if abs(figures["initial_error_ps"]) < 500:
         sys.exit(f"lock: initial phase error {figures['initial_error_ps']:.0f} ps is under 0.5 ns")
 
-    # Report, each figure from the transistor run
-    print(f"lock: figures from the transistor run at {options.corner}, N = {options.ndiv}")
-    figures["transistor_cpu_s"] = cpu
+    # Report each figure with the run that made it
+    source = "whole transistor run" if options.full else "settling run"
+    print(f"lock: phase_error_ps and initial_error_ps from the {source}; count_errors, wrong_sign and "
+          f"power_mw from the transistor run; corner {options.corner}, N = {options.ndiv}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -20,7 +20,7 @@ Vref ref 0 pulse(0 {vlogic} {tstart - tedge/2} {tedge} {tedge} {0.5/fref - tedge
 * The ring outputs are left unloaded and unsaved, because the time step is set for the divided
 * output and aliases them.
 .model vco smira_vco f0={f0} kvco={kvco} v0={vmid} ndiv={ndiv} level={vlogic} phase0={phase0}
-Nvco vctrl outp outn fb vco
+Nvco vctrl outp outn fb phase vco
 
 * rising-edge detectors
 Rrefd ref refd 1k

@@ -3,10 +3,11 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module smira_vco(vctrl, outp, outn, fb);
-    inout vctrl, outp, outn, fb;
-    electrical vctrl, outp, outn, fb;
-    electrical phase;
+// The phase is a terminal so that a deck can hold it with .ic while the
+// operating point of the transistors around the model is solved.
+module smira_vco(vctrl, outp, outn, fb, phase);
+    inout vctrl, outp, outn, fb, phase;
+    electrical vctrl, outp, outn, fb, phase;
 
     parameter real f0 = 2.2e9 from (0:inf);
     parameter real kvco = 390e6;

@@ -1,0 +1,214 @@
+* Charge pump
+.subckt cp up upb dn dnb trim0 trim1 trim2 trim3 en force_en force_sel0 force_sel1 vctrl vc1 vmid iref vdd_cmos vss
+
+* Mid-supply reference
+xmid_top vdd_cmos vmid vss rppd w=1u l=46u ; 12 kohm, 50 uA through the divider
+xmid_bot vmid vss vss rppd w=1u l=46u
+xmid_cap1 vmid vss cap_cmim w=57u l=57u ; 10 pF in all, pole near 2.6 MHz with the 6 kohm source
+xmid_cap2 vmid vss cap_cmim w=57u l=57u
+
+* Pump enable
+xon pump_on force_en en vdd_cmos vss sg13g2_nor2b_1 ; en and not force_en
+xoff pump_off pump_on vdd_cmos vss sg13g2_inv_1
+cw_pump_on pump_on vss 3f ; estimated wire
+cw_pump_off pump_off vss 3f
+
+* Trim decoder, k to 20 + m units with m = round(20*1.097^k) - 20
+xdec0 dec0 trim3 vdd_cmos vss sg13g2_inv_1
+xdec1 dec1 trim0 trim1 trim2 vdd_cmos vss sg13g2_a21oi_1
+xdec2 dec2 trim2 trim1 vdd_cmos vss sg13g2_nand2_1
+xdec3 dec3 dec1 dec2 vdd_cmos vss sg13g2_nor2b_1
+xdec4 dec4 trim0 trim1 trim3 vdd_cmos vss sg13g2_a21oi_1
+xdec5 bit4 dec3 dec4 vdd_cmos vss sg13g2_nor2_1
+xdec6 dec5 trim2 dec4 vdd_cmos vss sg13g2_nand2_1
+xdec7 dec6 trim0 trim1 vdd_cmos vss sg13g2_xor2_1
+xdec8 dec7 trim2 dec6 vdd_cmos vss sg13g2_nor2_1
+xdec9 dec8 trim3 dec2 vdd_cmos vss sg13g2_nand2_1
+xdec10 dec9 trim0 trim3 vdd_cmos vss sg13g2_nand2_1
+xdec11 dec10 trim0 dec2 trim3 vdd_cmos vss sg13g2_o21ai_1
+xdec12 bit3 dec7 dec10 dec5 vdd_cmos vss sg13g2_o21ai_1
+xdec13 dec11 trim2 trim0 vdd_cmos vss sg13g2_nand2_1
+xdec14 dec12 trim2 trim3 vdd_cmos vss sg13g2_nor2b_1
+xdec15 dec13 trim1 dec12 dec9 vdd_cmos vss sg13g2_o21ai_1
+xdec16 bit2 dec11 dec13 vdd_cmos vss sg13g2_xor2_1
+xdec17 dec14 trim0 trim3 vdd_cmos vss sg13g2_nor2_1
+xdec18 dec15 trim2 dec14 dec9 vdd_cmos vss sg13g2_o21ai_1
+xdec19 bit1 dec0 dec15 dec2 vdd_cmos vss sg13g2_mux2_1
+xdec20 bit5 dec0 dec1 vdd_cmos vss sg13g2_nor2_1
+xdec21 bit0 trim0 dec8 dec1 vdd_cmos vss sg13g2_a21oi_1
+cw_dec0 dec0 vss 1f ; estimated wires of the decoder
+cw_dec1 dec1 vss 1f
+cw_dec2 dec2 vss 1f
+cw_dec3 dec3 vss 1f
+cw_dec4 dec4 vss 1f
+cw_dec5 dec5 vss 1f
+cw_dec6 dec6 vss 1f
+cw_dec7 dec7 vss 1f
+cw_dec8 dec8 vss 1f
+cw_dec9 dec9 vss 1f
+cw_dec10 dec10 vss 1f
+cw_dec11 dec11 vss 1f
+cw_dec12 dec12 vss 1f
+cw_dec13 dec13 vss 1f
+cw_dec14 dec14 vss 1f
+cw_dec15 dec15 vss 1f
+cw_bit0 bit0 vss 2f
+cw_bit1 bit1 vss 2f
+cw_bit2 bit2 vss 2f
+cw_bit3 bit3 vss 2f
+cw_bit4 bit4 vss 2f
+cw_bit5 bit5 vss 2f
+
+* Reference input
+* Pulling iref low turns the whole pump off, bias and cascodes included.
+xref_cas iref iref nref vss sg13_lv_nmos w=10u l=1u ng=2 ; stacked diode, gives the DAC cascode its gate
+xref_diode nref nref vss vss sg13_lv_nmos w=20u l=4u ng=40 ; 40 units of 0.625 uA take the 25 uA reference
+cw_nref nref vss 5f ; estimated wire
+xref_off iref pump_off vss vss sg13_lv_nmos w=1u l=0.13u ; static, size irrelevant
+cw_iref iref vss 5f ; estimated wire
+
+* Current DAC, 0.625 uA units summed into psum
+xdac_fix dfix nref vss vss sg13_lv_nmos w=10u l=4u ng=20 ; 20 fixed units, 25 uA at the output
+xdac_0 d0 nref vss vss sg13_lv_nmos w=0.5u l=4u ng=1 ; binary units, same unit device as the reference
+xdac_1 d1 nref vss vss sg13_lv_nmos w=1u l=4u ng=2
+xdac_2 d2 nref vss vss sg13_lv_nmos w=2u l=4u ng=4
+xdac_3 d3 nref vss vss sg13_lv_nmos w=4u l=4u ng=8
+xdac_4 d4 nref vss vss sg13_lv_nmos w=8u l=4u ng=16
+xdac_5 d5 nref vss vss sg13_lv_nmos w=16u l=4u ng=32
+xsw_fix dac_sum pump_on dfix vss sg13_lv_nmos w=10u l=0.13u ng=20 ; one switch finger per unit, so every slice drops the same
+xsw_0 dac_sum bit0 d0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xsw_1 dac_sum bit1 d1 vss sg13_lv_nmos w=1u l=0.13u ng=2
+xsw_2 dac_sum bit2 d2 vss sg13_lv_nmos w=2u l=0.13u ng=4
+xsw_3 dac_sum bit3 d3 vss sg13_lv_nmos w=4u l=0.13u ng=8
+xsw_4 dac_sum bit4 d4 vss sg13_lv_nmos w=8u l=0.13u ng=16
+xsw_5 dac_sum bit5 d5 vss sg13_lv_nmos w=16u l=0.13u ng=32
+cw_dfix dfix vss 1f ; estimated wires
+cw_d0 d0 vss 1f
+cw_d1 d1 vss 1f
+cw_d2 d2 vss 1f
+cw_d3 d3 vss 1f
+cw_d4 d4 vss 1f
+cw_d5 d5 vss 1f
+cw_psum psum vss 10f ; long, runs along the DAC
+
+* DAC cascode
+* Holds the unit drains near the reference diode voltage, so the ratio does not
+* drift with temperature through the drain bias.
+xdac_cas psum iref dac_sum vss sg13_lv_nmos w=14u l=1u ng=4 ; 1.4 times the stacked diode, matches it near code 8
+cw_dac_sum dac_sum vss 5f ; estimated wire
+
+* Cascode bias, fixed from the reference
+* Each bias stack is a 1/20 replica of a 100 uA output cascode on a triode
+* device, so the output source keeps about 0.1 V at code 15 and more below.
+xpb_sink pcas nref vss vss sg13_lv_nmos w=4u l=4u ng=8 ; 5 uA
+xpb_top pb_mid pcas vdd_cmos vdd_cmos sg13_lv_pmos w=4u l=1u ng=1 ; triode, sets the source headroom
+xpb_cas pcas pcas pb_mid vdd_cmos sg13_lv_pmos w=2.4u l=0.5u ng=1 ; 1/20 of the output cascode
+xpm_sink pm nref vss vss sg13_lv_nmos w=4u l=4u ng=8 ; 5 uA for the NMOS stack
+xpm_diode pm pm vdd_cmos vdd_cmos sg13_lv_pmos w=2u l=1u ng=1
+xnb_source ncas pm vdd_cmos vdd_cmos sg13_lv_pmos w=2u l=1u ng=1
+xnb_cas ncas ncas nb_mid vss sg13_lv_nmos w=12.8u l=2u ng=2 ; 1/20 of the output cascode
+xnb_bot nb_mid ncas vss vss sg13_lv_nmos w=2u l=1u ng=1 ; triode, sets the source headroom
+xpcas_off pcas pump_on vdd_cmos vdd_cmos sg13_lv_pmos w=1u l=0.13u ; holds pcas high when off
+cw_pcas pcas vss 10f ; estimated wires
+cw_ncas ncas vss 10f
+cw_pb_mid pb_mid vss 1f
+cw_nb_mid nb_mid vss 1f
+cw_pm pm vss 2f
+
+* PMOS mirror, DAC sum to the up source and the down copy
+* Every branch carries a closed switch like the steering switches, so source
+* voltages match between the diode and the outputs.
+xpd_src pd_x psum vdd_cmos vdd_cmos sg13_lv_pmos w=48u l=0.5u ng=12 ; 50 uA at code 15
+xpd_sw pd_y vss pd_x vdd_cmos sg13_lv_pmos w=8u l=0.13u ng=1 ; half a steering switch
+xpd_cas psum pcas pd_y vdd_cmos sg13_lv_pmos w=24u l=0.5u ng=6
+xcp_src cp_x psum vdd_cmos vdd_cmos sg13_lv_pmos w=47.3u l=0.5u ng=12 ; copy for the down side, 1.5% narrow to centre the up-down mismatch
+xcp_sw cp_y vss cp_x vdd_cmos sg13_lv_pmos w=8u l=0.13u ng=1
+xcp_cas nsum pcas cp_y vdd_cmos sg13_lv_pmos w=23.65u l=0.5u ng=6
+xpsum_off psum pump_on vdd_cmos vdd_cmos sg13_lv_pmos w=1u l=0.13u ; holds the mirror off
+cw_pd_x pd_x vss 2f ; estimated wires
+cw_pd_y pd_y vss 2f
+cw_cp_x cp_x vss 2f
+cw_cp_y cp_y vss 2f
+
+* NMOS mirror, down copy to the down source
+xnd_cas nsum ncas nd_y vss sg13_lv_nmos w=128u l=2u ng=16
+xnd_sw nd_y vdd_cmos nd_x vss sg13_lv_nmos w=4u l=0.13u ng=1 ; half a steering switch
+xnd_src nd_x nsum vss vss sg13_lv_nmos w=32u l=2u ng=8 ; 50 uA at code 15
+xnsum_off nsum pump_off vss vss sg13_lv_nmos w=1u l=0.13u ; holds the mirror off
+cw_nsum nsum vss 10f ; estimated wires
+cw_nd_y nd_y vss 2f
+cw_nd_x nd_x vss 2f
+
+* Up output
+* The switches steer at the source of the cascodes, so the cascode drain never
+* leaves vctrl and switch feedthrough stays behind the cascode. The idle current
+* goes to ground through a matched dump cascode.
+xup_src up_x psum vdd_cmos vdd_cmos sg13_lv_pmos w=96u l=0.5u ng=24 ; twice the diode, 100 uA at code 15
+xup_out up_y upb up_x vdd_cmos sg13_lv_pmos w=16u l=0.13u ng=2 ; 10 mV drop at 100 uA
+xup_dump up_z up up_x vdd_cmos sg13_lv_pmos w=16u l=0.13u ng=2 ; equal gate loads on up and upb
+xup_cas vctrl pcas up_y vdd_cmos sg13_lv_pmos w=48u l=0.5u ng=12 ; wide enough for headroom at 1.14 V, no wider because its junctions leak into vctrl when hot
+xup_cas_dump vss pcas up_z vdd_cmos sg13_lv_pmos w=48u l=0.5u ng=12 ; holds up_x where the output cascode holds it
+cw_up_x up_x vss 3f ; estimated wires
+cw_up_y up_y vss 2f
+cw_up_z up_z vss 2f
+
+* Down output, mirror image of the up output
+xdn_src dn_x nsum vss vss sg13_lv_nmos w=64u l=2u ng=16 ; twice the diode, 100 uA at code 15
+xdn_out dn_y dn dn_x vss sg13_lv_nmos w=8u l=0.13u ng=2 ; 10 mV drop at 100 uA
+xdn_dump dn_z dnb dn_x vss sg13_lv_nmos w=8u l=0.13u ng=2
+xdn_cas vctrl ncas dn_y vss sg13_lv_nmos w=256u l=2u ng=32 ; wide, near weak inversion for headroom at 1.14 V
+xdn_cas_dump vdd_cmos ncas dn_z vss sg13_lv_nmos w=256u l=2u ng=32
+cw_dn_x dn_x vss 3f ; estimated wires
+cw_dn_y dn_y vss 2f
+cw_dn_z dn_z vss 2f
+cw_vctrl vctrl vss 10f ; runs to the filter
+
+* Force ladder, powered only while forcing
+xfl_top fl_top force_en_b vdd_cmos vdd_cmos sg13_lv_pmos w=80u l=0.13u ng=8 ; about 10 ohm, small against the 1.5 kohm ladder
+xfl_bot fl_bot force_en vss vss sg13_lv_nmos w=40u l=0.13u ng=8
+xfl_r1 fl_bot fl_1 vss rppd w=8u l=7.4u ; 250 ohm units, taps at 1/3, 1/2, 2/3 of the supply, 330 ohm source at each tap
+xfl_r2 fl_1 tap_lo vss rppd w=8u l=7.4u
+xfl_r3 tap_lo tap_mid vss rppd w=8u l=7.4u
+xfl_r4 tap_mid tap_hi vss rppd w=8u l=7.4u
+xfl_r5 tap_hi fl_2 vss rppd w=8u l=7.4u
+xfl_r6 fl_2 fl_top vss rppd w=8u l=7.4u
+cw_fl_top fl_top vss 2f ; estimated wires
+cw_fl_bot fl_bot vss 2f
+cw_fl_1 fl_1 vss 2f
+cw_fl_2 fl_2 vss 2f
+cw_tap_lo tap_lo vss 3f
+cw_tap_mid tap_mid vss 3f
+cw_tap_hi tap_hi vss 3f
+
+* Force level select, 11 falls back to vmid
+xsel_lo sel_lo force_sel1 force_sel0 vdd_cmos vss sg13g2_nor2b_1 ; sel0 and not sel1
+xsel_hi sel_hi force_sel0 force_sel1 vdd_cmos vss sg13g2_nor2b_1 ; sel1 and not sel0
+xsel_mid sel_mid sel_lo sel_hi vdd_cmos vss sg13g2_nor2_1
+xsel_lo_b sel_lo_b sel_lo vdd_cmos vss sg13g2_inv_1
+xsel_hi_b sel_hi_b sel_hi vdd_cmos vss sg13g2_inv_1
+xsel_mid_b sel_mid_b sel_mid vdd_cmos vss sg13g2_inv_1
+xforce_b force_en_b force_en vdd_cmos vss sg13g2_inv_1
+cw_sel_lo sel_lo vss 2f ; estimated wires
+cw_sel_hi sel_hi vss 2f
+cw_sel_mid sel_mid vss 2f
+cw_sel_lo_b sel_lo_b vss 2f
+cw_sel_hi_b sel_hi_b vss 2f
+cw_sel_mid_b sel_mid_b vss 2f
+cw_force_en_b force_en_b vss 3f
+
+* Tap switches
+xtg_lo_n force_node sel_lo tap_lo vss sg13_lv_nmos w=20u l=0.13u ng=4 ; about 150 ohm mid-rail at 1.14 V, two in series with the tap source settle 60 pF in 300 ns
+xtg_lo_p force_node sel_lo_b tap_lo vdd_cmos sg13_lv_pmos w=40u l=0.13u ng=8
+xtg_mid_n force_node sel_mid tap_mid vss sg13_lv_nmos w=20u l=0.13u ng=4
+xtg_mid_p force_node sel_mid_b tap_mid vdd_cmos sg13_lv_pmos w=40u l=0.13u ng=8
+xtg_hi_n force_node sel_hi tap_hi vss sg13_lv_nmos w=20u l=0.13u ng=4
+xtg_hi_p force_node sel_hi_b tap_hi vdd_cmos sg13_lv_pmos w=40u l=0.13u ng=8
+cw_force_node force_node vss 5f ; estimated wire
+
+* Output switches
+xtg_vctrl_n vctrl force_en force_node vss sg13_lv_nmos w=10u l=0.13u ng=2 ; half the tap switch, because its junctions leak into vctrl when hot
+xtg_vctrl_p vctrl force_en_b force_node vdd_cmos sg13_lv_pmos w=20u l=0.13u ng=4
+xtg_vc1_n vc1 force_en force_node vss sg13_lv_nmos w=10u l=0.13u ng=2
+xtg_vc1_p vc1 force_en_b force_node vdd_cmos sg13_lv_pmos w=20u l=0.13u ng=4
+
+.ends cp

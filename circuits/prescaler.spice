@@ -1,0 +1,150 @@
+* CML divide-by-4/5 prescaler
+
+* plain CML latch, transparent while ck is high
+.subckt prescaler_latch d db q qb ck ckb nbias vdd vss
+xq_trackp qb d track vss npn13G2 Nx=1 ; 0.3 mA, one emitter
+xq_trackn q db track vss npn13G2 Nx=1
+xq_holdp qb q hold vss npn13G2 Nx=1
+xq_holdn q qb hold vss npn13G2 Nx=1
+xq_ck track ck tail vss npn13G2 Nx=1
+xq_ckb hold ckb tail vss npn13G2 Nx=1
+xr_loadp vdd q vss rppd w=2u l=8.7u ; 1.17 kohm, 0.35 V at 0.3 mA
+xr_loadn vdd qb vss rppd w=2u l=8.7u
+xn_tail tail nbias vss vss sg13_hv_nmos w=120u l=1u ng=24 ; 0.3 mA, low overdrive for a 0.3 V tail node
+cw_q q vss 4f
+cw_qb qb vss 4f
+cw_track track vss 1f
+cw_hold hold vss 1f
+cw_tail tail vss 1f
+.ends prescaler_latch
+
+* CML latch with a NOR of two single-ended inputs against vref, transparent while ck is high
+.subckt prescaler_norlatch a b vref q qb ck ckb nbias vdd vss
+xq_tracka q a track vss npn13G2 Nx=1 ; 0.3 mA, one emitter
+xq_trackb q b track vss npn13G2 Nx=1
+xq_trackref qb vref track vss npn13G2 Nx=1
+xq_holdp qb q hold vss npn13G2 Nx=1
+xq_holdn q qb hold vss npn13G2 Nx=1
+xq_ck track ck tail vss npn13G2 Nx=1
+xq_ckb hold ckb tail vss npn13G2 Nx=1
+xr_loadp vdd q vss rppd w=2u l=8.7u ; 1.17 kohm, 0.35 V at 0.3 mA
+xr_loadn vdd qb vss rppd w=2u l=8.7u
+xn_tail tail nbias vss vss sg13_hv_nmos w=120u l=1u ng=24 ; 0.3 mA, low overdrive for a 0.3 V tail node
+cw_q q vss 4f
+cw_qb qb vss 4f
+cw_track track vss 1f
+cw_hold hold vss 1f
+cw_tail tail vss 1f
+.ends prescaler_norlatch
+
+.subckt prescaler inp inn mc out iref vdd vdd_cmos vss
+
+* current reference, 12.5 uA a 5u/1u finger
+xn_diode iref iref vss vss sg13_hv_nmos w=20u l=1u ng=4 ; terminates 50 uA from bias
+
+* clock input, AC coupled onto a bias one reference VBE below vdd
+xr_ckbias vdd ck_bias vss rppd w=1u l=59u ; same as the bias reference resistor, drop equals VBE
+xn_ckbias ck_bias_low iref vss vss sg13_hv_nmos w=20u l=1u ng=4 ; 50 uA
+
+* Bias ckb 30 mV below ck, so that with no input the slaves track and the masters hold.
+* A balanced bias left the divider free to self-oscillate and the operating point did not converge.
+xr_ckoffset ck_bias ck_bias_low vss rppd w=1u l=2.3u ; 600 ohm, 30 mV at 50 uA
+xc_ckbias vdd ck_bias cap_cmim w=15u l=15u ; 0.34 pF, ck_bias follows vdd like the latch levels
+xc_inp inp ck cap_cmim w=10u l=10u ; 150 fF against about 40 fF of clock bases
+xc_inn inn ckb cap_cmim w=10u l=10u
+xr_ckp ck_bias ck vss rppd w=0.5u l=19u ; 10 kohm, high-pass corner near 80 MHz, settles in a few ns
+xr_ckn ck_bias_low ckb vss rppd w=0.5u l=19u
+
+* mid-level reference for the NOR inputs, half the latch swing below vdd
+xr_vref vdd vref vss rppd w=2u l=26.4u ; three load resistors
+xn_vref vref iref vss vss sg13_hv_nmos w=20u l=1u ng=4 ; 50 uA
+xc_vref vdd vref cap_cmim w=10u l=10u ; 150 fF
+
+* modulus input to CML, mcb pulled one swing below vdd while mc is high
+* The sink current is steered to vdd while mc is low. A plain switch left mc_source floating,
+* and the operating point then failed at random.
+xn_mcinv_n mc_n mc vss vss sg13_lv_nmos w=0.5u l=0.13u
+xp_mcinv_p mc_n mc vdd_cmos vdd_cmos sg13_lv_pmos w=1u l=0.13u
+xr_mc vdd mcb vss rppd w=2u l=8.7u ; same as a latch load
+xn_mcswitch mcb mc mc_source vss sg13_hv_nmos w=10u l=0.5u ; gate at CMOS level
+xn_mcdump vdd mc_n mc_source vss sg13_hv_nmos w=10u l=0.5u ; gate at CMOS level
+xn_mcsink mc_source iref vss vss sg13_hv_nmos w=120u l=1u ng=24 ; 0.3 mA, a latch tail
+
+* first flip-flop, d = nor(q2, q3)
+xm1 q2 q3 vref m1 m1b ckb ck iref vdd vss prescaler_norlatch
+xs1 m1 m1b q1 q1b ck ckb iref vdd vss prescaler_latch
+
+* second flip-flop, d = q1
+xm2 q1 q1b m2 m2b ckb ck iref vdd vss prescaler_latch
+xs2 m2 m2b q2 q2b ck ckb iref vdd vss prescaler_latch
+
+* third flip-flop, d = q2, gated by mc in its slave (q3 = m3 and mc)
+* Gating the slave lets mc arrive up to three and a half input cycles after q1 rises,
+* instead of one and a half with the gate at the master.
+xm3 q2 q2b m3 m3b ckb ck iref vdd vss prescaler_latch
+xs3 m3b mcb vref q3 q3b ck ckb iref vdd vss prescaler_norlatch
+
+* output level shift, followers on q1 and q1b
+xq_followp vdd q1 follow_p vss npn13G2 Nx=1 ; 100 uA, one emitter
+xq_follown vdd q1b follow_n vss npn13G2 Nx=1
+xn_followp follow_p iref vss vss sg13_hv_nmos w=40u l=1u ng=8 ; 100 uA
+xn_follown follow_n iref vss vss sg13_hv_nmos w=40u l=1u ng=8 ; 100 uA
+
+* CML to CMOS, differential pair with mirror load on vdd_cmos
+* The pair inputs are crossed so that out rises with q1. The modulus is then decided three
+* and a half input cycles after out rises, well clear of the counter's mc delay.
+xn_convp conv_mirror follow_n conv_tail vss sg13_lv_nmos w=4u l=0.13u ; 100 uA each, slews conv_out fast enough at slow
+xn_convn conv_out follow_p conv_tail vss sg13_lv_nmos w=4u l=0.13u
+xp_convmirror conv_mirror conv_mirror vdd_cmos vdd_cmos sg13_lv_pmos w=8u l=0.13u
+xp_convout conv_out conv_mirror vdd_cmos vdd_cmos sg13_lv_pmos w=8u l=0.13u
+xn_convtail conv_tail iref vss vss sg13_hv_nmos w=80u l=1u ng=16 ; 200 uA
+
+* output inverters, skewed to speed the rising edge of out
+* The converter delays the rising edge of out more than the falling one, which cut the duty
+* below 37% at /5. The rising path (p, n, p) is sized up to recover about 30 ps.
+xn_inv1 inv1 conv_out vss vss sg13_lv_nmos w=1u l=0.13u ; light load on conv_out
+xp_inv1 inv1 conv_out vdd_cmos vdd_cmos sg13_lv_pmos w=3u l=0.13u
+xn_inv2 inv2 inv1 vss vss sg13_lv_nmos w=4u l=0.13u
+xp_inv2 inv2 inv1 vdd_cmos vdd_cmos sg13_lv_pmos w=4u l=0.13u
+xn_inv3 out inv2 vss vss sg13_lv_nmos w=6u l=0.13u ; edges under 80 ps into the counter clock at slow
+xp_inv3 out inv2 vdd_cmos vdd_cmos sg13_lv_pmos w=20u l=0.13u
+
+* estimated wire load
+cw_ck ck vss 8f ; runs to six clock pairs
+cw_ckb ckb vss 8f
+cw_ck_bias ck_bias vss 2f
+cw_ck_bias_low ck_bias_low vss 1f
+cw_vref vref vss 4f
+cw_mcb mcb vss 4f
+cw_mc_n mc_n vss 1f
+cw_mc_source mc_source vss 1f
+cw_q2 q2 vss 4f ; three loads
+cw_q2b q2b vss 4f
+cw_q1 q1 vss 3f
+cw_q1b q1b vss 3f
+cw_follow_p follow_p vss 2f
+cw_follow_n follow_n vss 2f
+cw_conv_out conv_out vss 2f
+cw_conv_mirror conv_mirror vss 2f
+cw_inv1 inv1 vss 2f
+cw_inv2 inv2 vss 2f
+cw_out out vss 5f
+
+* start the divider in state 000 with 100 at the masters
+* The hint lets the operating point settle on one legal state instead of the balanced one.
+.nodeset v(m1)={vdd} v(m1b)={vdd-0.35} v(m2)={vdd-0.35} v(m2b)={vdd} v(m3)={vdd-0.35} v(m3b)={vdd}
+.nodeset v(q1)={vdd-0.35} v(q1b)={vdd} v(q2)={vdd-0.35} v(q2b)={vdd} v(q3)={vdd-0.35} v(q3b)={vdd}
+.ends prescaler
+
+* Dummy for the stage-3 buffer: the prescaler's clock input network with the
+* clock bases replaced by a cap_cmim of their capacitance, so that it draws no current.
+.subckt prescaler_load inp inn vdd vss
+xc_inp inp ck cap_cmim w=10u l=10u ; as the prescaler's coupling caps
+xc_inn inn ckb cap_cmim w=10u l=10u
+xc_basep ck vss cap_cmim w=5.2u l=5.2u ; about 40 fF, six clock bases
+xc_basen ckb vss cap_cmim w=5.2u l=5.2u
+xr_ckp vdd ck vss rppd w=0.5u l=19u ; 10 kohm bias path, as in the prescaler
+xr_ckn vdd ckb vss rppd w=0.5u l=19u
+cw_ck ck vss 8f ; wire estimate
+cw_ckb ckb vss 8f
+.ends prescaler_load
