@@ -1,0 +1,105 @@
+* Four-stage HBT ring oscillator
+.subckt ring o0p o0n o1p o1n o2p o2n o3p o3n fine_main fine_latch b0 b1 b2 b3 precharge iref vdd vss
+
+* stages, stage 3 fed back crossed
+x0 o3n o3p o0p o0n vb g0 g1 g2 g3 vfm vfl vdd vss ring_stage
+x1 o0p o0n o1p o1n vb g0 g1 g2 g3 vfm vfl vdd vss ring_stage
+x2 o1p o1n o2p o2n vb g0 g1 g2 g3 vfm vfl vdd vss ring_stage
+x3 o2p o2n o3p o3n vb g0 g1 g2 g3 vfm vfl vdd vss ring_stage
+
+* reference in, mirrored up to the master
+xmi iref iref vss vss sg13_hv_nmos w=6u l=0.9u ng=3 ; 100 uA reference, tail unit length
+xmu pu iref vss vss sg13_hv_nmos w=18u l=0.9u ng=9 ; 3 times iref, 300 uA
+xpu pu pu vdd vdd sg13_hv_pmos w=80u l=0.9u ng=8 ; PMOS turn-around diode
+xpm vm pu vdd vdd sg13_hv_pmos w=80u l=0.9u ng=8 ; 1:1 into the master
+xmm vm vm vss vss sg13_hv_nmos w=20u l=0.9u ng=10 ; master, 10 tail units of 30 uA, a stage tail is at most 1:3.9
+
+* bias filter
+xrf vm vb vss rppd w=0.5u l=20u b=9 ; about 100 kohm, filter corner near 1 MHz
+xcf vb vss cap_cmim w=30u l=30u ; about 1.4 pF
+cw_vm vm vss 3f ; wire estimate
+cw_vb vb vss 20f ; wire estimate, bias line to all four stages
+
+* Bypass the filter resistor while precharge is high. The switch needs
+* full 1.8 V gate levels because it passes the 0.9 V mirror gate.
+xlp precharge pc pcb vdd vss ring_shift
+xsn vm pc vb vss sg13_hv_nmos w=20u l=0.45u ng=4 ; precharge bypass, wide because both devices see little overdrive at the 1.1 V gate level
+xsp vm pcb vb vdd sg13_hv_pmos w=20u l=0.45u ng=4
+
+* band switches
+xl0 b0 s0 s0b vdd vss ring_shift
+xl1 b1 s1 s1b vdd vss ring_shift
+xl2 b2 s2 s2b vdd vss ring_shift
+xl3 b3 s3 s3b vdd vss ring_shift
+xw0 vb s0 s0b g0 vdd vss ring_gate
+xw1 vb s1 s1b g1 vdd vss ring_gate
+xw2 vb s2 s2b g2 vdd vss ring_gate
+xw3 vb s3 s3b g3 vdd vss ring_gate
+cw_g0 g0 vss 10f ; wire estimate, gate line to all four stages
+cw_g1 g1 vss 10f ; wire estimate
+cw_g2 g2 vss 10f ; wire estimate
+cw_g3 g3 vss 10f ; wire estimate
+
+* fine current mirrors, one PMOS turn-around per pin
+xpfm fine_main fine_main vdd vdd sg13_hv_pmos w=20u l=0.45u ng=4 ; wide so the pin sits high for the vtoi pair
+xpfm2 vfm fine_main vdd vdd sg13_hv_pmos w=20u l=0.45u ng=4 ; 1:1
+xnfm vfm vfm vss vss sg13_hv_nmos w=2u l=0.9u ; fine unit, mirrored 1:2 into each stage
+xpfl fine_latch fine_latch vdd vdd sg13_hv_pmos w=20u l=0.45u ng=4 ; as the main pin
+xpfl2 vfl fine_latch vdd vdd sg13_hv_pmos w=20u l=0.45u ng=4 ; 1:1
+xnfl vfl vfl vss vss sg13_hv_nmos w=2u l=0.9u ; fine unit
+cw_fm fine_main vss 5f ; wire estimate, pin
+cw_fl fine_latch vss 5f ; wire estimate, pin
+cw_vfm vfm vss 10f ; wire estimate, gate line to all four stages
+cw_vfl vfl vss 10f ; wire estimate
+.ends
+
+* ring stage
+.subckt ring_stage inp inn outp outn vb g0 g1 g2 g3 vfm vfl vdd vss
+
+* loads
+xrp vdd outp vss rppd w=2u l=2.84u ; 400 ohm, swing near 0.4 V in band 15 at the slow corner
+xrn vdd outn vss rppd w=2u l=2.84u
+xcp outp vss cap_cmim w=7.85u l=7.85u ; about 94 fF, two thirds of the node, centres the range over the corners
+xcn outn vss cap_cmim w=7.85u l=7.85u
+cw_op outp vss 6f ; wire estimate, to next stage and buffer
+cw_on outn vss 6f ; wire estimate
+
+* switching and latch pairs
+xq1 outn inp em vss npn13G2 Nx=1 ; one emitter, about 0.7 mA
+xq2 outp inn em vss npn13G2 Nx=1
+xq3 outn outp el vss npn13G2 Nx=1 ; latch, up to 0.6 mA
+xq4 outp outn el vss npn13G2 Nx=1
+cw_em em vss 2f ; wire estimate
+cw_el el vss 2f ; wire estimate
+
+* switching-pair tail
+xmm em vb vss vss sg13_hv_nmos w=42u l=0.9u ng=21 ; 21 units, 0.63 mA
+xmf em vfm vss vss sg13_hv_nmos w=4u l=0.9u ng=2 ; fine main, twice the pin current
+
+* latch tail, band slices in tail units
+xml0 el g0 vss vss sg13_hv_nmos w=2.44u l=0.9u ng=1 ; band LSB, 1.22 units sets the 4 to 6 % band step
+xml1 el g1 vss vss sg13_hv_nmos w=4.88u l=0.9u ng=2
+xml2 el g2 vss vss sg13_hv_nmos w=9.76u l=0.9u ng=4
+xml3 el g3 vss vss sg13_hv_nmos w=19.52u l=0.9u ng=8
+xmlf el vfl vss vss sg13_hv_nmos w=4u l=0.9u ng=2 ; fine latch, twice the pin current
+.ends
+
+* band slice gate switch
+.subckt ring_gate vb s sb g vdd vss
+xtn vb s g vss sg13_hv_nmos w=10u l=0.45u ng=2 ; wide, settles the slice gates in a few ns
+xtp vb sb g vdd sg13_hv_pmos w=10u l=0.45u ng=2
+xpd g sb vss vss sg13_hv_nmos w=2u l=0.45u ; holds the slices off
+.ends
+
+* CMOS to 1.8 V level shifter
+.subckt ring_shift in out outb vdd vss
+xmn nb in vss vss sg13_hv_nmos w=1u l=0.45u ; pulls down from a 1.14 V input
+xmp nb vss vdd vdd sg13_hv_pmos w=0.3u l=5u ; weak pull-up, a few uA while in is high
+xp1 out nb vdd vdd sg13_hv_pmos w=1u l=0.45u
+xn1 out nb vss vss sg13_hv_nmos w=0.5u l=0.45u
+xp2 outb out vdd vdd sg13_hv_pmos w=1u l=0.45u
+xn2 outb out vss vss sg13_hv_nmos w=0.5u l=0.45u
+cw_nb nb vss 1f ; wire estimate
+cw_out out vss 2f ; wire estimate
+cw_outb outb vss 2f ; wire estimate
+.ends
