@@ -5,7 +5,9 @@ PYTHON := $(PYTHON_ENV)/bin/python3
 export PATH := $(CURDIR)/$(PYTHON_ENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all env lock tuning test check clean
+.PHONY: all env lock lock-full tuning bench test check clean
+
+CORNER ?= tt
 
 all: env model
 
@@ -23,8 +25,16 @@ include model/model.mk
 lock: all
 	signoff sim signoff/smira.toml lock --corner tt
 
+# Settle the whole transistor loop at N = 20, about an hour
+lock-full: all
+	signoff sim signoff/smira.toml lock_full --corner tt --at ndiv=20
+
 tuning: all
-	signoff sim signoff/smira.toml tuning --corner tt
+	signoff sim signoff/smira.toml tuning --corner $(CORNER)
+
+# Run one block testbench, e.g. make bench BENCH=cp CORNER=slow
+bench: all
+	signoff sim signoff/smira.toml $(BENCH) --corner $(CORNER)
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -1,5 +1,4 @@
 * CML buffer bench
-.include /work/main/build/dev/header_tt.spice
 .include ../circuits/bias.spice
 .include ../circuits/cmlbuf.spice
 

@@ -1,7 +1,6 @@
 * Charge pump testbench
-.include /work/main/build/dev/header_tt.spice
-.include /work/main/circuits/cp.spice
-.include /work/main/circuits/lpf.spice
+.include ../circuits/cp.spice
+.include ../circuits/lpf.spice
 
 .param code=8
 .param up_on=0

@@ -19,19 +19,20 @@ from measure import MeasureError, crossings, cycle_counts, phase_error, read_raw
 import tuning  # noqa: E402
 
 # Preset band and pump trim for each corner and N until the calibration logic
-# exists. Bands are read off the tuning bench's table at that corner, and the
-# trim keeps I_cp x K_vco / N near its value at the loop filter's design point.
+# exists. The band is the one whose middle lies nearest N x 100 MHz in the
+# tuning bench's table at that corner, and the trim is the code nearest
+# I_cp = 886 uA MHz/V x N / K_vco, the loop gain the filter was designed for.
 PRESETS = {
-    "tt": {20: (12, 5), 21: (11, 6), 22: (10, 6), 23: (9, 7), 24: (8, 7)},
-    "slow": {20: (7, 7), 21: (6, 8), 22: (5, 8), 23: (4, 9), 24: (3, 9)},
-    "fast": {20: (15, 3), 21: (14, 4), 22: (13, 4), 23: (12, 5), 24: (11, 5)},
+    "tt": {20: (11, 6), 21: (10, 6), 22: (9, 7), 23: (8, 7), 24: (7, 7)},
+    "slow": {20: (5, 8), 21: (4, 9), 22: (3, 9), 23: (2, 10), 24: (1, 10)},
+    "fast": {20: (15, 4), 21: (14, 4), 22: (13, 4), 23: (13, 5), 24: (12, 5)},
 }
 
 REFERENCE = 100e6
 RELEASE = 20e-9
 INITIAL_ERROR = 0.75e-9
 SETTLE_TIME = 1.6e-6
-FULL_SETTLE_TIME = 1.0e-6
+FULL_SETTLE_TIME = 1.6e-6
 WINDOW = 10
 STEPS_PER_CYCLE = 50
 START_OFFSET = 60e-12
@@ -60,12 +61,10 @@ xpfd ref fb up upb dn dnb phase_ok vdd_cmos 0 pfd
 xcp up upb dn dnb trim0 trim1 trim2 trim3 en force_en force_sel0 force_sel1 vctrl vc1 vmid iref_cp vdd_cmos 0 cp
 xlpf vctrl vc1 0 lpf
 xbias iref_ring iref_buf iref_pre iref_cp iref_vtoi vdd 0 bias
-xvtoi vctrl vmid iref_vtoi fine_main fine_latch vdd_cmos 0 vtoi
 Rring iref_ring 0 5k
 Rbuf iref_buf 0 2.5k
 Rpre iref_pre 0 10k
-Rfine_main vdd fine_main 2k
-Rfine_latch vdd fine_latch 2k
+Rvtoi iref_vtoi 0 10k
 Cfb fb 0 15f
 
 .model ring_model smira_vco f0=%(f0)g kvco=%(kvco)g v0=%(v0)g ndiv=%(ndiv)d level=%(level)g phase0=%(phase0)g
@@ -101,8 +100,12 @@ Cp90 p90 0 30f
 Cp180 p180 0 30f
 Cp270 p270 0 30f
 
-* refbuf copy that times the reference path
-xrefcopy ref_in ref_copy vdd_cmos 0 refbuf
+* Time the reference path on a copy of it with its own supply, out of the power figure
+Vprobe_supply probe_supply 0 {vdd_cmos}
+Vprobe_source probe_source 0 pulse(0 {vdd_cmos} 5n 150p 150p 4.85n 10n)
+Rprobe probe_source probe_in 50
+Cprobe_pad probe_in 0 200f
+xrefcopy probe_in ref_copy probe_supply 0 refbuf
 Cref_copy ref_copy 0 15f
 
 * Guess the ring's balanced point, kick it to start, and preset the filter
@@ -114,7 +117,7 @@ Ikick xsmira.o0n 0 pwl(0 0 10p 0.5m 100p 0.5m 110p 0)
 .tran %(step)s %(stop)s 0 %(step)s
 .control
 run
-write %(raw)s v(ref_copy) v(ref_in) v(xsmira.ref) v(xsmira.fb) v(p0) v(p180) v(xsmira.vctrl) i(vvdd) i(vvdd_cmos)
+write %(raw)s v(ref_copy) v(xsmira.ref) v(xsmira.fb) v(p0) v(p180) v(xsmira.vctrl) i(vvdd) i(vvdd_cmos)
 .endc
 .end
 """
@@ -248,50 +251,71 @@ def judge_transistors(wave, options, window_start):
     }
 
 
+def probe(options, name, band, trim, vctrl):
+    """Ring frequency in the whole transistor deck, and the source time that would put a reference edge
+    on the divider's first edge at the detector, with the reference held off."""
+    stop = RELEASE + 15e-9
+    wave, cpu = run_transistors(options, name, band, trim, vctrl, 1.0, stop)
+    fb = crossings(wave.time, wave["v(xsmira.fb)"], options.vdd_cmos / 2, "rise")
+    fb = fb[fb > RELEASE]
+    if len(fb) == 0:
+        raise MeasureError(f"the divider gave no edge after reset in the {name} run")
+    ring = crossings(wave.time, wave["v(p0)"] - wave["v(p180)"], 0.0, "rise")
+    ring = ring[(ring > 5e-9) & (ring < fb[0])]
+    if len(ring) < 10:
+        raise MeasureError(f"the ring gave {len(ring)} cycles before the divider's first edge in the {name} run")
+    frequency = (len(ring) - 1) / (ring[-1] - ring[0])
+    reference = crossings(wave.time, wave["v(ref_copy)"], options.vdd_cmos / 2, "rise")
+    if len(reference) == 0:
+        raise MeasureError(f"the reference path copy gave no edge in the {name} run")
+    delay = reference[0] - 5.075e-9
+    return frequency, fb[0] - delay, cpu
+
+
 def two_runs(options, band, trim):
     """Settling on the fitted model, then ten reference cycles on transistors started in lock."""
+    # Fit the ring's gain in its own bench, and its frequency in place in the whole deck
     f0, kvco, vmid = fit_ring(options, band)
+    target = options.ndiv * REFERENCE
+    guess = vmid + (target - f0) / kvco
+    frequency, _, cpu = probe(options, "probe_fit", band, trim, guess)
+    f0 = frequency + kvco * (vmid - guess)
+    print(f"lock: ring in the whole deck runs at {frequency / 1e9:.4f} GHz at vctrl {guess:.4f} V, "
+          f"so f0 is {f0 / 1e9:.4f} GHz at vmid", flush=True)
+
     settled = settle(options, band, trim, f0, kvco, vmid)
     print(f"lock: settling run (behavioural ring and divider) took {settled['settle_cpu_s']:.0f} s of CPU", flush=True)
 
-    # Time the divider's first edge with the reference held off
-    vctrl = settled["vctrl_lock_v"]
-    probe_stop = RELEASE + (options.ndiv + 12) / (options.ndiv * REFERENCE)
-    probe, probe_cpu = run_transistors(options, "probe", band, trim, vctrl, 1.0, probe_stop)
-    level = options.vdd_cmos / 2
-    fb = crossings(probe.time, probe["v(xsmira.fb)"], level, "rise")
-    fb = fb[fb > RELEASE]
-    if len(fb) == 0:
-        raise MeasureError("the divider gave no edge after reset in the probe run")
-    ref_copy = crossings(probe.time, probe["v(ref_copy)"], level, "rise")
-    path_delay = 0.17e-9 if len(ref_copy) == 0 else 0.0
-
     # Ten reference cycles, the first edge a little ahead of the divider so that the pump must act
-    ref_delay = fb[0] - path_delay - START_OFFSET
+    vctrl = settled["vctrl_lock_v"]
+    _, first_edge, probe_cpu = probe(options, "probe_start", band, trim, vctrl)
+    ref_delay = first_edge - START_OFFSET
     stop = ref_delay + (WINDOW + 0.5) / REFERENCE
-    wave, cpu = run_transistors(options, "cycles", band, trim, vctrl, ref_delay, stop)
-    print(f"lock: ten-cycle transistor run took {cpu + probe_cpu:.0f} s of CPU", flush=True)
+    wave, cycles_cpu = run_transistors(options, "cycles", band, trim, vctrl, ref_delay, stop)
+    total = cpu + probe_cpu + cycles_cpu
+    print(f"lock: transistor runs took {total:.0f} s of CPU", flush=True)
     figures = judge_transistors(wave, options, ref_delay)
     figures |= settled
-    figures["transistor_cpu_s"] = cpu + probe_cpu
+    figures["transistor_cpu_s"] = total
     return figures
 
 
 def full_run(options, band, trim):
     """The whole transistor deck from a preset vctrl until it settles."""
     f0, kvco, vmid = fit_ring(options, band)
-    vctrl = vmid + (options.ndiv * REFERENCE - f0) / kvco
-    probe_stop = RELEASE + (options.ndiv + 12) / (options.ndiv * REFERENCE)
-    probe, probe_cpu = run_transistors(options, "probe", band, trim, vctrl, 1.0, probe_stop)
-    fb = crossings(probe.time, probe["v(xsmira.fb)"], options.vdd_cmos / 2, "rise")
-    fb = fb[fb > RELEASE]
-    ref_delay = fb[0] - INITIAL_ERROR
+    target = options.ndiv * REFERENCE
+    guess = vmid + (target - f0) / kvco
+    frequency, _, fit_cpu = probe(options, "probe_fit", band, trim, guess)
+    vctrl = guess + (target - frequency) / kvco
+    _, first_edge, probe_cpu = probe(options, "probe_start", band, trim, vctrl)
+    ref_delay = first_edge - INITIAL_ERROR
     wave, cpu = run_transistors(options, "full", band, trim, vctrl, ref_delay, ref_delay + FULL_SETTLE_TIME)
-    print(f"lock: whole transistor run took {cpu + probe_cpu:.0f} s of CPU", flush=True)
+    total = fit_cpu + probe_cpu + cpu
+    print(f"lock: whole transistor run took {cpu:.0f} s of CPU, {total:.0f} s with its probes", flush=True)
     figures = judge_transistors(wave, options, ref_delay)
     figures["initial_error_ps"] = figures.pop("transistor_initial_error_ps")
     figures["phase_error_ps"] = figures.pop("transistor_phase_error_ps")
-    figures["transistor_cpu_s"] = cpu + probe_cpu
+    figures["transistor_cpu_s"] = total
     return figures
 
 
@@ -303,7 +327,7 @@ def main():
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
-    parser.add_argument("--ndiv", type=int, default=os.environ.get("SIGNOFF_NDIV"))
+    parser.add_argument("--ndiv", type=lambda text: int(float(text)), default=os.environ.get("SIGNOFF_NDIV"))
     parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
     parser.add_argument("--vdd-cmos", type=float, default=os.environ.get("SIGNOFF_VDD_CMOS"))
     options = parser.parse_args()

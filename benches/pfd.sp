@@ -1,8 +1,7 @@
 * PFD testbench
-.include /work/main/build/dev/header_tt.spice
-.include /work/main/circuits/refbuf.spice
-.include /work/main/circuits/pfd.spice
-.include /work/main/circuits/cp.spice
+.include ../circuits/refbuf.spice
+.include ../circuits/pfd.spice
+.include ../circuits/cp.spice
 
 .param offset=0
 .param period=10n

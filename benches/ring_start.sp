@@ -1,11 +1,4 @@
 * Ring start-up from a supply ramp
-.lib cornerMOSlv.lib mos_tt
-.lib cornerMOShv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.lib cornerHBT.lib hbt_typ
-.temp 25
-.param vdd=1.8 vdd_cmos=1.2
 .include ../circuits/ring.spice
 .include ../circuits/vtoi.spice
 .include ../circuits/cmlbuf.spice

@@ -136,15 +136,3 @@ cw_out out vss 5f
 .nodeset v(q1)={vdd-0.35} v(q1b)={vdd} v(q2)={vdd-0.35} v(q2b)={vdd} v(q3)={vdd-0.35} v(q3b)={vdd}
 .ends prescaler
 
-* Dummy for the stage-3 buffer: the prescaler's clock input network with the
-* clock bases replaced by a cap_cmim of their capacitance, so that it draws no current.
-.subckt prescaler_load inp inn vdd vss
-xc_inp inp ck cap_cmim w=10u l=10u ; as the prescaler's coupling caps
-xc_inn inn ckb cap_cmim w=10u l=10u
-xc_basep ck vss cap_cmim w=5.2u l=5.2u ; about 40 fF, six clock bases
-xc_basen ckb vss cap_cmim w=5.2u l=5.2u
-xr_ckp vdd ck vss rppd w=0.5u l=19u ; 10 kohm bias path, as in the prescaler
-xr_ckn vdd ckb vss rppd w=0.5u l=19u
-cw_ck ck vss 8f ; wire estimate
-cw_ckb ckb vss 8f
-.ends prescaler_load

@@ -24,7 +24,7 @@ xbuf3 o3p o3n dummy_p dummy_n iref_buf vdd vss cmlbuf
 
 * divider
 xprescaler pre_p pre_n mc pre_out iref_pre vdd vdd_cmos vss prescaler
-xdummy dummy_p dummy_n vdd vss prescaler_load
+xdummy dummy_p dummy_n vdd vss smira_dummy
 xcounter pre_out s0 s1 s2 mc fb cal gate q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 rst_n vdd_cmos vss counter
 
 * wire estimates between blocks
@@ -63,3 +63,16 @@ cw_iref_pre iref_pre vss 20f
 cw_iref_cp iref_cp vss 20f
 cw_iref_vtoi iref_vtoi vss 20f
 .ends smira
+
+* Load on the stage-3 buffer: the prescaler's clock input network, with the
+* clock bases replaced by a cap_cmim of their capacitance so that it draws no current
+.subckt smira_dummy inp inn vdd vss
+xc_inp inp ck cap_cmim w=10u l=10u ; as the prescaler's coupling caps
+xc_inn inn ckb cap_cmim w=10u l=10u
+xc_basep ck vss cap_cmim w=5.2u l=5.2u ; about 40 fF, six clock bases
+xc_basen ckb vss cap_cmim w=5.2u l=5.2u
+xr_ckp vdd ck vss rppd w=0.5u l=19u ; 10 kohm bias path, as in the prescaler
+xr_ckn vdd ckb vss rppd w=0.5u l=19u
+cw_ck ck vss 8f ; wire estimate
+cw_ckb ckb vss 8f
+.ends smira_dummy

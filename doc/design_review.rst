@@ -1,0 +1,122 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the
+specification and the plan. Each finding below was worked as a concrete case
+and fixed in the plan. The last column names the test or run that covers it,
+and says plainly where that test does not exist yet.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The loop was designed for a 2 MHz open-loop crossover, but the
+       bandwidth row is the closed-loop -3 dB point, which lies 1.45 to 1.6
+       times higher (2.9 to 3.1 MHz), above the 2.6 MHz limit.
+     - serious
+     - Crossover set to 1.35 MHz, giving about 2.0 MHz closed loop at 64
+       degrees. The loop filter is recomputed from the measured ring gain.
+     - ``tests/test_loop.py`` checks the loop routine against a second-order
+       loop whose -3 dB point is known in closed form. The model bench's
+       bandwidth and phase_margin rows at every corner are not built yet
+       (listed in ``signoff/pending``).
+   * - R2
+     - The band search kept the last band that was still too fast, so vctrl
+       could end 0.2 V below vmid at the slow corner with N = 24, outside the
+       pump's compliance. Band 0 was never counted.
+     - serious
+     - The better of band c and c + 1 is kept, band 0 is counted when the
+       search ends there, and the pump holds vmid plus or minus 0.25 V at
+       1.14 V.
+     - The pump's compliance at the slow corner is run by ``benches/cp.sp``.
+       The logic bench cases near a band edge and below band 0 are not built
+       yet (listed).
+   * - R3
+     - vctrl (0.3 to 0.85 V) cannot drive a steering pair under a ring stage
+       whose emitters sit at 0.8 to 1.0 V, so K_vco collapses in the lower
+       half of the range.
+     - serious
+     - The vtoi cell turns vctrl against vmid into two currents in the 1.2 V
+       domain, mirrored by sg13_hv_nmos slices into each stage.
+     - The tuning bench at tt shows frequency monotonic in vctrl over vmid
+       plus or minus 0.25 V in every band. The same bench at slow and fast
+       runs in ``signoff run``. The crossing runs (slow and cold at 1.71 V)
+       are not run yet (listed).
+   * - R4
+     - A calibration that could not succeed never ended. With a still
+       divider or a loop that never acquired, lock, lol and cal_fail all
+       stayed low.
+     - serious
+     - Counts come from a ripple counter gated by a reference-domain timer,
+       a zero count means too slow, and a 2,000-cycle watchdog raises
+       cal_fail. Flip-flops reset asynchronously.
+     - Logic bench cases with a still ring, a ring whose range misses the
+       target and a loop that never reaches phase_ok, and the reset test,
+       are not built yet (listed).
+   * - R5
+     - The gain count was too coarse (12.6 to 18 counts) and linear trim
+       steps added 8%, so the bandwidth row was no longer safe.
+     - serious
+     - The prescaler output, held at /4 in cal mode, is counted by a 12-bit
+       TSPC ripple counter, and trim currents are spaced by 1.097.
+     - ``benches/divider.sp`` runs two successive gated counts on the
+       transistor prescaler and counter. The bandwidth rows and the logic
+       bench's trim case are not built yet (listed).
+   * - R6
+     - The supplies were named vcc and vdd in the plan but vdd and vdd_cmos
+       in the locked corners, so a bench could put 1.8 V on 1.2 V devices.
+     - minor
+     - Nets carry the names of their corner parameters.
+     - Every bench feeds vdd from ``{vdd}`` and vdd_cmos from
+       ``{vdd_cmos}``; the lock and tuning benches write them so, and the
+       lock bench's power figure is taken from those two sources.
+   * - R7
+     - The agreement deck was a second whole-transistor run at every corner,
+       and the ISF took one run per kick, about 40 minutes of CI.
+     - serious for the CI aim
+     - Agreement and power come from the lock bench's own transistor run,
+       and all kicks for one ring node go into one transient.
+     - The lock bench prints its transistor run's CPU time
+       (``transistor_cpu_s``), and the README records it with CI's total
+       time.
+
+Cases from the second review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - Calibrated at -40 C and warmed to 125 C, the fine range left after
+       half a band step is about 2% of frequency, too little for drift over
+       165 K and supply, so vctrl leaves the pump's range.
+     - serious
+     - The fine range over vmid plus or minus 0.25 V is sized to well over a
+       band step. At tt the smallest overlap of adjacent bands is reported
+       by the tuning bench.
+     - A bench that keeps codes chosen at one temperature extreme and checks
+       the other is not built yet (listed as ``drift_bench``).
+   * - S2
+     - The calibration counter had no clear, and the logic expected a fresh
+       count, so a counter that accumulates reads 333 where 148 is right and
+       the search ends in cal_fail.
+     - serious
+     - The counter runs on from reset, modulo 4096, and the logic subtracts
+       the reading before each gate from the one after.
+     - ``benches/divider.sp`` runs two successive gated counts on the
+       transistor prescaler and counter and checks both differences.

@@ -1,0 +1,85 @@
+#!/usr/bin/env python3
+"""Datasheet plots"""
+
+import argparse
+import csv
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure import crossings, phase_error, read_raw  # noqa: E402
+
+
+def tuning_plot(table, output, caption):
+    """Frequency against vctrl for every band."""
+    bands = {}
+    with open(table) as handle:
+        for row in csv.DictReader(handle):
+            bands.setdefault(int(row["band"]), []).append((float(row["vctrl"]), float(row["frequency_hz"])))
+    figure, axes = plt.subplots(figsize=(7, 4), dpi=100)
+    colours = plt.cm.viridis(np.linspace(0, 0.9, len(bands)))
+    for colour, (band, points) in zip(colours, sorted(bands.items())):
+        vctrl, frequency = np.array(points).T
+        axes.plot(vctrl, frequency / 1e9, marker=".", linewidth=1, color=colour, label=str(band))
+    for limit in (2.0, 2.4):
+        axes.axhline(limit, color="grey", linestyle="--", linewidth=0.8)
+    axes.set_xlabel("vctrl (V)")
+    axes.set_ylabel("frequency (GHz)")
+    axes.set_title(caption, fontsize=9)
+    axes.legend(title="band", fontsize=6, ncol=4, loc="upper left", bbox_to_anchor=(1.0, 1.0))
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(output)
+    print(f"plots: wrote {output}")
+
+
+def lock_plot(runs, output, caption):
+    """Phase error at each reference edge and vctrl of settling runs."""
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
+    for label, raw in runs:
+        wave = read_raw(raw)
+        level = float(np.max(wave["v(ref)"])) / 2
+        ref = crossings(wave.time, wave["v(ref)"], level, "rise")
+        fb = crossings(wave.time, wave["v(fb)"], level, "rise")
+        ref = ref[(ref > fb[0] - 5e-9) & (ref < fb[-1] + 5e-9)]
+        upper.plot(ref * 1e6, phase_error(ref, fb) * 1e12, marker=".", linewidth=1, label=label)
+        lower.plot(wave.time * 1e6, wave["v(vctrl)"], linewidth=1, label=label)
+    for limit in (-50, 50):
+        upper.axhline(limit, color="grey", linestyle="--", linewidth=0.8)
+    upper.set_ylabel("fb - ref (ps)")
+    upper.set_title(caption, fontsize=9)
+    upper.legend(fontsize=8)
+    upper.grid(alpha=0.3)
+    lower.set_xlabel("time (us)")
+    lower.set_ylabel("vctrl (V)")
+    lower.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(output)
+    print(f"plots: wrote {output}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--tuning", help="tuning.csv of a tuning bench run")
+    parser.add_argument("--tuning-caption", default="tuning bench")
+    parser.add_argument("--lock", nargs="*", default=[], help="LABEL=settle.raw of lock bench runs")
+    parser.add_argument("--lock-caption", default="lock bench, settling run")
+    parser.add_argument("--out", default=str(ROOT / "doc"))
+    options = parser.parse_args()
+    folder = Path(options.out)
+    if options.tuning:
+        tuning_plot(options.tuning, folder / "tuning.png", options.tuning_caption)
+    if options.lock:
+        lock_plot([item.split("=", 1) for item in options.lock], folder / "lock.png", options.lock_caption)
+
+
+if __name__ == "__main__":
+    main()

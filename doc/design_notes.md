@@ -1,0 +1,62 @@
+# Design notes
+
+Each entry is a design failure met while the blocks and benches were built, with its cause and its fix. Figures come from schematic runs at the corner named.
+
+## Whole loop
+
+- The whole transistor deck did not reach an operating point (gmin and source stepping failed, then the transient fallback failed). The ring and the CML latches have no unique balanced point. A `.nodeset` on the eight ring outputs at vdd - 0.12 V, together with the `.nodeset` lines inside bias and prescaler, lets it converge, and a 100 ps current kick starts the ring.
+- The whole transistor deck runs at about 3.3 s of CPU for each nanosecond at tt, with about 4 Newton iterations a time point, almost all of it in device evaluation. The counter's kit flip-flops and the pump's decoder, idle in lock, account for about half of the MOSFETs. Settling from a 0.6 ns phase error would take about 50 minutes, so the lock bench uses the two-run form.
+- The ring's frequency fitted in its own bench was 1.8% above its frequency in the whole deck at the same vctrl (2.16 GHz against 2.20 GHz at tt), because the top level adds wire estimates on the ring nodes and the pump makes vmid. The ten-cycle transistor run then drifted by 2 ns. The lock bench now measures the ring's frequency in the whole deck with the reference held off and fits the behavioural ring's offset to it, keeping only the gain from the ring bench.
+- The first settling run reached only 437 ps of initial error for a 0.6 ns setting, because the reference path adds the refbuf delay. The setting is now 0.75 ns, and the bench refuses to report when the measured initial error is under 0.5 ns.
+- The top level's dummy load for the stage-3 buffer was placed in the prescaler's file, and the sign-off netlist keeps only subcircuits that a listed cell uses, so the deck failed with an unknown subcircuit. The dummy now lives in the top level.
+
+## Ring and vtoi
+
+- Kit MOS widths: the first ring bias sized w per finger and put 1.5 V on the reference diode, because the kit's w is the total width across ng. Widths were rescaled.
+- Emitter load: hv tail slices at 4 um per unit put tens of fF on the latch emitters and cut the band range (1.68 instead of about 1.9). Halving the unit width gave 1.82.
+- Floating bench source: an unused current source left floating made ngspice 45 segfault in transient. The tuning bench adds it only where it is connected.
+- Operating point with buffers: it failed (gmin and source stepping) once cmlbuf was in the deck. A .nodeset on the eight ring outputs at vdd - 0.12 V fixes it.
+- Ring kick: a transient with uic from all-zero node voltages failed at the HBTs, and .ic sent the bias cell to NaN. The ring is kicked with a 100 ps current pulse from the bench.
+- Slow-corner top: the slow corner's top frequency (2.506 GHz) missed 2.52 GHz with the bias cell, though it passed with an ideal 100 uA, because iref falls at 125 C. The range was recentred with the load cap and the latch-slice weight.
+- Band-slice steering: taking current from the switching pair as latch slices turn on (half weight) evened the swing, but spread the band steps from 3.5% to 8.1% and cut the top overlap to 19%. The slices were put back on the latch alone, so swing rises with the band code (0.18 V single-ended in band 0 at slow, 0.47 V in band 15 at tt).
+- Mirror ratio: it crept to 1:4.3 when the latch slices grew. The master went from 9 to 10 units.
+- Slow switches: the 2 um precharge switch and 1 um band switches settled the bias line and slice gates in tens of ns, because their overdrive is small at a 1.1 V gate level. They are now 20 um and 10 um.
+- Band change with precharge low: switching band 0 to band 8 leaves the ring 4.9% slow at 60 ns and 0.6% at 360 ns, because turning a slice on takes charge from the filtered bias line (time constant about 170 ns). With precharge high it settles within 0.1% in 20 ns, so the sequencer must hold precharge high through search, choose and gain.
+
+## Bias, CML buffer and prescaler
+
+- bias: the VBE/R loop with an NMOS on the mirror gate oscillated (phase margin -138 degrees at 36 MHz, then relaxation against the start-up). An npn follower closing a local loop around q1 gives about 90 degrees.
+- bias: an NMOS follower with body effect put the sense node at 1.74 V, leaving the PMOS in triode. An npn follower and doubled PMOS widths give about 0.2 V on the follower's VCE.
+- bias: a switched start-up through a saturated HBT stopped transients (VBIC NaN), and with a zero-current state the operating point failed. An always-on 1 uA PMOS trickle into the core fixes both.
+- cmlbuf: a tail of 40u/1u could not reach 1 mA, so the error amplifier railed (replica 1.64 V against 1.46 V). The tail is now 100u/1u.
+- prescaler: a stacked clock pair at -40 C and 1.89 V has only vdd - 2 VBE (about 0.2 V) of tail headroom. The clock is now AC-coupled onto vdd - VBE.
+- prescaler: a balanced clock bias let the divider free-run at DC, so the operating point failed. ckb is now biased 30 mV low. A plain mc switch left a node floating, so the sink current is now steered to vdd while mc is low. The latch state is set by .nodeset.
+- prescaler: with mc gated at the third master and out inverted, the window boundary fell 0 to 250 ps after out rose, inside the counter's delay. Gating moved to the third slave and out is in phase with q1.
+- prescaler: the converter delays the rising edge of out 55 to 85 ps more than the falling one, so /5 duty was 35%. A skewed inverter chain brings it to 41%.
+- prescaler bench: edge thresholds fixed at 0.12/1.08 V made slow-corner edges read 100 ps. They are now measured at 10% and 90% of vdd_cmos.
+
+## Reference buffer, detector and pump
+
+- Kit MOS width: in the kit MOS subcircuits w is the total width, split by ng. The first pump was sized as if w were per finger and its currents came out far too low. Every w is now the total.
+- Flop output skew: Q of sg13g2_dfrbp_1 is one gate after Q_N, which gave 32 ps of up/upb skew. An always-on transmission gate in the Q_N path plus weak cross-coupled inverters bring it under 6 ps.
+- phase_ok at zero offset: sampling the pulse 0.7 ns after ref raced the 270 ps flop reset path, so phase_ok was low at zero offset. Three 350 ps delay cells fixed it.
+- ngspice step failure: "timestep too small" at a pulse breakpoint with a 4 ps step limit. A 5 ps limit runs.
+- Pump headroom: at 1.14 V and 125 C there is not room for both a saturated source and a saturated cascode plus a switch. The fix steers at the cascode source, runs the source in triode, and biases the cascodes from 1/20 replica stacks.
+- NMOS mirror mismatch: the NMOS source was so wide that its Vgs (0.18 V hot) dropped below Vds plus Vdsat. The diode-side cascode went into triode and mismatch reached 7.5%. A narrower source, a lower cascode bias and 2u-long devices fixed it.
+- DAC ratio: units in weak inversion gave +20% from drain-bias effects, and moderate-inversion units still left +6% at cold. A cascode on the DAC, gated from a stacked reference diode, brings every corner within 1.8%.
+- Leakage: junction leakage at 125 C of the wide PMOS cascode and the force switches was 27 nA. Narrowing them gives 9 nA at vmid (11.2 nA at vmid - 0.25 V, above the 10 nA aim).
+- Force settling: a 500-ohm-unit ladder with small switches took 408 ns for 60 pF. 250-ohm units and doubled tap switches give 254 ns at slow.
+
+## Behavioural model
+
+- Model phase offset: the expression was rejected with "Undefined parameter [pi]", because ngspice .param has no pi. Fixed by defining twopi as a parameter.
+- Model residual phase error: it sat near 1 ps, drifted, and moved when an unrelated resistor was removed. The PFD latch and edge-detector capacitors hold less charge than ngspice's default chgtol (1e-14 C), so time-step control ignored their edges. Fixed with chgtol=1e-18.
+- Model crash on a cycle slip: with a swapped pump, the phase-error pairing raised an error and the model script stopped with a traceback. It now reports the divider frequency, says that the loop did not lock, and exits 1.
+
+## Counter
+
+- mc delay at the slow corner: with the first TSPC sizing, clk to mc was 205 ps into the prescaler's 10 um hv modulus-switch gate, over the 200 ps aim, because that gate is much larger than a logic input. The mc flip-flop now has twice the stage-two and stage-three devices and a 4u/2u output inverter, giving 178 to 188 ps at slow. The state flip-flops keep the small sizing to hold the clk load near 30 fF.
+- Divider bench operating point: with ideal 50 uA iref sources, gmin and source stepping both failed in the prescaler's latches. A .nodeset of one valid latch state fixes it.
+- Static ripple counter: the q bits must hold while the gated clock is stopped, for hundreds of ns at 125 C, and TSPC nodes are dynamic. The ripple counter, its synchroniser and the fb flip-flop are therefore static kit flip-flops, and only the 600 MHz state and mc flip-flops are TSPC.
+- ngspice .control blocks: .param values are not vectors there, and $&(expression) is not evaluated. Every figure is computed with let first and then echoed.
+- Raw files: writing the raw file of the 360 ns divider run gave 740 MB. The block benches print figures and write no raw file.
