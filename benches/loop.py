@@ -23,9 +23,9 @@ import tuning  # noqa: E402
 # tuning bench's table at that corner, and the trim is the code nearest
 # I_cp = 886 uA MHz/V x N / K_vco, the loop gain the filter was designed for.
 PRESETS = {
-    "tt": {20: (11, 6), 21: (10, 6), 22: (9, 7), 23: (8, 7), 24: (7, 7)},
-    "slow": {20: (5, 8), 21: (4, 9), 22: (3, 9), 23: (2, 10), 24: (1, 10)},
-    "fast": {20: (15, 4), 21: (14, 4), 22: (13, 4), 23: (13, 5), 24: (12, 5)},
+    "tt": {20: (10, 6), 21: (9, 7), 22: (8, 7), 23: (7, 7), 24: (6, 7)},
+    "slow": {20: (5, 9), 21: (4, 9), 22: (2, 9), 23: (1, 10), 24: (0, 10)},
+    "fast": {20: (14, 4), 21: (13, 4), 22: (13, 5), 23: (12, 5), 24: (11, 5)},
 }
 
 REFERENCE = 100e6
@@ -35,7 +35,7 @@ SETTLE_TIME = 1.6e-6
 FULL_SETTLE_TIME = 1.6e-6
 WINDOW = 10
 STEPS_PER_CYCLE = 50
-START_OFFSET = 60e-12
+START_OFFSET = 150e-12
 OSDI = ROOT / "build" / "model" / "vco.osdi"
 
 SUPPLIES = """* supplies
@@ -100,14 +100,6 @@ Cp90 p90 0 30f
 Cp180 p180 0 30f
 Cp270 p270 0 30f
 
-* Time the reference path on a copy of it with its own supply, out of the power figure
-Vprobe_supply probe_supply 0 {vdd_cmos}
-Vprobe_source probe_source 0 pulse(0 {vdd_cmos} 5n 150p 150p 4.85n 10n)
-Rprobe probe_source probe_in 50
-Cprobe_pad probe_in 0 200f
-xrefcopy probe_in ref_copy probe_supply 0 refbuf
-Cref_copy ref_copy 0 15f
-
 * Guess the ring's balanced point, kick it to start, and preset the filter
 .nodeset %(nodeset)s
 Ikick xsmira.o0n 0 pwl(0 0 10p 0.5m 100p 0.5m 110p 0)
@@ -117,7 +109,7 @@ Ikick xsmira.o0n 0 pwl(0 0 10p 0.5m 100p 0.5m 110p 0)
 .tran %(step)s %(stop)s 0 %(step)s
 .control
 run
-write %(raw)s v(ref_copy) v(xsmira.ref) v(xsmira.fb) v(p0) v(p180) v(xsmira.vctrl) i(vvdd) i(vvdd_cmos)
+write %(raw)s v(xsmira.ref) v(xsmira.fb) v(p0) v(p180) v(xsmira.vctrl) i(vvdd) i(vvdd_cmos)
 .endc
 .end
 """
@@ -231,10 +223,12 @@ def judge_transistors(wave, options, window_start):
     counts = cycle_counts(ring, fb[-(WINDOW + 1):])
     count_errors = int(np.sum(counts != options.ndiv))
 
-    # The first correction must move vctrl the way that shrinks the error
+    # The first correction must move vctrl the way that shrinks the error. The pump kicks vctrl
+    # after every reset and the filter spreads that charge over the cycle, so vctrl is compared
+    # just before the first and the second reference edges.
     vctrl = wave["v(xsmira.vctrl)"]
     before = np.interp(ref[0] - 1e-9, wave.time, vctrl)
-    after = np.interp(ref[0] + 5e-9, wave.time, vctrl)
+    after = np.interp(ref[1] - 1e-9, wave.time, vctrl)
     wrong_sign = int(np.sign(after - before) != np.sign(errors[0]))
 
     # Power from both supplies over the last ten reference cycles
@@ -252,37 +246,49 @@ def judge_transistors(wave, options, window_start):
 
 
 def probe(options, name, band, trim, vctrl):
-    """Ring frequency in the whole transistor deck, and the source time that would put a reference edge
-    on the divider's first edge at the detector, with the reference held off."""
-    stop = RELEASE + 15e-9
-    wave, cpu = run_transistors(options, name, band, trim, vctrl, 1.0, stop)
-    fb = crossings(wave.time, wave["v(xsmira.fb)"], options.vdd_cmos / 2, "rise")
+    """Ring frequency in the whole transistor deck before the divider's first edge, and the source
+    time that puts a reference edge on that divider edge at the detector. A single late reference
+    edge, after the divider's first edge, times the reference path."""
+    late = RELEASE + 12e-9
+    wave, cpu = run_transistors(options, name, band, trim, vctrl, late, late + 2e-9)
+    level = options.vdd_cmos / 2
+    fb = crossings(wave.time, wave["v(xsmira.fb)"], level, "rise")
     fb = fb[fb > RELEASE]
-    if len(fb) == 0:
-        raise MeasureError(f"the divider gave no edge after reset in the {name} run")
+    if len(fb) == 0 or fb[0] > late:
+        raise MeasureError(f"the divider gave no edge between reset release and {late * 1e9:.0f} ns in the {name} run")
     ring = crossings(wave.time, wave["v(p0)"] - wave["v(p180)"], 0.0, "rise")
     ring = ring[(ring > 5e-9) & (ring < fb[0])]
     if len(ring) < 10:
         raise MeasureError(f"the ring gave {len(ring)} cycles before the divider's first edge in the {name} run")
     frequency = (len(ring) - 1) / (ring[-1] - ring[0])
-    reference = crossings(wave.time, wave["v(ref_copy)"], options.vdd_cmos / 2, "rise")
+    reference = crossings(wave.time, wave["v(xsmira.ref)"], level, "rise")
+    reference = reference[reference > late]
     if len(reference) == 0:
-        raise MeasureError(f"the reference path copy gave no edge in the {name} run")
-    delay = reference[0] - 5.075e-9
+        raise MeasureError(f"the late reference edge did not reach the detector in the {name} run")
+    delay = reference[0] - (late + 75e-12)
     return frequency, fb[0] - delay, cpu
+
+
+def fit_in_place(options, band, trim):
+    """Ring frequency against vctrl in the whole deck, from two probes either side of the target."""
+    f0, kvco, vmid = fit_ring(options, band)
+    target = options.ndiv * REFERENCE
+    first = vmid + (target - f0) / kvco
+    frequency_first, _, cpu_first = probe(options, "probe_fit", band, trim, first)
+    second = first + (target - frequency_first) / kvco
+    frequency_second, _, cpu_second = probe(options, "probe_check", band, trim, second)
+    if abs(second - first) > 5e-3:
+        kvco = (frequency_second - frequency_first) / (second - first)
+    f0 = frequency_second + kvco * (vmid - second)
+    print(f"lock: ring in the whole deck runs at {frequency_first / 1e9:.4f} GHz at vctrl {first:.4f} V and "
+          f"{frequency_second / 1e9:.4f} GHz at {second:.4f} V, so f0 is {f0 / 1e9:.4f} GHz at vmid and "
+          f"K_vco {kvco / 1e6:.0f} MHz/V", flush=True)
+    return f0, kvco, vmid, cpu_first + cpu_second
 
 
 def two_runs(options, band, trim):
     """Settling on the fitted model, then ten reference cycles on transistors started in lock."""
-    # Fit the ring's gain in its own bench, and its frequency in place in the whole deck
-    f0, kvco, vmid = fit_ring(options, band)
-    target = options.ndiv * REFERENCE
-    guess = vmid + (target - f0) / kvco
-    frequency, _, cpu = probe(options, "probe_fit", band, trim, guess)
-    f0 = frequency + kvco * (vmid - guess)
-    print(f"lock: ring in the whole deck runs at {frequency / 1e9:.4f} GHz at vctrl {guess:.4f} V, "
-          f"so f0 is {f0 / 1e9:.4f} GHz at vmid", flush=True)
-
+    f0, kvco, vmid, fit_cpu = fit_in_place(options, band, trim)
     settled = settle(options, band, trim, f0, kvco, vmid)
     print(f"lock: settling run (behavioural ring and divider) took {settled['settle_cpu_s']:.0f} s of CPU", flush=True)
 
@@ -292,7 +298,7 @@ def two_runs(options, band, trim):
     ref_delay = first_edge - START_OFFSET
     stop = ref_delay + (WINDOW + 0.5) / REFERENCE
     wave, cycles_cpu = run_transistors(options, "cycles", band, trim, vctrl, ref_delay, stop)
-    total = cpu + probe_cpu + cycles_cpu
+    total = fit_cpu + probe_cpu + cycles_cpu
     print(f"lock: transistor runs took {total:.0f} s of CPU", flush=True)
     figures = judge_transistors(wave, options, ref_delay)
     figures |= settled
@@ -302,11 +308,8 @@ def two_runs(options, band, trim):
 
 def full_run(options, band, trim):
     """The whole transistor deck from a preset vctrl until it settles."""
-    f0, kvco, vmid = fit_ring(options, band)
-    target = options.ndiv * REFERENCE
-    guess = vmid + (target - f0) / kvco
-    frequency, _, fit_cpu = probe(options, "probe_fit", band, trim, guess)
-    vctrl = guess + (target - frequency) / kvco
+    f0, kvco, vmid, fit_cpu = fit_in_place(options, band, trim)
+    vctrl = vmid + (options.ndiv * REFERENCE - f0) / kvco
     _, first_edge, probe_cpu = probe(options, "probe_start", band, trim, vctrl)
     ref_delay = first_edge - INITIAL_ERROR
     wave, cpu = run_transistors(options, "full", band, trim, vctrl, ref_delay, ref_delay + FULL_SETTLE_TIME)

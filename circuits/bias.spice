@@ -2,9 +2,11 @@
 .subckt bias iref_ring iref_buf iref_pre iref_cp iref_vtoi vdd vss
 
 * core, I = VBE(q1)/r1, 50 uA at tt
-xq1 sense base vss vss npn13G2 Nx=1 ; one emitter, its VBE sets the reference
+* Self-heating is off in the two core HBTs: at 50 uA it is negligible, and its thermal node
+* diverged (NaN) in the operating point of the whole loop at the slow and fast corners.
+xq1 sense base vss vss npn13G2 Nx=1 selft=0 ; one emitter, its VBE sets the reference
 xr1 base vss vss rppd w=1u l=59u ; 15 kohm, 50 uA at VBE 0.75 V
-xq2 gate sense base vss npn13G2 Nx=1 ; follower, closes the local loop around q1
+xq2 gate sense base vss npn13G2 Nx=1 selft=0 ; follower, closes the local loop around q1
 xp3 sense gate vdd vdd sg13_hv_pmos w=80u l=1u ng=4 ; 50 uA into q1
 xp4 gate gate vdd vdd sg13_hv_pmos w=80u l=1u ng=4 ; mirror master, 50 uA
 

@@ -61,8 +61,8 @@ xrp vdd outp vss rppd w=2u l=2.84u ; 400 ohm, swing near 0.4 V in band 15 at the
 xrn vdd outn vss rppd w=2u l=2.84u
 xcp outp vss cap_cmim w=7.85u l=7.85u ; about 94 fF, two thirds of the node, centres the range over the corners
 xcn outn vss cap_cmim w=7.85u l=7.85u
-cw_op outp vss 6f ; wire estimate, to next stage and buffer
-cw_on outn vss 6f ; wire estimate
+cw_op outp vss 10f ; wire estimate, to next stage and buffer, top-level route included
+cw_on outn vss 10f ; wire estimate
 
 * switching and latch pairs
 xq1 outn inp em vss npn13G2 Nx=1 ; one emitter, about 0.7 mA

@@ -39,14 +39,6 @@ cw_vc1 vc1 vss 10f
 cw_vmid vmid vss 10f
 cw_fine_main fine_main vss 15f ; vtoi to ring mirrors
 cw_fine_latch fine_latch vss 15f
-cw_o0p o0p vss 4f ; stage to next stage and buffer
-cw_o0n o0n vss 4f
-cw_o1p o1p vss 4f
-cw_o1n o1n vss 4f
-cw_o2p o2p vss 4f
-cw_o2n o2n vss 4f
-cw_o3p o3p vss 4f
-cw_o3n o3n vss 4f
 cw_p0 p0 vss 10f ; buffer to output pin
 cw_p90 p90 vss 10f
 cw_p180 p180 vss 10f

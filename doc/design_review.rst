@@ -106,11 +106,15 @@ Cases from the second review
        half a band step is about 2% of frequency, too little for drift over
        165 K and supply, so vctrl leaves the pump's range.
      - serious
-     - The fine range over vmid plus or minus 0.25 V is sized to well over a
-       band step. At tt the smallest overlap of adjacent bands is reported
-       by the tuning bench.
-     - A bench that keeps codes chosen at one temperature extreme and checks
-       the other is not built yet (listed as ``drift_bench``).
+     - None yet. The case holds for this design and is worse than the plan
+       thought: at the slow process corner and 1.71 V, the top of the range
+       falls from 2.988 GHz at -40 C to 2.593 GHz at 125 C (15%), because the
+       VBE/R bias current falls hot, while one band spans about 10% over
+       vmid plus or minus 0.25 V. The bias or the tuning law must be made to
+       hold frequency over temperature, or the logic must recalibrate.
+     - Ring corner runs with the temperature swapped (schematic, bands 0
+       and 15). The bench that keeps codes chosen at one temperature extreme
+       and checks the other is not built yet (listed as ``drift_bench``).
    * - S2
      - The calibration counter had no clear, and the logic expected a fresh
        count, so a counter that accumulates reads 333 where 148 is right and

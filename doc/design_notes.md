@@ -6,7 +6,7 @@ Each entry is a design failure met while the blocks and benches were built, with
 
 - The whole transistor deck did not reach an operating point (gmin and source stepping failed, then the transient fallback failed). The ring and the CML latches have no unique balanced point. A `.nodeset` on the eight ring outputs at vdd - 0.12 V, together with the `.nodeset` lines inside bias and prescaler, lets it converge, and a 100 ps current kick starts the ring.
 - The whole transistor deck runs at about 3.3 s of CPU for each nanosecond at tt, with about 4 Newton iterations a time point, almost all of it in device evaluation. The counter's kit flip-flops and the pump's decoder, idle in lock, account for about half of the MOSFETs. Settling from a 0.6 ns phase error would take about 50 minutes, so the lock bench uses the two-run form.
-- The ring's frequency fitted in its own bench was 1.8% above its frequency in the whole deck at the same vctrl (2.16 GHz against 2.20 GHz at tt), because the top level adds wire estimates on the ring nodes and the pump makes vmid. The ten-cycle transistor run then drifted by 2 ns. The lock bench now measures the ring's frequency in the whole deck with the reference held off and fits the behavioural ring's offset to it, keeping only the gain from the ring bench.
+- The ring ran about 3% slower in the whole deck than in the tuning bench at the same vctrl (1.938 against 2.000 GHz in band 11 at tt), because the top level added a 4 fF wire estimate on every ring node that the tuning bench did not have. The ten-cycle transistor run, started at the vctrl fitted in the tuning bench, drifted by 2 ns. The route from each ring node to its buffer is now part of the ring cell's own estimate (10 fF), so both decks see it, and the lock bench measures the ring's frequency in the whole deck with the reference held off and takes only the gain from the ring bench.
 - The first settling run reached only 437 ps of initial error for a 0.6 ns setting, because the reference path adds the refbuf delay. The setting is now 0.75 ns, and the bench refuses to report when the measured initial error is under 0.5 ns.
 - The top level's dummy load for the stage-3 buffer was placed in the prescaler's file, and the sign-off netlist keeps only subcircuits that a listed cell uses, so the deck failed with an unknown subcircuit. The dummy now lives in the top level.
 

@@ -1,0 +1,58 @@
+# Smira datasheet
+
+Smira is an integer-N charge-pump PLL for IHP SG13G2 that multiplies a 100 MHz reference by N = 20 to 24 and drives four quadrature CML phases at 2.0 to 2.4 GHz. Its oscillator is a four-stage differential HBT ring tuned by the latch share of each stage's tail current.
+
+Every figure below is from schematic simulation with estimated wire loads, at the run named beside it. Nothing is drawn yet, so no figure comes from an extraction, and the area is not stated. Figures that the specification asks for and that are not yet measured are listed in `signoff/pending`.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| ref_in | in | 100 MHz reference, from a 50 ohm source |
+| rst_n | in | reset of the divider, active low |
+| b0..b3 | in | band code, 0 is the fastest band |
+| trim0..trim3 | in | pump current code k, I_cp = 25 uA x 1.097^k |
+| en | in | pump on |
+| force_en, force_sel0, force_sel1 | in | hold vctrl at vmid (00), vmid - 0.2 V (01) or vmid + 0.2 V (10) |
+| precharge | in | bypass the ring's bias filter resistor |
+| cal, gate | in | count mode of the divider, and its count window |
+| s0..s2 | in | swallow count S = N - 20 |
+| p0, p90, p180, p270 | out | CML phases, each into 30 fF |
+| phase_ok | out | low in a reference cycle with an up or dn pulse wider than the lock window |
+| q0..q11 | out | calibration count, modulo 4096, never cleared but by rst_n |
+| vdd, vdd_cmos, vss | supply | 1.8 V HBT supply, 1.2 V CMOS supply, ground |
+
+The band, trim, pump and count controls are driven by the calibration logic, which is not built yet. All control inputs are 1.2 V CMOS levels.
+
+## Operating conditions
+
+| Corner | Process | vdd | vdd_cmos | Temperature |
+|---|---|---|---|---|
+| tt | typical | 1.8 V | 1.2 V | 25 C |
+| slow | ss, resistors, capacitors and HBTs worst case | 1.71 V | 1.14 V | 125 C |
+| fast | ff, resistors, capacitors and HBTs best case | 1.89 V | 1.26 V | -40 C |
+
+## Figures
+
+RESULTS
+
+## Blocks
+
+| Block | Supply | Figures at tt (block testbench) |
+|---|---|---|
+| refbuf | vdd_cmos | two kit inverters, 45/39 ps edges into 20 fF, 100 ps delay |
+| pfd | vdd_cmos | kit flip-flops with a delayed reset, 426 ps minimum pulse, no dead zone at 0, 10 and 50 ps offsets, lock window 0.77 to 0.87 ns of pulse width |
+| cp | vdd_cmos | 25 to 100 uA in 16 codes within 1.3% of 25 uA x 1.097^k, up/dn mismatch 1.7% at most, held within 2.5% over vmid plus or minus 0.25 V at 1.14 V |
+| lpf | none | R1 10 kohm (rppd), C1 58.9 pF and C2 2.5 pF (cap_cmim) |
+| vtoi | vdd_cmos | rppd-degenerated pair, about 48 uA/V into each fine pin |
+| bias | vdd | VBE/R reference, 100.8 uA into the ring, 77 uA at slow and 123 uA at fast |
+| ring | vdd | 16 bands, 1.51 to 3.46 GHz, 4.3 to 5.9% apart |
+| cmlbuf | vdd | 0.34 V single-ended swing into 30 fF at 2.4 GHz, 50.1% duty, 1.09 mA |
+| prescaler | vdd, vdd_cmos | divides by 4 and 5 from 1.5 to 3.2 GHz at every corner, 4.4 mW |
+| counter | vdd_cmos | pulse-swallow program and swallow counts, 12-bit calibration counter, 61 uW at 600 MHz |
+
+![Tuning curves](tuning.png)
+
+![Lock transient](lock.png)
+
+The plots are made by `doc/plots.py` from the runs named in their captions.
