@@ -105,7 +105,7 @@ Cp270 p270 0 30f
 Ikick xsmira.o0n 0 pwl(0 0 10p 0.5m 100p 0.5m 110p 0)
 .ic v(xsmira.vctrl)=%(vctrl)g v(xsmira.vc1)=%(vctrl)g
 
-.options method=trap klu
+.options method=trap
 .tran %(step)s %(stop)s 0 %(step)s
 .control
 run
