@@ -71,7 +71,7 @@ Cfb fb 0 15f
 Nring vctrl ring_p ring_n fb phase ring_model
 
 .ic v(phase)=0 v(vctrl)=%(vctrl)g v(vc1)=%(vctrl)g
-.options method=trap chgtol=1e-18
+.options method=trap chgtol=1e-18 noopiter
 .tran 10p %(stop)s 0 50p
 .control
 pre_osdi %(osdi)s
@@ -105,7 +105,7 @@ Cp270 p270 0 30f
 Ikick xsmira.o0n 0 pwl(0 0 10p 0.5m 100p 0.5m 110p 0)
 .ic v(xsmira.vctrl)=%(vctrl)g v(xsmira.vc1)=%(vctrl)g
 
-.options method=trap
+.options method=trap noopiter
 .tran %(step)s %(stop)s 0 %(step)s
 .control
 run

@@ -35,6 +35,8 @@ cw_base base vss 2f
 cw_gate gate vss 2f
 cw_gate_out gate_out vss 10f ; runs to five output mirrors
 
-* start the core near its operating point
-.nodeset v(gate)={vdd-0.85} v(gate_out)={vdd-0.85} v(base)=0.75
+* Start the core near its operating point. The guess follows vdd because VBE rises
+* with it across the corners (cold at 1.89 V, hot at 1.71 V). Without sense in it, the
+* operating point of the whole loop failed at the slow and fast corners.
+.nodeset v(base)={0.77+0.95*(vdd-1.8)} v(sense)={1.55+1.9*(vdd-1.8)} v(gate)={vdd-0.83} v(gate_out)={vdd-0.83}
 .ends bias

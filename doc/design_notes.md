@@ -8,7 +8,7 @@ Each entry is a design failure met while the blocks and benches were built, with
 - The whole transistor deck runs at about 3.3 s of CPU for each nanosecond at tt, with about 4 Newton iterations a time point, almost all of it in device evaluation. The counter's kit flip-flops and the pump's decoder, idle in lock, account for about half of the MOSFETs. Settling from a 0.6 ns phase error would take about 50 minutes, so the lock bench uses the two-run form.
 - The ring ran about 3% slower in the whole deck than in the tuning bench at the same vctrl (1.938 against 2.000 GHz in band 11 at tt), because the top level added a 4 fF wire estimate on every ring node that the tuning bench did not have. The ten-cycle transistor run, started at the vctrl fitted in the tuning bench, drifted by 2 ns. The route from each ring node to its buffer is now part of the ring cell's own estimate (10 fF), so both decks see it, and the lock bench measures the ring's frequency in the whole deck with the reference held off and takes only the gain from the ring bench.
 - The first settling run reached only 437 ps of initial error for a 0.6 ns setting, because the reference path adds the refbuf delay. The setting is now 0.75 ns, and the bench refuses to report when the measured initial error is under 0.5 ns.
-- The operating point of the whole loop failed at the slow and fast corners with "the temperature limiting function received NaN" at the bias cell's core HBT, followed by a failed transient fallback. The self-heating node of the two 50 uA core HBTs diverged during gmin stepping. Self-heating is now off in those two devices (selft=0), where it is negligible, and the operating point converges at both corners.
+- The operating point of the whole loop failed at the slow and fast corners with "the temperature limiting function received NaN" at the bias cell's core HBT, followed by a failed transient fallback. The self-heating node of the two 50 uA core HBTs diverged during gmin stepping. Self-heating is now off in those two devices (selft=0), where it is negligible. The operating point then still failed at the fast corner and in some bands at the slow corner. The bias cell's .nodeset now holds all four core nodes with a guess that follows vdd across the corners, and the transistor decks use noopiter, which goes straight to gmin stepping. With both, the operating point converges at tt, slow and fast for N = 20 and 24. KLU, which was about 15% faster, gave NaN in the operating point at the fast corner and is not used.
 - The first ten-cycle transistor run reported the wrong sign for the first correction. vctrl was read 5 ns after the first reference edge, but the pump kicks vctrl by about 4 mV after every reset (charge on C2 that the filter spreads over the cycle, also seen at lock in the settling run), and that kick swamped the 18 ps error. The bench now starts 150 ps off lock and compares vctrl just before the first and the second reference edges. The kick itself feeds the reference spur and is not yet measured (the spur bench is pending).
 - The top level's dummy load for the stage-3 buffer was placed in the prescaler's file, and the sign-off netlist keeps only subcircuits that a listed cell uses, so the deck failed with an unknown subcircuit. The dummy now lives in the top level.
 
