@@ -21,34 +21,7 @@ SKIP = 2e-9
 MAXSTEP = 5e-12
 MIN_SWING = 0.1
 
-# Stand-in for the buffer while circuits/cmlbuf.spice is missing: an npn
-# pair with a 0.5 mA tail and 600 ohm loads.
-STANDIN_BUFFER = """
-.subckt tuning_standin inp inn vdd vss
-xq1 c1 inp e vss npn13G2 Nx=1
-xq2 c2 inn e vss npn13G2 Nx=1
-xr1 vdd c1 vss rppd w=1u l=2u
-xr2 vdd c2 vss rppd w=1u l=2u
-itail e vss 0.5m
-.ends
-"""
-
-# Prescaler input stand-in on the buffer outputs: 150 fF coupling caps into
-# the bases of three clock pairs, biased one VBE below vdd through 10 kohm.
-PRESCALER_LOAD = """
-.subckt tuning_preload inp inn vdd vss
-xcp inp ckp cap_cmim w=10u l=10u
-xcn inn ckn cap_cmim w=10u l=10u
-vbias vdd ckbias 0.85
-xrp ckbias ckp vss rppd w=0.5u l=19u
-xrn ckbias ckn vss rppd w=0.5u l=19u
-xq1 c1 ckp e vss npn13G2 Nx=3
-xq2 c2 ckn e vss npn13G2 Nx=3
-xr1 vdd c1 vss rppd w=2u l=2.9u
-xr2 vdd c2 vss rppd w=2u l=2.9u
-itail e vss 0.9m
-.ends
-"""
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def parse_args():
@@ -77,6 +50,7 @@ def deck_text(header, netlist, band, raw_stem, cells):
     lines = [f"* tuning band {band}",
              f".include {header}",
              f".include {netlist}",
+             f".include {ROOT / 'circuits' / 'smira.spice'}",
              ".param offset=0",
              "",
              "Vvdd vdd 0 {vdd}",
@@ -88,36 +62,22 @@ def deck_text(header, netlist, band, raw_stem, cells):
         lines.append(f"Vb{k} b{k} 0 {{{bit}*vdd_cmos}}")
     lines.append("")
 
-    # bias from the bias cell where it exists
-    if cells["bias"]:
-        lines += ["xbias iref_ring iref_buf iref_pre iref_cp iref_vtoi vdd 0 bias",
-                  "Rpre iref_pre 0 5k",
-                  "Rcp iref_cp 0 10k"]
-        if not cells["cmlbuf"]:
-            lines.append("Rbuf iref_buf 0 2k")
-    else:
-        lines += ["Iring vdd iref_ring 100u",
-                  "Ivtoi vdd iref_vtoi 50u"]
-        if cells["cmlbuf"]:
-            lines.append("Ibuf vdd iref_buf 200u")
-
-    lines += ["xvtoi vctrl vmid iref_vtoi fine_main fine_latch vdd_cmos 0 vtoi",
+    # bias cell, vtoi and ring
+    lines += ["xbias iref_ring iref_buf iref_pre iref_cp iref_vtoi vdd 0 bias",
+              "Rpre iref_pre 0 5k",
+              "Rcp iref_cp 0 10k",
+              "xvtoi vctrl vmid iref_vtoi fine_main fine_latch vdd_cmos 0 vtoi",
               "xring o0p o0n o1p o1n o2p o2n o3p o3n fine_main fine_latch "
               "b0 b1 b2 b3 precharge iref_ring vdd 0 ring"]
 
-    # one buffer on every stage
-    if cells["cmlbuf"]:
-        lines.append(PRESCALER_LOAD)
-        for k in range(4):
-            lines.append(f"xbuf{k} o{k}p o{k}n q{k}p q{k}n iref_buf vdd 0 cmlbuf")
-        for k in (0, 2):
-            lines += [f"Cload{k}p q{k}p 0 30f", f"Cload{k}n q{k}n 0 30f"]
-        for k in (1, 3):
-            lines.append(f"xpre{k} q{k}p q{k}n vdd 0 tuning_preload")
-    else:
-        lines.append(STANDIN_BUFFER)
-        for k in range(4):
-            lines.append(f"xbuf{k} o{k}p o{k}n vdd 0 tuning_standin")
+    # One buffer on every stage, loaded as in the top level. Stages 1 and 3
+    # both drive the top level's prescaler-input dummy.
+    for k in range(4):
+        lines.append(f"xbuf{k} o{k}p o{k}n q{k}p q{k}n iref_buf vdd 0 cmlbuf")
+    for k in (0, 2):
+        lines += [f"Cload{k}p q{k}p 0 40f", f"Cload{k}n q{k}n 0 40f"]
+    for k in (1, 3):
+        lines.append(f"xload{k} q{k}p q{k}n vdd 0 smira_dummy")
 
     # Guess the balanced point, the operating point does not converge
     # without it once the buffers are on. Kick one node pair to start.
@@ -189,10 +149,10 @@ def main():
     netlist_text = Path(args.netlist).read_text()
     cells = {name: has_cell(netlist_text, name)
              for name in ("bias", "cmlbuf", "vtoi", "ring")}
-    for name in ("ring", "vtoi"):
-        if not cells[name]:
-            print(f"error: netlist holds no subcircuit {name}")
-            return 1
+    missing = [name for name, present in cells.items() if not present]
+    if missing:
+        print(f"error: netlist holds no subcircuit {', '.join(missing)}")
+        return 1
 
     # refuse a header without a corner or a ring without transistors
     header_text = Path(args.header).read_text()
@@ -207,9 +167,7 @@ def main():
             r"^\s*x\S+\s.*\bring_stage\b", ring_text, re.I | re.M):
         print("error: ring subcircuit holds no transistor stages")
         return 1
-    print(f"tuning: corner {args.corner} at {temp.group(1)} C, bias "
-          f"{'cell' if cells['bias'] else 'bench sources'}, buffers "
-          f"{'cmlbuf' if cells['cmlbuf'] else 'stand-in pairs'}", flush=True)
+    print(f"tuning: corner {args.corner} at {temp.group(1)} C", flush=True)
 
     bands = [int(b) for b in args.bands.split(",")] if args.bands else list(BANDS)
     table = {}

@@ -78,7 +78,7 @@ def main():
     if options.tuning:
         tuning_plot(options.tuning, folder / "tuning.png", options.tuning_caption)
     if options.lock:
-        lock_plot([item.split("=", 1) for item in options.lock], folder / "lock.png", options.lock_caption)
+        lock_plot([item.rsplit("=", 1) for item in options.lock], folder / "lock.png", options.lock_caption)
 
 
 if __name__ == "__main__":

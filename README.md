@@ -21,7 +21,15 @@ Each figure names the run that made it and whether it comes from the model, the 
 
 | Figure | Value | Run | Source |
 |---|---|---|---|
-| RESULTS | | | |
+| Output range at tt | 1.45 to 3.37 GHz | tuning bench at tt | schematic |
+| Output range at slow and fast | 1.20 to 2.53 GHz and 1.80 to 4.37 GHz | tuning bench at slow and fast | schematic |
+| Smallest band overlap (tt, slow, fast) | 32.6%, 36.2%, 28.8% | tuning bench | schematic |
+| K_vco over the bands (tt, slow, fast) | 374 to 453, 270 to 335, 498 to 603 MHz/V | tuning bench | schematic |
+| Phase error over the last ten reference cycles at tt | 28.8 ps (N = 20), 29.6 ps (N = 24), from 587 ps at the start | lock bench at tt, settling run | model of the ring and divider, transistor detector, pump and filter |
+| Ring cycles per divider period at tt | N in every one of the last ten periods, N = 20 and 24 | lock bench at tt, ten-cycle run | schematic |
+| First correction at tt | right sign, N = 20 and 24 (vctrl +5.1 and +4.5 mV for a 75 ps late divider edge) | lock bench at tt, ten-cycle run | schematic |
+| Power at tt, N = 24 | 21.0 mW (22.0 mW at N = 20) | lock bench at tt, ten-cycle run | schematic |
+| Jitter, spur, bandwidth, phase margin, quadrature, duty, lock time, model agreement | not measured yet | listed in `signoff/pending` | |
 
 Only `SIGNOFF PASS` from the sign-off tool signs the design off. The current verdict is `SIGNOFF OPEN`: every row, cell and fault that is not met or not built stands in `signoff/pending` with its reason, and CI prints that list.
 
@@ -49,20 +57,30 @@ Other targets:
 |---|---|
 | `make tuning` | tuning bench at tt: every band at vctrl = vmid - 0.25 V to vmid + 0.25 V |
 | `make model-lock` | behavioural loop alone, N = 20 and 24 |
-| `make lock-full` | the whole transistor loop settling from a 0.6 ns phase error at tt, N = 20 (long) |
+| `make lock-full` | the whole transistor loop settling from a 0.75 ns phase error at tt, N = 20 (long) |
+| `make bench BENCH=cp CORNER=slow` | one block testbench (cp, pfd, cmlbuf, prescaler, counter, divider, ring_start) at one corner |
 | `make test` | pytest only |
 
 ## Closed-loop bench
 
-The lock bench (`benches/loop.py lock`) uses the two-run form, because the whole transistor deck settling from a 0.6 ns phase error takes longer than 30 minutes of CPU time at the typical corner (see the timing below).
+The lock bench (`benches/loop.py lock`) uses the two-run form, because the whole transistor deck is too slow to settle within 30 minutes. At tt it costs about 3.3 s of CPU for every nanosecond (about 4 Newton iterations a time point, almost all of it in device evaluation), and settling from a 0.75 ns phase error to within 50 ps takes about 1.5 us, so one whole run takes over 80 minutes. FULLRUN
 
-1. The ring, with its vtoi, bias and four loaded buffers, is simulated in the preset band at this corner, and its frequency against vctrl is fitted near the target.
-2. The settling run places transistor refbuf, pfd, cp, lpf, bias and vtoi around the Verilog-A oscillator and divider (`model/vco.va`) with that fit. It starts from the preset vctrl with a 0.6 ns phase error and runs 1.2 us. `phase_error_ps` is the largest error over its last ten reference cycles.
-3. The whole transistor deck is started in lock at the settled vctrl, with the first reference edge 60 ps ahead of the divider's first edge, for ten reference cycles. It gives `count_errors` (divider periods whose ring cycle count is not N), `wrong_sign` (1 when the pump's first correction moves vctrl the wrong way) and `power_mw` (both supplies over the ten cycles).
+The band and pump trim are preset from a table in the bench, read off the tuning bench at each corner, until the calibration logic exists.
 
-The bench checks that its header loads a corner and that the ring holds HBT stages, and it fails when a simulation fails, a band misses the target or the initial error is under 0.5 ns.
+1. The ring, with its vtoi, bias and four loaded buffers, is simulated in the preset band, and its gain is fitted near the target frequency.
+2. Two short runs of the whole transistor deck, with the reference held off, measure the ring's frequency in place at two values of vctrl. They fix the behavioural ring's frequency and gain.
+3. The settling run places transistor refbuf, pfd, cp, lpf and bias around the Verilog-A ring and divider (`model/vco.va`) with that fit. It starts from the vctrl that gives N x 100 MHz, with the first divider edge 0.75 ns after the reference edge (about 0.59 ns at the detector), and runs 1.6 us. `phase_error_ps` is the largest error over its last ten reference cycles.
+4. The whole transistor deck is started in lock at the settled vctrl, with the first reference edge 150 ps ahead of the divider's first edge at the detector, for ten reference cycles. A probe run with one late reference edge times the divider's first edge and the reference path first. The run gives `count_errors` (divider periods whose ring cycle count is not N), `wrong_sign` (1 when vctrl just before the second reference edge has moved the wrong way from its value before the first) and `power_mw` (both supplies over the ten cycles, all four phases loaded with 30 fF).
 
-TIMING
+Every printed figure names its run in the bench's log. The bench fails when a simulation fails, when a band misses the target, or when the initial error at the detector is under 0.5 ns. The tuning bench refuses a header that loads no corner or a ring that holds no HBT stages, so that each figure comes from transistors at its own corner. The sign-off tool's kind models does not check these itself.
+
+| Run | CPU time |
+|---|---|
+TIMES
+
+## Loop filter
+
+The filter is R1 = 10 kohm (rppd), C1 = 58.9 pF and C2 = 2.5 pF (cap_cmim), sized for an open-loop crossover of 1.35 MHz, with the zero at a fifth and the pole at five times the crossover. It holds that crossover while I_cp x K_vco / N = 886 uA MHz/V (C1 + C2 = 5 I_cp K_vco / (N (2 pi f_c)^2), R1 = 5 / (2 pi f_c C1)). The tuning bench measured K_vco from 270 MHz/V (slow) to 603 MHz/V (fast) over all bands. The pump current that restores the design loop gain, 886 N / K_vco, then runs from 29.4 uA (fast, N = 20) to 78.8 uA (slow, N = 24), inside the pump's 25 to 100 uA, so the filter keeps its values and the trim absorbs the spread.
 
 ## Layout of the repository
 
