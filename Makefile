@@ -39,8 +39,8 @@ bench: all
 test: all
 	$(PYTHON) -m pytest -q tests
 
-# Run the tests, then sign-off on every configuration
-check: test
+# Run the tests and the behavioural loop, then sign-off on every configuration
+check: test model-lock
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \

@@ -47,10 +47,11 @@ Findings on the plan
      - serious
      - The vtoi cell turns vctrl against vmid into two currents in the 1.2 V
        domain, mirrored by sg13_hv_nmos slices into each stage.
-     - The tuning bench at tt shows frequency monotonic in vctrl over vmid
-       plus or minus 0.25 V in every band. The same bench at slow and fast
-       runs in ``signoff run``. The crossing runs (slow and cold at 1.71 V)
-       are not run yet (listed).
+     - The tuning bench exits with an error when frequency is not monotonic
+       in vctrl over vmid plus or minus 0.25 V in any band. It passed at tt,
+       slow and fast on the schematic (``signoff sim``, bench tuning), with
+       K_vco from 270 to 603 MHz/V. The crossing runs (slow and cold at
+       1.71 V) are not run as benches yet (listed).
    * - R4
      - A calibration that could not succeed never ended. With a still
        divider or a loop that never acquired, lock, lol and cal_fail all
@@ -85,9 +86,11 @@ Findings on the plan
      - serious for the CI aim
      - Agreement and power come from the lock bench's own transistor run,
        and all kicks for one ring node go into one transient.
-     - The lock bench prints its transistor run's CPU time
-       (``transistor_cpu_s``), and the README records it with CI's total
-       time.
+     - The lock bench prints the CPU time of its settling run
+       (``settle_cpu_s``) and of its transistor runs (``transistor_cpu_s``).
+       The whole transistor deck costs about 3.3 s of CPU a nanosecond at tt,
+       too slow to settle within 30 minutes, so the bench uses the two-run
+       form. The README records these times and CI's total time.
 
 Cases from the second review
 ----------------------------

@@ -29,6 +29,8 @@ Each figure names the run that made it and whether it comes from the model, the 
 | Ring cycles per divider period at tt | N in every one of the last ten periods, N = 20 and 24 | lock bench at tt, ten-cycle run | schematic |
 | First correction at tt | right sign, N = 20 and 24 (vctrl +5.1 and +4.5 mV for a 75 ps late divider edge) | lock bench at tt, ten-cycle run | schematic |
 | Power at tt, N = 24 | 21.0 mW (22.0 mW at N = 20) | lock bench at tt, ten-cycle run | schematic |
+| Phase error at slow and fast | 4.8 and 18.0 ps at slow; 52.9 ps (N = 20, over the 50 ps row) and 45.1 ps at fast | lock bench, settling run | model of the ring and divider, transistor detector, pump and filter |
+| Ring cycles per divider period at slow and fast | slow N = 24 counts 20 in every period (the prescaler stays at /4); N elsewhere | lock bench, ten-cycle run | schematic |
 | Jitter, spur, bandwidth, phase margin, quadrature, duty, lock time, model agreement | not measured yet | listed in `signoff/pending` | |
 
 Only `SIGNOFF PASS` from the sign-off tool signs the design off. The current verdict is `SIGNOFF OPEN`: every row, cell and fault that is not met or not built stands in `signoff/pending` with its reason, and CI prints that list.
@@ -74,9 +76,14 @@ The band and pump trim are preset from a table in the bench, read off the tuning
 
 Every printed figure names its run in the bench's log. The bench fails when a simulation fails, when a band misses the target, or when the initial error at the detector is under 0.5 ns. The tuning bench refuses a header that loads no corner or a ring that holds no HBT stages, so that each figure comes from transistors at its own corner. The sign-off tool's kind models does not check these itself.
 
-| Run | CPU time |
-|---|---|
-TIMES
+CPU time of the lock bench at tt (`signoff sim signoff/smira.toml lock --corner tt`, each ngspice run on one thread):
+
+| Run | N = 20 | N = 24 |
+|---|---|---|
+| settling run, 1.6 us | 681 s | 704 s |
+| transistor runs (two fit probes, one start probe, ten reference cycles) | 764 s | 892 s |
+
+CI_TIME
 
 ## Loop filter
 

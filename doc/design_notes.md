@@ -62,3 +62,10 @@ Each entry is a design failure met while the blocks and benches were built, with
 - Static ripple counter: the q bits must hold while the gated clock is stopped, for hundreds of ns at 125 C, and TSPC nodes are dynamic. The ripple counter, its synchroniser and the fb flip-flop are therefore static kit flip-flops, and only the 600 MHz state and mc flip-flops are TSPC.
 - ngspice .control blocks: .param values are not vectors there, and $&(expression) is not evaluated. Every figure is computed with let first and then echoed.
 - Raw files: writing the raw file of the 360 ns divider run gave 740 MB. The block benches print figures and write no raw file.
+
+## Open failures
+
+These were met in the lock bench and are not fixed yet. Each stands in the pending list.
+
+- At the slow corner with N = 24 the ten-cycle transistor run counts 20 ring cycles in every divider period. A short run of the cmlbuf, prescaler and counter at slow (2.4 GHz, S = 4) shows mc rising 0.3 ns after the prescaler's output edge and mcb following it, but the third flip-flop's differential output stays between -0.59 and 0 V, so the prescaler never divides by 5. The counter's own bench passes at slow, and the divider bench passed at tt on an earlier prescaler. The NOR latch's input levels against vref at 125 C and 1.71 V are the first suspect.
+- At the fast corner with N = 20 the settling run ends 52.9 ps off, against the 50 ps of the lock row. The error undershoots to -145 ps and then creeps towards a static offset of about -50 ps, larger than at tt (-29 ps) and slow (-5 to -18 ps). The pump's kick after each reset and its up/dn mismatch at -40 C set that offset.
