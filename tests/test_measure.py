@@ -42,7 +42,7 @@ def quadrature(cycles=20, shifts=(0, 0, 0, 0)):
 
 # raw files from ngspice
 
-@pytest.fixture(scope="session")
+@pytest.fixture(scope="module")
 def raw_files(tmp_path_factory):
     # Simulate the deck on every run because raw files are never committed.
     folder = tmp_path_factory.mktemp("rc_step")
@@ -374,7 +374,7 @@ def test_phase_spacing_bad_trains():
 
 # phase error
 
-@pytest.mark.parametrize("offset", [+37 * PS, -37 * PS], ids=["lag", "lead"])
+@pytest.mark.parametrize("offset", [+37 * PS, -37 * PS], ids=["late", "early"])
 def test_phase_error_sign(offset):
     reference = np.arange(10) * REFERENCE_PERIOD + 1e-9
     feedback = reference + offset
