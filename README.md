@@ -17,7 +17,7 @@ Every analog block is a transistor-level SPICE subcircuit on the PDK's devices, 
 
 ## Results
 
-Each figure names the run that made it and whether it comes from the model, the schematic or the extraction. Nothing is drawn yet, so no figure comes from an extraction.
+Each figure names the run that made it and whether it comes from the model, the schematic or the extraction. The tuning and lock figures come from `signoff sim signoff/smira.toml BENCH --corner CORNER` on the schematics of this version, and `signoff run` repeats them. Nothing is drawn yet, so no figure comes from an extraction.
 
 | Figure | Value | Run | Source |
 |---|---|---|---|

@@ -34,7 +34,17 @@ The band, trim, pump and count controls are driven by the calibration logic, whi
 
 ## Figures
 
-RESULTS
+| Parameter | tt | slow | fast | Limit | Run |
+|---|---|---|---|---|---|
+| Lowest frequency over all bands | 1.45 GHz | 1.20 GHz | 1.80 GHz | at most 2.0 GHz | tuning bench |
+| Highest frequency over all bands | 3.37 GHz | 2.53 GHz | 4.37 GHz | at least 2.4 GHz | tuning bench |
+| Smallest overlap of adjacent bands | 32.6% | 36.2% | 28.8% | at least 10% | tuning bench |
+| K_vco over the bands | 374 to 453 MHz/V | 270 to 335 MHz/V | 498 to 603 MHz/V | | tuning bench |
+| Phase error in lock, N = 20 / 24 | 28.8 / 29.6 ps | 4.8 / 18.0 ps | 52.9 / 45.1 ps | at most 50 ps | lock bench, settling run (model ring and divider) |
+| Divider periods with a wrong ring count, N = 20 / 24 | 0 / 0 | 0 / 10 | 0 / 0 | 0 | lock bench, ten-cycle transistor run |
+| Power, N = 24 | 21.0 mW | 14.1 mW | 28.8 mW | at most 30 mW (tt) | lock bench, ten-cycle transistor run |
+
+The rows that miss their limit (phase error at fast with N = 20, the count at slow with N = 24) are open and described in the design notes. Jitter, reference spur, loop bandwidth, phase margin, quadrature spacing, duty cycle and lock time are not measured yet.
 
 ## Blocks
 

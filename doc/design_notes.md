@@ -4,6 +4,8 @@ Each entry is a design failure met while the blocks and benches were built, with
 
 ## Whole loop
 
+The blocks were brought up on their own testbenches and then assembled. The steps between the behavioural loop and the whole transistor deck that were run are the settling run (transistor refbuf, pfd, cp, lpf and bias around the behavioural ring and divider) and the divider bench (cmlbuf, prescaler and counter). A loop with one block at a time swapped in was not run.
+
 - The whole transistor deck did not reach an operating point (gmin and source stepping failed, then the transient fallback failed). The ring and the CML latches have no unique balanced point. A `.nodeset` on the eight ring outputs at vdd - 0.12 V, together with the `.nodeset` lines inside bias and prescaler, lets it converge, and a 100 ps current kick starts the ring.
 - The whole transistor deck runs at about 3.3 s of CPU for each nanosecond at tt, with about 4 Newton iterations a time point, almost all of it in device evaluation. The counter's kit flip-flops and the pump's decoder, idle in lock, account for about half of the MOSFETs. Settling from a 0.6 ns phase error would take about 50 minutes, so the lock bench uses the two-run form.
 - The ring ran about 3% slower in the whole deck than in the tuning bench at the same vctrl (1.938 against 2.000 GHz in band 11 at tt), because the top level added a 4 fF wire estimate on every ring node that the tuning bench did not have. The ten-cycle transistor run, started at the vctrl fitted in the tuning bench, drifted by 2 ns. The route from each ring node to its buffer is now part of the ring cell's own estimate (10 fF), so both decks see it, and the lock bench measures the ring's frequency in the whole deck with the reference held off and takes only the gain from the ring bench.
@@ -16,7 +18,7 @@ Each entry is a design failure met while the blocks and benches were built, with
 
 - Kit MOS widths: the first ring bias sized w per finger and put 1.5 V on the reference diode, because the kit's w is the total width across ng. Widths were rescaled.
 - Emitter load: hv tail slices at 4 um per unit put tens of fF on the latch emitters and cut the band range (1.68 instead of about 1.9). Halving the unit width gave 1.82.
-- Floating bench source: an unused current source left floating made ngspice 45 segfault in transient. The tuning bench adds it only where it is connected.
+- Floating bench source: an unused current source left floating made ngspice 45 segfault in transient. The tuning bench now has no stand-in sources at all.
 - Operating point with buffers: it failed (gmin and source stepping) once cmlbuf was in the deck. A .nodeset on the eight ring outputs at vdd - 0.12 V fixes it.
 - Ring kick: a transient with uic from all-zero node voltages failed at the HBTs, and .ic sent the bias cell to NaN. The ring is kicked with a 100 ps current pulse from the bench.
 - Slow-corner top: the slow corner's top frequency (2.506 GHz) missed 2.52 GHz with the bias cell, though it passed with an ideal 100 uA, because iref falls at 125 C. The range was recentred with the load cap and the latch-slice weight.
