@@ -71,3 +71,4 @@ These were met in the lock bench and are not fixed yet. Each stands in the pendi
 
 - At the slow corner with N = 24 the ten-cycle transistor run counts 20 ring cycles in every divider period. A short run of the cmlbuf, prescaler and counter at slow (2.4 GHz, S = 4) shows mc rising 0.3 ns after the prescaler's output edge and mcb following it, but the third flip-flop's differential output stays between -0.59 and 0 V, so the prescaler never divides by 5. The counter's own bench passes at slow, and the divider bench passed at tt on an earlier prescaler. The NOR latch's input levels against vref at 125 C and 1.71 V are the first suspect.
 - At the fast corner with N = 20 the settling run ends 52.9 ps off, against the 50 ps of the lock row. The error undershoots to -145 ps and then creeps towards a static offset of about -50 ps, larger than at tt (-29 ps) and slow (-5 to -18 ps). The pump's kick after each reset and its up/dn mismatch at -40 C set that offset.
+- The whole transistor deck still fails to start at some points. After the tuning bench's loads were changed, its fitted gain moved the first probe's vctrl slightly, and at fast N = 20 the transient then stopped at 20 ps with a time step too small at the bias core HBT (after a NaN in an HBT's temperature limiting during gmin stepping), while at slow N = 20 the operating point of the second probe failed. Both had run to the end with the previous fit. The operating point of this deck depends on where it starts, so the bench needs a start that does not rest on gmin stepping, such as a ramp of the supplies from a known state.
