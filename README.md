@@ -65,7 +65,7 @@ Other targets:
 
 ## Closed-loop bench
 
-The lock bench (`benches/loop.py lock`) uses the two-run form, because the whole transistor deck is too slow to settle within 30 minutes. At tt it costs about 3.3 s of CPU for every nanosecond (about 4 Newton iterations a time point, almost all of it in device evaluation), and settling from a 0.75 ns phase error to within 50 ps takes about 1.5 us, so one whole run takes over 80 minutes. FULLRUN
+The lock bench (`benches/loop.py lock`) uses the two-run form, because the whole transistor deck is too slow to settle within 30 minutes. At tt it costs about 3.3 s of CPU for every nanosecond (about 4 Newton iterations a time point, almost all of it in device evaluation), and settling from a 0.75 ns phase error to within 50 ps takes about 1.5 us, so one whole run takes over 80 minutes. A whole run at tt with N = 20 (`make lock-full`) was started to record its time and was stopped after about an hour of CPU, before it finished, so no figure of it is recorded.
 
 The band and pump trim are preset from a table in the bench, read off the tuning bench at each corner, until the calibration logic exists.
 
