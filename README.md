@@ -83,7 +83,7 @@ CPU time of the lock bench at tt (`signoff sim signoff/smira.toml lock --corner 
 | settling run, 1.6 us | 681 s | 704 s |
 | transistor runs (two fit probes, one start probe, ten reference cycles) | 764 s | 892 s |
 
-CI_TIME
+`bash .ci/run` on a clean clone of this version, with an empty HOME and 8 cores, took 2073 s (34.5 minutes) and ended `SIGNOFF OPEN`. In that run the lock bench at tt gave 28.9 ps (N = 20) and 29.8 ps (N = 24), 0 count errors, the right sign and 21.0 mW.
 
 ## Loop filter
 
