@@ -192,19 +192,18 @@ def settle(options, band, trim, f0, kvco, vmid):
     }
 
 
-def transistor_deck(options, band, trim, vctrl, ref_delay, stop):
+def transistor_deck(options, name, band, trim, vctrl, ref_delay, stop):
     step = 1 / (options.ndiv * REFERENCE * STEPS_PER_CYCLE)
     nodeset = " ".join(f"v(xsmira.o{k}{side})={{vdd-0.12}}" for k in range(4) for side in "pn")
     return TRANSISTORS % dict(
         header=options.header, netlist=options.netlist, root=ROOT, ref_delay=nanoseconds(ref_delay),
         codes=code_sources(options.ndiv, band, trim), release=nanoseconds(RELEASE),
         release_end=nanoseconds(RELEASE + 0.1e-9), nodeset=nodeset, vctrl=vctrl,
-        step=f"{step * 1e12:.3f}p", stop=nanoseconds(stop), raw="")
+        step=f"{step * 1e12:.3f}p", stop=nanoseconds(stop), raw=f"{name}.raw")
 
 
 def run_transistors(options, name, band, trim, vctrl, ref_delay, stop):
-    text = transistor_deck(options, band, trim, vctrl, ref_delay, stop)
-    return ngspice(options.folder, name, text.replace("write  ", f"write {name}.raw "))
+    return ngspice(options.folder, name, transistor_deck(options, name, band, trim, vctrl, ref_delay, stop))
 
 
 def judge_transistors(wave, options, window_start):
