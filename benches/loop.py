@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from measure import MeasureError, crossings, cycle_counts, phase_error, read_raw  # noqa: E402
 import tuning  # noqa: E402
+from model.run_model import edge_errors  # noqa: E402
 
 # Preset band and pump trim for each corner and N until the calibration logic
 # exists. The band is the one whose middle lies nearest N x 100 MHz in the
@@ -178,11 +179,7 @@ def settle(options, band, trim, f0, kvco, vmid):
         codes=code_sources(options.ndiv, band, trim), f0=f0, kvco=kvco, v0=vmid, ndiv=options.ndiv,
         level=options.vdd_cmos, phase0=phase0, vctrl=vctrl, stop=nanoseconds(SETTLE_TIME),
         osdi=OSDI, raw="settle.raw"))
-    level = options.vdd_cmos / 2
-    ref = crossings(wave.time, wave["v(ref)"], level, "rise")
-    fb = crossings(wave.time, wave["v(fb)"], level, "rise")
-    ref = ref[(ref > fb[0] - 5e-9) & (ref < fb[-1] + 5e-9)]
-    errors = phase_error(ref, fb)
+    ref, errors = edge_errors(wave, options.vdd_cmos / 2, 1 / REFERENCE)
     window = (wave.time >= ref[-WINDOW]) & (wave.time <= ref[-1])
     return {
         "initial_error_ps": errors[0] * 1e12,

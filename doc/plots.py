@@ -15,7 +15,8 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure import crossings, phase_error, read_raw  # noqa: E402
+from measure import read_raw  # noqa: E402
+from model.run_model import edge_errors  # noqa: E402
 
 
 def tuning_plot(table, output, caption):
@@ -47,10 +48,8 @@ def lock_plot(runs, output, caption):
     for label, raw in runs:
         wave = read_raw(raw)
         level = float(np.max(wave["v(ref)"])) / 2
-        ref = crossings(wave.time, wave["v(ref)"], level, "rise")
-        fb = crossings(wave.time, wave["v(fb)"], level, "rise")
-        ref = ref[(ref > fb[0] - 5e-9) & (ref < fb[-1] + 5e-9)]
-        upper.plot(ref * 1e6, phase_error(ref, fb) * 1e12, marker=".", linewidth=1, label=label)
+        ref, errors = edge_errors(wave, level, 10e-9)
+        upper.plot(ref * 1e6, errors * 1e12, marker=".", linewidth=1, label=label)
         lower.plot(wave.time * 1e6, wave["v(vctrl)"], linewidth=1, label=label)
     for limit in (-50, 50):
         upper.axhline(limit, color="grey", linestyle="--", linewidth=0.8)
