@@ -147,9 +147,8 @@ def ngspice(folder, name, text):
 def fit_ring(options, band):
     """f0 at vmid and K_vco from the ring with its vtoi, bias and buffers at this corner."""
     tuning.ensure_spiceinit(options.folder)
-    cells = {name: tuning.has_cell(options.netlist.read_text(), name) for name in ("bias", "cmlbuf", "vtoi", "ring")}
     points = tuning.run_band(SimpleNamespace(header=str(options.header), netlist=str(options.netlist),
-                                             dir=str(options.folder)), band, cells)
+                                             dir=str(options.folder)), band)
     vctrl = np.array([point[0] for point in points])
     vmid = points[0][1]
     frequency = np.array([point[2] for point in points])

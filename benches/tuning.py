@@ -45,7 +45,7 @@ def has_cell(netlist_text, name):
                      re.IGNORECASE | re.MULTILINE) is not None
 
 
-def deck_text(header, netlist, band, raw_stem, cells):
+def deck_text(header, netlist, band, raw_stem):
     bits = [(band >> k) & 1 for k in range(4)]
     lines = [f"* tuning band {band}",
              f".include {header}",
@@ -122,11 +122,11 @@ def ensure_spiceinit(work):
     path.write_text("\n".join(lines) + "\n")
 
 
-def run_band(args, band, cells):
+def run_band(args, band):
     work = Path(args.dir)
     stem = work / f"tuning_b{band:02d}"
     deck = stem.with_suffix(".sp")
-    deck.write_text(deck_text(args.header, args.netlist, band, stem, cells))
+    deck.write_text(deck_text(args.header, args.netlist, band, stem))
     for old in work.glob(f"{stem.name}_*.raw"):
         old.unlink()
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=work,
@@ -173,7 +173,7 @@ def main():
     table = {}
     try:
         for band in bands:
-            points = run_band(args, band, cells)
+            points = run_band(args, band)
             table[band] = points
             text = " ".join(f"{f / 1e9:.3f}" for _, _, f, _ in points)
             print(f"band {band:2d}: {text} GHz, swing {points[2][3]:.2f} V",
