@@ -23,9 +23,9 @@ from model.run_model import edge_errors  # noqa: E402
 # tuning bench's table at that corner, and the trim is the code nearest
 # I_cp = 886 uA MHz/V x N / K_vco, the loop gain the filter was designed for.
 PRESETS = {
-    "tt": {20: (10, 6), 21: (9, 7), 22: (8, 7), 23: (7, 7), 24: (6, 7)},
-    "slow": {20: (5, 9), 21: (4, 9), 22: (2, 9), 23: (1, 10), 24: (0, 10)},
-    "fast": {20: (14, 4), 21: (13, 4), 22: (13, 5), 23: (12, 5), 24: (11, 5)},
+    "tt": {20: (20, 6), 21: (18, 7), 22: (16, 7), 23: (14, 7), 24: (12, 7)},
+    "slow": {20: (10, 9), 21: (8, 9), 22: (4, 9), 23: (2, 10), 24: (0, 10)},
+    "fast": {20: (28, 4), 21: (26, 4), 22: (26, 5), 23: (24, 5), 24: (22, 5)},
 }
 
 REFERENCE = 100e6
@@ -90,7 +90,7 @@ TRANSISTORS = """* Smira closed loop on transistors
 %(codes)s
 Vrst rst_n 0 pwl(0 0 %(release)s 0 %(release_end)s {vdd_cmos})
 
-xsmira ref_in rst_n b0 b1 b2 b3 trim0 trim1 trim2 trim3 en force_en force_sel0 force_sel1
+xsmira ref_in rst_n b0 b1 b2 b3 b4 trim0 trim1 trim2 trim3 en force_en force_sel0 force_sel1
 + precharge cal gate s0 s1 s2 p0 p90 p180 p270 phase_ok
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 vdd vdd_cmos 0 smira
 
@@ -117,7 +117,7 @@ write %(raw)s v(xsmira.ref) v(xsmira.fb) v(p0) v(p180) v(xsmira.vctrl) i(vvdd) i
 
 def code_sources(ndiv, band, trim):
     """Bench sources for the logic's outputs: band, trim, pump and divider controls."""
-    levels = {f"b{bit}": band >> bit & 1 for bit in range(4)}
+    levels = {f"b{bit}": band >> bit & 1 for bit in range(5)}
     levels |= {f"trim{bit}": trim >> bit & 1 for bit in range(4)}
     levels |= {f"s{bit}": (ndiv - 20) >> bit & 1 for bit in range(3)}
     levels |= {"en": 1, "force_en": 0, "force_sel0": 0, "force_sel1": 0, "precharge": 0, "cal": 0, "gate": 0}

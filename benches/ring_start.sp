@@ -9,12 +9,13 @@ Vvdd_cmos vdd_cmos 0 pwl(0 0 2n {vdd_cmos})
 Vvmid vmid 0 pwl(0 0 2n {vdd_cmos/2})
 Vvctrl vctrl 0 pwl(0 0 2n {vdd_cmos/2})
 
-* precharge for the first 30 ns, band 8
+* precharge for the first 30 ns, band 16
 Vprecharge precharge 0 pwl(0 0 2n {vdd_cmos} 30n {vdd_cmos} 30.2n 0)
 Vb0 b0 0 0
 Vb1 b1 0 0
 Vb2 b2 0 0
-Vb3 b3 0 pwl(0 0 2n {vdd_cmos})
+Vb3 b3 0 0
+Vb4 b4 0 pwl(0 0 2n {vdd_cmos})
 
 * reference currents ramp with the supply
 Iring vdd iref_ring pwl(0 0 2n 100u)
@@ -23,7 +24,7 @@ Ibuf vdd iref_buf pwl(0 0 2n 200u)
 
 * vtoi and ring
 xvtoi vctrl vmid iref_vtoi fine_main fine_latch vdd_cmos 0 vtoi
-xring o0p o0n o1p o1n o2p o2n o3p o3n fine_main fine_latch b0 b1 b2 b3 precharge iref_ring vdd 0 ring
+xring o0p o0n o1p o1n o2p o2n o3p o3n fine_main fine_latch b0 b1 b2 b3 b4 precharge iref_ring vdd 0 ring
 
 * buffers, 30 fF on the phase outputs
 xbuf0 o0p o0n q0p q0n iref_buf vdd 0 cmlbuf

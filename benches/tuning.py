@@ -14,7 +14,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure import MeasureError, frequency, read_raw  # noqa: E402
 
-BANDS = range(16)
+BANDS = range(32)
 OFFSETS = (-0.25, -0.125, 0.0, 0.125, 0.25)
 STOP = 5e-9
 SKIP = 2e-9
@@ -46,7 +46,7 @@ def has_cell(netlist_text, name):
 
 
 def deck_text(header, netlist, band, raw_stem):
-    bits = [(band >> k) & 1 for k in range(4)]
+    bits = [(band >> k) & 1 for k in range(5)]
     lines = [f"* tuning band {band}",
              f".include {header}",
              f".include {netlist}",
@@ -68,7 +68,7 @@ def deck_text(header, netlist, band, raw_stem):
               "Rcp iref_cp 0 10k",
               "xvtoi vctrl vmid iref_vtoi fine_main fine_latch vdd_cmos 0 vtoi",
               "xring o0p o0n o1p o1n o2p o2n o3p o3n fine_main fine_latch "
-              "b0 b1 b2 b3 precharge iref_ring vdd 0 ring"]
+              "b0 b1 b2 b3 b4 precharge iref_ring vdd 0 ring"]
 
     # One buffer on every stage, loaded as in the top level. Stages 1 and 3
     # both drive the top level's prescaler-input dummy.

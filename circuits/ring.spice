@@ -1,11 +1,11 @@
 * Four-stage HBT ring oscillator
-.subckt ring o0p o0n o1p o1n o2p o2n o3p o3n fine_main fine_latch b0 b1 b2 b3 precharge iref vdd vss
+.subckt ring o0p o0n o1p o1n o2p o2n o3p o3n fine_main fine_latch b0 b1 b2 b3 b4 precharge iref vdd vss
 
 * stages, stage 3 fed back crossed
-x0 o3n o3p o0p o0n vb g0 g1 g2 g3 vfm vfl vdd vss ring_stage
-x1 o0p o0n o1p o1n vb g0 g1 g2 g3 vfm vfl vdd vss ring_stage
-x2 o1p o1n o2p o2n vb g0 g1 g2 g3 vfm vfl vdd vss ring_stage
-x3 o2p o2n o3p o3n vb g0 g1 g2 g3 vfm vfl vdd vss ring_stage
+x0 o3n o3p o0p o0n vb g0 g1 g2 g3 g4 vfm vfl vdd vss ring_stage
+x1 o0p o0n o1p o1n vb g0 g1 g2 g3 g4 vfm vfl vdd vss ring_stage
+x2 o1p o1n o2p o2n vb g0 g1 g2 g3 g4 vfm vfl vdd vss ring_stage
+x3 o2p o2n o3p o3n vb g0 g1 g2 g3 g4 vfm vfl vdd vss ring_stage
 
 * reference in, mirrored up to the master
 xmi iref iref vss vss sg13_hv_nmos w=6u l=0.9u ng=3 ; 100 uA reference, tail unit length
@@ -31,14 +31,17 @@ xl0 b0 s0 s0b vdd vss ring_shift
 xl1 b1 s1 s1b vdd vss ring_shift
 xl2 b2 s2 s2b vdd vss ring_shift
 xl3 b3 s3 s3b vdd vss ring_shift
+xl4 b4 s4 s4b vdd vss ring_shift
 xw0 vb s0 s0b g0 vdd vss ring_gate
 xw1 vb s1 s1b g1 vdd vss ring_gate
 xw2 vb s2 s2b g2 vdd vss ring_gate
 xw3 vb s3 s3b g3 vdd vss ring_gate
+xw4 vb s4 s4b g4 vdd vss ring_gate
 cw_g0 g0 vss 10f ; wire estimate, gate line to all four stages
 cw_g1 g1 vss 10f ; wire estimate
 cw_g2 g2 vss 10f ; wire estimate
 cw_g3 g3 vss 10f ; wire estimate
+cw_g4 g4 vss 10f ; wire estimate
 
 * fine current mirrors, one PMOS turn-around per pin
 xpfm fine_main fine_main vdd vdd sg13_hv_pmos w=20u l=0.45u ng=4 ; wide so the pin sits high for the vtoi pair
@@ -54,7 +57,7 @@ cw_vfl vfl vss 10f ; wire estimate
 .ends
 
 * ring stage
-.subckt ring_stage inp inn outp outn vb g0 g1 g2 g3 vfm vfl vdd vss
+.subckt ring_stage inp inn outp outn vb g0 g1 g2 g3 g4 vfm vfl vdd vss
 
 * loads
 xrp vdd outp vss rppd w=2u l=2.84u ; 400 ohm, swing near 0.4 V in band 15 at the slow corner
@@ -77,10 +80,11 @@ xmm em vb vss vss sg13_hv_nmos w=42u l=0.9u ng=21 ; 21 units, 0.63 mA
 xmf em vfm vss vss sg13_hv_nmos w=4u l=0.9u ng=2 ; fine main, twice the pin current
 
 * latch tail, band slices in tail units
-xml0 el g0 vss vss sg13_hv_nmos w=2.44u l=0.9u ng=1 ; band LSB, 1.22 units sets the 4 to 6 % band step
-xml1 el g1 vss vss sg13_hv_nmos w=4.88u l=0.9u ng=2
-xml2 el g2 vss vss sg13_hv_nmos w=9.76u l=0.9u ng=4
-xml3 el g3 vss vss sg13_hv_nmos w=19.52u l=0.9u ng=8
+xml0 el g0 vss vss sg13_hv_nmos w=1.22u l=0.9u ng=1 ; band LSB, 0.61 units sets a 2 to 3 % band step
+xml1 el g1 vss vss sg13_hv_nmos w=2.44u l=0.9u ng=1
+xml2 el g2 vss vss sg13_hv_nmos w=4.88u l=0.9u ng=2
+xml3 el g3 vss vss sg13_hv_nmos w=9.76u l=0.9u ng=4
+xml4 el g4 vss vss sg13_hv_nmos w=19.52u l=0.9u ng=8
 xmlf el vfl vss vss sg13_hv_nmos w=4u l=0.9u ng=2 ; fine latch, twice the pin current
 .ends
 

@@ -1,5 +1,5 @@
 * Smira top level
-.subckt smira ref_in rst_n b0 b1 b2 b3 trim0 trim1 trim2 trim3 en force_en force_sel0 force_sel1
+.subckt smira ref_in rst_n b0 b1 b2 b3 b4 trim0 trim1 trim2 trim3 en force_en force_sel0 force_sel1
 + precharge cal gate s0 s1 s2 p0 p90 p180 p270 phase_ok
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 vdd vdd_cmos vss
 
@@ -14,7 +14,7 @@ xlpf vctrl vc1 vss lpf
 * oscillator and its bias
 xbias iref_ring iref_buf iref_pre iref_cp iref_vtoi vdd vss bias
 xvtoi vctrl vmid iref_vtoi fine_main fine_latch vdd_cmos vss vtoi
-xring o0p o0n o1p o1n o2p o2n o3p o3n fine_main fine_latch b0 b1 b2 b3 precharge iref_ring vdd vss ring
+xring o0p o0n o1p o1n o2p o2n o3p o3n fine_main fine_latch b0 b1 b2 b3 b4 precharge iref_ring vdd vss ring
 
 * output buffers, one on every stage so that each node sees the same load
 xbuf0 o0p o0n p0 p180 iref_buf vdd vss cmlbuf

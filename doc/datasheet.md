@@ -10,7 +10,7 @@ Every figure below is from schematic simulation with estimated wire loads, at th
 |---|---|---|
 | ref_in | in | 100 MHz reference, from a 50 ohm source |
 | rst_n | in | reset of the divider, active low |
-| b0..b3 | in | band code, 0 is the fastest band |
+| b0..b4 | in | band code, 0 is the fastest band |
 | trim0..trim3 | in | pump current code k, I_cp = 25 uA x 1.097^k |
 | en | in | pump on |
 | force_en, force_sel0, force_sel1 | in | hold vctrl at vmid (00), vmid - 0.2 V (01) or vmid + 0.2 V (10) |
