@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 CORNER ?= tt
 
-all: env model
+all: env model logic
 
 # Set up the Python environment the benches and tests import from
 env: $(PYTHON_ENV)/.done
@@ -20,6 +20,7 @@ $(PYTHON_ENV)/.done: requirements.txt
 	touch $@
 
 include model/model.mk
+include logic/logic.mk
 
 # Run the transistor loop at the typical corner
 lock: all

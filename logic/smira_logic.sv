@@ -1,0 +1,465 @@
+// Smira calibration logic
+
+module smira_logic #(
+    parameter int IDLE_CYCLES = 16,
+    parameter int PRECHARGE_CYCLES = 100,
+    parameter int SEARCH_SETTLE = 16,
+    parameter int SEARCH_COUNT = 32,
+    parameter int GAIN_SETTLE = 32,
+    parameter int GAIN_COUNT = 256,
+    parameter int READ_DELAY = 3,
+    parameter int FORCE_CYCLES = 50,
+    parameter int ACQUIRE_CYCLES = 300,
+    parameter int LOCK_CYCLES = 64,
+    parameter int LOSS_CYCLES = 4,
+    parameter int WATCHDOG_CYCLES = 2000
+) (
+    input  logic        ref_clk,
+    input  logic        rst_n,
+
+    // analog status
+    input  logic        phase_ok,
+    input  logic [11:0] q,
+
+    // register port
+    input  logic        reg_we,
+    input  logic [3:0]  reg_addr,
+    /* verilator lint_off UNUSEDSIGNAL */
+    input  logic [7:0]  reg_wdata,
+    /* verilator lint_on UNUSEDSIGNAL */
+    output logic [7:0]  reg_rdata,
+
+    // analog controls
+    output logic [4:0]  band,
+    output logic [3:0]  trim,
+    output logic        en,
+    output logic        force_en,
+    output logic [1:0]  force_sel,
+    output logic        precharge,
+    output logic        cal,
+    output logic        gate,
+    output logic [2:0]  s,
+
+    // flags
+    output logic        lock,
+    output logic        lol,
+    output logic        cal_fail
+);
+
+    typedef enum logic [3:0] {
+        IDLE,
+        PRECHARGE,
+        SEARCH,
+        CHOOSE,
+        GAIN_LOW,
+        GAIN_HIGH,
+        TRIM,
+        ACQUIRE,
+        TRACK,
+        FAIL,
+        MANUAL
+    } state_t;
+
+    localparam logic [1:0] FORCE_MID = 2'b00;
+    localparam logic [1:0] FORCE_LOW = 2'b01;
+    localparam logic [1:0] FORCE_HIGH = 2'b10;
+
+    // Count window of one measurement: settle, gate open, wait, then read
+    localparam int SEARCH_STEP = SEARCH_SETTLE + SEARCH_COUNT + READ_DELAY;
+    localparam int GAIN_STEP = GAIN_SETTLE + GAIN_COUNT + READ_DELAY;
+
+    // Keep I_cp x K_vco / N at 886 uA MHz/V. With K_vco = difference x 100 MHz / (64 x 0.4 V)
+    // and I_cp = 25 uA x 1.097^k the ideal code meets difference x 1.097^k = 9.0726 x N.
+    // threshold(j) is 256 x 1.097^(j - 0.5), so code j is taken when difference x threshold(j)
+    // is below the goal, which puts every decision at the geometric midpoint of two codes.
+    localparam int TARGET_PER_N = 2323;  // 256 x 9.0726
+    function automatic logic [10:0] threshold(input int j);
+        case (j)
+            0: return 11'd244;
+            1: return 11'd268;
+            2: return 11'd294;
+            3: return 11'd323;
+            4: return 11'd354;
+            5: return 11'd388;
+            6: return 11'd426;
+            7: return 11'd467;
+            8: return 11'd513;
+            9: return 11'd562;
+            10: return 11'd617;
+            11: return 11'd677;
+            12: return 11'd742;
+            13: return 11'd814;
+            14: return 11'd893;
+            15: return 11'd980;
+            16: return 11'd1075;
+            default: return 11'd0;
+        endcase
+    endfunction
+
+    state_t state;
+    logic [11:0] cycle;
+    logic [11:0] watchdog;
+    logic        watchdog_on;
+
+    // registers
+    logic [2:0] n_minus_20;
+    logic       auto_relock;
+    logic       manual;
+    logic [4:0] band_reg;
+    logic [3:0] trim_reg;
+
+    // calibration results
+    logic [4:0]  band_cal;
+    logic [3:0]  trim_cal;
+    logic [4:0]  trial;
+    logic [2:0]  bit_index;
+    logic [11:0] count_base;
+    logic [11:0] count_fast;
+    logic [11:0] count_slow;
+    logic        fast_seen;
+    logic [11:0] count_low;
+    logic [15:0] gain_diff;
+
+    // lock detector
+    logic [6:0] ok_run;
+    logic [2:0] bad_run;
+
+    // register writes
+    wire write_ctrl = reg_we && reg_addr == 4'd0;
+    wire write_band = reg_we && reg_addr == 4'd1;
+    wire write_trim = reg_we && reg_addr == 4'd2;
+    wire write_status = reg_we && reg_addr == 4'd3;
+    wire n_valid = reg_wdata[2:0] <= 3'd4;
+    wire n_change = write_ctrl && n_valid && reg_wdata[2:0] != n_minus_20;
+    wire manual_next = write_ctrl ? reg_wdata[5] : manual;
+    wire leave_manual = manual && !manual_next;
+    wire restart_request = (write_ctrl && reg_wdata[3]) || leave_manual || n_change;
+    wire relock_request = state == TRACK && lock && auto_relock && !phase_ok
+                          && bad_run == 3'(LOSS_CYCLES - 1);
+
+    // count since the gate opened
+    wire [11:0] count_now = q - count_base;
+    wire [7:0]  target = 8'd8 * {5'd0, n_minus_20} + 8'd160;
+    wire        too_fast = count_now > 12'(target);
+    wire [4:0]  kept = too_fast ? trial : trial & ~(5'd1 << bit_index);
+
+    // nearer of two counts to the target
+    function automatic logic fast_is_nearer(input logic [11:0] fast, input logic [11:0] slow,
+                                            input logic [7:0] goal);
+        logic [11:0] above;
+        logic [11:0] below;
+        above = fast - 12'(goal);
+        below = 12'(goal) - slow;
+        return above <= below;
+    endfunction
+
+    // trim code from the gain difference
+    logic [3:0] trim_pick;
+    logic       trim_out_of_range;
+    always_comb begin
+        logic [22:0] product;
+        logic [22:0] goal;
+        goal = 23'(TARGET_PER_N) * (23'd20 + 23'(n_minus_20));
+        trim_pick = 4'd0;
+        trim_out_of_range = gain_diff[15] || gain_diff == 16'd0 || gain_diff[14:12] != 3'd0;
+        for (int j = 0; j <= 16; j++) begin
+            product = 23'(gain_diff[11:0]) * 23'(threshold(j));
+            if (j == 0 && product > goal)
+                trim_out_of_range = 1'b1;
+            if (j == 16 && product < goal)
+                trim_out_of_range = 1'b1;
+            if (j > 0 && j < 16 && product < goal)
+                trim_pick = 4'(j);
+        end
+    end
+
+    // reset release on the reference clock
+    logic [1:0] rst_sync;
+    wire reset_n = rst_sync[1];
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n)
+            rst_sync <= 2'b00;
+        else
+            rst_sync <= {rst_sync[0], 1'b1};
+    end
+
+    // sequencer
+    always_ff @(posedge ref_clk or negedge reset_n) begin
+        if (!reset_n) begin
+            state <= IDLE;
+            cycle <= '0;
+            watchdog <= '0;
+            watchdog_on <= 1'b1;
+            n_minus_20 <= 3'd0;
+            auto_relock <= 1'b0;
+            manual <= 1'b0;
+            band_reg <= 5'd16;
+            trim_reg <= 4'd8;
+            band_cal <= 5'd16;
+            trim_cal <= 4'd8;
+            trial <= 5'd16;
+            bit_index <= 3'd4;
+            count_base <= '0;
+            count_fast <= '0;
+            count_slow <= '0;
+            fast_seen <= 1'b0;
+            count_low <= '0;
+            gain_diff <= '0;
+            ok_run <= '0;
+            bad_run <= '0;
+            lock <= 1'b0;
+            lol <= 1'b0;
+            cal_fail <= 1'b0;
+        end else begin
+            cycle <= cycle + 12'd1;
+
+            // register block
+            if (write_ctrl) begin
+                if (n_valid)
+                    n_minus_20 <= reg_wdata[2:0];
+                auto_relock <= reg_wdata[4];
+                manual <= reg_wdata[5];
+            end
+            if (write_band)
+                band_reg <= reg_wdata[4:0];
+            if (write_trim)
+                trim_reg <= reg_wdata[3:0];
+            if (write_status && reg_wdata[1])
+                lol <= 1'b0;
+
+            // lock detector
+            if (state == TRACK || state == MANUAL) begin
+                if (phase_ok) begin
+                    bad_run <= '0;
+                    if (!lock) begin
+                        ok_run <= ok_run + 7'd1;
+                        if (ok_run == 7'(LOCK_CYCLES - 1)) begin
+                            lock <= 1'b1;
+                            watchdog_on <= 1'b0;
+                        end
+                    end
+                end else begin
+                    ok_run <= '0;
+                    if (lock) begin
+                        bad_run <= bad_run + 3'd1;
+                        if (bad_run == 3'(LOSS_CYCLES - 1)) begin
+                            lock <= 1'b0;
+                            lol <= 1'b1;
+                            bad_run <= '0;
+                        end
+                    end
+                end
+            end else begin
+                ok_run <= '0;
+                bad_run <= '0;
+                lock <= 1'b0;
+            end
+
+            case (state)
+                IDLE: begin
+                    if (cycle == 12'(IDLE_CYCLES - 1)) begin
+                        state <= PRECHARGE;
+                        cycle <= '0;
+                    end
+                end
+
+                PRECHARGE: begin
+                    trial <= 5'd16;
+                    bit_index <= 3'd4;
+                    fast_seen <= 1'b0;
+                    if (cycle == 12'(PRECHARGE_CYCLES - 1)) begin
+                        state <= SEARCH;
+                        cycle <= '0;
+                    end
+                end
+
+                // binary steps from the top bit, keeping a bit while the ring is too fast
+                SEARCH: begin
+                    if (cycle == 12'(SEARCH_SETTLE - 1))
+                        count_base <= q;
+                    if (cycle == 12'(SEARCH_STEP - 1)) begin
+                        cycle <= '0;
+                        if (too_fast) begin
+                            count_fast <= count_now;
+                            fast_seen <= 1'b1;
+                        end else begin
+                            count_slow <= count_now;
+                        end
+                        band_cal <= kept;
+                        if (bit_index == 3'd0) begin
+                            state <= CHOOSE;
+                            if (too_fast && trial == 5'd31) begin
+                                cal_fail <= 1'b1;
+                                state <= FAIL;
+                            end
+                        end else begin
+                            bit_index <= bit_index - 3'd1;
+                            trial <= kept | (5'd1 << (bit_index - 3'd1));
+                        end
+                    end
+                end
+
+                // keep c or c + 1, counting band 0 when the search ended there
+                CHOOSE: begin
+                    if (fast_seen) begin
+                        if (!fast_is_nearer(count_fast, count_slow, target))
+                            band_cal <= band_cal + 5'd1;
+                        state <= GAIN_LOW;
+                        cycle <= '0;
+                    end else begin
+                        if (cycle == 12'(SEARCH_SETTLE - 1))
+                            count_base <= q;
+                        if (cycle == 12'(SEARCH_STEP - 1)) begin
+                            cycle <= '0;
+                            if (count_now < 12'(target)) begin
+                                cal_fail <= 1'b1;
+                                state <= FAIL;
+                            end else begin
+                                if (!fast_is_nearer(count_now, count_slow, target))
+                                    band_cal <= 5'd1;
+                                state <= GAIN_LOW;
+                            end
+                        end
+                    end
+                end
+
+                GAIN_LOW: begin
+                    if (cycle == 12'(GAIN_SETTLE - 1))
+                        count_base <= q;
+                    if (cycle == 12'(GAIN_STEP - 1)) begin
+                        count_low <= count_now;
+                        state <= GAIN_HIGH;
+                        cycle <= '0;
+                    end
+                end
+
+                GAIN_HIGH: begin
+                    if (cycle == 12'(GAIN_SETTLE - 1))
+                        count_base <= q;
+                    if (cycle == 12'(GAIN_STEP - 1)) begin
+                        gain_diff <= 16'(count_now) - 16'(count_low);
+                        state <= TRIM;
+                        cycle <= '0;
+                    end
+                end
+
+                TRIM: begin
+                    if (trim_out_of_range) begin
+                        cal_fail <= 1'b1;
+                        state <= FAIL;
+                    end else begin
+                        trim_cal <= trim_pick;
+                        state <= ACQUIRE;
+                    end
+                    cycle <= '0;
+                end
+
+                ACQUIRE: begin
+                    if (cycle == 12'(ACQUIRE_CYCLES - 1)) begin
+                        state <= TRACK;
+                        cycle <= '0;
+                    end
+                end
+
+                default: ;
+            endcase
+
+            // watchdog from reset release or restart until lock
+            if (watchdog_on && !lock && state != FAIL && state != MANUAL) begin
+                watchdog <= watchdog + 12'd1;
+                if (watchdog == 12'(WATCHDOG_CYCLES - 1)) begin
+                    cal_fail <= 1'b1;
+                    watchdog_on <= 1'b0;
+                    state <= FAIL;
+                end
+            end
+
+            // mode changes
+            if (manual_next) begin
+                if (state != MANUAL) begin
+                    state <= MANUAL;
+                    cycle <= '0;
+                    cal_fail <= 1'b0;
+                    watchdog_on <= 1'b0;
+                end
+            end else if (restart_request || relock_request) begin
+                if (state != IDLE) begin
+                    state <= PRECHARGE;
+                    cycle <= '0;
+                end
+                watchdog <= '0;
+                watchdog_on <= 1'b1;
+                cal_fail <= 1'b0;
+            end
+        end
+    end
+
+    // analog controls
+    always_comb begin
+        band = band_cal;
+        trim = trim_cal;
+        en = 1'b0;
+        force_en = 1'b1;
+        force_sel = FORCE_MID;
+        precharge = 1'b0;
+        cal = 1'b0;
+        gate = 1'b0;
+        case (state)
+            IDLE: begin
+                band = band_reg;
+                trim = trim_reg;
+                force_en = 1'b0;
+            end
+            PRECHARGE, TRIM: begin
+                precharge = 1'b1;
+                cal = 1'b1;
+            end
+            SEARCH, CHOOSE: begin
+                if (state == SEARCH)
+                    band = trial;
+                precharge = 1'b1;
+                cal = 1'b1;
+                gate = cycle >= 12'(SEARCH_SETTLE) && cycle < 12'(SEARCH_SETTLE + SEARCH_COUNT)
+                       && !(state == CHOOSE && fast_seen);
+            end
+            GAIN_LOW, GAIN_HIGH: begin
+                precharge = 1'b1;
+                cal = 1'b1;
+                force_sel = state == GAIN_LOW ? FORCE_LOW : FORCE_HIGH;
+                gate = cycle >= 12'(GAIN_SETTLE) && cycle < 12'(GAIN_SETTLE + GAIN_COUNT);
+            end
+            ACQUIRE: begin
+                force_en = cycle < 12'(FORCE_CYCLES);
+                en = cycle >= 12'(FORCE_CYCLES);
+            end
+            TRACK: begin
+                force_en = 1'b0;
+                en = 1'b1;
+            end
+            MANUAL: begin
+                band = band_reg;
+                trim = trim_reg;
+                force_en = 1'b0;
+                en = 1'b1;
+            end
+            default: ;
+        endcase
+    end
+
+    assign s = n_minus_20;
+
+    // register read
+    wire busy = state != TRACK && state != FAIL && state != MANUAL;
+    always_comb begin
+        case (reg_addr)
+            4'd0: reg_rdata = {2'b00, manual, auto_relock, 1'b0, n_minus_20};
+            4'd1: reg_rdata = {3'b000, band};
+            4'd2: reg_rdata = {4'b0000, trim};
+            4'd3: reg_rdata = {4'b0000, busy, cal_fail, lol, lock};
+            4'd4: reg_rdata = gain_diff[7:0];
+            4'd5: reg_rdata = gain_diff[15:8];
+            default: reg_rdata = 8'h00;
+        endcase
+    end
+
+endmodule
