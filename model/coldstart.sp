@@ -46,12 +46,13 @@ Bftable ftable 0 V={(%(band_table)s)*(1 + kick*step((time - tkick)/1n + 0.5))}
 Cfreq freq 0 1p
 Bfreq 0 freq I={1p*(v(ftable) - v(freq))*(hi(v(pc))/tau_fast + (1 - hi(v(pc)))/tau_slow)}
 
-* ring and divider phases in cycles
-Cring ring_phase 0 1p
-Bring 0 ring_phase I={1p*1e9*v(freq)}
-Cdiv div_phase 0 1p
-Bdiv 0 div_phase I={1p*1e9*v(freq)/v(ratio)}
-Bfb fb 0 V={vdd_cmos*(1 - hi(v(cal)))*(0.5 + 0.5*tanh(sharp*sin(twopi*v(div_phase))))}
+* Divider phase against the reference, in cycles. Integrating the difference keeps
+* the node small, so that its time-step tolerance stays tight. It starts when cal mode
+* ends, a third of a cycle from the reference, and the divider's output is held low in
+* cal mode, when the pump is off.
+Cdiv div_error 0 1p
+Bdiv 0 div_error I={1p*(1e9*v(freq)/v(ratio) - fref)*(1 - hi(v(cal)))}
+Bfb fb 0 V={vdd_cmos*(1 - hi(v(cal)))*(0.5 + 0.5*tanh(sharp*sin(twopi*(v(div_error) + fref*(time - tfirst) + 0.3))))}
 
 * Prescaler at /4 and ripple counter, counting while gate is high. The count is a
 * continuous phase whose integer part drives q, so that the time step need not
@@ -91,8 +92,8 @@ R1 vctrl vc1 {r1}
 C1 vc1 0 {c1}
 C2 vctrl 0 {c2}
 
-* The phase integrators have no DC solution, so the operating point is skipped with uic.
-.ic v(vctrl)={vmid} v(vc1)={vmid} v(ring_phase)=0 v(div_phase)=0.25 v(freq)=0 v(count)=0.3
+* The integrators have no DC solution, so the operating point is skipped with uic.
+.ic v(vctrl)={vmid} v(vc1)={vmid} v(div_error)=0 v(freq)=0 v(count)=0.3
 * The detector's latch capacitors hold less charge than the default chgtol.
 .options method=trap reltol=1e-4 chgtol=1e-18
 .tran 10p %(stop)g 0 %(maxstep)g uic
