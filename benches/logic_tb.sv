@@ -31,9 +31,9 @@ module logic_tb;
 
     always #5 ref_clk = ~ref_clk;
 
-    // Behavioural ring: band frequencies at vmid (Hz), gain (Hz/V), loop readiness
+    // Behavioural ring: band frequencies at vmid (Hz), gains (Hz/V), loop readiness
     real band_freq [0:31];
-    real gain = 400e6;
+    real band_gain [0:31];
     real count_phase = 0.37;
     int  ready_after = 100;
     bit  loop_works = 1'b1;
@@ -48,7 +48,13 @@ module logic_tb;
             offset = -0.2;
         else if (force_en && force_sel == 2'b10)
             offset = 0.2;
-        return band_freq[band] + gain * offset;
+        return band_freq[band] + band_gain[band] * offset;
+    endfunction
+
+    // The loop can settle only where the band reaches N x 100 MHz within the pump's
+    // compliance of vmid -/+ 0.25 V
+    function automatic bit reachable();
+        return $abs((20 + s) * FREF - band_freq[band]) <= 0.25 * band_gain[band];
     endfunction
 
     // Count the /4 prescaler over each reference cycle with the gate high
@@ -63,15 +69,50 @@ module logic_tb;
     end
     always @(negedge ref_clk) begin
         q <= 12'($rtoi(count_phase) % 4096);
-        phase_ok <= loop_works && en && !force_en && pump_cycles >= ready_after;
+        phase_ok <= loop_works && reachable() && en && !force_en && pump_cycles >= ready_after;
     end
 
     // Fill the band table at a constant ratio, band 0 fastest
     task automatic make_ring(input real fastest, input real ratio, input real kvco);
-        for (int k = 0; k < 32; k++)
+        for (int k = 0; k < 32; k++) begin
             band_freq[k] = fastest / (ratio ** k);
-        gain = kvco;
+            band_gain[k] = kvco;
+        end
     endtask
+
+    // Read a corner's table: frequency at vmid and gain of each band
+    task automatic read_ring(input string path);
+        int file;
+        int found;
+        file = $fopen(path, "r");
+        if (file == 0) begin
+            $display("error: cannot open %s", path);
+            $fatal(1);
+        end
+        for (int k = 0; k < 32; k++) begin
+            found = $fscanf(file, "%f %f\n", band_freq[k], band_gain[k]);
+            if (found != 2) begin
+                $display("error: %s line %0d is not two numbers", path, k + 1);
+                $fatal(1);
+            end
+        end
+        $fclose(file);
+    endtask
+
+    // Band nearest the target, and a neighbour within one count of it
+    function automatic bit band_acceptable(input int n, input int code);
+        int best;
+        real target;
+        target = n * FREF;
+        best = 0;
+        for (int k = 1; k < 32; k++)
+            if ($abs(band_freq[k] - target) < $abs(band_freq[best] - target))
+                best = k;
+        if (code == best)
+            return 1'b1;
+        return (code == best - 1 || code == best + 1)
+               && $abs(band_freq[code] - target) <= $abs(band_freq[best] - target) + target / (8.0 * n);
+    endfunction
 
     task automatic write_reg(input logic [3:0] address, input logic [7:0] data);
         @(negedge ref_clk);
@@ -145,7 +186,28 @@ module logic_tb;
     real ideal;
     string detail;
 
+    string ring_file;
+    string corner;
+
     initial begin
+        // every N on one corner's ring
+        if ($value$plusargs("ring=%s", ring_file)) begin
+            if (!$value$plusargs("corner=%s", corner))
+                corner = "ring";
+            read_ring(ring_file);
+            for (int n = 20; n <= 24; n++) begin
+                start(n);
+                settle(3000, waited);
+                ideal = ideal_trim(band_gain[band], n);
+                $sformat(detail, "band %0d, trim %0d (ideal %0.2f), lock after %0d cycles",
+                         band, trim, ideal, cycles);
+                report($sformatf("every_n_%0d", n), lock && !cal_fail && s == 3'(n - 20)
+                       && band_acceptable(n, band) && $abs(trim - ideal) <= 0.6, detail);
+            end
+            $display("failures = %0d", failures);
+            $finish;
+        end
+
         make_ring(3.26e9, 1.0244, 400e6);
 
         // reset values and idle outputs
@@ -277,6 +339,7 @@ module logic_tb;
                $sformatf("cal_fail after %0d cycles, band %0d", waited, band));
         make_ring(3.26e9, 1.0244, 0.0);
         foreach (band_freq[k]) band_freq[k] = 0.0;
+        foreach (band_gain[k]) band_gain[k] = 0.0;
         start(22);
         settle(3000, waited);
         read_reg(4'd3, value);
@@ -411,19 +474,19 @@ module logic_tb;
             @(posedge ref_clk);
             #2 rst_n = 1'b1;
             repeat (2) @(posedge ref_clk);
-            write_reg(4'd1, 8'd21);
+            write_reg(4'd1, 8'd13);
             write_reg(4'd2, 8'd5);
             write_reg(4'd0, 8'h23);
             repeat (2) @(posedge ref_clk);
-            #1 ok = band == 5'd21 && trim == 4'd5 && en && !force_en && !precharge && !cal && s == 3'd3;
+            #1 ok = band == 5'd13 && trim == 4'd5 && en && !force_en && !precharge && !cal && s == 3'd3;
             write_reg(4'd0, 8'h24);
             repeat (20) @(posedge ref_clk);
-            #1 ok &= s == 3'd4 && en && !precharge && !cal && band == 5'd21;
+            #1 ok &= s == 3'd4 && en && !precharge && !cal && band == 5'd13;
             ready_after = 0;
             repeat (70) @(posedge ref_clk);
             #1 ok &= lock && !cal_fail;
             read_reg(4'd1, value);
-            ok &= value == 8'd21;
+            ok &= value == 8'd13;
             write_reg(4'd0, 8'h04);
             @(posedge ref_clk);
             #1 ok &= precharge && cal && !lock;

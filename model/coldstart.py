@@ -21,6 +21,7 @@ params (dict), SI units throughout:
     offset        static phase offset in lock, feedback minus reference (s)
 optional:
     window        lock window of the detector (s), 0.8e-9
+    auto_relock   set CTRL's auto_relock with N, False
     writes        extra register writes, list of (cycle, address, data); the
                   cycle counts reference cycles from reset release
     kick          (time, relative step) of the ring frequency, (0, 0) for none
@@ -39,13 +40,15 @@ The result (dict):
     lock, lol         flags at the end of the run (0 or 1)
     phase_error_ps    mean feedback minus reference edge time over the last
                       ten reference cycles, None if the loop is not running
-    events            rise and fall times of lock, lol and cal_fail (s)
+    events            rise and fall times of lock, lol and cal_fail (s), and
+                      the times and new values of every change of band, trim
+                      and ndiv
     cpu_s             ngspice CPU time
 """
 
 import argparse
 import json
-import resource
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -65,6 +68,7 @@ BANDS = 32
 TRIMS = 16
 DEFAULTS = {
     "window": 0.8e-9,
+    "auto_relock": False,
     "writes": [],
     "kick": (0.0, 0.0),
     "stop": 22e-6,
@@ -129,11 +133,13 @@ def pump_table(icp):
     return " +\n+ ".join(terms)
 
 
-def stimulus(ndiv, writes):
+def stimulus(ndiv, writes, auto_relock=False):
     """d_source lines: rst_n, reg_we, reg_addr[3:0], reg_wdata[7:0]."""
     if not 0 <= ndiv - 20 <= 7:
         raise ColdStartError(f"ndiv {ndiv} does not fit the three-bit N field")
-    events = [(2, 0, ndiv - 20)] + list(writes)
+    # The first write lands on the third reference edge after release, behind the
+    # logic's reset synchroniser.
+    events = [(2, 0, (ndiv - 20) | (0x10 if auto_relock else 0))] + list(writes)
     events.sort(key=lambda event: event[0])
     lines = ["* time rst_n reg_we reg_addr[3:0] reg_wdata[7:0]"]
 
@@ -174,7 +180,8 @@ def write_deck(params, folder):
 
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "stimulus.txt").write_text(stimulus(int(values["ndiv"]), values["writes"]))
+    (folder / "stimulus.txt").write_text(
+        stimulus(int(values["ndiv"]), values["writes"], bool(values["auto_relock"])))
     kick_time, kick = values["kick"]
     deck = TEMPLATE.read_text() % {
         "vdd_cmos": float(values["vdd_cmos"]),
@@ -232,6 +239,12 @@ def measure(raw, values):
         rises, falls = _edges(wave, flag, level)
         events[flag] = {"rise": rises, "fall": falls}
     lock_rises = events["lock"]["rise"]
+    for code in ("band", "trim", "ratio"):
+        steps = np.round(wave[code])
+        moves = np.flatnonzero(np.diff(steps) != 0)
+        settled = [int(k) + 1 for k in moves if abs(wave[code][k + 1] - steps[k + 1]) < 0.05]
+        events["ndiv" if code == "ratio" else code] = [
+            (float(wave.time[k]), int(steps[k])) for k in settled]
 
     result = {
         "band": _final_code(wave, "band"),
@@ -266,11 +279,13 @@ def run(params, folder):
     raw = folder / "coldstart.raw"
     if raw.exists():
         raw.unlink()
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    # Wait on the child itself, so that its CPU time is its own when runs share a process
     with open(folder / "ngspice.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT).returncode
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        child = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
+                                 stderr=subprocess.STDOUT)
+        _, code, usage = os.wait4(child.pid, 0)
+        child.returncode = os.waitstatus_to_exitcode(code)
+    status = child.returncode
     text = (folder / "ngspice.log").read_text(errors="replace")
     if status != 0 or not raw.is_file():
         tail = "\n".join(text.splitlines()[-15:])
@@ -280,7 +295,7 @@ def run(params, folder):
         if lowered.startswith("error") or any(word in lowered for word in FATAL):
             raise ColdStartError(f"ngspice reported '{line.strip()}' in {folder}")
     result = measure(raw, values)
-    result["cpu_s"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    result["cpu_s"] = usage.ru_utime + usage.ru_stime
     raw.unlink()
     return result
 
