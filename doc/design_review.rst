@@ -38,8 +38,9 @@ Findings on the plan
        search ends there, and the pump holds vmid plus or minus 0.25 V at
        1.14 V.
      - The pump's compliance at the slow corner is run by ``benches/cp.sp``.
-       The logic bench cases near a band edge and below band 0 are not built
-       yet (listed).
+       The logic bench (bench logic) chooses bands with the target just
+       above and below a band edge, nearer either band, and at band 0, and
+       fails calibration when the ring's range misses the target.
    * - R3
      - vctrl (0.3 to 0.85 V) cannot drive a steering pair under a ring stage
        whose emitters sit at 0.8 to 1.0 V, so K_vco collapses in the lower
@@ -60,9 +61,10 @@ Findings on the plan
      - Counts come from a ripple counter gated by a reference-domain timer,
        a zero count means too slow, and a 2,000-cycle watchdog raises
        cal_fail. Flip-flops reset asynchronously.
-     - Logic bench cases with a still ring, a ring whose range misses the
-       target and a loop that never reaches phase_ok, and the reset test,
-       are not built yet (listed).
+     - The logic bench runs a still ring, rings whose range misses the
+       target on either side and a loop that never reaches phase_ok, in the
+       testbench and in the closed behavioural loop, and each ends in
+       cal_fail. The reset test (bench reset) finds no unknown output.
    * - R5
      - The gain count was too coarse (12.6 to 18 counts) and linear trim
        steps added 8%, so the bandwidth row was no longer safe.
@@ -70,8 +72,9 @@ Findings on the plan
      - The prescaler output, held at /4 in cal mode, is counted by a 12-bit
        TSPC ripple counter, and trim currents are spaced by 1.097.
      - ``benches/divider.sp`` runs two successive gated counts on the
-       transistor prescaler and counter. The bandwidth rows and the logic
-       bench's trim case are not built yet (listed).
+       transistor prescaler and counter. The logic bench checks the chosen
+       trim against the ideal code over K_vco from 260 to 620 MHz/V. The
+       bandwidth rows are not built yet (listed).
    * - R6
      - The supplies were named vcc and vdd in the plan but vdd and vdd_cmos
        in the locked corners, so a bench could put 1.8 V on 1.2 V devices.

@@ -13,7 +13,7 @@ Smira is a clock IP for IHP SG13G2. It is an integer-N charge-pump PLL that mult
                               +------+-- band, precharge, cal, gate, swallow --> ring, counter      mc ----+
 ```
 
-Every analog block is a transistor-level SPICE subcircuit on the PDK's devices, one block a file under `circuits/`, with the reason for each size beside the device. `circuits/smira.spice` wires them. The calibration logic is not built yet, so the band, trim and pump controls are preset by sources in the benches.
+Every analog block is a transistor-level SPICE subcircuit on the PDK's devices, one block a file under `circuits/`, with the reason for each size beside the device. `circuits/smira.spice` wires them with the calibration logic, which is SystemVerilog under `logic/` co-simulated through d_cosim with Verilator. The logic guide (`doc/logic.md`) gives its sequence, registers and ports.
 
 ## Results
 
@@ -31,13 +31,16 @@ Each figure names the run that made it and whether it comes from the model, the 
 | Power at tt, N = 24 | 21.0 mW (22.0 mW at N = 20) | lock bench at tt, ten-cycle run | schematic |
 | Phase error at slow and fast | 4.8 and 18.0 ps at slow; 52.9 ps (N = 20, over the 50 ps row) and 45.1 ps at fast | lock bench, settling run | model of the ring and divider, transistor detector, pump and filter |
 | Ring cycles per divider period at slow and fast | slow N = 24 counts 20 in every period (the prescaler stays at /4); N elsewhere | lock bench, ten-cycle run | schematic |
+| Logic bench | 0 of 55 cases failed | `signoff sim signoff/smira.toml logic` | testbench in Icarus, and the behavioural loop with the logic in d_cosim |
+| Cold start, reset release to lock | 13.2 us at tt, slow and fast (13.7 us at slow, N = 24, where band 0 is counted) | logic bench, cold_start cases, N = 20 and 24 | behavioural loop on ring tables spread from the 16-band tuning figures |
+| Unknown outputs after reset | 0 | `signoff sim signoff/smira.toml reset` | logic in Icarus |
 | Jitter, spur, bandwidth, phase margin, quadrature, duty, lock time, model agreement | not measured yet | listed in `signoff/pending` | |
 
 Only `SIGNOFF PASS` from the sign-off tool signs the design off. The current verdict is `SIGNOFF OPEN`: every row, cell and fault that is not met or not built stands in `signoff/pending` with its reason, and CI prints that list.
 
 ## Getting started
 
-The project needs the sign-off command `signoff` (the project's sign-off tool, on the machine's PATH), ngspice 45, OpenVAF and the IHP SG13G2 PDK under `$PDK_ROOT`. Python packages are installed into `build/venv` by the Makefile.
+The project needs the sign-off command `signoff` (the project's sign-off tool, on the machine's PATH), ngspice 45, OpenVAF, Verilator, Icarus Verilog, g++ and the IHP SG13G2 PDK under `$PDK_ROOT`. Python packages are installed into `build/venv` by the Makefile, and `make logic` (part of `make all`) builds the logic's d_cosim libraries into `build/logic/` with ngspice's vlnggen script.
 
 Run the closed loop at the typical corner and print its figures:
 
@@ -61,6 +64,7 @@ Other targets:
 | `make model-lock` | behavioural loop alone, N = 20 and 24 |
 | `make lock-full` | the whole transistor loop settling from a 0.75 ns phase error at tt, N = 20 (long) |
 | `make bench BENCH=cp CORNER=slow` | one block testbench (cp, pfd, cmlbuf, prescaler, counter, divider, ring_start) at one corner |
+| `make logic` | the logic's Verilator libraries for d_cosim and the include that names them |
 | `make test` | pytest only |
 
 ## Closed-loop bench
@@ -94,6 +98,7 @@ The filter is R1 = 10 kohm (rppd), C1 = 58.9 pF and C2 = 2.5 pF (cap_cmim), size
 | Folder | Contents |
 |---|---|
 | `circuits/` | block subcircuits and the top level |
+| `logic/` | calibration logic, its d_cosim wrappers and build rules |
 | `benches/` | sign-off benches (Python) and block testbenches (ngspice decks) |
 | `model/` | Verilog-A oscillator, behavioural loop deck and loop equations |
 | `measure/` | edge, period, duty, phase and raw-file routines used by the benches |

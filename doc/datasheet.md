@@ -9,20 +9,15 @@ Every figure below is from schematic simulation with estimated wire loads, at th
 | Port | Direction | Description |
 |---|---|---|
 | ref_in | in | 100 MHz reference, from a 50 ohm source |
-| rst_n | in | reset of the divider, active low |
-| b0..b4 | in | band code, 0 is the fastest band |
-| trim0..trim3 | in | pump current code k, I_cp = 25 uA x 1.097^k |
-| en | in | pump on |
-| force_en, force_sel0, force_sel1 | in | hold vctrl at vmid (00), vmid - 0.2 V (01) or vmid + 0.2 V (10) |
-| precharge | in | bypass the ring's bias filter resistor |
-| cal, gate | in | count mode of the divider, and its count window |
-| s0..s2 | in | swallow count S = N - 20 |
+| rst_n | in | reset, active low, released on the reference clock |
+| reg_we, reg_addr[3:0], reg_wdata[7:0] | in | register writes, one reference cycle each |
+| reg_rdata[7:0] | out | register read data, following reg_addr |
 | p0, p90, p180, p270 | out | CML phases, each into 30 fF |
-| phase_ok | out | low in a reference cycle with an up or dn pulse wider than the lock window |
-| q0..q11 | out | calibration count, modulo 4096, never cleared but by rst_n |
+| lock, lol, cal_fail | out | lock, sticky loss of lock, calibration failure |
+| band[4:0], cp_trim[3:0] | out | band code (0 is the fastest band) and pump trim (I_cp = 25 uA x 1.097^k) |
 | vdd, vdd_cmos, vss | supply | 1.8 V HBT supply, 1.2 V CMOS supply, ground |
 
-The band, trim, pump and count controls are driven by the calibration logic, which is not built yet. All control inputs are 1.2 V CMOS levels.
+The digital pins switch at vdd_cmos levels. The registers and the start-up sequence are described in the logic guide (`doc/logic.md`).
 
 ## Operating conditions
 

@@ -65,6 +65,15 @@ The blocks were brought up on their own testbenches and then assembled. The step
 - ngspice .control blocks: .param values are not vectors there, and $&(expression) is not evaluated. Every figure is computed with let first and then echoed.
 - Raw files: writing the raw file of the 360 ns divider run gave 740 MB. The block benches print figures and write no raw file.
 
+## Calibration logic and cold start
+
+- Cold start speed: the first cold start deck took about 13 s of CPU for each microsecond of loop. XSPICE cuts trtol to 1 whenever A devices are present, and the detector's edges and a 550 MHz prescaler clock into d_cosim set the time step throughout the calibration. The deck now sets xtrtol=7, holds the detector's inputs low in cal mode (the pump is off then) and counts with an integrator of f/4 whose integer part drives q, so that the time step need not follow each prescaler edge. A 14 us cold start takes about 35 s.
+- Undersampled prescaler: with a 1 ns step limit the first band-search step counted band 16 slow at tt, N = 22, because a 550 MHz square wave sampled every nanosecond loses edges. The integrator above removes the dependence on the step.
+- Large phase nodes: the ring and divider phases, integrated in cycles, reached thousands of volts, and ngspice scales its tolerances with the node's value. The divider phase is now integrated as an error against the reference, so the node stays within a few cycles.
+- Detector accuracy: sharper edges (tanh slope 50) with a 1 ns step limit, slower latches (50 ps) or reltol=1e-3 each left the loop 0.5 to 5 ns off at lock or kept it from locking. The deck keeps reltol=1e-4, 20 ps latches and edges with a tanh slope of 10.
+- Writes lost after reset: register writes in the first two cycles after rst_n rose were dropped, because the release passes a two-flop synchroniser. The testbench and the cold start write from the third reference edge, and the logic guide says so.
+- Loss-of-lock timing: the testbench first expected lock to fall three cycles after phase_ok dropped. The logic counts 4 sampled cycles without phase_ok, which the testbench now checks from the falling edge of phase_ok.
+
 ## Open failures
 
 These were met in the lock bench and are not fixed yet. Each stands in the pending list.
