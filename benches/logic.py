@@ -116,9 +116,14 @@ def run_testbench(folder):
             case.detail = detail
             print(case.line(), flush=True)
             cases.append(case)
+    # Cases that a hung testbench never reached count as one failure
     expected = TESTBENCH_CASES + 5 * len(CORNERS)
-    if len(cases) != expected:
-        raise RuntimeError(f"the testbench reported {len(cases)} cases, {expected} expected")
+    reported = sum(1 for case in cases if case.name != "timeout" and not case.name.startswith("timeout_"))
+    if reported != expected:
+        case = Case("testbench_complete")
+        case.detail = f"{reported} of {expected} testbench cases reported"
+        print(case.line(), flush=True)
+        cases.append(case)
     return cases
 
 
@@ -179,17 +184,17 @@ def closed_loop_cases():
     cases = []
     for corner in CORNERS:
         for ndiv in (20, 24):
-            cases.append((f"cold_start_{corner}_n{ndiv}", loop_params(corner, ndiv, stop=14e-6),
+            cases.append((f"cold_start_{corner}_n{ndiv}", loop_params(corner, ndiv),
                           lambda case, result, c=corner, n=ndiv: check_cold_start(case, result, c, n)))
 
     # ring too slow for the target, and too fast
     tt = load_ring("tt")
-    cases.append(("range_misses_above_band_0", loop_params("tt", 24, stop=6e-6, bands=scaled(tt["bands"], 0.65)),
-                  lambda case, result: check_failure(case, result, 5.0)))
-    cases.append(("range_misses_below_top_band", loop_params("tt", 20, stop=6e-6, bands=scaled(tt["bands"], 1.6)),
-                  lambda case, result: check_failure(case, result, 5.0)))
-    cases.append(("still_ring", loop_params("tt", 22, stop=6e-6, bands=scaled(tt["bands"], 0.0)),
-                  lambda case, result: check_failure(case, result, 5.0)))
+    cases.append(("range_misses_above_band_0", loop_params("tt", 24, stop=4.6e-6, bands=scaled(tt["bands"], 0.65)),
+                  lambda case, result: check_failure(case, result, 4.5)))
+    cases.append(("range_misses_below_top_band", loop_params("tt", 20, stop=4.6e-6, bands=scaled(tt["bands"], 1.6)),
+                  lambda case, result: check_failure(case, result, 4.5)))
+    cases.append(("still_ring", loop_params("tt", 22, stop=4.6e-6, bands=scaled(tt["bands"], 0.0)),
+                  lambda case, result: check_failure(case, result, 4.5)))
 
     # a detector whose window no pulse fits, so that phase_ok never rises
     cases.append(("no_phase_ok_watchdog", loop_params("tt", 22, stop=20.5e-6, window=20e-12),
@@ -197,12 +202,12 @@ def closed_loop_cases():
 
     # N written outside 20 to 24 while locked, then a valid change
     cases.append(("n_writes_while_locked",
-                  loop_params("tt", 22, stop=28.5e-6, writes=[(1380, 0, 0x07), (1420, 0, 0x04)]),
+                  loop_params("tt", 22, stop=28.5e-6, hold=None, writes=[(1380, 0, 0x07), (1420, 0, 0x04)]),
                   lambda case, result: check_relock(case, result, False, 24)))
 
     # a ring frequency step that breaks lock, with auto_relock
     cases.append(("loss_of_lock_auto_relock",
-                  loop_params("tt", 22, stop=28.5e-6, auto_relock=True, kick=(14e-6, 0.05)),
+                  loop_params("tt", 22, stop=28.5e-6, hold=None, auto_relock=True, kick=(14e-6, 0.05)),
                   lambda case, result: check_relock(case, result, True, 22)))
     return cases
 

@@ -39,6 +39,7 @@ module logic_tb;
     bit  loop_works = 1'b1;
     int  pump_cycles = 0;
     int  failures = 0;
+    string last_case = "none";
     int  cycles = 0;
 
     function automatic real ring_freq();
@@ -154,6 +155,7 @@ module logic_tb;
     endtask
 
     task automatic report(input string name, input bit ok, input string detail);
+        last_case = name;
         if (ok)
             $display("case %s: pass (%s)", name, detail);
         else begin
@@ -258,7 +260,7 @@ module logic_tb;
             high_cycles = 0;
             force_cycles = 0;
             start(22);
-            while (!precharge) @(posedge ref_clk);
+            for (int k = 0; k < 200 && !precharge; k++) @(posedge ref_clk);
             while (!lock && cycles < 3000) begin
                 @(negedge ref_clk);
                 if (gate) run++;
@@ -398,7 +400,8 @@ module logic_tb;
             int lost;
             ok = lock;
             loop_works = 1'b0;
-            @(negedge phase_ok);
+            for (int k = 0; k < 4 && phase_ok; k++) @(negedge ref_clk);
+            ok &= !phase_ok;
             repeat (3) @(posedge ref_clk);
             #1 ok &= lock && !lol;
             @(posedge ref_clk);
@@ -497,11 +500,12 @@ module logic_tb;
         $finish;
     end
 
-    // Stop a hung run
+    // Count a hung run as one more failure, so that the bench still reports
     initial begin
         #20ms;
-        $display("error: testbench timed out");
-        $fatal(1);
+        $display("case timeout: FAIL (no progress after case %s)", last_case);
+        $display("failures = %0d", failures + 1);
+        $finish;
     end
 
 endmodule

@@ -26,6 +26,8 @@ optional:
                   cycle counts reference cycles from reset release
     kick          (time, relative step) of the ring frequency, (0, 0) for none
     stop          end of the run (s), 22e-6
+    hold          time the run goes on after lock rises (s), 1e-6; None runs
+                  to stop whatever happens
     maxstep       largest time step (s), 50e-12
     rforce        force switch resistance (ohm), 1e3
     tau_fast, tau_slow  ring bias time constants with precharge high and low
@@ -72,12 +74,25 @@ DEFAULTS = {
     "writes": [],
     "kick": (0.0, 0.0),
     "stop": 22e-6,
+    "hold": 1e-6,
     "maxstep": 1e-9,
     "rforce": 1e3,
     "tau_fast": 5e-9,
     "tau_slow": 170e-9,
 }
-FATAL = ("simulation interrupted", "cannot open", "d_cosim failed", "no entry function")
+FATAL = ("cannot open", "d_cosim failed", "no entry function")
+
+# Stop at lock, then go on for the hold time. ngspice takes a stop time only as a literal.
+EARLY_STOP = """stop when v(lock) > %(level)g
+run
+if time[length(time) - 1] < %(stop)g
+  let hold_end = time[length(time) - 1] + %(hold)g
+  set hold_text = "$&hold_end"
+  delete all
+  stop when time > $hold_text
+  resume
+end"""
+
 REQUIRED = ("ndiv", "vdd_cmos", "vmid", "bands", "icp", "r1", "c1", "c2", "reset_width", "offset")
 
 
@@ -204,6 +219,9 @@ def write_deck(params, folder):
         "stop": float(values["stop"]),
         "maxstep": float(values["maxstep"]),
         "raw": "coldstart.raw",
+        "early_stop": "run" if values["hold"] is None else EARLY_STOP % {
+            "level": 0.5 * float(values["vdd_cmos"]), "stop": float(values["stop"]),
+            "hold": float(values["hold"])},
         "count_bits": "\n".join(
             f"Bq{k} q{k} 0 V={{vdd_cmos*(floor(v(count)/{2 ** k}) - 2*floor(v(count)/{2 ** (k + 1)}))}}"
             for k in range(12)),
@@ -231,14 +249,19 @@ def measure(raw, values):
     wave = read_raw(raw)
     level = 0.5 * float(values["vdd_cmos"])
     stop = float(wave.time[-1])
-    if stop < 0.99 * float(values["stop"]):
-        raise ColdStartError(f"run ended at {stop * 1e6:.3f} us of {float(values['stop']) * 1e6:.3f}")
 
     events = {}
     for flag in ("lock", "lol", "cal_fail"):
         rises, falls = _edges(wave, flag, level)
         events[flag] = {"rise": rises, "fall": falls}
     lock_rises = events["lock"]["rise"]
+
+    # a run ends at its stop time, or the hold time after lock
+    planned = float(values["stop"])
+    if values.get("hold") is not None and lock_rises:
+        planned = min(planned, lock_rises[0] + float(values["hold"]))
+    if stop < planned - 0.01 * float(values["stop"]):
+        raise ColdStartError(f"run ended at {stop * 1e6:.3f} us, before {planned * 1e6:.3f} us")
     for code in ("band", "trim", "ratio"):
         steps = np.round(wave[code])
         moves = np.flatnonzero(np.diff(steps) != 0)

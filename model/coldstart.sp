@@ -104,7 +104,7 @@ set filetype=binary
 * XSPICE cuts trtol to 1 when A devices are present. The default of 7 is kept, because
 * the loop's capacitors set the step and the bridges only sample.
 set xtrtol=7
-run
+%(early_stop)s
 write %(raw)s v(ref) v(fb) v(vctrl) v(lock) v(lol) v(cal_fail) v(band) v(trim) v(ratio) v(en) v(cal) v(freq)
 quit
 .endc
