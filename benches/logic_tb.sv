@@ -400,7 +400,10 @@ module logic_tb;
             int lost;
             ok = lock;
             loop_works = 1'b0;
-            for (int k = 0; k < 4 && phase_ok; k++) @(negedge ref_clk);
+            for (int k = 0; k < 4 && phase_ok; k++) begin
+                @(negedge ref_clk);
+                #1;
+            end
             ok &= !phase_ok;
             repeat (3) @(posedge ref_clk);
             #1 ok &= lock && !lol;
