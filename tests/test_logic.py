@@ -102,6 +102,17 @@ def test_measure_truncated_run(tmp_path):
         coldstart.measure(tmp_path / "a.raw", VALUES)
 
 
+def test_measure_run_ended_after_lock(tmp_path):
+    values = {"vdd_cmos": 1.2, "stop": 22e-6, "hold": 1e-6}
+    time, waves = loop_waves(lock_at=10e-6, stop=11.1e-6)
+    write_raw(tmp_path / "a.raw", time, waves)
+    assert coldstart.measure(tmp_path / "a.raw", values)["lock_time_us"] == pytest.approx(9.98, abs=1e-4)
+    time, waves = loop_waves(lock_at=10e-6, stop=10.5e-6)
+    write_raw(tmp_path / "b.raw", time, waves)
+    with pytest.raises(coldstart.ColdStartError, match="ended"):
+        coldstart.measure(tmp_path / "b.raw", values)
+
+
 def test_measure_code_between_levels(tmp_path):
     time, waves = loop_waves()
     waves["band"] = np.full_like(time, 12.5)
