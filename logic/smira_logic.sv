@@ -153,25 +153,15 @@ module smira_logic #(
         return above <= below;
     endfunction
 
-    // trim code from the gain difference
+    // One product a cycle in the trim state, against the goal 2323 x N
     logic [3:0] trim_pick;
-    logic       trim_out_of_range;
-    always_comb begin
-        logic [22:0] product;
-        logic [22:0] goal;
-        goal = 23'(TARGET_PER_N) * (23'd20 + 23'(n_minus_20));
-        trim_pick = 4'd0;
-        trim_out_of_range = gain_diff[15] || gain_diff == 16'd0 || gain_diff[14:12] != 3'd0;
-        for (int j = 0; j <= 16; j++) begin
-            product = 23'(gain_diff[11:0]) * 23'(threshold(j));
-            if (j == 0 && product > goal)
-                trim_out_of_range = 1'b1;
-            if (j == 16 && product < goal)
-                trim_out_of_range = 1'b1;
-            if (j > 0 && j < 16 && product < goal)
-                trim_pick = 4'(j);
-        end
-    end
+    logic       trim_low_limit;
+    logic       trim_high_limit;
+    wire [4:0]  trim_step = cycle[4:0];
+    wire [22:0] trim_product = 23'(gain_diff[11:0]) * 23'(threshold(32'(trim_step)));
+    wire [22:0] trim_goal = 23'(TARGET_PER_N) * (23'd20 + 23'(n_minus_20));
+    wire        trim_out_of_range = gain_diff[15] || gain_diff == 16'd0 || gain_diff[14:12] != 3'd0
+                                    || trim_low_limit || trim_high_limit;
 
     // reset release on the reference clock
     logic [1:0] rst_sync;
@@ -205,6 +195,9 @@ module smira_logic #(
             fast_seen <= 1'b0;
             count_low <= '0;
             gain_diff <= '0;
+            trim_pick <= 4'd0;
+            trim_low_limit <= 1'b0;
+            trim_high_limit <= 1'b0;
             ok_run <= '0;
             bad_run <= '0;
             lock <= 1'b0;
@@ -343,15 +336,26 @@ module smira_logic #(
                     end
                 end
 
+                // codes 1 to 15 below the goal, and the range limits at -0.5 and 15.5
                 TRIM: begin
-                    if (trim_out_of_range) begin
-                        cal_fail <= 1'b1;
-                        state <= FAIL;
+                    if (trim_step == 5'd0) begin
+                        trim_pick <= 4'd0;
+                        trim_low_limit <= trim_product > trim_goal;
+                    end else if (trim_step < 5'd16) begin
+                        if (trim_product < trim_goal)
+                            trim_pick <= trim_step[3:0];
+                    end else if (trim_step == 5'd16) begin
+                        trim_high_limit <= trim_product < trim_goal;
                     end else begin
-                        trim_cal <= trim_pick;
-                        state <= ACQUIRE;
+                        if (trim_out_of_range) begin
+                            cal_fail <= 1'b1;
+                            state <= FAIL;
+                        end else begin
+                            trim_cal <= trim_pick;
+                            state <= ACQUIRE;
+                        end
+                        cycle <= '0;
                     end
-                    cycle <= '0;
                 end
 
                 ACQUIRE: begin

@@ -13,11 +13,11 @@ After reset release the logic waits, then calibrates and acquires. The counts co
 | search | 5 x 51 | precharge, cal, vmid | each step settles 16, counts 32 against 8 x N, waits 3; a count above target keeps the bit |
 | choose | 1, or 51 | precharge, cal, vmid | keeps the nearer of c and c + 1, counting band 0 first when the search ended there |
 | gain | 2 x 291 | precharge, cal, vmid - 0.2 V, then vmid + 0.2 V | settles 32, counts 256, waits 3 |
-| trim | 1 | precharge, cal | chooses cp_trim |
+| trim | 18 | precharge, cal | compares one code a cycle and chooses cp_trim |
 | acquire | 300 | vmid forced for 50 cycles, then the pump on | |
 | track | | pump on | lock after 64 consecutive cycles with phase_ok |
 
-From reset release to lock the sequence takes 1,321 reference cycles (13.2 us), or 1,371 when band 0 is counted.
+From reset release to lock the sequence takes 1,338 reference cycles (13.4 us), or 1,388 when band 0 is counted.
 
 The trim makes I_cp x K_vco / N nearest 886 uA MHz/V. K_vco is the gain count difference x 100 MHz / (64 x 0.4 V), and I_cp is 25 uA x 1.097^k, so the logic takes the code k whose value of difference x 1.097^k lies nearest 9.07 x N on a logarithmic scale. The thresholds sit at the geometric midpoints of adjacent codes.
 
