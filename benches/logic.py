@@ -189,15 +189,15 @@ def closed_loop_cases():
 
     # ring too slow for the target, and too fast
     tt = load_ring("tt")
-    cases.append(("range_misses_above_band_0", loop_params("tt", 24, stop=4.6e-6, bands=scaled(tt["bands"], 0.65)),
+    cases.append(("range_misses_above_band_0", loop_params("tt", 24, bands=scaled(tt["bands"], 0.65)),
                   lambda case, result: check_failure(case, result, 4.5)))
-    cases.append(("range_misses_below_top_band", loop_params("tt", 20, stop=4.6e-6, bands=scaled(tt["bands"], 1.6)),
+    cases.append(("range_misses_below_top_band", loop_params("tt", 20, bands=scaled(tt["bands"], 1.6)),
                   lambda case, result: check_failure(case, result, 4.5)))
-    cases.append(("still_ring", loop_params("tt", 22, stop=4.6e-6, bands=scaled(tt["bands"], 0.0)),
+    cases.append(("still_ring", loop_params("tt", 22, bands=scaled(tt["bands"], 0.0)),
                   lambda case, result: check_failure(case, result, 4.5)))
 
     # a detector whose window no pulse fits, so that phase_ok never rises
-    cases.append(("no_phase_ok_watchdog", loop_params("tt", 22, stop=20.5e-6, window=20e-12),
+    cases.append(("no_phase_ok_watchdog", loop_params("tt", 22, window=20e-12),
                   lambda case, result: check_failure(case, result, 20.1)))
 
     # N written outside 20 to 24 while locked, then a valid change

@@ -27,8 +27,10 @@ optional:
     kick          (time, relative step) of the ring frequency, (0, 0) for none
     stop          end of the run (s), 22e-6
     hold          time the run goes on after lock rises (s), 1e-6; None runs
-                  to stop whatever happens
-    maxstep       largest time step (s), 50e-12
+                  on to stop. Every run ends when cal_fail rises
+    maxstep       largest time step (s), 1e-9
+    max_points    time points after which the run ends early and fails,
+                  500000 (the longest bench case takes about 230000)
     rforce        force switch resistance (ohm), 1e3
     tau_fast, tau_slow  ring bias time constants with precharge high and low
                   (s), 5e-9 and 170e-9
@@ -76,6 +78,7 @@ DEFAULTS = {
     "stop": 22e-6,
     "hold": 1e-6,
     "maxstep": 1e-9,
+    "max_points": 500000,
     "rforce": 1e3,
     "tau_fast": 5e-9,
     "tau_slow": 170e-9,
@@ -83,14 +86,23 @@ DEFAULTS = {
 FATAL = ("cannot open", "d_cosim failed", "no entry function")
 
 # Stop at lock, then go on for the hold time. ngspice takes a stop time only as a literal.
-EARLY_STOP = """stop when v(lock) > %(level)g
+# A run also ends at cal_fail, or at the point limit.
+PLAIN_STOP = """stop after %(points)d
+stop when v(cal_fail) > %(level)g
+run"""
+EARLY_STOP = """stop after %(points)d
+stop when v(lock) > %(level)g
+stop when v(cal_fail) > %(level)g
 run
-if time[length(time) - 1] < %(stop)g
-  let hold_end = time[length(time) - 1] + %(hold)g
-  set hold_text = "$&hold_end"
-  delete all
-  stop when time > $hold_text
-  resume
+let last = length(time) - 1
+if v(lock)[last] > %(level)g
+  if time[last] < %(stop)g
+    let hold_end = time[last] + %(hold)g
+    set hold_text = "$&hold_end"
+    delete all
+    stop when time > $hold_text
+    resume
+  end
 end"""
 
 REQUIRED = ("ndiv", "vdd_cmos", "vmid", "bands", "icp", "r1", "c1", "c2", "reset_width", "offset")
@@ -219,9 +231,9 @@ def write_deck(params, folder):
         "stop": float(values["stop"]),
         "maxstep": float(values["maxstep"]),
         "raw": "coldstart.raw",
-        "early_stop": "run" if values["hold"] is None else EARLY_STOP % {
+        "early_stop": (PLAIN_STOP if values["hold"] is None else EARLY_STOP) % {
             "level": 0.5 * float(values["vdd_cmos"]), "stop": float(values["stop"]),
-            "hold": float(values["hold"])},
+            "hold": float(values["hold"] or 0), "points": int(values["max_points"])},
         "count_bits": "\n".join(
             f"Bq{k} q{k} 0 V={{vdd_cmos*(floor(v(count)/{2 ** k}) - 2*floor(v(count)/{2 ** (k + 1)}))}}"
             for k in range(12)),
@@ -256,10 +268,12 @@ def measure(raw, values):
         events[flag] = {"rise": rises, "fall": falls}
     lock_rises = events["lock"]["rise"]
 
-    # a run ends at its stop time, or the hold time after lock
+    # a run ends at its stop time, the hold time after lock, or at cal_fail
     planned = float(values["stop"])
     if values.get("hold") is not None and lock_rises:
         planned = min(planned, lock_rises[0] + float(values["hold"]))
+    if events["cal_fail"]["rise"]:
+        planned = min(planned, events["cal_fail"]["rise"][0])
     if stop < planned - 0.01 * float(values["stop"]):
         raise ColdStartError(f"run ended at {stop * 1e6:.3f} us, before {planned * 1e6:.3f} us")
     for code in ("band", "trim", "ratio"):

@@ -82,7 +82,9 @@ Bwidth 0 width I={1m*(hi(v(up)) + hi(v(dn)) - hi(v(up))*hi(v(dn)))*min(1, 20 - v
 
 * pump with its trim and the force switches
 Bicp icp 0 V={%(icp_table)s}
-Bcp 0 vctrl I={hi(v(en))*v(icp)*(hi(v(up)) - hi(v(dn)))}
+* The pump's outputs fade within 0.15 V of either rail, as a cascoded pump does.
+Bcp 0 vctrl I={hi(v(en))*v(icp)*(hi(v(up))*0.5*(1 + tanh((vdd_cmos - 0.15 - v(vctrl))/0.03))
++ - hi(v(dn))*0.5*(1 + tanh((v(vctrl) - 0.15)/0.03)))}
 Bforce target 0 V={vmid - 0.2*hi(v(fs0)) + 0.2*hi(v(fs1))}
 Bhold 0 vctrl I={hi(v(fen))*(v(target) - v(vctrl))/rforce}
 Bhold1 0 vc1 I={hi(v(fen))*(v(target) - v(vc1))/rforce}
