@@ -26,7 +26,7 @@ optional:
                   cycle counts reference cycles from reset release
     kick          (time, relative step) of the ring frequency, (0, 0) for none
     stop          end of the run (s), 22e-6
-    hold          time the run goes on after lock rises (s), 1e-6; None runs
+    hold          time the run goes on after lock rises (s), 2e-6; None runs
                   on to stop. Every run ends when cal_fail rises
     maxstep       largest time step (s), 1e-9
     max_points    time points after which the run ends early and fails,
@@ -76,7 +76,7 @@ DEFAULTS = {
     "writes": [],
     "kick": (0.0, 0.0),
     "stop": 22e-6,
-    "hold": 1e-6,
+    "hold": 2e-6,
     "maxstep": 1e-9,
     "max_points": 500000,
     "rforce": 1e3,

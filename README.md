@@ -32,7 +32,7 @@ Each figure names the run that made it and whether it comes from the model, the 
 | Phase error at slow and fast | 4.8 and 18.0 ps at slow; 52.9 ps (N = 20, over the 50 ps row) and 45.1 ps at fast | lock bench, settling run | model of the ring and divider, transistor detector, pump and filter |
 | Ring cycles per divider period at slow and fast | slow N = 24 counts 20 in every period (the prescaler stays at /4); N elsewhere | lock bench, ten-cycle run | schematic |
 | Logic bench | 0 of 55 cases failed | `signoff sim signoff/smira.toml logic` | testbench in Icarus, and the behavioural loop with the logic in d_cosim |
-| Cold start, reset release to lock | 13.2 us at tt, slow and fast (13.7 us at slow, N = 24, where band 0 is counted) | logic bench, cold_start cases, N = 20 and 24 | behavioural loop on ring tables spread from the 16-band tuning figures |
+| Cold start, reset release to lock | 13.4 us at tt, slow and fast (13.9 us at slow, N = 24, where band 0 is counted) | logic bench, cold_start cases, N = 20 and 24 | behavioural loop on ring tables spread from the 16-band tuning figures |
 | Unknown outputs after reset | 0 | `signoff sim signoff/smira.toml reset` | logic in Icarus |
 | Jitter, spur, bandwidth, phase margin, quadrature, duty, lock time, model agreement | not measured yet | listed in `signoff/pending` | |
 
