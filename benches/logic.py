@@ -174,7 +174,8 @@ def check_relock(case, result, expect_lol, final_ndiv):
                and result["lol"] == int(expect_lol) and result["ndiv"] == final_ndiv
                and result["cal_fail"] == 0)
     times = ", ".join(f"{t * 1e6:.2f}" for t in rises)
-    case.detail = (f"lock rose at {times} us, fell {len(falls)} time(s), lol {result['lol']}, "
+    rose = f"lock rose at {times} us" if rises else "lock never rose"
+    case.detail = (f"{rose}, fell {len(falls)} time(s), lol {result['lol']}, "
                    f"N {result['ndiv']} (changes {[value for _, value in ratio]})")
     return case
 
