@@ -67,10 +67,13 @@ The blocks were brought up on their own testbenches and then assembled. The step
 
 ## Calibration logic and cold start
 
-- Cold start speed: the first cold start deck took about 13 s of CPU for each microsecond of loop. XSPICE cuts trtol to 1 whenever A devices are present, and the detector's edges and a 550 MHz prescaler clock into d_cosim set the time step throughout the calibration. The deck now sets xtrtol=7, holds the detector's inputs low in cal mode (the pump is off then) and counts with an integrator of f/4 whose integer part drives q, so that the time step need not follow each prescaler edge. A 14 us cold start takes about 35 s.
+- Cold start speed: the first cold start deck took about 13 s of CPU for each microsecond of loop. XSPICE cuts trtol to 1 whenever A devices are present, and the detector's edges and a 550 MHz prescaler clock into d_cosim set the time step throughout the calibration. The deck now sets xtrtol=7, holds the detector's inputs low in cal mode (the pump is off then) and counts with an integrator of f/4 whose integer part drives q, so that the time step need not follow each prescaler edge. A cold start to 1 us past lock then took 39 to 44 s of CPU in the logic bench.
 - Undersampled prescaler: with a 1 ns step limit the first band-search step counted band 16 slow at tt, N = 22, because a 550 MHz square wave sampled every nanosecond loses edges. The integrator above removes the dependence on the step.
 - Large phase nodes: the ring and divider phases, integrated in cycles, reached thousands of volts, and ngspice scales its tolerances with the node's value. The divider phase is now integrated as an error against the reference, so the node stays within a few cycles.
 - Detector accuracy: sharper edges (tanh slope 50) with a 1 ns step limit, slower latches (50 ps) or reltol=1e-3 each left the loop 0.5 to 5 ns off at lock or kept it from locking. The deck keeps reltol=1e-4, 20 ps latches and edges with a tanh slope of 10.
+- Slow tail after lock: 1 us after lock the behavioural loop was still 34 to 40 ps off at slow and fast, close to the 50 ps that the bench allows, because the zero at a fifth of the crossover leaves a slow tail. The cold start now runs 2 us past lock.
+- Runaway vctrl: with the planted wrong-way search the loop never acquired, the behavioural pump drove vctrl far past the rails while the detector slipped cycles, and each cold start took about 230 s of CPU. The pump now fades within 0.15 V of either rail and a run ends when cal_fail rises, which brings such a run to about 100 s and the whole faulty bench to 709 s.
+- Logic size: the first trim compared the gain difference with all 17 thresholds at once, and generic synthesis in Yosys gave 4,801 cells, most of them in 17 constant multipliers. One shared product a cycle over 18 cycles gives 1,810 cells, and the sequence grows by 17 cycles to 1,338.
 - Writes lost after reset: register writes in the first two cycles after rst_n rose were dropped, because the release passes a two-flop synchroniser. The testbench and the cold start write from the third reference edge, and the logic guide says so.
 - Loss-of-lock timing: the testbench first expected lock to fall three cycles after phase_ok dropped. The logic counts 4 sampled cycles without phase_ok, which the testbench now checks from the falling edge of phase_ok.
 
