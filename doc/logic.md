@@ -99,8 +99,8 @@ python3 model/coldstart.py params.json build/coldstart
 | n_writes_while_locked | ngspice | N = 27 written while locked is ignored, N = 24 restarts and relocks |
 | loss_of_lock_auto_relock | ngspice | a 5% ring step breaks lock, lol stays, the logic recalibrates and relocks |
 
-The ring tables are not yet the five-bit ring's own. They spread the 16-band schematic ring's range and gain at each corner over 32 bands at a constant ratio.
+The bench takes about 520 s of CPU, two ngspice runs at a time (`signoff sim signoff/smira.toml logic`). The ring tables are not yet the five-bit ring's own. They spread the 16-band schematic ring's range and gain at each corner over 32 bands at a constant ratio.
 
 ## Reset test
 
-`benches/reset.py` (bench `reset`) runs `benches/reset_tb.sv` on the co-simulated wrapper in Icarus and prints `unknown_outputs`, the number of output bits that were X or Z at any of four checks (in reset, 4 cycles after release, in precharge and in the search), reading every register address at each.
+`benches/reset.py` (bench `reset`) runs `benches/reset_tb.sv` on the co-simulated wrapper in Icarus and prints `unknown_outputs`, the number of output bits that were X or Z at any of four checks (in reset, 4 cycles after release, in precharge and in the search), reading every register address at each. It takes about 1.4 s of CPU.
