@@ -427,7 +427,7 @@ module logic_tb;
             ok = lock;
             loop_works = 1'b0;
             repeat (8) @(posedge ref_clk);
-            ok &= lol && precharge && cal;
+            ok &= lol && precharge && cal && band == 5'd16;
             loop_works = 1'b1;
             ready_after = 100;
             cycles = 0;

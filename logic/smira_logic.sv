@@ -415,6 +415,8 @@ module smira_logic #(
                 force_en = 1'b0;
             end
             PRECHARGE, TRIM: begin
+                if (state == PRECHARGE)
+                    band = 5'd16;
                 precharge = 1'b1;
                 cal = 1'b1;
             end

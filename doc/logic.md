@@ -9,7 +9,7 @@ After reset release the logic waits, then calibrates and acquires. The counts co
 | State | Cycles | Outputs | Action |
 |---|---|---|---|
 | idle | 16 | pump off, nothing forced, cal low, codes from BAND and TRIM | lets the bias settle |
-| precharge | 100 | precharge, cal, vctrl forced to vmid | band 16 |
+| precharge | 100 | precharge, cal, vctrl forced to vmid, band 16 | settles the ring at the first trial band |
 | search | 5 x 51 | precharge, cal, vmid | each step settles 16, counts 32 against 8 x N, waits 3; a count above target keeps the bit |
 | choose | 1, or 51 | precharge, cal, vmid | keeps the nearer of c and c + 1, counting band 0 first when the search ended there |
 | gain | 2 x 291 | precharge, cal, vmid - 0.2 V, then vmid + 0.2 V | settles 32, counts 256, waits 3 |
