@@ -1,6 +1,6 @@
 Smira cold start with the logic
 
-.param vdd_cmos=%(vdd_cmos)g vmid=%(vmid)g fref=100e6 tedge=50p tfirst=2.5n
+.param vdd_cmos=%(vdd_cmos)g vmid=%(vmid)g fref=100e6 tfirst=2.5n
 .param r1=%(r1)g c1=%(c1)g c2=%(c2)g rforce=%(rforce)g
 .param treset=%(reset_width)g toffset=%(offset)g window=%(window)g
 .param tset=100p tlatch=20p sharp=10

@@ -72,7 +72,7 @@ Verilator reorders ports, so each wrapper has one input and one output vector. T
 
 ## Cold start on the behavioural loop
 
-`model/coldstart.py` runs the cold start from reset release on a behavioural loop around the logic (deck `model/coldstart.sp`). Its docstring lists the parameters and results. The ring is a table of frequency against vctrl for each band, followed with a 5 ns time constant while precharge is high and 170 ns while it is low. The prescaler and ripple counter are an integrator of f/4 while gate is high, whose integer part drives q. The detector is the behavioural tri-state detector of the model deck, with a reset delay, a static offset and a lock window (0.8 ns) whose overrun is counted beside the logic in `logic/smira_bench.v`. The pump's output fades within 0.15 V of either rail. In cal mode the detector's inputs are held low, because the pump is off and their edges would otherwise set the time step.
+`model/coldstart.py` runs the cold start from reset release on a behavioural loop around the logic (deck `model/coldstart.sp`). Its docstring lists the parameters and results. The ring is a table of frequency against vctrl for each band, followed with a 5 ns time constant while precharge is high and 170 ns while it is low. The prescaler and ripple counter are an integrator of f/4 while gate is high, whose integer part drives q. The detector is the behavioural tri-state detector of the model deck, with a reset delay, a static offset and a lock window (0.8 ns) whose overrun is counted beside the logic in `logic/smira_bench.v`. The pump's output fades within 0.15 V of either rail. In cal mode the detector's inputs are held low, because the pump is off and their edges would otherwise set the time step. The time step then grows to 1 ns, and since the bridge samples the reference at time points, the logic's clock edges carry up to 1 ns of jitter, about half a count in a 32-cycle window.
 
 A run ends 2 us after lock rises (the hold time, so that the phase error has settled), when cal_fail rises, or at its stop time. A run that needs more than 500,000 time points ends there and is reported as failed.
 
