@@ -45,13 +45,14 @@ RING_STOP = 2.2e-9
 RING_SKIP = 0.8e-9
 RING_STEP = 10e-12
 MIN_SWING = 0.1
-PUMP_SPAN = 0.3
-PUMP_STEP = 0.05
+PUMP_SPAN = 0.25
+PUMP_STEP = 0.025
 FILTER_FREQUENCY = 1.35e6
 FILTER_CHECK = (0.3e6, 4e6)
 DETECTOR_SKEW = 30e-12
 DETECTOR_CYCLES = 3
-DETECTOR_STEP = 5e-12
+DETECTOR_START = 2e-9
+DETECTOR_STEP = 40e-12
 CELLS = ("refbuf", "pfd", "cp", "lpf", "vtoi", "bias", "ring", "cmlbuf")
 
 BIAS = """xbias iref_ring iref_buf iref_pre iref_cp iref_vtoi vdd 0 bias
@@ -144,6 +145,33 @@ def header_lines(corner, title):
     return [f"* {title}", f".include {corner.header}", f".include {corner.netlist}", ""]
 
 
+def shared_nodeset(corner, stem, circuit, variants, task):
+    """Node voltages that agree within 0.1 V between the operating points of
+    a circuit under each variant (a list of control lines).
+
+    From a deck's own guesses an operating point of these blocks takes
+    several hundred Newton iterations of gmin stepping, often most of a short
+    run's cost, and from this nodeset a few dozen. Nodes that differ between
+    the variants (switches, decoders, slice gates) are left out, because a
+    guess on the wrong side of a switch stops the operating point.
+    """
+    lines = [circuit, ".control"]
+    for index, variant in enumerate(variants):
+        lines += list(variant) + ["reset", "op", f"write {stem}_{index}.raw all"]
+    run_deck(corner, stem.name, "\n".join(lines + [".endc", ".end", ""]), task)
+    points = []
+    for index in range(len(variants)):
+        waves = read_raw(Path(f"{stem}_{index}.raw"), plot="op")
+        points.append({name[2:-1]: float(np.real(waves[name][0])) for name in waves.names
+                       if name.startswith("v(") and "#" not in name})
+    return {node: float(np.mean([point[node] for point in points])) for node in points[0]
+            if max(point[node] for point in points) - min(point[node] for point in points) < 0.1}
+
+
+def nodeset_line(nodeset):
+    return ".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in nodeset.items())
+
+
 # Ring
 
 def ring_circuit(corner, stem, nodeset=None):
@@ -158,34 +186,17 @@ def ring_circuit(corner, stem, nodeset=None):
         raise MeasureError(f"the tuning deck has {count} band sources, 5 expected")
     text += "\n.param " + " ".join(f"bit{k}=0" for k in range(5))
     if nodeset:
-        guess = " ".join(f"v({node})={value:.6g}" for node, value in nodeset.items())
-        text, count = re.subn(r"(?m)^\.nodeset .*$", lambda _: f".nodeset {guess}", text)
+        text, count = re.subn(r"(?m)^\.nodeset .*$", lambda _: nodeset_line(nodeset), text)
         if count != 1:
             raise MeasureError("the tuning deck has no .nodeset line to replace")
     return text
 
 
 def ring_nodeset(corner, bands):
-    """Node voltages shared by the ring deck's operating points in two bands.
-
-    From the tuning deck's guess the operating point takes several hundred
-    Newton iterations of gmin stepping, most of a short point's cost, and
-    from this nodeset a few dozen. Nodes that differ by more than 0.1 V
-    between the bands (band switches and slice gates) are left out, because
-    a guess on the wrong side of a switch stops the operating point."""
-    stem = corner.folder / "nodeset"
-    lines = [ring_circuit(corner, stem), ".control"]
-    for band in bands:
-        lines += [f"alterparam bit{k}={band >> k & 1}" for k in range(5)]
-        lines += ["reset", "op", f"write {stem}_b{band:02d}.raw all"]
-    run_deck(corner, stem.name, "\n".join(lines + [".endc", ".end", ""]), "ring")
-    points = []
-    for band in bands:
-        waves = read_raw(Path(f"{stem}_b{band:02d}.raw"), plot="op")
-        points.append({name[2:-1]: float(np.real(waves[name][0])) for name in waves.names
-                       if name.startswith("v(") and "#" not in name})
-    return {node: float(np.mean([point[node] for point in points])) for node in points[0]
-            if max(point[node] for point in points) - min(point[node] for point in points) < 0.1}
+    """Shared nodeset of the ring deck's operating points in two bands."""
+    stem = corner.folder / "nodeset_ring"
+    variants = [[f"alterparam bit{k}={band >> k & 1}" for k in range(5)] for band in bands]
+    return shared_nodeset(corner, stem, ring_circuit(corner, stem), variants, "ring")
 
 
 def ring_deck(corner, stem, bands, offsets, nodeset):
@@ -317,51 +328,58 @@ class PumpTable:
         return float(2 * (up - down) / (up + down))
 
 
-def pump_deck(corner, stem, codes):
+def pump_deck(corner, stem):
     lines = header_lines(corner, "pump currents against vctrl")
-    lines += [".param code=0 up_on=0 dn_on=0", "",
+    lines += [".param up_on=0 dn_on=0", "",
               "Vvdd vdd 0 {vdd}", "Vvdd_cmos vdd_cmos 0 {vdd_cmos}",
               "Vup up 0 {vdd_cmos*up_on}", "Vupb upb 0 {vdd_cmos*(1-up_on)}",
-              "Vdn dn 0 {vdd_cmos*dn_on}", "Vdnb dnb 0 {vdd_cmos*(1-dn_on)}",
-              TRIM, BIAS,
-              f"Vhold vctrl 0 {corner.vmid:g}",
-              "xlpf vctrl vc1 0 lpf",
+              "Vdn dn 0 {vdd_cmos*dn_on}", "Vdnb dnb 0 {vdd_cmos*(1-dn_on)}", "",
+              "* Sweep the trim code as a voltage, so that one sweep takes every code from the",
+              "* last solution instead of a new operating point for each.",
+              "Vcode code 0 0"]
+    lines += [f"Btrim{k} trim{k} 0 V={{vdd_cmos*(floor((v(code)+0.5)/{2 ** k})"
+              f" - 2*floor((v(code)+0.5)/{2 ** (k + 1)}))}}" for k in range(4)]
+    lines += [line for line in TRIM.splitlines() if not line.startswith("Vtrim")]
+    lines += [BIAS, f"Vhold vctrl 0 {corner.vmid:g}", "xlpf vctrl vc1 0 lpf",
               "xcp up upb dn dnb trim0 trim1 trim2 trim3 en force_en force_sel0 force_sel1 "
               "vctrl vc1 vmid iref_cp vdd_cmos 0 cp", "", ".control", "op",
               f"write {stem}_vmid.raw v(vmid)"]
     low, high = corner.vmid - PUMP_SPAN, corner.vmid + PUMP_SPAN
-    sweep = f"dc Vhold {low:.4f} {high + PUMP_STEP / 2:.4f} {PUMP_STEP:g}"
-    for code in codes:
-        for side, up_on in (("up", 1), ("dn", 0)):
-            lines += [f"alterparam code={code}", f"alterparam up_on={up_on}",
-                      f"alterparam dn_on={1 - up_on}", "reset", sweep,
-                      f"write {stem}_{side}{code:02d}.raw i(Vhold)"]
+    sweep = f"dc Vhold {low:.4f} {high + PUMP_STEP / 2:.4f} {PUMP_STEP:g} Vcode 0 {CODES[-1]} 1"
+    for side, up_on in (("up", 1), ("dn", 0)):
+        lines += [f"alterparam up_on={up_on}", f"alterparam dn_on={1 - up_on}", "reset", sweep,
+                  f"write {stem}_{side}.raw i(Vhold) v(trim0) v(trim1) v(trim2) v(trim3)"]
     return "\n".join(lines + [".endc", ".end", ""])
 
 
-def pump_currents(corner, codes=CODES):
+def pump_currents(corner):
     """Up and down current of every trim code into vctrl held by a source.
 
-    vctrl is swept over vmid plus or minus 0.3 V with the filter on vc1, and
+    vctrl is swept over vmid plus or minus 0.25 V with the filter on vc1, and
     the pump takes its reference from the bias cell. Fails when a current
-    has the wrong sign or the codes do not rise.
+    has the wrong sign, a trim input is not at its code, or the codes do not
+    rise at vmid.
     """
     stem = corner.folder / "pump"
-    run_deck(corner, stem.name, pump_deck(corner, stem, codes), "pump")
-
-    # read the sweeps
-    def sweep(name):
-        waves = read_raw(Path(f"{stem}_{name}.raw"), plot="dc")
-        return np.asarray(waves.scale.real), np.asarray(waves["i(vhold)"]).real
-
-    up, down = {}, {}
-    for code in codes:
-        vctrl, up[code] = sweep(f"up{code:02d}")
-        down[code] = -sweep(f"dn{code:02d}")[1]
+    run_deck(corner, stem.name, pump_deck(corner, stem), "pump")
+    count = len(CODES)
+    tables = {}
+    for side in ("up", "dn"):
+        waves = read_raw(Path(f"{stem}_{side}.raw"), plot="dc")
+        vctrl = np.asarray(waves.scale.real).reshape(count, -1)[0]
+        tables[side] = np.asarray(waves["i(vhold)"]).real.reshape(count, -1)
+        bits = np.array([np.asarray(waves[f"v(trim{k})"]).real.reshape(count, -1)[:, 0]
+                         for k in range(4)])
+        codes = (bits > corner.vdd_cmos / 2).astype(int).T @ (1 << np.arange(4))
+        if list(codes) != list(CODES):
+            raise MeasureError(f"pump sweep applied trim codes {list(codes)}")
+    up = {code: tables["up"][code] for code in CODES}
+    down = {code: -tables["dn"][code] for code in CODES}
+    for code in CODES:
         if np.any(up[code] <= 0) or np.any(down[code] <= 0):
             raise MeasureError(f"trim code {code}: pump current has the wrong sign")
     middle = len(vctrl) // 2
-    ordered = [up[code][middle] + down[code][middle] for code in codes]
+    ordered = [up[code][middle] + down[code][middle] for code in CODES]
     if any(later <= earlier for earlier, later in zip(ordered, ordered[1:])):
         raise MeasureError("pump current does not rise with the trim code at vmid")
     vmid = float(np.asarray(read_raw(Path(f"{stem}_vmid.raw"), plot="op")["v(vmid)"]).real[0])
@@ -423,29 +441,28 @@ def filter_values(corner):
 # Detector
 
 def detector_deck(corner, stem, code, vctrl):
-    cycles = DETECTOR_CYCLES + 0.5
+    stop = DETECTOR_START + (DETECTOR_CYCLES + 0.2) / REFERENCE
     lines = header_lines(corner, "detector reset width and offset")
     lines += [".param skew=0", f".param code={code}", "",
               "Vvdd vdd 0 {vdd}", "Vvdd_cmos vdd_cmos 0 {vdd_cmos}", "",
-              "Vref ref_source 0 pulse(0 {vdd_cmos} 2n 150p 150p 4.85n 10n)",
+              f"Vref ref_source 0 pulse(0 {{vdd_cmos}} {DETECTOR_START:g} 150p 150p 4.85n 10n)",
               "Rref ref_source ref_in 50", "Cref ref_in 0 200f",
               "xrefbuf ref_in ref vdd_cmos 0 refbuf", "Cref_wire ref 0 15f",
-              "Vfb fb_source 0 pulse(0 {vdd_cmos} {2n+skew} 150p 150p 4.85n 10n)",
+              f"Vfb fb_source 0 pulse(0 {{vdd_cmos}} {{{DETECTOR_START:g}+skew}} 150p 150p 4.85n 10n)",
               "Rfb fb_source fb_in 50", "Cfb fb_in 0 200f",
               "xfbbuf fb_in fb vdd_cmos 0 refbuf", "Cfb_wire fb 0 15f", "",
               "xpfd ref fb up upb dn dnb phase_ok vdd_cmos 0 pfd",
               "Cphase_ok phase_ok 0 5f",
               TRIM, BIAS,
-              f"Vhold vctrl_hold 0 {vctrl:g}",
-              "Rhold vctrl_hold vctrl 1",
+              f"Vhold vctrl 0 {vctrl:g}",
               "xlpf vctrl vc1 0 lpf",
               "xcp up upb dn dnb trim0 trim1 trim2 trim3 en force_en force_sel0 force_sel1 "
               "vctrl vc1 vmid iref_cp vdd_cmos 0 cp", "",
               ".options method=trap", ".control"]
     for index, skew in enumerate((-DETECTOR_SKEW, DETECTOR_SKEW)):
         lines += [f"alterparam skew={skew:g}", "reset",
-                  f"tran 1p {2e-9 + cycles / REFERENCE:g} 0 {DETECTOR_STEP:g}",
-                  f"write {stem}_{index}.raw v(ref_in) v(fb_in) v(up) v(dn) i(Vhold)"]
+                  f"tran 1p {stop:.6e} 0 {DETECTOR_STEP:g}",
+                  f"write {stem}_{index}.raw v(ref_in) v(up) v(dn) i(Vhold)"]
     return "\n".join(lines + [".endc", ".end", ""])
 
 
@@ -459,41 +476,53 @@ def high_time(waves, name, level, start, stop):
 def detector_timing(corner, code, vctrl=None):
     """Reset width, static offset and delay of refbuf, pfd and pump at a code.
 
-    Two runs put the feedback edge 30 ps after and before the reference edge,
-    with vctrl held at vctrl (vmid if None) through 1 ohm. The net charge per
-    reference cycle is interpolated to zero for the offset, which is feedback
-    minus reference at the sources, positive when feedback lags in lock. The
-    reset width is the overlap pulse: dn with feedback late, up with it early.
-    The delay runs from the reference source edge to the up pulse's rise.
-    Returns {"reset_width": s, "offset": s, "delay": s, "charge": [C, C]}.
+    Two runs hold vctrl at vctrl (vmid if None) through a source and put the
+    feedback edge 30 ps before and 30 ps after the reference edge. The net
+    charge into vctrl over the last reference cycle, once the pump has
+    settled from its operating point, is interpolated to zero for the
+    offset: feedback minus reference at the sources, positive when feedback
+    lags in lock. The reset width is the overlap pulse, up with feedback early
+    and dn with it late. The delay runs from the reference source edge to the
+    rise of up. The slope is the net charge per second of skew, which must
+    come close to the pump current at that code.
+    Returns {"reset_width": s, "offset": s, "delay": s, "slope": A}.
     """
     vctrl = corner.vmid if vctrl is None else vctrl
     stem = corner.folder / "detector"
     run_deck(corner, stem.name, detector_deck(corner, stem, code, vctrl), "detector")
     level = corner.vdd_cmos / 2
     charges, overlaps, delays = [], [], []
-    for index, skew in enumerate((-DETECTOR_SKEW, DETECTOR_SKEW)):
+    for index, pulse in ((0, "v(up)"), (1, "v(dn)")):
         waves = read_raw(Path(f"{stem}_{index}.raw"))
         edges = crossings(waves.time, waves["v(ref_in)"], level, "rise")
-        if len(edges) < DETECTOR_CYCLES:
-            raise MeasureError(f"detector run {index}: {len(edges)} reference edges")
+        if len(edges) != DETECTOR_CYCLES + 1:
+            raise MeasureError(f"detector run {index}: {len(edges)} reference edges, "
+                               f"{DETECTOR_CYCLES + 1} expected")
         start, stop = edges[-2], edges[-1]
         window = (waves.time >= start) & (waves.time <= stop)
-        charges.append(float(np.trapezoid(np.asarray(waves["i(vhold)"]).real[window],
-                                           waves.time[window])))
-        overlaps.append(high_time(waves, "v(dn)" if skew > 0 else "v(up)", level, start, stop))
+        current = np.asarray(waves["i(vhold)"]).real
+        charges.append(float(np.trapezoid(current[window], waves.time[window])))
+        overlaps.append(high_time(waves, pulse, level, start, stop))
         rises = crossings(waves.time, waves["v(up)"], level, "rise")
-        rises = rises[rises >= start]
-        if len(rises) == 0:
-            raise MeasureError(f"detector run {index}: no up pulse in the last cycle")
+        rises = rises[(rises >= start) & (rises < stop)]
+        if len(rises) != 1:
+            raise MeasureError(f"detector run {index}: {len(rises)} up pulses in the last cycle")
         delays.append(rises[0] - start)
-    low, high = charges
-    if not high > low:
+    offset, slope = zero_charge_skew(charges[0], charges[1], DETECTOR_SKEW)
+    return {"reset_width": float(np.mean(overlaps)), "offset": offset,
+            "delay": float(np.mean(delays)), "slope": slope}
+
+
+def zero_charge_skew(early, late, skew):
+    """Skew at which the net charge per cycle is zero, by a straight line
+    through the charges with the feedback edge skew early and skew late.
+    Returns (skew in s, slope in C/s). The charge must grow as feedback comes
+    later, or the pump corrects the wrong way."""
+    if not (skew > 0 and late > early):
         raise MeasureError(f"net charge does not grow with a later feedback edge: "
-                           f"{low * 1e15:.1f} fC early, {high * 1e15:.1f} fC late")
-    offset = -DETECTOR_SKEW + 2 * DETECTOR_SKEW * (0 - low) / (high - low)
-    return {"reset_width": float(np.mean(overlaps)), "offset": float(offset),
-            "delay": float(np.mean(delays)), "charge": charges}
+                           f"{early * 1e15:.2f} fC early, {late * 1e15:.2f} fC late")
+    slope = (late - early) / (2 * skew)
+    return float(-skew - early / slope), float(slope)
 
 
 # Loop

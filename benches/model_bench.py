@@ -1,0 +1,128 @@
+#!/usr/bin/env python3
+# Loop model bench
+
+import argparse
+import os
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import MeasureError  # noqa: E402
+from model import coldstart, fit  # noqa: E402
+
+DESIGN_GAIN = 886e-6 * 1e6
+LIBRARY = ROOT / "build" / "logic" / "smira_bench.so"
+
+
+def say(text):
+    print(f"model: {text}", flush=True)
+
+
+def measure_blocks(corner):
+    """Everything the model takes from transistors at this corner."""
+    started = time.monotonic()
+    r1, c1, c2 = fit.filter_values(corner)
+    say(f"filter R1 {r1 / 1e3:.3f} kohm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF")
+
+    pump = fit.pump_currents(corner)
+    currents = " ".join(f"{pump.current(code, pump.vmid) * 1e6:.1f}" for code in fit.CODES)
+    say(f"pump vmid {pump.vmid:.4f} V, mean current of codes 0 to 15 at vmid: {currents} uA")
+
+    # Take the detector at the middle trim code, because the cold start needs its offset before it chooses
+    detector = fit.detector_timing(corner, 8, pump.vmid)
+    say(f"detector reset width {detector['reset_width'] * 1e12:.0f} ps, offset "
+        f"{detector['offset'] * 1e12:.1f} ps, delay {detector['delay'] * 1e12:.0f} ps, "
+        f"slope {detector['slope'] * 1e6:.1f} uA against {pump.current(8, pump.vmid) * 1e6:.1f} uA of the pump")
+    if abs(detector["slope"] / pump.current(8, pump.vmid) - 1) > 0.25:
+        raise MeasureError("the detector run's charge slope differs from the pump current by over 25%")
+
+    table = fit.ring_table(corner, progress=lambda text, flush: say(text[5:]))
+    table = fit.shift_table(table, pump.vmid - corner.vmid)
+    say(f"block measurements took {time.monotonic() - started:.0f} s")
+    return table, pump, (r1, c1, c2), detector
+
+
+def ideal_codes(table, pump, ndiv):
+    """Band nearest the target at vmid and trim nearest the design loop gain, for comparison."""
+    target = ndiv * fit.REFERENCE
+    band = min(table, key=lambda code: abs(table[code][1][1] - target))
+    gain = (table[band][-1][1] - table[band][0][1]) / (table[band][-1][0] - table[band][0][0])
+    wanted = DESIGN_GAIN * ndiv / gain
+    trim = min(fit.CODES, key=lambda code: abs(pump.current(code, pump.vmid) - wanted))
+    return band, trim
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Fit the loop model at the corner and run its cold start")
+    parser.add_argument("--ndiv", type=lambda text: int(float(text)), default=os.environ.get("SIGNOFF_NDIV"))
+    options = parser.parse_args()
+    if options.ndiv is None:
+        sys.exit("model: SIGNOFF_NDIV or --ndiv is required")
+    if not LIBRARY.is_file():
+        sys.exit(f"model: {LIBRARY} is missing, run make logic first")
+
+    try:
+        corner = fit.Corner.from_environment()
+        fit.check_corner(corner)
+        say(f"corner {corner.name}, N = {options.ndiv}, vdd {corner.vdd} V, vdd_cmos {corner.vdd_cmos} V")
+        table, pump, (r1, c1, c2), detector = measure_blocks(corner)
+    except MeasureError as error:
+        sys.exit(f"model: {error}")
+
+    # Cold start from reset release with the logic in d_cosim
+    params = {
+        "ndiv": options.ndiv, "vdd_cmos": corner.vdd_cmos, "vmid": pump.vmid,
+        "bands": [table[band] for band in fit.BANDS],
+        "icp": [list(zip(pump.vctrl, (pump.up[code] + pump.down[code]) / 2)) for code in fit.CODES],
+        "r1": r1, "c1": c1, "c2": c2,
+        "reset_width": detector["reset_width"], "offset": detector["offset"],
+    }
+    say("cold start with the logic")
+    try:
+        start = coldstart.run(params, corner.folder / "coldstart")
+    except (coldstart.ColdStartError, MeasureError) as error:
+        sys.exit(f"model: cold start failed: {error}")
+    corner.cpu["coldstart"] = start["cpu_s"]
+    band, trim = start["band"], start["trim"]
+    say(f"cold start chose band {band} and trim {trim}, cal_fail {start['cal_fail']}, "
+        f"lock {start['lock']}, phase error {start['phase_error_ps']} ps")
+    expected = ideal_codes(table, pump, options.ndiv)
+    say(f"nearest band at vmid and nearest trim to the design gain: band {expected[0]}, trim {expected[1]}")
+
+    # Linear loop at the logic's codes
+    try:
+        vlock, kvco, _ = fit.oscillator_fit(table[band], options.ndiv * fit.REFERENCE)
+    except MeasureError as error:
+        sys.exit(f"model: band {band} chosen by the logic: {error}")
+    icp = pump.current(trim, vlock)
+    bandwidth, margin, crossover = fit.loop_figures(icp, kvco, options.ndiv, r1, c1, c2, detector["delay"])
+    say(f"lock point vctrl {vlock:.4f} V ({1e3 * (vlock - pump.vmid):+.0f} mV from vmid), K_vco "
+        f"{kvco / 1e6:.1f} MHz/V, I_cp {icp * 1e6:.2f} uA, crossover {crossover / 1e6:.3f} MHz")
+
+    # Report, each figure from the model fitted at this corner
+    cpu = " ".join(f"{name} {seconds:.0f} s" for name, seconds in corner.cpu.items())
+    say(f"CPU: {cpu}, total {sum(corner.cpu.values()):.0f} s")
+    say("figures below come from the behavioural model fitted to transistor runs at this corner")
+    figures = {
+        "band": band, "trim": trim, "cal_fail": start["cal_fail"],
+        "kvco_mhz_per_v": kvco / 1e6, "icp_ua": icp * 1e6, "vctrl_lock_v": vlock,
+        "r1_kohm": r1 / 1e3, "c1_pf": c1 * 1e12, "c2_pf": c2 * 1e12,
+        "reset_width_ps": detector["reset_width"] * 1e12, "offset_ps": detector["offset"] * 1e12,
+        "delay_ps": detector["delay"] * 1e12,
+        "bandwidth_mhz": bandwidth / 1e6, "phase_margin_deg": margin,
+        "cpu_s": sum(corner.cpu.values()),
+    }
+    if start["lock_time_us"] is not None:
+        figures["lock_time_us"] = start["lock_time_us"]
+    else:
+        say("the cold start never raised lock, so no lock_time_us is given")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,221 @@
+# Block fit tests
+
+import math
+
+import numpy as np
+import pytest
+
+from measure import MeasureError
+from model import fit
+
+R1, C1, C2 = 10e3, 58.9e-12, 2.5e-12
+
+
+def filter_point(frequency, r1=R1, c1=C1, c2=C2):
+    """vc1 and the drive source current of the filter driven by 1 V."""
+    omega = 2 * math.pi * frequency
+    ratio = 1 / (1 + 1j * omega * r1 * c1)
+    drawn = 1j * omega * (c2 + c1 * ratio)
+    return omega, ratio, -drawn
+
+
+def differential(frequency, stop, step=2e-12, phase=0.3):
+    time = np.arange(0, stop, step)
+    return time, 0.4 * np.sin(2 * math.pi * frequency * time + phase)
+
+
+# loop filter
+
+@pytest.mark.parametrize("frequency", [0.3e6, 1.35e6, 4e6])
+def test_filter_values_from_ac(frequency):
+    r1, c1, c2 = fit.filter_from_ac(*filter_point(frequency))
+    print(f"{frequency / 1e6} MHz: R1 {r1:.1f}, C1 {c1 * 1e12:.3f} pF, C2 {c2 * 1e12:.4f} pF")
+    assert r1 == pytest.approx(R1, rel=1e-9)
+    assert c1 == pytest.approx(C1, rel=1e-9)
+    assert c2 == pytest.approx(C2, rel=1e-9)
+
+
+def test_filter_values_follow_a_low_c1():
+    _, c1, c2 = fit.filter_from_ac(*filter_point(1.35e6, c1=C1 / 10))
+    assert c1 == pytest.approx(C1 / 10, rel=1e-9)
+    assert c2 == pytest.approx(C2, rel=1e-9)
+
+
+def test_filter_current_of_the_wrong_sign_fails():
+    omega, ratio, current = filter_point(1.35e6)
+    with pytest.raises(MeasureError):
+        fit.filter_from_ac(omega, ratio, -current)
+
+
+def test_filter_without_lag_fails():
+    omega, _, current = filter_point(1.35e6)
+    with pytest.raises(MeasureError):
+        fit.filter_from_ac(omega, 1.0 + 0j, current)
+
+
+# ring frequency
+
+@pytest.mark.parametrize("frequency", [1.2e9, 2.2e9, 4.4e9])
+def test_ring_frequency_of_a_sine(frequency):
+    time, wave = differential(frequency, 2.2e-9)
+    measured = fit.ring_frequency(time, wave, 0.8e-9)
+    assert measured == pytest.approx(frequency, rel=1e-4)
+
+
+def test_ring_frequency_counts_from_skip():
+    # a slow first nanosecond must not count
+    time, fast = differential(2.0e9, 2.2e-9)
+    _, slow = differential(1.0e9, 2.2e-9)
+    wave = np.where(time < 0.8e-9, slow, fast)
+    assert fit.ring_frequency(time, wave, 0.85e-9) == pytest.approx(2.0e9, rel=1e-3)
+
+
+def test_ring_frequency_of_a_short_run_fails():
+    time, wave = differential(1.0e9, 1.6e-9)
+    with pytest.raises(MeasureError):
+        fit.ring_frequency(time, wave, 0.8e-9)
+
+
+def test_ring_frequency_of_a_flat_line_fails():
+    time = np.linspace(0, 2e-9, 500)
+    with pytest.raises(MeasureError):
+        fit.ring_frequency(time, np.full_like(time, 0.2), 0.8e-9)
+
+
+# oscillator fit
+
+def band_points(f0=2.2e9, gain=400e6, curve=-100e6, vmid=0.6):
+    return [(vmid + dv, f0 + gain * dv + curve * dv ** 2) for dv in (-0.2, 0.0, 0.2)]
+
+
+def test_oscillator_fit_at_vmid():
+    vlock, kvco, middle = fit.oscillator_fit(band_points(), 2.2e9)
+    assert vlock == pytest.approx(0.6, abs=1e-9)
+    assert kvco == pytest.approx(400e6, rel=1e-9)
+    assert middle == pytest.approx(2.2e9, rel=1e-12)
+
+
+def test_oscillator_fit_off_vmid():
+    # f = 2.2 GHz + 400 MHz/V dv - 100 MHz/V^2 dv^2 reaches 2.25 GHz at dv = 0.12702 V
+    vlock, kvco, _ = fit.oscillator_fit(band_points(), 2.25e9)
+    dv = (400e6 - math.sqrt(400e6 ** 2 - 4 * 100e6 * 50e6)) / (2 * 100e6)
+    assert vlock == pytest.approx(0.6 + dv, abs=1e-9)
+    assert kvco == pytest.approx(400e6 - 2 * 100e6 * dv, rel=1e-9)
+
+
+def test_oscillator_fit_below_vmid_has_the_right_sign():
+    vlock, _, _ = fit.oscillator_fit(band_points(), 2.15e9)
+    assert vlock < 0.6
+
+
+def test_oscillator_fit_outside_the_band_fails():
+    with pytest.raises(MeasureError):
+        fit.oscillator_fit(band_points(), 2.5e9)
+
+
+def test_oscillator_fit_of_a_falling_band_fails():
+    points = [(v, -f) for v, f in band_points()]
+    with pytest.raises(MeasureError):
+        fit.oscillator_fit(points, -2.2e9)
+
+
+def test_shift_table_moves_vctrl_only():
+    table = fit.shift_table({3: band_points()}, 0.01)
+    assert table[3][1] == pytest.approx((0.61, 2.2e9))
+
+
+# pump table
+
+def pump_table():
+    vctrl = np.array([0.35, 0.6, 0.85])
+    up = {0: np.array([26e-6, 25e-6, 24e-6]), 1: np.array([52e-6, 50e-6, 48e-6])}
+    down = {0: np.array([24e-6, 25e-6, 26e-6]), 1: np.array([48e-6, 50e-6, 52e-6])}
+    return fit.PumpTable(vctrl, up, down, 0.6)
+
+
+def test_pump_current_is_the_mean_of_up_and_down():
+    table = pump_table()
+    assert table.current(0, 0.6) == pytest.approx(25e-6)
+    assert table.current(1, 0.35) == pytest.approx(50e-6)
+    assert table.current(1, 0.475) == pytest.approx(50e-6)
+
+
+@pytest.mark.parametrize("vctrl, expected", [(0.35, 0.08), (0.85, -0.08), (0.6, 0.0)])
+def test_pump_mismatch_sign(vctrl, expected):
+    assert pump_table().mismatch(1, vctrl) == pytest.approx(expected, abs=1e-12)
+
+
+# detector
+
+def test_zero_charge_skew():
+    # 1 fC short early, 2 fC over late, 30 ps either side: zero at -10 ps, 50 uA
+    offset, slope = fit.zero_charge_skew(-1e-15, 2e-15, 30e-12)
+    assert offset == pytest.approx(-10e-12, rel=1e-9)
+    assert slope == pytest.approx(50e-6, rel=1e-9)
+
+
+def test_zero_charge_skew_of_a_positive_offset():
+    offset, _ = fit.zero_charge_skew(-2e-15, 1e-15, 30e-12)
+    assert offset == pytest.approx(10e-12, rel=1e-9)
+
+
+def test_zero_charge_skew_with_swapped_charges_fails():
+    with pytest.raises(MeasureError):
+        fit.zero_charge_skew(2e-15, -1e-15, 30e-12)
+
+
+class Waves:
+    def __init__(self, time, **signals):
+        self.time = time
+        self.signals = {f"v({name})": value for name, value in signals.items()}
+
+    def __getitem__(self, name):
+        return self.signals[name]
+
+
+def test_high_time_of_a_pulse():
+    time = np.linspace(0, 10e-9, 10001)
+    pulse = np.where((time >= 2e-9) & (time < 2.4e-9), 1.2, 0.0)
+    waves = Waves(time, up=pulse)
+    assert fit.high_time(waves, "v(up)", 0.6, 0, 10e-9) == pytest.approx(0.4e-9, rel=0.01)
+    assert fit.high_time(waves, "v(up)", 0.6, 2.2e-9, 10e-9) == pytest.approx(0.2e-9, rel=0.01)
+
+
+# corner checks
+
+def write_corner(folder, header, netlist):
+    (folder / "header.spice").write_text(header)
+    (folder / "netlist.spice").write_text(netlist)
+    return fit.Corner(folder / "header.spice", folder / "netlist.spice", folder, "tt", 1.8, 1.2)
+
+
+NETLIST = "\n".join(f".subckt {name} a b\nxq a b npn13g2 sg13_lv_nmos rppd cap_cmim\n.ends"
+                    for name in fit.CELLS)
+HEADER = ".lib /kit/cornerMOSlv.lib mos_tt\n.temp 25\n"
+
+
+def test_corner_check_passes(tmp_path):
+    fit.check_corner(write_corner(tmp_path, HEADER, NETLIST))
+
+
+def test_header_without_temperature_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        fit.check_corner(write_corner(tmp_path, ".lib /kit/cornerMOSlv.lib mos_tt\n", NETLIST))
+
+
+def test_netlist_without_the_pump_fails(tmp_path):
+    netlist = NETLIST.replace(".subckt cp ", ".subckt cp_ideal ")
+    with pytest.raises(MeasureError):
+        fit.check_corner(write_corner(tmp_path, HEADER, netlist))
+
+
+def test_netlist_without_hbts_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        fit.check_corner(write_corner(tmp_path, HEADER, NETLIST.replace("npn13g2", "")))
+
+
+def test_environment_without_header_fails(tmp_path):
+    environ = {"SIGNOFF_NETLIST": "n", "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_CORNER": "tt",
+               "SIGNOFF_VDD": "1.8", "SIGNOFF_VDD_CMOS": "1.2"}
+    with pytest.raises(MeasureError):
+        fit.Corner.from_environment(environ)
