@@ -41,8 +41,8 @@ REFERENCE = 100e6
 BANDS = range(32)
 CODES = range(16)
 RING_OFFSETS = (-0.2, 0.0, 0.2)
-RING_STOP = 2.2e-9
-RING_SKIP = 0.8e-9
+RING_STOP = 1.8e-9
+RING_SKIP = 0.7e-9
 RING_STEP = 10e-12
 MIN_SWING = 0.1
 PUMP_SPAN = 0.25
@@ -111,6 +111,10 @@ def check_corner(corner):
     if not re.search(r"^\s*\.temp\s+\S+", header, re.I | re.M) or \
             not re.search(r"^\s*\.lib\s", header, re.I | re.M):
         raise MeasureError(f"{corner.header} sets no .temp or loads no corner library")
+    temperature = os.environ.get("SIGNOFF_TEMP")
+    written = re.search(r"^\s*\.temp\s+(\S+)", header, re.I | re.M).group(1)
+    if temperature is not None and float(written) != float(temperature):
+        raise MeasureError(f"{corner.header} sets .temp {written}, the corner {temperature}")
     netlist = corner.netlist.read_text()
     missing = [name for name in CELLS if not tuning.has_cell(netlist, name)]
     if missing:
@@ -206,32 +210,44 @@ def ring_deck(corner, stem, bands, offsets, nodeset):
         for index, offset in enumerate(offsets):
             lines += [f"alterparam offset={offset:g}", "reset",
                       f"tran 2p {RING_STOP:g} 0 {RING_STEP:g}",
-                      f"write {stem}_b{band:02d}_{index}.raw v(o0p) v(o0n) v(vctrl)"]
+                      f"write {stem}_b{band:02d}_{index}.raw v(vctrl) "
+                      + " ".join(f"v(o{stage}p) v(o{stage}n)" for stage in range(4)),
+                      "destroy all"]
     return "\n".join(lines + [".endc", ".end", ""])
 
 
 def ring_point(raw_path):
-    """vctrl, frequency and differential swing of one ring run."""
+    """vctrl, frequency and smallest differential swing of one ring run."""
     waves = read_raw(raw_path)
-    difference = np.asarray(waves["v(o0p)"]) - np.asarray(waves["v(o0n)"])
     late = waves.time >= RING_SKIP
-    swing = float(np.ptp(difference[late])) if late.any() else 0.0
-    if swing < MIN_SWING:
-        raise MeasureError(f"{raw_path}: differential swing {swing:.3f} V, no oscillation")
+    stages = []
+    for stage in range(4):
+        difference = np.asarray(waves[f"v(o{stage}p)"]) - np.asarray(waves[f"v(o{stage}n)"])
+        swing = float(np.ptp(difference[late])) if late.any() else 0.0
+        if swing < MIN_SWING:
+            raise MeasureError(f"{raw_path}: stage {stage} swings {swing:.3f} V, no oscillation")
+        stages.append((difference, swing))
     vctrl = float(np.asarray(waves["v(vctrl)"])[-1])
-    return vctrl, ring_frequency(waves.time, difference, RING_SKIP), swing
+    frequency = ring_frequency(waves.time, [difference for difference, _ in stages], RING_SKIP)
+    return vctrl, frequency, min(swing for _, swing in stages)
 
 
-def ring_frequency(time, difference, skip):
-    """Frequency from every zero crossing of the differential output after
-    skip. Both edges count, so that a slow band needs only one period in a
-    short run; the differential duty cycle is 50% by symmetry."""
-    edges = crossings(time, difference, 0.0, "both")
-    edges = edges[edges >= skip]
-    if len(edges) < 3:
-        raise MeasureError(f"{len(edges)} zero crossing(s) after {skip:g} s, "
-                           "at least 3 are needed for a frequency")
-    return (len(edges) - 1) / (2 * (edges[-1] - edges[0]))
+def ring_frequency(time, differences, skip):
+    """Frequency from every zero crossing after skip of each stage's
+    differential output. Both edges of all four stages count, so that a slow
+    band needs only about one period in a short run. A stage's half periods
+    are equal by symmetry, and the stages are pooled by their spans."""
+    half_periods, spans = 0, 0.0
+    for difference in differences:
+        edges = crossings(time, difference, 0.0, "both")
+        edges = edges[edges >= skip]
+        if len(edges) >= 2:
+            half_periods += len(edges) - 1
+            spans += edges[-1] - edges[0]
+    if half_periods < 4:
+        raise MeasureError(f"{half_periods} half period(s) after {skip:g} s over all stages, "
+                           "at least 4 are needed for a frequency")
+    return half_periods / (2 * spans)
 
 
 def ring_table(corner, bands=BANDS, offsets=RING_OFFSETS, progress=print):
@@ -334,8 +350,7 @@ def pump_deck(corner, stem):
               "Vvdd vdd 0 {vdd}", "Vvdd_cmos vdd_cmos 0 {vdd_cmos}",
               "Vup up 0 {vdd_cmos*up_on}", "Vupb upb 0 {vdd_cmos*(1-up_on)}",
               "Vdn dn 0 {vdd_cmos*dn_on}", "Vdnb dnb 0 {vdd_cmos*(1-dn_on)}", "",
-              "* Sweep the trim code as a voltage, so that one sweep takes every code from the",
-              "* last solution instead of a new operating point for each.",
+              "* trim code as a swept voltage, decoded to the trim inputs",
               "Vcode code 0 0"]
     lines += [f"Btrim{k} trim{k} 0 V={{vdd_cmos*(floor((v(code)+0.5)/{2 ** k})"
               f" - 2*floor((v(code)+0.5)/{2 ** (k + 1)}))}}" for k in range(4)]

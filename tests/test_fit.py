@@ -24,6 +24,12 @@ def differential(frequency, stop, step=2e-12, phase=0.3):
     return time, 0.4 * np.sin(2 * math.pi * frequency * time + phase)
 
 
+def stages(frequency, stop, step=2e-12):
+    """Four stage outputs of a ring, a quarter period apart."""
+    time = np.arange(0, stop, step)
+    return time, [0.4 * np.sin(2 * math.pi * frequency * time + 0.3 + k * math.pi / 4) for k in range(4)]
+
+
 # loop filter
 
 @pytest.mark.parametrize("frequency", [0.3e6, 1.35e6, 4e6])
@@ -56,30 +62,35 @@ def test_filter_without_lag_fails():
 # ring frequency
 
 @pytest.mark.parametrize("frequency", [1.2e9, 2.2e9, 4.4e9])
-def test_ring_frequency_of_a_sine(frequency):
-    time, wave = differential(frequency, 2.2e-9)
-    measured = fit.ring_frequency(time, wave, 0.8e-9)
+def test_ring_frequency_of_four_stages(frequency):
+    time, waves = stages(frequency, 1.8e-9)
+    measured = fit.ring_frequency(time, waves, 0.7e-9)
     assert measured == pytest.approx(frequency, rel=1e-4)
 
 
+def test_ring_frequency_of_one_stage():
+    time, wave = differential(2.2e9, 1.8e-9)
+    assert fit.ring_frequency(time, [wave], 0.7e-9) == pytest.approx(2.2e9, rel=1e-4)
+
+
 def test_ring_frequency_counts_from_skip():
-    # a slow first nanosecond must not count
+    # a slow first part must not count
     time, fast = differential(2.0e9, 2.2e-9)
     _, slow = differential(1.0e9, 2.2e-9)
     wave = np.where(time < 0.8e-9, slow, fast)
-    assert fit.ring_frequency(time, wave, 0.85e-9) == pytest.approx(2.0e9, rel=1e-3)
+    assert fit.ring_frequency(time, [wave], 0.85e-9) == pytest.approx(2.0e9, rel=1e-3)
 
 
 def test_ring_frequency_of_a_short_run_fails():
     time, wave = differential(1.0e9, 1.6e-9)
     with pytest.raises(MeasureError):
-        fit.ring_frequency(time, wave, 0.8e-9)
+        fit.ring_frequency(time, [wave], 0.8e-9)
 
 
 def test_ring_frequency_of_a_flat_line_fails():
     time = np.linspace(0, 2e-9, 500)
     with pytest.raises(MeasureError):
-        fit.ring_frequency(time, np.full_like(time, 0.2), 0.8e-9)
+        fit.ring_frequency(time, [np.full_like(time, 0.2)] * 4, 0.8e-9)
 
 
 # oscillator fit
@@ -219,3 +230,11 @@ def test_environment_without_header_fails(tmp_path):
                "SIGNOFF_VDD": "1.8", "SIGNOFF_VDD_CMOS": "1.2"}
     with pytest.raises(MeasureError):
         fit.Corner.from_environment(environ)
+
+
+def test_header_of_another_corner_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "125")
+    with pytest.raises(MeasureError):
+        fit.check_corner(write_corner(tmp_path, HEADER, NETLIST))
+    monkeypatch.setenv("SIGNOFF_TEMP", "25")
+    fit.check_corner(write_corner(tmp_path, HEADER, NETLIST))
