@@ -21,7 +21,7 @@ def say(text):
     print(f"model: {text}", flush=True)
 
 
-def measure_blocks(corner):
+def measure_blocks(corner, ndiv):
     """Everything the model takes from transistors at this corner."""
     started = time.monotonic()
     r1, c1, c2 = fit.filter_values(corner)
@@ -39,7 +39,7 @@ def measure_blocks(corner):
     if abs(detector["slope"] / pump.current(8, pump.vmid) - 1) > 0.25:
         raise MeasureError("the detector run's charge slope differs from the pump current by over 25%")
 
-    table = fit.ring_table(corner, progress=lambda text, flush: say(text[5:]))
+    table = fit.ring_table(corner, target=ndiv * fit.REFERENCE, progress=lambda text, flush: say(text[5:]))
     table = fit.shift_table(table, pump.vmid - corner.vmid)
     say(f"block measurements took {time.monotonic() - started:.0f} s")
     return table, pump, (r1, c1, c2), detector
@@ -48,7 +48,8 @@ def measure_blocks(corner):
 def ideal_codes(table, pump, ndiv):
     """Band nearest the target at vmid and trim nearest the design loop gain, for comparison."""
     target = ndiv * fit.REFERENCE
-    band = min(table, key=lambda code: abs(table[code][1][1] - target))
+    band = min((code for code in table if len(table[code]) == 3),
+               key=lambda code: abs(table[code][1][1] - target))
     gain = (table[band][-1][1] - table[band][0][1]) / (table[band][-1][0] - table[band][0][0])
     wanted = DESIGN_GAIN * ndiv / gain
     trim = min(fit.CODES, key=lambda code: abs(pump.current(code, pump.vmid) - wanted))
@@ -68,14 +69,19 @@ def main():
         corner = fit.Corner.from_environment()
         fit.check_corner(corner)
         say(f"corner {corner.name}, N = {options.ndiv}, vdd {corner.vdd} V, vdd_cmos {corner.vdd_cmos} V")
-        table, pump, (r1, c1, c2), detector = measure_blocks(corner)
+        table, pump, (r1, c1, c2), detector = measure_blocks(corner, options.ndiv)
     except MeasureError as error:
         sys.exit(f"model: {error}")
 
     # Cold start from reset release with the logic in d_cosim
+    filled, estimated = fit.fill_table(table)
+    if estimated:
+        say(f"{len(estimated)} bands outside {100 * fit.RING_WINDOW:.0f}% of the target at vmid were run there "
+            f"alone ({', '.join(map(str, estimated))}), and the cold start takes their gain from the "
+            "nearest band run at all three points")
     params = {
         "ndiv": options.ndiv, "vdd_cmos": corner.vdd_cmos, "vmid": pump.vmid,
-        "bands": [table[band] for band in fit.BANDS],
+        "bands": [filled[band] for band in fit.BANDS],
         "icp": [list(zip(pump.vctrl, (pump.up[code] + pump.down[code]) / 2)) for code in fit.CODES],
         "r1": r1, "c1": c1, "c2": c2,
         "reset_width": detector["reset_width"], "offset": detector["offset"],
@@ -93,6 +99,8 @@ def main():
     say(f"nearest band at vmid and nearest trim to the design gain: band {expected[0]}, trim {expected[1]}")
 
     # Linear loop at the logic's codes
+    if band in estimated:
+        sys.exit(f"model: the logic chose band {band}, which was run at vmid alone")
     try:
         vlock, kvco, _ = fit.oscillator_fit(table[band], options.ndiv * fit.REFERENCE)
     except MeasureError as error:

@@ -41,9 +41,10 @@ REFERENCE = 100e6
 BANDS = range(32)
 CODES = range(16)
 RING_OFFSETS = (-0.2, 0.0, 0.2)
-RING_STOP = 1.8e-9
-RING_SKIP = 0.7e-9
+RING_STOP = 1.6e-9
+RING_SKIP = 0.6e-9
 RING_STEP = 10e-12
+RING_WINDOW = 0.1
 MIN_SWING = 0.1
 PUMP_SPAN = 0.25
 PUMP_STEP = 0.025
@@ -203,17 +204,34 @@ def ring_nodeset(corner, bands):
     return shared_nodeset(corner, stem, ring_circuit(corner, stem), variants, "ring")
 
 
-def ring_deck(corner, stem, bands, offsets, nodeset):
+def ring_deck(corner, stem, plan, nodeset):
+    """One run of each (band, index, offset) in plan."""
     lines = [ring_circuit(corner, stem, nodeset), ".control"]
-    for band in bands:
+    for band, index, offset in plan:
         lines += [f"alterparam bit{k}={band >> k & 1}" for k in range(5)]
-        for index, offset in enumerate(offsets):
-            lines += [f"alterparam offset={offset:g}", "reset",
-                      f"tran 2p {RING_STOP:g} 0 {RING_STEP:g}",
-                      f"write {stem}_b{band:02d}_{index}.raw v(vctrl) "
-                      + " ".join(f"v(o{stage}p) v(o{stage}n)" for stage in range(4)),
-                      "destroy all"]
+        lines += [f"alterparam offset={offset:g}", "reset",
+                  f"tran 2p {RING_STOP:g} 0 {RING_STEP:g}",
+                  f"write {stem}_b{band:02d}_{index}.raw v(vctrl) "
+                  + " ".join(f"v(o{stage}p) v(o{stage}n)" for stage in range(4)),
+                  "destroy all"]
     return "\n".join(lines + [".endc", ".end", ""])
+
+
+def run_ring(corner, name, plan, nodeset, progress):
+    """Run a plan in deck name and return {(band, index): (vctrl, frequency)}."""
+    stem = corner.folder / "ring"
+    for old in corner.folder.glob("ring_b*.raw"):
+        old.unlink()
+    run_deck(corner, name, ring_deck(corner, stem, plan, nodeset), "ring")
+
+    # Rerun any point whose operating point failed from the nodeset, with the tuning deck's own guess
+    missing = [entry for entry in plan if not Path(f"{stem}_b{entry[0]:02d}_{entry[1]}.raw").exists()]
+    if missing:
+        if progress:
+            progress(f"fit: {len(missing)} ring runs repeated without the shared nodeset", flush=True)
+        run_deck(corner, f"{name}_retry", ring_deck(corner, stem, missing, None), "ring")
+    return {(band, index): ring_point(Path(f"{stem}_b{band:02d}_{index}.raw"))[:2]
+            for band, index, _ in plan}
 
 
 def ring_point(raw_path):
@@ -250,46 +268,69 @@ def ring_frequency(time, differences, skip):
     return half_periods / (2 * spans)
 
 
-def ring_table(corner, bands=BANDS, offsets=RING_OFFSETS, progress=print):
-    """Frequency of each band at vmid and vmid plus or minus 0.2 V.
+def ring_table(corner, bands=BANDS, offsets=RING_OFFSETS, target=None, window=RING_WINDOW,
+               progress=print):
+    """Frequency of each band at vmid and at vmid plus or minus 0.2 V.
 
     The ring runs with its vtoi, bias and loaded buffers as the tuning bench
     builds it. Returns {band: [(vctrl in V, frequency in Hz), ...]} sorted by
-    vctrl, with vmid at vdd_cmos / 2. Fails when a band does not oscillate or
-    its frequency does not rise with vctrl.
+    vctrl, with vmid at vdd_cmos / 2.
+
+    With target (Hz) given, every band is run at vmid first, and only the
+    bands whose frequency there lies within window (a share) of the target
+    are run at the other offsets. The others hold their vmid point alone;
+    fill_table() completes them for a model that needs every band. Fails
+    when a band does not oscillate or its frequency does not rise with vctrl.
     """
     bands = list(bands)
-    stem = corner.folder / "ring"
     nodeset = ring_nodeset(corner, (min(bands), max(bands)))
-    run_deck(corner, stem.name, ring_deck(corner, stem, bands, offsets, nodeset), "ring")
-
-    # Rerun any band whose operating point failed from the nodeset, with the tuning deck's own guess
-    missing = [band for band in bands if not all(
-        Path(f"{stem}_b{band:02d}_{index}.raw").exists() for index in range(len(offsets)))]
-    if missing:
-        if progress:
-            progress(f"fit: bands {missing} rerun without the shared nodeset", flush=True)
-        retry = corner.folder / "ring_retry"
-        run_deck(corner, retry.name, ring_deck(corner, retry, missing, offsets, None), "ring")
-        for band in missing:
-            for index in range(len(offsets)):
-                source = Path(f"{retry}_b{band:02d}_{index}.raw")
-                if source.exists():
-                    source.replace(Path(f"{stem}_b{band:02d}_{index}.raw"))
+    middle = offsets.index(0.0) if target is not None else None
+    if target is None:
+        plan = [(band, index, offset) for band in bands for index, offset in enumerate(offsets)]
+        points = run_ring(corner, "ring_all", plan, nodeset, progress)
+    else:
+        points = run_ring(corner, "ring_middle", [(band, middle, 0.0) for band in bands], nodeset,
+                          progress)
+        near = [band for band in bands if abs(points[band, middle][1] / target - 1) <= window]
+        plan = [(band, index, offset) for band in near for index, offset in enumerate(offsets)
+                if index != middle]
+        points.update(run_ring(corner, "ring_sides", plan, nodeset, progress))
 
     table = {}
     for band in bands:
-        points = sorted(ring_point(Path(f"{stem}_b{band:02d}_{index}.raw"))[:2]
-                        for index in range(len(offsets)))
-        frequencies = [point[1] for point in points]
+        table[band] = sorted(point for (code, _), point in points.items() if code == band)
+        frequencies = [hz for _, hz in table[band]]
         if any(later <= earlier for earlier, later in zip(frequencies, frequencies[1:])):
             raise MeasureError(f"band {band} does not rise with vctrl: "
                                + ", ".join(f"{f / 1e9:.4f}" for f in frequencies) + " GHz")
-        table[band] = points
         if progress:
             progress(f"fit: band {band:2d} " + " ".join(f"{f / 1e9:.4f}" for f in frequencies)
                      + " GHz", flush=True)
     return table
+
+
+def fill_table(table, offsets=RING_OFFSETS):
+    """Complete the bands that hold one point (at vmid) with points at the
+    other offsets, at the relative gain (1/f df/dvctrl) of the nearest band
+    measured at all of them. Returns (table, list of completed bands)."""
+    complete = [band for band, points in table.items() if len(points) == len(offsets)]
+    if not complete:
+        raise MeasureError("no band was measured at every vctrl point")
+    filled, estimated = {}, []
+    for band, points in table.items():
+        if len(points) == len(offsets):
+            filled[band] = list(points)
+            continue
+        if len(points) != 1:
+            raise MeasureError(f"band {band} holds {len(points)} points, 1 or {len(offsets)} expected")
+        nearest = min(complete, key=lambda code: (abs(code - band), code))
+        vctrl = np.array([point[0] for point in table[nearest]])
+        hz = np.array([point[1] for point in table[nearest]])
+        relative = np.polyfit(vctrl, hz, 1)[0] / np.interp(points[0][0], vctrl, hz)
+        vmid, middle = points[0]
+        filled[band] = [(vmid + offset, middle * (1 + relative * offset)) for offset in offsets]
+        estimated.append(band)
+    return filled, estimated
 
 
 def shift_table(table, shift):

@@ -238,3 +238,27 @@ def test_header_of_another_corner_fails(tmp_path, monkeypatch):
         fit.check_corner(write_corner(tmp_path, HEADER, NETLIST))
     monkeypatch.setenv("SIGNOFF_TEMP", "25")
     fit.check_corner(write_corner(tmp_path, HEADER, NETLIST))
+
+
+# ring table completion
+
+def test_fill_table_keeps_measured_bands_and_scales_the_gain():
+    measured = band_points(f0=2.2e9, gain=440e6, curve=0.0)
+    table = {10: measured, 11: [(0.6, 1.1e9)], 3: [(0.6, 4.4e9)]}
+    filled, estimated = fit.fill_table(table)
+    assert estimated == [11, 3]
+    assert filled[10] == measured
+    # 440 MHz/V at 2.2 GHz is 20% a volt, so 0.2 V moves 1.1 GHz by 4%
+    assert [hz for _, hz in filled[11]] == pytest.approx([1.056e9, 1.1e9, 1.144e9], rel=1e-9)
+    assert [v for v, _ in filled[3]] == pytest.approx([0.4, 0.6, 0.8])
+    assert filled[3][2][1] > filled[3][0][1]
+
+
+def test_fill_table_without_a_measured_band_fails():
+    with pytest.raises(MeasureError):
+        fit.fill_table({0: [(0.6, 3e9)], 1: [(0.6, 2.9e9)]})
+
+
+def test_fill_table_with_two_points_fails():
+    with pytest.raises(MeasureError):
+        fit.fill_table({0: band_points(), 1: band_points()[:2]})
