@@ -44,10 +44,10 @@ RING_OFFSETS = (-0.2, 0.0, 0.2)
 RING_STOP = 1.6e-9
 RING_SKIP = 0.6e-9
 RING_STEP = 10e-12
-RING_WINDOW = 0.1
+RING_WINDOW = 0.06
 MIN_SWING = 0.1
 PUMP_SPAN = 0.25
-PUMP_STEP = 0.025
+PUMP_STEP = 0.05
 FILTER_FREQUENCY = 1.35e6
 FILTER_CHECK = (0.3e6, 4e6)
 DETECTOR_SKEW = 30e-12
@@ -154,11 +154,13 @@ def shared_nodeset(corner, stem, circuit, variants, task):
     """Node voltages that agree within 0.1 V between the operating points of
     a circuit under each variant (a list of control lines).
 
-    From a deck's own guesses an operating point of these blocks takes
-    several hundred Newton iterations of gmin stepping, often most of a short
-    run's cost, and from this nodeset a few dozen. Nodes that differ between
-    the variants (switches, decoders, slice gates) are left out, because a
-    guess on the wrong side of a switch stops the operating point.
+    From the tuning deck's guess the ring's operating point takes several
+    hundred Newton iterations of gmin stepping, most of a short run's cost
+    at tt, and from this nodeset a few dozen. Nodes that differ between the
+    variants (band switches and slice gates) are left out, because a guess
+    on the wrong side of a switch stops the operating point. At the slow
+    corner the direct Newton step fails whatever the guess (NaN in the HBTs'
+    temperature limiting), so gmin stepping runs anyway.
     """
     lines = [circuit, ".control"]
     for index, variant in enumerate(variants):
