@@ -62,6 +62,7 @@ Other targets:
 |---|---|
 | `make tuning` | tuning bench at tt: every band at vctrl = vmid - 0.25 V to vmid + 0.25 V |
 | `make model-lock` | behavioural loop alone, N = 20 and 24 |
+| `make bench BENCH=model CORNER=slow` | model bench at one corner, both values of N |
 | `make lock-full` | the whole transistor loop settling from a 0.75 ns phase error at tt, N = 20 (long) |
 | `make bench BENCH=cp CORNER=slow` | one block testbench (cp, pfd, cmlbuf, prescaler, counter, divider, ring_start) at one corner |
 | `make logic` | the logic's Verilator libraries for d_cosim and the include that names them |
@@ -88,6 +89,41 @@ CPU time of the lock bench at tt (`signoff sim signoff/smira.toml lock --corner 
 | transistor runs (two fit probes, one start probe, ten reference cycles) | 764 s | 892 s |
 
 `bash .ci/run` on a clean clone of this version, with an empty HOME and 8 cores, took 2073 s (34.5 minutes) and ended `SIGNOFF OPEN`. In that run the lock bench at tt gave 28.9 ps (N = 20) and 29.8 ps (N = 24), 0 count errors, the right sign and 21.0 mW.
+
+## Model bench
+
+The model bench (`benches/model_bench.py`, bench `model`) fits the behavioural loop to transistor runs at its own corner, runs the cold start from reset release through the real logic, and prints the loop's bandwidth, phase margin and lock time. Run it at one corner and N with:
+
+```
+signoff sim signoff/smira.toml model --corner slow --at ndiv=24
+```
+
+Every figure comes from decks that the bench builds from `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` and simulates itself. It refuses a header whose `.temp` is not the corner's or that loads no corner library, and a netlist that lacks one of the blocks or the kit's HBT, MOS, rppd and cap_cmim devices. The measurements live in `model/fit.py`, which the lock bench imports for its model side.
+
+| Measurement | Circuit and run | Function in `model/fit.py` |
+|---|---|---|
+| ring frequency against vctrl | the tuning bench's deck (ring, vtoi, bias, four loaded buffers), 1.6 ns transients from an operating point, both edges of all four stages after 0.6 ns | `ring_table()` |
+| pump current of every trim code | cp with the filter and the bias cell, vctrl held by a source and swept over vmid plus or minus 0.25 V, up and down separately | `pump_currents()` |
+| R1, C1 and C2 | circuits/lpf.spice driven by 1 V AC at 1.35 MHz, checked at 0.3 and 4 MHz | `filter_values()` |
+| reset width, static offset, delay | two refbufs fed through 50 ohm with 150 ps edges, pfd, cp at trim 8 into vctrl held at vmid, feedback 30 ps early and 30 ps late | `detector_timing()` |
+
+Every band is run at vmid. Only the bands within 6% of N x 100 MHz at vmid are also run at vmid plus or minus 0.2 V, because the logic ends in one of those and the ring's operating point is most of the bench's cost. The cold start gives the other bands the relative gain of the nearest band run at three points, and the bench fails if the logic picks a band that was run at vmid alone.
+
+The cold start (`model/coldstart.py`) then runs the behavioural loop with the logic in d_cosim, from reset release to the lock flag. `lock_time_us` comes from it. For the band and trim that it chose, the bench fits a parabola through that band's three points to find the lock point and K_vco there, takes the mean pump current of that trim at the lock point, and computes the closed-loop -3 dB bandwidth and phase margin of the linear loop (`model/loop.py`) with the measured R1, C1 and C2, the half-period sampling delay and the detector's delay.
+
+| Corner, N | Band, trim | K_vco (MHz/V) | I_cp (uA) | R1 (kohm), C1, C2 (pF) | Reset width, offset (ps) | Bandwidth (MHz) | Phase margin (deg) | Lock time (us) |
+|---|---|---|---|---|---|---|---|---|
+RESULTS
+
+All figures above come from the model fitted to schematic runs at that corner. The pump's currents follow the bias cell across the corners (code 0 gives 25.7 uA at tt, 19.9 uA at slow and 31.2 uA at fast), but the logic sets the trim from the nominal 25 uA x 1.097^k. The loop gain is therefore about 20% low at slow and 20% high at fast. The bench prints the code that the measured currents would call for beside the one the logic chose.
+
+CPU time of one run, each ngspice run on one thread, on a shared machine with about ten jobs on eight cores:
+
+| Run | Ring | Pump | Detector | Cold start | Total |
+|---|---|---|---|---|---|
+CPUROWS
+
+A planted fault, `tests/faults/c1_decade_low.patch`, draws every C1 plate a tenth as long. On a patched copy at tt with N = 20 the bench measured C1 = 5.96 pF, a phase margin of 19.0 degrees and a bandwidth of 2.92 MHz, and the cold start raised cal_fail without lock. The fault entry expects the phase margin row to fail.
 
 ## Loop filter
 
