@@ -387,7 +387,7 @@ class PumpTable:
         return float(2 * (up - down) / (up + down))
 
 
-def pump_deck(corner, stem):
+def pump_deck(corner, stem, first, last):
     lines = header_lines(corner, "pump currents against vctrl")
     lines += [".param up_on=0 dn_on=0", "",
               "Vvdd vdd 0 {vdd}", "Vvdd_cmos vdd_cmos 0 {vdd_cmos}",
@@ -403,41 +403,45 @@ def pump_deck(corner, stem):
               "vctrl vc1 vmid iref_cp vdd_cmos 0 cp", "", ".control", "op",
               f"write {stem}_vmid.raw v(vmid)"]
     low, high = corner.vmid - PUMP_SPAN, corner.vmid + PUMP_SPAN
-    sweep = f"dc Vhold {low:.4f} {high + PUMP_STEP / 2:.4f} {PUMP_STEP:g} Vcode 0 {CODES[-1]} 1"
+    sweep = f"dc Vhold {low:.4f} {high + PUMP_STEP / 2:.4f} {PUMP_STEP:g} Vcode {first} {last} 1"
     for side, up_on in (("up", 1), ("dn", 0)):
         lines += [f"alterparam up_on={up_on}", f"alterparam dn_on={1 - up_on}", "reset", sweep,
                   f"write {stem}_{side}.raw i(Vhold) v(trim0) v(trim1) v(trim2) v(trim3)"]
     return "\n".join(lines + [".endc", ".end", ""])
 
 
-def pump_currents(corner):
-    """Up and down current of every trim code into vctrl held by a source.
+def pump_currents(corner, codes=CODES):
+    """Up and down current of the trim codes into vctrl held by a source.
 
     vctrl is swept over vmid plus or minus 0.25 V with the filter on vc1, and
-    the pump takes its reference from the bias cell. Fails when a current
-    has the wrong sign, a trim input is not at its code, or the codes do not
-    rise at vmid.
+    the pump takes its reference from the bias cell. Every code from the
+    lowest to the highest of codes is run. Fails when a current has the
+    wrong sign, a trim input is not at its code, or the codes do not rise at
+    vmid.
     """
+    codes = sorted(set(codes))
+    if not codes or codes[0] < CODES[0] or codes[-1] > CODES[-1]:
+        raise MeasureError(f"trim codes {codes} lie outside {CODES[0]} to {CODES[-1]}")
+    swept = list(range(codes[0], codes[-1] + 1))
     stem = corner.folder / "pump"
-    run_deck(corner, stem.name, pump_deck(corner, stem), "pump")
-    count = len(CODES)
+    run_deck(corner, stem.name, pump_deck(corner, stem, swept[0], swept[-1]), "pump")
     tables = {}
     for side in ("up", "dn"):
         waves = read_raw(Path(f"{stem}_{side}.raw"), plot="dc")
-        vctrl = np.asarray(waves.scale.real).reshape(count, -1)[0]
-        tables[side] = np.asarray(waves["i(vhold)"]).real.reshape(count, -1)
-        bits = np.array([np.asarray(waves[f"v(trim{k})"]).real.reshape(count, -1)[:, 0]
+        vctrl = np.asarray(waves.scale.real).reshape(len(swept), -1)[0]
+        tables[side] = np.asarray(waves["i(vhold)"]).real.reshape(len(swept), -1)
+        bits = np.array([np.asarray(waves[f"v(trim{k})"]).real.reshape(len(swept), -1)[:, 0]
                          for k in range(4)])
-        codes = (bits > corner.vdd_cmos / 2).astype(int).T @ (1 << np.arange(4))
-        if list(codes) != list(CODES):
-            raise MeasureError(f"pump sweep applied trim codes {list(codes)}")
-    up = {code: tables["up"][code] for code in CODES}
-    down = {code: -tables["dn"][code] for code in CODES}
-    for code in CODES:
+        applied = (bits > corner.vdd_cmos / 2).astype(int).T @ (1 << np.arange(4))
+        if list(applied) != swept:
+            raise MeasureError(f"pump sweep applied trim codes {list(applied)}, not {swept}")
+    up = {code: tables["up"][row] for row, code in enumerate(swept)}
+    down = {code: -tables["dn"][row] for row, code in enumerate(swept)}
+    for code in swept:
         if np.any(up[code] <= 0) or np.any(down[code] <= 0):
             raise MeasureError(f"trim code {code}: pump current has the wrong sign")
     middle = len(vctrl) // 2
-    ordered = [up[code][middle] + down[code][middle] for code in CODES]
+    ordered = [up[code][middle] + down[code][middle] for code in swept]
     if any(later <= earlier for earlier, later in zip(ordered, ordered[1:])):
         raise MeasureError("pump current does not rise with the trim code at vmid")
     vmid = float(np.asarray(read_raw(Path(f"{stem}_vmid.raw"), plot="op")["v(vmid)"]).real[0])
