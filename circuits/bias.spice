@@ -1,42 +1,68 @@
-* VBE-referenced bias
+* Bandgap-referenced bias
 .subckt bias iref_ring iref_buf iref_pre iref_cp iref_vtoi vdd vss
 
-* core, I = VBE(q1)/r1, 50 uA at tt
-* Self-heating is off in the two core HBTs: at 50 uA it is negligible, and its thermal node
-* diverged (NaN) in the operating point of the whole loop at the slow and fast corners.
-xq1 sense base vss vss npn13G2 Nx=1 selft=0 ; one emitter, its VBE sets the reference
+* PTAT core, I = VT ln(8) / rp
+* Self-heating is off in every core HBT: at these currents it is negligible, and its thermal
+* node diverged (NaN) in the operating point of the whole loop at the slow and fast corners.
+xqa na na vss vss npn13G2 Nx=1 selft=0 ; unit emitter, diode
+xqb nb na ne vss npn13G2 Nx=8 selft=0 ; eight emitters, VT ln(8) = 54 mV at 25 C
+xrp ne vss vss rppd w=1u l=8.2u ; 2.15 kohm, 25 uA at 25 C
+xpa na nb vdd vdd sg13_hv_pmos w=40u l=1u ng=2 ; 1:1 into the diode
+xpb nb nb vdd vdd sg13_hv_pmos w=40u l=1u ng=2 ; PTAT mirror master, 25 uA
+
+* CTAT core, I = VBE(q1) / r1
+* The NMOS turns the loop at the q1 collector, so no node stacks two VBE. A follower on q1
+* put its PMOS in triode at 1.71 V and -40 C.
+xq1 y base vss vss npn13G2 Nx=1 selft=0 ; one emitter, its VBE sets the current
 xr1 base vss vss rppd w=1u l=59u ; 15 kohm, 50 uA at VBE 0.75 V
-xq2 gate sense base vss npn13G2 Nx=1 selft=0 ; follower, closes the local loop around q1
-xp3 sense gate vdd vdd sg13_hv_pmos w=80u l=1u ng=4 ; 50 uA into q1
-xp4 gate gate vdd vdd sg13_hv_pmos w=80u l=1u ng=4 ; mirror master, 50 uA
+xp3 base gc vdd vdd sg13_hv_pmos w=80u l=1u ng=4 ; 50 uA into r1
+xp4 y gc vdd vdd sg13_hv_pmos w=80u l=1u ng=4 ; 50 uA into q1
+xn5 gc y vss vss sg13_hv_nmos w=8u l=2u ng=2 ; loop sink
+xp5 gc gc vdd vdd sg13_hv_pmos w=80u l=1u ng=4 ; CTAT mirror master, 50 uA
 
 * loop compensation
-xc1 sense vss cap_cmim w=12u l=12u ; 0.2 pF, dominant pole of the q1-q2 loop
+xc1 y base cap_cmim w=55u l=55u ; 4.5 pF Miller, splits the q1 poles
+xcp nb vdd cap_cmim w=12u l=12u ; 0.2 pF, slows the PTAT loop
 
-* output gate filter
-xr2 gate gate_out vss rppd w=1u l=80u ; 21 kohm
-xc2 vdd gate_out cap_cmim w=30u l=30u ; 1.35 pF, about 4 MHz with the mirror gates
+* output gate filters
+xrfp nb gp vss rppd w=1u l=80u ; 21 kohm
+xcfp vdd gp cap_cmim w=30u l=30u ; 1.35 pF, about 4 MHz with the mirror gates
+xrfc gc gcf vss rppd w=1u l=80u
+xcfc vdd gcf cap_cmim w=30u l=30u
 
-* start-up trickle into sense
-* A weak always-on PMOS replaces a switched kick circuit: it leaves no zero-current state, so
-* the operating point converges in large decks. It carries about 1 uA once the core runs.
-xp6 sense vss vdd vdd sg13_hv_pmos w=0.5u l=5u ; about 1 uA, start-up within 0.5 us of the ramp at slow
+* Trickle a little current into both cores. A weak always-on PMOS leaves no zero-current
+* state, so the operating point converges in large decks without a switched start-up.
+xsa na vss vdd vdd sg13_hv_pmos w=0.3u l=10u ; about 0.3 uA
+xsc y vss vdd vdd sg13_hv_pmos w=0.3u l=10u ; about 0.3 uA
 
-* outputs, 12.5 uA a 20u/1u finger
-xp_ring iref_ring gate_out vdd vdd sg13_hv_pmos w=160u l=1u ng=8 ; 100 uA
-xp_buf iref_buf gate_out vdd vdd sg13_hv_pmos w=320u l=1u ng=16 ; 200 uA
-xp_pre iref_pre gate_out vdd vdd sg13_hv_pmos w=80u l=1u ng=4 ; 50 uA
-xp_cp iref_cp gate_out vdd vdd sg13_hv_pmos w=40u l=1u ng=2 ; 25 uA
-xp_vtoi iref_vtoi gate_out vdd vdd sg13_hv_pmos w=80u l=1u ng=4 ; 50 uA
+* Sum the cores at each output, 6.25 uA a 10u/1u finger of either core at 25 C. Five PTAT
+* fingers to eleven CTAT fingers hold I x R of an rppd resistor within 1% over temperature.
+xrp_ring iref_ring gp vdd vdd sg13_hv_pmos w=50u l=1u ng=5 ; 31 uA
+xrc_ring iref_ring gcf vdd vdd sg13_hv_pmos w=110u l=1u ng=11 ; 69 uA
+xrp_buf iref_buf gp vdd vdd sg13_hv_pmos w=100u l=1u ng=10 ; 62 uA
+xrc_buf iref_buf gcf vdd vdd sg13_hv_pmos w=220u l=1u ng=22 ; 138 uA
+xrp_pre iref_pre gp vdd vdd sg13_hv_pmos w=30u l=1u ng=3 ; 19 uA
+xrc_pre iref_pre gcf vdd vdd sg13_hv_pmos w=50u l=1u ng=5 ; 31 uA
+xrp_cp iref_cp gp vdd vdd sg13_hv_pmos w=10u l=1u ng=1 ; 6 uA
+xrc_cp iref_cp gcf vdd vdd sg13_hv_pmos w=30u l=1u ng=3 ; 19 uA
+
+* The vtoi share is mostly CTAT on purpose. Its falling current lowers the fine latch current
+* at vmid when hot, which cancels the residual drift of the ring's frequency.
+xrp_vtoi iref_vtoi gp vdd vdd sg13_hv_pmos w=10u l=1u ng=1 ; 6 uA
+xrc_vtoi iref_vtoi gcf vdd vdd sg13_hv_pmos w=70u l=1u ng=7 ; 44 uA
 
 * estimated wire load
-cw_sense sense vss 2f
+cw_na na vss 2f
+cw_nb nb vss 2f
+cw_ne ne vss 1f
+cw_y y vss 2f
 cw_base base vss 2f
-cw_gate gate vss 2f
-cw_gate_out gate_out vss 10f ; runs to five output mirrors
+cw_gc gc vss 2f
+cw_gp gp vss 10f ; runs to five output mirrors
+cw_gcf gcf vss 10f ; runs to five output mirrors
 
-* Start the core near its operating point. The guess follows vdd because VBE rises
-* with it across the corners (cold at 1.89 V, hot at 1.71 V). Without sense in it, the
-* operating point of the whole loop failed at the slow and fast corners.
-.nodeset v(base)={0.77+0.95*(vdd-1.8)} v(sense)={1.55+1.9*(vdd-1.8)} v(gate)={vdd-0.83} v(gate_out)={vdd-0.83}
+* Start both cores near their operating points. The guesses follow vdd because VBE rises
+* with it across the corners (cold at 1.89 V, hot at 1.71 V).
+.nodeset v(base)={0.77+0.95*(vdd-1.8)} v(y)=0.9 v(gc)={vdd-0.83} v(gcf)={vdd-0.83}
+.nodeset v(na)={0.78+0.95*(vdd-1.8)} v(nb)={vdd-0.83} v(gp)={vdd-0.83} v(ne)=0.054
 .ends bias

@@ -2,17 +2,17 @@
 .subckt ring o0p o0n o1p o1n o2p o2n o3p o3n fine_main fine_latch b0 b1 b2 b3 b4 precharge iref vdd vss
 
 * stages, stage 3 fed back crossed
-x0 o3n o3p o0p o0n vb g0 g1 g2 g3 g4 vfm vfl vdd vss ring_stage
-x1 o0p o0n o1p o1n vb g0 g1 g2 g3 g4 vfm vfl vdd vss ring_stage
-x2 o1p o1n o2p o2n vb g0 g1 g2 g3 g4 vfm vfl vdd vss ring_stage
-x3 o2p o2n o3p o3n vb g0 g1 g2 g3 g4 vfm vfl vdd vss ring_stage
+x0 o3n o3p o0p o0n vb g0 g1 g2 g3 g4 h0 h1 h2 h3 h4 vfm vfl vdd vss ring_stage
+x1 o0p o0n o1p o1n vb g0 g1 g2 g3 g4 h0 h1 h2 h3 h4 vfm vfl vdd vss ring_stage
+x2 o1p o1n o2p o2n vb g0 g1 g2 g3 g4 h0 h1 h2 h3 h4 vfm vfl vdd vss ring_stage
+x3 o2p o2n o3p o3n vb g0 g1 g2 g3 g4 h0 h1 h2 h3 h4 vfm vfl vdd vss ring_stage
 
 * reference in, mirrored up to the master
 xmi iref iref vss vss sg13_hv_nmos w=6u l=0.9u ng=3 ; 100 uA reference, tail unit length
 xmu pu iref vss vss sg13_hv_nmos w=18u l=0.9u ng=9 ; 3 times iref, 300 uA
 xpu pu pu vdd vdd sg13_hv_pmos w=80u l=0.9u ng=8 ; PMOS turn-around diode
 xpm vm pu vdd vdd sg13_hv_pmos w=80u l=0.9u ng=8 ; 1:1 into the master
-xmm vm vm vss vss sg13_hv_nmos w=20u l=0.9u ng=10 ; master, 10 tail units of 30 uA, a stage tail is at most 1:3.9
+xmm vm vm vss vss sg13_hv_nmos w=20u l=0.9u ng=10 ; master, 10 tail units of 30 uA, a stage tail is 1:2.9 of it
 
 * bias filter
 xrf vm vb vss rppd w=0.5u l=20u b=9 ; about 100 kohm, filter corner near 1 MHz
@@ -26,7 +26,7 @@ xlp precharge pc pcb vdd vss ring_shift
 xsn vm pc vb vss sg13_hv_nmos w=20u l=0.45u ng=4 ; precharge bypass, wide because both devices see little overdrive at the 1.1 V gate level
 xsp vm pcb vb vdd sg13_hv_pmos w=20u l=0.45u ng=4
 
-* band switches
+* band switches, each bit steers its slice to the latch (g) or the switching pair (h)
 xl0 b0 s0 s0b vdd vss ring_shift
 xl1 b1 s1 s1b vdd vss ring_shift
 xl2 b2 s2 s2b vdd vss ring_shift
@@ -37,19 +37,30 @@ xw1 vb s1 s1b g1 vdd vss ring_gate
 xw2 vb s2 s2b g2 vdd vss ring_gate
 xw3 vb s3 s3b g3 vdd vss ring_gate
 xw4 vb s4 s4b g4 vdd vss ring_gate
+xv0 vb s0b s0 h0 vdd vss ring_gate
+xv1 vb s1b s1 h1 vdd vss ring_gate
+xv2 vb s2b s2 h2 vdd vss ring_gate
+xv3 vb s3b s3 h3 vdd vss ring_gate
+xv4 vb s4b s4 h4 vdd vss ring_gate
 cw_g0 g0 vss 10f ; wire estimate, gate line to all four stages
 cw_g1 g1 vss 10f ; wire estimate
 cw_g2 g2 vss 10f ; wire estimate
 cw_g3 g3 vss 10f ; wire estimate
 cw_g4 g4 vss 10f ; wire estimate
+cw_h0 h0 vss 10f ; wire estimate
+cw_h1 h1 vss 10f ; wire estimate
+cw_h2 h2 vss 10f ; wire estimate
+cw_h3 h3 vss 10f ; wire estimate
+cw_h4 h4 vss 10f ; wire estimate
 
-* fine current mirrors, one PMOS turn-around per pin
-xpfm fine_main fine_main vdd vdd sg13_hv_pmos w=20u l=0.45u ng=4 ; wide so the pin sits high for the vtoi pair
-xpfm2 vfm fine_main vdd vdd sg13_hv_pmos w=20u l=0.45u ng=4 ; 1:1
-xnfm vfm vfm vss vss sg13_hv_nmos w=2u l=0.9u ; fine unit, mirrored 1:2 into each stage
-xpfl fine_latch fine_latch vdd vdd sg13_hv_pmos w=20u l=0.45u ng=4 ; as the main pin
-xpfl2 vfl fine_latch vdd vdd sg13_hv_pmos w=20u l=0.45u ng=4 ; 1:1
-xnfl vfl vfl vss vss sg13_hv_nmos w=2u l=0.9u ; fine unit
+* Fine current mirrors, one PMOS turn-around per pin. The turn-around gains 1:3 so the NMOS
+* gate lines are driven from a 3-unit diode and settle in about 0.15 ns.
+xpfm fine_main fine_main vdd vdd sg13_hv_pmos w=5u l=0.45u ng=1
+xpfm2 vfm fine_main vdd vdd sg13_hv_pmos w=15u l=0.45u ng=3 ; 1:3
+xnfm vfm vfm vss vss sg13_hv_nmos w=6u l=0.45u ng=3 ; fine diode, mirrored 1:1 into each stage
+xpfl fine_latch fine_latch vdd vdd sg13_hv_pmos w=5u l=0.45u ng=1
+xpfl2 vfl fine_latch vdd vdd sg13_hv_pmos w=15u l=0.45u ng=3 ; 1:3
+xnfl vfl vfl vss vss sg13_hv_nmos w=6u l=0.45u ng=3
 cw_fm fine_main vss 5f ; wire estimate, pin
 cw_fl fine_latch vss 5f ; wire estimate, pin
 cw_vfm vfm vss 10f ; wire estimate, gate line to all four stages
@@ -57,35 +68,42 @@ cw_vfl vfl vss 10f ; wire estimate
 .ends
 
 * ring stage
-.subckt ring_stage inp inn outp outn vb g0 g1 g2 g3 g4 vfm vfl vdd vss
+.subckt ring_stage inp inn outp outn vb g0 g1 g2 g3 g4 h0 h1 h2 h3 h4 vfm vfl vdd vss
 
 * loads
-xrp vdd outp vss rppd w=2u l=2.84u ; 400 ohm, swing near 0.4 V in band 15 at the slow corner
+xrp vdd outp vss rppd w=2u l=2.84u ; 400 ohm, 0.4 V single-ended at the 1 mA stage current
 xrn vdd outn vss rppd w=2u l=2.84u
-xcp outp vss cap_cmim w=7.85u l=7.85u ; about 94 fF, two thirds of the node, centres the range over the corners
+xcp outp vss cap_cmim w=7.85u l=7.85u ; about 94 fF
 xcn outn vss cap_cmim w=7.85u l=7.85u
 cw_op outp vss 10f ; wire estimate, to next stage and buffer, top-level route included
 cw_on outn vss 10f ; wire estimate
 
 * switching and latch pairs
-xq1 outn inp em vss npn13G2 Nx=1 ; one emitter, about 0.7 mA
+xq1 outn inp em vss npn13G2 Nx=1 ; one emitter, 0.6 to 0.95 mA
 xq2 outp inn em vss npn13G2 Nx=1
-xq3 outn outp el vss npn13G2 Nx=1 ; latch, up to 0.6 mA
+xq3 outn outp el vss npn13G2 Nx=1 ; latch, up to 0.4 mA
 xq4 outp outn el vss npn13G2 Nx=1
 cw_em em vss 2f ; wire estimate
 cw_el el vss 2f ; wire estimate
 
-* switching-pair tail
-xmm em vb vss vss sg13_hv_nmos w=42u l=0.9u ng=21 ; 21 units, 0.63 mA
-xmf em vfm vss vss sg13_hv_nmos w=4u l=0.9u ng=2 ; fine main, twice the pin current
+* fixed switching-pair tail, tail units of 2u
+xmm em vb vss vss sg13_hv_nmos w=35u l=0.9u ng=18 ; 17.5 units, 0.52 mA
+xmf em vfm vss vss sg13_hv_nmos w=6u l=0.45u ng=3 ; fine main, three times the pin current
 
-* latch tail, band slices in tail units
-xml0 el g0 vss vss sg13_hv_nmos w=1.22u l=0.9u ng=1 ; band LSB, 0.61 units sets a 2 to 3 % band step
-xml1 el g1 vss vss sg13_hv_nmos w=2.44u l=0.9u ng=1
-xml2 el g2 vss vss sg13_hv_nmos w=4.88u l=0.9u ng=2
-xml3 el g3 vss vss sg13_hv_nmos w=9.76u l=0.9u ng=4
-xml4 el g4 vss vss sg13_hv_nmos w=19.52u l=0.9u ng=8
-xmlf el vfl vss vss sg13_hv_nmos w=4u l=0.9u ng=2 ; fine latch, twice the pin current
+* Band slices, one half to each pair, so the stage current and swing stay the same in every
+* band. Every slice is built of equal 0.75u fingers so the code steps evenly. The LSB is
+* 0.375 units, about 1.1% of the stage current.
+xml0 el g0 vss vss sg13_hv_nmos w=0.75u l=0.9u ng=1
+xmm0 em h0 vss vss sg13_hv_nmos w=0.75u l=0.9u ng=1
+xml1 el g1 vss vss sg13_hv_nmos w=1.5u l=0.9u ng=2
+xmm1 em h1 vss vss sg13_hv_nmos w=1.5u l=0.9u ng=2
+xml2 el g2 vss vss sg13_hv_nmos w=3u l=0.9u ng=4
+xmm2 em h2 vss vss sg13_hv_nmos w=3u l=0.9u ng=4
+xml3 el g3 vss vss sg13_hv_nmos w=6u l=0.9u ng=8
+xmm3 em h3 vss vss sg13_hv_nmos w=6u l=0.9u ng=8
+xml4 el g4 vss vss sg13_hv_nmos w=12u l=0.9u ng=16
+xmm4 em h4 vss vss sg13_hv_nmos w=12u l=0.9u ng=16
+xmlf el vfl vss vss sg13_hv_nmos w=6u l=0.45u ng=3 ; fine latch, three times the pin current
 .ends
 
 * band slice gate switch

@@ -5,13 +5,13 @@
 xmi iref iref vss vss sg13_lv_nmos w=20u l=1u ng=10 ; 50 uA from the bias block
 
 * split tails
-xt1 sm iref vss vss sg13_lv_nmos w=8u l=1u ng=4 ; 20 uA
-xt2 sl iref vss vss sg13_lv_nmos w=8u l=1u ng=4 ; 20 uA
+xt1 sm iref vss vss sg13_lv_nmos w=12u l=1u ng=6 ; 30 uA
+xt2 sl iref vss vss sg13_lv_nmos w=12u l=1u ng=6 ; 30 uA
 
 * degenerated pair, rising vctrl moves current to fine_main
 xm1 fine_main vctrl sm vss sg13_lv_nmos w=20u l=1u ng=4 ; wide for low Vgs, the sources stay above the tails at vctrl = 0.32 V
 xm2 fine_latch vmid sl vss sg13_lv_nmos w=20u l=1u ng=4
-xrd sm sl vss rppd w=0.5u l=32u ; 16 kohm, sets about 50 uA/V with the pair's 2/gm
+xrd sm sl vss rppd w=0.5u l=25u ; 12.6 kohm, about 60 uA/V with the pair's 2/gm
 
 cw_sm sm vss 2f ; wire estimate
 cw_sl sl vss 2f ; wire estimate

@@ -93,15 +93,30 @@ def _mean_period(edges):
     return float((edges[-1] - edges[0]) / (len(edges) - 1))
 
 
-def frequency(time, values, level, skip=0.0):
-    """Frequency from the rising crossings at or after `skip`."""
-    rises = crossings(time, values, level, "rise")
-    rises = rises[rises >= skip]
-    if len(rises) < 3:
+def frequency(time, values, level, skip=0.0, until=None, edge="rise"):
+    """Frequency from the crossings at or after `skip` and, when `until` is
+    given, at or before it.
+
+    With edge="both" every crossing counts and the span is cut to a whole
+    number of periods, so an uneven duty cycle does not bias the result.
+    """
+    if edge not in ("rise", "both"):
+        raise MeasureError(f"unknown edge {edge!r}, expected rise or both")
+    edges = crossings(time, values, level, edge)
+    edges = edges[edges >= skip]
+    if until is not None:
+        if until <= skip:
+            raise MeasureError(f"window {skip:g} to {until:g} s is empty")
+        edges = edges[edges <= until]
+    if edge == "both":
+        edges = edges[:len(edges) - (len(edges) - 1) % 2]
+    if len(edges) < 3:
+        kind = "rising crossing(s)" if edge == "rise" else "crossing(s)"
         raise MeasureError(
-            f"{len(rises)} rising crossing(s) of {level:g} after "
+            f"{len(edges)} {kind} of {level:g} after "
             f"{skip:g} s, at least 3 are needed for a frequency")
-    return 1.0 / period(rises)
+    spacing = period(edges)
+    return 1.0 / (2 * spacing if edge == "both" else spacing)
 
 
 def duty(time, values, level):

@@ -289,6 +289,34 @@ def test_period_and_frequency():
         period(rises[::-1])
 
 
+def test_frequency_in_window():
+    time = uneven_time(10e-9, 20000, seed=4)
+    slow, fast = 0.5 * RING, RING
+    phase = np.where(time < 5e-9, slow * time, slow * 5e-9 + fast * (time - 5e-9))
+    values = np.sin(2 * np.pi * phase)
+
+    assert frequency(time, values, 0.0, skip=0.0, until=5e-9) == pytest.approx(slow, rel=1e-4)
+    assert frequency(time, values, 0.0, skip=5e-9, until=10e-9) == pytest.approx(fast, rel=1e-4)
+    with pytest.raises(MeasureError, match="is empty"):
+        frequency(time, values, 0.0, skip=5e-9, until=4e-9)
+    with pytest.raises(MeasureError, match="rising crossing"):
+        frequency(time, values, 0.0, skip=5e-9, until=5.3e-9)
+
+
+@pytest.mark.parametrize("high", [0.3, 0.7])
+def test_frequency_both_edges_uneven_duty(high):
+    time = uneven_time(10e-9, 50000, seed=5)
+    values = square(time, high, RING_PERIOD, delay=37 * PS)
+
+    # four crossings span one and a half periods unevenly, three span one period
+    start = 37 * PS
+    assert frequency(time, values, 0.5, skip=start + 0.1 * RING_PERIOD,
+                     until=start + 2.05 * RING_PERIOD, edge="both") == pytest.approx(RING, rel=1e-3)
+    assert frequency(time, values, 0.5, edge="both") == pytest.approx(RING, rel=1e-4)
+    with pytest.raises(MeasureError, match="unknown edge"):
+        frequency(time, values, 0.5, edge="fall")
+
+
 def test_duty_thirty_percent():
     time = uneven_time(10e-9, 50000, seed=3)
     values = square(time, 0.3, RING_PERIOD, delay=37 * PS)
