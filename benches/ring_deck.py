@@ -11,14 +11,16 @@ from measure import MeasureError, frequency, read_raw
 
 ROOT = Path(__file__).resolve().parent.parent
 BITS = 5
-START = 0.4e-9
+START = 0.25e-9
 RAMP = 0.1e-9
 SETTLE = 0.3e-9
-CYCLES = 2.2
+CYCLES = 2.0
 FIRST_PERIOD = 1 / 1.2e9
 FIRST_STEP = 4e-12
-STEPS_PER_CYCLE = 60
+STEPS_PER_CYCLE = 62
 MIN_SWING = 0.05
+CURRENTS = {"i(vfine_main)": "fine_main", "i(vfine_latch)": "fine_latch",
+            "i(vvdd)": "supply", "i(vprobe_iref)": "iref"}
 
 
 def check_inputs(header, netlist):
@@ -42,27 +44,39 @@ def check_inputs(header, netlist):
     return float(temp.group(1))
 
 
-def corner_header(header, work, name, temp=None, supply=1.0):
-    """Copy the corner header with its temperature or supplies replaced."""
+def corner_header(header, work, name, temp=None, supplies=None):
+    """Copy the corner header with its temperature and supplies replaced,
+    keeping its process and passives."""
     text = Path(header).read_text()
     if temp is not None:
         text, count = re.subn(r"^(\s*\.temp\s+)\S+", rf"\g<1>{temp:g}", text,
                               flags=re.I | re.M)
         if count != 1:
             raise MeasureError(f"header holds {count} .temp lines, not one")
-    for param in ("vdd", "vdd_cmos"):
-        pattern = rf"^(\s*\.param\s+{param}\s*=\s*)([-+0-9.eE]+)\s*$"
-        found = re.search(pattern, text, re.I | re.M)
-        if not found:
-            raise MeasureError(f"header sets no .param {param}")
-        value = float(found.group(2)) * supply
-        text = re.sub(pattern, rf"\g<1>{value:.6g}", text, flags=re.I | re.M)
+    for param, value in (supplies or {}).items():
+        pattern = rf"^(\s*\.param\s+{param}\s*=\s*)\S+\s*$"
+        text, count = re.subn(pattern, rf"\g<1>{value:g}", text, flags=re.I | re.M)
+        if count != 1:
+            raise MeasureError(f"header sets .param {param} {count} times, not once")
     path = Path(work) / f"header_{name}.spice"
     path.write_text(text)
     return path
 
 
-def deck_text(header, netlist, runs, stem, extra=()):
+def header_supplies(header):
+    """The supplies that a corner header sets."""
+    text = Path(header).read_text()
+    values = {}
+    for param in ("vdd", "vdd_cmos"):
+        found = re.search(rf"^\s*\.param\s+{param}\s*=\s*([-+0-9.eE]+)\s*$",
+                          text, re.I | re.M)
+        if not found:
+            raise MeasureError(f"header sets no .param {param}")
+        values[param] = float(found.group(1))
+    return values
+
+
+def deck_text(header, netlist, runs, stem, extra=(), probes=(), cycles=CYCLES):
     """One deck with an operating point and a short transient for every
     (band, (offset, second offset), settings) run."""
     lines = [f"* ring runs {stem.name}",
@@ -120,7 +134,7 @@ def deck_text(header, netlist, runs, stem, extra=()):
         values = [f"bit{k}={bit}" for k, bit in enumerate(bits)]
         values += [f"offset={offset:g}", f"second={second:g}"]
         values += [f"{name}={value:g}" for name, value in settings]
-        lines += [f"let window = {CYCLES:g} * period",
+        lines += [f"let window = {cycles:g} * period",
                   f"let switch = {START:g} + window",
                   f"let late = switch + {RAMP + SETTLE:g}",
                   "let stop = late + window",
@@ -130,11 +144,11 @@ def deck_text(header, netlist, runs, stem, extra=()):
                   "tran 2p $&stop 0 $step",
                   f"write {stem}_{index}.raw v(o0p) v(o0n) v(vctrl) v(vmid) "
                   + " ".join(f"v(b{k})" for k in range(BITS))
-                  + " i(vfine_main) i(vfine_latch) i(vvdd)",
+                  + " i(vfine_main) i(vfine_latch) i(vvdd) " + " ".join(probes),
                   "let diff = v(o0p) - v(o0n)",
-                  "meas tran first when diff=0 rise=1 from=$&late",
-                  "meas tran second when diff=0 rise=2 from=$&late",
-                  "let period = second - first",
+                  "meas tran first when diff=0 cross=1 from=$&late",
+                  "meas tran third when diff=0 cross=3 from=$&late",
+                  "let period = third - first",
                   f"let cap = period / {STEPS_PER_CYCLE}",
                   "set step = \"$&cap\""]
     lines += [".endc", ".end", ""]
@@ -176,14 +190,18 @@ def measure_run(raw_path, band):
                                "oscillation")
         freq = frequency(time, diff, 0.0, skip=begin, until=end, edge="both")
         steps = (np.count_nonzero(inside) - 1) / ((end - begin) * freq)
-        points.append({"offset": float(offset[inside][-1]), "frequency": freq,
-                       "swing": swing, "steps": steps})
+        point = {"offset": float(offset[inside][-1]), "frequency": freq,
+                 "swing": swing, "steps": steps}
+        for vector, name in CURRENTS.items():
+            if vector in waves:
+                point[name] = float(np.mean(np.asarray(waves[vector])[inside]))
+        points.append(point)
     return points
 
 
 def run_deck(work, stem_name, deck):
     """Run one deck in ngspice and fail on any simulator error."""
-    work = Path(work)
+    work = Path(work).resolve()
     stem = work / stem_name
     deck_path = stem.with_suffix(".sp")
     deck_path.write_text(deck)

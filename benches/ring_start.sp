@@ -1,4 +1,5 @@
 * Ring start-up from a supply ramp
+.include ../circuits/bias.spice
 .include ../circuits/ring.spice
 .include ../circuits/vtoi.spice
 .include ../circuits/cmlbuf.spice
@@ -17,16 +18,16 @@ Vb2 b2 0 0
 Vb3 b3 0 0
 Vb4 b4 0 pwl(0 0 2n {vdd_cmos})
 
-* reference currents ramp with the supply
-Iring vdd iref_ring pwl(0 0 2n 100u)
-Ivtoi vdd iref_vtoi pwl(0 0 2n 50u)
-Ibuf vdd iref_buf pwl(0 0 2n 200u)
+* bias cell, starting from the supply ramp
+xbias iref_ring iref_buf iref_pre iref_cp iref_vtoi vdd 0 bias
+Rpre iref_pre 0 5k
+Rcp iref_cp 0 10k
 
 * vtoi and ring
 xvtoi vctrl vmid iref_vtoi fine_main fine_latch vdd_cmos 0 vtoi
 xring o0p o0n o1p o1n o2p o2n o3p o3n fine_main fine_latch b0 b1 b2 b3 b4 precharge iref_ring vdd 0 ring
 
-* buffers, 30 fF on the phase outputs
+* buffers, 30 fF on the phase outputs and the prescaler dummy on the others
 xbuf0 o0p o0n q0p q0n iref_buf vdd 0 cmlbuf
 xbuf1 o1p o1n q1p q1n iref_buf vdd 0 cmlbuf
 xbuf2 o2p o2n q2p q2n iref_buf vdd 0 cmlbuf
@@ -35,10 +36,20 @@ Cq0p q0p 0 30f
 Cq0n q0n 0 30f
 Cq2p q2p 0 30f
 Cq2n q2n 0 30f
-Cq1p q1p 0 60f
-Cq1n q1n 0 60f
-Cq3p q3p 0 60f
-Cq3n q3n 0 60f
+xload1 q1p q1n vdd 0 prescaler_input
+xload3 q3p q3n vdd 0 prescaler_input
+
+* the top level's prescaler-input dummy, copied
+.subckt prescaler_input inp inn vdd vss
+xc_inp inp ck cap_cmim w=10u l=10u
+xc_inn inn ckb cap_cmim w=10u l=10u
+xc_basep ck vss cap_cmim w=5.2u l=5.2u
+xc_basen ckb vss cap_cmim w=5.2u l=5.2u
+xr_ckp vdd ck vss rppd w=0.5u l=19u
+xr_ckn vdd ckb vss rppd w=0.5u l=19u
+cw_ck ck vss 8f
+cw_ckb ckb vss 8f
+.ends prescaler_input
 
 .option method=trap
 .control
@@ -49,7 +60,7 @@ meas tran t1 when diff=0 rise=1 from=50n
 meas tran t2 when diff=0 rise=11 from=50n
 let f_ghz = 10 / (t2 - t1) / 1e9
 print f_ghz
-meas tran swing pp diff from=50n
+meas tran swing pp v(o0p) from=50n
 meas tran vb_end find v(xring.vb) at=60n
 meas tran idd avg i(vvdd) from=50n
 .endc

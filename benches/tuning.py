@@ -138,6 +138,7 @@ def main():
         print(f"overlap_pct = {min(overlaps):.2f}")
         print(f"overlap_0p2_pct = {min(overlaps_narrow):.2f}")
     print(f"swing_min_v = {min(swings):.4f}")
+    print(f"swing_max_v = {max(swings):.4f}")
     print(f"kvco_min_mhz_per_v = {min(gains.values()):.1f}")
     print(f"kvco_max_mhz_per_v = {max(gains.values()):.1f}")
     return 1 if failed else 0

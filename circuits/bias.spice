@@ -37,8 +37,8 @@ xsc y vss vdd vdd sg13_hv_pmos w=0.3u l=10u ; about 0.3 uA
 
 * Sum the cores at each output, 6.25 uA a 10u/1u finger of either core at 25 C. Five PTAT
 * fingers to eleven CTAT fingers hold I x R of an rppd resistor within 1% over temperature.
-xrp_ring iref_ring gp vdd vdd sg13_hv_pmos w=50u l=1u ng=5 ; 31 uA
-xrc_ring iref_ring gcf vdd vdd sg13_hv_pmos w=110u l=1u ng=11 ; 69 uA
+xrp_ring iref_ring gp vdd vdd sg13_hv_pmos w=140u l=1u ng=14 ; 88 uA
+xrc_ring iref_ring gcf vdd vdd sg13_hv_pmos w=300u l=1u ng=30 ; 188 uA, the ring master takes 275 uA
 xrp_buf iref_buf gp vdd vdd sg13_hv_pmos w=100u l=1u ng=10 ; 62 uA
 xrc_buf iref_buf gcf vdd vdd sg13_hv_pmos w=220u l=1u ng=22 ; 138 uA
 xrp_pre iref_pre gp vdd vdd sg13_hv_pmos w=30u l=1u ng=3 ; 19 uA
@@ -46,10 +46,13 @@ xrc_pre iref_pre gcf vdd vdd sg13_hv_pmos w=50u l=1u ng=5 ; 31 uA
 xrp_cp iref_cp gp vdd vdd sg13_hv_pmos w=10u l=1u ng=1 ; 6 uA
 xrc_cp iref_cp gcf vdd vdd sg13_hv_pmos w=30u l=1u ng=3 ; 19 uA
 
-* The vtoi share is mostly CTAT on purpose. Its falling current lowers the fine latch current
-* at vmid when hot, which cancels the residual drift of the ring's frequency.
-xrp_vtoi iref_vtoi gp vdd vdd sg13_hv_pmos w=10u l=1u ng=1 ; 6 uA
-xrc_vtoi iref_vtoi gcf vdd vdd sg13_hv_pmos w=70u l=1u ng=7 ; 44 uA
+* The vtoi share falls by half from -40 to 125 C on purpose: CTAT fingers less a PTAT sink.
+* The fine currents at vmid fall with it, which lowers the latch share when hot and cancels
+* most of the ring's slowdown with temperature.
+xrc_vtoi iref_vtoi gcf vdd vdd sg13_hv_pmos w=80u l=1u ng=8 ; 50 uA
+xrp_sink sink gp vdd vdd sg13_hv_pmos w=10u l=1u ng=1 ; 6 uA
+xn_sink sink sink vss vss sg13_hv_nmos w=2u l=2u ; PTAT sink diode
+xn_vtoi iref_vtoi sink vss vss sg13_hv_nmos w=6u l=2u ng=3 ; takes 19 uA
 
 * estimated wire load
 cw_na na vss 2f
@@ -60,6 +63,7 @@ cw_base base vss 2f
 cw_gc gc vss 2f
 cw_gp gp vss 10f ; runs to five output mirrors
 cw_gcf gcf vss 10f ; runs to five output mirrors
+cw_sink sink vss 2f
 
 * Start both cores near their operating points. The guesses follow vdd because VBE rises
 * with it across the corners (cold at 1.89 V, hot at 1.71 V).

@@ -7,24 +7,20 @@ x1 o0p o0n o1p o1n vb g0 g1 g2 g3 g4 h0 h1 h2 h3 h4 vfm vfl vdd vss ring_stage
 x2 o1p o1n o2p o2n vb g0 g1 g2 g3 g4 h0 h1 h2 h3 h4 vfm vfl vdd vss ring_stage
 x3 o2p o2n o3p o3n vb g0 g1 g2 g3 g4 h0 h1 h2 h3 h4 vfm vfl vdd vss ring_stage
 
-* reference in, mirrored up to the master
-xmi iref iref vss vss sg13_hv_nmos w=6u l=0.9u ng=3 ; 100 uA reference, tail unit length
-xmu pu iref vss vss sg13_hv_nmos w=18u l=0.9u ng=9 ; 3 times iref, 300 uA
-xpu pu pu vdd vdd sg13_hv_pmos w=80u l=0.9u ng=8 ; PMOS turn-around diode
-xpm vm pu vdd vdd sg13_hv_pmos w=80u l=0.9u ng=8 ; 1:1 into the master
-xmm vm vm vss vss sg13_hv_nmos w=20u l=0.9u ng=10 ; master, 10 tail units of 30 uA, a stage tail is 1:2.9 of it
+* master, fed straight from the bias cell
+xmm iref iref vss vss sg13_hv_nmos w=20.25u l=0.9u ng=27 ; 27 fingers of 0.75u like every tail slice, a stage tail is 1:2.9 of it
 
 * bias filter
-xrf vm vb vss rppd w=0.5u l=20u b=9 ; about 100 kohm, filter corner near 1 MHz
+xrf iref vb vss rppd w=0.5u l=20u b=9 ; about 100 kohm, filter corner near 1 MHz
 xcf vb vss cap_cmim w=30u l=30u ; about 1.4 pF
-cw_vm vm vss 3f ; wire estimate
+cw_iref iref vss 10f ; wire estimate, from the bias cell
 cw_vb vb vss 20f ; wire estimate, bias line to all four stages
 
 * Bypass the filter resistor while precharge is high. The switch needs
 * full 1.8 V gate levels because it passes the 0.9 V mirror gate.
 xlp precharge pc pcb vdd vss ring_shift
-xsn vm pc vb vss sg13_hv_nmos w=20u l=0.45u ng=4 ; precharge bypass, wide because both devices see little overdrive at the 1.1 V gate level
-xsp vm pcb vb vdd sg13_hv_pmos w=20u l=0.45u ng=4
+xsn iref pc vb vss sg13_hv_nmos w=20u l=0.45u ng=4 ; precharge bypass, wide because both devices see little overdrive at the 1.1 V gate level
+xsp iref pcb vb vdd sg13_hv_pmos w=20u l=0.45u ng=4
 
 * band switches, each bit steers its slice to the latch (g) or the switching pair (h)
 xl0 b0 s0 s0b vdd vss ring_shift
@@ -53,14 +49,14 @@ cw_h2 h2 vss 10f ; wire estimate
 cw_h3 h3 vss 10f ; wire estimate
 cw_h4 h4 vss 10f ; wire estimate
 
-* Fine current mirrors, one PMOS turn-around per pin. The turn-around gains 1:3 so the NMOS
-* gate lines are driven from a 3-unit diode and settle in about 0.15 ns.
+* Fine current mirrors, one PMOS turn-around per pin. The turn-around gains 1:4 so the NMOS
+* gate lines are driven from a 4-unit diode and settle in about 0.15 ns.
 xpfm fine_main fine_main vdd vdd sg13_hv_pmos w=5u l=0.45u ng=1
-xpfm2 vfm fine_main vdd vdd sg13_hv_pmos w=15u l=0.45u ng=3 ; 1:3
-xnfm vfm vfm vss vss sg13_hv_nmos w=6u l=0.45u ng=3 ; fine diode, mirrored 1:1 into each stage
+xpfm2 vfm fine_main vdd vdd sg13_hv_pmos w=20u l=0.45u ng=4 ; 1:4
+xnfm vfm vfm vss vss sg13_hv_nmos w=8u l=0.45u ng=4 ; fine diode, mirrored 1:1 into each stage
 xpfl fine_latch fine_latch vdd vdd sg13_hv_pmos w=5u l=0.45u ng=1
-xpfl2 vfl fine_latch vdd vdd sg13_hv_pmos w=15u l=0.45u ng=3 ; 1:3
-xnfl vfl vfl vss vss sg13_hv_nmos w=6u l=0.45u ng=3
+xpfl2 vfl fine_latch vdd vdd sg13_hv_pmos w=20u l=0.45u ng=4 ; 1:4
+xnfl vfl vfl vss vss sg13_hv_nmos w=8u l=0.45u ng=4
 cw_fm fine_main vss 5f ; wire estimate, pin
 cw_fl fine_latch vss 5f ; wire estimate, pin
 cw_vfm vfm vss 10f ; wire estimate, gate line to all four stages
@@ -71,7 +67,7 @@ cw_vfl vfl vss 10f ; wire estimate
 .subckt ring_stage inp inn outp outn vb g0 g1 g2 g3 g4 h0 h1 h2 h3 h4 vfm vfl vdd vss
 
 * loads
-xrp vdd outp vss rppd w=2u l=2.84u ; 400 ohm, 0.4 V single-ended at the 1 mA stage current
+xrp vdd outp vss rppd w=2u l=2.84u ; 400 ohm, I x R is 0.39 to 0.41 V over the corners
 xrn vdd outn vss rppd w=2u l=2.84u
 xcp outp vss cap_cmim w=7.85u l=7.85u ; about 94 fF
 xcn outn vss cap_cmim w=7.85u l=7.85u
@@ -79,20 +75,21 @@ cw_op outp vss 10f ; wire estimate, to next stage and buffer, top-level route in
 cw_on outn vss 10f ; wire estimate
 
 * switching and latch pairs
-xq1 outn inp em vss npn13G2 Nx=1 ; one emitter, 0.6 to 0.95 mA
+xq1 outn inp em vss npn13G2 Nx=1 ; one emitter, 0.55 to 0.9 mA
 xq2 outp inn em vss npn13G2 Nx=1
-xq3 outn outp el vss npn13G2 Nx=1 ; latch, up to 0.4 mA
+xq3 outn outp el vss npn13G2 Nx=1 ; latch, 0.12 to 0.44 mA
 xq4 outp outn el vss npn13G2 Nx=1
 cw_em em vss 2f ; wire estimate
 cw_el el vss 2f ; wire estimate
 
-* fixed switching-pair tail, tail units of 2u
-xmm em vb vss vss sg13_hv_nmos w=35u l=0.9u ng=18 ; 17.5 units, 0.52 mA
-xmf em vfm vss vss sg13_hv_nmos w=6u l=0.45u ng=3 ; fine main, three times the pin current
+* fixed switching-pair tail
+xmm em vb vss vss sg13_hv_nmos w=30.75u l=0.9u ng=41 ; 0.42 mA
+xmf em vfm vss vss sg13_hv_nmos w=8u l=0.45u ng=4 ; fine main, four times the pin current
 
 * Band slices, one half to each pair, so the stage current and swing stay the same in every
-* band. Every slice is built of equal 0.75u fingers so the code steps evenly. The LSB is
-* 0.375 units, about 1.1% of the stage current.
+* band. Every tail device, the master's included, is built of equal 0.75u fingers, so the
+* code steps evenly and the tail tracks the master at every corner. The LSB is 1% of the
+* stage current.
 xml0 el g0 vss vss sg13_hv_nmos w=0.75u l=0.9u ng=1
 xmm0 em h0 vss vss sg13_hv_nmos w=0.75u l=0.9u ng=1
 xml1 el g1 vss vss sg13_hv_nmos w=1.5u l=0.9u ng=2
@@ -103,7 +100,7 @@ xml3 el g3 vss vss sg13_hv_nmos w=6u l=0.9u ng=8
 xmm3 em h3 vss vss sg13_hv_nmos w=6u l=0.9u ng=8
 xml4 el g4 vss vss sg13_hv_nmos w=12u l=0.9u ng=16
 xmm4 em h4 vss vss sg13_hv_nmos w=12u l=0.9u ng=16
-xmlf el vfl vss vss sg13_hv_nmos w=6u l=0.45u ng=3 ; fine latch, three times the pin current
+xmlf el vfl vss vss sg13_hv_nmos w=8u l=0.45u ng=4 ; fine latch, four times the pin current
 .ends
 
 * band slice gate switch

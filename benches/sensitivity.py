@@ -1,0 +1,119 @@
+#!/usr/bin/env python3
+# Ring frequency sensitivity bench
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from measure import MeasureError  # noqa: E402
+import ring_deck  # noqa: E402
+
+BANDS = (0, 31)
+TAIL_STEPS = (-0.04, 0.0, 0.04)
+SHARE_OFFSETS = (-0.05, 0.0, 0.05)
+
+# Tail widths of one stage in um, as drawn in the ring cell, against the
+# master's 20.25u, which takes the ring's iref; the fine pins are mirrored 1:4.
+FIXED_MAIN = 30.75
+SLICES = (0.75, 1.5, 3.0, 6.0, 12.0)
+MASTER = 20.25
+FINE = 4.0
+
+
+def parse_args():
+    parser = argparse.ArgumentParser(description="Fit the ring's frequency sensitivities")
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "?"))
+    args = parser.parse_args()
+    for name in ("header", "netlist", "dir"):
+        if not getattr(args, name):
+            parser.error(f"--{name} or SIGNOFF_{name.upper()} is required")
+        setattr(args, name, str(Path(getattr(args, name)).resolve()))
+    return args
+
+
+def stage_currents(band, iref, fine_main, fine_latch):
+    """Nominal switching-pair and latch-pair currents of one stage."""
+    latch = sum(width for bit, width in enumerate(SLICES) if (band >> bit) & 1)
+    main = FIXED_MAIN + sum(SLICES) - latch
+    scale = iref / MASTER
+    return scale * main + FINE * fine_main, scale * latch + FINE * fine_latch
+
+
+def slope(xs, ys):
+    """Least-squares slope of ys against xs."""
+    xs, ys = np.asarray(xs, float), np.asarray(ys, float)
+    if len(xs) < 2 or np.ptp(xs) == 0:
+        raise MeasureError("a slope needs two distinct abscissae")
+    return float(np.polyfit(xs, ys, 1)[0])
+
+
+def main():
+    args = parse_args()
+    work = Path(args.dir)
+    work.mkdir(parents=True, exist_ok=True)
+    ring_deck.ensure_spiceinit(work)
+    try:
+        ring_deck.check_inputs(args.header, args.netlist)
+    except MeasureError as error:
+        print(f"error: {error}")
+        return 1
+    print(f"sensitivity: corner {args.corner}", flush=True)
+
+    # The ring's reference is scaled by a probe current beside the bias
+    # cell's output, in parallel with its own iref, and read by an ammeter.
+    extra = ["Vprobe_iref iref_ring iref_meter 0",
+             "Iprobe vdd iref_ring {tail*iref_nominal}",
+             ".param tail=0 iref_nominal=275u"]
+    try:
+        for band in BANDS:
+            runs = [(band, (0.0, 0.05), (("tail", step),)) for step in TAIL_STEPS]
+            runs += [(band, (offset, offset + 0.01), (("tail", 0.0),))
+                     for offset in SHARE_OFFSETS if offset != 0.0]
+            deck = ring_deck.deck_text(args.header, args.netlist, runs,
+                                       work / f"sensitivity_b{band}", extra,
+                                       probes=["i(vprobe_iref)"])
+            deck = deck.replace("xring o0p o0n o1p o1n o2p o2n o3p o3n fine_main "
+                                "fine_latch b0 b1 b2 b3 b4 precharge iref_ring",
+                                "xring o0p o0n o1p o1n o2p o2n o3p o3n fine_main "
+                                "fine_latch b0 b1 b2 b3 b4 precharge iref_meter")
+            stem = ring_deck.run_deck(work, f"sensitivity_b{band}", deck)
+            points = [ring_deck.measure_run(Path(f"{stem}_{index}.raw"), band)[0]
+                      for index in range(len(runs))]
+
+            # Fit d ln f / d ln I over the master-derived tail current
+            tail = points[:len(TAIL_STEPS)]
+            log_current = [np.log(point["iref"]) for point in tail]
+            log_freq = [np.log(point["frequency"]) for point in tail]
+            tail_fit = slope(log_current, log_freq)
+
+            # Fit d ln f / dx, x = I_L / I_M, from the fine steering at vmid
+            share = [points[len(TAIL_STEPS) + index]
+                     for index in range(len(SHARE_OFFSETS) - 1)]
+            share.insert(1, points[1])
+            ratios, log_freq = [], []
+            for point in share:
+                main, latch = stage_currents(band, point["iref"],
+                                             point["fine_main"], point["fine_latch"])
+                ratios.append(latch / main)
+                log_freq.append(np.log(point["frequency"]))
+            share_fit = slope(ratios, log_freq)
+            print(f"band {band:2d}: f {points[1]['frequency'] / 1e9:.4f} GHz, "
+                  f"x {ratios[1]:.3f}, swing {points[1]['swing']:.3f} V", flush=True)
+            print(f"band {band:2d}: dlnf_dlni = {tail_fit:.4f}")
+            print(f"band {band:2d}: dlnf_dx = {share_fit:.4f}")
+    except MeasureError as error:
+        print(f"error: {error}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

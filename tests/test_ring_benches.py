@@ -1,0 +1,203 @@
+# Ring bench measurement tests
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import drift  # noqa: E402
+import ring_deck  # noqa: E402
+import sensitivity  # noqa: E402
+import tuning  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+HEADER = """* tt
+.lib /kit/models/cornerMOSlv.lib mos_tt
+.temp 25
+.param vdd=1.8
+.param vdd_cmos=1.2
+"""
+
+NETLIST = """.subckt bias a b
+.ends
+.subckt cmlbuf a b
+.ends
+.subckt vtoi a b
+.ends
+.subckt ring o0p o0n
+x0 a b c ring_stage
+.ends
+.subckt ring_stage a b c
+xq1 a b c vss npn13G2 Nx=1
+.ends
+"""
+
+
+def band_points(low, high):
+    return [{"frequency": f} for f in (low, low * 1.01, high * 0.99, high)]
+
+
+def write_raw(path, time, columns):
+    """ASCII raw file of a transient plot."""
+    names = list(columns)
+    lines = ["Title: ring test", "Date: none", "Plotname: Transient Analysis",
+             "Flags: real", f"No. Variables: {len(names) + 1}",
+             f"No. Points: {len(time)}", "Variables:", "\t0\ttime\ttime"]
+    lines += [f"\t{index + 1}\t{name}\tvoltage" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point, value in enumerate(time):
+        lines.append(f"{point}\t{value:.15e}")
+        lines += [f"\t{columns[name][point]:.15e}" for name in names]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def ring_raw(path, band, before, after, amplitude=0.2):
+    """Differential ring waveform that switches frequency when vctrl steps
+    from vmid - 0.2 V to vmid - 0.25 V at 2 ns."""
+    time = np.linspace(0.0, 5e-9, 20001)
+    switch = 2e-9
+    phase = np.where(time < switch, before * time,
+                     before * switch + after * (time - switch))
+    wave = amplitude * np.sin(2 * np.pi * phase)
+    vctrl = np.where(time <= switch, 0.4, 0.35)
+    columns = {"v(o0p)": 1.6 + wave / 2, "v(o0n)": 1.6 - wave / 2,
+               "v(vctrl)": vctrl, "v(vmid)": np.full_like(time, 0.6),
+               "i(vfine_main)": np.full_like(time, 20e-6),
+               "i(vfine_latch)": np.full_like(time, 30e-6)}
+    for k in range(ring_deck.BITS):
+        columns[f"v(b{k})"] = np.full_like(time, 1.2 * ((band >> k) & 1))
+    write_raw(path, time, columns)
+
+
+# overlap of two bands
+
+def test_overlap_known_answer():
+    upper = band_points(2.0e9, 2.2e9)
+    lower = band_points(1.9e9, 2.1e9)
+    assert tuning.overlap(upper, lower, 0, 3) == pytest.approx(50.0)
+    assert tuning.overlap(lower, upper, 0, 3) == pytest.approx(50.0)
+
+
+def test_overlap_takes_the_narrower_band():
+    wide = band_points(2.0e9, 2.4e9)
+    narrow = band_points(2.2e9, 2.3e9)
+    assert tuning.overlap(wide, narrow, 0, 3) == pytest.approx(25.0)
+    assert tuning.overlap(narrow, wide, 0, 3) == pytest.approx(25.0)
+
+
+def test_overlap_gap_is_negative():
+    assert tuning.overlap(band_points(2.0e9, 2.1e9), band_points(2.2e9, 2.3e9),
+                          0, 3) == pytest.approx(-100.0)
+
+
+# vctrl for a frequency
+
+def curve(gain=500e6, centre=2.2e9):
+    return [{"offset": v, "frequency": centre + gain * v}
+            for v in (0.25, -0.2, 0.0, 0.2, -0.25)]
+
+
+def test_offset_known_answer():
+    assert drift.offset_for(curve(), 2.25e9) == pytest.approx(0.1)
+    assert drift.offset_for(curve(), 2.15e9) == pytest.approx(-0.1)
+
+
+def test_offset_extrapolates_both_ends():
+    assert drift.offset_for(curve(), 2.4e9) == pytest.approx(0.4)
+    assert drift.offset_for(curve(), 2.0e9) == pytest.approx(-0.4)
+
+
+def test_offset_refuses_falling_curve():
+    with pytest.raises(MeasureError, match="does not rise"):
+        drift.offset_for(curve(gain=-500e6), 2.2e9)
+
+
+# raw file of one run
+
+def test_measure_run_both_windows(tmp_path):
+    path = tmp_path / "run.raw"
+    ring_raw(path, 5, 2.0e9, 1.9e9)
+    before, after = ring_deck.measure_run(path, 5)
+    assert before["frequency"] == pytest.approx(2.0e9, rel=1e-4)
+    assert after["frequency"] == pytest.approx(1.9e9, rel=1e-4)
+    assert before["offset"] == pytest.approx(-0.2)
+    assert after["offset"] == pytest.approx(-0.25)
+    assert before["swing"] == pytest.approx(0.2, rel=1e-3)
+    assert before["fine_latch"] == pytest.approx(30e-6)
+
+
+def test_measure_run_refuses_other_band(tmp_path):
+    path = tmp_path / "run.raw"
+    ring_raw(path, 5, 2.0e9, 1.9e9)
+    with pytest.raises(MeasureError, match="not the bit of band 4"):
+        ring_deck.measure_run(path, 4)
+
+
+def test_measure_run_refuses_still_ring(tmp_path):
+    path = tmp_path / "run.raw"
+    ring_raw(path, 5, 2.0e9, 1.9e9, amplitude=0.02)
+    with pytest.raises(MeasureError, match="no oscillation"):
+        ring_deck.measure_run(path, 5)
+
+
+def test_measure_run_refuses_missing_file(tmp_path):
+    with pytest.raises(MeasureError, match="not found"):
+        ring_deck.measure_run(tmp_path / "none.raw", 0)
+
+
+# headers and netlists
+
+def test_corner_header_replaces_temperature_and_supplies(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+    path = ring_deck.corner_header(header, tmp_path, "cold", -40,
+                                   {"vdd": 1.89, "vdd_cmos": 1.26})
+    text = path.read_text()
+    assert ".temp -40" in text and ".temp 25" not in text
+    assert ring_deck.header_supplies(path) == {"vdd": 1.89, "vdd_cmos": 1.26}
+    assert "mos_tt" in text
+
+
+def test_corner_header_refuses_missing_temperature(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER.replace(".temp 25\n", ""))
+    with pytest.raises(MeasureError, match="0 .temp lines"):
+        ring_deck.corner_header(header, tmp_path, "cold", -40)
+
+
+def test_check_inputs(tmp_path):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text(HEADER)
+    netlist.write_text(NETLIST)
+    assert ring_deck.check_inputs(header, netlist) == 25.0
+
+    header.write_text(HEADER.replace(".temp 25\n", ""))
+    with pytest.raises(MeasureError, match="no .temp"):
+        ring_deck.check_inputs(header, netlist)
+
+    header.write_text(HEADER)
+    netlist.write_text(NETLIST.replace("x0 a b c ring_stage", "r0 a b 1k"))
+    with pytest.raises(MeasureError, match="no transistor stages"):
+        ring_deck.check_inputs(header, netlist)
+
+
+# sensitivity fit
+
+def test_stage_currents_steer_at_constant_total():
+    top = sensitivity.stage_currents(0, 275e-6, 30e-6, 30e-6)
+    bottom = sensitivity.stage_currents(31, 275e-6, 30e-6, 30e-6)
+    assert sum(top) == pytest.approx(sum(bottom))
+    assert top[1] == pytest.approx(120e-6)
+    assert top[0] == pytest.approx(275e-6 * 54.0 / 20.25 + 120e-6)
+    assert bottom[1] - top[1] == pytest.approx(275e-6 * 23.25 / 20.25)
+
+
+def test_slope_known_answer_and_sign():
+    assert sensitivity.slope([0.0, 0.1, 0.2], [1.0, 0.86, 0.72]) == pytest.approx(-1.4)
+    assert sensitivity.slope([0.2, 0.1, 0.0], [0.72, 0.86, 1.0]) == pytest.approx(-1.4)
+    with pytest.raises(MeasureError, match="two distinct"):
+        sensitivity.slope([0.1, 0.1], [1.0, 2.0])
