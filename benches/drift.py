@@ -18,7 +18,7 @@ TEMPS = (-40.0, 125.0)
 SUPPLIES = ({"vdd": 1.71, "vdd_cmos": 1.14}, {"vdd": 1.89, "vdd_cmos": 1.26})
 COUNT = 0.006
 COARSE = (0, 8, 16, 24, 31)
-CURVE = ((0.2, 0.25), (0.0, 0.05), (-0.2, -0.25))
+CURVE = ((0.15, 0.2), (-0.15, -0.2))
 
 
 def parse_args():
@@ -33,6 +33,11 @@ def parse_args():
             parser.error(f"--{name} or SIGNOFF_{name.upper()} is required")
         setattr(args, name, str(Path(getattr(args, name)).resolve()))
     return args
+
+
+# Every curve point at +-0.2 V is reached by a 0.05 V step from an operating
+# point at +-0.15 V. Self-heating lags behind that step, so the point reads
+# nearer vmid than it is and a needed excursion reads larger, never smaller.
 
 
 def run(args, header, name, runs):

@@ -119,7 +119,15 @@ def deck_text(header, netlist, runs, stem, extra=(), probes=(), cycles=CYCLES):
     # converge without it once the buffers are on. Kick one pair to start.
     nodes = " ".join(f"v(o{k}{side})={{vdd-0.2}}" for k in range(4)
                      for side in "pn")
-    lines += ["", f".nodeset {nodes}",
+    lines += ["", f".nodeset {nodes}"]
+
+    # Guess the buffers' own loop too. Without it the operating point failed
+    # at -40 C and 1.89 V in some bands (typical process).
+    for k in range(4):
+        lines.append(f".nodeset v(xbuf{k}.bias)=1.0 v(xbuf{k}.replica)={{vdd-0.35}} "
+                     f"v(xbuf{k}.swing_ref)={{vdd-0.35}} v(xbuf{k}.tail)={{vdd-1.15}} "
+                     f"v(q{k}p)={{vdd-0.17}} v(q{k}n)={{vdd-0.17}}")
+    lines += [
               "Ikick o0n 0 pwl(0 0 10p 0.5m 100p 0.5m 110p 0)",
               ".option method=trap noopiter", ".control"]
 
