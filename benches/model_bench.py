@@ -45,12 +45,14 @@ def measure_blocks(corner, ndiv):
     return table, pump, (r1, c1, c2), detector
 
 
-def ideal_codes(table, pump, ndiv):
+def ideal_codes(table, pump, ndiv, extended):
     """Band nearest the target at vmid and trim nearest the design loop gain, for comparison."""
     target = ndiv * fit.REFERENCE
-    band = min((code for code in table if len(table[code]) == 3),
-               key=lambda code: abs(table[code][1][1] - target))
-    gain = (table[band][-1][1] - table[band][0][1]) / (table[band][-1][0] - table[band][0][0])
+    band = min((code for code in table if code not in extended),
+               key=lambda code: abs(fit.at_vmid(table[code], pump.vmid) - target))
+    low = min(table[band], key=lambda point: abs(point[0] - pump.vmid + 0.2))
+    high = min(table[band], key=lambda point: abs(point[0] - pump.vmid - 0.2))
+    gain = (high[1] - low[1]) / (high[0] - low[0])
     wanted = DESIGN_GAIN * ndiv / gain
     trim = min(fit.CODES, key=lambda code: abs(pump.current(code, pump.vmid) - wanted))
     return band, trim
@@ -74,11 +76,11 @@ def main():
         sys.exit(f"model: {error}")
 
     # Cold start from reset release with the logic in d_cosim
-    filled, estimated = fit.fill_table(table)
-    if estimated:
-        say(f"{len(estimated)} bands outside {100 * fit.RING_WINDOW:.0f}% of the target at vmid were run there "
-            f"alone ({', '.join(map(str, estimated))}), and the cold start takes their gain from the "
-            "nearest band run at all three points")
+    filled, extended = fit.fill_table(table, pump.vmid)
+    if extended:
+        say(f"{len(extended)} bands more than {100 * fit.RING_WINDOW:.0f}% from the target at vmid were run "
+            f"at vmid and vmid + 0.05 V alone ({', '.join(map(str, extended))}), and the cold start "
+            "extends them along that slope")
     params = {
         "ndiv": options.ndiv, "vdd_cmos": corner.vdd_cmos, "vmid": pump.vmid,
         "bands": [filled[band] for band in fit.BANDS],
@@ -95,12 +97,12 @@ def main():
     band, trim = start["band"], start["trim"]
     say(f"cold start chose band {band} and trim {trim}, cal_fail {start['cal_fail']}, "
         f"lock {start['lock']}, phase error {start['phase_error_ps']} ps")
-    expected = ideal_codes(table, pump, options.ndiv)
+    expected = ideal_codes(table, pump, options.ndiv, extended)
     say(f"nearest band at vmid and nearest trim to the design gain: band {expected[0]}, trim {expected[1]}")
 
     # Linear loop at the logic's codes
-    if band in estimated:
-        sys.exit(f"model: the logic chose band {band}, which was run at vmid alone")
+    if band in extended:
+        sys.exit(f"model: the logic chose band {band}, which was run near vmid alone")
     try:
         vlock, kvco, _ = fit.oscillator_fit(table[band], options.ndiv * fit.REFERENCE)
     except MeasureError as error:

@@ -8,7 +8,7 @@ Nothing is cached or read from another bench.
 
     corner = Corner.from_environment()         # SIGNOFF_HEADER, _NETLIST, _DIR ...
     check_corner(corner)                       # refuses a header with no corner
-    table = ring_table(corner)                 # {band: [(vctrl, hz), ...]}
+    table = ring_table(corner, target=hz)      # {band: [(vctrl, hz), ...]}
     pump = pump_currents(corner)               # PumpTable, A against vctrl
     r1, c1, c2 = filter_values(corner)         # ohm, F, F
     detector = detector_timing(corner, code)   # reset_width, offset, delay in s
@@ -16,7 +16,9 @@ Nothing is cached or read from another bench.
 
 The ring table holds absolute vctrl with the ring's vmid at vdd_cmos / 2. The
 pump table also reports the pump's own vmid, and shift_table() moves a ring
-table onto it. corner.cpu collects the CPU seconds of each measurement.
+table onto it. fill_table() extends the bands run near vmid alone for a model
+that needs every band over vmid plus or minus 0.2 V. corner.cpu collects the
+CPU seconds of each measurement.
 """
 
 import math
@@ -33,19 +35,14 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-import tuning  # noqa: E402
+import ring_deck  # noqa: E402
 from measure import MeasureError, crossings, read_raw  # noqa: E402
 from model.loop import Loop  # noqa: E402
 
 REFERENCE = 100e6
 BANDS = range(32)
 CODES = range(16)
-RING_OFFSETS = (-0.2, 0.0, 0.2)
-RING_STOP = 1.6e-9
-RING_SKIP = 0.6e-9
-RING_STEP = 10e-12
 RING_WINDOW = 0.06
-MIN_SWING = 0.1
 PUMP_SPAN = 0.25
 PUMP_STEP = 0.05
 FILTER_FREQUENCY = 1.35e6
@@ -117,17 +114,19 @@ def check_corner(corner):
     if temperature is not None and float(written) != float(temperature):
         raise MeasureError(f"{corner.header} sets .temp {written}, the corner {temperature}")
     netlist = corner.netlist.read_text()
-    missing = [name for name in CELLS if not tuning.has_cell(netlist, name)]
+    missing = [name for name in CELLS
+               if not re.search(rf"^\s*\.subckt\s+{name}\s", netlist, re.I | re.M)]
     if missing:
         raise MeasureError(f"{corner.netlist} holds no subcircuit {', '.join(missing)}")
     for device in ("npn13g2", "sg13_lv_nmos", "rppd", "cap_cmim"):
         if device not in netlist.lower():
             raise MeasureError(f"{corner.netlist} holds no {device} device")
+    ring_deck.check_inputs(corner.header, corner.netlist)
 
 
 def run_deck(corner, name, text, task):
     """Run one deck in the corner's folder and add its CPU seconds to task."""
-    tuning.ensure_spiceinit(corner.folder)
+    ring_deck.ensure_spiceinit(corner.folder)
     deck = corner.folder / f"{name}.sp"
     deck.write_text(text)
     for old in [corner.folder / f"{name}.raw", *corner.folder.glob(f"{name}_*.raw")]:
@@ -150,157 +149,45 @@ def header_lines(corner, title):
     return [f"* {title}", f".include {corner.header}", f".include {corner.netlist}", ""]
 
 
-def shared_nodeset(corner, stem, circuit, variants, task):
-    """Node voltages that agree within 0.1 V between the operating points of
-    a circuit under each variant (a list of control lines).
-
-    From the tuning deck's guess the ring's operating point takes several
-    hundred Newton iterations of gmin stepping, most of a short run's cost
-    at tt, and from this nodeset a few dozen. Nodes that differ between the
-    variants (band switches and slice gates) are left out, because a guess
-    on the wrong side of a switch stops the operating point. At the slow
-    corner the direct Newton step fails whatever the guess (NaN in the HBTs'
-    temperature limiting), so gmin stepping runs anyway.
-    """
-    lines = [circuit, ".control"]
-    for index, variant in enumerate(variants):
-        lines += list(variant) + ["reset", "op", f"write {stem}_{index}.raw all"]
-    run_deck(corner, stem.name, "\n".join(lines + [".endc", ".end", ""]), task)
-    points = []
-    for index in range(len(variants)):
-        waves = read_raw(Path(f"{stem}_{index}.raw"), plot="op")
-        points.append({name[2:-1]: float(np.real(waves[name][0])) for name in waves.names
-                       if name.startswith("v(") and "#" not in name})
-    return {node: float(np.mean([point[node] for point in points])) for node in points[0]
-            if max(point[node] for point in points) - min(point[node] for point in points) < 0.1}
-
-
-def nodeset_line(nodeset):
-    return ".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in nodeset.items())
-
-
 # Ring
 
-def ring_circuit(corner, stem, nodeset=None):
-    """The tuning bench's ring deck, up to its control block, with the band
-    code turned into parameters and, if given, a nodeset of every node."""
-    text = tuning.deck_text(str(corner.header), str(corner.netlist), 0, str(stem))
-    if ".param offset=" not in text or "\n.control" not in text:
-        raise MeasureError("the tuning deck no longer has an offset parameter and a control block")
-    text = text[:text.index("\n.control")]
-    text, count = re.subn(r"(?m)^Vb(\d) b\1 0 .*$", r"Vb\1 b\1 0 {bit\1*vdd_cmos}", text)
-    if count != 5:
-        raise MeasureError(f"the tuning deck has {count} band sources, 5 expected")
-    text += "\n.param " + " ".join(f"bit{k}=0" for k in range(5))
-    if nodeset:
-        text, count = re.subn(r"(?m)^\.nodeset .*$", lambda _: nodeset_line(nodeset), text)
-        if count != 1:
-            raise MeasureError("the tuning deck has no .nodeset line to replace")
-    return text
+def ring_runs(corner, name, runs):
+    """Run the ring bench's deck for (band, (offset, second offset)) runs and
+    return {band: [(vctrl, frequency), ...]} of their points."""
+    deck = ring_deck.deck_text(corner.header, corner.netlist, [(band, pair, ()) for band, pair in runs],
+                               corner.folder / name)
+    before = os.times()
+    ring_deck.run_deck(corner.folder, name, deck)
+    after = os.times()
+    corner.cpu["ring"] = corner.cpu.get("ring", 0.0) + after.children_user + \
+        after.children_system - before.children_user - before.children_system
+    points = {}
+    for index, (band, _) in enumerate(runs):
+        for point in ring_deck.measure_run(corner.folder / f"{name}_{index}.raw", band):
+            points.setdefault(band, []).append((corner.vmid + point["offset"], point["frequency"]))
+    return points
 
 
-def ring_nodeset(corner, bands):
-    """Shared nodeset of the ring deck's operating points in two bands."""
-    stem = corner.folder / "nodeset_ring"
-    variants = [[f"alterparam bit{k}={band >> k & 1}" for k in range(5)] for band in bands]
-    return shared_nodeset(corner, stem, ring_circuit(corner, stem), variants, "ring")
+def ring_table(corner, bands=BANDS, target=None, window=RING_WINDOW, progress=print):
+    """Frequency of each band against vctrl, on the ring bench's deck (ring,
+    vtoi, bias and four loaded buffers) from an operating point at each
+    offset, with a second point 0.05 V further reached by a step.
 
-
-def ring_deck(corner, stem, plan, nodeset):
-    """One run of each (band, index, offset) in plan."""
-    lines = [ring_circuit(corner, stem, nodeset), ".control"]
-    for band, index, offset in plan:
-        lines += [f"alterparam bit{k}={band >> k & 1}" for k in range(5)]
-        lines += [f"alterparam offset={offset:g}", "reset",
-                  f"tran 2p {RING_STOP:g} 0 {RING_STEP:g}",
-                  f"write {stem}_b{band:02d}_{index}.raw v(vctrl) "
-                  + " ".join(f"v(o{stage}p) v(o{stage}n)" for stage in range(4)),
-                  "destroy all"]
-    return "\n".join(lines + [".endc", ".end", ""])
-
-
-def run_ring(corner, name, plan, nodeset, progress):
-    """Run a plan in deck name and return {(band, index): (vctrl, frequency)}."""
-    stem = corner.folder / "ring"
-    for old in corner.folder.glob("ring_b*.raw"):
-        old.unlink()
-    run_deck(corner, name, ring_deck(corner, stem, plan, nodeset), "ring")
-
-    # Rerun any point whose operating point failed from the nodeset, with the tuning deck's own guess
-    missing = [entry for entry in plan if not Path(f"{stem}_b{entry[0]:02d}_{entry[1]}.raw").exists()]
-    if missing:
-        if progress:
-            progress(f"fit: {len(missing)} ring runs repeated without the shared nodeset", flush=True)
-        run_deck(corner, f"{name}_retry", ring_deck(corner, stem, missing, None), "ring")
-    return {(band, index): ring_point(Path(f"{stem}_b{band:02d}_{index}.raw"))[:2]
-            for band, index, _ in plan}
-
-
-def ring_point(raw_path):
-    """vctrl, frequency and smallest differential swing of one ring run."""
-    waves = read_raw(raw_path)
-    late = waves.time >= RING_SKIP
-    stages = []
-    for stage in range(4):
-        difference = np.asarray(waves[f"v(o{stage}p)"]) - np.asarray(waves[f"v(o{stage}n)"])
-        swing = float(np.ptp(difference[late])) if late.any() else 0.0
-        if swing < MIN_SWING:
-            raise MeasureError(f"{raw_path}: stage {stage} swings {swing:.3f} V, no oscillation")
-        stages.append((difference, swing))
-    vctrl = float(np.asarray(waves["v(vctrl)"])[-1])
-    frequency = ring_frequency(waves.time, [difference for difference, _ in stages], RING_SKIP)
-    return vctrl, frequency, min(swing for _, swing in stages)
-
-
-def ring_frequency(time, differences, skip):
-    """Frequency from every zero crossing after skip of each stage's
-    differential output. Both edges of all four stages count, so that a slow
-    band needs only about one period in a short run. A stage's half periods
-    are equal by symmetry, and the stages are pooled by their spans."""
-    half_periods, spans = 0, 0.0
-    for difference in differences:
-        edges = crossings(time, difference, 0.0, "both")
-        edges = edges[edges >= skip]
-        if len(edges) >= 2:
-            half_periods += len(edges) - 1
-            spans += edges[-1] - edges[0]
-    if half_periods < 4:
-        raise MeasureError(f"{half_periods} half period(s) after {skip:g} s over all stages, "
-                           "at least 4 are needed for a frequency")
-    return half_periods / (2 * spans)
-
-
-def ring_table(corner, bands=BANDS, offsets=RING_OFFSETS, target=None, window=RING_WINDOW,
-               progress=print):
-    """Frequency of each band at vmid and at vmid plus or minus 0.2 V.
-
-    The ring runs with its vtoi, bias and loaded buffers as the tuning bench
-    builds it. Returns {band: [(vctrl in V, frequency in Hz), ...]} sorted by
-    vctrl, with vmid at vdd_cmos / 2.
-
-    With target (Hz) given, every band is run at vmid first, and only the
-    bands whose frequency there lies within window (a share) of the target
-    are run at the other offsets. The others hold their vmid point alone;
-    fill_table() completes them for a model that needs every band. Fails
-    when a band does not oscillate or its frequency does not rise with vctrl.
+    Every band is run at vmid and vmid + 0.05 V. Bands whose frequency at
+    vmid lies within window (a share) of target, or every band when target
+    is None, are also run at vmid plus or minus 0.2 and 0.25 V, the points of
+    the gain count and the pump's compliance. Returns {band: [(vctrl in V,
+    frequency in Hz), ...]} sorted by vctrl, with vmid at vdd_cmos / 2.
+    Fails when a band does not oscillate or its frequency does not rise.
     """
-    bands = list(bands)
-    nodeset = ring_nodeset(corner, (min(bands), max(bands)))
-    middle = offsets.index(0.0) if target is not None else None
-    if target is None:
-        plan = [(band, index, offset) for band in bands for index, offset in enumerate(offsets)]
-        points = run_ring(corner, "ring_all", plan, nodeset, progress)
-    else:
-        points = run_ring(corner, "ring_middle", [(band, middle, 0.0) for band in bands], nodeset,
-                          progress)
-        near = [band for band in bands if abs(points[band, middle][1] / target - 1) <= window]
-        plan = [(band, index, offset) for band in near for index, offset in enumerate(offsets)
-                if index != middle]
-        points.update(run_ring(corner, "ring_sides", plan, nodeset, progress))
-
-    table = {}
+    bands = sorted(bands)
+    table = ring_runs(corner, "ring_middle", [(band, (0.0, 0.05)) for band in bands])
+    near = [band for band in bands if target is None or
+            abs(at_vmid(table[band], corner.vmid) / target - 1) <= window]
+    sides = ring_runs(corner, "ring_sides", [(band, pair) for band in near
+                                             for pair in ((-0.2, -0.25), (0.2, 0.25))])
     for band in bands:
-        table[band] = sorted(point for (code, _), point in points.items() if code == band)
+        table[band] = sorted(table[band] + sides.get(band, []))
         frequencies = [hz for _, hz in table[band]]
         if any(later <= earlier for earlier, later in zip(frequencies, frequencies[1:])):
             raise MeasureError(f"band {band} does not rise with vctrl: "
@@ -311,28 +198,28 @@ def ring_table(corner, bands=BANDS, offsets=RING_OFFSETS, target=None, window=RI
     return table
 
 
-def fill_table(table, offsets=RING_OFFSETS):
-    """Complete the bands that hold one point (at vmid) with points at the
-    other offsets, at the relative gain (1/f df/dvctrl) of the nearest band
-    measured at all of them. Returns (table, list of completed bands)."""
-    complete = [band for band, points in table.items() if len(points) == len(offsets)]
-    if not complete:
-        raise MeasureError("no band was measured at every vctrl point")
-    filled, estimated = {}, []
+def fill_table(table, vmid, span=0.2):
+    """Extend every band that was not run at vmid plus or minus span to those
+    two points, along the straight line through its own points. Returns
+    (table, list of extended bands)."""
+    filled, extended = {}, []
     for band, points in table.items():
-        if len(points) == len(offsets):
+        if len(points) < 2:
+            raise MeasureError(f"band {band} holds {len(points)} point, at least 2 are needed")
+        vctrl = np.array([point[0] for point in points])
+        if vctrl.min() <= vmid - span + 1e-3 and vctrl.max() >= vmid + span - 1e-3:
             filled[band] = list(points)
             continue
-        if len(points) != 1:
-            raise MeasureError(f"band {band} holds {len(points)} points, 1 or {len(offsets)} expected")
-        nearest = min(complete, key=lambda code: (abs(code - band), code))
-        vctrl = np.array([point[0] for point in table[nearest]])
-        hz = np.array([point[1] for point in table[nearest]])
-        relative = np.polyfit(vctrl, hz, 1)[0] / np.interp(points[0][0], vctrl, hz)
-        vmid, middle = points[0]
-        filled[band] = [(vmid + offset, middle * (1 + relative * offset)) for offset in offsets]
-        estimated.append(band)
-    return filled, estimated
+        slope, intercept = np.polyfit(vctrl, [point[1] for point in points], 1)
+        ends = [(vmid + side, intercept + slope * (vmid + side)) for side in (-span, span)]
+        filled[band] = sorted(list(points) + ends)
+        extended.append(band)
+    return filled, extended
+
+
+def at_vmid(points, vmid):
+    """Frequency of the point nearest vmid."""
+    return min(points, key=lambda point: abs(point[0] - vmid))[1]
 
 
 def shift_table(table, shift):

@@ -19,17 +19,6 @@ def filter_point(frequency, r1=R1, c1=C1, c2=C2):
     return omega, ratio, -drawn
 
 
-def differential(frequency, stop, step=2e-12, phase=0.3):
-    time = np.arange(0, stop, step)
-    return time, 0.4 * np.sin(2 * math.pi * frequency * time + phase)
-
-
-def stages(frequency, stop, step=2e-12):
-    """Four stage outputs of a ring, a quarter period apart."""
-    time = np.arange(0, stop, step)
-    return time, [0.4 * np.sin(2 * math.pi * frequency * time + 0.3 + k * math.pi / 4) for k in range(4)]
-
-
 # loop filter
 
 @pytest.mark.parametrize("frequency", [0.3e6, 1.35e6, 4e6])
@@ -57,40 +46,6 @@ def test_filter_without_lag_fails():
     omega, _, current = filter_point(1.35e6)
     with pytest.raises(MeasureError):
         fit.filter_from_ac(omega, 1.0 + 0j, current)
-
-
-# ring frequency
-
-@pytest.mark.parametrize("frequency", [1.2e9, 2.2e9, 4.4e9])
-def test_ring_frequency_of_four_stages(frequency):
-    time, waves = stages(frequency, 1.8e-9)
-    measured = fit.ring_frequency(time, waves, 0.7e-9)
-    assert measured == pytest.approx(frequency, rel=1e-4)
-
-
-def test_ring_frequency_of_one_stage():
-    time, wave = differential(2.2e9, 1.8e-9)
-    assert fit.ring_frequency(time, [wave], 0.7e-9) == pytest.approx(2.2e9, rel=1e-4)
-
-
-def test_ring_frequency_counts_from_skip():
-    # a slow first part must not count
-    time, fast = differential(2.0e9, 2.2e-9)
-    _, slow = differential(1.0e9, 2.2e-9)
-    wave = np.where(time < 0.8e-9, slow, fast)
-    assert fit.ring_frequency(time, [wave], 0.85e-9) == pytest.approx(2.0e9, rel=1e-3)
-
-
-def test_ring_frequency_of_a_short_run_fails():
-    time, wave = differential(1.0e9, 1.6e-9)
-    with pytest.raises(MeasureError):
-        fit.ring_frequency(time, [wave], 0.8e-9)
-
-
-def test_ring_frequency_of_a_flat_line_fails():
-    time = np.linspace(0, 2e-9, 500)
-    with pytest.raises(MeasureError):
-        fit.ring_frequency(time, [np.full_like(time, 0.2)] * 4, 0.8e-9)
 
 
 # oscillator fit
@@ -200,7 +155,7 @@ def write_corner(folder, header, netlist):
     return fit.Corner(folder / "header.spice", folder / "netlist.spice", folder, "tt", 1.8, 1.2)
 
 
-NETLIST = "\n".join(f".subckt {name} a b\nxq a b npn13g2 sg13_lv_nmos rppd cap_cmim\n.ends"
+NETLIST = "\n".join(f".subckt {name} a b\nxq a b npn13g2 sg13_lv_nmos rppd cap_cmim\nx0 a b ring_stage\n.ends"
                     for name in fit.CELLS)
 HEADER = ".lib /kit/cornerMOSlv.lib mos_tt\n.temp 25\n"
 
@@ -242,23 +197,23 @@ def test_header_of_another_corner_fails(tmp_path, monkeypatch):
 
 # ring table completion
 
-def test_fill_table_keeps_measured_bands_and_scales_the_gain():
-    measured = band_points(f0=2.2e9, gain=440e6, curve=0.0)
-    table = {10: measured, 11: [(0.6, 1.1e9)], 3: [(0.6, 4.4e9)]}
-    filled, estimated = fit.fill_table(table)
-    assert estimated == [11, 3]
-    assert filled[10] == measured
-    # 440 MHz/V at 2.2 GHz is 20% a volt, so 0.2 V moves 1.1 GHz by 4%
-    assert [hz for _, hz in filled[11]] == pytest.approx([1.056e9, 1.1e9, 1.144e9], rel=1e-9)
-    assert [v for v, _ in filled[3]] == pytest.approx([0.4, 0.6, 0.8])
-    assert filled[3][2][1] > filled[3][0][1]
+def test_fill_table_keeps_full_bands_and_extends_the_others():
+    full = band_points(f0=2.2e9, gain=440e6, curve=0.0)
+    near = [(0.6, 1.1e9), (0.65, 1.12e9)]
+    filled, extended = fit.fill_table({10: full, 11: near}, 0.6)
+    assert extended == [11]
+    assert filled[10] == full
+    # 20 MHz over 0.05 V is 400 MHz/V, so 0.2 V either side moves 80 MHz
+    expected = [(0.4, 1.02e9), (0.6, 1.1e9), (0.65, 1.12e9), (0.8, 1.18e9)]
+    assert np.allclose(np.array(filled[11]), np.array(expected), rtol=1e-9, atol=0)
 
 
-def test_fill_table_without_a_measured_band_fails():
+def test_fill_table_of_a_lone_point_fails():
     with pytest.raises(MeasureError):
-        fit.fill_table({0: [(0.6, 3e9)], 1: [(0.6, 2.9e9)]})
+        fit.fill_table({0: [(0.6, 3e9)]}, 0.6)
 
 
-def test_fill_table_with_two_points_fails():
-    with pytest.raises(MeasureError):
-        fit.fill_table({0: band_points(), 1: band_points()[:2]})
+def test_at_vmid_picks_the_nearest_point():
+    points = [(0.4, 2.1e9), (0.6, 2.2e9), (0.65, 2.22e9), (0.8, 2.3e9)]
+    assert fit.at_vmid(points, 0.6) == 2.2e9
+    assert fit.at_vmid(points, 0.63) == 2.22e9
