@@ -43,6 +43,7 @@ REFERENCE = 100e6
 BANDS = range(32)
 CODES = range(16)
 RING_WINDOW = 0.06
+RING_CYCLES = 1.5
 PUMP_SPAN = 0.25
 PUMP_STEP = 0.05
 FILTER_FREQUENCY = 1.35e6
@@ -155,7 +156,7 @@ def ring_runs(corner, name, runs):
     """Run the ring bench's deck for (band, (offset, second offset)) runs and
     return {band: [(vctrl, frequency), ...]} of their points."""
     deck = ring_deck.deck_text(corner.header, corner.netlist, [(band, pair, ()) for band, pair in runs],
-                               corner.folder / name)
+                               corner.folder / name, cycles=RING_CYCLES)
     before = os.times()
     ring_deck.run_deck(corner.folder, name, deck)
     after = os.times()
@@ -184,8 +185,11 @@ def ring_table(corner, bands=BANDS, target=None, window=RING_WINDOW, progress=pr
     table = ring_runs(corner, "ring_middle", [(band, (0.0, 0.05)) for band in bands])
     near = [band for band in bands if target is None or
             abs(at_vmid(table[band], corner.vmid) / target - 1) <= window]
-    sides = ring_runs(corner, "ring_sides", [(band, pair) for band in near
-                                             for pair in ((-0.2, -0.25), (0.2, 0.25))])
+
+    # Order the side runs from fast to slow, because each run's step limit follows the run before
+    sides = [(band, pair) for band in near for pair in ((-0.2, -0.25), (0.2, 0.25))]
+    sides.sort(key=lambda run: -estimate(table[run[0]], corner.vmid + run[1][0]))
+    sides = ring_runs(corner, "ring_sides", sides)
     for band in bands:
         table[band] = sorted(table[band] + sides.get(band, []))
         frequencies = [hz for _, hz in table[band]]
@@ -196,6 +200,12 @@ def ring_table(corner, bands=BANDS, target=None, window=RING_WINDOW, progress=pr
             progress(f"fit: band {band:2d} " + " ".join(f"{f / 1e9:.4f}" for f in frequencies)
                      + " GHz", flush=True)
     return table
+
+
+def estimate(points, vctrl):
+    """Frequency at vctrl on the straight line through a band's points."""
+    slope, intercept = np.polyfit([point[0] for point in points], [point[1] for point in points], 1)
+    return intercept + slope * vctrl
 
 
 def fill_table(table, vmid, span=0.2):
@@ -210,8 +220,7 @@ def fill_table(table, vmid, span=0.2):
         if vctrl.min() <= vmid - span + 1e-3 and vctrl.max() >= vmid + span - 1e-3:
             filled[band] = list(points)
             continue
-        slope, intercept = np.polyfit(vctrl, [point[1] for point in points], 1)
-        ends = [(vmid + side, intercept + slope * (vmid + side)) for side in (-span, span)]
+        ends = [(vmid + side, estimate(points, vmid + side)) for side in (-span, span)]
         filled[band] = sorted(list(points) + ends)
         extended.append(band)
     return filled, extended
