@@ -217,3 +217,9 @@ def test_at_vmid_picks_the_nearest_point():
     points = [(0.4, 2.1e9), (0.6, 2.2e9), (0.65, 2.22e9), (0.8, 2.3e9)]
     assert fit.at_vmid(points, 0.6) == 2.2e9
     assert fit.at_vmid(points, 0.63) == 2.22e9
+
+
+def test_estimate_follows_the_line_through_the_points():
+    points = [(0.6, 2.0e9), (0.65, 2.02e9)]
+    assert fit.estimate(points, 0.8) == pytest.approx(2.08e9, rel=1e-9)
+    assert fit.estimate(points, 0.4) == pytest.approx(1.92e9, rel=1e-9)
