@@ -43,7 +43,6 @@ REFERENCE = 100e6
 BANDS = range(32)
 CODES = range(16)
 RING_WINDOW = 0.06
-RING_CYCLES = 1.5
 PUMP_SPAN = 0.25
 PUMP_STEP = 0.05
 FILTER_FREQUENCY = 1.35e6
@@ -156,7 +155,7 @@ def ring_runs(corner, name, runs):
     """Run the ring bench's deck for (band, (offset, second offset)) runs and
     return {band: [(vctrl, frequency), ...]} of their points."""
     deck = ring_deck.deck_text(corner.header, corner.netlist, [(band, pair, ()) for band, pair in runs],
-                               corner.folder / name, cycles=RING_CYCLES)
+                               corner.folder / name)
     before = os.times()
     ring_deck.run_deck(corner.folder, name, deck)
     after = os.times()

@@ -102,14 +102,14 @@ Every figure comes from decks that the bench builds from `$SIGNOFF_HEADER` and `
 
 | Measurement | Circuit and run | Function in `model/fit.py` |
 |---|---|---|
-| ring frequency against vctrl | the tuning bench's deck (ring, vtoi, bias, four loaded buffers), 1.6 ns transients from an operating point, both edges of all four stages after 0.6 ns | `ring_table()` |
+| ring frequency against vctrl | the ring bench's deck (`benches/ring_deck.py`: ring, vtoi, bias, four loaded buffers), an operating point at each offset and a second point 0.05 V further | `ring_table()` |
 | pump current of every trim code | cp with the filter and the bias cell, vctrl held by a source and swept over vmid plus or minus 0.25 V, up and down separately | `pump_currents()` |
 | R1, C1 and C2 | circuits/lpf.spice driven by 1 V AC at 1.35 MHz, checked at 0.3 and 4 MHz | `filter_values()` |
 | reset width, static offset, delay | two refbufs fed through 50 ohm with 150 ps edges, pfd, cp at trim 8 into vctrl held at vmid, feedback 30 ps early and 30 ps late | `detector_timing()` |
 
-Every band is run at vmid. Only the bands within 6% of N x 100 MHz at vmid are also run at vmid plus or minus 0.2 V, because the logic ends in one of those and the ring's operating point is most of the bench's cost. The cold start gives the other bands the relative gain of the nearest band run at three points, and the bench fails if the logic picks a band that was run at vmid alone.
+Every band is run at vmid and vmid + 0.05 V. Only the bands within 6% of N x 100 MHz at vmid are also run at vmid plus or minus 0.2 and 0.25 V, because the logic ends in one of those and the ring's operating points are most of the bench's cost. The cold start extends the other bands along their own slope, and the bench fails if the logic picks one of them.
 
-The cold start (`model/coldstart.py`) then runs the behavioural loop with the logic in d_cosim, from reset release to the lock flag. `lock_time_us` comes from it. For the band and trim that it chose, the bench fits a parabola through that band's three points to find the lock point and K_vco there, takes the mean pump current of that trim at the lock point, and computes the closed-loop -3 dB bandwidth and phase margin of the linear loop (`model/loop.py`) with the measured R1, C1 and C2, the half-period sampling delay and the detector's delay.
+The cold start (`model/coldstart.py`) then runs the behavioural loop with the logic in d_cosim, from reset release to the lock flag. `lock_time_us` comes from it. For the band and trim that it chose, the bench fits a parabola through that band's points to find the lock point and K_vco there, takes the mean of the up and down currents of that trim at the lock point, and computes the closed-loop -3 dB bandwidth and phase margin of the linear loop (`model/loop.py`) with the measured R1, C1 and C2, the half-period sampling delay and the detector's delay.
 
 | Corner, N | Band, trim | K_vco (MHz/V) | I_cp (uA) | R1 (kohm), C1, C2 (pF) | Reset width, offset (ps) | Bandwidth (MHz) | Phase margin (deg) | Lock time (us) |
 |---|---|---|---|---|---|---|---|---|
