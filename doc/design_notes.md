@@ -57,6 +57,7 @@ The blocks were brought up on their own testbenches and then assembled. The step
 - Model residual phase error: it sat near 1 ps, drifted, and moved when an unrelated resistor was removed. The PFD latch and edge-detector capacitors hold less charge than ngspice's default chgtol (1e-14 C), so time-step control ignored their edges. Fixed with chgtol=1e-18.
 - Model crash on a cycle slip: with a swapped pump, the phase-error pairing raised an error and the model script stopped with a traceback. It now reports the divider frequency, says that the loop did not lock, and exits 1.
 - Ring cost in the model bench: every ring point starts from its own operating point, and that operating point takes about 700 Newton iterations of gmin stepping at tt and 1,100 at the slow corner, where the direct Newton step gives NaN in the HBTs' temperature limiting whatever the guess. A nodeset shared by two bands cut it to about 50 iterations at tt but did nothing at slow. The bench therefore runs every band at vmid and vmid + 0.05 V only, and adds vmid plus or minus 0.2 and 0.25 V for the bands within 6% of the target, where the logic ends. It fails if the logic picks any other band.
+- Ring windows: with windows of one and a half cycles in the ring bench's deck, its own measure of the third zero crossing fell outside the run, ngspice stopped the deck, and the bench failed at tt and fast. The model bench keeps the deck's two cycles.
 - Detector charge and time step: with a 100 ps step limit the net charge per cycle grew by 5.2 fC for 60 ps of skew, which implies 87 uA against the 48 uA of the pump at trim 8. With 40 ps it grows by 2.9 fC (48 uA) and the offset agrees within 1 ps with a 5 ps run, so the bench uses 40 ps and fails when the slope and the pump current differ by over 25%.
 - Detector settling: the first two reference cycles after the operating point carry 19 and 7 fC of extra charge, while pump nodes such as the down cascode's source move about 50 mV. The charge is taken from the third cycle, which agreed with the fourth within 0.3 fC in a run of six cycles.
 - Pump sweeps: every dc sweep started with gmin stepping (about 400 iterations), and a nested sweep with the trim code as the outer variable does the same at every code. A nodeset from the operating point of one code stopped the operating point of others, because the decoder's nodes differ. The bench keeps one gmin start a code and side and a 0.05 V grid.
