@@ -26,9 +26,11 @@ Findings on the plan
      - Crossover set to 1.35 MHz, giving about 2.0 MHz closed loop at 64
        degrees. The loop filter is recomputed from the measured ring gain.
      - ``tests/test_loop.py`` checks the loop routine against a second-order
-       loop whose -3 dB point is known in closed form. The model bench's
-       bandwidth and phase_margin rows at every corner are not built yet
-       (listed in ``signoff/pending``).
+       loop whose -3 dB point is known in closed form. The model bench
+       (bench model) prints the bandwidth and phase margin at every corner
+       and both values of N for the codes that the logic chose in its cold
+       start. Where the trim range cannot reach the design loop gain the rows
+       are missed, and they stand in ``signoff/pending`` with the figures.
    * - R2
      - The band search kept the last band that was still too fast, so vctrl
        could end 0.2 V below vmid at the slow corner with N = 24, outside the
@@ -74,7 +76,8 @@ Findings on the plan
      - ``benches/divider.sp`` runs two successive gated counts on the
        transistor prescaler and counter. The logic bench checks the chosen
        trim against the ideal code over K_vco from 260 to 620 MHz/V. The
-       bandwidth rows are not built yet (listed).
+       model bench prints the trim that the logic chose beside the code
+       nearest the design loop gain from the measured pump currents.
    * - R6
      - The supplies were named vcc and vdd in the plan but vdd and vdd_cmos
        in the locked corners, so a bench could put 1.8 V on 1.2 V devices.
