@@ -34,7 +34,8 @@ Each figure names the run that made it and whether it comes from the model, the 
 | Logic bench | 0 of 55 cases failed | `signoff sim signoff/smira.toml logic` | testbench in Icarus, and the behavioural loop with the logic in d_cosim |
 | Cold start, reset release to lock | 13.2 us at tt, slow and fast (13.7 us at slow, N = 24, where band 0 is counted) | logic bench, cold_start cases, N = 20 and 24 | behavioural loop on ring tables spread from the 16-band tuning figures |
 | Unknown outputs after reset | 0 | `signoff sim signoff/smira.toml reset` | logic in Icarus |
-| Jitter, spur, bandwidth, phase margin, quadrature, duty, lock time, model agreement | not measured yet | listed in `signoff/pending` | |
+| Bandwidth, phase margin, lock time | 1.91 to 2.00 MHz, 64.3 to 64.7 deg and 13.20 us at slow and at tt N = 24; missed at tt N = 20 and at fast, where the trim range is too high for the ring's gain (see Model bench) | model bench at each corner and N | model fitted to schematic runs |
+| Jitter, spur, quadrature, duty, model agreement | not measured yet | listed in `signoff/pending` | |
 
 Only `SIGNOFF PASS` from the sign-off tool signs the design off. The current verdict is `SIGNOFF OPEN`: every row, cell and fault that is not met or not built stands in `signoff/pending` with its reason, and CI prints that list.
 
@@ -113,17 +114,27 @@ The cold start (`model/coldstart.py`) then runs the behavioural loop with the lo
 
 | Corner, N | Band, trim | K_vco (MHz/V) | I_cp (uA) | R1 (kohm), C1, C2 (pF) | Reset width, offset (ps) | Bandwidth (MHz) | Phase margin (deg) | Lock time (us) |
 |---|---|---|---|---|---|---|---|---|
-RESULTS
+| tt, 20 | 24, 8 | 816 | 54.1 | 10.01, 58.9, 2.50 | 425, -2.1 | 5.42 | 54.1 | none (cal_fail) |
+| tt, 24 | 17, 0 | 780 | 25.9 | 10.01, 58.9, 2.50 | 425, -2.1 | 1.97 | 64.7 | 13.20 |
+| slow, 20 | 16, 4 | 460 | 32.9 | 11.23, 64.8, 2.75 | 607, 11.6 | 2.00 | 64.3 | 13.20 |
+| slow, 24 | 7, 6 | 439 | 39.7 | 11.23, 64.8, 2.75 | 607, 11.6 | 1.91 | 64.6 | 13.20 |
+| fast, 20 | 31, 8 | 1259 | 61.3 | 8.93, 53.0, 2.25 | 305, -32.6 | 8.30 | 47.8 | none (cal_fail) |
+| fast, 24 | 25, 8 | 1193 | 61.3 | 8.93, 53.0, 2.25 | 305, -32.6 | 6.80 | 53.0 | none (cal_fail) |
 
-All figures above come from the model fitted to schematic runs at that corner. The pump's currents follow the bias cell across the corners (code 0 gives 25.7 uA at tt, 19.9 uA at slow and 31.2 uA at fast), but the logic sets the trim from the nominal 25 uA x 1.097^k. The loop gain is therefore about 20% low at slow and 20% high at fast. The bench prints the code that the measured currents would call for beside the one the logic chose.
+All figures above come from the model fitted to schematic runs at that corner, on the ring with the bandgap-referenced bias and the raised vtoi gain. At tt with N = 20 and at fast with either N the rows are missed. The ring's K_vco at the lock point (816, 1259 and 1193 MHz/V) calls for 21.7, 14.1 and 17.8 uA of pump current to hold the design loop gain of 886 uA MHz/V, below the lowest trim code (25.9 uA at tt, 29.3 uA at fast). The logic then raises cal_fail and leaves trim 8, and the loop runs well above its design crossover. At slow, where K_vco is 439 to 460 MHz/V, the logic's trim lands within one code of the ideal and both rows hold. The trim range must move down, or the spread of the vtoi gain over the corners must shrink (it is 2.9 times from slow to fast).
 
 CPU time of one run, each ngspice run on one thread, on a shared machine with about ten jobs on eight cores:
 
 | Run | Ring | Pump | Detector | Cold start | Total |
 |---|---|---|---|---|---|
-CPUROWS
+| tt, N = 20 | 217 s | 42 s | 38 s | 199 s (no lock, runs to 22 us) | 497 s |
+| tt, N = 24 | 238 s | 39 s | 43 s | 40 s | 361 s |
+| slow, N = 20 | 297 s | 46 s | 42 s | 45 s | 430 s |
+| slow, N = 24 | 298 s | 52 s | 39 s | 43 s | 433 s |
+| fast, N = 20 | 303 s | 54 s | 44 s | 204 s (no lock) | 606 s |
+| fast, N = 24 | 343 s | 58 s | 42 s | 204 s (no lock) | 646 s |
 
-A planted fault, `tests/faults/c1_decade_low.patch`, draws every C1 plate a tenth as long. On a patched copy at tt with N = 20 the bench measured C1 = 5.96 pF, a phase margin of 19.0 degrees and a bandwidth of 2.92 MHz, and the cold start raised cal_fail without lock. The fault entry expects the phase margin row to fail.
+A planted fault, `tests/faults/c1_decade_low.patch`, draws every C1 plate a tenth as long. On a patched copy at slow with N = 24 the bench measured C1 = 6.55 pF, a phase margin of 20.5 degrees and a bandwidth of 2.55 MHz, and the cold start raised cal_fail without lock. The clean design gives 64.6 degrees there, so the fault entry expects the phase margin row to fail.
 
 ## Loop filter
 
