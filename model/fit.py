@@ -2,17 +2,18 @@
 
 """Measure, on transistors at one corner, what the loop model needs.
 
-Every function takes a Corner, which names the sign-off header and netlist of
-that corner and the folder the decks run in, and simulates what it returns.
-Nothing is cached or read from another bench.
+Every measurement takes a Corner, which names the sign-off header and netlist
+of that corner and the folder the decks run in, and simulates what it returns.
+Nothing is cached or read from another bench. Errors raise MeasureError.
 
     corner = Corner.from_environment()         # SIGNOFF_HEADER, _NETLIST, _DIR ...
     check_corner(corner)                       # refuses a header with no corner
     table = ring_table(corner, target=hz)      # {band: [(vctrl, hz), ...]}
-    pump = pump_currents(corner)               # PumpTable, A against vctrl
+    pump = pump_currents(corner, codes)        # PumpTable, A against vctrl
     r1, c1, c2 = filter_values(corner)         # ohm, F, F
     detector = detector_timing(corner, code)   # reset_width, offset, delay in s
-    lock = oscillator_fit(table[band], ndiv * REFERENCE)
+    vlock, kvco, f_mid = oscillator_fit(table[band], ndiv * REFERENCE)
+    bandwidth, margin, crossover = loop_figures(icp, kvco, ndiv, r1, c1, c2, delay)
 
 The ring table holds absolute vctrl with the ring's vmid at vdd_cmos / 2. The
 pump table also reports the pump's own vmid, and shift_table() moves a ring
