@@ -34,7 +34,8 @@ Each figure names the run that made it and whether it comes from the model, the 
 | Logic bench | 0 of 55 cases failed | `signoff sim signoff/smira.toml logic` | testbench in Icarus, and the behavioural loop with the logic in d_cosim |
 | Cold start, reset release to lock | 13.4 us at tt, slow and fast (13.9 us at slow, N = 24, where band 0 is counted) | logic bench, cold_start cases, N = 20 and 24 | behavioural loop on ring tables spread from the 16-band tuning figures |
 | Unknown outputs after reset | 0 | `signoff sim signoff/smira.toml reset` | logic in Icarus |
-| Jitter, spur, bandwidth, phase margin, quadrature, duty, lock time, model agreement | not measured yet | listed in `signoff/pending` | |
+| Bandwidth, phase margin, lock time | 1.91 to 2.00 MHz, 64.3 to 64.7 deg and 13.20 us at slow and at tt N = 24; missed at tt N = 20 and at fast, where the trim range is too high for the ring's gain (see Model bench) | model bench at each corner and N | model fitted to schematic runs |
+| Jitter, spur, quadrature, duty, model agreement | not measured yet | listed in `signoff/pending` | |
 
 Only `SIGNOFF PASS` from the sign-off tool signs the design off. The current verdict is `SIGNOFF OPEN`: every row, cell and fault that is not met or not built stands in `signoff/pending` with its reason, and CI prints that list.
 
@@ -62,6 +63,7 @@ Other targets:
 |---|---|
 | `make tuning` | tuning bench at tt: every band at vctrl = vmid - 0.25 V to vmid + 0.25 V |
 | `make model-lock` | behavioural loop alone, N = 20 and 24 |
+| `make bench BENCH=model CORNER=slow` | model bench at one corner, both values of N |
 | `make lock-full` | the whole transistor loop settling from a 0.75 ns phase error at tt, N = 20 (long) |
 | `make bench BENCH=cp CORNER=slow` | one block testbench (cp, pfd, cmlbuf, prescaler, counter, divider, ring_start) at one corner |
 | `make logic` | the logic's Verilator libraries for d_cosim and the include that names them |
@@ -88,6 +90,51 @@ CPU time of the lock bench at tt (`signoff sim signoff/smira.toml lock --corner 
 | transistor runs (two fit probes, one start probe, ten reference cycles) | 764 s | 892 s |
 
 `bash .ci/run` on a clean clone of this version, with an empty HOME and 8 cores, took 2073 s (34.5 minutes) and ended `SIGNOFF OPEN`. In that run the lock bench at tt gave 28.9 ps (N = 20) and 29.8 ps (N = 24), 0 count errors, the right sign and 21.0 mW.
+
+## Model bench
+
+The model bench (`benches/model_bench.py`, bench `model`) fits the behavioural loop to transistor runs at its own corner, runs the cold start from reset release through the real logic, and prints the loop's bandwidth, phase margin and lock time. Run it at one corner and N with:
+
+```
+signoff sim signoff/smira.toml model --corner slow --at ndiv=24
+```
+
+Every figure comes from decks that the bench builds from `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` and simulates itself. It refuses a header whose `.temp` is not the corner's or that loads no corner library, and a netlist that lacks one of the blocks or the kit's HBT, MOS, rppd and cap_cmim devices. The measurements live in `model/fit.py`, which the lock bench imports for its model side.
+
+| Measurement | Circuit and run | Function in `model/fit.py` |
+|---|---|---|
+| ring frequency against vctrl | the ring bench's deck (`benches/ring_deck.py`: ring, vtoi, bias, four loaded buffers), an operating point at each offset and a second point 0.05 V further | `ring_table()` |
+| pump current of every trim code | cp with the filter and the bias cell, vctrl held by a source and swept over vmid plus or minus 0.25 V, up and down separately | `pump_currents()` |
+| R1, C1 and C2 | circuits/lpf.spice driven by 1 V AC at 1.35 MHz, checked at 0.3 and 4 MHz | `filter_values()` |
+| reset width, static offset, delay | two refbufs fed through 50 ohm with 150 ps edges, pfd, cp at trim 8 into vctrl held at vmid, feedback 30 ps early and 30 ps late | `detector_timing()` |
+
+Every band is run at vmid and vmid + 0.05 V. Only the bands within 6% of N x 100 MHz at vmid are also run at vmid plus or minus 0.2 and 0.25 V, because the logic ends in one of those and the ring's operating points are most of the bench's cost. The cold start extends the other bands along their own slope, and the bench fails if the logic picks one of them.
+
+The cold start (`model/coldstart.py`) then runs the behavioural loop with the logic in d_cosim, from reset release to the lock flag. `lock_time_us` comes from it. For the band and trim that it chose, the bench fits a parabola through that band's points to find the lock point and K_vco there, takes the mean of the up and down currents of that trim at the lock point, and computes the closed-loop -3 dB bandwidth and phase margin of the linear loop (`model/loop.py`) with the measured R1, C1 and C2, the half-period sampling delay and the detector's delay.
+
+| Corner, N | Band, trim | K_vco (MHz/V) | I_cp (uA) | R1 (kohm), C1, C2 (pF) | Reset width, offset (ps) | Bandwidth (MHz) | Phase margin (deg) | Lock time (us) |
+|---|---|---|---|---|---|---|---|---|
+| tt, 20 | 24, 8 | 816 | 54.1 | 10.01, 58.9, 2.50 | 425, -2.1 | 5.42 | 54.1 | none (cal_fail) |
+| tt, 24 | 17, 0 | 780 | 25.9 | 10.01, 58.9, 2.50 | 425, -2.1 | 1.97 | 64.7 | 13.20 |
+| slow, 20 | 16, 4 | 460 | 32.9 | 11.23, 64.8, 2.75 | 607, 11.6 | 2.00 | 64.3 | 13.20 |
+| slow, 24 | 7, 6 | 439 | 39.7 | 11.23, 64.8, 2.75 | 607, 11.6 | 1.91 | 64.6 | 13.20 |
+| fast, 20 | 31, 8 | 1259 | 61.3 | 8.93, 53.0, 2.25 | 305, -32.6 | 8.30 | 47.8 | none (cal_fail) |
+| fast, 24 | 25, 8 | 1193 | 61.3 | 8.93, 53.0, 2.25 | 305, -32.6 | 6.80 | 53.0 | none (cal_fail) |
+
+All figures above come from the model fitted to schematic runs at that corner, on the ring with the bandgap-referenced bias and the raised vtoi gain. At tt with N = 20 and at fast with either N the rows are missed. The ring's K_vco at the lock point (816, 1259 and 1193 MHz/V) calls for 21.7, 14.1 and 17.8 uA of pump current to hold the design loop gain of 886 uA MHz/V, below the lowest trim code (25.9 uA at tt, 29.3 uA at fast). The logic then raises cal_fail and leaves trim 8, and the loop runs well above its design crossover. At slow, where K_vco is 439 to 460 MHz/V, the logic's trim lands within one code of the ideal and both rows hold. The trim range must move down, or the spread of the vtoi gain over the corners must shrink (it is 2.9 times from slow to fast).
+
+CPU time of one run, each ngspice run on one thread, on a shared machine with about ten jobs on eight cores:
+
+| Run | Ring | Pump | Detector | Cold start | Total |
+|---|---|---|---|---|---|
+| tt, N = 20 | 217 s | 42 s | 38 s | 199 s (no lock, runs to 22 us) | 497 s |
+| tt, N = 24 | 238 s | 39 s | 43 s | 40 s | 361 s |
+| slow, N = 20 | 297 s | 46 s | 42 s | 45 s | 430 s |
+| slow, N = 24 | 298 s | 52 s | 39 s | 43 s | 433 s |
+| fast, N = 20 | 303 s | 54 s | 44 s | 204 s (no lock) | 606 s |
+| fast, N = 24 | 343 s | 58 s | 42 s | 204 s (no lock) | 646 s |
+
+A planted fault, `tests/faults/c1_decade_low.patch`, draws every C1 plate a tenth as long. On a patched copy at slow with N = 24 the bench measured C1 = 6.55 pF, a phase margin of 20.5 degrees and a bandwidth of 2.55 MHz, and the cold start raised cal_fail without lock. The clean design gives 64.6 degrees there, so the fault entry expects the phase margin row to fail.
 
 ## Loop filter
 
