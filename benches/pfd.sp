@@ -34,31 +34,30 @@ xcp up upb dn dnb 0 0 0 vdd_cmos vdd_cmos 0 0 0 vctrl vctrl vmid iref vdd_cmos 0
 echo "offset_ps  up_ps  dn_ps  net_ps  phase_ok  skew_up_ps  skew_dn_ps  charge_fC"
 
 * Run one transient for each phase offset
-foreach off 0 10e-12 -10e-12 50e-12 -50e-12 0.35e-9 -0.35e-9 0.45e-9 -0.45e-9 1e-9 -1e-9
+foreach off 0 20e-12 -20e-12 0.5e-9 -0.5e-9 0.9e-9 -0.9e-9
   alterparam offset = $off
   reset
 
-  * Keep the step limit at 5 ps, because 4 ps stops on a pulse breakpoint
-  tran 1p 64n 0 5p
+  tran 2p 44n 0 20p
 
   * Take widths from the average over the last two cycles
-  meas tran up_avg avg v(up) from=42n to=62n
-  meas tran dn_avg avg v(dn) from=42n to=62n
-  meas tran ok_min min v(phase_ok) from=42n to=62n
-  let up_ps = up_avg/v(vdd_cmos)[0]*10000
-  let dn_ps = dn_avg/v(vdd_cmos)[0]*10000
+  meas tran up_avg avg v(up) from=22n to=42n
+  meas tran dn_avg avg v(dn) from=22n to=42n
+  meas tran ok_min min v(phase_ok) from=22n to=42n
+  let up_ps = up_avg/v(vdd_cmos)[0]*20000/2
+  let dn_ps = dn_avg/v(vdd_cmos)[0]*20000/2
   let net_ps = up_ps - dn_ps
   let ok = ok_min > 0.5*v(vdd_cmos)[0]
 
   * Measure skew of the complementary pairs at mid swing
-  meas tran t_up when v(up)=0.6 rise=5
-  meas tran t_upb when v(upb)=0.6 fall=5
-  meas tran t_dn when v(dn)=0.6 rise=5
-  meas tran t_dnb when v(dnb)=0.6 fall=5
+  meas tran t_up when v(up)=0.6 rise=3
+  meas tran t_upb when v(upb)=0.6 fall=3
+  meas tran t_dn when v(dn)=0.6 rise=3
+  meas tran t_dnb when v(dnb)=0.6 fall=3
   let skew_up = (t_upb - t_up)*1e12
   let skew_dn = (t_dnb - t_dn)*1e12
   * Take the net pump charge per cycle into vctrl
-  meas tran i_avg avg i(Vctrl) from=42n to=62n
+  meas tran i_avg avg i(Vctrl) from=22n to=42n
   let charge = i_avg*10e-9*1e15
   let off_ps = $off*1e12
   echo "$&off_ps  $&up_ps  $&dn_ps  $&net_ps  $&ok  $&skew_up  $&skew_dn  $&charge"

@@ -6,47 +6,51 @@ import os
 import re
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError  # noqa: E402
-from measure.charge import charge_zero, parse_points, worst_offset  # noqa: E402
+from measure.charge import charge_zero, parse_points, worst_offset, zero_at  # noqa: E402
 
 SPANS = (-0.2, 0.0, 0.2)
-OFFSETS = (-20e-12, 0.0, 20e-12)
 CODES = (0, 15)
 PERIOD = 10e-9
 FIRST_EDGE = 2e-9
-CYCLES = 3
+SETTLE_EDGES = 5
+STEP_EDGES = 2
+STEP_OFFSET = 40e-12
+RAMP = 150e-12
 MAXSTEP = 20e-12
 HALF_PERIOD_PS = 5000.0
 
+# vctrl is held by a source that meters the charge. The filter's kick moves
+# vctrl by a few mV in the loop, which changes the pump current by under 0.1%.
 DECK = """* Pump and detector bench
 .include {header}
 .include {netlist}
-.param offset=0 span=0 code={code}
+.param step=0 span=0 code={code}
 
 * supplies
 Vvdd vdd 0 {{vdd}}
 Vvdd_cmos vdd_cmos 0 {{vdd_cmos}}
 
 * reference and feedback, each from a 50 ohm source through its own receiver
-Vref ref_source 0 pulse(0 {{vdd_cmos}} {first} 150p 150p 4.85n {period})
+Vref ref_source 0 pwl({ref_edges})
 Rref ref_source ref_pad 50
 Cref_pad ref_pad 0 200f
 xrefbuf ref_pad ref vdd_cmos 0 refbuf
-Vfb fb_source 0 pulse(0 {{vdd_cmos}} {{{first}+offset}} 150p 150p 4.85n {period})
+Vfb fb_source 0 pwl({fb_edges})
 Rfb fb_source fb_pad 50
 Cfb_pad fb_pad 0 200f
 xfbbuf fb_pad fb vdd_cmos 0 refbuf
 
-* detector, pump and filter with the top level's wire loads
+* detector and pump with the top level's wire loads, vctrl held and metered
 xpfd ref fb up upb dn dnb phase_ok vdd_cmos 0 pfd
 xcp up upb dn dnb trim0 trim1 trim2 trim3 en force_en force_sel0 force_sel1 pump_out vc1 vmid iref_cp vdd_cmos 0 cp
 Vsense pump_out vctrl 0
+Vhold vctrl 0 {{vdd_cmos/2+span}}
 xlpf vctrl vc1 0 lpf
 xbias iref_ring iref_buf iref_pre iref_cp iref_vtoi vdd 0 bias
 Rring iref_ring 0 5k
@@ -59,7 +63,6 @@ cw_up up 0 5f
 cw_upb upb 0 5f
 cw_dn dn 0 5f
 cw_dnb dnb 0 5f
-cw_vctrl vctrl 0 20f
 cw_vc1 vc1 0 10f
 cw_vmid vmid 0 10f
 cw_iref_cp iref_cp 0 20f
@@ -75,40 +78,59 @@ Vtrim1 trim1 0 {{vdd_cmos*(floor(code/2)-2*floor(code/4))}}
 Vtrim2 trim2 0 {{vdd_cmos*(floor(code/4)-2*floor(code/8))}}
 Vtrim3 trim3 0 {{vdd_cmos*floor(code/8)}}
 
-.ic v(vctrl)={{vdd_cmos/2+span}} v(vc1)={{vdd_cmos/2+span}}
 .options method=trap
-
 .control
 set num_threads=1
 foreach span {spans}
-  foreach offset {offsets}
-    alterparam span = $span
-    alterparam offset = $offset
-    reset
-    tran 2p {stop} 0 {maxstep}
-    let half = v(vdd_cmos)[0]/2
-
-    * Take the net charge over the last two cycles
-    meas tran q_last integ i(Vsense) from={last_from} to={stop}
-    meas tran q_before integ i(Vsense) from={before_from} to={last_from}
-
-    * Time the last edges at the detector inputs
-    meas tran t_ref when v(ref)=half rise={cycles}
-    meas tran t_fb when v(fb)=half rise={cycles}
-    meas tran t_up_rise when v(up)=half rise={cycles}
-    meas tran t_dn_rise when v(dn)=half rise={cycles}
-    meas tran t_up_fall when v(up)=half fall={cycles}
-    meas tran t_dn_fall when v(dn)=half fall={cycles}
-    meas tran ok_min min v(phase_ok) from={ok_from} to={stop}
-    let skew = t_fb - t_ref
-    let overlap = min(t_up_fall, t_dn_fall) - max(t_up_rise, t_dn_rise)
-    let ok = ok_min > half
-    echo "point $span $offset $&q_last $&q_before $&skew $&overlap $&ok"
+  alterparam span = $span
+  alterparam step = {step_offset}
+  reset
+  if $span = 0
+    tran 2p {step_stop} 0 {maxstep}
+    let last = {step_last}
+  else
+    tran 2p {settle_stop} 0 {maxstep}
+    let last = {settle}
   end
+  let half = v(vdd_cmos)[0]/2
+
+  * Take the net charge of the settled edge and of the last one
+  meas tran q_settled integ i(Vsense) from={settle_from} to={settle_stop}
+  let stop_last = {period}*last - 1e-9
+  let from_last = stop_last - {period}
+  meas tran q_last integ i(Vsense) from=$&from_last to=$&stop_last
+
+  * Time both edges at the detector inputs
+  meas tran t_ref when v(ref)=half rise={settle}
+  meas tran t_fb when v(fb)=half rise={settle}
+  meas tran t_ref_last when v(ref)=half rise=$&last
+  meas tran t_fb_last when v(fb)=half rise=$&last
+  meas tran t_up_rise when v(up)=half rise={settle}
+  meas tran t_dn_rise when v(dn)=half rise={settle}
+  meas tran t_up_fall when v(up)=half fall={settle}
+  meas tran t_dn_fall when v(dn)=half fall={settle}
+  meas tran t_refd when v(xpfd.refd)=half rise={settle}
+  meas tran ok_min min v(phase_ok) from={ok_from} to={settle_stop}
+  let skew = t_fb - t_ref
+  let skew_last = t_fb_last - t_ref_last
+  let overlap = min(t_up_fall, t_dn_fall) - max(t_up_rise, t_dn_rise)
+  let window = t_refd - t_ref
+  let ok = ok_min gt half
+  echo "point $span $&skew $&q_settled $&skew_last $&q_last $&overlap $&window $&ok"
 end
 .endc
 .end
 """
+
+
+def edge_list(offsets, level="{vdd_cmos}"):
+    """PWL points of a clock whose k-th rising edge is delayed by offsets[k]."""
+    points = ["0 0"]
+    for index, offset in enumerate(offsets):
+        rise = f"{FIRST_EDGE + index * PERIOD:.4e}+{offset}"
+        points += [f"{{{rise}}} 0", f"{{{rise}+{RAMP:g}}} {level}",
+                   f"{{{rise}+{PERIOD / 2:g}}} {level}", f"{{{rise}+{PERIOD / 2 + RAMP:g}}} 0"]
+    return " ".join(points)
 
 
 def parse_args():
@@ -151,30 +173,33 @@ def check_inputs(header, netlist):
 
 
 def run_code(args, code):
-    """Run every span and offset at one trim code and return the point lines."""
+    """Run every span at one trim code and return the point lines."""
     work = Path(args.dir)
-    stop = FIRST_EDGE + (CYCLES - 0.5) * PERIOD
+    settle_stop = FIRST_EDGE + (SETTLE_EDGES - 1) * PERIOD + PERIOD - 3e-9
+    step_stop = settle_stop + STEP_EDGES * PERIOD
+    edges = SETTLE_EDGES + STEP_EDGES
     deck = DECK.format(
-        header=args.header, netlist=args.netlist, code=code, first=f"{FIRST_EDGE * 1e9:g}n",
-        period=f"{PERIOD * 1e9:g}n", spans=" ".join(f"{span:g}" for span in SPANS),
-        offsets=" ".join(f"{offset:g}" for offset in OFFSETS), stop=f"{stop:g}",
-        maxstep=f"{MAXSTEP:g}", last_from=f"{stop - PERIOD:g}", before_from=f"{stop - 2 * PERIOD:g}",
-        cycles=CYCLES, ok_from=f"{stop - 2 * PERIOD:g}")
+        header=args.header, netlist=args.netlist, code=code,
+        ref_edges=edge_list(["0"] * edges), fb_edges=edge_list(["0"] * SETTLE_EDGES + ["step"] * STEP_EDGES),
+        spans=" ".join(f"{span:g}" for span in SPANS), step_offset=f"{STEP_OFFSET:g}",
+        step_last=edges, settle=SETTLE_EDGES, settle_stop=f"{settle_stop:g}", step_stop=f"{step_stop:g}",
+        maxstep=f"{MAXSTEP:g}", settle_from=f"{settle_stop - PERIOD:g}", period=f"{PERIOD:g}",
+        ok_from=f"{settle_stop - 2 * PERIOD:g}")
     path = work / f"pump_code{code:02d}.sp"
     path.write_text(deck)
-    started = time.process_time()
     before = os.times()
     done = subprocess.run(["ngspice", "-b", path.name], cwd=work, capture_output=True, text=True)
     after = os.times()
     log = done.stdout + done.stderr
     path.with_suffix(".log").write_text(log)
     cpu = after.children_user + after.children_system - before.children_user - before.children_system
-    del started
-    if done.returncode != 0 or re.search(r"^\s*Error|doAnalyses|aborted", log, re.M):
-        raise MeasureError(f"ngspice failed at code {code} (exit {done.returncode}), see {path.with_suffix('.log')}")
+    if done.returncode != 0 or re.search(r"^\s*Error|doAnalyses:|simulation\(s\) aborted", log, re.M):
+        raise MeasureError(f"ngspice failed at code {code} (exit {done.returncode}), "
+                           f"see {path.with_suffix('.log')}")
     points = parse_points(log)
-    if len(points) != len(SPANS) * len(OFFSETS):
-        raise MeasureError(f"code {code}: {len(points)} points, expected {len(SPANS) * len(OFFSETS)}")
+    if sorted(point["span"] for point in points) != sorted(SPANS):
+        raise MeasureError(f"code {code}: points at spans {[point['span'] for point in points]}, "
+                           f"expected {list(SPANS)}")
     return points, cpu
 
 
@@ -187,46 +212,50 @@ def main():
     except MeasureError as error:
         print(f"error: {error}")
         return 1
-    print(f"pump: corner {args.corner}, codes {args.codes}", flush=True)
+    print(f"pump: corner {args.corner}, codes {args.codes}, vctrl at vmid and vmid +- 0.2 V", flush=True)
 
     offsets = []
     overlaps = []
+    windows = []
     phase_ok = []
     total_cpu = 0.0
-    for code in args.codes:
-        try:
+    try:
+        for code in args.codes:
             points, cpu = run_code(args, code)
-        except MeasureError as error:
-            print(f"error: {error}")
-            return 1
-        total_cpu += cpu
-        print(f"pump: code {code} took {cpu:.1f} s of CPU", flush=True)
-        for span in SPANS:
-            rows = [point for point in points if abs(point["span"] - span) < 1e-9]
-            at_pfd = [point["offset"] + point["skew"] for point in rows]
-            charges = [point["charge"] for point in rows]
-            drift = max(abs(point["charge"] - point["charge_before"]) for point in rows)
-            zero, slope = charge_zero(at_pfd, charges)
-            centre = min(rows, key=lambda point: abs(point["offset"]))
-            overlaps.append(centre["overlap"])
-            phase_ok.append(centre["phase_ok"])
-            text = " ".join(f"{charge * 1e15:+.3f}" for charge in charges)
-            print(f"code {code:2d} vctrl vmid{span:+.1f} V: charge {text} fC at offsets "
-                  + " ".join(f"{offset * 1e12:+.1f}" for offset in at_pfd)
-                  + f" ps, pump {slope * 1e6:.1f} uA, zero at {zero * 1e12:+.2f} ps, "
-                  f"overlap {centre['overlap'] * 1e12:.0f} ps, phase_ok {centre['phase_ok']:.0f}, "
-                  f"cycle-to-cycle change {drift * 1e15:.3f} fC", flush=True)
-            if slope <= 0:
-                print(f"code {code} vmid{span:+.1f} V: net charge falls as fb lags, so the loop has "
-                      f"no stable lock point and the offset is printed as half a period")
-                offsets.append(HALF_PERIOD_PS * 1e-12)
-            else:
-                offsets.append(zero)
+            total_cpu += cpu
+            print(f"pump: code {code} took {cpu:.0f} s of CPU", flush=True)
 
-    worst, _ = worst_offset(offsets)
+            # Take the pump's gain from the offset step at vmid
+            centre = next(point for point in points if point["span"] == 0)
+            _, slope = charge_zero([centre["skew"], centre["skew_last"]],
+                                   [centre["charge"], centre["charge_last"]])
+            print(f"code {code:2d}: {centre['charge'] * 1e15:+.3f} fC at {centre['skew'] * 1e12:+.1f} ps, "
+                  f"{centre['charge_last'] * 1e15:+.3f} fC at {centre['skew_last'] * 1e12:+.1f} ps, "
+                  f"pump gain {slope * 1e6:.1f} uA", flush=True)
+            for point in sorted(points, key=lambda point: point["span"]):
+                overlaps.append(point["overlap"])
+                windows.append(point["window"])
+                phase_ok.append(point["phase_ok"])
+                if slope <= 0:
+                    print(f"code {code} vmid{point['span']:+.1f} V: net charge falls as fb lags, so the loop "
+                          f"has no stable lock point and the offset is printed as half a period")
+                    offsets.append(HALF_PERIOD_PS * 1e-12)
+                    continue
+                zero = zero_at(point["skew"], point["charge"], slope)
+                offsets.append(zero)
+                print(f"code {code:2d} vctrl vmid{point['span']:+.1f} V: net {point['charge'] * 1e15:+.3f} fC "
+                      f"at {point['skew'] * 1e12:+.1f} ps, zero at {zero * 1e12:+.2f} ps, overlap "
+                      f"{point['overlap'] * 1e12:.0f} ps, window {point['window'] * 1e12:.0f} ps, "
+                      f"phase_ok {point['phase_ok']:.0f}", flush=True)
+        worst, _ = worst_offset(offsets)
+    except MeasureError as error:
+        print(f"error: {error}")
+        return 1
+
     print(f"pump: {total_cpu:.0f} s of CPU in all", flush=True)
     print(f"offset_abs_ps = {worst * 1e12:.2f}")
     print(f"reset_overlap_ps = {max(overlaps) * 1e12:.1f}")
+    print(f"lock_window_ps = {min(windows) * 1e12:.0f}")
     print(f"phase_ok_at_zero = {min(phase_ok):.0f}")
     return 0
 

@@ -2,10 +2,30 @@
 .subckt cp up upb dn dnb trim0 trim1 trim2 trim3 en force_en force_sel0 force_sel1 vctrl vc1 vmid iref vdd_cmos vss
 
 * Mid-supply reference
-xmid_top vdd_cmos vmid vss rppd w=1u l=46u ; 12 kohm, 50 uA through the divider
-xmid_bot vmid vss vss rppd w=1u l=46u
-xmid_cap1 vmid vss cap_cmim w=57u l=57u ; 10 pF in all, pole near 2.6 MHz with the 6 kohm source
+* vmid is the divider filtered with a time constant of about 27 us (22 us at
+* bcs), so a supply step reaches vtoi as a slow ramp that the loop tracks.
+xmid_top vdd_cmos vmid_div vss rppd w=1u l=46u ; 12 kohm, 50 uA through the divider
+xmid_bot vmid_div vss vss rppd w=1u l=46u
+xmid_r1 vmid_div vmid_f1 vss rppd w=0.5u l=336u ; eight 175 kohm segments, 1.4 Mohm
+xmid_r2 vmid_f1 vmid_f2 vss rppd w=0.5u l=336u
+xmid_r3 vmid_f2 vmid_f3 vss rppd w=0.5u l=336u
+xmid_r4 vmid_f3 vmid_f4 vss rppd w=0.5u l=336u
+xmid_r5 vmid_f4 vmid_f5 vss rppd w=0.5u l=336u
+xmid_r6 vmid_f5 vmid_f6 vss rppd w=0.5u l=336u
+xmid_r7 vmid_f6 vmid_f7 vss rppd w=0.5u l=336u
+xmid_r8 vmid_f7 vmid vss rppd w=0.5u l=336u
+xmid_cap1 vmid vss cap_cmim w=57u l=57u ; 19.5 pF in all
 xmid_cap2 vmid vss cap_cmim w=57u l=57u
+xmid_cap3 vmid vss cap_cmim w=57u l=57u
+xmid_cap4 vmid vss cap_cmim w=57u l=57u
+cw_vmid_div vmid_div vss 2f ; estimated wires
+cw_vmid_f vmid_f4 vss 5f
+
+* Bypass the vmid filter while forcing
+* Precharge forces vctrl, so vmid settles from the ladder's mid tap within the
+* precharge, and every forced level is taken from the same ladder as vmid.
+xmid_by_n vmid force_en tap_mid vss sg13_lv_nmos w=1u l=0.13u ; small, its junctions leak into the 1.4 Mohm node when hot
+xmid_by_p vmid force_en_b tap_mid vdd_cmos sg13_lv_pmos w=2u l=0.13u
 
 * Pump enable
 xon pump_on force_en en vdd_cmos vss sg13g2_nor2b_1 ; en and not force_en
@@ -103,11 +123,11 @@ cw_dac_sum dac_sum vss 5f ; estimated wire
 xpb_sink pcas nref vss vss sg13_lv_nmos w=4u l=4u ng=8 ; 5 uA
 xpb_top pb_mid pcas vdd_cmos vdd_cmos sg13_lv_pmos w=4u l=1u ng=1 ; triode, sets the source headroom
 xpb_cas pcas pcas pb_mid vdd_cmos sg13_lv_pmos w=2.4u l=0.5u ng=1 ; 1/20 of the output cascode
-xpm_sink pm nref vss vss sg13_lv_nmos w=4u l=4u ng=8 ; 5 uA for the NMOS stack
-xpm_diode pm pm vdd_cmos vdd_cmos sg13_lv_pmos w=2u l=1u ng=1
-xnb_source ncas pm vdd_cmos vdd_cmos sg13_lv_pmos w=2u l=1u ng=1
-xnb_cas ncas ncas nb_mid vss sg13_lv_nmos w=12.8u l=2u ng=2 ; 1/20 of the output cascode
-xnb_bot nb_mid ncas vss vss sg13_lv_nmos w=2u l=1u ng=1 ; triode, sets the source headroom
+xpm_sink pm nref vss vss sg13_lv_nmos w=32u l=4u ng=64 ; 40 uA for the NMOS stack
+xpm_diode pm pm vdd_cmos vdd_cmos sg13_lv_pmos w=16u l=1u ng=8
+xnb_source ncas pm vdd_cmos vdd_cmos sg13_lv_pmos w=16u l=1u ng=8
+xnb_cas ncas ncas nb_mid vss sg13_lv_nmos w=102.4u l=2u ng=16 ; 1/2.5 of the output cascode
+xnb_bot nb_mid ncas vss vss sg13_lv_nmos w=16u l=1u ng=8 ; triode, sets the source headroom
 xpcas_off pcas pump_on vdd_cmos vdd_cmos sg13_lv_pmos w=1u l=0.13u ; holds pcas high when off
 cw_pcas pcas vss 10f ; estimated wires
 cw_ncas ncas vss 10f
@@ -121,9 +141,9 @@ cw_pm pm vss 2f
 xpd_src pd_x psum vdd_cmos vdd_cmos sg13_lv_pmos w=48u l=0.5u ng=12 ; 50 uA at code 15
 xpd_sw pd_y vss pd_x vdd_cmos sg13_lv_pmos w=8u l=0.13u ng=1 ; half a steering switch
 xpd_cas psum pcas pd_y vdd_cmos sg13_lv_pmos w=24u l=0.5u ng=6
-xcp_src cp_x psum vdd_cmos vdd_cmos sg13_lv_pmos w=47.3u l=0.5u ng=12 ; copy for the down side, 1.5% narrow to centre the up-down mismatch
+xcp_src cp_x psum vdd_cmos vdd_cmos sg13_lv_pmos w=44.5u l=0.5u ng=12 ; copy for the down side, 7% narrow to centre the charge of the two pulses
 xcp_sw cp_y vss cp_x vdd_cmos sg13_lv_pmos w=8u l=0.13u ng=1
-xcp_cas nsum pcas cp_y vdd_cmos sg13_lv_pmos w=23.65u l=0.5u ng=6
+xcp_cas nsum pcas cp_y vdd_cmos sg13_lv_pmos w=22.25u l=0.5u ng=6
 xpsum_off psum pump_on vdd_cmos vdd_cmos sg13_lv_pmos w=1u l=0.13u ; holds the mirror off
 cw_pd_x pd_x vss 2f ; estimated wires
 cw_pd_y pd_y vss 2f
@@ -146,6 +166,7 @@ cw_nd_x nd_x vss 2f
 xup_src up_x psum vdd_cmos vdd_cmos sg13_lv_pmos w=96u l=0.5u ng=24 ; twice the diode, 100 uA at code 15
 xup_out up_y upb up_x vdd_cmos sg13_lv_pmos w=16u l=0.13u ng=2 ; 10 mV drop at 100 uA
 xup_dump up_z up up_x vdd_cmos sg13_lv_pmos w=16u l=0.13u ng=2 ; equal gate loads on up and upb
+xup_comp up_y up up_y vdd_cmos sg13_lv_pmos w=8u l=0.13u ng=1 ; half-size dummy, takes back the switch's channel charge at turn-off
 xup_cas vctrl pcas up_y vdd_cmos sg13_lv_pmos w=48u l=0.5u ng=12 ; wide enough for headroom at 1.14 V, no wider because its junctions leak into vctrl when hot
 xup_cas_dump vss pcas up_z vdd_cmos sg13_lv_pmos w=48u l=0.5u ng=12 ; holds up_x where the output cascode holds it
 cw_up_x up_x vss 3f ; estimated wires
@@ -156,6 +177,7 @@ cw_up_z up_z vss 2f
 xdn_src dn_x nsum vss vss sg13_lv_nmos w=64u l=2u ng=16 ; twice the diode, 100 uA at code 15
 xdn_out dn_y dn dn_x vss sg13_lv_nmos w=8u l=0.13u ng=2 ; 10 mV drop at 100 uA
 xdn_dump dn_z dnb dn_x vss sg13_lv_nmos w=8u l=0.13u ng=2
+xdn_comp dn_y dnb dn_y vss sg13_lv_nmos w=4u l=0.13u ng=1 ; half-size dummy
 xdn_cas vctrl ncas dn_y vss sg13_lv_nmos w=256u l=2u ng=32 ; wide, near weak inversion for headroom at 1.14 V
 xdn_cas_dump vdd_cmos ncas dn_z vss sg13_lv_nmos w=256u l=2u ng=32
 cw_dn_x dn_x vss 3f ; estimated wires

@@ -9,12 +9,10 @@ cw_qun qun vss 2f
 cw_qd qd vss 3f
 cw_qdn qdn vss 2f
 
-* Delayed reset
-* The delay keeps both outputs high long enough to turn the pump fully on,
-* otherwise small phase errors fall into a dead zone.
-xreset_nand both_b qu qd vdd_cmos vss sg13g2_nand2_1 ; minimum size, drives one delay cell
-xreset_delay rstb both_b vdd_cmos vss sg13g2_buf_1 ; 60 ps on top of the flop's own 270 ps reset path
-cw_both_b both_b vss 1f ; estimated wire
+* Reset
+* The flop's own reset path keeps both outputs high long enough to turn the
+* pump switches fully on, so no delay cell is added to avoid a longer overlap.
+xreset_nand rstb qu qd vdd_cmos vss sg13g2_nand2_1 ; minimum size, drives two reset pins
 cw_rstb rstb vss 3f ; estimated wire, runs to both flops
 
 * Up drivers
@@ -50,26 +48,22 @@ xalign_dn dnb dn vdd_cmos vss sg13g2_inv_1
 xalign_dnb dn dnb vdd_cmos vss sg13g2_inv_1
 
 * Lock window
-* Each pulse is sampled a fixed delay after the edge that started it, so an
-* up pulse wider than about 0.8 ns (a dn pulse, counted from fb) marks the cycle.
-xwin_ref1 refd1 ref vdd_cmos vss sg13g2_dlygate4sd3_1 ; three 350 ps cells less the flop clock to Q give 0.8 ns
-xwin_ref2 refd2 refd1 vdd_cmos vss sg13g2_dlygate4sd3_1
-xwin_ref3 refd refd2 vdd_cmos vss sg13g2_dlygate4sd3_1
+* Each input is sampled a fixed delay after the other input's edge, so the
+* window applies to the phase difference alone and never to the reset overlap.
+xwin_ref1 refd1 ref vdd_cmos vss sg13g2_dlygate4sd3_1 ; two cells, about 0.7 ns at tt
+xwin_ref2 refd refd1 vdd_cmos vss sg13g2_dlygate4sd3_1
 xwin_fb1 fbd1 fb vdd_cmos vss sg13g2_dlygate4sd3_1
-xwin_fb2 fbd2 fbd1 vdd_cmos vss sg13g2_dlygate4sd3_1
-xwin_fb3 fbd fbd2 vdd_cmos vss sg13g2_dlygate4sd3_1
-xwide_up wide_up wide_upb refd qu vdd_cmos vdd_cmos vss sg13g2_dfrbp_1 ; refreshed every reference cycle
-xwide_dn wide_dn wide_dnb fbd qd vdd_cmos vdd_cmos vss sg13g2_dfrbp_1
-xlock phase_ok wide_up wide_dn vdd_cmos vss sg13g2_nor2_1 ; low while either pulse was wide
+xwin_fb2 fbd fbd1 vdd_cmos vss sg13g2_dlygate4sd3_1
+xseen_fb fb_seen wide_up refd fb vdd_cmos vdd_cmos vss sg13g2_dfrbp_1 ; fb still low means ref leads by more than the window
+xseen_ref ref_seen wide_dn fbd ref vdd_cmos vdd_cmos vss sg13g2_dfrbp_1
+xlock phase_ok wide_up wide_dn vdd_cmos vss sg13g2_nor2_1 ; low while either input was late
 cw_refd1 refd1 vss 1f ; estimated wire
-cw_refd2 refd2 vss 1f
 cw_refd refd vss 2f
 cw_fbd1 fbd1 vss 1f
-cw_fbd2 fbd2 vss 1f
 cw_fbd fbd vss 2f
 cw_wide_up wide_up vss 2f
 cw_wide_dn wide_dn vss 2f
-cw_wide_upb wide_upb vss 1f
-cw_wide_dnb wide_dnb vss 1f
+cw_fb_seen fb_seen vss 1f
+cw_ref_seen ref_seen vss 1f
 
 .ends pfd

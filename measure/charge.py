@@ -7,7 +7,7 @@ import numpy as np
 
 from .errors import MeasureError
 
-POINT_FIELDS = ("span", "offset", "charge", "charge_before", "skew", "overlap", "phase_ok")
+POINT_FIELDS = ("span", "skew", "charge", "skew_last", "charge_last", "overlap", "window", "phase_ok")
 
 
 def parse_points(text):
@@ -61,6 +61,16 @@ def charge_zero(offsets, charges):
     if slope == 0:
         raise MeasureError("net charge does not change with offset")
     return -intercept / slope, slope
+
+
+def zero_at(offset, charge, slope):
+    """Offset at which a line of the given slope through (offset, charge) is zero."""
+    values = (offset, charge, slope)
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError("offset, charge or slope is not finite")
+    if slope == 0:
+        raise MeasureError("a zero slope has no zero")
+    return offset - charge / slope
 
 
 def worst_offset(offsets):

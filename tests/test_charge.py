@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.charge import charge_zero, parse_points, worst_offset
+from measure.charge import charge_zero, parse_points, worst_offset, zero_at
 
 
 def test_zero_of_known_line():
@@ -52,12 +52,22 @@ def test_worst_offset_rejects_empty():
         worst_offset([])
 
 
+def test_zero_at_known_point():
+    # 1 fC too much up at 5 ps with a 25 uA pump: zero 40 ps earlier
+    assert zero_at(5e-12, 1e-15, 25e-6) == pytest.approx(-35e-12)
+    assert zero_at(5e-12, -1e-15, 25e-6) == pytest.approx(45e-12)
+    with pytest.raises(MeasureError):
+        zero_at(0.0, 1e-15, 0.0)
+
+
 def test_parse_points():
-    text = "noise\npoint -0.2 2e-11 1.5E-15 1.6E-15 2.08E-11 3.1E-10 1\npoint 0 0 1e-15 1e-15 0 3e-10 0\n"
+    text = ("noise\npoint -0.2 1e-12 1.5E-15 4.1e-11 2.5E-15 3.1E-10 7e-10 1\n"
+            "point 0 0 1e-15 4e-11 2e-15 3e-10 7e-10 0\n")
     points = parse_points(text)
     assert len(points) == 2
     assert points[0]["span"] == -0.2
     assert points[0]["charge"] == pytest.approx(1.5e-15)
+    assert points[0]["charge_last"] == pytest.approx(2.5e-15)
     assert points[1]["phase_ok"] == 0
 
 
@@ -65,8 +75,8 @@ def test_parse_points():
     "",
     "no points here\n",
     "point -0.2 2e-11 1.5E-15\n",
-    "point -0.2 2e-11 1.5E-15 1.6E-15 2.08E-11 3.1E-10 yes\n",
-    "point -0.2 2e-11 nan 1.6E-15 2.08E-11 3.1E-10 1\n",
+    "point -0.2 2e-11 1.5E-15 4e-11 1.6E-15 3.1E-10 7e-10 yes\n",
+    "point -0.2 2e-11 nan 4e-11 1.6E-15 3.1E-10 7e-10 1\n",
 ])
 def test_parse_rejects_garbled(text):
     with pytest.raises(MeasureError):
