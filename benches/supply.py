@@ -26,8 +26,8 @@ SEARCH_TIME = 4e-9
 SEARCH_SKIP = 1.5e-9
 STEP_START = 8e-9
 STEP_RISE = 10e-9
-STEP_STOP = 60e-9
-FIT_FROM = 28e-9
+STEP_STOP = 50e-9
+FIT_FROM = 24e-9
 EXTEND_STEP = 20e-9
 STEPS_PER_CYCLE = 50
 AVERAGE = 2e-9
@@ -42,7 +42,7 @@ RING = """* Supply step ring run
 .include {header}
 .include {netlist}
 .include {root}/circuits/smira.spice
-.param vctrl_start={vctrl}
+.param vctrl_start={vctrl} vdd_bench={vdd_level} vdd_cmos_bench={vdd_cmos_level}
 
 * supplies, one of them stepped
 Vvdd vdd 0 {vdd_source}
@@ -163,14 +163,15 @@ def ring_deck(args, supplies, band, vctrl, runs, stepped=None):
     sources = {}
     for name, level in supplies.items():
         if name == stepped:
-            target = level + np.sign(NOMINAL[name] - level + 1e-9) * STEP_SHARE * NOMINAL[name]
+            target = stepped_level(supplies, name)
             sources[name] = (f"pwl(0 {level:.4f} {STEP_START * 1e9:g}n {level:.4f} "
                              f"{(STEP_START + STEP_RISE) * 1e9:g}n {target:.4f})")
         else:
-            sources[name] = f"{level:.4f}"
+            sources[name] = f"{{{name}_bench}}"
     band_sources = "\n".join(f"Vb{bit} b{bit} 0 {{{band >> bit & 1}*vdd_cmos}}" for bit in range(5))
     nodeset = " ".join(f"v(o{k}{side})={{vdd-0.12}}" for k in range(4) for side in "pn")
     return RING.format(header=args.header, netlist=args.netlist, root=ROOT, vctrl=f"{vctrl:.5f}",
+                       vdd_level=f"{supplies['vdd']:.4f}", vdd_cmos_level=f"{supplies['vdd_cmos']:.4f}",
                        vdd_source=sources["vdd"], vdd_cmos_source=sources["vdd_cmos"],
                        band_sources=band_sources, nodeset=nodeset, runs=runs)
 
@@ -185,27 +186,35 @@ def ring_frequency(raw_path, skip):
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
-def static_points(args, supplies, band, offsets, name):
-    """Ring frequency at vmid plus each offset, all in one ngspice run."""
-    vmid = supplies["vdd_cmos"] / 2
+def static_points(args, supplies, band, settings, name):
+    """Ring frequency at each (vctrl, vdd, vdd_cmos) setting, all in one ngspice run."""
+    step = 1 / (args.ndiv * REFERENCE * STEPS_PER_CYCLE)
     runs = []
-    for index, offset in enumerate(offsets):
-        runs += [f"alterparam vctrl_start={vmid + offset:.5f}", "reset",
-                 f"tran 2p {SEARCH_TIME * 1e9:g}n 0 5p", f"write {name}_{index}.raw v(o0p) v(o0n)"]
-    _, cpu = ngspice(Path(args.dir), name, ring_deck(args, supplies, band, vmid, "\n".join(runs)))
+    for index, (vctrl, vdd, vdd_cmos) in enumerate(settings):
+        runs += [f"alterparam vctrl_start={vctrl:.5f}", f"alterparam vdd_bench={vdd:.4f}",
+                 f"alterparam vdd_cmos_bench={vdd_cmos:.4f}", "reset",
+                 f"tran 2p {SEARCH_TIME * 1e9:g}n 0 {step * 1e12:.3f}p", f"write {name}_{index}.raw v(o0p) v(o0n)"]
+    _, cpu = ngspice(Path(args.dir), name, ring_deck(args, supplies, band, settings[0][0], "\n".join(runs)))
     return [ring_frequency(Path(args.dir) / f"{name}_{index}.raw", SEARCH_SKIP)
-            for index in range(len(offsets))], cpu
+            for index in range(len(settings))], cpu
+
+
+def stepped_level(supplies, name):
+    """Level a supply steps to: 5% of nominal, towards nominal."""
+    level = supplies[name]
+    return level + np.sign(NOMINAL[name] - level + 1e-9) * STEP_SHARE * NOMINAL[name]
 
 
 def choose_band(args, supplies):
     """Binary search for the band whose frequency at vmid lies nearest N x 100 MHz."""
     target = args.ndiv * REFERENCE
+    centre = (supplies["vdd_cmos"] / 2, supplies["vdd"], supplies["vdd_cmos"])
     low, high = 0, BANDS - 1
     cpu = 0.0
     measured = {}
     while low < high:
         band = (low + high) // 2
-        (frequency,), used = static_points(args, supplies, band, [0.0], f"search_b{band:02d}")
+        (frequency,), used = static_points(args, supplies, band, [centre], f"search_b{band:02d}")
         cpu += used
         measured[band] = frequency
         print(f"supply: band {band:2d} runs at {frequency / 1e9:.4f} GHz", flush=True)
@@ -215,7 +224,7 @@ def choose_band(args, supplies):
         else:
             high = band
     if low not in measured:
-        (measured[low],), used = static_points(args, supplies, low, [0.0], f"search_b{low:02d}")
+        (measured[low],), used = static_points(args, supplies, low, [centre], f"search_b{low:02d}")
         cpu += used
     best = min(measured, key=lambda band: abs(measured[band] - target))
     return best, cpu
@@ -280,13 +289,19 @@ def step_run(args, supplies, band, vctrl, stepped):
         raise MeasureError(f"{name}: no ring cycles before the step")
     shift = frequency - np.mean(before)
 
-    # Extend the slow part past the run with a fitted settling curve
+    # Settle the ring at both supply levels, then join the run to that shift
+    statics, used = static_points(args, supplies, band, [
+        (vctrl, supplies["vdd"], supplies["vdd_cmos"]),
+        (vctrl, *[stepped_level(supplies, key) if key == stepped else supplies[key]
+                  for key in ("vdd", "vdd_cmos")])], f"settled_{stepped}")
+    cpu += used
     late = times >= FIT_FROM
-    final, amount, tau = fit_settling(times[late], shift[late])
+    final, amount, tau = fit_settling(times[late], shift[late], final=statics[1] - statics[0])
     extra = times[-1] + EXTEND_STEP * np.arange(1, int(MODEL_AFTER / EXTEND_STEP) + 1)
     extended = final + amount * np.exp(-(extra - times[late][0]) / tau)
-    print(f"supply: {stepped} step: the ring's shift settles towards {final / 1e6:+.3f} MHz with "
-          f"{tau * 1e9:.0f} ns, fitted from {FIT_FROM * 1e9:.0f} ns to the end of the run", flush=True)
+    print(f"supply: {stepped} step: the ring settles {final / 1e6:+.3f} MHz away (two settled runs), "
+          f"reached with {tau * 1e9:.0f} ns fitted from {FIT_FROM * 1e9:.0f} ns to the end of the run",
+          flush=True)
     vctrl_wave = np.asarray(waves["vctrl"]) - np.asarray(waves["vmid"])
     settled = vctrl_wave[waves.time < STEP_START][-1]
     vctrl_shift = float(np.max(np.abs(vctrl_wave[waves.time >= STEP_START] - settled)))
@@ -340,10 +355,11 @@ def main():
         # Find the band and gain that serve N
         band, cpu = choose_band(args, supplies)
         total += cpu
-        (low, high), cpu = static_points(args, supplies, band, [-0.05, 0.05], "gain")
+        vmid = vdd_cmos / 2
+        (low, high), cpu = static_points(args, supplies, band, [(vmid - 0.05, vdd, vdd_cmos),
+                                                                (vmid + 0.05, vdd, vdd_cmos)], "gain")
         total += cpu
         kvco = (high - low) / 0.1
-        vmid = vdd_cmos / 2
         centre = (low + high) / 2
         vctrl = vmid + (args.ndiv * REFERENCE - centre) / kvco
         code, icp = trim_code(LOOP_GAIN * args.ndiv / kvco)

@@ -92,3 +92,12 @@ def test_fit_settling_of_falling_curve():
 def test_fit_settling_rejects_few_points():
     with pytest.raises(MeasureError):
         fit_settling([0, 1e-9, 2e-9], [0, 1, 2])
+
+
+def test_fit_settling_holds_a_known_final_value():
+    times = np.linspace(20e-9, 60e-9, 41)
+    values = 15.6e6 - 8e6 * np.exp(-(times - times[0]) / 170e-9)
+    final, amount, tau = fit_settling(times, values, final=15.6e6)
+    assert final == 15.6e6
+    assert amount == pytest.approx(-8e6, rel=0.01)
+    assert tau == pytest.approx(170e-9, rel=0.02)
