@@ -47,7 +47,7 @@ foreach off 0 20e-12 -20e-12 0.5e-9 -0.5e-9 0.9e-9 -0.9e-9
   let up_ps = up_avg/v(vdd_cmos)[0]*20000/2
   let dn_ps = dn_avg/v(vdd_cmos)[0]*20000/2
   let net_ps = up_ps - dn_ps
-  let ok = ok_min > 0.5*v(vdd_cmos)[0]
+  let ok = ok_min gt 0.5*v(vdd_cmos)[0]
 
   * Measure skew of the complementary pairs at mid swing
   meas tran t_up when v(up)=0.6 rise=3

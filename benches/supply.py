@@ -14,8 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError, crossings, read_raw  # noqa: E402
-from measure.supply import (disturbance_table, fit_settling, loss_of_lock,  # noqa: E402
-                            trim_code, window_average)
+from measure.supply import disturbance_table, loss_of_lock, trim_code, window_average  # noqa: E402
 from model.run_model import edge_errors  # noqa: E402
 
 REFERENCE = 100e6
@@ -27,7 +26,7 @@ SEARCH_SKIP = 1.5e-9
 STEP_START = 8e-9
 STEP_RISE = 10e-9
 STEP_STOP = 50e-9
-FIT_FROM = 24e-9
+HOLD_AVERAGE = 6e-9
 EXTEND_STEP = 20e-9
 STEPS_PER_CYCLE = 50
 AVERAGE = 2e-9
@@ -289,19 +288,10 @@ def step_run(args, supplies, band, vctrl, stepped):
         raise MeasureError(f"{name}: no ring cycles before the step")
     shift = frequency - np.mean(before)
 
-    # Settle the ring at both supply levels, then join the run to that shift
-    statics, used = static_points(args, supplies, band, [
-        (vctrl, supplies["vdd"], supplies["vdd_cmos"]),
-        (vctrl, *[stepped_level(supplies, key) if key == stepped else supplies[key]
-                  for key in ("vdd", "vdd_cmos")])], f"settled_{stepped}")
-    cpu += used
-    late = times >= FIT_FROM
-    final, amount, tau = fit_settling(times[late], shift[late], final=statics[1] - statics[0])
+    # Hold the shift at its value over the end of the run
+    held = float(np.mean(shift[times >= times[-1] - HOLD_AVERAGE]))
     extra = times[-1] + EXTEND_STEP * np.arange(1, int(MODEL_AFTER / EXTEND_STEP) + 1)
-    extended = final + amount * np.exp(-(extra - times[late][0]) / tau)
-    print(f"supply: {stepped} step: the ring settles {final / 1e6:+.3f} MHz away (two settled runs), "
-          f"reached with {tau * 1e9:.0f} ns fitted from {FIT_FROM * 1e9:.0f} ns to the end of the run",
-          flush=True)
+    extended = np.full(len(extra), held)
     vctrl_wave = np.asarray(waves["vctrl"]) - np.asarray(waves["vmid"])
     settled = vctrl_wave[waves.time < STEP_START][-1]
     vctrl_shift = float(np.max(np.abs(vctrl_wave[waves.time >= STEP_START] - settled)))

@@ -79,39 +79,3 @@ def trim_code(current):
     code = int(np.argmin(np.abs(np.log(currents / current))))
     return code, float(currents[code])
 
-
-def fit_settling(times, values, taus=None, final=None):
-    """Fit values = final + amount * exp(-(t - t[0]) / tau) by least squares.
-
-    tau is searched on a logarithmic grid (by default 2 ns to 2 us) with the
-    final value and amount solved linearly at each tau. A final value that
-    is known, for example from a run already settled, is held and only the
-    amount is solved. Returns (final, amount, tau). Fewer than four samples,
-    or samples that are not finite or not in time order, are an error.
-    """
-    times = np.asarray(times, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if times.ndim != 1 or times.shape != values.shape or len(times) < 4:
-        raise MeasureError("at least four samples of one length are needed for a fit")
-    if not (np.isfinite(times).all() and np.isfinite(values).all()):
-        raise MeasureError("samples hold NaN or infinite values")
-    if np.any(np.diff(times) <= 0):
-        raise MeasureError("sample times must increase")
-    if taus is None:
-        taus = np.geomspace(2e-9, 2e-6, 400)
-    if final is not None and not np.isfinite(final):
-        raise MeasureError("the final value is not finite")
-    best = None
-    for tau in taus:
-        decay = np.exp(-(times - times[0]) / tau)
-        if final is None:
-            basis = np.column_stack([np.ones_like(times), decay])
-            solution, _, _, _ = np.linalg.lstsq(basis, values, rcond=None)
-            level, amount = float(solution[0]), float(solution[1])
-        else:
-            level = float(final)
-            amount = float(np.dot(decay, values - level) / np.dot(decay, decay))
-        residual = float(np.sum((level + amount * decay - values) ** 2))
-        if best is None or residual < best[0]:
-            best = (residual, level, amount, float(tau))
-    return best[1], best[2], best[3]

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.supply import disturbance_table, fit_settling, loss_of_lock, trim_code, window_average
+from measure.supply import disturbance_table, loss_of_lock, trim_code, window_average
 
 
 def test_window_average_of_known_step():
@@ -70,34 +70,3 @@ def test_trim_code_picks_nearest():
     with pytest.raises(MeasureError):
         trim_code(-1e-6)
 
-
-def test_fit_settling_recovers_known_curve():
-    times = np.linspace(20e-9, 60e-9, 41)
-    values = 3.2e6 - 1.1e6 * np.exp(-(times - times[0]) / 45e-9)
-    final, amount, tau = fit_settling(times, values)
-    print(f"final {final / 1e6:.4f} MHz, amount {amount / 1e6:.4f} MHz, tau {tau * 1e9:.2f} ns")
-    assert final == pytest.approx(3.2e6, rel=0.01)
-    assert amount == pytest.approx(-1.1e6, rel=0.02)
-    assert tau == pytest.approx(45e-9, rel=0.02)
-
-
-def test_fit_settling_of_falling_curve():
-    times = np.linspace(0, 40e-9, 41)
-    values = -0.5 + 0.3 * np.exp(-times / 10e-9)
-    final, _, tau = fit_settling(times, values)
-    assert final == pytest.approx(-0.5, abs=1e-3)
-    assert tau == pytest.approx(10e-9, rel=0.02)
-
-
-def test_fit_settling_rejects_few_points():
-    with pytest.raises(MeasureError):
-        fit_settling([0, 1e-9, 2e-9], [0, 1, 2])
-
-
-def test_fit_settling_holds_a_known_final_value():
-    times = np.linspace(20e-9, 60e-9, 41)
-    values = 15.6e6 - 8e6 * np.exp(-(times - times[0]) / 170e-9)
-    final, amount, tau = fit_settling(times, values, final=15.6e6)
-    assert final == 15.6e6
-    assert amount == pytest.approx(-8e6, rel=0.01)
-    assert tau == pytest.approx(170e-9, rel=0.02)
