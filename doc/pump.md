@@ -30,7 +30,7 @@ Note that the held shift leaves out whatever moves the ring more slowly than the
 
 ## Results
 
-Schematic runs of this version, `signoff sim` at each corner. Offsets are fb minus ref at the detector inputs.
+Schematic runs of this version, `signoff sim` at each corner (the supply bench at N = 22). Offsets are fb minus ref at the detector inputs.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -41,6 +41,11 @@ Schematic runs of this version, `signoff sim` at each corner. Offsets are fb min
 | Lock window | 710 ps | 1021 ps | 522 ps |
 | phase_ok at zero offset | 1 | 1 | 1 |
 | CPU of the pump bench | 240 s | 232 s | 249 s |
+| Peak phase error after a 5% vdd step (model with the measured ring shift) | 126 ps | 422 ps | 345 ps |
+| Peak phase error after a 5% vdd_cmos step | 118 ps | 17 ps | 22 ps |
+| Largest ring shift after the vdd step, on transistors | -0.13% | +0.43% | +0.49% |
+| lol after either step | 0 | 0 | 0 |
+| CPU of the supply bench | 370 s | 361 s | 464 s |
 
 The pump gain near lock is the charge per picosecond of extra pulse width. At code 0 it is a third below the static current, because the current of a newly switched side builds up while its cascode source recharges.
 
