@@ -60,6 +60,17 @@ The pump bench was run by hand at the crossings of `benches/crossings.toml` (`si
 | slow_fast_passives | 31.3 ps (code 0, vmid - 0.2 V) | 21.3 uA | 533 ps | 1021 ps |
 | fast_slow_passives | no zero near lock at code 0 | 0.1 uA | 277 ps | 522 ps |
 
+The block testbenches ran at the same crossings (`signoff sim benches/crossings.toml cp` and `pfd`). The pfd bench holds vctrl at vmid at code 8.
+
+| Crossing | Pump force step settling to 5 mV | Leakage into vctrl at vmid, idle | Pulse width at zero offset | phase_ok at 0.5 and 0.9 ns |
+|---|---|---|---|---|
+| slow_cold | 311 ns | 0.001 nA | 535 ps | 1 and 0 |
+| fast_hot | 146 ns | 41.7 nA | 366 ps | 1 and 0 |
+| slow_fast_passives | 192 ns | 9.7 nA | 551 ps | 1 and 0 |
+| fast_slow_passives | 193 ns | 0.015 nA | 286 ps | 0 and 0 |
+
+At slow_cold the forced levels settle in 311 ns, close to the 320 ns that the sequencer allows before a gain count. At fast_hot the idle leakage into vctrl adds 0.42 fC a cycle, which alone moves the offset by about 20 ps at code 0.
+
 At fast_slow_passives the net charge at code 0 is the same with fb on time and 40 ps late, in the bench and in a 12-cycle run, so the pump has a dead zone there. A 60 ps delay cell in the reset path did not remove it (gain -4 uA in the same bench). Code 15 gives 104 uA and an offset within 8 ps at that crossing.
 
 ## Known limits
