@@ -47,6 +47,8 @@ Schematic runs of this version, `signoff sim` at each corner (the supply bench a
 | lol after either step | 0 | 0 | 0 |
 | CPU of the supply bench | 370 s | 361 s | 464 s |
 
+The filtered vmid was compared with the plain divider (6 kohm and 10 pF) in the same bench at tt. With the divider, vctrl - vmid moved 13.8 mV within 42 ns of the vdd_cmos step and was still heading for 30 mV. In the model, a 30 mV step at 417 MHz/V (12.5 MHz, with the divider's 60 ns) gives a peak phase error of 474 ps, against 118 ps with the filtered vmid, where vctrl - vmid moves 0.67 mV.
+
 The pump gain near lock is the charge per picosecond of extra pulse width. At code 0 it is a third below the static current, because the current of a newly switched side builds up while its cascode source recharges.
 
 ## Crossings
@@ -74,5 +76,7 @@ At slow_cold the forced levels settle in 311 ns, close to the 320 ns that the se
 At fast_slow_passives the net charge at code 0 is the same with fb on time and 40 ps late, in the bench and in a 12-cycle run, so the pump has a dead zone there. A 60 ps delay cell in the reset path did not remove it (gain -4 uA in the same bench). Code 15 gives 104 uA and an offset within 8 ps at that crossing.
 
 ## Known limits
+
+The supply step row is missed at slow and fast through the vdd step, because the ring with its bias moves 0.43 to 0.49% within 40 ns of a 5% step on vdd. That sensitivity lies in the ring and bias blocks, and the row stands in `signoff/pending`.
 
 The offset row is met at tt and fast and missed at slow and at three crossings. The charge that misses it depends on vctrl, temperature and trim code. The cascode source of each side sags through the cycle while its switch is off, and the next pulse recharges it from the triode source, whose current rises with the dip. The recharge also slows the turn-on, which is why the pump's gain near lock is below its static current at code 0 and vanishes at fast_slow_passives. The 7% narrow down copy centres the net charge at tt only. Steering at the cascode drains into a dump node held at vctrl by a buffer, with the cascodes always on, would remove the sag. It is not built, and the row stands in `signoff/pending`.
