@@ -14,6 +14,8 @@ phase_ok is low in any reference cycle in which one input edge arrives more than
 
 `benches/pump.py` (bench `pump`, row `offset`) drives refbuf, pfd and cp on transistors from two 50 ohm sources, with the bias block and the top level's wire loads. vctrl is held by a source that meters the charge. The bench runs five reference cycles at zero offset to reach a steady state, then two more with fb 40 ps late at vmid to take the pump's gain. The static offset is the fb-minus-ref delay at the detector inputs at which the net charge per cycle is zero, for trim codes 0 and 15 and vctrl at vmid and vmid plus or minus 0.2 V. `offset_abs_ps` is the largest magnitude. A pump whose net charge falls as fb lags has no stable lock point, and the bench then prints half a period.
 
+The planted fault `tests/faults/pump_swapped.patch` swaps up and dn at the pump's ports. In a patched copy the bench printed 5000 ps at tt, where the clean design gives 13.4 ps.
+
 Run it with:
 
 ```
