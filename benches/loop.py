@@ -2,7 +2,9 @@
 """Closed-loop bench"""
 
 import argparse
+import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -12,48 +14,420 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
 
-from measure import MeasureError, crossings, cycle_counts, phase_error, read_raw  # noqa: E402
-import tuning  # noqa: E402
-from model.run_model import edge_errors  # noqa: E402
-
-# Preset band and pump trim for each corner and N until the calibration logic
-# exists. The band is the one whose middle lies nearest N x 100 MHz in the
-# tuning bench's table at that corner, and the trim is the code nearest
-# I_cp = 886 uA MHz/V x N / K_vco, the loop gain the filter was designed for.
-PRESETS = {
-    "tt": {20: (20, 6), 21: (18, 7), 22: (16, 7), 23: (14, 7), 24: (12, 7)},
-    "slow": {20: (10, 9), 21: (8, 9), 22: (4, 9), 23: (2, 10), 24: (0, 10)},
-    "fast": {20: (28, 4), 21: (26, 4), 22: (26, 5), 23: (24, 5), 24: (22, 5)},
-}
+from measure import MeasureError, crossings, cycle_counts, frequency, phase_error, read_raw  # noqa: E402
+from model.run_model import edge_errors, write_deck  # noqa: E402
 
 REFERENCE = 100e6
-RELEASE = 20e-9
-INITIAL_ERROR = 0.75e-9
-SETTLE_TIME = 1.6e-6
-FULL_SETTLE_TIME = 1.6e-6
-WINDOW = 10
-STEPS_PER_CYCLE = 50
-START_OFFSET = 150e-12
-OSDI = ROOT / "build" / "model" / "vco.osdi"
+BANDS = 32
+TRIMS = 16
+PUMP_UNIT = 25e-6
+PUMP_STEP = 1.097
+LOOP_GAIN = 886.0
+FIT_OFFSET = 0.1
+RING_STOP = 4e-9
+RING_SKIP = 1.5e-9
 
-SUPPLIES = """* supplies
-Vvdd vdd 0 {vdd}
+RAMP = 20e-9
+BIAS_KICK = (20e-9, 24e-9)
+RING_KICK = 26e-9
+PRECHARGE_END = 30e-9
+RELEASE = 34e-9
+
+SETTLE_EDGE = 5e-9
+SETTLE_ERROR = 0.75e-9
+SETTLE_TIME = 1.4e-6
+STEP = 0.5e-9
+MIN_ERROR = 0.5e-9
+WINDOW = 10
+MAX_CYCLES = 20
+STEPS_PER_CYCLE = 50
+MODEL_START = 2.5e-9
+
+OSDI = ROOT / "build" / "model" / "vco.osdi"
+BIAS_NODES = ("base", "sense", "gate", "gate_out")
+PRESCALER_NODES = ("m1", "m1b", "m2", "m2b", "m3", "m3b", "q1", "q1b", "q2", "q2b", "q3", "q3b")
+CPU = {"ring": 0.0, "blocks": 0.0, "settling": 0.0, "transistors": 0.0, "model": 0.0}
+
+
+class SimulationError(Exception):
+    pass
+
+
+def ngspice(folder, name, text, account):
+    """Run one deck in the bench folder and return its output."""
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    for old in folder.glob(f"{name}*.raw"):
+        old.unlink()
+    before = os.times()
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    after = os.times()
+    output = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(output)
+    CPU[account] += after.children_user + after.children_system - before.children_user - before.children_system
+    trouble = re.search(r"(?m)^\s*Error\b.*|.*simulation\(s\) aborted.*|.*[Tt]imestep too small.*|"
+                        r".*no simulations run.*", output)
+    if done.returncode != 0 or trouble:
+        reason = trouble.group(0).strip() if trouble else f"exit {done.returncode}"
+        raise SimulationError(f"ngspice failed on {name} ({reason}); see {folder / name}.log")
+    return output
+
+
+def printed(output, names):
+    """Values that a deck printed as 'name = value'."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", output)
+        if len(found) != 1:
+            raise MeasureError(f"the deck printed {name} {len(found)} times, expected once")
+        values[name] = float(found[0])
+    return values
+
+
+def code_sources(ndiv, band, trim, precharge_end=0.0):
+    """Bench sources for the logic's outputs: band, trim, pump and divider controls."""
+    levels = {f"b{bit}": band >> bit & 1 for bit in range(5)}
+    levels |= {f"trim{bit}": trim >> bit & 1 for bit in range(4)}
+    levels |= {f"s{bit}": (ndiv - 20) >> bit & 1 for bit in range(3)}
+    levels |= {"en": 1, "force_en": 0, "force_sel0": 0, "force_sel1": 0, "cal": 0, "gate": 0}
+    lines = [f"V{name} {name} 0 {'{vdd_cmos}' if level else '0'}" for name, level in levels.items()]
+    if precharge_end > 0:
+        lines.append(f"Vprecharge precharge 0 pwl(0 {{vdd_cmos}} {seconds(precharge_end)} {{vdd_cmos}} "
+                     f"{seconds(precharge_end + 0.2e-9)} 0)")
+    else:
+        lines.append("Vprecharge precharge 0 0")
+    return "\n".join(lines)
+
+
+def seconds(value):
+    return f"{value * 1e9:.4f}n"
+
+
+def plates(netlist, subckt, pin):
+    """Inner plate nodes of the cap_cmim instances in a subcircuit whose first pin is on pin."""
+    body = re.search(rf"(?ims)^\s*\.subckt\s+{subckt}\s.*?^\s*\.ends", netlist)
+    if not body:
+        raise MeasureError(f"the netlist holds no subcircuit {subckt}")
+    found = []
+    for line in body.group(0).splitlines():
+        fields = line.split()
+        if len(fields) >= 4 and fields[0][0] in "xX" and fields[3].lower() == "cap_cmim" and fields[1] == pin:
+            found.append(f"{fields[0].lower()}.1")
+    return found
+
+
+def initial_lines(netlist, entries, zeros, nodes=None):
+    """.ic lines for the nodes in entries, their capacitor plates, and the nodes held at zero.
+
+    The kit's cap_cmim puts 55 mohm in series with its plate, so the plate needs
+    the same initial value as its net or it empties the net at the first step.
+    """
+    state = dict(nodes or {})
+    for node, value, places in entries:
+        state[node] = value
+        for instance, subckt, pin in places:
+            for plate in plates(netlist, subckt, pin):
+                state[f"{instance}.{plate}"] = value
+    state |= {node: 0.0 for node in zeros}
+    items = [f"v({node})={value:.6g}" for node, value in state.items()]
+    return "\n".join(".ic " + " ".join(items[start:start + 6]) for start in range(0, len(items), 6))
+
+
+def start_zeros(prefix, prescaler):
+    """Nodes of bias and prescaler that start at zero.
+
+    Under uic the .nodeset lines inside these cells act as initial values, at
+    full-supply levels while vdd is still at zero, and the first time point
+    fails with NaN in the HBTs.
+    """
+    nodes = [f"{prefix}xbias.{net}" for net in BIAS_NODES]
+    if prescaler:
+        nodes += [f"{prefix}xprescaler.{net}" for net in PRESCALER_NODES]
+    return nodes
+
+
+SUPPLY_START = """* supplies
+* vdd_cmos is on from the start, because vmid's divider would lag a ramp by tens of
+* mV for about 100 ns and move the ring through vtoi.
+Vvdd vdd 0 pwl(0 0 %(ramp)s {vdd})
 Vvdd_cmos vdd_cmos 0 {vdd_cmos}
 
+* Start the bias core once vdd is most of the way up. Its own trickle start-up
+* takes about 0.5 us from zero.
+Ikick_bias 0 %(sense)s pwl(0 0 %(kick_on)s 0 %(kick_rise)s 100u %(kick_off)s 100u %(kick_fall)s 0)
+"""
+
+
+def supply_start(sense):
+    on, off = BIAS_KICK
+    return SUPPLY_START % dict(ramp=seconds(RAMP), sense=sense, kick_on=seconds(on), kick_rise=seconds(on + 0.1e-9),
+                               kick_off=seconds(off), kick_fall=seconds(off + 0.1e-9))
+
+
+# Ring with its vtoi, bias and four loaded buffers, as in the top level
+RING = """* Smira ring in one band
+.include %(header)s
+.include %(netlist)s
+.include %(root)s/circuits/smira.spice
+.param level=%(vmid)g
+
+Vvdd vdd 0 {vdd}
+Vvdd_cmos vdd_cmos 0 {vdd_cmos}
+Vvmid vmid 0 {vdd_cmos/2}
+Vvctrl vctrl 0 {level}
+Vprecharge precharge 0 0
+%(bits)s
+
+xbias iref_ring iref_buf iref_pre iref_cp iref_vtoi vdd 0 bias
+Rpre iref_pre 0 5k
+Rcp iref_cp 0 10k
+xvtoi vctrl vmid iref_vtoi fine_main fine_latch vdd_cmos 0 vtoi
+xring o0p o0n o1p o1n o2p o2n o3p o3n fine_main fine_latch b0 b1 b2 b3 b4 precharge iref_ring vdd 0 ring
+
+* buffers, phases into 30 fF and 10 fF of wire
+xbuf0 o0p o0n p0 p180 iref_buf vdd 0 cmlbuf
+xbuf1 o1p o1n pre_p pre_n iref_buf vdd 0 cmlbuf
+xbuf2 o2p o2n p90 p270 iref_buf vdd 0 cmlbuf
+xbuf3 o3p o3n dummy_p dummy_n iref_buf vdd 0 cmlbuf
+Cp0 p0 0 40f
+Cp90 p90 0 40f
+Cp180 p180 0 40f
+Cp270 p270 0 40f
+xload1 pre_p pre_n vdd 0 smira_dummy
+xload3 dummy_p dummy_n vdd 0 smira_dummy
+Cpre_p pre_p 0 8f
+Cpre_n pre_n 0 8f
+Cdummy_p dummy_p 0 8f
+Cdummy_n dummy_n 0 8f
+
+* Guess the balanced point and kick one node pair to start
+.nodeset %(nodeset)s
+Ikick o0n 0 pwl(0 0 10p 0.5m 100p 0.5m 110p 0)
+.options method=trap
+.control
+%(runs)s
+.endc
+.end
+"""
+RING_SAVE = "v(o0p) v(o0n) v(xring.vb) v(xring.vm)"
+
+
+def ring_run(options, band, levels):
+    """Ring frequency in one band at each vctrl level, and the filtered bias it settles to."""
+    bits = "\n".join(f"Vb{bit} b{bit} 0 {'{vdd_cmos}' if band >> bit & 1 else '0'}" for bit in range(5))
+    nodeset = " ".join(f"v(o{stage}{side})={{vdd-0.12}}" for stage in range(4) for side in "pn")
+    name = f"ring_b{band:02d}"
+    runs = []
+    for index, level in enumerate(levels):
+        runs += [f"alterparam level={level:.6g}", "reset", f"tran 2p {RING_STOP:g} 0 5p",
+                 f"write {name}_{index}.raw {RING_SAVE}"]
+    ngspice(options.folder, name, RING % dict(
+        header=options.header, netlist=options.netlist, root=ROOT, vmid=options.vdd_cmos / 2, bits=bits,
+        nodeset=nodeset, runs="\n".join(runs)), "ring")
+    frequencies = []
+    for index in range(len(levels)):
+        wave = read_raw(options.folder / f"{name}_{index}.raw")
+        frequencies.append(frequency(wave.time, wave["v(o0p)"] - wave["v(o0n)"], 0.0, skip=RING_SKIP))
+    bias = {"vb": float(wave["v(xring.vb)"][0]), "vm": float(wave["v(xring.vm)"][0])}
+    return np.array(frequencies), bias
+
+
+def choose_band(options):
+    """Band whose frequency at vmid lies nearest N x 100 MHz, and that frequency."""
+    target = options.ndiv * REFERENCE
+    vmid = options.vdd_cmos / 2
+    measured = {}
+
+    def at_vmid(band):
+        if band not in measured:
+            measured[band] = ring_run(options, band, [vmid])[0][0]
+            print(f"lock: ring run, band {band:2d} at vmid: {measured[band] / 1e9:.4f} GHz", flush=True)
+        return measured[band]
+
+    # Higher codes run slower. Narrow the bracket by interpolating the period in the code.
+    low, high = 0, BANDS - 1
+    if at_vmid(low) <= target:
+        return low, measured[low]
+    if at_vmid(high) >= target:
+        return high, measured[high]
+    while high - low > 1:
+        share = (1 / target - 1 / measured[low]) / (1 / measured[high] - 1 / measured[low])
+        guess = min(max(round(low + share * (high - low)), low + 1), high - 1)
+        if at_vmid(guess) > target:
+            low = guess
+        else:
+            high = guess
+    band = min((low, high), key=lambda code: abs(measured[code] - target))
+    return band, measured[band]
+
+
+def fit_ring(options, band, at_vmid):
+    """f0 at vmid and K_vco of one band, from its frequency at vmid and two more vctrl levels."""
+    vmid = options.vdd_cmos / 2
+    (below, above), bias = ring_run(options, band, [vmid - FIT_OFFSET, vmid + FIT_OFFSET])
+    if not below < at_vmid < above:
+        raise MeasureError(f"band {band} does not rise with vctrl: {below / 1e9:.4f}, {at_vmid / 1e9:.4f} "
+                           f"and {above / 1e9:.4f} GHz")
+    kvco = (above - below) / (2 * FIT_OFFSET)
+    fit = SimpleNamespace(band=band, f0=at_vmid, kvco=kvco, vmid=vmid, **bias)
+    print(f"lock: ring run, band {band}: f0 {fit.f0 / 1e9:.4f} GHz at vmid {vmid:.3f} V, "
+          f"K_vco {kvco / 1e6:.0f} MHz/V, vb {fit.vb:.4f} V", flush=True)
+    return fit
+
+
+def choose_trim(kvco, ndiv):
+    """Trim code whose pump current lies nearest the one that restores the design loop gain."""
+    wanted = LOOP_GAIN * ndiv / kvco
+    code = round(math.log(wanted / PUMP_UNIT) / math.log(PUMP_STEP))
+    return min(max(code, 0), TRIMS - 1), wanted
+
+
+# Pump current at one trim code, up and down held on in turn
+PUMP = """* Smira pump current
+.include %(header)s
+.include %(netlist)s
+.param up_on=1 dn_on=0
+
+Vvdd vdd 0 {vdd}
+Vvdd_cmos vdd_cmos 0 {vdd_cmos}
+%(codes)s
+Vup up 0 {up_on*vdd_cmos}
+Vupb upb 0 {(1-up_on)*vdd_cmos}
+Vdn dn 0 {dn_on*vdd_cmos}
+Vdnb dnb 0 {(1-dn_on)*vdd_cmos}
+Vout vctrl 0 %(vctrl)g
+Vc1 vc1 0 %(vctrl)g
+
+xbias iref_ring iref_buf iref_pre iref_cp iref_vtoi vdd 0 bias
+Rring iref_ring 0 5k
+Rbuf iref_buf 0 2.5k
+Rpre iref_pre 0 10k
+Rvtoi iref_vtoi 0 10k
+xcp up upb dn dnb trim0 trim1 trim2 trim3 en force_en force_sel0 force_sel1 vctrl vc1 vmid iref_cp vdd_cmos 0 cp
+
+.control
+op
+let pump_up = i(vout)
+let pump_vmid = v(vmid)
+print pump_up pump_vmid
+alterparam up_on=0
+alterparam dn_on=1
+reset
+op
+let pump_dn = -i(vout)
+print pump_dn
+.endc
+.end
+"""
+
+# Loop filter admittance at 1 MHz, from each side with the other held
+FILTER = """* Smira loop filter
+.include %(header)s
+.include %(netlist)s
+
+Vdrive_c2 a_vctrl 0 dc %(vctrl)g ac 1
+Vhold_c2 a_vc1 0 dc %(vctrl)g
+xlpf_a a_vctrl a_vc1 0 lpf
+Vhold_c1 b_vctrl 0 dc %(vctrl)g
+Vdrive_c1 b_vc1 0 dc %(vctrl)g ac 1
+xlpf_b b_vctrl b_vc1 0 lpf
+
+.control
+ac lin 1 1meg 1meg
+let filter_r1 = 1 / abs(real(i(vdrive_c2)))
+let filter_c2 = abs(imag(i(vdrive_c2))) / (2 * pi * 1e6)
+let filter_c1 = abs(imag(i(vdrive_c1))) / (2 * pi * 1e6)
+print filter_r1 filter_c1 filter_c2
+.endc
+.end
+"""
+
+
+# Reference path, detector, pump, filter and bias idle at the start vctrl, for the initial state
+IDLE = """* Smira detector and pump idle
+.include %(header)s
+.include %(netlist)s
+
+Vvdd vdd 0 {vdd}
+Vvdd_cmos vdd_cmos 0 {vdd_cmos}
+Vref ref_in 0 0
+Vfb fb 0 0
+Vhold vctrl 0 %(vctrl)g
+%(codes)s
+
+xrefbuf ref_in ref vdd_cmos 0 refbuf
+xpfd ref fb up upb dn dnb phase_ok vdd_cmos 0 pfd
+xcp up upb dn dnb trim0 trim1 trim2 trim3 en force_en force_sel0 force_sel1 vctrl vc1 vmid iref_cp vdd_cmos 0 cp
+xlpf vctrl vc1 0 lpf
+xbias iref_ring iref_buf iref_pre iref_cp iref_vtoi vdd 0 bias
+Rring iref_ring 0 5k
+Rbuf iref_buf 0 2.5k
+Rpre iref_pre 0 10k
+Rvtoi iref_vtoi 0 10k
+
+.control
+op
+write idle.raw
+.endc
+.end
+"""
+IDLE_SKIP = {"vdd", "vdd_cmos", "ref_in", "vctrl", "vc1", "iref_ring", "iref_buf", "iref_pre", "iref_vtoi"}
+
+
+def idle_state(options, trim, vctrl):
+    """Node voltages of the reference path, detector, pump and filter idle at vctrl, bias excepted."""
+    codes = code_sources(options.ndiv, 0, trim)
+    codes = "\n".join(line for line in codes.splitlines() if re.match(r"V(trim|en|force)", line))
+    ngspice(options.folder, "idle", IDLE % dict(
+        header=options.header, netlist=options.netlist, vctrl=vctrl, codes=codes), "blocks")
+    wave = read_raw(options.folder / "idle.raw", plot="operating point")
+    state = {}
+    for name in wave.names:
+        node = name.lower()
+        if node.startswith("v(") and node.endswith(")"):
+            node = node[2:-1]
+        if "#" in node or "(" in node or node in IDLE_SKIP or node.startswith("xbias."):
+            continue
+        if node.startswith("xlpf.") or re.fullmatch(r"(b|trim|s)\d|en|force_\w+|cal|gate|precharge", node):
+            continue
+        state[node] = float(np.real(wave[name][0]))
+    if "xcp.nref" not in state or "xpfd.rstb" not in state:
+        raise MeasureError("the idle operating point lacks the pump or detector nodes")
+    return state
+
+
+def measure_blocks(options, trim, vctrl):
+    """Pump current at the trim and the filter's R1, C1 and C2 at this corner."""
+    codes = code_sources(options.ndiv, 0, trim)
+    codes = "\n".join(line for line in codes.splitlines() if re.match(r"V(trim|en|force)", line))
+    output = ngspice(options.folder, "pump", PUMP % dict(
+        header=options.header, netlist=options.netlist, codes=codes, vctrl=vctrl), "blocks")
+    pump = printed(output, ["pump_up", "pump_dn", "pump_vmid"])
+    output = ngspice(options.folder, "filter", FILTER % dict(
+        header=options.header, netlist=options.netlist, vctrl=vctrl), "blocks")
+    filt = printed(output, ["filter_r1", "filter_c1", "filter_c2"])
+    if min(pump["pump_up"], pump["pump_dn"]) <= 0:
+        raise MeasureError(f"pump currents {pump['pump_up']:.3g} A up and {pump['pump_dn']:.3g} A down at trim {trim}")
+    blocks = SimpleNamespace(icp=(pump["pump_up"] + pump["pump_dn"]) / 2, vmid=pump["pump_vmid"],
+                             r1=filt["filter_r1"], c1=filt["filter_c1"], c2=filt["filter_c2"],
+                             idle=idle_state(options, trim, vctrl))
+    print(f"lock: pump run, trim {trim}: {pump['pump_up'] * 1e6:.2f} uA up, {pump['pump_dn'] * 1e6:.2f} uA down "
+          f"at vctrl {vctrl:.3f} V, vmid {blocks.vmid:.4f} V", flush=True)
+    print(f"lock: filter run: R1 {blocks.r1 / 1e3:.2f} kohm, C1 {blocks.c1 * 1e12:.2f} pF, "
+          f"C2 {blocks.c2 * 1e12:.3f} pF", flush=True)
+    return blocks
+
+
+# Detector, pump and filter on transistors around the behavioural ring and divider
+SETTLING = """* Smira settling run, behavioural ring and divider
+.include %(header)s
+.include %(netlist)s
+%(supplies)s
 * reference from a 50 ohm source with real edges
 Vref ref_source 0 pulse(0 {vdd_cmos} %(ref_delay)s 150p 150p 4.85n 10n)
 Rref ref_source ref_in 50
 Cpad ref_in 0 200f
-"""
-
-# Detector, pump and filter on transistors around the behavioural ring and
-# divider, fitted to the ring at this corner.
-SETTLING = """* Smira settling run, behavioural ring and divider
-.include %(header)s
-.include %(netlist)s
-""" + SUPPLIES + """
 %(codes)s
 
 xrefbuf ref_in ref vdd_cmos 0 refbuf
@@ -70,23 +444,61 @@ Cfb fb 0 15f
 .model ring_model smira_vco f0=%(f0)g kvco=%(kvco)g v0=%(v0)g ndiv=%(ndiv)d level=%(level)g phase0=%(phase0)g
 Nring vctrl ring_p ring_n fb phase ring_model
 
-.ic v(phase)=0 v(vctrl)=%(vctrl)g v(vc1)=%(vctrl)g
-.options method=trap chgtol=1e-18 noopiter
-.tran 10p %(stop)s 0 50p
+.ic v(phase)=0
+%(state)s
+.options method=trap
 .control
 pre_osdi %(osdi)s
-run
-write %(raw)s v(ref) v(fb) v(vctrl) v(up) v(dn)
+tran 10p %(stop)s 0 50p uic
+write settle.raw v(ref) v(fb) v(vctrl) v(vc1) v(up) v(dn)
 .endc
 .end
 """
+
+
+def settle(options, fit, trim):
+    """Settling run from the vctrl that gives N x 100 MHz, with the divider edge late."""
+    vctrl = fit.vmid + (options.ndiv * REFERENCE - fit.f0) / fit.kvco
+    phase0 = -2 * np.pi * REFERENCE * (SETTLE_EDGE + SETTLE_ERROR)
+    netlist = options.netlist.read_text()
+    entries = [("vctrl", vctrl, [("xlpf", "lpf", "vctrl")]), ("vc1", vctrl, [("xlpf", "lpf", "vc1")]),
+               ("vmid", options.vdd_cmos / 2, [("xcp", "cp", "vmid")])]
+    state = initial_lines(netlist, entries, start_zeros("", prescaler=False), options.blocks.idle)
+    ngspice(options.folder, "settle", SETTLING % dict(
+        header=options.header, netlist=options.netlist, supplies=supply_start("xbias.sense"),
+        ref_delay=seconds(SETTLE_EDGE), codes=code_sources(options.ndiv, fit.band, trim), f0=fit.f0,
+        kvco=fit.kvco, v0=fit.vmid, ndiv=options.ndiv, level=options.vdd_cmos, phase0=phase0, state=state,
+        stop=seconds(SETTLE_TIME), osdi=OSDI), "settling")
+    wave = read_raw(options.folder / "settle.raw")
+    if wave.time[-1] < 0.999 * SETTLE_TIME:
+        raise SimulationError(f"the settling run stopped at {wave.time[-1] * 1e9:.1f} ns")
+    ref, errors = edge_errors(wave, options.vdd_cmos / 2, 1 / REFERENCE)
+
+    # Count from the first reference edge after the supply ramp
+    first = int(np.searchsorted(ref, BIAS_KICK[1] + 5e-9))
+    if len(ref) - first < 2 * WINDOW:
+        raise MeasureError(f"the settling run paired only {len(ref) - first} edges after the ramp")
+    window = (wave.time >= ref[-WINDOW]) & (wave.time <= ref[-1])
+    settled = SimpleNamespace(
+        start_vctrl=vctrl, initial_error=float(errors[first]), phase_error=float(np.max(np.abs(errors[-WINDOW:]))),
+        vctrl=float(np.mean(wave["v(vctrl)"][window])), vc1=float(np.mean(wave["v(vc1)"][window])),
+        reference_delay=SETTLE_ERROR - float(errors[first]))
+    print(f"lock: settling run: {settled.initial_error * 1e12:.0f} ps at {ref[first] * 1e9:.1f} ns, "
+          f"{settled.phase_error * 1e12:.1f} ps at most over the last {WINDOW} cycles, vctrl {vctrl:.4f} V "
+          f"to {settled.vctrl:.4f} V, {CPU['settling']:.0f} s of CPU", flush=True)
+    return settled
+
 
 # The whole transistor deck
 TRANSISTORS = """* Smira closed loop on transistors
 .include %(header)s
 .include %(netlist)s
 .include %(root)s/circuits/smira.spice
-""" + SUPPLIES + """
+%(supplies)s
+* reference from a 50 ohm source with real edges, placed once the divider runs
+Vref ref_source 0 pulse(0 {vdd_cmos} 1u 150p 150p 4.85n 10n)
+Rref ref_source ref_in 50
+Cpad ref_in 0 200f
 %(codes)s
 Vrst rst_n 0 pwl(0 0 %(release)s 0 %(release_end)s {vdd_cmos})
 
@@ -100,226 +512,162 @@ Cp90 p90 0 30f
 Cp180 p180 0 30f
 Cp270 p270 0 30f
 
-* Guess the ring's balanced point, kick it to start, and preset the filter
-.nodeset %(nodeset)s
-Ikick xsmira.o0n 0 pwl(0 0 10p 0.5m 100p 0.5m 110p 0)
-.ic v(xsmira.vctrl)=%(vctrl)g v(xsmira.vc1)=%(vctrl)g
+* Kick the ring once its bias is up
+Ikick xsmira.o0n 0 pwl(0 0 %(kick)s 0 %(kick_rise)s 0.5m %(kick_off)s 0.5m %(kick_fall)s 0)
 
-.options method=trap noopiter
-.tran %(step)s %(stop)s 0 %(step)s
+%(state)s
+.options method=trap
 .control
-run
-write %(raw)s v(xsmira.ref) v(xsmira.fb) v(p0) v(p180) v(xsmira.vctrl) i(vvdd) i(vvdd_cmos)
+stop when v(xsmira.fb) > %(half)g
+tran %(step)s %(limit)s 0 %(step)s uic
+
+* Place the reference edge the step after the divider's first edge
+meas tran divider_edge when v(xsmira.fb)=%(half)g rise=1
+let source_edge = divider_edge + %(offset)g
+let stop_time = divider_edge + %(span)g
+alter @vref[pulse] = [ 0 %(level)g $&source_edge 150p 150p 4.85n 10n ]
+delete all
+stop when time > $&stop_time
+resume
+write %(raw)s v(xsmira.ref) v(xsmira.fb) v(p0) v(p180) v(xsmira.vctrl) v(phase_ok) i(vvdd) i(vvdd_cmos)
 .endc
 .end
 """
 
 
-def code_sources(ndiv, band, trim):
-    """Bench sources for the logic's outputs: band, trim, pump and divider controls."""
-    levels = {f"b{bit}": band >> bit & 1 for bit in range(5)}
-    levels |= {f"trim{bit}": trim >> bit & 1 for bit in range(4)}
-    levels |= {f"s{bit}": (ndiv - 20) >> bit & 1 for bit in range(3)}
-    levels |= {"en": 1, "force_en": 0, "force_sel0": 0, "force_sel1": 0, "precharge": 0, "cal": 0, "gate": 0}
-    return "\n".join(f"V{name} {name} 0 {'{vdd_cmos}' if level else '0'}" for name, level in levels.items())
-
-
-def nanoseconds(seconds):
-    return f"{seconds * 1e9:.4f}n"
-
-
-def ngspice(folder, name, text):
-    """Run one deck in the bench's folder and return its raw file and CPU seconds."""
-    deck = folder / f"{name}.sp"
-    raw = folder / f"{name}.raw"
-    deck.write_text(text)
-    raw.unlink(missing_ok=True)
-    before = os.times()
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    after = os.times()
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or not raw.exists():
-        sys.exit(f"lock: ngspice failed on {name} (exit {done.returncode}); see {folder / name}.log")
-    cpu = after.children_user + after.children_system - before.children_user - before.children_system
-    return read_raw(raw), cpu
-
-
-def fit_ring(options, band):
-    """f0 at vmid and K_vco from the ring with its vtoi, bias and buffers at this corner."""
-    tuning.ensure_spiceinit(options.folder)
-    points = tuning.run_band(SimpleNamespace(header=str(options.header), netlist=str(options.netlist),
-                                             dir=str(options.folder)), band)
-    vctrl = np.array([point[0] for point in points])
-    vmid = points[0][1]
-    frequency = np.array([point[2] for point in points])
-    target = options.ndiv * REFERENCE
-    if not frequency[0] <= target <= frequency[-1]:
-        sys.exit(f"lock: band {band} spans {frequency[0] / 1e9:.3f} to {frequency[-1] / 1e9:.3f} GHz "
-                 f"and misses {target / 1e9:.2f} GHz")
-
-    # Fit the two points either side of the target
-    upper = int(np.searchsorted(frequency, target))
-    upper = min(max(upper, 1), len(frequency) - 1)
-    kvco = (frequency[upper] - frequency[upper - 1]) / (vctrl[upper] - vctrl[upper - 1])
-    f0 = frequency[upper - 1] + kvco * (vmid - vctrl[upper - 1])
-    print(f"lock: ring fit in band {band}: f0 {f0 / 1e9:.4f} GHz at vmid {vmid:.3f} V, "
-          f"K_vco {kvco / 1e6:.0f} MHz/V", flush=True)
-    return f0, kvco, vmid
-
-
-def settle(options, band, trim, f0, kvco, vmid):
-    """Settling run from a preset vctrl with the initial phase error."""
-    vctrl = vmid + (options.ndiv * REFERENCE - f0) / kvco
-    ref_delay = 2.5e-9
-    # The divider's first rising edge lands INITIAL_ERROR after the first reference edge
-    phase0 = -2 * np.pi * REFERENCE * (ref_delay + INITIAL_ERROR)
-    wave, cpu = ngspice(options.folder, "settle", SETTLING % dict(
-        header=options.header, netlist=options.netlist, ref_delay=nanoseconds(ref_delay),
-        codes=code_sources(options.ndiv, band, trim), f0=f0, kvco=kvco, v0=vmid, ndiv=options.ndiv,
-        level=options.vdd_cmos, phase0=phase0, vctrl=vctrl, stop=nanoseconds(SETTLE_TIME),
-        osdi=OSDI, raw="settle.raw"))
-    ref, errors = edge_errors(wave, options.vdd_cmos / 2, 1 / REFERENCE)
-    window = (wave.time >= ref[-WINDOW]) & (wave.time <= ref[-1])
-    return {
-        "initial_error_ps": errors[0] * 1e12,
-        "phase_error_ps": float(np.max(np.abs(errors[-WINDOW:])) * 1e12),
-        "vctrl_lock_v": float(np.mean(wave["v(vctrl)"][window])),
-        "settle_cpu_s": cpu,
-    }
-
-
-def transistor_deck(options, name, band, trim, vctrl, ref_delay, stop):
+def transistor_deck(options, fit, trim, settled, cycles, name):
     step = 1 / (options.ndiv * REFERENCE * STEPS_PER_CYCLE)
-    nodeset = " ".join(f"v(xsmira.o{k}{side})={{vdd-0.12}}" for k in range(4) for side in "pn")
+    netlist = options.netlist.read_text() + (ROOT / "circuits" / "smira.spice").read_text()
+    entries = [("xsmira.vctrl", settled.vctrl, [("xsmira.xlpf", "lpf", "vctrl")]),
+               ("xsmira.vc1", settled.vc1, [("xsmira.xlpf", "lpf", "vc1")]),
+               ("xsmira.vmid", options.blocks.vmid, [("xsmira.xcp", "cp", "vmid")]),
+               ("xsmira.xring.vb", fit.vb, [("xsmira.xring", "ring", "vb")]),
+               ("xsmira.xring.vm", fit.vm, [])]
+    entries += [(f"xsmira.xring.g{bit}", fit.vb if fit.band >> bit & 1 else 0.0, []) for bit in range(5)]
+    idle = {f"xsmira.{node}": value for node, value in options.blocks.idle.items() if node != "fb"}
+    state = initial_lines(netlist, entries, start_zeros("xsmira.", prescaler=True), idle)
+    span = (cycles + 0.5) / REFERENCE
     return TRANSISTORS % dict(
-        header=options.header, netlist=options.netlist, root=ROOT, ref_delay=nanoseconds(ref_delay),
-        codes=code_sources(options.ndiv, band, trim), release=nanoseconds(RELEASE),
-        release_end=nanoseconds(RELEASE + 0.1e-9), nodeset=nodeset, vctrl=vctrl,
-        step=f"{step * 1e12:.3f}p", stop=nanoseconds(stop), raw=f"{name}.raw")
+        header=options.header, netlist=options.netlist, root=ROOT, supplies=supply_start("xsmira.xbias.sense"),
+        codes=code_sources(options.ndiv, fit.band, trim, PRECHARGE_END), release=seconds(RELEASE),
+        release_end=seconds(RELEASE + 0.1e-9), kick=seconds(RING_KICK), kick_rise=seconds(RING_KICK + 10e-12),
+        kick_off=seconds(RING_KICK + 100e-12), kick_fall=seconds(RING_KICK + 110e-12), state=state,
+        half=options.vdd_cmos / 2, step=f"{step * 1e12:.3f}p", limit=seconds(RELEASE + 30e-9 + span),
+        offset=STEP, span=span, level=options.vdd_cmos, raw=f"{name}.raw")
 
 
-def run_transistors(options, name, band, trim, vctrl, ref_delay, stop):
-    return ngspice(options.folder, name, transistor_deck(options, name, band, trim, vctrl, ref_delay, stop))
-
-
-def judge_transistors(wave, options, window_start):
-    """Counts, first correction and power of a transistor run."""
+def judge_transistors(options, wave):
+    """Phase error in every cycle, ring counts, first correction and power of the transistor run."""
     level = options.vdd_cmos / 2
     ref = crossings(wave.time, wave["v(xsmira.ref)"], level, "rise")
     fb = crossings(wave.time, wave["v(xsmira.fb)"], level, "rise")
     ring = crossings(wave.time, wave["v(p0)"] - wave["v(p180)"], 0.0, "rise")
-    ref = ref[(ref >= window_start) & (ref < fb[-1] + 5e-9)]
-    if len(ref) < WINDOW or len(fb) < WINDOW + 1:
-        raise MeasureError(f"only {len(ref)} reference and {len(fb)} divider edges in the window")
+    if len(fb) < WINDOW + 1 or len(ref) < WINDOW:
+        raise MeasureError(f"the transistor run gave {len(ref)} reference and {len(fb)} divider edges")
+    ref = ref[ref < fb[-1] + 0.5 / REFERENCE]
     errors = phase_error(ref, fb)
+    pairs = fb[np.searchsorted(fb, ref - 0.5 / REFERENCE)]
 
-    # Ring cycles in each of the last ten divider periods
-    counts = cycle_counts(ring, fb[-(WINDOW + 1):])
+    # Ring frequency in place before the first divider edge, vctrl held
+    before = ring[(ring > fb[0] - 8e-9) & (ring < fb[0])]
+    if len(before) < 10:
+        raise MeasureError(f"the ring gave {len(before)} cycles in the 8 ns before the divider's first edge")
+    ring_frequency = (len(before) - 1) / (before[-1] - before[0])
+
+    # Ring cycles in every divider period
+    counts = cycle_counts(ring, fb)
     count_errors = int(np.sum(counts != options.ndiv))
 
-    # The first correction must move vctrl the way that shrinks the error. The pump kicks vctrl
-    # after every reset and the filter spreads that charge over the cycle, so vctrl is compared
-    # just before the first and the second reference edges.
+    # vctrl just before each pulse starts, the pump's kick after a reset having spread by then
     vctrl = wave["v(xsmira.vctrl)"]
-    before = np.interp(ref[0] - 1e-9, wave.time, vctrl)
-    after = np.interp(ref[1] - 1e-9, wave.time, vctrl)
-    wrong_sign = int(np.sign(after - before) != np.sign(errors[0]))
+    starts = np.minimum(ref, pairs) - 0.2e-9
+    samples = np.interp(starts, wave.time, vctrl)
+    wrong_sign = int(np.sign(samples[1] - samples[0]) != np.sign(errors[0]))
 
     # Power from both supplies over the last ten reference cycles
     span = (wave.time >= ref[-WINDOW]) & (wave.time <= ref[-1])
     supply = -(wave["i(vvdd)"] * options.vdd + wave["i(vvdd_cmos)"] * options.vdd_cmos)
     power = np.trapezoid(supply[span], wave.time[span]) / (wave.time[span][-1] - wave.time[span][0])
-    return {
-        "transistor_initial_error_ps": errors[0] * 1e12,
-        "transistor_phase_error_ps": float(np.max(np.abs(errors[-WINDOW:])) * 1e12),
-        "count_errors": count_errors,
-        "wrong_sign": wrong_sign,
-        "power_mw": float(power * 1e3),
-        "vctrl_delta_mv": float((after - before) * 1e3),
-    }
+
+    # phase_ok at the end of every cycle
+    phase_ok = np.interp(np.append(ref[1:], ref[-1] + 1 / REFERENCE) - 0.5e-9, wave.time, wave["v(phase_ok)"]) > level
+    return SimpleNamespace(ref=ref, errors=errors, counts=counts, count_errors=count_errors, wrong_sign=wrong_sign,
+                           power=float(power), phase_ok=phase_ok, vctrl=samples, ring_frequency=ring_frequency,
+                           start_vctrl=float(samples[0]))
 
 
-def probe(options, name, band, trim, vctrl):
-    """Ring frequency in the whole transistor deck before the divider's first edge, and the source
-    time that puts a reference edge on that divider edge at the detector. A single late reference
-    edge, after the divider's first edge, times the reference path."""
-    late = RELEASE + 12e-9
-    wave, cpu = run_transistors(options, name, band, trim, vctrl, late, late + 2e-9)
-    level = options.vdd_cmos / 2
-    fb = crossings(wave.time, wave["v(xsmira.fb)"], level, "rise")
-    fb = fb[fb > RELEASE]
-    if len(fb) == 0 or fb[0] > late:
-        raise MeasureError(f"the divider gave no edge between reset release and {late * 1e9:.0f} ns in the {name} run")
-    ring = crossings(wave.time, wave["v(p0)"] - wave["v(p180)"], 0.0, "rise")
-    ring = ring[(ring > 5e-9) & (ring < fb[0])]
-    if len(ring) < 10:
-        raise MeasureError(f"the ring gave {len(ring)} cycles before the divider's first edge in the {name} run")
-    frequency = (len(ring) - 1) / (ring[-1] - ring[0])
-    reference = crossings(wave.time, wave["v(xsmira.ref)"], level, "rise")
-    reference = reference[reference > late]
-    if len(reference) == 0:
-        raise MeasureError(f"the late reference edge did not reach the detector in the {name} run")
-    delay = reference[0] - (late + 75e-12)
-    return frequency, fb[0] - delay, cpu
+def run_model(options, fit, blocks, name, vctrl, ring_frequency, error, cycles):
+    """Behavioural loop from a vctrl, ring frequency and phase error, with the blocks measured at this corner."""
+    values = {"ndiv": options.ndiv, "f0": ring_frequency + fit.kvco * (blocks.vmid - vctrl), "kvco": fit.kvco,
+              "vmid": blocks.vmid, "icp": blocks.icp, "r1": blocks.r1, "c1": blocks.c1,
+              "c2": blocks.c2, "perr": error, "tstart": MODEL_START, "vlogic": options.vdd_cmos}
+    folder = options.folder / name
+    write_deck(folder, values, MODEL_START + (cycles + 1.5) / REFERENCE, 50e-12, OSDI)
+
+    # Start at the transistors' vctrl, whatever frequency that gives
+    deck, found = re.subn(r"(?m)^\.param vpre=.*$", f".param vpre={vctrl:.6g}", (folder / "loop.sp").read_text())
+    if found != 1:
+        raise MeasureError("the model deck has no single .param vpre line")
+    ngspice(folder, "loop", deck, "model")
+    wave = read_raw(folder / "loop.raw")
+    _, errors = edge_errors(wave, options.vdd_cmos / 2, 1 / REFERENCE)
+    if len(errors) < cycles:
+        raise MeasureError(f"the model gave {len(errors)} phase errors, {cycles} needed")
+    return errors
 
 
-def fit_in_place(options, band, trim):
-    """Ring frequency against vctrl in the whole deck, from two probes either side of the target."""
-    f0, kvco, vmid = fit_ring(options, band)
-    target = options.ndiv * REFERENCE
-    first = vmid + (target - f0) / kvco
-    frequency_first, _, cpu_first = probe(options, "probe_fit", band, trim, first)
-    second = first + (target - frequency_first) / kvco
-    frequency_second, _, cpu_second = probe(options, "probe_check", band, trim, second)
-    if abs(second - first) > 5e-3:
-        kvco = (frequency_second - frequency_first) / (second - first)
-    f0 = frequency_second + kvco * (vmid - second)
-    print(f"lock: ring in the whole deck runs at {frequency_first / 1e9:.4f} GHz at vctrl {first:.4f} V and "
-          f"{frequency_second / 1e9:.4f} GHz at {second:.4f} V, so f0 is {f0 / 1e9:.4f} GHz at vmid and "
-          f"K_vco {kvco / 1e6:.0f} MHz/V", flush=True)
-    return f0, kvco, vmid, cpu_first + cpu_second
+def cycles_to_half(errors):
+    """Reference cycles until the phase error has fallen to half the step, None if never."""
+    inside = np.flatnonzero(np.abs(errors) <= abs(errors[0]) / 2)
+    return int(inside[0]) if len(inside) else None
 
 
-def two_runs(options, band, trim):
-    """Settling on the fitted model, then ten reference cycles on transistors started in lock."""
-    f0, kvco, vmid, fit_cpu = fit_in_place(options, band, trim)
-    settled = settle(options, band, trim, f0, kvco, vmid)
-    print(f"lock: settling run (behavioural ring and divider) took {settled['settle_cpu_s']:.0f} s of CPU", flush=True)
-
-    # Ten reference cycles, the first edge a little ahead of the divider so that the pump must act
-    vctrl = settled["vctrl_lock_v"]
-    _, first_edge, probe_cpu = probe(options, "probe_start", band, trim, vctrl)
-    ref_delay = first_edge - START_OFFSET
-    stop = ref_delay + (WINDOW + 0.5) / REFERENCE
-    wave, cycles_cpu = run_transistors(options, "cycles", band, trim, vctrl, ref_delay, stop)
-    total = fit_cpu + probe_cpu + cycles_cpu
-    print(f"lock: transistor runs took {total:.0f} s of CPU", flush=True)
-    figures = judge_transistors(wave, options, ref_delay)
-    figures |= settled
-    figures["transistor_cpu_s"] = total
-    return figures
+def step_error(transistors, model):
+    """Largest difference between the model's and the transistors' phase errors, as a share of the step."""
+    transistors = np.asarray(transistors, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if len(transistors) < 2 or len(model) < len(transistors):
+        raise MeasureError(f"{len(model)} model cycles cannot cover {len(transistors)} transistor cycles")
+    if not (np.all(np.isfinite(transistors)) and np.all(np.isfinite(model))) or transistors[0] == 0:
+        raise MeasureError("phase errors hold a NaN, or the step is zero")
+    return float(np.max(np.abs(model[:len(transistors)] - transistors)) / abs(transistors[0]))
 
 
-def full_run(options, band, trim):
-    """The whole transistor deck from a preset vctrl until it settles."""
-    f0, kvco, vmid, fit_cpu = fit_in_place(options, band, trim)
-    vctrl = vmid + (options.ndiv * REFERENCE - f0) / kvco
-    _, first_edge, probe_cpu = probe(options, "probe_start", band, trim, vctrl)
-    ref_delay = first_edge - INITIAL_ERROR
-    wave, cpu = run_transistors(options, "full", band, trim, vctrl, ref_delay, ref_delay + FULL_SETTLE_TIME)
-    total = fit_cpu + probe_cpu + cpu
-    print(f"lock: whole transistor run took {cpu:.0f} s of CPU, {total:.0f} s with its probes", flush=True)
-    figures = judge_transistors(wave, options, ref_delay)
-    figures["initial_error_ps"] = figures.pop("transistor_initial_error_ps")
-    figures["phase_error_ps"] = figures.pop("transistor_phase_error_ps")
-    figures["transistor_cpu_s"] = total
-    return figures
+def step_response(options, fit, trim, settled):
+    """Transistor run started in lock with the phase step, and the model started from the same state."""
+    expected = -(STEP + settled.reference_delay)
+    preview = run_model(options, fit, options.blocks, "model_preview", settled.vctrl, options.ndiv * REFERENCE,
+                        expected, MAX_CYCLES)
+    half = cycles_to_half(preview)
+    cycles = MAX_CYCLES if half is None else min(max(WINDOW, half + 2), MAX_CYCLES)
+    print(f"lock: model preview: a {expected * 1e12:.0f} ps step falls to half in "
+          f"{half} cycles, so the transistor run lasts {cycles} cycles", flush=True)
+
+    ngspice(options.folder, "transistors", transistor_deck(options, fit, trim, settled, cycles, "transistors"),
+            "transistors")
+    wave = read_raw(options.folder / "transistors.raw")
+    run = judge_transistors(options, wave)
+    print(f"lock: transistor run: ring at {run.ring_frequency / 1e9:.4f} GHz in place before the step "
+          f"(target {options.ndiv * REFERENCE / 1e9:.2f}), {CPU['transistors']:.0f} s of CPU", flush=True)
+    print("lock: transistor run, every reference cycle:")
+    print(" cycle  error_ps  phase_ok  vctrl_v  ring_cycles")
+    for index, error in enumerate(run.errors):
+        count = run.counts[index] if index < len(run.counts) else -1
+        print(f" {index:5d}  {error * 1e12:8.1f}  {int(run.phase_ok[index]):8d}  {run.vctrl[index]:.5f}  {count:11d}")
+
+    model = run_model(options, fit, options.blocks, "model", run.start_vctrl, run.ring_frequency,
+                      float(run.errors[0]), len(run.errors))
+    run.step_error = step_error(run.errors, model)
+    run.half = cycles_to_half(run.errors)
+    print(" cycle  transistors_ps  model_ps")
+    for index in range(len(run.errors)):
+        print(f" {index:5d}  {run.errors[index] * 1e12:14.1f}  {model[index] * 1e12:8.1f}")
+    return run
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("mode", choices=["lock"])
-    parser.add_argument("--full", action="store_true", help="settle the whole transistor deck instead of two runs")
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
@@ -337,22 +685,67 @@ def main():
     options.folder.mkdir(parents=True, exist_ok=True)
     options.header = Path(options.header).resolve()
     options.netlist = Path(options.netlist).resolve()
+    ensure_spiceinit(options.folder)
+    print(f"lock: corner {options.corner}, N = {options.ndiv}", flush=True)
 
-    band, trim = PRESETS[options.corner][options.ndiv]
-    print(f"lock: corner {options.corner}, N = {options.ndiv}, band {band}, trim {trim}", flush=True)
     try:
-        figures = (full_run if options.full else two_runs)(options, band, trim)
-    except MeasureError as error:
+        # Preset band and trim from the ring at this corner
+        band, at_vmid = choose_band(options)
+        fit = fit_ring(options, band, at_vmid)
+        trim, wanted = choose_trim(fit.kvco, options.ndiv)
+        print(f"lock: preset band {band}, trim {trim} (I_cp {PUMP_UNIT * PUMP_STEP ** trim * 1e6:.1f} uA "
+              f"for {wanted * 1e6:.1f} uA), {CPU['ring']:.0f} s of CPU", flush=True)
+
+        start = fit.vmid + (options.ndiv * REFERENCE - fit.f0) / fit.kvco
+        options.blocks = measure_blocks(options, trim, start)
+        settled = settle(options, fit, trim)
+        if abs(settled.initial_error) < MIN_ERROR:
+            raise MeasureError(f"the settling run starts {settled.initial_error * 1e12:.0f} ps off, under 0.5 ns")
+        run = step_response(options, fit, trim, settled)
+    except (MeasureError, SimulationError) as error:
         sys.exit(f"lock: {error}")
-    if abs(figures["initial_error_ps"]) < 500:
-        sys.exit(f"lock: initial phase error {figures['initial_error_ps']:.0f} ps is under 0.5 ns")
+    if abs(run.errors[0]) < MIN_ERROR:
+        sys.exit(f"lock: the transistor run starts {run.errors[0] * 1e12:.0f} ps off, under 0.5 ns")
+    if run.half is None:
+        sys.exit(f"lock: the transistors' phase error did not fall to half of {run.errors[0] * 1e12:.0f} ps "
+                 f"in {len(run.errors)} cycles")
 
     # Report each figure with the run that made it
-    source = "whole transistor run" if options.full else "settling run"
-    print(f"lock: phase_error_ps and initial_error_ps from the {source}; count_errors, wrong_sign and "
-          f"power_mw from the transistor run; corner {options.corner}, N = {options.ndiv}")
+    print(f"lock: corner {options.corner}, N = {options.ndiv}, band {band}, trim {trim}")
+    print("lock: phase_error_ps and initial_error_ps from the settling run (behavioural ring and divider, "
+          "transistor refbuf, pfd, cp, lpf and bias)")
+    print("lock: count_errors, wrong_sign, power_mw and step_ps from the transistor run (whole deck on transistors)")
+    print("lock: step_error_pct from the transistor run against the model (behavioural loop with the ring, pump "
+          "and filter measured at this corner)")
+    total = sum(CPU.values())
+    figures = {
+        "phase_error_ps": settled.phase_error * 1e12,
+        "initial_error_ps": settled.initial_error * 1e12,
+        "count_errors": run.count_errors,
+        "wrong_sign": run.wrong_sign,
+        "power_mw": run.power * 1e3,
+        "step_ps": run.errors[0] * 1e12,
+        "half_cycles": run.half,
+        "step_error_pct": run.step_error * 100,
+        "ring_cpu_s": CPU["ring"] + CPU["blocks"],
+        "settle_cpu_s": CPU["settling"],
+        "transistor_cpu_s": CPU["transistors"],
+        "model_cpu_s": CPU["model"],
+        "total_cpu_s": total,
+    }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+
+def ensure_spiceinit(folder):
+    """Load the kit's OSDI models in a bench folder that lacks a .spiceinit."""
+    path = folder / ".spiceinit"
+    if path.exists():
+        return
+    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
+    lines += [f"osdi {osdi / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+    path.write_text("\n".join(lines) + "\n")
 
 
 if __name__ == "__main__":

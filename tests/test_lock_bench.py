@@ -1,0 +1,154 @@
+# Lock bench measurement tests
+
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import loop  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+PS = 1e-12
+NDIV = 20
+RING_PERIOD = 1 / (NDIV * loop.REFERENCE)
+
+
+class Wave(dict):
+    def __init__(self, time, vectors):
+        super().__init__(vectors)
+        self.time = time
+
+
+def square(time, edges, width):
+    """1.2 V pulses of the given width starting at each edge, with 10 ps ramps."""
+    level = np.zeros_like(time)
+    for edge in edges:
+        level = np.maximum(level, np.clip((time - edge) / (10 * PS) + 0.5, 0, 1)
+                           * np.clip((edge + width - time) / (10 * PS) + 0.5, 0, 1))
+    return 1.2 * level
+
+
+def closed_loop(step=-600 * PS, cycles=12, drop=-1e-3, skip_ring=None, vdd_ma=10.0, cmos_ma=2.0):
+    """Transistor-run waveforms: ring at N x 100 MHz, divider from it, reference placed step after it."""
+    time = np.arange(0, 20e-9 + (cycles + 1) * 10e-9, 2 * PS)
+    ring = np.arange(1e-9, time[-1] - RING_PERIOD, RING_PERIOD)
+    fb = ring[NDIV * 2::NDIV][:cycles + 1]
+    ref = fb - step
+    if skip_ring is not None:
+        ring = np.delete(ring, skip_ring)
+    p0 = square(time, ring, RING_PERIOD / 2)
+    vctrl = 0.6 + drop * np.clip((time - fb[0]) / 1e-9, 0, 1)
+    return Wave(time, {
+        "v(xsmira.ref)": square(time, ref, 5e-9), "v(xsmira.fb)": square(time, fb, 5e-9),
+        "v(p0)": p0, "v(p180)": 1.2 - p0, "v(xsmira.vctrl)": vctrl,
+        "v(phase_ok)": np.full_like(time, 1.2),
+        "i(vvdd)": np.full_like(time, -vdd_ma * 1e-3), "i(vvdd_cmos)": np.full_like(time, -cmos_ma * 1e-3)})
+
+
+OPTIONS = SimpleNamespace(ndiv=NDIV, vdd=1.8, vdd_cmos=1.2)
+
+
+def test_transistor_run_known_answers():
+    run = loop.judge_transistors(OPTIONS, closed_loop())
+    print(f"step {run.errors[0] / PS:.1f} ps, power {run.power * 1e3:.2f} mW, ring {run.ring_frequency / 1e9:.4f} GHz")
+    assert run.errors[0] == pytest.approx(-600 * PS, abs=2 * PS)
+    assert run.power == pytest.approx(1.8 * 10e-3 + 1.2 * 2e-3, rel=1e-3)
+    assert run.ring_frequency == pytest.approx(NDIV * loop.REFERENCE, rel=1e-3)
+    assert run.count_errors == 0
+    assert run.wrong_sign == 0
+    assert np.all(run.phase_ok)
+
+
+def test_transistor_run_catches_wrong_sign():
+    # fb early must pull vctrl down, and fb late must push it up
+    assert loop.judge_transistors(OPTIONS, closed_loop(drop=+1e-3)).wrong_sign == 1
+    assert loop.judge_transistors(OPTIONS, closed_loop(step=600 * PS, drop=+1e-3)).wrong_sign == 0
+    assert loop.judge_transistors(OPTIONS, closed_loop(step=600 * PS, drop=-1e-3)).wrong_sign == 1
+
+
+def test_transistor_run_counts_a_missing_ring_cycle():
+    run = loop.judge_transistors(OPTIONS, closed_loop(skip_ring=NDIV * 5 + 3))
+    assert run.count_errors == 1
+
+
+def test_transistor_run_power_is_both_supplies():
+    low = loop.judge_transistors(OPTIONS, closed_loop(vdd_ma=10.0, cmos_ma=2.0)).power
+    high = loop.judge_transistors(OPTIONS, closed_loop(vdd_ma=20.0, cmos_ma=2.0)).power
+    assert high - low == pytest.approx(1.8 * 10e-3, rel=1e-3)
+
+
+def test_transistor_run_too_short_fails():
+    with pytest.raises(MeasureError):
+        loop.judge_transistors(OPTIONS, closed_loop(cycles=4))
+
+
+def test_transistor_run_missing_vector_fails():
+    wave = closed_loop()
+    del wave["v(xsmira.vctrl)"]
+    with pytest.raises(KeyError):
+        loop.judge_transistors(OPTIONS, wave)
+
+
+def test_step_error_known_answer_and_worst_in_both_orders():
+    transistors = np.array([-600, -500, -300, -100]) * PS
+    early = transistors + np.array([0, 60, 0, 0]) * PS
+    late = transistors + np.array([0, 0, 0, -60]) * PS
+    assert loop.step_error(transistors, early) == pytest.approx(0.1)
+    assert loop.step_error(transistors, late) == pytest.approx(0.1)
+    assert loop.step_error(transistors, np.append(early, 5e-9)) == pytest.approx(0.1)
+
+
+def test_step_error_fails_on_short_or_garbled_model():
+    transistors = np.array([-600, -500, -300]) * PS
+    with pytest.raises(MeasureError):
+        loop.step_error(transistors, transistors[:2])
+    with pytest.raises(MeasureError):
+        loop.step_error(transistors, np.array([-600, np.nan, -300]) * PS)
+    with pytest.raises(MeasureError):
+        loop.step_error(np.zeros(3), transistors)
+
+
+def test_cycles_to_half():
+    assert loop.cycles_to_half(np.array([-600, -400, -301, -299, -100]) * PS) == 3
+    assert loop.cycles_to_half(np.array([600, 400, 300, 100]) * PS) == 2
+    assert loop.cycles_to_half(np.array([600, 500, 400]) * PS) is None
+
+
+def test_trim_restores_design_loop_gain():
+    # 886 uA MHz/V x 20 / 400 MHz/V = 44.3 uA, code 6 gives 25 x 1.097^6 = 43.7 uA
+    assert loop.choose_trim(400e6, 20) == (6, pytest.approx(44.3e-6))
+    assert loop.choose_trim(200e6, 20)[0] == 14
+    assert loop.choose_trim(400e6, 24)[0] == 8
+    assert loop.choose_trim(5e9, 20)[0] == 0
+    assert loop.choose_trim(50e6, 24)[0] == 15
+
+
+def test_plates_found_on_their_net():
+    netlist = """.subckt lpf vctrl vc1 vss
+xr1 vctrl vc1 vss rppd w=2u l=77.2u
+xc1a vc1 vss cap_cmim w=49.5u l=49.5u
+xc1b vc1 vss cap_cmim w=49.5u l=49.5u
+xc2 vctrl vss cap_cmim w=40.7u l=40.7u
+.ends lpf
+"""
+    assert loop.plates(netlist, "lpf", "vc1") == ["xc1a.1", "xc1b.1"]
+    assert loop.plates(netlist, "lpf", "vctrl") == ["xc2.1"]
+    lines = loop.initial_lines(netlist, [("x.vctrl", 0.55, [("x.xlpf", "lpf", "vctrl")])], ["x.xbias.base"])
+    assert "v(x.vctrl)=0.55" in lines and "v(x.xlpf.xc2.1)=0.55" in lines and "v(x.xbias.base)=0" in lines
+    with pytest.raises(MeasureError):
+        loop.plates(netlist, "ring", "vb")
+
+
+def test_printed_values():
+    output = "pump_up = 4.5e-05\nnoise\npump_dn = 4.4e-05\n"
+    assert loop.printed(output, ["pump_up", "pump_dn"]) == {"pump_up": 4.5e-05, "pump_dn": 4.4e-05}
+    with pytest.raises(MeasureError):
+        loop.printed(output, ["pump_vmid"])
+    with pytest.raises(MeasureError):
+        loop.printed(output + "pump_up = 1e-05\n", ["pump_up"])
+    with pytest.raises(ValueError):
+        loop.printed("pump_up = nan-ish\n", ["pump_up"])
