@@ -5,7 +5,7 @@ PYTHON := $(PYTHON_ENV)/bin/python3
 export PATH := $(CURDIR)/$(PYTHON_ENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all env lock lock-full tuning bench test check clean
+.PHONY: all env lock tuning bench test check clean
 
 CORNER ?= tt
 
@@ -24,10 +24,6 @@ include model/model.mk
 # Run the transistor loop at the typical corner
 lock: all
 	signoff sim signoff/smira.toml lock --corner tt
-
-# Settle the whole transistor loop at N = 20, about an hour
-lock-full: all
-	signoff sim signoff/smira.toml lock_full --corner tt --at ndiv=20
 
 tuning: all
 	signoff sim signoff/smira.toml tuning --corner $(CORNER)

@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError, crossings, cycle_counts, frequency, phase_error, read_raw  # noqa: E402
+from model import fit  # noqa: E402
 from model.run_model import edge_errors, write_deck  # noqa: E402
 
 REFERENCE = 100e6
@@ -34,7 +35,7 @@ RING_KICK = 26e-9
 PRECHARGE_END = 30e-9
 RELEASE = 34e-9
 
-SETTLE_EDGE = 5e-9
+SETTLE_EDGE = 2.5e-9
 SETTLE_ERROR = 0.75e-9
 SETTLE_TIME = 1.4e-6
 STEP = 0.5e-9
@@ -54,8 +55,8 @@ class SimulationError(Exception):
     pass
 
 
-def ngspice(folder, name, text, account):
-    """Run one deck in the bench folder and return its output."""
+def ngspice(folder, name, text, account, stepping=False):
+    """Run one deck in the bench folder and return its output. Only block decks may step gmin or sources."""
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     for old in folder.glob(f"{name}*.raw"):
@@ -67,22 +68,12 @@ def ngspice(folder, name, text, account):
     (folder / f"{name}.log").write_text(output)
     CPU[account] += after.children_user + after.children_system - before.children_user - before.children_system
     trouble = re.search(r"(?m)^\s*Error\b.*|.*simulation\(s\) aborted.*|.*[Tt]imestep too small.*|"
-                        r".*no simulations run.*", output)
+                        r".*no simulations run.*" + ("" if stepping else r"|.*gmin stepping.*|.*source stepping.*"),
+                        output)
     if done.returncode != 0 or trouble:
         reason = trouble.group(0).strip() if trouble else f"exit {done.returncode}"
         raise SimulationError(f"ngspice failed on {name} ({reason}); see {folder / name}.log")
     return output
-
-
-def printed(output, names):
-    """Values that a deck printed as 'name = value'."""
-    values = {}
-    for name in names:
-        found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", output)
-        if len(found) != 1:
-            raise MeasureError(f"the deck printed {name} {len(found)} times, expected once")
-        values[name] = float(found[0])
-    return values
 
 
 def code_sources(ndiv, band, trim, precharge_end=0.0):
@@ -104,65 +95,24 @@ def seconds(value):
     return f"{value * 1e9:.4f}n"
 
 
-def plates(netlist, subckt, pin):
-    """Inner plate nodes of the cap_cmim instances in a subcircuit whose first pin is on pin."""
-    body = re.search(rf"(?ims)^\s*\.subckt\s+{subckt}\s.*?^\s*\.ends", netlist)
-    if not body:
-        raise MeasureError(f"the netlist holds no subcircuit {subckt}")
-    found = []
-    for line in body.group(0).splitlines():
-        fields = line.split()
-        if len(fields) >= 4 and fields[0][0] in "xX" and fields[3].lower() == "cap_cmim" and fields[1] == pin:
-            found.append(f"{fields[0].lower()}.1")
-    return found
-
-
-def initial_lines(netlist, entries, zeros, nodes=None):
-    """.ic lines for the nodes in entries, their capacitor plates, and the nodes held at zero.
-
-    The kit's cap_cmim puts 55 mohm in series with its plate, so the plate needs
-    the same initial value as its net or it empties the net at the first step.
-    """
-    state = dict(nodes or {})
-    for node, value, places in entries:
-        state[node] = value
-        for instance, subckt, pin in places:
-            for plate in plates(netlist, subckt, pin):
-                state[f"{instance}.{plate}"] = value
-    state |= {node: 0.0 for node in zeros}
+def state_lines(kind, state):
+    """.nodeset or .ic lines for a dictionary of node voltages, six nodes a line."""
     items = [f"v({node})={value:.6g}" for node, value in state.items()]
-    return "\n".join(".ic " + " ".join(items[start:start + 6]) for start in range(0, len(items), 6))
+    return "\n".join(f"{kind} " + " ".join(items[start:start + 6]) for start in range(0, len(items), 6))
 
 
-def start_zeros(prefix, prescaler):
-    """Nodes of bias and prescaler that start at zero.
-
-    Under uic the .nodeset lines inside these cells act as initial values, at
-    full-supply levels while vdd is still at zero, and the first time point
-    fails with NaN in the HBTs.
-    """
-    nodes = [f"{prefix}xbias.{net}" for net in BIAS_NODES]
-    if prescaler:
-        nodes += [f"{prefix}xprescaler.{net}" for net in PRESCALER_NODES]
-    return nodes
-
-
-SUPPLY_START = """* supplies
-* vdd_cmos is on from the start, because vmid's divider would lag a ramp by tens of
-* mV for about 100 ns and move the ring through vtoi.
-Vvdd vdd 0 pwl(0 0 %(ramp)s {vdd})
-Vvdd_cmos vdd_cmos 0 {vdd_cmos}
-
-* Start the bias core once vdd is most of the way up. Its own trickle start-up
-* takes about 0.5 us from zero.
-Ikick_bias 0 %(sense)s pwl(0 0 %(kick_on)s 0 %(kick_rise)s 100u %(kick_off)s 100u %(kick_fall)s 0)
-"""
-
-
-def supply_start(sense):
-    on, off = BIAS_KICK
-    return SUPPLY_START % dict(ramp=seconds(RAMP), sense=sense, kick_on=seconds(on), kick_rise=seconds(on + 0.1e-9),
-                               kick_off=seconds(off), kick_fall=seconds(off + 0.1e-9))
+def operating_point(path):
+    """Node voltages of an operating point written to a raw file, internal device nodes left out."""
+    wave = read_raw(path, plot="operating point")
+    state = {}
+    for name in wave.names:
+        node = name.lower()
+        if node.startswith("v(") and node.endswith(")"):
+            node = node[2:-1]
+        if "#" in node or "(" in node:
+            continue
+        state[node] = float(np.real(wave[name][0]))
+    return state
 
 
 # Ring with its vtoi, bias and four loaded buffers, as in the top level
@@ -224,7 +174,7 @@ def ring_run(options, band, levels):
                  f"write {name}_{index}.raw {RING_SAVE}"]
     ngspice(options.folder, name, RING % dict(
         header=options.header, netlist=options.netlist, root=ROOT, vmid=options.vdd_cmos / 2, bits=bits,
-        nodeset=nodeset, runs="\n".join(runs)), "ring")
+        nodeset=nodeset, runs="\n".join(runs)), "ring", stepping=True)
     frequencies = []
     for index in range(len(levels)):
         wave = read_raw(options.folder / f"{name}_{index}.raw")
@@ -276,72 +226,36 @@ def fit_ring(options, band, at_vmid):
     return fit
 
 
+RING_NETS = {"o0p", "o0n", "o1p", "o1n", "o2p", "o2n", "o3p", "o3n", "fine_main", "fine_latch", "iref_ring",
+             "iref_buf", "iref_vtoi", "pre_p", "pre_n", "dummy_p", "dummy_n"}
+RING_BLOCKS = ("xring.", "xvtoi.", "xbias.", "xbuf0.", "xbuf1.", "xbuf2.", "xbuf3.")
+
+
+def ring_state(options, band, vctrl):
+    """Operating point of the ring, vtoi, bias and buffers at vctrl, named as in the top level."""
+    bits = "\n".join(f"Vb{bit} b{bit} 0 {'{vdd_cmos}' if band >> bit & 1 else '0'}" for bit in range(5))
+    nodeset = " ".join(f"v(o{stage}{side})={{vdd-0.12}}" for stage in range(4) for side in "pn")
+    ngspice(options.folder, "ring_state", RING % dict(
+        header=options.header, netlist=options.netlist, root=ROOT, vmid=vctrl, bits=bits, nodeset=nodeset,
+        runs="op\nwrite ring_state.raw"), "ring", stepping=True)
+    state = {}
+    for node, value in operating_point(options.folder / "ring_state.raw").items():
+        if node in RING_NETS or node.startswith(RING_BLOCKS):
+            state[f"xsmira.{node}"] = value
+        elif node.startswith("xload3."):
+            state[f"xsmira.xdummy.{node[7:]}"] = value
+        elif node in ("p0", "p90", "p180", "p270"):
+            state[node] = value
+    if "xsmira.xring.vb" not in state:
+        raise MeasureError("the ring's operating point lacks its bias node vb")
+    return state
+
+
 def choose_trim(kvco, ndiv):
     """Trim code whose pump current lies nearest the one that restores the design loop gain."""
     wanted = LOOP_GAIN * ndiv / kvco
     code = round(math.log(wanted / PUMP_UNIT) / math.log(PUMP_STEP))
     return min(max(code, 0), TRIMS - 1), wanted
-
-
-# Pump current at one trim code, up and down held on in turn
-PUMP = """* Smira pump current
-.include %(header)s
-.include %(netlist)s
-.param up_on=1 dn_on=0
-
-Vvdd vdd 0 {vdd}
-Vvdd_cmos vdd_cmos 0 {vdd_cmos}
-%(codes)s
-Vup up 0 {up_on*vdd_cmos}
-Vupb upb 0 {(1-up_on)*vdd_cmos}
-Vdn dn 0 {dn_on*vdd_cmos}
-Vdnb dnb 0 {(1-dn_on)*vdd_cmos}
-Vout vctrl 0 %(vctrl)g
-Vc1 vc1 0 %(vctrl)g
-
-xbias iref_ring iref_buf iref_pre iref_cp iref_vtoi vdd 0 bias
-Rring iref_ring 0 5k
-Rbuf iref_buf 0 2.5k
-Rpre iref_pre 0 10k
-Rvtoi iref_vtoi 0 10k
-xcp up upb dn dnb trim0 trim1 trim2 trim3 en force_en force_sel0 force_sel1 vctrl vc1 vmid iref_cp vdd_cmos 0 cp
-
-.control
-op
-let pump_up = i(vout)
-let pump_vmid = v(vmid)
-print pump_up pump_vmid
-alterparam up_on=0
-alterparam dn_on=1
-reset
-op
-let pump_dn = -i(vout)
-print pump_dn
-.endc
-.end
-"""
-
-# Loop filter admittance at 1 MHz, from each side with the other held
-FILTER = """* Smira loop filter
-.include %(header)s
-.include %(netlist)s
-
-Vdrive_c2 a_vctrl 0 dc %(vctrl)g ac 1
-Vhold_c2 a_vc1 0 dc %(vctrl)g
-xlpf_a a_vctrl a_vc1 0 lpf
-Vhold_c1 b_vctrl 0 dc %(vctrl)g
-Vdrive_c1 b_vc1 0 dc %(vctrl)g ac 1
-xlpf_b b_vctrl b_vc1 0 lpf
-
-.control
-ac lin 1 1meg 1meg
-let filter_r1 = 1 / abs(real(i(vdrive_c2)))
-let filter_c2 = abs(imag(i(vdrive_c2))) / (2 * pi * 1e6)
-let filter_c1 = abs(imag(i(vdrive_c1))) / (2 * pi * 1e6)
-print filter_r1 filter_c1 filter_c2
-.endc
-.end
-"""
 
 
 # Reference path, detector, pump, filter and bias idle at the start vctrl, for the initial state
@@ -372,50 +286,34 @@ write idle.raw
 .endc
 .end
 """
-IDLE_SKIP = {"vdd", "vdd_cmos", "ref_in", "vctrl", "vc1", "iref_ring", "iref_buf", "iref_pre", "iref_vtoi"}
+IDLE_SKIP = {"vdd", "vdd_cmos", "ref_in", "iref_ring", "iref_buf", "iref_pre", "iref_vtoi"}
 
 
 def idle_state(options, trim, vctrl):
-    """Node voltages of the reference path, detector, pump and filter idle at vctrl, bias excepted."""
+    """Operating point of the reference path, detector, pump, filter and bias idle at vctrl."""
     codes = code_sources(options.ndiv, 0, trim)
     codes = "\n".join(line for line in codes.splitlines() if re.match(r"V(trim|en|force)", line))
     ngspice(options.folder, "idle", IDLE % dict(
-        header=options.header, netlist=options.netlist, vctrl=vctrl, codes=codes), "blocks")
-    wave = read_raw(options.folder / "idle.raw", plot="operating point")
-    state = {}
-    for name in wave.names:
-        node = name.lower()
-        if node.startswith("v(") and node.endswith(")"):
-            node = node[2:-1]
-        if "#" in node or "(" in node or node in IDLE_SKIP or node.startswith("xbias."):
-            continue
-        if node.startswith("xlpf.") or re.fullmatch(r"(b|trim|s)\d|en|force_\w+|cal|gate|precharge", node):
-            continue
-        state[node] = float(np.real(wave[name][0]))
+        header=options.header, netlist=options.netlist, vctrl=vctrl, codes=codes), "blocks", stepping=True)
+    state = {node: value for node, value in operating_point(options.folder / "idle.raw").items()
+             if node not in IDLE_SKIP and not re.fullmatch(r"(b|trim|s)\d|en|force_\w+|cal|gate|precharge", node)}
     if "xcp.nref" not in state or "xpfd.rstb" not in state:
         raise MeasureError("the idle operating point lacks the pump or detector nodes")
     return state
 
 
 def measure_blocks(options, trim, vctrl):
-    """Pump current at the trim and the filter's R1, C1 and C2 at this corner."""
-    codes = code_sources(options.ndiv, 0, trim)
-    codes = "\n".join(line for line in codes.splitlines() if re.match(r"V(trim|en|force)", line))
-    output = ngspice(options.folder, "pump", PUMP % dict(
-        header=options.header, netlist=options.netlist, codes=codes, vctrl=vctrl), "blocks")
-    pump = printed(output, ["pump_up", "pump_dn", "pump_vmid"])
-    output = ngspice(options.folder, "filter", FILTER % dict(
-        header=options.header, netlist=options.netlist, vctrl=vctrl), "blocks")
-    filt = printed(output, ["filter_r1", "filter_c1", "filter_c2"])
-    if min(pump["pump_up"], pump["pump_dn"]) <= 0:
-        raise MeasureError(f"pump currents {pump['pump_up']:.3g} A up and {pump['pump_dn']:.3g} A down at trim {trim}")
-    blocks = SimpleNamespace(icp=(pump["pump_up"] + pump["pump_dn"]) / 2, vmid=pump["pump_vmid"],
-                             r1=filt["filter_r1"], c1=filt["filter_c1"], c2=filt["filter_c2"],
+    """Pump current at the trim and vctrl, the filter's R1, C1 and C2, and the idle state at this corner."""
+    corner = fit.Corner(options.header, options.netlist, options.folder, options.corner, options.vdd,
+                        options.vdd_cmos)
+    pump = fit.pump_currents(corner, codes=[trim])
+    r1, c1, c2 = fit.filter_values(corner)
+    CPU["blocks"] += sum(corner.cpu.values())
+    blocks = SimpleNamespace(icp=pump.current(trim, vctrl), vmid=pump.vmid, r1=r1, c1=c1, c2=c2,
                              idle=idle_state(options, trim, vctrl))
-    print(f"lock: pump run, trim {trim}: {pump['pump_up'] * 1e6:.2f} uA up, {pump['pump_dn'] * 1e6:.2f} uA down "
-          f"at vctrl {vctrl:.3f} V, vmid {blocks.vmid:.4f} V", flush=True)
-    print(f"lock: filter run: R1 {blocks.r1 / 1e3:.2f} kohm, C1 {blocks.c1 * 1e12:.2f} pF, "
-          f"C2 {blocks.c2 * 1e12:.3f} pF", flush=True)
+    print(f"lock: pump run, trim {trim}: {blocks.icp * 1e6:.2f} uA at vctrl {vctrl:.3f} V, up/down mismatch "
+          f"{pump.mismatch(trim, vctrl) * 100:.1f}%, vmid {blocks.vmid:.4f} V", flush=True)
+    print(f"lock: filter run: R1 {r1 / 1e3:.2f} kohm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF", flush=True)
     return blocks
 
 
@@ -423,7 +321,11 @@ def measure_blocks(options, trim, vctrl):
 SETTLING = """* Smira settling run, behavioural ring and divider
 .include %(header)s
 .include %(netlist)s
-%(supplies)s
+
+* supplies
+Vvdd vdd 0 {vdd}
+Vvdd_cmos vdd_cmos 0 {vdd_cmos}
+
 * reference from a 50 ohm source with real edges
 Vref ref_source 0 pulse(0 {vdd_cmos} %(ref_delay)s 150p 150p 4.85n 10n)
 Rref ref_source ref_in 50
@@ -444,12 +346,13 @@ Cfb fb 0 15f
 .model ring_model smira_vco f0=%(f0)g kvco=%(kvco)g v0=%(v0)g ndiv=%(ndiv)d level=%(level)g phase0=%(phase0)g
 Nring vctrl ring_p ring_n fb phase ring_model
 
-.ic v(phase)=0
-%(state)s
-.options method=trap
+* Start from the idle blocks' own operating point, vctrl and the ring phase held
+%(nodeset)s
+.ic v(phase)=0 v(vctrl)=%(vctrl)g v(vc1)=%(vctrl)g
+.options method=trap gminsteps=0 srcsteps=0
 .control
 pre_osdi %(osdi)s
-tran 10p %(stop)s 0 50p uic
+tran 10p %(stop)s 0 50p
 write settle.raw v(ref) v(fb) v(vctrl) v(vc1) v(up) v(dn)
 .endc
 .end
@@ -460,30 +363,24 @@ def settle(options, fit, trim):
     """Settling run from the vctrl that gives N x 100 MHz, with the divider edge late."""
     vctrl = fit.vmid + (options.ndiv * REFERENCE - fit.f0) / fit.kvco
     phase0 = -2 * np.pi * REFERENCE * (SETTLE_EDGE + SETTLE_ERROR)
-    netlist = options.netlist.read_text()
-    entries = [("vctrl", vctrl, [("xlpf", "lpf", "vctrl")]), ("vc1", vctrl, [("xlpf", "lpf", "vc1")]),
-               ("vmid", options.vdd_cmos / 2, [("xcp", "cp", "vmid")])]
-    state = initial_lines(netlist, entries, start_zeros("", prescaler=False), options.blocks.idle)
+    idle = {node: value for node, value in options.blocks.idle.items() if node not in ("fb", "vctrl", "vc1")}
     ngspice(options.folder, "settle", SETTLING % dict(
-        header=options.header, netlist=options.netlist, supplies=supply_start("xbias.sense"),
-        ref_delay=seconds(SETTLE_EDGE), codes=code_sources(options.ndiv, fit.band, trim), f0=fit.f0,
-        kvco=fit.kvco, v0=fit.vmid, ndiv=options.ndiv, level=options.vdd_cmos, phase0=phase0, state=state,
-        stop=seconds(SETTLE_TIME), osdi=OSDI), "settling")
+        header=options.header, netlist=options.netlist, ref_delay=seconds(SETTLE_EDGE),
+        codes=code_sources(options.ndiv, fit.band, trim), f0=fit.f0, kvco=fit.kvco, v0=fit.vmid,
+        ndiv=options.ndiv, level=options.vdd_cmos, phase0=phase0, nodeset=state_lines(".nodeset", idle),
+        vctrl=vctrl, stop=seconds(SETTLE_TIME), osdi=OSDI), "settling")
     wave = read_raw(options.folder / "settle.raw")
     if wave.time[-1] < 0.999 * SETTLE_TIME:
         raise SimulationError(f"the settling run stopped at {wave.time[-1] * 1e9:.1f} ns")
     ref, errors = edge_errors(wave, options.vdd_cmos / 2, 1 / REFERENCE)
-
-    # Count from the first reference edge after the supply ramp
-    first = int(np.searchsorted(ref, BIAS_KICK[1] + 5e-9))
-    if len(ref) - first < 2 * WINDOW:
-        raise MeasureError(f"the settling run paired only {len(ref) - first} edges after the ramp")
+    if len(ref) < 2 * WINDOW:
+        raise MeasureError(f"the settling run paired only {len(ref)} edges")
     window = (wave.time >= ref[-WINDOW]) & (wave.time <= ref[-1])
     settled = SimpleNamespace(
-        start_vctrl=vctrl, initial_error=float(errors[first]), phase_error=float(np.max(np.abs(errors[-WINDOW:]))),
+        start_vctrl=vctrl, initial_error=float(errors[0]), phase_error=float(np.max(np.abs(errors[-WINDOW:]))),
         vctrl=float(np.mean(wave["v(vctrl)"][window])), vc1=float(np.mean(wave["v(vc1)"][window])),
-        reference_delay=SETTLE_ERROR - float(errors[first]))
-    print(f"lock: settling run: {settled.initial_error * 1e12:.0f} ps at {ref[first] * 1e9:.1f} ns, "
+        reference_delay=SETTLE_ERROR - float(errors[0]))
+    print(f"lock: settling run: {settled.initial_error * 1e12:.0f} ps at the first reference edge, "
           f"{settled.phase_error * 1e12:.1f} ps at most over the last {WINDOW} cycles, vctrl {vctrl:.4f} V "
           f"to {settled.vctrl:.4f} V, {CPU['settling']:.0f} s of CPU", flush=True)
     return settled
@@ -494,7 +391,13 @@ TRANSISTORS = """* Smira closed loop on transistors
 .include %(header)s
 .include %(netlist)s
 .include %(root)s/circuits/smira.spice
-%(supplies)s
+
+* supplies
+* vdd_cmos is on from the start, because vmid's divider would lag a ramp by tens of mV
+* for about 100 ns and move the ring through vtoi.
+Vvdd vdd 0 pwl(0 0 %(ramp)s {vdd})
+Vvdd_cmos vdd_cmos 0 {vdd_cmos}
+
 * reference from a 50 ohm source with real edges, placed once the divider runs
 Vref ref_source 0 pulse(0 {vdd_cmos} 1u 150p 150p 4.85n 10n)
 Rref ref_source ref_in 50
@@ -512,13 +415,19 @@ Cp90 p90 0 30f
 Cp180 p180 0 30f
 Cp270 p270 0 30f
 
-* Kick the ring once its bias is up
+* Start the bias core once vdd is up, its own trickle start-up taking about 0.5 us,
+* then kick the ring
+Ikick_bias 0 xsmira.xbias.sense pwl(0 0 %(bias_on)s 0 %(bias_rise)s 100u %(bias_off)s 100u %(bias_fall)s 0)
 Ikick xsmira.o0n 0 pwl(0 0 %(kick)s 0 %(kick_rise)s 0.5m %(kick_off)s 0.5m %(kick_fall)s 0)
 
 %(state)s
 .options method=trap
 .control
-stop when v(xsmira.fb) > %(half)g
+%(control)s
+.endc
+.end
+"""
+STEP_CONTROL = """stop when v(xsmira.fb) > %(half)g
 tran %(step)s %(limit)s 0 %(step)s uic
 
 * Place the reference edge the step after the divider's first edge
@@ -529,31 +438,79 @@ alter @vref[pulse] = [ 0 %(level)g $&source_edge 150p 150p 4.85n 10n ]
 delete all
 stop when time > $&stop_time
 resume
-write %(raw)s v(xsmira.ref) v(xsmira.fb) v(p0) v(p180) v(xsmira.vctrl) v(phase_ok) i(vvdd) i(vvdd_cmos)
-.endc
-.end
-"""
+write %(raw)s v(xsmira.ref) v(xsmira.fb) v(p0) v(p180) v(xsmira.vctrl) v(xsmira.vc1) v(phase_ok) i(vvdd) i(vvdd_cmos)"""
+START_CONTROL = """tran %(step)s 50p 0 %(step)s uic
+write %(raw)s v(xsmira.vctrl) v(xsmira.vc1)"""
 
 
-def transistor_deck(options, fit, trim, settled, cycles, name):
+PORTS = {"phase_ok", "p0", "p90", "p180", "p270"}
+
+
+def whole_state(options, fit, settled):
+    """Initial values of the whole deck under uic.
+
+    The detector, pump and filter start from their idle operating point with the settled
+    vctrl and vc1, and the ring's filtered bias from its own. The kit's cap_cmim puts 55 mohm
+    in series with its plate, so each plate node takes its net's value. The .nodeset lines
+    inside bias and prescaler act as initial values under uic, at full-supply levels while
+    vdd is still at zero, and stop the first time point with NaN in the HBTs, so those nodes
+    start at zero with everything else on vdd.
+    """
+    state = {}
+    for node, value in options.blocks.idle.items():
+        if node.startswith("xlpf.xc2"):
+            value = settled.vctrl
+        elif node.startswith("xlpf.xc1"):
+            value = settled.vc1
+        elif node.startswith(("xbias.", "xlpf.")):
+            continue
+        state[node if node in PORTS else f"xsmira.{node}"] = value
+    state |= {"xsmira.vctrl": settled.vctrl, "xsmira.vc1": settled.vc1}
+    for node in ("xring.vb", "xring.xcf.1", "xring.vm"):
+        state[f"xsmira.{node}"] = options.ring_state[f"xsmira.{node}"]
+    for bit in range(5):
+        state[f"xsmira.xring.g{bit}"] = state["xsmira.xring.vb"] if fit.band >> bit & 1 else 0.0
+    state |= {f"xsmira.xbias.{node}": 0.0 for node in BIAS_NODES}
+    state |= {f"xsmira.xprescaler.{node}": 0.0 for node in PRESCALER_NODES}
+
+    # The bias output filter's capacitor hangs from vdd, so its settled voltage is set
+    # across it and gate_out rises with the ramp.
+    state["xsmira.xbias.gate_out"] = options.ring_state["xsmira.xbias.gate_out"] - options.vdd
+    state["xsmira.xbias.xc2.1"] = 0.0
+    return state
+
+
+def transistor_deck(options, fit, trim, start, cycles, name, control=STEP_CONTROL):
     step = 1 / (options.ndiv * REFERENCE * STEPS_PER_CYCLE)
-    netlist = options.netlist.read_text() + (ROOT / "circuits" / "smira.spice").read_text()
-    entries = [("xsmira.vctrl", settled.vctrl, [("xsmira.xlpf", "lpf", "vctrl")]),
-               ("xsmira.vc1", settled.vc1, [("xsmira.xlpf", "lpf", "vc1")]),
-               ("xsmira.vmid", options.blocks.vmid, [("xsmira.xcp", "cp", "vmid")]),
-               ("xsmira.xring.vb", fit.vb, [("xsmira.xring", "ring", "vb")]),
-               ("xsmira.xring.vm", fit.vm, [])]
-    entries += [(f"xsmira.xring.g{bit}", fit.vb if fit.band >> bit & 1 else 0.0, []) for bit in range(5)]
-    idle = {f"xsmira.{node}": value for node, value in options.blocks.idle.items() if node != "fb"}
-    state = initial_lines(netlist, entries, start_zeros("xsmira.", prescaler=True), idle)
     span = (cycles + 0.5) / REFERENCE
+    bias_on, bias_off = BIAS_KICK
+    values = dict(half=options.vdd_cmos / 2, step=f"{step * 1e12:.3f}p", limit=seconds(RELEASE + 30e-9 + span),
+                  offset=STEP, span=span, level=options.vdd_cmos, raw=f"{name}.raw")
     return TRANSISTORS % dict(
-        header=options.header, netlist=options.netlist, root=ROOT, supplies=supply_start("xsmira.xbias.sense"),
+        header=options.header, netlist=options.netlist, root=ROOT, ramp=seconds(RAMP),
         codes=code_sources(options.ndiv, fit.band, trim, PRECHARGE_END), release=seconds(RELEASE),
-        release_end=seconds(RELEASE + 0.1e-9), kick=seconds(RING_KICK), kick_rise=seconds(RING_KICK + 10e-12),
-        kick_off=seconds(RING_KICK + 100e-12), kick_fall=seconds(RING_KICK + 110e-12), state=state,
-        half=options.vdd_cmos / 2, step=f"{step * 1e12:.3f}p", limit=seconds(RELEASE + 30e-9 + span),
-        offset=STEP, span=span, level=options.vdd_cmos, raw=f"{name}.raw")
+        release_end=seconds(RELEASE + 0.1e-9), bias_on=seconds(bias_on), bias_rise=seconds(bias_on + 0.1e-9),
+        bias_off=seconds(bias_off), bias_fall=seconds(bias_off + 0.1e-9), kick=seconds(RING_KICK),
+        kick_rise=seconds(RING_KICK + 10e-12), kick_off=seconds(RING_KICK + 100e-12),
+        kick_fall=seconds(RING_KICK + 110e-12), state=state_lines(".ic", whole_state(options, fit, start)),
+        control=control % values)
+
+
+def start_state(options, fit, trim, settled):
+    """vctrl and vc1 to give under uic so that they hold their settled values after the first time step.
+
+    Under uic the PSP devices start from zero charge, so every node they touch takes a
+    charge step at the first time point (about 25 mV on vctrl at tt). A 50 ps run
+    measures that step.
+    """
+    ngspice(options.folder, "start", transistor_deck(options, fit, trim, settled, 0, "start", START_CONTROL),
+            "transistors")
+    wave = read_raw(options.folder / "start.raw")
+    shift_vctrl = float(wave["v(xsmira.vctrl)"][-1]) - settled.vctrl
+    shift_vc1 = float(wave["v(xsmira.vc1)"][-1]) - settled.vc1
+    print(f"lock: start run: the first time step moves vctrl by {shift_vctrl * 1e3:+.1f} mV and vc1 by "
+          f"{shift_vc1 * 1e3:+.1f} mV, so the deck starts that much lower", flush=True)
+    return SimpleNamespace(vctrl=settled.vctrl - shift_vctrl, vc1=settled.vc1 - shift_vc1)
 
 
 def judge_transistors(options, wave):
@@ -582,6 +539,7 @@ def judge_transistors(options, wave):
     vctrl = wave["v(xsmira.vctrl)"]
     starts = np.minimum(ref, pairs) - 0.2e-9
     samples = np.interp(starts, wave.time, vctrl)
+    start_vc1 = float(np.interp(starts[0], wave.time, wave["v(xsmira.vc1)"]))
     wrong_sign = int(np.sign(samples[1] - samples[0]) != np.sign(errors[0]))
 
     # Power from both supplies over the last ten reference cycles
@@ -593,10 +551,10 @@ def judge_transistors(options, wave):
     phase_ok = np.interp(np.append(ref[1:], ref[-1] + 1 / REFERENCE) - 0.5e-9, wave.time, wave["v(phase_ok)"]) > level
     return SimpleNamespace(ref=ref, errors=errors, counts=counts, count_errors=count_errors, wrong_sign=wrong_sign,
                            power=float(power), phase_ok=phase_ok, vctrl=samples, ring_frequency=ring_frequency,
-                           start_vctrl=float(samples[0]))
+                           start_vctrl=float(samples[0]), start_vc1=start_vc1)
 
 
-def run_model(options, fit, blocks, name, vctrl, ring_frequency, error, cycles):
+def run_model(options, fit, blocks, name, vctrl, vc1, ring_frequency, error, cycles):
     """Behavioural loop from a vctrl, ring frequency and phase error, with the blocks measured at this corner."""
     values = {"ndiv": options.ndiv, "f0": ring_frequency + fit.kvco * (blocks.vmid - vctrl), "kvco": fit.kvco,
               "vmid": blocks.vmid, "icp": blocks.icp, "r1": blocks.r1, "c1": blocks.c1,
@@ -604,10 +562,11 @@ def run_model(options, fit, blocks, name, vctrl, ring_frequency, error, cycles):
     folder = options.folder / name
     write_deck(folder, values, MODEL_START + (cycles + 1.5) / REFERENCE, 50e-12, OSDI)
 
-    # Start at the transistors' vctrl, whatever frequency that gives
+    # Start at the transistors' vctrl and vc1, whatever frequency that gives
     deck, found = re.subn(r"(?m)^\.param vpre=.*$", f".param vpre={vctrl:.6g}", (folder / "loop.sp").read_text())
-    if found != 1:
-        raise MeasureError("the model deck has no single .param vpre line")
+    deck, plates = re.subn(r"v\(vc1\)=\{vpre\}", f"v(vc1)={vc1:.6g}", deck)
+    if found != 1 or plates != 1:
+        raise MeasureError("the model deck has no single .param vpre line or vc1 start")
     ngspice(folder, "loop", deck, "model")
     wave = read_raw(folder / "loop.raw")
     _, errors = edge_errors(wave, options.vdd_cmos / 2, 1 / REFERENCE)
@@ -636,14 +595,15 @@ def step_error(transistors, model):
 def step_response(options, fit, trim, settled):
     """Transistor run started in lock with the phase step, and the model started from the same state."""
     expected = -(STEP + settled.reference_delay)
-    preview = run_model(options, fit, options.blocks, "model_preview", settled.vctrl, options.ndiv * REFERENCE,
-                        expected, MAX_CYCLES)
+    preview = run_model(options, fit, options.blocks, "model_preview", settled.vctrl, settled.vctrl,
+                        options.ndiv * REFERENCE, expected, MAX_CYCLES)
     half = cycles_to_half(preview)
     cycles = MAX_CYCLES if half is None else min(max(WINDOW, half + 2), MAX_CYCLES)
     print(f"lock: model preview: a {expected * 1e12:.0f} ps step falls to half in "
           f"{half} cycles, so the transistor run lasts {cycles} cycles", flush=True)
 
-    ngspice(options.folder, "transistors", transistor_deck(options, fit, trim, settled, cycles, "transistors"),
+    start = start_state(options, fit, trim, settled)
+    ngspice(options.folder, "transistors", transistor_deck(options, fit, trim, start, cycles, "transistors"),
             "transistors")
     wave = read_raw(options.folder / "transistors.raw")
     run = judge_transistors(options, wave)
@@ -655,13 +615,16 @@ def step_response(options, fit, trim, settled):
         count = run.counts[index] if index < len(run.counts) else -1
         print(f" {index:5d}  {error * 1e12:8.1f}  {int(run.phase_ok[index]):8d}  {run.vctrl[index]:.5f}  {count:11d}")
 
-    model = run_model(options, fit, options.blocks, "model", run.start_vctrl, run.ring_frequency,
+    model = run_model(options, fit, options.blocks, "model", run.start_vctrl, run.start_vc1, run.ring_frequency,
                       float(run.errors[0]), len(run.errors))
     run.step_error = step_error(run.errors, model)
     run.half = cycles_to_half(run.errors)
     print(" cycle  transistors_ps  model_ps")
+    lines = ["cycle,transistors_ps,model_ps"]
     for index in range(len(run.errors)):
         print(f" {index:5d}  {run.errors[index] * 1e12:14.1f}  {model[index] * 1e12:8.1f}")
+        lines.append(f"{index},{run.errors[index] * 1e12:.2f},{model[index] * 1e12:.2f}")
+    (options.folder / "step.csv").write_text("\n".join(lines) + "\n")
     return run
 
 
@@ -697,6 +660,7 @@ def main():
               f"for {wanted * 1e6:.1f} uA), {CPU['ring']:.0f} s of CPU", flush=True)
 
         start = fit.vmid + (options.ndiv * REFERENCE - fit.f0) / fit.kvco
+        options.ring_state = ring_state(options, band, start)
         options.blocks = measure_blocks(options, trim, start)
         settled = settle(options, fit, trim)
         if abs(settled.initial_error) < MIN_ERROR:

@@ -42,23 +42,32 @@ def tuning_plot(table, output, caption):
     print(f"plots: wrote {output}")
 
 
-def lock_plot(runs, output, caption):
-    """Phase error at each reference edge and vctrl of settling runs."""
-    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
-    for label, raw in runs:
+def lock_plot(settling, steps, output, caption):
+    """Phase error of settling runs at each reference edge, and transistor step responses against the model."""
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 6), dpi=100)
+    for label, raw in settling:
         wave = read_raw(raw)
         level = float(np.max(wave["v(ref)"])) / 2
         ref, errors = edge_errors(wave, level, 10e-9)
         upper.plot(ref * 1e6, errors * 1e12, marker=".", linewidth=1, label=label)
-        lower.plot(wave.time * 1e6, wave["v(vctrl)"], linewidth=1, label=label)
     for limit in (-50, 50):
         upper.axhline(limit, color="grey", linestyle="--", linewidth=0.8)
+    upper.set_xlabel("time (us)")
     upper.set_ylabel("fb - ref (ps)")
     upper.set_title(caption, fontsize=9)
     upper.legend(fontsize=8)
     upper.grid(alpha=0.3)
-    lower.set_xlabel("time (us)")
-    lower.set_ylabel("vctrl (V)")
+    for label, table in steps:
+        with open(table) as handle:
+            rows = list(csv.DictReader(handle))
+        cycle = [int(row["cycle"]) for row in rows]
+        line, = lower.plot(cycle, [float(row["transistors_ps"]) for row in rows], marker="o", linewidth=1,
+                           label=f"{label} transistors")
+        lower.plot(cycle, [float(row["model_ps"]) for row in rows], linestyle="--", color=line.get_color(),
+                   label=f"{label} model")
+    lower.set_xlabel("reference cycle after the step")
+    lower.set_ylabel("fb - ref (ps)")
+    lower.legend(fontsize=7)
     lower.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(output)
@@ -69,15 +78,17 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--tuning", help="tuning.csv of a tuning bench run")
     parser.add_argument("--tuning-caption", default="tuning bench")
-    parser.add_argument("--lock", nargs="*", default=[], help="LABEL=settle.raw of lock bench runs")
-    parser.add_argument("--lock-caption", default="lock bench, settling run")
+    parser.add_argument("--lock", nargs="*", default=[], help="LABEL=settle.raw of lock bench settling runs")
+    parser.add_argument("--step", nargs="*", default=[], help="LABEL=step.csv of lock bench transistor runs")
+    parser.add_argument("--lock-caption", default="lock bench: settling runs, and transistor runs against the model")
     parser.add_argument("--out", default=str(ROOT / "doc"))
     options = parser.parse_args()
     folder = Path(options.out)
     if options.tuning:
         tuning_plot(options.tuning, folder / "tuning.png", options.tuning_caption)
-    if options.lock:
-        lock_plot([item.rsplit("=", 1) for item in options.lock], folder / "lock.png", options.lock_caption)
+    if options.lock or options.step:
+        lock_plot([item.rsplit("=", 1) for item in options.lock], [item.rsplit("=", 1) for item in options.step],
+                  folder / "lock.png", options.lock_caption)
 
 
 if __name__ == "__main__":

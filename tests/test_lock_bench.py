@@ -44,7 +44,7 @@ def closed_loop(step=-600 * PS, cycles=12, drop=-1e-3, skip_ring=None, vdd_ma=10
     vctrl = 0.6 + drop * np.clip((time - fb[0]) / 1e-9, 0, 1)
     return Wave(time, {
         "v(xsmira.ref)": square(time, ref, 5e-9), "v(xsmira.fb)": square(time, fb, 5e-9),
-        "v(p0)": p0, "v(p180)": 1.2 - p0, "v(xsmira.vctrl)": vctrl,
+        "v(p0)": p0, "v(p180)": 1.2 - p0, "v(xsmira.vctrl)": vctrl, "v(xsmira.vc1)": vctrl,
         "v(phase_ok)": np.full_like(time, 1.2),
         "i(vvdd)": np.full_like(time, -vdd_ma * 1e-3), "i(vvdd_cmos)": np.full_like(time, -cmos_ma * 1e-3)})
 
@@ -127,28 +127,24 @@ def test_trim_restores_design_loop_gain():
     assert loop.choose_trim(50e6, 24)[0] == 15
 
 
-def test_plates_found_on_their_net():
-    netlist = """.subckt lpf vctrl vc1 vss
-xr1 vctrl vc1 vss rppd w=2u l=77.2u
-xc1a vc1 vss cap_cmim w=49.5u l=49.5u
-xc1b vc1 vss cap_cmim w=49.5u l=49.5u
-xc2 vctrl vss cap_cmim w=40.7u l=40.7u
-.ends lpf
-"""
-    assert loop.plates(netlist, "lpf", "vc1") == ["xc1a.1", "xc1b.1"]
-    assert loop.plates(netlist, "lpf", "vctrl") == ["xc2.1"]
-    lines = loop.initial_lines(netlist, [("x.vctrl", 0.55, [("x.xlpf", "lpf", "vctrl")])], ["x.xbias.base"])
-    assert "v(x.vctrl)=0.55" in lines and "v(x.xlpf.xc2.1)=0.55" in lines and "v(x.xbias.base)=0" in lines
-    with pytest.raises(MeasureError):
-        loop.plates(netlist, "ring", "vb")
+def test_state_lines_cover_every_node():
+    state = {f"n{index}": index / 10 for index in range(8)}
+    lines = loop.state_lines(".ic", state).splitlines()
+    assert len(lines) == 2 and all(line.startswith(".ic ") for line in lines)
+    assert "v(n7)=0.7" in lines[1] and "v(n0)=0" in lines[0]
 
 
-def test_printed_values():
-    output = "pump_up = 4.5e-05\nnoise\npump_dn = 4.4e-05\n"
-    assert loop.printed(output, ["pump_up", "pump_dn"]) == {"pump_up": 4.5e-05, "pump_dn": 4.4e-05}
-    with pytest.raises(MeasureError):
-        loop.printed(output, ["pump_vmid"])
-    with pytest.raises(MeasureError):
-        loop.printed(output + "pump_up = 1e-05\n", ["pump_up"])
-    with pytest.raises(ValueError):
-        loop.printed("pump_up = nan-ish\n", ["pump_up"])
+def test_whole_state_sets_plates_and_zeros():
+    idle = {"up": 0.0, "phase_ok": 1.2, "xcp.nref": 0.5, "xlpf.xc2.1": 0.6, "xlpf.xc1a.1": 0.6,
+            "xlpf.xr1.x": 0.6, "xbias.sense": 1.5, "vmid": 0.6}
+    ring = {"xsmira.xring.vb": 1.08, "xsmira.xring.xcf.1": 1.08, "xsmira.xring.vm": 1.08,
+            "xsmira.xbias.gate_out": 0.97}
+    options = SimpleNamespace(blocks=SimpleNamespace(idle=idle), ring_state=ring, vdd=1.8)
+    state = loop.whole_state(options, SimpleNamespace(band=0b10010), SimpleNamespace(vctrl=0.55, vc1=0.56))
+    assert state["xsmira.vctrl"] == 0.55 and state["xsmira.xlpf.xc2.1"] == 0.55
+    assert state["xsmira.vc1"] == 0.56 and state["xsmira.xlpf.xc1a.1"] == 0.56
+    assert state["phase_ok"] == 1.2 and state["xsmira.up"] == 0.0 and state["xsmira.xcp.nref"] == 0.5
+    assert state["xsmira.xbias.sense"] == 0.0 and state["xsmira.xprescaler.q1"] == 0.0
+    assert "xsmira.xlpf.xr1.x" not in state
+    assert [state[f"xsmira.xring.g{bit}"] for bit in range(5)] == [0.0, 1.08, 0.0, 0.0, 1.08]
+    assert state["xsmira.xbias.gate_out"] == pytest.approx(0.97 - 1.8)
