@@ -29,15 +29,11 @@ FIT_OFFSET = 0.1
 RING_STOP = 4e-9
 RING_SKIP = 1.5e-9
 
-RAMP = 20e-9
-BIAS_KICK = (20e-9, 24e-9)
-RING_KICK = 26e-9
-PRECHARGE_END = 30e-9
-RELEASE = 34e-9
+RELEASE = 3e-9
 
 SETTLE_EDGE = 2.5e-9
 SETTLE_ERROR = 0.75e-9
-SETTLE_TIME = 1.4e-6
+SETTLE_TIME = 1.6e-6
 STEP = 0.5e-9
 MIN_ERROR = 0.5e-9
 WINDOW = 10
@@ -46,8 +42,6 @@ STEPS_PER_CYCLE = 50
 MODEL_START = 2.5e-9
 
 OSDI = ROOT / "build" / "model" / "vco.osdi"
-BIAS_NODES = ("base", "sense", "gate", "gate_out")
-PRESCALER_NODES = ("m1", "m1b", "m2", "m2b", "m3", "m3b", "q1", "q1b", "q2", "q2b", "q3", "q3b")
 CPU = {"ring": 0.0, "blocks": 0.0, "settling": 0.0, "transistors": 0.0, "model": 0.0}
 
 
@@ -76,19 +70,13 @@ def ngspice(folder, name, text, account, stepping=False):
     return output
 
 
-def code_sources(ndiv, band, trim, precharge_end=0.0):
+def code_sources(ndiv, band, trim):
     """Bench sources for the logic's outputs: band, trim, pump and divider controls."""
     levels = {f"b{bit}": band >> bit & 1 for bit in range(5)}
     levels |= {f"trim{bit}": trim >> bit & 1 for bit in range(4)}
     levels |= {f"s{bit}": (ndiv - 20) >> bit & 1 for bit in range(3)}
-    levels |= {"en": 1, "force_en": 0, "force_sel0": 0, "force_sel1": 0, "cal": 0, "gate": 0}
-    lines = [f"V{name} {name} 0 {'{vdd_cmos}' if level else '0'}" for name, level in levels.items()]
-    if precharge_end > 0:
-        lines.append(f"Vprecharge precharge 0 pwl(0 {{vdd_cmos}} {seconds(precharge_end)} {{vdd_cmos}} "
-                     f"{seconds(precharge_end + 0.2e-9)} 0)")
-    else:
-        lines.append("Vprecharge precharge 0 0")
-    return "\n".join(lines)
+    levels |= {"en": 1, "force_en": 0, "force_sel0": 0, "force_sel1": 0, "precharge": 0, "cal": 0, "gate": 0}
+    return "\n".join(f"V{name} {name} 0 {'{vdd_cmos}' if level else '0'}" for name, level in levels.items())
 
 
 def seconds(value):
@@ -224,31 +212,6 @@ def fit_ring(options, band, at_vmid):
     print(f"lock: ring run, band {band}: f0 {fit.f0 / 1e9:.4f} GHz at vmid {vmid:.3f} V, "
           f"K_vco {kvco / 1e6:.0f} MHz/V, vb {fit.vb:.4f} V", flush=True)
     return fit
-
-
-RING_NETS = {"o0p", "o0n", "o1p", "o1n", "o2p", "o2n", "o3p", "o3n", "fine_main", "fine_latch", "iref_ring",
-             "iref_buf", "iref_vtoi", "pre_p", "pre_n", "dummy_p", "dummy_n"}
-RING_BLOCKS = ("xring.", "xvtoi.", "xbias.", "xbuf0.", "xbuf1.", "xbuf2.", "xbuf3.")
-
-
-def ring_state(options, band, vctrl):
-    """Operating point of the ring, vtoi, bias and buffers at vctrl, named as in the top level."""
-    bits = "\n".join(f"Vb{bit} b{bit} 0 {'{vdd_cmos}' if band >> bit & 1 else '0'}" for bit in range(5))
-    nodeset = " ".join(f"v(o{stage}{side})={{vdd-0.12}}" for stage in range(4) for side in "pn")
-    ngspice(options.folder, "ring_state", RING % dict(
-        header=options.header, netlist=options.netlist, root=ROOT, vmid=vctrl, bits=bits, nodeset=nodeset,
-        runs="op\nwrite ring_state.raw"), "ring", stepping=True)
-    state = {}
-    for node, value in operating_point(options.folder / "ring_state.raw").items():
-        if node in RING_NETS or node.startswith(RING_BLOCKS):
-            state[f"xsmira.{node}"] = value
-        elif node.startswith("xload3."):
-            state[f"xsmira.xdummy.{node[7:]}"] = value
-        elif node in ("p0", "p90", "p180", "p270"):
-            state[node] = value
-    if "xsmira.xring.vb" not in state:
-        raise MeasureError("the ring's operating point lacks its bias node vb")
-    return state
 
 
 def choose_trim(kvco, ndiv):
@@ -393,9 +356,7 @@ TRANSISTORS = """* Smira closed loop on transistors
 .include %(root)s/circuits/smira.spice
 
 * supplies
-* vdd_cmos is on from the start, because vmid's divider would lag a ramp by tens of mV
-* for about 100 ns and move the ring through vtoi.
-Vvdd vdd 0 pwl(0 0 %(ramp)s {vdd})
+Vvdd vdd 0 {vdd}
 Vvdd_cmos vdd_cmos 0 {vdd_cmos}
 
 * reference from a 50 ohm source with real edges, placed once the divider runs
@@ -415,20 +376,15 @@ Cp90 p90 0 30f
 Cp180 p180 0 30f
 Cp270 p270 0 30f
 
-* Start the bias core once vdd is up, its own trickle start-up taking about 0.5 us,
-* then kick the ring
-Ikick_bias 0 xsmira.xbias.sense pwl(0 0 %(bias_on)s 0 %(bias_rise)s 100u %(bias_off)s 100u %(bias_fall)s 0)
-Ikick xsmira.o0n 0 pwl(0 0 %(kick)s 0 %(kick_rise)s 0.5m %(kick_off)s 0.5m %(kick_fall)s 0)
-
-%(state)s
-.options method=trap
+* Hold vctrl and vc1 at their settled values in the operating point, guess the ring's
+* balanced point, and kick the ring to start
+.ic v(xsmira.vctrl)=%(vctrl)g v(xsmira.vc1)=%(vc1)g
+.nodeset %(nodeset)s
+Ikick xsmira.o0n 0 pwl(0 0 10p 0.5m 100p 0.5m 110p 0)
+.options method=trap noopiter
 .control
-%(control)s
-.endc
-.end
-"""
-STEP_CONTROL = """stop when v(xsmira.fb) > %(half)g
-tran %(step)s %(limit)s 0 %(step)s uic
+stop when v(xsmira.fb) > %(half)g
+tran %(step)s %(limit)s 0 %(step)s
 
 * Place the reference edge the step after the divider's first edge
 meas tran divider_edge when v(xsmira.fb)=%(half)g rise=1
@@ -438,79 +394,21 @@ alter @vref[pulse] = [ 0 %(level)g $&source_edge 150p 150p 4.85n 10n ]
 delete all
 stop when time > $&stop_time
 resume
-write %(raw)s v(xsmira.ref) v(xsmira.fb) v(p0) v(p180) v(xsmira.vctrl) v(xsmira.vc1) v(phase_ok) i(vvdd) i(vvdd_cmos)"""
-START_CONTROL = """tran %(step)s 50p 0 %(step)s uic
-write %(raw)s v(xsmira.vctrl) v(xsmira.vc1)"""
+write %(raw)s v(xsmira.ref) v(xsmira.fb) v(p0) v(p180) v(xsmira.vctrl) v(xsmira.vc1) v(phase_ok) i(vvdd) i(vvdd_cmos)
+.endc
+.end
+"""
 
 
-PORTS = {"phase_ok", "p0", "p90", "p180", "p270"}
-
-
-def whole_state(options, fit, settled):
-    """Initial values of the whole deck under uic.
-
-    The detector, pump and filter start from their idle operating point with the settled
-    vctrl and vc1, and the ring's filtered bias from its own. The kit's cap_cmim puts 55 mohm
-    in series with its plate, so each plate node takes its net's value. The .nodeset lines
-    inside bias and prescaler act as initial values under uic, at full-supply levels while
-    vdd is still at zero, and stop the first time point with NaN in the HBTs, so those nodes
-    start at zero with everything else on vdd.
-    """
-    state = {}
-    for node, value in options.blocks.idle.items():
-        if node.startswith("xlpf.xc2"):
-            value = settled.vctrl
-        elif node.startswith("xlpf.xc1"):
-            value = settled.vc1
-        elif node.startswith(("xbias.", "xlpf.")):
-            continue
-        state[node if node in PORTS else f"xsmira.{node}"] = value
-    state |= {"xsmira.vctrl": settled.vctrl, "xsmira.vc1": settled.vc1}
-    for node in ("xring.vb", "xring.xcf.1", "xring.vm"):
-        state[f"xsmira.{node}"] = options.ring_state[f"xsmira.{node}"]
-    for bit in range(5):
-        state[f"xsmira.xring.g{bit}"] = state["xsmira.xring.vb"] if fit.band >> bit & 1 else 0.0
-    state |= {f"xsmira.xbias.{node}": 0.0 for node in BIAS_NODES}
-    state |= {f"xsmira.xprescaler.{node}": 0.0 for node in PRESCALER_NODES}
-
-    # The bias output filter's capacitor hangs from vdd, so its settled voltage is set
-    # across it and gate_out rises with the ramp.
-    state["xsmira.xbias.gate_out"] = options.ring_state["xsmira.xbias.gate_out"] - options.vdd
-    state["xsmira.xbias.xc2.1"] = 0.0
-    return state
-
-
-def transistor_deck(options, fit, trim, start, cycles, name, control=STEP_CONTROL):
+def transistor_deck(options, fit, trim, settled, cycles, name):
     step = 1 / (options.ndiv * REFERENCE * STEPS_PER_CYCLE)
     span = (cycles + 0.5) / REFERENCE
-    bias_on, bias_off = BIAS_KICK
-    values = dict(half=options.vdd_cmos / 2, step=f"{step * 1e12:.3f}p", limit=seconds(RELEASE + 30e-9 + span),
-                  offset=STEP, span=span, level=options.vdd_cmos, raw=f"{name}.raw")
+    nodeset = " ".join(f"v(xsmira.o{stage}{side})={{vdd-0.12}}" for stage in range(4) for side in "pn")
     return TRANSISTORS % dict(
-        header=options.header, netlist=options.netlist, root=ROOT, ramp=seconds(RAMP),
-        codes=code_sources(options.ndiv, fit.band, trim, PRECHARGE_END), release=seconds(RELEASE),
-        release_end=seconds(RELEASE + 0.1e-9), bias_on=seconds(bias_on), bias_rise=seconds(bias_on + 0.1e-9),
-        bias_off=seconds(bias_off), bias_fall=seconds(bias_off + 0.1e-9), kick=seconds(RING_KICK),
-        kick_rise=seconds(RING_KICK + 10e-12), kick_off=seconds(RING_KICK + 100e-12),
-        kick_fall=seconds(RING_KICK + 110e-12), state=state_lines(".ic", whole_state(options, fit, start)),
-        control=control % values)
-
-
-def start_state(options, fit, trim, settled):
-    """vctrl and vc1 to give under uic so that they hold their settled values after the first time step.
-
-    Under uic the PSP devices start from zero charge, so every node they touch takes a
-    charge step at the first time point (about 25 mV on vctrl at tt). A 50 ps run
-    measures that step.
-    """
-    ngspice(options.folder, "start", transistor_deck(options, fit, trim, settled, 0, "start", START_CONTROL),
-            "transistors")
-    wave = read_raw(options.folder / "start.raw")
-    shift_vctrl = float(wave["v(xsmira.vctrl)"][-1]) - settled.vctrl
-    shift_vc1 = float(wave["v(xsmira.vc1)"][-1]) - settled.vc1
-    print(f"lock: start run: the first time step moves vctrl by {shift_vctrl * 1e3:+.1f} mV and vc1 by "
-          f"{shift_vc1 * 1e3:+.1f} mV, so the deck starts that much lower", flush=True)
-    return SimpleNamespace(vctrl=settled.vctrl - shift_vctrl, vc1=settled.vc1 - shift_vc1)
+        header=options.header, netlist=options.netlist, root=ROOT, codes=code_sources(options.ndiv, fit.band, trim),
+        release=seconds(RELEASE), release_end=seconds(RELEASE + 0.1e-9), vctrl=settled.vctrl, vc1=settled.vc1,
+        nodeset=nodeset, half=options.vdd_cmos / 2, step=f"{step * 1e12:.3f}p",
+        limit=seconds(RELEASE + 30e-9 + span), offset=STEP, span=span, level=options.vdd_cmos, raw=f"{name}.raw")
 
 
 def judge_transistors(options, wave):
@@ -602,9 +500,8 @@ def step_response(options, fit, trim, settled):
     print(f"lock: model preview: a {expected * 1e12:.0f} ps step falls to half in "
           f"{half} cycles, so the transistor run lasts {cycles} cycles", flush=True)
 
-    start = start_state(options, fit, trim, settled)
-    ngspice(options.folder, "transistors", transistor_deck(options, fit, trim, start, cycles, "transistors"),
-            "transistors")
+    ngspice(options.folder, "transistors", transistor_deck(options, fit, trim, settled, cycles, "transistors"),
+            "transistors", stepping=True)
     wave = read_raw(options.folder / "transistors.raw")
     run = judge_transistors(options, wave)
     print(f"lock: transistor run: ring at {run.ring_frequency / 1e9:.4f} GHz in place before the step "
@@ -660,7 +557,6 @@ def main():
               f"for {wanted * 1e6:.1f} uA), {CPU['ring']:.0f} s of CPU", flush=True)
 
         start = fit.vmid + (options.ndiv * REFERENCE - fit.f0) / fit.kvco
-        options.ring_state = ring_state(options, band, start)
         options.blocks = measure_blocks(options, trim, start)
         settled = settle(options, fit, trim)
         if abs(settled.initial_error) < MIN_ERROR:

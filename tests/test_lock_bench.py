@@ -132,19 +132,3 @@ def test_state_lines_cover_every_node():
     lines = loop.state_lines(".ic", state).splitlines()
     assert len(lines) == 2 and all(line.startswith(".ic ") for line in lines)
     assert "v(n7)=0.7" in lines[1] and "v(n0)=0" in lines[0]
-
-
-def test_whole_state_sets_plates_and_zeros():
-    idle = {"up": 0.0, "phase_ok": 1.2, "xcp.nref": 0.5, "xlpf.xc2.1": 0.6, "xlpf.xc1a.1": 0.6,
-            "xlpf.xr1.x": 0.6, "xbias.sense": 1.5, "vmid": 0.6}
-    ring = {"xsmira.xring.vb": 1.08, "xsmira.xring.xcf.1": 1.08, "xsmira.xring.vm": 1.08,
-            "xsmira.xbias.gate_out": 0.97}
-    options = SimpleNamespace(blocks=SimpleNamespace(idle=idle), ring_state=ring, vdd=1.8)
-    state = loop.whole_state(options, SimpleNamespace(band=0b10010), SimpleNamespace(vctrl=0.55, vc1=0.56))
-    assert state["xsmira.vctrl"] == 0.55 and state["xsmira.xlpf.xc2.1"] == 0.55
-    assert state["xsmira.vc1"] == 0.56 and state["xsmira.xlpf.xc1a.1"] == 0.56
-    assert state["phase_ok"] == 1.2 and state["xsmira.up"] == 0.0 and state["xsmira.xcp.nref"] == 0.5
-    assert state["xsmira.xbias.sense"] == 0.0 and state["xsmira.xprescaler.q1"] == 0.0
-    assert "xsmira.xlpf.xr1.x" not in state
-    assert [state[f"xsmira.xring.g{bit}"] for bit in range(5)] == [0.0, 1.08, 0.0, 0.0, 1.08]
-    assert state["xsmira.xbias.gate_out"] == pytest.approx(0.97 - 1.8)
