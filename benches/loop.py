@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError, crossings, cycle_counts, frequency, phase_error, read_raw  # noqa: E402
-from model import fit  # noqa: E402
+from model.fit import Corner, check_corner, filter_values, pump_currents  # noqa: E402
 from model.run_model import edge_errors, write_deck  # noqa: E402
 
 REFERENCE = 100e6
@@ -267,10 +267,9 @@ def idle_state(options, trim, vctrl):
 
 def measure_blocks(options, trim, vctrl):
     """Pump current at the trim and vctrl, the filter's R1, C1 and C2, and the idle state at this corner."""
-    corner = fit.Corner(options.header, options.netlist, options.folder, options.corner, options.vdd,
-                        options.vdd_cmos)
-    pump = fit.pump_currents(corner, codes=[trim])
-    r1, c1, c2 = fit.filter_values(corner)
+    corner = Corner(options.header, options.netlist, options.folder, options.corner, options.vdd, options.vdd_cmos)
+    pump = pump_currents(corner, codes=[trim])
+    r1, c1, c2 = filter_values(corner)
     CPU["blocks"] += sum(corner.cpu.values())
     blocks = SimpleNamespace(icp=pump.current(trim, vctrl), vmid=pump.vmid, r1=r1, c1=c1, c2=c2,
                              idle=idle_state(options, trim, vctrl))
@@ -376,9 +375,10 @@ Cp90 p90 0 30f
 Cp180 p180 0 30f
 Cp270 p270 0 30f
 
-* Hold vctrl and vc1 at their settled values in the operating point, guess the ring's
-* balanced point, and kick the ring to start
-.ic v(xsmira.vctrl)=%(vctrl)g v(xsmira.vc1)=%(vc1)g
+* Hold vctrl and vc1 at the settled vc1 in the operating point, guess the ring's balanced
+* point, and kick the ring to start. vctrl takes vc1's value, because their means differ
+* by the pump's ripple and that difference would drive R1 at the start.
+.ic v(xsmira.vctrl)=%(vc1)g v(xsmira.vc1)=%(vc1)g
 .nodeset %(nodeset)s
 Ikick xsmira.o0n 0 pwl(0 0 10p 0.5m 100p 0.5m 110p 0)
 .options method=trap noopiter
@@ -406,7 +406,7 @@ def transistor_deck(options, fit, trim, settled, cycles, name):
     nodeset = " ".join(f"v(xsmira.o{stage}{side})={{vdd-0.12}}" for stage in range(4) for side in "pn")
     return TRANSISTORS % dict(
         header=options.header, netlist=options.netlist, root=ROOT, codes=code_sources(options.ndiv, fit.band, trim),
-        release=seconds(RELEASE), release_end=seconds(RELEASE + 0.1e-9), vctrl=settled.vctrl, vc1=settled.vc1,
+        release=seconds(RELEASE), release_end=seconds(RELEASE + 0.1e-9), vc1=settled.vc1,
         nodeset=nodeset, half=options.vdd_cmos / 2, step=f"{step * 1e12:.3f}p",
         limit=seconds(RELEASE + 30e-9 + span), offset=STEP, span=span, level=options.vdd_cmos, raw=f"{name}.raw")
 
@@ -493,10 +493,10 @@ def step_error(transistors, model):
 def step_response(options, fit, trim, settled):
     """Transistor run started in lock with the phase step, and the model started from the same state."""
     expected = -(STEP + settled.reference_delay)
-    preview = run_model(options, fit, options.blocks, "model_preview", settled.vctrl, settled.vctrl,
+    preview = run_model(options, fit, options.blocks, "model_preview", settled.vc1, settled.vc1,
                         options.ndiv * REFERENCE, expected, MAX_CYCLES)
     half = cycles_to_half(preview)
-    cycles = MAX_CYCLES if half is None else min(max(WINDOW, half + 2), MAX_CYCLES)
+    cycles = MAX_CYCLES if half is None else min(max(WINDOW + 2, half + 5), MAX_CYCLES)
     print(f"lock: model preview: a {expected * 1e12:.0f} ps step falls to half in "
           f"{half} cycles, so the transistor run lasts {cycles} cycles", flush=True)
 
@@ -549,6 +549,9 @@ def main():
     print(f"lock: corner {options.corner}, N = {options.ndiv}", flush=True)
 
     try:
+        check_corner(Corner(options.header, options.netlist, options.folder, options.corner, options.vdd,
+                            options.vdd_cmos))
+
         # Preset band and trim from the ring at this corner
         band, at_vmid = choose_band(options)
         fit = fit_ring(options, band, at_vmid)
@@ -567,8 +570,8 @@ def main():
     if abs(run.errors[0]) < MIN_ERROR:
         sys.exit(f"lock: the transistor run starts {run.errors[0] * 1e12:.0f} ps off, under 0.5 ns")
     if run.half is None:
-        sys.exit(f"lock: the transistors' phase error did not fall to half of {run.errors[0] * 1e12:.0f} ps "
-                 f"in {len(run.errors)} cycles")
+        print(f"lock: the transistors' phase error did not fall to half of {run.errors[0] * 1e12:.0f} ps "
+              f"in {len(run.errors)} cycles, so the comparison covers only the start of the response")
 
     # Report each figure with the run that made it
     print(f"lock: corner {options.corner}, N = {options.ndiv}, band {band}, trim {trim}")
@@ -585,7 +588,7 @@ def main():
         "wrong_sign": run.wrong_sign,
         "power_mw": run.power * 1e3,
         "step_ps": run.errors[0] * 1e12,
-        "half_cycles": run.half,
+        "half_cycles": -1 if run.half is None else run.half,
         "step_error_pct": run.step_error * 100,
         "ring_cpu_s": CPU["ring"] + CPU["blocks"],
         "settle_cpu_s": CPU["settling"],

@@ -59,31 +59,28 @@ Other targets:
 |---|---|
 | `make tuning` | tuning bench at tt: every band at vctrl = vmid - 0.25 V to vmid + 0.25 V |
 | `make model-lock` | behavioural loop alone, N = 20 and 24 |
-| `make lock-full` | the whole transistor loop settling from a 0.75 ns phase error at tt, N = 20 (long) |
 | `make bench BENCH=cp CORNER=slow` | one block testbench (cp, pfd, cmlbuf, prescaler, counter, divider, ring_start) at one corner |
 | `make test` | pytest only |
 
 ## Closed-loop bench
 
-The lock bench (`benches/loop.py lock`) uses the two-run form, because the whole transistor deck is too slow to settle within 30 minutes. At tt it costs about 3.3 s of CPU for every nanosecond (about 4 Newton iterations a time point, almost all of it in device evaluation), and settling from a 0.75 ns phase error to within 50 ps takes about 1.5 us, so one whole run takes over 80 minutes. A whole run at tt with N = 20 (`make lock-full`) was started to record its time and was stopped after about an hour of CPU, before it finished, so no figure of it is recorded.
+The lock bench (`benches/loop.py lock`) uses the two-run form, because the whole transistor deck costs about 3.3 s of CPU a nanosecond at tt and settling from a 0.5 ns phase error takes about 1.5 us. It simulates everything it reports at its own corner, and it refuses a header that loads no corner or a netlist without the blocks on transistors (the sign-off tool's kind models does not check this). A run goes through these steps:
 
-The band and pump trim are preset from a table in the bench, read off the tuning bench at each corner, until the calibration logic exists.
+1. The band is chosen from ring runs (ring, vtoi, bias and four loaded buffers) at vmid, by bisection over the band code with the period interpolated, as the band whose frequency lies nearest N x 100 MHz. Two more runs at vmid plus and minus 0.1 V give K_vco, and the trim is the code whose current lies nearest 886 uA MHz/V x N / K_vco. The presets therefore follow the ring without a table.
+2. The pump current at that trim and the filter's R1, C1 and C2 are measured with the model's block routines (`model/fit.py`), and the idle operating point of refbuf, pfd, cp, lpf and bias is taken at the start vctrl.
+3. The settling run places transistor refbuf, pfd, cp, lpf and bias around the Verilog-A ring and divider (`model/vco.va`) with the fitted f0 and K_vco. It starts from its own operating point, with the idle blocks' voltages as the guess and vctrl held at the value that gives N x 100 MHz, and ngspice may not step gmin or sources. The first divider edge is 0.75 ns after the reference edge (about 0.59 ns at the detector), and the run lasts 1.6 us. `phase_error_ps` is the largest error over its last ten reference cycles.
+4. The whole transistor deck starts from its operating point with vctrl and vc1 held at their settled values. The ring is kicked, the counter is released at 3 ns, and the run pauses at the divider's first edge. The reference edge is then placed 0.5 ns after that edge at the source (about 0.66 ns at the detector, with fb early), so the run starts in lock with a phase step. It lasts until the step has fallen to half in a preview of the model, plus two cycles, and at least ten cycles. The log lists the error, phase_ok, vctrl and the ring cycle count of every cycle. The run gives `count_errors` (divider periods whose ring cycle count is not N), `wrong_sign` (1 when vctrl before the second pulse has moved the wrong way from its value before the first) and `power_mw` (both supplies over the last ten cycles, all four phases loaded with 30 fF).
+5. The model (`model/loop.sp`) is started from the transistors' vctrl and vc1 at the step and their measured step, with K_vco from step 1, f0 moved to the ring frequency measured in place before the step, and the pump current and filter from step 2. `step_error_pct` is the largest difference between the model's and the transistors' phase error over the transistor run, as a share of the step.
 
-1. The ring, with its vtoi, bias and four loaded buffers, is simulated in the preset band, and its gain is fitted near the target frequency.
-2. Two short runs of the whole transistor deck, with the reference held off, measure the ring's frequency in place at two values of vctrl. They fix the behavioural ring's frequency and gain.
-3. The settling run places transistor refbuf, pfd, cp, lpf and bias around the Verilog-A ring and divider (`model/vco.va`) with that fit. It starts from the vctrl that gives N x 100 MHz, with the first divider edge 0.75 ns after the reference edge (about 0.59 ns at the detector), and runs 1.6 us. `phase_error_ps` is the largest error over its last ten reference cycles.
-4. The whole transistor deck is started in lock at the settled vctrl, with the first reference edge 150 ps ahead of the divider's first edge at the detector, for ten reference cycles. A probe run with one late reference edge times the divider's first edge and the reference path first. The run gives `count_errors` (divider periods whose ring cycle count is not N), `wrong_sign` (1 when vctrl just before the second reference edge has moved the wrong way from its value before the first) and `power_mw` (both supplies over the ten cycles, all four phases loaded with 30 fF).
+Every printed figure names its run in the bench's log. The bench fails when a simulation fails, or when the settling run or the transistor run starts less than 0.5 ns off. A transistor run whose error has not fallen to half by its end says so in the log.
 
-Every printed figure names its run in the bench's log. The bench fails when a simulation fails, when a band misses the target, or when the initial error at the detector is under 0.5 ns. The tuning bench refuses a header that loads no corner or a ring that holds no HBT stages, so that each figure comes from transistors at its own corner. The sign-off tool's kind models does not check these itself.
+Note that the whole deck's operating point still uses gmin stepping (ngspice option noopiter). A start under uic from the settled state was built and dropped, because the kit's .nodeset lines in bias and prescaler act as initial values under uic, the PSP devices start from zero charge (vctrl moved 25 mV at the first time step), and the bias output filter and the ring's bias filter then need about 100 ns to settle after the bias core starts.
 
-CPU time of the lock bench at tt (`signoff sim signoff/smira.toml lock --corner tt`, each ngspice run on one thread):
+CPU time of the lock bench (`signoff sim signoff/smira.toml lock --corner CORNER --at ndiv=N`, each ngspice run on one thread):
 
-| Run | N = 20 | N = 24 |
-|---|---|---|
-| settling run, 1.6 us | 681 s | 704 s |
-| transistor runs (two fit probes, one start probe, ten reference cycles) | 764 s | 892 s |
+CPU_TABLE
 
-`bash .ci/run` on a clean clone of this version, with an empty HOME and 8 cores, took 2073 s (34.5 minutes) and ended `SIGNOFF OPEN`. In that run the lock bench at tt gave 28.9 ps (N = 20) and 29.8 ps (N = 24), 0 count errors, the right sign and 21.0 mW.
+Use `make lock` to run the bench at tt. `doc/plots.py --lock LABEL=settle.raw --step LABEL=step.csv` draws `doc/lock.png` from a run's folder.
 
 ## Loop filter
 

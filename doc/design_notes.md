@@ -12,6 +12,8 @@ The blocks were brought up on their own testbenches and then assembled. The step
 - The first settling run reached only 437 ps of initial error for a 0.6 ns setting, because the reference path adds the refbuf delay. The setting is now 0.75 ns, and the bench refuses to report when the measured initial error is under 0.5 ns.
 - The operating point of the whole loop failed at the slow and fast corners with "the temperature limiting function received NaN" at the bias cell's core HBT, followed by a failed transient fallback. The self-heating node of the two 50 uA core HBTs diverged during gmin stepping. Self-heating is now off in those two devices (selft=0), where it is negligible. The operating point then still failed at the fast corner and in some bands at the slow corner. The bias cell's .nodeset now holds all four core nodes with a guess that follows vdd across the corners, and the transistor decks use noopiter, which goes straight to gmin stepping. With both, the operating point converges at tt, slow and fast for N = 20 and 24. KLU, which was about 15% faster, gave NaN in the operating point at the fast corner and is not used.
 - The first ten-cycle transistor run reported the wrong sign for the first correction. vctrl was read 5 ns after the first reference edge, but the pump kicks vctrl by about 4 mV after every reset (charge on C2 that the filter spreads over the cycle, also seen at lock in the settling run), and that kick swamped the 18 ps error. The bench now starts 150 ps off lock and compares vctrl just before the first and the second reference edges. The kick itself feeds the reference spur and is not yet measured (the spur bench is pending).
+- The whole deck was started under uic from the settled state, with the supplies ramped in 20 ns, so that no operating point was needed. It failed in four ways. The .nodeset lines inside bias and prescaler act as initial values under uic, at full-supply levels while vdd is still zero, and the first time point stopped with NaN in the HBTs, so those nodes had to start at zero. The kit's cap_cmim puts 55 mohm in series with its plate, and a plate left at zero emptied vctrl at the first step, so every plate needs the value of its net. The PSP devices start from zero charge under uic, and vctrl still moved 25 mV at the first time step. The bias core then stays off (its trickle start-up takes about 0.5 us), and once a current kick starts it, the output filter (21 kohm, 1.35 pF) and the ring's bias filter (100 kohm, 1.4 pF) need about 100 ns more, which costs 330 s of CPU before the loop can be placed in lock. The whole deck now starts from its operating point with vctrl and vc1 held by .ic and the ring's outputs guessed, which needs gmin stepping. A guess of every node from the blocks' own operating points made the direct Newton iteration diverge to NaN, and gmin and source stepping failed from it too, so that guess is not used.
+- The settling run took 0.79 s of CPU a nanosecond at tt with chgtol=1e-18, an option taken over from the behavioural loop, whose edge detectors hold little charge. The transistor detector does not need it. Without it the run takes 0.31 to 0.41 s a nanosecond, and the phase errors of a 300 ns run moved by at most 5.7 ps. The settling run now starts from its own operating point, guessed from the idle blocks with vctrl held, and converges there without gmin or source stepping.
 - The top level's dummy load for the stage-3 buffer was placed in the prescaler's file, and the sign-off netlist keeps only subcircuits that a listed cell uses, so the deck failed with an unknown subcircuit. The dummy now lives in the top level.
 
 ## Ring and vtoi
