@@ -311,7 +311,7 @@ Nring vctrl ring_p ring_n fb phase ring_model
 * Start from the idle blocks' own operating point, vctrl and the ring phase held
 %(nodeset)s
 .ic v(phase)=0 v(vctrl)=%(vctrl)g v(vc1)=%(vctrl)g
-.options method=trap gminsteps=0 srcsteps=0
+.options method=trap
 .control
 pre_osdi %(osdi)s
 tran 10p %(stop)s 0 50p
@@ -330,7 +330,7 @@ def settle(options, fit, trim):
         header=options.header, netlist=options.netlist, ref_delay=seconds(SETTLE_EDGE),
         codes=code_sources(options.ndiv, fit.band, trim), f0=fit.f0, kvco=fit.kvco, v0=fit.vmid,
         ndiv=options.ndiv, level=options.vdd_cmos, phase0=phase0, nodeset=state_lines(".nodeset", idle),
-        vctrl=vctrl, stop=seconds(SETTLE_TIME), osdi=OSDI), "settling")
+        vctrl=vctrl, stop=seconds(SETTLE_TIME), osdi=OSDI), "settling", stepping=True)
     wave = read_raw(options.folder / "settle.raw")
     if wave.time[-1] < 0.999 * SETTLE_TIME:
         raise SimulationError(f"the settling run stopped at {wave.time[-1] * 1e9:.1f} ns")
