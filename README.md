@@ -68,13 +68,13 @@ The lock bench (`benches/loop.py lock`) uses the two-run form, because the whole
 
 1. The band is chosen from ring runs (ring, vtoi, bias and four loaded buffers) at vmid, by bisection over the band code with the period interpolated, as the band whose frequency lies nearest N x 100 MHz. Two more runs at vmid plus and minus 0.1 V give K_vco, and the trim is the code whose current lies nearest 886 uA MHz/V x N / K_vco. The presets therefore follow the ring without a table.
 2. The pump current at that trim and the filter's R1, C1 and C2 are measured with the model's block routines (`model/fit.py`), and the idle operating point of refbuf, pfd, cp, lpf and bias is taken at the start vctrl.
-3. The settling run places transistor refbuf, pfd, cp, lpf and bias around the Verilog-A ring and divider (`model/vco.va`) with the fitted f0 and K_vco. It starts from its own operating point, with the idle blocks' voltages as the guess and vctrl held at the value that gives N x 100 MHz, and ngspice may not step gmin or sources. The first divider edge is 0.75 ns after the reference edge (about 0.59 ns at the detector), and the run lasts 1.6 us. `phase_error_ps` is the largest error over its last ten reference cycles.
-4. The whole transistor deck starts from its operating point with vctrl and vc1 held at their settled values. The ring is kicked, the counter is released at 3 ns, and the run pauses at the divider's first edge. The reference edge is then placed 0.5 ns after that edge at the source (about 0.66 ns at the detector, with fb early), so the run starts in lock with a phase step. It lasts until the step has fallen to half in a preview of the model, plus two cycles, and at least ten cycles. The log lists the error, phase_ok, vctrl and the ring cycle count of every cycle. The run gives `count_errors` (divider periods whose ring cycle count is not N), `wrong_sign` (1 when vctrl before the second pulse has moved the wrong way from its value before the first) and `power_mw` (both supplies over the last ten cycles, all four phases loaded with 30 fF).
+3. The settling run places transistor refbuf, pfd, cp, lpf and bias around the Verilog-A ring and divider (`model/vco.va`) with the fitted f0 and K_vco. It starts from its own operating point, with the idle blocks' voltages as the guess and vctrl held at the value that gives N x 100 MHz. That operating point converges without stepping at tt and fast, and needs gmin stepping at slow. The first divider edge is 0.75 ns after the reference edge (about 0.59 ns at the detector), and the run lasts 1.6 us. `phase_error_ps` is the largest error over its last ten reference cycles.
+4. The whole transistor deck starts from its operating point with vctrl and vc1 both held at the settled vc1. The ring is kicked, the counter is released at 3 ns, and the run pauses at the divider's first edge. The reference edge is then placed 0.5 ns after that edge at the source (about 0.66 ns at the detector, with fb early), so the run starts in lock with a phase step. It lasts until the step has fallen to half in a preview of the model, plus five cycles, and at least twelve cycles. The log lists the error, phase_ok, vctrl and the ring cycle count of every cycle. The run gives `count_errors` (divider periods whose ring cycle count is not N), `wrong_sign` (1 when vctrl before the second pulse has moved the wrong way from its value before the first) and `power_mw` (both supplies over the last ten cycles, all four phases loaded with 30 fF).
 5. The model (`model/loop.sp`) is started from the transistors' vctrl and vc1 at the step and their measured step, with K_vco from step 1, f0 moved to the ring frequency measured in place before the step, and the pump current and filter from step 2. `step_error_pct` is the largest difference between the model's and the transistors' phase error over the transistor run, as a share of the step.
 
 Every printed figure names its run in the bench's log. The bench fails when a simulation fails, or when the settling run or the transistor run starts less than 0.5 ns off. A transistor run whose error has not fallen to half by its end says so in the log.
 
-Note that the whole deck's operating point still uses gmin stepping (ngspice option noopiter). A start under uic from the settled state was built and dropped, because the kit's .nodeset lines in bias and prescaler act as initial values under uic, the PSP devices start from zero charge (vctrl moved 25 mV at the first time step), and the bias output filter and the ring's bias filter then need about 100 ns to settle after the bias core starts.
+Note that the whole deck's operating point still uses gmin stepping (ngspice option noopiter), so the start from a known state is not met yet. A start under uic from the settled state was built and dropped, because the kit's .nodeset lines in bias and prescaler act as initial values under uic, the PSP devices start from zero charge (vctrl moved 25 mV at the first time step), and the bias output filter and the ring's bias filter then need about 100 ns to settle after the bias core starts.
 
 CPU time of the lock bench (`signoff sim signoff/smira.toml lock --corner CORNER --at ndiv=N`, each ngspice run on one thread):
 

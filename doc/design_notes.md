@@ -13,7 +13,7 @@ The blocks were brought up on their own testbenches and then assembled. The step
 - The operating point of the whole loop failed at the slow and fast corners with "the temperature limiting function received NaN" at the bias cell's core HBT, followed by a failed transient fallback. The self-heating node of the two 50 uA core HBTs diverged during gmin stepping. Self-heating is now off in those two devices (selft=0), where it is negligible. The operating point then still failed at the fast corner and in some bands at the slow corner. The bias cell's .nodeset now holds all four core nodes with a guess that follows vdd across the corners, and the transistor decks use noopiter, which goes straight to gmin stepping. With both, the operating point converges at tt, slow and fast for N = 20 and 24. KLU, which was about 15% faster, gave NaN in the operating point at the fast corner and is not used.
 - The first ten-cycle transistor run reported the wrong sign for the first correction. vctrl was read 5 ns after the first reference edge, but the pump kicks vctrl by about 4 mV after every reset (charge on C2 that the filter spreads over the cycle, also seen at lock in the settling run), and that kick swamped the 18 ps error. The bench now starts 150 ps off lock and compares vctrl just before the first and the second reference edges. The kick itself feeds the reference spur and is not yet measured (the spur bench is pending).
 - The whole deck was started under uic from the settled state, with the supplies ramped in 20 ns, so that no operating point was needed. It failed in four ways. The .nodeset lines inside bias and prescaler act as initial values under uic, at full-supply levels while vdd is still zero, and the first time point stopped with NaN in the HBTs, so those nodes had to start at zero. The kit's cap_cmim puts 55 mohm in series with its plate, and a plate left at zero emptied vctrl at the first step, so every plate needs the value of its net. The PSP devices start from zero charge under uic, and vctrl still moved 25 mV at the first time step. The bias core then stays off (its trickle start-up takes about 0.5 us), and once a current kick starts it, the output filter (21 kohm, 1.35 pF) and the ring's bias filter (100 kohm, 1.4 pF) need about 100 ns more, which costs 330 s of CPU before the loop can be placed in lock. The whole deck now starts from its operating point with vctrl and vc1 held by .ic and the ring's outputs guessed, which needs gmin stepping. A guess of every node from the blocks' own operating points made the direct Newton iteration diverge to NaN, and gmin and source stepping failed from it too, so that guess is not used.
-- The settling run took 0.79 s of CPU a nanosecond at tt with chgtol=1e-18, an option taken over from the behavioural loop, whose edge detectors hold little charge. The transistor detector does not need it. Without it the run takes 0.31 to 0.41 s a nanosecond, and the phase errors of a 300 ns run moved by at most 5.7 ps. The settling run now starts from its own operating point, guessed from the idle blocks with vctrl held, and converges there without gmin or source stepping.
+- The settling run took 0.79 s of CPU a nanosecond at tt with chgtol=1e-18, an option taken over from the behavioural loop, whose edge detectors hold little charge. The transistor detector does not need it. Without it the run takes 0.31 to 0.41 s a nanosecond, and the phase errors of a 300 ns run moved by at most 5.7 ps. The settling run now starts from its own operating point, guessed from the idle blocks with vctrl held. It converges there by direct Newton iteration at tt and fast, and at slow with N = 20 it needs gmin stepping.
 - The top level's dummy load for the stage-3 buffer was placed in the prescaler's file, and the sign-off netlist keeps only subcircuits that a listed cell uses, so the deck failed with an unknown subcircuit. The dummy now lives in the top level.
 
 ## Ring and vtoi
@@ -73,4 +73,5 @@ These were met in the lock bench and are not fixed yet. Each stands in the pendi
 
 - At the slow corner with N = 24 the ten-cycle transistor run counts 20 ring cycles in every divider period. A short run of the cmlbuf, prescaler and counter at slow (2.4 GHz, S = 4) shows mc rising 0.3 ns after the prescaler's output edge and mcb following it, but the third flip-flop's differential output stays between -0.59 and 0 V, so the prescaler never divides by 5. The counter's own bench passes at slow, and the divider bench passed at tt on an earlier prescaler. The NOR latch's input levels against vref at 125 C and 1.71 V are the first suspect.
 - At the fast corner with N = 20 the settling run ends 52.9 ps off, against the 50 ps of the lock row. The error undershoots to -145 ps and then creeps towards a static offset of about -50 ps, larger than at tt (-29 ps) and slow (-5 to -18 ps). The pump's kick after each reset and its up/dn mismatch at -40 C set that offset.
-- The whole transistor deck still fails to start at some points. After the tuning bench's loads were changed, its fitted gain moved the first probe's vctrl slightly, and at fast N = 20 the transient then stopped at 20 ps with a time step too small at the bias core HBT (after a NaN in an HBT's temperature limiting during gmin stepping), while at slow N = 20 the operating point of the second probe failed. Both had run to the end with the previous fit. The operating point of this deck depends on where it starts, so the bench needs a start that does not rest on gmin stepping, such as a ramp of the supplies from a known state.
+- The whole transistor deck starts from an operating point that needs gmin stepping. The start under uic from the settled state, with the supplies ramped, was built and dropped for the reasons given under "Whole loop", so finding L2 is not closed.
+- At tt the first correction after the phase step has the wrong sign. With fb 0.68 ns early, the dn pulse lowered vctrl by 0.2 mV instead of the 13 mV that 48.6 uA into C2 would give, and the reset kick about 0.8 ns after the reference edge then raised it by 3.3 mV. Later pulses act about 2 ns late, so the transistors' step response lags the model's by about two cycles (step error 18.1% at tt with N = 24). The pump's dn output starting slowly is the first suspect, for example the source node of the 256 um down cascode, which the switch must pull down before current reaches vctrl. The ten-cycle run of the previous bench placed fb late, so its up pulse and the kick had the same sign and hid this.
