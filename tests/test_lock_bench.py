@@ -132,3 +132,37 @@ def test_state_lines_cover_every_node():
     lines = loop.state_lines(".ic", state).splitlines()
     assert len(lines) == 2 and all(line.startswith(".ic ") for line in lines)
     assert "v(n7)=0.7" in lines[1] and "v(n0)=0" in lines[0]
+
+
+def ring_table(top=3.2e9, ratio=1.025):
+    """Band frequencies at vmid falling by a constant ratio from band 0."""
+    return {band: top / ratio ** band for band in range(loop.BANDS)}
+
+
+@pytest.mark.parametrize("share", [0.3, 0.7])
+def test_band_nearest_the_target_from_either_side(monkeypatch, share):
+    table = ring_table()
+    runs = []
+
+    def fake_run(options, band, levels):
+        runs.append(band)
+        return np.array([table[band]]), {}
+
+    monkeypatch.setattr(loop, "ring_run", fake_run)
+
+    # Put N x 100 MHz between bands 12 and 13, nearer 12 for a share under a half
+    ndiv = 22
+    scale = ndiv * loop.REFERENCE / (table[12] + share * (table[13] - table[12]))
+    table = {band: value * scale for band, value in table.items()}
+    band, frequency = loop.choose_band(SimpleNamespace(ndiv=ndiv, vdd_cmos=1.2))
+    print(f"share {share}: band {band} after {len(runs)} ring runs")
+    assert band == (12 if share < 0.5 else 13)
+    assert frequency == table[band]
+    assert len(runs) <= 8
+
+
+def test_band_clips_at_the_ends(monkeypatch):
+    table = ring_table()
+    monkeypatch.setattr(loop, "ring_run", lambda options, band, levels: (np.array([table[band]]), {}))
+    assert loop.choose_band(SimpleNamespace(ndiv=40, vdd_cmos=1.2))[0] == 0
+    assert loop.choose_band(SimpleNamespace(ndiv=5, vdd_cmos=1.2))[0] == loop.BANDS - 1
