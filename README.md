@@ -17,7 +17,7 @@ Every analog block is a transistor-level SPICE subcircuit on the PDK's devices, 
 
 ## Results
 
-Each figure names the run that made it and whether it comes from the model, the schematic or the extraction. The tuning and lock figures come from `signoff sim signoff/smira.toml BENCH --corner CORNER` on the schematics of this version, and `signoff run` repeats them. Nothing is drawn yet, so no figure comes from an extraction.
+Each figure names the run that made it and whether it comes from the model, the schematic or the extraction. The tuning and lock figures come from `signoff sim signoff/smira.toml BENCH --corner CORNER` on the schematics, and `signoff run` repeats them. The lock figures at tt come from the bench version just before the one that starts vctrl at the settled vc1 and lengthens the transistor run, and those at slow and fast from this version. The lock bench was not run with N = 24 at slow and fast on this version. Nothing is drawn yet, so no figure comes from an extraction.
 
 | Figure | Value | Run | Source |
 |---|---|---|---|
@@ -25,13 +25,17 @@ Each figure names the run that made it and whether it comes from the model, the 
 | Output range at slow and fast | 1.20 to 2.53 GHz and 1.80 to 4.37 GHz | tuning bench at slow and fast | schematic |
 | Smallest band overlap (tt, slow, fast) | 32.6%, 36.2%, 28.8% | tuning bench | schematic |
 | K_vco over the bands (tt, slow, fast) | 374 to 453, 270 to 335, 498 to 603 MHz/V | tuning bench | schematic |
-| Phase error over the last ten reference cycles at tt | 28.8 ps (N = 20), 29.6 ps (N = 24), from 587 ps at the start | lock bench at tt, settling run | model of the ring and divider, transistor detector, pump and filter |
-| Ring cycles per divider period at tt | N in every one of the last ten periods, N = 20 and 24 | lock bench at tt, ten-cycle run | schematic |
-| First correction at tt | right sign, N = 20 and 24 (vctrl +5.1 and +4.5 mV for a 75 ps late divider edge) | lock bench at tt, ten-cycle run | schematic |
-| Power at tt, N = 24 | 21.0 mW (22.0 mW at N = 20) | lock bench at tt, ten-cycle run | schematic |
-| Phase error at slow and fast | 4.8 and 18.0 ps at slow; 52.9 ps (N = 20, over the 50 ps row) and 45.1 ps at fast | lock bench, settling run | model of the ring and divider, transistor detector, pump and filter |
-| Ring cycles per divider period at slow and fast | slow N = 24 counts 20 in every period (the prescaler stays at /4); N elsewhere | lock bench, ten-cycle run | schematic |
-| Jitter, spur, bandwidth, phase margin, quadrature, duty, lock time, model agreement | not measured yet | listed in `signoff/pending` | |
+| Phase error over the last ten reference cycles at tt | 19.1 ps (N = 20), 14.7 ps (N = 24), from 587 ps at the first reference edge | lock bench at tt, settling run | model of the ring and divider, transistor refbuf, detector, pump, filter and bias |
+| Ring cycles per divider period at tt | N in every period of the run, N = 20 and 24 | lock bench at tt, transistor run | schematic |
+| First correction at tt | wrong sign, N = 20 and 24 (vctrl +0.23 and +0.47 mV for a divider edge 0.68 ns early) | lock bench at tt, transistor run | schematic |
+| Power at tt, N = 24 | 21.1 mW | lock bench at tt, transistor run, last ten cycles | schematic |
+| Step response against the model at tt | 21.5% (N = 20) and 18.1% (N = 24) of a 0.68 ns step | lock bench at tt, transistor run and model | schematic and model |
+| Phase error at slow and fast, N = 20 | 20.3 ps at slow; 102.1 ps at fast, over the 50 ps row | lock bench, settling run | model of the ring and divider, transistor refbuf, detector, pump, filter and bias |
+| Ring cycles per divider period at slow and fast, N = 20 | N in every period of the run | lock bench, transistor run | schematic |
+| First correction at slow and fast, N = 20 | right sign at slow, wrong sign at fast | lock bench, transistor run | schematic |
+| Power at slow and fast, N = 20 | 14.9 mW and 30.0 mW | lock bench, transistor run, last ten cycles | schematic |
+| Step response against the model at slow and fast, N = 20 | 13.9% at slow; 24.9% at fast, where the ring ran 0.8% fast in place at the settled vctrl and the error had not fallen to half in 14 cycles | lock bench, transistor run and model | schematic and model |
+| Jitter, spur, bandwidth, phase margin, quadrature, duty, lock time | not measured yet | listed in `signoff/pending` | |
 
 Only `SIGNOFF PASS` from the sign-off tool signs the design off. The current verdict is `SIGNOFF OPEN`: every row, cell and fault that is not met or not built stands in `signoff/pending` with its reason, and CI prints that list.
 
@@ -78,7 +82,13 @@ Note that the whole deck's operating point still uses gmin stepping (ngspice opt
 
 CPU time of the lock bench (`signoff sim signoff/smira.toml lock --corner CORNER --at ndiv=N`, each ngspice run on one thread):
 
-CPU_TABLE
+| Point | Ring and block runs | Settling run, 1.6 us | Transistor run | Model | Total |
+|---|---|---|---|---|---|
+| tt, N = 24 (previous version, 12 cycles) | 68 s | 640 s | 1051 s | 1 s | 1761 s |
+| slow, N = 20 (16 cycles) | 81 s | 636 s | 1113 s | 1 s | 1832 s |
+| fast, N = 20 (14 cycles) | 100 s | 707 s | 1300 s | 1 s | 2107 s |
+
+These were measured while the machine's eight cores were all busy, and the transistor runs took 7 to 8 s of CPU a nanosecond against the 3.3 s measured on a quiet machine, so expect less in CI. Six points at these figures would still take about 11,000 s, most of CI's 12,000 s.
 
 Use `make lock` to run the bench at tt. `doc/plots.py --lock LABEL=settle.raw --step LABEL=step.csv` draws `doc/lock.png` from a run's folder.
 

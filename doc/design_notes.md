@@ -72,6 +72,7 @@ The blocks were brought up on their own testbenches and then assembled. The step
 These were met in the lock bench and are not fixed yet. Each stands in the pending list.
 
 - At the slow corner with N = 24 the ten-cycle transistor run counts 20 ring cycles in every divider period. A short run of the cmlbuf, prescaler and counter at slow (2.4 GHz, S = 4) shows mc rising 0.3 ns after the prescaler's output edge and mcb following it, but the third flip-flop's differential output stays between -0.59 and 0 V, so the prescaler never divides by 5. The counter's own bench passes at slow, and the divider bench passed at tt on an earlier prescaler. The NOR latch's input levels against vref at 125 C and 1.71 V are the first suspect.
-- At the fast corner with N = 20 the settling run ends 52.9 ps off, against the 50 ps of the lock row. The error undershoots to -145 ps and then creeps towards a static offset of about -50 ps, larger than at tt (-29 ps) and slow (-5 to -18 ps). The pump's kick after each reset and its up/dn mismatch at -40 C set that offset.
+- At the fast corner with N = 20 the settling run ends about 100 ps off (102.1 ps at most over the last ten cycles), against the 50 ps of the lock row. The error undershoots to -171 ps and then creeps towards a static offset near -100 ps, larger than the 15 to 19 ps left at tt and the 20 ps at slow with N = 20. The bench's own band choice puts this point in band 29, whose frequency at vmid lies 37 MHz below the target, so the loop sits at vctrl = vmid + 74 mV, and the pump there gives 45.2 uA at trim 4 against the 36.2 uA of the nominal code. The pump's kick after each reset and its up/dn mismatch at -40 C set that offset, and an earlier bench version with vctrl nearer vmid gave 52.9 ps here.
 - The whole transistor deck starts from an operating point that needs gmin stepping. The start under uic from the settled state, with the supplies ramped, was built and dropped for the reasons given under "Whole loop", so finding L2 is not closed.
 - At tt the first correction after the phase step has the wrong sign. With fb 0.68 ns early, the dn pulse lowered vctrl by 0.2 mV instead of the 13 mV that 48.6 uA into C2 would give, and the reset kick about 0.8 ns after the reference edge then raised it by 3.3 mV. Later pulses act about 2 ns late, so the transistors' step response lags the model's by about two cycles (step error 18.1% at tt with N = 24). The pump's dn output starting slowly is the first suspect, for example the source node of the 256 um down cascode, which the switch must pull down before current reaches vctrl. The ten-cycle run of the previous bench placed fb late, so its up pulse and the kick had the same sign and hid this.
+- The transistor run no longer measures the ring in place before it starts, and at fast with N = 20 the ring ran 0.8% fast at the settled vctrl (2.0157 GHz for 2.00), against 0.2% at tt and -0.1% at slow. The error then grew from 660 to 939 ps before the loop turned it, so the run did not start in lock. The run measures that frequency in the 8 ns before the step and the model uses it, but vctrl itself is not corrected. One short probe of the whole deck at the settled vctrl, with vctrl then moved by the frequency error over K_vco, would restore the start at about 100 s of CPU.
