@@ -17,7 +17,7 @@ Every analog block is a transistor-level SPICE subcircuit on the PDK's devices, 
 
 ## Results
 
-Each figure names the run that made it and whether it comes from the model, the schematic or the extraction. The tuning and lock figures come from `signoff sim signoff/smira.toml BENCH --corner CORNER` on the schematics of this version, and `signoff run` repeats them. Nothing is drawn yet, so no figure comes from an extraction.
+Each figure names the run that made it and whether it comes from the model, the schematic or the extraction. The tuning and lock figures come from `signoff sim signoff/smira.toml BENCH --corner CORNER` on the schematics, and `signoff run` repeats them. The lock figures at tt come from the bench version just before the one that starts vctrl at the settled vc1 and lengthens the transistor run, and those at slow and fast from this version. The lock bench was not run with N = 24 at slow and fast on this version. Nothing is drawn yet, so no figure comes from an extraction.
 
 | Figure | Value | Run | Source |
 |---|---|---|---|
@@ -25,17 +25,21 @@ Each figure names the run that made it and whether it comes from the model, the 
 | Output range at slow and fast | 1.20 to 2.53 GHz and 1.80 to 4.37 GHz | tuning bench at slow and fast | schematic |
 | Smallest band overlap (tt, slow, fast) | 32.6%, 36.2%, 28.8% | tuning bench | schematic |
 | K_vco over the bands (tt, slow, fast) | 374 to 453, 270 to 335, 498 to 603 MHz/V | tuning bench | schematic |
-| Phase error over the last ten reference cycles at tt | 28.8 ps (N = 20), 29.6 ps (N = 24), from 587 ps at the start | lock bench at tt, settling run | model of the ring and divider, transistor detector, pump and filter |
-| Ring cycles per divider period at tt | N in every one of the last ten periods, N = 20 and 24 | lock bench at tt, ten-cycle run | schematic |
-| First correction at tt | right sign, N = 20 and 24 (vctrl +5.1 and +4.5 mV for a 75 ps late divider edge) | lock bench at tt, ten-cycle run | schematic |
-| Power at tt, N = 24 | 21.0 mW (22.0 mW at N = 20) | lock bench at tt, ten-cycle run | schematic |
-| Phase error at slow and fast | 4.8 and 18.0 ps at slow; 52.9 ps (N = 20, over the 50 ps row) and 45.1 ps at fast | lock bench, settling run | model of the ring and divider, transistor detector, pump and filter |
-| Ring cycles per divider period at slow and fast | slow N = 24 counts 20 in every period (the prescaler stays at /4); N elsewhere | lock bench, ten-cycle run | schematic |
+| Phase error over the last ten reference cycles at tt | 19.1 ps (N = 20), 14.7 ps (N = 24), from 587 ps at the first reference edge | lock bench at tt, settling run | model of the ring and divider, transistor refbuf, detector, pump, filter and bias |
+| Ring cycles per divider period at tt | N in every period of the run, N = 20 and 24 | lock bench at tt, transistor run | schematic |
+| First correction at tt | wrong sign, N = 20 and 24 (vctrl +0.23 and +0.47 mV for a divider edge 0.68 ns early) | lock bench at tt, transistor run | schematic |
+| Power at tt, N = 24 | 21.1 mW | lock bench at tt, transistor run, last ten cycles | schematic |
+| Step response against the model at tt | 21.5% (N = 20) and 18.1% (N = 24) of a 0.68 ns step | lock bench at tt, transistor run and model | schematic and model |
+| Phase error at slow and fast, N = 20 | 20.3 ps at slow; 102.1 ps at fast, over the 50 ps row | lock bench, settling run | model of the ring and divider, transistor refbuf, detector, pump, filter and bias |
+| Ring cycles per divider period at slow and fast, N = 20 | N in every period of the run | lock bench, transistor run | schematic |
+| First correction at slow and fast, N = 20 | right sign at slow, wrong sign at fast | lock bench, transistor run | schematic |
+| Power at slow and fast, N = 20 | 14.9 mW and 30.0 mW | lock bench, transistor run, last ten cycles | schematic |
+| Step response against the model at slow and fast, N = 20 | 13.9% at slow; 24.9% at fast, where the ring ran 0.8% fast in place at the settled vctrl and the error had not fallen to half in 14 cycles | lock bench, transistor run and model | schematic and model |
 | Logic bench | 0 of 55 cases failed | `signoff sim signoff/smira.toml logic` | testbench in Icarus, and the behavioural loop with the logic in d_cosim |
 | Cold start, reset release to lock | 13.4 us at tt, slow and fast (13.9 us at slow, N = 24, where band 0 is counted) | logic bench, cold_start cases, N = 20 and 24 | behavioural loop on ring tables spread from the 16-band tuning figures |
 | Unknown outputs after reset | 0 | `signoff sim signoff/smira.toml reset` | logic in Icarus |
 | Bandwidth, phase margin, lock time | 1.91 to 2.00 MHz, 64.3 to 64.7 deg and 13.20 us at slow and at tt N = 24; missed at tt N = 20 and at fast, where the trim range is too high for the ring's gain (see Model bench) | model bench at each corner and N | model fitted to schematic runs |
-| Jitter, spur, quadrature, duty, model agreement | not measured yet | listed in `signoff/pending` | |
+| Jitter, spur, quadrature, duty | not measured yet | listed in `signoff/pending` | |
 
 Only `SIGNOFF PASS` from the sign-off tool signs the design off. The current verdict is `SIGNOFF OPEN`: every row, cell and fault that is not met or not built stands in `signoff/pending` with its reason, and CI prints that list.
 
@@ -64,32 +68,35 @@ Other targets:
 | `make tuning` | tuning bench at tt: every band at vctrl = vmid - 0.25 V to vmid + 0.25 V |
 | `make model-lock` | behavioural loop alone, N = 20 and 24 |
 | `make bench BENCH=model CORNER=slow` | model bench at one corner, both values of N |
-| `make lock-full` | the whole transistor loop settling from a 0.75 ns phase error at tt, N = 20 (long) |
 | `make bench BENCH=cp CORNER=slow` | one block testbench (cp, pfd, cmlbuf, prescaler, counter, divider, ring_start) at one corner |
 | `make logic` | the logic's Verilator libraries for d_cosim and the include that names them |
 | `make test` | pytest only |
 
 ## Closed-loop bench
 
-The lock bench (`benches/loop.py lock`) uses the two-run form, because the whole transistor deck is too slow to settle within 30 minutes. At tt it costs about 3.3 s of CPU for every nanosecond (about 4 Newton iterations a time point, almost all of it in device evaluation), and settling from a 0.75 ns phase error to within 50 ps takes about 1.5 us, so one whole run takes over 80 minutes. A whole run at tt with N = 20 (`make lock-full`) was started to record its time and was stopped after about an hour of CPU, before it finished, so no figure of it is recorded.
+The lock bench (`benches/loop.py lock`) uses the two-run form, because the whole transistor deck costs about 3.3 s of CPU a nanosecond at tt and settling from a 0.5 ns phase error takes about 1.5 us. It simulates everything it reports at its own corner, and it refuses a header that loads no corner or a netlist without the blocks on transistors (the sign-off tool's kind models does not check this). A run goes through these steps:
 
-The band and pump trim are preset from a table in the bench, read off the tuning bench at each corner, until the calibration logic exists.
+1. The band is chosen from ring runs (ring, vtoi, bias and four loaded buffers) at vmid, by bisection over the band code with the period interpolated, as the band whose frequency lies nearest N x 100 MHz. Two more runs at vmid plus and minus 0.1 V give K_vco, and the trim is the code whose current lies nearest 886 uA MHz/V x N / K_vco. The presets therefore follow the ring without a table.
+2. The pump current at that trim and the filter's R1, C1 and C2 are measured with the model's block routines (`model/fit.py`), and the idle operating point of refbuf, pfd, cp, lpf and bias is taken at the start vctrl.
+3. The settling run places transistor refbuf, pfd, cp, lpf and bias around the Verilog-A ring and divider (`model/vco.va`) with the fitted f0 and K_vco. It starts from its own operating point, with the idle blocks' voltages as the guess and vctrl held at the value that gives N x 100 MHz. That operating point converges without stepping at tt and fast, and needs gmin stepping at slow. The first divider edge is 0.75 ns after the reference edge (about 0.59 ns at the detector), and the run lasts 1.6 us. `phase_error_ps` is the largest error over its last ten reference cycles.
+4. The whole transistor deck starts from its operating point with vctrl and vc1 both held at the settled vc1. The ring is kicked, the counter is released at 3 ns, and the run pauses at the divider's first edge. The reference edge is then placed 0.5 ns after that edge at the source (about 0.66 ns at the detector, with fb early), so the run starts in lock with a phase step. It lasts until the step has fallen to half in a preview of the model, plus five cycles, and at least twelve cycles. The log lists the error, phase_ok, vctrl and the ring cycle count of every cycle. The run gives `count_errors` (divider periods whose ring cycle count is not N), `wrong_sign` (1 when vctrl before the second pulse has moved the wrong way from its value before the first) and `power_mw` (both supplies over the last ten cycles, all four phases loaded with 30 fF).
+5. The model (`model/loop.sp`) is started from the transistors' vctrl and vc1 at the step and their measured step, with K_vco from step 1, f0 moved to the ring frequency measured in place before the step, and the pump current and filter from step 2. `step_error_pct` is the largest difference between the model's and the transistors' phase error over the transistor run, as a share of the step.
 
-1. The ring, with its vtoi, bias and four loaded buffers, is simulated in the preset band, and its gain is fitted near the target frequency.
-2. Two short runs of the whole transistor deck, with the reference held off, measure the ring's frequency in place at two values of vctrl. They fix the behavioural ring's frequency and gain.
-3. The settling run places transistor refbuf, pfd, cp, lpf and bias around the Verilog-A ring and divider (`model/vco.va`) with that fit. It starts from the vctrl that gives N x 100 MHz, with the first divider edge 0.75 ns after the reference edge (about 0.59 ns at the detector), and runs 1.6 us. `phase_error_ps` is the largest error over its last ten reference cycles.
-4. The whole transistor deck is started in lock at the settled vctrl, with the first reference edge 150 ps ahead of the divider's first edge at the detector, for ten reference cycles. A probe run with one late reference edge times the divider's first edge and the reference path first. The run gives `count_errors` (divider periods whose ring cycle count is not N), `wrong_sign` (1 when vctrl just before the second reference edge has moved the wrong way from its value before the first) and `power_mw` (both supplies over the ten cycles, all four phases loaded with 30 fF).
+Every printed figure names its run in the bench's log. The bench fails when a simulation fails, or when the settling run or the transistor run starts less than 0.5 ns off. A transistor run whose error has not fallen to half by its end says so in the log.
 
-Every printed figure names its run in the bench's log. The bench fails when a simulation fails, when a band misses the target, or when the initial error at the detector is under 0.5 ns. The tuning bench refuses a header that loads no corner or a ring that holds no HBT stages, so that each figure comes from transistors at its own corner. The sign-off tool's kind models does not check these itself.
+Note that the whole deck's operating point still uses gmin stepping (ngspice option noopiter), so the start from a known state is not met yet. A start under uic from the settled state was built and dropped, because the kit's .nodeset lines in bias and prescaler act as initial values under uic, the PSP devices start from zero charge (vctrl moved 25 mV at the first time step), and the bias output filter and the ring's bias filter then need about 100 ns to settle after the bias core starts.
 
-CPU time of the lock bench at tt (`signoff sim signoff/smira.toml lock --corner tt`, each ngspice run on one thread):
+CPU time of the lock bench (`signoff sim signoff/smira.toml lock --corner CORNER --at ndiv=N`, each ngspice run on one thread):
 
-| Run | N = 20 | N = 24 |
-|---|---|---|
-| settling run, 1.6 us | 681 s | 704 s |
-| transistor runs (two fit probes, one start probe, ten reference cycles) | 764 s | 892 s |
+| Point | Ring and block runs | Settling run, 1.6 us | Transistor run | Model | Total |
+|---|---|---|---|---|---|
+| tt, N = 24 (previous version, 12 cycles) | 68 s | 640 s | 1051 s | 1 s | 1761 s |
+| slow, N = 20 (16 cycles) | 81 s | 636 s | 1113 s | 1 s | 1832 s |
+| fast, N = 20 (14 cycles) | 100 s | 707 s | 1300 s | 1 s | 2107 s |
 
-`bash .ci/run` on a clean clone of this version, with an empty HOME and 8 cores, took 2073 s (34.5 minutes) and ended `SIGNOFF OPEN`. In that run the lock bench at tt gave 28.9 ps (N = 20) and 29.8 ps (N = 24), 0 count errors, the right sign and 21.0 mW.
+These were measured while the machine's eight cores were all busy, and the transistor runs took 7 to 8 s of CPU a nanosecond against the 3.3 s measured on a quiet machine, so expect less in CI. Six points at these figures would still take about 11,000 s, most of CI's 12,000 s.
+
+Use `make lock` to run the bench at tt. `doc/plots.py --lock LABEL=settle.raw --step LABEL=step.csv` draws `doc/lock.png` from a run's folder.
 
 ## Model bench
 
