@@ -365,9 +365,10 @@ Cpad ref_in 0 200f
 %(codes)s
 Vrst rst_n 0 pwl(0 0 %(release)s 0 %(release_end)s {vdd_cmos})
 
-xsmira ref_in rst_n b0 b1 b2 b3 b4 trim0 trim1 trim2 trim3 en force_en force_sel0 force_sel1
-+ precharge cal gate s0 s1 s2 p0 p90 p180 p270 phase_ok
-+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 vdd vdd_cmos 0 smira
+* analog core of the top level, its logic pins driven by the bench
+xsmira ref_in rst_n ref phase_ok q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11
++ b0 b1 b2 b3 b4 trim0 trim1 trim2 trim3 en force_en force_sel0 force_sel1 precharge cal gate s0 s1 s2
++ p0 p90 p180 p270 vdd vdd_cmos 0 smira_core
 
 * serializer inputs
 Cp0 p0 0 30f
@@ -394,7 +395,7 @@ alter @vref[pulse] = [ 0 %(level)g $&source_edge 150p 150p 4.85n 10n ]
 delete all
 stop when time > $&stop_time
 resume
-write %(raw)s v(xsmira.ref) v(xsmira.fb) v(p0) v(p180) v(xsmira.vctrl) v(xsmira.vc1) v(phase_ok) i(vvdd) i(vvdd_cmos)
+write %(raw)s v(ref) v(xsmira.fb) v(p0) v(p180) v(xsmira.vctrl) v(xsmira.vc1) v(phase_ok) i(vvdd) i(vvdd_cmos)
 .endc
 .end
 """
@@ -414,7 +415,7 @@ def transistor_deck(options, fit, trim, settled, cycles, name):
 def judge_transistors(options, wave):
     """Phase error in every cycle, ring counts, first correction and power of the transistor run."""
     level = options.vdd_cmos / 2
-    ref = crossings(wave.time, wave["v(xsmira.ref)"], level, "rise")
+    ref = crossings(wave.time, wave["v(ref)"], level, "rise")
     fb = crossings(wave.time, wave["v(xsmira.fb)"], level, "rise")
     ring = crossings(wave.time, wave["v(p0)"] - wave["v(p180)"], 0.0, "rise")
     if len(fb) < WINDOW + 1 or len(ref) < WINDOW:

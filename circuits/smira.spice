@@ -35,6 +35,20 @@ adrive [band4_d band3_d band2_d band1_d band0_d cp_trim3_d cp_trim2_d cp_trim1_d
 .model logic_in adc_bridge in_low={0.45*vdd_cmos} in_high={0.55*vdd_cmos} rise_delay=10p fall_delay=10p
 .model logic_out dac_bridge out_low=0 out_high={vdd_cmos} out_undef={vdd_cmos/2} t_rise=50p t_fall=50p
 
+
+* analog core
+xcore ref_in rst_n ref phase_ok q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11
++ band0 band1 band2 band3 band4 cp_trim0 cp_trim1 cp_trim2 cp_trim3
++ en force_en force_sel0 force_sel1 precharge cal gate s0 s1 s2
++ p0 p90 p180 p270 vdd vdd_cmos vss smira_core
+.ends smira
+
+* Analog blocks of the top level, with the logic's pins as ports
+.subckt smira_core ref_in rst_n ref phase_ok q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11
++ band0 band1 band2 band3 band4 cp_trim0 cp_trim1 cp_trim2 cp_trim3
++ en force_en force_sel0 force_sel1 precharge cal gate s0 s1 s2
++ p0 p90 p180 p270 vdd vdd_cmos vss
+
 * reference path and detector
 xrefbuf ref_in ref vdd_cmos vss refbuf
 xpfd ref fb up upb dn dnb phase_ok vdd_cmos vss pfd
@@ -118,7 +132,7 @@ cw_gate gate vss 10f
 cw_s0 s0 vss 5f
 cw_s1 s1 vss 5f
 cw_s2 s2 vss 5f
-.ends smira
+.ends smira_core
 
 * Load on the stage-3 buffer: the prescaler's clock input network, with the
 * clock bases replaced by a cap_cmim of their capacitance so that it draws no current
