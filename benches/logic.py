@@ -17,17 +17,18 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from measure import MeasureError  # noqa: E402
 from model import coldstart  # noqa: E402
+from model.loop import DESIGN_GAIN  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
 LOGIC_SOURCES = [ROOT / "logic" / "smira_logic.sv", ROOT / "logic" / "smira_bench.v"]
 TESTBENCH = ROOT / "benches" / "logic_tb.sv"
 TESTBENCH_CASES = 28
 FREF = 100e6
-LOOP_GAIN = 886e-6 * 1e6  # I_cp x K_vco / N, A Hz/V
+LOOP_GAIN = DESIGN_GAIN
 I0 = 25e-6
 STEP = 1.097
 PUMP = [I0 * STEP ** k for k in range(16)]
-FILTER = {"r1": 10e3, "c1": 58.9e-12, "c2": 2.5e-12}
+FILTER = {"r1": 5.23e3, "c1": 112.8e-12, "c2": 4.70e-12}
 PHASE_LIMIT_PS = 50.0
 LOCK_LIMIT_US = 20.0
 WORKERS = 2

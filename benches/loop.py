@@ -17,6 +17,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError, crossings, cycle_counts, frequency, phase_error, read_raw  # noqa: E402
 from model.fit import Corner, check_corner, filter_values, pump_currents  # noqa: E402
+from model.loop import DESIGN_GAIN  # noqa: E402
 from model.run_model import edge_errors, write_deck  # noqa: E402
 
 REFERENCE = 100e6
@@ -24,7 +25,7 @@ BANDS = 32
 TRIMS = 16
 PUMP_UNIT = 25e-6
 PUMP_STEP = 1.097
-LOOP_GAIN = 886.0
+LOOP_GAIN = DESIGN_GAIN
 FIT_OFFSET = 0.1
 RING_STOP = 4e-9
 RING_SKIP = 1.5e-9
@@ -148,7 +149,7 @@ Ikick o0n 0 pwl(0 0 10p 0.5m 100p 0.5m 110p 0)
 .endc
 .end
 """
-RING_SAVE = "v(o0p) v(o0n) v(xring.vb) v(xring.vm)"
+RING_SAVE = "v(o0p) v(o0n) v(xring.vb) v(iref_ring)"
 
 
 def ring_run(options, band, levels):
@@ -167,7 +168,7 @@ def ring_run(options, band, levels):
     for index in range(len(levels)):
         wave = read_raw(options.folder / f"{name}_{index}.raw")
         frequencies.append(frequency(wave.time, wave["v(o0p)"] - wave["v(o0n)"], 0.0, skip=RING_SKIP))
-    bias = {"vb": float(wave["v(xring.vb)"][0]), "vm": float(wave["v(xring.vm)"][0])}
+    bias = {"vb": float(wave["v(xring.vb)"][0]), "vm": float(wave["v(iref_ring)"][0])}
     return np.array(frequencies), bias
 
 

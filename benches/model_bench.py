@@ -12,8 +12,8 @@ sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError  # noqa: E402
 from model import coldstart, fit  # noqa: E402
+from model.loop import DESIGN_GAIN  # noqa: E402
 
-DESIGN_GAIN = 886e-6 * 1e6  # I_cp K_vco / N of the filter design, A Hz/V
 LIBRARY = ROOT / "build" / "logic" / "smira_bench.so"
 
 

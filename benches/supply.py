@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError, crossings, read_raw  # noqa: E402
 from measure.supply import disturbance_table, loss_of_lock, trim_code, window_average  # noqa: E402
+from model.loop import DESIGN_GAIN  # noqa: E402
 from model.run_model import edge_errors  # noqa: E402
 
 REFERENCE = 100e6
@@ -33,7 +34,7 @@ AVERAGE = 2e-9
 MODEL_SETTLE = 1e-6
 MODEL_AFTER = 3e-6
 LOL_CYCLES = 4
-LOOP_GAIN = 886e-6 * 1e6
+LOOP_GAIN = DESIGN_GAIN
 OSDI = ROOT / "build" / "model" / "vco.osdi"
 
 # Ring with its vtoi, bias and loaded buffers, idle pump and filter on vctrl
