@@ -61,13 +61,13 @@ xn_vref vref iref vss vss sg13_hv_nmos w=20u l=1u ng=4 ; 50 uA
 xc_vref vdd vref cap_cmim w=10u l=10u ; 150 fF
 
 * modulus input to CML, mcb pulled one swing below vdd while mc is high
-* The sink current is steered to vdd while mc is low. A plain switch left mc_source floating,
-* and the operating point then failed at random.
+* The pair is HBT, driven straight from CMOS levels. An hv NMOS pair with its gate at
+* vdd_cmos ran out of overdrive at 125 C and 1.14 V, so mcb stopped 30 mV short of vref.
 xn_mcinv_n mc_n mc vss vss sg13_lv_nmos w=0.5u l=0.13u
 xp_mcinv_p mc_n mc vdd_cmos vdd_cmos sg13_lv_pmos w=1u l=0.13u
 xr_mc vdd mcb vss rppd w=2u l=8.7u ; same as a latch load
-xn_mcswitch mcb mc mc_source vss sg13_hv_nmos w=10u l=0.5u ; gate at CMOS level
-xn_mcdump vdd mc_n mc_source vss sg13_hv_nmos w=10u l=0.5u ; gate at CMOS level
+xq_mcswitch mcb mc mc_source vss npn13G2 Nx=1 ; 0.3 mA, base at CMOS level
+xq_mcdump vdd mc_n mc_source vss npn13G2 Nx=1 ; takes the sink current while mc is low
 xn_mcsink mc_source iref vss vss sg13_hv_nmos w=120u l=1u ng=24 ; 0.3 mA, a latch tail
 
 * first flip-flop, d = nor(q2, q3)
