@@ -42,9 +42,12 @@ cw_tail tail vss 1f
 * current reference, 12.5 uA a 5u/1u finger
 xn_diode iref iref vss vss sg13_hv_nmos w=20u l=1u ng=4 ; terminates 50 uA from bias
 
-* clock input, AC coupled onto a bias one reference VBE below vdd
-xr_ckbias vdd ck_bias vss rppd w=1u l=59u ; same as the bias reference resistor, drop equals VBE
-xn_ckbias ck_bias_low iref vss vss sg13_hv_nmos w=20u l=1u ng=4 ; 50 uA
+* clock input, AC coupled onto a divider of vdd about 0.58 V below it
+* The clock pair sits under the data pair, so its tail has vdd - d - VBE of headroom. A drop d that
+* followed the VBE/R reference left 0.15 V at 1.71 V and -40 C. A fixed share of vdd keeps the tail
+* above 0.2 V there and the clock pair's base-collector forward bias under 0.35 V at 125 C.
+xr_cktop vdd ck_bias vss rppd w=0.5u l=22.8u ; 11.6 kohm, 0.58 V at 50 uA
+xr_ckbottom ck_bias_low vss vss rppd w=0.5u l=46.8u ; 23.8 kohm
 
 * Bias ckb 30 mV below ck, so that with no input the slaves track and the masters hold.
 * A balanced bias left the divider free to self-oscillate and the operating point did not converge.
