@@ -5,7 +5,7 @@ PYTHON := $(PYTHON_ENV)/bin/python3
 export PATH := $(CURDIR)/$(PYTHON_ENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all env lock lock-full tuning bench test check clean
+.PHONY: all env lock lock-full tuning bench divider crossings test check clean
 
 CORNER ?= tt
 
@@ -35,6 +35,20 @@ tuning: all
 # Run one block testbench, e.g. make bench BENCH=cp CORNER=slow
 bench: all
 	signoff sim signoff/smira.toml $(BENCH) --corner $(CORNER)
+
+# Run the divider bench at tt, slow and fast, about 20 minutes of CPU a corner
+divider: all
+	@for corner in tt slow fast; do \
+	  signoff sim signoff/smira.toml divider --corner $$corner --out build/divider/$$corner || exit 1; \
+	done
+
+# Run the divider's block benches at the crossings of the ranges, over an hour
+crossings: all
+	@for corner in slow_cold fast_hot slow_fast_passives fast_slow_passives; do \
+	  for bench in cmlbuf prescaler counter divider; do \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench.$$corner || exit 1; \
+	  done; \
+	done
 
 test: all
 	$(PYTHON) -m pytest -q tests

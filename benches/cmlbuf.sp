@@ -30,6 +30,8 @@ xdut inp inn outp outn iref vdd_dut 0 cmlbuf
 cload_p outp 0 30f
 cload_n outn 0 30f
 
+.options noopiter
+
 .control
 set wr_singlescale
 tran 4p 12n 0 4p

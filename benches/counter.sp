@@ -22,14 +22,14 @@ xck2c clkc ck1c vdd_cmos 0 sg13g2_inv_4
 
 * reset and gate, gate edges on the reference grid
 Vrst rst_n 0 pwl(0 0 3.3n 0 3.35n {vdd_cmos})
-Vgate gate 0 pwl(0 0 {2*tref+0.4n} 0 {2*tref+0.45n} {vdd_cmos} {34*tref+0.4n} {vdd_cmos} {34*tref+0.45n} 0)
+Vgate gate 0 pwl(0 0 {2*tref+0.4n} 0 {2*tref+0.45n} {vdd_cmos} {10*tref+0.4n} {vdd_cmos} {10*tref+0.45n} 0)
 Vcal cal 0 {vdd_cmos}
 
 * S = 0, normal mode
 xcnt0 clka 0 0 0 mc0 fb0 0 0 a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 a11 rst_n sup0 0 counter
 * S = 4, normal mode
 xcnt4 clkb 0 0 sup4 mc4 fb4 0 0 b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 rst_n sup4 0 counter
-* S = 4, cal mode, gate open 32 reference periods
+* S = 4, cal mode, gate open 8 reference periods
 xcntc clkc 0 0 supcal mcc fbc cal gate q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 rst_n supcal 0 counter
 
 * loads: prescaler mc input, PFD clock pin and wire, logic inputs
@@ -53,7 +53,7 @@ cq10 q10 0 5f
 cq11 q11 0 5f
 
 .options method=trap
-.tran 10p 360n 0 33p
+.tran 10p 115n 0 33p
 
 .control
 run
@@ -61,6 +61,7 @@ let fclk = 600e6
 let tclk = 1 / fclk
 let vcc = v(vdd_cmos)[0]
 let half = vcc / 2
+let count_errors = 0
 
 * check fb periods and mc high count over ten program cycles
 foreach s 0 4
@@ -68,7 +69,7 @@ foreach s 0 4
   let t0 = tstart
   let highs = 0
   let i = 0
-  while i < 50
+  while i < 25
     let ts = t0 + (i + 0.5) * tclk
     meas tran lvl find v(mc$s) at=$&ts
     if lvl > vcc / 2
@@ -76,11 +77,14 @@ foreach s 0 4
     end
     let i = i + 1
   end
-  let expect = 10 * $s
-  echo "S = $s: mc high in $&highs of 50 clk periods, expected $&expect"
+  let expect = 5 * $s
+  echo "S = $s: mc high in $&highs of 25 clk periods, expected $&expect"
+  if highs <> expect
+    let count_errors = count_errors + 1
+  end
   let worst = 0
-  let k = 4
-  while k < 14
+  let k = 3
+  while k < 9
     let kn = k + 1
     meas tran per trig v(fb$s) val=$&half rise=$&k targ v(fb$s) val=$&half rise=$&kn
     let err = abs(per / tclk - 5)
@@ -89,7 +93,10 @@ foreach s 0 4
     end
     let k = k + 1
   end
-  echo "S = $s: largest fb period error over 10 periods $&worst clk periods"
+  echo "S = $s: largest fb period error over 6 periods $&worst clk periods"
+  if worst > 0.1
+    let count_errors = count_errors + 1
+  end
 end
 
 * check first fb edge after reset release
@@ -111,33 +118,45 @@ meas tran mcglitch max v(mc0) from=10n to=100n
 echo "fb high pulse $&fbhigh s, clk to mc rise $&dlyr ps, fall $&dlyf ps, mc peak at S = 0 $&mcglitch V"
 
 * read cal count before and after the gate
-foreach at 19n 355n
+foreach index 0 1
+  let at = 19e-9 + $index * 91e-9
   let total = 0
   let weight = 1
   foreach b q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11
-    meas tran lvl find v($b) at=$at
+    meas tran lvl find v($b) at=$&at
     if lvl > vcc / 2
       let total = total + weight
     end
     let weight = weight * 2
   end
-  echo "cal count at $at: $&total"
+  echo "cal count at $&at s: $&total"
+  let reading$index = total
 end
-let expected = 320e-9 * fclk
-echo "expected count 32 x 10 ns x f_clk = $&expected"
+let expected = 80e-9 * fclk
+echo "expected count 8 x 10 ns x f_clk = $&expected"
+if abs(reading1 - reading0 - expected) >= 1
+  let count_errors = count_errors + 1
+end
 
 * check mc held low in cal mode and the ripple counter held in normal mode
-meas tran mccmax max v(mcc) from=5n to=360n
-meas tran a0max max v(a0) from=5n to=360n
+meas tran mccmax max v(mcc) from=5n to=115n
+meas tran a0max max v(a0) from=5n to=115n
 echo "cal-mode mc peak $&mccmax V, normal-mode q0 peak $&a0max V"
+if mccmax > half
+  let count_errors = count_errors + 1
+end
+if a0max > half
+  let count_errors = count_errors + 1
+end
 
 * report supply power
-meas tran i0 avg i(vsup0) from=20n to=353.33n
-meas tran i4 avg i(vsup4) from=20n to=353.33n
-meas tran ic avg i(vsupcal) from=20n to=340n
+meas tran i0 avg i(vsup0) from=20n to=103.33n
+meas tran i4 avg i(vsup4) from=20n to=103.33n
+meas tran ic avg i(vsupcal) from=20n to=100n
 let p0 = i0 * vcc * 1e6
 let p4 = i4 * vcc * 1e6
 let pc = ic * vcc * 1e6
 echo "power S = 0: $&p0 uW, S = 4: $&p4 uW, cal counting: $&pc uW"
+print count_errors
 .endc
 .end

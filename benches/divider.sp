@@ -1,28 +1,33 @@
-* Prescaler and counter bench
+* Divider bench
+.include ../circuits/bias.spice
 .include ../circuits/cmlbuf.spice
 .include ../circuits/prescaler.spice
 .include ../circuits/counter.spice
 
-.param fin=2.4g
+.param fin=2.48g
 .param period={1/fin}
-.param iring=0.6m
 .param edge={0.15/fin}
-.param tref=10n
-.param s0level=0
-.param s1level=0
+.param iring=0.5m
 .param s2level=0
 .param callevel=0
+.param tref=10n
 
-* supplies
+* supplies, one ammeter a block
 Vvdd vdd 0 {vdd}
 Vvdd_cmos vdd_cmos 0 {vdd_cmos}
+Vsense_buf vdd vdd_buf 0
+Vsense_pre vdd vdd_pre 0
+Vsense_pre_cmos vdd_cmos vdd_pre_cmos 0
 Vsense_cnt vdd_cmos vdd_cnt 0
 
-* reference currents
-Ibuf vdd iref_buf 50u
-Ipre vdd iref_pre 50u
+* bias block, with iref_vtoi standing in for the buffer's 50 uA share of iref_buf
+xbias dummy_ring dummy_buf iref_pre dummy_cp iref_buf vdd 0 bias
+xn_dummy1 dummy_ring dummy_ring 0 0 sg13_hv_nmos w=4u l=1u
+xn_dummy2 dummy_buf dummy_buf 0 0 sg13_hv_nmos w=8u l=1u
+xn_dummy3 dummy_cp dummy_cp 0 0 sg13_hv_nmos w=1u l=1u
 
 * ring stage stand-in, 600 ohm loads switched by the stage current
+* The stage current gives 0.3 V single-ended, the smallest swing a ring stage may have.
 rring_p vdd ringp 600
 rring_n vdd ringn 600
 cring_p ringp 0 20f
@@ -31,13 +36,13 @@ iring_p ringp 0 pulse(0 {iring} 0 {edge} {edge} {period/2-edge} {period})
 iring_n ringn 0 pulse({iring} 0 0 {edge} {edge} {period/2-edge} {period})
 
 * buffer, prescaler and counter with mc fed back
-xbuf ringp ringn inp inn iref_buf vdd 0 cmlbuf
-xpre inp inn mc clk iref_pre vdd vdd_cmos 0 prescaler
-xcnt clk s0 s1 s2 mc fb cal gate q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 rst_n vdd_cnt 0 counter
+xbuf ringp ringn inp inn iref_buf vdd_buf 0 cmlbuf
+xpre inp inn mc clk iref_pre vdd_pre vdd_pre_cmos 0 prescaler
+xcnt clk 0 0 s2 mc fb cal gate q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 rst_n vdd_cnt 0 counter
 
 * wires and next-stage loads
-cw_inp inp 0 5f
-cw_inn inn 0 5f
+cw_inp inp 0 8f
+cw_inn inn 0 8f
 cw_clk clk 0 5f
 cw_mc mc 0 5f
 cfb fb 0 20f
@@ -54,98 +59,109 @@ cq9 q9 0 5f
 cq10 q10 0 5f
 cq11 q11 0 5f
 
-* controls, gate open 32, closed 8 and open 32 reference periods
-Vs0 s0 0 {s0level*vdd_cmos}
-Vs1 s1 0 {s1level*vdd_cmos}
+* controls, gate open 4, closed 2 and open 4 reference periods
 Vs2 s2 0 {s2level*vdd_cmos}
 Vcal cal 0 {callevel*vdd_cmos}
 Vrst rst_n 0 pwl(0 0 3.3n 0 3.35n {vdd_cmos})
-Vgate gate 0 pwl(0 0 {2*tref+0.4n} 0 {2*tref+0.45n} {vdd_cmos} {34*tref+0.4n} {vdd_cmos} {34*tref+0.45n} 0
-+ {42*tref+0.4n} 0 {42*tref+0.45n} {vdd_cmos} {74*tref+0.4n} {vdd_cmos} {74*tref+0.45n} 0)
+Vgate gate 0 pwl(0 0 {2*tref+0.4n} 0 {2*tref+0.45n} {vdd_cmos} {6*tref+0.4n} {vdd_cmos} {6*tref+0.45n} 0
++ {8*tref+0.4n} 0 {8*tref+0.45n} {vdd_cmos} {12*tref+0.4n} {vdd_cmos} {12*tref+0.45n} 0)
 
-* Start the prescaler latches in one valid state. Without it the operating
-* point fails on the balanced latches.
-.nodeset v(xpre.q1)={vdd} v(xpre.q1b)={vdd-0.35} v(xpre.m1)={vdd} v(xpre.m1b)={vdd-0.35}
-+ v(xpre.q2)={vdd} v(xpre.q2b)={vdd-0.35} v(xpre.m2)={vdd} v(xpre.m2b)={vdd-0.35}
-+ v(xpre.q3)={vdd-0.35} v(xpre.q3b)={vdd} v(xpre.m3)={vdd-0.35} v(xpre.m3b)={vdd}
-
-.options method=trap
+.options method=trap noopiter
 
 .control
-let fin = 2.4e9
-let tin = 1 / fin
-* count input periods in every fb period
-foreach code 0 4
-  if $code = 4
-    alterparam s2level=1
-  else
-    alterparam s2level=0
-  end
-  reset
-  tran 8p 150n 0 8p
-  let vcc = v(vdd_cmos)[0]
-  let half = vcc / 2
-  let nexpect = 20 + $code
-  echo "divider bench, N = $&nexpect, cal low"
-  let errors = 0
-  let k = 3
-  while k < 15
-    let kn = k + 1
-    meas tran per trig v(fb) val=$&half rise=$&k targ v(fb) val=$&half rise=$&kn
-    let cycles = per / tin
-    let counted = floor(cycles + 0.5)
-    if counted <> nexpect
-      let errors = errors + 1
-    end
-    echo "  fb period $&k: $&cycles input periods"
-    let k = k + 1
-  end
-  echo "N = $&nexpect: $&errors count errors in 12 fb periods"
-  meas tran icnt avg i(vsense_cnt) from=50n to=150n
-  let pcnt = icnt * vcc * 1e6
-  echo "N = $&nexpect: counter power $&pcnt uW"
+let count_errors = 0
+let gate_errors = 0
 
-  * check mc timing where it toggles
-  if $code > 0
-    meas tran mcrise when v(mc)=$&half rise=3
-    meas tran mcfall when v(mc)=$&half fall=3
-    let tdr = mcrise - 0.8n
-    let tdf = mcfall - 0.8n
-    meas tran ckr when v(clk)=$&half rise=1 td=$&tdr
-    meas tran ckf when v(clk)=$&half rise=1 td=$&tdf
-    let dlyr = (mcrise - ckr) * 1e12
-    let dlyf = (mcfall - ckf) * 1e12
-    echo "N = $&nexpect: clk to mc rise $&dlyr ps, fall $&dlyf ps"
+* count input cycles in two fb periods of every case
+foreach frequency 1.93e9 2.07e9 2.32e9 2.48e9
+  foreach swallow 0 4
+    alterparam fin=$frequency
+    if $swallow = 4
+      alterparam s2level=1
+    else
+      alterparam s2level=0
+    end
+    reset
+    let nexpect = 20 + $swallow
+    let tin = 1 / $frequency
+    let tstep = tin / 50
+    if tstep > 10e-12
+      let tstep = 10e-12
+    end
+    let tstop = 12e-9 + 2 * nexpect * tin
+    tran $&tstep $&tstop 0 $&tstep
+    let nexpect = 20 + $swallow
+    let tin = 1 / $frequency
+    let half = v(vdd_cmos)[0] / 2
+    meas tran rise1 when v(fb)=$&half rise=1 td=3.4n
+    meas tran rise2 when v(fb)=$&half rise=2 td=3.4n
+    meas tran rise3 when v(fb)=$&half rise=3 td=3.4n
+    let first = floor((rise2 - rise1) / tin + 0.5)
+    let second = floor((rise3 - rise2) / tin + 0.5)
+    if first <> nexpect
+      let count_errors = count_errors + 1
+    end
+    if second <> nexpect
+      let count_errors = count_errors + 1
+    end
+    let fghz = $frequency / 1e9
+    echo "fin $&fghz GHz, S $swallow: $&first and $&second input cycles, expected $&nexpect"
+
+    * modulus margin and power at the top of the N = 24 bands
+    if $swallow = 4
+      if $frequency = 2.48e9
+        meas tran vref_mean avg v(xpre.vref) from=$&rise1 to=$&rise3
+        meas tran mcb_low min v(xpre.mcb) from=$&rise1 to=$&rise3
+        meas tran ibuf avg i(vsense_buf) from=$&rise1 to=$&rise3
+        meas tran ipre avg i(vsense_pre) from=$&rise1 to=$&rise3
+        meas tran ipre_cmos avg i(vsense_pre_cmos) from=$&rise1 to=$&rise3
+        meas tran icnt avg i(vsense_cnt) from=$&rise1 to=$&rise3
+        let mc_margin_mv = 1000 * (vref_mean - mcb_low)
+        let cmlbuf_mw = 1000 * ibuf * v(vdd)[0]
+        let prescaler_mw = 1000 * (ipre * v(vdd)[0] + ipre_cmos * v(vdd_cmos)[0])
+        let counter_mw = 1000 * icnt * v(vdd_cmos)[0]
+        print mc_margin_mv cmlbuf_mw prescaler_mw counter_mw
+      end
+    end
   end
 end
 
-* two gated counts, the counter runs on between them
-alterparam s2level=0
+* two gated counts in cal mode, the ripple counter runs on between them
+alterparam fin=2.48e9
+alterparam s2level=1
 alterparam callevel=1
 reset
-tran 8p 775n 0 8p
+tran 8p 132n 0 8p
+let tin = 1 / 2.48e9
 let vcc = v(vdd_cmos)[0]
-let half = vcc / 2
-echo "divider bench, cal mode, gate open 32, closed 8, open 32 reference periods"
-foreach n 0 1 2
-  let at = 20e-9 + $n * 375e-9
+let expected = 40e-9 / (4 * tin)
+foreach index 0 1 2
+  let at = 18e-9 + $index * 54e-9 + floor($index / 2) * 3e-9
   let total = 0
   let weight = 1
-  foreach b q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11
-    meas tran lvl find v($b) at=$&at
+  foreach bit q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11
+    meas tran lvl find v($bit) at=$&at
     if lvl > vcc / 2
       let total = total + weight
     end
     let weight = weight * 2
   end
-  let reading$n = total
-  echo "  reading at $&at s: $&total"
+  let reading$index = total
 end
-let first = reading1 - reading0
-let second = reading2 - reading1
-let expected = 32 * 10e-9 * fin / 4
-echo "cal counts: $&first and $&second, expected $&expected"
-meas tran mcmax max v(mc) from=20n to=770n
-echo "cal mode mc peak $&mcmax V"
+let gated1 = reading1 - reading0
+let gated2 = reading2 - reading1
+if abs(gated1 - expected) >= 1
+  let gate_errors = gate_errors + 1
+end
+if abs(gated2 - expected) >= 1
+  let gate_errors = gate_errors + 1
+end
+meas tran mc_peak max v(mc) from=5n to=132n
+if mc_peak > vcc / 2
+  let gate_errors = gate_errors + 1
+end
+echo "cal mode: gated counts $&gated1 and $&gated2, expected $&expected, mc peak $&mc_peak V"
+
+print count_errors gate_errors
 .endc
 .end

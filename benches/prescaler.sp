@@ -7,6 +7,8 @@
 .param period={1/fin}
 .param iring=0.6m
 .param edge={0.15/fin}
+.param tlevel=12n
+.param tmode=26n
 
 Vvdd vdd 0 {vdd}
 Vvdd_cmos vdd_cmos 0 {vdd_cmos}
@@ -38,8 +40,8 @@ cload out 0 30f
 
 * set mc from a kit flip-flop clocked by out, as the counter does
 * While mode is low, mc follows level (low, then high from 12 ns). While mode is high, mc toggles every cycle.
-vlevel level 0 pwl(0 0 12n 0 12.05n {vdd_cmos})
-vmode mode 0 pwl(0 0 26n 0 26.05n {vdd_cmos})
+vlevel level 0 pwl(0 0 {tlevel} 0 {tlevel+50p} {vdd_cmos})
+vmode mode 0 pwl(0 0 {tmode} 0 {tmode+50p} {vdd_cmos})
 vrst rst_n 0 pwl(0 0 1n 0 1.05n {vdd_cmos})
 xmux mc_next level mc_b mode vdd_cmos 0 sg13g2_mux2_1
 xflop mc mc_b out mc_next rst_n vdd_cmos 0 sg13g2_dfrbp_1
@@ -47,8 +49,13 @@ xflop mc mc_b out mc_next rst_n vdd_cmos 0 sg13g2_dfrbp_1
 * keep the input frequency on a node for the measurements
 vfin fin_value 0 {fin}
 
+.options noopiter
+
 .control
-foreach frequency 2.4g 3.2g
+let f_low_ghz = 0
+let f_high_ghz = 0
+let searching = 1
+foreach frequency 2.4g
   alterparam fin=$frequency
   reset
   tran 4p 44n 0 4p
@@ -108,5 +115,58 @@ foreach frequency 2.4g 3.2g
   print ratio_toggle_1 ratio_toggle_2 ratio_toggle_3 ratio_toggle_4 mc_delay
   print out_rise_time out_fall_time vdd_ma vdd_ma_mc_high vdd_cmos_ma
 end
+* sweep the input with mc toggled from the start, alternating /4 and /5
+alterparam tmode=0.5n
+foreach frequency 1e9 1.5e9 2e9 2.5e9 3e9 3.5e9 4e9 4.5e9 5e9 5.5e9 6e9 7e9 8e9 9e9 10e9
+  alterparam fin=$frequency
+  reset
+  let tin = 1 / $frequency
+  let tstep = tin / 50
+  if tstep > 10e-12
+    let tstep = 10e-12
+  end
+  let tstop = 3e-9 + 12 * 4.5 * tin
+  tran $&tstep $&tstop 0 $&tstep
+  let tin = 1 / $frequency
+  let vmid = v(vdd_cmos)[0] / 2
+  let wrong = 0
+  let previous = 0
+  let k = 2
+  while k < 10
+    let kn = k + 1
+    let per = 0
+    meas tran per trig v(out) val=$&vmid rise=$&k td=3n targ v(out) val=$&vmid rise=$&kn td=3n
+    let cycles = floor(per / tin + 0.5)
+    if cycles < 4
+      let wrong = wrong + 1
+    end
+    if cycles > 5
+      let wrong = wrong + 1
+    end
+    if k > 2
+      if cycles + previous <> 9
+        let wrong = wrong + 1
+      end
+    end
+    let previous = cycles
+    let k = k + 1
+  end
+  let fghz = $frequency / 1e9
+  echo "sweep at $&fghz GHz: $&wrong wrong periods of 8"
+  if wrong = 0
+    if searching = 1
+      let f_low_ghz = fghz
+      let searching = 2
+    end
+    if searching = 2
+      let f_high_ghz = fghz
+    end
+  else
+    if searching = 2
+      let searching = 3
+    end
+  end
+end
+print f_low_ghz f_high_ghz
 .endc
 .end

@@ -6,9 +6,12 @@ xn_diode iref iref vss vss sg13_hv_nmos w=4u l=2u ng=2 ; terminates 50 uA from b
 xn_ref swing_ref iref vss vss sg13_hv_nmos w=4u l=2u ng=2 ; 50 uA copy
 xr_ref vdd swing_ref vss rppd w=1u l=26u ; 7 kohm, 0.35 V drop sets the swing
 
+* Self-heating is off in the three HBTs. Their thermal nodes went to NaN in the operating
+* point of the divider bench at 125 C, and the replica loop sets the swing either way.
+
 * replica half circuit, one twentieth of the output stage
 xr_rep vdd replica vss rppd w=1u l=26u ; 7 kohm, 20 times the load
-xq_rep replica vdd replica_tail vss npn13G2 Nx=1 ; base at vdd like the on input device
+xq_rep replica vdd replica_tail vss npn13G2 Nx=1 selft=0 ; base at vdd like the on input device
 xn_rep replica_tail bias vss vss sg13_hv_nmos w=5u l=1u ; 50 uA, one tail slice
 
 * error amplifier, drives the tail bias until the replica drop matches swing_ref
@@ -20,8 +23,8 @@ xp_amp_out bias amp_mirror vdd vdd sg13_hv_pmos w=4u l=1u ; mirror load, output 
 xc_bias bias vss cap_cmim w=12u l=12u ; 0.2 pF, dominant pole of the swing loop
 
 * output stage
-xq_inp outn inp tail vss npn13G2 Nx=1 ; one emitter keeps the ring load small
-xq_inn outp inn tail vss npn13G2 Nx=1 ; one emitter keeps the ring load small
+xq_inp outn inp tail vss npn13G2 Nx=1 selft=0 ; one emitter keeps the ring load small
+xq_inn outp inn tail vss npn13G2 Nx=1 selft=0 ; one emitter keeps the ring load small
 xr_loadp vdd outp vss rppd w=4u l=4.9u ; 350 ohm, 0.35 V at 1 mA
 xr_loadn vdd outn vss rppd w=4u l=4.9u ; 350 ohm, 0.35 V at 1 mA
 xn_tail tail bias vss vss sg13_hv_nmos w=100u l=1u ng=20 ; 1 mA, twenty replica slices

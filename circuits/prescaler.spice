@@ -1,13 +1,16 @@
 * CML divide-by-4/5 prescaler
 
+* Self-heating is off in every HBT of the prescaler. At 0.3 mA it warms a junction by about
+* 3 K, and its thermal nodes went to NaN in the divider bench's operating point at 125 C.
+
 * plain CML latch, transparent while ck is high
 .subckt prescaler_latch d db q qb ck ckb nbias vdd vss
-xq_trackp qb d track vss npn13G2 Nx=1 ; 0.3 mA, one emitter
-xq_trackn q db track vss npn13G2 Nx=1
-xq_holdp qb q hold vss npn13G2 Nx=1
-xq_holdn q qb hold vss npn13G2 Nx=1
-xq_ck track ck tail vss npn13G2 Nx=1
-xq_ckb hold ckb tail vss npn13G2 Nx=1
+xq_trackp qb d track vss npn13G2 Nx=1 selft=0 ; 0.3 mA, one emitter
+xq_trackn q db track vss npn13G2 Nx=1 selft=0
+xq_holdp qb q hold vss npn13G2 Nx=1 selft=0
+xq_holdn q qb hold vss npn13G2 Nx=1 selft=0
+xq_ck track ck tail vss npn13G2 Nx=1 selft=0
+xq_ckb hold ckb tail vss npn13G2 Nx=1 selft=0
 xr_loadp vdd q vss rppd w=2u l=8.7u ; 1.17 kohm, 0.35 V at 0.3 mA
 xr_loadn vdd qb vss rppd w=2u l=8.7u
 xn_tail tail nbias vss vss sg13_hv_nmos w=120u l=1u ng=24 ; 0.3 mA, low overdrive for a 0.3 V tail node
@@ -20,13 +23,13 @@ cw_tail tail vss 1f
 
 * CML latch with a NOR of two single-ended inputs against vref, transparent while ck is high
 .subckt prescaler_norlatch a b vref q qb ck ckb nbias vdd vss
-xq_tracka q a track vss npn13G2 Nx=1 ; 0.3 mA, one emitter
-xq_trackb q b track vss npn13G2 Nx=1
-xq_trackref qb vref track vss npn13G2 Nx=1
-xq_holdp qb q hold vss npn13G2 Nx=1
-xq_holdn q qb hold vss npn13G2 Nx=1
-xq_ck track ck tail vss npn13G2 Nx=1
-xq_ckb hold ckb tail vss npn13G2 Nx=1
+xq_tracka q a track vss npn13G2 Nx=1 selft=0 ; 0.3 mA, one emitter
+xq_trackb q b track vss npn13G2 Nx=1 selft=0
+xq_trackref qb vref track vss npn13G2 Nx=1 selft=0
+xq_holdp qb q hold vss npn13G2 Nx=1 selft=0
+xq_holdn q qb hold vss npn13G2 Nx=1 selft=0
+xq_ck track ck tail vss npn13G2 Nx=1 selft=0
+xq_ckb hold ckb tail vss npn13G2 Nx=1 selft=0
 xr_loadp vdd q vss rppd w=2u l=8.7u ; 1.17 kohm, 0.35 V at 0.3 mA
 xr_loadn vdd qb vss rppd w=2u l=8.7u
 xn_tail tail nbias vss vss sg13_hv_nmos w=120u l=1u ng=24 ; 0.3 mA, low overdrive for a 0.3 V tail node
@@ -69,8 +72,8 @@ xc_vref vdd vref cap_cmim w=10u l=10u ; 150 fF
 xn_mcinv_n mc_n mc vss vss sg13_lv_nmos w=0.5u l=0.13u
 xp_mcinv_p mc_n mc vdd_cmos vdd_cmos sg13_lv_pmos w=1u l=0.13u
 xr_mc vdd mcb vss rppd w=2u l=8.7u ; same as a latch load
-xq_mcswitch mcb mc mc_source vss npn13G2 Nx=1 ; 0.3 mA, base at CMOS level
-xq_mcdump vdd mc_n mc_source vss npn13G2 Nx=1 ; takes the sink current while mc is low
+xq_mcswitch mcb mc mc_source vss npn13G2 Nx=1 selft=0 ; 0.3 mA, base at CMOS level
+xq_mcdump vdd mc_n mc_source vss npn13G2 Nx=1 selft=0 ; takes the sink current while mc is low
 xn_mcsink mc_source iref vss vss sg13_hv_nmos w=120u l=1u ng=24 ; 0.3 mA, a latch tail
 
 * first flip-flop, d = nor(q2, q3)
@@ -88,8 +91,8 @@ xm3 q2 q2b m3 m3b ckb ck iref vdd vss prescaler_latch
 xs3 m3b mcb vref q3 q3b ck ckb iref vdd vss prescaler_norlatch
 
 * output level shift, followers on q1 and q1b
-xq_followp vdd q1 follow_p vss npn13G2 Nx=1 ; 100 uA, one emitter
-xq_follown vdd q1b follow_n vss npn13G2 Nx=1
+xq_followp vdd q1 follow_p vss npn13G2 Nx=1 selft=0 ; 100 uA, one emitter
+xq_follown vdd q1b follow_n vss npn13G2 Nx=1 selft=0
 xn_followp follow_p iref vss vss sg13_hv_nmos w=40u l=1u ng=8 ; 100 uA
 xn_follown follow_n iref vss vss sg13_hv_nmos w=40u l=1u ng=8 ; 100 uA
 
