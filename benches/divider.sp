@@ -60,8 +60,10 @@ cq10 q10 0 5f
 cq11 q11 0 5f
 
 * controls, gate open 4, closed 2 and open 4 reference periods
-Vs2 s2 0 {s2level*vdd_cmos}
-Vcal cal 0 {callevel*vdd_cmos}
+* Raise s2 and cal after the operating point, so that every case starts from the same one.
+* With cal high at the operating point, gmin stepping failed at slow.
+Vs2 s2 0 pwl(0 0 1n 0 1.05n {s2level*vdd_cmos})
+Vcal cal 0 pwl(0 0 1n 0 1.05n {callevel*vdd_cmos})
 Vrst rst_n 0 pwl(0 0 3.3n 0 3.35n {vdd_cmos})
 Vgate gate 0 pwl(0 0 {2*tref+0.4n} 0 {2*tref+0.45n} {vdd_cmos} {6*tref+0.4n} {vdd_cmos} {6*tref+0.45n} 0
 + {8*tref+0.4n} 0 {8*tref+0.45n} {vdd_cmos} {12*tref+0.4n} {vdd_cmos} {12*tref+0.45n} 0)
