@@ -30,7 +30,10 @@ Each figure names the run that made it and whether it comes from the model, the 
 | First correction at tt | right sign, N = 20 and 24 (vctrl +5.1 and +4.5 mV for a 75 ps late divider edge) | lock bench at tt, ten-cycle run | schematic |
 | Power at tt, N = 24 | 21.0 mW (22.0 mW at N = 20) | lock bench at tt, ten-cycle run | schematic |
 | Phase error at slow and fast | 4.8 and 18.0 ps at slow; 52.9 ps (N = 20, over the 50 ps row) and 45.1 ps at fast | lock bench, settling run | model of the ring and divider, transistor detector, pump and filter |
-| Ring cycles per divider period at slow and fast | slow N = 24 counts 20 in every period (the prescaler stays at /4); N elsewhere | lock bench, ten-cycle run | schematic |
+| Ring cycles per divider period at slow and fast | slow N = 24 counts 20 in every period (the prescaler stays at /4, before the fix of its modulus switch); N elsewhere | lock bench, ten-cycle run | schematic |
+| Divider count errors, 1.93 to 2.48 GHz, S = 0 and 4 | DIVIDER_RESULTS | divider bench | schematic |
+| Prescaler and buffer power at tt, 2.48 GHz, S = 4 | prescaler 4.41 mW, each cmlbuf 1.96 mW, counter 0.06 mW | divider bench at tt | schematic |
+| Prescaler input range (divides by 4 and 5 alternately) | PRESCALER_RANGE | prescaler bench sweep | schematic |
 | Jitter, spur, bandwidth, phase margin, quadrature, duty, lock time, model agreement | not measured yet | listed in `signoff/pending` | |
 
 Only `SIGNOFF PASS` from the sign-off tool signs the design off. The current verdict is `SIGNOFF OPEN`: every row, cell and fault that is not met or not built stands in `signoff/pending` with its reason, and CI prints that list.
@@ -61,6 +64,8 @@ Other targets:
 | `make model-lock` | behavioural loop alone, N = 20 and 24 |
 | `make lock-full` | the whole transistor loop settling from a 0.75 ns phase error at tt, N = 20 (long) |
 | `make bench BENCH=cp CORNER=slow` | one block testbench (cp, pfd, cmlbuf, prescaler, counter, divider, ring_start) at one corner |
+| `make divider` | divider bench at tt, slow and fast, about 30 minutes a corner |
+| `make crossings` | cmlbuf, prescaler, counter and divider benches at the four crossing corners of `benches/crossings.toml` |
 | `make test` | pytest only |
 
 ## Closed-loop bench
@@ -84,6 +89,21 @@ CPU time of the lock bench at tt (`signoff sim signoff/smira.toml lock --corner 
 | transistor runs (two fit probes, one start probe, ten reference cycles) | 764 s | 892 s |
 
 `bash .ci/run` on a clean clone of this version, with an empty HOME and 8 cores, took 2073 s (34.5 minutes) and ended `SIGNOFF OPEN`. In that run the lock bench at tt gave 28.9 ps (N = 20) and 29.8 ps (N = 24), 0 count errors, the right sign and 21.0 mW.
+
+## Divider bench
+
+The divider bench (`benches/divider.sp`) runs cmlbuf, prescaler and counter on transistors, with their reference currents from the bias block. A ring-stage stand-in drives the buffer: 600 ohm loads switched by 0.5 mA, which gives the 0.3 V single-ended swing that is the least a ring stage may have, with edges of 15% of a period. It runs eight cases, at 1.93, 2.07, 2.32 and 2.48 GHz (the ends of the bands that serve N = 20 and N = 24, plus or minus 3.5%) with S = 0 and S = 4, and counts the input cycles in two divider periods of each. It then runs the counter in cal mode at 2.48 GHz with S = 4 and reads the ripple counter before and after two 40 ns gates.
+
+| Figure | Meaning |
+|---|---|
+| `count_errors` | divider periods, of 16, whose input-cycle count is not 20 + S |
+| `gate_errors` | gated counts that differ from 40 ns x f_in / 4 by one or more, plus 1 if mc rises in cal mode |
+| `mc_margin_mv` | how far mcb falls below vref at 2.48 GHz with S = 4 |
+| `prescaler_mw`, `cmlbuf_mw`, `counter_mw` | power of each block in the same case |
+
+A measure that finds no divider edge voids the run, so a stopped divider fails the bench. Run it at one corner with `make bench BENCH=divider CORNER=slow`, at tt, slow and fast with `make divider`, and at the crossings of the specification's ranges with `make crossings`. It takes about 1,600 s of CPU a corner (tt: 1,610 s), so CI does not run it.
+
+DIVIDER_TABLE
 
 ## Loop filter
 

@@ -38,6 +38,13 @@ The blocks were brought up on their own testbenches and then assembled. The step
 - prescaler: with mc gated at the third master and out inverted, the window boundary fell 0 to 250 ps after out rose, inside the counter's delay. Gating moved to the third slave and out is in phase with q1.
 - prescaler: the converter delays the rising edge of out 55 to 85 ps more than the falling one, so /5 duty was 35%. A skewed inverter chain brings it to 41%.
 - prescaler bench: edge thresholds fixed at 0.12/1.08 V made slow-corner edges read 100 ps. They are now measured at 10% and 90% of vdd_cmos.
+- prescaler modulus at slow: with N = 24 the ten-cycle transistor run at the slow corner counted 20 ring cycles in every divider period. The hv NMOS pair that steered the modulus current had its gates at vdd_cmos (1.14 V) and too little overdrive at 125 C, so its common source fell to 10 mV, the sink went into triode, and mcb fell only 30 mV below vref instead of half a swing. The gated NOR latch of the third flip-flop then sat near balance and never passed the fifth state. The pair is now two npn13G2 driven straight from mc and its inverse, and mcb falls 211 mV below vref at slow (mc_margin_mv, divider bench, 2.48 GHz with S = 4).
+- prescaler clock bias at 1.71 V and -40 C: the clock pair sits under the data pair, and its bias was one VBE-like drop (the bias reference current through a copy of its resistor) below vdd. At the slow_cold crossing the tail node was 0.15 V with the bias block and below 0 V with an ideal 50 uA reference, and with the latter the prescaler did not toggle. The clock bias is now a fixed share of vdd (0.58 V below it at 1.8 V), which gave 0.33 V of tail headroom at slow_cold and no longer depends on the temperature law of the bias block.
+- Self-heating in the operating point: with the new clock bias the divider bench's operating point failed at slow and at fast_hot, with "the temperature limiting function received NaN" at the buffer's HBTs, then NaN everywhere. Self-heating is now off in every prescaler and cmlbuf HBT (about 3 K at 0.3 mA, about 10 K in the buffer's 1 mA pair, whose swing the replica loop sets anyway), and the prescaler, cmlbuf and divider benches use noopiter. The operating point then converges at tt, slow, fast and the four crossings.
+- Bias block in short transients: a prescaler bench transient at 0.5 GHz stopped at 0.13 ns with a time step too small at the bias block's core HBT, with trap and with gear integration alike. A 10 ps step limit runs, so the prescaler and divider benches never step more than 10 ps, and the sweep starts at 1 GHz, below the lowest band of the ring.
+- Divider bench operating point in cal mode: with cal and s2 high from the start, the operating point of the cal-mode run failed at slow (gmin and source stepping, then the transient fallback, at the bias block's core HBT), while the eight count cases had converged. s2 and cal now rise at 1 ns, so that every case starts from the same operating point.
+- Bias block at the slow_cold crossing: one divider bench transient (2.32 GHz, S = 0) stopped with a time step too small at the bias block's core HBT (xq2) within a step of its end, after both divider periods had been counted. It is not fixed in the divider's blocks, and the run must be repeated with the bandgap-referenced bias block that the architecture's revision asks for.
+- Divider bench CPU: at tt the bench took 1,610 s of CPU for 390 ns of simulated time (about 4 s a nanosecond), most of it in the counter's 15 static kit flip-flops, which evaluate at every time point even while they idle in normal mode. Two divider periods a case and two 40 ns gates are the least that checks every case, so the bench does not fit a 300 s CI share and stays a make target.
 
 ## Reference buffer, detector and pump
 
@@ -69,6 +76,5 @@ The blocks were brought up on their own testbenches and then assembled. The step
 
 These were met in the lock bench and are not fixed yet. Each stands in the pending list.
 
-- At the slow corner with N = 24 the ten-cycle transistor run counts 20 ring cycles in every divider period. A short run of the cmlbuf, prescaler and counter at slow (2.4 GHz, S = 4) shows mc rising 0.3 ns after the prescaler's output edge and mcb following it, but the third flip-flop's differential output stays between -0.59 and 0 V, so the prescaler never divides by 5. The counter's own bench passes at slow, and the divider bench passed at tt on an earlier prescaler. The NOR latch's input levels against vref at 125 C and 1.71 V are the first suspect.
 - At the fast corner with N = 20 the settling run ends 52.9 ps off, against the 50 ps of the lock row. The error undershoots to -145 ps and then creeps towards a static offset of about -50 ps, larger than at tt (-29 ps) and slow (-5 to -18 ps). The pump's kick after each reset and its up/dn mismatch at -40 C set that offset.
 - The whole transistor deck still fails to start at some points. After the tuning bench's loads were changed, its fitted gain moved the first probe's vctrl slightly, and at fast N = 20 the transient then stopped at 20 ps with a time step too small at the bias core HBT (after a NaN in an HBT's temperature limiting during gmin stepping), while at slow N = 20 the operating point of the second probe failed. Both had run to the end with the previous fit. The operating point of this deck depends on where it starts, so the bench needs a start that does not rest on gmin stepping, such as a ramp of the supplies from a known state.
