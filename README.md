@@ -31,9 +31,9 @@ Each figure names the run that made it and whether it comes from the model, the 
 | Power at tt, N = 24 | 21.0 mW (22.0 mW at N = 20) | lock bench at tt, ten-cycle run | schematic |
 | Phase error at slow and fast | 4.8 and 18.0 ps at slow; 52.9 ps (N = 20, over the 50 ps row) and 45.1 ps at fast | lock bench, settling run | model of the ring and divider, transistor detector, pump and filter |
 | Ring cycles per divider period at slow and fast | slow N = 24 counts 20 in every period (the prescaler stays at /4, before the fix of its modulus switch); N elsewhere | lock bench, ten-cycle run | schematic |
-| Divider count errors, 1.93 to 2.48 GHz, S = 0 and 4 | DIVIDER_RESULTS | divider bench | schematic |
+| Divider count errors, 1.93 to 2.48 GHz, S = 0 and 4 | 0 of 16 periods wrong at tt, slow, slow_cold and fast_hot; gated counts right at tt, slow and fast_hot | divider bench | schematic |
 | Prescaler and buffer power at tt, 2.48 GHz, S = 4 | prescaler 4.41 mW, each cmlbuf 1.96 mW, counter 0.06 mW | divider bench at tt | schematic |
-| Prescaler input range (divides by 4 and 5 alternately) | PRESCALER_RANGE | prescaler bench sweep | schematic |
+| Prescaler input range (divides by 4 and 5 alternately) | 1 GHz (lowest tested) to 4 GHz at slow, with a gap at 4.5 and 5 GHz and passes again from 5.5 to 7 GHz; not measured at fast, where the bench's operating point fails | prescaler bench sweep | schematic |
 | Jitter, spur, bandwidth, phase margin, quadrature, duty, lock time, model agreement | not measured yet | listed in `signoff/pending` | |
 
 Only `SIGNOFF PASS` from the sign-off tool signs the design off. The current verdict is `SIGNOFF OPEN`: every row, cell and fault that is not met or not built stands in `signoff/pending` with its reason, and CI prints that list.
@@ -103,7 +103,16 @@ The divider bench (`benches/divider.sp`) runs cmlbuf, prescaler and counter on t
 
 A measure that finds no divider edge voids the run, so a stopped divider fails the bench. Run it at one corner with `make bench BENCH=divider CORNER=slow`, at tt, slow and fast with `make divider`, and at the crossings of the specification's ranges with `make crossings`. It takes about 1,600 s of CPU a corner (tt: 1,610 s), so CI does not run it.
 
-DIVIDER_TABLE
+Results on the schematics (`signoff sim CONFIG divider --corner CORNER`):
+
+| Corner | count_errors | gate_errors | Gated counts (expected 24.8) | mc_margin_mv | CPU |
+|---|---|---|---|---|---|
+| tt | 0 | 0 | 25 and 25 | 236 | 1,610 s |
+| slow | 0 | 0 | 25 and 25 | 211 | 1,499 s |
+| slow_cold | 0 (all 16 periods counted) | not run | not run | 219 | stopped |
+| fast_hot | 0 | 0 | 25 and 25 | 195 | 1,618 s |
+
+The tt run used the prescaler with its HBT modulus pair but before its clock bias and self-heating changes, and an earlier form of the bench that held cal high from the operating point. At slow_cold one transient (2.32 GHz, S = 0) stopped with a time step too small at the bias block's core HBT, a step before its end and after both of its periods had been counted, and the run was stopped before its cal-mode part. The fast corner and the two passive crossings were not run. The fast_hot and second slow runs used this bench and prescaler as committed.
 
 ## Loop filter
 

@@ -58,7 +58,7 @@ The rows that miss their limit (phase error at fast with N = 20, the count at sl
 | bias | vdd | VBE/R reference, 100.8 uA into the ring, 77 uA at slow and 123 uA at fast |
 | ring | vdd | 16 bands, 1.51 to 3.46 GHz, 4.3 to 5.9% apart |
 | cmlbuf | vdd | 0.34 V single-ended swing into 30 fF at 2.4 GHz, 50.1% duty, 1.09 mA |
-| prescaler | vdd, vdd_cmos | divides by 4 and 5 from 1.5 to 3.2 GHz at every corner, 4.4 mW |
+| prescaler | vdd, vdd_cmos | alternates /4 and /5 from 1 GHz (lowest tested) to 4 GHz at slow, 4.4 mW at tt (divider bench, 2.48 GHz, S = 4) |
 | counter | vdd_cmos | pulse-swallow program and swallow counts, 12-bit calibration counter, 61 uW at 600 MHz |
 
 ![Tuning curves](tuning.png)

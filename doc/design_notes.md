@@ -44,6 +44,8 @@ The blocks were brought up on their own testbenches and then assembled. The step
 - Bias block in short transients: a prescaler bench transient at 0.5 GHz stopped at 0.13 ns with a time step too small at the bias block's core HBT, with trap and with gear integration alike. A 10 ps step limit runs, so the prescaler and divider benches never step more than 10 ps, and the sweep starts at 1 GHz, below the lowest band of the ring.
 - Divider bench operating point in cal mode: with cal and s2 high from the start, the operating point of the cal-mode run failed at slow (gmin and source stepping, then the transient fallback, at the bias block's core HBT), while the eight count cases had converged. s2 and cal now rise at 1 ns, so that every case starts from the same operating point.
 - Bias block at the slow_cold crossing: one divider bench transient (2.32 GHz, S = 0) stopped with a time step too small at the bias block's core HBT (xq2) within a step of its end, after both divider periods had been counted. It is not fixed in the divider's blocks, and the run must be repeated with the bandgap-referenced bias block that the architecture's revision asks for.
+- Prescaler sweep at slow: with mc toggled by the bench's kit flip-flop the prescaler alternates /4 and /5 from 1 to 4 GHz, fails at 4.5 and 5 GHz, and works again from 5.5 to 7 GHz. A gap that closes again at a higher frequency points to the flip-flop's delay, in input cycles, crossing the modulus window, rather than to the latches' speed. The ring tops out at 2.53 GHz at slow, so it was not pursued.
+- Prescaler bench at fast: the operating point fails, with and without noopiter, and NaN appears first at the bias block's core nodes, so the bench gives no figure at fast. The prescaler's input range at fast is therefore not measured.
 - Divider bench CPU: at tt the bench took 1,610 s of CPU for 390 ns of simulated time (about 4 s a nanosecond), most of it in the counter's 15 static kit flip-flops, which evaluate at every time point even while they idle in normal mode. Two divider periods a case and two 40 ns gates are the least that checks every case, so the bench does not fit a 300 s CI share and stays a make target.
 
 ## Reference buffer, detector and pump
