@@ -112,7 +112,7 @@ Results on the schematics (`signoff sim CONFIG divider --corner CORNER`):
 | slow_cold | 0 (all 16 periods counted) | not run | not run | 219 | stopped |
 | fast_hot | 0 | 0 | 25 and 25 | 195 | 1,618 s |
 
-The tt run used the prescaler with its HBT modulus pair but before its clock bias and self-heating changes, and an earlier form of the bench that held cal high from the operating point. At slow_cold one transient (2.32 GHz, S = 0) stopped with a time step too small at the bias block's core HBT, a step before its end and after both of its periods had been counted, and the run was stopped before its cal-mode part. The fast corner and the two passive crossings were not run. The fast_hot and second slow runs used this bench and prescaler as committed.
+The tt run used the prescaler with its HBT modulus pair but before its clock bias and self-heating changes, and an earlier form of the bench that held cal high from the operating point. At slow_cold one transient (2.32 GHz, S = 0) stopped with a time step too small at the bias block's core HBT, a step before its end and after both of its periods had been counted, and the run was stopped before its cal-mode part. The fast corner and the two passive crossings were not run. The slow and fast_hot runs used this bench and prescaler as committed.
 
 ## Loop filter
 
