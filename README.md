@@ -39,6 +39,9 @@ Each figure names the run that made it and whether it comes from the model, the 
 | Cold start, reset release to lock | 13.4 us at tt, slow and fast (13.9 us at slow, N = 24, where band 0 is counted) | logic bench, cold_start cases, N = 20 and 24 | behavioural loop on ring tables spread from the 16-band tuning figures |
 | Unknown outputs after reset | 0 | `signoff sim signoff/smira.toml reset` | logic in Icarus |
 | Bandwidth, phase margin, lock time | 1.91 to 2.00 MHz, 64.3 to 64.7 deg and 13.20 us at slow and at tt N = 24; missed at tt N = 20 and at fast, where the trim range is too high for the ring's gain (see Model bench) | model bench at each corner and N | model fitted to schematic runs |
+| Divider count errors, 1.93 to 2.48 GHz, S = 0 and 4 | 0 of 16 periods wrong at tt, slow, slow_cold and fast_hot; gated counts right at tt, slow and fast_hot | divider bench | schematic |
+| Prescaler and buffer power at tt, 2.48 GHz, S = 4 | prescaler 4.41 mW, each cmlbuf 1.96 mW, counter 0.06 mW | divider bench at tt | schematic |
+| Prescaler input range (divides by 4 and 5 alternately) | 1 GHz (lowest tested) to 4 GHz at slow, with a gap at 4.5 and 5 GHz and passes again from 5.5 to 7 GHz; not measured at fast, where the bench's operating point fails | prescaler bench sweep | schematic |
 | Jitter, spur, quadrature, duty | not measured yet | listed in `signoff/pending` | |
 
 Only `SIGNOFF PASS` from the sign-off tool signs the design off. The current verdict is `SIGNOFF OPEN`: every row, cell and fault that is not met or not built stands in `signoff/pending` with its reason, and CI prints that list.
@@ -70,6 +73,8 @@ Other targets:
 | `make bench BENCH=model CORNER=slow` | model bench at one corner, both values of N |
 | `make bench BENCH=cp CORNER=slow` | one block testbench (cp, pfd, cmlbuf, prescaler, counter, divider, ring_start) at one corner |
 | `make logic` | the logic's Verilator libraries for d_cosim and the include that names them |
+| `make divider` | divider bench at tt, slow and fast, about 30 minutes a corner |
+| `make crossings` | cmlbuf, prescaler, counter and divider benches at the four crossing corners of `benches/crossings.toml` |
 | `make test` | pytest only |
 
 ## Closed-loop bench
@@ -142,6 +147,30 @@ CPU time of one run, each ngspice run on one thread, on a shared machine with ab
 | fast, N = 24 | 343 s | 58 s | 42 s | 204 s (no lock) | 646 s |
 
 A planted fault, `tests/faults/c1_decade_low.patch`, draws every C1 plate a tenth as long. On a patched copy at slow with N = 24 the bench measured C1 = 6.55 pF, a phase margin of 20.5 degrees and a bandwidth of 2.55 MHz, and the cold start raised cal_fail without lock. The clean design gives 64.6 degrees there, so the fault entry expects the phase margin row to fail.
+
+## Divider bench
+
+The divider bench (`benches/divider.sp`) runs cmlbuf, prescaler and counter on transistors, with their reference currents from the bias block. A ring-stage stand-in drives the buffer: 600 ohm loads switched by 0.5 mA, which gives the 0.3 V single-ended swing that is the least a ring stage may have, with edges of 15% of a period. It runs eight cases, at 1.93, 2.07, 2.32 and 2.48 GHz (the ends of the bands that serve N = 20 and N = 24, plus or minus 3.5%) with S = 0 and S = 4, and counts the input cycles in two divider periods of each. It then runs the counter in cal mode at 2.48 GHz with S = 4 and reads the ripple counter before and after two 40 ns gates.
+
+| Figure | Meaning |
+|---|---|
+| `count_errors` | divider periods, of 16, whose input-cycle count is not 20 + S |
+| `gate_errors` | gated counts that differ from 40 ns x f_in / 4 by one or more, plus 1 if mc rises in cal mode |
+| `mc_margin_mv` | how far mcb falls below vref at 2.48 GHz with S = 4 |
+| `prescaler_mw`, `cmlbuf_mw`, `counter_mw` | power of each block in the same case |
+
+A measure that finds no divider edge voids the run, so a stopped divider fails the bench. Run it at one corner with `make bench BENCH=divider CORNER=slow`, at tt, slow and fast with `make divider`, and at the crossings of the specification's ranges with `make crossings`. It takes about 1,600 s of CPU a corner (tt: 1,610 s), so CI does not run it.
+
+Results on the schematics (`signoff sim CONFIG divider --corner CORNER`):
+
+| Corner | count_errors | gate_errors | Gated counts (expected 24.8) | mc_margin_mv | CPU |
+|---|---|---|---|---|---|
+| tt | 0 | 0 | 25 and 25 | 236 | 1,610 s |
+| slow | 0 | 0 | 25 and 25 | 211 | 1,499 s |
+| slow_cold | 0 (all 16 periods counted) | not run | not run | 219 | stopped |
+| fast_hot | 0 | 0 | 25 and 25 | 195 | 1,618 s |
+
+The tt run used the prescaler with its HBT modulus pair but before its clock bias and self-heating changes, and an earlier form of the bench that held cal high from the operating point. At slow_cold one transient (2.32 GHz, S = 0) stopped with a time step too small at the bias block's core HBT, a step before its end and after both of its periods had been counted, and the run was stopped before its cal-mode part. The fast corner and the two passive crossings were not run. The slow and fast_hot runs used this bench and prescaler as committed.
 
 ## Loop filter
 

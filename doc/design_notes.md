@@ -40,6 +40,15 @@ The blocks were brought up on their own testbenches and then assembled. The step
 - prescaler: with mc gated at the third master and out inverted, the window boundary fell 0 to 250 ps after out rose, inside the counter's delay. Gating moved to the third slave and out is in phase with q1.
 - prescaler: the converter delays the rising edge of out 55 to 85 ps more than the falling one, so /5 duty was 35%. A skewed inverter chain brings it to 41%.
 - prescaler bench: edge thresholds fixed at 0.12/1.08 V made slow-corner edges read 100 ps. They are now measured at 10% and 90% of vdd_cmos.
+- prescaler modulus at slow: with N = 24 the ten-cycle transistor run at the slow corner counted 20 ring cycles in every divider period. The hv NMOS pair that steered the modulus current had its gates at vdd_cmos (1.14 V) and too little overdrive at 125 C, so its common source fell to 10 mV, the sink went into triode, and mcb fell only 30 mV below vref instead of half a swing. The gated NOR latch of the third flip-flop then sat near balance and never passed the fifth state. The pair is now two npn13G2 driven straight from mc and its inverse, and mcb falls 211 mV below vref at slow (mc_margin_mv, divider bench, 2.48 GHz with S = 4).
+- prescaler clock bias at 1.71 V and -40 C: the clock pair sits under the data pair, and its bias was one VBE-like drop (the bias reference current through a copy of its resistor) below vdd. At the slow_cold crossing the tail node was 0.15 V with the bias block and below 0 V with an ideal 50 uA reference, and with the latter the prescaler did not toggle. The clock bias is now a fixed share of vdd (0.58 V below it at 1.8 V), which gave 0.33 V of tail headroom at slow_cold and no longer depends on the temperature law of the bias block.
+- Self-heating in the operating point: with the new clock bias the divider bench's operating point failed at slow and at fast_hot, with "the temperature limiting function received NaN" at the buffer's HBTs, then NaN everywhere. Self-heating is now off in every prescaler and cmlbuf HBT (about 3 K at 0.3 mA, about 10 K in the buffer's 1 mA pair, whose swing the replica loop sets anyway), and the prescaler, cmlbuf and divider benches use noopiter. The operating point then converges at tt, slow, fast and the four crossings.
+- Bias block in short transients: a prescaler bench transient at 0.5 GHz stopped at 0.13 ns with a time step too small at the bias block's core HBT, with trap and with gear integration alike. A 10 ps step limit runs, so the prescaler and divider benches never step more than 10 ps, and the sweep starts at 1 GHz, below the lowest band of the ring.
+- Divider bench operating point in cal mode: with cal and s2 high from the start, the operating point of the cal-mode run failed at slow (gmin and source stepping, then the transient fallback, at the bias block's core HBT), while the eight count cases had converged. s2 and cal now rise at 1 ns, so that every case starts from the same operating point.
+- Bias block at the slow_cold crossing: one divider bench transient (2.32 GHz, S = 0) stopped with a time step too small at the bias block's core HBT (xq2) within a step of its end, after both divider periods had been counted. It is not fixed in the divider's blocks, and the run must be repeated with the bandgap-referenced bias block that the architecture's revision asks for.
+- Prescaler sweep at slow: with mc toggled by the bench's kit flip-flop the prescaler alternates /4 and /5 from 1 to 4 GHz, fails at 4.5 and 5 GHz, and works again from 5.5 to 7 GHz. A gap that closes again at a higher frequency points to the flip-flop's delay, in input cycles, crossing the modulus window, rather than to the latches' speed. The ring tops out at 2.53 GHz at slow, so it was not pursued.
+- Prescaler bench at fast: the operating point fails, with and without noopiter, and NaN appears first at the bias block's core nodes, so the bench gives no figure at fast. The prescaler's input range at fast is therefore not measured.
+- Divider bench CPU: at tt the bench took 1,610 s of CPU for 390 ns of simulated time (about 4 s a nanosecond), most of it in the counter's 15 static kit flip-flops, which evaluate at every time point even while they idle in normal mode. Two divider periods a case and two 40 ns gates are the least that checks every case, so the bench does not fit a 300 s CI share and stays a make target.
 
 ## Reference buffer, detector and pump
 
@@ -89,7 +98,6 @@ The blocks were brought up on their own testbenches and then assembled. The step
 
 These were met in the lock bench and are not fixed yet. Each stands in the pending list.
 
-- At the slow corner with N = 24 the ten-cycle transistor run counts 20 ring cycles in every divider period. A short run of the cmlbuf, prescaler and counter at slow (2.4 GHz, S = 4) shows mc rising 0.3 ns after the prescaler's output edge and mcb following it, but the third flip-flop's differential output stays between -0.59 and 0 V, so the prescaler never divides by 5. The counter's own bench passes at slow, and the divider bench passed at tt on an earlier prescaler. The NOR latch's input levels against vref at 125 C and 1.71 V are the first suspect.
 - At the fast corner with N = 20 the settling run ends about 100 ps off (102.1 ps at most over the last ten cycles), against the 50 ps of the lock row. The error undershoots to -171 ps and then creeps towards a static offset near -100 ps, larger than the 15 to 19 ps left at tt and the 20 ps at slow with N = 20. The bench's own band choice puts this point in band 29, whose frequency at vmid lies 37 MHz below the target, so the loop sits at vctrl = vmid + 74 mV, and the pump there gives 45.2 uA at trim 4 against the 36.2 uA of the nominal code. The pump's kick after each reset and its up/dn mismatch at -40 C set that offset, and an earlier bench version with vctrl nearer vmid gave 52.9 ps here.
 - The whole transistor deck starts from an operating point that needs gmin stepping. The start under uic from the settled state, with the supplies ramped, was built and dropped for the reasons given under "Whole loop", so finding L2 is not closed.
 - At tt the first correction after the phase step has the wrong sign. With fb 0.68 ns early, the dn pulse lowered vctrl by 0.2 mV instead of the 13 mV that 48.6 uA into C2 would give, and the reset kick about 0.8 ns after the reference edge then raised it by 3.3 mV. Later pulses act about 2 ns late, so the transistors' step response lags the model's by about two cycles (step error 18.1% at tt with N = 24). The pump's dn output starting slowly is the first suspect, for example the source node of the 256 um down cascode, which the switch must pull down before current reaches vctrl. The ten-cycle run of the previous bench placed fb late, so its up pulse and the kick had the same sign and hid this.
