@@ -43,7 +43,7 @@ def closed_loop(step=-600 * PS, cycles=12, drop=-1e-3, skip_ring=None, vdd_ma=10
     p0 = square(time, ring, RING_PERIOD / 2)
     vctrl = 0.6 + drop * np.clip((time - fb[0]) / 1e-9, 0, 1)
     return Wave(time, {
-        "v(xsmira.ref)": square(time, ref, 5e-9), "v(xsmira.fb)": square(time, fb, 5e-9),
+        "v(ref)": square(time, ref, 5e-9), "v(xsmira.fb)": square(time, fb, 5e-9),
         "v(p0)": p0, "v(p180)": 1.2 - p0, "v(xsmira.vctrl)": vctrl, "v(xsmira.vc1)": vctrl,
         "v(phase_ok)": np.full_like(time, 1.2),
         "i(vvdd)": np.full_like(time, -vdd_ma * 1e-3), "i(vvdd_cmos)": np.full_like(time, -cmos_ma * 1e-3)})
