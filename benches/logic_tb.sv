@@ -5,7 +5,7 @@
 module logic_tb;
 
     localparam real FREF = 100e6;
-    localparam real TRIM_TARGET = 1697e-6 * 1e6;  // I_cp x K_vco / N in A Hz/V
+    localparam real TRIM_TARGET = 1754e-6 * 1e6;  // I_cp x K_vco / N in A Hz/V
 
     logic        ref_clk = 1'b0;
     logic        rst_n = 1'b0;

@@ -68,11 +68,11 @@ module smira_logic #(
     localparam int SEARCH_STEP = SEARCH_SETTLE + SEARCH_COUNT + READ_DELAY;
     localparam int GAIN_STEP = GAIN_SETTLE + GAIN_COUNT + READ_DELAY;
 
-    // Keep I_cp x K_vco / N at 1697 uA MHz/V. With K_vco = difference x 100 MHz / (64 x 0.4 V)
-    // and I_cp = 25 uA x 1.097^k the ideal code meets difference x 1.097^k = 17.377 x N.
+    // Keep I_cp x K_vco / N at 1754 uA MHz/V. With K_vco = difference x 100 MHz / (64 x 0.4 V)
+    // and I_cp = 25 uA x 1.097^k the ideal code meets difference x 1.097^k = 17.961 x N.
     // threshold(j) is 256 x 1.097^(j - 0.5), so code j is taken when difference x threshold(j)
     // is below the goal, which puts every decision at the geometric midpoint of two codes.
-    localparam int TARGET_PER_N = 4449;  // 256 x 17.377
+    localparam int TARGET_PER_N = 4598;  // 256 x 17.961
     function automatic logic [10:0] threshold(input int j);
         case (j)
             0: return 11'd244;
@@ -153,7 +153,7 @@ module smira_logic #(
         return above <= below;
     endfunction
 
-    // One product a cycle in the trim state, against the goal 4449 x N
+    // One product a cycle in the trim state, against the goal 4598 x N
     logic [3:0] trim_pick;
     logic       trim_low_limit;
     logic       trim_high_limit;

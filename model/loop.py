@@ -9,7 +9,7 @@ import numpy as np
 CAPACITOR_RATIO = 24.0
 
 # I_cp x K_vco / N that the loop filter is designed for, A Hz/V
-DESIGN_GAIN = 1697e-6 * 1e6
+DESIGN_GAIN = 1754e-6 * 1e6
 ZERO_SPACING = 5.0
 
 
@@ -109,7 +109,7 @@ def main():
 
     parser = argparse.ArgumentParser(description="Smira loop filter design")
     parser.add_argument("--kvco", type=float, default=800e6, help="Hz/V")
-    parser.add_argument("--icp", type=float, default=47e-6)
+    parser.add_argument("--icp", type=float, default=49e-6)
     parser.add_argument("--ndiv", type=int, default=22)
     parser.add_argument("--fc", type=float, default=1.35e6)
     args = parser.parse_args()

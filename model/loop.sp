@@ -1,7 +1,7 @@
 Smira behavioural loop
 
 .param ndiv=22 fref=100e6 f0=2.2e9 kvco=800e6 vmid=0.6
-.param icp=47e-6 r1=5.23e3 c1=112.8e-12 c2=4.7e-12
+.param icp=49e-6 r1=5.06e3 c1=116.6e-12 c2=4.87e-12
 .param perr=0.5e-9 tstart=2.5e-9
 .param vlogic=1.2 tedge=50e-12 tset=50e-12 treset=100e-12 tlatch=5e-12
 

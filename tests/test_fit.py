@@ -8,7 +8,7 @@ import pytest
 from measure import MeasureError
 from model import fit
 
-R1, C1, C2 = 5.23e3, 112.8e-12, 4.70e-12
+R1, C1, C2 = 5.06e3, 116.6e-12, 4.87e-12
 
 
 def filter_point(frequency, r1=R1, c1=C1, c2=C2):

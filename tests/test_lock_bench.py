@@ -119,9 +119,9 @@ def test_cycles_to_half():
 
 
 def test_trim_restores_design_loop_gain():
-    # 1697 uA MHz/V x 20 / 800 MHz/V = 42.4 uA, code 6 gives 25 x 1.097^6 = 43.7 uA
-    assert loop.choose_trim(800e6, 20) == (6, pytest.approx(42.4e-6, rel=1e-3))
-    assert loop.choose_trim(400e6, 20)[0] == 13
+    # 1754 uA MHz/V x 20 / 800 MHz/V = 43.85 uA, code 6 gives 25 x 1.097^6 = 43.6 uA
+    assert loop.choose_trim(800e6, 20) == (6, pytest.approx(43.850e-6, rel=1e-3))
+    assert loop.choose_trim(400e6, 20)[0] == 14
     assert loop.choose_trim(800e6, 24)[0] == 8
     assert loop.choose_trim(5e9, 20)[0] == 0
     assert loop.choose_trim(50e6, 24)[0] == 15

@@ -201,9 +201,9 @@ def test_deck_rejects_bad_pump(tmp_path):
 # logic bench helpers
 
 def test_ideal_trim_known_answer():
-    # 1697 uA MHz/V x 22 / 800 MHz/V = 46.7 uA, which is 25 uA x 1.097^6.74
-    assert logic_bench.ideal_trim(800e6, 22) == pytest.approx(6.74, abs=0.01)
-    assert logic_bench.ideal_trim(400e6, 22) == pytest.approx(6.74 + np.log(2) / np.log(1.097), abs=0.01)
+    # 1754 uA MHz/V x 22 / 800 MHz/V = 48.2 uA, which is 25 uA x 1.097^7.10
+    assert logic_bench.ideal_trim(800e6, 22) == pytest.approx(7.10, abs=0.01)
+    assert logic_bench.ideal_trim(400e6, 22) == pytest.approx(7.10 + np.log(2) / np.log(1.097), abs=0.01)
 
 
 def test_acceptable_bands_either_order():
