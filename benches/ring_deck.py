@@ -122,11 +122,12 @@ def deck_text(header, netlist, runs, stem, extra=(), probes=(), cycles=CYCLES):
     lines += ["", f".nodeset {nodes}"]
 
     # Guess the buffers' own loop too. Without it the operating point failed
-    # at -40 C and 1.89 V in some bands (typical process).
+    # at -40 C in some bands (1.89 V at typical process, 1.71 V at fast).
     for k in range(4):
-        lines.append(f".nodeset v(xbuf{k}.bias)=1.0 v(xbuf{k}.replica)={{vdd-0.35}} "
-                     f"v(xbuf{k}.swing_ref)={{vdd-0.35}} v(xbuf{k}.tail)={{vdd-1.15}} "
-                     f"v(q{k}p)={{vdd-0.17}} v(q{k}n)={{vdd-0.17}}")
+        lines.append(f".nodeset v(xbuf{k}.bias)=1.0 v(xbuf{k}.replica)={{vdd-0.29}} "
+                     f"v(xbuf{k}.swing_ref)={{vdd-0.3}} v(xbuf{k}.tail)={{vdd-1.08}} "
+                     f"v(xbuf{k}.replica_tail)={{vdd-0.83}} v(xbuf{k}.amp_tail)=0.47 "
+                     f"v(xbuf{k}.amp_mirror)={{vdd-1.04}} v(q{k}p)={{vdd-0.17}} v(q{k}n)={{vdd-0.17}}")
     lines += [
               "Ikick o0n 0 pwl(0 0 10p 0.5m 100p 0.5m 110p 0)",
               ".option method=trap noopiter", ".control"]
