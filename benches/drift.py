@@ -46,10 +46,9 @@ def run(args, header, name, runs):
 
     # Widen the windows, because runs here can be a quarter slower than the
     # run before them.
-    deck = ring_deck.deck_text(header, args.netlist,
-                               [(band, pair, ()) for band, pair in runs],
-                               work / name, cycles=2.6)
-    stem = ring_deck.run_deck(work, name, deck)
+    stem = ring_deck.simulate(work, name, lambda guess: ring_deck.deck_text(
+        header, args.netlist, [(band, pair, ()) for band, pair in runs],
+        work / name, cycles=2.6, guess=guess))
     return [ring_deck.measure_run(Path(f"{stem}_{index}.raw"), band)
             for index, (band, _) in enumerate(runs)]
 

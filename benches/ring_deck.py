@@ -19,6 +19,7 @@ FIRST_PERIOD = 1 / 1.2e9
 FIRST_STEP = 4e-12
 STEPS_PER_CYCLE = 62
 MIN_SWING = 0.05
+GUESSES = 3
 CURRENTS = {"i(vfine_main)": "fine_main", "i(vfine_latch)": "fine_latch",
             "i(vvdd)": "supply", "i(vprobe_iref)": "iref"}
 
@@ -76,7 +77,8 @@ def header_supplies(header):
     return values
 
 
-def deck_text(header, netlist, runs, stem, extra=(), probes=(), cycles=CYCLES):
+def deck_text(header, netlist, runs, stem, extra=(), probes=(), cycles=CYCLES,
+              guess=0):
     """One deck with an operating point and a short transient for every
     (band, (offset, second offset), settings) run."""
     lines = [f"* ring runs {stem.name}",
@@ -121,13 +123,21 @@ def deck_text(header, netlist, runs, stem, extra=(), probes=(), cycles=CYCLES):
                      for side in "pn")
     lines += ["", f".nodeset {nodes}"]
 
-    # Guess the buffers' own loop too. Without it the operating point failed
-    # at -40 C in some bands (1.89 V at typical process, 1.71 V at fast).
+
+    # Guess the buffers' own loop too. No one guess converged everywhere: the
+    # full one failed at -40 C and 1.89 V in a band at typical process, the
+    # short one at -40 C and 1.71 V at fast, so simulate() tries each.
     for k in range(4):
-        lines.append(f".nodeset v(xbuf{k}.bias)=1.0 v(xbuf{k}.replica)={{vdd-0.29}} "
-                     f"v(xbuf{k}.swing_ref)={{vdd-0.3}} v(xbuf{k}.tail)={{vdd-1.08}} "
-                     f"v(xbuf{k}.replica_tail)={{vdd-0.83}} v(xbuf{k}.amp_tail)=0.47 "
-                     f"v(xbuf{k}.amp_mirror)={{vdd-1.04}} v(q{k}p)={{vdd-0.17}} v(q{k}n)={{vdd-0.17}}")
+        if guess == 0:
+            lines.append(f".nodeset v(xbuf{k}.bias)=1.0 v(xbuf{k}.replica)={{vdd-0.29}} "
+                         f"v(xbuf{k}.swing_ref)={{vdd-0.3}} v(xbuf{k}.tail)={{vdd-1.08}} "
+                         f"v(xbuf{k}.replica_tail)={{vdd-0.83}} v(xbuf{k}.amp_tail)=0.47 "
+                         f"v(xbuf{k}.amp_mirror)={{vdd-1.04}} "
+                         f"v(q{k}p)={{vdd-0.17}} v(q{k}n)={{vdd-0.17}}")
+        elif guess == 1:
+            lines.append(f".nodeset v(xbuf{k}.bias)=1.0 v(xbuf{k}.replica)={{vdd-0.35}} "
+                         f"v(xbuf{k}.swing_ref)={{vdd-0.35}} v(xbuf{k}.tail)={{vdd-1.15}} "
+                         f"v(q{k}p)={{vdd-0.17}} v(q{k}n)={{vdd-0.17}}")
     lines += [
               "Ikick o0n 0 pwl(0 0 10p 0.5m 100p 0.5m 110p 0)",
               ".option method=trap noopiter", ".control"]
@@ -224,6 +234,19 @@ def run_deck(work, stem_name, deck):
             r"^\s*(Error|doAnalyses:)", log, re.M) or "simulation(s) aborted" in log:
         raise MeasureError(f"ngspice failed, see {stem.with_suffix('.log')}")
     return stem
+
+
+def simulate(work, name, make_deck):
+    """Run the deck that make_deck(guess) writes, trying each guess of the
+    buffers' operating point in turn, and return the raw files' stem."""
+    for guess in range(GUESSES):
+        try:
+            return run_deck(work, name, make_deck(guess))
+        except MeasureError as error:
+            failure = error
+            print(f"{name}: ngspice failed with guess {guess}, trying the next",
+                  flush=True)
+    raise failure
 
 
 def ensure_spiceinit(work):

@@ -77,14 +77,13 @@ def main():
             runs = [(band, (0.0, 0.05), (("tail", step),)) for step in TAIL_STEPS]
             runs += [(band, (offset, offset + 0.01), (("tail", 0.0),))
                      for offset in SHARE_OFFSETS if offset != 0.0]
-            deck = ring_deck.deck_text(args.header, args.netlist, runs,
-                                       work / f"sensitivity_b{band}", extra,
-                                       probes=["i(vprobe_iref)"])
-            deck = deck.replace("xring o0p o0n o1p o1n o2p o2n o3p o3n fine_main "
-                                "fine_latch b0 b1 b2 b3 b4 precharge iref_ring",
-                                "xring o0p o0n o1p o1n o2p o2n o3p o3n fine_main "
-                                "fine_latch b0 b1 b2 b3 b4 precharge iref_meter")
-            stem = ring_deck.run_deck(work, f"sensitivity_b{band}", deck)
+            def make_deck(guess, band=band, runs=runs):
+                deck = ring_deck.deck_text(args.header, args.netlist, runs,
+                                           work / f"sensitivity_b{band}", extra,
+                                           probes=["i(vprobe_iref)"], guess=guess)
+                return deck.replace("precharge iref_ring vdd 0 ring",
+                                    "precharge iref_meter vdd 0 ring")
+            stem = ring_deck.simulate(work, f"sensitivity_b{band}", make_deck)
             points = [ring_deck.measure_run(Path(f"{stem}_{index}.raw"), band)[0]
                       for index in range(len(runs))]
 

@@ -47,8 +47,8 @@ def sweep(args, bands):
     runs = []
     for band in bands:
         runs += [(band, (0.2, 0.25), ()), (band, (-0.2, -0.25), ())]
-    deck = ring_deck.deck_text(args.header, args.netlist, runs, work / "tuning")
-    stem = ring_deck.run_deck(work, "tuning", deck)
+    stem = ring_deck.simulate(work, "tuning", lambda guess: ring_deck.deck_text(
+        args.header, args.netlist, runs, work / "tuning", guess=guess))
     table = {band: [None] * len(OFFSETS) for band in bands}
     for index, (band, pair, _) in enumerate(runs):
         points = ring_deck.measure_run(Path(f"{stem}_{index}.raw"), band)
