@@ -10,8 +10,9 @@ Vvdd_cmos vdd_cmos 0 pwl(0 0 2n {vdd_cmos})
 Vvmid vmid 0 pwl(0 0 2n {vdd_cmos/2})
 Vvctrl vctrl 0 pwl(0 0 2n {vdd_cmos/2})
 
-* precharge for the first 30 ns, band 16
-Vprecharge precharge 0 pwl(0 0 2n {vdd_cmos} 30n {vdd_cmos} 30.2n 0)
+* Hold precharge for the first 600 ns, band 16. The bias cell takes up to 0.6 us to start
+* from the ramp, so the run is long and its step is coarse (about 40 points a cycle).
+Vprecharge precharge 0 pwl(0 0 2n {vdd_cmos} 600n {vdd_cmos} 600.2n 0)
 Vb0 b0 0 0
 Vb1 b1 0 0
 Vb2 b2 0 0
@@ -53,15 +54,15 @@ cw_ckb ckb vss 8f
 
 .option method=trap
 .control
-tran 5p 60n 0 5p
+tran 10p 800n 0 10p
 let diff = v(o0p) - v(o0n)
 meas tran t_start when diff=0.1 rise=1
-meas tran t1 when diff=0 rise=1 from=50n
-meas tran t2 when diff=0 rise=11 from=50n
+meas tran t1 when diff=0 rise=1 from=750n
+meas tran t2 when diff=0 rise=11 from=750n
 let f_ghz = 10 / (t2 - t1) / 1e9
 print f_ghz
-meas tran swing pp v(o0p) from=50n
-meas tran vb_end find v(xring.vb) at=60n
-meas tran idd avg i(vvdd) from=50n
+meas tran swing pp v(o0p) from=750n
+meas tran vb_end find v(xring.vb) at=800n
+meas tran idd avg i(vvdd) from=750n
 .endc
 .end
