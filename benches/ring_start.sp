@@ -11,7 +11,8 @@ Vvmid vmid 0 pwl(0 0 2n {vdd_cmos/2})
 Vvctrl vctrl 0 pwl(0 0 2n {vdd_cmos/2})
 
 * Hold precharge for the first 600 ns, band 16. The bias cell takes up to 0.6 us to start
-* from the ramp, so the run is long and its step is coarse (about 40 points a cycle).
+* from the ramp, so the run is long and its step is capped at only 20 ps (about 20 points a
+* cycle). The frequency it prints is a start-up check, not a tuning figure.
 Vprecharge precharge 0 pwl(0 0 2n {vdd_cmos} 600n {vdd_cmos} 600.2n 0)
 Vb0 b0 0 0
 Vb1 b1 0 0
@@ -54,7 +55,7 @@ cw_ckb ckb vss 8f
 
 .option method=trap
 .control
-tran 10p 800n 0 10p
+tran 10p 800n 0 20p
 let diff = v(o0p) - v(o0n)
 meas tran t_start when diff=0.1 rise=1
 meas tran t1 when diff=0 rise=1 from=750n
