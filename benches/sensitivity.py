@@ -71,7 +71,7 @@ def main():
     # cell's output, in parallel with its own iref, and read by an ammeter.
     extra = ["Vprobe_iref iref_ring iref_meter 0",
              "Iprobe vdd iref_ring {tail*iref_nominal}",
-             ".param tail=0 iref_nominal=281u"]
+             ".param tail=0 iref_nominal=275u"]
     try:
         for band in BANDS:
             runs = [(band, (0.0, 0.05), (("tail", step),)) for step in TAIL_STEPS]
