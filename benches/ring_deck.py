@@ -147,8 +147,13 @@ def deck_text(header, netlist, runs, stem, extra=(), probes=(), cycles=CYCLES,
     # a large vctrl step. The second offset of a run lies 0.05 V further
     # out and is reached by a step. Windows and the step cap follow the
     # period of the run before, so runs go from fast to slow.
-    lines += [f"set step = {FIRST_STEP:g}", f"let period = {FIRST_PERIOD:g}"]
+    previous = None
     for index, (band, (offset, second), settings) in enumerate(runs):
+
+        # Start the estimate afresh after a jump of more than one band
+        if previous is None or abs(band - previous) > 1:
+            lines += [f"set step = {FIRST_STEP:g}", f"let period = {FIRST_PERIOD:g}"]
+        previous = band
         bits = [(band >> k) & 1 for k in range(BITS)]
         values = [f"bit{k}={bit}" for k, bit in enumerate(bits)]
         values += [f"offset={offset:g}", f"second={second:g}"]
