@@ -109,15 +109,17 @@ Cases from the second review
        half a band step is about 2% of frequency, too little for drift over
        165 K and supply, so vctrl leaves the pump's range.
      - serious
-     - None yet. The case holds for this design and is worse than the plan
-       thought: at the slow process corner and 1.71 V, the top of the range
-       falls from 2.988 GHz at -40 C to 2.593 GHz at 125 C (15%), because the
-       VBE/R bias current falls hot, while one band spans about 10% over
-       vmid plus or minus 0.25 V. The bias or the tuning law must be made to
-       hold frequency over temperature, or the logic must recalibrate.
-     - Ring corner runs with the temperature swapped (schematic, bands 0
-       and 15). The bench that keeps codes chosen at one temperature extreme
-       and checks the other is not built yet (listed as ``drift_bench``).
+     - The ring's master current is a bandgap current across rppd, so the
+       swing holds, and the band slices steer at a constant stage current.
+       The fine reference falls by half from -40 to 125 C and the ring's own
+       reference leans PTAT, which together cancel most of the drift. The
+       band step is about 2.5% (five-bit code) and the fine range covers
+       several steps.
+     - The drift bench keeps the band chosen at one temperature extreme and
+       finds the vctrl that reaches a target half a step plus one count from
+       the band's centre at the other extreme, at 1.71 and 1.89 V, as the
+       project's row drift (at most 0.2 V). Schematic, ``signoff sim``: TTDRIFT
+       at tt, 0.185 V at slow, FASTDRIFT at fast.
    * - S2
      - The calibration counter had no clear, and the logic expected a fresh
        count, so a counter that accumulates reads 333 where 148 is right and

@@ -1,6 +1,6 @@
 # Smira
 
-Smira is a clock IP for IHP SG13G2. It is an integer-N charge-pump PLL that multiplies a 100 MHz reference by N = 20 to 24 and delivers four quadrature CML phases at 2.0 to 2.4 GHz, the transmit clock of a quarter-rate forwarded-clock serializer. The oscillator is a four-stage differential HBT ring whose stages switch fully. Its frequency is set by how each stage's tail current is shared between the switching pair and a cross-coupled latch pair on the same loads: sixteen bands are chosen by slices of latch current, and the fine control comes from a vctrl-to-current cell (vtoi) whose currents are mirrored into every stage.
+Smira is a clock IP for IHP SG13G2. It is an integer-N charge-pump PLL that multiplies a 100 MHz reference by N = 20 to 24 and delivers four quadrature CML phases at 2.0 to 2.4 GHz, the transmit clock of a quarter-rate forwarded-clock serializer. The oscillator is a four-stage differential HBT ring whose stages switch fully. Its frequency is set by how each stage's tail current is shared between the switching pair and a cross-coupled latch pair on the same loads: 32 bands are chosen by slices that steer part of a constant stage current from the switching pair to the latch pair, and the fine control comes from a vctrl-to-current cell (vtoi) whose currents are mirrored into every stage.
 
 ```
  ref_in --50R--> refbuf --ref--+--> pfd --up,dn--> cp --vctrl--+--> vtoi --fine--> ring --o0..o3 (8 nodes)
@@ -21,10 +21,13 @@ Each figure names the run that made it and whether it comes from the model, the 
 
 | Figure | Value | Run | Source |
 |---|---|---|---|
-| Output range at tt | 1.45 to 3.37 GHz | tuning bench at tt | schematic |
-| Output range at slow and fast | 1.20 to 2.53 GHz and 1.80 to 4.37 GHz | tuning bench at slow and fast | schematic |
-| Smallest band overlap (tt, slow, fast) | 32.6%, 36.2%, 28.8% | tuning bench | schematic |
-| K_vco over the bands (tt, slow, fast) | 374 to 453, 270 to 335, 498 to 603 MHz/V | tuning bench | schematic |
+| Output range at tt | 1.43 to 3.48 GHz | tuning bench at tt | schematic |
+| Output range at slow and fast | 1.24 to 2.78 GHz and 1.65 to 4.30 GHz | tuning bench at slow and fast | schematic |
+| Smallest band overlap over vmid +- 0.25 V (tt, slow, fast) | 82.6%, 76.3%, 86.3% | tuning bench | schematic |
+| Smallest band overlap over vmid +- 0.2 V (tt, slow, fast) | 81.3%, 76.3%, 84.8% | tuning bench | schematic |
+| Single-ended ring swing over all bands (tt, slow, fast) | 0.331 to 0.388 V, 0.318 to 0.376 V, 0.341 to 0.395 V | tuning bench | schematic |
+| K_vco at vmid over the bands (tt, slow, fast) | 675 to 900, 407 to 533, 1079 to 1366 MHz/V | tuning bench | schematic |
+| Largest vctrl excursion that holds codes from one temperature extreme at the other (tt, slow, fast) | 0.105 V, 0.185 V, 0.079 V | drift bench | schematic |
 | Phase error over the last ten reference cycles at tt | 28.8 ps (N = 20), 29.6 ps (N = 24), from 587 ps at the start | lock bench at tt, settling run | model of the ring and divider, transistor detector, pump and filter |
 | Ring cycles per divider period at tt | N in every one of the last ten periods, N = 20 and 24 | lock bench at tt, ten-cycle run | schematic |
 | First correction at tt | right sign, N = 20 and 24 (vctrl +5.1 and +4.5 mV for a 75 ps late divider edge) | lock bench at tt, ten-cycle run | schematic |
@@ -32,6 +35,8 @@ Each figure names the run that made it and whether it comes from the model, the 
 | Phase error at slow and fast | 4.8 and 18.0 ps at slow; 52.9 ps (N = 20, over the 50 ps row) and 45.1 ps at fast | lock bench, settling run | model of the ring and divider, transistor detector, pump and filter |
 | Ring cycles per divider period at slow and fast | slow N = 24 counts 20 in every period (the prescaler stays at /4); N elsewhere | lock bench, ten-cycle run | schematic |
 | Jitter, spur, bandwidth, phase margin, quadrature, duty, lock time, model agreement | not measured yet | listed in `signoff/pending` | |
+
+The slow and fast tuning figures come from this version. The tt tuning figures and the drift figures come from runs made just before the last two changes to the ring's reference (a 20 uA start-up trickle in the CTAT core and two fewer CTAT fingers, about -2% on the ring current together), and were not repeated. The lock figures come from the first-loop ring, with its 16 bands and VBE/R bias.
 
 Only `SIGNOFF PASS` from the sign-off tool signs the design off. The current verdict is `SIGNOFF OPEN`: every row, cell and fault that is not met or not built stands in `signoff/pending` with its reason, and CI prints that list.
 
@@ -57,10 +62,10 @@ Other targets:
 
 | Target | What it does |
 |---|---|
-| `make tuning` | tuning bench at tt: every band at vctrl = vmid - 0.25 V to vmid + 0.25 V |
+| `make tuning` | tuning bench at tt: every band at vmid +- 0.2 V and vmid +- 0.25 V |
 | `make model-lock` | behavioural loop alone, N = 20 and 24 |
 | `make lock-full` | the whole transistor loop settling from a 0.75 ns phase error at tt, N = 20 (long) |
-| `make bench BENCH=cp CORNER=slow` | one block testbench (cp, pfd, cmlbuf, prescaler, counter, divider, ring_start) at one corner |
+| `make bench BENCH=cp CORNER=slow` | one block testbench (cp, pfd, cmlbuf, prescaler, counter, divider, ring_start, drift, sensitivity) at one corner |
 | `make test` | pytest only |
 
 ## Closed-loop bench
@@ -85,9 +90,42 @@ CPU time of the lock bench at tt (`signoff sim signoff/smira.toml lock --corner 
 
 `bash .ci/run` on a clean clone of this version, with an empty HOME and 8 cores, took 2073 s (34.5 minutes) and ended `SIGNOFF OPEN`. In that run the lock bench at tt gave 28.9 ps (N = 20) and 29.8 ps (N = 24), 0 count errors, the right sign and 21.0 mW.
 
+## Ring benches
+
+The ring's master current is a bandgap current (a PTAT core and a VBE/R core, summed) across the bias cell's rppd resistors, so the stage current times the rppd load, which is the swing, holds over process and temperature. The band slices steer current between the switching and latch pairs at a constant stage current. The fine currents from vtoi carry most of the remaining temperature correction: their reference falls by half from -40 to 125 C, which lowers the latch share when hot. The ring's own reference leans PTAT and rises about 16% over the range, which holds the swing while the fine currents fall and speeds the upper bands when hot.
+
+Three command benches run the ring with its bias cell, vtoi and four loaded buffers. Each refuses a header that loads no corner and a ring with no HBT stages, and exits non-zero when ngspice fails or a point does not oscillate.
+
+| Bench | What it runs | Figures |
+|---|---|---|
+| tuning | every band at vmid +- 0.2 V and vmid +- 0.25 V | f_low_ghz, f_high_ghz, overlap_pct (+- 0.25 V), overlap_0p2_pct (+- 0.2 V), swing_min_v, swing_max_v, kvco_min_mhz_per_v, kvco_max_mhz_per_v |
+| drift | the bands that serve 2.0 and 2.4 GHz, searched at one temperature extreme, then held at the other extreme at 1.71 and 1.89 V | drift_excursion_v |
+| sensitivity | bands 0 and 31 at vmid, with the ring's reference moved by +-4% and vctrl by +-0.05 V | dlnf_dlni, dlnf_dx per band (run by hand) |
+
+Every +-0.2 V point starts from its own operating point, because the HBTs' self-heating settles over about 5 ns and would bias a point reached by a large vctrl step. The +-0.25 V point is then reached by a 0.05 V step in the same run. The heat lags that step, so that point reads a little nearer vmid than it is, which makes the range and the wide overlap read slightly small. K_vco is taken over vmid +- 0.2 V, the two points the gain count uses.
+
+The drift bench keeps the corner's process and passives and sets the temperature and supplies itself. At the calibration extreme it searches for the band whose centre lies nearest the target and measures both neighbours. It then places the target half the neighbouring band step plus one search count (0.6%) above and below that centre, and finds the vctrl that reaches it at the other extreme with 1.71 V and 1.89 V supplies. Its curve points at +-0.2 V are reached by a 0.05 V step from +-0.15 V, so a needed excursion can read larger than it is, never smaller.
+
+CPU time a corner, each ngspice run on one thread:
+
+| Bench | tt | slow | fast |
+|---|---|---|---|
+| tuning | 355 s | 378 s | 416 s |
+| drift | 434 s | 384 s | 376 s |
+
+Both benches run over the aim of about 300 s a corner. An operating point of the ring deck costs about 1.7 s (the bias and buffer loops need gmin stepping), and every point needs its own.
+
 ## Loop filter
 
-The filter is R1 = 10 kohm (rppd), C1 = 58.9 pF and C2 = 2.5 pF (cap_cmim), sized for an open-loop crossover of 1.35 MHz, with the zero at a fifth and the pole at five times the crossover. It holds that crossover while I_cp x K_vco / N = 886 uA MHz/V (C1 + C2 = 5 I_cp K_vco / (N (2 pi f_c)^2), R1 = 5 / (2 pi f_c C1)). The tuning bench measured K_vco from 270 MHz/V (slow) to 603 MHz/V (fast) over all bands. The pump current that restores the design loop gain, 886 N / K_vco, then runs from 29.4 uA (fast, N = 20) to 78.8 uA (slow, N = 24), inside the pump's 25 to 100 uA, so the filter keeps its values and the trim absorbs the spread.
+The filter is R1 = 10 kohm (rppd), C1 = 58.9 pF and C2 = 2.5 pF (cap_cmim), sized for an open-loop crossover of 1.35 MHz, with the zero at a fifth and the pole at five times the crossover. It holds that crossover while I_cp x K_vco / N = 886 uA MHz/V (C1 + C2 = 5 I_cp K_vco / (N (2 pi f_c)^2), R1 = 5 / (2 pi f_c C1)). With the revised ring the tuning bench measures K_vco from 407 MHz/V (slow) to 1366 MHz/V (fast) over all bands. In the bands that serve 2.0 and 2.4 GHz the pump current that restores the design loop gain, 886 N / K_vco, is:
+
+| Corner | N = 20 | N = 24 |
+|---|---|---|
+| tt | 20.6 uA (band 24, 862 MHz/V) | 25.2 uA (band 17, 843 MHz/V) |
+| slow | 34.7 uA (band 16, 510 MHz/V) | 43.7 uA (band 7, 487 MHz/V) |
+| fast | 12.9 uA (band 31, 1369 MHz/V) | 16.4 uA (band 25, 1296 MHz/V) |
+
+That span lies below the pump's present 25 to 100 uA, so the trim range must move down, with the same 1.097 ratio.
 
 ## Layout of the repository
 

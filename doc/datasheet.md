@@ -36,10 +36,10 @@ The band, trim, pump and count controls are driven by the calibration logic, whi
 
 | Parameter | tt | slow | fast | Limit | Run |
 |---|---|---|---|---|---|
-| Lowest frequency over all bands | 1.45 GHz | 1.20 GHz | 1.80 GHz | at most 2.0 GHz | tuning bench |
-| Highest frequency over all bands | 3.37 GHz | 2.53 GHz | 4.37 GHz | at least 2.4 GHz | tuning bench |
-| Smallest overlap of adjacent bands | 32.6% | 36.2% | 28.8% | at least 10% | tuning bench |
-| K_vco over the bands | 374 to 453 MHz/V | 270 to 335 MHz/V | 498 to 603 MHz/V | | tuning bench |
+| Lowest frequency over all bands | 1.43 GHz | 1.24 GHz | 1.65 GHz | at most 2.0 GHz | tuning bench |
+| Highest frequency over all bands | 3.48 GHz | 2.78 GHz | 4.30 GHz | at least 2.4 GHz | tuning bench |
+| Smallest overlap of adjacent bands | 82.6% | 76.3% | 86.3% | at least 10% | tuning bench |
+| K_vco over the bands | 675 to 900 MHz/V | 407 to 533 MHz/V | 1079 to 1366 MHz/V | | tuning bench |
 | Phase error in lock, N = 20 / 24 | 28.8 / 29.6 ps | 4.8 / 18.0 ps | 52.9 / 45.1 ps | at most 50 ps | lock bench, settling run (model ring and divider) |
 | Divider periods with a wrong ring count, N = 20 / 24 | 0 / 0 | 0 / 10 | 0 / 0 | 0 | lock bench, ten-cycle transistor run |
 | Power, N = 24 | 21.0 mW | 14.1 mW | 28.8 mW | at most 30 mW (tt) | lock bench, ten-cycle transistor run |
@@ -54,9 +54,9 @@ The rows that miss their limit (phase error at fast with N = 20, the count at sl
 | pfd | vdd_cmos | kit flip-flops with a delayed reset, 426 ps minimum pulse, no dead zone at 0, 10 and 50 ps offsets, lock window 0.77 to 0.87 ns of pulse width |
 | cp | vdd_cmos | 25 to 100 uA in 16 codes within 1.3% of 25 uA x 1.097^k, up/dn mismatch 1.7% at most, held within 2.5% over vmid plus or minus 0.25 V at 1.14 V |
 | lpf | none | R1 10 kohm (rppd), C1 58.9 pF and C2 2.5 pF (cap_cmim) |
-| vtoi | vdd_cmos | rppd-degenerated pair, about 48 uA/V into each fine pin |
-| bias | vdd | VBE/R reference, 100.8 uA into the ring, 77 uA at slow and 123 uA at fast |
-| ring | vdd | 16 bands, 1.51 to 3.46 GHz, 4.3 to 5.9% apart |
+| vtoi | vdd_cmos | rppd-degenerated pair, about 50 uA/V into each fine pin, 28 uA a pin at vmid from a reference that falls by half from -40 to 125 C |
+| bias | vdd | bandgap reference (PTAT and VBE/R cores), I x R of rppd within 1% over temperature at the buffer, prescaler and pump outputs, 275 uA into the ring master, 1.5 mW |
+| ring | vdd | 32 steered bands, 1.43 to 3.48 GHz, 1.3 to 3.1% apart, 0.33 to 0.39 V single-ended swing, 7.4 mW |
 | cmlbuf | vdd | 0.34 V single-ended swing into 30 fF at 2.4 GHz, 50.1% duty, 1.09 mA |
 | prescaler | vdd, vdd_cmos | divides by 4 and 5 from 1.5 to 3.2 GHz at every corner, 4.4 mW |
 | counter | vdd_cmos | pulse-swallow program and swallow counts, 12-bit calibration counter, 61 uW at 600 MHz |
