@@ -118,8 +118,8 @@ Cases from the second review
      - The drift bench keeps the band chosen at one temperature extreme and
        finds the vctrl that reaches a target half a step plus one count from
        the band's centre at the other extreme, at 1.71 and 1.89 V, as the
-       project's row drift (at most 0.2 V). Schematic, ``signoff sim``: TTDRIFT
-       at tt, 0.185 V at slow, FASTDRIFT at fast.
+       project's row drift (at most 0.2 V). Schematic, ``signoff sim``: 0.105 V
+       at tt, 0.185 V at slow, 0.079 V at fast.
    * - S2
      - The calibration counter had no clear, and the logic expected a fresh
        count, so a counter that accumulates reads 333 where 148 is right and
