@@ -14,7 +14,7 @@ BITS = 5
 START = 0.25e-9
 RAMP = 0.1e-9
 SETTLE = 0.3e-9
-CYCLES = 2.0
+CYCLES = 2.3
 FIRST_PERIOD = 1 / 1.2e9
 FIRST_STEP = 4e-12
 STEPS_PER_CYCLE = 62
@@ -170,8 +170,8 @@ def deck_text(header, netlist, runs, stem, extra=(), probes=(), cycles=CYCLES,
                   + " ".join(f"v(b{k})" for k in range(BITS))
                   + " i(vfine_main) i(vfine_latch) i(vvdd) " + " ".join(probes),
                   "let diff = v(o0p) - v(o0n)",
-                  "meas tran first when diff=0 cross=1 from=$&late",
-                  "meas tran third when diff=0 cross=3 from=$&late",
+                  f"meas tran first when diff=0 cross=1 from={START:g}",
+                  f"meas tran third when diff=0 cross=3 from={START:g}",
                   "let period = third - first",
                   f"let cap = period / {STEPS_PER_CYCLE}",
                   "set step = \"$&cap\""]
