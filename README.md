@@ -106,6 +106,17 @@ Every +-0.2 V point starts from its own operating point, because the HBTs' self-
 
 The drift bench keeps the corner's process and passives and sets the temperature and supplies itself. At the calibration extreme it searches for the band whose centre lies nearest the target and measures both neighbours. It then places the target half the neighbouring band step plus one search count (0.6%) above and below that centre, and finds the vctrl that reaches it at the other extreme with 1.71 V and 1.89 V supplies. Its curve points at +-0.2 V are reached by a 0.05 V step from +-0.15 V, so a needed excursion can read larger than it is, never smaller.
 
+At the crossings of the specification's ranges the tuning bench runs bands 0, 1, 30 and 31 (bench tuning_ends in `benches/crossings.toml`, run by hand with `signoff sim benches/crossings.toml tuning_ends --corner CORNER`):
+
+| Crossing | Range | Swing | Overlap over +- 0.2 V | K_vco |
+|---|---|---|---|---|
+| slow_cold | 1.08 to 2.93 GHz | 0.295 to 0.359 V, under the 0.3 V row in band 0 | 84.6% | 731 to 1021 MHz/V |
+| fast_hot | 1.81 to 4.08 GHz | 0.339 to 0.400 V | 77.7% | 630 to 825 MHz/V |
+| slow_fast_passives | 1.73 to 3.75 GHz | 0.323 to 0.378 V | 75.4% | 503 to 702 MHz/V |
+| fast_slow_passives | 1.14 to 3.12 GHz | 0.337 to 0.396 V | 85.3% | 862 to 1002 MHz/V |
+
+RINGSTART
+
 CPU time a corner, each ngspice run on one thread:
 
 | Bench | tt | slow | fast |
