@@ -115,7 +115,7 @@ At the crossings of the specification's ranges the tuning bench runs bands 0, 1,
 | slow_fast_passives | 1.73 to 3.75 GHz | 0.323 to 0.378 V | 75.4% | 503 to 702 MHz/V |
 | fast_slow_passives | 1.14 to 3.12 GHz | 0.337 to 0.396 V | 85.3% | 862 to 1002 MHz/V |
 
-RINGSTART
+The ring start-up run (`benches/ring_start.sp`, band 16, vctrl at vmid, supplies ramped in 2 ns, bias cell included) starts the ring 241 ns after the ramp at slow_cold and 133 ns at fast_hot, and ends with 0.32 and 0.37 V single-ended swing. The other two crossings were not run with it.
 
 CPU time a corner, each ngspice run on one thread:
 
