@@ -106,8 +106,8 @@ def main():
             share_fit = slope(ratios, log_freq)
             print(f"band {band:2d}: f {points[1]['frequency'] / 1e9:.4f} GHz, "
                   f"x {ratios[1]:.3f}, swing {points[1]['swing']:.3f} V", flush=True)
-            print(f"band {band:2d}: dlnf_dlni = {tail_fit:.4f}")
-            print(f"band {band:2d}: dlnf_dx = {share_fit:.4f}")
+            print(f"dlnf_dlni_b{band} = {tail_fit:.4f}")
+            print(f"dlnf_dx_b{band} = {share_fit:.4f}")
     except MeasureError as error:
         print(f"error: {error}")
         return 1

@@ -100,7 +100,7 @@ Three command benches run the ring with its bias cell, vtoi and four loaded buff
 |---|---|---|
 | tuning | every band at vmid +- 0.2 V and vmid +- 0.25 V | f_low_ghz, f_high_ghz, overlap_pct (+- 0.25 V), overlap_0p2_pct (+- 0.2 V), swing_min_v, swing_max_v, kvco_min_mhz_per_v, kvco_max_mhz_per_v |
 | drift | the bands that serve 2.0 and 2.4 GHz, searched at one temperature extreme, then held at the other extreme at 1.71 and 1.89 V | drift_excursion_v |
-| sensitivity | bands 0 and 31 at vmid, with the ring's reference moved by +-4% and vctrl by +-0.05 V | dlnf_dlni, dlnf_dx per band (run by hand) |
+| sensitivity | bands 0 and 31 at vmid, with the ring's reference moved by +-4% and vctrl by +-0.05 V | dlnf_dlni_b0, dlnf_dx_b0, dlnf_dlni_b31, dlnf_dx_b31 (run by hand) |
 
 Every +-0.2 V point starts from its own operating point, because the HBTs' self-heating settles over about 5 ns and would bias a point reached by a large vctrl step. The +-0.25 V point is then reached by a 0.05 V step in the same run. The heat lags that step, so that point reads a little nearer vmid than it is, which makes the range and the wide overlap read slightly small. K_vco is taken over vmid +- 0.2 V, the two points the gain count uses.
 
