@@ -117,6 +117,8 @@ At the crossings of the specification's ranges the tuning bench runs bands 0, 1,
 
 The ring start-up run (`benches/ring_start.sp`, band 16, vctrl at vmid, supplies ramped in 2 ns, bias cell included) starts the ring 241 ns after the ramp at slow_cold and 133 ns at fast_hot, and ends with 0.32 and 0.37 V single-ended swing. The other two crossings were not run with it.
 
+The sensitivity bench gave d ln f / d ln I (over the master-derived tail current) of 0.20 in band 0 and 0.05 in band 31 at tt, and 0.19 and 0.05 at slow. d ln f / dx, with x the latch over switching-pair current from the drawn ratios and the measured pin currents, is -1.02 and -0.94 at tt and -0.95 and -0.85 at slow. Current common to both pairs therefore moves the frequency little, most of all in the lower bands.
+
 CPU time a corner, each ngspice run on one thread:
 
 | Bench | tt | slow | fast |
