@@ -362,7 +362,7 @@ module logic_tb;
             bit ok;
             ok = 1'b1;
             for (int n = 20; n <= 24; n += 2)
-                for (real kvco = 260e6; kvco <= 620e6; kvco += 40e6) begin
+                for (real kvco = 420e6; kvco <= 1340e6; kvco += 80e6) begin
                     make_ring(3.26e9, 1.0244, kvco);
                     start(n);
                     settle(3000, waited);
@@ -375,7 +375,7 @@ module logic_tb;
                 end
             report("trim_against_ideal", ok, $sformatf("largest distance %0.2f codes", worst_trim));
         end
-        make_ring(3.26e9, 1.0244, 1500e6);
+        make_ring(3.26e9, 1.0244, 2000e6);
         start(20);
         settle(3000, waited);
         report("gain_above_trim_range", cal_fail && !lock, $sformatf("cal_fail %0d, trim %0d", cal_fail, trim));
