@@ -210,7 +210,7 @@ module logic_tb;
             $finish;
         end
 
-        make_ring(3.26e9, 1.0244, 400e6);
+        make_ring(3.26e9, 1.0244, 800e6);
 
         // reset values and idle outputs
         rst_n = 1'b0;
@@ -293,9 +293,9 @@ module logic_tb;
                 base = 9;
                 // place band 9 against the target of N = 22
                 if (c < 2)
-                    make_ring(2.2e9 * (1.0244 ** (base + fraction[c])), 1.0244, 400e6);
+                    make_ring(2.2e9 * (1.0244 ** (base + fraction[c])), 1.0244, 800e6);
                 else
-                    make_ring(2.2e9 * (1.0 - fraction[c]) * (1.0244 ** base), 1.0244, 400e6);
+                    make_ring(2.2e9 * (1.0 - fraction[c]) * (1.0244 ** base), 1.0244, 800e6);
                 start(22);
                 settle(3000, waited);
                 expected = c == 1 ? base + 1 : base;
@@ -308,7 +308,7 @@ module logic_tb;
         begin
             static real fraction [2] = '{0.3, 0.7};
             for (int c = 0; c < 2; c++) begin
-                make_ring(2.2e9 * (1.0244 ** fraction[c]), 1.0244, 400e6);
+                make_ring(2.2e9 * (1.0244 ** fraction[c]), 1.0244, 800e6);
                 start(22);
                 settle(3000, waited);
                 $sformat(detail, "band %0d, expected %0d", band, c);
@@ -317,7 +317,7 @@ module logic_tb;
         end
 
         // every N on a typical ring
-        make_ring(3.26e9, 1.0244, 400e6);
+        make_ring(3.26e9, 1.0244, 800e6);
         for (int n = 20; n <= 24; n++) begin
             start(n);
             settle(3000, waited);
@@ -329,12 +329,12 @@ module logic_tb;
         end
 
         // ring whose range misses the target, and a still ring
-        make_ring(2.0e9, 1.0244, 400e6);
+        make_ring(2.0e9, 1.0244, 800e6);
         start(24);
         settle(3000, waited);
         report("range_above_top_band", cal_fail && !lock && waited < 1000,
                $sformatf("cal_fail after %0d cycles, band %0d", waited, band));
-        make_ring(8.0e9, 1.0244, 400e6);
+        make_ring(8.0e9, 1.0244, 800e6);
         start(20);
         settle(3000, waited);
         report("range_below_band_0", cal_fail && !lock && waited < 1000,
@@ -349,7 +349,7 @@ module logic_tb;
                $sformatf("cal_fail after %0d cycles, STATUS %02h", waited, value));
 
         // loop that never gives phase_ok
-        make_ring(3.26e9, 1.0244, 400e6);
+        make_ring(3.26e9, 1.0244, 800e6);
         start(22);
         loop_works = 1'b0;
         settle(3000, waited);
@@ -385,7 +385,7 @@ module logic_tb;
         report("gain_below_trim_range", cal_fail && !lock, $sformatf("cal_fail %0d, trim %0d", cal_fail, trim));
 
         // GAIN register against the counted difference
-        make_ring(3.26e9, 1.0244, 400e6);
+        make_ring(3.26e9, 1.0244, 800e6);
         start(22);
         settle(3000, waited);
         read_reg(4'd4, low_byte);

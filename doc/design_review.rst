@@ -135,3 +135,123 @@ Cases from the second review
        the reading before each gate from the one after.
      - ``benches/divider.sp`` runs two successive gated counts on the
        transistor prescaler and counter and checks both differences.
+
+Findings on the first loop and the revised plan
+-----------------------------------------------
+
+The first loop was reviewed from its netlists, benches, waveforms and a CI run
+(L1 to L4), and the revised plan from its text by a reviewer who had no part in
+it (V1 to V7). The last column names the run that covers each case and says
+where it still fails.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - At slow with N = 24 the whole deck counted 20 ring cycles in every
+       divider period, because the prescaler never divided by 5 at 125 C and
+       1.71 V.
+     - serious
+     - The modulus switch is an npn13G2 pair driven from mc and its inverse,
+       so mcb falls 211 mV below vref at slow where it fell 30 mV, and the
+       clock pair is biased from a share of vdd.
+     - ``benches/divider.sp`` at 1.93, 2.07, 2.32 and 2.48 GHz with S = 0
+       and 4 (``count_errors``): 0 at tt, slow, slow_cold and fast_hot. Not
+       run at fast and at the two passive crossings, and not in CI, because
+       it costs about 1,600 s of CPU a corner (listed in ``signoff/pending``).
+       The lock bench's ``count_errors`` covers the loop at every corner.
+   * - L2
+     - The whole deck failed its operating point or stopped at its first
+       time steps at two of six lock points.
+     - serious
+     - The deck starts from its operating point with vctrl and vc1 held at
+       the settled vc1 by ``.ic``. The start under uic with ramped supplies
+       was built and dropped, because the kit's nodesets act as initial
+       values under uic and the bias and its filters need about 100 ns more.
+     - Lock bench at all six points in CI. The start still rests on gmin
+       stepping (listed as ``lock_start``).
+   * - L3
+     - Static phase offset of -29 ps at tt and about -50 ps at fast, from
+       up/dn mismatch over the reset overlap and a kick into C2.
+     - serious
+     - The reset delay is gone, half-size dummy switches cancel the switch
+       charge, the cascode bias settles within a cycle, and the down copy is
+       7% narrow.
+     - Pump bench, project row ``offset`` (at most 15 ps) at every corner:
+       13.4 ps at tt, 13.1 ps at fast, 36.0 ps at slow (listed).
+   * - L4
+     - Band slices added latch current, so the swing fell to 0.18 V in the
+       bands that serve 2.0 to 2.4 GHz at slow.
+     - serious
+     - Slices steer between the pairs at a constant stage current, and the
+       master current is a bandgap current across rppd.
+     - Tuning bench, project row ``swing`` (at least 0.3 V) at every corner:
+       0.331, 0.318 and 0.341 V at tt, slow and fast. At the slow_cold
+       crossing it is 0.295 V (listed).
+   * - V1
+     - At slow with N = 24 the fine range over vmid plus or minus 0.2 V could
+       not cover half a 5.1% band step and one count.
+     - serious
+     - Five-bit band code with a step near 2.5%, and a vtoi gain that covers
+       well over 3.5% at slow. The pump trim is centred on the new gain by
+       scaling the loop filter (R1 5.06 kohm, C1 116.6 pF, C2 4.87 pF).
+     - Drift bench (project row ``drift``, at most 0.2 V) and the tuning
+       bench's ``overlap_0p2`` row (at least 10%) at every corner.
+   * - V2
+     - A drift correction on the master current does little, because the
+       ring rejects current common to both pairs.
+     - serious
+     - The fine-current reference falls by half from -40 to 125 C, which
+       moves the latch share in every band, and the ring's reference leans
+       PTAT.
+     - Drift bench at every process corner, top and bottom bands, 1.71 and
+       1.89 V; sensitivity bench (run by hand) for d ln f/dx and
+       d ln f/d ln I_T.
+   * - V3
+     - With the real logic in the transistor deck, reset starts precharge
+       and the preset state is lost.
+     - serious
+     - Manual mode applies N, BAND and TRIM and enables the pump with no
+       precharge, search or acquire, and an N write in manual mode does not
+       restart. The logic idles 16 cycles after reset release so that a deck
+       can write manual mode first.
+     - Logic bench, case ``manual_mode``. The lock bench's transistor deck
+       does not yet hold the logic: it drives the logic's pins of the analog
+       core from bench sources (listed as ``lock_logic``).
+   * - V4
+     - vmid was vdd_cmos/2 from a divider, so a 60 mV step on vdd_cmos moved
+       the ring 0.5 to 0.75% and raised loss of lock.
+     - serious
+     - vmid is filtered at about 27 us and tied to the force ladder's mid
+       tap while forcing, so it still settles within precharge.
+     - Supply bench, project rows ``supply_step_error`` (at most 250 ps) and
+       ``supply_step_lol`` at every corner. The vdd_cmos steps give 118, 17
+       and 22 ps. The vdd step gives 422 ps at slow and 345 ps at fast
+       through the ring and its bias (listed).
+   * - V5
+     - phase_ok compared each pulse with the window, and a window narrower
+       than the reset overlap never gives lock.
+     - minor
+     - phase_ok compares the reference and divider edges directly, so the
+       reset overlap no longer matters.
+     - Pump bench prints whether phase_ok is high at zero offset at each
+       corner, and the pfd bench checks it at plus or minus 0.5 ns.
+   * - V6
+     - Two 128-cycle gain counts gave 5.8% of loop gain from a 2-count
+       gating error.
+     - minor
+     - 256 cycles a gain point.
+     - Logic bench, case ``trim_against_ideal`` over the ring's gain spread.
+   * - V7
+     - Regulating the swing through the filtered master needs a fast filter
+       that lets tail noise through.
+     - minor
+     - Nothing is regulated through the filter; the slices steer at a
+       constant master current.
+     - Sensitivity bench (run by hand). The noise budget is not built yet.
