@@ -390,7 +390,7 @@ module logic_tb;
         settle(3000, waited);
         read_reg(4'd4, low_byte);
         read_reg(4'd5, value);
-        expected = $rtoi(64.0 * 400e6 * 0.4 / FREF + 0.5);
+        expected = $rtoi(64.0 * 800e6 * 0.4 / FREF + 0.5);
         report("gain_register", {value, low_byte} >= 16'(expected - 1) && {value, low_byte} <= 16'(expected + 1),
                $sformatf("GAIN %0d, expected %0d", {value, low_byte}, expected));
 

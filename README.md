@@ -86,10 +86,10 @@ Other targets:
 
 The lock bench (`benches/loop.py lock`) uses the two-run form, because the whole transistor deck costs about 3.3 s of CPU a nanosecond at tt and settling from a 0.5 ns phase error takes about 1.5 us. It simulates everything it reports at its own corner, and it refuses a header that loads no corner or a netlist without the blocks on transistors (the sign-off tool's kind models does not check this). A run goes through these steps:
 
-1. The band is chosen from ring runs (ring, vtoi, bias and four loaded buffers) at vmid, by bisection over the band code with the period interpolated, as the band whose frequency lies nearest N x 100 MHz. Two more runs at vmid plus and minus 0.1 V give K_vco, and the trim is the code whose current lies nearest 886 uA MHz/V x N / K_vco. The presets therefore follow the ring without a table.
+1. The band is chosen from ring runs (ring, vtoi, bias and four loaded buffers) at vmid, by bisection over the band code with the period interpolated, as the band whose frequency lies nearest N x 100 MHz. Two more runs at vmid plus and minus 0.1 V give K_vco, and the trim is the code whose current lies nearest 1754 uA MHz/V x N / K_vco. The presets therefore follow the ring without a table.
 2. The pump current at that trim and the filter's R1, C1 and C2 are measured with the model's block routines (`model/fit.py`), and the idle operating point of refbuf, pfd, cp, lpf and bias is taken at the start vctrl.
 3. The settling run places transistor refbuf, pfd, cp, lpf and bias around the Verilog-A ring and divider (`model/vco.va`) with the fitted f0 and K_vco. It starts from its own operating point, with the idle blocks' voltages as the guess and vctrl held at the value that gives N x 100 MHz. That operating point converges without stepping at tt and fast, and needs gmin stepping at slow. The first divider edge is 0.75 ns after the reference edge (about 0.59 ns at the detector), and the run lasts 1.6 us. `phase_error_ps` is the largest error over its last ten reference cycles.
-4. The whole transistor deck starts from its operating point with vctrl and vc1 both held at the settled vc1. The ring is kicked, the counter is released at 3 ns, and the run pauses at the divider's first edge. The reference edge is then placed 0.5 ns after that edge at the source (about 0.66 ns at the detector, with fb early), so the run starts in lock with a phase step. It lasts until the step has fallen to half in a preview of the model, plus five cycles, and at least twelve cycles. The log lists the error, phase_ok, vctrl and the ring cycle count of every cycle. The run gives `count_errors` (divider periods whose ring cycle count is not N), `wrong_sign` (1 when vctrl before the second pulse has moved the wrong way from its value before the first) and `power_mw` (both supplies over the last ten cycles, all four phases loaded with 30 fF).
+4. The whole transistor deck (the top level's analog core, `smira_core`, with its logic pins driven by bench sources) starts from its operating point with vctrl and vc1 both held at the settled vc1. The ring is kicked, the counter is released at 3 ns, and the run pauses at the divider's first edge. The reference edge is then placed 0.5 ns after that edge at the source (about 0.66 ns at the detector, with fb early), so the run starts in lock with a phase step. It lasts until the step has fallen to half in a preview of the model, plus five cycles, and at least twelve cycles. The log lists the error, phase_ok, vctrl and the ring cycle count of every cycle. The run gives `count_errors` (divider periods whose ring cycle count is not N), `wrong_sign` (1 when vctrl before the second pulse has moved the wrong way from its value before the first) and `power_mw` (both supplies over the last ten cycles, all four phases loaded with 30 fF).
 5. The model (`model/loop.sp`) is started from the transistors' vctrl and vc1 at the step and their measured step, with K_vco from step 1, f0 moved to the ring frequency measured in place before the step, and the pump current and filter from step 2. `step_error_pct` is the largest difference between the model's and the transistors' phase error over the transistor run, as a share of the step.
 
 Every printed figure names its run in the bench's log. The bench fails when a simulation fails, or when the settling run or the transistor run starts less than 0.5 ns off. A transistor run whose error has not fallen to half by its end says so in the log.
@@ -217,15 +217,15 @@ Both benches run over the aim of about 300 s a corner. An operating point of the
 
 ## Loop filter
 
-The filter is R1 = 10 kohm (rppd), C1 = 58.9 pF and C2 = 2.5 pF (cap_cmim), sized for an open-loop crossover of 1.35 MHz, with the zero at a fifth and the pole at five times the crossover. It holds that crossover while I_cp x K_vco / N = 886 uA MHz/V (C1 + C2 = 5 I_cp K_vco / (N (2 pi f_c)^2), R1 = 5 / (2 pi f_c C1)). With the revised ring the tuning bench measures K_vco from 407 MHz/V (slow) to 1366 MHz/V (fast) over all bands. In the bands that serve 2.0 and 2.4 GHz the pump current that restores the design loop gain, 886 N / K_vco, is:
+The filter is R1 = 5.06 kohm (rppd), C1 = 116.6 pF and C2 = 4.87 pF (cap_cmim), sized for an open-loop crossover of 1.35 MHz, with the zero at a fifth and the pole at five times the crossover. It holds that crossover while I_cp x K_vco / N = 1754 uA MHz/V (C1 + C2 = 5 I_cp K_vco / (N (2 pi f_c)^2), R1 = 5 / (2 pi f_c C1)). The tuning bench measures K_vco from 407 MHz/V (slow) to 1366 MHz/V (fast) over all bands. In the bands that serve 2.0 and 2.4 GHz the pump current that restores the design loop gain, 1754 N / K_vco, is:
 
 | Corner | N = 20 | N = 24 |
 |---|---|---|
-| tt | 20.6 uA (band 24, 862 MHz/V) | 25.2 uA (band 17, 843 MHz/V) |
-| slow | 34.7 uA (band 16, 510 MHz/V) | 43.7 uA (band 7, 487 MHz/V) |
-| fast | 12.9 uA (band 31, 1369 MHz/V) | 16.4 uA (band 25, 1296 MHz/V) |
+| tt | 40.7 uA (band 24, 862 MHz/V) | 49.9 uA (band 17, 843 MHz/V) |
+| slow | 68.8 uA (band 16, 510 MHz/V) | 86.4 uA (band 7, 487 MHz/V) |
+| fast | 25.6 uA (band 31, 1369 MHz/V) | 32.5 uA (band 25, 1296 MHz/V) |
 
-That span lies below the pump's present 25 to 100 uA, so the trim range must move down, with the same 1.097 ratio.
+The gains are the tuning bench's at vmid. The design loop gain is the geometric centre of that span in the pump's 25 to 100 uA, so that the trim covers every corner with both values of N. With the first filter (10 kohm, 58.9 pF, 2.5 pF, designed for 886 uA MHz/V) the span fell to 12.9 uA at fast and the logic raised cal_fail at tt with N = 20 and at fast. C1 takes about 0.078 mm2 of cap_cmim.
 
 ## Layout of the repository
 

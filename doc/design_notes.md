@@ -16,6 +16,9 @@ The blocks were brought up on their own testbenches and then assembled. The step
 - The settling run took 0.79 s of CPU a nanosecond at tt with chgtol=1e-18, an option taken over from the behavioural loop, whose edge detectors hold little charge. The transistor detector does not need it. Without it the run takes 0.31 to 0.41 s a nanosecond, and the phase errors of a 300 ns run moved by at most 5.7 ps. The settling run now starts from its own operating point, guessed from the idle blocks with vctrl held. It converges there by direct Newton iteration at tt and fast, and at slow with N = 20 it needs gmin stepping.
 - The top level's dummy load for the stage-3 buffer was placed in the prescaler's file, and the sign-off netlist keeps only subcircuits that a listed cell uses, so the deck failed with an unknown subcircuit. The dummy now lives in the top level.
 
+- Trim range against the revised ring: the model bench at tt with N = 20 and at fast found the cold start ending in cal_fail, because the revised ring's K_vco (780 to 1260 MHz/V at the lock points, 407 to 1366 MHz/V over all bands) called for 13 to 22 uA of pump current at the first filter's design gain of 886 uA MHz/V, below the lowest trim code. The spread of the pump current needed over the corners (3.4 to 3.75 times) still fits the trim's 4.0 times, so the loop filter was scaled by 1.98 (R1 5.06 kohm, C1 116.6 pF, C2 4.87 pF) and the design gain moved to 1754 uA MHz/V, the geometric centre of the span in 25 to 100 uA. The logic's trim goal, the benches and the tests take that gain from one constant (`model/loop.py`). The model bench at tt with N = 20 then chose trim 5 and gave 1.97 MHz, 64.8 degrees and lock in 13.4 us.
+- Logic in the lock bench's deck: the top level now holds the logic through d_cosim, whose clock is the reference, but the lock bench holds the reference off until the divider's first edge and presets band, trim and pump from sources. The analog blocks of the top level are therefore a subcircuit of their own (`smira_core`, with the logic's pins as ports), which the top level wraps with the logic and the lock bench drives from sources. The lock deck does not yet hold the logic (listed).
+
 ## Ring and vtoi
 
 - Kit MOS widths: the first ring bias sized w per finger and put 1.5 V on the reference diode, because the kit's w is the total width across ng. Widths were rescaled.

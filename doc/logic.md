@@ -19,7 +19,7 @@ After reset release the logic waits, then calibrates and acquires. The counts co
 
 From reset release to lock the sequence takes 1,338 reference cycles (13.4 us), or 1,388 when band 0 is counted.
 
-The trim makes I_cp x K_vco / N nearest 886 uA MHz/V. K_vco is the gain count difference x 100 MHz / (64 x 0.4 V), and I_cp is 25 uA x 1.097^k, so the logic takes the code k whose value of difference x 1.097^k lies nearest 9.07 x N on a logarithmic scale. The thresholds sit at the geometric midpoints of adjacent codes.
+The trim makes I_cp x K_vco / N nearest 1754 uA MHz/V, the loop filter's design gain. K_vco is the gain count difference x 100 MHz / (64 x 0.4 V), and I_cp is 25 uA x 1.097^k, so the logic takes the code k whose value of difference x 1.097^k lies nearest 17.96 x N on a logarithmic scale. The thresholds sit at the geometric midpoints of adjacent codes.
 
 ## Failures and restarts
 

@@ -24,7 +24,7 @@ signoff sim signoff/smira.toml pump --corner tt
 
 ## Supply step bench
 
-`benches/supply.py` (bench `supply`, rows `supply_step_error` and `supply_step_lol`) finds the band whose frequency at vmid lies nearest N x 100 MHz (N = 22) and the gain there, on the ring with its vtoi, bias, pump, filter and loaded buffers. It then steps vdd and, in a second run, vdd_cmos by 5% of nominal in 10 ns, towards nominal at the slow and fast corners. The pump is enabled and idle, so vctrl floats on the filter as it does between pulses. The ring's frequency shift is averaged over 2 ns windows until 32 ns after the ramp ends and then held at its mean over the last 6 ns. The shift is added to the control input of the behavioural loop (`model/loop.sp`), locked at the trim code nearest 886 uA MHz/V x N / K_vco, and the peak phase error and lol are taken from the model's run. lol is 1 when the error stays outside the lock window, measured on the transistor detector at the corner, for 4 reference cycles.
+`benches/supply.py` (bench `supply`, rows `supply_step_error` and `supply_step_lol`) finds the band whose frequency at vmid lies nearest N x 100 MHz (N = 22) and the gain there, on the ring with its vtoi, bias, pump, filter and loaded buffers. It then steps vdd and, in a second run, vdd_cmos by 5% of nominal in 10 ns, towards nominal at the slow and fast corners. The pump is enabled and idle, so vctrl floats on the filter as it does between pulses. The ring's frequency shift is averaged over 2 ns windows until 32 ns after the ramp ends and then held at its mean over the last 6 ns. The shift is added to the control input of the behavioural loop (`model/loop.sp`), locked at the trim code nearest 1754 uA MHz/V x N / K_vco, and the peak phase error and lol are taken from the model's run. lol is 1 when the error stays outside the lock window, measured on the transistor detector at the corner, for 4 reference cycles.
 
 The row's limit of 250 ps is half the narrowest lock window (522 ps at fast), so that a step leaves as much margin again before phase_ok drops.
 
