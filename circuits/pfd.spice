@@ -9,10 +9,12 @@ cw_qun qun vss 2f
 cw_qd qd vss 3f
 cw_qdn qdn vss 2f
 
-* Reset
-* The flop's own reset path keeps both outputs high long enough to turn the
-* pump switches fully on, so no delay cell is added to avoid a longer overlap.
-xreset_nand rstb qu qd vdd_cmos vss sg13g2_nand2_1 ; minimum size, drives two reset pins
+* Delayed reset
+* The delay keeps both outputs high long enough to turn the pump fully on.
+* Without it the loop stalled 60 to 115 ps off lock for tens of cycles at tt.
+xreset_nand both_b qu qd vdd_cmos vss sg13g2_nand2_1 ; minimum size, drives one delay cell
+xreset_delay rstb both_b vdd_cmos vss sg13g2_buf_1 ; 60 ps on top of the flop's own reset path
+cw_both_b both_b vss 1f ; estimated wire
 cw_rstb rstb vss 3f ; estimated wire, runs to both flops
 
 * Up drivers
