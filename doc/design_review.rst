@@ -175,16 +175,21 @@ where it still fails.
        was built and dropped, because the kit's nodesets act as initial
        values under uic and the bias and its filters need about 100 ns more.
      - Lock bench at all six points in CI. The start still rests on gmin
-       stepping (listed as ``lock_start``).
+       stepping (listed as ``lock_start``), and on this version the whole
+       deck's operating point fails at slow and fast, with NaN first at the
+       prescaler's modulus node, so those four points give no figure
+       (listed).
    * - L3
      - Static phase offset of -29 ps at tt and about -50 ps at fast, from
        up/dn mismatch over the reset overlap and a kick into C2.
      - serious
-     - The reset delay is gone, half-size dummy switches cancel the switch
-       charge, the cascode bias settles within a cycle, and the down copy is
-       7% narrow.
-     - Pump bench, project row ``offset`` (at most 15 ps) at every corner:
-       13.4 ps at tt, 13.1 ps at fast, 36.0 ps at slow (listed).
+     - Half-size dummy switches cancel the switch charge, the cascode bias
+       settles within a cycle, and the down copy is 7% narrow. Removing the
+       reset delay was tried and undone, because the loop then stalled 60 to
+       115 ps off lock at tt.
+     - Pump bench, project row ``offset`` (at most 15 ps) at every corner
+       (figures in the README), and the lock bench's settling run. The
+       offset misses at slow and at every crossing (listed).
    * - L4
      - Band slices added latch current, so the swing fell to 0.18 V in the
        bands that serve 2.0 to 2.4 GHz at slow.
@@ -231,9 +236,8 @@ where it still fails.
      - vmid is filtered at about 27 us and tied to the force ladder's mid
        tap while forcing, so it still settles within precharge.
      - Supply bench, project rows ``supply_step_error`` (at most 250 ps) and
-       ``supply_step_lol`` at every corner. The vdd_cmos steps give 118, 17
-       and 22 ps. The vdd step gives 422 ps at slow and 345 ps at fast
-       through the ring and its bias (listed).
+       ``supply_step_lol`` at every corner: 79.7, 239.9 and 121.9 ps at tt,
+       slow and fast with lol low (CI run, with the scaled loop filter).
    * - V5
      - phase_ok compared each pulse with the window, and a window narrower
        than the reset overlap never gives lock.

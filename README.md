@@ -17,39 +17,33 @@ Every analog block is a transistor-level SPICE subcircuit on the PDK's devices, 
 
 ## Results
 
-Each figure names the run that made it and whether it comes from the model, the schematic or the extraction. The tuning and lock figures come from `signoff sim signoff/smira.toml BENCH --corner CORNER` on the schematics, and `signoff run` repeats them. The lock figures at tt come from the bench version just before the one that starts vctrl at the settled vc1 and lengthens the transistor run, and those at slow and fast from this version. The lock bench was not run with N = 24 at slow and fast on this version. Nothing is drawn yet, so no figure comes from an extraction.
+Each figure names the run that made it and whether it comes from the model, the schematic or the extraction. Nothing is drawn yet, so no figure comes from an extraction. "CI run" means `signoff run signoff/smira.toml` in `bash .ci/run` on a clean clone of this version with the detector's reset delay still out, stopped after about 40 minutes, before its lock bench and faults ended. "Rerun" means `signoff sim signoff/smira.toml BENCH` on this version, with the reset delay back, for the benches that the detector touches.
 
 | Figure | Value | Run | Source |
 |---|---|---|---|
-| Output range at tt | 1.43 to 3.48 GHz | tuning bench at tt | schematic |
-| Output range at slow and fast | 1.24 to 2.78 GHz and 1.65 to 4.30 GHz | tuning bench at slow and fast | schematic |
-| Smallest band overlap over vmid +- 0.25 V (tt, slow, fast) | 82.6%, 76.3%, 86.3% | tuning bench | schematic |
-| Smallest band overlap over vmid +- 0.2 V (tt, slow, fast) | 81.3%, 76.3%, 84.8% | tuning bench | schematic |
-| Single-ended ring swing over all bands (tt, slow, fast) | 0.331 to 0.388 V, 0.318 to 0.376 V, 0.341 to 0.395 V | tuning bench | schematic |
-| K_vco at vmid over the bands (tt, slow, fast) | 675 to 900, 407 to 533, 1079 to 1366 MHz/V | tuning bench | schematic |
-| Largest vctrl excursion that holds codes from one temperature extreme at the other (tt, slow, fast) | 0.105 V, 0.185 V, 0.079 V | drift bench | schematic |
-| Phase error over the last ten reference cycles at tt | 19.1 ps (N = 20), 14.7 ps (N = 24), from 587 ps at the first reference edge | lock bench at tt, settling run | model of the ring and divider, transistor refbuf, detector, pump, filter and bias |
-| Ring cycles per divider period at tt | N in every period of the run, N = 20 and 24 | lock bench at tt, transistor run | schematic |
-| First correction at tt | wrong sign, N = 20 and 24 (vctrl +0.23 and +0.47 mV for a divider edge 0.68 ns early) | lock bench at tt, transistor run | schematic |
-| Power at tt, N = 24 | 21.1 mW | lock bench at tt, transistor run, last ten cycles | schematic |
-| Step response against the model at tt | 21.5% (N = 20) and 18.1% (N = 24) of a 0.68 ns step | lock bench at tt, transistor run and model | schematic and model |
-| Phase error at slow and fast, N = 20 | 20.3 ps at slow; 102.1 ps at fast, over the 50 ps row | lock bench, settling run | model of the ring and divider, transistor refbuf, detector, pump, filter and bias |
-| Ring cycles per divider period at slow and fast, N = 20 | N in every period of the run | lock bench, transistor run | schematic |
-| First correction at slow and fast, N = 20 | right sign at slow, wrong sign at fast | lock bench, transistor run | schematic |
-| Power at slow and fast, N = 20 | 14.9 mW and 30.0 mW | lock bench, transistor run, last ten cycles | schematic |
-| Step response against the model at slow and fast, N = 20 | 13.9% at slow; 24.9% at fast, where the ring ran 0.8% fast in place at the settled vctrl and the error had not fallen to half in 14 cycles | lock bench, transistor run and model | schematic and model |
+| Output range (tt, slow, fast) | 1.42 to 3.46, 1.24 to 2.78, 1.64 to 4.30 GHz | tuning bench, CI run | schematic |
+| Smallest band overlap over vmid +- 0.25 V (tt, slow, fast) | 83.2%, 76.6%, 86.2% | tuning bench, CI run | schematic |
+| Smallest band overlap over vmid +- 0.2 V (tt, slow, fast) | 81.8%, 76.3%, 84.9% | tuning bench, CI run | schematic |
+| Smallest single-ended ring swing over all bands (tt, slow, fast) | 0.327, 0.318, 0.341 V | tuning bench, CI run | schematic |
+| K_vco at vmid over the bands (tt, slow, fast) | 693 to 910, 406 to 535, 1080 to 1362 MHz/V | tuning bench, CI run | schematic |
+| Largest vctrl excursion that holds codes from one temperature extreme at the other (tt, slow, fast) | 0.101, 0.183, 0.082 V | drift bench, CI run | schematic |
+| Peak phase error after a 5% supply step, and lol (tt, slow, fast) | 79.7, 239.9, 121.9 ps, lol low | supply bench, CI run | ring, vtoi, bias, pump and filter on transistors, loop in the model |
+| Static phase offset of detector and pump (tt, slow, fast) | 21.6 ps, no figure (the bench stops on a failed measure at code 15), 23.1 ps | pump bench, rerun | schematic |
+| Bandwidth, phase margin and lock time after calibration (tt N = 20 / 24, slow N = 20 / 24) | 1.97 / 1.90 MHz, 64.8 / 64.8 deg, 13.4 / 13.4 us at tt; 1.91 / 1.86 MHz, 64.7 / 64.8 deg, 13.4 / 13.4 us at slow | model bench, rerun | model fitted to schematic runs, with the logic in d_cosim |
+| Bandwidth, phase margin and lock time at fast | no figure: the bench stops because its detector run's charge slope (95 uA) differs from the pump's current (61 uA) by over 25% | model bench, rerun | |
 | Logic bench | 0 of 55 cases failed | `signoff sim signoff/smira.toml logic` | testbench in Icarus, and the behavioural loop with the logic in d_cosim |
-| Cold start, reset release to lock | 13.4 us at tt, slow and fast (13.9 us at slow, N = 24, where band 0 is counted) | logic bench, cold_start cases, N = 20 and 24 | behavioural loop on ring tables spread from the 16-band tuning figures |
-| Unknown outputs after reset | 0 | `signoff sim signoff/smira.toml reset` | logic in Icarus |
-| Bandwidth, phase margin, lock time | 1.91 to 2.00 MHz, 64.3 to 64.7 deg and 13.20 us at slow and at tt N = 24; missed at tt N = 20 and at fast, where the trim range is too high for the ring's gain (see Model bench) | model bench at each corner and N | model fitted to schematic runs |
+| Unknown outputs after reset | 0 | reset test, CI run | logic in Icarus |
+| Phase error over the last ten reference cycles (tt N = 20 / 24; slow; fast) | 13.6 / 14.1 ps; 38.5 / 23.6 ps; 41.5 / 44.1 ps, from 587 ps at tt | lock bench, settling run, rerun | model of the ring and divider, transistor refbuf, detector, pump, filter and bias |
+| Ring cycles per divider period at tt, N = 20 and 24 | N in every period of the run | lock bench, transistor run, rerun | schematic |
+| First correction at tt, N = 20 and 24 | wrong sign | lock bench, transistor run, rerun | schematic |
+| Power at tt, N = 20 / 24 | 22.3 / 22.3 mW | lock bench, transistor run, last ten cycles, rerun | schematic |
+| Step response against the model at tt, N = 20 / 24 | 16.1% / 18.0% of a 0.68 ns step | lock bench, transistor run and model, rerun | schematic and model |
+| Lock bench at slow and fast, transistor run | no figure: the whole deck's operating point fails | lock bench, rerun | |
 | Divider count errors, 1.93 to 2.48 GHz, S = 0 and 4 | 0 of 16 periods wrong at tt, slow, slow_cold and fast_hot; gated counts right at tt, slow and fast_hot | divider bench | schematic |
 | Prescaler and buffer power at tt, 2.48 GHz, S = 4 | prescaler 4.41 mW, each cmlbuf 1.96 mW, counter 0.06 mW | divider bench at tt | schematic |
-| Prescaler input range (divides by 4 and 5 alternately) | 1 GHz (lowest tested) to 4 GHz at slow, with a gap at 4.5 and 5 GHz and passes again from 5.5 to 7 GHz; not measured at fast, where the bench's operating point fails | prescaler bench sweep | schematic |
 | Jitter, spur, quadrature, duty | not measured yet | listed in `signoff/pending` | |
 
-The slow and fast tuning figures come from this version. The tt tuning figures and the drift figures come from runs made just before the last two changes to the ring's reference (a 20 uA start-up trickle in the CTAT core and two fewer CTAT fingers, about -2% on the ring current together), and were not repeated. The lock figures come from the first-loop ring, with its 16 bands and VBE/R bias.
-
-Only `SIGNOFF PASS` from the sign-off tool signs the design off. The current verdict is `SIGNOFF OPEN`: every row, cell and fault that is not met or not built stands in `signoff/pending` with its reason, and CI prints that list.
+The crossing runs are in `doc/crossings.md`. Only `SIGNOFF PASS` from the sign-off tool signs the design off. The current verdict is `SIGNOFF OPEN`: every row, cell and fault that is not met or not built stands in `signoff/pending` with its reason, and CI prints that list.
 
 ## Getting started
 
@@ -68,6 +62,16 @@ make check
 ```
 
 `bash .ci/run` installs the system packages it needs, checks for the tools above and then runs `make check`.
+
+CI runs every bench at every corner, each ngspice run on one thread, and its CPU time is set by the benches below (CPU seconds as each bench printed them in the CI run and the reruns, summed over its corners and values of N). Four planted faults (`tests/faults/`) rerun their rows at every corner: C1 a decade low (phase margin row), a swapped pump (offset row), the band-3 slice pair with its gates swapped (band overlap row) and a band search that steps the wrong way (logic bench). The total is about twice the 12,000 s that CI is held to, so on a 2-core machine CI would not end within 120 minutes. This is listed in `signoff/pending`. The CI run on a clean clone with an empty HOME and 8 cores was stopped after 40 minutes, so no wall time of a whole run is recorded for this version.
+
+| Bench | CPU, all corners |
+|---|---|
+| lock (6 points) | about 10,500 s |
+| model (6 runs) and its fault (6 more) | about 5,400 s |
+| tuning and its fault, drift, supply (3 corners each) | 2,678, 1,540 and 1,541 s |
+| pump and its fault | about 1,450 s |
+| logic and its fault | about 1,160 s |
 
 Other targets:
 
@@ -131,27 +135,17 @@ The cold start (`model/coldstart.py`) then runs the behavioural loop with the lo
 
 | Corner, N | Band, trim | K_vco (MHz/V) | I_cp (uA) | R1 (kohm), C1, C2 (pF) | Reset width, offset (ps) | Bandwidth (MHz) | Phase margin (deg) | Lock time (us) |
 |---|---|---|---|---|---|---|---|---|
-| tt, 20 | 24, 8 | 816 | 54.1 | 10.01, 58.9, 2.50 | 425, -2.1 | 5.42 | 54.1 | none (cal_fail) |
-| tt, 24 | 17, 0 | 780 | 25.9 | 10.01, 58.9, 2.50 | 425, -2.1 | 1.97 | 64.7 | 13.20 |
-| slow, 20 | 16, 4 | 460 | 32.9 | 11.23, 64.8, 2.75 | 607, 11.6 | 2.00 | 64.3 | 13.20 |
-| slow, 24 | 7, 6 | 439 | 39.7 | 11.23, 64.8, 2.75 | 607, 11.6 | 1.91 | 64.6 | 13.20 |
-| fast, 20 | 31, 8 | 1259 | 61.3 | 8.93, 53.0, 2.25 | 305, -32.6 | 8.30 | 47.8 | none (cal_fail) |
-| fast, 24 | 25, 8 | 1193 | 61.3 | 8.93, 53.0, 2.25 | 305, -32.6 | 6.80 | 53.0 | none (cal_fail) |
+| tt, 20 | 24, 5 | 822 | 41.1 | 5.02, 116.5, 4.89 | 432, -41.6 | 1.97 | 64.8 | 13.37 |
+| tt, 24 | 17, 7 | 801 | 48.7 | 5.02, 116.5, 4.89 | 432, -41.6 | 1.90 | 64.8 | 13.37 |
+| slow, 20 | 16, 11 | 469 | 62.0 | 5.63, 128.2, 5.38 | 577, -16.2 | 1.91 | 64.7 | 13.37 |
+| slow, 24 | 7, 13 | 449 | 75.6 | 5.63, 128.2, 5.38 | 577, -16.2 | 1.86 | 64.8 | 13.37 |
+| fast, 20 and 24 | | | | 4.48, 104.9, 4.40 | 304, -52.8 | no figure | no figure | no figure |
 
-All figures above come from the model fitted to schematic runs at that corner, on the ring with the bandgap-referenced bias and the raised vtoi gain. At tt with N = 20 and at fast with either N the rows are missed. The ring's K_vco at the lock point (816, 1259 and 1193 MHz/V) calls for 21.7, 14.1 and 17.8 uA of pump current to hold the design loop gain of 886 uA MHz/V, below the lowest trim code (25.9 uA at tt, 29.3 uA at fast). The logic then raises cal_fail and leaves trim 8, and the loop runs well above its design crossover. At slow, where K_vco is 439 to 460 MHz/V, the logic's trim lands within one code of the ideal and both rows hold. The trim range must move down, or the spread of the vtoi gain over the corners must shrink (it is 2.9 times from slow to fast).
+All figures above come from the model fitted to schematic runs at that corner (`signoff sim signoff/smira.toml model`, on this version with the loop filter scaled to 1754 uA MHz/V and the detector's reset delay). At fast the bench stops after its detector run, because the charge slope of that run (95 uA) differs from the pump's current at the trim it uses (61 uA) by over 25%, so no loop figure is given there.
 
-CPU time of one run, each ngspice run on one thread, on a shared machine with about ten jobs on eight cores:
+CPU time of one run was 398 to 501 s at tt and slow (`cpu_s` in the bench's log, CI run), most of it in the ring's operating points. The previous filter's runs that ended in cal_fail took about 200 s more, because their cold start runs to 22 us.
 
-| Run | Ring | Pump | Detector | Cold start | Total |
-|---|---|---|---|---|---|
-| tt, N = 20 | 217 s | 42 s | 38 s | 199 s (no lock, runs to 22 us) | 497 s |
-| tt, N = 24 | 238 s | 39 s | 43 s | 40 s | 361 s |
-| slow, N = 20 | 297 s | 46 s | 42 s | 45 s | 430 s |
-| slow, N = 24 | 298 s | 52 s | 39 s | 43 s | 433 s |
-| fast, N = 20 | 303 s | 54 s | 44 s | 204 s (no lock) | 606 s |
-| fast, N = 24 | 343 s | 58 s | 42 s | 204 s (no lock) | 646 s |
-
-A planted fault, `tests/faults/c1_decade_low.patch`, draws every C1 plate a tenth as long. On a patched copy at slow with N = 24 the bench measured C1 = 6.55 pF, a phase margin of 20.5 degrees and a bandwidth of 2.55 MHz, and the cold start raised cal_fail without lock. The clean design gives 64.6 degrees there, so the fault entry expects the phase margin row to fail.
+A planted fault, `tests/faults/c1_decade_low.patch`, draws every C1 plate a tenth as long. On a patched copy of the previous filter at slow with N = 24 the bench measured C1 = 6.55 pF, a phase margin of 20.5 degrees, and the cold start raised cal_fail without lock, against 64.6 degrees on the clean design, so the fault entry expects the phase margin row to fail. The patch was remade for the scaled filter and was not run again.
 
 ## Divider bench
 

@@ -29,26 +29,34 @@ The digital pins switch at vdd_cmos levels. The registers and the start-up seque
 
 ## Figures
 
-| Parameter | tt | slow | fast | Limit | Run |
-|---|---|---|---|---|---|
-| Lowest frequency over all bands | 1.43 GHz | 1.24 GHz | 1.65 GHz | at most 2.0 GHz | tuning bench |
-| Highest frequency over all bands | 3.48 GHz | 2.78 GHz | 4.30 GHz | at least 2.4 GHz | tuning bench |
-| Smallest overlap of adjacent bands | 82.6% | 76.3% | 86.3% | at least 10% | tuning bench |
-| K_vco over the bands | 675 to 900 MHz/V | 407 to 533 MHz/V | 1079 to 1366 MHz/V | | tuning bench |
-| Phase error in lock, N = 20 / 24 | 28.8 / 29.6 ps | 4.8 / 18.0 ps | 52.9 / 45.1 ps | at most 50 ps | lock bench, settling run (model ring and divider) |
-| Divider periods with a wrong ring count, N = 20 / 24 | 0 / 0 | 0 / 10 | 0 / 0 | 0 | lock bench, ten-cycle transistor run |
-| Power, N = 24 | 21.0 mW | 14.1 mW | 28.8 mW | at most 30 mW (tt) | lock bench, ten-cycle transistor run |
+| Parameter | tt | slow | fast | Limit | Run | Source |
+|---|---|---|---|---|---|---|
+| Lowest frequency over all bands | 1.42 GHz | 1.24 GHz | 1.64 GHz | at most 2.0 GHz | tuning bench | schematic |
+| Highest frequency over all bands | 3.46 GHz | 2.78 GHz | 4.30 GHz | at least 2.4 GHz | tuning bench | schematic |
+| Smallest overlap of adjacent bands, vmid +- 0.25 V / +- 0.2 V | 83.2 / 81.8% | 76.6 / 76.3% | 86.2 / 84.9% | at least 10% | tuning bench | schematic |
+| Smallest single-ended ring swing | 0.327 V | 0.318 V | 0.341 V | at least 0.3 V | tuning bench | schematic |
+| K_vco over the bands | 693 to 910 MHz/V | 406 to 535 MHz/V | 1080 to 1362 MHz/V | | tuning bench | schematic |
+| vctrl excursion that holds codes over -40 to 125 C | 0.101 V | 0.183 V | 0.082 V | at most 0.2 V | drift bench | schematic |
+| Peak phase error after a 5% supply step | 79.7 ps | 239.9 ps | 121.9 ps | at most 250 ps, lol low | supply bench | transistors and model |
+| Static phase offset | 21.6 ps | no figure | 23.1 ps | at most 15 ps | pump bench | schematic |
+| Closed-loop bandwidth, N = 20 / 24 | 1.97 / 1.90 MHz | 1.91 / 1.86 MHz | no figure | 1.4 to 2.6 MHz | model bench | model |
+| Phase margin, N = 20 / 24 | 64.8 / 64.8 deg | 64.7 / 64.8 deg | no figure | at least 55 deg | model bench | model |
+| Lock time from reset release, N = 20 / 24 | 13.4 / 13.4 us | 13.4 / 13.4 us | no figure | at most 20 us (slow) | model bench | model with the logic |
+| Phase error in lock, N = 20 / 24 | 13.6 / 14.1 ps | 38.5 / 23.6 ps | 41.5 / 44.1 ps | at most 50 ps | lock bench, settling run | model ring and divider, transistor detector, pump, filter |
+| Divider periods with a wrong ring count, N = 20 / 24 | 0 / 0 | no figure | no figure | 0 | lock bench, transistor run | schematic |
+| Power, N = 20 / 24 | 22.3 / 22.3 mW | no figure | no figure | at most 30 mW (tt) | lock bench, transistor run | schematic |
+| Step response against the model, N = 20 / 24 | 16.1 / 18.0% | no figure | no figure | at most 20% | lock bench | schematic and model |
 
-The rows that miss their limit (phase error at fast with N = 20, the count at slow with N = 24) are open and described in the design notes. Jitter, reference spur, loop bandwidth, phase margin, quadrature spacing, duty cycle and lock time are not measured yet.
+The model bench gives no figure at fast, because its detector run's charge slope differs from the pump current by over 25% there. The rows that miss their limit are listed in `signoff/pending` and described in the design notes. Jitter, reference spur, quadrature spacing and duty cycle are not measured yet.
 
 ## Blocks
 
 | Block | Supply | Figures at tt (block testbench) |
 |---|---|---|
 | refbuf | vdd_cmos | two kit inverters, 45/39 ps edges into 20 fF, 100 ps delay |
-| pfd | vdd_cmos | kit flip-flops with a delayed reset, 426 ps minimum pulse, no dead zone at 0, 10 and 50 ps offsets, lock window 0.77 to 0.87 ns of pulse width |
-| cp | vdd_cmos | 25 to 100 uA in 16 codes within 1.3% of 25 uA x 1.097^k, up/dn mismatch 1.7% at most, held within 2.5% over vmid plus or minus 0.25 V at 1.14 V |
-| lpf | none | R1 10 kohm (rppd), C1 58.9 pF and C2 2.5 pF (cap_cmim) |
+| pfd | vdd_cmos | kit flip-flops with a 60 ps reset delay; phase_ok compares the reference and divider edges directly, with a lock window of 710 ps at tt (522 ps at fast, 1021 ps at slow) |
+| cp | vdd_cmos | 25 to 100 uA in 16 codes spaced by 1.097, half-size dummy switches, the down copy 7% narrow, vmid filtered at about 27 us and tied to the force ladder while forcing |
+| lpf | none | R1 5.06 kohm (rppd), C1 116.6 pF and C2 4.87 pF (cap_cmim), designed for I_cp x K_vco / N = 1754 uA MHz/V |
 | vtoi | vdd_cmos | rppd-degenerated pair, about 50 uA/V into each fine pin, 28 uA a pin at vmid from a reference that falls by half from -40 to 125 C |
 | bias | vdd | bandgap reference (PTAT and VBE/R cores), I x R of rppd within 1% over temperature at the buffer, prescaler and pump outputs, 275 uA into the ring master, 1.5 mW |
 | ring | vdd | 32 steered bands, 1.43 to 3.48 GHz, 1.3 to 3.1% apart, 0.33 to 0.39 V single-ended swing, 7.4 mW |

@@ -65,6 +65,8 @@ The blocks were brought up on their own testbenches and then assembled. The step
 - Leakage: junction leakage at 125 C of the wide PMOS cascode and the force switches was 27 nA. Narrowing them gives 9 nA at vmid (11.2 nA at vmid - 0.25 V, above the 10 nA aim).
 - Force settling: a 500-ohm-unit ladder with small switches took 408 ns for 60 pF. 250-ohm units and doubled tap switches give 254 ns at slow.
 
+- Reset delay removed, then put back: the 60 ps delay in the detector's reset path was taken out to shorten the reset overlap for the static offset. In the lock bench's settling run at tt the loop then stalled at -91 ps for 60 cycles and settled at -57.7 ps (N = 24) and -57.8 ps (N = 20), over the 50 ps of the lock rows, although the pump bench gave 13.7 ps there. Rerun on the same deck: with the delay back the error stalled at -115 ps for 40 cycles and then settled at -14 to -15 ps; with the down copy at 1.5% narrow instead of 7% it still crept at -33 to -46 ps after 1.6 us. The delay is back and the 7% copy is kept. The stalls mean the pump gives almost no net charge over a band of errors, and the pump bench's offset, measured with vctrl held by a source, does not see it. Its cause is open.
+
 ## Behavioural model
 
 - Model phase offset: the expression was rejected with "Undefined parameter [pi]", because ngspice .param has no pi. Fixed by defining twopi as a parameter.
@@ -101,7 +103,7 @@ The blocks were brought up on their own testbenches and then assembled. The step
 
 These were met in the lock bench and are not fixed yet. Each stands in the pending list.
 
-- At the fast corner with N = 20 the settling run ends about 100 ps off (102.1 ps at most over the last ten cycles), against the 50 ps of the lock row. The error undershoots to -171 ps and then creeps towards a static offset near -100 ps, larger than the 15 to 19 ps left at tt and the 20 ps at slow with N = 20. The bench's own band choice puts this point in band 29, whose frequency at vmid lies 37 MHz below the target, so the loop sits at vctrl = vmid + 74 mV, and the pump there gives 45.2 uA at trim 4 against the 36.2 uA of the nominal code. The pump's kick after each reset and its up/dn mismatch at -40 C set that offset, and an earlier bench version with vctrl nearer vmid gave 52.9 ps here.
+- The whole transistor deck's operating point fails at slow and fast with N = 20 and 24 on this version ("timestep too small", with NaN first at the prescaler's modulus node xprescaler.mc_source), so the lock bench gives no figure at those four points. The prescaler's modulus switch is now an HBT pair, the bias block is the bandgap, and the detector's reset delay is back since the last runs in which that deck started there. The settling runs of the same bench, which hold no prescaler, gave 38.5, 23.6, 41.5 and 44.1 ps.
 - The whole transistor deck starts from an operating point that needs gmin stepping. The start under uic from the settled state, with the supplies ramped, was built and dropped for the reasons given under "Whole loop", so finding L2 is not closed.
 - At tt the first correction after the phase step has the wrong sign. With fb 0.68 ns early, the dn pulse lowered vctrl by 0.2 mV instead of the 13 mV that 48.6 uA into C2 would give, and the reset kick about 0.8 ns after the reference edge then raised it by 3.3 mV. Later pulses act about 2 ns late, so the transistors' step response lags the model's by about two cycles (step error 18.1% at tt with N = 24). The pump's dn output starting slowly is the first suspect, for example the source node of the 256 um down cascode, which the switch must pull down before current reaches vctrl. The ten-cycle run of the previous bench placed fb late, so its up pulse and the kick had the same sign and hid this.
 - The transistor run no longer measures the ring in place before it starts, and at fast with N = 20 the ring ran 0.8% fast at the settled vctrl (2.0157 GHz for 2.00), against 0.2% at tt and -0.1% at slow. The error then grew from 660 to 939 ps before the loop turned it, so the run did not start in lock. The run measures that frequency in the 8 ns before the step and the model uses it, but vctrl itself is not corrected. One short probe of the whole deck at the settled vctrl, with vctrl then moved by the frequency error over K_vco, would restore the start at about 100 s of CPU.
