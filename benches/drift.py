@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 # Ring drift bench
 
-import argparse
 import os
 import sys
 from pathlib import Path
@@ -22,17 +21,7 @@ CURVE = ((0.15, 0.2), (-0.15, -0.2))
 
 
 def parse_args():
-    parser = argparse.ArgumentParser(description="Hold ring codes across temperature")
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "?"))
-    args = parser.parse_args()
-    for name in ("header", "netlist", "dir"):
-        if not getattr(args, name):
-            parser.error(f"--{name} or SIGNOFF_{name.upper()} is required")
-        setattr(args, name, str(Path(getattr(args, name)).resolve()))
-    return args
+    return ring_deck.bench_args("Hold ring codes across temperature")
 
 
 # Every curve point at +-0.2 V is reached by a 0.05 V step from an operating

@@ -1,5 +1,6 @@
 # Ring testbench decks
 
+import argparse
 import os
 import re
 import subprocess
@@ -22,6 +23,23 @@ MIN_SWING = 0.05
 GUESSES = 3
 CURRENTS = {"i(vfine_main)": "fine_main", "i(vfine_latch)": "fine_latch",
             "i(vvdd)": "supply", "i(vprobe_iref)": "iref"}
+
+
+def bench_args(description, extra=None):
+    """Header, netlist, folder and corner from the options or the SIGNOFF_ variables."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "?"))
+    if extra:
+        extra(parser)
+    args = parser.parse_args()
+    for name in ("header", "netlist", "dir"):
+        if not getattr(args, name):
+            parser.error(f"--{name} or SIGNOFF_{name.upper()} is required")
+        setattr(args, name, str(Path(getattr(args, name)).resolve()))
+    return args
 
 
 def check_inputs(header, netlist):

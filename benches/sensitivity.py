@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 # Ring frequency sensitivity bench
 
-import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -26,17 +24,7 @@ FINE = 4.0
 
 
 def parse_args():
-    parser = argparse.ArgumentParser(description="Fit the ring's frequency sensitivities")
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "?"))
-    args = parser.parse_args()
-    for name in ("header", "netlist", "dir"):
-        if not getattr(args, name):
-            parser.error(f"--{name} or SIGNOFF_{name.upper()} is required")
-        setattr(args, name, str(Path(getattr(args, name)).resolve()))
-    return args
+    return ring_deck.bench_args("Fit the ring's frequency sensitivities")
 
 
 def stage_currents(band, iref, fine_main, fine_latch):

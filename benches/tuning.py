@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 # Ring tuning bench
 
-import argparse
 import csv
 import os
 import sys
@@ -17,19 +16,10 @@ OFFSETS = (-0.25, -0.2, 0.2, 0.25)
 
 
 def parse_args():
-    parser = argparse.ArgumentParser(description="Sweep ring bands and vctrl")
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "?"))
-    parser.add_argument("--bands", default=None,
-                        help="comma-separated subset of bands, for development")
-    args = parser.parse_args()
-    for name in ("header", "netlist", "dir"):
-        if not getattr(args, name):
-            parser.error(f"--{name} or SIGNOFF_{name.upper()} is required")
-        setattr(args, name, str(Path(getattr(args, name)).resolve()))
-    return args
+    def bands(parser):
+        parser.add_argument("--bands", default=None,
+                            help="comma-separated subset of bands, for development")
+    return ring_deck.bench_args("Sweep ring bands and vctrl", bands)
 
 
 def overlap(band_a, band_b, low, high):
