@@ -222,6 +222,19 @@ def choose_trim(kvco, ndiv):
     return min(max(code, 0), TRIMS - 1), wanted
 
 
+# Reference path, detector, pump, filter and bias, as the idle and settling decks both hold them
+BLOCKS = """xrefbuf ref_in ref vdd_cmos 0 refbuf
+xpfd ref fb up upb dn dnb phase_ok vdd_cmos 0 pfd
+xcp up upb dn dnb trim0 trim1 trim2 trim3 en force_en force_sel0 force_sel1 vctrl vc1 vmid iref_cp vdd_cmos 0 cp
+xlpf vctrl vc1 0 lpf
+xbias iref_ring iref_buf iref_pre iref_cp iref_vtoi vdd 0 bias
+Rring iref_ring 0 5k
+Rbuf iref_buf 0 2.5k
+Rpre iref_pre 0 10k
+Rvtoi iref_vtoi 0 10k
+"""
+
+
 # Reference path, detector, pump, filter and bias idle at the start vctrl, for the initial state
 IDLE = """* Smira detector and pump idle
 .include %(header)s
@@ -234,16 +247,7 @@ Vfb fb 0 0
 Vhold vctrl 0 %(vctrl)g
 %(codes)s
 
-xrefbuf ref_in ref vdd_cmos 0 refbuf
-xpfd ref fb up upb dn dnb phase_ok vdd_cmos 0 pfd
-xcp up upb dn dnb trim0 trim1 trim2 trim3 en force_en force_sel0 force_sel1 vctrl vc1 vmid iref_cp vdd_cmos 0 cp
-xlpf vctrl vc1 0 lpf
-xbias iref_ring iref_buf iref_pre iref_cp iref_vtoi vdd 0 bias
-Rring iref_ring 0 5k
-Rbuf iref_buf 0 2.5k
-Rpre iref_pre 0 10k
-Rvtoi iref_vtoi 0 10k
-
+""" + BLOCKS + """
 .control
 op
 write idle.raw
@@ -295,16 +299,7 @@ Rref ref_source ref_in 50
 Cpad ref_in 0 200f
 %(codes)s
 
-xrefbuf ref_in ref vdd_cmos 0 refbuf
-xpfd ref fb up upb dn dnb phase_ok vdd_cmos 0 pfd
-xcp up upb dn dnb trim0 trim1 trim2 trim3 en force_en force_sel0 force_sel1 vctrl vc1 vmid iref_cp vdd_cmos 0 cp
-xlpf vctrl vc1 0 lpf
-xbias iref_ring iref_buf iref_pre iref_cp iref_vtoi vdd 0 bias
-Rring iref_ring 0 5k
-Rbuf iref_buf 0 2.5k
-Rpre iref_pre 0 10k
-Rvtoi iref_vtoi 0 10k
-Cfb fb 0 15f
+""" + BLOCKS + """Cfb fb 0 15f
 
 .model ring_model smira_vco f0=%(f0)g kvco=%(kvco)g v0=%(v0)g ndiv=%(ndiv)d level=%(level)g phase0=%(phase0)g
 Nring vctrl ring_p ring_n fb phase ring_model
