@@ -8,22 +8,29 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import MeasureError  # noqa: E402
-from measure.charge import charge_zero, parse_points, worst_offset, zero_at  # noqa: E402
+from measure import MeasureError, crossings, read_raw  # noqa: E402
+from measure.charge import charge_zero, pulse_overlap, window_charge, worst_offset, zero_at  # noqa: E402
 
 SPANS = (-0.2, 0.0, 0.2)
 CODES = (0, 15)
 PERIOD = 10e-9
 FIRST_EDGE = 2e-9
-SETTLE_EDGES = 5
+# The idle cascode sources start from the idle operating point and reach
+# their pulsed level within about five cycles, so the seventh is measured.
+SETTLE_EDGES = 7
 STEP_EDGES = 2
 STEP_OFFSET = 40e-12
+LEAD = 3e-9
 RAMP = 150e-12
 MAXSTEP = 20e-12
 HALF_PERIOD_PS = 5000.0
+DRIFT_LIMIT_PS = 1.5
+SIGNALS = "v(vdd_cmos) v(ref) v(fb) v(up) v(dn) v(xpfd.refd) v(phase_ok) i(Vsense)"
 
 # vctrl is held by a source that meters the charge. The filter's kick moves
 # vctrl by a few mV in the loop, which changes the pump current by under 0.1%.
@@ -81,45 +88,19 @@ Vtrim3 trim3 0 {{vdd_cmos*floor(code/8)}}
 .options method=trap
 .control
 set num_threads=1
-foreach span {spans}
-  alterparam span = $span
-  alterparam step = {step_offset}
-  reset
-  if $span = 0
-    tran 2p {step_stop} 0 {maxstep}
-    let last = {step_last}
-  else
-    tran 2p {settle_stop} 0 {maxstep}
-    let last = {settle}
-  end
-  let half = v(vdd_cmos)[0]/2
-
-  * Take the net charge of the settled edge and of the last one
-  meas tran q_settled integ i(Vsense) from={settle_from} to={settle_stop}
-  let stop_last = {period}*last - 1e-9
-  let from_last = stop_last - {period}
-  meas tran q_last integ i(Vsense) from=$&from_last to=$&stop_last
-
-  * Time both edges at the detector inputs
-  meas tran t_ref when v(ref)=half rise={settle}
-  meas tran t_fb when v(fb)=half rise={settle}
-  meas tran t_ref_last when v(ref)=half rise=$&last
-  meas tran t_fb_last when v(fb)=half rise=$&last
-  meas tran t_up_rise when v(up)=half rise={settle}
-  meas tran t_dn_rise when v(dn)=half rise={settle}
-  meas tran t_up_fall when v(up)=half fall={settle}
-  meas tran t_dn_fall when v(dn)=half fall={settle}
-  meas tran t_refd when v(xpfd.refd)=half rise={settle}
-  meas tran ok_min min v(phase_ok) from={ok_from} to={settle_stop}
-  let skew = t_fb - t_ref
-  let skew_last = t_fb_last - t_ref_last
-  let overlap = min(t_up_fall, t_dn_fall) - max(t_up_rise, t_dn_rise)
-  let window = t_refd - t_ref
-  let ok = ok_min gt half
-  echo "point $span $&skew $&q_settled $&skew_last $&q_last $&overlap $&window $&ok"
-end
+{runs}
 .endc
 .end
+"""
+
+# The charge is integrated from the written time points, because the
+# integral of .meas differed from the trapezoid rule by 0.09 to 0.25 fC a
+# cycle on these runs.
+RUN = """alterparam span = {span}
+alterparam step = {step}
+reset
+tran 2p {stop} 0 {maxstep}
+write {raw} {signals}
 """
 
 
@@ -173,20 +154,26 @@ def check_inputs(header, netlist):
 
 
 def run_code(args, code):
-    """Run every span at one trim code and return the point lines."""
+    """Run every span at one trim code and return the raw file of each."""
     work = Path(args.dir)
-    settle_stop = FIRST_EDGE + (SETTLE_EDGES - 1) * PERIOD + PERIOD - 3e-9
-    step_stop = settle_stop + STEP_EDGES * PERIOD
-    edges = SETTLE_EDGES + STEP_EDGES
-    deck = DECK.format(
-        header=args.header, netlist=args.netlist, code=code,
-        ref_edges=edge_list(["0"] * edges), fb_edges=edge_list(["0"] * SETTLE_EDGES + ["step"] * STEP_EDGES),
-        spans=" ".join(f"{span:g}" for span in SPANS), step_offset=f"{STEP_OFFSET:g}",
-        step_last=edges, settle=SETTLE_EDGES, settle_stop=f"{settle_stop:g}", step_stop=f"{step_stop:g}",
-        maxstep=f"{MAXSTEP:g}", settle_from=f"{settle_stop - PERIOD:g}", period=f"{PERIOD:g}",
-        ok_from=f"{settle_stop - 2 * PERIOD:g}")
+    settle_edges = ["0"] * SETTLE_EDGES
+    step_edges = settle_edges + ["step"] * STEP_EDGES
+    runs = []
+    raws = {}
+    for index, span in enumerate(SPANS):
+        edges = len(step_edges) if span == 0 else SETTLE_EDGES
+        stop = FIRST_EDGE + edges * PERIOD - LEAD + 1e-9
+        raw = work / f"pump_code{code:02d}_span{index}.raw"
+        raw.unlink(missing_ok=True)
+        raws[span] = raw
+        runs.append(RUN.format(span=f"{span:g}", step=f"{STEP_OFFSET:g}", stop=f"{stop:.4e}",
+                               maxstep=f"{MAXSTEP:g}", raw=raw.name, signals=SIGNALS))
+    deck = DECK.format(header=args.header, netlist=args.netlist, code=code,
+                       ref_edges=edge_list(["0"] * len(step_edges)), fb_edges=edge_list(step_edges),
+                       runs="".join(runs))
     path = work / f"pump_code{code:02d}.sp"
     path.write_text(deck)
+
     before = os.times()
     done = subprocess.run(["ngspice", "-b", path.name], cwd=work, capture_output=True, text=True)
     after = os.times()
@@ -196,11 +183,50 @@ def run_code(args, code):
     if done.returncode != 0 or re.search(r"^\s*Error|doAnalyses:|simulation\(s\) aborted", log, re.M):
         raise MeasureError(f"ngspice failed at code {code} (exit {done.returncode}), "
                            f"see {path.with_suffix('.log')}")
-    points = parse_points(log)
-    if sorted(point["span"] for point in points) != sorted(SPANS):
-        raise MeasureError(f"code {code}: points at spans {[point['span'] for point in points]}, "
-                           f"expected {list(SPANS)}")
-    return points, cpu
+    for span, raw in raws.items():
+        if not raw.is_file():
+            raise MeasureError(f"code {code}: ngspice wrote no waveforms at vmid{span:+g} V")
+    return raws, cpu
+
+
+def cycle_point(raw, cycles, wanted):
+    """Skew, net charge, overlap and window of some reference cycles in one run.
+
+    A cycle runs from LEAD before its reference edge at the detector input to
+    LEAD before the next one. cycles is the count of reference edges in the
+    run and wanted the indices of the cycles to take. Returns a dict of
+    dicts by index, and the lowest phase_ok over the last two cycles.
+    """
+    waves = read_raw(raw)
+    time = waves.time
+    level = float(np.asarray(waves["v(vdd_cmos)"]).real[0]) / 2
+    edges = {name: crossings(time, np.asarray(waves[f"v({name})"]).real, level, "rise")
+             for name in ("ref", "fb", "up", "dn", "xpfd.refd")}
+    falls = {name: crossings(time, np.asarray(waves[f"v({name})"]).real, level, "fall")
+             for name in ("up", "dn")}
+    for name in ("ref", "fb"):
+        if len(edges[name]) != cycles:
+            raise MeasureError(f"{raw.name}: {len(edges[name])} {name} edges, {cycles} expected")
+    current = np.asarray(waves["i(vsense)"]).real
+
+    points = {}
+    for index in wanted:
+        ref, fb = edges["ref"][index], edges["fb"][index]
+        start, stop = ref - LEAD, ref + PERIOD - LEAD
+        delayed = edges["xpfd.refd"][edges["xpfd.refd"] > ref]
+        if len(delayed) == 0:
+            raise MeasureError(f"{raw.name}: the delayed reference never follows the edge at {ref:.4e} s")
+        points[index] = {
+            "skew": fb - ref,
+            "charge": window_charge(time, current, start, stop),
+            "overlap": pulse_overlap(edges["up"], falls["up"], edges["dn"], falls["dn"], start, stop),
+            "window": delayed[0] - ref,
+        }
+
+    # phase_ok over the last two cycles
+    recent = time >= edges["ref"][-2] - LEAD
+    phase_ok = float(np.min(np.asarray(waves["v(phase_ok)"]).real[recent])) > level
+    return points, phase_ok
 
 
 def main():
@@ -212,7 +238,8 @@ def main():
     except MeasureError as error:
         print(f"error: {error}")
         return 1
-    print(f"pump: corner {args.corner}, codes {args.codes}, vctrl at vmid and vmid +- 0.2 V", flush=True)
+    print(f"pump: corner {args.corner}, codes {args.codes}, vctrl at vmid and vmid +- 0.2 V, "
+          f"cycle {SETTLE_EDGES} of each run", flush=True)
 
     offsets = []
     overlaps = []
@@ -221,32 +248,44 @@ def main():
     total_cpu = 0.0
     try:
         for code in args.codes:
-            points, cpu = run_code(args, code)
+            raws, cpu = run_code(args, code)
             total_cpu += cpu
             print(f"pump: code {code} took {cpu:.0f} s of CPU", flush=True)
 
             # Take the pump's gain from the offset step at vmid
-            centre = next(point for point in points if point["span"] == 0)
-            _, slope = charge_zero([centre["skew"], centre["skew_last"]],
-                                   [centre["charge"], centre["charge_last"]])
-            print(f"code {code:2d}: {centre['charge'] * 1e15:+.3f} fC at {centre['skew'] * 1e12:+.1f} ps, "
-                  f"{centre['charge_last'] * 1e15:+.3f} fC at {centre['skew_last'] * 1e12:+.1f} ps, "
+            last = SETTLE_EDGES + STEP_EDGES - 1
+            cycles, _ = cycle_point(raws[0.0], last + 1, (SETTLE_EDGES - 1, last))
+            settled, stepped = cycles[SETTLE_EDGES - 1], cycles[last]
+            _, slope = charge_zero([settled["skew"], stepped["skew"]],
+                                   [settled["charge"], stepped["charge"]])
+            print(f"code {code:2d}: {settled['charge'] * 1e15:+.3f} fC at {settled['skew'] * 1e12:+.1f} ps, "
+                  f"{stepped['charge'] * 1e15:+.3f} fC at {stepped['skew'] * 1e12:+.1f} ps, "
                   f"pump gain {slope * 1e6:.1f} uA", flush=True)
-            for point in sorted(points, key=lambda point: point["span"]):
+
+            for span in SPANS:
+                cycles, ok = cycle_point(raws[span], SETTLE_EDGES + (STEP_EDGES if span == 0 else 0),
+                                         (SETTLE_EDGES - 2, SETTLE_EDGES - 1))
+                point, previous = cycles[SETTLE_EDGES - 1], cycles[SETTLE_EDGES - 2]
                 overlaps.append(point["overlap"])
                 windows.append(point["window"])
-                phase_ok.append(point["phase_ok"])
+                phase_ok.append(ok)
                 if slope <= 0:
-                    print(f"code {code} vmid{point['span']:+.1f} V: net charge falls as fb lags, so the loop "
+                    print(f"code {code} vmid{span:+.1f} V: net charge falls as fb lags, so the loop "
                           f"has no stable lock point and the offset is printed as half a period")
                     offsets.append(HALF_PERIOD_PS * 1e-12)
                     continue
+
+                # Refuse a cycle that still carries the start-up charge
+                drift = (point["charge"] - previous["charge"]) / slope
+                if abs(drift) > DRIFT_LIMIT_PS * 1e-12:
+                    raise MeasureError(f"code {code} vmid{span:+.1f} V: the net charge still moves by "
+                                       f"{drift * 1e12:+.2f} ps of offset a cycle, over {DRIFT_LIMIT_PS} ps")
                 zero = zero_at(point["skew"], point["charge"], slope)
                 offsets.append(zero)
-                print(f"code {code:2d} vctrl vmid{point['span']:+.1f} V: net {point['charge'] * 1e15:+.3f} fC "
-                      f"at {point['skew'] * 1e12:+.1f} ps, zero at {zero * 1e12:+.2f} ps, overlap "
-                      f"{point['overlap'] * 1e12:.0f} ps, window {point['window'] * 1e12:.0f} ps, "
-                      f"phase_ok {point['phase_ok']:.0f}", flush=True)
+                print(f"code {code:2d} vctrl vmid{span:+.1f} V: net {point['charge'] * 1e15:+.3f} fC "
+                      f"at {point['skew'] * 1e12:+.1f} ps, zero at {zero * 1e12:+.2f} ps "
+                      f"(drift {drift * 1e12:+.2f} ps a cycle), overlap {point['overlap'] * 1e12:.0f} ps, "
+                      f"window {point['window'] * 1e12:.0f} ps, phase_ok {ok:d}", flush=True)
         worst, _ = worst_offset(offsets)
     except MeasureError as error:
         print(f"error: {error}")
@@ -256,7 +295,7 @@ def main():
     print(f"offset_abs_ps = {worst * 1e12:.2f}")
     print(f"reset_overlap_ps = {max(overlaps) * 1e12:.1f}")
     print(f"lock_window_ps = {min(windows) * 1e12:.0f}")
-    print(f"phase_ok_at_zero = {min(phase_ok):.0f}")
+    print(f"phase_ok_at_zero = {min(phase_ok):d}")
     return 0
 
 

@@ -1,40 +1,57 @@
 # Pump charge measurements
 
 import math
-import re
 
 import numpy as np
 
 from .errors import MeasureError
 
-POINT_FIELDS = ("span", "skew", "charge", "skew_last", "charge_last", "overlap", "window", "phase_ok")
 
+def window_charge(time, current, start, stop):
+    """Charge (C) that current (A) carries between start and stop (s).
 
-def parse_points(text):
-    """Read the bench's "point" lines into dicts of floats.
-
-    A point line holds the fields of POINT_FIELDS in order. A line that
-    starts with "point" but holds the wrong count or a value that is not a
-    finite number is an error, as is a text with no point line at all.
+    The trapezoid rule is used on the simulator's own time points, with
+    both ends interpolated. The window must lie inside the waveform.
     """
-    points = []
-    for line in text.splitlines():
-        if not re.match(r"^\s*point\b", line):
-            continue
-        values = line.split()[1:]
-        if len(values) != len(POINT_FIELDS):
-            raise MeasureError(f"point line holds {len(values)} values, expected "
-                               f"{len(POINT_FIELDS)}: {line.strip()!r}")
-        try:
-            numbers = [float(value) for value in values]
-        except ValueError:
-            raise MeasureError(f"point line holds a value that is not a number: {line.strip()!r}")
-        if not all(math.isfinite(number) for number in numbers):
-            raise MeasureError(f"point line holds a value that is not finite: {line.strip()!r}")
-        points.append(dict(zip(POINT_FIELDS, numbers)))
-    if not points:
-        raise MeasureError("no point lines found")
-    return points
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.ndim != 1 or time.shape != current.shape or len(time) < 2:
+        raise MeasureError("time and current must be 1-D arrays of one length")
+    if not (np.isfinite(time).all() and np.isfinite(current).all()):
+        raise MeasureError("time or current holds NaN or infinite values")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time must not decrease")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:.4e} to {stop:.4e} s lies outside the run "
+                           f"({time[0]:.4e} to {time[-1]:.4e} s)")
+
+    # clip to the window, with interpolated ends
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.concatenate(([np.interp(start, time, current)], current[inside],
+                             [np.interp(stop, time, current)]))
+    return float(np.sum(np.diff(points) * (values[1:] + values[:-1]) / 2))
+
+
+def pulse_overlap(up_rises, up_falls, dn_rises, dn_falls, start, stop):
+    """Time (s) in which the up and dn pulses that start in a window are both high.
+
+    Each pulse is its first rise in [start, stop) and the first fall after
+    it. A missing pulse is an error, so that a wrong pulse count never
+    passes for a short overlap.
+    """
+    ends = []
+    for name, rises, falls in (("up", up_rises, up_falls), ("dn", dn_rises, dn_falls)):
+        rises = np.asarray(rises, dtype=float)
+        falls = np.asarray(falls, dtype=float)
+        rise = rises[(rises >= start) & (rises < stop)]
+        if len(rise) == 0:
+            raise MeasureError(f"no {name} pulse starts between {start:.4e} and {stop:.4e} s")
+        fall = falls[falls > rise[0]]
+        if len(fall) == 0:
+            raise MeasureError(f"the {name} pulse at {rise[0]:.4e} s never ends")
+        ends.append((rise[0], fall[0]))
+    return min(ends[0][1], ends[1][1]) - max(ends[0][0], ends[1][0])
 
 
 def charge_zero(offsets, charges):

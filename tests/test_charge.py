@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.charge import charge_zero, parse_points, worst_offset, zero_at
+from measure.charge import charge_zero, pulse_overlap, window_charge, worst_offset, zero_at
 
 
 def test_zero_of_known_line():
@@ -60,24 +60,54 @@ def test_zero_at_known_point():
         zero_at(0.0, 1e-15, 0.0)
 
 
-def test_parse_points():
-    text = ("noise\npoint -0.2 1e-12 1.5E-15 4.1e-11 2.5E-15 3.1E-10 7e-10 1\n"
-            "point 0 0 1e-15 4e-11 2e-15 3e-10 7e-10 0\n")
-    points = parse_points(text)
-    assert len(points) == 2
-    assert points[0]["span"] == -0.2
-    assert points[0]["charge"] == pytest.approx(1.5e-15)
-    assert points[0]["charge_last"] == pytest.approx(2.5e-15)
-    assert points[1]["phase_ok"] == 0
+def test_window_charge_of_a_pulse():
+    # 50 uA for 400 ps on uneven steps is 20 fC, and the window clips it
+    time = np.array([0.0, 1e-9, 1e-9 + 1e-12, 1.2e-9, 1.4e-9, 1.4e-9 + 1e-12, 5e-9])
+    current = np.array([0.0, 0.0, 50e-6, 50e-6, 50e-6, 0.0, 0.0])
+    whole = window_charge(time, current, 0.5e-9, 4e-9)
+    print(f"whole pulse {whole * 1e15:.3f} fC")
+    assert whole == pytest.approx(20e-15, rel=0.01)
+    assert window_charge(time, current, 1.1e-9, 4e-9) == pytest.approx(15e-15, rel=0.01)
+    assert window_charge(time, -current, 0.5e-9, 4e-9) == pytest.approx(-20e-15, rel=0.01)
 
 
-@pytest.mark.parametrize("text", [
-    "",
-    "no points here\n",
-    "point -0.2 2e-11 1.5E-15\n",
-    "point -0.2 2e-11 1.5E-15 4e-11 1.6E-15 3.1E-10 7e-10 yes\n",
-    "point -0.2 2e-11 nan 4e-11 1.6E-15 3.1E-10 7e-10 1\n",
-])
-def test_parse_rejects_garbled(text):
+@pytest.mark.parametrize("start, stop", [(-1e-9, 2e-9), (1e-9, 6e-9), (2e-9, 1e-9)])
+def test_window_charge_rejects_a_window_outside(start, stop):
+    time = np.linspace(0.0, 5e-9, 11)
     with pytest.raises(MeasureError):
-        parse_points(text)
+        window_charge(time, np.ones(11) * 1e-6, start, stop)
+
+
+def test_window_charge_rejects_garbled_input():
+    time = np.linspace(0.0, 5e-9, 11)
+    current = np.ones(11) * 1e-6
+    current[3] = np.nan
+    with pytest.raises(MeasureError):
+        window_charge(time, current, 1e-9, 2e-9)
+    with pytest.raises(MeasureError):
+        window_charge(time[::-1], np.ones(11), 1e-9, 2e-9)
+    with pytest.raises(MeasureError):
+        window_charge(time, np.ones(10), 1e-9, 2e-9)
+
+
+def test_pulse_overlap_in_both_orders():
+    # dn leads by 30 ps, up ends 10 ps later: 370 ps of both on
+    up = ([1.33e-9], [1.75e-9])
+    dn = ([1.30e-9], [1.74e-9])
+    assert pulse_overlap(*up, *dn, 1e-9, 2e-9) == pytest.approx(410e-12)
+    assert pulse_overlap(*dn, *up, 1e-9, 2e-9) == pytest.approx(410e-12)
+    late_up = ([1.60e-9], [1.75e-9])
+    assert pulse_overlap(*late_up, *dn, 1e-9, 2e-9) == pytest.approx(140e-12)
+
+
+def test_pulse_overlap_takes_the_pulse_of_its_window():
+    up = ([0.3e-9, 1.3e-9], [0.7e-9, 1.7e-9])
+    dn = ([0.3e-9, 1.35e-9], [0.7e-9, 1.65e-9])
+    assert pulse_overlap(*up, *dn, 1e-9, 2e-9) == pytest.approx(300e-12)
+
+
+def test_pulse_overlap_rejects_a_missing_pulse():
+    with pytest.raises(MeasureError):
+        pulse_overlap([1.3e-9], [1.7e-9], [0.3e-9], [0.7e-9], 1e-9, 2e-9)
+    with pytest.raises(MeasureError):
+        pulse_overlap([1.3e-9], [1.2e-9], [1.3e-9], [1.7e-9], 1e-9, 2e-9)
