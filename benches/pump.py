@@ -21,13 +21,13 @@ CODES = (0, 15)
 PERIOD = 10e-9
 FIRST_EDGE = 2e-9
 # The idle cascode sources start from the idle operating point and reach
-# their pulsed level within about five cycles, so the seventh is measured.
-SETTLE_EDGES = 7
+# their pulsed level within about six cycles, so the eighth is measured.
+SETTLE_EDGES = 8
 STEP_EDGES = 2
 STEP_OFFSET = 40e-12
 LEAD = 3e-9
 RAMP = 150e-12
-MAXSTEP = 20e-12
+MAXSTEP = 40e-12
 HALF_PERIOD_PS = 5000.0
 DRIFT_LIMIT_PS = 1.5
 SIGNALS = "v(vdd_cmos) v(ref) v(fb) v(up) v(dn) v(xpfd.refd) v(phase_ok) i(Vsense)"
@@ -85,7 +85,10 @@ Vtrim1 trim1 0 {{vdd_cmos*(floor(code/2)-2*floor(code/4))}}
 Vtrim2 trim2 0 {{vdd_cmos*(floor(code/4)-2*floor(code/8))}}
 Vtrim3 trim3 0 {{vdd_cmos*floor(code/8)}}
 
-.options method=trap
+* The pump's charges are far below the default chgtol (10 fC), so time-step
+* control would not see them. With the 20 ps step limit alone the net charge
+* at tt was 0.16 fC off a 5 ps run, and with chgtol=1e-17 it lies within 0.02 fC.
+.options method=trap chgtol=1e-17
 .control
 set num_threads=1
 {runs}
