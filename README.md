@@ -28,7 +28,7 @@ Each figure names the run that made it and whether it comes from the model, the 
 | K_vco at vmid over the bands (tt, slow, fast) | 693 to 910, 406 to 535, 1080 to 1362 MHz/V | tuning bench, CI run | schematic |
 | Largest vctrl excursion that holds codes from one temperature extreme at the other (tt, slow, fast) | 0.101, 0.183, 0.082 V | drift bench, CI run | schematic |
 | Peak phase error after a 5% supply step, and lol (tt, slow, fast) | 79.7, 239.9, 121.9 ps, lol low | supply bench, CI run | ring, vtoi, bias, pump and filter on transistors, loop in the model |
-| Static phase offset of detector and pump (tt, slow, fast) | 21.6 ps, no figure (the bench stops on a failed measure at code 15), 23.1 ps | pump bench, rerun | schematic |
+| Static phase offset of detector and pump (tt, slow, fast) | 20.2, 30.9, 24.2 ps | pump bench, rerun | schematic |
 | Bandwidth, phase margin and lock time after calibration (tt N = 20 / 24, slow N = 20 / 24) | 1.97 / 1.90 MHz, 64.8 / 64.8 deg, 13.4 / 13.4 us at tt; 1.91 / 1.86 MHz, 64.7 / 64.8 deg, 13.4 / 13.4 us at slow | model bench, rerun | model fitted to schematic runs, with the logic in d_cosim |
 | Bandwidth, phase margin and lock time at fast | no figure: the bench stops because its detector run's charge slope (95 uA) differs from the pump's current (61 uA) by over 25% | model bench, rerun | |
 | Logic bench | 0 of 55 cases failed | `signoff sim signoff/smira.toml logic` | testbench in Icarus, and the behavioural loop with the logic in d_cosim |
@@ -70,7 +70,7 @@ CI runs every bench at every corner, each ngspice run on one thread, and its CPU
 | lock (6 points) | about 10,500 s |
 | model (6 runs) and its fault (6 more) | about 5,400 s |
 | tuning and its fault, drift, supply (3 corners each) | 2,678, 1,540 and 1,541 s |
-| pump and its fault | about 1,450 s |
+| pump and its fault | about 3,100 s (586, 441 and 606 s clean, 441 s faulty at tt) |
 | logic and its fault | about 1,160 s |
 
 Other targets:

@@ -38,7 +38,7 @@ The digital pins switch at vdd_cmos levels. The registers and the start-up seque
 | K_vco over the bands | 693 to 910 MHz/V | 406 to 535 MHz/V | 1080 to 1362 MHz/V | | tuning bench | schematic |
 | vctrl excursion that holds codes over -40 to 125 C | 0.101 V | 0.183 V | 0.082 V | at most 0.2 V | drift bench | schematic |
 | Peak phase error after a 5% supply step | 79.7 ps | 239.9 ps | 121.9 ps | at most 250 ps, lol low | supply bench | transistors and model |
-| Static phase offset | 21.6 ps | no figure | 23.1 ps | at most 15 ps | pump bench | schematic |
+| Static phase offset | 20.2 ps | 30.9 ps | 24.2 ps | at most 15 ps | pump bench | schematic |
 | Closed-loop bandwidth, N = 20 / 24 | 1.97 / 1.90 MHz | 1.91 / 1.86 MHz | no figure | 1.4 to 2.6 MHz | model bench | model |
 | Phase margin, N = 20 / 24 | 64.8 / 64.8 deg | 64.7 / 64.8 deg | no figure | at least 55 deg | model bench | model |
 | Lock time from reset release, N = 20 / 24 | 13.4 / 13.4 us | 13.4 / 13.4 us | no figure | at most 20 us (slow) | model bench | model with the logic |

@@ -68,7 +68,8 @@ The blocks were brought up on their own testbenches and then assembled. The step
 - Reset delay removed, then put back: the 60 ps delay in the detector's reset path was taken out to shorten the reset overlap for the static offset. In the lock bench's settling run at tt the loop then stalled at -91 ps for 60 cycles and settled at -57.7 ps (N = 24) and -57.8 ps (N = 20), over the 50 ps of the lock rows, although the pump bench gave 13.7 ps there. Rerun on the same deck: with the delay back the error stalled at -115 ps for 40 cycles and then settled at -14 to -15 ps; with the down copy at 1.5% narrow instead of 7% it still crept at -33 to -46 ps after 1.6 us. The delay is back and the 7% copy is kept. The stalls mean the pump gives almost no net charge over a band of errors, and the pump bench's offset, measured with vctrl held by a source, does not see it. Its cause is open.
 
 - Pump bench integral: the bench took each cycle's net charge from ngspice's .meas integ, which differed from the trapezoid rule on the same time points (and from ngspice's own integ function) by +0.09 fC a cycle at code 0 and +0.25 fC at code 15 at tt. At 20 uA of pump gain that is 4.5 ps of offset. The bench now writes the source current and integrates it in Python (measure/charge.py, window_charge).
-- Pump bench settling: the bench measured the fifth cycle after the idle operating point, but the idle cascode sources (the down one above all, 0.44 V at the operating point against 0.29 V pulsed at tt) settle over about five cycles, and at tt and code 0 the fifth cycle still carried about 0.09 fC. The bench now measures the seventh cycle and fails when it differs from the sixth by more than 1.5 ps of offset (0.05 to 0.95 ps at the three corners).
+- Pump bench settling: the bench measured the fifth cycle after the idle operating point, but the idle cascode sources (the down one above all, 0.44 V at the operating point against 0.29 V pulsed at tt) settle over about six cycles, and at tt and code 0 the fifth cycle still carried about 0.09 fC. The bench now measures the eighth cycle and fails when it differs from the seventh by more than 1.5 ps of offset. The seventh cycle was not enough at fast, where code 0 still moved by 1.9 ps a cycle.
+- Pump bench time step: the pump's charges of a fraction of a fC lie far below ngspice's default chgtol (10 fC), so time-step control ignored them and only the step limit bounded the error. At tt and code 0 the net charge a cycle was +0.45 fC with a 40 ps limit, -0.01 fC with 20 ps and -0.17 fC with 5 ps. With chgtol=1e-17 it was -0.15 to -0.17 fC at 20, 40 and 100 ps, so the bench uses chgtol=1e-17 with a 40 ps limit. The correction moved the tt figure from 13.2 to 20.2 ps, so the row that looked met at tt is missed. The model bench's detector run uses the default chgtol and a 40 ps limit.
 - Pump bench at slow: the bench stopped at code 15, vmid - 0.2 V, because the 5th rise of dn was not found. That operating point needed source stepping, and the count of dn rises no longer matched the reference edges, since the kit flops' starting state is not fixed. Edges are now found in time windows around each reference edge, and a missing pulse is an error.
 
 ## Behavioural model

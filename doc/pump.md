@@ -12,11 +12,11 @@ phase_ok is low in any reference cycle in which one input edge arrives more than
 
 ## Pump and detector bench
 
-`benches/pump.py` (bench `pump`, row `offset`) drives refbuf, pfd and cp on transistors from two 50 ohm sources, with the bias block and the top level's wire loads. vctrl is held by a source that meters the charge. Each run starts from the idle operating point and runs seven reference cycles at zero offset. The idle cascode sources of the pump need about five cycles to reach their pulsed level, so the seventh cycle is measured, and the bench fails when its net charge differs from the sixth by more than 1.5 ps of offset. At vmid two more cycles follow with fb 40 ps late, to take the pump's gain. The net charge of a cycle is integrated by the trapezoid rule from the written time points of the source current, from 3 ns before a reference edge to 3 ns before the next. The static offset is the fb-minus-ref delay at the detector inputs at which that charge is zero, for trim codes 0 and 15 and vctrl at vmid and vmid plus or minus 0.2 V. `offset_abs_ps` is the largest magnitude. A pump whose net charge falls as fb lags has no stable lock point, and the bench then prints half a period.
+`benches/pump.py` (bench `pump`, row `offset`) drives refbuf, pfd and cp on transistors from two 50 ohm sources, with the bias block and the top level's wire loads. vctrl is held by a source that meters the charge. Each run starts from the idle operating point and runs eight reference cycles at zero offset. The idle cascode sources of the pump need about six cycles to reach their pulsed level, so the eighth cycle is measured, and the bench fails when its net charge differs from the seventh by more than 1.5 ps of offset. At vmid two more cycles follow with fb 40 ps late, to take the pump's gain. The net charge of a cycle is integrated by the trapezoid rule from the written time points of the source current, from 3 ns before a reference edge to 3 ns before the next. The runs use chgtol=1e-17 and a 40 ps step limit, because the charges of interest lie far below ngspice's default chgtol of 10 fC. With the default chgtol and a 20 ps limit the net charge at tt and code 0 was 0.16 fC (7 ps) off a run with a 5 ps limit, and with chgtol=1e-17 it lay within 0.02 fC of it at 20, 40 and 100 ps. The static offset is the fb-minus-ref delay at the detector inputs at which that charge is zero, for trim codes 0 and 15 and vctrl at vmid and vmid plus or minus 0.2 V. `offset_abs_ps` is the largest magnitude. A pump whose net charge falls as fb lags has no stable lock point, and the bench then prints half a period.
 
 The bench also prints the reset overlap (largest), the lock window (smallest) and phase_ok over the last two measured cycles (lowest).
 
-The planted fault `tests/faults/pump_swapped.patch` swaps up and dn at the pump's ports. In a patched copy the bench printed 5000 ps at tt (pump gain -25.6 uA at code 0 and -108.7 uA at code 15), where the clean design gives 13.2 ps.
+The planted fault `tests/faults/pump_swapped.patch` swaps up and dn at the pump's ports. In a patched copy the bench printed 5000 ps at tt (pump gain -26.3 uA at code 0 and -108.3 uA at code 15), where the clean design gives 20.2 ps.
 
 Run it with:
 
@@ -38,15 +38,15 @@ Schematic runs of this version, `signoff sim` at each corner (the supply bench a
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Static offset, worst of codes 0 and 15 at vmid and vmid plus or minus 0.2 V | 13.2 ps (code 0, vmid + 0.2 V) | 29.7 ps (code 0, vmid - 0.2 V) | 22.1 ps (code 0, vmid + 0.2 V) |
-| Offset at vmid, code 0 and code 15 | 0.8 and -2.8 ps | 0.8 and 10.5 ps | 15.2 and 3.5 ps |
-| Offset over vmid - 0.2 V to vmid + 0.2 V, code 0 | -12.0 to 13.2 ps | -29.7 to 29.3 ps | 7.8 to 22.1 ps |
-| Offset over vmid - 0.2 V to vmid + 0.2 V, code 15 | -10.6 to 6.3 ps | -2.8 to 27.2 ps | -1.6 to 9.3 ps |
-| Pump gain near lock, code 0 and code 15 | 20.1 and 99.9 uA | 20.0 and 90.3 uA | 26.3 and 120.4 uA |
-| Reset overlap | 407 ps | 574 ps | 296 ps |
-| Lock window | 710 ps | 1021 ps | 522 ps |
+| Static offset, worst of codes 0 and 15 at vmid and vmid plus or minus 0.2 V | 20.2 ps (code 0, vmid + 0.2 V) | 30.9 ps (code 0, vmid + 0.2 V) | 24.2 ps (code 0, vmid + 0.2 V) |
+| Offset at vmid, code 0 and code 15 | 8.7 and -2.7 ps | 1.9 and 10.0 ps | 17.5 and -2.0 ps |
+| Offset over vmid - 0.2 V to vmid + 0.2 V, code 0 | -3.3 to 20.2 ps | -29.3 to 30.9 ps | 9.1 to 24.2 ps |
+| Offset over vmid - 0.2 V to vmid + 0.2 V, code 15 | -10.2 to 6.4 ps | -3.0 to 26.3 ps | -7.7 to 3.6 ps |
+| Pump gain near lock, code 0 and code 15 | 21.7 and 101.2 uA | 19.6 and 91.0 uA | 24.8 and 112.5 uA |
+| Reset overlap | 405 ps | 574 ps | 292 ps |
+| Lock window | 708 ps | 1020 ps | 518 ps |
 | phase_ok at zero offset | 1 | 1 | 1 |
-| CPU of the pump bench | 424 s | 402 s | 382 s |
+| CPU of the pump bench | 586 s | 441 s | 606 s |
 | Peak phase error after a 5% vdd step (model with the measured ring shift) | 126 ps | 422 ps | 345 ps |
 | Peak phase error after a 5% vdd_cmos step | 118 ps | 17 ps | 22 ps |
 | Largest ring shift after the vdd step, on transistors | -0.13% | +0.43% | +0.49% |
@@ -85,12 +85,18 @@ At fast_slow_passives the net charge at code 0 is the same with fb on time and 4
 
 The supply step row is missed at slow and fast through the vdd step, because the ring with its bias moves 0.43 to 0.49% within 40 ns of a 5% step on vdd. That sensitivity lies in the ring and bias blocks, and the row stands in `signoff/pending`.
 
-The offset row is met at tt and missed at slow and fast. At slow the offset moves with vctrl by about 29 ps each way at code 0 and by 30 ps over the span at code 15. At code 15 the static currents explain it: over vmid plus or minus 0.2 V the up current falls by 2.4 uA and the down current rises by 2.6 uA (`cp` sweep at slow), because the triode sources run at only 62 mV (up) and 140 mV (down) and the cascodes let those nodes move by 3 and 13 mV. At code 0 the static change is a fifth of what is measured. There the idle cascode source of each side sags through the cycle while its switch is off, towards vctrl at the edges of the span, and the next pulse recharges it from the triode source, whose current rises with the dip. With one side's switches held idle, the down side alone accounted for two thirds of the change at slow and the up side for one third. At fast the net charge at vmid is -0.40 fC at code 0 (15 ps). The 7% narrow down copy offsets the down side's larger recharge charge through a current, which acts over the reset overlap (296 ps at fast against 407 ps at tt), while that extra recharge charge is about 45% larger at fast (about 0.93 against 0.64 fC at code 0).
+The offset row is missed at every corner. At tt and code 0 the net charge at vmid is -0.19 fC (8.7 ps) and the offset moves by 11.7 ps each way over the span, while code 15 sits at -2.7 ps and moves by 8.4 ps. The down copy shifts both codes alike (about 4.6 ps at code 0 and 4.0 ps at code 15 for each percent), while code 0 needs its centre moved by about 8 ps and code 15 by none, so the best ratio still leaves about 15 ps.
+
+At slow the offset moves with vctrl by about 30 ps each way at code 0 and over 29 ps of span at code 15, where it also sits at 10.0 ps at vmid. At code 15 the static currents explain it: over vmid plus or minus 0.2 V the up current falls by 2.4 uA and the down current rises by 2.6 uA (operating points at slow), because the triode sources run at only 62 mV (up) and 140 mV (down) and the cascodes let those nodes move by 3 and 13 mV. At code 0 the static change is a fifth of what is measured. There the idle cascode source of each side sags through the cycle while its switch is off, towards vctrl at the edges of the span, and the next pulse recharges it from the triode source, whose current rises with the dip. In scratch runs with one side's switches held idle, the down side alone gave two thirds of the change at slow and the up side one third. Cascodes of twice the width over length (down 256 um by 1 um, up 96 um by 0.5 um, replicas scaled) did not reduce it (1.34 against 1.17 fC over the span).
+
+At fast the net charge at vmid is -0.43 fC at code 0 (17.5 ps). The 7% narrow down copy offsets the down side's larger recharge charge through a current, which acts over the reset overlap (292 ps at fast against 405 ps at tt), while that extra recharge charge is larger at fast.
 
 Steering at the cascode drains into a dump node held at vctrl by a buffer, with the cascodes always on, would remove the sag. At 1.14 V a buffer must take an input from 0.37 to 0.77 V, and a 150 fF drain node needs the dump node within about 1 mV of vctrl over that range. It is not built, and the row stands in `signoff/pending`.
 
 ### Charge timing of the down side
 
-The down cascode (256 um by 2 um) puts about 0.48 pF on its source node. With fb 680 ps early at tt and code 7, the down switch spent the whole 1.09 ns pulse discharging that node (it fell from 0.283 to 0.172 V), the pump's output carried only +1.1 fC during the pulse, and the down charge reached vctrl afterwards, -13.4 fC within 0.8 to 2 ns after the reference edge and -14.4 fC within 2 to 6.9 ns. The total, -29.6 fC, matches the gain. In the loop this lag lets the reset kick act first, which explains the wrong sign of the first correction in the lock bench, and it delays every correction by about 2 ns.
+The runs of this section are scratch runs of the bench's deck with the default chgtol and a 20 ps step limit, which is accurate to a few tenths of a fC, small against the charges compared here.
+
+The down cascode (256 um by 2 um) puts about 0.48 pF on its source node. With fb 680 ps early at tt and code 7, the down switch spent the whole 1.09 ns pulse discharging that node (it fell from 0.283 to 0.172 V), the pump's output carried only +1.1 fC during the pulse, and the down charge reached vctrl afterwards, -13.4 fC within 0.8 to 2 ns after the reference edge and -14.4 fC within 2 to 6.9 ns. The total, -29.6 fC, matches the gain. In the loop this lag lets the reset kick act first, which is the likely cause of the wrong sign of the first correction in the lock bench, and it delays every correction by about 2 ns. The lock bench was not rerun to confirm it.
 
 A down cascode of 128 um by 1 um (bias and mirror cascodes scaled with it) moved 81% of the same charge within the pulse (-23.1 of -28.5 fC). It also removed 1.0 to 1.7 fC of down charge a cycle at code 0 and 4 to 6.6 fC at code 15, so the down copy would have to change from 7% narrow to about 5% wide, and the centring that gives at fast (about -16 ps at code 0) is worse than today's. The change to vctrl was the same (1.19 fC over the span at slow and code 0). It is not taken into the design, because it moves the offset at fast the wrong way and its effect on the lock bench was not run.
