@@ -16,8 +16,15 @@ TARGETS = (2.0e9, 2.4e9)
 TEMPS = (-40.0, 125.0)
 SUPPLIES = ({"vdd": 1.71, "vdd_cmos": 1.14}, {"vdd": 1.89, "vdd_cmos": 1.26})
 COUNT = 0.006
-COARSE = (0, 8, 16, 24, 31)
+COARSE = (31, 24, 16, 8, 0)
 CURVE = ((0.15, 0.2), (-0.15, -0.2))
+
+# Windows of two estimated periods hold one whole period while a run is up
+# to a quarter faster than its estimate. Estimates come from measured
+# centres, and across the coarse jumps from a band ratio of 1.025.
+CYCLES = 2.0
+STEPS_PER_CYCLE = 52
+BAND_RATIO = 1.025
 
 
 def parse_args():
@@ -29,23 +36,41 @@ def parse_args():
 # nearer vmid than it is and a needed excursion reads larger, never smaller.
 
 
-def run(args, header, name, runs):
-    """Simulate runs of (band, offsets) and return their points in order."""
+def run(args, header, name, runs, hints=None):
+    """Simulate runs of (band, offsets) and return their points in order.
+    A run whose second offset is None has one window and no step."""
     work = Path(args.dir)
-
-    # Widen the windows, because runs here can be a quarter slower than the
-    # run before them.
     stem = ring_deck.simulate(work, name, lambda guess: ring_deck.deck_text(
         header, args.netlist, [(band, pair, ()) for band, pair in runs],
-        work / name, cycles=2.6, guess=guess))
-    return [ring_deck.measure_run(Path(f"{stem}_{index}.raw"), band)
-            for index, (band, _) in enumerate(runs)]
+        work / name, cycles=CYCLES, guess=guess, steps_per_cycle=STEPS_PER_CYCLE,
+        hints=hints, alter=True, band_ratio=BAND_RATIO))
+    return [ring_deck.measure_run(Path(f"{stem}_{index}.raw"), band, periods=1,
+                                  windows=1 if pair[1] is None else 2)
+            for index, (band, pair) in enumerate(runs)]
 
 
-def centres(args, header, name, bands):
-    """Frequency at vmid of each band."""
-    bands = sorted(bands)
-    points = run(args, header, name, [(band, (0.0, 0.05)) for band in bands])
+def period_hint(known, band):
+    """Period of a band from the measured centres, interpolated in log
+    frequency and extrapolated from the nearest pair."""
+    bands = sorted(known)
+    if not bands:
+        return None
+    if len(bands) == 1:
+        return 1 / (known[bands[0]] * BAND_RATIO ** (bands[0] - band))
+    logs = np.log([known[item] for item in bands])
+    if band < bands[0] or band > bands[-1]:
+        pair = bands[:2] if band < bands[0] else bands[-2:]
+        slope = (np.log(known[pair[1]]) - np.log(known[pair[0]])) / (pair[1] - pair[0])
+        return float(1 / np.exp(np.log(known[pair[0]]) + slope * (band - pair[0])))
+    return float(1 / np.exp(np.interp(band, bands, logs)))
+
+
+def centres(args, header, name, bands, known=None):
+    """Frequency at vmid of each band, from one window at vmid."""
+    hints = None
+    if known:
+        hints = [period_hint(known, band) for band in bands]
+    points = run(args, header, name, [(band, (0.0, None)) for band in bands], hints)
     return {band: point[0]["frequency"] for band, point in zip(bands, points)}
 
 
@@ -67,7 +92,7 @@ def choose_band(args, header, tag, target, known):
                       if 0 <= band <= 31} - set(known)
             if not wanted:
                 return chosen
-        known.update(centres(args, header, f"{tag}_b{min(wanted)}", wanted))
+        known.update(centres(args, header, f"{tag}_b{min(wanted)}", sorted(wanted), known))
 
 
 def offset_for(points, frequency):
@@ -114,6 +139,7 @@ def main():
             # Search the bands at the calibration temperature and own supply
             header = ring_deck.corner_header(args.header, work, tag, calibrate, own)
             known = centres(args, header, f"{tag}_coarse", COARSE)
+            chosen = []
             for target in TARGETS:
                 band = choose_band(args, header, tag, target, known)
                 centre = known[band]
@@ -123,25 +149,31 @@ def main():
                 step_down = (1 - slower / centre) if slower else (faster / centre - 1)
                 placed = {"above": centre * (1 + step_up / 2 + COUNT),
                           "below": centre * (1 - step_down / 2 - COUNT)}
+                chosen.append((band, placed))
                 print(f"calibrate at {calibrate:g} C, {own['vdd']:g} V: "
                       f"{target / 1e9:.1f} GHz in band {band} "
                       f"(centre {centre / 1e9:.4f} GHz, steps "
                       f"{100 * step_up:.2f}% and {100 * step_down:.2f}%)", flush=True)
 
-                # Hold the band and find vctrl at the other extreme
-                for supplies in SUPPLIES:
-                    name = f"{tag}_b{band}_op{supplies['vdd']:g}".replace(".", "p")
-                    header_op = ring_deck.corner_header(args.header, work, name,
-                                                        operate, supplies)
-                    curve = [point for pair in run(
-                        args, header_op, name, [(band, pair) for pair in CURVE])
-                        for point in pair]
+            # Hold both bands and find vctrl at the other extreme, one deck
+            # for each supply
+            for supplies in SUPPLIES:
+                name = f"{tag}_op{supplies['vdd']:g}".replace(".", "p")
+                header_op = ring_deck.corner_header(args.header, work, name,
+                                                    operate, supplies)
+                runs = [(band, pair) for band, _ in chosen for pair in CURVE]
+                points = run(args, header_op, name, runs,
+                             [1 / known[band] for band, _ in runs])
+                for index, (band, placed) in enumerate(chosen):
+                    curve = [point for pair in points[2 * index:2 * index + 2]
+                             for point in pair]
                     for side, frequency in placed.items():
                         offset = offset_for(curve, frequency)
                         worst = max(worst, abs(offset))
-                        print(f"  operate at {operate:g} C, {supplies['vdd']:g} V: "
-                              f"target {side} centre {frequency / 1e9:.4f} GHz "
-                              f"needs vctrl {offset:+.3f} V from vmid", flush=True)
+                        print(f"  band {band}, operate at {operate:g} C, "
+                              f"{supplies['vdd']:g} V: target {side} centre "
+                              f"{frequency / 1e9:.4f} GHz needs vctrl {offset:+.3f} V "
+                              "from vmid", flush=True)
     except MeasureError as error:
         print(f"error: {error}")
         return 1

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import MeasureError, frequency, read_raw
+from measure import MeasureError, crossings, frequency, read_raw
 
 ROOT = Path(__file__).resolve().parent.parent
 BITS = 5
@@ -21,6 +21,7 @@ FIRST_STEP = 4e-12
 STEPS_PER_CYCLE = 62
 MIN_SWING = 0.05
 GUESSES = 3
+HINT_MARGIN = 1.1
 CURRENTS = {"i(vfine_main)": "fine_main", "i(vfine_latch)": "fine_latch",
             "i(vvdd)": "supply", "i(vprobe_iref)": "iref"}
 
@@ -96,9 +97,25 @@ def header_supplies(header):
 
 
 def deck_text(header, netlist, runs, stem, extra=(), probes=(), cycles=CYCLES,
-              guess=0):
+              guess=0, steps_per_cycle=STEPS_PER_CYCLE, first_period=FIRST_PERIOD,
+              hints=None, alter=False, band_ratio=None):
     """One deck with an operating point and a short transient for every
-    (band, (offset, second offset), settings) run."""
+    (band, (offset, second offset), settings) run.
+
+    A second offset of None gives a run with one window and no step. hints
+    can give a period for each run (None where the run before sets it).
+    band_ratio scales the estimate by that ratio a band across a jump of
+    more than one band, instead of starting it afresh. With alter, the runs
+    change their sources in place instead of
+    re-parsing the deck, which saves a reset and part of each operating
+    point; such runs take no settings.
+    """
+    if hints is not None and len(hints) != len(runs):
+        raise MeasureError(f"{len(hints)} period hints for {len(runs)} runs")
+    if alter:
+        if any(settings for _, _, settings in runs):
+            raise MeasureError("runs with settings need alterparam, not alter")
+        high = header_supplies(header)["vdd_cmos"]
     lines = [f"* ring runs {stem.name}",
              f".include {header}",
              f".include {netlist}",
@@ -108,11 +125,15 @@ def deck_text(header, netlist, runs, stem, extra=(), probes=(), cycles=CYCLES,
              "",
              "Vvdd vdd 0 {vdd}",
              "Vvdd_cmos vdd_cmos 0 {vdd_cmos}",
-             "Vvmid vmid 0 {vdd_cmos/2}",
-             "Vvctrl vctrl 0 pwl(0 {vdd_cmos/2+offset} {switch} {vdd_cmos/2+offset} "
-             f"{{switch+{RAMP:g}}} {{vdd_cmos/2+second}})",
-             "Vprecharge precharge 0 0"]
-    lines += [f"Vb{k} b{k} 0 {{bit{k}*vdd_cmos}}" for k in range(BITS)]
+             "Vvmid vmid 0 {vdd_cmos/2}"]
+    if alter:
+        lines += ["Vvctrl vctrl vmid pwl(0 0 1n 0)"]
+        lines += [f"Vb{k} b{k} 0 0" for k in range(BITS)]
+    else:
+        lines += ["Vvctrl vctrl 0 pwl(0 {vdd_cmos/2+offset} {switch} {vdd_cmos/2+offset} "
+                  f"{{switch+{RAMP:g}}} {{vdd_cmos/2+second}})"]
+        lines += [f"Vb{k} b{k} 0 {{bit{k}*vdd_cmos}}" for k in range(BITS)]
+    lines += ["Vprecharge precharge 0 0"]
 
     # bias cell, vtoi and ring
     lines += ["",
@@ -167,23 +188,43 @@ def deck_text(header, netlist, runs, stem, extra=(), probes=(), cycles=CYCLES,
     # period of the run before, so runs go from fast to slow.
     previous = None
     for index, (band, (offset, second), settings) in enumerate(runs):
+        hint = hints[index] if hints is not None else None
+        single = second is None
+        if single:
+            second = offset
 
         # Start the estimate afresh after a jump of more than one band
-        if previous is None or abs(band - previous) > 1:
-            lines += [f"set step = {FIRST_STEP:g}", f"let period = {FIRST_PERIOD:g}"]
+        if hint:
+            lines += [f"set step = {hint / (steps_per_cycle * HINT_MARGIN):g}",
+                      f"let period = {hint:g}"]
+        elif previous is None:
+            lines += [f"set step = {FIRST_STEP:g}", f"let period = {first_period:g}"]
+        elif abs(band - previous) > 1 and band_ratio:
+            scale = band_ratio ** (band - previous)
+            lines += [f"let period = period * {scale:g}",
+                      f"let cap = period / {steps_per_cycle * HINT_MARGIN:g}",
+                      "set step = \"$&cap\""]
+        elif abs(band - previous) > 1:
+            lines += [f"set step = {FIRST_STEP:g}", f"let period = {first_period:g}"]
         previous = band
         bits = [(band >> k) & 1 for k in range(BITS)]
-        values = [f"bit{k}={bit}" for k, bit in enumerate(bits)]
-        values += [f"offset={offset:g}", f"second={second:g}"]
-        values += [f"{name}={value:g}" for name, value in settings]
         lines += [f"let window = {cycles:g} * period",
                   f"let switch = {START:g} + window",
                   f"let late = switch + {RAMP + SETTLE:g}",
-                  "let stop = late + window",
-                  "alterparam switch = $&switch"]
-        lines += [f"alterparam {value}" for value in values]
-        lines += ["reset",
-                  "tran 2p $&stop 0 $step",
+                  "let stop = switch" if single else "let stop = late + window"]
+        if alter:
+            lines += [f"let ramped = switch + {RAMP:g}",
+                      f"alter @vvctrl[pwl] = [ 0 {offset:g} $&switch {offset:g} "
+                      f"$&ramped {second:g} ]"]
+            lines += [f"alter vb{k} dc={bit * high:g}" for k, bit in enumerate(bits)]
+        else:
+            values = [f"bit{k}={bit}" for k, bit in enumerate(bits)]
+            values += [f"offset={offset:g}", f"second={second:g}"]
+            values += [f"{name}={value:g}" for name, value in settings]
+            lines += ["alterparam switch = $&switch"]
+            lines += [f"alterparam {value}" for value in values]
+            lines += ["reset"]
+        lines += ["tran 2p $&stop 0 $step",
                   f"write {stem}_{index}.raw v(o0p) v(o0n) v(vctrl) v(vmid) "
                   + " ".join(f"v(b{k})" for k in range(BITS))
                   + " i(vfine_main) i(vfine_latch) i(vvdd) " + " ".join(probes),
@@ -191,15 +232,22 @@ def deck_text(header, netlist, runs, stem, extra=(), probes=(), cycles=CYCLES,
                   f"meas tran first when diff=0 cross=1 from={START:g}",
                   f"meas tran third when diff=0 cross=3 from={START:g}",
                   "let period = third - first",
-                  f"let cap = period / {STEPS_PER_CYCLE}",
+                  f"let cap = period / {steps_per_cycle}",
                   "set step = \"$&cap\""]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def measure_run(raw_path, band):
+def measure_run(raw_path, band, periods=None, windows=2):
     """Frequency, single-ended swing and vctrl offset in both windows of a
-    run: before the vctrl step and after it has settled."""
+    run: before the vctrl step and after it has settled.
+
+    periods takes the frequency from that many whole periods at the start
+    of each window, instead of from every whole period in it. windows=1
+    reads a run with no step.
+    """
+    if windows not in (1, 2):
+        raise MeasureError(f"a run has one or two windows, not {windows}")
     waves = read_raw(raw_path)
     time = waves.time
 
@@ -213,15 +261,20 @@ def measure_run(raw_path, band):
     # find the vctrl step
     offset = np.asarray(waves["v(vctrl)"]) - np.asarray(waves["v(vmid)"])
     moved = np.flatnonzero(np.abs(offset - offset[0]) > 1e-3)
-    if not len(moved):
-        raise MeasureError(f"{raw_path}: vctrl never steps")
-    switch = time[moved[0] - 1]
-    windows = [(START, switch), (switch + RAMP + SETTLE, time[-1])]
+    if windows == 1:
+        if len(moved):
+            raise MeasureError(f"{raw_path}: vctrl steps in a run of one window")
+        spans = [(START, time[-1])]
+    else:
+        if not len(moved):
+            raise MeasureError(f"{raw_path}: vctrl never steps")
+        switch = time[moved[0] - 1]
+        spans = [(START, switch), (switch + RAMP + SETTLE, time[-1])]
 
     positive = np.asarray(waves["v(o0p)"])
     diff = positive - np.asarray(waves["v(o0n)"])
     points = []
-    for begin, end in windows:
+    for begin, end in spans:
         inside = (time >= begin) & (time <= end)
         if np.count_nonzero(inside) < 2:
             raise MeasureError(f"{raw_path}: no samples in {begin:.3g} to "
@@ -230,7 +283,10 @@ def measure_run(raw_path, band):
         if swing < MIN_SWING:
             raise MeasureError(f"{raw_path}: swing {swing:.3f} V, no "
                                "oscillation")
-        freq = frequency(time, diff, 0.0, skip=begin, until=end, edge="both")
+        if periods:
+            freq = first_periods(time, diff, begin, end, periods, raw_path)
+        else:
+            freq = frequency(time, diff, 0.0, skip=begin, until=end, edge="both")
         steps = (np.count_nonzero(inside) - 1) / ((end - begin) * freq)
         point = {"offset": float(offset[inside][-1]), "frequency": freq,
                  "swing": swing, "steps": steps}
@@ -239,6 +295,16 @@ def measure_run(raw_path, band):
                 point[name] = float(np.mean(np.asarray(waves[vector])[inside]))
         points.append(point)
     return points
+
+
+def first_periods(time, diff, begin, end, periods, raw_path):
+    """Frequency over the first whole periods of diff between begin and end."""
+    edges = crossings(time, diff, 0.0, "both")
+    edges = edges[(edges >= begin) & (edges <= end)]
+    if len(edges) < 2 * periods + 1:
+        raise MeasureError(f"{raw_path}: {len(edges)} crossings in {begin:.3g} to "
+                           f"{end:.3g} s, {2 * periods + 1} needed")
+    return periods / (edges[2 * periods] - edges[0])
 
 
 def run_deck(work, stem_name, deck):

@@ -14,6 +14,14 @@ import ring_deck  # noqa: E402
 BANDS = range(32)
 OFFSETS = (-0.25, -0.2, 0.2, 0.25)
 
+# Windows of 1.8 estimated periods hold one whole period even where a run
+# is 16% slower than the estimate, at the turn from the upper to the lower
+# runs at fast. The first estimate is long, so that band 0 at fast still
+# gets its whole period.
+CYCLES = 1.8
+STEPS_PER_CYCLE = 52
+FIRST_PERIOD = 0.4e-9
+
 
 def parse_args():
     def bands(parser):
@@ -34,14 +42,18 @@ def overlap(band_a, band_b, low, high):
 
 def sweep(args, bands):
     work = Path(args.dir)
-    runs = []
-    for band in bands:
-        runs += [(band, (0.2, 0.25), ()), (band, (-0.2, -0.25), ())]
+
+    # Go up the bands above vmid and back down below it, so that each run's
+    # period estimate comes from the neighbouring band
+    runs = [(band, (0.2, 0.25), ()) for band in bands]
+    runs += [(band, (-0.2, -0.25), ()) for band in reversed(bands)]
     stem = ring_deck.simulate(work, "tuning", lambda guess: ring_deck.deck_text(
-        args.header, args.netlist, runs, work / "tuning", guess=guess))
+        args.header, args.netlist, runs, work / "tuning", guess=guess,
+        cycles=CYCLES, steps_per_cycle=STEPS_PER_CYCLE, first_period=FIRST_PERIOD,
+        alter=True))
     table = {band: [None] * len(OFFSETS) for band in bands}
     for index, (band, pair, _) in enumerate(runs):
-        points = ring_deck.measure_run(Path(f"{stem}_{index}.raw"), band)
+        points = ring_deck.measure_run(Path(f"{stem}_{index}.raw"), band, periods=1)
         for offset, point in zip(pair, points):
             table[band][OFFSETS.index(offset)] = point
     return table
@@ -61,7 +73,7 @@ def main():
         return 1
     print(f"tuning: corner {args.corner} at {temp:g} C", flush=True)
 
-    bands = [int(b) for b in args.bands.split(",")] if args.bands else list(BANDS)
+    bands = sorted({int(b) for b in args.bands.split(",")}) if args.bands else list(BANDS)
     started = sum(os.times()[:4])
     try:
         table = sweep(args, bands)

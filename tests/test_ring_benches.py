@@ -201,3 +201,84 @@ def test_slope_known_answer_and_sign():
     assert sensitivity.slope([0.2, 0.1, 0.0], [0.72, 0.86, 1.0]) == pytest.approx(-1.4)
     with pytest.raises(MeasureError, match="two distinct"):
         sensitivity.slope([0.1, 0.1], [1.0, 2.0])
+
+
+# one-period windows, runs with one window, period hints
+
+def chirp_raw(path, band, stepped=True):
+    """Ring at 2.0 GHz up to 0.9 ns and 2.5 GHz after, with vctrl stepping
+    at 2 ns when asked."""
+    time = np.linspace(0.0, 4e-9, 40001)
+    phase = np.where(time < 0.9e-9, 2.0e9 * time, 1.8 + 2.5e9 * (time - 0.9e-9))
+    wave = 0.3 * np.sin(2 * np.pi * phase)
+    vctrl = np.where(time <= 2e-9, 0.8, 0.85) if stepped else np.full_like(time, 0.8)
+    columns = {"v(o0p)": 1.6 + wave / 2, "v(o0n)": 1.6 - wave / 2,
+               "v(vctrl)": vctrl, "v(vmid)": np.full_like(time, 0.6)}
+    for k in range(ring_deck.BITS):
+        columns[f"v(b{k})"] = np.full_like(time, 1.2 * ((band >> k) & 1))
+    write_raw(path, time, columns)
+
+
+def test_measure_run_first_period_only(tmp_path):
+    path = tmp_path / "run.raw"
+    chirp_raw(path, 3)
+    first, second = ring_deck.measure_run(path, 3, periods=1)
+    print(f"first period {first['frequency'] / 1e9:.4f} GHz, every period "
+          f"{ring_deck.measure_run(path, 3)[0]['frequency'] / 1e9:.4f} GHz")
+    assert first["frequency"] == pytest.approx(2.0e9, rel=1e-4)
+    assert second["frequency"] == pytest.approx(2.5e9, rel=1e-4)
+    assert ring_deck.measure_run(path, 3)[0]["frequency"] > 2.1e9
+
+
+def test_measure_run_one_window(tmp_path):
+    path = tmp_path / "run.raw"
+    chirp_raw(path, 3, stepped=False)
+    (point,) = ring_deck.measure_run(path, 3, periods=1, windows=1)
+    assert point["frequency"] == pytest.approx(2.0e9, rel=1e-4)
+    assert point["offset"] == pytest.approx(0.2)
+    with pytest.raises(MeasureError, match="never steps"):
+        ring_deck.measure_run(path, 3)
+
+
+def test_measure_run_one_window_refuses_step(tmp_path):
+    path = tmp_path / "run.raw"
+    chirp_raw(path, 3)
+    with pytest.raises(MeasureError, match="steps in a run of one window"):
+        ring_deck.measure_run(path, 3, windows=1)
+
+
+def test_first_periods_needs_whole_periods():
+    time = np.linspace(0.0, 1e-9, 1001)
+    diff = np.sin(2 * np.pi * 2.0e9 * time + 0.3)
+    assert ring_deck.first_periods(time, diff, 0.0, 1e-9, 1, "x") == \
+        pytest.approx(2.0e9, rel=1e-4)
+    with pytest.raises(MeasureError, match="5 needed"):
+        ring_deck.first_periods(time, diff, 0.0, 0.9e-9, 2, "x")
+
+
+def test_period_hint_interpolates_and_extrapolates():
+    known = {10: 2.0e9, 20: 1.6e9}
+    assert drift.period_hint(known, 15) == pytest.approx(1 / np.sqrt(2.0e9 * 1.6e9))
+    assert drift.period_hint(known, 0) == pytest.approx(1 / 2.5e9)
+    assert drift.period_hint(known, 30) == pytest.approx(1 / 1.28e9)
+    assert drift.period_hint({10: 2.0e9}, 12) == pytest.approx(1.025 ** 2 / 2.0e9)
+    assert drift.period_hint({}, 12) is None
+
+
+def test_deck_with_alter_and_hints(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+    runs = [(4, (0.2, 0.25), ()), (12, (0.0, None), ())]
+    deck = ring_deck.deck_text(header, tmp_path / "cells.spice", runs, tmp_path / "t",
+                               hints=[None, 0.5e-9], alter=True, band_ratio=1.025)
+    assert "\nreset" not in deck and "alterparam" not in deck
+    assert "alter @vvctrl[pwl] = [ 0 0.2 $&switch 0.2 $&ramped 0.25 ]" in deck
+    assert "alter vb2 dc=1.2" in deck and "alter vb3 dc=1.2" in deck
+    assert deck.count("let stop = switch\n") == 1
+    assert "let period = 5e-10" in deck
+    with pytest.raises(MeasureError, match="2 period hints for 1 runs"):
+        ring_deck.deck_text(header, tmp_path / "c", runs[:1], tmp_path / "t",
+                            hints=[None, None])
+    with pytest.raises(MeasureError, match="settings"):
+        ring_deck.deck_text(header, tmp_path / "c", [(1, (0.0, 0.05), (("tail", 0.1),))],
+                            tmp_path / "t", alter=True)
