@@ -49,27 +49,11 @@ def run(args, header, name, runs, hints=None):
             for index, (band, pair) in enumerate(runs)]
 
 
-def period_hint(known, band):
-    """Period of a band from the measured centres, interpolated in log
-    frequency and extrapolated from the nearest pair."""
-    bands = sorted(known)
-    if not bands:
-        return None
-    if len(bands) == 1:
-        return 1 / (known[bands[0]] * BAND_RATIO ** (bands[0] - band))
-    logs = np.log([known[item] for item in bands])
-    if band < bands[0] or band > bands[-1]:
-        pair = bands[:2] if band < bands[0] else bands[-2:]
-        slope = (np.log(known[pair[1]]) - np.log(known[pair[0]])) / (pair[1] - pair[0])
-        return float(1 / np.exp(np.log(known[pair[0]]) + slope * (band - pair[0])))
-    return float(1 / np.exp(np.interp(band, bands, logs)))
-
-
 def centres(args, header, name, bands, known=None):
     """Frequency at vmid of each band, from one window at vmid."""
     hints = None
     if known:
-        hints = [period_hint(known, band) for band in bands]
+        hints = [ring_deck.period_hint(known, band, BAND_RATIO) for band in bands]
     points = run(args, header, name, [(band, (0.0, None)) for band in bands], hints)
     return {band: point[0]["frequency"] for band, point in zip(bands, points)}
 

@@ -98,14 +98,16 @@ def header_supplies(header):
 
 def deck_text(header, netlist, runs, stem, extra=(), probes=(), cycles=CYCLES,
               guess=0, steps_per_cycle=STEPS_PER_CYCLE, first_period=FIRST_PERIOD,
-              hints=None, alter=False, band_ratio=None):
+              hints=None, alter=False, band_ratio=None, stretch=None):
     """One deck with an operating point and a short transient for every
     (band, (offset, second offset), settings) run.
 
     A second offset of None gives a run with one window and no step. hints
     can give a period for each run (None where the run before sets it).
     band_ratio scales the estimate by that ratio a band across a jump of
-    more than one band, instead of starting it afresh. With alter, the runs
+    more than one band, instead of starting it afresh. stretch maps a run's
+    index to a factor on the estimate it takes from the run before. With
+    alter, the runs
     change their sources in place instead of
     re-parsing the deck, which saves a reset and part of each operating
     point; such runs take no settings.
@@ -193,7 +195,7 @@ def deck_text(header, netlist, runs, stem, extra=(), probes=(), cycles=CYCLES,
         if single:
             second = offset
 
-        # Start the estimate afresh after a jump of more than one band
+        # Take the period estimate from a hint, the run before or afresh
         if hint:
             lines += [f"set step = {hint / (steps_per_cycle * HINT_MARGIN):g}",
                       f"let period = {hint:g}"]
@@ -206,6 +208,8 @@ def deck_text(header, netlist, runs, stem, extra=(), probes=(), cycles=CYCLES,
                       "set step = \"$&cap\""]
         elif abs(band - previous) > 1:
             lines += [f"set step = {FIRST_STEP:g}", f"let period = {first_period:g}"]
+        elif stretch and index in stretch:
+            lines += [f"let period = period * {stretch[index]:g}"]
         previous = band
         bits = [(band >> k) & 1 for k in range(BITS)]
         lines += [f"let window = {cycles:g} * period",
@@ -236,6 +240,22 @@ def deck_text(header, netlist, runs, stem, extra=(), probes=(), cycles=CYCLES,
                   "set step = \"$&cap\""]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def period_hint(known, band, band_ratio):
+    """Period of a band from the measured centres, interpolated in log
+    frequency and extrapolated from the nearest pair."""
+    bands = sorted(known)
+    if not bands:
+        return None
+    if len(bands) == 1:
+        return 1 / (known[bands[0]] * band_ratio ** (bands[0] - band))
+    logs = np.log([known[item] for item in bands])
+    if band < bands[0] or band > bands[-1]:
+        pair = bands[:2] if band < bands[0] else bands[-2:]
+        slope = (np.log(known[pair[1]]) - np.log(known[pair[0]])) / (pair[1] - pair[0])
+        return float(1 / np.exp(np.log(known[pair[0]]) + slope * (band - pair[0])))
+    return float(1 / np.exp(np.interp(band, bands, logs)))
 
 
 def measure_run(raw_path, band, periods=None, windows=2):

@@ -12,18 +12,26 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
 from measure import MeasureError, crossings, read_raw  # noqa: E402
 from measure.supply import disturbance_table, loss_of_lock, trim_code, window_average  # noqa: E402
 from model.loop import DESIGN_GAIN  # noqa: E402
 from model.run_model import edge_errors  # noqa: E402
+import ring_deck  # noqa: E402
 
 REFERENCE = 100e6
 STEP_SHARE = 0.05
 NOMINAL = {"vdd": 1.8, "vdd_cmos": 1.2}
 BANDS = 32
-SEARCH_TIME = 4e-9
 SEARCH_SKIP = 1.5e-9
+SEARCH_CYCLES = 2.0
+GAIN_CYCLES = 3.0
+GAIN_PERIODS = 2
+RING_STEPS = 52
+FIRST_PERIOD = 0.6e-9
+BAND_RATIO = 1.025
+GAIN_SPAN = 0.05
 STEP_START = 8e-9
 STEP_RISE = 10e-9
 STEP_STOP = 50e-9
@@ -32,7 +40,8 @@ EXTEND_STEP = 20e-9
 STEPS_PER_CYCLE = 50
 AVERAGE = 2e-9
 MODEL_SETTLE = 1e-6
-MODEL_AFTER = 3e-6
+MODEL_AFTER = 1.5e-6
+PEAK_SHARE = 0.8
 LOL_CYCLES = 4
 LOOP_GAIN = DESIGN_GAIN
 OSDI = ROOT / "build" / "model" / "vco.osdi"
@@ -158,7 +167,7 @@ def ngspice(folder, name, text):
     return log, after.children_user + after.children_system - before.children_user - before.children_system
 
 
-def ring_deck(args, supplies, band, vctrl, runs, stepped=None):
+def step_deck(args, supplies, band, vctrl, runs, stepped=None):
     """Ring deck text, with one supply stepped at STEP_START when asked."""
     sources = {}
     for name, level in supplies.items():
@@ -176,27 +185,21 @@ def ring_deck(args, supplies, band, vctrl, runs, stepped=None):
                        band_sources=band_sources, nodeset=nodeset, runs=runs)
 
 
-def ring_frequency(raw_path, skip):
-    waves = read_raw(raw_path)
-    differential = np.asarray(waves["o0p"]) - np.asarray(waves["o0n"])
-    edges = crossings(waves.time, differential, 0.0, "rise")
-    edges = edges[edges >= skip]
-    if len(edges) < 4:
-        raise MeasureError(f"{raw_path}: the ring gives {len(edges)} edges after {skip * 1e9:.1f} ns")
-    return (len(edges) - 1) / (edges[-1] - edges[0])
-
-
-def static_points(args, supplies, band, settings, name):
-    """Ring frequency at each (vctrl, vdd, vdd_cmos) setting, all in one ngspice run."""
-    step = 1 / (args.ndiv * REFERENCE * STEPS_PER_CYCLE)
-    runs = []
-    for index, (vctrl, vdd, vdd_cmos) in enumerate(settings):
-        runs += [f"alterparam vctrl_start={vctrl:.5f}", f"alterparam vdd_bench={vdd:.4f}",
-                 f"alterparam vdd_cmos_bench={vdd_cmos:.4f}", "reset",
-                 f"tran 2p {SEARCH_TIME * 1e9:g}n 0 {step * 1e12:.3f}p", f"write {name}_{index}.raw v(o0p) v(o0n)"]
-    _, cpu = ngspice(Path(args.dir), name, ring_deck(args, supplies, band, settings[0][0], "\n".join(runs)))
-    return [ring_frequency(Path(args.dir) / f"{name}_{index}.raw", SEARCH_SKIP)
-            for index in range(len(settings))], cpu
+def ring_points(args, name, runs, hints, periods, cycles):
+    """Ring frequency of each (band, vctrl offset from vmid) run on the ring
+    bench's deck, from an operating point and one window, and the CPU used."""
+    work = Path(args.dir)
+    before = os.times()
+    stem = ring_deck.simulate(work, name, lambda guess: ring_deck.deck_text(
+        args.header, args.netlist, [(band, (offset, None), ()) for band, offset in runs],
+        work / name, cycles=cycles, guess=guess, steps_per_cycle=RING_STEPS,
+        first_period=FIRST_PERIOD, hints=hints, alter=True))
+    after = os.times()
+    frequencies = [ring_deck.measure_run(Path(f"{stem}_{index}.raw"), band, periods=periods,
+                                         windows=1)[0]["frequency"]
+                   for index, (band, _) in enumerate(runs)]
+    return frequencies, after.children_user + after.children_system - \
+        before.children_user - before.children_system
 
 
 def stepped_level(supplies, name):
@@ -205,29 +208,32 @@ def stepped_level(supplies, name):
     return level + np.sign(NOMINAL[name] - level + 1e-9) * STEP_SHARE * NOMINAL[name]
 
 
-def choose_band(args, supplies):
+def choose_band(args):
     """Binary search for the band whose frequency at vmid lies nearest N x 100 MHz."""
     target = args.ndiv * REFERENCE
-    centre = (supplies["vdd_cmos"] / 2, supplies["vdd"], supplies["vdd_cmos"])
     low, high = 0, BANDS - 1
     cpu = 0.0
     measured = {}
+
+    def measure(band):
+        hint = ring_deck.period_hint(measured, band, BAND_RATIO)
+        (measured[band],), used = ring_points(args, f"search_b{band:02d}", [(band, 0.0)], [hint],
+                                              1, SEARCH_CYCLES)
+        print(f"supply: band {band:2d} runs at {measured[band] / 1e9:.4f} GHz", flush=True)
+        return used
+
     while low < high:
         band = (low + high) // 2
-        (frequency,), used = static_points(args, supplies, band, [centre], f"search_b{band:02d}")
-        cpu += used
-        measured[band] = frequency
-        print(f"supply: band {band:2d} runs at {frequency / 1e9:.4f} GHz", flush=True)
+        cpu += measure(band)
         # a higher band code is slower
-        if frequency > target:
+        if measured[band] > target:
             low = band + 1
         else:
             high = band
     if low not in measured:
-        (measured[low],), used = static_points(args, supplies, low, [centre], f"search_b{low:02d}")
-        cpu += used
+        cpu += measure(low)
     best = min(measured, key=lambda band: abs(measured[band] - target))
-    return best, cpu
+    return best, measured[best], cpu
 
 
 def lock_window(args, supplies):
@@ -279,7 +285,7 @@ def step_run(args, supplies, band, vctrl, stepped):
     name = f"step_{stepped}"
     runs = "\n".join([f"tran {step * 1e12:.3f}p {STEP_STOP * 1e9:g}n 0 {step * 1e12:.3f}p",
                       f"write {name}.raw v(o0p) v(o0n) v(vctrl) v(vmid) v(vdd) v(vdd_cmos)"])
-    _, cpu = ngspice(Path(args.dir), name, ring_deck(args, supplies, band, vctrl, runs, stepped))
+    _, cpu = ngspice(Path(args.dir), name, step_deck(args, supplies, band, vctrl, runs, stepped))
     waves = read_raw(Path(args.dir) / f"{name}.raw")
     differential = np.asarray(waves["o0p"]) - np.asarray(waves["o0n"])
     edges = crossings(waves.time, differential, 0.0, "rise")
@@ -344,13 +350,13 @@ def main():
     total = 0.0
     try:
         # Find the band and gain that serve N
-        band, cpu = choose_band(args, supplies)
+        band, centre, cpu = choose_band(args)
         total += cpu
         vmid = vdd_cmos / 2
-        (low, high), cpu = static_points(args, supplies, band, [(vmid - 0.05, vdd, vdd_cmos),
-                                                                (vmid + 0.05, vdd, vdd_cmos)], "gain")
+        (low, high), cpu = ring_points(args, "gain", [(band, -GAIN_SPAN), (band, GAIN_SPAN)],
+                                       [1 / centre, 1 / centre], GAIN_PERIODS, GAIN_CYCLES)
         total += cpu
-        kvco = (high - low) / 0.1
+        kvco = (high - low) / (2 * GAIN_SPAN)
         centre = (low + high) / 2
         vctrl = vmid + (args.ndiv * REFERENCE - centre) / kvco
         code, icp = trim_code(LOOP_GAIN * args.ndiv / kvco)
@@ -373,10 +379,17 @@ def main():
                   f"{cpu:.0f} s of CPU", flush=True)
             ref, errors, cpu = model_run(args, f"model_{stepped}", kvco, icp, vmid, times, shift)
             total += cpu
-            peak = float(np.max(np.abs(errors)))
+            worst = int(np.argmax(np.abs(errors)))
+            peak = float(abs(errors[worst]))
+            after = ref[worst] - MODEL_SETTLE
+
+            # Refuse a peak late in the run, which the run may have cut short
+            if after > PEAK_SHARE * MODEL_AFTER:
+                raise MeasureError(f"{stepped}: the phase error peaks {after * 1e6:.2f} us after "
+                                   "the step, too near the end of the model run")
             lol = loss_of_lock(errors, window, LOL_CYCLES)
-            print(f"supply: {stepped} step in the model: peak phase error {peak * 1e12:.1f} ps, "
-                  f"lol {lol}", flush=True)
+            print(f"supply: {stepped} step in the model: peak phase error {peak * 1e12:.1f} ps "
+                  f"{after * 1e6:.2f} us after the step, lol {lol}", flush=True)
             peaks.append(peak)
             lols.append(lol)
     except MeasureError as error:

@@ -14,13 +14,14 @@ import ring_deck  # noqa: E402
 BANDS = range(32)
 OFFSETS = (-0.25, -0.2, 0.2, 0.25)
 
-# Windows of 1.8 estimated periods hold one whole period even where a run
-# is 16% slower than the estimate, at the turn from the upper to the lower
-# runs at fast. The first estimate is long, so that band 0 at fast still
-# gets its whole period.
-CYCLES = 1.8
+# Windows of 1.6 estimated periods hold one whole period while a run is up
+# to 6% slower than its estimate. The estimate is stretched where the runs
+# turn from above vmid to below it, and the first one is long, so that
+# band 0 at slow still gets its whole period.
+CYCLES = 1.6
 STEPS_PER_CYCLE = 52
 FIRST_PERIOD = 0.4e-9
+TURN_STRETCH = 1.45
 
 
 def parse_args():
@@ -50,7 +51,7 @@ def sweep(args, bands):
     stem = ring_deck.simulate(work, "tuning", lambda guess: ring_deck.deck_text(
         args.header, args.netlist, runs, work / "tuning", guess=guess,
         cycles=CYCLES, steps_per_cycle=STEPS_PER_CYCLE, first_period=FIRST_PERIOD,
-        alter=True))
+        alter=True, stretch={len(bands): TURN_STRETCH}))
     table = {band: [None] * len(OFFSETS) for band in bands}
     for index, (band, pair, _) in enumerate(runs):
         points = ring_deck.measure_run(Path(f"{stem}_{index}.raw"), band, periods=1)

@@ -258,11 +258,11 @@ def test_first_periods_needs_whole_periods():
 
 def test_period_hint_interpolates_and_extrapolates():
     known = {10: 2.0e9, 20: 1.6e9}
-    assert drift.period_hint(known, 15) == pytest.approx(1 / np.sqrt(2.0e9 * 1.6e9))
-    assert drift.period_hint(known, 0) == pytest.approx(1 / 2.5e9)
-    assert drift.period_hint(known, 30) == pytest.approx(1 / 1.28e9)
-    assert drift.period_hint({10: 2.0e9}, 12) == pytest.approx(1.025 ** 2 / 2.0e9)
-    assert drift.period_hint({}, 12) is None
+    assert ring_deck.period_hint(known, 15, 1.025) == pytest.approx(1 / np.sqrt(2.0e9 * 1.6e9))
+    assert ring_deck.period_hint(known, 0, 1.025) == pytest.approx(1 / 2.5e9)
+    assert ring_deck.period_hint(known, 30, 1.025) == pytest.approx(1 / 1.28e9)
+    assert ring_deck.period_hint({10: 2.0e9}, 12, 1.025) == pytest.approx(1.025 ** 2 / 2.0e9)
+    assert ring_deck.period_hint({}, 12, 1.025) is None
 
 
 def test_deck_with_alter_and_hints(tmp_path):
@@ -282,3 +282,16 @@ def test_deck_with_alter_and_hints(tmp_path):
     with pytest.raises(MeasureError, match="settings"):
         ring_deck.deck_text(header, tmp_path / "c", [(1, (0.0, 0.05), (("tail", 0.1),))],
                             tmp_path / "t", alter=True)
+
+
+def test_deck_stretches_and_scales_the_estimate(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+    runs = [(30, (0.2, 0.25), ()), (31, (0.2, 0.25), ()), (31, (-0.2, -0.25), ()),
+            (20, (-0.2, -0.25), ())]
+    deck = ring_deck.deck_text(header, tmp_path / "cells.spice", runs, tmp_path / "t",
+                               alter=True, band_ratio=1.025, stretch={2: 1.45})
+    assert deck.count("let period = period * 1.45") == 1
+    assert f"let period = period * {1.025 ** -11:g}" in deck
+    plain = ring_deck.deck_text(header, tmp_path / "cells.spice", runs, tmp_path / "t")
+    assert plain.count(f"let period = {ring_deck.FIRST_PERIOD:g}") == 2
