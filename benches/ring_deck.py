@@ -22,6 +22,14 @@ STEPS_PER_CYCLE = 62
 MIN_SWING = 0.05
 GUESSES = 3
 HINT_MARGIN = 1.1
+ESTIMATE_ERROR = r"^Error: measure\s+(first|third)\s+when\(WHEN\) : out of interval\s*$"
+
+
+class ShortWindow(MeasureError):
+    """A window that ended before its whole periods, because the run was
+    much slower than its period estimate."""
+
+
 CURRENTS = {"i(vfine_main)": "fine_main", "i(vfine_latch)": "fine_latch",
             "i(vvdd)": "supply", "i(vprobe_iref)": "iref"}
 
@@ -228,14 +236,21 @@ def deck_text(header, netlist, runs, stem, extra=(), probes=(), cycles=CYCLES,
             lines += ["alterparam switch = $&switch"]
             lines += [f"alterparam {value}" for value in values]
             lines += ["reset"]
-        lines += ["tran 2p $&stop 0 $step",
+        lines += ["set estimate = \"$&period\"",
+                  "tran 2p $&stop 0 $step",
                   f"write {stem}_{index}.raw v(o0p) v(o0n) v(vctrl) v(vmid) "
                   + " ".join(f"v(b{k})" for k in range(BITS))
                   + " i(vfine_main) i(vfine_latch) i(vvdd) " + " ".join(probes),
                   "let diff = v(o0p) - v(o0n)",
+                  "let first = 0",
+                  "let third = 0",
                   f"meas tran first when diff=0 cross=1 from={START:g}",
                   f"meas tran third when diff=0 cross=3 from={START:g}",
+                  "if third gt first",
                   "let period = third - first",
+                  "else",
+                  "let period = $estimate * 2",
+                  "end",
                   f"let cap = period / {steps_per_cycle}",
                   "set step = \"$&cap\""]
     lines += [".endc", ".end", ""]
@@ -322,8 +337,8 @@ def first_periods(time, diff, begin, end, periods, raw_path):
     edges = crossings(time, diff, 0.0, "both")
     edges = edges[(edges >= begin) & (edges <= end)]
     if len(edges) < 2 * periods + 1:
-        raise MeasureError(f"{raw_path}: {len(edges)} crossings in {begin:.3g} to "
-                           f"{end:.3g} s, {2 * periods + 1} needed")
+        raise ShortWindow(f"{raw_path}: {len(edges)} crossings in {begin:.3g} to "
+                          f"{end:.3g} s, {2 * periods + 1} needed")
     return periods / (edges[2 * periods] - edges[0])
 
 
@@ -339,8 +354,13 @@ def run_deck(work, stem_name, deck):
                             capture_output=True, text=True)
     log = result.stdout + result.stderr
     stem.with_suffix(".log").write_text(log)
+
+    # A run much slower than its estimate leaves the estimate's own
+    # measures without crossings. The deck then doubles the estimate, and
+    # measure_run refuses the run's window, so those two errors may pass.
+    checked = re.sub(ESTIMATE_ERROR, "", log, flags=re.M)
     if result.returncode != 0 or re.search(
-            r"^\s*(Error|doAnalyses:)", log, re.M) or "simulation(s) aborted" in log:
+            r"^\s*(Error|doAnalyses:)", checked, re.M) or "simulation(s) aborted" in log:
         raise MeasureError(f"ngspice failed, see {stem.with_suffix('.log')}")
     return stem
 

@@ -252,7 +252,7 @@ def test_first_periods_needs_whole_periods():
     diff = np.sin(2 * np.pi * 2.0e9 * time + 0.3)
     assert ring_deck.first_periods(time, diff, 0.0, 1e-9, 1, "x") == \
         pytest.approx(2.0e9, rel=1e-4)
-    with pytest.raises(MeasureError, match="5 needed"):
+    with pytest.raises(ring_deck.ShortWindow, match="5 needed"):
         ring_deck.first_periods(time, diff, 0.0, 0.9e-9, 2, "x")
 
 
@@ -295,3 +295,13 @@ def test_deck_stretches_and_scales_the_estimate(tmp_path):
     assert f"let period = period * {1.025 ** -11:g}" in deck
     plain = ring_deck.deck_text(header, tmp_path / "cells.spice", runs, tmp_path / "t")
     assert plain.count(f"let period = {ring_deck.FIRST_PERIOD:g}") == 2
+
+
+def test_only_the_estimate_measures_may_fail():
+    import re
+    log = ("Error: measure  third  when(WHEN) : out of interval\n"
+           "Error: measure  fmax  when(WHEN) : out of interval\n"
+           "Error: RHS \"third - first\" invalid\n")
+    left = re.sub(ring_deck.ESTIMATE_ERROR, "", log, flags=re.M)
+    assert "third  when" not in left
+    assert "fmax" in left and "RHS" in left
