@@ -183,9 +183,9 @@ Three command benches run the ring with its bias cell, vtoi and four loaded buff
 | drift | the bands that serve 2.0 and 2.4 GHz, searched at one temperature extreme, then held at the other extreme at 1.71 and 1.89 V | drift_excursion_v |
 | sensitivity | bands 0 and 31 at vmid, with the ring's reference moved by +-4% and vctrl by +-0.05 V | dlnf_dlni_b0, dlnf_dx_b0, dlnf_dlni_b31, dlnf_dx_b31 (run by hand) |
 
-Every +-0.2 V point starts from its own operating point, because the HBTs' self-heating settles over about 5 ns and would bias a point reached by a large vctrl step. The +-0.25 V point is then reached by a 0.05 V step in the same run. The heat lags that step, so that point reads a little nearer vmid than it is, which makes the range and the wide overlap read slightly small. K_vco is taken over vmid +- 0.2 V, the two points the gain count uses.
+Every point of the tuning bench starts from its own operating point, and its frequency is read over the first whole period that begins 0.25 ns after the 100 ps kick that starts the ring. A point reached by a vctrl step would be read while the fine currents still settle, with a time constant of about 1.2 ns: band 31 at vmid - 0.25 V at tt read 1.418 GHz 0.4 ns after a 0.05 V step, against 1.398 GHz from its own operating point and 1.398 GHz once settled after the step (124 time points a cycle). The first period still runs up to 0.4% slow, because the HBTs' self-heating settles over about 5 ns. K_vco is taken over vmid +- 0.2 V, the two points the gain count uses.
 
-The drift bench keeps the corner's process and passives and sets the temperature and supplies itself. At the calibration extreme it searches for the band whose centre lies nearest the target and measures both neighbours. It then places the target half the neighbouring band step plus one search count (0.6%) above and below that centre, and finds the vctrl that reaches it at the other extreme with 1.71 V and 1.89 V supplies. Its curve points at +-0.2 V are reached by a 0.05 V step from +-0.15 V, so a needed excursion can read larger than it is, never smaller.
+The drift bench keeps the corner's process and passives and sets the temperature and supplies itself. At the calibration extreme it searches for the band whose centre lies nearest the target and measures both neighbours. It then places the target half the neighbouring band step plus one search count (0.6%) above and below that centre, and finds the vctrl that reaches it at the other extreme with 1.71 V and 1.89 V supplies. Its curve points at +-0.2 V are reached by a 0.05 V step from +-0.15 V and read while the fine currents still settle, so a needed excursion beyond 0.15 V can read larger than it is, never smaller.
 
 At the crossings of the specification's ranges the tuning bench runs bands 0, 1, 30 and 31 (bench tuning_ends in `benches/crossings.toml`, run by hand with `signoff sim benches/crossings.toml tuning_ends --corner CORNER`):
 

@@ -24,11 +24,13 @@ signoff sim signoff/smira.toml pump --corner tt
 
 ## Supply step bench
 
-`benches/supply.py` (bench `supply`, rows `supply_step_error` and `supply_step_lol`) finds the band whose frequency at vmid lies nearest N x 100 MHz (N = 22) and the gain there, on the ring with its vtoi, bias, pump, filter and loaded buffers. It then steps vdd and, in a second run, vdd_cmos by 5% of nominal in 10 ns, towards nominal at the slow and fast corners. The pump is enabled and idle, so vctrl floats on the filter as it does between pulses. The ring's frequency shift is averaged over 2 ns windows until 32 ns after the ramp ends and then held at its mean over the last 6 ns. The shift is added to the control input of the behavioural loop (`model/loop.sp`), locked at the trim code nearest 1754 uA MHz/V x N / K_vco, and the peak phase error and lol are taken from the model's run. lol is 1 when the error stays outside the lock window, measured on the transistor detector at the corner, for 4 reference cycles.
+`benches/supply.py` (bench `supply`, rows `supply_step_error` and `supply_step_lol`) finds the band whose frequency at vmid lies nearest N x 100 MHz (N = 22) by a binary search, and the gain there over vmid +- 0.05 V, on the tuning bench's deck (ring, vtoi, bias and loaded buffers, each point from its own operating point). It then places vctrl for N x 100 MHz on the ring with its vtoi, bias, pump, filter and loaded buffers and steps vdd and, in a second run, vdd_cmos by 5% of nominal in 10 ns, towards nominal at the slow and fast corners. The pump is enabled and idle, so vctrl floats on the filter as it does between pulses. The ring's frequency shift is averaged over 2 ns windows until 32 ns after the ramp ends and then held at its mean over the last 6 ns. The shift is added to the control input of the behavioural loop (`model/loop.sp`), locked at the trim code nearest 1754 uA MHz/V x N / K_vco, and the peak phase error and lol are taken from the model's run over the 1.5 us after the step. The bench refuses a peak in the last fifth of that run. lol is 1 when the error stays outside the lock window, measured on the transistor detector at the corner, for 4 reference cycles.
 
 The row's limit of 250 ps is half the narrowest lock window (522 ps at fast), so that a step leaves as much margin again before phase_ok drops.
 
 Note that the held shift leaves out whatever moves the ring more slowly than the run. At the slow corner the ring, started from its operating point at the stepped supply, runs 11.0 MHz from its nominal frequency, against 9.4 MHz at the end of the run. At tt the same comparison gives 57 MHz against 3.2 MHz, and the shift at 1.83, 1.86 and 1.89 V is flat, so the operating point at 1.8 V and the one above 1.83 V are different states of the ring or its bias rather than a slow settling. That difference is not explained yet.
+
+The shift is also taken against the ring's mean frequency from 1.5 to 8 ns after its operating point, while the ring still settles from it. At tt the ring moved from -0.82 to +0.53 MHz over 3 to 7 ns before the step, so part of the shift read after the step (0.5 to 1.4 MHz) is that settling and not the step. A run without a step, subtracted from each stepped run, would separate the two and is not built.
 
 ## Results
 
