@@ -14,19 +14,19 @@ import ring_deck  # noqa: E402
 BANDS = range(32)
 OFFSETS = (-0.25, -0.2, 0.2, 0.25)
 
-# Every point starts from its own operating point. A point reached by a
-# vctrl step reads the frequency while the fine currents still settle, with
-# a time constant of about 1.2 ns, and so lies up to 1.5% nearer vmid.
+# Every +-0.2 V point starts from its own operating point, and the +-0.25 V
+# point follows by a 0.05 V step. That point is read while the fine currents
+# still settle (time constant about 1.2 ns), so it lies up to 1.7% nearer
+# vmid than settled, which makes the range and the wide overlap read small.
 
 # Windows of 1.6 estimated periods hold one whole period while a run is up
-# to 6% slower than its estimate. The estimate is stretched where the sweep
-# turns, and the first one is long, so that band 0 at slow still gets its
-# whole period.
+# to 6% slower than its estimate. The estimate is stretched where the runs
+# turn from above vmid to below it, and the first one is long, so that
+# band 0 at slow still gets its whole period.
 CYCLES = 1.6
 STEPS_PER_CYCLE = 52
 FIRST_PERIOD = 0.4e-9
 TURN_STRETCH = 1.45
-OFFSET_STRETCH = 1.1
 RETRY_PERIOD = 1.0e-9
 
 
@@ -50,42 +50,38 @@ def overlap(band_a, band_b, low, high):
 def sweep(args, bands):
     work = Path(args.dir)
 
-    # Sweep the bands up at +0.25 V, down at +0.2 V, up at -0.2 V and down
-    # at -0.25 V, so that each run takes its period estimate from a
-    # neighbour, stretched where the offset changes
-    runs, stretch = [], {}
-    for number, offset in enumerate((0.25, 0.2, -0.2, -0.25)):
-        if runs:
-            stretch[len(runs)] = TURN_STRETCH if offset == -0.2 else OFFSET_STRETCH
-        order = bands if number % 2 == 0 else list(reversed(bands))
-        runs += [(band, (offset, None), ()) for band in order]
+    # Go up the bands above vmid and back down below it, so that each run
+    # takes its period estimate from the neighbouring band
+    runs = [(band, (0.2, 0.25), ()) for band in bands]
+    runs += [(band, (-0.2, -0.25), ()) for band in reversed(bands)]
     stem = ring_deck.simulate(work, "tuning", lambda guess: ring_deck.deck_text(
         args.header, args.netlist, runs, work / "tuning", guess=guess,
         cycles=CYCLES, steps_per_cycle=STEPS_PER_CYCLE, first_period=FIRST_PERIOD,
-        alter=True, stretch=stretch))
+        alter=True, stretch={len(bands): TURN_STRETCH}))
     table = {band: [None] * len(OFFSETS) for band in bands}
     short = []
     for index, (band, pair, _) in enumerate(runs):
         try:
-            (point,) = ring_deck.measure_run(Path(f"{stem}_{index}.raw"), band, periods=1,
-                                             windows=1)
+            points = ring_deck.measure_run(Path(f"{stem}_{index}.raw"), band, periods=1)
         except ring_deck.ShortWindow as error:
             print(f"tuning: {error}", flush=True)
             short.append((band, pair))
             continue
-        table[band][OFFSETS.index(pair[0])] = point
+        for offset, point in zip(pair, points):
+            table[band][OFFSETS.index(offset)] = point
 
     # Rerun alone, with a long first estimate, a run that broke the order
     # of the bands so far that its window ended early
     for number, (band, pair) in enumerate(short):
         name = f"tuning_rerun{number}"
-        print(f"tuning: band {band} at {pair[0]:+g} V rerun alone", flush=True)
+        print(f"tuning: band {band} from {pair[0]:+g} V rerun alone", flush=True)
         stem = ring_deck.simulate(work, name, lambda guess: ring_deck.deck_text(
             args.header, args.netlist, [(band, pair, ())], work / name, guess=guess,
             cycles=CYCLES, steps_per_cycle=STEPS_PER_CYCLE, first_period=RETRY_PERIOD,
             alter=True))
-        (point,) = ring_deck.measure_run(Path(f"{stem}_0.raw"), band, periods=1, windows=1)
-        table[band][OFFSETS.index(pair[0])] = point
+        points = ring_deck.measure_run(Path(f"{stem}_0.raw"), band, periods=1)
+        for offset, point in zip(pair, points):
+            table[band][OFFSETS.index(offset)] = point
     return table
 
 
