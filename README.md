@@ -17,15 +17,15 @@ Every analog block is a transistor-level SPICE subcircuit on the PDK's devices, 
 
 ## Results
 
-Each figure names the run that made it and whether it comes from the model, the schematic or the extraction. Nothing is drawn yet, so no figure comes from an extraction. "CI run" means `signoff run signoff/smira.toml` in `bash .ci/run` on a clean clone of this version with the detector's reset delay still out, stopped after about 40 minutes, before its lock bench and faults ended. "Rerun" means `signoff sim signoff/smira.toml BENCH` on this version, with the reset delay back, for the benches that the detector touches.
+Each figure names the run that made it and whether it comes from the model, the schematic or the extraction. Nothing is drawn yet, so no figure comes from an extraction. "CI run" means `signoff run signoff/smira.toml` in `bash .ci/run` on a clean clone of this version with the detector's reset delay still out, stopped after about 40 minutes, before its lock bench and faults ended. "Rerun" means `signoff sim signoff/smira.toml BENCH` on this version, with the reset delay back, for the benches that the detector touches and for the ring benches (tuning, drift and supply) after their windows were shortened.
 
 | Figure | Value | Run | Source |
 |---|---|---|---|
-| Output range (tt, slow, fast) | 1.42 to 3.46, 1.24 to 2.78, 1.64 to 4.30 GHz | tuning bench, CI run | schematic |
-| Smallest band overlap over vmid +- 0.25 V (tt, slow, fast) | 83.2%, 76.6%, 86.2% | tuning bench, CI run | schematic |
-| Smallest band overlap over vmid +- 0.2 V (tt, slow, fast) | 81.8%, 76.3%, 84.9% | tuning bench, CI run | schematic |
-| Smallest single-ended ring swing over all bands (tt, slow, fast) | 0.327, 0.318, 0.341 V | tuning bench, CI run | schematic |
-| K_vco at vmid over the bands (tt, slow, fast) | 693 to 910, 406 to 535, 1080 to 1362 MHz/V | tuning bench, CI run | schematic |
+| Output range (tt, slow, fast) | 1.42 to 3.45, 1.24 to 2.78, 1.64 to 4.28 GHz | tuning bench, rerun | schematic |
+| Smallest band overlap over vmid +- 0.25 V (tt, slow, fast) | 83.1%, 77.3%, 86.0% | tuning bench, rerun | schematic |
+| Smallest band overlap over vmid +- 0.2 V (tt, slow, fast) | 81.9%, 76.1%, 84.9% | tuning bench, rerun | schematic |
+| Smallest single-ended ring swing over all bands (tt, slow, fast) | 0.327, 0.318, 0.341 V | tuning bench, rerun | schematic |
+| K_vco over vmid +- 0.2 V over the bands (tt, slow, fast) | 692 to 900, 409 to 530, 1073 to 1348 MHz/V | tuning bench, rerun | schematic |
 | Largest vctrl excursion that holds codes from one temperature extreme at the other (tt, slow, fast) | 0.101, 0.183, 0.082 V | drift bench, CI run | schematic |
 | Peak phase error after a 5% supply step, and lol (tt, slow, fast) | 79.7, 239.9, 121.9 ps, lol low | supply bench, CI run | ring, vtoi, bias, pump and filter on transistors, loop in the model |
 | Static phase offset of detector and pump (tt, slow, fast) | 21.6 ps, no figure (the bench stops on a failed measure at code 15), 23.1 ps | pump bench, rerun | schematic |
@@ -183,7 +183,7 @@ Three command benches run the ring with its bias cell, vtoi and four loaded buff
 | drift | the bands that serve 2.0 and 2.4 GHz, searched at one temperature extreme, then held at the other extreme at 1.71 and 1.89 V | drift_excursion_v |
 | sensitivity | bands 0 and 31 at vmid, with the ring's reference moved by +-4% and vctrl by +-0.05 V | dlnf_dlni_b0, dlnf_dx_b0, dlnf_dlni_b31, dlnf_dx_b31 (run by hand) |
 
-Every point of the tuning bench starts from its own operating point, and its frequency is read over the first whole period that begins 0.25 ns after the 100 ps kick that starts the ring. A point reached by a vctrl step would be read while the fine currents still settle, with a time constant of about 1.2 ns: band 31 at vmid - 0.25 V at tt read 1.418 GHz 0.4 ns after a 0.05 V step, against 1.398 GHz from its own operating point and 1.398 GHz once settled after the step (124 time points a cycle). The first period still runs up to 0.4% slow, because the HBTs' self-heating settles over about 5 ns. K_vco is taken over vmid +- 0.2 V, the two points the gain count uses.
+Every +-0.2 V point of the tuning bench starts from its own operating point, and the +-0.25 V point follows in the same run by a 0.05 V step. Each frequency is read over the first whole period that begins 0.25 ns after the 100 ps kick that starts the ring, or 0.4 ns after the step. The fine currents still settle after the step, with a time constant of about 1.2 ns, so the +-0.25 V point reads up to 1.7% nearer vmid than it is. Band 31 at vmid - 0.25 V at tt read 1.419 GHz, against 1.399 GHz from its own operating point and 1.398 GHz once settled after the step (124 time points a cycle). The range and the wide overlap therefore read small. The first period after the operating point still runs up to 0.4% slow, because the HBTs' self-heating settles over about 5 ns. K_vco is taken over vmid +- 0.2 V, the two points the gain count uses.
 
 The drift bench keeps the corner's process and passives and sets the temperature and supplies itself. At the calibration extreme it searches for the band whose centre lies nearest the target and measures both neighbours. It then places the target half the neighbouring band step plus one search count (0.6%) above and below that centre, and finds the vctrl that reaches it at the other extreme with 1.71 V and 1.89 V supplies. Its curve points at +-0.2 V are reached by a 0.05 V step from +-0.15 V and read while the fine currents still settle, so a needed excursion beyond 0.15 V can read larger than it is, never smaller.
 
