@@ -17,7 +17,7 @@ TEMPS = (-40.0, 125.0)
 SUPPLIES = ({"vdd": 1.71, "vdd_cmos": 1.14}, {"vdd": 1.89, "vdd_cmos": 1.26})
 COUNT = 0.006
 COARSE = (31, 24, 16, 8, 0)
-CURVE = ((0.15, 0.2), (-0.15, -0.2))
+CURVE = (0.15, 0.2, -0.15, -0.2)
 
 # Windows of two estimated periods hold one whole period while a run is up
 # to a quarter faster than its estimate. Estimates come from measured
@@ -31,9 +31,9 @@ def parse_args():
     return ring_deck.bench_args("Hold ring codes across temperature")
 
 
-# Every curve point at +-0.2 V is reached by a 0.05 V step from an operating
-# point at +-0.15 V. Self-heating lags behind that step, so the point reads
-# nearer vmid than it is and a needed excursion reads larger, never smaller.
+# Every curve point starts from its own operating point. A point reached by
+# a vctrl step would be read while the fine currents still settle, nearer
+# vmid than it is.
 
 
 def run(args, header, name, runs, hints=None):
@@ -145,12 +145,13 @@ def main():
                 name = f"{tag}_op{supplies['vdd']:g}".replace(".", "p")
                 header_op = ring_deck.corner_header(args.header, work, name,
                                                     operate, supplies)
-                runs = [(band, pair) for band, _ in chosen for pair in CURVE]
+                runs = [(band, (offset, None)) for band, _ in chosen for offset in CURVE]
                 points = run(args, header_op, name, runs,
                              [1 / known[band] for band, _ in runs])
                 for index, (band, placed) in enumerate(chosen):
-                    curve = [point for pair in points[2 * index:2 * index + 2]
-                             for point in pair]
+                    curve = [point for run_points in
+                             points[len(CURVE) * index:len(CURVE) * (index + 1)]
+                             for point in run_points]
                     for side, frequency in placed.items():
                         offset = offset_for(curve, frequency)
                         worst = max(worst, abs(offset))

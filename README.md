@@ -185,7 +185,7 @@ Three command benches run the ring with its bias cell, vtoi and four loaded buff
 
 Every +-0.2 V point of the tuning bench starts from its own operating point, and the +-0.25 V point follows in the same run by a 0.05 V step. Each frequency is read over the first whole period that begins 0.25 ns after the 100 ps kick that starts the ring, or 0.4 ns after the step. The fine currents still settle after the step, with a time constant of about 1.2 ns, so the +-0.25 V point reads up to 1.7% nearer vmid than it is. Band 31 at vmid - 0.25 V at tt read 1.419 GHz, against 1.399 GHz from its own operating point and 1.398 GHz once settled after the step (124 time points a cycle). The range and the wide overlap therefore read small. The first period after the operating point still runs up to 0.4% slow, because the HBTs' self-heating settles over about 5 ns. K_vco is taken over vmid +- 0.2 V, the two points the gain count uses.
 
-The drift bench keeps the corner's process and passives and sets the temperature and supplies itself. At the calibration extreme it searches for the band whose centre lies nearest the target and measures both neighbours. It then places the target half the neighbouring band step plus one search count (0.6%) above and below that centre, and finds the vctrl that reaches it at the other extreme with 1.71 V and 1.89 V supplies. Its curve points at +-0.2 V are reached by a 0.05 V step from +-0.15 V and read while the fine currents still settle, so a needed excursion beyond 0.15 V can read larger than it is, never smaller.
+The drift bench keeps the corner's process and passives and sets the temperature and supplies itself. At the calibration extreme it searches for the band whose centre lies nearest the target and measures both neighbours. It then places the target half the neighbouring band step plus one search count (0.6%) above and below that centre, and finds the vctrl that reaches it at the other extreme with 1.71 V and 1.89 V supplies. Each point of that curve (vmid +- 0.15 V and +- 0.2 V) starts from its own operating point, because a point reached by a vctrl step is read while the fine currents still settle and would make an excursion beyond 0.15 V read too large.
 
 At the crossings of the specification's ranges the tuning bench runs bands 0, 1, 30 and 31 (bench tuning_ends in `benches/crossings.toml`, run by hand with `signoff sim benches/crossings.toml tuning_ends --corner CORNER`):
 
