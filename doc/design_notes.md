@@ -32,6 +32,7 @@ The blocks were brought up on their own testbenches and then assembled. The step
 - Slow switches: the 2 um precharge switch and 1 um band switches settled the bias line and slice gates in tens of ns, because their overdrive is small at a 1.1 V gate level. They are now 20 um and 10 um.
 - Band change with precharge low: switching band 0 to band 8 leaves the ring 4.9% slow at 60 ns and 0.6% at 360 ns, because turning a slice on takes charge from the filtered bias line (time constant about 170 ns). With precharge high it settles within 0.1% in 20 ns, so the sequencer must hold precharge high through search, choose and gain.
 - Tuning points read while settling: the +-0.25 V points are reached by a 0.05 V step from the +-0.2 V operating points and read 0.4 ns later, while the fine currents still settle with a time constant of about 1.2 ns. They lie up to 1.7% nearer vmid than the settled value (band 31 at vmid - 0.25 V at tt: 1.418 GHz against 1.398 GHz), and moved by up to 0.8% when the window took one period instead of two. An operating point for every point gave the settled value within 0.1% (1.399 GHz), but needs twice the operating points (372 s of CPU at tt and 482 s at slow, against 283 s at tt). The bench keeps the step, whose reading errs towards a smaller range and overlap.
+- Drift curve read while settling: with windows of one period, the drift bench at slow read 0.213 V (band 8, calibrated at -40 C, operated at 125 C and 1.71 V), over the 0.2 V row, because its vmid + 0.2 V point was reached by a step from vmid + 0.15 V and read 0.4 ns later, and the target lay beyond that point. Every curve point now starts from its own operating point, and the same case reads 0.171 V.
 - Ring bench CPU: a run of the ring deck (about 1,900 equations) costs about 13 ms a time point, mostly in device evaluation, and 0.9 s for its operating point, which always goes through dynamic gmin stepping (about 370 Newton iterations). A reset between runs cost 0.5 s more. The runs now change their sources with alter and share one parse. Classic gmin stepping with three steps cut the iterations to about 60 but hung at slow process and -40 C, a gmin factor of 100 took more iterations, and KLU saved 2%, so none is used.
 
 ## Bias, CML buffer and prescaler
