@@ -26,8 +26,8 @@ Each figure names the run that made it and whether it comes from the model, the 
 | Smallest band overlap over vmid +- 0.2 V (tt, slow, fast) | 81.9%, 76.1%, 84.9% | tuning bench, rerun | schematic |
 | Smallest single-ended ring swing over all bands (tt, slow, fast) | 0.327, 0.318, 0.341 V | tuning bench, rerun | schematic |
 | K_vco over vmid +- 0.2 V over the bands (tt, slow, fast) | 692 to 900, 409 to 530, 1073 to 1348 MHz/V | tuning bench, rerun | schematic |
-| Largest vctrl excursion that holds codes from one temperature extreme at the other (tt, slow, fast) | 0.101, 0.183, 0.082 V | drift bench, CI run | schematic |
-| Peak phase error after a 5% supply step, and lol (tt, slow, fast) | 79.7, 239.9, 121.9 ps, lol low | supply bench, CI run | ring, vtoi, bias, pump and filter on transistors, loop in the model |
+| Largest vctrl excursion that holds codes from one temperature extreme at the other (tt, slow, fast) | 0.104, 0.171, 0.088 V | drift bench, rerun | schematic |
+| Peak phase error after a 5% supply step, and lol (tt, slow, fast) | 77.6, 240.5, 122.2 ps, lol low | supply bench, rerun | ring, vtoi, bias, pump and filter on transistors, loop in the model |
 | Static phase offset of detector and pump (tt, slow, fast) | 21.6 ps, no figure (the bench stops on a failed measure at code 15), 23.1 ps | pump bench, rerun | schematic |
 | Bandwidth, phase margin and lock time after calibration (tt N = 20 / 24, slow N = 20 / 24) | 1.97 / 1.90 MHz, 64.8 / 64.8 deg, 13.4 / 13.4 us at tt; 1.91 / 1.86 MHz, 64.7 / 64.8 deg, 13.4 / 13.4 us at slow | model bench, rerun | model fitted to schematic runs, with the logic in d_cosim |
 | Bandwidth, phase margin and lock time at fast | no figure: the bench stops because its detector run's charge slope (95 uA) differs from the pump's current (61 uA) by over 25% | model bench, rerun | |
@@ -63,13 +63,13 @@ make check
 
 `bash .ci/run` installs the system packages it needs, checks for the tools above and then runs `make check`.
 
-CI runs every bench at every corner, each ngspice run on one thread, and its CPU time is set by the benches below (CPU seconds as each bench printed them in the CI run and the reruns, summed over its corners and values of N). Four planted faults (`tests/faults/`) rerun their rows at every corner: C1 a decade low (phase margin row), a swapped pump (offset row), the band-3 slice pair with its gates swapped (band overlap row) and a band search that steps the wrong way (logic bench). The total is about twice the 12,000 s that CI is held to, so on a 2-core machine CI would not end within 120 minutes. This is listed in `signoff/pending`. The CI run on a clean clone with an empty HOME and 8 cores was stopped after 40 minutes, so no wall time of a whole run is recorded for this version.
+CI runs every bench at every corner, each ngspice run on one thread, and its CPU time is set by the benches below (CPU seconds as each bench printed them in the CI run and the reruns, summed over its corners and values of N). Four planted faults (`tests/faults/`) rerun their rows at every corner: C1 a decade low (phase margin row), a swapped pump (offset row), the band-3 slice pair with its gates swapped (band overlap row) and a band search that steps the wrong way (logic bench). The total, about 21,500 s, is still well over the 12,000 s that CI is held to, so on a 2-core machine CI would not end within 120 minutes. This is listed in `signoff/pending`. The CI run on a clean clone with an empty HOME and 8 cores was stopped after 40 minutes, so no wall time of a whole run is recorded for this version.
 
 | Bench | CPU, all corners |
 |---|---|
 | lock (6 points) | about 10,500 s |
 | model (6 runs) and its fault (6 more) | about 5,400 s |
-| tuning and its fault, drift, supply (3 corners each) | 2,678, 1,540 and 1,541 s |
+| tuning and its fault, drift, supply (3 corners each) | about 2,100, 600 and 1,220 s |
 | pump and its fault | about 1,450 s |
 | logic and its fault | about 1,160 s |
 
@@ -200,14 +200,16 @@ The ring start-up run (`benches/ring_start.sp`, band 16, vctrl at vmid, supplies
 
 The sensitivity bench gave d ln f / d ln I (over the master-derived tail current) of 0.20 in band 0 and 0.05 in band 31 at tt, and 0.19 and 0.05 at slow. d ln f / dx, with x the latch over switching-pair current from the drawn ratios and the measured pin currents, is -1.02 and -0.94 at tt and -0.95 and -0.85 at slow. Current common to both pairs therefore moves the frequency little, most of all in the lower bands.
 
-CPU time a corner, each ngspice run on one thread:
+CPU time a corner, each ngspice run on one thread, from `signoff sim` reruns while other simulations shared the machine (the same tuning run at tt took 283 s and 319 s):
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| tuning | 355 s | 378 s | 416 s |
-| drift | 434 s | 384 s | 376 s |
+| tuning | 319 s | 362 s | 393 s |
+| tuning with the ring slice fault | 299 s | | |
+| drift | 224 s | 212 s | 166 s |
+| supply | 357 s | 390 s | 472 s |
 
-Both benches run over the aim of about 300 s a corner. An operating point of the ring deck costs about 1.7 s (the bias and buffer loops need gmin stepping), and every point needs its own.
+The ring deck (about 1,900 equations) costs about 13 ms a time point and 1 to 2 s for each operating point, which always needs dynamic gmin stepping. The benches therefore change their sources with alter between runs in one deck, read each frequency over one whole period, and take each run's window and time step from the period of the neighbouring band or from a measured one. A run that outgrows its window is rerun alone with a long first estimate. The supply bench spends about 80% of its time in its two 50 ns stepped runs with the pump and filter.
 
 ## Loop filter
 
