@@ -115,10 +115,9 @@ def deck_text(header, netlist, runs, stem, extra=(), probes=(), cycles=CYCLES,
     band_ratio scales the estimate by that ratio a band across a jump of
     more than one band, instead of starting it afresh. stretch maps a run's
     index to a factor on the estimate it takes from the run before. With
-    alter, the runs
-    change their sources in place instead of
-    re-parsing the deck, which saves a reset and part of each operating
-    point; such runs take no settings.
+    alter, the runs change their sources in place instead of re-parsing the
+    deck, which saves a reset and part of each operating point, and take no
+    settings.
     """
     if hints is not None and len(hints) != len(runs):
         raise MeasureError(f"{len(hints)} period hints for {len(runs)} runs")
