@@ -63,13 +63,13 @@ make check
 
 `bash .ci/run` installs the system packages it needs, checks for the tools above and then runs `make check`.
 
-CI runs every bench at every corner, each ngspice run on one thread, and its CPU time is set by the benches below (CPU seconds as each bench printed them in the CI run and the reruns, summed over its corners and values of N). Four planted faults (`tests/faults/`) rerun their rows at every corner: C1 a decade low (phase margin row), a swapped pump (offset row), the band-3 slice pair with its gates swapped (band overlap row) and a band search that steps the wrong way (logic bench). The total, about 21,500 s, is still well over the 12,000 s that CI is held to, so on a 2-core machine CI would not end within 120 minutes. This is listed in `signoff/pending`. The CI run on a clean clone with an empty HOME and 8 cores was stopped after 40 minutes, so no wall time of a whole run is recorded for this version.
+CI runs every bench at every corner, each ngspice run on one thread, and its CPU time is set by the benches below (CPU seconds as each bench printed them in the CI run and the reruns, summed over its corners and values of N). Four planted faults (`tests/faults/`) rerun their rows at every corner: C1 a decade low (phase margin row), a swapped pump (offset row), the band-3 slice pair with its gates swapped (band overlap row) and a band search that steps the wrong way (logic bench). The total, about 21,800 s, is still well over the 12,000 s that CI is held to, so on a 2-core machine CI would not end within 120 minutes. This is listed in `signoff/pending`. The CI run on a clean clone with an empty HOME and 8 cores was stopped after 40 minutes, so no wall time of a whole run is recorded for this version.
 
 | Bench | CPU, all corners |
 |---|---|
 | lock (6 points) | about 10,500 s |
 | model (6 runs) and its fault (6 more) | about 5,400 s |
-| tuning and its fault, drift, supply (3 corners each) | about 2,100, 600 and 1,220 s |
+| tuning and its fault, drift, supply (3 corners each) | about 2,430, 600 and 1,220 s |
 | pump and its fault | about 1,450 s |
 | logic and its fault | about 1,160 s |
 
@@ -205,11 +205,11 @@ CPU time a corner, each ngspice run on one thread, from `signoff sim` reruns whi
 | Bench | tt | slow | fast |
 |---|---|---|---|
 | tuning | 319 s | 362 s | 393 s |
-| tuning with the ring slice fault | 299 s | | |
+| tuning with the ring slice fault | 299 s | 497 s | 558 s |
 | drift | 224 s | 212 s | 166 s |
 | supply | 357 s | 390 s | 472 s |
 
-The ring deck (about 1,900 equations) costs about 13 ms a time point and 1 to 2 s for each operating point, which always needs dynamic gmin stepping. The benches therefore change their sources with alter between runs in one deck, read each frequency over one whole period, and take each run's window and time step from the period of the neighbouring band or from a measured one. A run that outgrows its window is rerun alone with a long first estimate. The supply bench spends about 80% of its time in its two 50 ns stepped runs with the pump and filter.
+The ring deck (about 1,900 equations) costs about 13 ms a time point and 1 to 2 s for each operating point, which always needs dynamic gmin stepping. The benches therefore change their sources with alter between runs in one deck, read each frequency over one whole period, and take each run's window and time step from the period of the neighbouring band or from a measured one. A run that outgrows its window is rerun alone with a long first estimate. With the ring slice fault the band order breaks, and two or three runs a corner are rerun this way. The supply bench spends about 80% of its time in its two 50 ns stepped runs with the pump and filter.
 
 ## Loop filter
 
