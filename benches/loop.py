@@ -31,16 +31,23 @@ RING_STOP = 4e-9
 RING_SKIP = 1.5e-9
 
 RELEASE = 3e-9
+FIRST_PULSE = 8e-9
 
 SETTLE_EDGE = 2.5e-9
-SETTLE_ERROR = 0.75e-9
-SETTLE_TIME = 1.6e-6
+SETTLE_ERROR = 0.35e-9
+SETTLE_TIME = 0.5e-6
 STEP = 0.5e-9
 MIN_ERROR = 0.5e-9
 WINDOW = 10
 MAX_CYCLES = 20
 STEPS_PER_CYCLE = 50
 MODEL_START = 2.5e-9
+
+# Pump nodes that hold charge between pulses, taken in lock from the settling run
+PUMP_NODES = ("vmid", "xcp.vmid_div", *(f"xcp.vmid_f{index}" for index in range(1, 8)),
+              *(f"xcp.{node}" for node in ("nref", "dac_sum", "psum", "nsum", "pcas", "pb_mid", "pm", "ncas", "nb_mid",
+                                           "pd_x", "pd_y", "cp_x", "cp_y", "nd_x", "nd_y", "up_x", "up_y", "up_z",
+                                           "dn_x", "dn_y", "dn_z")))
 
 OSDI = ROOT / "build" / "model" / "vco.osdi"
 CPU = {"ring": 0.0, "blocks": 0.0, "settling": 0.0, "transistors": 0.0, "model": 0.0}
@@ -311,7 +318,7 @@ Nring vctrl ring_p ring_n fb phase ring_model
 .control
 pre_osdi %(osdi)s
 tran 10p %(stop)s 0 50p
-write settle.raw v(ref) v(fb) v(vctrl) v(vc1) v(up) v(dn)
+write settle.raw v(ref) v(fb) v(vctrl) v(vc1) v(up) v(dn) %(pump)s
 .endc
 .end
 """
@@ -326,7 +333,8 @@ def settle(options, fit, trim):
         header=options.header, netlist=options.netlist, ref_delay=seconds(SETTLE_EDGE),
         codes=code_sources(options.ndiv, fit.band, trim), f0=fit.f0, kvco=fit.kvco, v0=fit.vmid,
         ndiv=options.ndiv, level=options.vdd_cmos, phase0=phase0, nodeset=state_lines(".nodeset", idle),
-        vctrl=vctrl, stop=seconds(SETTLE_TIME), osdi=OSDI), "settling", stepping=True)
+        vctrl=vctrl, stop=seconds(SETTLE_TIME), osdi=OSDI,
+        pump=" ".join(f"v({node})" for node in PUMP_NODES)), "settling", stepping=True)
     wave = read_raw(options.folder / "settle.raw")
     if wave.time[-1] < 0.999 * SETTLE_TIME:
         raise SimulationError(f"the settling run stopped at {wave.time[-1] * 1e9:.1f} ns")
@@ -334,13 +342,23 @@ def settle(options, fit, trim):
     if len(ref) < 2 * WINDOW:
         raise MeasureError(f"the settling run paired only {len(ref)} edges")
     window = (wave.time >= ref[-WINDOW]) & (wave.time <= ref[-1])
+
+    # Take the state in lock as long before a reference edge as the transistor run spends before its
+    # first pulse, because the pump's cascode sources drift toward vctrl between pulses.
+    sample = ref[-1] - FIRST_PULSE
+    pump = {node: float(np.interp(sample, wave.time, wave[f"v({node})"])) for node in PUMP_NODES}
     settled = SimpleNamespace(
         start_vctrl=vctrl, initial_error=float(errors[0]), phase_error=float(np.max(np.abs(errors[-WINDOW:]))),
-        vctrl=float(np.mean(wave["v(vctrl)"][window])), vc1=float(np.mean(wave["v(vc1)"][window])),
+        final_error=float(np.mean(errors[-WINDOW:])),
+        vctrl=float(np.interp(sample, wave.time, wave["v(vctrl)"])),
+        vc1=float(np.interp(sample, wave.time, wave["v(vc1)"])), pump=pump,
         reference_delay=SETTLE_ERROR - float(errors[0]))
     print(f"lock: settling run: {settled.initial_error * 1e12:.0f} ps at the first reference edge, "
-          f"{settled.phase_error * 1e12:.1f} ps at most over the last {WINDOW} cycles, vctrl {vctrl:.4f} V "
-          f"to {settled.vctrl:.4f} V, {CPU['settling']:.0f} s of CPU", flush=True)
+          f"{settled.phase_error * 1e12:.1f} ps at most over the last {WINDOW} cycles (mean "
+          f"{settled.final_error * 1e12:.1f} ps), vctrl {vctrl:.4f} V to {settled.vctrl:.4f} V, vc1 "
+          f"{settled.vc1:.4f} V, {CPU['settling']:.0f} s of CPU", flush=True)
+    print("lock: settling run, error every tenth cycle: "
+          + " ".join(f"{error * 1e12:.0f}" for error in errors[::10]) + " ps", flush=True)
     return settled
 
 
@@ -372,10 +390,10 @@ Cp90 p90 0 30f
 Cp180 p180 0 30f
 Cp270 p270 0 30f
 
-* Hold vctrl and vc1 at the settled vc1 in the operating point, guess the ring's balanced
-* point, and kick the ring to start. vctrl takes vc1's value, because their means differ
-* by the pump's ripple and that difference would drive R1 at the start.
-.ic v(xsmira.vctrl)=%(vc1)g v(xsmira.vc1)=%(vc1)g
+* Hold the filter and the pump's cascode sources at their settled values in the operating
+* point, guess the ring's balanced point, and kick the ring to start. Without the pump's
+* state its first pulses only charge the cascode sources, which sit at vctrl when idle.
+%(state)s
 .nodeset %(nodeset)s
 Ikick xsmira.o0n 0 pwl(0 0 10p 0.5m 100p 0.5m 110p 0)
 .options method=trap noopiter
@@ -392,18 +410,21 @@ delete all
 stop when time > $&stop_time
 resume
 write %(raw)s v(ref) v(xsmira.fb) v(p0) v(p180) v(xsmira.vctrl) v(xsmira.vc1) v(phase_ok) i(vvdd) i(vvdd_cmos)
++ v(xsmira.xcp.up_y) v(xsmira.xcp.dn_y)
 .endc
 .end
 """
 
 
 def transistor_deck(options, fit, trim, settled, cycles, name):
+    state = {"xsmira.vctrl": settled.vctrl, "xsmira.vc1": settled.vc1,
+             "xsmira.xcp.up_y": settled.pump["xcp.up_y"], "xsmira.xcp.dn_y": settled.pump["xcp.dn_y"]}
     step = 1 / (options.ndiv * REFERENCE * STEPS_PER_CYCLE)
     span = (cycles + 0.5) / REFERENCE
     nodeset = " ".join(f"v(xsmira.o{stage}{side})={{vdd-0.12}}" for stage in range(4) for side in "pn")
     return TRANSISTORS % dict(
         header=options.header, netlist=options.netlist, root=ROOT, codes=code_sources(options.ndiv, fit.band, trim),
-        release=seconds(RELEASE), release_end=seconds(RELEASE + 0.1e-9), vc1=settled.vc1,
+        release=seconds(RELEASE), release_end=seconds(RELEASE + 0.1e-9), state=state_lines(".ic", state),
         nodeset=nodeset, half=options.vdd_cmos / 2, step=f"{step * 1e12:.3f}p",
         limit=seconds(RELEASE + 30e-9 + span), offset=STEP, span=span, level=options.vdd_cmos, raw=f"{name}.raw")
 
@@ -493,7 +514,7 @@ def step_response(options, fit, trim, settled):
     preview = run_model(options, fit, options.blocks, "model_preview", settled.vc1, settled.vc1,
                         options.ndiv * REFERENCE, expected, MAX_CYCLES)
     half = cycles_to_half(preview)
-    cycles = MAX_CYCLES if half is None else min(max(WINDOW + 2, half + 5), MAX_CYCLES)
+    cycles = MAX_CYCLES if half is None else min(max(WINDOW + 1, half + 3), MAX_CYCLES)
     print(f"lock: model preview: a {expected * 1e12:.0f} ps step falls to half in "
           f"{half} cycles, so the transistor run lasts {cycles} cycles", flush=True)
 
