@@ -38,6 +38,7 @@ SETTLE_ERROR = 0.35e-9
 SETTLE_TIME = 0.5e-6
 STEP = 0.5e-9
 MIN_ERROR = 0.5e-9
+MIN_SETTLE_ERROR = 0.1e-9
 WINDOW = 10
 MAX_CYCLES = 20
 STEPS_PER_CYCLE = 50
@@ -191,14 +192,15 @@ def choose_band(options):
             print(f"lock: ring run, band {band:2d} at vmid: {measured[band] / 1e9:.4f} GHz", flush=True)
         return measured[band]
 
-    # Higher codes run slower. Narrow the bracket by interpolating the period in the code.
+    # Higher codes run slower by a near-constant ratio a step. Narrow the bracket by interpolating
+    # the logarithm of the frequency in the code.
     low, high = 0, BANDS - 1
     if at_vmid(low) <= target:
         return low, measured[low]
     if at_vmid(high) >= target:
         return high, measured[high]
     while high - low > 1:
-        share = (1 / target - 1 / measured[low]) / (1 / measured[high] - 1 / measured[low])
+        share = math.log(measured[low] / target) / math.log(measured[low] / measured[high])
         guess = min(max(round(low + share * (high - low)), low + 1), high - 1)
         if at_vmid(guess) > target:
             low = guess
@@ -580,8 +582,9 @@ def main():
         start = fit.vmid + (options.ndiv * REFERENCE - fit.f0) / fit.kvco
         options.blocks = measure_blocks(options, trim, start)
         settled = settle(options, fit, trim)
-        if abs(settled.initial_error) < MIN_ERROR:
-            raise MeasureError(f"the settling run starts {settled.initial_error * 1e12:.0f} ps off, under 0.5 ns")
+        if abs(settled.initial_error) < MIN_SETTLE_ERROR:
+            raise MeasureError(f"the settling run starts {settled.initial_error * 1e12:.0f} ps off, under "
+                               f"{MIN_SETTLE_ERROR * 1e12:.0f} ps")
         run = step_response(options, fit, trim, settled)
     except (MeasureError, SimulationError) as error:
         sys.exit(f"lock: {error}")

@@ -158,7 +158,7 @@ def test_band_nearest_the_target_from_either_side(monkeypatch, share):
     print(f"share {share}: band {band} after {len(runs)} ring runs")
     assert band == (12 if share < 0.5 else 13)
     assert frequency == table[band]
-    assert len(runs) <= 8
+    assert len(runs) <= 5
 
 
 def test_band_clips_at_the_ends(monkeypatch):
@@ -166,3 +166,19 @@ def test_band_clips_at_the_ends(monkeypatch):
     monkeypatch.setattr(loop, "ring_run", lambda options, band, levels: (np.array([table[band]]), {}))
     assert loop.choose_band(SimpleNamespace(ndiv=40, vdd_cmos=1.2))[0] == 0
     assert loop.choose_band(SimpleNamespace(ndiv=5, vdd_cmos=1.2))[0] == loop.BANDS - 1
+
+
+def test_band_nearest_when_the_steps_are_not_even(monkeypatch):
+    # Frequency falling linearly in the code, so the logarithmic guess is off by a few bands
+    table = {band: 3.2e9 - 50e6 * band for band in range(loop.BANDS)}
+    runs = []
+
+    def fake_run(options, band, levels):
+        runs.append(band)
+        return np.array([table[band]]), {}
+
+    monkeypatch.setattr(loop, "ring_run", fake_run)
+    band, _ = loop.choose_band(SimpleNamespace(ndiv=22, vdd_cmos=1.2))
+    print(f"band {band} after {len(runs)} ring runs: {runs}")
+    assert band == 20
+    assert len(runs) <= 8
