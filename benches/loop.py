@@ -180,6 +180,36 @@ def ring_run(options, band, levels):
     return np.array(frequencies), bias
 
 
+def ring_state(options, band, vctrl):
+    """Operating point of the ring deck in one band at vctrl, every node but the ring's outputs."""
+    bits = "\n".join(f"Vb{bit} b{bit} 0 {'{vdd_cmos}' if band >> bit & 1 else '0'}" for bit in range(5))
+    nodeset = " ".join(f"v(o{stage}{side})={{vdd-0.12}}" for stage in range(4) for side in "pn")
+    ngspice(options.folder, "ring_state", RING % dict(
+        header=options.header, netlist=options.netlist, root=ROOT, vmid=vctrl, bits=bits, nodeset=nodeset,
+        runs="op\nwrite ring_state.raw"), "ring", stepping=True)
+    return operating_point(options.folder / "ring_state.raw")
+
+
+def core_guess(ring, idle):
+    """Guess of the whole deck's nodes from the ring deck and the idle blocks, named as in the top level.
+
+    The ring's outputs are left to the deck's own nodeset, the bias cell is taken from the ring deck,
+    whose ring, buffer and vtoi loads are the real ones, and the pump, detector and reference path
+    from the idle deck."""
+    top = {"ref", "phase_ok"}
+    guess = {}
+    for node, value in ring.items():
+        if (re.fullmatch(r"vdd|vdd_cmos|vctrl|vmid|precharge|b\d|o\d[pn]|iref_(cp|pre)|p\d+|(pre|dummy)_[pn]", node)
+                or node.startswith("xload") or re.search(r"\.(t|dt|s1)$", node)):
+            continue
+        guess[f"xsmira.{node}"] = value
+    for node, value in idle.items():
+        if node.startswith(("xcp.", "xpfd.", "xrefbuf.")) or node in {"vmid", "up", "upb", "dn", "dnb", "fb", "iref_cp"} | top:
+            if not re.search(r"\.(t|dt|s1)$", node):
+                guess[node if node in top else f"xsmira.{node}"] = value
+    return guess
+
+
 def choose_band(options):
     """Band whose frequency at vmid lies nearest N x 100 MHz, and that frequency."""
     target = options.ndiv * REFERENCE
@@ -392,13 +422,15 @@ Cp90 p90 0 30f
 Cp180 p180 0 30f
 Cp270 p270 0 30f
 
-* Hold the filter and the pump's cascode sources at their settled values in the operating
-* point, guess the ring's balanced point, and kick the ring to start. Without the pump's
-* state its first pulses only charge the cascode sources, which sit at vctrl when idle.
+* Hold every node that the block runs know in the operating point, so that only the devices'
+* own nodes, the divider and the ring are solved, then release them at the start. The filter
+* and the pump's cascode sources take their values in lock from the settling run. Without
+* the pump's state its first pulses only charge the cascode sources, which sit at vctrl
+* when the pump idles. Guess the ring's balanced point and kick the ring to start.
 %(state)s
 .nodeset %(nodeset)s
 Ikick xsmira.o0n 0 pwl(0 0 10p 0.5m 100p 0.5m 110p 0)
-.options method=trap noopiter
+.options method=trap
 .control
 stop when v(xsmira.fb) > %(half)g
 tran %(step)s %(limit)s 0 %(step)s
@@ -419,8 +451,9 @@ write %(raw)s v(ref) v(xsmira.fb) v(p0) v(p180) v(xsmira.vctrl) v(xsmira.vc1) v(
 
 
 def transistor_deck(options, fit, trim, settled, cycles, name):
-    state = {"xsmira.vctrl": settled.vctrl, "xsmira.vc1": settled.vc1,
-             "xsmira.xcp.up_y": settled.pump["xcp.up_y"], "xsmira.xcp.dn_y": settled.pump["xcp.dn_y"]}
+    state = dict(settled.guess)
+    state |= {"xsmira.vctrl": settled.vctrl, "xsmira.vc1": settled.vc1,
+              "xsmira.xcp.up_y": settled.pump["xcp.up_y"], "xsmira.xcp.dn_y": settled.pump["xcp.dn_y"]}
     step = 1 / (options.ndiv * REFERENCE * STEPS_PER_CYCLE)
     span = (cycles + 0.5) / REFERENCE
     nodeset = " ".join(f"v(xsmira.o{stage}{side})={{vdd-0.12}}" for stage in range(4) for side in "pn")
@@ -585,6 +618,7 @@ def main():
         if abs(settled.initial_error) < MIN_SETTLE_ERROR:
             raise MeasureError(f"the settling run starts {settled.initial_error * 1e12:.0f} ps off, under "
                                f"{MIN_SETTLE_ERROR * 1e12:.0f} ps")
+        settled.guess = core_guess(ring_state(options, band, settled.vctrl), options.blocks.idle)
         run = step_response(options, fit, trim, settled)
     except (MeasureError, SimulationError) as error:
         sys.exit(f"lock: {error}")

@@ -182,3 +182,13 @@ def test_band_nearest_when_the_steps_are_not_even(monkeypatch):
     print(f"band {band} after {len(runs)} ring runs: {runs}")
     assert band == 20
     assert len(runs) <= 8
+
+
+def test_core_guess_names_and_sources():
+    ring = {"vdd": 1.8, "vctrl": 0.6, "o0p": 1.6, "xbias.gp": 0.96, "iref_cp": 0.26, "xring.vb": 1.06,
+            "xbias.xqa.t": 0.0, "p0": 1.6, "xload1.ck": 1.8, "pre_p": 1.6, "b3": 1.2}
+    idle = {"xcp.dn_y": 0.59, "ref": 0.0, "phase_ok": 0.0, "xbias.gp": 0.9, "vmid": 0.6, "iref_cp": 0.78,
+            "vctrl": 0.6, "trim0": 1.2}
+    guess = loop.core_guess(ring, idle)
+    assert guess == {"xsmira.xbias.gp": 0.96, "xsmira.xring.vb": 1.06, "xsmira.xcp.dn_y": 0.59, "ref": 0.0,
+                     "phase_ok": 0.0, "xsmira.vmid": 0.6, "xsmira.iref_cp": 0.78}
