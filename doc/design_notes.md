@@ -107,5 +107,5 @@ These were met in the lock bench and are not fixed yet. Each stands in the pendi
 
 - The whole transistor deck's operating point fails at slow and fast with N = 20 and 24 on this version ("timestep too small", with NaN first at the prescaler's modulus node xprescaler.mc_source), so the lock bench gives no figure at those four points. The prescaler's modulus switch is now an HBT pair, the bias block is the bandgap, and the detector's reset delay is back since the last runs in which that deck started there. The settling runs of the same bench, which hold no prescaler, gave 38.5, 23.6, 41.5 and 44.1 ps.
 - The whole transistor deck starts from an operating point that needs gmin stepping. The start under uic from the settled state, with the supplies ramped, was built and dropped for the reasons given under "Whole loop", so finding L2 is not closed.
-- At tt the first correction after the phase step has the wrong sign. With fb 0.68 ns early, the dn pulse lowered vctrl by 0.2 mV instead of the 13 mV that 48.6 uA into C2 would give, and the reset kick about 0.8 ns after the reference edge then raised it by 3.3 mV. Later pulses act about 2 ns late, so the transistors' step response lags the model's by about two cycles (step error 18.1% at tt with N = 24). The pump's dn output starting slowly is the first suspect, for example the source node of the 256 um down cascode, which the switch must pull down before current reaches vctrl. The ten-cycle run of the previous bench placed fb late, so its up pulse and the kick had the same sign and hid this.
+- The first correction at tt had the wrong sign because the transistor run started with the pump's cascode sources at their idle levels (see "Whole loop"). With their lock values from the settling run it has the right sign at tt. What is left is the pump's own inter-pulse recharge of those sources, which moves vctrl by about 2 mV after every reset in lock and is the pump's open offset item.
 - The transistor run no longer measures the ring in place before it starts, and at fast with N = 20 the ring ran 0.8% fast at the settled vctrl (2.0157 GHz for 2.00), against 0.2% at tt and -0.1% at slow. The error then grew from 660 to 939 ps before the loop turned it, so the run did not start in lock. The run measures that frequency in the 8 ns before the step and the model uses it, but vctrl itself is not corrected. One short probe of the whole deck at the settled vctrl, with vctrl then moved by the frequency error over K_vco, would restore the start at about 100 s of CPU.
