@@ -356,6 +356,18 @@ write settle.raw v(ref) v(fb) v(vctrl) v(vc1) v(up) v(dn) %(pump)s
 """
 
 
+def lock_state(wave, ref, nodes):
+    """Node voltages in lock, as long before the last reference edge as the transistor run spends before its
+    first pulse, because the pump's cascode sources drift toward vctrl between pulses."""
+    sample = ref[-1] - FIRST_PULSE
+    if sample < wave.time[0] or len(ref) > 1 and sample < ref[-2]:
+        raise MeasureError(f"no full reference cycle before {ref[-1] * 1e9:.2f} ns to take the lock state from")
+    missing = [node for node in nodes if f"v({node})" not in wave]
+    if missing:
+        raise MeasureError(f"the settling run did not save {', '.join(missing)}")
+    return {node: float(np.interp(sample, wave.time, wave[f"v({node})"])) for node in nodes}
+
+
 def settle(options, fit, trim):
     """Settling run from the vctrl that gives N x 100 MHz, with the divider edge late."""
     vctrl = fit.vmid + (options.ndiv * REFERENCE - fit.f0) / fit.kvco
@@ -375,15 +387,10 @@ def settle(options, fit, trim):
         raise MeasureError(f"the settling run paired only {len(ref)} edges")
     window = (wave.time >= ref[-WINDOW]) & (wave.time <= ref[-1])
 
-    # Take the state in lock as long before a reference edge as the transistor run spends before its
-    # first pulse, because the pump's cascode sources drift toward vctrl between pulses.
-    sample = ref[-1] - FIRST_PULSE
-    pump = {node: float(np.interp(sample, wave.time, wave[f"v({node})"])) for node in PUMP_NODES}
+    state = lock_state(wave, ref, ("vctrl", "vc1") + PUMP_NODES)
     settled = SimpleNamespace(
         start_vctrl=vctrl, initial_error=float(errors[0]), phase_error=float(np.max(np.abs(errors[-WINDOW:]))),
-        final_error=float(np.mean(errors[-WINDOW:])),
-        vctrl=float(np.interp(sample, wave.time, wave["v(vctrl)"])),
-        vc1=float(np.interp(sample, wave.time, wave["v(vc1)"])), pump=pump,
+        final_error=float(np.mean(errors[-WINDOW:])), vctrl=state["vctrl"], vc1=state["vc1"], pump=state,
         reference_delay=SETTLE_ERROR - float(errors[0]))
     print(f"lock: settling run: {settled.initial_error * 1e12:.0f} ps at the first reference edge, "
           f"{settled.phase_error * 1e12:.1f} ps at most over the last {WINDOW} cycles (mean "

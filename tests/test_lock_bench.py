@@ -192,3 +192,22 @@ def test_core_guess_names_and_sources():
     guess = loop.core_guess(ring, idle)
     assert guess == {"xsmira.xbias.gp": 0.96, "xsmira.xring.vb": 1.06, "xsmira.xcp.dn_y": 0.59, "ref": 0.0,
                      "phase_ok": 0.0, "xsmira.vmid": 0.6, "xsmira.iref_cp": 0.78}
+
+
+def test_lock_state_is_taken_before_the_last_edge():
+    # dn_y rises 1 mV a nanosecond, so its value names the sample time
+    time = np.arange(0, 100e-9, 10 * PS)
+    wave = Wave(time, {"v(vctrl)": np.full_like(time, 0.6), "v(xcp.dn_y)": 0.2 + 1e6 * time})
+    ref = np.array([70e-9, 80e-9, 90e-9])
+    state = loop.lock_state(wave, ref, ("vctrl", "xcp.dn_y"))
+    assert state["vctrl"] == pytest.approx(0.6)
+    assert state["xcp.dn_y"] == pytest.approx(0.2 + 1e6 * (90e-9 - loop.FIRST_PULSE), abs=1e-6)
+
+
+def test_lock_state_fails_on_a_missing_node_or_short_run():
+    time = np.arange(0, 100e-9, 10 * PS)
+    wave = Wave(time, {"v(vctrl)": np.full_like(time, 0.6)})
+    with pytest.raises(MeasureError):
+        loop.lock_state(wave, np.array([80e-9, 90e-9]), ("vctrl", "xcp.dn_y"))
+    with pytest.raises(MeasureError):
+        loop.lock_state(wave, np.array([5e-9]), ("vctrl",))
