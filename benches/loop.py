@@ -31,6 +31,7 @@ RING_STOP = 4e-9
 RING_SKIP = 1.5e-9
 
 RELEASE = 3e-9
+RING_SETTLE = 2e-9
 FIRST_PULSE = 8e-9
 
 SETTLE_EDGE = 2.5e-9
@@ -471,7 +472,7 @@ def transistor_deck(options, fit, trim, settled, cycles, name):
         limit=seconds(RELEASE + 30e-9 + span), offset=STEP, span=span, level=options.vdd_cmos, raw=f"{name}.raw")
 
 
-def judge_transistors(options, wave):
+def judge_transistors(options, wave, kvco):
     """Phase error in every cycle, ring counts, first correction and power of the transistor run."""
     level = options.vdd_cmos / 2
     ref = crossings(wave.time, wave["v(ref)"], level, "rise")
@@ -483,20 +484,24 @@ def judge_transistors(options, wave):
     errors = phase_error(ref, fb)
     pairs = fb[np.searchsorted(fb, ref - 0.5 / REFERENCE)]
 
-    # Ring frequency in place before the first divider edge, vctrl held
-    before = ring[(ring > fb[0] - 8e-9) & (ring < fb[0])]
-    if len(before) < 10:
-        raise MeasureError(f"the ring gave {len(before)} cycles in the 8 ns before the divider's first edge")
-    ring_frequency = (len(before) - 1) / (before[-1] - before[0])
+    # vctrl just before each pulse starts, the pump's kick after a reset having spread by then
+    vctrl = wave["v(xsmira.vctrl)"]
+    starts = np.minimum(ref, pairs) - 0.2e-9
+    samples = np.interp(starts, wave.time, vctrl)
+
+    # Ring frequency at the start vctrl, from the two cycles after the first divider edge less the
+    # loop's own pull. The ring is still settling from its kick before that edge.
+    inside = ring[(ring > fb[0] + RING_SETTLE) & (ring < fb[2])]
+    if len(inside) < 10:
+        raise MeasureError(f"the ring gave {len(inside)} cycles in the two cycles after the divider's first edge")
+    middles = (inside[1:] + inside[:-1]) / 2
+    pulled = kvco * (np.interp(middles, wave.time, vctrl) - samples[0])
+    ring_frequency = float(np.mean(1 / np.diff(inside) - pulled))
 
     # Ring cycles in every divider period
     counts = cycle_counts(ring, fb)
     count_errors = int(np.sum(counts != options.ndiv))
 
-    # vctrl just before each pulse starts, the pump's kick after a reset having spread by then
-    vctrl = wave["v(xsmira.vctrl)"]
-    starts = np.minimum(ref, pairs) - 0.2e-9
-    samples = np.interp(starts, wave.time, vctrl)
     start_vc1 = float(np.interp(starts[0], wave.time, wave["v(xsmira.vc1)"]))
     wrong_sign = int(np.sign(samples[1] - samples[0]) != np.sign(errors[0]))
 
@@ -563,8 +568,8 @@ def step_response(options, fit, trim, settled):
     ngspice(options.folder, "transistors", transistor_deck(options, fit, trim, settled, cycles, "transistors"),
             "transistors", stepping=True)
     wave = read_raw(options.folder / "transistors.raw")
-    run = judge_transistors(options, wave)
-    print(f"lock: transistor run: ring at {run.ring_frequency / 1e9:.4f} GHz in place before the step "
+    run = judge_transistors(options, wave, fit.kvco)
+    print(f"lock: transistor run: ring at {run.ring_frequency / 1e9:.4f} GHz in place at the step's vctrl "
           f"(target {options.ndiv * REFERENCE / 1e9:.2f}), {CPU['transistors']:.0f} s of CPU", flush=True)
     print("lock: transistor run, every reference cycle:")
     print(" cycle  error_ps  phase_ok  vctrl_v  ring_cycles")

@@ -15,6 +15,7 @@ from measure import MeasureError  # noqa: E402
 PS = 1e-12
 NDIV = 20
 RING_PERIOD = 1 / (NDIV * loop.REFERENCE)
+KVCO = 800e6
 
 
 class Wave(dict):
@@ -32,16 +33,20 @@ def square(time, edges, width):
     return 1.2 * level
 
 
-def closed_loop(step=-600 * PS, cycles=12, drop=-1e-3, skip_ring=None, vdd_ma=10.0, cmos_ma=2.0):
-    """Transistor-run waveforms: ring at N x 100 MHz, divider from it, reference placed step after it."""
+def closed_loop(step=-600 * PS, cycles=12, drop=-1e-3, skip_ring=None, vdd_ma=10.0, cmos_ma=2.0, follow=0.0):
+    """Transistor-run waveforms: ring at N x 100 MHz, divider from it, reference placed step after it.
+    With follow set, the ring's frequency moves by that many Hz/V with vctrl after the first divider edge."""
     time = np.arange(0, 20e-9 + (cycles + 1) * 10e-9, 2 * PS)
-    ring = np.arange(1e-9, time[-1] - RING_PERIOD, RING_PERIOD)
+    first = 1e-9 + NDIV * 2 * RING_PERIOD
+    vctrl = 0.6 + drop * np.clip((time - first) / 1e-9, 0, 1)
+    cycles_run = np.cumsum(np.gradient(time) / RING_PERIOD * (1 + follow * RING_PERIOD * (vctrl - 0.6)))
+    cycles_run -= np.interp(1e-9, time, cycles_run)
+    ring = np.interp(np.arange(0, cycles_run[-1] - 1), cycles_run, time)
     fb = ring[NDIV * 2::NDIV][:cycles + 1]
     ref = fb - step
     if skip_ring is not None:
         ring = np.delete(ring, skip_ring)
     p0 = square(time, ring, RING_PERIOD / 2)
-    vctrl = 0.6 + drop * np.clip((time - fb[0]) / 1e-9, 0, 1)
     return Wave(time, {
         "v(ref)": square(time, ref, 5e-9), "v(xsmira.fb)": square(time, fb, 5e-9),
         "v(p0)": p0, "v(p180)": 1.2 - p0, "v(xsmira.vctrl)": vctrl, "v(xsmira.vc1)": vctrl,
@@ -53,7 +58,7 @@ OPTIONS = SimpleNamespace(ndiv=NDIV, vdd=1.8, vdd_cmos=1.2)
 
 
 def test_transistor_run_known_answers():
-    run = loop.judge_transistors(OPTIONS, closed_loop())
+    run = loop.judge_transistors(OPTIONS, closed_loop(), KVCO)
     print(f"step {run.errors[0] / PS:.1f} ps, power {run.power * 1e3:.2f} mW, ring {run.ring_frequency / 1e9:.4f} GHz")
     assert run.errors[0] == pytest.approx(-600 * PS, abs=2 * PS)
     assert run.power == pytest.approx(1.8 * 10e-3 + 1.2 * 2e-3, rel=1e-3)
@@ -63,34 +68,43 @@ def test_transistor_run_known_answers():
     assert np.all(run.phase_ok)
 
 
+def test_ring_frequency_is_taken_at_the_start_vctrl():
+    # The ring slows by 8 MHz as vctrl falls 10 mV, which the estimate must take back out
+    wave = closed_loop(drop=-10e-3, follow=KVCO)
+    run = loop.judge_transistors(OPTIONS, wave, KVCO)
+    assert run.ring_frequency == pytest.approx(NDIV * loop.REFERENCE, rel=1e-4)
+    flipped = loop.judge_transistors(OPTIONS, wave, -KVCO)
+    assert abs(flipped.ring_frequency / (NDIV * loop.REFERENCE) - 1) > 2e-3
+
+
 def test_transistor_run_catches_wrong_sign():
     # fb early must pull vctrl down, and fb late must push it up
-    assert loop.judge_transistors(OPTIONS, closed_loop(drop=+1e-3)).wrong_sign == 1
-    assert loop.judge_transistors(OPTIONS, closed_loop(step=600 * PS, drop=+1e-3)).wrong_sign == 0
-    assert loop.judge_transistors(OPTIONS, closed_loop(step=600 * PS, drop=-1e-3)).wrong_sign == 1
+    assert loop.judge_transistors(OPTIONS, closed_loop(drop=+1e-3), KVCO).wrong_sign == 1
+    assert loop.judge_transistors(OPTIONS, closed_loop(step=600 * PS, drop=+1e-3), KVCO).wrong_sign == 0
+    assert loop.judge_transistors(OPTIONS, closed_loop(step=600 * PS, drop=-1e-3), KVCO).wrong_sign == 1
 
 
 def test_transistor_run_counts_a_missing_ring_cycle():
-    run = loop.judge_transistors(OPTIONS, closed_loop(skip_ring=NDIV * 5 + 3))
+    run = loop.judge_transistors(OPTIONS, closed_loop(skip_ring=NDIV * 5 + 3), KVCO)
     assert run.count_errors == 1
 
 
 def test_transistor_run_power_is_both_supplies():
-    low = loop.judge_transistors(OPTIONS, closed_loop(vdd_ma=10.0, cmos_ma=2.0)).power
-    high = loop.judge_transistors(OPTIONS, closed_loop(vdd_ma=20.0, cmos_ma=2.0)).power
+    low = loop.judge_transistors(OPTIONS, closed_loop(vdd_ma=10.0, cmos_ma=2.0), KVCO).power
+    high = loop.judge_transistors(OPTIONS, closed_loop(vdd_ma=20.0, cmos_ma=2.0), KVCO).power
     assert high - low == pytest.approx(1.8 * 10e-3, rel=1e-3)
 
 
 def test_transistor_run_too_short_fails():
     with pytest.raises(MeasureError):
-        loop.judge_transistors(OPTIONS, closed_loop(cycles=4))
+        loop.judge_transistors(OPTIONS, closed_loop(cycles=4), KVCO)
 
 
 def test_transistor_run_missing_vector_fails():
     wave = closed_loop()
     del wave["v(xsmira.vctrl)"]
     with pytest.raises(KeyError):
-        loop.judge_transistors(OPTIONS, wave)
+        loop.judge_transistors(OPTIONS, wave, KVCO)
 
 
 def test_step_error_known_answer_and_worst_in_both_orders():
