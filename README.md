@@ -33,12 +33,7 @@ Each figure names the run that made it and whether it comes from the model, the 
 | Bandwidth, phase margin and lock time at fast | no figure: the bench stops because its detector run's charge slope (95 uA) differs from the pump's current (61 uA) by over 25% | model bench, rerun | |
 | Logic bench | 0 of 55 cases failed | `signoff sim signoff/smira.toml logic` | testbench in Icarus, and the behavioural loop with the logic in d_cosim |
 | Unknown outputs after reset | 0 | reset test, CI run | logic in Icarus |
-| Phase error over the last ten reference cycles (tt N = 20 / 24; slow; fast) | 13.6 / 14.1 ps; 38.5 / 23.6 ps; 41.5 / 44.1 ps, from 587 ps at tt | lock bench, settling run, rerun | model of the ring and divider, transistor refbuf, detector, pump, filter and bias |
-| Ring cycles per divider period at tt, N = 20 and 24 | N in every period of the run | lock bench, transistor run, rerun | schematic |
-| First correction at tt, N = 20 and 24 | wrong sign | lock bench, transistor run, rerun | schematic |
-| Power at tt, N = 20 / 24 | 22.3 / 22.3 mW | lock bench, transistor run, last ten cycles, rerun | schematic |
-| Step response against the model at tt, N = 20 / 24 | 16.1% / 18.0% of a 0.68 ns step | lock bench, transistor run and model, rerun | schematic and model |
-| Lock bench at slow and fast, transistor run | no figure: the whole deck's operating point fails | lock bench, rerun | |
+| Lock bench figures at tt, slow and fast | see the table under "Closed-loop bench" | lock bench, runs named there | settling run: model of the ring and divider with transistor refbuf, detector, pump, filter and bias; transistor run: schematic; agreement: schematic and model |
 | Divider count errors, 1.93 to 2.48 GHz, S = 0 and 4 | 0 of 16 periods wrong at tt, slow, slow_cold and fast_hot; gated counts right at tt, slow and fast_hot | divider bench | schematic |
 | Prescaler and buffer power at tt, 2.48 GHz, S = 4 | prescaler 4.41 mW, each cmlbuf 1.96 mW, counter 0.06 mW | divider bench at tt | schematic |
 | Jitter, spur, quadrature, duty | not measured yet | listed in `signoff/pending` | |
@@ -100,15 +95,16 @@ Every printed figure names its run in the bench's log. The bench fails when a si
 
 Note that the whole deck still starts from an operating point, so the start from a known state under uic is not met. Its direct Newton iteration gives NaN at the bias cell's diode HBT, and dynamic gmin stepping then finds the devices' own nodes with the rest held. A start under uic was built twice and dropped, because ngspice starts every device's internal nodes at zero under uic and ignores an .ic on them, so the held nodes lose their charge to the devices at the first step, and the bias cell then takes 0.35 us or more to come up (the design notes give the figures).
 
-CPU time of the lock bench (`signoff sim signoff/smira.toml lock --corner CORNER --at ndiv=N`, each ngspice run on one thread):
+Results of `signoff sim signoff/smira.toml lock --corner CORNER --at ndiv=N`, each ngspice run on one thread, while the machine's eight cores were all busy. The runs come from three stages of this version's bench: (a) a settling run of 0.5 us, with only vctrl, vc1 and the pump's cascode sources held in the operating point; (b) as (a), with every node the block runs know held; (c) the settling run of 1 us and the ring's frequency measured after its start-up, as described above.
 
-| Point | Ring and block runs | Settling run, 1.6 us | Transistor run | Model | Total |
-|---|---|---|---|---|---|
-| tt, N = 24 (previous version, 12 cycles) | 68 s | 640 s | 1051 s | 1 s | 1761 s |
-| slow, N = 20 (16 cycles) | 81 s | 636 s | 1113 s | 1 s | 1832 s |
-| fast, N = 20 (14 cycles) | 100 s | 707 s | 1300 s | 1 s | 2107 s |
+| Point | Run | phase_error_ps | count_errors | wrong_sign | power_mw | step_error_pct | CPU: ring and blocks, settling, transistors, total |
+|---|---|---|---|---|---|---|---|
+| tt, N = 24 | (a) | 19.8 | 0 | 0 | 22.35 | 8.8 (half in 11 cycles) | 103, 202, 1324, 1630 s |
+| slow, N = 20 | (b) | 39.5 | 0 | 0 | 19.04 | 6.5 (half in 10 cycles) | 142, 217, 1204, 1564 s |
+| fast, N = 20 | (b) | 73.4 | 0 | 0 | 26.50 | 171.6 | 101, 238, 1431, 1771 s |
+| slow, N = 24 | (c) | 21.6 in the settling run | no figure | no figure | no figure | no figure | the whole deck's operating point failed |
 
-These were measured while the machine's eight cores were all busy, and the transistor runs took 7 to 8 s of CPU a nanosecond against the 3.3 s measured on a quiet machine, so expect less in CI. Six points at these figures would still take about 11,000 s, most of CI's 12,000 s.
+At fast with N = 20 the 0.5 us settling run still held about 35 ps of the loop's slow tail, and the model was given the ring frequency of the ring's start-up (2.0414 GHz, against 2.011 GHz at the same vctrl once it had settled), so its response ran away from the transistors'. Both are mended in (c). The transistors' own response at that point fell from its largest error, 758 ps, to 713 ps in the twelve cycles run, because the ring at the settled vctrl ran 0.56% fast in the whole deck (2.0112 GHz), against the ring deck that the settling run was fitted to. tt with N = 20 was not run on this version. Before these changes each point took 1,670 to 2,110 s, of which the 1.6 us settling run took 640 to 710 s.
 
 Use `make lock` to run the bench at tt. `doc/plots.py --lock LABEL=settle.raw --step LABEL=step.csv` draws `doc/lock.png` from a run's folder.
 
