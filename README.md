@@ -89,7 +89,7 @@ The lock bench (`benches/loop.py lock`) uses the two-run form, because the whole
 2. The pump current at that trim and the filter's R1, C1 and C2 are measured with the model's block routines (`model/fit.py`), and the idle operating point of refbuf, pfd, cp, lpf and bias is taken at the start vctrl.
 3. The settling run places transistor refbuf, pfd, cp, lpf and bias around the Verilog-A ring and divider (`model/vco.va`) with the fitted f0 and K_vco. It starts from its own operating point, with the idle blocks' voltages as the guess and vctrl held at the value that gives N x 100 MHz. The first divider edge is 0.3 ns after the reference edge (0.12 to 0.16 ns at the detector), and the run lasts 1 us. Starting with fb late keeps the reading on the safe side, because the slow tail of the response then passes beyond the settled error, toward fb early, where every corner's static offset lies. `phase_error_ps` is the largest error over its last ten reference cycles. The run also gives the state in lock that the transistor run starts from: vctrl, vc1 and the pump's cascode sources (dn_y, up_y), taken 8 ns before a reference edge, which is where the transistor run's first pulse falls after its start.
 4. The whole transistor deck (the top level's analog core, `smira_core`, with its logic pins driven by bench sources) starts from an operating point in which every node that the block runs know is held by .ic: the ring deck's operating point in the chosen band at the settled vctrl (bias, vtoi, the ring's bias and band lines, buffers), the idle blocks (pump, detector, reference path) and the settled state of step 3. Only the devices' own nodes, the divider and the ring's outputs are solved. The held nodes are released at the start, the ring is kicked, the counter is released at 3 ns, and the run pauses at the divider's first edge. The reference edge is then placed 0.5 ns after that edge at the source (about 0.68 ns at the detector, with fb early), so the run starts in lock with a phase step. It lasts until the step has fallen to half in a preview of the model, plus three cycles, and at least eleven cycles. The log lists the error, phase_ok, vctrl and the ring cycle count of every cycle. The run gives `count_errors` (divider periods whose ring cycle count is not N), `wrong_sign` (1 when vctrl before the second pulse has moved the wrong way from its value before the first) and `power_mw` (both supplies over the last ten cycles, all four phases loaded with 30 fF).
-5. The model (`model/loop.sp`) is started from the transistors' vctrl and vc1 at the step and their measured step, with K_vco from step 1, f0 moved to the ring frequency measured in place before the step, and the pump current and filter from step 2. `step_error_pct` is the largest difference between the model's and the transistors' phase error over the transistor run, as a share of the step.
+5. The model (`model/loop.sp`) is started from the transistors' vctrl and vc1 at the step and their measured step, with K_vco from step 1, f0 moved to the ring frequency measured in place (over the two cycles after the divider's first edge, once the ring has settled from its kick, less K_vco times the loop's own change of vctrl), and the pump current and filter from step 2. `step_error_pct` is the largest difference between the model's and the transistors' phase error over the transistor run, as a share of the step.
 
 Every printed figure names its run in the bench's log. The bench fails when a simulation fails, when the settling run starts less than 0.1 ns off, or when the transistor run starts less than 0.5 ns off. A transistor run whose error has not fallen to half by its end says so in the log.
 
