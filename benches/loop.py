@@ -31,16 +31,25 @@ RING_STOP = 4e-9
 RING_SKIP = 1.5e-9
 
 RELEASE = 3e-9
+RING_SETTLE = 2e-9
+FIRST_PULSE = 8e-9
 
 SETTLE_EDGE = 2.5e-9
-SETTLE_ERROR = 0.75e-9
-SETTLE_TIME = 1.6e-6
+SETTLE_ERROR = 0.3e-9
+SETTLE_TIME = 1.0e-6
 STEP = 0.5e-9
 MIN_ERROR = 0.5e-9
+MIN_SETTLE_ERROR = 0.1e-9
 WINDOW = 10
 MAX_CYCLES = 20
 STEPS_PER_CYCLE = 50
 MODEL_START = 2.5e-9
+
+# Pump nodes that hold charge between pulses, taken in lock from the settling run
+PUMP_NODES = ("vmid", "xcp.vmid_div", *(f"xcp.vmid_f{index}" for index in range(1, 8)),
+              *(f"xcp.{node}" for node in ("nref", "dac_sum", "psum", "nsum", "pcas", "pb_mid", "pm", "ncas", "nb_mid",
+                                           "pd_x", "pd_y", "cp_x", "cp_y", "nd_x", "nd_y", "up_x", "up_y", "up_z",
+                                           "dn_x", "dn_y", "dn_z")))
 
 OSDI = ROOT / "build" / "model" / "vco.osdi"
 CPU = {"ring": 0.0, "blocks": 0.0, "settling": 0.0, "transistors": 0.0, "model": 0.0}
@@ -172,6 +181,36 @@ def ring_run(options, band, levels):
     return np.array(frequencies), bias
 
 
+def ring_state(options, band, vctrl):
+    """Operating point of the ring deck in one band at vctrl, every node but the ring's outputs."""
+    bits = "\n".join(f"Vb{bit} b{bit} 0 {'{vdd_cmos}' if band >> bit & 1 else '0'}" for bit in range(5))
+    nodeset = " ".join(f"v(o{stage}{side})={{vdd-0.12}}" for stage in range(4) for side in "pn")
+    ngspice(options.folder, "ring_state", RING % dict(
+        header=options.header, netlist=options.netlist, root=ROOT, vmid=vctrl, bits=bits, nodeset=nodeset,
+        runs="op\nwrite ring_state.raw"), "ring", stepping=True)
+    return operating_point(options.folder / "ring_state.raw")
+
+
+def core_guess(ring, idle):
+    """Guess of the whole deck's nodes from the ring deck and the idle blocks, named as in the top level.
+
+    The ring's outputs are left to the deck's own nodeset, the bias cell is taken from the ring deck,
+    whose ring, buffer and vtoi loads are the real ones, and the pump, detector and reference path
+    from the idle deck."""
+    top = {"ref", "phase_ok"}
+    guess = {}
+    for node, value in ring.items():
+        if (re.fullmatch(r"vdd|vdd_cmos|vctrl|vmid|precharge|b\d|o\d[pn]|iref_(cp|pre)|p\d+|(pre|dummy)_[pn]", node)
+                or node.startswith("xload") or re.search(r"\.(t|dt|s1)$", node)):
+            continue
+        guess[f"xsmira.{node}"] = value
+    for node, value in idle.items():
+        if node.startswith(("xcp.", "xpfd.", "xrefbuf.")) or node in {"vmid", "up", "upb", "dn", "dnb", "fb", "iref_cp"} | top:
+            if not re.search(r"\.(t|dt|s1)$", node):
+                guess[node if node in top else f"xsmira.{node}"] = value
+    return guess
+
+
 def choose_band(options):
     """Band whose frequency at vmid lies nearest N x 100 MHz, and that frequency."""
     target = options.ndiv * REFERENCE
@@ -184,14 +223,15 @@ def choose_band(options):
             print(f"lock: ring run, band {band:2d} at vmid: {measured[band] / 1e9:.4f} GHz", flush=True)
         return measured[band]
 
-    # Higher codes run slower. Narrow the bracket by interpolating the period in the code.
+    # Higher codes run slower by a near-constant ratio a step. Narrow the bracket by interpolating
+    # the logarithm of the frequency in the code.
     low, high = 0, BANDS - 1
     if at_vmid(low) <= target:
         return low, measured[low]
     if at_vmid(high) >= target:
         return high, measured[high]
     while high - low > 1:
-        share = (1 / target - 1 / measured[low]) / (1 / measured[high] - 1 / measured[low])
+        share = math.log(measured[low] / target) / math.log(measured[low] / measured[high])
         guess = min(max(round(low + share * (high - low)), low + 1), high - 1)
         if at_vmid(guess) > target:
             low = guess
@@ -311,10 +351,22 @@ Nring vctrl ring_p ring_n fb phase ring_model
 .control
 pre_osdi %(osdi)s
 tran 10p %(stop)s 0 50p
-write settle.raw v(ref) v(fb) v(vctrl) v(vc1) v(up) v(dn)
+write settle.raw v(ref) v(fb) v(vctrl) v(vc1) v(up) v(dn) %(pump)s
 .endc
 .end
 """
+
+
+def lock_state(wave, ref, nodes):
+    """Node voltages in lock, as long before the last reference edge as the transistor run spends before its
+    first pulse, because the pump's cascode sources drift toward vctrl between pulses."""
+    sample = ref[-1] - FIRST_PULSE
+    if sample < wave.time[0] or len(ref) > 1 and sample < ref[-2]:
+        raise MeasureError(f"no full reference cycle before {ref[-1] * 1e9:.2f} ns to take the lock state from")
+    missing = [node for node in nodes if f"v({node})" not in wave]
+    if missing:
+        raise MeasureError(f"the settling run did not save {', '.join(missing)}")
+    return {node: float(np.interp(sample, wave.time, wave[f"v({node})"])) for node in nodes}
 
 
 def settle(options, fit, trim):
@@ -326,7 +378,8 @@ def settle(options, fit, trim):
         header=options.header, netlist=options.netlist, ref_delay=seconds(SETTLE_EDGE),
         codes=code_sources(options.ndiv, fit.band, trim), f0=fit.f0, kvco=fit.kvco, v0=fit.vmid,
         ndiv=options.ndiv, level=options.vdd_cmos, phase0=phase0, nodeset=state_lines(".nodeset", idle),
-        vctrl=vctrl, stop=seconds(SETTLE_TIME), osdi=OSDI), "settling", stepping=True)
+        vctrl=vctrl, stop=seconds(SETTLE_TIME), osdi=OSDI,
+        pump=" ".join(f"v({node})" for node in PUMP_NODES)), "settling", stepping=True)
     wave = read_raw(options.folder / "settle.raw")
     if wave.time[-1] < 0.999 * SETTLE_TIME:
         raise SimulationError(f"the settling run stopped at {wave.time[-1] * 1e9:.1f} ns")
@@ -334,13 +387,18 @@ def settle(options, fit, trim):
     if len(ref) < 2 * WINDOW:
         raise MeasureError(f"the settling run paired only {len(ref)} edges")
     window = (wave.time >= ref[-WINDOW]) & (wave.time <= ref[-1])
+
+    state = lock_state(wave, ref, ("vctrl", "vc1") + PUMP_NODES)
     settled = SimpleNamespace(
         start_vctrl=vctrl, initial_error=float(errors[0]), phase_error=float(np.max(np.abs(errors[-WINDOW:]))),
-        vctrl=float(np.mean(wave["v(vctrl)"][window])), vc1=float(np.mean(wave["v(vc1)"][window])),
+        final_error=float(np.mean(errors[-WINDOW:])), vctrl=state["vctrl"], vc1=state["vc1"], pump=state,
         reference_delay=SETTLE_ERROR - float(errors[0]))
     print(f"lock: settling run: {settled.initial_error * 1e12:.0f} ps at the first reference edge, "
-          f"{settled.phase_error * 1e12:.1f} ps at most over the last {WINDOW} cycles, vctrl {vctrl:.4f} V "
-          f"to {settled.vctrl:.4f} V, {CPU['settling']:.0f} s of CPU", flush=True)
+          f"{settled.phase_error * 1e12:.1f} ps at most over the last {WINDOW} cycles (mean "
+          f"{settled.final_error * 1e12:.1f} ps), vctrl {vctrl:.4f} V to {settled.vctrl:.4f} V, vc1 "
+          f"{settled.vc1:.4f} V, {CPU['settling']:.0f} s of CPU", flush=True)
+    print("lock: settling run, error every tenth cycle: "
+          + " ".join(f"{error * 1e12:.0f}" for error in errors[::10]) + " ps", flush=True)
     return settled
 
 
@@ -372,13 +430,15 @@ Cp90 p90 0 30f
 Cp180 p180 0 30f
 Cp270 p270 0 30f
 
-* Hold vctrl and vc1 at the settled vc1 in the operating point, guess the ring's balanced
-* point, and kick the ring to start. vctrl takes vc1's value, because their means differ
-* by the pump's ripple and that difference would drive R1 at the start.
-.ic v(xsmira.vctrl)=%(vc1)g v(xsmira.vc1)=%(vc1)g
+* Hold every node that the block runs know in the operating point, so that only the devices'
+* own nodes, the divider and the ring are solved, then release them at the start. The filter
+* and the pump's cascode sources take their values in lock from the settling run. Without
+* the pump's state its first pulses only charge the cascode sources, which sit at vctrl
+* when the pump idles. Guess the ring's balanced point and kick the ring to start.
+%(state)s
 .nodeset %(nodeset)s
 Ikick xsmira.o0n 0 pwl(0 0 10p 0.5m 100p 0.5m 110p 0)
-.options method=trap noopiter
+.options method=trap
 .control
 stop when v(xsmira.fb) > %(half)g
 tran %(step)s %(limit)s 0 %(step)s
@@ -392,23 +452,27 @@ delete all
 stop when time > $&stop_time
 resume
 write %(raw)s v(ref) v(xsmira.fb) v(p0) v(p180) v(xsmira.vctrl) v(xsmira.vc1) v(phase_ok) i(vvdd) i(vvdd_cmos)
++ v(xsmira.xcp.up_y) v(xsmira.xcp.dn_y)
 .endc
 .end
 """
 
 
 def transistor_deck(options, fit, trim, settled, cycles, name):
+    state = dict(settled.guess)
+    state |= {"xsmira.vctrl": settled.vctrl, "xsmira.vc1": settled.vc1,
+              "xsmira.xcp.up_y": settled.pump["xcp.up_y"], "xsmira.xcp.dn_y": settled.pump["xcp.dn_y"]}
     step = 1 / (options.ndiv * REFERENCE * STEPS_PER_CYCLE)
     span = (cycles + 0.5) / REFERENCE
     nodeset = " ".join(f"v(xsmira.o{stage}{side})={{vdd-0.12}}" for stage in range(4) for side in "pn")
     return TRANSISTORS % dict(
         header=options.header, netlist=options.netlist, root=ROOT, codes=code_sources(options.ndiv, fit.band, trim),
-        release=seconds(RELEASE), release_end=seconds(RELEASE + 0.1e-9), vc1=settled.vc1,
+        release=seconds(RELEASE), release_end=seconds(RELEASE + 0.1e-9), state=state_lines(".ic", state),
         nodeset=nodeset, half=options.vdd_cmos / 2, step=f"{step * 1e12:.3f}p",
         limit=seconds(RELEASE + 30e-9 + span), offset=STEP, span=span, level=options.vdd_cmos, raw=f"{name}.raw")
 
 
-def judge_transistors(options, wave):
+def judge_transistors(options, wave, kvco):
     """Phase error in every cycle, ring counts, first correction and power of the transistor run."""
     level = options.vdd_cmos / 2
     ref = crossings(wave.time, wave["v(ref)"], level, "rise")
@@ -420,20 +484,24 @@ def judge_transistors(options, wave):
     errors = phase_error(ref, fb)
     pairs = fb[np.searchsorted(fb, ref - 0.5 / REFERENCE)]
 
-    # Ring frequency in place before the first divider edge, vctrl held
-    before = ring[(ring > fb[0] - 8e-9) & (ring < fb[0])]
-    if len(before) < 10:
-        raise MeasureError(f"the ring gave {len(before)} cycles in the 8 ns before the divider's first edge")
-    ring_frequency = (len(before) - 1) / (before[-1] - before[0])
+    # vctrl just before each pulse starts, the pump's kick after a reset having spread by then
+    vctrl = wave["v(xsmira.vctrl)"]
+    starts = np.minimum(ref, pairs) - 0.2e-9
+    samples = np.interp(starts, wave.time, vctrl)
+
+    # Ring frequency at the start vctrl, from the two cycles after the first divider edge less the
+    # loop's own pull. The ring is still settling from its kick before that edge.
+    inside = ring[(ring > fb[0] + RING_SETTLE) & (ring < fb[2])]
+    if len(inside) < 10:
+        raise MeasureError(f"the ring gave {len(inside)} cycles in the two cycles after the divider's first edge")
+    middles = (inside[1:] + inside[:-1]) / 2
+    pulled = kvco * (np.interp(middles, wave.time, vctrl) - samples[0])
+    ring_frequency = float(np.mean(1 / np.diff(inside) - pulled))
 
     # Ring cycles in every divider period
     counts = cycle_counts(ring, fb)
     count_errors = int(np.sum(counts != options.ndiv))
 
-    # vctrl just before each pulse starts, the pump's kick after a reset having spread by then
-    vctrl = wave["v(xsmira.vctrl)"]
-    starts = np.minimum(ref, pairs) - 0.2e-9
-    samples = np.interp(starts, wave.time, vctrl)
     start_vc1 = float(np.interp(starts[0], wave.time, wave["v(xsmira.vc1)"]))
     wrong_sign = int(np.sign(samples[1] - samples[0]) != np.sign(errors[0]))
 
@@ -493,15 +561,15 @@ def step_response(options, fit, trim, settled):
     preview = run_model(options, fit, options.blocks, "model_preview", settled.vc1, settled.vc1,
                         options.ndiv * REFERENCE, expected, MAX_CYCLES)
     half = cycles_to_half(preview)
-    cycles = MAX_CYCLES if half is None else min(max(WINDOW + 2, half + 5), MAX_CYCLES)
+    cycles = MAX_CYCLES if half is None else min(max(WINDOW + 1, half + 3), MAX_CYCLES)
     print(f"lock: model preview: a {expected * 1e12:.0f} ps step falls to half in "
           f"{half} cycles, so the transistor run lasts {cycles} cycles", flush=True)
 
     ngspice(options.folder, "transistors", transistor_deck(options, fit, trim, settled, cycles, "transistors"),
             "transistors", stepping=True)
     wave = read_raw(options.folder / "transistors.raw")
-    run = judge_transistors(options, wave)
-    print(f"lock: transistor run: ring at {run.ring_frequency / 1e9:.4f} GHz in place before the step "
+    run = judge_transistors(options, wave, fit.kvco)
+    print(f"lock: transistor run: ring at {run.ring_frequency / 1e9:.4f} GHz in place at the step's vctrl "
           f"(target {options.ndiv * REFERENCE / 1e9:.2f}), {CPU['transistors']:.0f} s of CPU", flush=True)
     print("lock: transistor run, every reference cycle:")
     print(" cycle  error_ps  phase_ok  vctrl_v  ring_cycles")
@@ -559,8 +627,10 @@ def main():
         start = fit.vmid + (options.ndiv * REFERENCE - fit.f0) / fit.kvco
         options.blocks = measure_blocks(options, trim, start)
         settled = settle(options, fit, trim)
-        if abs(settled.initial_error) < MIN_ERROR:
-            raise MeasureError(f"the settling run starts {settled.initial_error * 1e12:.0f} ps off, under 0.5 ns")
+        if abs(settled.initial_error) < MIN_SETTLE_ERROR:
+            raise MeasureError(f"the settling run starts {settled.initial_error * 1e12:.0f} ps off, under "
+                               f"{MIN_SETTLE_ERROR * 1e12:.0f} ps")
+        settled.guess = core_guess(ring_state(options, band, settled.vctrl), options.blocks.idle)
         run = step_response(options, fit, trim, settled)
     except (MeasureError, SimulationError) as error:
         sys.exit(f"lock: {error}")

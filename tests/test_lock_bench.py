@@ -15,6 +15,7 @@ from measure import MeasureError  # noqa: E402
 PS = 1e-12
 NDIV = 20
 RING_PERIOD = 1 / (NDIV * loop.REFERENCE)
+KVCO = 800e6
 
 
 class Wave(dict):
@@ -32,16 +33,20 @@ def square(time, edges, width):
     return 1.2 * level
 
 
-def closed_loop(step=-600 * PS, cycles=12, drop=-1e-3, skip_ring=None, vdd_ma=10.0, cmos_ma=2.0):
-    """Transistor-run waveforms: ring at N x 100 MHz, divider from it, reference placed step after it."""
+def closed_loop(step=-600 * PS, cycles=12, drop=-1e-3, skip_ring=None, vdd_ma=10.0, cmos_ma=2.0, follow=0.0):
+    """Transistor-run waveforms: ring at N x 100 MHz, divider from it, reference placed step after it.
+    With follow set, the ring's frequency moves by that many Hz/V with vctrl after the first divider edge."""
     time = np.arange(0, 20e-9 + (cycles + 1) * 10e-9, 2 * PS)
-    ring = np.arange(1e-9, time[-1] - RING_PERIOD, RING_PERIOD)
+    first = 1e-9 + NDIV * 2 * RING_PERIOD
+    vctrl = 0.6 + drop * np.clip((time - first) / 1e-9, 0, 1)
+    cycles_run = np.cumsum(np.gradient(time) / RING_PERIOD * (1 + follow * RING_PERIOD * (vctrl - 0.6)))
+    cycles_run -= np.interp(1e-9, time, cycles_run)
+    ring = np.interp(np.arange(0, cycles_run[-1] - 1), cycles_run, time)
     fb = ring[NDIV * 2::NDIV][:cycles + 1]
     ref = fb - step
     if skip_ring is not None:
         ring = np.delete(ring, skip_ring)
     p0 = square(time, ring, RING_PERIOD / 2)
-    vctrl = 0.6 + drop * np.clip((time - fb[0]) / 1e-9, 0, 1)
     return Wave(time, {
         "v(ref)": square(time, ref, 5e-9), "v(xsmira.fb)": square(time, fb, 5e-9),
         "v(p0)": p0, "v(p180)": 1.2 - p0, "v(xsmira.vctrl)": vctrl, "v(xsmira.vc1)": vctrl,
@@ -53,7 +58,7 @@ OPTIONS = SimpleNamespace(ndiv=NDIV, vdd=1.8, vdd_cmos=1.2)
 
 
 def test_transistor_run_known_answers():
-    run = loop.judge_transistors(OPTIONS, closed_loop())
+    run = loop.judge_transistors(OPTIONS, closed_loop(), KVCO)
     print(f"step {run.errors[0] / PS:.1f} ps, power {run.power * 1e3:.2f} mW, ring {run.ring_frequency / 1e9:.4f} GHz")
     assert run.errors[0] == pytest.approx(-600 * PS, abs=2 * PS)
     assert run.power == pytest.approx(1.8 * 10e-3 + 1.2 * 2e-3, rel=1e-3)
@@ -63,34 +68,43 @@ def test_transistor_run_known_answers():
     assert np.all(run.phase_ok)
 
 
+def test_ring_frequency_is_taken_at_the_start_vctrl():
+    # The ring slows by 8 MHz as vctrl falls 10 mV, which the estimate must take back out
+    wave = closed_loop(drop=-10e-3, follow=KVCO)
+    run = loop.judge_transistors(OPTIONS, wave, KVCO)
+    assert run.ring_frequency == pytest.approx(NDIV * loop.REFERENCE, rel=1e-4)
+    flipped = loop.judge_transistors(OPTIONS, wave, -KVCO)
+    assert abs(flipped.ring_frequency / (NDIV * loop.REFERENCE) - 1) > 2e-3
+
+
 def test_transistor_run_catches_wrong_sign():
     # fb early must pull vctrl down, and fb late must push it up
-    assert loop.judge_transistors(OPTIONS, closed_loop(drop=+1e-3)).wrong_sign == 1
-    assert loop.judge_transistors(OPTIONS, closed_loop(step=600 * PS, drop=+1e-3)).wrong_sign == 0
-    assert loop.judge_transistors(OPTIONS, closed_loop(step=600 * PS, drop=-1e-3)).wrong_sign == 1
+    assert loop.judge_transistors(OPTIONS, closed_loop(drop=+1e-3), KVCO).wrong_sign == 1
+    assert loop.judge_transistors(OPTIONS, closed_loop(step=600 * PS, drop=+1e-3), KVCO).wrong_sign == 0
+    assert loop.judge_transistors(OPTIONS, closed_loop(step=600 * PS, drop=-1e-3), KVCO).wrong_sign == 1
 
 
 def test_transistor_run_counts_a_missing_ring_cycle():
-    run = loop.judge_transistors(OPTIONS, closed_loop(skip_ring=NDIV * 5 + 3))
+    run = loop.judge_transistors(OPTIONS, closed_loop(skip_ring=NDIV * 5 + 3), KVCO)
     assert run.count_errors == 1
 
 
 def test_transistor_run_power_is_both_supplies():
-    low = loop.judge_transistors(OPTIONS, closed_loop(vdd_ma=10.0, cmos_ma=2.0)).power
-    high = loop.judge_transistors(OPTIONS, closed_loop(vdd_ma=20.0, cmos_ma=2.0)).power
+    low = loop.judge_transistors(OPTIONS, closed_loop(vdd_ma=10.0, cmos_ma=2.0), KVCO).power
+    high = loop.judge_transistors(OPTIONS, closed_loop(vdd_ma=20.0, cmos_ma=2.0), KVCO).power
     assert high - low == pytest.approx(1.8 * 10e-3, rel=1e-3)
 
 
 def test_transistor_run_too_short_fails():
     with pytest.raises(MeasureError):
-        loop.judge_transistors(OPTIONS, closed_loop(cycles=4))
+        loop.judge_transistors(OPTIONS, closed_loop(cycles=4), KVCO)
 
 
 def test_transistor_run_missing_vector_fails():
     wave = closed_loop()
     del wave["v(xsmira.vctrl)"]
     with pytest.raises(KeyError):
-        loop.judge_transistors(OPTIONS, wave)
+        loop.judge_transistors(OPTIONS, wave, KVCO)
 
 
 def test_step_error_known_answer_and_worst_in_both_orders():
@@ -158,7 +172,7 @@ def test_band_nearest_the_target_from_either_side(monkeypatch, share):
     print(f"share {share}: band {band} after {len(runs)} ring runs")
     assert band == (12 if share < 0.5 else 13)
     assert frequency == table[band]
-    assert len(runs) <= 8
+    assert len(runs) <= 5
 
 
 def test_band_clips_at_the_ends(monkeypatch):
@@ -166,3 +180,48 @@ def test_band_clips_at_the_ends(monkeypatch):
     monkeypatch.setattr(loop, "ring_run", lambda options, band, levels: (np.array([table[band]]), {}))
     assert loop.choose_band(SimpleNamespace(ndiv=40, vdd_cmos=1.2))[0] == 0
     assert loop.choose_band(SimpleNamespace(ndiv=5, vdd_cmos=1.2))[0] == loop.BANDS - 1
+
+
+def test_band_nearest_when_the_steps_are_not_even(monkeypatch):
+    # Frequency falling linearly in the code, so the logarithmic guess is off by a few bands
+    table = {band: 3.2e9 - 50e6 * band for band in range(loop.BANDS)}
+    runs = []
+
+    def fake_run(options, band, levels):
+        runs.append(band)
+        return np.array([table[band]]), {}
+
+    monkeypatch.setattr(loop, "ring_run", fake_run)
+    band, _ = loop.choose_band(SimpleNamespace(ndiv=22, vdd_cmos=1.2))
+    print(f"band {band} after {len(runs)} ring runs: {runs}")
+    assert band == 20
+    assert len(runs) <= 8
+
+
+def test_core_guess_names_and_sources():
+    ring = {"vdd": 1.8, "vctrl": 0.6, "o0p": 1.6, "xbias.gp": 0.96, "iref_cp": 0.26, "xring.vb": 1.06,
+            "xbias.xqa.t": 0.0, "p0": 1.6, "xload1.ck": 1.8, "pre_p": 1.6, "b3": 1.2}
+    idle = {"xcp.dn_y": 0.59, "ref": 0.0, "phase_ok": 0.0, "xbias.gp": 0.9, "vmid": 0.6, "iref_cp": 0.78,
+            "vctrl": 0.6, "trim0": 1.2}
+    guess = loop.core_guess(ring, idle)
+    assert guess == {"xsmira.xbias.gp": 0.96, "xsmira.xring.vb": 1.06, "xsmira.xcp.dn_y": 0.59, "ref": 0.0,
+                     "phase_ok": 0.0, "xsmira.vmid": 0.6, "xsmira.iref_cp": 0.78}
+
+
+def test_lock_state_is_taken_before_the_last_edge():
+    # dn_y rises 1 mV a nanosecond, so its value names the sample time
+    time = np.arange(0, 100e-9, 10 * PS)
+    wave = Wave(time, {"v(vctrl)": np.full_like(time, 0.6), "v(xcp.dn_y)": 0.2 + 1e6 * time})
+    ref = np.array([70e-9, 80e-9, 90e-9])
+    state = loop.lock_state(wave, ref, ("vctrl", "xcp.dn_y"))
+    assert state["vctrl"] == pytest.approx(0.6)
+    assert state["xcp.dn_y"] == pytest.approx(0.2 + 1e6 * (90e-9 - loop.FIRST_PULSE), abs=1e-6)
+
+
+def test_lock_state_fails_on_a_missing_node_or_short_run():
+    time = np.arange(0, 100e-9, 10 * PS)
+    wave = Wave(time, {"v(vctrl)": np.full_like(time, 0.6)})
+    with pytest.raises(MeasureError):
+        loop.lock_state(wave, np.array([80e-9, 90e-9]), ("vctrl", "xcp.dn_y"))
+    with pytest.raises(MeasureError):
+        loop.lock_state(wave, np.array([5e-9]), ("vctrl",))

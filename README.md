@@ -33,12 +33,7 @@ Each figure names the run that made it and whether it comes from the model, the 
 | Bandwidth, phase margin and lock time at fast | no figure: the bench stops because its detector run's charge slope (95 uA) differs from the pump's current (61 uA) by over 25% | model bench, rerun | |
 | Logic bench | 0 of 55 cases failed | `signoff sim signoff/smira.toml logic` | testbench in Icarus, and the behavioural loop with the logic in d_cosim |
 | Unknown outputs after reset | 0 | reset test, CI run | logic in Icarus |
-| Phase error over the last ten reference cycles (tt N = 20 / 24; slow; fast) | 13.6 / 14.1 ps; 38.5 / 23.6 ps; 41.5 / 44.1 ps, from 587 ps at tt | lock bench, settling run, rerun | model of the ring and divider, transistor refbuf, detector, pump, filter and bias |
-| Ring cycles per divider period at tt, N = 20 and 24 | N in every period of the run | lock bench, transistor run, rerun | schematic |
-| First correction at tt, N = 20 and 24 | wrong sign | lock bench, transistor run, rerun | schematic |
-| Power at tt, N = 20 / 24 | 22.3 / 22.3 mW | lock bench, transistor run, last ten cycles, rerun | schematic |
-| Step response against the model at tt, N = 20 / 24 | 16.1% / 18.0% of a 0.68 ns step | lock bench, transistor run and model, rerun | schematic and model |
-| Lock bench at slow and fast, transistor run | no figure: the whole deck's operating point fails | lock bench, rerun | |
+| Lock bench figures at tt, slow and fast | see the table under "Closed-loop bench" | lock bench, runs named there | settling run: model of the ring and divider with transistor refbuf, detector, pump, filter and bias; transistor run: schematic; agreement: schematic and model |
 | Divider count errors, 1.93 to 2.48 GHz, S = 0 and 4 | 0 of 16 periods wrong at tt, slow, slow_cold and fast_hot; gated counts right at tt, slow and fast_hot | divider bench | schematic |
 | Prescaler and buffer power at tt, 2.48 GHz, S = 4 | prescaler 4.41 mW, each cmlbuf 1.96 mW, counter 0.06 mW | divider bench at tt | schematic |
 | Jitter, spur, quadrature, duty | not measured yet | listed in `signoff/pending` | |
@@ -88,27 +83,28 @@ Other targets:
 
 ## Closed-loop bench
 
-The lock bench (`benches/loop.py lock`) uses the two-run form, because the whole transistor deck costs about 3.3 s of CPU a nanosecond at tt and settling from a 0.5 ns phase error takes about 1.5 us. It simulates everything it reports at its own corner, and it refuses a header that loads no corner or a netlist without the blocks on transistors (the sign-off tool's kind models does not check this). A run goes through these steps:
+The lock bench (`benches/loop.py lock`) uses the two-run form, because the whole transistor deck costs about 3.3 s of CPU a nanosecond at tt (7 to 12 s on a loaded machine) and settling from a 0.5 ns phase error takes about 1.5 us. It simulates everything it reports at its own corner, and it refuses a header that loads no corner or a netlist without the blocks on transistors (the sign-off tool's kind models does not check this). A run goes through these steps:
 
-1. The band is chosen from ring runs (ring, vtoi, bias and four loaded buffers) at vmid, by bisection over the band code with the period interpolated, as the band whose frequency lies nearest N x 100 MHz. Two more runs at vmid plus and minus 0.1 V give K_vco, and the trim is the code whose current lies nearest 1754 uA MHz/V x N / K_vco. The presets therefore follow the ring without a table.
+1. The band is chosen from ring runs (ring, vtoi, bias and four loaded buffers) at vmid, as the band whose frequency lies nearest N x 100 MHz. The search runs bands 0 and 31 and then narrows the bracket by interpolating the logarithm of the frequency in the code, because the bands step by a near-constant ratio, which takes five ring runs at tt with N = 24. Two more runs at vmid plus and minus 0.1 V give K_vco, and the trim is the code whose current lies nearest 1754 uA MHz/V x N / K_vco. The presets therefore follow the ring without a table.
 2. The pump current at that trim and the filter's R1, C1 and C2 are measured with the model's block routines (`model/fit.py`), and the idle operating point of refbuf, pfd, cp, lpf and bias is taken at the start vctrl.
-3. The settling run places transistor refbuf, pfd, cp, lpf and bias around the Verilog-A ring and divider (`model/vco.va`) with the fitted f0 and K_vco. It starts from its own operating point, with the idle blocks' voltages as the guess and vctrl held at the value that gives N x 100 MHz. That operating point converges without stepping at tt and fast, and needs gmin stepping at slow. The first divider edge is 0.75 ns after the reference edge (about 0.59 ns at the detector), and the run lasts 1.6 us. `phase_error_ps` is the largest error over its last ten reference cycles.
-4. The whole transistor deck (the top level's analog core, `smira_core`, with its logic pins driven by bench sources) starts from its operating point with vctrl and vc1 both held at the settled vc1. The ring is kicked, the counter is released at 3 ns, and the run pauses at the divider's first edge. The reference edge is then placed 0.5 ns after that edge at the source (about 0.66 ns at the detector, with fb early), so the run starts in lock with a phase step. It lasts until the step has fallen to half in a preview of the model, plus five cycles, and at least twelve cycles. The log lists the error, phase_ok, vctrl and the ring cycle count of every cycle. The run gives `count_errors` (divider periods whose ring cycle count is not N), `wrong_sign` (1 when vctrl before the second pulse has moved the wrong way from its value before the first) and `power_mw` (both supplies over the last ten cycles, all four phases loaded with 30 fF).
-5. The model (`model/loop.sp`) is started from the transistors' vctrl and vc1 at the step and their measured step, with K_vco from step 1, f0 moved to the ring frequency measured in place before the step, and the pump current and filter from step 2. `step_error_pct` is the largest difference between the model's and the transistors' phase error over the transistor run, as a share of the step.
+3. The settling run places transistor refbuf, pfd, cp, lpf and bias around the Verilog-A ring and divider (`model/vco.va`) with the fitted f0 and K_vco. It starts from its own operating point, with the idle blocks' voltages as the guess and vctrl held at the value that gives N x 100 MHz. The first divider edge is 0.3 ns after the reference edge (0.12 to 0.16 ns at the detector), and the run lasts 1 us. Starting with fb late keeps the reading on the safe side, because the slow tail of the response then passes beyond the settled error, toward fb early, where every corner's static offset lies. `phase_error_ps` is the largest error over its last ten reference cycles. The run also gives the state in lock that the transistor run starts from: vctrl, vc1 and the pump's cascode sources (dn_y, up_y), taken 8 ns before a reference edge, which is where the transistor run's first pulse falls after its start.
+4. The whole transistor deck (the top level's analog core, `smira_core`, with its logic pins driven by bench sources) starts from an operating point in which every node that the block runs know is held by .ic: the ring deck's operating point in the chosen band at the settled vctrl (bias, vtoi, the ring's bias and band lines, buffers), the idle blocks (pump, detector, reference path) and the settled state of step 3. Only the devices' own nodes, the divider and the ring's outputs are solved. The held nodes are released at the start, the ring is kicked, the counter is released at 3 ns, and the run pauses at the divider's first edge. The reference edge is then placed 0.5 ns after that edge at the source (about 0.68 ns at the detector, with fb early), so the run starts in lock with a phase step. It lasts until the step has fallen to half in a preview of the model, plus three cycles, and at least eleven cycles. The log lists the error, phase_ok, vctrl and the ring cycle count of every cycle. The run gives `count_errors` (divider periods whose ring cycle count is not N), `wrong_sign` (1 when vctrl before the second pulse has moved the wrong way from its value before the first) and `power_mw` (both supplies over the last ten cycles, all four phases loaded with 30 fF).
+5. The model (`model/loop.sp`) is started from the transistors' vctrl and vc1 at the step and their measured step, with K_vco from step 1, f0 moved to the ring frequency measured in place (over the two cycles after the divider's first edge, once the ring has settled from its kick, less K_vco times the loop's own change of vctrl), and the pump current and filter from step 2. `step_error_pct` is the largest difference between the model's and the transistors' phase error over the transistor run, as a share of the step.
 
-Every printed figure names its run in the bench's log. The bench fails when a simulation fails, or when the settling run or the transistor run starts less than 0.5 ns off. A transistor run whose error has not fallen to half by its end says so in the log.
+Every printed figure names its run in the bench's log. The bench fails when a simulation fails, when the settling run starts less than 0.1 ns off, or when the transistor run starts less than 0.5 ns off. A transistor run whose error has not fallen to half by its end says so in the log.
 
-Note that the whole deck's operating point still uses gmin stepping (ngspice option noopiter), so the start from a known state is not met yet. A start under uic from the settled state was built and dropped, because the kit's .nodeset lines in bias and prescaler act as initial values under uic, the PSP devices start from zero charge (vctrl moved 25 mV at the first time step), and the bias output filter and the ring's bias filter then need about 100 ns to settle after the bias core starts.
+Note that the whole deck still starts from an operating point, so the start from a known state under uic is not met. Its direct Newton iteration gives NaN at the bias cell's diode HBT, and dynamic gmin stepping then finds the devices' own nodes with the rest held. A start under uic was built twice and dropped, because ngspice starts every device's internal nodes at zero under uic and ignores an .ic on them, so the held nodes lose their charge to the devices at the first step, and the bias cell then takes 0.35 us or more to come up (the design notes give the figures).
 
-CPU time of the lock bench (`signoff sim signoff/smira.toml lock --corner CORNER --at ndiv=N`, each ngspice run on one thread):
+Results of `signoff sim signoff/smira.toml lock --corner CORNER --at ndiv=N`, each ngspice run on one thread, while the machine's eight cores were all busy. The runs come from three stages of this version's bench: (a) a settling run of 0.5 us, with only vctrl, vc1 and the pump's cascode sources held in the operating point; (b) as (a), with every node the block runs know held; (c) the settling run of 1 us and the ring's frequency measured after its start-up, as described above.
 
-| Point | Ring and block runs | Settling run, 1.6 us | Transistor run | Model | Total |
-|---|---|---|---|---|---|
-| tt, N = 24 (previous version, 12 cycles) | 68 s | 640 s | 1051 s | 1 s | 1761 s |
-| slow, N = 20 (16 cycles) | 81 s | 636 s | 1113 s | 1 s | 1832 s |
-| fast, N = 20 (14 cycles) | 100 s | 707 s | 1300 s | 1 s | 2107 s |
+| Point | Run | phase_error_ps | count_errors | wrong_sign | power_mw | step_error_pct | CPU: ring and blocks, settling, transistors, total |
+|---|---|---|---|---|---|---|---|
+| tt, N = 24 | (a) | 19.8 | 0 | 0 | 22.35 | 8.8 (half in 11 cycles) | 103, 202, 1324, 1630 s |
+| slow, N = 20 | (b) | 39.5 | 0 | 0 | 19.04 | 6.5 (half in 10 cycles) | 142, 217, 1204, 1564 s |
+| fast, N = 20 | (b) | 73.4 | 0 | 0 | 26.50 | 171.6 | 101, 238, 1431, 1771 s |
+| slow, N = 24 | (c) | 21.6 in the settling run | no figure | no figure | no figure | no figure | the whole deck's operating point failed |
 
-These were measured while the machine's eight cores were all busy, and the transistor runs took 7 to 8 s of CPU a nanosecond against the 3.3 s measured on a quiet machine, so expect less in CI. Six points at these figures would still take about 11,000 s, most of CI's 12,000 s.
+At fast with N = 20 the 0.5 us settling run still held about 35 ps of the loop's slow tail, and the model was given the ring frequency of the ring's start-up (2.0414 GHz, against 2.011 GHz at the same vctrl once it had settled), so its response ran away from the transistors'. Both are mended in (c). The transistors' own response at that point fell from its largest error, 758 ps, to 713 ps in the twelve cycles run, because the ring at the settled vctrl ran 0.56% fast in the whole deck (2.0112 GHz), against the ring deck that the settling run was fitted to. tt with N = 20 was not run on this version. Before these changes each point took 1,670 to 2,110 s, of which the 1.6 us settling run took 640 to 710 s.
 
 Use `make lock` to run the bench at tt. `doc/plots.py --lock LABEL=settle.raw --step LABEL=step.csv` draws `doc/lock.png` from a run's folder.
 

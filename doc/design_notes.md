@@ -13,6 +13,9 @@ The blocks were brought up on their own testbenches and then assembled. The step
 - The operating point of the whole loop failed at the slow and fast corners with "the temperature limiting function received NaN" at the bias cell's core HBT, followed by a failed transient fallback. The self-heating node of the two 50 uA core HBTs diverged during gmin stepping. Self-heating is now off in those two devices (selft=0), where it is negligible. The operating point then still failed at the fast corner and in some bands at the slow corner. The bias cell's .nodeset now holds all four core nodes with a guess that follows vdd across the corners, and the transistor decks use noopiter, which goes straight to gmin stepping. With both, the operating point converges at tt, slow and fast for N = 20 and 24. KLU, which was about 15% faster, gave NaN in the operating point at the fast corner and is not used.
 - The first ten-cycle transistor run reported the wrong sign for the first correction. vctrl was read 5 ns after the first reference edge, but the pump kicks vctrl by about 4 mV after every reset (charge on C2 that the filter spreads over the cycle, also seen at lock in the settling run), and that kick swamped the 18 ps error. The bench now starts 150 ps off lock and compares vctrl just before the first and the second reference edges. The kick itself feeds the reference spur and is not yet measured (the spur bench is pending).
 - The whole deck was started under uic from the settled state, with the supplies ramped in 20 ns, so that no operating point was needed. It failed in four ways. The .nodeset lines inside bias and prescaler act as initial values under uic, at full-supply levels while vdd is still zero, and the first time point stopped with NaN in the HBTs, so those nodes had to start at zero. The kit's cap_cmim puts 55 mohm in series with its plate, and a plate left at zero emptied vctrl at the first step, so every plate needs the value of its net. The PSP devices start from zero charge under uic, and vctrl still moved 25 mV at the first time step. The bias core then stays off (its trickle start-up takes about 0.5 us), and once a current kick starts it, the output filter (21 kohm, 1.35 pF) and the ring's bias filter (100 kohm, 1.4 pF) need about 100 ns more, which costs 330 s of CPU before the loop can be placed in lock. The whole deck now starts from its operating point with vctrl and vc1 held by .ic and the ring's outputs guessed, which needs gmin stepping. A guess of every node from the blocks' own operating points made the direct Newton iteration diverge to NaN, and gmin and source stepping failed from it too, so that guess is not used.
+- The start under uic was tried again on the revised blocks at tt (N = 24, band 17), with the supplies ramped in 20 ns, .ic on vctrl, vc1 and every plate of the filter, on the vmid filter, on the ring's bias filter (xring.vb) and on the pump's bias nodes, and the bias cell's and prescaler's nodesets set to zero by .ic. The deck ran, but not from the state it was given. The PSP and VBIC internal nodes start at zero under uic and take their charge from the node they hang on (an .ic on an internal node is ignored, which a one-HBT, one-MOSFET deck showed), so vctrl fell from 0.594 to 0.446 V in 4 ns and xring.vb from 1.05 to 0.49 V, the ring's tail gates taking their charge from its 1.4 pF. With the bias filters set relative to vdd, the bias outputs were still 0.1 to 0.4 V off at 80 ns (iref_cp 0.38 V against 0.78 V), vc1 had lost 6 mV and vmid 1.7 mV, and the ring had not started. A power-up with a 100 ps step limit stopped at 110 ns, when the ring started by itself. With the supplies on at t = 0 and every known node set from the blocks' operating points, the first time point failed (time step too small at the bias cell's xqa, and at a ring level shifter when the HBT nodes started at zero). At slow (N = 20, band 16) with a 20 ps step limit the ramped deck ran 400 ns without a numerical failure, but the ring started by itself only at about 80 ns, xring.vb came within 1% of its 1.173 V after about 350 ns (with precharge high, so its filter was bypassed), vc1 had fallen 4.5 mV and vmid 2 mV by then, and the power-up alone took 1,375 s of CPU on a loaded machine. The bias cell comes up from its trickle in that time, which is more than a lock point's whole budget. The deck therefore still starts from its operating point.
+- The settling run was shortened from 1.6 us (from 0.59 ns at the detector) to 0.5 us (from about 0.2 ns), which took its CPU at tt from 674 to 202 s. At fast with N = 20 it then read 73.4 ps against 41.5 ps before. The loop's zero at a fifth of the crossover leaves a tail that passes beyond the settled error by about 14% of the starting error and decays over about 0.6 us, and the model of that loop at fast, started 246 ps off, is still 30 to 38 ps beyond it from 300 to 500 ns. The run now starts 0.3 ns off at the source (0.12 to 0.16 ns at the detector) and lasts 1 us, where the same model leaves about 6 ps.
+- The first correction on transistors had the wrong sign at tt because the transistor run started with the pump's cascode sources where an idle pump leaves them. With no pulses in the operating point, dn_y and up_y sit at vctrl (0.590 and 0.592 V), while in the settling run's lock they are 0.28 and 0.89 V just before a pulse and 0.20 and 1.06 V just after it. The first 0.68 ns dn pulse then only pulled dn_y down (vctrl moved +0.05 mV over the cycle, where the next pulse moved it -4.5 mV), and the responses lagged the model by about two cycles. The settling run now gives vctrl, vc1, dn_y and up_y at the point of the cycle that lies as far before a pulse as the transistor run's first pulse lies after its start (8 ns), and the operating point holds them by .ic. In the same tt run the first correction moved vctrl by -3.7 mV, the right sign, and the step error fell from 18.0 to 11.5%.
 - The settling run took 0.79 s of CPU a nanosecond at tt with chgtol=1e-18, an option taken over from the behavioural loop, whose edge detectors hold little charge. The transistor detector does not need it. Without it the run takes 0.31 to 0.41 s a nanosecond, and the phase errors of a 300 ns run moved by at most 5.7 ps. The settling run now starts from its own operating point, guessed from the idle blocks with vctrl held. It converges there by direct Newton iteration at tt and fast, and at slow with N = 20 it needs gmin stepping.
 - The top level's dummy load for the stage-3 buffer was placed in the prescaler's file, and the sign-off netlist keeps only subcircuits that a listed cell uses, so the deck failed with an unknown subcircuit. The dummy now lives in the top level.
 
@@ -111,7 +114,7 @@ The blocks were brought up on their own testbenches and then assembled. The step
 
 These were met in the lock bench and are not fixed yet. Each stands in the pending list.
 
-- The whole transistor deck's operating point fails at slow and fast with N = 20 and 24 on this version ("timestep too small", with NaN first at the prescaler's modulus node xprescaler.mc_source), so the lock bench gives no figure at those four points. The prescaler's modulus switch is now an HBT pair, the bias block is the bandgap, and the detector's reset delay is back since the last runs in which that deck started there. The settling runs of the same bench, which hold no prescaler, gave 38.5, 23.6, 41.5 and 44.1 ps.
-- The whole transistor deck starts from an operating point that needs gmin stepping. The start under uic from the settled state, with the supplies ramped, was built and dropped for the reasons given under "Whole loop", so finding L2 is not closed.
-- At tt the first correction after the phase step has the wrong sign. With fb 0.68 ns early, the dn pulse lowered vctrl by 0.2 mV instead of the 13 mV that 48.6 uA into C2 would give, and the reset kick about 0.8 ns after the reference edge then raised it by 3.3 mV. Later pulses act about 2 ns late, so the transistors' step response lags the model's by about two cycles (step error 18.1% at tt with N = 24). The pump's dn output starting slowly is the first suspect, for example the source node of the 256 um down cascode, which the switch must pull down before current reaches vctrl. The ten-cycle run of the previous bench placed fb late, so its up pulse and the kick had the same sign and hid this.
-- The transistor run no longer measures the ring in place before it starts, and at fast with N = 20 the ring ran 0.8% fast at the settled vctrl (2.0157 GHz for 2.00), against 0.2% at tt and -0.1% at slow. The error then grew from 660 to 939 ps before the loop turned it, so the run did not start in lock. The run measures that frequency in the 8 ns before the step and the model uses it, but vctrl itself is not corrected. One short probe of the whole deck at the settled vctrl, with vctrl then moved by the frequency error over K_vco, would restore the start at about 100 s of CPU.
+- The whole transistor deck's operating point is not robust. With only vctrl and vc1 held it failed at slow and fast with N = 20 and 24 (NaN first at the prescaler's modulus node). With every node that the block runs know held by .ic (the ring deck's operating point in the chosen band at the settled vctrl, the idle pump, detector and reference path, and the settled filter and cascode sources) it converged at slow and fast with N = 20 after the direct Newton iteration gave NaN at the bias cell's diode HBT and dynamic gmin stepping took over, but at slow with N = 24 (band 7, trim 13) it failed again, gmin and source stepping and the transient fallback alike, and with noopiter as well.
+- The whole transistor deck starts from an operating point and not under uic, for the reasons given under "Whole loop", so finding L2 is not closed. A start under uic needs a bias cell that comes up within a few nanoseconds of the supply, or a way to set the devices' internal nodes.
+- The first correction at tt had the wrong sign because the transistor run started with the pump's cascode sources at their idle levels (see "Whole loop"). With their lock values from the settling run it has the right sign at tt. What is left is the pump's own inter-pulse recharge of those sources, which moves vctrl by about 2 mV after every reset in lock and is the pump's open offset item.
+- The ring in the whole deck runs faster than in the ring deck that the settling run is fitted to: 0.56% at fast with N = 20 (2.0112 GHz at the settled vctrl for 2.00), 0.1% at tt and -0.05% at slow. At fast the transistors' error therefore grew from 660 to 758 ps before the loop turned it, so the run did not start in lock. The ring's frequency was also first taken in the 8 ns before the divider's first edge, while the ring was still settling from its kick (2.0414 GHz), which gave the model a frequency error that the transistors did not have and a step error of 171.6%. It is now taken over the two cycles after that edge, less K_vco times the loop's own change of vctrl, which gave 2.0112 and 2.0111 GHz in two windows of the same run. vctrl itself is not yet corrected for the whole deck's ring; a probe of the whole deck at the settled vctrl, with vctrl moved by the frequency error over K_vco, would do it at about 100 s of CPU.
