@@ -15,6 +15,9 @@ from model import coldstart, fit  # noqa: E402
 from model.loop import DESIGN_GAIN  # noqa: E402
 
 LIBRARY = ROOT / "build" / "logic" / "smira_bench.so"
+GAIN_SPREAD = 0.25
+RETAKE = 0.05
+COLDSTART_HOLD = 0.3e-6
 
 
 def say(text):
@@ -22,7 +25,7 @@ def say(text):
 
 
 def measure_blocks(corner, ndiv):
-    """Everything the model takes from transistors at this corner."""
+    """Ring, pump and filter from transistors at this corner."""
     started = time.monotonic()
     r1, c1, c2 = fit.filter_values(corner)
     say(f"filter R1 {r1 / 1e3:.3f} kohm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF")
@@ -31,31 +34,38 @@ def measure_blocks(corner, ndiv):
     currents = " ".join(f"{pump.current(code, pump.vmid) * 1e6:.1f}" for code in fit.CODES)
     say(f"pump vmid {pump.vmid:.4f} V, mean current of codes 0 to 15 at vmid: {currents} uA")
 
-    # Take the detector at the middle trim code, because the cold start needs its offset before it chooses
-    detector = fit.detector_timing(corner, 8, pump.vmid)
-    say(f"detector reset width {detector['reset_width'] * 1e12:.0f} ps, offset "
-        f"{detector['offset'] * 1e12:.1f} ps, delay {detector['delay'] * 1e12:.0f} ps, "
-        f"slope {detector['slope'] * 1e6:.1f} uA against {pump.current(8, pump.vmid) * 1e6:.1f} uA of the pump")
-    if abs(detector["slope"] / pump.current(8, pump.vmid) - 1) > 0.25:
-        raise MeasureError("the detector run's charge slope differs from the pump current by over 25%")
-
     table = fit.ring_table(corner, target=ndiv * fit.REFERENCE, progress=lambda text, flush: say(text[5:]))
     table = fit.shift_table(table, pump.vmid - corner.vmid)
     say(f"block measurements took {time.monotonic() - started:.0f} s")
-    return table, pump, (r1, c1, c2), detector
+    return table, pump, (r1, c1, c2)
+
+
+def measure_detector(corner, pump, trim, vctrl):
+    """Detector and pump at a trim code and vctrl, checked against the pump's
+    own current there."""
+    detector = fit.detector_timing(corner, trim, vctrl)
+    current = pump.current(trim, vctrl)
+    say(f"detector at trim {trim} and vctrl {vctrl:.4f} V: gain {detector['gain'] * 1e6:.1f} uA "
+        f"against {current * 1e6:.1f} uA of the pump, offset {detector['offset'] * 1e12:.1f} ps, "
+        f"reset width {detector['reset_width'] * 1e12:.0f} ps, delay {detector['delay'] * 1e12:.0f} ps, "
+        "net charge " + " ".join(f"{charge * 1e15:+.2f}" for charge in detector["charges"]) + " fC")
+    if abs(detector["gain"] / current - 1) > GAIN_SPREAD:
+        raise MeasureError(f"the detector's gain differs from the pump current by over "
+                           f"{100 * GAIN_SPREAD:.0f}%")
+    detector["trim"], detector["vctrl"] = trim, vctrl
+    return detector
 
 
 def ideal_codes(table, pump, ndiv, extended):
-    """Band nearest the target at vmid and trim nearest the design loop gain, for comparison."""
+    """Band nearest the target at vmid, its lock point, and the trim nearest
+    the design loop gain there."""
     target = ndiv * fit.REFERENCE
     band = min((code for code in table if code not in extended),
                key=lambda code: abs(fit.at_vmid(table[code], pump.vmid) - target))
-    low = min(table[band], key=lambda point: abs(point[0] - pump.vmid + 0.2))
-    high = min(table[band], key=lambda point: abs(point[0] - pump.vmid - 0.2))
-    gain = (high[1] - low[1]) / (high[0] - low[0])
+    vlock, gain, _ = fit.oscillator_fit(table[band], target)
     wanted = DESIGN_GAIN * ndiv / gain
-    trim = min(fit.CODES, key=lambda code: abs(pump.current(code, pump.vmid) - wanted))
-    return band, trim
+    trim = min(fit.CODES, key=lambda code: abs(pump.current(code, vlock) - wanted))
+    return band, trim, vlock
 
 
 def main():
@@ -71,12 +81,18 @@ def main():
         corner = fit.Corner.from_environment()
         fit.check_corner(corner)
         say(f"corner {corner.name}, N = {options.ndiv}, vdd {corner.vdd} V, vdd_cmos {corner.vdd_cmos} V")
-        table, pump, (r1, c1, c2), detector = measure_blocks(corner, options.ndiv)
+        table, pump, (r1, c1, c2) = measure_blocks(corner, options.ndiv)
+        filled, extended = fit.fill_table(table, pump.vmid)
+
+        # Take the detector at the codes the logic should choose, because the cold start needs its offset
+        expected = ideal_codes(table, pump, options.ndiv, extended)
+        say(f"band nearest the target at vmid {expected[0]}, lock point {expected[2]:.4f} V, "
+            f"trim nearest the design gain {expected[1]}")
+        detector = measure_detector(corner, pump, expected[1], expected[2])
     except MeasureError as error:
         sys.exit(f"model: {error}")
 
     # Cold start from reset release with the logic in d_cosim
-    filled, extended = fit.fill_table(table, pump.vmid)
     if extended:
         say(f"{len(extended)} bands more than {100 * fit.RING_WINDOW:.0f}% from the target at vmid were run "
             f"at vmid and vmid + 0.05 V alone ({', '.join(map(str, extended))}), and the cold start "
@@ -87,6 +103,7 @@ def main():
         "icp": [list(zip(pump.vctrl, (pump.up[code] + pump.down[code]) / 2)) for code in fit.CODES],
         "r1": r1, "c1": c1, "c2": c2,
         "reset_width": detector["reset_width"], "offset": detector["offset"],
+        "hold": COLDSTART_HOLD,
     }
     say("cold start with the logic")
     try:
@@ -97,20 +114,23 @@ def main():
     band, trim = start["band"], start["trim"]
     say(f"cold start chose band {band} and trim {trim}, cal_fail {start['cal_fail']}, "
         f"lock {start['lock']}, phase error {start['phase_error_ps']} ps")
-    expected = ideal_codes(table, pump, options.ndiv, extended)
-    say(f"nearest band at vmid and nearest trim to the design gain: band {expected[0]}, trim {expected[1]}")
 
-    # Linear loop at the logic's codes
+    # Linear loop at the logic's codes, with the detector retaken there if they differ
     if band in extended:
         sys.exit(f"model: the logic chose band {band}, which was run near vmid alone")
     try:
         vlock, kvco, _ = fit.oscillator_fit(table[band], options.ndiv * fit.REFERENCE)
+        if trim != detector["trim"] or abs(vlock - detector["vctrl"]) > RETAKE:
+            say(f"the logic's codes differ from those of the detector run, so it is taken again")
+            detector = measure_detector(corner, pump, trim, vlock)
     except MeasureError as error:
-        sys.exit(f"model: band {band} chosen by the logic: {error}")
+        sys.exit(f"model: band {band} and trim {trim} chosen by the logic: {error}")
     icp = pump.current(trim, vlock)
-    bandwidth, margin, crossover = fit.loop_figures(icp, kvco, options.ndiv, r1, c1, c2, detector["delay"])
+    gain = detector["gain"]
+    bandwidth, margin, crossover = fit.loop_figures(gain, kvco, options.ndiv, r1, c1, c2, detector["delay"])
     say(f"lock point vctrl {vlock:.4f} V ({1e3 * (vlock - pump.vmid):+.0f} mV from vmid), K_vco "
-        f"{kvco / 1e6:.1f} MHz/V, I_cp {icp * 1e6:.2f} uA, crossover {crossover / 1e6:.3f} MHz")
+        f"{kvco / 1e6:.1f} MHz/V, pump current {icp * 1e6:.2f} uA, detector gain {gain * 1e6:.2f} uA, "
+        f"crossover {crossover / 1e6:.3f} MHz")
 
     # Report, each figure from the model fitted at this corner
     cpu = " ".join(f"{name} {seconds:.0f} s" for name, seconds in corner.cpu.items())
@@ -118,7 +138,8 @@ def main():
     say("figures below come from the behavioural model fitted to transistor runs at this corner")
     figures = {
         "band": band, "trim": trim, "cal_fail": start["cal_fail"],
-        "kvco_mhz_per_v": kvco / 1e6, "icp_ua": icp * 1e6, "vctrl_lock_v": vlock,
+        "kvco_mhz_per_v": kvco / 1e6, "icp_ua": icp * 1e6, "detector_gain_ua": gain * 1e6,
+        "vctrl_lock_v": vlock,
         "r1_kohm": r1 / 1e3, "c1_pf": c1 * 1e12, "c2_pf": c2 * 1e12,
         "reset_width_ps": detector["reset_width"] * 1e12, "offset_ps": detector["offset"] * 1e12,
         "delay_ps": detector["delay"] * 1e12,

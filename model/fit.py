@@ -11,7 +11,7 @@ Nothing is cached or read from another bench. Errors raise MeasureError.
     table = ring_table(corner, target=hz)      # {band: [(vctrl, hz), ...]}
     pump = pump_currents(corner, codes)        # PumpTable, A against vctrl
     r1, c1, c2 = filter_values(corner)         # ohm, F, F
-    detector = detector_timing(corner, code)   # reset_width, offset, delay in s
+    detector = detector_timing(corner, code)   # gain in A, offset, reset_width, delay in s
     vlock, kvco, f_mid = oscillator_fit(table[band], ndiv * REFERENCE)
     bandwidth, margin, crossover = loop_figures(icp, kvco, ndiv, r1, c1, c2, delay)
 
@@ -48,10 +48,14 @@ PUMP_SPAN = 0.25
 PUMP_STEP = 0.05
 FILTER_FREQUENCY = 1.35e6
 FILTER_CHECK = (0.3e6, 4e6)
-DETECTOR_SKEW = 30e-12
-DETECTOR_CYCLES = 3
+DETECTOR_SKEW = 25e-12
+DETECTOR_SETTLE = 4
+DETECTOR_SETTLED = 3e-12
+DETECTOR_BEND = 0.25
 DETECTOR_START = 2e-9
-DETECTOR_STEP = 40e-12
+DETECTOR_RAMP = 150e-12
+DETECTOR_STEP = 100e-12
+DETECTOR_CHGTOL = 1e-16
 CELLS = ("refbuf", "pfd", "cp", "lpf", "vtoi", "bias", "ring", "cmlbuf")
 
 BIAS = """xbias iref_ring iref_buf iref_pre iref_cp iref_vtoi vdd 0 bias
@@ -398,15 +402,32 @@ def filter_values(corner):
 
 # Detector
 
-def detector_deck(corner, stem, code, vctrl):
-    stop = DETECTOR_START + (DETECTOR_CYCLES + 0.2) / REFERENCE
-    lines = header_lines(corner, "detector reset width and offset")
-    lines += [".param skew=0", f".param code={code}", "",
+def detector_skews(centre, skew=DETECTOR_SKEW):
+    """Feedback skew of every cycle of a detector run: settling cycles at
+    centre, then centre, centre - skew, centre + skew and centre again."""
+    return [centre] * DETECTOR_SETTLE + [centre, centre - skew, centre + skew, centre]
+
+
+def clock_points(skews, level="{vdd_cmos}"):
+    """PWL points of a 100 MHz clock whose k-th rising edge is skews[k] late."""
+    points = ["0 0"]
+    period = 1 / REFERENCE
+    for index, skew in enumerate(skews):
+        rise = DETECTOR_START + index * period + skew
+        points += [f"{rise:.6e} 0", f"{rise + DETECTOR_RAMP:.6e} {level}",
+                   f"{rise + period / 2:.6e} {level}", f"{rise + period / 2 + DETECTOR_RAMP:.6e} 0"]
+    return " ".join(points)
+
+
+def detector_deck(corner, stem, code, vctrl, skews):
+    stop = DETECTOR_START + len(skews) / REFERENCE - 1.5e-9
+    lines = header_lines(corner, "detector gain, reset width and offset")
+    lines += [f".param code={code}", "",
               "Vvdd vdd 0 {vdd}", "Vvdd_cmos vdd_cmos 0 {vdd_cmos}", "",
-              f"Vref ref_source 0 pulse(0 {{vdd_cmos}} {DETECTOR_START:g} 150p 150p 4.85n 10n)",
+              f"Vref ref_source 0 pwl({clock_points([0.0] * len(skews))})",
               "Rref ref_source ref_in 50", "Cref ref_in 0 200f",
               "xrefbuf ref_in ref vdd_cmos 0 refbuf", "Cref_wire ref 0 15f",
-              f"Vfb fb_source 0 pulse(0 {{vdd_cmos}} {{{DETECTOR_START:g}+skew}} 150p 150p 4.85n 10n)",
+              f"Vfb fb_source 0 pwl({clock_points(skews)})",
               "Rfb fb_source fb_in 50", "Cfb fb_in 0 200f",
               "xfbbuf fb_in fb vdd_cmos 0 refbuf", "Cfb_wire fb 0 15f", "",
               "xpfd ref fb up upb dn dnb phase_ok vdd_cmos 0 pfd",
@@ -416,12 +437,14 @@ def detector_deck(corner, stem, code, vctrl):
               "xlpf vctrl vc1 0 lpf",
               "xcp up upb dn dnb trim0 trim1 trim2 trim3 en force_en force_sel0 force_sel1 "
               "vctrl vc1 vmid iref_cp vdd_cmos 0 cp", "",
-              ".options method=trap", ".control"]
-    for index, skew in enumerate((-DETECTOR_SKEW, DETECTOR_SKEW)):
-        lines += [f"alterparam skew={skew:g}", "reset",
-                  f"tran 1p {stop:.6e} 0 {DETECTOR_STEP:g}",
-                  f"write {stem}_{index}.raw v(ref_in) v(up) v(dn) i(Vhold)"]
-    return "\n".join(lines + [".endc", ".end", ""])
+              "* The kit cells' inner nodes hold a few fC, below the default chgtol, so",
+              "* without a lower one the time step ignores their edges and the pulse widths",
+              "* move by tens of ps with the step limit.",
+              f".options method=trap chgtol={DETECTOR_CHGTOL:g}", ".control",
+              f"tran 1p {stop:.6e} 0 {DETECTOR_STEP:g}",
+              f"write {stem}.raw v(ref_in) v(up) v(dn) i(Vhold)",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
 
 
 def high_time(waves, name, level, start, stop):
@@ -431,56 +454,95 @@ def high_time(waves, name, level, start, stop):
     return float(np.trapezoid(high, waves.time[window]))
 
 
-def detector_timing(corner, code, vctrl=None):
-    """Reset width, static offset and delay of refbuf, pfd and pump at a code.
-
-    Two runs hold vctrl at vctrl (vmid if None) through a source and put the
-    feedback edge 30 ps before and 30 ps after the reference edge. The net
-    charge into vctrl over the last reference cycle, once the pump has
-    settled from its operating point, is interpolated to zero for the
-    offset: feedback minus reference at the sources, positive when feedback
-    lags in lock. The reset width is the overlap pulse, up with feedback early
-    and dn with it late. The delay runs from the reference source edge to the
-    rise of up. The slope is the net charge per second of skew, which must
-    come close to the pump current at that code.
-    Returns {"reset_width": s, "offset": s, "delay": s, "slope": A}.
-    """
-    vctrl = corner.vmid if vctrl is None else vctrl
-    stem = corner.folder / "detector"
-    run_deck(corner, stem.name, detector_deck(corner, stem, code, vctrl), "detector")
-    level = corner.vdd_cmos / 2
-    charges, overlaps, delays = [], [], []
-    for index, pulse in ((0, "v(up)"), (1, "v(dn)")):
-        waves = read_raw(Path(f"{stem}_{index}.raw"))
-        edges = crossings(waves.time, waves["v(ref_in)"], level, "rise")
-        if len(edges) != DETECTOR_CYCLES + 1:
-            raise MeasureError(f"detector run {index}: {len(edges)} reference edges, "
-                               f"{DETECTOR_CYCLES + 1} expected")
-        start, stop = edges[-2], edges[-1]
+def cycle_charges(waves, level, cycles):
+    """Net charge into vctrl, overlap (the shorter of the up and dn pulses)
+    and delay from the reference to up in each reference cycle. A cycle runs
+    from 2 ns before its reference edge, when both pulses are long over."""
+    edges = crossings(waves.time, waves["v(ref_in)"], level, "rise")
+    if len(edges) != cycles:
+        raise MeasureError(f"detector run: {len(edges)} reference edges, {cycles} expected")
+    current = np.asarray(waves["i(vhold)"]).real
+    rises = crossings(waves.time, waves["v(up)"], level, "rise")
+    quiet = DETECTOR_START - 2e-9
+    result = []
+    for index, edge in enumerate(edges):
+        start, stop = quiet + index / REFERENCE, quiet + (index + 1) / REFERENCE
+        if not start < edge < stop or stop > waves.time[-1]:
+            raise MeasureError(f"detector run: reference edge {index} at {edge * 1e9:.3f} ns "
+                               "lies outside its cycle or the run")
         window = (waves.time >= start) & (waves.time <= stop)
-        current = np.asarray(waves["i(vhold)"]).real
-        charges.append(float(np.trapezoid(current[window], waves.time[window])))
-        overlaps.append(high_time(waves, pulse, level, start, stop))
-        rises = crossings(waves.time, waves["v(up)"], level, "rise")
-        rises = rises[(rises >= start) & (rises < stop)]
-        if len(rises) != 1:
-            raise MeasureError(f"detector run {index}: {len(rises)} up pulses in the last cycle")
-        delays.append(rises[0] - start)
-    offset, slope = zero_charge_skew(charges[0], charges[1], DETECTOR_SKEW)
-    return {"reset_width": float(np.mean(overlaps)), "offset": offset,
-            "delay": float(np.mean(delays)), "slope": slope}
+        charge = float(np.trapezoid(current[window], waves.time[window]))
+        overlap = min(high_time(waves, "v(up)", level, start, stop),
+                      high_time(waves, "v(dn)", level, start, stop))
+        inside = rises[(rises >= start) & (rises < stop)]
+        if len(inside) != 1:
+            raise MeasureError(f"detector run: {len(inside)} up pulses in cycle {index}")
+        result.append((charge, overlap, float(inside[0] - edge)))
+    return result
 
 
-def zero_charge_skew(early, late, skew):
-    """Skew at which the net charge per cycle is zero, by a straight line
-    through the charges with the feedback edge skew early and skew late.
-    Returns (skew in s, slope in C/s). The charge must grow as feedback comes
-    later, or the pump corrects the wrong way."""
-    if not (skew > 0 and late > early):
+def detector_gain(skews, charges, settle=DETECTOR_SETTLED, bend=DETECTOR_BEND):
+    """Zero-charge skew and small-signal gain from the measured cycles.
+
+    skews and charges hold centre, centre - skew, centre + skew and centre
+    again, in that order. The gain is the chord between the outer two; the
+    offset is where the straight line through all four crosses zero. Fails
+    when the two centre cycles differ by over settle (as a skew), when the
+    halves' slopes differ by over bend (a share), or when the charge does
+    not grow as feedback comes later. Returns (offset in s, gain in A).
+    """
+    centre, low, high, again = skews
+    if not (abs(again - centre) < 1e-15 and low < centre < high):
+        raise MeasureError("detector skews must be centre, centre - d, centre + d, centre")
+    first, early, late, last = charges
+    if not late > early:
         raise MeasureError(f"net charge does not grow with a later feedback edge: "
                            f"{early * 1e15:.2f} fC early, {late * 1e15:.2f} fC late")
-    slope = (late - early) / (2 * skew)
-    return float(-skew - early / slope), float(slope)
+    gain = (late - early) / (high - low)
+    if abs(last - first) / gain > settle:
+        raise MeasureError(f"the charge at the centre skew moved by {abs(last - first) * 1e15:.2f} fC "
+                           f"({abs(last - first) / gain * 1e12:.1f} ps) between its two cycles, "
+                           "so the pump has not settled")
+    middle = (first + last) / 2
+    lower, upper = (middle - early) / (centre - low), (late - middle) / (high - centre)
+    if lower <= 0 or upper <= 0 or abs(upper / lower - 1) > bend:
+        raise MeasureError(f"the charge is not straight in the skew: {lower * 1e6:.1f} uA below the "
+                           f"centre and {upper * 1e6:.1f} uA above it")
+    slope, intercept = np.polyfit(skews, charges, 1)
+    return float(-intercept / slope), float(gain)
+
+
+def detector_timing(corner, code, vctrl=None, centre=0.0):
+    """Small-signal gain, static offset, reset width and delay of refbuf, pfd
+    and pump at a trim code, with vctrl (vmid if None) held by a source.
+
+    One run holds the feedback edge at centre (feedback minus reference at the
+    sources) until the pump has settled, then steps it by the detector skew
+    either side and back. When the zero-charge skew lies outside the skews
+    run, a second run is centred on it. The gain is the net charge per
+    cycle per second of skew, the current that the linear loop sees. The
+    offset is positive when feedback lags in lock, and the delay runs from
+    the reference source edge to the rise of up.
+    Returns {"gain": A, "offset": s, "reset_width": s, "delay": s, "charges": [C]}.
+    """
+    vctrl = corner.vmid if vctrl is None else vctrl
+    for attempt in range(2):
+        skews = detector_skews(centre)
+        stem = corner.folder / "detector"
+        run_deck(corner, stem.name, detector_deck(corner, stem, code, vctrl, skews), "detector")
+        cycles = cycle_charges(read_raw(Path(f"{stem}.raw")), corner.vdd_cmos / 2, len(skews))
+        measured = cycles[DETECTOR_SETTLE:]
+        charges = [charge for charge, _, _ in measured]
+        offset, gain = detector_gain(skews[DETECTOR_SETTLE:], charges)
+        if abs(offset - centre) <= DETECTOR_SKEW:
+            break
+        centre = offset
+    else:
+        raise MeasureError(f"the zero-charge skew ({offset * 1e12:.1f} ps) lies outside the skews run "
+                           "centred on the first estimate")
+    return {"gain": gain, "offset": offset, "centre": centre,
+            "reset_width": float(np.mean([overlap for _, overlap, _ in measured])),
+            "delay": float(np.mean([delay for _, _, delay in measured])), "charges": charges}
 
 
 # Loop

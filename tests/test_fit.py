@@ -113,27 +113,66 @@ def test_pump_mismatch_sign(vctrl, expected):
 
 # detector
 
-def test_zero_charge_skew():
-    # 1 fC short early, 2 fC over late, 30 ps either side: zero at -10 ps, 50 uA
-    offset, slope = fit.zero_charge_skew(-1e-15, 2e-15, 30e-12)
-    assert offset == pytest.approx(-10e-12, rel=1e-9)
-    assert slope == pytest.approx(50e-6, rel=1e-9)
+SKEWS = [0.0, -25e-12, 25e-12, 0.0]
 
 
-def test_zero_charge_skew_of_a_positive_offset():
-    offset, _ = fit.zero_charge_skew(-2e-15, 1e-15, 30e-12)
-    assert offset == pytest.approx(10e-12, rel=1e-9)
+def line_charges(offset, gain, skews=SKEWS):
+    return [gain * (skew - offset) for skew in skews]
 
 
-def test_zero_charge_skew_with_swapped_charges_fails():
+def test_detector_gain_of_a_straight_line():
+    # 60 uA through zero at -10 ps: 0.6 fC at the centre
+    offset, gain = fit.detector_gain(SKEWS, line_charges(-10e-12, 60e-6))
+    assert offset * 1e12 == pytest.approx(-10, rel=1e-9)
+    assert gain * 1e6 == pytest.approx(60, rel=1e-9)
+
+
+def test_detector_gain_of_a_positive_offset():
+    offset, _ = fit.detector_gain(SKEWS, line_charges(8e-12, 45e-6))
+    assert offset * 1e12 == pytest.approx(8, rel=1e-9)
+
+
+def test_detector_gain_with_swapped_skews_fails():
+    charges = line_charges(0.0, 60e-6)
     with pytest.raises(MeasureError):
-        fit.zero_charge_skew(2e-15, -1e-15, 30e-12)
+        fit.detector_gain(SKEWS, [charges[0], charges[2], charges[1], charges[3]])
+
+
+def test_detector_gain_of_an_unsettled_pump_fails():
+    charges = line_charges(0.0, 60e-6)
+    charges[3] += 0.3e-15
+    with pytest.raises(MeasureError, match="settled"):
+        fit.detector_gain(SKEWS, charges)
+
+
+def test_detector_gain_with_a_bend_fails():
+    # 60 uA below the centre and 90 uA above it, in either order
+    bent = [0.0, -1.5e-15, 2.25e-15, 0.0]
+    with pytest.raises(MeasureError, match="straight"):
+        fit.detector_gain(SKEWS, bent)
+    with pytest.raises(MeasureError, match="straight"):
+        fit.detector_gain(SKEWS, [0.0, -2.25e-15, 1.5e-15, 0.0])
+
+
+def test_detector_skews_settle_then_step_either_side():
+    skews = fit.detector_skews(5e-12, 25e-12)
+    assert skews[:fit.DETECTOR_SETTLE] == [5e-12] * fit.DETECTOR_SETTLE
+    assert [round(skew * 1e12, 6) for skew in skews[fit.DETECTOR_SETTLE:]] == [5, -20, 30, 5]
+
+
+def test_clock_points_put_each_edge_at_its_skew():
+    points = fit.clock_points([0.0, 20e-12]).split()
+    times = [float(value) for value in points[2::2]]
+    assert times[0] * 1e12 == pytest.approx(fit.DETECTOR_START * 1e12, abs=0.01)
+    assert times[4] * 1e12 == pytest.approx(fit.DETECTOR_START * 1e12 + 10020, abs=0.01)
+    assert (times[5] - times[4]) * 1e12 == pytest.approx(fit.DETECTOR_RAMP * 1e12, abs=0.01)
 
 
 class Waves:
-    def __init__(self, time, **signals):
+    def __init__(self, time, currents=None, **signals):
         self.time = time
         self.signals = {f"v({name})": value for name, value in signals.items()}
+        self.signals.update(currents or {})
 
     def __getitem__(self, name):
         return self.signals[name]
@@ -145,6 +184,41 @@ def test_high_time_of_a_pulse():
     waves = Waves(time, up=pulse)
     assert fit.high_time(waves, "v(up)", 0.6, 0, 10e-9) == pytest.approx(0.4e-9, rel=0.01)
     assert fit.high_time(waves, "v(up)", 0.6, 2.2e-9, 10e-9) == pytest.approx(0.2e-9, rel=0.01)
+
+
+def detector_waves(cycles, up_width=400, dn_width=380):
+    """Reference at 100 MHz, up 300 ps and dn 320 ps after each reference
+    edge (widths in ps), and 50 uA into vctrl while up alone or dn alone is
+    high, on a 1 ps grid."""
+    start = round(fit.DETECTOR_START * 1e12)
+    ramp = round(fit.DETECTOR_RAMP * 1e12)
+    picoseconds = np.arange(start + cycles * 10000 - 1500)
+    phase = (picoseconds - start) % 10000
+    started = picoseconds >= start
+    ref = np.where(started & (phase < 5000), np.clip(phase / ramp, 0, 1), 0) * 1.2
+    up = (started & (phase >= 300) & (phase < 300 + up_width)).astype(float)
+    dn = (started & (phase >= 320) & (phase < 320 + dn_width)).astype(float)
+    return Waves(picoseconds * 1e-12, currents={"i(vhold)": 50e-6 * (up - dn)},
+                 ref_in=ref, up=1.2 * up, dn=1.2 * dn)
+
+
+def test_cycle_charges_of_known_pulses():
+    cycles = fit.cycle_charges(detector_waves(3), 0.6, 3)
+    assert len(cycles) == 3
+    for charge, overlap, delay in cycles:
+        assert charge * 1e15 == pytest.approx(1.0, rel=0.01)
+        assert overlap * 1e12 == pytest.approx(380, rel=0.01)
+        assert delay * 1e12 == pytest.approx(300 - fit.DETECTOR_RAMP * 1e12 / 2, abs=2)
+
+
+def test_cycle_charges_of_a_longer_dn_pulse_are_negative():
+    cycles = fit.cycle_charges(detector_waves(3, up_width=380, dn_width=420), 0.6, 3)
+    assert [round(charge * 1e15, 3) for charge, _, _ in cycles] == [-2.0] * 3
+
+
+def test_cycle_charges_with_a_missing_edge_fail():
+    with pytest.raises(MeasureError):
+        fit.cycle_charges(detector_waves(3), 0.6, 4)
 
 
 # corner checks
