@@ -94,7 +94,7 @@ def main():
 
     # Cold start from reset release with the logic in d_cosim
     if extended:
-        say(f"{len(extended)} bands more than {100 * fit.RING_WINDOW:.0f}% from the target at vmid were run "
+        say(f"{len(extended)} bands other than the {fit.NEAR_BANDS} nearest the target at vmid were run "
             f"at vmid and vmid + 0.05 V alone ({', '.join(map(str, extended))}), and the cold start "
             "extends them along that slope")
     params = {

@@ -43,14 +43,14 @@ from model.loop import Loop  # noqa: E402
 REFERENCE = 100e6
 BANDS = range(32)
 CODES = range(16)
-RING_WINDOW = 0.06
+NEAR_BANDS = 3
 PUMP_SPAN = 0.25
-PUMP_STEP = 0.05
+PUMP_STEP = 0.125
 FILTER_FREQUENCY = 1.35e6
 FILTER_CHECK = (0.3e6, 4e6)
-DETECTOR_SKEW = 25e-12
+DETECTOR_SKEW = 30e-12
 DETECTOR_SETTLE = 4
-DETECTOR_SETTLED = 3e-12
+DETECTOR_SETTLED = 4e-12
 DETECTOR_BEND = 0.25
 DETECTOR_START = 2e-9
 DETECTOR_RAMP = 150e-12
@@ -173,25 +173,25 @@ def ring_runs(corner, name, runs):
     return points
 
 
-def ring_table(corner, bands=BANDS, target=None, window=RING_WINDOW, progress=print):
+def ring_table(corner, bands=BANDS, target=None, near=NEAR_BANDS, progress=print):
     """Frequency of each band against vctrl, on the ring bench's deck (ring,
     vtoi, bias and four loaded buffers) from an operating point at each
     offset, with a second point 0.05 V further reached by a step.
 
-    Every band is run at vmid and vmid + 0.05 V. Bands whose frequency at
-    vmid lies within window (a share) of target, or every band when target
-    is None, are also run at vmid plus or minus 0.2 and 0.25 V, the points of
-    the gain count and the pump's compliance. Returns {band: [(vctrl in V,
-    frequency in Hz), ...]} sorted by vctrl, with vmid at vdd_cmos / 2.
+    Every band is run at vmid and vmid + 0.05 V. The near bands whose
+    frequency at vmid lies nearest target, or every band when target is
+    None, are also run at vmid plus or minus 0.2 and 0.25 V, the points of
+    the gain count and the pump's compliance. The logic ends in one of the
+    two bands either side of the target at vmid. Returns {band: [(vctrl in
+    V, frequency in Hz), ...]} sorted by vctrl, with vmid at vdd_cmos / 2.
     Fails when a band does not oscillate or its frequency does not rise.
     """
     bands = sorted(bands)
     table = ring_runs(corner, "ring_middle", [(band, (0.0, 0.05)) for band in bands])
-    near = [band for band in bands if target is None or
-            abs(at_vmid(table[band], corner.vmid) / target - 1) <= window]
+    chosen = bands if target is None else nearest_bands(table, corner.vmid, target, near)
 
     # Order the side runs from fast to slow, because each run's step limit follows the run before
-    sides = [(band, pair) for band in near for pair in ((-0.2, -0.25), (0.2, 0.25))]
+    sides = [(band, pair) for band in chosen for pair in ((-0.2, -0.25), (0.2, 0.25))]
     sides.sort(key=lambda run: -estimate(table[run[0]], corner.vmid + run[1][0]))
     sides = ring_runs(corner, "ring_sides", sides)
     for band in bands:
@@ -204,6 +204,12 @@ def ring_table(corner, bands=BANDS, target=None, window=RING_WINDOW, progress=pr
             progress(f"fit: band {band:2d} " + " ".join(f"{f / 1e9:.4f}" for f in frequencies)
                      + " GHz", flush=True)
     return table
+
+
+def nearest_bands(table, vmid, target, count):
+    """The count bands whose frequency at vmid lies nearest target, in band order."""
+    ranked = sorted(table, key=lambda band: abs(at_vmid(table[band], vmid) - target))
+    return sorted(ranked[:count])
 
 
 def estimate(points, vctrl):

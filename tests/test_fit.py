@@ -293,6 +293,15 @@ def test_at_vmid_picks_the_nearest_point():
     assert fit.at_vmid(points, 0.63) == 2.22e9
 
 
+def test_nearest_bands_either_side_of_the_target():
+    table = {band: [(0.6, 3.0e9 * 0.975 ** band), (0.65, 3.02e9 * 0.975 ** band)] for band in range(32)}
+    # 2.2 GHz lies between band 12 (2.21 GHz) and band 13 (2.16 GHz), band 11 (2.27 GHz) comes next
+    assert fit.nearest_bands(table, 0.6, 2.2e9, 3) == [11, 12, 13]
+    assert fit.nearest_bands(table, 0.6, 2.2e9, 2) == [12, 13]
+    reversed_table = {31 - band: points for band, points in table.items()}
+    assert fit.nearest_bands(reversed_table, 0.6, 2.2e9, 2) == [18, 19]
+
+
 def test_estimate_follows_the_line_through_the_points():
     points = [(0.6, 2.0e9), (0.65, 2.02e9)]
     assert fit.estimate(points, 0.8) == pytest.approx(2.08e9, rel=1e-9)
