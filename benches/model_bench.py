@@ -2,10 +2,13 @@
 # Loop model bench
 
 import argparse
+import math
 import os
 import sys
 import time
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -18,6 +21,8 @@ LIBRARY = ROOT / "build" / "logic" / "smira_bench.so"
 GAIN_SPREAD = 0.25
 RETAKE = 0.05
 COLDSTART_HOLD = 0.3e-6
+NOMINAL_UNIT = 25e-6
+TRIM_STEP = 1.097
 
 
 def say(text):
@@ -57,14 +62,18 @@ def measure_detector(corner, pump, trim, vctrl):
 
 
 def ideal_codes(table, pump, ndiv, extended):
-    """Band nearest the target at vmid, its lock point, and the trim nearest
-    the design loop gain there."""
+    """Band nearest the target at vmid, its lock point, and the trim that the
+    logic should take there. The logic rounds the design loop gain over the
+    gain count (vmid -/+ 0.2 V) to the nominal trim law, not to the measured
+    currents."""
     target = ndiv * fit.REFERENCE
     band = min((code for code in table if code not in extended),
                key=lambda code: abs(fit.at_vmid(table[code], pump.vmid) - target))
-    vlock, gain, _ = fit.oscillator_fit(table[band], target)
-    wanted = DESIGN_GAIN * ndiv / gain
-    trim = min(fit.CODES, key=lambda code: abs(pump.current(code, vlock) - wanted))
+    vlock, _, _ = fit.oscillator_fit(table[band], target)
+    vctrl, hz = np.array(table[band]).T
+    chord = (np.interp(pump.vmid + 0.2, vctrl, hz) - np.interp(pump.vmid - 0.2, vctrl, hz)) / 0.4
+    ideal = math.log(DESIGN_GAIN * ndiv / (NOMINAL_UNIT * chord)) / math.log(TRIM_STEP)
+    trim = int(min(max(round(ideal), fit.CODES[0]), fit.CODES[-1]))
     return band, trim, vlock
 
 
