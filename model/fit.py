@@ -268,6 +268,10 @@ def oscillator_fit(points, target):
         raise MeasureError(f"{target / 1e9:.4f} GHz lies outside {hz[0] / 1e9:.4f} to "
                            f"{hz[-1] / 1e9:.4f} GHz and its margin")
     lock = min(roots, key=lambda root: abs(root - vctrl[len(vctrl) // 2]))
+
+    # Polish the root, because the companion matrix loses it when the band is nearly straight
+    for _ in range(3):
+        lock -= (poly(lock) - target) / poly.deriv()(lock)
     return float(lock), float(poly.deriv()(lock)), float(poly(vctrl[len(vctrl) // 2]))
 
 

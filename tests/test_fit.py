@@ -69,6 +69,14 @@ def test_oscillator_fit_off_vmid():
     assert kvco == pytest.approx(400e6 - 2 * 100e6 * dv, rel=1e-9)
 
 
+def test_oscillator_fit_of_a_straight_band():
+    # 800 MHz/V through 2.214 GHz at 0.6 V reaches 2.2 GHz 17.49 mV lower
+    points = [(0.6 + dv, 2.214e9 + 800e6 * dv) for dv in (-0.25, -0.2, 0.0, 0.2, 0.25)]
+    vlock, kvco, _ = fit.oscillator_fit(points, 2.2e9)
+    assert vlock == pytest.approx(0.6 - 0.0175, abs=1e-9)
+    assert kvco == pytest.approx(800e6, rel=1e-9)
+
+
 def test_oscillator_fit_below_vmid_has_the_right_sign():
     vlock, _, _ = fit.oscillator_fit(band_points(), 2.15e9)
     assert vlock < 0.6
