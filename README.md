@@ -125,25 +125,25 @@ Every figure comes from decks that the bench builds from `$SIGNOFF_HEADER` and `
 | Measurement | Circuit and run | Function in `model/fit.py` |
 |---|---|---|
 | ring frequency against vctrl | the ring bench's deck (`benches/ring_deck.py`: ring, vtoi, bias, four loaded buffers), an operating point at each offset and a second point 0.05 V further | `ring_table()` |
-| pump current of every trim code | cp with the filter and the bias cell, vctrl held by a source and swept over vmid plus or minus 0.25 V, up and down separately | `pump_currents()` |
+| pump current of every trim code | cp with the filter and the bias cell, vctrl held by a source at vmid, vmid plus or minus 0.125 V and vmid plus or minus 0.25 V, up and down separately | `pump_currents()` |
 | R1, C1 and C2 | circuits/lpf.spice driven by 1 V AC at 1.35 MHz, checked at 0.3 and 4 MHz | `filter_values()` |
-| reset width, static offset, delay | two refbufs fed through 50 ohm with 150 ps edges, pfd, cp at trim 8 into vctrl held at vmid, feedback 30 ps early and 30 ps late | `detector_timing()` |
+| detector gain, static offset, reset width, delay | two refbufs fed through 50 ohm with 150 ps edges, pfd, and cp into vctrl held by a source, at the trim and lock point that the logic should choose | `detector_timing()` |
 
-Every band is run at vmid and vmid + 0.05 V. Only the bands within 6% of N x 100 MHz at vmid are also run at vmid plus or minus 0.2 and 0.25 V, because the logic ends in one of those and the ring's operating points are most of the bench's cost. The cold start extends the other bands along their own slope, and the bench fails if the logic picks one of them.
+Every band is run at vmid and vmid + 0.05 V. Only the three bands nearest N x 100 MHz at vmid are also run at vmid plus or minus 0.2 and 0.25 V, because the logic ends in one of the two bands either side of the target and the ring's runs are most of the bench's cost. The cold start extends the other bands along their own slope, and the bench fails if the logic picks one of them.
 
-The cold start (`model/coldstart.py`) then runs the behavioural loop with the logic in d_cosim, from reset release to the lock flag. `lock_time_us` comes from it. For the band and trim that it chose, the bench fits a parabola through that band's points to find the lock point and K_vco there, takes the mean of the up and down currents of that trim at the lock point, and computes the closed-loop -3 dB bandwidth and phase margin of the linear loop (`model/loop.py`) with the measured R1, C1 and C2, the half-period sampling delay and the detector's delay.
+The detector run holds the feedback edge level with the reference for six cycles while the pump's bias nodes settle from the operating point, then places it 30 ps early, 30 ps late and level again, one cycle each. The net charge into vctrl in each of these cycles (from 2 ns before its reference edge to 2 ns before the next) gives the gain, the current per second of skew that the linear loop sees, and the offset, where the straight line through the four charges crosses zero. The run fails when the two level cycles differ by more than 4 ps of skew (pump not settled), when the slopes below and above the centre differ by more than 25% (the charge is not straight over the skews run), or when the charge does not grow as feedback comes later. When the offset lies outside the skews run, a second run is centred on it. The bench fails when the gain differs from the pump's own mean current at that trim and vctrl by more than 25%.
 
-| Corner, N | Band, trim | K_vco (MHz/V) | I_cp (uA) | R1 (kohm), C1, C2 (pF) | Reset width, offset (ps) | Bandwidth (MHz) | Phase margin (deg) | Lock time (us) |
+The deck sets chgtol=1e-16 with a 100 ps step limit. The kit cells' inner nodes hold a few fC, below the default chgtol of 10 fC, so without it the time step ignores their edges, and at fast with trim 8 the pulse widths moved by about 28 ps and the gain from 58 to 78 uA between a 5 ps and a 40 ps step limit (skews of 0 and -30 ps). With chgtol=1e-16 the gain and offset of a run with 25 ps skews agreed with a 10 ps run at chgtol=1e-17 within 2% and 0.1 ps at tt (48.4 uA and -5.5 ps at trim 8), and a 250 ps limit failed the straightness check at fast.
+
+The cold start (`model/coldstart.py`) then runs the behavioural loop with the logic in d_cosim, from reset release to 0.3 us after the lock flag. `lock_time_us` comes from it. If the logic's trim differs from the detector run's, or its lock point lies more than 50 mV from it, the detector is run again there. For the band and trim that it chose, the bench fits a parabola through that band's points to find the lock point and K_vco there, and computes the closed-loop -3 dB bandwidth and phase margin of the linear loop (`model/loop.py`) with the detector's gain as the pump current, the measured R1, C1 and C2, the half-period sampling delay and the detector's delay. It also prints the mean of the up and down currents of that trim at the lock point (`icp_ua`), which the cold start uses.
+
+| Corner, N | Band, trim | K_vco (MHz/V) | Pump current, detector gain (uA) | R1 (kohm), C1, C2 (pF) | Reset width, offset (ps) | Bandwidth (MHz) | Phase margin (deg) | Lock time (us) |
 |---|---|---|---|---|---|---|---|---|
-| tt, 20 | 24, 5 | 822 | 41.1 | 5.02, 116.5, 4.89 | 432, -41.6 | 1.97 | 64.8 | 13.37 |
-| tt, 24 | 17, 7 | 801 | 48.7 | 5.02, 116.5, 4.89 | 432, -41.6 | 1.90 | 64.8 | 13.37 |
-| slow, 20 | 16, 11 | 469 | 62.0 | 5.63, 128.2, 5.38 | 577, -16.2 | 1.91 | 64.7 | 13.37 |
-| slow, 24 | 7, 13 | 449 | 75.6 | 5.63, 128.2, 5.38 | 577, -16.2 | 1.86 | 64.8 | 13.37 |
-| fast, 20 and 24 | | | | 4.48, 104.9, 4.40 | 304, -52.8 | no figure | no figure | no figure |
+FIGURES
 
-All figures above come from the model fitted to schematic runs at that corner (`signoff sim signoff/smira.toml model`, on this version with the loop filter scaled to 1754 uA MHz/V and the detector's reset delay). At fast the bench stops after its detector run, because the charge slope of that run (95 uA) differs from the pump's current at the trim it uses (61 uA) by over 25%, so no loop figure is given there.
+All figures above come from the model fitted to schematic runs at that corner (`signoff sim signoff/smira.toml model --corner CORNER --at ndiv=N` on this version). The detector's gain lies 10 to 22% below the pump's current, the most at fast and at low trim codes, because the up current has not settled by the end of the 300 to 600 ps pulses and the gain is the current at the pulse's end.
 
-CPU time of one run was 398 to 501 s at tt and slow (`cpu_s` in the bench's log, CI run), most of it in the ring's operating points. The previous filter's runs that ended in cal_fail took about 200 s more, because their cold start runs to 22 us.
+CPU time of one run was CPUFIG (`cpu_s` in the bench's log).
 
 A planted fault, `tests/faults/c1_decade_low.patch`, draws every C1 plate a tenth as long. On a patched copy of the previous filter at slow with N = 24 the bench measured C1 = 6.55 pF, a phase margin of 20.5 degrees, and the cold start raised cal_fail without lock, against 64.6 degrees on the clean design, so the fault entry expects the phase margin row to fail. The patch was remade for the scaled filter and was not run again.
 
