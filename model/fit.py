@@ -56,8 +56,6 @@ DETECTOR_START = 2e-9
 DETECTOR_RAMP = 150e-12
 DETECTOR_STEP = 100e-12
 DETECTOR_CHGTOL = 1e-16
-# KLU cut the ring runs' CPU by 8 to 13% at fast and slow, with frequencies equal to 1e-7
-SOLVER = ".options klu"
 CELLS = ("refbuf", "pfd", "cp", "lpf", "vtoi", "bias", "ring", "cmlbuf")
 
 BIAS = """xbias iref_ring iref_buf iref_pre iref_cp iref_vtoi vdd 0 bias
@@ -162,7 +160,7 @@ def ring_runs(corner, name, runs):
     """Run the ring bench's deck for (band, (offset, second offset)) runs and
     return {band: [(vctrl, frequency), ...]} of their points."""
     deck = ring_deck.deck_text(corner.header, corner.netlist, [(band, pair, ()) for band, pair in runs],
-                               corner.folder / name, extra=[SOLVER])
+                               corner.folder / name)
     before = os.times()
     ring_deck.run_deck(corner.folder, name, deck)
     after = os.times()
