@@ -96,7 +96,7 @@ def main():
         # Take the detector at the codes the logic should choose, because the cold start needs its offset
         expected = ideal_codes(table, pump, options.ndiv, extended)
         say(f"band nearest the target at vmid {expected[0]}, lock point {expected[2]:.4f} V, "
-            f"trim nearest the design gain {expected[1]}")
+            f"trim by the nominal law {expected[1]}")
         detector = measure_detector(corner, pump, expected[1], expected[2])
     except MeasureError as error:
         sys.exit(f"model: {error}")
@@ -130,7 +130,7 @@ def main():
     try:
         vlock, kvco, _ = fit.oscillator_fit(table[band], options.ndiv * fit.REFERENCE)
         if trim != detector["trim"] or abs(vlock - detector["vctrl"]) > RETAKE:
-            say(f"the logic's codes differ from those of the detector run, so it is taken again")
+            say("the logic's codes differ from those of the detector run, so it is taken again")
             detector = measure_detector(corner, pump, trim, vlock)
     except MeasureError as error:
         sys.exit(f"model: band {band} and trim {trim} chosen by the logic: {error}")

@@ -139,9 +139,14 @@ The cold start (`model/coldstart.py`) then runs the behavioural loop with the lo
 
 | Corner, N | Band, trim | K_vco (MHz/V) | Pump current, detector gain (uA) | R1 (kohm), C1, C2 (pF) | Reset width, offset (ps) | Bandwidth (MHz) | Phase margin (deg) | Lock time (us) |
 |---|---|---|---|---|---|---|---|---|
-FIGURES
+| tt, 20 | 24, 5 | 822 | 41.1, 36.6 | 5.02, 116.5, 4.89 | 418, 0.0 | 1.75 | 64.8 | 13.37 |
+| tt, 24 | 17, 7 | 801 | 48.7, 45.7 | 5.02, 116.5, 4.89 | 415, -2.4 | 1.77 | 64.8 | 13.37 |
+| slow, 20 | 16, 11 | 468 | 62.0, 60.9 | 5.63, 128.2, 5.38 | 589, -20.3 | 1.87 | 64.8 | 13.37 |
+| slow, 24 | 7, 14 | 438 | 82.3, 82.9 | 5.63, 128.2, 5.38 | 592, -4.1 | 2.00 | 64.5 | 13.37 |
+| fast, 20 | 31, 1 | 1300 | 32.1, 25.2 | 4.48, 104.9, 4.40 | 302, 25.0 | 1.72 | 63.7 | 13.37 |
+| fast, 24 | 25, 3 | 1243 | 37.9, 30.5 | 4.48, 104.9, 4.40 | 304, 17.7 | 1.66 | 63.5 | 13.37 |
 
-All figures above come from the model fitted to schematic runs at that corner (`signoff sim signoff/smira.toml model --corner CORNER --at ndiv=N` on this version). The detector's gain lies 10 to 22% below the pump's current, the most at fast and at low trim codes, because the up current has not settled by the end of the 300 to 600 ps pulses and the gain is the current at the pulse's end.
+All figures above come from the model fitted to schematic runs at that corner (`signoff sim signoff/smira.toml model --corner CORNER --at ndiv=N` on this version). The detector's gain lies between 1% above and 21% below the pump's current. It falls furthest below at fast, with its 300 ps pulses and low trim codes, because the up current has not settled by the end of the pulse and the gain is the current at the pulse's end. The cold start still uses the pump's currents.
 
 CPU time of one run was CPUFIG (`cpu_s` in the bench's log).
 

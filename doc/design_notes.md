@@ -74,7 +74,7 @@ The blocks were brought up on their own testbenches and then assembled. The step
 - Model crash on a cycle slip: with a swapped pump, the phase-error pairing raised an error and the model script stopped with a traceback. It now reports the divider frequency, says that the loop did not lock, and exits 1.
 - Ring cost in the model bench: every ring point starts from its own operating point, and that operating point takes about 700 Newton iterations of gmin stepping at tt and 1,100 at the slow corner, where the direct Newton step gives NaN in the HBTs' temperature limiting whatever the guess. A nodeset shared by two bands cut it to about 50 iterations at tt but did nothing at slow. At fast the operating point is about 3.4 s of CPU and the transient of a run about 7 to 8 s, so the transient is most of the cost. The bench therefore runs every band at vmid and vmid + 0.05 V only, and adds vmid plus or minus 0.2 and 0.25 V for the three bands nearest the target, where the logic ends. It fails if the logic picks any other band. KLU cut the ring decks' CPU by 8% at fast and 13% at slow with the same frequencies to 1e-7, but with it the operating point of band 31 at slow failed (timestep too small in the bias cell's HBT xqa) in both runs, so the decks keep the default solver. KLU did not help the pump or detector decks either.
 - Ring windows: with windows of one and a half cycles in the ring bench's deck, its own measure of the third zero crossing fell outside the run, ngspice stopped the deck, and the bench failed at tt and fast. At fast, windows of 1.8 cycles against 2.3 moved the first point of bands 20 to 22 by up to 0.09% and the point after the 0.05 V step by up to 0.27% (band 21), and 1.2 cycles found too few crossings in band 21. The model bench keeps the deck's 2.3 cycles.
-- Detector gain at fast: the bench stopped because the charge slope of its detector run (95 uA) differed from the pump's 61 uA at trim 8 by over 25%. Two causes added up. The charge came from the third reference cycle after the operating point, which at fast still carried up to 4 fC of the pump's settling (it settles by the fifth to seventh cycle, later at low trim codes). And the kit cells' inner nodes hold a few fC, below the default chgtol of 10 fC, so the time step ignored their edges: between a 5 ps and a 40 ps step limit the pulse widths moved by about 28 ps, the settled slope from 58 to 78 uA and the offset from +2 to -22 ps. The detector run now settles for six cycles, then steps the feedback edge 30 ps either side of the centre and back, checks that the two centre cycles agree within 4 ps and that the charge is straight, and runs at chgtol=1e-16 with a 100 ps limit, which agreed with a 10 ps run at chgtol=1e-17 within 2% in gain and 0.1 ps in offset at tt. The linear loop takes the detector's gain as its pump current. It lies 10 to 22% below the pump's current, the most at fast and low trim codes, because the up current has not settled by the end of the 300 ps pulses.
+- Detector gain at fast: the bench stopped because the charge slope of its detector run (95 uA) differed from the pump's 61 uA at trim 8 by over 25%. Two causes added up. The charge came from the third reference cycle after the operating point, which at fast still carried up to 4 fC of the pump's settling (it settles by the fifth to seventh cycle, later at low trim codes). And the kit cells' inner nodes hold a few fC, below the default chgtol of 10 fC, so the time step ignored their edges: between a 5 ps and a 40 ps step limit the pulse widths moved by about 28 ps, the settled slope from 58 to 78 uA and the offset from +2 to -22 ps. The detector run now settles for six cycles, then steps the feedback edge 30 ps either side of the centre and back, checks that the two centre cycles agree within 4 ps and that the charge is straight, and runs at chgtol=1e-16 with a 100 ps limit, which agreed with a 10 ps run at chgtol=1e-17 within 2% in gain and 0.1 ps in offset at tt. The linear loop takes the detector's gain as its pump current. It lies between 1% above (slow) and 21% below (fast, trims 1 and 3) the pump's current, because at fast the up current has not settled by the end of the 300 ps pulses.
 - Detector trim: the bench first took the detector at the trim nearest the design gain in measured currents, one code below the logic's choice at fast, so the run was repeated there. The logic rounds to the nominal law (25 uA x 1.097^k) over the gain count's chord, and the bench now predicts the trim the same way.
 - Pump sweeps: every dc sweep started with gmin stepping (about 400 iterations), and a nested sweep with the trim code as the outer variable does the same at every code (35 starts in all, about 1.7 s of CPU each at fast). A nodeset from the operating point of one code stopped the operating point of others, because the decoder's nodes differ. A larger itl2 (400), rshunt=1e12, gmin=1e-10, KLU, and a trim code swept in quarter steps with the bits ramped between codes each left the starts in place or cost more, and a transient with the code stepped every 40 ns had not settled to 1% by the end of each step. The current moves by under 0.6% over vmid plus or minus 0.25 V, so the bench keeps one gmin start a code and side on a 0.125 V grid (58 s of CPU at fast against 63 s on the 0.05 V grid).
 - Script name: a bench script named model.py in benches/ shadowed the model package for every bench that puts benches/ on its path (the lock bench imports from it), and the first run stopped with a circular import. The script is benches/model_bench.py.
