@@ -29,8 +29,7 @@ Each figure names the run that made it and whether it comes from the model, the 
 | Largest vctrl excursion that holds codes from one temperature extreme at the other (tt, slow, fast) | 0.101, 0.183, 0.082 V | drift bench, CI run | schematic |
 | Peak phase error after a 5% supply step, and lol (tt, slow, fast) | 79.7, 239.9, 121.9 ps, lol low | supply bench, CI run | ring, vtoi, bias, pump and filter on transistors, loop in the model |
 | Static phase offset of detector and pump (tt, slow, fast) | 21.6 ps, no figure (the bench stops on a failed measure at code 15), 23.1 ps | pump bench, rerun | schematic |
-| Bandwidth, phase margin and lock time after calibration (tt N = 20 / 24, slow N = 20 / 24) | 1.97 / 1.90 MHz, 64.8 / 64.8 deg, 13.4 / 13.4 us at tt; 1.91 / 1.86 MHz, 64.7 / 64.8 deg, 13.4 / 13.4 us at slow | model bench, rerun | model fitted to schematic runs, with the logic in d_cosim |
-| Bandwidth, phase margin and lock time at fast | no figure: the bench stops because its detector run's charge slope (95 uA) differs from the pump's current (61 uA) by over 25% | model bench, rerun | |
+| Bandwidth, phase margin and lock time after calibration (N = 20 / 24 at tt, slow, fast) | 1.75 / 1.77 MHz, 64.8 / 64.8 deg at tt; 1.87 / 2.00 MHz, 64.8 / 64.5 deg at slow; 1.72 / 1.66 MHz, 63.7 / 63.5 deg at fast; lock in 13.37 us at every point | model bench, rerun | model fitted to schematic runs, with the logic in d_cosim |
 | Logic bench | 0 of 55 cases failed | `signoff sim signoff/smira.toml logic` | testbench in Icarus, and the behavioural loop with the logic in d_cosim |
 | Unknown outputs after reset | 0 | reset test, CI run | logic in Icarus |
 | Phase error over the last ten reference cycles (tt N = 20 / 24; slow; fast) | 13.6 / 14.1 ps; 38.5 / 23.6 ps; 41.5 / 44.1 ps, from 587 ps at tt | lock bench, settling run, rerun | model of the ring and divider, transistor refbuf, detector, pump, filter and bias |
@@ -68,7 +67,7 @@ CI runs every bench at every corner, each ngspice run on one thread, and its CPU
 | Bench | CPU, all corners |
 |---|---|
 | lock (6 points) | about 10,500 s |
-| model (6 runs) and its fault (6 more) | about 5,400 s |
+| model (6 runs) and its fault (6 more) | about 6,200 s (430 to 590 s a run) |
 | tuning and its fault, drift, supply (3 corners each) | 2,678, 1,540 and 1,541 s |
 | pump and its fault | about 1,450 s |
 | logic and its fault | about 1,160 s |
@@ -148,7 +147,7 @@ The cold start (`model/coldstart.py`) then runs the behavioural loop with the lo
 
 All figures above come from the model fitted to schematic runs at that corner (`signoff sim signoff/smira.toml model --corner CORNER --at ndiv=N` on this version). The detector's gain lies between 1% above and 21% below the pump's current. It falls furthest below at fast, with its 300 ps pulses and low trim codes, because the up current has not settled by the end of the pulse and the gain is the current at the pulse's end. The cold start still uses the pump's currents.
 
-CPU time of one run was CPUFIG (`cpu_s` in the bench's log).
+CPU time of one run was 431 to 435 s at tt, 516 and 587 s at slow (the second ran the detector again at the logic's trim 14) and 538 to 540 s at fast (`cpu_s` in the bench's log, with other benches running on the machine). The ring's runs take 270 to 360 s of it, the pump 54 to 72 s, one detector run 64 to 70 s and the cold start 38 to 47 s.
 
 A planted fault, `tests/faults/c1_decade_low.patch`, draws every C1 plate a tenth as long. On a patched copy of the previous filter at slow with N = 24 the bench measured C1 = 6.55 pF, a phase margin of 20.5 degrees, and the cold start raised cal_fail without lock, against 64.6 degrees on the clean design, so the fault entry expects the phase margin row to fail. The patch was remade for the scaled filter and was not run again.
 
