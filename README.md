@@ -147,9 +147,11 @@ The cold start (`model/coldstart.py`) then runs the behavioural loop with the lo
 
 All figures above come from the model fitted to schematic runs at that corner (`signoff sim signoff/smira.toml model --corner CORNER --at ndiv=N` on this version). The detector's gain lies between 1% above and 21% below the pump's current. It falls furthest below at fast, with its 300 ps pulses and low trim codes, because the up current has not settled by the end of the pulse and the gain is the current at the pulse's end. The cold start still uses the pump's currents.
 
-CPU time of one run was 431 to 435 s at tt, 516 and 587 s at slow (the second ran the detector again at the logic's trim 14) and 538 to 540 s at fast (`cpu_s` in the bench's log, with other benches running on the machine). The ring's runs take 270 to 360 s of it, the pump 54 to 72 s, one detector run 64 to 70 s and the cold start 38 to 47 s.
+CPU time of one run was 274 s (N = 20) and 499 s (N = 24) at tt, 516 and 587 s at slow (the second ran the detector again at the logic's trim 14) and 538 to 540 s at fast (`cpu_s` in the bench's log). The spread follows the machine's load more than the corner: the tt run with N = 20 ran while the machine was nearly idle. The ring's runs take 172 to 362 s of it, the pump 30 to 72 s, one detector run 42 to 83 s and the cold start 29 to 50 s.
 
-A planted fault, `tests/faults/c1_decade_low.patch`, draws every C1 plate a tenth as long. On a patched copy of the previous filter at slow with N = 24 the bench measured C1 = 6.55 pF, a phase margin of 20.5 degrees, and the cold start raised cal_fail without lock, against 64.6 degrees on the clean design, so the fault entry expects the phase margin row to fail. The patch was remade for the scaled filter and was not run again.
+With C1 a decade low (`tests/faults/c1_decade_low.patch` on a copy, fast, N = 20) the bench measured C1 = 10.60 pF, a phase margin of 15.6 degrees and a bandwidth of 2.85 MHz, and the cold start raised cal_fail without lock (693 s of CPU).
+
+A planted fault, `tests/faults/c1_decade_low.patch`, draws every C1 plate a tenth as long, and the fault entry expects the phase margin row to fail.
 
 ## Divider bench
 
