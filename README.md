@@ -102,9 +102,11 @@ Results of `signoff sim signoff/smira.toml lock --corner CORNER --at ndiv=N`, ea
 | tt, N = 24 | (a) | 19.8 | 0 | 0 | 22.35 | 8.8 (half in 11 cycles) | 103, 202, 1324, 1630 s |
 | slow, N = 20 | (b) | 39.5 | 0 | 0 | 19.04 | 6.5 (half in 10 cycles) | 142, 217, 1204, 1564 s |
 | fast, N = 20 | (b) | 73.4 | 0 | 0 | 26.50 | 171.6 | 101, 238, 1431, 1771 s |
+| tt, N = 20 | (c) | 17.1 | 0 | 0 | 22.32 | 4.3 (not yet at half after 13 cycles) | 59, 271, 781, 1112 s |
+| fast, N = 24 | (c) | 44.3 | 0 | 0 | 26.51 | 3.2 (not yet at half after 12 cycles) | 102, 297, 1110, 1510 s |
 | slow, N = 24 | (c) | 21.6 in the settling run | no figure | no figure | no figure | no figure | the whole deck's operating point failed |
 
-At fast with N = 20 the 0.5 us settling run still held about 35 ps of the loop's slow tail, and the model was given the ring frequency of the ring's start-up (2.0414 GHz, against 2.011 GHz at the same vctrl once it had settled), so its response ran away from the transistors'. Both are mended in (c). The transistors' own response at that point fell from its largest error, 758 ps, to 713 ps in the twelve cycles run, because the ring at the settled vctrl ran 0.56% fast in the whole deck (2.0112 GHz), against the ring deck that the settling run was fitted to. tt with N = 20 was not run on this version. Before these changes each point took 1,670 to 2,110 s, of which the 1.6 us settling run took 640 to 710 s.
+At fast with N = 20 the 0.5 us settling run still held about 35 ps of the loop's slow tail, and the model was given the ring frequency of the ring's start-up (2.0414 GHz, against 2.011 GHz at the same vctrl once it had settled), so its response ran away from the transistors'. Both are mended in (c). The transistors' own response at that point fell from its largest error, 758 ps, to 713 ps in the twelve cycles run, because the ring at the settled vctrl ran 0.56% fast in the whole deck (2.0112 GHz), against the ring deck that the settling run was fitted to. Before these changes each point took 1,670 to 2,110 s, of which the 1.6 us settling run took 640 to 710 s.
 
 Use `make lock` to run the bench at tt. `doc/plots.py --lock LABEL=settle.raw --step LABEL=step.csv` draws `doc/lock.png` from a run's folder.
 
