@@ -32,7 +32,7 @@ Each figure names the run that made it and whether it comes from the model, the 
 | Bandwidth, phase margin and lock time after calibration (N = 20 / 24 at tt, slow, fast) | 1.75 / 1.77 MHz, 64.8 / 64.8 deg at tt; 1.87 / 2.00 MHz, 64.8 / 64.5 deg at slow; 1.72 / 1.66 MHz, 63.7 / 63.5 deg at fast; lock in 13.37 us at every point | model bench, rerun | model fitted to schematic runs, with the logic in d_cosim |
 | Logic bench | 0 of 55 cases failed | `signoff sim signoff/smira.toml logic` | testbench in Icarus, and the behavioural loop with the logic in d_cosim |
 | Unknown outputs after reset | 0 | reset test, CI run | logic in Icarus |
-| Lock bench figures at tt, slow and fast | see the table under "Closed-loop bench" | lock bench, runs named there | settling run: model of the ring and divider with transistor refbuf, detector, pump, filter and bias; transistor run: schematic; agreement: schematic and model |
+| Lock bench figures at tt, slow and fast | CI run: settling error 17.1 / 18.6 ps at tt, 27.9 ps at slow N = 20, 58.6 / 44.3 ps at fast; count 0, first correction right and step error 3.2 to 4.5% at those five points; power 22.3 mW at tt; slow N = 24 gives no figure (whole-deck operating point fails); earlier runs in the table under "Closed-loop bench" | lock bench | settling run: model of the ring and divider with transistor refbuf, detector, pump, filter and bias; transistor run: schematic; agreement: schematic and model |
 | Divider count errors, 1.93 to 2.48 GHz, S = 0 and 4 | 0 of 16 periods wrong at tt, slow, slow_cold and fast_hot; gated counts right at tt, slow and fast_hot | divider bench | schematic |
 | Prescaler and buffer power at tt, 2.48 GHz, S = 4 | prescaler 4.41 mW, each cmlbuf 1.96 mW, counter 0.06 mW | divider bench at tt | schematic |
 | Jitter, spur, quadrature, duty | not measured yet | listed in `signoff/pending` | |
@@ -57,7 +57,7 @@ make check
 
 `bash .ci/run` installs the system packages it needs, checks for the tools above and then runs `make check`.
 
-CI runs every bench at every corner, each ngspice run on one thread, and its CPU time is set by the benches below (CPU seconds as each bench printed them in the CI run and the reruns, summed over its corners and values of N). Four planted faults (`tests/faults/`) rerun their rows at every corner: C1 a decade low (phase margin row), a swapped pump (offset row), the band-3 slice pair with its gates swapped (band overlap row) and a band search that steps the wrong way (logic bench). The total, about 21,800 s, is still well over the 12,000 s that CI is held to, so on a 2-core machine CI would not end within 120 minutes. This is listed in `signoff/pending`. The CI run on a clean clone with an empty HOME and 8 cores was stopped after 40 minutes, so no wall time of a whole run is recorded for this version.
+CI runs every bench at every corner, each ngspice run on one thread, and its CPU time is set by the benches below (CPU seconds as each bench printed them in the CI run and the reruns, summed over its corners and values of N). Four planted faults (`tests/faults/`) rerun their rows at every corner: C1 a decade low (phase margin row), a swapped pump (offset row), the band-3 slice pair with its gates swapped (band overlap row) and a band search that steps the wrong way (logic bench). A run of `bash .ci/run` on a clean clone with an empty HOME and 8 cores took 3,564 s and 20,844 s of CPU (user 20,738 s, system 106 s, from `time`), well over the 12,000 s that CI is held to, so on a 2-core machine CI would not end within 120 minutes. This is listed in `signoff/pending`. That run ended SIGNOFF OPEN.
 
 | Bench | CPU, all corners |
 |---|---|
