@@ -23,6 +23,7 @@ RETAKE = 0.05
 COLDSTART_HOLD = 0.3e-6
 NOMINAL_UNIT = 25e-6
 TRIM_STEP = 1.097
+VCTRL_SLACK = 5e-3
 
 
 def say(text):
@@ -30,19 +31,22 @@ def say(text):
 
 
 def measure_blocks(corner, ndiv):
-    """Ring, pump and filter from transistors at this corner."""
+    """Filter, ring and pump from transistors at this corner. The pump is
+    run at the trim the logic should choose and the codes either side."""
     started = time.monotonic()
     r1, c1, c2 = fit.filter_values(corner)
     say(f"filter R1 {r1 / 1e3:.3f} kohm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF")
 
-    pump = fit.pump_currents(corner)
-    currents = " ".join(f"{pump.current(code, pump.vmid) * 1e6:.1f}" for code in fit.CODES)
-    say(f"pump vmid {pump.vmid:.4f} V, mean current of codes 0 to 15 at vmid: {currents} uA")
+    table, finals = fit.search_table(corner, ndiv, progress=say)
+    _, trim, _ = ideal_codes({band: table[band] for band in finals}, corner.vmid, ndiv)
+    codes = range(max(trim - 1, fit.CODES[0]), min(trim + 1, fit.CODES[-1]) + 1)
+    pump = fit.pump_currents(corner, codes)
+    currents = " ".join(f"{pump.current(code, pump.vmid) * 1e6:.1f}" for code in codes)
+    say(f"pump vmid {pump.vmid:.4f} V, mean current of codes {codes[0]} to {codes[-1]} at vmid: {currents} uA")
 
-    table = fit.ring_table(corner, target=ndiv * fit.REFERENCE, progress=lambda text, flush: say(text[5:]))
     table = fit.shift_table(table, pump.vmid - corner.vmid)
     say(f"block measurements took {time.monotonic() - started:.0f} s")
-    return table, pump, (r1, c1, c2)
+    return table, finals, pump, (r1, c1, c2)
 
 
 def measure_detector(corner, pump, trim, vctrl):
@@ -61,20 +65,51 @@ def measure_detector(corner, pump, trim, vctrl):
     return detector
 
 
-def ideal_codes(table, pump, ndiv, extended):
-    """Band nearest the target at vmid, its lock point, and the trim that the
-    logic should take there. The logic rounds the design loop gain over the
-    gain count (vmid -/+ 0.2 V) to the nominal trim law, not to the measured
-    currents."""
+def ideal_codes(table, vmid, ndiv):
+    """Band of table nearest the target at vmid, its lock point, and the trim
+    that the logic should take there. The logic rounds the design loop gain
+    over the gain count (vmid -/+ 0.2 V) to the nominal trim law, not to the
+    measured currents."""
     target = ndiv * fit.REFERENCE
-    band = min((code for code in table if code not in extended),
-               key=lambda code: abs(fit.at_vmid(table[code], pump.vmid) - target))
+    band = min(table, key=lambda code: abs(fit.at_vmid(table[code], vmid) - target))
     vlock, _, _ = fit.oscillator_fit(table[band], target)
     vctrl, hz = np.array(table[band]).T
-    chord = (np.interp(pump.vmid + 0.2, vctrl, hz) - np.interp(pump.vmid - 0.2, vctrl, hz)) / 0.4
+    chord = (np.interp(vmid + 0.2, vctrl, hz) - np.interp(vmid - 0.2, vctrl, hz)) / 0.4
     ideal = math.log(DESIGN_GAIN * ndiv / (NOMINAL_UNIT * chord)) / math.log(TRIM_STEP)
     trim = int(min(max(round(ideal), fit.CODES[0]), fit.CODES[-1]))
     return band, trim, vlock
+
+
+def pump_stand_ins(pump):
+    """(vctrl, current) lists of all 16 trim codes, the codes not run scaled
+    from the nearest code run by the nominal trim step. The pump is off until
+    the trim is chosen, so only the chosen code's entry reaches vctrl."""
+    run = sorted(pump.up)
+    entries = []
+    for code in fit.CODES:
+        nearest = min(run, key=lambda item: abs(item - code))
+        scale = TRIM_STEP ** (code - nearest)
+        entries.append(list(zip(pump.vctrl, scale * (pump.up[nearest] + pump.down[nearest]) / 2)))
+    return entries
+
+
+def check_holds(holds, table, finals, pump):
+    """Fail when the logic held a band that was not run, held a band run near
+    vmid alone away from vmid, or enabled the pump at a trim code not run."""
+    for band, start, stop, low, high in holds["band"]:
+        when = f"from {start * 1e6:.3f} to {stop * 1e6:.3f} us"
+        if band not in table:
+            raise MeasureError(f"the logic held band {band}, which was not run, {when}")
+        if band in finals:
+            continue
+        vctrl = [point[0] for point in table[band]]
+        if low < min(vctrl) - VCTRL_SLACK or high > max(vctrl) + VCTRL_SLACK:
+            raise MeasureError(f"the logic held band {band}, run at {min(vctrl):.3f} to {max(vctrl):.3f} V "
+                               f"alone, with vctrl from {low:.3f} to {high:.3f} V {when}")
+    for trim, start, stop in holds["trim"]:
+        if trim not in pump.up:
+            raise MeasureError(f"the logic enabled the pump at trim {trim}, which was not run, "
+                               f"from {start * 1e6:.3f} to {stop * 1e6:.3f} us")
 
 
 def main():
@@ -90,11 +125,10 @@ def main():
         corner = fit.Corner.from_environment()
         fit.check_corner(corner)
         say(f"corner {corner.name}, N = {options.ndiv}, vdd {corner.vdd} V, vdd_cmos {corner.vdd_cmos} V")
-        table, pump, (r1, c1, c2) = measure_blocks(corner, options.ndiv)
-        filled, extended = fit.fill_table(table, pump.vmid)
+        table, finals, pump, (r1, c1, c2) = measure_blocks(corner, options.ndiv)
 
         # Take the detector at the codes the logic should choose, because the cold start needs its offset
-        expected = ideal_codes(table, pump, options.ndiv, extended)
+        expected = ideal_codes({band: table[band] for band in finals}, pump.vmid, options.ndiv)
         say(f"band nearest the target at vmid {expected[0]}, lock point {expected[2]:.4f} V, "
             f"trim by the nominal law {expected[1]}")
         detector = measure_detector(corner, pump, expected[1], expected[2])
@@ -102,14 +136,14 @@ def main():
         sys.exit(f"model: {error}")
 
     # Cold start from reset release with the logic in d_cosim
-    if extended:
-        say(f"{len(extended)} bands other than the {fit.NEAR_BANDS} nearest the target at vmid were run "
-            f"at vmid and vmid + 0.05 V alone ({', '.join(map(str, extended))}), and the cold start "
-            "extends them along that slope")
+    others = sorted(set(table) - set(finals))
+    say(f"bands {', '.join(map(str, finals))} were run over vmid +- 0.25 V, bands "
+        f"{', '.join(map(str, others)) or 'none'} at vmid and vmid + 0.05 V alone, and the cold start "
+        "fails if the logic holds any other band")
     params = {
         "ndiv": options.ndiv, "vdd_cmos": corner.vdd_cmos, "vmid": pump.vmid,
-        "bands": [filled[band] for band in fit.BANDS],
-        "icp": [list(zip(pump.vctrl, (pump.up[code] + pump.down[code]) / 2)) for code in fit.CODES],
+        "bands": [entry for _, entry in sorted(fit.stand_ins(table, pump.vmid).items())],
+        "icp": pump_stand_ins(pump),
         "r1": r1, "c1": c1, "c2": c2,
         "reset_width": detector["reset_width"], "offset": detector["offset"],
         "hold": COLDSTART_HOLD,
@@ -117,16 +151,19 @@ def main():
     say("cold start with the logic")
     try:
         start = coldstart.run(params, corner.folder / "coldstart")
+        corner.cpu["coldstart"] = start["cpu_s"]
+        check_holds(start["holds"], table, finals, pump)
     except (coldstart.ColdStartError, MeasureError) as error:
         sys.exit(f"model: cold start failed: {error}")
-    corner.cpu["coldstart"] = start["cpu_s"]
     band, trim = start["band"], start["trim"]
     say(f"cold start chose band {band} and trim {trim}, cal_fail {start['cal_fail']}, "
         f"lock {start['lock']}, phase error {start['phase_error_ps']} ps")
 
     # Linear loop at the logic's codes, with the detector retaken there if they differ
-    if band in extended:
+    if band not in finals:
         sys.exit(f"model: the logic chose band {band}, which was run near vmid alone")
+    if trim not in pump.up:
+        sys.exit(f"model: the logic chose trim {trim}, which was not run")
     try:
         vlock, kvco, _ = fit.oscillator_fit(table[band], options.ndiv * fit.REFERENCE)
         if trim != detector["trim"] or abs(vlock - detector["vctrl"]) > RETAKE:

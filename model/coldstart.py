@@ -47,6 +47,12 @@ The result (dict):
     events            rise and fall times of lock, lol and cal_fail (s), and
                       the times and new values of every change of band, trim
                       and ndiv
+    holds             "band": (code, start, stop, lowest vctrl, highest vctrl)
+                      of every stretch of HOLD or longer at one band code
+                      from reset release, before which the bridges still hold
+                      their initial state, and
+                      "trim": (code, start, stop) of every such stretch at one
+                      trim code while the pump is enabled
     cpu_s             ngspice CPU time
 """
 
@@ -67,6 +73,7 @@ from measure import MeasureError, crossings, phase_error, read_raw  # noqa: E402
 
 FREF = 100e6
 FIRST_EDGE = 2.5e-9
+HOLD = 2e-9
 RELEASE = 20e-9
 BANDS = 32
 TRIMS = 16
@@ -256,6 +263,28 @@ def _final_code(wave, name):
     return code
 
 
+def _holds(wave, name, enabled):
+    """Stretches of at least HOLD over which a code sits at one value, among
+    the samples where enabled is true. The logic's outputs change only at
+    reference edges, and shorter stretches are the bits' own edges."""
+    value = np.asarray(wave[name])
+    code = np.round(value)
+    steady = enabled & (np.abs(value - code) < 0.05)
+    vctrl = np.asarray(wave["vctrl"])
+    stretches = []
+    start = None
+    for index in range(len(value) + 1):
+        same = index < len(value) and steady[index] and start is not None and code[index] == code[start]
+        if same:
+            continue
+        if start is not None and wave.time[index - 1] - wave.time[start] >= HOLD:
+            inside = slice(start, index)
+            stretches.append((int(code[start]), float(wave.time[start]), float(wave.time[index - 1]),
+                              float(vctrl[inside].min()), float(vctrl[inside].max())))
+        start = index if index < len(value) and steady[index] else None
+    return stretches
+
+
 def measure(raw, values):
     """Read the codes, flags and phase error from the raw file of one run."""
     wave = read_raw(raw)
@@ -293,6 +322,10 @@ def measure(raw, values):
         "lol": int(wave["lol"][-1] > level),
         "phase_error_ps": None,
         "events": events,
+        "holds": {
+            "band": _holds(wave, "band", wave.time >= RELEASE),
+            "trim": [stretch[:3] for stretch in _holds(wave, "trim", np.asarray(wave["en"]) > level)],
+        },
     }
 
     # phase error over the last ten reference cycles

@@ -8,7 +8,7 @@ Nothing is cached or read from another bench. Errors raise MeasureError.
 
     corner = Corner.from_environment()         # SIGNOFF_HEADER, _NETLIST, _DIR ...
     check_corner(corner)                       # refuses a header with no corner
-    table = ring_table(corner, target=hz)      # {band: [(vctrl, hz), ...]}
+    table, finals = search_table(corner, ndiv) # {band: [(vctrl, hz), ...]}, bands it can end in
     pump = pump_currents(corner, codes)        # PumpTable, A against vctrl
     r1, c1, c2 = filter_values(corner)         # ohm, F, F
     detector = detector_timing(corner, code)   # gain in A, offset, reset_width, delay in s
@@ -17,9 +17,9 @@ Nothing is cached or read from another bench. Errors raise MeasureError.
 
 The ring table holds absolute vctrl with the ring's vmid at vdd_cmos / 2. The
 pump table also reports the pump's own vmid, and shift_table() moves a ring
-table onto it. fill_table() extends the bands run near vmid alone for a model
-that needs every band over vmid plus or minus 0.2 V. corner.cpu collects the
-CPU seconds of each measurement.
+table onto it. stand_ins() gives the bands that were not run a flat entry, for
+a model that needs all 32. corner.cpu collects the CPU seconds of each
+measurement.
 """
 
 import math
@@ -43,7 +43,12 @@ from model.loop import Loop  # noqa: E402
 REFERENCE = 100e6
 BANDS = range(32)
 CODES = range(16)
-NEAR_BANDS = 3
+BAND_BITS = 5
+BAND_RATIO = 1.025
+FIRST_PERIOD = 1 / 2.6e9
+SEARCH_CYCLES = 32
+PRESCALE = 4
+COUNT_MARGIN = 2.0
 PUMP_SPAN = 0.25
 PUMP_STEP = 0.125
 FILTER_FREQUENCY = 1.35e6
@@ -156,11 +161,12 @@ def header_lines(corner, title):
 
 # Ring
 
-def ring_runs(corner, name, runs):
+def ring_runs(corner, name, runs, hints=None):
     """Run the ring bench's deck for (band, (offset, second offset)) runs and
-    return {band: [(vctrl, frequency), ...]} of their points."""
+    return {band: [(vctrl, frequency), ...]} of their points. hints gives a
+    period estimate for each run, None where the run before sets it."""
     deck = ring_deck.deck_text(corner.header, corner.netlist, [(band, pair, ()) for band, pair in runs],
-                               corner.folder / name)
+                               corner.folder / name, hints=hints, alter=True)
     before = os.times()
     ring_deck.run_deck(corner.folder, name, deck)
     after = os.times()
@@ -173,67 +179,116 @@ def ring_runs(corner, name, runs):
     return points
 
 
-def ring_table(corner, bands=BANDS, target=None, near=NEAR_BANDS, progress=print):
-    """Frequency of each band against vctrl, on the ring bench's deck (ring,
-    vtoi, bias and four loaded buffers) from an operating point at each
-    offset, with a second point 0.05 V further reached by a step.
+def search_count(hz):
+    """Ring cycles at /4 in one search window of the logic."""
+    return hz * SEARCH_CYCLES / REFERENCE / PRESCALE
 
-    Every band is run at vmid and vmid + 0.05 V. The near bands whose
-    frequency at vmid lies nearest target, or every band when target is
-    None, are also run at vmid plus or minus 0.2 and 0.25 V, the points of
-    the gain count and the pump's compliance. The logic ends in one of the
-    two bands either side of the target at vmid. Returns {band: [(vctrl in
-    V, frequency in Hz), ...]} sorted by vctrl, with vmid at vdd_cmos / 2.
-    Fails when a band does not oscillate or its frequency does not rise.
+
+def search_walk(known, ndiv, margin=COUNT_MARGIN):
+    """Follow the logic's five search steps and its choose step over the
+    bands' frequencies at vmid in known ({band: Hz}).
+
+    A step keeps its bit when the count exceeds 8 x N. A count within margin
+    of that boundary can go either way, so both ways are followed. Returns
+    (missing, finals): the bands that the walk needs and known lacks, and
+    the bands that the logic can end in. The walk ends without a band where
+    the logic raises cal_fail.
     """
-    bands = sorted(bands)
-    table = ring_runs(corner, "ring_middle", [(band, (0.0, 0.05)) for band in bands])
-    chosen = bands if target is None else nearest_bands(table, corner.vmid, target, near)
+    boundary = SEARCH_CYCLES / PRESCALE * ndiv + 0.5
+    missing, finals = set(), set()
+    pending = [(1 << (BAND_BITS - 1), BAND_BITS - 1, False)]
+    while pending:
+        trial, bit, fast_seen = pending.pop()
+        if trial not in known:
+            missing.add(trial)
+            continue
+        excess = search_count(known[trial]) - boundary
+        for fast in ([excess > 0] if abs(excess) > margin else [True, False]):
+            kept = trial if fast else trial & ~(1 << bit)
+            seen = fast_seen or fast
+            if bit > 0:
+                pending.append((kept | (1 << (bit - 1)), bit - 1, seen))
+            elif fast and trial == BANDS[-1]:
+                continue
+            elif seen:
+                finals.update({kept, kept + 1})
+            elif 0 not in known:
+                missing.add(0)
+            elif search_count(known[0]) - boundary > -margin:
+                finals.update({0, 1})
+    return missing, finals
+
+
+def search_table(corner, ndiv, progress=print):
+    """Ring points of the bands that the logic's search can visit at this
+    corner, on the ring bench's deck (ring, vtoi, bias and four loaded
+    buffers).
+
+    Each visited band is run from an operating point at vmid with a second
+    point 0.05 V above it, reached by a step, one deck for each search step.
+    The bands that the logic can end in are also run at vmid plus or minus
+    0.2 and 0.25 V, the points of the gain count and the pump's compliance.
+    Returns (table, finals): {band: [(vctrl in V, frequency in Hz), ...]}
+    sorted by vctrl with vmid at vdd_cmos / 2, and the sorted final bands.
+    Fails when a band does not oscillate or its frequency does not rise, or
+    when the search ends in cal_fail.
+    """
+    table, centres = {}, {}
+    for step in range(BAND_BITS + 2):
+        missing, finals = search_walk(centres, ndiv)
+        if not missing:
+            break
+        bands = sorted(missing)
+        hints = [ring_deck.period_hint(centres, band, BAND_RATIO) if centres else FIRST_PERIOD
+                 for band in bands]
+        table.update(ring_runs(corner, f"ring_search{step}", [(band, (0.0, 0.05)) for band in bands], hints))
+        for band in bands:
+            centres[band] = at_vmid(table[band], corner.vmid)
+            if progress:
+                progress(f"band {band:2d} at vmid {centres[band] / 1e9:.4f} GHz, "
+                         f"{search_count(centres[band]):.1f} counts against {8 * ndiv}")
+    else:
+        raise MeasureError("the search still lacks bands after its last step")
+    if not finals:
+        raise MeasureError("the search over the bands run ends in cal_fail")
 
     # Order the side runs from fast to slow, because each run's step limit follows the run before
-    sides = [(band, pair) for band in chosen for pair in ((-0.2, -0.25), (0.2, 0.25))]
+    sides = [(band, pair) for band in sorted(finals) for pair in ((-0.2, -0.25), (0.2, 0.25))]
     sides.sort(key=lambda run: -estimate(table[run[0]], corner.vmid + run[1][0]))
-    sides = ring_runs(corner, "ring_sides", sides)
-    for band in bands:
+    first = 1 / estimate(table[sides[0][0]], corner.vmid + sides[0][1][0])
+    sides = ring_runs(corner, "ring_sides", sides, [first] + [None] * (len(sides) - 1))
+    for band in sorted(table):
         table[band] = sorted(table[band] + sides.get(band, []))
         frequencies = [hz for _, hz in table[band]]
         if any(later <= earlier for earlier, later in zip(frequencies, frequencies[1:])):
             raise MeasureError(f"band {band} does not rise with vctrl: "
                                + ", ".join(f"{f / 1e9:.4f}" for f in frequencies) + " GHz")
         if progress:
-            progress(f"fit: band {band:2d} " + " ".join(f"{f / 1e9:.4f}" for f in frequencies)
-                     + " GHz", flush=True)
-    return table
+            progress(f"band {band:2d} " + " ".join(f"{f / 1e9:.4f}" for f in frequencies) + " GHz")
+    return table, sorted(finals)
 
 
-def nearest_bands(table, vmid, target, count):
-    """The count bands whose frequency at vmid lies nearest target, in band order."""
-    ranked = sorted(table, key=lambda band: abs(at_vmid(table[band], vmid) - target))
-    return sorted(ranked[:count])
+def stand_ins(table, vmid, span=0.25):
+    """A flat band at every code that was not run, at the frequency
+    interpolated in log frequency from the nearest bands run at vmid.
+    The cold start's table needs all 32 bands, and the band bits pass
+    through other codes for a few tens of ps when they change."""
+    run = sorted(table)
+    logs = [math.log(at_vmid(table[band], vmid)) for band in run]
+    filled = {}
+    for band in BANDS:
+        if band in table:
+            filled[band] = list(table[band])
+            continue
+        hz = math.exp(float(np.interp(band, run, logs)))
+        filled[band] = [(vmid - span, hz), (vmid + span, hz)]
+    return filled
 
 
 def estimate(points, vctrl):
     """Frequency at vctrl on the straight line through a band's points."""
     slope, intercept = np.polyfit([point[0] for point in points], [point[1] for point in points], 1)
     return intercept + slope * vctrl
-
-
-def fill_table(table, vmid, span=0.2):
-    """Extend every band that was not run at vmid plus or minus span to those
-    two points, along the straight line through its own points. Returns
-    (table, list of extended bands)."""
-    filled, extended = {}, []
-    for band, points in table.items():
-        if len(points) < 2:
-            raise MeasureError(f"band {band} holds {len(points)} point, at least 2 are needed")
-        vctrl = np.array([point[0] for point in points])
-        if vctrl.min() <= vmid - span + 1e-3 and vctrl.max() >= vmid + span - 1e-3:
-            filled[band] = list(points)
-            continue
-        ends = [(vmid + side, estimate(points, vmid + side)) for side in (-span, span)]
-        filled[band] = sorted(list(points) + ends)
-        extended.append(band)
-    return filled, extended
 
 
 def at_vmid(points, vmid):

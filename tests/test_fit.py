@@ -277,37 +277,68 @@ def test_header_of_another_corner_fails(tmp_path, monkeypatch):
     fit.check_corner(write_corner(tmp_path, HEADER, NETLIST))
 
 
-# ring table completion
+# band search
 
-def test_fill_table_keeps_full_bands_and_extends_the_others():
-    full = band_points(f0=2.2e9, gain=440e6, curve=0.0)
-    near = [(0.6, 1.1e9), (0.65, 1.12e9)]
-    filled, extended = fit.fill_table({10: full, 11: near}, 0.6)
-    assert extended == [11]
-    assert filled[10] == full
-    # 20 MHz over 0.05 V is 400 MHz/V, so 0.2 V either side moves 80 MHz
-    expected = [(0.4, 1.02e9), (0.6, 1.1e9), (0.65, 1.12e9), (0.8, 1.18e9)]
-    assert np.allclose(np.array(filled[11]), np.array(expected), rtol=1e-9, atol=0)
+def centres(top=3.2e9, ratio=0.975):
+    """Band centres at vmid a constant ratio apart, band 0 the fastest."""
+    return {band: top * ratio ** band for band in range(32)}
 
 
-def test_fill_table_of_a_lone_point_fails():
-    with pytest.raises(MeasureError):
-        fit.fill_table({0: [(0.6, 3e9)]}, 0.6)
+def walk(known, ndiv, margin=fit.COUNT_MARGIN):
+    """Run the search walk, handing it the bands it asks for, and return the
+    bands it ran and the bands it can end in."""
+    ran = {}
+    while True:
+        missing, finals = fit.search_walk(ran, ndiv, margin)
+        if not missing:
+            return sorted(ran), sorted(finals)
+        ran.update({band: known[band] for band in missing})
+
+
+def test_search_count_is_a_quarter_of_the_ring_cycles_in_32_reference_cycles():
+    assert fit.search_count(2.2e9) == pytest.approx(176.0)
+
+
+def test_search_walk_visits_the_binary_search_bands():
+    # 2.4 GHz lies between band 9 (2.43 GHz, 194.6 counts) and band 10 (2.36 GHz, 188.8 counts)
+    ran, finals = walk(centres(ratio=0.97), 24)
+    assert ran == [8, 9, 10, 12, 16]
+    assert finals == [9, 10]
+
+
+def test_search_walk_follows_both_ways_near_the_boundary():
+    # band 15 gives 175.1 counts against a boundary of 176.5, so its step can go either way
+    ran, finals = walk(centres(), 22)
+    assert ran == [8, 12, 14, 15, 16]
+    assert finals == [14, 15, 16]
+    assert walk(centres(), 22, margin=0.5)[1] == [14, 15]
+
+
+def test_search_walk_counts_band_0_when_every_step_is_slow():
+    ran, finals = walk(centres(top=2.45e9, ratio=0.96), 24)
+    assert ran == [0, 1, 2, 4, 8, 16]
+    assert finals == [0, 1]
+
+
+def test_search_walk_ends_without_a_band_in_cal_fail():
+    assert walk(centres(top=1.5e9), 20)[1] == []
+    assert walk(centres(top=9e9), 20)[1] == []
+
+
+def test_stand_ins_fill_the_bands_not_run_flat():
+    table = {4: [(0.6, 3e9), (0.65, 3.1e9)], 8: [(0.6, 2e9), (0.65, 2.1e9)]}
+    filled = fit.stand_ins(table, 0.6)
+    assert sorted(filled) == list(range(32))
+    assert filled[4] == table[4]
+    assert filled[6][0][1] == pytest.approx(math.sqrt(6e18), rel=1e-9)
+    assert filled[6][0][1] == filled[6][1][1]
+    assert filled[0][0][1] == pytest.approx(3e9) and filled[31][0][1] == pytest.approx(2e9)
 
 
 def test_at_vmid_picks_the_nearest_point():
     points = [(0.4, 2.1e9), (0.6, 2.2e9), (0.65, 2.22e9), (0.8, 2.3e9)]
     assert fit.at_vmid(points, 0.6) == 2.2e9
     assert fit.at_vmid(points, 0.63) == 2.22e9
-
-
-def test_nearest_bands_either_side_of_the_target():
-    table = {band: [(0.6, 3.0e9 * 0.975 ** band), (0.65, 3.02e9 * 0.975 ** band)] for band in range(32)}
-    # 2.2 GHz lies between band 12 (2.21 GHz) and band 13 (2.16 GHz), band 11 (2.27 GHz) comes next
-    assert fit.nearest_bands(table, 0.6, 2.2e9, 3) == [11, 12, 13]
-    assert fit.nearest_bands(table, 0.6, 2.2e9, 2) == [12, 13]
-    reversed_table = {31 - band: points for band, points in table.items()}
-    assert fit.nearest_bands(reversed_table, 0.6, 2.2e9, 2) == [18, 19]
 
 
 def test_estimate_follows_the_line_through_the_points():

@@ -121,12 +121,14 @@ Every figure comes from decks that the bench builds from `$SIGNOFF_HEADER` and `
 
 | Measurement | Circuit and run | Function in `model/fit.py` |
 |---|---|---|
-| ring frequency against vctrl | the ring bench's deck (`benches/ring_deck.py`: ring, vtoi, bias, four loaded buffers), an operating point at each offset and a second point 0.05 V further | `ring_table()` |
-| pump current of every trim code | cp with the filter and the bias cell, vctrl held by a source at vmid, vmid plus or minus 0.125 V and vmid plus or minus 0.25 V, up and down separately | `pump_currents()` |
+| ring frequency against vctrl | the ring bench's deck (`benches/ring_deck.py`: ring, vtoi, bias, four loaded buffers), an operating point at each offset and a second point 0.05 V further, in the bands that the logic's search visits | `search_table()` |
+| pump current of the trim code that the logic should choose and the codes either side | cp with the filter and the bias cell, vctrl held by a source at vmid, vmid plus or minus 0.125 V and vmid plus or minus 0.25 V, up and down separately | `pump_currents()` |
 | R1, C1 and C2 | circuits/lpf.spice driven by 1 V AC at 1.35 MHz, checked at 0.3 and 4 MHz | `filter_values()` |
 | detector gain, static offset, reset width, delay | two refbufs fed through 50 ohm with 150 ps edges, pfd, and cp into vctrl held by a source, at the trim and lock point that the logic should choose | `detector_timing()` |
 
-Every band is run at vmid and vmid + 0.05 V. Only the three bands nearest N x 100 MHz at vmid are also run at vmid plus or minus 0.2 and 0.25 V, because the logic ends in one of the two bands either side of the target and the ring's runs are most of the bench's cost. The cold start extends the other bands along their own slope, and the bench fails if the logic picks one of them.
+The ring's runs follow the logic's band search, because a run of the ring deck costs 3 to 8 s of CPU and most bands are never used. The bench starts with band 16 at vmid and vmid + 0.05 V and takes each search step as the logic does: the step keeps its bit when the count of a 32-cycle window at /4 (f x 80 ns) exceeds 8 x N. A count within 2 of that boundary can go either way in the logic, whose count carries its fraction and up to half a count of sampling jitter, so the bench then follows both ways. Each search step is one deck with the bands that the step needs, so a search visits five or six bands, and band 0 when every step counted slow. The bands that the logic can end in (the last band counted fast and the next slower one, on every path followed) are also run at vmid plus or minus 0.2 and 0.25 V. The pump is run at the trim that the nominal law gives over the gain count in the nearer of those bands and at the codes either side, because the logic's trim lies within 0.6 of a code of that law.
+
+The cold start's table gives every band that was not run a flat entry at a frequency interpolated from its neighbours, which the band lines pass through only for the few tens of ps of a bit's edge, and the trim codes that were not run the nearest code's current scaled by the nominal step of 1.097. The bench fails if, from reset release on, the logic holds for 2 ns or more a band that was not run, a band run near vmid alone while vctrl lies more than 5 mV outside its points, or a trim code that was not run while the pump is enabled.
 
 The detector run holds the feedback edge level with the reference for six cycles while the pump's bias nodes settle from the operating point, then places it 30 ps early, 30 ps late and level again, one cycle each. The net charge into vctrl in each of these cycles (from 2 ns before its reference edge to 2 ns before the next) gives the gain, the current per second of skew that the linear loop sees, and the offset, where the straight line through the four charges crosses zero. The run fails when the two level cycles differ by more than 4 ps of skew (pump not settled), when the slopes below and above the centre differ by more than 25% (the charge is not straight over the skews run), or when the charge does not grow as feedback comes later. When the offset lies outside the skews run, a second run is centred on it. The bench fails when the gain differs from the pump's own mean current at that trim and vctrl by more than 25%.
 

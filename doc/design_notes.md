@@ -83,7 +83,9 @@ The blocks were brought up on their own testbenches and then assembled. The step
 - Model phase offset: the expression was rejected with "Undefined parameter [pi]", because ngspice .param has no pi. Fixed by defining twopi as a parameter.
 - Model residual phase error: it sat near 1 ps, drifted, and moved when an unrelated resistor was removed. The PFD latch and edge-detector capacitors hold less charge than ngspice's default chgtol (1e-14 C), so time-step control ignored their edges. Fixed with chgtol=1e-18.
 - Model crash on a cycle slip: with a swapped pump, the phase-error pairing raised an error and the model script stopped with a traceback. It now reports the divider frequency, says that the loop did not lock, and exits 1.
-- Ring cost in the model bench: every ring point starts from its own operating point, and that operating point takes about 700 Newton iterations of gmin stepping at tt and 1,100 at the slow corner, where the direct Newton step gives NaN in the HBTs' temperature limiting whatever the guess. A nodeset shared by two bands cut it to about 50 iterations at tt but did nothing at slow. At fast the operating point is about 3.4 s of CPU and the transient of a run about 7 to 8 s, so the transient is most of the cost. The bench therefore runs every band at vmid and vmid + 0.05 V only, and adds vmid plus or minus 0.2 and 0.25 V for the three bands nearest the target, where the logic ends. It fails if the logic picks any other band. KLU cut the ring decks' CPU by 8% at fast and 13% at slow with the same frequencies to 1e-7, but with it the operating point of band 31 at slow failed (timestep too small in the bias cell's HBT xqa) in both runs, so the decks keep the default solver. KLU did not help the pump or detector decks either.
+- Ring cost in the model bench: every ring point starts from its own operating point, and that operating point takes about 700 Newton iterations of gmin stepping at tt and 1,100 at the slow corner, where the direct Newton step gives NaN in the HBTs' temperature limiting whatever the guess. A nodeset shared by two bands cut it to about 50 iterations at tt but did nothing at slow. At fast the operating point is about 3.4 s of CPU and the transient of a run about 7 to 8 s, so the transient is most of the cost. The bench first ran every band at vmid and vmid + 0.05 V and added vmid plus or minus 0.2 and 0.25 V for the three bands nearest the target, where the logic ends. KLU cut the ring decks' CPU by 8% at fast and 13% at slow with the same frequencies to 1e-7, but with it the operating point of band 31 at slow failed (timestep too small in the bias cell's HBT xqa) in both runs, so the decks keep the default solver. KLU did not help the pump or detector decks either.
+- Model bench CPU: the model bench and its C1 fault took about 6,200 s of CPU in CI, over half of it in the 38 ring runs of each run, of which the logic uses five to seven. The bench now runs only the bands that the logic's search visits, one deck for each search step, following both ways where a count lies within 2 of the boundary, and runs the pump at the predicted trim and the codes either side. The ring decks also change their sources with alter, as the ring benches do. At fast with N = 20 a run fell from 193 to 81 s (ring 126 to 28 s, pump 23 to 9 s) on the same machine, with band, trim and lock time unchanged and the bandwidth moved from 1.717 to 1.728 MHz, because the reading of band 31 at vmid moved by 0.07% with the time step of its run.
+- Cold start band check: the first run of the check failed on band 0 held from 0 to 3 ns. The d_cosim bridges hold their initial low state until the logic's first evaluation, which reads as band 0 before reset release. The check starts at reset release.
 - Ring windows: with windows of one and a half cycles in the ring bench's deck, its own measure of the third zero crossing fell outside the run, ngspice stopped the deck, and the bench failed at tt and fast. At fast, windows of 1.8 cycles against 2.3 moved the first point of bands 20 to 22 by up to 0.09% and the point after the 0.05 V step by up to 0.27% (band 21), and 1.2 cycles found too few crossings in band 21. The model bench keeps the deck's 2.3 cycles.
 - Detector gain at fast: the bench stopped because the charge slope of its detector run (95 uA) differed from the pump's 61 uA at trim 8 by over 25%. Two causes added up. The charge came from the third reference cycle after the operating point, which at fast still carried up to 4 fC of the pump's settling (it settles by the fifth to seventh cycle, later at low trim codes). And the kit cells' inner nodes hold a few fC, below the default chgtol of 10 fC, so the time step ignored their edges: between a 5 ps and a 40 ps step limit the pulse widths moved by about 28 ps, the settled slope from 58 to 78 uA and the offset from +2 to -22 ps. The detector run now settles for six cycles, then steps the feedback edge 30 ps either side of the centre and back, checks that the two centre cycles agree within 4 ps and that the charge is straight, and runs at chgtol=1e-16 with a 100 ps limit, which agreed with a 10 ps run at chgtol=1e-17 within 2% in gain and 0.1 ps in offset at tt. The linear loop takes the detector's gain as its pump current. It lies between 1% above (slow) and 21% below (fast, trims 1 and 3) the pump's current, because at fast the up current has not settled by the end of the 300 ps pulses.
 - Detector trim: the bench first took the detector at the trim nearest the design gain in measured currents, one code below the logic's choice at fast, so the run was repeated there. The logic rounds to the nominal law (25 uA x 1.097^k) over the gain count's chord, and the bench now predicts the trim the same way.
