@@ -139,7 +139,7 @@ def main():
     others = sorted(set(table) - set(finals))
     say(f"bands {', '.join(map(str, finals))} were run over vmid +- 0.25 V, bands "
         f"{', '.join(map(str, others)) or 'none'} at vmid and vmid + 0.05 V alone, and the cold start "
-        "fails if the logic holds any other band")
+        "fails if the logic holds a band outside those runs")
     params = {
         "ndiv": options.ndiv, "vdd_cmos": corner.vdd_cmos, "vmid": pump.vmid,
         "bands": [entry for _, entry in sorted(fit.stand_ins(table, pump.vmid).items())],

@@ -29,7 +29,7 @@ Each figure names the run that made it and whether it comes from the model, the 
 | Largest vctrl excursion that holds codes from one temperature extreme at the other (tt, slow, fast) | 0.104, 0.171, 0.088 V | drift bench, rerun | schematic |
 | Peak phase error after a 5% supply step, and lol (tt, slow, fast) | 77.6, 240.5, 122.2 ps, lol low | supply bench, rerun | ring, vtoi, bias, pump and filter on transistors, loop in the model |
 | Static phase offset of detector and pump (tt, slow, fast) | 20.2, 30.9, 24.2 ps | pump bench, rerun | schematic |
-| Bandwidth, phase margin and lock time after calibration (N = 20 / 24 at tt, slow, fast) | 1.75 / 1.77 MHz, 64.8 / 64.8 deg at tt; 1.87 / 2.00 MHz, 64.8 / 64.5 deg at slow; 1.72 / 1.66 MHz, 63.7 / 63.5 deg at fast; lock in 13.37 us at every point | model bench, rerun | model fitted to schematic runs, with the logic in d_cosim |
+| Bandwidth, phase margin and lock time after calibration (N = 20 / 24 at tt, slow, fast) | 1.74 / 1.76 MHz, 64.8 / 64.8 deg at tt; 1.86 / 1.99 MHz, 64.8 / 64.5 deg at slow; 1.73 / 1.65 MHz, 63.7 / 63.4 deg at fast; lock in 13.37 us at every point | model bench, rerun | model fitted to schematic runs, with the logic in d_cosim |
 | Logic bench | 0 of 55 cases failed | `signoff sim signoff/smira.toml logic` | testbench in Icarus, and the behavioural loop with the logic in d_cosim |
 | Unknown outputs after reset | 0 | reset test, CI run | logic in Icarus |
 | Lock bench figures at tt, slow and fast | CI run: settling error 17.1 / 18.6 ps at tt, 27.9 ps at slow N = 20, 58.6 / 44.3 ps at fast; count 0, first correction right and step error 3.2 to 4.5% at those five points; power 22.3 mW at tt; slow N = 24 gives no figure (whole-deck operating point fails); earlier runs in the table under "Closed-loop bench" | lock bench | settling run: model of the ring and divider with transistor refbuf, detector, pump, filter and bias; transistor run: schematic; agreement: schematic and model |
@@ -62,7 +62,7 @@ CI runs every bench at every corner, each ngspice run on one thread, and its CPU
 | Bench | CPU, all corners |
 |---|---|
 | lock (6 points) | about 10,500 s |
-| model (6 runs) and its fault (6 more) | about 6,200 s (430 to 590 s a run) |
+| model (6 runs) and its fault (6 more) | about 6,200 s (430 to 590 s a run) in the CI run; 75 to 107 s a clean run and 106 s for the fault at fast with N = 20 in reruns of this version (see "Model bench") |
 | tuning and its fault, drift, supply (3 corners each) | about 2,430, 600 and 1,220 s |
 | pump and its fault | about 3,100 s (586, 441 and 606 s clean, 441 s faulty at tt) |
 | logic and its fault | about 1,160 s |
@@ -138,18 +138,18 @@ The cold start (`model/coldstart.py`) then runs the behavioural loop with the lo
 
 | Corner, N | Band, trim | K_vco (MHz/V) | Pump current, detector gain (uA) | R1 (kohm), C1, C2 (pF) | Reset width, offset (ps) | Bandwidth (MHz) | Phase margin (deg) | Lock time (us) |
 |---|---|---|---|---|---|---|---|---|
-| tt, 20 | 24, 5 | 822 | 41.1, 36.6 | 5.02, 116.5, 4.89 | 418, 0.0 | 1.75 | 64.8 | 13.37 |
-| tt, 24 | 17, 7 | 801 | 48.7, 45.7 | 5.02, 116.5, 4.89 | 415, -2.4 | 1.77 | 64.8 | 13.37 |
-| slow, 20 | 16, 11 | 468 | 62.0, 60.9 | 5.63, 128.2, 5.38 | 589, -20.3 | 1.87 | 64.8 | 13.37 |
-| slow, 24 | 7, 14 | 438 | 82.3, 82.9 | 5.63, 128.2, 5.38 | 592, -4.1 | 2.00 | 64.5 | 13.37 |
-| fast, 20 | 31, 1 | 1300 | 32.1, 25.2 | 4.48, 104.9, 4.40 | 302, 25.0 | 1.72 | 63.7 | 13.37 |
-| fast, 24 | 25, 3 | 1243 | 37.9, 30.5 | 4.48, 104.9, 4.40 | 304, 17.7 | 1.66 | 63.5 | 13.37 |
+| tt, 20 | 24, 5 | 822 | 41.1, 36.5 | 5.02, 116.5, 4.89 | 410, -0.9 | 1.74 | 64.8 | 13.37 |
+| tt, 24 | 17, 7 | 801 | 48.7, 45.2 | 5.02, 116.5, 4.89 | 416, -2.4 | 1.76 | 64.8 | 13.37 |
+| slow, 20 | 16, 11 | 467 | 62.0, 60.5 | 5.63, 128.2, 5.38 | 587, -20.5 | 1.86 | 64.8 | 13.37 |
+| slow, 24 | 7, 14 | 438 | 82.3, 82.6 | 5.63, 128.2, 5.38 | 589, -4.7 | 1.99 | 64.5 | 13.37 |
+| fast, 20 | 31, 1 | 1302 | 32.1, 25.4 | 4.48, 104.9, 4.40 | 302, 24.7 | 1.73 | 63.7 | 13.37 |
+| fast, 24 | 25, 3 | 1243 | 37.9, 30.4 | 4.48, 104.9, 4.40 | 304, 17.8 | 1.65 | 63.4 | 13.37 |
 
 All figures above come from the model fitted to schematic runs at that corner (`signoff sim signoff/smira.toml model --corner CORNER --at ndiv=N` on this version). The detector's gain lies between 1% above and 21% below the pump's current. It falls furthest below at fast, with its 300 ps pulses and low trim codes, because the up current has not settled by the end of the pulse and the gain is the current at the pulse's end. The cold start still uses the pump's currents.
 
-CPU time of one run was 274 s (N = 20) and 499 s (N = 24) at tt, 516 and 587 s at slow (the second ran the detector again at the logic's trim 14) and 538 to 540 s at fast (`cpu_s` in the bench's log). The spread follows the machine's load more than the corner: the tt run with N = 20 ran while the machine was nearly idle. The ring's runs take 172 to 362 s of it, the pump 30 to 72 s, one detector run 42 to 83 s and the cold start 29 to 50 s.
+CPU time of one run was 81 s (N = 20) and 75 s (N = 24) at tt, 88 and 107 s at slow (the second ran the detector again at the logic's trim 14, because the nominal law gave 13.4 there) and 81 and 91 s at fast (`cpu_s` in the bench's log), on a machine that other simulations shared but less loaded than in CI. The ring's runs take 28 to 39 s of it, the pump 4 to 10 s, one detector run about 25 s and the cold start 17 to 19 s. In the same conditions the bench that ran all 32 bands and every trim code took 193 s at fast with N = 20 (ring 126 s, pump 23 s).
 
-With C1 a decade low (`tests/faults/c1_decade_low.patch` on a copy, fast, N = 20) the bench measured C1 = 10.60 pF, a phase margin of 15.6 degrees and a bandwidth of 2.85 MHz, and the cold start raised cal_fail without lock (693 s of CPU).
+With C1 a decade low (`tests/faults/c1_decade_low.patch` on a copy, fast, N = 20) the bench measured C1 = 10.60 pF, a phase margin of 15.6 degrees and a bandwidth of 2.86 MHz, and the cold start raised cal_fail without lock (106 s of CPU, 47 s of it in the cold start, which runs on to the watchdog).
 
 A planted fault, `tests/faults/c1_decade_low.patch`, draws every C1 plate a tenth as long, and the fault entry expects the phase margin row to fail.
 
