@@ -63,7 +63,7 @@ CI runs every bench at every corner, each ngspice run on one thread, and its CPU
 |---|---|
 | lock (6 points) | about 10,500 s |
 | model (6 runs) and its fault (6 more) | about 6,200 s (430 to 590 s a run) in the CI run; 75 to 107 s a clean run and 106 s for the fault at fast with N = 20 in reruns of this version (see "Model bench") |
-| tuning and its fault, drift, supply (3 corners each) | about 2,430, 600 and 1,220 s |
+| tuning and its fault, drift, supply (3 corners each) | about 2,430, 600 and 1,220 s in the CI run; in reruns of this version on a lightly loaded machine tuning took 140 s and its fault 156 s at fast, drift 70 s and supply 116 s at tt |
 | pump and its fault | about 3,100 s (586, 441 and 606 s clean, 441 s faulty at tt) |
 | logic and its fault | about 1,160 s |
 
@@ -126,7 +126,7 @@ Every figure comes from decks that the bench builds from `$SIGNOFF_HEADER` and `
 | R1, C1 and C2 | circuits/lpf.spice driven by 1 V AC at 1.35 MHz, checked at 0.3 and 4 MHz | `filter_values()` |
 | detector gain, static offset, reset width, delay | two refbufs fed through 50 ohm with 150 ps edges, pfd, and cp into vctrl held by a source, at the trim and lock point that the logic should choose | `detector_timing()` |
 
-The ring's runs follow the logic's band search, because a run of the ring deck costs 3 to 8 s of CPU and most bands are never used. The bench starts with band 16 at vmid and vmid + 0.05 V and takes each search step as the logic does: the step keeps its bit when the count of a 32-cycle window at /4 (f x 80 ns) exceeds 8 x N. A count within 2 of that boundary can go either way in the logic, whose count carries its fraction and up to half a count of sampling jitter, so the bench then follows both ways. Each search step is one deck with the bands that the step needs, so a search visits five or six bands, and band 0 when every step counted slow. The bands that the logic can end in (the last band counted fast and the next slower one, on every path followed) are also run at vmid plus or minus 0.2 and 0.25 V. The pump is run at the trim that the nominal law gives over the gain count in the nearer of those bands and at the codes either side, because the logic's trim lies within 0.6 of a code of that law.
+The ring's runs follow the logic's band search, because a run of the ring deck costs 3 to 8 s of CPU and most bands are never used. The bench starts with band 16 at vmid and vmid + 0.05 V and takes each search step as the logic does, keeping the bit when the count of a 32-cycle window at /4 (f x 80 ns) exceeds 8 x N. A count within 2 of that boundary can go either way in the logic, whose count carries its fraction and up to half a count of sampling jitter, so the bench then follows both ways. Each search step is one deck with the bands that the step needs. A search visits five bands, more where steps are followed both ways, and band 0 when every step counted slow (five to nine bands at tt, slow and fast). The bands that the logic can end in (the last band counted fast and the next slower one, on every path followed) are also run at vmid plus or minus 0.2 and 0.25 V. The pump is run at the trim that the nominal law gives over the gain count in the nearer of those bands and at the codes either side, because the logic's trim lies within 0.6 of a code of that law.
 
 The cold start's table gives every band that was not run a flat entry at a frequency interpolated from its neighbours, which the band lines pass through only for the few tens of ps of a bit's edge, and the trim codes that were not run the nearest code's current scaled by the nominal step of 1.097. The bench fails if, from reset release on, the logic holds for 2 ns or more a band that was not run, a band run near vmid alone while vctrl lies more than 5 mV outside its points, or a trim code that was not run while the pump is enabled.
 
@@ -145,11 +145,11 @@ The cold start (`model/coldstart.py`) then runs the behavioural loop with the lo
 | fast, 20 | 31, 1 | 1302 | 32.1, 25.4 | 4.48, 104.9, 4.40 | 302, 24.7 | 1.73 | 63.7 | 13.37 |
 | fast, 24 | 25, 3 | 1243 | 37.9, 30.4 | 4.48, 104.9, 4.40 | 304, 17.8 | 1.65 | 63.4 | 13.37 |
 
-All figures above come from the model fitted to schematic runs at that corner (`signoff sim signoff/smira.toml model --corner CORNER --at ndiv=N` on this version). The detector's gain lies between 1% above and 21% below the pump's current. It falls furthest below at fast, with its 300 ps pulses and low trim codes, because the up current has not settled by the end of the pulse and the gain is the current at the pulse's end. The cold start still uses the pump's currents.
+All figures above come from the model fitted to schematic runs at that corner (`signoff sim signoff/smira.toml model --corner CORNER --at ndiv=N` on this version). The detector's gain lies between 0.4% above and 21% below the pump's current. It falls furthest below at fast, with its 300 ps pulses and low trim codes, because the up current has not settled by the end of the pulse and the gain is the current at the pulse's end. The cold start still uses the pump's currents.
 
 CPU time of one run was 81 s (N = 20) and 75 s (N = 24) at tt, 88 and 107 s at slow (the second ran the detector again at the logic's trim 14, because the nominal law gave 13.4 there) and 81 and 91 s at fast (`cpu_s` in the bench's log), on a machine that other simulations shared but less loaded than in CI. The ring's runs take 28 to 39 s of it, the pump 4 to 10 s, one detector run about 25 s and the cold start 17 to 19 s. In the same conditions the bench that ran all 32 bands and every trim code took 193 s at fast with N = 20 (ring 126 s, pump 23 s).
 
-With C1 a decade low (`tests/faults/c1_decade_low.patch` on a copy, fast, N = 20) the bench measured C1 = 10.60 pF, a phase margin of 15.6 degrees and a bandwidth of 2.86 MHz, and the cold start raised cal_fail without lock (106 s of CPU, 47 s of it in the cold start, which runs on to the watchdog).
+With C1 a decade low (`tests/faults/c1_decade_low.patch` on a copy, fast, N = 20) the bench measured C1 = 10.60 pF, a phase margin of 15.6 degrees and a bandwidth of 2.86 MHz, and the cold start raised cal_fail without lock. At the other five points the phase margin was 17.8 and 17.9 degrees at tt, 20.3 and 20.8 degrees at slow and 15.3 degrees at fast with N = 24, with cal_fail and no lock at every point. A faulty run took 106 to 133 s of CPU, 45 to 55 s of it in the cold start, which runs on to the watchdog.
 
 A planted fault, `tests/faults/c1_decade_low.patch`, draws every C1 plate a tenth as long, and the fault entry expects the phase margin row to fail.
 
