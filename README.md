@@ -62,7 +62,7 @@ CI runs every bench at every corner, each ngspice run on one thread, and its CPU
 | Bench | CPU, all corners |
 |---|---|
 | lock (6 points) | about 10,500 s |
-| model (6 runs) and its fault (6 more) | about 6,200 s (430 to 590 s a run) in the CI run; 75 to 107 s a clean run and 106 s for the fault at fast with N = 20 in reruns of this version (see "Model bench") |
+| model (6 runs) and its fault (6 more) | about 6,200 s (430 to 590 s a run) in the CI run; 75 to 107 s a clean run and 106 to 133 s a faulty one in reruns of this version (see "Model bench") |
 | tuning and its fault, drift, supply (3 corners each) | about 2,430, 600 and 1,220 s in the CI run; in reruns of this version on a lightly loaded machine tuning took 140 s and its fault 156 s at fast, drift 70 s and supply 116 s at tt |
 | pump and its fault | about 3,100 s (586, 441 and 606 s clean, 441 s faulty at tt) |
 | logic and its fault | about 1,160 s |
