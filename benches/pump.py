@@ -20,9 +20,10 @@ SPANS = (-0.2, 0.0, 0.2)
 CODES = (0, 15)
 PERIOD = 10e-9
 FIRST_EDGE = 2e-9
-# The idle cascode sources start from the idle operating point and reach
-# their pulsed level within about six cycles, so the eighth is measured.
-SETTLE_EDGES = 8
+# The pump's cascodes conduct all the time, so its nodes start at their
+# pulsed levels and the fourth cycle is measured. The drift check below
+# refuses a cycle that still moves.
+SETTLE_EDGES = 4
 STEP_EDGES = 2
 STEP_OFFSET = 40e-12
 LEAD = 3e-9

@@ -135,55 +135,119 @@ cw_pb_mid pb_mid vss 1f
 cw_nb_mid nb_mid vss 1f
 cw_pm pm vss 2f
 
-* PMOS mirror, DAC sum to the up source and the down copy
-* Every branch carries a closed switch like the steering switches, so source
-* voltages match between the diode and the outputs.
+* PMOS mirror, DAC sum to the down copy
 xpd_src pd_x psum vdd_cmos vdd_cmos sg13_lv_pmos w=48u l=0.5u ng=12 ; 50 uA at code 15
-xpd_sw pd_y vss pd_x vdd_cmos sg13_lv_pmos w=8u l=0.13u ng=1 ; half a steering switch
-xpd_cas psum pcas pd_y vdd_cmos sg13_lv_pmos w=24u l=0.5u ng=6
-xcp_src cp_x psum vdd_cmos vdd_cmos sg13_lv_pmos w=44.5u l=0.5u ng=12 ; copy for the down side, 7% narrow to centre the charge of the two pulses
-xcp_sw cp_y vss cp_x vdd_cmos sg13_lv_pmos w=8u l=0.13u ng=1
-xcp_cas nsum pcas cp_y vdd_cmos sg13_lv_pmos w=22.25u l=0.5u ng=6
+xpd_cas psum pcas pd_x vdd_cmos sg13_lv_pmos w=24u l=0.5u ng=6
+xcp_src cp_x psum vdd_cmos vdd_cmos sg13_lv_pmos w=48u l=0.5u ng=12 ; copy for the down side
+xcp_cas nsum pcas cp_x vdd_cmos sg13_lv_pmos w=24u l=0.5u ng=6
 xpsum_off psum pump_on vdd_cmos vdd_cmos sg13_lv_pmos w=1u l=0.13u ; holds the mirror off
 cw_pd_x pd_x vss 2f ; estimated wires
-cw_pd_y pd_y vss 2f
 cw_cp_x cp_x vss 2f
-cw_cp_y cp_y vss 2f
 
 * NMOS mirror, down copy to the down source
-xnd_cas nsum ncas nd_y vss sg13_lv_nmos w=128u l=2u ng=16
-xnd_sw nd_y vdd_cmos nd_x vss sg13_lv_nmos w=4u l=0.13u ng=1 ; half a steering switch
+xnd_cas nsum ncas nd_x vss sg13_lv_nmos w=128u l=2u ng=16
 xnd_src nd_x nsum vss vss sg13_lv_nmos w=32u l=2u ng=8 ; 50 uA at code 15
 xnsum_off nsum pump_off vss vss sg13_lv_nmos w=1u l=0.13u ; holds the mirror off
 cw_nsum nsum vss 10f ; estimated wires
-cw_nd_y nd_y vss 2f
 cw_nd_x nd_x vss 2f
 
 * Up output
-* The switches steer at the source of the cascodes, so the cascode drain never
-* leaves vctrl and switch feedthrough stays behind the cascode. The idle current
-* goes to ground through a matched dump cascode.
-xup_src up_x psum vdd_cmos vdd_cmos sg13_lv_pmos w=96u l=0.5u ng=24 ; twice the diode, 100 uA at code 15
-xup_out up_y upb up_x vdd_cmos sg13_lv_pmos w=16u l=0.13u ng=2 ; 10 mV drop at 100 uA
-xup_dump up_z up up_x vdd_cmos sg13_lv_pmos w=16u l=0.13u ng=2 ; equal gate loads on up and upb
-xup_comp up_y up up_y vdd_cmos sg13_lv_pmos w=8u l=0.13u ng=1 ; half-size dummy, takes back the switch's channel charge at turn-off
-xup_cas vctrl pcas up_y vdd_cmos sg13_lv_pmos w=48u l=0.5u ng=12 ; wide enough for headroom at 1.14 V, no wider because its junctions leak into vctrl when hot
-xup_cas_dump vss pcas up_z vdd_cmos sg13_lv_pmos w=48u l=0.5u ng=12 ; holds up_x where the output cascode holds it
+* The cascodes carry their current all the time and the switches steer it at
+* the cascode drain, to vctrl or to the dump line, so the cascode source never
+* moves. Each switch is a transmission gate, because a single device has too
+* little overdrive at one end of the vctrl range at 1.14 V.
+* The edges couple charge onto the steering node, and it leaves to vctrl or to
+* the dump line depending on which switch is on at that moment, so any skew
+* between up and upb moves net charge into vctrl (about -0.8 fC at vmid and -3
+* fC at vmid + 0.2 V at tt). A half-size pair on a spare node, wired the other
+* way round, moves charge of the opposite sign and cancels most of it.
+xup_src up_x pgate vdd_cmos vdd_cmos sg13_lv_pmos w=192u l=0.5u ng=48 ; wide, so pgate sits high enough for the amplifier at slow
+xup_cas up_y pcas up_x vdd_cmos sg13_lv_pmos w=48u l=0.5u ng=12
+xup_out_p vctrl upb up_y vdd_cmos sg13_lv_pmos w=16u l=0.13u ng=2 ; about 0.5 kohm with the NMOS half at vmid, 58 mV at 107 uA
+xup_out_n vctrl up up_y vss sg13_lv_nmos w=8u l=0.13u ng=2
+xup_dump_p dump up up_y vdd_cmos sg13_lv_pmos w=16u l=0.13u ng=2 ; same gate load on up and upb
+xup_dump_n dump upb up_y vss sg13_lv_nmos w=8u l=0.13u ng=2
+xup_mir_vp up_z up vctrl vdd_cmos sg13_lv_pmos w=8u l=0.13u ng=1 ; full size overcompensates by about 2 fC
+xup_mir_vn up_z upb vctrl vss sg13_lv_nmos w=4u l=0.13u ng=1
+xup_mir_dp up_z upb dump vdd_cmos sg13_lv_pmos w=8u l=0.13u ng=1
+xup_mir_dn up_z up dump vss sg13_lv_nmos w=4u l=0.13u ng=1
+xpgate_off pgate pump_on vdd_cmos vdd_cmos sg13_lv_pmos w=1u l=0.13u ; holds the up source off
 cw_up_x up_x vss 3f ; estimated wires
-cw_up_y up_y vss 2f
-cw_up_z up_z vss 2f
+cw_up_y up_y vss 3f
+cw_pgate pgate vss 5f
 
 * Down output, mirror image of the up output
 xdn_src dn_x nsum vss vss sg13_lv_nmos w=64u l=2u ng=16 ; twice the diode, 100 uA at code 15
-xdn_out dn_y dn dn_x vss sg13_lv_nmos w=8u l=0.13u ng=2 ; 10 mV drop at 100 uA
-xdn_dump dn_z dnb dn_x vss sg13_lv_nmos w=8u l=0.13u ng=2
-xdn_comp dn_y dnb dn_y vss sg13_lv_nmos w=4u l=0.13u ng=1 ; half-size dummy
-xdn_cas vctrl ncas dn_y vss sg13_lv_nmos w=256u l=2u ng=32 ; wide, near weak inversion for headroom at 1.14 V
-xdn_cas_dump vdd_cmos ncas dn_z vss sg13_lv_nmos w=256u l=2u ng=32
+xdn_cas dn_y ncas dn_x vss sg13_lv_nmos w=256u l=2u ng=32 ; wide, near weak inversion for headroom at 1.14 V
+xdn_out_n vctrl dn dn_y vss sg13_lv_nmos w=8u l=0.13u ng=2
+xdn_out_p vctrl dnb dn_y vdd_cmos sg13_lv_pmos w=16u l=0.13u ng=2
+xdn_dump_n dump dnb dn_y vss sg13_lv_nmos w=8u l=0.13u ng=2
+xdn_dump_p dump dn dn_y vdd_cmos sg13_lv_pmos w=16u l=0.13u ng=2
+xdn_mir_vn dn_z dnb vctrl vss sg13_lv_nmos w=4u l=0.13u ng=1
+xdn_mir_vp dn_z dn vctrl vdd_cmos sg13_lv_pmos w=8u l=0.13u ng=1
+xdn_mir_dn dn_z dn dump vss sg13_lv_nmos w=4u l=0.13u ng=1
+xdn_mir_dp dn_z dnb dump vdd_cmos sg13_lv_pmos w=8u l=0.13u ng=1
 cw_dn_x dn_x vss 3f ; estimated wires
-cw_dn_y dn_y vss 2f
-cw_dn_z dn_z vss 2f
+cw_dn_y dn_y vss 3f
 cw_vctrl vctrl vss 10f ; runs to the filter
+
+* Dump line buffer
+* A two-stage follower holds the dump line at vctrl. The idle up and down
+* currents cancel there, so it carries a net current only while one side
+* pulses. The output device runs at the current density of the first-stage
+* load, so the two nodes of the mirror sit at one level and the follower has
+* no built-in offset.
+xbf_tail bf_s nref vss vss sg13_lv_nmos w=4u l=4u ng=8 ; 5 uA
+xbf_in_a bf_d dump bf_s vss sg13_lv_nmos w=10u l=1u ng=2 ; leaves the tail 0.2 V at 0.37 V and the pair 0.1 V at 0.77 V (slow)
+xbf_in_b bf_o vctrl bf_s vss sg13_lv_nmos w=10u l=1u ng=2
+xbf_load_a bf_d bf_d vdd_cmos vdd_cmos sg13_lv_pmos w=4u l=0.5u ng=1
+xbf_load_b bf_o bf_d vdd_cmos vdd_cmos sg13_lv_pmos w=4u l=0.5u ng=1
+xbf_out dump bf_o vdd_cmos vdd_cmos sg13_lv_pmos w=96u l=0.5u ng=24 ; 24 loads, 60 uA
+xbf_sink dump nref vss vss sg13_lv_nmos w=48u l=4u ng=96 ; 60 uA
+xbf_comp bf_o dump cap_cmim w=18u l=18u ; 0.5 pF Miller capacitor
+xbf_off bf_o pump_on vdd_cmos vdd_cmos sg13_lv_pmos w=1u l=0.13u ; holds the output device off
+xdump_cap dump vss cap_cmim w=36u l=36u ; 2 pF, takes the current of the skew between pulses
+cw_bf_s bf_s vss 2f ; estimated wires
+cw_bf_d bf_d vss 2f
+cw_bf_o bf_o vss 2f
+cw_dump dump vss 10f
+
+* Matching replica
+* A quarter-size copy of both outputs, switches closed, meets at rep. The
+* amplifier moves the up source gate until rep sits at vctrl, so up and down
+* carry the same current at the actual vctrl. The 50 kohm to the dump line
+* lowers the impedance of rep, which keeps the loop stable with the large gate
+* capacitance of the up source as its dominant pole.
+* The replica's up devices are 1.2% wide, so the up output runs 1.2% below the
+* down output. Over the reset overlap this cancels the timing asymmetry that
+* the switches leave, largest at vmid (12 ps at tt and 20 ps at slow without
+* it), and it scales with the overlap over the corners as that asymmetry does.
+xrep_up_src rep_ux pgate vdd_cmos vdd_cmos sg13_lv_pmos w=48.6u l=0.5u ng=12 ; a quarter of the up output, 1.2% wide
+xrep_up_cas rep_uy pcas rep_ux vdd_cmos sg13_lv_pmos w=12.15u l=0.5u ng=3
+xrep_up_p rep vss rep_uy vdd_cmos sg13_lv_pmos w=4u l=0.13u ng=1
+xrep_up_n rep vdd_cmos rep_uy vss sg13_lv_nmos w=2u l=0.13u ng=1
+xrep_dn_src rep_nx nsum vss vss sg13_lv_nmos w=16u l=2u ng=4
+xrep_dn_cas rep_ny ncas rep_nx vss sg13_lv_nmos w=64u l=2u ng=8
+xrep_dn_n rep vdd_cmos rep_ny vss sg13_lv_nmos w=2u l=0.13u ng=1
+xrep_dn_p rep vss rep_ny vdd_cmos sg13_lv_pmos w=4u l=0.13u ng=1
+xrep_r rep dump vss rppd w=0.5u l=96u ; 50 kohm
+xra_tail ra_s nsum vss vss sg13_lv_nmos w=4u l=2u ng=1 ; 1/16 of the output current
+xra_in_a ra_d rep ra_s vss sg13_lv_nmos w=20u l=2u ng=4
+xra_in_b pgate dump ra_s vss sg13_lv_nmos w=20u l=2u ng=4
+xra_src_a ra_pa ra_d vdd_cmos vdd_cmos sg13_lv_pmos w=6u l=0.5u ng=2 ; loads are 1/32 copies of the up source and cascode, so ra_d sits at pgate
+xra_cas_a ra_d pcas ra_pa vdd_cmos sg13_lv_pmos w=1.5u l=0.5u ng=1
+xra_src_b ra_pb ra_d vdd_cmos vdd_cmos sg13_lv_pmos w=6u l=0.5u ng=2
+xra_cas_b pgate pcas ra_pb vdd_cmos sg13_lv_pmos w=1.5u l=0.5u ng=1
+xra_comp pgate vdd_cmos cap_cmim w=36u l=36u ; 2 pF beside the source gates, dominant pole
+cw_rep_ux rep_ux vss 2f ; estimated wires
+cw_rep_uy rep_uy vss 2f
+cw_rep_nx rep_nx vss 2f
+cw_rep_ny rep_ny vss 2f
+cw_rep rep vss 3f
+cw_ra_s ra_s vss 2f
+cw_ra_d ra_d vss 2f
+cw_ra_pa ra_pa vss 1f
+cw_ra_pb ra_pb vss 1f
 
 * Force ladder, powered only while forcing
 xfl_top fl_top force_en_b vdd_cmos vdd_cmos sg13_lv_pmos w=80u l=0.13u ng=8 ; about 10 ohm, small against the 1.5 kohm ladder

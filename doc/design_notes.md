@@ -78,6 +78,12 @@ The blocks were brought up on their own testbenches and then assembled. The step
 - Pump bench time step: the pump's charges of a fraction of a fC lie far below ngspice's default chgtol (10 fC), so time-step control ignored them and only the step limit bounded the error. At tt and code 0 the net charge a cycle was +0.45 fC with a 40 ps limit, -0.01 fC with 20 ps and -0.17 fC with 5 ps. With chgtol=1e-17 it was -0.15 to -0.17 fC at 20, 40 and 100 ps, so the bench uses chgtol=1e-17 with a 40 ps limit. The correction moved the tt figure from 13.2 to 20.2 ps, so the row that looked met at tt is missed. The model bench's detector run uses the default chgtol and a 40 ps limit.
 - Pump bench at slow: the bench stopped at code 15, vmid - 0.2 V, because the 5th rise of dn was not found. That operating point needed source stepping, and the count of dn rises no longer matched the reference edges, since the kit flops' starting state is not fixed. Edges are now found in time windows around each reference edge, and a missing pulse is an error.
 
+- Pump offset against vctrl: the pump steered its current at the cascode sources, so the idle cascode source of each side sagged towards vctrl between pulses and its recharge from the triode source drew a vctrl-dependent charge, and its triode sources let the static up and down currents move by 2.4 and 2.6 uA over vmid plus or minus 0.2 V at slow. The offset read 20.2, 30.9 and 24.2 ps at tt, slow and fast. The cascodes now conduct all the time and transmission gates steer their drains to vctrl or to a dump line that a follower holds at vctrl, and a quarter-size replica with an amplifier sets the up current to the down current at the actual vctrl. The static currents then agree within 0.16% over vmid plus or minus 0.2 V at every corner, and the net charge settles within two cycles of the operating point.
+- Replica amplifier gain: with plain PMOS diode loads the replica amplifier had a gain of only about 20, and its output swing of 0.1 V over the trim codes left 2 to 4 mV between its inputs, which through the 50 kohm to the dump line gave 0.7% of mismatch at code 0 at slow. Its loads are now 1/32 copies of the up source and cascode and its tail a copy of the DAC current, so its drains sit at one level at every code, and the mismatch fell to under 0.16%.
+- Follower headroom: with a 40 um by 1 um input pair the dump line follower's pair ran at 0.05 V drain to source at vctrl = 0.77 V at slow and its offset grew to 1 mV. A 10 um by 1 um pair raises the gate voltage by about 60 mV, which leaves the tail 0.2 V at the bottom of the range and the pair 0.1 V at the top.
+- Steering gate charge: with drain steering the first pump read 28 ps at vmid and up to 111 ps at vmid + 0.2 V (tt, code 0), with about -0.8 to -3 fC a cycle at every code. The edges of up and upb couple charge onto the steering node, and it leaves to vctrl or to the dump line depending on which gate is on, so the 5 ps (rising) and 15 ps (falling) skew between up and upb moved net charge into vctrl. With ideal aligned drive the same pump gave under 0.1 fC. Wider gates made it worse, NMOS-only gates with dummies failed at vmid + 0.2 V, and stronger alignment inverters or a wider transmission gate in the detector's upb path changed it by under 0.3 fC. A pair of gates on a spare node, wired the other way round, moves charge of the opposite sign. At full size it overcompensated by about 2 fC, and at half size the charge part fell to about zero.
+- Switch timing at vmid: the half-size pairs left a timing asymmetry that acts like the up pulse being longer, largest at vmid (-12 ps at tt, -20 ps at slow, -8 ps at fast, alike at codes 0 and 15) and small at vmid plus or minus 0.2 V. It scales with the reset overlap over the corners, so the replica's up half is 1.2% wide, which runs the up output 1.2% below the down output and centres the offset between vmid and its edges. The cause of the asymmetry itself was not found.
+
 ## Behavioural model
 
 - Model phase offset: the expression was rejected with "Undefined parameter [pi]", because ngspice .param has no pi. Fixed by defining twopi as a parameter.
@@ -116,5 +122,5 @@ These were met in the lock bench and are not fixed yet. Each stands in the pendi
 
 - The whole transistor deck's operating point is not robust. With only vctrl and vc1 held it failed at slow and fast with N = 20 and 24 (NaN first at the prescaler's modulus node). With every node that the block runs know held by .ic (the ring deck's operating point in the chosen band at the settled vctrl, the idle pump, detector and reference path, and the settled filter and cascode sources) it converged at slow and fast with N = 20 after the direct Newton iteration gave NaN at the bias cell's diode HBT and dynamic gmin stepping took over, but at slow with N = 24 (band 7, trim 13) it failed again, gmin and source stepping and the transient fallback alike, and with noopiter as well.
 - The whole transistor deck starts from an operating point and not under uic, for the reasons given under "Whole loop", so finding L2 is not closed. A start under uic needs a bias cell that comes up within a few nanoseconds of the supply, or a way to set the devices' internal nodes.
-- The first correction at tt had the wrong sign because the transistor run started with the pump's cascode sources at their idle levels (see "Whole loop"). With their lock values from the settling run it has the right sign at tt. What is left is the pump's own inter-pulse recharge of those sources, which moves vctrl by about 2 mV after every reset in lock and is the pump's open offset item.
+- The first correction at tt had the wrong sign because the transistor run started with the pump's cascode sources at their idle levels (see "Whole loop"). With their lock values from the settling run it has the right sign at tt. What was left was the pump's own inter-pulse recharge of those sources, which moved vctrl by about 2 mV after every reset in lock. The drain-steered pump keeps its cascode sources still, so that recharge is gone, but the lock bench was not rerun on it.
 - The ring in the whole deck runs faster than in the ring deck that the settling run is fitted to: 0.56% at fast with N = 20 (2.0112 GHz at the settled vctrl for 2.00), 0.1% at tt and -0.05% at slow. At fast the transistors' error therefore grew from 660 to 758 ps before the loop turned it, so the run did not start in lock. The ring's frequency was also first taken in the 8 ns before the divider's first edge, while the ring was still settling from its kick (2.0414 GHz), which gave the model a frequency error that the transistors did not have and a step error of 171.6%. It is now taken over the two cycles after that edge, less K_vco times the loop's own change of vctrl, which gave 2.0112 and 2.0111 GHz in two windows of the same run. vctrl itself is not yet corrected for the whole deck's ring; a probe of the whole deck at the settled vctrl, with vctrl moved by the frequency error over K_vco, would do it at about 100 s of CPU.
