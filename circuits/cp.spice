@@ -202,8 +202,8 @@ xbf_in_a bf_d dump bf_s vss sg13_lv_nmos w=10u l=1u ng=2 ; leaves the tail 0.2 V
 xbf_in_b bf_o vctrl bf_s vss sg13_lv_nmos w=10u l=1u ng=2
 xbf_load_a bf_d bf_d vdd_cmos vdd_cmos sg13_lv_pmos w=4u l=0.5u ng=1
 xbf_load_b bf_o bf_d vdd_cmos vdd_cmos sg13_lv_pmos w=4u l=0.5u ng=1
-xbf_out dump bf_o vdd_cmos vdd_cmos sg13_lv_pmos w=96u l=0.5u ng=24 ; 24 loads, 60 uA
-xbf_sink dump nref vss vss sg13_lv_nmos w=48u l=4u ng=96 ; 60 uA
+xbf_out dump bf_o vdd_cmos vdd_cmos sg13_lv_pmos w=240u l=0.5u ng=60 ; 60 loads, 150 uA
+xbf_sink dump nref vss vss sg13_lv_nmos w=120u l=4u ng=240 ; 150 uA, sinks the whole up current of code 15 at fast in a static test
 xbf_comp bf_o dump cap_cmim w=18u l=18u ; 0.5 pF Miller capacitor
 xbf_off bf_o pump_on vdd_cmos vdd_cmos sg13_lv_pmos w=1u l=0.13u ; holds the output device off
 xdump_cap dump vss cap_cmim w=36u l=36u ; 2 pF, takes the current of the skew between pulses

@@ -82,6 +82,7 @@ The blocks were brought up on their own testbenches and then assembled. The step
 - Replica amplifier gain: with plain PMOS diode loads the replica amplifier had a gain of only about 20, and its output swing of 0.1 V over the trim codes left 2 to 4 mV between its inputs, which through the 50 kohm to the dump line gave 0.7% of mismatch at code 0 at slow. Its loads are now 1/32 copies of the up source and cascode and its tail a copy of the DAC current, so its drains sit at one level at every code, and the mismatch fell to under 0.16%.
 - Follower headroom: with a 40 um by 1 um input pair the dump line follower's pair ran at 0.05 V drain to source at vctrl = 0.77 V at slow and its offset grew to 1 mV. A 10 um by 1 um pair raises the gate voltage by about 60 mV, which leaves the tail 0.2 V at the bottom of the range and the pair 0.1 V at the top.
 - Steering gate charge: with drain steering the first pump read 28 ps at vmid and up to 111 ps at vmid + 0.2 V (tt, code 0), with about -0.8 to -3 fC a cycle at every code. The edges of up and upb couple charge onto the steering node, and it leaves to vctrl or to the dump line depending on which gate is on, so the 5 ps (rising) and 15 ps (falling) skew between up and upb moved net charge into vctrl. With ideal aligned drive the same pump gave under 0.1 fC. Wider gates made it worse, NMOS-only gates with dummies failed at vmid + 0.2 V, and stronger alignment inverters or a wider transmission gate in the detector's upb path changed it by under 0.3 fC. A pair of gates on a spare node, wired the other way round, moves charge of the opposite sign. At full size it overcompensated by about 2 fC, and at half size the charge part fell to about zero.
+- Static pump sweep at fast: the model bench's sweep of the down current (every code, vctrl from vmid - 0.25 V) stopped at code 6 and vmid - 0.25 V, where gmin and source stepping and the transient fallback failed at the bias block's HBT. The dump line follower then sank only 60 uA, so from about code 9 the up current sent to the dump line drove that line to the supply, and the sweep stepped between far-apart states. The follower now runs at 150 uA, the line stays at vctrl in every static test, and the same sweep runs without a stepping failure.
 - Switch timing at vmid: the half-size pairs left a timing asymmetry that acts like the up pulse being longer, largest at vmid (-12 ps at tt, -20 ps at slow, -8 ps at fast, alike at codes 0 and 15) and small at vmid plus or minus 0.2 V. It scales with the reset overlap over the corners, so the replica's up half is 1.2% wide, which runs the up output 1.2% below the down output and centres the offset between vmid and its edges. The cause of the asymmetry itself was not found.
 
 ## Behavioural model
