@@ -1,6 +1,6 @@
 # Detector, pump and mid reference
 
-The detector (`circuits/pfd.spice`) is a tri-state PFD of two kit flip-flops whose reset comes from a NAND of their outputs through one buffer cell (about 60 ps). The flop's reset path and the buffer keep both pulses on for the reset overlap (296 to 574 ps over the corners), long enough to turn the pump fully on. Without the buffer the loop stalled 60 to 115 ps off lock at tt. Complementary outputs (up, upb, dn, dnb) are aligned by an always-on transmission gate and weak cross-coupled inverters.
+The detector (`circuits/pfd.spice`) is a tri-state PFD of two kit flip-flops whose reset comes from a NAND of their outputs through one buffer cell (about 60 ps). The flop's reset path and the buffer keep both pulses on for the reset overlap (303 to 594 ps over the corners with this pump), long enough to turn the pump fully on. Without the buffer the loop stalled 60 to 115 ps off lock at tt. Complementary outputs (up, upb, dn, dnb) are aligned by an always-on transmission gate and weak cross-coupled inverters.
 
 The pump (`circuits/cp.spice`) has triode sources and cascodes that carry their current all the time. Transmission gates steer each cascode's current at its drain, either to vctrl or to a dump line, so the cascode sources never move between pulses. A two-stage follower holds the dump line at vctrl. The idle up and down currents cancel on that line, so the follower carries a net current only while one side pulses, and its output device runs at the current density of its first-stage load, which leaves it no built-in offset.
 
@@ -20,7 +20,7 @@ phase_ok is low in any reference cycle in which one input edge arrives more than
 
 The bench also prints the reset overlap (largest), the lock window (smallest) and phase_ok over the last two measured cycles (lowest).
 
-The planted fault `tests/faults/pump_swapped.patch` swaps up and dn at the pump's ports. In a patched copy of this version the bench printed 5000 ps at tt (pump gain -26.6 uA at code 0 and -109.1 uA at code 15), where the clean design gives 10.56 ps.
+The planted fault `tests/faults/pump_swapped.patch` swaps up and dn at the pump's ports. In a patched copy of this version the bench printed 5000 ps at tt (pump gain -26.6 uA at code 0 and -108.8 uA at code 15, 118 s of CPU), where the clean design gives 10.81 ps.
 
 Run it with:
 
@@ -98,8 +98,8 @@ The supply step row is missed at slow and fast through the vdd step, because the
 
 The offset row is met at every corner, with the least margin at slow, where both codes sit at -12 to -13 ps at vmid and code 0 at 12.4 ps at vmid + 0.2 V. Two effects are left in it. The half-size mirrored pairs cancel the charge that the skew between up and upb moves into vctrl only in part, and the switches leave a timing asymmetry that acts as a longer up pulse, largest at vmid (-12 ps at tt, -20 ps at slow and -8 ps at fast before the replica's 1.2%) and small at vmid plus or minus 0.2 V. The 1.2% current ratio acts over the reset overlap, which scales with the gate delays as that asymmetry does, so it centres every corner between vmid and the edges of the span. The cause of the asymmetry was not found, and both effects depend on the skew between the detector's complementary outputs, so a change to the detector's drivers or to the pump's switch sizes needs the pump bench at every corner.
 
-The static up and down currents agree within 0.16% over vmid plus or minus 0.2 V at tt, slow and fast before the 1.2% ratio (operating points with the bias block), so the offset no longer moves with vctrl through the sources. Idle, the pump leaks 3 to 6 nA into vctrl at slow over the same span, about 2 ps at code 0.
+In the block testbench at slow (`signoff sim signoff/smira.toml cp --corner slow`, 25 uA reference) the up current lies 1.08 to 1.18% below the down current over all codes, as the replica sets it, and the two move alike with vctrl (at code 15 by -1.94 and +1.84% for up and -1.84 and +1.78% for down over vmid plus or minus 0.25 V). Idle, the pump leaks 7.1 nA into vctrl at vmid and at most 10.1 nA over that span, about 3 ps at code 0, against 9.7 and 11.9 nA for the previous pump in the same bench. Before the 1.2% ratio was set, scratch operating points with the bias block gave up and down within 0.16% of each other over vmid plus or minus 0.2 V at tt, slow and fast.
 
-The dump line follower runs at 150 uA, so it can sink the whole up current of code 15 at fast in a static test with the down output on, and the dump line stays at vctrl in every static test. The pump draws about 90 uA more than the previous one from vdd_cmos for the follower, the replica and its amplifier.
+The dump line follower runs at 150 uA, so it can sink the whole up current of code 15 at fast in a static test with the down output on, and the dump line stays at vctrl in every static test. The follower, the replica and its amplifier raise the pump's idle supply current at code 8 from 309 to 437 uA (block testbench at slow).
 
 The lock and supply benches were not rerun on this pump.
