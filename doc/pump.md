@@ -70,7 +70,16 @@ The filtered vmid was compared with the plain divider (6 kohm and 10 pF) in the 
 
 ## Crossings
 
-The pump bench was run by hand at the crossings of `benches/crossings.toml` (`signoff sim benches/crossings.toml pump --corner NAME`). No row reads these runs. They were made on the previous pump, on the detector without its reset delay and with the earlier form of the bench (fifth cycle, charge from .meas), and have not been repeated.
+This pump was run by hand at two of the crossings of `benches/crossings.toml` (`signoff sim benches/crossings.toml pump --corner NAME`). No row reads these runs.
+
+| Crossing | Offset, worst | Offset at vmid, code 0 and code 15 | Pump gain near lock, code 0 and code 15 | Reset overlap | Lock window |
+|---|---|---|---|---|---|
+| slow_cold | 36.4 ps (code 0, vmid) | -36.4 and -23.0 ps | 26.4 and 102.8 uA | 576 ps | 794 ps |
+| fast_hot | 5.4 ps (code 0, vmid) | -5.4 and -2.0 ps | 31.3 and 116.9 uA | 388 ps | 783 ps |
+
+At slow_cold the offset stays within 11.3 ps at vmid plus or minus 0.2 V, but the timing asymmetry of the switches at vmid is two to three times that at slow, likely because the transmission gates have the least overdrive near the crossing of up and upb when cold at 1.14 V. A transmission gate twice as wide in the detector's upb and dnb paths moved it from -36.4 to -30.3 ps there (code 0, scratch run) and is not taken.
+
+Earlier runs at all four crossings were made on the previous pump, on the detector without its reset delay and with the earlier form of the bench (fifth cycle, charge from .meas), and have not been repeated.
 
 | Crossing | Offset, worst | Pump gain near lock, code 0 | Reset overlap | Lock window |
 |---|---|---|---|---|
