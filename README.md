@@ -17,7 +17,7 @@ Every analog block is a transistor-level SPICE subcircuit on the PDK's devices, 
 
 ## Results
 
-Each figure names the run that made it and whether it comes from the model, the schematic or the extraction. Nothing is drawn yet, so no figure comes from an extraction. "CI run" means `signoff run signoff/smira.toml` in `bash .ci/run` on a clean clone of this version with the detector's reset delay still out, stopped after about 40 minutes, before its lock bench and faults ended. "Rerun" means `signoff sim signoff/smira.toml BENCH` on this version, with the reset delay back, for the benches that the detector touches and for the ring benches (tuning, drift and supply) after their windows were shortened.
+Each figure names the run that made it and whether it comes from the model, the schematic or the extraction. Nothing is drawn yet, so no figure comes from an extraction. "Rerun" means `signoff sim signoff/smira.toml BENCH` on this version, one bench at one corner. The figures of the last clean-clone CI run are given under "Getting started".
 
 | Figure | Value | Run | Source |
 |---|---|---|---|
@@ -27,9 +27,9 @@ Each figure names the run that made it and whether it comes from the model, the 
 | Smallest single-ended ring swing over all bands (tt, slow, fast) | 0.327, 0.318, 0.341 V | tuning bench, rerun | schematic |
 | K_vco over vmid +- 0.2 V over the bands (tt, slow, fast) | 692 to 900, 409 to 530, 1073 to 1348 MHz/V | tuning bench, rerun | schematic |
 | Largest vctrl excursion that holds codes from one temperature extreme at the other (tt, slow, fast) | 0.104, 0.171, 0.088 V | drift bench, rerun | schematic |
-| Peak phase error after a 5% supply step, and lol (tt, slow, fast) | 77.6, 240.5, 122.2 ps, lol low | supply bench, rerun | ring, vtoi, bias, pump and filter on transistors, loop in the model |
-| Static phase offset of detector and pump (tt, slow, fast) | 20.2, 30.9, 24.2 ps | pump bench, rerun | schematic |
-| Bandwidth, phase margin and lock time after calibration (N = 20 / 24 at tt, slow, fast) | 1.74 / 1.76 MHz, 64.8 / 64.8 deg at tt; 1.86 / 1.99 MHz, 64.8 / 64.5 deg at slow; 1.73 / 1.65 MHz, 63.7 / 63.4 deg at fast; lock in 13.37 us at every point | model bench, rerun | model fitted to schematic runs, with the logic in d_cosim |
+| Peak phase error after a 5% supply step, and lol (tt, slow, fast) | 77.0, 240.1, 123.3 ps, lol low | supply bench, rerun | ring, vtoi, bias, pump and filter on transistors, loop in the model |
+| Static phase offset of detector and pump, codes 0 and 15 at vmid and vmid +- 0.2 V (tt, slow, fast) | 10.8, 12.8, 6.7 ps | pump bench, rerun | schematic |
+| Bandwidth, phase margin and lock time after calibration (N = 20 / 24 at tt, slow, fast) | 2.05 / 2.00 MHz, 64.7 / 64.7 deg at tt; 2.00 / 2.09 MHz, 64.5 / 64.2 deg at slow; 2.23 / 2.10 MHz, 64.3 / 64.3 deg at fast; lock in 13.37 us at every point | model bench, rerun | model fitted to schematic runs, with the logic in d_cosim |
 | Logic bench | 0 of 55 cases failed | `signoff sim signoff/smira.toml logic` | testbench in Icarus, and the behavioural loop with the logic in d_cosim |
 | Unknown outputs after reset | 0 | reset test, CI run | logic in Icarus |
 | Lock bench figures at tt, slow and fast | CI run: settling error 17.1 / 18.6 ps at tt, 27.9 ps at slow N = 20, 58.6 / 44.3 ps at fast; count 0, first correction right and step error 3.2 to 4.5% at those five points; power 22.3 mW at tt; slow N = 24 gives no figure (whole-deck operating point fails); earlier runs in the table under "Closed-loop bench" | lock bench | settling run: model of the ring and divider with transistor refbuf, detector, pump, filter and bias; transistor run: schematic; agreement: schematic and model |
@@ -138,18 +138,18 @@ The cold start (`model/coldstart.py`) then runs the behavioural loop with the lo
 
 | Corner, N | Band, trim | K_vco (MHz/V) | Pump current, detector gain (uA) | R1 (kohm), C1, C2 (pF) | Reset width, offset (ps) | Bandwidth (MHz) | Phase margin (deg) | Lock time (us) |
 |---|---|---|---|---|---|---|---|---|
-| tt, 20 | 24, 5 | 822 | 41.1, 36.5 | 5.02, 116.5, 4.89 | 410, -0.9 | 1.74 | 64.8 | 13.37 |
-| tt, 24 | 17, 7 | 801 | 48.7, 45.2 | 5.02, 116.5, 4.89 | 416, -2.4 | 1.76 | 64.8 | 13.37 |
-| slow, 20 | 16, 11 | 467 | 62.0, 60.5 | 5.63, 128.2, 5.38 | 587, -20.5 | 1.86 | 64.8 | 13.37 |
-| slow, 24 | 7, 14 | 438 | 82.3, 82.6 | 5.63, 128.2, 5.38 | 589, -4.7 | 1.99 | 64.5 | 13.37 |
-| fast, 20 | 31, 1 | 1302 | 32.1, 25.4 | 4.48, 104.9, 4.40 | 302, 24.7 | 1.73 | 63.7 | 13.37 |
-| fast, 24 | 25, 3 | 1243 | 37.9, 30.4 | 4.48, 104.9, 4.40 | 304, 17.8 | 1.65 | 63.4 | 13.37 |
+| tt, 20 | 24, 5 | 822 | 42.4, 42.5 | 5.02, 116.5, 4.89 | 410, -5.5 | 2.05 | 64.7 | 13.37 |
+| tt, 24 | 17, 7 | 801 | 50.3, 51.1 | 5.02, 116.5, 4.89 | 411, -5.6 | 2.00 | 64.7 | 13.37 |
+| slow, 20 | 16, 11 | 467 | 64.1, 64.8 | 5.63, 128.2, 5.38 | 586, -10.6 | 2.00 | 64.5 | 13.37 |
+| slow, 24 | 7, 14 | 438 | 85.0, 86.3 | 5.63, 128.2, 5.38 | 589, -11.3 | 2.09 | 64.2 | 13.37 |
+| fast, 20 | 31, 1 | 1302 | 33.2, 32.7 | 4.48, 104.9, 4.40 | 301, -4.6 | 2.23 | 64.3 | 13.37 |
+| fast, 24 | 25, 3 | 1243 | 39.1, 38.7 | 4.48, 104.9, 4.40 | 301, -3.8 | 2.10 | 64.3 | 13.37 |
 
-All figures above come from the model fitted to schematic runs at that corner (`signoff sim signoff/smira.toml model --corner CORNER --at ndiv=N` on this version). The detector's gain lies between 0.4% above and 21% below the pump's current. It falls furthest below at fast, with its 300 ps pulses and low trim codes, because the up current has not settled by the end of the pulse and the gain is the current at the pulse's end. The cold start still uses the pump's currents.
+All figures above come from the model fitted to schematic runs at that corner (`signoff sim signoff/smira.toml model --corner CORNER --at ndiv=N` on this version, with the pump that steers at its cascode drains). The detector's gain lies within 1.6% of the pump's current at every point. With the earlier pump, which steered at its cascode sources, the gain fell up to 21% below the current at fast and the bandwidth read 1.65 to 1.99 MHz.
 
-CPU time of one run was 81 s (N = 20) and 75 s (N = 24) at tt, 88 and 107 s at slow (the second ran the detector again at the logic's trim 14, because the nominal law gave 13.4 there) and 81 and 91 s at fast (`cpu_s` in the bench's log), on a machine that other simulations shared but less loaded than in CI. The ring's runs take 28 to 39 s of it, the pump 4 to 10 s, one detector run about 25 s and the cold start 17 to 19 s. In the same conditions the bench that ran all 32 bands and every trim code took 193 s at fast with N = 20 (ring 126 s, pump 23 s).
+CPU time of one run was 92 s (N = 20) and 83 s (N = 24) at tt, 94 and 107 s at slow (the second ran the detector again at the logic's trim 14, because the nominal law gave 13.4 there) and 89 and 93 s at fast (`cpu_s` in the bench's log), on a machine that other simulations shared but less loaded than in CI. The ring's runs take 28 to 39 s of it, the pump 4 to 10 s, one detector run about 25 s and the cold start 17 to 19 s. In the same conditions the bench that ran all 32 bands and every trim code took 193 s at fast with N = 20 (ring 126 s, pump 23 s).
 
-With C1 a decade low (`tests/faults/c1_decade_low.patch` on a copy, fast, N = 20) the bench measured C1 = 10.60 pF, a phase margin of 15.6 degrees and a bandwidth of 2.86 MHz, and the cold start raised cal_fail without lock. At the other five points the phase margin was 17.8 and 17.9 degrees at tt, 20.3 and 20.8 degrees at slow and 15.3 degrees at fast with N = 24, with cal_fail and no lock at every point. A faulty run took 106 to 133 s of CPU, 45 to 55 s of it in the cold start, which runs on to the watchdog.
+With C1 a decade low (`tests/faults/c1_decade_low.patch` on a copy, fast, N = 20, with the earlier pump) the bench measured C1 = 10.60 pF, a phase margin of 15.6 degrees and a bandwidth of 2.86 MHz, and the cold start raised cal_fail without lock. At the other five points the phase margin was 17.8 and 17.9 degrees at tt, 20.3 and 20.8 degrees at slow and 15.3 degrees at fast with N = 24, with cal_fail and no lock at every point. A faulty run took 106 to 133 s of CPU, 45 to 55 s of it in the cold start, which runs on to the watchdog.
 
 A planted fault, `tests/faults/c1_decade_low.patch`, draws every C1 plate a tenth as long, and the fault entry expects the phase margin row to fail.
 
