@@ -30,9 +30,16 @@ FIT_OFFSET = 0.1
 RING_STOP = 4e-9
 RING_SKIP = 1.5e-9
 
-RELEASE = 3e-9
 RING_SETTLE = 2e-9
-FIRST_PULSE = 8e-9
+FIRST_PULSE = 9e-9
+HOLD_RELEASE = 1e-9
+HOLD_CONDUCTANCE = 1.0
+
+# Register writes in manual mode, one a configuration edge from the third after reset release
+RESET_RELEASE = 0.2e-9
+CONFIG_EDGES = tuple((index + 1) * 1e-9 for index in range(5))
+BAND_ADDRESS, TRIM_ADDRESS, CTRL_ADDRESS = 1, 2, 0
+MANUAL_BIT = 1 << 5
 
 SETTLE_EDGE = 2.5e-9
 SETTLE_ERROR = 0.3e-9
@@ -42,6 +49,7 @@ MIN_ERROR = 0.5e-9
 MIN_SETTLE_ERROR = 0.1e-9
 WINDOW = 10
 MAX_CYCLES = 20
+CYCLES_PAST_HALF = 1
 STEPS_PER_CYCLE = 50
 MODEL_START = 2.5e-9
 
@@ -192,22 +200,25 @@ def ring_state(options, band, vctrl):
 
 
 def core_guess(ring, idle):
-    """Guess of the whole deck's nodes from the ring deck and the idle blocks, named as in the top level.
+    """Guess of the whole deck's nodes from the ring deck and the idle blocks, named inside the top level.
 
     The ring's outputs are left to the deck's own nodeset, the bias cell is taken from the ring deck,
     whose ring, buffer and vtoi loads are the real ones, and the pump, detector and reference path
-    from the idle deck."""
+    from the idle deck. Nodes that follow the band, trim and pump enable codes are left to the
+    operating point, because the logic drives reset codes there."""
     top = {"ref", "phase_ok"}
     guess = {}
     for node, value in ring.items():
         if (re.fullmatch(r"vdd|vdd_cmos|vctrl|vmid|precharge|b\d|o\d[pn]|iref_(cp|pre)|p\d+|(pre|dummy)_[pn]", node)
-                or node.startswith("xload") or re.search(r"\.(t|dt|s1)$", node)):
+                or node.startswith("xload") or re.search(r"\.(t|dt|s1)$", node)
+                or re.fullmatch(r"xring\.([gh]\d|s\d|s\db|xl\d\.nb)", node)):
             continue
-        guess[f"xsmira.{node}"] = value
+        guess[f"xcore.{node}"] = value
     for node, value in idle.items():
         if node.startswith(("xcp.", "xpfd.", "xrefbuf.")) or node in {"vmid", "up", "upb", "dn", "dnb", "fb", "iref_cp"} | top:
-            if not re.search(r"\.(t|dt|s1)$", node):
-                guess[node if node in top else f"xsmira.{node}"] = value
+            if re.search(r"\.(t|dt|s1)$", node) or re.fullmatch(r"xcp\.(bit\d|dec\d+|d\d|dfix|pump_on|pump_off)", node):
+                continue
+            guess[node if node in top else f"xcore.{node}"] = value
     return guess
 
 
@@ -402,7 +413,7 @@ def settle(options, fit, trim):
     return settled
 
 
-# The whole transistor deck
+# The whole transistor deck, with the logic in d_cosim
 TRANSISTORS = """* Smira closed loop on transistors
 .include %(header)s
 .include %(netlist)s
@@ -412,17 +423,22 @@ TRANSISTORS = """* Smira closed loop on transistors
 Vvdd vdd 0 {vdd}
 Vvdd_cmos vdd_cmos 0 {vdd_cmos}
 
-* reference from a 50 ohm source with real edges, placed once the divider runs
-Vref ref_source 0 pulse(0 {vdd_cmos} 1u 150p 150p 4.85n 10n)
+* reference from a 50 ohm source with real edges: the configuration edges, then the
+* 100 MHz reference placed once the divider runs
+Vconfig ref_config 0 pwl(%(config)s)
+Vstep ref_source ref_config pulse(0 {vdd_cmos} 1u 150p 150p 4.85n 10n)
 Rref ref_source ref_in 50
 Cpad ref_in 0 200f
-%(codes)s
-Vrst rst_n 0 pwl(0 0 %(release)s 0 %(release_end)s {vdd_cmos})
 
-* analog core of the top level, its logic pins driven by the bench
-xsmira ref_in rst_n ref phase_ok q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11
-+ b0 b1 b2 b3 b4 trim0 trim1 trim2 trim3 en force_en force_sel0 force_sel1 precharge cal gate s0 s1 s2
-+ p0 p90 p180 p270 vdd vdd_cmos 0 smira_core
+* reset release and register writes
+Vrst rst_n 0 pwl(0 0 %(release)s 0 %(release_end)s {vdd_cmos})
+%(registers)s
+
+xsmira ref_in rst_n reg_we reg_addr0 reg_addr1 reg_addr2 reg_addr3
++ reg_wdata0 reg_wdata1 reg_wdata2 reg_wdata3 reg_wdata4 reg_wdata5 reg_wdata6 reg_wdata7
++ reg_rdata0 reg_rdata1 reg_rdata2 reg_rdata3 reg_rdata4 reg_rdata5 reg_rdata6 reg_rdata7
++ p0 p90 p180 p270 lock lol cal_fail band0 band1 band2 band3 band4
++ cp_trim0 cp_trim1 cp_trim2 cp_trim3 vdd vdd_cmos 0 smira
 
 * serializer inputs
 Cp0 p0 0 30f
@@ -430,67 +446,204 @@ Cp90 p90 0 30f
 Cp180 p180 0 30f
 Cp270 p270 0 30f
 
-* Hold every node that the block runs know in the operating point, so that only the devices'
-* own nodes, the divider and the ring are solved, then release them at the start. The filter
-* and the pump's cascode sources take their values in lock from the settling run. Without
-* the pump's state its first pulses only charge the cascode sources, which sit at vctrl
-* when the pump idles. Guess the ring's balanced point and kick the ring to start.
+* The logic starts with its reset codes and the pump off until the writes are in, so hold the
+* filter, the pump's bias and cascode nodes, its reference current and the ring's filtered
+* bias line at their lock values until the divider edge after the writes has cleared the
+* detector. Without the holds the pump's bias needs about 50 ns to come back from a few
+* nanoseconds off, and the band codes on the way take charge from the ring's bias filter.
+Vhold hold 0 pulse(1 1 0 100p 100p 1 2)
+%(holds)s
+
+* Hold every other node that the block runs know in the operating point, then release it at
+* the start. Guess the ring's balanced point and kick the ring to start.
 %(state)s
 .nodeset %(nodeset)s
-Ikick xsmira.o0n 0 pwl(0 0 10p 0.5m 100p 0.5m 110p 0)
+Ikick xsmira.xcore.o0n 0 pwl(0 0 10p 0.5m 100p 0.5m 110p 0)
 .options method=trap
 .control
-stop when v(xsmira.fb) > %(half)g
+stop when time > %(config_done)g
 tran %(step)s %(limit)s 0 %(step)s
 
-* Place the reference edge the step after the divider's first edge
-meas tran divider_edge when v(xsmira.fb)=%(half)g rise=1
-let source_edge = divider_edge + %(offset)g
-let stop_time = divider_edge + %(span)g
-alter @vref[pulse] = [ 0 %(level)g $&source_edge 150p 150p 4.85n 10n ]
+* Release the holds after the first divider edge after the writes, which clears the detector
 delete all
-stop when time > $&stop_time
+stop when v(xsmira.xcore.xpfd.qu) < %(half)g
 resume
-write %(raw)s v(ref) v(xsmira.fb) v(p0) v(p180) v(xsmira.vctrl) v(xsmira.vc1) v(phase_ok) i(vvdd) i(vvdd_cmos)
-+ v(xsmira.xcp.up_y) v(xsmira.xcp.dn_y)
+meas tran clear_edge when v(xsmira.xcore.xpfd.qu)=%(half)g fall=1 td=%(last_edge)g
+let release_at = clear_edge + %(hold_release)g
+alter @vhold[pulse] = [ 1 0 $&release_at 100p 100p 1 2 ]
+delete all
+let clear_at = clear_edge + %(clear)g
+stop when time > $&clear_at
+resume
+
+* Place the reference edge the step after the next divider edge
+delete all
+stop when v(xsmira.xcore.fb) > %(half)g
+resume
+meas tran step_edge when v(xsmira.xcore.fb)=%(half)g rise=1 td=$&clear_at
+let source_edge = step_edge + %(offset)g
+alter @vstep[pulse] = [ 0 %(level)g $&source_edge 150p 150p 4.85n 10n ]
+delete all
+
+* Run cycle by cycle until the error has fallen to half of the step, and a little beyond
+let cycle = 0
+let first = 0
+let half_at = -1
+let running = 1
+while running > 0
+  let until = source_edge + cycle * %(period)g + %(late)g
+  stop when time > $&until
+  resume
+  delete all
+  let window = until - %(period)g + %(early)g
+  meas tran ref_edge when v(xsmira.ref)=%(half)g rise=1 td=$&window
+  meas tran fb_edge when v(xsmira.xcore.fb)=%(half)g rise=1 td=$&window
+  let error = fb_edge - ref_edge
+  if cycle = 0
+    let first = error
+  end
+  if half_at < 0
+    if abs(error) <= abs(first) / 2
+      let half_at = cycle
+    end
+  end
+  let cycle = cycle + 1
+  if cycle >= %(max_cycles)d
+    let running = 0
+  end
+  if half_at >= 0
+    if cycle > half_at + %(past_half)d
+      if cycle >= %(min_cycles)d
+        let running = 0
+      end
+    end
+  end
+end
+echo "transistor run: $&cycle cycles, half at cycle $&half_at"
+write %(raw)s v(xsmira.ref) v(xsmira.xcore.fb) v(p0) v(p180) v(xsmira.xcore.vctrl) v(xsmira.xcore.vc1)
++ v(xsmira.phase_ok) v(lock) v(band0) v(band1) v(band2) v(band3) v(band4) v(cp_trim0) v(cp_trim1) v(cp_trim2)
++ v(cp_trim3) v(xsmira.en) v(hold) i(vvdd) i(vvdd_cmos) v(xsmira.xcore.xcp.up_y) v(xsmira.xcore.xcp.dn_y)
++ v(xsmira.xcore.xpfd.qu) v(xsmira.xcore.xpfd.qd)
 .endc
 .end
 """
 
 
-def transistor_deck(options, fit, trim, settled, cycles, name):
-    state = dict(settled.guess)
-    state |= {"xsmira.vctrl": settled.vctrl, "xsmira.vc1": settled.vc1,
-              "xsmira.xcp.up_y": settled.pump["xcp.up_y"], "xsmira.xcp.dn_y": settled.pump["xcp.dn_y"]}
+def config_writes(ndiv, band, trim):
+    """Register writes for manual mode: BAND, TRIM, then CTRL with manual and N."""
+    return [(BAND_ADDRESS, band), (TRIM_ADDRESS, trim), (CTRL_ADDRESS, MANUAL_BIT | (ndiv - 20))]
+
+
+def register_sources(writes, edges, level="{vdd_cmos}"):
+    """Sources for reg_we, reg_addr and reg_wdata, each write held from half a cycle before its
+    edge to half a cycle after, starting at the third edge."""
+    if len(edges) < len(writes) + 2:
+        raise MeasureError(f"{len(edges)} configuration edges cannot carry {len(writes)} writes after the reset sync")
+    spacing = edges[1] - edges[0]
+    times = [edges[2] + (index - 0.5) * spacing for index in range(len(writes) + 1)]
+    ramp = 50e-12
+
+    def pwl(values):
+        points = [(0.0, 0)]
+        for time, value in zip(times, values + [0]):
+            if value != points[-1][1]:
+                points += [(time, points[-1][1]), (time + ramp, value)]
+        return " ".join(f"{seconds(time)} {level if value else 0}" for time, value in points)
+
+    def source(name, node, values):
+        return f"V{name} {node} 0 pwl({pwl(values)})" if any(values) else f"V{name} {node} 0 0"
+
+    lines = [source("we", "reg_we", [1] * len(writes))]
+    lines += [source(f"addr{bit}", f"reg_addr{bit}", [address >> bit & 1 for address, _ in writes]) for bit in range(4)]
+    lines += [source(f"wdata{bit}", f"reg_wdata{bit}", [data >> bit & 1 for _, data in writes]) for bit in range(8)]
+    return "\n".join(lines)
+
+
+def config_pulses(edges, width=0.5e-9, ramp=100e-12):
+    """PWL points of one pulse at each configuration edge."""
+    points = ["0 0"]
+    for edge in edges:
+        points += [f"{seconds(edge)} 0", f"{seconds(edge + ramp)} {{vdd_cmos}}",
+                   f"{seconds(edge + width)} {{vdd_cmos}}", f"{seconds(edge + width + ramp)} 0"]
+    return " ".join(points)
+
+
+def hold_lines(values):
+    """Behavioural conductances that hold nodes at their values while v(hold) is 1."""
+    return "\n".join(f"Bhold{index} {node} 0 i={HOLD_CONDUCTANCE:g}*v(hold)*(v({node})-{value:.6g})"
+                     for index, (node, value) in enumerate(values.items()))
+
+
+def transistor_deck(options, fit, trim, settled, name):
+    held = {"xcore.vctrl": settled.vctrl, "xcore.vc1": settled.vc1}
+    held |= {f"xcore.{node}": settled.pump[node] for node in PUMP_NODES}
+    for node in ("xcore.iref_cp", "xcore.xring.vb"):
+        if node not in settled.guess:
+            raise MeasureError(f"the block runs give no value for {node}")
+        held[node] = settled.guess[node]
+    state = {f"xsmira.{node}": value for node, value in settled.guess.items() if node not in held}
+    held = {f"xsmira.{node}": value for node, value in held.items()}
+    period = 1 / REFERENCE
     step = 1 / (options.ndiv * REFERENCE * STEPS_PER_CYCLE)
-    span = (cycles + 0.5) / REFERENCE
-    nodeset = " ".join(f"v(xsmira.o{stage}{side})={{vdd-0.12}}" for stage in range(4) for side in "pn")
+    nodeset = " ".join(f"v(xsmira.xcore.o{stage}{side})={{vdd-0.12}}" for stage in range(4) for side in "pn")
+    min_cycles = WINDOW + 1
     return TRANSISTORS % dict(
-        header=options.header, netlist=options.netlist, root=ROOT, codes=code_sources(options.ndiv, fit.band, trim),
-        release=seconds(RELEASE), release_end=seconds(RELEASE + 0.1e-9), state=state_lines(".ic", state),
-        nodeset=nodeset, half=options.vdd_cmos / 2, step=f"{step * 1e12:.3f}p",
-        limit=seconds(RELEASE + 30e-9 + span), offset=STEP, span=span, level=options.vdd_cmos, raw=f"{name}.raw")
+        header=options.header, netlist=options.netlist, root=ROOT, config=config_pulses(CONFIG_EDGES),
+        release=seconds(RESET_RELEASE), release_end=seconds(RESET_RELEASE + 0.1e-9),
+        registers=register_sources(config_writes(options.ndiv, fit.band, trim), CONFIG_EDGES),
+        holds=hold_lines(held), state=state_lines(".ic", state), nodeset=nodeset, half=options.vdd_cmos / 2,
+        step=f"{step * 1e12:.3f}p", limit=seconds(CONFIG_EDGES[-1] + (MAX_CYCLES + 4) * period),
+        config_done=CONFIG_EDGES[-1] + 0.5e-9, last_edge=CONFIG_EDGES[-1],
+        hold_release=HOLD_RELEASE, clear=0.6 * period, offset=STEP, level=options.vdd_cmos, period=period,
+        late=0.5 * period, early=0.05 * period, max_cycles=MAX_CYCLES, past_half=CYCLES_PAST_HALF,
+        min_cycles=min_cycles, raw=f"{name}.raw")
+
+
+def logic_codes(wave, level, time):
+    """Band and trim that the logic drives at a time."""
+    band = sum(int(np.interp(time, wave.time, wave[f"v(band{bit})"]) > level) << bit for bit in range(5))
+    trim = sum(int(np.interp(time, wave.time, wave[f"v(cp_trim{bit})"]) > level) << bit for bit in range(4))
+    return band, trim
 
 
 def judge_transistors(options, wave, kvco):
     """Phase error in every cycle, ring counts, first correction and power of the transistor run."""
     level = options.vdd_cmos / 2
-    ref = crossings(wave.time, wave["v(ref)"], level, "rise")
-    fb = crossings(wave.time, wave["v(xsmira.fb)"], level, "rise")
+    ref = crossings(wave.time, wave["v(xsmira.ref)"], level, "rise")
+    fb = crossings(wave.time, wave["v(xsmira.xcore.fb)"], level, "rise")
     ring = crossings(wave.time, wave["v(p0)"] - wave["v(p180)"], 0.0, "rise")
-    if len(fb) < WINDOW + 1 or len(ref) < WINDOW:
+    if len(fb) < WINDOW + 2 or len(ref) < WINDOW:
         raise MeasureError(f"the transistor run gave {len(ref)} reference and {len(fb)} divider edges")
-    ref = ref[ref < fb[-1] + 0.5 / REFERENCE]
+
+    # Every configuration edge comes before the divider edge that clears the detector, and the holds
+    # let go with the detector idle and the pump on
+    released = crossings(wave.time, wave["v(hold)"], 0.5, "fall")
+    if len(released) != 1:
+        raise MeasureError(f"the holds were released {len(released)} times")
+    configuration = ref[ref < released[0] - HOLD_RELEASE]
+    if len(configuration) != len(CONFIG_EDGES):
+        raise MeasureError(f"{len(configuration)} reference edges before the holds' release, "
+                           f"{len(CONFIG_EDGES)} configuration edges written")
+    fb = fb[fb > configuration[-1]]
+    if len(fb) < WINDOW + 2 or not fb[0] < released[0] < fb[1]:
+        raise MeasureError(f"the holds were released at {released[0] * 1e9:.2f} ns, not after the divider edge "
+                           f"that clears the detector")
+    idle = [name for name in ("v(xsmira.xcore.xpfd.qu)", "v(xsmira.xcore.xpfd.qd)")
+            if np.interp(released[0], wave.time, wave[name]) > level]
+    if idle or np.interp(released[0], wave.time, wave["v(xsmira.en)"]) < level:
+        raise MeasureError(f"at the holds' release the detector holds {', '.join(idle) or 'no pulse'} and en is "
+                           f"{np.interp(released[0], wave.time, wave['v(xsmira.en)']):.2f} V")
+    ref = ref[(ref > fb[0]) & (ref < fb[-1] + 0.5 / REFERENCE)]
     errors = phase_error(ref, fb)
     pairs = fb[np.searchsorted(fb, ref - 0.5 / REFERENCE)]
 
     # vctrl just before each pulse starts, the pump's kick after a reset having spread by then
-    vctrl = wave["v(xsmira.vctrl)"]
+    vctrl = wave["v(xsmira.xcore.vctrl)"]
     starts = np.minimum(ref, pairs) - 0.2e-9
     samples = np.interp(starts, wave.time, vctrl)
 
     # Ring frequency at the start vctrl, from the two cycles after the first divider edge less the
-    # loop's own pull. The ring is still settling from its kick before that edge.
+    # loop's own pull
     inside = ring[(ring > fb[0] + RING_SETTLE) & (ring < fb[2])]
     if len(inside) < 10:
         raise MeasureError(f"the ring gave {len(inside)} cycles in the two cycles after the divider's first edge")
@@ -502,7 +655,7 @@ def judge_transistors(options, wave, kvco):
     counts = cycle_counts(ring, fb)
     count_errors = int(np.sum(counts != options.ndiv))
 
-    start_vc1 = float(np.interp(starts[0], wave.time, wave["v(xsmira.vc1)"]))
+    start_vc1 = float(np.interp(starts[0], wave.time, wave["v(xsmira.xcore.vc1)"]))
     wrong_sign = int(np.sign(samples[1] - samples[0]) != np.sign(errors[0]))
 
     # Power from both supplies over the last ten reference cycles
@@ -510,11 +663,16 @@ def judge_transistors(options, wave, kvco):
     supply = -(wave["i(vvdd)"] * options.vdd + wave["i(vvdd_cmos)"] * options.vdd_cmos)
     power = np.trapezoid(supply[span], wave.time[span]) / (wave.time[span][-1] - wave.time[span][0])
 
-    # phase_ok at the end of every cycle
-    phase_ok = np.interp(np.append(ref[1:], ref[-1] + 1 / REFERENCE) - 0.5e-9, wave.time, wave["v(phase_ok)"]) > level
+    # phase_ok and the logic's lock flag at the end of every cycle
+    ends = np.append(ref[1:], ref[-1] + 1 / REFERENCE) - 0.5e-9
+    phase_ok = np.interp(ends, wave.time, wave["v(xsmira.phase_ok)"]) > level
+    lock = np.interp(np.minimum(ends, wave.time[-1]), wave.time, wave["v(lock)"]) > level
+    codes = logic_codes(wave, level, starts[0])
     return SimpleNamespace(ref=ref, errors=errors, counts=counts, count_errors=count_errors, wrong_sign=wrong_sign,
-                           power=float(power), phase_ok=phase_ok, vctrl=samples, ring_frequency=ring_frequency,
-                           start_vctrl=float(samples[0]), start_vc1=start_vc1)
+                           power=float(power), phase_ok=phase_ok, lock=lock, vctrl=samples,
+                           ring_frequency=ring_frequency, start_vctrl=float(samples[0]), start_vc1=start_vc1,
+                           codes=codes, first_divider_edge=float(fb[0]), configuration=configuration,
+                           released=float(released[0]))
 
 
 def run_model(options, fit, blocks, name, vctrl, vc1, ring_frequency, error, cycles):
@@ -557,25 +715,28 @@ def step_error(transistors, model):
 
 def step_response(options, fit, trim, settled):
     """Transistor run started in lock with the phase step, and the model started from the same state."""
-    expected = -(STEP + settled.reference_delay)
-    preview = run_model(options, fit, options.blocks, "model_preview", settled.vc1, settled.vc1,
-                        options.ndiv * REFERENCE, expected, MAX_CYCLES)
-    half = cycles_to_half(preview)
-    cycles = MAX_CYCLES if half is None else min(max(WINDOW + 1, half + 3), MAX_CYCLES)
-    print(f"lock: model preview: a {expected * 1e12:.0f} ps step falls to half in "
-          f"{half} cycles, so the transistor run lasts {cycles} cycles", flush=True)
-
-    ngspice(options.folder, "transistors", transistor_deck(options, fit, trim, settled, cycles, "transistors"),
+    writes = config_writes(options.ndiv, fit.band, trim)
+    print("lock: transistor run: reset released at " f"{RESET_RELEASE * 1e9:.1f} ns, configuration edges at "
+          + ", ".join(f"{edge * 1e9:.0f}" for edge in CONFIG_EDGES) + " ns, writes from the third: "
+          + ", ".join(f"address {address} = 0x{data:02x}" for address, data in writes), flush=True)
+    ngspice(options.folder, "transistors", transistor_deck(options, fit, trim, settled, "transistors"),
             "transistors", stepping=True)
     wave = read_raw(options.folder / "transistors.raw")
     run = judge_transistors(options, wave, fit.kvco)
+    if run.codes != (fit.band, trim):
+        raise MeasureError(f"the logic drives band {run.codes[0]} and trim {run.codes[1]} at the step, "
+                           f"not the written {fit.band} and {trim}")
+    print(f"lock: transistor run: the logic drives band {run.codes[0]} and trim {run.codes[1]} at the step; "
+          f"holds released {HOLD_RELEASE * 1e9:.0f} ns after the first divider edge at "
+          f"{run.first_divider_edge * 1e9:.2f} ns", flush=True)
     print(f"lock: transistor run: ring at {run.ring_frequency / 1e9:.4f} GHz in place at the step's vctrl "
           f"(target {options.ndiv * REFERENCE / 1e9:.2f}), {CPU['transistors']:.0f} s of CPU", flush=True)
     print("lock: transistor run, every reference cycle:")
-    print(" cycle  error_ps  phase_ok  vctrl_v  ring_cycles")
+    print(" cycle  error_ps  phase_ok  lock  vctrl_v  ring_cycles")
     for index, error in enumerate(run.errors):
-        count = run.counts[index] if index < len(run.counts) else -1
-        print(f" {index:5d}  {error * 1e12:8.1f}  {int(run.phase_ok[index]):8d}  {run.vctrl[index]:.5f}  {count:11d}")
+        count = run.counts[index + 1] if index + 1 < len(run.counts) else -1
+        print(f" {index:5d}  {error * 1e12:8.1f}  {int(run.phase_ok[index]):8d}  {int(run.lock[index]):4d}  "
+              f"{run.vctrl[index]:.5f}  {count:11d}")
 
     model = run_model(options, fit, options.blocks, "model", run.start_vctrl, run.start_vc1, run.ring_frequency,
                       float(run.errors[0]), len(run.errors))

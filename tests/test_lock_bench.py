@@ -33,25 +33,32 @@ def square(time, edges, width):
     return 1.2 * level
 
 
-def closed_loop(step=-600 * PS, cycles=12, drop=-1e-3, skip_ring=None, vdd_ma=10.0, cmos_ma=2.0, follow=0.0):
-    """Transistor-run waveforms: ring at N x 100 MHz, divider from it, reference placed step after it.
-    With follow set, the ring's frequency moves by that many Hz/V with vctrl after the first divider edge."""
-    time = np.arange(0, 20e-9 + (cycles + 1) * 10e-9, 2 * PS)
-    first = 1e-9 + NDIV * 2 * RING_PERIOD
-    vctrl = 0.6 + drop * np.clip((time - first) / 1e-9, 0, 1)
+def closed_loop(step=-600 * PS, cycles=12, drop=-1e-3, skip_ring=None, vdd_ma=10.0, cmos_ma=2.0, follow=0.0,
+                configuration=loop.CONFIG_EDGES, band=7, trim=13):
+    """Transistor-run waveforms: configuration edges, ring at N x 100 MHz, divider from it, and the
+    reference placed step after the divider's second edge. With follow set, the ring's frequency moves
+    by that many Hz/V with vctrl from the step on."""
+    time = np.arange(0, 30e-9 + (cycles + 1) * 10e-9, 2 * PS)
+    start = 1e-9 + NDIV * 3 * RING_PERIOD
+    vctrl = 0.6 + drop * np.clip((time - start) / 1e-9, 0, 1)
     cycles_run = np.cumsum(np.gradient(time) / RING_PERIOD * (1 + follow * RING_PERIOD * (vctrl - 0.6)))
     cycles_run -= np.interp(1e-9, time, cycles_run)
     ring = np.interp(np.arange(0, cycles_run[-1] - 1), cycles_run, time)
-    fb = ring[NDIV * 2::NDIV][:cycles + 1]
-    ref = fb - step
+    fb = ring[NDIV * 2::NDIV][:cycles + 2]
+    ref = np.append(configuration, fb[1:] - step)
     if skip_ring is not None:
         ring = np.delete(ring, skip_ring)
     p0 = square(time, ring, RING_PERIOD / 2)
-    return Wave(time, {
-        "v(ref)": square(time, ref, 5e-9), "v(xsmira.fb)": square(time, fb, 5e-9),
-        "v(p0)": p0, "v(p180)": 1.2 - p0, "v(xsmira.vctrl)": vctrl, "v(xsmira.vc1)": vctrl,
-        "v(phase_ok)": np.full_like(time, 1.2),
-        "i(vvdd)": np.full_like(time, -vdd_ma * 1e-3), "i(vvdd_cmos)": np.full_like(time, -cmos_ma * 1e-3)})
+    waves = {
+        "v(xsmira.ref)": square(time, ref, 0.4e-9), "v(xsmira.xcore.fb)": square(time, fb, 5e-9),
+        "v(p0)": p0, "v(p180)": 1.2 - p0, "v(xsmira.xcore.vctrl)": vctrl, "v(xsmira.xcore.vc1)": vctrl,
+        "v(xsmira.phase_ok)": np.full_like(time, 1.2), "v(lock)": np.zeros_like(time),
+        "v(hold)": 1.0 - square(time, [fb[0] + 1.3e-9], 1.0) / 1.2, "v(xsmira.en)": np.full_like(time, 1.2),
+        "v(xsmira.xcore.xpfd.qu)": np.zeros_like(time), "v(xsmira.xcore.xpfd.qd)": np.zeros_like(time),
+        "i(vvdd)": np.full_like(time, -vdd_ma * 1e-3), "i(vvdd_cmos)": np.full_like(time, -cmos_ma * 1e-3)}
+    waves |= {f"v(band{bit})": np.full_like(time, 1.2 * (band >> bit & 1)) for bit in range(5)}
+    waves |= {f"v(cp_trim{bit})": np.full_like(time, 1.2 * (trim >> bit & 1)) for bit in range(4)}
+    return Wave(time, waves)
 
 
 OPTIONS = SimpleNamespace(ndiv=NDIV, vdd=1.8, vdd_cmos=1.2)
@@ -65,7 +72,14 @@ def test_transistor_run_known_answers():
     assert run.ring_frequency == pytest.approx(NDIV * loop.REFERENCE, rel=1e-3)
     assert run.count_errors == 0
     assert run.wrong_sign == 0
-    assert np.all(run.phase_ok)
+    assert np.all(run.phase_ok) and not np.any(run.lock)
+    assert run.codes == (7, 13)
+    assert len(run.errors) == 13 and len(run.configuration) == len(loop.CONFIG_EDGES)
+
+
+def test_transistor_run_fails_when_a_configuration_edge_comes_late():
+    with pytest.raises(MeasureError):
+        loop.judge_transistors(OPTIONS, closed_loop(configuration=loop.CONFIG_EDGES[:4]), KVCO)
 
 
 def test_ring_frequency_is_taken_at_the_start_vctrl():
@@ -102,7 +116,7 @@ def test_transistor_run_too_short_fails():
 
 def test_transistor_run_missing_vector_fails():
     wave = closed_loop()
-    del wave["v(xsmira.vctrl)"]
+    del wave["v(xsmira.xcore.vctrl)"]
     with pytest.raises(KeyError):
         loop.judge_transistors(OPTIONS, wave, KVCO)
 
@@ -200,12 +214,27 @@ def test_band_nearest_when_the_steps_are_not_even(monkeypatch):
 
 def test_core_guess_names_and_sources():
     ring = {"vdd": 1.8, "vctrl": 0.6, "o0p": 1.6, "xbias.gp": 0.96, "iref_cp": 0.26, "xring.vb": 1.06,
-            "xbias.xqa.t": 0.0, "p0": 1.6, "xload1.ck": 1.8, "pre_p": 1.6, "b3": 1.2}
+            "xbias.xqa.t": 0.0, "p0": 1.6, "xload1.ck": 1.8, "pre_p": 1.6, "b3": 1.2, "xring.g3": 1.06,
+            "xring.s2b": 0.0, "xring.xl4.nb": 1.8}
     idle = {"xcp.dn_y": 0.59, "ref": 0.0, "phase_ok": 0.0, "xbias.gp": 0.9, "vmid": 0.6, "iref_cp": 0.78,
-            "vctrl": 0.6, "trim0": 1.2}
+            "vctrl": 0.6, "trim0": 1.2, "xcp.bit3": 1.2, "xcp.dec12": 0.0, "xcp.pump_on": 1.2, "xcp.d5": 0.36}
     guess = loop.core_guess(ring, idle)
-    assert guess == {"xsmira.xbias.gp": 0.96, "xsmira.xring.vb": 1.06, "xsmira.xcp.dn_y": 0.59, "ref": 0.0,
-                     "phase_ok": 0.0, "xsmira.vmid": 0.6, "xsmira.iref_cp": 0.78}
+    assert guess == {"xcore.xbias.gp": 0.96, "xcore.xring.vb": 1.06, "xcore.xcp.dn_y": 0.59, "ref": 0.0,
+                     "phase_ok": 0.0, "xcore.vmid": 0.6, "xcore.iref_cp": 0.78}
+
+
+def test_register_writes_follow_the_logic_guide():
+    # BAND, TRIM and CTRL with manual set and N = 24, one a cycle from the third edge
+    writes = loop.config_writes(24, 7, 13)
+    assert writes == [(1, 7), (2, 13), (0, 0x24)]
+    lines = loop.register_sources(writes, loop.CONFIG_EDGES, level="1.2").splitlines()
+    sources = {line.split()[1]: line for line in lines}
+    assert sources["reg_we"] == "Vwe reg_we 0 pwl(0.0000n 0 2.5000n 0 2.5500n 1.2 5.5000n 1.2 5.5500n 0)"
+    assert sources["reg_wdata2"].endswith("pwl(0.0000n 0 2.5000n 0 2.5500n 1.2 5.5000n 1.2 5.5500n 0)")
+    assert sources["reg_wdata5"].endswith("pwl(0.0000n 0 4.5000n 0 4.5500n 1.2 5.5000n 1.2 5.5500n 0)")
+    assert sources["reg_addr3"] == "Vaddr3 reg_addr3 0 0"
+    with pytest.raises(MeasureError):
+        loop.register_sources(writes, loop.CONFIG_EDGES[:4])
 
 
 def test_lock_state_is_taken_before_the_last_edge():
