@@ -459,7 +459,10 @@ Vhold hold 0 pulse(1 1 0 100p 100p 1 2)
 %(state)s
 .nodeset %(nodeset)s
 Ikick xsmira.xcore.o0n 0 pwl(0 0 10p 0.5m 100p 0.5m 110p 0)
-.options method=trap
+
+* A 1 Tohm shunt on every node lets gmin stepping finish at slow with N = 24, and draws
+* under 1 pA from vctrl
+.options method=trap rshunt=1e12
 .control
 stop when time > %(config_done)g
 tran %(step)s %(limit)s 0 %(step)s
