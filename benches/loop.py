@@ -34,6 +34,7 @@ RING_SETTLE = 2e-9
 FIRST_PULSE = 9e-9
 HOLD_RELEASE = 1e-9
 HOLD_CONDUCTANCE = 1.0
+BAND_SETTLE = 8e-9
 
 # Register writes in manual mode, one a configuration edge from the third after reset release
 RESET_RELEASE = 0.2e-9
@@ -467,12 +468,16 @@ Ikick xsmira.xcore.o0n 0 pwl(0 0 10p 0.5m 100p 0.5m 110p 0)
 stop when time > %(config_done)g
 tran %(step)s %(limit)s 0 %(step)s
 
-* Release the holds after the first divider edge after the writes, which clears the detector
+* Release the holds once a divider edge has cleared the detector after the writes, and no
+* sooner than 8 ns after the last write, so that the ring's band lines have settled
 delete all
 stop when v(xsmira.xcore.xpfd.qu) < %(half)g
 resume
 meas tran clear_edge when v(xsmira.xcore.xpfd.qu)=%(half)g fall=1 td=%(last_edge)g
 let release_at = clear_edge + %(hold_release)g
+if release_at < %(earliest)g
+  let release_at = %(earliest)g
+end
 alter @vhold[pulse] = [ 1 0 $&release_at 100p 100p 1 2 ]
 delete all
 let clear_at = clear_edge + %(clear)g
@@ -596,7 +601,7 @@ def transistor_deck(options, fit, trim, settled, name):
         registers=register_sources(config_writes(options.ndiv, fit.band, trim), CONFIG_EDGES),
         holds=hold_lines(held), state=state_lines(".ic", state), nodeset=nodeset, half=options.vdd_cmos / 2,
         step=f"{step * 1e12:.3f}p", limit=seconds(CONFIG_EDGES[-1] + (MAX_CYCLES + 4) * period),
-        config_done=CONFIG_EDGES[-1] + 0.5e-9, last_edge=CONFIG_EDGES[-1],
+        config_done=CONFIG_EDGES[-1] + 0.5e-9, last_edge=CONFIG_EDGES[-1], earliest=CONFIG_EDGES[-1] + BAND_SETTLE,
         hold_release=HOLD_RELEASE, clear=0.6 * period, offset=STEP, level=options.vdd_cmos, period=period,
         late=0.5 * period, early=0.05 * period, max_cycles=MAX_CYCLES, past_half=CYCLES_PAST_HALF,
         min_cycles=min_cycles, raw=f"{name}.raw")
@@ -618,25 +623,28 @@ def judge_transistors(options, wave, kvco):
     if len(fb) < WINDOW + 2 or len(ref) < WINDOW:
         raise MeasureError(f"the transistor run gave {len(ref)} reference and {len(fb)} divider edges")
 
-    # Every configuration edge comes before the divider edge that clears the detector, and the holds
-    # let go with the detector idle and the pump on
+    # The holds let go after the configuration, with the detector idle and the pump on, and before
+    # the divider edge of the step
     released = crossings(wave.time, wave["v(hold)"], 0.5, "fall")
     if len(released) != 1:
         raise MeasureError(f"the holds were released {len(released)} times")
-    configuration = ref[ref < released[0] - HOLD_RELEASE]
+    configuration = ref[ref < released[0]]
     if len(configuration) != len(CONFIG_EDGES):
         raise MeasureError(f"{len(configuration)} reference edges before the holds' release, "
                            f"{len(CONFIG_EDGES)} configuration edges written")
-    fb = fb[fb > configuration[-1]]
-    if len(fb) < WINDOW + 2 or not fb[0] < released[0] < fb[1]:
-        raise MeasureError(f"the holds were released at {released[0] * 1e9:.2f} ns, not after the divider edge "
-                           f"that clears the detector")
     idle = [name for name in ("v(xsmira.xcore.xpfd.qu)", "v(xsmira.xcore.xpfd.qd)")
             if np.interp(released[0], wave.time, wave[name]) > level]
     if idle or np.interp(released[0], wave.time, wave["v(xsmira.en)"]) < level:
         raise MeasureError(f"at the holds' release the detector holds {', '.join(idle) or 'no pulse'} and en is "
                            f"{np.interp(released[0], wave.time, wave['v(xsmira.en)']):.2f} V")
-    ref = ref[(ref > fb[0]) & (ref < fb[-1] + 0.5 / REFERENCE)]
+
+    # Divider periods from the last configuration edge on, the step from the first edge after the release
+    fb = fb[fb > configuration[-1]]
+    after = fb[fb > released[0]]
+    if len(after) < WINDOW + 1:
+        raise MeasureError(f"the transistor run gave {len(after)} divider edges after the holds' release")
+    step_edge = after[0]
+    ref = ref[(ref > released[0]) & (ref < fb[-1] + 0.5 / REFERENCE)]
     errors = phase_error(ref, fb)
     pairs = fb[np.searchsorted(fb, ref - 0.5 / REFERENCE)]
 
@@ -647,7 +655,8 @@ def judge_transistors(options, wave, kvco):
 
     # Ring frequency at the start vctrl, from the two cycles after the first divider edge less the
     # loop's own pull
-    inside = ring[(ring > fb[0] + RING_SETTLE) & (ring < fb[2])]
+    following = fb[fb >= step_edge]
+    inside = ring[(ring > step_edge + RING_SETTLE) & (ring < following[2])]
     if len(inside) < 10:
         raise MeasureError(f"the ring gave {len(inside)} cycles in the two cycles after the divider's first edge")
     middles = (inside[1:] + inside[:-1]) / 2
@@ -657,6 +666,8 @@ def judge_transistors(options, wave, kvco):
     # Ring cycles in every divider period
     counts = cycle_counts(ring, fb)
     count_errors = int(np.sum(counts != options.ndiv))
+    periods = np.searchsorted(fb, pairs)
+    cycle_count = np.array([counts[index] if index < len(counts) else -1 for index in periods])
 
     start_vc1 = float(np.interp(starts[0], wave.time, wave["v(xsmira.xcore.vc1)"]))
     wrong_sign = int(np.sign(samples[1] - samples[0]) != np.sign(errors[0]))
@@ -674,7 +685,7 @@ def judge_transistors(options, wave, kvco):
     return SimpleNamespace(ref=ref, errors=errors, counts=counts, count_errors=count_errors, wrong_sign=wrong_sign,
                            power=float(power), phase_ok=phase_ok, lock=lock, vctrl=samples,
                            ring_frequency=ring_frequency, start_vctrl=float(samples[0]), start_vc1=start_vc1,
-                           codes=codes, first_divider_edge=float(fb[0]), configuration=configuration,
+                           codes=codes, step_edge=float(step_edge), cycle_count=cycle_count, configuration=configuration,
                            released=float(released[0]))
 
 
@@ -730,14 +741,14 @@ def step_response(options, fit, trim, settled):
         raise MeasureError(f"the logic drives band {run.codes[0]} and trim {run.codes[1]} at the step, "
                            f"not the written {fit.band} and {trim}")
     print(f"lock: transistor run: the logic drives band {run.codes[0]} and trim {run.codes[1]} at the step; "
-          f"holds released {HOLD_RELEASE * 1e9:.0f} ns after the first divider edge at "
-          f"{run.first_divider_edge * 1e9:.2f} ns", flush=True)
+          f"holds released at {run.released * 1e9:.2f} ns, step at the divider edge at {run.step_edge * 1e9:.2f} ns",
+          flush=True)
     print(f"lock: transistor run: ring at {run.ring_frequency / 1e9:.4f} GHz in place at the step's vctrl "
           f"(target {options.ndiv * REFERENCE / 1e9:.2f}), {CPU['transistors']:.0f} s of CPU", flush=True)
     print("lock: transistor run, every reference cycle:")
     print(" cycle  error_ps  phase_ok  lock  vctrl_v  ring_cycles")
     for index, error in enumerate(run.errors):
-        count = run.counts[index + 1] if index + 1 < len(run.counts) else -1
+        count = run.cycle_count[index]
         print(f" {index:5d}  {error * 1e12:8.1f}  {int(run.phase_ok[index]):8d}  {int(run.lock[index]):4d}  "
               f"{run.vctrl[index]:.5f}  {count:11d}")
 

@@ -20,7 +20,8 @@ The blocks were brought up on their own testbenches and then assembled. The step
 - The top level's dummy load for the stage-3 buffer was placed in the prescaler's file, and the sign-off netlist keeps only subcircuits that a listed cell uses, so the deck failed with an unknown subcircuit. The dummy now lives in the top level.
 
 - Trim range against the revised ring: the model bench at tt with N = 20 and at fast found the cold start ending in cal_fail, because the revised ring's K_vco (780 to 1260 MHz/V at the lock points, 407 to 1366 MHz/V over all bands) called for 13 to 22 uA of pump current at the first filter's design gain of 886 uA MHz/V, below the lowest trim code. The spread of the pump current needed over the corners (3.4 to 3.75 times) still fits the trim's 4.0 times, so the loop filter was scaled by 1.98 (R1 5.06 kohm, C1 116.6 pF, C2 4.87 pF) and the design gain moved to 1754 uA MHz/V, the geometric centre of the span in 25 to 100 uA. The logic's trim goal, the benches and the tests take that gain from one constant (`model/loop.py`). The model bench at tt with N = 20 then chose trim 5 and gave 1.97 MHz, 64.8 degrees and lock in 13.4 us.
-- Logic in the lock bench's deck: the top level now holds the logic through d_cosim, whose clock is the reference, but the lock bench holds the reference off until the divider's first edge and presets band, trim and pump from sources. The analog blocks of the top level are therefore a subcircuit of their own (`smira_core`, with the logic's pins as ports), which the top level wraps with the logic and the lock bench drives from sources. The lock deck does not yet hold the logic (listed).
+- Logic in the lock bench's deck: the top level holds the logic through d_cosim, whose clock is the reference, and the lock bench first drove the analog core (`smira_core`) with bench sources on the logic's pins. The deck now instantiates `smira` and writes BAND, TRIM and CTRL in manual mode. Two things stood in the way of a start in lock. The Verilator model starts with every flop at zero, and an asynchronous reset does nothing until the first reference edge, because the reset synchroniser already reads zero, so the operating point sees band 0, trim 0 and the pump off. The pump's bias also comes back slowly from off: with the pump off for only 2 ns at tt (trim 5), pcas rose 0.56 V at once and needed about 50 ns to return, and vctrl had moved 6 mV after 55 ns. The deck therefore holds the filter, the pump's bias and cascode nodes, its reference current and the ring's filtered bias line with bench conductances from the operating point until 1 ns after the detector is cleared, and clocks the five configuration edges 1 ns apart.
+- Holds released with the pump off: in the first form of that deck the holds were released 1 ns after the first divider edge. At tt with N = 24 the counter, released at 0.2 ns, gave its first edge at 3.28 ns, between the configuration edges, so the holds let go before the pump was on, and the ring then ran 2.5% slow (divider period 10.25 ns). The release now waits for the fall of the detector's up flop after the last configuration edge, which only a divider edge can cause, and the bench checks that the detector is idle and en high at the release.
 
 ## Ring and vtoi
 
