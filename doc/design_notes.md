@@ -115,7 +115,7 @@ The blocks were brought up on their own testbenches and then assembled. The step
 
 These were met in the lock bench and are not fixed yet. Each stands in the pending list.
 
-- The whole transistor deck's operating point is not robust. With only vctrl and vc1 held it failed at slow and fast with N = 20 and 24 (NaN first at the prescaler's modulus node). With every node that the block runs know held by .ic (the ring deck's operating point in the chosen band at the settled vctrl, the idle pump, detector and reference path, and the settled filter and cascode sources) it converged at slow and fast with N = 20 after the direct Newton iteration gave NaN at the bias cell's diode HBT and dynamic gmin stepping took over, but at slow with N = 24 (band 7, trim 13) it failed again, gmin and source stepping and the transient fallback alike, and with noopiter as well.
+- The whole transistor deck's operating point failed at slow with N = 24 (band 7, trim 13), in the form with bench sources on the core and again with the logic in d_cosim: gmin and source stepping and the transient fallback all failed after NaN in the HBTs' temperature limiting. With noopiter, with no .ic at all, with no holds at all, and with the ring's kick already on in the operating point it failed the same way. A 1 Tohm shunt from every node to ground (rshunt=1e12) lets dynamic gmin stepping finish (56 s of CPU for the operating point there), and it draws under 1 pA from vctrl, against tens of microamperes of pump current, so the deck now sets it.
 - The whole transistor deck starts from an operating point and not under uic, for the reasons given under "Whole loop", so finding L2 is not closed. A start under uic needs a bias cell that comes up within a few nanoseconds of the supply, or a way to set the devices' internal nodes.
 - The first correction at tt had the wrong sign because the transistor run started with the pump's cascode sources at their idle levels (see "Whole loop"). With their lock values from the settling run it has the right sign at tt. What is left is the pump's own inter-pulse recharge of those sources, which moves vctrl by about 2 mV after every reset in lock and is the pump's open offset item.
 - The ring in the whole deck runs faster than in the ring deck that the settling run is fitted to: 0.56% at fast with N = 20 (2.0112 GHz at the settled vctrl for 2.00), 0.1% at tt and -0.05% at slow. At fast the transistors' error therefore grew from 660 to 758 ps before the loop turned it, so the run did not start in lock. The ring's frequency was also first taken in the 8 ns before the divider's first edge, while the ring was still settling from its kick (2.0414 GHz), which gave the model a frequency error that the transistors did not have and a step error of 171.6%. It is now taken over the two cycles after that edge, less K_vco times the loop's own change of vctrl, which gave 2.0112 and 2.0111 GHz in two windows of the same run. vctrl itself is not yet corrected for the whole deck's ring; a probe of the whole deck at the settled vctrl, with vctrl moved by the frequency error over K_vco, would do it at about 100 s of CPU.
