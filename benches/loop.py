@@ -35,6 +35,8 @@ FIRST_PULSE = 9e-9
 HOLD_RELEASE = 1e-9
 HOLD_CONDUCTANCE = 1.0
 BAND_SETTLE = 8e-9
+SHIFTER_SETTLE = 15e-9
+RESET_BAND = 16
 
 # Register writes in manual mode, one a configuration edge from the third after reset release
 RESET_RELEASE = 0.2e-9
@@ -57,8 +59,9 @@ MODEL_START = 2.5e-9
 # Pump nodes that hold charge between pulses, taken in lock from the settling run
 PUMP_NODES = ("vmid", "xcp.vmid_div", *(f"xcp.vmid_f{index}" for index in range(1, 8)),
               *(f"xcp.{node}" for node in ("nref", "dac_sum", "psum", "nsum", "pcas", "pb_mid", "pm", "ncas", "nb_mid",
-                                           "pd_x", "pd_y", "cp_x", "cp_y", "nd_x", "nd_y", "up_x", "up_y", "up_z",
-                                           "dn_x", "dn_y", "dn_z")))
+                                           "pd_x", "cp_x", "nd_x", "up_x", "up_y", "up_z", "dn_x", "dn_y", "dn_z",
+                                           "pgate", "dump", "bf_s", "bf_d", "bf_o", "rep", "rep_ux", "rep_uy",
+                                           "rep_nx", "rep_ny", "ra_s", "ra_d", "ra_pa", "ra_pb")))
 
 OSDI = ROOT / "build" / "model" / "vco.osdi"
 CPU = {"ring": 0.0, "blocks": 0.0, "settling": 0.0, "transistors": 0.0, "model": 0.0}
@@ -205,8 +208,8 @@ def core_guess(ring, idle):
 
     The ring's outputs are left to the deck's own nodeset, the bias cell is taken from the ring deck,
     whose ring, buffer and vtoi loads are the real ones, and the pump, detector and reference path
-    from the idle deck. Nodes that follow the band, trim and pump enable codes are left to the
-    operating point, because the logic drives reset codes there."""
+    from the idle deck. Nodes that follow the band codes are left to the operating point, because the
+    logic drives reset codes there, and so is the pump, whose lock state the deck holds apart."""
     top = {"ref", "phase_ok"}
     guess = {}
     for node, value in ring.items():
@@ -217,7 +220,7 @@ def core_guess(ring, idle):
         guess[f"xcore.{node}"] = value
     for node, value in idle.items():
         if node.startswith(("xcp.", "xpfd.", "xrefbuf.")) or node in {"vmid", "up", "upb", "dn", "dnb", "fb", "iref_cp"} | top:
-            if re.search(r"\.(t|dt|s1)$", node) or re.fullmatch(r"xcp\.(bit\d|dec\d+|d\d|dfix|pump_on|pump_off)", node):
+            if re.search(r"\.(t|dt|s1)$", node) or node.startswith("xcp."):
                 continue
             guess[node if node in top else f"xcore.{node}"] = value
     return guess
@@ -537,6 +540,14 @@ write %(raw)s v(xsmira.ref) v(xsmira.xcore.fb) v(p0) v(p180) v(xsmira.xcore.vctr
 """
 
 
+def config_edges(band):
+    """Configuration edges, with one more edge later when a band bit that the reset band sets must fall,
+    because the ring's level shifter releases a band bit through a weak pull-up (about 10 ns at slow)."""
+    if band & RESET_BAND == RESET_BAND:
+        return CONFIG_EDGES
+    return CONFIG_EDGES + (CONFIG_EDGES[-1] + SHIFTER_SETTLE,)
+
+
 def config_writes(ndiv, band, trim):
     """Register writes for manual mode: BAND, TRIM, then CTRL with manual and N."""
     return [(BAND_ADDRESS, band), (TRIM_ADDRESS, trim), (CTRL_ADDRESS, MANUAL_BIT | (ndiv - 20))]
@@ -595,13 +606,14 @@ def transistor_deck(options, fit, trim, settled, name):
     step = 1 / (options.ndiv * REFERENCE * STEPS_PER_CYCLE)
     nodeset = " ".join(f"v(xsmira.xcore.o{stage}{side})={{vdd-0.12}}" for stage in range(4) for side in "pn")
     min_cycles = WINDOW + 1
+    edges = config_edges(fit.band)
     return TRANSISTORS % dict(
-        header=options.header, netlist=options.netlist, root=ROOT, config=config_pulses(CONFIG_EDGES),
+        header=options.header, netlist=options.netlist, root=ROOT, config=config_pulses(edges),
         release=seconds(RESET_RELEASE), release_end=seconds(RESET_RELEASE + 0.1e-9),
         registers=register_sources(config_writes(options.ndiv, fit.band, trim), CONFIG_EDGES),
         holds=hold_lines(held), state=state_lines(".ic", state), nodeset=nodeset, half=options.vdd_cmos / 2,
-        step=f"{step * 1e12:.3f}p", limit=seconds(CONFIG_EDGES[-1] + (MAX_CYCLES + 4) * period),
-        config_done=CONFIG_EDGES[-1] + 0.5e-9, last_edge=CONFIG_EDGES[-1], earliest=CONFIG_EDGES[-1] + BAND_SETTLE,
+        step=f"{step * 1e12:.3f}p", limit=seconds(edges[-1] + (MAX_CYCLES + 4) * period),
+        config_done=edges[-1] + 0.5e-9, last_edge=edges[-1], earliest=CONFIG_EDGES[-1] + BAND_SETTLE,
         hold_release=HOLD_RELEASE, clear=0.6 * period, offset=STEP, level=options.vdd_cmos, period=period,
         late=0.5 * period, early=0.05 * period, max_cycles=MAX_CYCLES, past_half=CYCLES_PAST_HALF,
         min_cycles=min_cycles, raw=f"{name}.raw")
@@ -614,7 +626,7 @@ def logic_codes(wave, level, time):
     return band, trim
 
 
-def judge_transistors(options, wave, kvco):
+def judge_transistors(options, wave, kvco, edges=len(CONFIG_EDGES)):
     """Phase error in every cycle, ring counts, first correction and power of the transistor run."""
     level = options.vdd_cmos / 2
     ref = crossings(wave.time, wave["v(xsmira.ref)"], level, "rise")
@@ -629,9 +641,9 @@ def judge_transistors(options, wave, kvco):
     if len(released) != 1:
         raise MeasureError(f"the holds were released {len(released)} times")
     configuration = ref[ref < released[0]]
-    if len(configuration) != len(CONFIG_EDGES):
+    if len(configuration) != edges:
         raise MeasureError(f"{len(configuration)} reference edges before the holds' release, "
-                           f"{len(CONFIG_EDGES)} configuration edges written")
+                           f"{edges} configuration edges placed")
     idle = [name for name in ("v(xsmira.xcore.xpfd.qu)", "v(xsmira.xcore.xpfd.qd)")
             if np.interp(released[0], wave.time, wave[name]) > level]
     if idle or np.interp(released[0], wave.time, wave["v(xsmira.en)"]) < level:
@@ -730,13 +742,14 @@ def step_error(transistors, model):
 def step_response(options, fit, trim, settled):
     """Transistor run started in lock with the phase step, and the model started from the same state."""
     writes = config_writes(options.ndiv, fit.band, trim)
+    edges = config_edges(fit.band)
     print("lock: transistor run: reset released at " f"{RESET_RELEASE * 1e9:.1f} ns, configuration edges at "
-          + ", ".join(f"{edge * 1e9:.0f}" for edge in CONFIG_EDGES) + " ns, writes from the third: "
+          + ", ".join(f"{edge * 1e9:.0f}" for edge in edges) + " ns, writes from the third: "
           + ", ".join(f"address {address} = 0x{data:02x}" for address, data in writes), flush=True)
     ngspice(options.folder, "transistors", transistor_deck(options, fit, trim, settled, "transistors"),
             "transistors", stepping=True)
     wave = read_raw(options.folder / "transistors.raw")
-    run = judge_transistors(options, wave, fit.kvco)
+    run = judge_transistors(options, wave, fit.kvco, len(edges))
     if run.codes != (fit.band, trim):
         raise MeasureError(f"the logic drives band {run.codes[0]} and trim {run.codes[1]} at the step, "
                            f"not the written {fit.band} and {trim}")

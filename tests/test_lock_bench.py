@@ -219,8 +219,15 @@ def test_core_guess_names_and_sources():
     idle = {"xcp.dn_y": 0.59, "ref": 0.0, "phase_ok": 0.0, "xbias.gp": 0.9, "vmid": 0.6, "iref_cp": 0.78,
             "vctrl": 0.6, "trim0": 1.2, "xcp.bit3": 1.2, "xcp.dec12": 0.0, "xcp.pump_on": 1.2, "xcp.d5": 0.36}
     guess = loop.core_guess(ring, idle)
-    assert guess == {"xcore.xbias.gp": 0.96, "xcore.xring.vb": 1.06, "xcore.xcp.dn_y": 0.59, "ref": 0.0,
+    assert guess == {"xcore.xbias.gp": 0.96, "xcore.xring.vb": 1.06, "ref": 0.0,
                      "phase_ok": 0.0, "xcore.vmid": 0.6, "xcore.iref_cp": 0.78}
+
+
+def test_extra_edge_only_when_a_band_bit_of_the_reset_band_falls():
+    assert loop.config_edges(17) == loop.CONFIG_EDGES
+    assert loop.config_edges(16) == loop.CONFIG_EDGES
+    edges = loop.config_edges(7)
+    assert edges[:-1] == loop.CONFIG_EDGES and edges[-1] == pytest.approx(loop.CONFIG_EDGES[-1] + loop.SHIFTER_SETTLE)
 
 
 def test_register_writes_follow_the_logic_guide():
