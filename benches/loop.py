@@ -534,7 +534,7 @@ echo "transistor run: $&cycle cycles, half at cycle $&half_at"
 write %(raw)s v(xsmira.ref) v(xsmira.xcore.fb) v(p0) v(p180) v(xsmira.xcore.vctrl) v(xsmira.xcore.vc1)
 + v(xsmira.phase_ok) v(lock) v(band0) v(band1) v(band2) v(band3) v(band4) v(cp_trim0) v(cp_trim1) v(cp_trim2)
 + v(cp_trim3) v(xsmira.en) v(hold) i(vvdd) i(vvdd_cmos) v(xsmira.xcore.xcp.up_y) v(xsmira.xcore.xcp.dn_y)
-+ v(xsmira.xcore.xpfd.qu) v(xsmira.xcore.xpfd.qd)
++ v(xsmira.xcore.xpfd.qu) v(xsmira.xcore.xpfd.qd) v(xsmira.xcore.xring.s4) v(xsmira.xcore.xring.vb)
 .endc
 .end
 """

@@ -22,6 +22,8 @@ The blocks were brought up on their own testbenches and then assembled. The step
 - Trim range against the revised ring: the model bench at tt with N = 20 and at fast found the cold start ending in cal_fail, because the revised ring's K_vco (780 to 1260 MHz/V at the lock points, 407 to 1366 MHz/V over all bands) called for 13 to 22 uA of pump current at the first filter's design gain of 886 uA MHz/V, below the lowest trim code. The spread of the pump current needed over the corners (3.4 to 3.75 times) still fits the trim's 4.0 times, so the loop filter was scaled by 1.98 (R1 5.06 kohm, C1 116.6 pF, C2 4.87 pF) and the design gain moved to 1754 uA MHz/V, the geometric centre of the span in 25 to 100 uA. The logic's trim goal, the benches and the tests take that gain from one constant (`model/loop.py`). The model bench at tt with N = 20 then chose trim 5 and gave 1.97 MHz, 64.8 degrees and lock in 13.4 us.
 - Logic in the lock bench's deck: the top level holds the logic through d_cosim, whose clock is the reference, and the lock bench first drove the analog core (`smira_core`) with bench sources on the logic's pins. The deck now instantiates `smira` and writes BAND, TRIM and CTRL in manual mode. Two things stood in the way of a start in lock. The Verilator model starts with every flop at zero, and an asynchronous reset does nothing until the first reference edge, because the reset synchroniser already reads zero, so the operating point sees band 0, trim 0 and the pump off. The pump's bias also comes back slowly from off: with the pump off for only 2 ns at tt (trim 5), pcas rose 0.56 V at once and needed about 50 ns to return, and vctrl had moved 6 mV after 55 ns. The deck therefore holds the filter, the pump's bias and cascode nodes, its reference current and the ring's filtered bias line with bench conductances from the operating point until 1 ns after the detector is cleared, and clocks the five configuration edges 1 ns apart.
 - Holds released with the pump off: in the first form of that deck the holds were released 1 ns after the first divider edge. At tt with N = 24 the counter, released at 0.2 ns, gave its first edge at 3.28 ns, between the configuration edges, so the holds let go before the pump was on, and the ring then ran 2.5% slow (divider period 10.25 ns). The release now waits for the fall of the detector's up flop after the last configuration edge, which only a divider edge can cause, and the bench checks that the detector is idle and en high at the release.
+- The whole transistor deck's operating point failed at slow with N = 24 (band 7, trim 13), in the form with bench sources on the core and again with the logic in d_cosim: gmin and source stepping and the transient fallback all failed after NaN in the HBTs' temperature limiting. With noopiter, with no .ic at all, with no holds at all, and with the ring's kick already on in the operating point it failed the same way. A 1 Tohm shunt from every node to ground (rshunt=1e12) lets dynamic gmin stepping finish (56 s of CPU for the operating point there), and it draws under 1 pA from vctrl, against tens of microamperes of pump current, so the deck now sets it.
+- Band bit 4 released slowly at slow: at slow with N = 24 (band 7) the ring ran at 1.70 GHz while the lock state was held, against 2.42 GHz for band 7, and at 2.29 GHz once the holds let go 13 ns into the run. The logic's first edge sets its reset band 16, and the write of band 7 two edges later makes bit 4 fall. The ring's band level shifter pulls its input node up through a weak PMOS (0.3 um by 5 um), which at slow took about 10 ns, so the bit-4 slices were still on while the writes looked done, and the slice gates then took charge from the ring's bias filter after the release. Where a band bit of the reset band must fall, the bench now adds a sixth reference edge 15 ns after the writes, so that the detector is cleared, and the holds released, only after the shifter has switched. A write of a band below 16 in manual mode at slow therefore settles tens of nanoseconds later than one above.
 
 ## Ring and vtoi
 
@@ -122,7 +124,6 @@ The blocks were brought up on their own testbenches and then assembled. The step
 
 These were met in the lock bench and are not fixed yet. Each stands in the pending list.
 
-- The whole transistor deck's operating point failed at slow with N = 24 (band 7, trim 13), in the form with bench sources on the core and again with the logic in d_cosim: gmin and source stepping and the transient fallback all failed after NaN in the HBTs' temperature limiting. With noopiter, with no .ic at all, with no holds at all, and with the ring's kick already on in the operating point it failed the same way. A 1 Tohm shunt from every node to ground (rshunt=1e12) lets dynamic gmin stepping finish (56 s of CPU for the operating point there), and it draws under 1 pA from vctrl, against tens of microamperes of pump current, so the deck now sets it.
 - The whole transistor deck starts from an operating point and not under uic, for the reasons given under "Whole loop", so finding L2 is not closed. A start under uic needs a bias cell that comes up within a few nanoseconds of the supply, or a way to set the devices' internal nodes.
 - The first correction at tt had the wrong sign because the transistor run started with the pump's cascode sources at their idle levels (see "Whole loop"). With their lock values from the settling run it has the right sign at tt. What was left was the pump's own inter-pulse recharge of those sources, which moved vctrl by about 2 mV after every reset in lock. The drain-steered pump keeps its cascode sources still, so that recharge is gone, but the lock bench was not rerun on it.
 - The ring in the whole deck runs faster than in the ring deck that the settling run is fitted to: 0.56% at fast with N = 20 (2.0112 GHz at the settled vctrl for 2.00), 0.1% at tt and -0.05% at slow. At fast the transistors' error therefore grew from 660 to 758 ps before the loop turned it, so the run did not start in lock. The ring's frequency was also first taken in the 8 ns before the divider's first edge, while the ring was still settling from its kick (2.0414 GHz), which gave the model a frequency error that the transistors did not have and a step error of 171.6%. It is now taken over the two cycles after that edge, less K_vco times the loop's own change of vctrl, which gave 2.0112 and 2.0111 GHz in two windows of the same run. vctrl itself is not yet corrected for the whole deck's ring; a probe of the whole deck at the settled vctrl, with vctrl moved by the frequency error over K_vco, would do it at about 100 s of CPU.
