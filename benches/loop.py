@@ -36,6 +36,7 @@ HOLD_RELEASE = 1e-9
 HOLD_CONDUCTANCE = 1.0
 BAND_SETTLE = 8e-9
 SHIFTER_SETTLE = 15e-9
+SHUNTS = (1e12, 1e11, 1e10)
 RESET_BAND = 16
 
 # Register writes in manual mode, one a configuration edge from the third after reset release
@@ -464,9 +465,9 @@ Vhold hold 0 pulse(1 1 0 100p 100p 1 2)
 .nodeset %(nodeset)s
 Ikick xsmira.xcore.o0n 0 pwl(0 0 10p 0.5m 100p 0.5m 110p 0)
 
-* A 1 Tohm shunt on every node lets gmin stepping finish at slow with N = 24, and draws
-* under 1 pA from vctrl
-.options method=trap rshunt=1e12
+* A shunt of 10 Gohm or more on every node lets gmin stepping finish at slow, and draws
+* under 0.1 nA from vctrl
+.options method=trap rshunt=%(shunt)g
 .control
 stop when time > %(config_done)g
 tran %(step)s %(limit)s 0 %(step)s
@@ -593,7 +594,7 @@ def hold_lines(values):
                      for index, (node, value) in enumerate(values.items()))
 
 
-def transistor_deck(options, fit, trim, settled, name):
+def transistor_deck(options, fit, trim, settled, name, shunt=1e12):
     held = {"xcore.vctrl": settled.vctrl, "xcore.vc1": settled.vc1}
     held |= {f"xcore.{node}": settled.pump[node] for node in PUMP_NODES}
     for node in ("xcore.iref_cp", "xcore.xring.vb"):
@@ -616,7 +617,7 @@ def transistor_deck(options, fit, trim, settled, name):
         config_done=edges[-1] + 0.5e-9, last_edge=edges[-1], earliest=CONFIG_EDGES[-1] + BAND_SETTLE,
         hold_release=HOLD_RELEASE, clear=0.6 * period, offset=STEP, level=options.vdd_cmos, period=period,
         late=0.5 * period, early=0.05 * period, max_cycles=MAX_CYCLES, past_half=CYCLES_PAST_HALF,
-        min_cycles=min_cycles, raw=f"{name}.raw")
+        min_cycles=min_cycles, shunt=shunt, raw=f"{name}.raw")
 
 
 def logic_codes(wave, level, time):
@@ -746,8 +747,18 @@ def step_response(options, fit, trim, settled):
     print("lock: transistor run: reset released at " f"{RESET_RELEASE * 1e9:.1f} ns, configuration edges at "
           + ", ".join(f"{edge * 1e9:.0f}" for edge in edges) + " ns, writes from the third: "
           + ", ".join(f"address {address} = 0x{data:02x}" for address, data in writes), flush=True)
-    ngspice(options.folder, "transistors", transistor_deck(options, fit, trim, settled, "transistors"),
-            "transistors", stepping=True)
+    # Step the node shunt down only where the operating point fails with the larger one
+    for shunt in SHUNTS:
+        try:
+            ngspice(options.folder, "transistors", transistor_deck(options, fit, trim, settled, "transistors", shunt),
+                    "transistors", stepping=True)
+            break
+        except SimulationError as error:
+            if "op failed" not in str(error) or shunt == SHUNTS[-1]:
+                raise
+            print(f"lock: transistor run: operating point failed with rshunt={shunt:g} ({error}), "
+                  f"{CPU['transistors']:.0f} s of CPU so far", flush=True)
+    print(f"lock: transistor run: rshunt={shunt:g}", flush=True)
     wave = read_raw(options.folder / "transistors.raw")
     run = judge_transistors(options, wave, fit.kvco, len(edges))
     if run.codes != (fit.band, trim):
