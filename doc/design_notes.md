@@ -16,14 +16,15 @@ The blocks were brought up on their own testbenches and then assembled. The step
 - The start under uic was tried again on the revised blocks at tt (N = 24, band 17), with the supplies ramped in 20 ns, .ic on vctrl, vc1 and every plate of the filter, on the vmid filter, on the ring's bias filter (xring.vb) and on the pump's bias nodes, and the bias cell's and prescaler's nodesets set to zero by .ic. The deck ran, but not from the state it was given. The PSP and VBIC internal nodes start at zero under uic and take their charge from the node they hang on (an .ic on an internal node is ignored, which a one-HBT, one-MOSFET deck showed), so vctrl fell from 0.594 to 0.446 V in 4 ns and xring.vb from 1.05 to 0.49 V, the ring's tail gates taking their charge from its 1.4 pF. With the bias filters set relative to vdd, the bias outputs were still 0.1 to 0.4 V off at 80 ns (iref_cp 0.38 V against 0.78 V), vc1 had lost 6 mV and vmid 1.7 mV, and the ring had not started. A power-up with a 100 ps step limit stopped at 110 ns, when the ring started by itself. With the supplies on at t = 0 and every known node set from the blocks' operating points, the first time point failed (time step too small at the bias cell's xqa, and at a ring level shifter when the HBT nodes started at zero). At slow (N = 20, band 16) with a 20 ps step limit the ramped deck ran 400 ns without a numerical failure, but the ring started by itself only at about 80 ns, xring.vb came within 1% of its 1.173 V after about 350 ns (with precharge high, so its filter was bypassed), vc1 had fallen 4.5 mV and vmid 2 mV by then, and the power-up alone took 1,375 s of CPU on a loaded machine. The bias cell comes up from its trickle in that time, which is more than a lock point's whole budget. The deck therefore still starts from its operating point.
 - The settling run was shortened from 1.6 us (from 0.59 ns at the detector) to 0.5 us (from about 0.2 ns), which took its CPU at tt from 674 to 202 s. At fast with N = 20 it then read 73.4 ps against 41.5 ps before. The loop's zero at a fifth of the crossover leaves a tail that passes beyond the settled error by about 14% of the starting error and decays over about 0.6 us, and the model of that loop at fast, started 246 ps off, is still 30 to 38 ps beyond it from 300 to 500 ns. The run now starts 0.3 ns off at the source (0.12 to 0.16 ns at the detector) and lasts 1 us, where the same model leaves about 6 ps.
 - The first correction on transistors had the wrong sign at tt because the transistor run started with the pump's cascode sources where an idle pump leaves them. With no pulses in the operating point, dn_y and up_y sit at vctrl (0.590 and 0.592 V), while in the settling run's lock they are 0.28 and 0.89 V just before a pulse and 0.20 and 1.06 V just after it. The first 0.68 ns dn pulse then only pulled dn_y down (vctrl moved +0.05 mV over the cycle, where the next pulse moved it -4.5 mV), and the responses lagged the model by about two cycles. The settling run now gives vctrl, vc1, dn_y and up_y at the point of the cycle that lies as far before a pulse as the transistor run's first pulse lies after its start (8 ns), and the operating point holds them by .ic. In the same tt run the first correction moved vctrl by -3.7 mV, the right sign, and the step error fell from 18.0 to 11.5%.
+- Settling error at fast with N = 20: the settling run read 58.6 ps on the pump that steered at its cascode sources. Its error stood at -60.0 ps (mean of cycles 70 to 89, within 0.5 ps) from 700 to 900 ns, so the loop's tail from the 0.3 ns start was under 1 ps by then and the reading was the static error of detector and pump at trim 0 (vctrl 0.648 V), not the bench's start. Over the last six cycles it moved 8 ps towards zero, which was not explained. On the drain-steered pump the same point read 33.4 ps, with the error still moving from -45 ps at 500 ns to about -30 ps at 1 us, so the run no longer ends settled there.
 - The settling run took 0.79 s of CPU a nanosecond at tt with chgtol=1e-18, an option taken over from the behavioural loop, whose edge detectors hold little charge. The transistor detector does not need it. Without it the run takes 0.31 to 0.41 s a nanosecond, and the phase errors of a 300 ns run moved by at most 5.7 ps. The settling run now starts from its own operating point, guessed from the idle blocks with vctrl held. It converges there by direct Newton iteration at tt and fast, and at slow with N = 20 it needs gmin stepping.
 - The top level's dummy load for the stage-3 buffer was placed in the prescaler's file, and the sign-off netlist keeps only subcircuits that a listed cell uses, so the deck failed with an unknown subcircuit. The dummy now lives in the top level.
 
 - Trim range against the revised ring: the model bench at tt with N = 20 and at fast found the cold start ending in cal_fail, because the revised ring's K_vco (780 to 1260 MHz/V at the lock points, 407 to 1366 MHz/V over all bands) called for 13 to 22 uA of pump current at the first filter's design gain of 886 uA MHz/V, below the lowest trim code. The spread of the pump current needed over the corners (3.4 to 3.75 times) still fits the trim's 4.0 times, so the loop filter was scaled by 1.98 (R1 5.06 kohm, C1 116.6 pF, C2 4.87 pF) and the design gain moved to 1754 uA MHz/V, the geometric centre of the span in 25 to 100 uA. The logic's trim goal, the benches and the tests take that gain from one constant (`model/loop.py`). The model bench at tt with N = 20 then chose trim 5 and gave 1.97 MHz, 64.8 degrees and lock in 13.4 us.
 - Logic in the lock bench's deck: the top level holds the logic through d_cosim, whose clock is the reference, and the lock bench first drove the analog core (`smira_core`) with bench sources on the logic's pins. The deck now instantiates `smira` and writes BAND, TRIM and CTRL in manual mode. Two things stood in the way of a start in lock. The Verilator model starts with every flop at zero, and an asynchronous reset does nothing until the first reference edge, because the reset synchroniser already reads zero, so the operating point sees band 0, trim 0 and the pump off. The pump's bias also comes back slowly from off: with the pump off for only 2 ns at tt (trim 5), pcas rose 0.56 V at once and needed about 50 ns to return, and vctrl had moved 6 mV after 55 ns. The deck therefore holds the filter, the pump's bias and cascode nodes, its reference current and the ring's filtered bias line with bench conductances from the operating point until 1 ns after the detector is cleared, and clocks the five configuration edges 1 ns apart.
 - Holds released with the pump off: in the first form of that deck the holds were released 1 ns after the first divider edge. At tt with N = 24 the counter, released at 0.2 ns, gave its first edge at 3.28 ns, between the configuration edges, so the holds let go before the pump was on, and the ring then ran 2.5% slow (divider period 10.25 ns). The release now waits for the fall of the detector's up flop after the last configuration edge, which only a divider edge can cause, and the bench checks that the detector is idle and en high at the release.
-- The whole transistor deck's operating point failed at slow with N = 24 (band 7, trim 13), in the form with bench sources on the core and again with the logic in d_cosim: gmin and source stepping and the transient fallback all failed after NaN in the HBTs' temperature limiting. With noopiter, with no .ic at all, with no holds at all, and with the ring's kick already on in the operating point it failed the same way. A 1 Tohm shunt from every node to ground (rshunt=1e12) lets dynamic gmin stepping finish (56 s of CPU for the operating point there), and it draws under 1 pA from vctrl, against tens of microamperes of pump current, so the deck now sets it.
-- Band bit 4 released slowly at slow: at slow with N = 24 (band 7) the ring ran at 1.70 GHz while the lock state was held, against 2.42 GHz for band 7, and at 2.29 GHz once the holds let go 13 ns into the run. The logic's first edge sets its reset band 16, and the write of band 7 two edges later makes bit 4 fall. The ring's band level shifter pulls its input node up through a weak PMOS (0.3 um by 5 um), which at slow took about 10 ns, so the bit-4 slices were still on while the writes looked done, and the slice gates then took charge from the ring's bias filter after the release. Where a band bit of the reset band must fall, the bench now adds a sixth reference edge 15 ns after the writes, so that the detector is cleared, and the holds released, only after the shifter has switched. A write of a band below 16 in manual mode at slow therefore settles tens of nanoseconds later than one above.
+- The whole transistor deck's operating point failed at slow with N = 24 (band 7, trim 13), in the form with bench sources on the core and again with the logic in d_cosim: gmin and source stepping and the transient fallback all failed after NaN in the HBTs' temperature limiting. With noopiter, with no .ic at all, with no holds at all, and with the ring's kick already on in the operating point it failed the same way. A 1 Tohm shunt from every node to ground (rshunt=1e12) lets dynamic gmin stepping finish (56 s of CPU for the operating point there), and it draws under 1 pA from vctrl, against tens of microamperes of pump current. With the drain-steered pump merged, the operating point at slow with N = 20 failed the same way with 1 Tohm and converged with 100 Gohm, so the bench tries 1 Tohm, 100 Gohm and 10 Gohm in turn and logs the one used.
+- Band bit 4 released slowly at slow: at slow with N = 24 (band 7) the ring ran at 1.70 GHz while the lock state was held, against 2.42 GHz for band 7, and at 2.29 GHz once the holds let go 13 ns into the run. The logic's first edge sets its reset band 16, and the write of band 7 two edges later makes bit 4 fall. The ring's band level shifter pulls its input node up through a weak PMOS (0.3 um by 5 um), which at slow took 8.5 ns (its output fell at 11.6 ns for a write at 3.2 ns), so the bit-4 slices were still on while the writes looked done, and the slice gates then took charge from the ring's bias filter after the release. Where a band bit of the reset band must fall, the bench now adds a sixth reference edge 15 ns after the writes, so that the detector is cleared, and the holds released, only after the shifter has switched. The same point then held the ring at 2.394 GHz from 18 ns on and measured 2.395 GHz in place after the release. A write of a band below 16 in manual mode at slow therefore settles tens of nanoseconds later than one above.
 
 ## Ring and vtoi
 
@@ -125,5 +126,5 @@ The blocks were brought up on their own testbenches and then assembled. The step
 These were met in the lock bench and are not fixed yet. Each stands in the pending list.
 
 - The whole transistor deck starts from an operating point and not under uic, for the reasons given under "Whole loop", so finding L2 is not closed. A start under uic needs a bias cell that comes up within a few nanoseconds of the supply, or a way to set the devices' internal nodes.
-- The first correction at tt had the wrong sign because the transistor run started with the pump's cascode sources at their idle levels (see "Whole loop"). With their lock values from the settling run it has the right sign at tt. What was left was the pump's own inter-pulse recharge of those sources, which moved vctrl by about 2 mV after every reset in lock. The drain-steered pump keeps its cascode sources still, so that recharge is gone, but the lock bench was not rerun on it.
-- The ring in the whole deck runs faster than in the ring deck that the settling run is fitted to: 0.56% at fast with N = 20 (2.0112 GHz at the settled vctrl for 2.00), 0.1% at tt and -0.05% at slow. At fast the transistors' error therefore grew from 660 to 758 ps before the loop turned it, so the run did not start in lock. The ring's frequency was also first taken in the 8 ns before the divider's first edge, while the ring was still settling from its kick (2.0414 GHz), which gave the model a frequency error that the transistors did not have and a step error of 171.6%. It is now taken over the two cycles after that edge, less K_vco times the loop's own change of vctrl, which gave 2.0112 and 2.0111 GHz in two windows of the same run. vctrl itself is not yet corrected for the whole deck's ring; a probe of the whole deck at the settled vctrl, with vctrl moved by the frequency error over K_vco, would do it at about 100 s of CPU.
+- The first correction at tt had the wrong sign because the transistor run started with the pump's cascode sources at their idle levels (see "Whole loop"). With their lock values from the settling run it has the right sign at tt. What was left was the pump's own inter-pulse recharge of those sources, which moved vctrl by about 2 mV after every reset in lock. The drain-steered pump keeps its cascode sources still, so that recharge is gone, and the first correction has the right sign at all six points on it.
+- The ring in the whole deck runs faster than in the ring deck that the settling run is fitted to: 0.56% at fast with N = 20 (2.0112 GHz at the settled vctrl for 2.00), 0.1% at tt and -0.05% at slow. At fast the transistors' error therefore grew from 660 to 758 ps before the loop turned it, so the run did not start in lock. The ring's frequency was also first taken in the 8 ns before the divider's first edge, while the ring was still settling from its kick (2.0414 GHz), which gave the model a frequency error that the transistors did not have and a step error of 171.6%. It is now taken over the two cycles after that edge, less K_vco times the loop's own change of vctrl, which gave 2.0112 and 2.0111 GHz in two windows of the same run. With the logic in the deck and the drain-steered pump the ring still ran 0.51% fast there (2.0102 GHz), so the error grew from 660 to 718 ps and had only fallen to 525 ps after the twenty cycles that the run allows. vctrl itself is not yet corrected for the whole deck's ring; a probe of the whole deck at the settled vctrl, with vctrl moved by the frequency error over K_vco, would do it at about 100 s of CPU.
