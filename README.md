@@ -82,30 +82,34 @@ Other targets:
 
 ## Closed-loop bench
 
-The lock bench (`benches/loop.py lock`) uses the two-run form, because the whole transistor deck costs about 3.3 s of CPU a nanosecond at tt (7 to 12 s on a loaded machine) and settling from a 0.5 ns phase error takes about 1.5 us. It simulates everything it reports at its own corner, and it refuses a header that loads no corner or a netlist without the blocks on transistors (the sign-off tool's kind models does not check this). A run goes through these steps:
+The lock bench (`benches/loop.py lock`) uses the two-run form, because the whole transistor deck costs about 3.3 s of CPU a nanosecond at tt (5 to 12 s on a loaded machine) and settling from a 0.5 ns phase error takes about 1.5 us. It simulates everything it reports at its own corner, and it refuses a header that loads no corner or a netlist without the blocks on transistors (the sign-off tool's kind models does not check this). A run goes through these steps:
 
 1. The band is chosen from ring runs (ring, vtoi, bias and four loaded buffers) at vmid, as the band whose frequency lies nearest N x 100 MHz. The search runs bands 0 and 31 and then narrows the bracket by interpolating the logarithm of the frequency in the code, because the bands step by a near-constant ratio, which takes five ring runs at tt with N = 24. Two more runs at vmid plus and minus 0.1 V give K_vco, and the trim is the code whose current lies nearest 1754 uA MHz/V x N / K_vco. The presets therefore follow the ring without a table.
 2. The pump current at that trim and the filter's R1, C1 and C2 are measured with the model's block routines (`model/fit.py`), and the idle operating point of refbuf, pfd, cp, lpf and bias is taken at the start vctrl.
-3. The settling run places transistor refbuf, pfd, cp, lpf and bias around the Verilog-A ring and divider (`model/vco.va`) with the fitted f0 and K_vco. It starts from its own operating point, with the idle blocks' voltages as the guess and vctrl held at the value that gives N x 100 MHz. The first divider edge is 0.3 ns after the reference edge (0.12 to 0.16 ns at the detector), and the run lasts 1 us. Starting with fb late keeps the reading on the safe side, because the slow tail of the response then passes beyond the settled error, toward fb early, where every corner's static offset lies. `phase_error_ps` is the largest error over its last ten reference cycles. The run also gives the state in lock that the transistor run starts from: vctrl, vc1 and the pump's cascode sources (dn_y, up_y), taken 8 ns before a reference edge, which is where the transistor run's first pulse falls after its start.
-4. The whole transistor deck (the top level's analog core, `smira_core`, with its logic pins driven by bench sources) starts from an operating point in which every node that the block runs know is held by .ic: the ring deck's operating point in the chosen band at the settled vctrl (bias, vtoi, the ring's bias and band lines, buffers), the idle blocks (pump, detector, reference path) and the settled state of step 3. Only the devices' own nodes, the divider and the ring's outputs are solved. The held nodes are released at the start, the ring is kicked, the counter is released at 3 ns, and the run pauses at the divider's first edge. The reference edge is then placed 0.5 ns after that edge at the source (about 0.68 ns at the detector, with fb early), so the run starts in lock with a phase step. It lasts until the step has fallen to half in a preview of the model, plus three cycles, and at least eleven cycles. The log lists the error, phase_ok, vctrl and the ring cycle count of every cycle. The run gives `count_errors` (divider periods whose ring cycle count is not N), `wrong_sign` (1 when vctrl before the second pulse has moved the wrong way from its value before the first) and `power_mw` (both supplies over the last ten cycles, all four phases loaded with 30 fF).
-5. The model (`model/loop.sp`) is started from the transistors' vctrl and vc1 at the step and their measured step, with K_vco from step 1, f0 moved to the ring frequency measured in place (over the two cycles after the divider's first edge, once the ring has settled from its kick, less K_vco times the loop's own change of vctrl), and the pump current and filter from step 2. `step_error_pct` is the largest difference between the model's and the transistors' phase error over the transistor run, as a share of the step.
+3. The settling run places transistor refbuf, pfd, cp, lpf and bias around the Verilog-A ring and divider (`model/vco.va`) with the fitted f0 and K_vco. It starts from its own operating point, with the idle blocks' voltages as the guess and vctrl held at the value that gives N x 100 MHz. The first divider edge is 0.3 ns after the reference edge (0.12 to 0.16 ns at the detector), and the run lasts 1 us. Starting with fb late keeps the reading on the safe side, because the slow tail of the response then passes beyond the settled error, toward fb early, where every corner's static offset lies. `phase_error_ps` is the largest error over its last ten reference cycles. The run also gives the state in lock that the transistor run starts from: vctrl, vc1 and the pump's bias, cascode, dump line and replica nodes, taken 9 ns before a reference edge. The transistor run lets them go 1.5 to 8.5 ns before its first pulse (8.3 to 8.5 ns at tt and fast, 5.0 and 1.5 ns at slow with N = 24 and 20).
+4. The whole transistor deck is the top level `smira` of `circuits/smira.spice`, with the calibration logic in d_cosim. The bench drives only ref_in, rst_n and the register port, and sets the codes in manual mode as the logic guide describes: rst_n rises at 0.2 ns, and the third, fourth and fifth reference edges write BAND, TRIM and CTRL (manual set, N). These configuration edges come 1 ns apart rather than 10 ns, because the logic in d_cosim has no timing of its own. Where the chosen band lacks bit 4, which the reset band 16 sets, a sixth edge follows 15 ns after the writes, because the ring's level shifter releases a band bit slowly (about 10 ns at slow).
+5. The logic starts with its reset codes (band 0, trim 0, pump off), and the pump's bias needs about 50 ns to recover from even a few nanoseconds off. The deck therefore starts from an operating point in which bench conductances hold the filter (vctrl, vc1), the pump's nodes of step 3, its reference current and the ring's filtered bias line at their lock values, and .ic holds the other nodes that the block runs know (the ring deck's operating point in the chosen band at the settled vctrl and the idle detector and reference path). The .ic nodes are released at the start and the ring is kicked. The configuration edges leave the detector's up flop set, so the conductances stay on until 1 ns after a divider edge has cleared the detector after the last configuration edge, and no sooner than 8 ns after the writes. The bench checks that the detector is idle and the pump enabled at that moment, and that the logic drives the written band and trim at the step. At the next divider edge the reference is placed 0.5 ns after it at the source (about 0.66 ns at the detector, with fb early), so the run starts in lock with a phase step.
+6. The run goes on cycle by cycle, measuring the error in ngspice, until the error has fallen to half of the step, one cycle more and at least eleven cycles, at most twenty. The log lists the error, phase_ok, the logic's lock flag, vctrl and the ring cycle count of every cycle. The lock flag stays low in a run this short, because the logic raises it after 64 cycles with phase_ok. The run gives `count_errors` (divider periods after the last configuration edge whose ring cycle count is not N), `wrong_sign` (1 when vctrl before the second pulse has moved the wrong way from its value before the first) and `power_mw` (both supplies over the last ten cycles, all four phases loaded with 30 fF).
+7. The model (`model/loop.sp`) is started from the transistors' vctrl and vc1 at the step and their measured step, with K_vco from step 1, f0 moved to the ring frequency measured in place (over the two cycles after the step's divider edge, less K_vco times the loop's own change of vctrl), and the pump current and filter from step 2. `step_error_pct` is the largest difference between the model's and the transistors' phase error over the transistor run, as a share of the step.
 
-Every printed figure names its run in the bench's log. The bench fails when a simulation fails, when the settling run starts less than 0.1 ns off, or when the transistor run starts less than 0.5 ns off. A transistor run whose error has not fallen to half by its end says so in the log.
+Every printed figure names its run in the bench's log. The bench fails when a simulation fails, when the settling run starts less than 0.1 ns off, when the transistor run starts less than 0.5 ns off, or when the configuration, the release or the codes are not as described. A transistor run whose error has not fallen to half by its end says so in the log.
 
-Note that the whole deck still starts from an operating point, so the start from a known state under uic is not met. Its direct Newton iteration gives NaN at the bias cell's diode HBT, and dynamic gmin stepping then finds the devices' own nodes with the rest held. A start under uic was built twice and dropped, because ngspice starts every device's internal nodes at zero under uic and ignores an .ic on them, so the held nodes lose their charge to the devices at the first step, and the bias cell then takes 0.35 us or more to come up (the design notes give the figures).
+Note that the whole deck still starts from an operating point found by dynamic gmin stepping, so the start from a known state under uic is not met. The deck sets rshunt (a resistor from every node to ground) to 1 Tohm, and to 100 Gohm and then 10 Gohm where the operating point fails, which draws under 0.1 nA from vctrl. Without it the operating point failed at slow with N = 24, and slow with N = 20 needed 100 Gohm. A start under uic was built twice and dropped, because ngspice starts every device's internal nodes at zero under uic and ignores an .ic on them, so the held nodes lose their charge to the devices at the first step, and the bias cell then takes 0.35 us or more to come up (the design notes give the figures).
 
-Results of `signoff sim signoff/smira.toml lock --corner CORNER --at ndiv=N`, each ngspice run on one thread, while the machine's eight cores were all busy. The runs come from three stages of this version's bench: (a) a settling run of 0.5 us, with only vctrl, vc1 and the pump's cascode sources held in the operating point; (b) as (a), with every node the block runs know held; (c) the settling run of 1 us and the ring's frequency measured after its start-up, as described above.
+Results of `signoff sim signoff/smira.toml lock --corner CORNER --at ndiv=N --out build/lock_CORNER_N` on this version (the logic in the deck and the drain-steered pump), each ngspice run on one thread while the machine's eight cores were busy. phase_error_ps comes from the settling run, count_errors, wrong_sign and power_mw from the whole transistor deck, and step_error_pct from the transistor deck against the model. Every point's writes reached the logic, which drove the written band and trim at the step. phase_ok rose once the error came inside the detector's lock window (from the first cycle at slow, the third or fourth at tt and the ninth at fast with N = 24) and stayed high, while at fast with N = 20 the error stayed outside the window in all twenty cycles. The lock flag stayed low at every point, as the run is shorter than 64 cycles. The tt, fast and slow N = 24 runs came from the bench before its last two changes (two more saved vectors, and the shunt steps), whose deck is the same wherever 1 Tohm converges.
 
-| Point | Run | phase_error_ps | count_errors | wrong_sign | power_mw | step_error_pct | CPU: ring and blocks, settling, transistors, total |
-|---|---|---|---|---|---|---|---|
-| tt, N = 24 | (a) | 19.8 | 0 | 0 | 22.35 | 8.8 (half in 11 cycles) | 103, 202, 1324, 1630 s |
-| slow, N = 20 | (b) | 39.5 | 0 | 0 | 19.04 | 6.5 (half in 10 cycles) | 142, 217, 1204, 1564 s |
-| fast, N = 20 | (b) | 73.4 | 0 | 0 | 26.50 | 171.6 | 101, 238, 1431, 1771 s |
-| tt, N = 20 | (c) | 17.1 | 0 | 0 | 22.32 | 4.3 (not yet at half after 13 cycles) | 59, 271, 781, 1112 s |
-| fast, N = 24 | (c) | 44.3 | 0 | 0 | 26.51 | 3.2 (not yet at half after 12 cycles) | 102, 297, 1110, 1510 s |
-| slow, N = 24 | (c) | 21.6 in the settling run | no figure | no figure | no figure | no figure | the whole deck's operating point failed |
+| Point | Band, trim | phase_error_ps | count_errors | wrong_sign | power_mw | step_error_pct (cycles run, error at half) | rshunt | CPU: ring and blocks, settling, transistors, total |
+|---|---|---|---|---|---|---|---|---|
+| tt, N = 20 | 24, 5 | 30.2 | 0 | 0 | 22.47 | 3.9 (13 cycles, half at cycle 11) | 1 Tohm | 35, 162, 625, 822 s |
+| tt, N = 24 | 17, 7 | 29.4 | 0 | 0 | 22.50 | 3.7 (11 cycles, half at cycle 9) | 1 Tohm | 35, 163, 623, 821 s |
+| slow, N = 20 | 16, 11 | 24.0 | 0 | 0 | 19.15 | 4.4 (11 cycles, half at cycle 8) | 100 Gohm | 44, 184, 697, 926 s |
+| slow, N = 24 | 7, 13 | 24.6 | 0 | 0 | 19.18 | 3.8 (11 cycles, half at cycle 7) | 1 Tohm | 46, 178, 639, 864 s |
+| fast, N = 20 | 31, 0 | 33.4 | 0 | 0 | 26.67 | 6.4 (20 cycles, not at half) | 1 Tohm | 35, 164, 1146, 1346 s |
+| fast, N = 24 | 25, 3 | 30.6 | 0 | 0 | 26.68 | 3.7 (14 cycles, half at cycle 12) | 1 Tohm | 52, 182, 1000, 1234 s |
 
-At fast with N = 20 the 0.5 us settling run still held about 35 ps of the loop's slow tail, and the model was given the ring frequency of the ring's start-up (2.0414 GHz, against 2.011 GHz at the same vctrl once it had settled), so its response ran away from the transistors'. Both are mended in (c). The transistors' own response at that point fell from its largest error, 758 ps, to 713 ps in the twelve cycles run, because the ring at the settled vctrl ran 0.56% fast in the whole deck (2.0112 GHz), against the ring deck that the settling run was fitted to. Before these changes each point took 1,670 to 2,110 s, of which the 1.6 us settling run took 640 to 710 s.
+At fast with N = 20 the transistor run does not reach half of its step within the twenty cycles it allows, because the ring in the whole deck runs 0.51% fast at the settled vctrl (2.0102 GHz), so the error first grows from 660 to 718 ps and has only fallen to 525 ps at the end. The comparison there covers only the start of the response. The settling error on this pump is still moving at the end of the 1 us run (about -45 ps at 500 ns and -30 ps at 1 us at fast with N = 20, -37 to -30 ps at tt), so the readings are larger than the settled error would be.
+
+A point costs 820 to 1,350 s of CPU on a loaded machine, against 1,500 to 1,860 s before: 35 to 52 s for the ring and blocks, 162 to 184 s for the settling run and 623 to 1,146 s for the transistor run, which spends 15 to 27 ns before the step and ends once the error has halved. Fast with N = 20 runs all twenty cycles. The 700 s aimed for is not reached, because the transistor run alone needs about 120 to 130 ns at 5 s of CPU a nanosecond.
 
 Use `make lock` to run the bench at tt. `doc/plots.py --lock LABEL=settle.raw --step LABEL=step.csv` draws `doc/lock.png` from a run's folder.
 
