@@ -96,7 +96,7 @@ Every printed figure names its run in the bench's log. The bench fails when a si
 
 Note that the whole deck still starts from an operating point found by dynamic gmin stepping, so the start from a known state under uic is not met. The deck sets rshunt (a resistor from every node to ground) to 1 Tohm, and to 100 Gohm and then 10 Gohm where the operating point fails, which draws under 0.1 nA from vctrl. Without it the operating point failed at slow with N = 24, and slow with N = 20 needed 100 Gohm. A start under uic was built twice and dropped, because ngspice starts every device's internal nodes at zero under uic and ignores an .ic on them, so the held nodes lose their charge to the devices at the first step, and the bias cell then takes 0.35 us or more to come up (the design notes give the figures).
 
-Results of `signoff sim signoff/smira.toml lock --corner CORNER --at ndiv=N --out build/lock_CORNER_N` on this version (the logic in the deck and the drain-steered pump), each ngspice run on one thread while the machine's eight cores were busy. phase_error_ps comes from the settling run, count_errors, wrong_sign and power_mw from the whole transistor deck, and step_error_pct from the transistor deck against the model. Every point's writes reached the logic, which drove the written band and trim at the step. phase_ok rose once the error came inside the detector's lock window (from the first cycle at slow, the third or fourth at tt and the ninth at fast with N = 24) and stayed high, while at fast with N = 20 the error stayed outside the window in all twenty cycles. The lock flag stayed low at every point, as the run is shorter than 64 cycles. The tt, fast and slow N = 24 runs came from the bench before its last two changes (two more saved vectors, and the shunt steps), whose deck is the same wherever 1 Tohm converges.
+Results of `signoff sim signoff/smira.toml lock --corner CORNER --at ndiv=N --out build/lock_CORNER_N` on this version (the logic in the deck and the drain-steered pump), each ngspice run on one thread while the machine's eight cores were busy. phase_error_ps comes from the settling run, count_errors, wrong_sign and power_mw from the whole transistor deck, and step_error_pct from the transistor deck against the model. Every point's writes reached the logic, which drove the written band and trim at the step. phase_ok rose once the error came inside the detector's lock window (from the first cycle at slow, the third or fourth at tt and the ninth at fast with N = 24) and stayed high, while at fast with N = 20 the error stayed outside the window in all twenty cycles. The lock flag stayed low at every point, as the run is shorter than 64 cycles. Every run but slow with N = 20 came from the bench before the shunt steps were added (tt and fast with N = 20 also before two more vectors were saved), and its deck is the same wherever 1 Tohm converges.
 
 | Point | Band, trim | phase_error_ps | count_errors | wrong_sign | power_mw | step_error_pct (cycles run, error at half) | rshunt | CPU: ring and blocks, settling, transistors, total |
 |---|---|---|---|---|---|---|---|---|
