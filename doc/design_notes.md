@@ -126,5 +126,4 @@ The blocks were brought up on their own testbenches and then assembled. The step
 These were met in the lock bench and are not fixed yet. Each stands in the pending list.
 
 - The whole transistor deck starts from an operating point and not under uic, for the reasons given under "Whole loop", so finding L2 is not closed. A start under uic needs a bias cell that comes up within a few nanoseconds of the supply, or a way to set the devices' internal nodes.
-- The first correction at tt had the wrong sign because the transistor run started with the pump's cascode sources at their idle levels (see "Whole loop"). With their lock values from the settling run it has the right sign at tt. What was left was the pump's own inter-pulse recharge of those sources, which moved vctrl by about 2 mV after every reset in lock. The drain-steered pump keeps its cascode sources still, so that recharge is gone, and the first correction has the right sign at all six points on it.
 - The ring in the whole deck runs faster than in the ring deck that the settling run is fitted to: 0.56% at fast with N = 20 (2.0112 GHz at the settled vctrl for 2.00), 0.1% at tt and -0.05% at slow. At fast the transistors' error therefore grew from 660 to 758 ps before the loop turned it, so the run did not start in lock. The ring's frequency was also first taken in the 8 ns before the divider's first edge, while the ring was still settling from its kick (2.0414 GHz), which gave the model a frequency error that the transistors did not have and a step error of 171.6%. It is now taken over the two cycles after that edge, less K_vco times the loop's own change of vctrl, which gave 2.0112 and 2.0111 GHz in two windows of the same run. With the logic in the deck and the drain-steered pump the ring still ran 0.51% fast there (2.0102 GHz), so the error grew from 660 to 718 ps and had only fallen to 525 ps after the twenty cycles that the run allows. vctrl itself is not yet corrected for the whole deck's ring; a probe of the whole deck at the settled vctrl, with vctrl moved by the frequency error over K_vco, would do it at about 100 s of CPU.
