@@ -32,7 +32,7 @@ Each figure names the run that made it and whether it comes from the model, the 
 | Bandwidth, phase margin and lock time after calibration (N = 20 / 24 at tt, slow, fast) | 2.05 / 2.00 MHz, 64.7 / 64.7 deg at tt; 2.00 / 2.09 MHz, 64.5 / 64.2 deg at slow; 2.23 / 2.10 MHz, 64.3 / 64.3 deg at fast; lock in 13.37 us at every point | model bench, rerun | model fitted to schematic runs, with the logic in d_cosim |
 | Logic bench | 0 of 55 cases failed | `signoff sim signoff/smira.toml logic` | testbench in Icarus, and the behavioural loop with the logic in d_cosim |
 | Unknown outputs after reset | 0 | reset test, CI run | logic in Icarus |
-| Lock bench figures at tt, slow and fast | CI run: settling error 17.1 / 18.6 ps at tt, 27.9 ps at slow N = 20, 58.6 / 44.3 ps at fast; count 0, first correction right and step error 3.2 to 4.5% at those five points; power 22.3 mW at tt; slow N = 24 gives no figure (whole-deck operating point fails); earlier runs in the table under "Closed-loop bench" | lock bench | settling run: model of the ring and divider with transistor refbuf, detector, pump, filter and bias; transistor run: schematic; agreement: schematic and model |
+| Lock bench figures at tt, slow and fast (N = 20 / 24) | settling error 30.2 / 29.4 ps at tt, 24.0 / 24.6 ps at slow, 33.4 / 30.6 ps at fast; count 0, first correction right at all six points; step error 3.9 / 3.7%, 4.4 / 3.8%, 6.4 / 3.7%; power 22.5 mW at tt N = 24 | lock bench, rerun, logic in the transistor deck | settling run: model of the ring and divider with transistor refbuf, detector, pump, filter and bias; transistor run: schematic with the logic in d_cosim; agreement: schematic and model |
 | Divider count errors, 1.93 to 2.48 GHz, S = 0 and 4 | 0 of 16 periods wrong at tt, slow, slow_cold and fast_hot; gated counts right at tt, slow and fast_hot | divider bench | schematic |
 | Prescaler and buffer power at tt, 2.48 GHz, S = 4 | prescaler 4.41 mW, each cmlbuf 1.96 mW, counter 0.06 mW | divider bench at tt | schematic |
 | Jitter, spur, quadrature, duty | not measured yet | listed in `signoff/pending` | |
@@ -61,10 +61,10 @@ CI runs every bench at every corner, each ngspice run on one thread, and its CPU
 
 | Bench | CPU, all corners |
 |---|---|
-| lock (6 points) | about 10,500 s |
+| lock (6 points) | about 10,500 s in the CI run; 820 to 1,350 s a point in reruns of this version, about 6,000 s for six |
 | model (6 runs) and its fault (6 more) | about 6,200 s (430 to 590 s a run) in the CI run; 75 to 107 s a clean run and 106 to 133 s a faulty one in reruns of this version (see "Model bench") |
 | tuning and its fault, drift, supply (3 corners each) | about 2,430, 600 and 1,220 s in the CI run; in reruns of this version on a lightly loaded machine tuning took 140 s and its fault 156 s at fast, drift 70 s and supply 116 s at tt |
-| pump and its fault | about 3,100 s (586, 441 and 606 s clean, 441 s faulty at tt) |
+| pump and its fault | about 3,100 s in the CI run; 106 to 110 s a corner and 118 s faulty at tt in reruns of this version, about 680 s for six runs |
 | logic and its fault | about 1,160 s |
 
 Other targets:
