@@ -170,26 +170,31 @@ where it still fails.
      - The whole deck failed its operating point or stopped at its first
        time steps at two of six lock points.
      - serious
-     - The deck starts from its operating point with vctrl and vc1 held at
-       the settled vc1 by ``.ic``. The start under uic with ramped supplies
-       was built and dropped, because the kit's nodesets act as initial
-       values under uic and the bias and its filters need about 100 ns more.
-     - Lock bench at all six points in CI. The start still rests on gmin
-       stepping (listed as ``lock_start``), and on this version the whole
-       deck's operating point fails at slow and fast, with NaN first at the
-       prescaler's modulus node, so those four points give no figure
-       (listed).
+     - The deck starts from an operating point in which the lock state of
+       the settling run (filter, pump nodes, pump bias and the ring's bias
+       line) is held by bench conductances and ``.ic``, with a node shunt of
+       1 Tohm (100 or 10 Gohm where that fails). The start under uic with
+       ramped supplies was built and dropped, because ngspice starts the
+       devices' internal nodes at zero under uic and the bias cell then needs
+       about 0.35 us to come up.
+     - Lock bench, rerun of this version: every figure at all six points
+       (settling error 24.0 to 33.4 ps, count 0, first correction right,
+       step error 3.7 to 6.4%). The start still rests on gmin stepping
+       (listed as ``lock_start``).
    * - L3
      - Static phase offset of -29 ps at tt and about -50 ps at fast, from
        up/dn mismatch over the reset overlap and a kick into C2.
      - serious
-     - Half-size dummy switches cancel the switch charge, the cascode bias
-       settles within a cycle, and the down copy is 7% narrow. Removing the
-       reset delay was tried and undone, because the loop then stalled 60 to
-       115 ps off lock at tt.
-     - Pump bench, project row ``offset`` (at most 15 ps) at every corner
-       (figures in the README), and the lock bench's settling run. The
-       offset misses at slow and at every crossing (listed).
+     - The cascodes conduct all the time and transmission gates steer their
+       drains to vctrl or to a dump line held at vctrl by a 150 uA follower,
+       a quarter-size replica with an amplifier sets the up current to the
+       down current at the actual vctrl, and half-size gates wired the other
+       way cancel the charge of the switch skew. The 60 ps reset delay stays.
+     - Pump bench, project row ``offset`` (at most 15 ps): 10.8, 12.8 and
+       6.7 ps at tt, slow and fast (rerun, schematic), and the swapped-pump
+       fault reads 5000 ps. The lock bench's settling error is 24.0 to
+       33.4 ps at every corner. At the slow_cold crossing the offset is
+       36.4 ps (listed).
    * - L4
      - Band slices added latch current, so the swing fell to 0.18 V in the
        bands that serve 2.0 to 2.4 GHz at slow.
@@ -197,7 +202,7 @@ where it still fails.
      - Slices steer between the pairs at a constant stage current, and the
        master current is a bandgap current across rppd.
      - Tuning bench, project row ``swing`` (at least 0.3 V) at every corner:
-       0.331, 0.318 and 0.341 V at tt, slow and fast. At the slow_cold
+       0.327, 0.318 and 0.341 V at tt, slow and fast. At the slow_cold
        crossing it is 0.295 V (listed).
    * - V1
      - At slow with N = 24 the fine range over vmid plus or minus 0.2 V could
@@ -227,8 +232,10 @@ where it still fails.
        restart. The logic idles 16 cycles after reset release so that a deck
        can write manual mode first.
      - Logic bench, case ``manual_mode``. The lock bench's transistor deck
-       does not yet hold the logic: it drives the logic's pins of the analog
-       core from bench sources (listed as ``lock_logic``).
+       holds the top level with the logic in d_cosim and writes BAND, TRIM
+       and CTRL (manual) after reset release, while the lock state is held.
+       A point costs 820 to 1,350 s of CPU (rerun); CI's time is in the
+       README.
    * - V4
      - vmid was vdd_cmos/2 from a divider, so a 60 mV step on vdd_cmos moved
        the ring 0.5 to 0.75% and raised loss of lock.
@@ -236,8 +243,9 @@ where it still fails.
      - vmid is filtered at about 27 us and tied to the force ladder's mid
        tap while forcing, so it still settles within precharge.
      - Supply bench, project rows ``supply_step_error`` (at most 250 ps) and
-       ``supply_step_lol`` at every corner: 79.7, 239.9 and 121.9 ps at tt,
-       slow and fast with lol low (CI run, with the scaled loop filter).
+       ``supply_step_lol`` at every corner: 77.0, 240.1 and 123.3 ps at tt,
+       slow and fast with lol low (rerun with the pump that steers at its
+       cascode drains).
    * - V5
      - phase_ok compared each pulse with the window, and a window narrower
        than the reset overlap never gives lock.
@@ -245,7 +253,10 @@ where it still fails.
      - phase_ok compares the reference and divider edges directly, so the
        reset overlap no longer matters.
      - Pump bench prints whether phase_ok is high at zero offset at each
-       corner, and the pfd bench checks it at plus or minus 0.5 ns.
+       corner (high at tt, slow and fast, windows 708, 1020 and 518 ps
+       against overlaps of 419, 594 and 303 ps), the pfd bench checks it at
+       plus or minus 0.5 ns, and the lock bench's transistor run prints
+       phase_ok in every cycle.
    * - V6
      - Two 128-cycle gain counts gave 5.8% of loop gain from a 2-count
        gating error.
