@@ -29,25 +29,28 @@ The digital pins switch at vdd_cmos levels. The registers and the start-up seque
 
 ## Figures
 
+Each figure is from a run of `signoff sim signoff/smira.toml BENCH` on this version, one bench at one corner.
+
 | Parameter | tt | slow | fast | Limit | Run | Source |
 |---|---|---|---|---|---|---|
 | Lowest frequency over all bands | 1.42 GHz | 1.24 GHz | 1.64 GHz | at most 2.0 GHz | tuning bench | schematic |
-| Highest frequency over all bands | 3.46 GHz | 2.78 GHz | 4.30 GHz | at least 2.4 GHz | tuning bench | schematic |
-| Smallest overlap of adjacent bands, vmid +- 0.25 V / +- 0.2 V | 83.2 / 81.8% | 76.6 / 76.3% | 86.2 / 84.9% | at least 10% | tuning bench | schematic |
+| Highest frequency over all bands | 3.45 GHz | 2.78 GHz | 4.28 GHz | at least 2.4 GHz | tuning bench | schematic |
+| Smallest overlap of adjacent bands, vmid +- 0.25 V / +- 0.2 V | 83.1 / 81.9% | 77.3 / 76.1% | 86.0 / 84.9% | at least 10% | tuning bench | schematic |
 | Smallest single-ended ring swing | 0.327 V | 0.318 V | 0.341 V | at least 0.3 V | tuning bench | schematic |
-| K_vco over the bands | 693 to 910 MHz/V | 406 to 535 MHz/V | 1080 to 1362 MHz/V | | tuning bench | schematic |
-| vctrl excursion that holds codes over -40 to 125 C | 0.101 V | 0.183 V | 0.082 V | at most 0.2 V | drift bench | schematic |
-| Peak phase error after a 5% supply step | 79.7 ps | 239.9 ps | 121.9 ps | at most 250 ps, lol low | supply bench | transistors and model |
-| Static phase offset | 20.2 ps | 30.9 ps | 24.2 ps | at most 15 ps | pump bench | schematic |
-| Closed-loop bandwidth, N = 20 / 24 | 1.97 / 1.90 MHz | 1.91 / 1.86 MHz | no figure | 1.4 to 2.6 MHz | model bench | model |
-| Phase margin, N = 20 / 24 | 64.8 / 64.8 deg | 64.7 / 64.8 deg | no figure | at least 55 deg | model bench | model |
-| Lock time from reset release, N = 20 / 24 | 13.4 / 13.4 us | 13.4 / 13.4 us | no figure | at most 20 us (slow) | model bench | model with the logic |
-| Phase error in lock, N = 20 / 24 | 13.6 / 14.1 ps | 38.5 / 23.6 ps | 41.5 / 44.1 ps | at most 50 ps | lock bench, settling run | model ring and divider, transistor detector, pump, filter |
-| Divider periods with a wrong ring count, N = 20 / 24 | 0 / 0 | no figure | no figure | 0 | lock bench, transistor run | schematic |
-| Power, N = 20 / 24 | 22.3 / 22.3 mW | no figure | no figure | at most 30 mW (tt) | lock bench, transistor run | schematic |
-| Step response against the model, N = 20 / 24 | 16.1 / 18.0% | no figure | no figure | at most 20% | lock bench | schematic and model |
+| K_vco over vmid +- 0.2 V over the bands | 692 to 900 MHz/V | 409 to 530 MHz/V | 1073 to 1348 MHz/V | | tuning bench | schematic |
+| vctrl excursion that holds codes over -40 to 125 C | 0.104 V | 0.171 V | 0.088 V | at most 0.2 V | drift bench | schematic |
+| Peak phase error after a 5% supply step | 77.0 ps | 240.1 ps | 123.3 ps | at most 250 ps, lol low | supply bench | ring, vtoi, bias, pump and filter on transistors, loop in the model |
+| Static phase offset, codes 0 and 15, vmid and vmid +- 0.2 V | 10.8 ps | 12.8 ps | 6.7 ps | at most 15 ps | pump bench | schematic |
+| Closed-loop bandwidth, N = 20 / 24 | 2.05 / 2.00 MHz | 2.00 / 2.09 MHz | 2.23 / 2.10 MHz | 1.4 to 2.6 MHz | model bench | model fitted to schematic runs |
+| Phase margin, N = 20 / 24 | 64.7 / 64.7 deg | 64.5 / 64.2 deg | 64.3 / 64.3 deg | at least 55 deg | model bench | model fitted to schematic runs |
+| Lock time from reset release, N = 20 / 24 | 13.4 / 13.4 us | 13.4 / 13.4 us | 13.4 / 13.4 us | at most 20 us (slow) | model bench | model with the logic in d_cosim |
+| Phase error in lock, N = 20 / 24 | 30.2 / 29.4 ps | 24.0 / 24.6 ps | 33.4 / 30.6 ps | at most 50 ps | lock bench, settling run | model ring and divider, transistor detector, pump, filter and bias |
+| Divider periods with a wrong ring count, N = 20 / 24 | 0 / 0 | 0 / 0 | 0 / 0 | 0 | lock bench, transistor run | schematic with the logic in d_cosim |
+| First correction of the wrong sign, N = 20 / 24 | 0 / 0 | 0 / 0 | 0 / 0 | 0 | lock bench, transistor run | schematic with the logic in d_cosim |
+| Power, N = 20 / 24 | 22.5 / 22.5 mW | 19.2 / 19.2 mW | 26.7 / 26.7 mW | at most 30 mW (tt) | lock bench, transistor run | schematic |
+| Step response against the model, N = 20 / 24 | 3.9 / 3.7% | 4.4 / 3.8% | 6.4 / 3.7% | at most 20% | lock bench | schematic and model |
 
-The model bench gives no figure at fast, because its detector run's charge slope differs from the pump current by over 25% there. The rows that miss their limit are listed in `signoff/pending` and described in the design notes. Jitter, reference spur, quadrature spacing and duty cycle are not measured yet.
+At fast with N = 20 the transistor run ended after 20 cycles before its error had fallen to half of the step, so its step response is compared over the start of the response only. The rows that miss their limit, and the items not yet built, are listed in `signoff/pending` and described in the design notes. Jitter, reference spur, quadrature spacing and duty cycle are not measured yet.
 
 ## Blocks
 
@@ -55,7 +58,7 @@ The model bench gives no figure at fast, because its detector run's charge slope
 |---|---|---|
 | refbuf | vdd_cmos | two kit inverters, 45/39 ps edges into 20 fF, 100 ps delay |
 | pfd | vdd_cmos | kit flip-flops with a 60 ps reset delay; phase_ok compares the reference and divider edges directly, with a lock window of 710 ps at tt (522 ps at fast, 1021 ps at slow) |
-| cp | vdd_cmos | 25 to 100 uA in 16 codes spaced by 1.097, half-size dummy switches, the down copy 7% narrow, vmid filtered at about 27 us and tied to the force ladder while forcing |
+| cp | vdd_cmos | 25 to 100 uA in 16 codes spaced by 1.097, cascodes steered at their drains to vctrl or to a dump line held at vctrl by a follower, up matched to down at the actual vctrl by a replica and amplifier, vmid filtered at about 27 us and tied to the force ladder while forcing |
 | lpf | none | R1 5.06 kohm (rppd), C1 116.6 pF and C2 4.87 pF (cap_cmim), designed for I_cp x K_vco / N = 1754 uA MHz/V |
 | vtoi | vdd_cmos | rppd-degenerated pair, about 50 uA/V into each fine pin, 28 uA a pin at vmid from a reference that falls by half from -40 to 125 C |
 | bias | vdd | bandgap reference (PTAT and VBE/R cores), I x R of rppd within 1% over temperature at the buffer, prescaler and pump outputs, 275 uA into the ring master, 1.5 mW |
