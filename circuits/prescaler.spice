@@ -50,11 +50,12 @@ xn_diode iref iref vss vss sg13_hv_nmos w=20u l=1u ng=4 ; terminates 50 uA from 
 * followed the VBE/R reference left 0.15 V at 1.71 V and -40 C. A fixed share of vdd keeps the tail
 * above 0.2 V there and the clock pair's base-collector forward bias under 0.35 V at 125 C.
 xr_cktop vdd ck_bias vss rppd w=0.5u l=22.8u ; 11.6 kohm, 0.58 V at 50 uA
-xr_ckbottom ck_bias_low vss vss rppd w=0.5u l=46.8u ; 23.8 kohm
+xr_ckbottom ck_bias_low vss vss rppd w=0.5u l=44.4u ; 22.6 kohm
 
-* Bias ckb 30 mV below ck, so that with no input the slaves track and the masters hold.
-* A balanced bias left the divider free to self-oscillate and the operating point did not converge.
-xr_ckoffset ck_bias ck_bias_low vss rppd w=1u l=2.3u ; 600 ohm, 30 mV at 50 uA
+* Bias ckb 90 mV below ck, so that with no input the slaves track and the masters hold.
+* With 30 mV the divider still ran by itself at 125 C (q1 at 1.7 GHz with no input at slow and
+* fast_hot), and the operating point failed at slow. It stays still with 60 mV.
+xr_ckoffset ck_bias ck_bias_low vss rppd w=1u l=6.9u ; 1.8 kohm, 90 mV at 50 uA
 xc_ckbias vdd ck_bias cap_cmim w=15u l=15u ; 0.34 pF, ck_bias follows vdd like the latch levels
 xc_inp inp ck cap_cmim w=10u l=10u ; 150 fF against about 40 fF of clock bases
 xc_inn inn ckb cap_cmim w=10u l=10u
