@@ -68,7 +68,9 @@ Vrst rst_n 0 pwl(0 0 3.3n 0 3.35n {vdd_cmos})
 Vgate gate 0 pwl(0 0 {2*tref+0.4n} 0 {2*tref+0.45n} {vdd_cmos} {6*tref+0.4n} {vdd_cmos} {6*tref+0.45n} 0
 + {8*tref+0.4n} 0 {8*tref+0.45n} {vdd_cmos} {12*tref+0.4n} {vdd_cmos} {12*tref+0.45n} 0)
 
-.options method=trap noopiter
+* A 1 Tohm shunt on every node lets gmin stepping converge at fast, where it failed with NaN
+* in the bias core. It draws about 1 pA, far below the devices' own leakage.
+.options method=trap noopiter rshunt=1e12
 
 .control
 let count_errors = 0

@@ -49,7 +49,9 @@ xflop mc mc_b out mc_next rst_n vdd_cmos 0 sg13g2_dfrbp_1
 * keep the input frequency on a node for the measurements
 vfin fin_value 0 {fin}
 
-.options noopiter
+* A 1 Tohm shunt on every node lets gmin stepping converge at fast, where it failed with NaN
+* in the bias core. It draws about 1 pA, far below the devices' own leakage.
+.options noopiter rshunt=1e12
 
 .control
 let f_low_ghz = 0
