@@ -20,11 +20,16 @@ Vsense_pre vdd vdd_pre 0
 Vsense_pre_cmos vdd_cmos vdd_pre_cmos 0
 Vsense_cnt vdd_cmos vdd_cnt 0
 
-* bias block, with iref_vtoi standing in for the buffer's 50 uA share of iref_buf
-xbias dummy_ring dummy_buf iref_pre dummy_cp iref_buf vdd 0 bias
+* bias block, iref_buf shared by the buffer and three copies of its reference diode
+* The top level splits iref_buf between four buffers. The vtoi output is no stand-in, because its
+* current falls by half from -40 to 125 C.
+xbias dummy_ring iref_buf iref_pre dummy_cp dummy_vtoi vdd 0 bias
 xn_dummy1 dummy_ring dummy_ring 0 0 sg13_hv_nmos w=4u l=1u
-xn_dummy2 dummy_buf dummy_buf 0 0 sg13_hv_nmos w=8u l=1u
+xn_buf1 iref_buf iref_buf 0 0 sg13_hv_nmos w=4u l=2u ng=2
+xn_buf2 iref_buf iref_buf 0 0 sg13_hv_nmos w=4u l=2u ng=2
+xn_buf3 iref_buf iref_buf 0 0 sg13_hv_nmos w=4u l=2u ng=2
 xn_dummy3 dummy_cp dummy_cp 0 0 sg13_hv_nmos w=1u l=1u
+xn_dummy4 dummy_vtoi dummy_vtoi 0 0 sg13_hv_nmos w=2u l=1u
 
 * ring stage stand-in, 600 ohm loads switched by the stage current
 * The stage current gives 0.3 V single-ended, the smallest swing a ring stage may have.
@@ -68,8 +73,8 @@ Vrst rst_n 0 pwl(0 0 3.3n 0 3.35n {vdd_cmos})
 Vgate gate 0 pwl(0 0 {2*tref+0.4n} 0 {2*tref+0.45n} {vdd_cmos} {6*tref+0.4n} {vdd_cmos} {6*tref+0.45n} 0
 + {8*tref+0.4n} 0 {8*tref+0.45n} {vdd_cmos} {12*tref+0.4n} {vdd_cmos} {12*tref+0.45n} 0)
 
-* A 1 Tohm shunt on every node lets gmin stepping converge at fast, where it failed with NaN
-* in the bias core. It draws about 1 pA, far below the devices' own leakage.
+* Shunt every node with 1 Tohm, because gmin and source stepping fail at fast without it.
+* The shunt draws about 1 pA, far below the devices' own leakage.
 .options method=trap noopiter rshunt=1e12
 
 .control

@@ -13,11 +13,14 @@
 Vvdd vdd 0 {vdd}
 Vvdd_cmos vdd_cmos 0 {vdd_cmos}
 
-* bias block, with iref_vtoi standing in for the 50 uA share of iref_buf
-xbias dummy_ring dummy_buf iref_pre dummy_cp iref_buf1 vdd 0 bias
+* bias block, iref_buf shared by the buffer and three copies of its reference diode, as in the top level
+xbias dummy_ring iref_buf1 iref_pre dummy_cp dummy_vtoi vdd 0 bias
 xn_dummy1 dummy_ring dummy_ring 0 0 sg13_hv_nmos w=4u l=1u
-xn_dummy2 dummy_buf dummy_buf 0 0 sg13_hv_nmos w=8u l=1u
+xn_buf1 iref_buf1 iref_buf1 0 0 sg13_hv_nmos w=4u l=2u ng=2
+xn_buf2 iref_buf1 iref_buf1 0 0 sg13_hv_nmos w=4u l=2u ng=2
+xn_buf3 iref_buf1 iref_buf1 0 0 sg13_hv_nmos w=4u l=2u ng=2
 xn_dummy3 dummy_cp dummy_cp 0 0 sg13_hv_nmos w=1u l=1u
+xn_dummy4 dummy_vtoi dummy_vtoi 0 0 sg13_hv_nmos w=2u l=1u
 
 * model the ring stage as 600 ohm loads switched by the stage current
 rring_p vdd ringp 600
@@ -49,8 +52,8 @@ xflop mc mc_b out mc_next rst_n vdd_cmos 0 sg13g2_dfrbp_1
 * keep the input frequency on a node for the measurements
 vfin fin_value 0 {fin}
 
-* A 1 Tohm shunt on every node lets gmin stepping converge at fast, where it failed with NaN
-* in the bias core. It draws about 1 pA, far below the devices' own leakage.
+* Shunt every node with 1 Tohm, because gmin and source stepping fail at fast without it.
+* The shunt draws about 1 pA, far below the devices' own leakage.
 .options noopiter rshunt=1e12
 
 .control
