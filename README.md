@@ -33,8 +33,8 @@ Each figure names the run that made it and whether it comes from the model, the 
 | Logic bench | 0 of 55 cases failed | `signoff sim signoff/smira.toml logic` | testbench in Icarus, and the behavioural loop with the logic in d_cosim |
 | Unknown outputs after reset | 0 | reset test, CI run | logic in Icarus |
 | Lock bench figures at tt, slow and fast | CI run: settling error 17.1 / 18.6 ps at tt, 27.9 ps at slow N = 20, 58.6 / 44.3 ps at fast; count 0, first correction right and step error 3.2 to 4.5% at those five points; power 22.3 mW at tt; slow N = 24 gives no figure (whole-deck operating point fails); earlier runs in the table under "Closed-loop bench" | lock bench | settling run: model of the ring and divider with transistor refbuf, detector, pump, filter and bias; transistor run: schematic; agreement: schematic and model |
-| Divider count errors, 1.93 to 2.48 GHz, S = 0 and 4 | 0 of 16 periods wrong at tt, slow, slow_cold and fast_hot; gated counts right at tt, slow and fast_hot | divider bench | schematic |
-| Prescaler and buffer power at tt, 2.48 GHz, S = 4 | prescaler 4.41 mW, each cmlbuf 1.96 mW, counter 0.06 mW | divider bench at tt | schematic |
+| Divider count errors, 1.93 to 2.48 GHz, S = 0 and 4 | 0 of 16 periods wrong and both gated counts right at tt, slow, fast and the four crossings | divider bench | schematic |
+| Prescaler and buffer power at tt, 2.48 GHz, S = 4 | prescaler 4.71 mW, each cmlbuf 2.03 mW, counter 0.06 mW | divider bench at tt | schematic |
 | Jitter, spur, quadrature, duty | not measured yet | listed in `signoff/pending` | |
 
 The crossing runs are in `doc/crossings.md`. Only `SIGNOFF PASS` from the sign-off tool signs the design off. The current verdict is `SIGNOFF OPEN`: every row, cell and fault that is not met or not built stands in `signoff/pending` with its reason, and CI prints that list.
@@ -76,7 +76,7 @@ Other targets:
 | `make bench BENCH=model CORNER=slow` | model bench at one corner, both values of N |
 | `make bench BENCH=cp CORNER=slow` | one block testbench (cp, pfd, cmlbuf, prescaler, counter, divider, ring_start, drift, sensitivity) at one corner |
 | `make logic` | the logic's Verilator libraries for d_cosim and the include that names them |
-| `make divider` | divider bench at tt, slow and fast, about 30 minutes a corner |
+| `make divider` | divider bench at tt, slow and fast, about 15 minutes a corner |
 | `make crossings` | cmlbuf, prescaler, counter and divider benches at the four crossing corners of `benches/crossings.toml` |
 | `make test` | pytest only |
 
@@ -162,18 +162,17 @@ The divider bench (`benches/divider.sp`) runs cmlbuf, prescaler and counter on t
 | `mc_margin_mv` | how far mcb falls below vref at 2.48 GHz with S = 4 |
 | `prescaler_mw`, `cmlbuf_mw`, `counter_mw` | power of each block in the same case |
 
-A measure that finds no divider edge voids the run, so a stopped divider fails the bench. Run it at one corner with `make bench BENCH=divider CORNER=slow`, at tt, slow and fast with `make divider`, and at the crossings of the specification's ranges with `make crossings`. It takes about 1,600 s of CPU a corner (tt: 1,610 s), so CI does not run it.
+A measure that finds no divider edge voids the run, so a stopped divider fails the bench. Run it at one corner with `make bench BENCH=divider CORNER=slow`, at tt, slow and fast with `make divider`, and at the crossings of the specification's ranges with `make crossings`. It takes 800 to 950 s of CPU a corner, so CI does not run it.
 
 Results on the schematics (`signoff sim CONFIG divider --corner CORNER`):
 
 | Corner | count_errors | gate_errors | Gated counts (expected 24.8) | mc_margin_mv | CPU |
 |---|---|---|---|---|---|
-| tt | 0 | 0 | 25 and 25 | 236 | 1,610 s |
-| slow | 0 | 0 | 25 and 25 | 211 | 1,499 s |
-| slow_cold | 0 (all 16 periods counted) | not run | not run | 219 | stopped |
-| fast_hot | 0 | 0 | 25 and 25 | 195 | 1,618 s |
+| tt | 0 | 0 | 24 and 25 | 238 | 878 s |
+| slow | 0 | 0 | 25 and 25 | 237 | 822 s |
+| fast | 0 | 0 | 25 and 25 | 226 | 905 s |
 
-The tt run used the prescaler with its HBT modulus pair but before its clock bias and self-heating changes, and an earlier form of the bench that held cal high from the operating point. At slow_cold one transient (2.32 GHz, S = 0) stopped with a time step too small at the bias block's core HBT, a step before its end and after both of its periods had been counted, and the run was stopped before its cal-mode part. The fast corner and the two passive crossings were not run. The slow and fast_hot runs used this bench and prescaler as committed.
+The tt and slow runs used this bench and prescaler as committed. The fast run came before the bench fed its buffer from iref_buf, when the buffer's reference came from the bias block's vtoi output, and its buffer drew 1.00 mA (1.13 mA at tt with the committed bench). The crossings are in `doc/crossings.md`, where the divider bench gives the same counts at all four.
 
 ## Ring benches
 

@@ -25,10 +25,31 @@ Every figure below is from the schematic. A row that misses is listed in `signof
 | pump and detector, `pump` | slow_fast_passives | static offset 31.3 ps | no |
 | pump and detector, `pump` | fast_slow_passives | no zero of the net charge near lock at trim code 0 (a dead zone, 0.1 uA of gain); code 15 within 8 ps | no |
 | detector, `pfd` | every crossing | phase_ok high at plus and minus 0.5 ns except at fast_slow_passives, low at plus and minus 0.9 ns everywhere | no at fast_slow_passives |
-| divider, `divider` (cmlbuf, prescaler, counter, bias) | slow_cold | 16 of 16 divider periods right at 1.93 to 2.48 GHz with S = 0 and 4; the run stopped on a time step in the bias block before its gated counts | run voided |
-| divider, `divider` | fast_hot | no count or gate error, mc margin 195 mV | yes |
-| divider, `divider` | both passive crossings | not run | |
-| prescaler, `prescaler` | slow_cold and fast_hot | the bench before the modulus switch was mended divided by 4 and 5 correctly; not rerun on the mended prescaler | |
-| cmlbuf and counter benches | every crossing | not run | |
+
+## Divider blocks
+
+The divider's benches were rerun on the schematic with the prescaler's clock offset at 90 mV and the prescaler and divider benches' 1 Tohm node shunt (see the design notes). Every row comes from `signoff sim benches/crossings.toml BENCH --corner CROSSING`, or `signoff sim signoff/smira.toml BENCH --corner CORNER` at tt, slow and fast, each ngspice run on one thread while other runs shared the machine.
+
+The divider bench counts the input cycles of 16 divider periods (1.93, 2.07, 2.32 and 2.48 GHz, S = 0 and 4, 20 + S expected) and reads two cal-mode gates of 40 ns at 2.48 GHz (24.8 expected). The power columns are taken at 2.48 GHz with S = 4. In the runs marked (a) the buffer took its reference from the bias block's vtoi output, which falls with temperature, and drew 0.79 to 1.00 mA. In the runs marked (b) it takes its share of iref_buf, as in the top level, and the bench is as committed.
+
+| Corner | Wrong periods | Gated counts | mc_margin_mv | prescaler_mw, cmlbuf_mw, counter_mw | CPU |
+|---|---|---|---|---|---|
+| tt (b) | 0 of 16 | 24 and 25 | 238 | 4.71, 2.03, 0.056 | 878 s |
+| slow (b) | 0 of 16 | 25 and 25 | 237 | 4.13, 1.69, 0.050 | 822 s |
+| fast (a) | 0 of 16 | 25 and 25 | 226 | 5.40, 1.90, 0.062 | 905 s |
+| slow_cold (a) | 0 of 16 | 25 and 25 | 226 | 3.78, 1.35, 0.049 | 868 s |
+| fast_hot (b) | 0 of 16 | 25 and 25 | 256 | 5.10, 2.07, 0.055 | 802 s |
+| slow_fast_passives (b) | 0 of 16 | 25 and 25 | 243 | 4.97, 1.96, 0.051 | 861 s |
+| fast_slow_passives (a) | 0 of 16 | 25 and 25 | 236 | 4.48, 1.56, 0.062 | 946 s |
+
+With the vtoi feed the buffer drew only 0.36 mA at slow, and the bench counted 20 input cycles in every S = 4 period at 1.93 and 2.07 GHz there. At fast_hot and slow_fast_passives it counted 10 and 12, a prescaler dividing by 2 and 2.5. The slow run ended with those four wrong periods, the other two were stopped, and all three were rerun as (b). The buffer in the (a) runs drew 0.79 to 1.00 mA, against 0.99 to 1.21 mA in the (b) runs, and those three runs were not repeated with the (b) bench.
+
+| Bench | Corner | Result | CPU | Pass |
+|---|---|---|---|---|
+| cmlbuf, `cmlbuf` (2.4 GHz from the ring stand-in, 30 fF loads) | slow_fast_passives | 0.339 V single-ended swing, 50% duty, 11 ps delay, 1.18 mA | 3 s | yes |
+| cmlbuf | fast_slow_passives | 0.359 V swing, 50% duty, 10 ps delay, 1.05 mA | 3 s | yes |
+| counter, `counter` (600 MHz clock, S = 0 and 4, and cal mode) | slow_fast_passives | no count error, mc high in 20 of 25 clk periods with S = 4, cal count 48 of 48, clk to mc 160 ps rising and 180 ps falling | 207 s | yes |
+| counter | fast_slow_passives | no count error, cal count 48 of 48, clk to mc 84 and 96 ps | 241 s | yes |
+| prescaler, `prescaler` (buffer and ring stand-in, mc from a kit flip-flop) | fast (a) | /4 and /5 right at 2.4 GHz and with mc toggled, duty 50.5% and 40.4%, clk to mc 131 ps, out edges 28 and 38 ps, 2.66 mA from vdd and 0.31 mA from vdd_cmos, right from 1 to 8 GHz, 7 of 8 periods wrong at 9 GHz | 251 s | yes |
 
 The crossings that fail are open: the pump's offset (the idle side's cascode source sags through the cycle and its recharge depends on vctrl, temperature and code), and the ring's swing at slow and -40 C, where the same current that gives 0.395 V at fast and -40 C leaves 0.295 V. The runs that were not made are listed too.

@@ -54,10 +54,12 @@ The blocks were brought up on their own testbenches and then assembled. The step
 - Self-heating in the operating point: with the new clock bias the divider bench's operating point failed at slow and at fast_hot, with "the temperature limiting function received NaN" at the buffer's HBTs, then NaN everywhere. Self-heating is now off in every prescaler and cmlbuf HBT (about 3 K at 0.3 mA, about 10 K in the buffer's 1 mA pair, whose swing the replica loop sets anyway), and the prescaler, cmlbuf and divider benches use noopiter. The operating point then converges at tt, slow, fast and the four crossings.
 - Bias block in short transients: a prescaler bench transient at 0.5 GHz stopped at 0.13 ns with a time step too small at the bias block's core HBT, with trap and with gear integration alike. A 10 ps step limit runs, so the prescaler and divider benches never step more than 10 ps, and the sweep starts at 1 GHz, below the lowest band of the ring.
 - Divider bench operating point in cal mode: with cal and s2 high from the start, the operating point of the cal-mode run failed at slow (gmin and source stepping, then the transient fallback, at the bias block's core HBT), while the eight count cases had converged. s2 and cal now rise at 1 ns, so that every case starts from the same operating point.
-- Bias block at the slow_cold crossing: one divider bench transient (2.32 GHz, S = 0) stopped with a time step too small at the bias block's core HBT (xq2) within a step of its end, after both divider periods had been counted. It is not fixed in the divider's blocks, and the run must be repeated with the bandgap-referenced bias block that the architecture's revision asks for.
+- Bias block at the slow_cold crossing: one divider bench transient (2.32 GHz, S = 0) stopped with a time step too small at the first bias block's core HBT (xq2) within a step of its end, after both divider periods had been counted. With the bandgap-referenced bias block the whole bench runs through at slow_cold, cal-mode gates included.
 - Prescaler sweep at slow: with mc toggled by the bench's kit flip-flop the prescaler alternates /4 and /5 from 1 to 4 GHz, fails at 4.5 and 5 GHz, and works again from 5.5 to 7 GHz. A gap that closes again at a higher frequency points to the flip-flop's delay, in input cycles, crossing the modulus window, rather than to the latches' speed. The ring tops out at 2.53 GHz at slow, so it was not pursued.
-- Prescaler bench at fast: the operating point fails, with and without noopiter, and NaN appears first at the bias block's core nodes, so the bench gives no figure at fast. The prescaler's input range at fast is therefore not measured.
-- Divider bench CPU: at tt the bench took 1,610 s of CPU for 390 ns of simulated time (about 4 s a nanosecond), most of it in the counter's 15 static kit flip-flops, which evaluate at every time point even while they idle in normal mode. Two divider periods a case and two 40 ns gates are the least that checks every case, so the bench does not fit a 300 s CI share and stays a make target.
+- Operating point at fast: the prescaler and divider benches failed at fast (dynamic and true gmin stepping, source stepping, then the transient fallback), with NaN at every node by the end. The bias block alone converged, and so did the counter alone, but the bias block with open outputs, the buffer with the bias block and the whole bench needed more than gmin stepping. A .nodeset on the buffer's replica and swing reference mended the prescaler bench but not the divider bench, so such hints only move the luck. Both benches now put 1 Tohm from every node to ground (rshunt=1e12, about 1 pA, far below the devices' own leakage), and dynamic gmin stepping then converges at fast. Without it the operating point still fails at fast and fast_slow_passives after the clock offset change below.
+- prescaler free-running at 125 C: with ckb only 30 mV below ck and no input (ring stand-in held still), the divider ran by itself, q1 toggling at 1.66 GHz at slow and 1.72 GHz at fast_hot. Its operating point is therefore an unstable balance, and the divider bench's operating point failed at slow_fast_passives even with the node shunt, and at slow as soon as any start hint was moved. A stopped ring would also give a count, which the logic reads as a running one. With 60 mV and with 90 mV it stayed still at both corners. ckb now sits 90 mV below ck (offset resistor 1.8 kohm, bottom resistor 22.6 kohm so that ck keeps its level), and the divider bench's operating point converges by dynamic gmin stepping at tt, slow, fast and the four crossings.
+- Buffer reference in the divider and prescaler benches: the buffer took its reference from the bias block's vtoi output, which stood in for its 50 uA share of iref_buf before the bias block was revised. That output now falls by half from -40 to 125 C, so in the divider bench the buffer drew 0.36 mA at slow and 0.69 mA at tt instead of about 1 mA, and its swing fell with it. With that small clock and ckb 90 mV low, the divider bench at slow counted 20 input cycles in every S = 4 period at 1.93 and 2.07 GHz. At fast_hot and slow_fast_passives the same bench counted 10 input cycles in every S = 0 period and 12 with S = 4, so the prescaler divided by 2 and 2.5. The benches now split iref_buf between the buffer and three copies of its reference diode, as the top level does, and the slow case counts 24 with the buffer at 0.99 mA. The 90 mV clock offset therefore costs input sensitivity, and the prescaler needs most of the buffer's swing at 125 C. How much swing it needs, with 60 and with 90 mV, is not measured yet.
+- Divider bench CPU: at tt the bench took 1,610 s of CPU for 390 ns of simulated time (about 4 s a nanosecond), most of it in the counter's 15 static kit flip-flops, which evaluate at every time point even while they idle in normal mode. With the node shunt its operating points take 3 to 8 s by dynamic gmin stepping, and a corner took 802 to 946 s. Two divider periods a case and two 40 ns gates are the least that checks every case. Each case spends 7 to 10 ns before its first counted edge (reset until 3.35 ns, then up to one divider period), about a sixth of the total. Running S = 0 and S = 4 in one transient would trade that lead-in for a period in which the modulus change settles, so it saves only the operating points. Continuing the 2.48 GHz run into cal mode saves one operating point and about 15 ns, near 5% of the CPU. The bench therefore does not fit a 300 s CI share and stays a make target.
 
 ## Reference buffer, detector and pump
 
