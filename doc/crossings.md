@@ -44,12 +44,17 @@ The divider bench counts the input cycles of 16 divider periods (1.93, 2.07, 2.3
 
 With the vtoi feed the buffer drew only 0.36 mA at slow, and the bench counted 20 input cycles in every S = 4 period at 1.93 and 2.07 GHz there. At fast_hot and slow_fast_passives it counted 10 and 12, a prescaler dividing by 2 and 2.5. The slow run ended with those four wrong periods, the other two were stopped, and all three were rerun as (b). The buffer in the (a) runs drew 0.79 to 1.00 mA, against 0.99 to 1.21 mA in the (b) runs, and those three runs were not repeated with the (b) bench.
 
+The prescaler bench's sweep starts at 1 GHz and gives the range up to the first frequency with a wrong period. Above that gap some higher frequencies divide right again, as noted for slow in the design notes. With the (a) feed the prescaler at fast divided right from 1 to 8 GHz (251 s).
+
 | Bench | Corner | Result | CPU | Pass |
 |---|---|---|---|---|
 | cmlbuf, `cmlbuf` (2.4 GHz from the ring stand-in, 30 fF loads) | slow_fast_passives | 0.339 V single-ended swing, 50% duty, 11 ps delay, 1.18 mA | 3 s | yes |
 | cmlbuf | fast_slow_passives | 0.359 V swing, 50% duty, 10 ps delay, 1.05 mA | 3 s | yes |
 | counter, `counter` (600 MHz clock, S = 0 and 4, and cal mode) | slow_fast_passives | no count error, mc high in 20 of 25 clk periods with S = 4, cal count 48 of 48, clk to mc 160 ps rising and 180 ps falling | 207 s | yes |
 | counter | fast_slow_passives | no count error, cal count 48 of 48, clk to mc 84 and 96 ps | 241 s | yes |
-| prescaler, `prescaler` (buffer and ring stand-in, mc from a kit flip-flop) | fast (a) | /4 and /5 right at 2.4 GHz and with mc toggled, duty 50.5% and 40.4%, clk to mc 131 ps, out edges 28 and 38 ps, 2.66 mA from vdd and 0.31 mA from vdd_cmos, right from 1 to 8 GHz, 7 of 8 periods wrong at 9 GHz | 251 s | yes |
+| prescaler, `prescaler` (buffer and ring stand-in, mc from a kit flip-flop) | fast (b) | /4 and /5 right at 2.4 GHz and with mc toggled, duty 50.5% and 40.4%, clk to mc 130 ps, out edges 28 and 38 ps, 2.68 mA from vdd and 0.31 mA from vdd_cmos, right from 1 to 7 GHz, wrong at 8 GHz | 260 s | yes |
+| prescaler | slow_cold (b) | /4 and /5 right at 2.4 GHz and with mc toggled, duty 54.3% and 43.5%, clk to mc 251 ps through the bench's kit flip-flop, out edges 45 and 62 ps, 2.13 mA from vdd and 0.21 mA from vdd_cmos, right from 1 to 4.5 GHz, wrong at 5 and 5.5 GHz | 209 s | yes |
+| prescaler | fast_hot (b) | /4 and /5 right, duty 50.8% and 40.6%, clk to mc 166 ps, out edges 37 and 53 ps, 2.79 mA and 0.32 mA, right from 1 to 6 GHz, wrong at 7 GHz | 153 s | yes |
+| prescaler | slow_fast_passives (b) | /4 and /5 right, duty 53.2% and 42.6%, clk to mc 257 ps, out edges 52 and 72 ps, 2.74 mA and 0.28 mA, right from 1 to 5 GHz, wrong at 5.5 GHz | 195 s | yes |
 
 The crossings that fail are open: the pump's offset (the idle side's cascode source sags through the cycle and its recharge depends on vctrl, temperature and code), and the ring's swing at slow and -40 C, where the same current that gives 0.395 V at fast and -40 C leaves 0.295 V. The runs that were not made are listed too.

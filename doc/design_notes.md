@@ -54,7 +54,7 @@ The blocks were brought up on their own testbenches and then assembled. The step
 - Self-heating in the operating point: with the new clock bias the divider bench's operating point failed at slow and at fast_hot, with "the temperature limiting function received NaN" at the buffer's HBTs, then NaN everywhere. Self-heating is now off in every prescaler and cmlbuf HBT (about 3 K at 0.3 mA, about 10 K in the buffer's 1 mA pair, whose swing the replica loop sets anyway), and the prescaler, cmlbuf and divider benches use noopiter. The operating point then converges at tt, slow, fast and the four crossings.
 - Bias block in short transients: a prescaler bench transient at 0.5 GHz stopped at 0.13 ns with a time step too small at the bias block's core HBT, with trap and with gear integration alike. A 10 ps step limit runs, so the prescaler and divider benches never step more than 10 ps, and the sweep starts at 1 GHz, below the lowest band of the ring.
 - Divider bench operating point in cal mode: with cal and s2 high from the start, the operating point of the cal-mode run failed at slow (gmin and source stepping, then the transient fallback, at the bias block's core HBT), while the eight count cases had converged. s2 and cal now rise at 1 ns, so that every case starts from the same operating point.
-- Bias block at the slow_cold crossing: one divider bench transient (2.32 GHz, S = 0) stopped with a time step too small at the first bias block's core HBT (xq2) within a step of its end, after both divider periods had been counted. With the bandgap-referenced bias block the whole bench runs through at slow_cold, cal-mode gates included.
+- Bias block at the slow_cold crossing: one divider bench transient (2.32 GHz, S = 0) stopped with a time step too small at the earlier bias block's core HBT (xq2) within a step of its end, after both divider periods had been counted. With the bandgap-referenced bias block the whole bench runs through at slow_cold, cal-mode gates included.
 - Prescaler sweep at slow: with mc toggled by the bench's kit flip-flop the prescaler alternates /4 and /5 from 1 to 4 GHz, fails at 4.5 and 5 GHz, and works again from 5.5 to 7 GHz. A gap that closes again at a higher frequency points to the flip-flop's delay, in input cycles, crossing the modulus window, rather than to the latches' speed. The ring tops out at 2.53 GHz at slow, so it was not pursued.
 - Operating point at fast: the prescaler and divider benches failed at fast (dynamic and true gmin stepping, source stepping, then the transient fallback), with NaN at every node by the end. The bias block alone converged, and so did the counter alone, but the bias block with open outputs, the buffer with the bias block and the whole bench needed more than gmin stepping. A .nodeset on the buffer's replica and swing reference mended the prescaler bench but not the divider bench, so such hints only move the luck. Both benches now put 1 Tohm from every node to ground (rshunt=1e12, about 1 pA, far below the devices' own leakage), and dynamic gmin stepping then converges at fast. Without it the operating point still fails at fast and fast_slow_passives after the clock offset change below.
 - prescaler free-running at 125 C: with ckb only 30 mV below ck and no input (ring stand-in held still), the divider ran by itself, q1 toggling at 1.66 GHz at slow and 1.72 GHz at fast_hot. Its operating point is therefore an unstable balance, and the divider bench's operating point failed at slow_fast_passives even with the node shunt, and at slow as soon as any start hint was moved. A stopped ring would also give a count, which the logic reads as a running one. With 60 mV and with 90 mV it stayed still at both corners. ckb now sits 90 mV below ck (offset resistor 1.8 kohm, bottom resistor 22.6 kohm so that ck keeps its level), and the divider bench's operating point converges by dynamic gmin stepping at tt, slow, fast and the four crossings.
