@@ -56,5 +56,6 @@ The prescaler bench's sweep starts at 1 GHz and gives the range up to the first 
 | prescaler | slow_cold (b) | /4 and /5 right at 2.4 GHz and with mc toggled, duty 54.3% and 43.5%, clk to mc 251 ps through the bench's kit flip-flop, out edges 45 and 62 ps, 2.13 mA from vdd and 0.21 mA from vdd_cmos, right from 1 to 4.5 GHz, wrong at 5 and 5.5 GHz | 209 s | yes |
 | prescaler | fast_hot (b) | /4 and /5 right, duty 50.8% and 40.6%, clk to mc 166 ps, out edges 37 and 53 ps, 2.79 mA and 0.32 mA, right from 1 to 6 GHz, wrong at 7 GHz | 153 s | yes |
 | prescaler | slow_fast_passives (b) | /4 and /5 right, duty 53.2% and 42.6%, clk to mc 257 ps, out edges 52 and 72 ps, 2.74 mA and 0.28 mA, right from 1 to 5 GHz, wrong at 5.5 GHz | 195 s | yes |
+| prescaler | fast_slow_passives (b) | /4 and /5 right, duty 50.0% and 40.0%, clk to mc 131 ps, out edges 28 and 38 ps, 2.23 mA and 0.29 mA, right from 1 to 7 GHz, wrong at 8 GHz | 228 s | yes |
 
 The crossings that fail are open: the pump's offset (the idle side's cascode source sags through the cycle and its recharge depends on vctrl, temperature and code), and the ring's swing at slow and -40 C, where the same current that gives 0.395 V at fast and -40 C leaves 0.295 V. The runs that were not made are listed too.
