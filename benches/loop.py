@@ -488,7 +488,11 @@ let clear_at = clear_edge + %(clear)g
 stop when time > $&clear_at
 resume
 
-* Place the reference edge the step after the next divider edge
+* Place the reference edge the step after the next divider edge. Wait for fb to be low first,
+* because the release can fall while fb is high, which would stop the run at once.
+delete all
+stop when v(xsmira.xcore.fb) < %(half)g
+resume
 delete all
 stop when v(xsmira.xcore.fb) > %(half)g
 resume
