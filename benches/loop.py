@@ -484,19 +484,18 @@ if release_at < %(earliest)g
 end
 alter @vhold[pulse] = [ 1 0 $&release_at 100p 100p 1 2 ]
 delete all
-let clear_at = clear_edge + %(clear)g
-stop when time > $&clear_at
+stop when time > $&release_at
 resume
 
-* Place the reference edge the step after the next divider edge. Wait for fb to be low first,
-* because the release can fall while fb is high, which would stop the run at once.
+* Place the reference edge the step after the first divider edge after the release. Wait for fb
+* to be low first, because the release can fall while fb is high, which would stop the run at once.
 delete all
 stop when v(xsmira.xcore.fb) < %(half)g
 resume
 delete all
 stop when v(xsmira.xcore.fb) > %(half)g
 resume
-meas tran step_edge when v(xsmira.xcore.fb)=%(half)g rise=1 td=$&clear_at
+meas tran step_edge when v(xsmira.xcore.fb)=%(half)g rise=1 td=$&release_at
 let source_edge = step_edge + %(offset)g
 alter @vstep[pulse] = [ 0 %(level)g $&source_edge 150p 150p 4.85n 10n ]
 delete all
@@ -619,7 +618,7 @@ def transistor_deck(options, fit, trim, settled, name, shunt=1e12):
         holds=hold_lines(held), state=state_lines(".ic", state), nodeset=nodeset, half=options.vdd_cmos / 2,
         step=f"{step * 1e12:.3f}p", limit=seconds(edges[-1] + (MAX_CYCLES + 4) * period),
         config_done=edges[-1] + 0.5e-9, last_edge=edges[-1], earliest=CONFIG_EDGES[-1] + BAND_SETTLE,
-        hold_release=HOLD_RELEASE, clear=0.6 * period, offset=STEP, level=options.vdd_cmos, period=period,
+        hold_release=HOLD_RELEASE, offset=STEP, level=options.vdd_cmos, period=period,
         late=0.5 * period, early=0.05 * period, max_cycles=MAX_CYCLES, past_half=CYCLES_PAST_HALF,
         min_cycles=min_cycles, shunt=shunt, raw=f"{name}.raw")
 
