@@ -25,7 +25,7 @@ The blocks were brought up on their own testbenches and then assembled. The step
 - Holds released with the pump off: in the first form of that deck the holds were released 1 ns after the first divider edge. At tt with N = 24 the counter, released at 0.2 ns, gave its first edge at 3.28 ns, between the configuration edges, so the holds let go before the pump was on, and the ring then ran 2.5% slow (divider period 10.25 ns). The release now waits for the fall of the detector's up flop after the last configuration edge, which only a divider edge can cause, and the bench checks that the detector is idle and en high at the release.
 - The whole transistor deck's operating point failed at slow with N = 24 (band 7, trim 13), in the form with bench sources on the core and again with the logic in d_cosim: gmin and source stepping and the transient fallback all failed after NaN in the HBTs' temperature limiting. With noopiter, with no .ic at all, with no holds at all, and with the ring's kick already on in the operating point it failed the same way. A 1 Tohm shunt from every node to ground (rshunt=1e12) lets dynamic gmin stepping finish (56 s of CPU for the operating point there), and it draws under 1 pA from vctrl, against tens of microamperes of pump current. With the drain-steered pump merged, the operating point at slow with N = 20 failed the same way with 1 Tohm and converged with 100 Gohm, so the bench tries 1 Tohm, 100 Gohm and 10 Gohm in turn and logs the one used.
 - Band bit 4 released slowly at slow: at slow with N = 24 (band 7) the ring ran at 1.70 GHz while the lock state was held, against 2.42 GHz for band 7, and at 2.29 GHz once the holds let go 13 ns into the run. The logic's first edge sets its reset band 16, and the write of band 7 two edges later makes bit 4 fall. The ring's band level shifter pulls its input node up through a weak PMOS (0.3 um by 5 um), which at slow took 8.5 ns (its output fell at 11.6 ns for a write at 3.2 ns), so the bit-4 slices were still on while the writes looked done, and the slice gates then took charge from the ring's bias filter after the release. Where a band bit of the reset band must fall, the bench now adds a sixth reference edge 15 ns after the writes, so that the detector is cleared, and the holds released, only after the shifter has switched. The same point then held the ring at 2.394 GHz from 18 ns on and measured 2.395 GHz in place after the release. A write of a band below 16 in manual mode at slow therefore settles tens of nanoseconds later than one above.
-- Step edge after the prescaler change: at slow with N = 24 the lock bench stopped with "measure step_edge out of interval", because with the prescaler's clock offset at 90 mV the release of the holds fell while fb was high, so the wait for fb above half stopped the run at once and no rising edge followed within it. The deck now waits for fb to fall before it waits for the next rise.
+- Step edge after the prescaler change: at slow with N = 24 the lock bench stopped with "measure step_edge out of interval". The deck waited 6 ns after the detector was cleared before it looked for the step's divider edge, and with the prescaler's clock offset at 90 mV a divider edge fell inside that wait (25.8 ns, with the release at 22.1 ns). A first mend that waited for fb to fall skipped that edge, so the detector saw it with no reference edge for 10 ns, vctrl fell 110 mV before the step, and the run read wrong_sign 1 and a step error of 29%. The step is now placed at the first divider edge after the holds' release, the edge that the bench's own judgement already takes.
 
 ## Ring and vtoi
 
