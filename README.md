@@ -57,15 +57,15 @@ make check
 
 `bash .ci/run` installs the system packages it needs, checks for the tools above and then runs `make check`.
 
-CI runs every bench at every corner, each ngspice run on one thread, and its CPU time is set by the benches below (CPU seconds as each bench printed them in the CI run and the reruns, summed over its corners and values of N). Four planted faults (`tests/faults/`) rerun their rows at every corner: C1 a decade low (phase margin row), a swapped pump (offset row), the band-3 slice pair with its gates swapped (band overlap row) and a band search that steps the wrong way (logic bench). A run of `bash .ci/run` on a clean clone with an empty HOME and 8 cores took 3,564 s and 20,844 s of CPU (user 20,738 s, system 106 s, from `time`), well over the 12,000 s that CI is held to, so on a 2-core machine CI would not end within 120 minutes. This is listed in `signoff/pending`. That run ended SIGNOFF OPEN.
+CI runs every bench at every corner, each ngspice run on one thread, and its CPU time is set by the benches below (CPU seconds as each bench printed them in the CI run and the reruns, summed over its corners and values of N). Four planted faults (`tests/faults/`) rerun their rows at every corner: C1 a decade low (phase margin row), a swapped pump (offset row), the band-3 slice pair with its gates swapped (band overlap row) and a band search that steps the wrong way (logic bench). A run of `bash .ci/run` on a clean clone of this version (its last change to code or benches; later changes touch documents only) with an empty HOME and 8 cores took 2,031 s (34 minutes) and 10,351 s of CPU (user 10,283 s, system 68 s, from `time`), under the 12,000 s that CI is held to, and ended SIGNOFF OPEN with every row met except those in `signoff/pending` and all four faults caught.
 
 | Bench | CPU, all corners |
 |---|---|
-| lock (6 points) | about 10,500 s in the CI run; 820 to 1,350 s a point in reruns of this version, about 6,000 s for six |
-| model (6 runs) and its fault (6 more) | about 6,200 s (430 to 590 s a run) in the CI run; 75 to 107 s a clean run and 106 to 133 s a faulty one in reruns of this version (see "Model bench") |
-| tuning and its fault, drift, supply (3 corners each) | about 2,430, 600 and 1,220 s in the CI run; in reruns of this version on a lightly loaded machine tuning took 140 s and its fault 156 s at fast, drift 70 s and supply 116 s at tt |
-| pump and its fault | about 3,100 s in the CI run; 106 to 110 s a corner and 118 s faulty at tt in reruns of this version, about 680 s for six runs |
-| logic and its fault | about 1,160 s |
+| lock (6 points) | 6,036 s (755 to 1,414 s a point) |
+| model (6 runs) and its fault (6 more) | 614 s for the six clean runs (87 to 137 s a run); the faulty runs were not timed on their own |
+| tuning and its fault, drift, supply (3 corners each) | not timed on their own in the CI run; in reruns of this version on a lightly loaded machine tuning took 140 s and its fault 156 s at fast, drift 70 s and supply 116 s at tt |
+| pump and its fault | not timed on their own in the CI run; 106 to 110 s a corner and 118 s faulty at tt in reruns of this version |
+| logic and its fault | about 1,160 s in an earlier CI run |
 
 Other targets:
 
