@@ -29,7 +29,7 @@ The digital pins switch at vdd_cmos levels. The registers and the start-up seque
 
 ## Figures
 
-Each figure is from a run of `signoff sim signoff/smira.toml BENCH` on this version, one bench at one corner.
+Each figure is from a run of `signoff sim signoff/smira.toml BENCH` on this version, one bench at one corner, except the lock bench's, which come from the clean-clone CI run (`signoff run signoff/smira.toml` in `bash .ci/run`).
 
 | Parameter | tt | slow | fast | Limit | Run | Source |
 |---|---|---|---|---|---|---|
@@ -44,11 +44,11 @@ Each figure is from a run of `signoff sim signoff/smira.toml BENCH` on this vers
 | Closed-loop bandwidth, N = 20 / 24 | 2.05 / 2.00 MHz | 2.00 / 2.09 MHz | 2.23 / 2.10 MHz | 1.4 to 2.6 MHz | model bench | model fitted to schematic runs |
 | Phase margin, N = 20 / 24 | 64.7 / 64.7 deg | 64.5 / 64.2 deg | 64.3 / 64.3 deg | at least 55 deg | model bench | model fitted to schematic runs |
 | Lock time from reset release, N = 20 / 24 | 13.4 / 13.4 us | 13.4 / 13.4 us | 13.4 / 13.4 us | at most 20 us (slow) | model bench | model with the logic in d_cosim |
-| Phase error in lock, N = 20 / 24 | 30.2 / 29.4 ps | 24.0 / 24.6 ps | 33.4 / 30.6 ps | at most 50 ps | lock bench, settling run | model ring and divider, transistor detector, pump, filter and bias |
-| Divider periods with a wrong ring count, N = 20 / 24 | 0 / 0 | 0 / 0 | 0 / 0 | 0 | lock bench, transistor run | schematic with the logic in d_cosim |
-| First correction of the wrong sign, N = 20 / 24 | 0 / 0 | 0 / 0 | 0 / 0 | 0 | lock bench, transistor run | schematic with the logic in d_cosim |
-| Power, N = 20 / 24 | 22.5 / 22.5 mW | 19.2 / 19.2 mW | 26.7 / 26.7 mW | at most 30 mW (tt) | lock bench, transistor run | schematic |
-| Step response against the model, N = 20 / 24 | 3.9 / 3.7% | 4.4 / 3.8% | 6.4 / 3.7% | at most 20% | lock bench | schematic and model |
+| Phase error in lock, N = 20 / 24 | 30.2 / 29.4 ps | 24.0 / 24.6 ps | 33.4 / 30.6 ps | at most 50 ps | lock bench, settling run, CI run | model ring and divider, transistor detector, pump, filter and bias |
+| Divider periods with a wrong ring count, N = 20 / 24 | 0 / 0 | 0 / 0 | 0 / 0 | 0 | lock bench, transistor run, CI run | schematic with the logic in d_cosim |
+| First correction of the wrong sign, N = 20 / 24 | 0 / 0 | 0 / 0 | 0 / 0 | 0 | lock bench, transistor run, CI run | schematic with the logic in d_cosim |
+| Power, N = 20 / 24 | 22.5 / 22.5 mW | 19.1 / 19.2 mW | 26.7 / 26.7 mW | at most 30 mW (tt) | lock bench, transistor run, CI run | schematic |
+| Step response against the model, N = 20 / 24 | 4.0 / 3.7% | 4.5 / 3.9% | 6.1 / 4.0% | at most 20% | lock bench, CI run | schematic and model |
 
 At fast with N = 20 the transistor run ended after 20 cycles before its error had fallen to half of the step, so its step response is compared over the start of the response only. The rows that miss their limit, and the items not yet built, are listed in `signoff/pending` and described in the design notes. Jitter, reference spur, quadrature spacing and duty cycle are not measured yet.
 
