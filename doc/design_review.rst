@@ -177,9 +177,9 @@ where it still fails.
        ramped supplies was built and dropped, because ngspice starts the
        devices' internal nodes at zero under uic and the bias cell then needs
        about 0.35 us to come up.
-     - Lock bench, rerun of this version: every figure at all six points
+     - Lock bench in the clean-clone CI run: every figure at all six points
        (settling error 24.0 to 33.4 ps, count 0, first correction right,
-       step error 3.7 to 6.4%). The start still rests on gmin stepping
+       step error 3.7 to 6.1%). The start still rests on gmin stepping
        (listed as ``lock_start``).
    * - L3
      - Static phase offset of -29 ps at tt and about -50 ps at fast, from
