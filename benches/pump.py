@@ -26,7 +26,7 @@ FIRST_EDGE = 2e-9
 SETTLE_EDGES = 4
 STEP_EDGES = 2
 STEP_OFFSET = 40e-12
-LEAD = 3e-9
+PRE_EDGE = 3e-9
 RAMP = 150e-12
 MAXSTEP = 40e-12
 HALF_PERIOD_PS = 5000.0
@@ -166,7 +166,7 @@ def run_code(args, code):
     raws = {}
     for index, span in enumerate(SPANS):
         edges = len(step_edges) if span == 0 else SETTLE_EDGES
-        stop = FIRST_EDGE + edges * PERIOD - LEAD + 1e-9
+        stop = FIRST_EDGE + edges * PERIOD - PRE_EDGE + 1e-9
         raw = work / f"pump_code{code:02d}_span{index}.raw"
         raw.unlink(missing_ok=True)
         raws[span] = raw
@@ -196,8 +196,8 @@ def run_code(args, code):
 def cycle_point(raw, cycles, wanted):
     """Skew, net charge, overlap and window of some reference cycles in one run.
 
-    A cycle runs from LEAD before its reference edge at the detector input to
-    LEAD before the next one. cycles is the count of reference edges in the
+    A cycle runs from PRE_EDGE before its reference edge at the detector input to
+    PRE_EDGE before the next one. cycles is the count of reference edges in the
     run and wanted the indices of the cycles to take. Returns a dict of
     dicts by index, and the lowest phase_ok over the last two cycles.
     """
@@ -216,7 +216,7 @@ def cycle_point(raw, cycles, wanted):
     points = {}
     for index in wanted:
         ref, fb = edges["ref"][index], edges["fb"][index]
-        start, stop = ref - LEAD, ref + PERIOD - LEAD
+        start, stop = ref - PRE_EDGE, ref + PERIOD - PRE_EDGE
         delayed = edges["xpfd.refd"][edges["xpfd.refd"] > ref]
         if len(delayed) == 0:
             raise MeasureError(f"{raw.name}: the delayed reference never follows the edge at {ref:.4e} s")
@@ -228,7 +228,7 @@ def cycle_point(raw, cycles, wanted):
         }
 
     # phase_ok over the last two cycles
-    recent = time >= edges["ref"][-2] - LEAD
+    recent = time >= edges["ref"][-2] - PRE_EDGE
     phase_ok = float(np.min(np.asarray(waves["v(phase_ok)"]).real[recent])) > level
     return points, phase_ok
 
