@@ -24,7 +24,6 @@ CURVE = (0.15, 0.2, -0.15, -0.2)
 # centres, and across the coarse jumps from a band ratio of 1.025.
 CYCLES = 2.0
 STEPS_PER_CYCLE = 52
-BAND_RATIO = 1.025
 
 
 def parse_args():
@@ -43,7 +42,7 @@ def run(args, header, name, runs, hints=None):
     stem = ring_deck.simulate(work, name, lambda guess: ring_deck.deck_text(
         header, args.netlist, [(band, pair, ()) for band, pair in runs],
         work / name, cycles=CYCLES, guess=guess, steps_per_cycle=STEPS_PER_CYCLE,
-        hints=hints, alter=True, band_ratio=BAND_RATIO))
+        hints=hints, alter=True, band_ratio=ring_deck.BAND_RATIO))
     return [ring_deck.measure_run(Path(f"{stem}_{index}.raw"), band, periods=1,
                                   windows=1 if pair[1] is None else 2)
             for index, (band, pair) in enumerate(runs)]
@@ -53,7 +52,7 @@ def centres(args, header, name, bands, known=None):
     """Frequency at vmid of each band, from one window at vmid."""
     hints = None
     if known:
-        hints = [ring_deck.period_hint(known, band, BAND_RATIO) for band in bands]
+        hints = [ring_deck.period_hint(known, band, ring_deck.BAND_RATIO) for band in bands]
     points = run(args, header, name, [(band, (0.0, None)) for band in bands], hints)
     return {band: point[0]["frequency"] for band, point in zip(bands, points)}
 

@@ -22,6 +22,8 @@ STEPS_PER_CYCLE = 62
 MIN_SWING = 0.05
 GUESSES = 3
 HINT_MARGIN = 1.1
+# nominal frequency ratio from one band to the next, for period estimates
+BAND_RATIO = 1.025
 ESTIMATE_ERROR = r"^Error: measure\s+(first|third)\s+when\(WHEN\) : out of interval\s*$"
 
 

@@ -30,7 +30,6 @@ GAIN_CYCLES = 3.0
 GAIN_PERIODS = 2
 RING_STEPS = 52
 FIRST_PERIOD = 0.6e-9
-BAND_RATIO = 1.025
 GAIN_SPAN = 0.05
 STEP_START = 8e-9
 STEP_RISE = 10e-9
@@ -216,7 +215,7 @@ def choose_band(args):
     measured = {}
 
     def measure(band):
-        hint = ring_deck.period_hint(measured, band, BAND_RATIO)
+        hint = ring_deck.period_hint(measured, band, ring_deck.BAND_RATIO)
         (measured[band],), used = ring_points(args, f"search_b{band:02d}", [(band, 0.0)], [hint],
                                               1, SEARCH_CYCLES)
         print(f"supply: band {band:2d} runs at {measured[band] / 1e9:.4f} GHz", flush=True)

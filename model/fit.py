@@ -44,7 +44,6 @@ REFERENCE = 100e6
 BANDS = range(32)
 CODES = range(16)
 BAND_BITS = 5
-BAND_RATIO = 1.025
 FIRST_PERIOD = 1 / 2.6e9
 SEARCH_CYCLES = 32
 PRESCALE = 4
@@ -239,7 +238,7 @@ def search_table(corner, ndiv, progress=print):
         if not missing:
             break
         bands = sorted(missing)
-        hints = [ring_deck.period_hint(centres, band, BAND_RATIO) if centres else FIRST_PERIOD
+        hints = [ring_deck.period_hint(centres, band, ring_deck.BAND_RATIO) if centres else FIRST_PERIOD
                  for band in bands]
         table.update(ring_runs(corner, f"ring_search{step}", [(band, (0.0, 0.05)) for band in bands], hints))
         for band in bands:
