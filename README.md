@@ -57,7 +57,7 @@ make check
 
 `bash .ci/run` installs the system packages it needs, checks for the tools above and then runs `make check`.
 
-CI runs every bench at every corner, each ngspice run on one thread, and its CPU time is set by the benches below (CPU seconds as each bench printed them in the CI run and the reruns, summed over its corners and values of N). Four planted faults (`tests/faults/`) rerun their rows at every corner: C1 a decade low (phase margin row), a swapped pump (offset row), the band-3 slice pair with its gates swapped (band overlap row) and a band search that steps the wrong way (logic bench). A run of `bash .ci/run` on a clean clone of this version (its last change to code or benches; later changes touch documents only) with an empty HOME and 8 cores took 2,031 s (34 minutes) and 10,351 s of CPU (user 10,283 s, system 68 s, from `time`), under the 12,000 s that CI is held to, and ended SIGNOFF OPEN with every row met except those in `signoff/pending` and all four faults caught.
+CI runs every bench at every corner, each ngspice run on one thread, and its CPU time is set by the benches below (CPU seconds as each bench printed them in the CI run and the reruns, summed over its corners and values of N). Four planted faults (`tests/faults/`) rerun their rows at every corner: C1 a decade low (phase margin row), a swapped pump (offset row), the band-3 slice pair with its gates swapped (band overlap row) and a band search that steps the wrong way (logic bench). A run of `bash .ci/run` on a clean clone of this version with an empty HOME (before two later changes that keep behaviour, a renamed constant in the pump bench and one shared band ratio for the ring benches, which pytest alone ran) and 8 cores took 2,031 s (34 minutes) and 10,351 s of CPU (user 10,283 s, system 68 s, from `time`), under the 12,000 s that CI is held to, and ended SIGNOFF OPEN with every row met except those in `signoff/pending` and all four faults caught.
 
 | Bench | CPU, all corners |
 |---|---|
