@@ -67,7 +67,7 @@ cw_vfl vfl vss 10f ; wire estimate
 .subckt ring_stage inp inn outp outn vb g0 g1 g2 g3 g4 h0 h1 h2 h3 h4 vfm vfl vdd vss
 
 * loads
-xrp vdd outp vss rppd w=2u l=2.84u ; 400 ohm, I x R is 0.39 to 0.41 V over the corners
+xrp vdd outp vss rppd w=2u l=2.84u ; 400 ohm, I x R is 0.35 to 0.41 V over the corners
 xrn vdd outn vss rppd w=2u l=2.84u
 xcp outp vss cap_cmim w=7.85u l=7.85u ; about 94 fF
 xcn outn vss cap_cmim w=7.85u l=7.85u
@@ -86,10 +86,10 @@ cw_el el vss 2f ; wire estimate
 xmm em vb vss vss sg13_hv_nmos w=30.75u l=0.9u ng=41 ; 0.42 mA
 xmf em vfm vss vss sg13_hv_nmos w=8u l=0.45u ng=4 ; fine main, four times the pin current
 
-* Band slices, one half to each pair, so the stage current and swing stay the same in every
-* band. Every tail device, the master's included, is built of equal 0.75u fingers, so the
-* code steps evenly and the tail tracks the master at every corner. The LSB is 1% of the
-* stage current.
+* Band slices, one half to each pair, of equal 0.75u fingers like the master, so the tail
+* tracks the master at every corner. The LSB is 1% of the stage current. The two upper
+* switching-pair halves get one finger in eight more, so the low bands, whose stages switch
+* only 86% of I x R with little latch current, keep 0.3 V of swing at ss, -40 C and 1.71 V.
 xml0 el g0 vss vss sg13_hv_nmos w=0.75u l=0.9u ng=1
 xmm0 em h0 vss vss sg13_hv_nmos w=0.75u l=0.9u ng=1
 xml1 el g1 vss vss sg13_hv_nmos w=1.5u l=0.9u ng=2
@@ -97,9 +97,9 @@ xmm1 em h1 vss vss sg13_hv_nmos w=1.5u l=0.9u ng=2
 xml2 el g2 vss vss sg13_hv_nmos w=3u l=0.9u ng=4
 xmm2 em h2 vss vss sg13_hv_nmos w=3u l=0.9u ng=4
 xml3 el g3 vss vss sg13_hv_nmos w=6u l=0.9u ng=8
-xmm3 em h3 vss vss sg13_hv_nmos w=6u l=0.9u ng=8
+xmm3 em h3 vss vss sg13_hv_nmos w=6.75u l=0.9u ng=9
 xml4 el g4 vss vss sg13_hv_nmos w=12u l=0.9u ng=16
-xmm4 em h4 vss vss sg13_hv_nmos w=12u l=0.9u ng=16
+xmm4 em h4 vss vss sg13_hv_nmos w=13.5u l=0.9u ng=18
 xmlf el vfl vss vss sg13_hv_nmos w=8u l=0.45u ng=4 ; fine latch, four times the pin current
 .ends
 
