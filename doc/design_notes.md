@@ -42,6 +42,8 @@ The blocks were brought up on their own testbenches and then assembled. The step
 - Tuning points read while settling: the +-0.25 V points are reached by a 0.05 V step from the +-0.2 V operating points and read 0.4 ns later, while the fine currents still settle with a time constant of about 1.2 ns. They lie up to 1.7% nearer vmid than the settled value (band 31 at vmid - 0.25 V at tt: 1.418 GHz against 1.398 GHz), and moved by up to 0.8% when the window took one period instead of two. An operating point for every point gave the settled value within 0.1% (1.399 GHz), but needs twice the operating points (372 s of CPU at tt and 482 s at slow, against 283 s at tt). The bench keeps the step, whose reading errs towards a smaller range and overlap.
 - Drift curve read while settling: with windows of one period, the drift bench at slow read 0.213 V (band 8, calibrated at -40 C, operated at 125 C and 1.71 V), over the 0.2 V row, because its vmid + 0.2 V point was reached by a step from vmid + 0.15 V and read 0.4 ns later, and the target lay beyond that point. Every curve point now starts from its own operating point, and the same case reads 0.171 V.
 - Ring bench CPU: a run of the ring deck (about 1,900 equations) costs about 13 ms a time point, mostly in device evaluation, and 0.9 s for its operating point, which always goes through dynamic gmin stepping (about 370 Newton iterations). A reset between runs cost 0.5 s more. The runs now change their sources with alter and share one parse. Classic gmin stepping with three steps cut the iterations to about 60 but hung at slow process and -40 C, a gmin factor of 100 took more iterations, and KLU saved 2%, so none is used.
+- Swing at ss, -40 C and 1.71 V: tuning_ends at slow_cold read 0.297 V in band 0, under the 0.3 V row, while band 31 read 0.395 V at fast and 0.396 V at fast_slow_passives, just under the 0.4 V limit. Stage probes in bands 0 and 31 at vmid +- 0.2 V (schematic) split that spread in two. First, a stage with almost no latch current does not switch fully, so band 0 swings 86% of I x R at every corner and band 31 swings 97 to 99%. Second, I x R in band 0 at vmid - 0.2 V is 0.345 V at slow_cold against 0.392 V at fast_slow_passives on the same 437 ohm load, although the master current differs by less than 2% (244 and 248 uA). The tails carry 2.59 times the master's current instead of 2.69, because they sit at 0.64 to 0.71 V against the master's 1.04 V at 1.71 V with VBE near 1 V. The fine currents add 155 uA a stage instead of 231 uA, because vtoi's main tail is in triode at vctrl = vmid - 0.2 V (its source at 39 mV), so the pin currents sum to 41 uA there and 55 uA at vmid + 0.2 V.
+- Graded slices: the two upper switching-pair slice halves now have 9 and 18 fingers against 8 and 16 on the latch side. Bands 0 to 7 therefore get three fingers (about 3%) more stage current, bands 8 to 23 two or one, and bands 24 to 31 none, so the largest swing is unchanged. Band 0 at slow_cold reads 0.306 V (tuning_ends, schematic), and the largest swing reads 0.395 V at fast and 0.396 V at fast_slow_passives. The extra current also widens the steps where it changes. At slow_cold the steps at bands 7/8, 15/16 and 23/24 grow from 2.26, 2.84 and 3.48% to 2.74, 3.70 and 4.78%, and the smallest overlap over vmid +- 0.2 V at slow falls from 76.1% to 69.7%. The vtoi tail's headroom at low vctrl is left open.
 
 ## Bias, CML buffer and prescaler
 
