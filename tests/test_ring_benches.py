@@ -1,12 +1,14 @@
 # Ring bench measurement tests
 
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
 
 import drift  # noqa: E402
 import ring_deck  # noqa: E402
@@ -187,13 +189,22 @@ def test_check_inputs(tmp_path):
 
 # sensitivity fit
 
-def test_stage_currents_steer_at_constant_total():
+def test_stage_currents_follow_the_slices():
     top = sensitivity.stage_currents(0, 275e-6, 30e-6, 30e-6)
     bottom = sensitivity.stage_currents(31, 275e-6, 30e-6, 30e-6)
-    assert sum(top) == pytest.approx(sum(bottom))
     assert top[1] == pytest.approx(120e-6)
-    assert top[0] == pytest.approx(275e-6 * 54.0 / 20.25 + 120e-6)
+    assert top[0] == pytest.approx(275e-6 * 56.25 / 20.25 + 120e-6)
+    assert bottom[0] == pytest.approx(275e-6 * 30.75 / 20.25 + 120e-6)
     assert bottom[1] - top[1] == pytest.approx(275e-6 * 23.25 / 20.25)
+
+
+def test_slice_widths_match_the_ring_cell():
+    text = (ROOT / "circuits" / "ring.spice").read_text()
+    widths = {name: float(width) for name, width in
+              re.findall(r"^x(m[lm]\d) \S+ \S+ \S+ \S+ \S+ w=([\d.]+)u", text, re.M)}
+    assert tuple(widths[f"ml{bit}"] for bit in range(5)) == sensitivity.LATCH_SLICES
+    assert tuple(widths[f"mm{bit}"] for bit in range(5)) == sensitivity.MAIN_SLICES
+    assert re.search(r"^xmm em vb \S+ \S+ sg13_hv_nmos w=30.75u", text, re.M)
 
 
 def test_slope_known_answer_and_sign():
