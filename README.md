@@ -21,12 +21,12 @@ Each figure names the run that made it and whether it comes from the model, the 
 
 | Figure | Value | Run | Source |
 |---|---|---|---|
-| Output range (tt, slow, fast) | 1.42 to 3.45, 1.24 to 2.78, 1.64 to 4.28 GHz | tuning bench, rerun | schematic |
-| Smallest band overlap over vmid +- 0.25 V (tt, slow, fast) | 83.1%, 77.3%, 86.0% | tuning bench, rerun | schematic |
-| Smallest band overlap over vmid +- 0.2 V (tt, slow, fast) | 81.9%, 76.1%, 84.9% | tuning bench, rerun | schematic |
-| Smallest single-ended ring swing over all bands (tt, slow, fast) | 0.327, 0.318, 0.341 V | tuning bench, rerun | schematic |
-| K_vco over vmid +- 0.2 V over the bands (tt, slow, fast) | 692 to 900, 409 to 530, 1073 to 1348 MHz/V | tuning bench, rerun | schematic |
-| Largest vctrl excursion that holds codes from one temperature extreme at the other (tt, slow, fast) | 0.104, 0.171, 0.088 V | drift bench, rerun | schematic |
+| Output range (tt, slow, fast) | 1.43 to 3.48, 1.24 to 2.80, 1.65 to 4.32 GHz | tuning bench, rerun | schematic |
+| Smallest band overlap over vmid +- 0.25 V (tt, slow, fast) | 79.3%, 71.8%, 83.1% | tuning bench, rerun | schematic |
+| Smallest band overlap over vmid +- 0.2 V (tt, slow, fast) | 76.5%, 69.7%, 80.8% | tuning bench, rerun | schematic |
+| Smallest single-ended ring swing over all bands (tt, slow, fast) | 0.337, 0.329, 0.351 V | tuning bench, rerun | schematic |
+| K_vco over vmid +- 0.2 V over the bands (tt, slow, fast) | 665 to 901, 396 to 531, 1031 to 1351 MHz/V | tuning bench, rerun | schematic |
+| Largest vctrl excursion that holds codes from one temperature extreme at the other (tt, slow, fast) | 0.104, 0.168, 0.086 V (tt before the last change of the band slices) | drift bench, rerun | schematic |
 | Peak phase error after a 5% supply step, and lol (tt, slow, fast) | 77.0, 240.1, 123.3 ps, lol low | supply bench, rerun | ring, vtoi, bias, pump and filter on transistors, loop in the model |
 | Static phase offset of detector and pump, codes 0 and 15 at vmid and vmid +- 0.2 V (tt, slow, fast) | 10.8, 12.8, 6.7 ps | pump bench, rerun | schematic |
 | Bandwidth, phase margin and lock time after calibration (N = 20 / 24 at tt, slow, fast) | 2.05 / 2.00 MHz, 64.7 / 64.7 deg at tt; 2.00 / 2.09 MHz, 64.5 / 64.2 deg at slow; 2.23 / 2.10 MHz, 64.3 / 64.3 deg at fast; lock in 13.37 us at every point | model bench, rerun | model fitted to schematic runs, with the logic in d_cosim |
@@ -182,7 +182,7 @@ The tt and slow runs used this bench and prescaler as committed. The fast run ca
 
 ## Ring benches
 
-The ring's master current is a bandgap current (a PTAT core and a VBE/R core, summed) across the bias cell's rppd resistors, so the stage current times the rppd load, which is the swing, holds over process and temperature. The band slices steer current between the switching and latch pairs at a constant stage current. The fine currents from vtoi carry most of the remaining temperature correction: their reference falls by half from -40 to 125 C, which lowers the latch share when hot. The ring's own reference leans PTAT and rises about 16% over the range, which holds the swing while the fine currents fall and speeds the upper bands when hot.
+The ring's master current is a bandgap current (a PTAT core and a VBE/R core, summed) across the bias cell's rppd resistors, so the stage current times the rppd load, which is the swing, holds over process and temperature. The band slices steer current between the switching and latch pairs. The two upper switching-pair slices are one finger in eight wider than their latch halves, so the lower bands, whose stages switch only about 86% of I x R because the latch current is small, run up to 3% more stage current and keep their swing at slow process, -40 C and 1.71 V. The fine currents from vtoi carry most of the remaining temperature correction: their reference falls by half from -40 to 125 C, which lowers the latch share when hot. The ring's own reference leans PTAT and rises about 16% over the range, which holds the swing while the fine currents fall and speeds the upper bands when hot.
 
 Three command benches run the ring with its bias cell, vtoi and four loaded buffers. Each refuses a header that loads no corner and a ring with no HBT stages, and exits non-zero when ngspice fails or a point does not oscillate.
 
@@ -200,12 +200,12 @@ At the crossings of the specification's ranges the tuning bench runs bands 0, 1,
 
 | Crossing | Range | Swing | Overlap over +- 0.2 V | K_vco |
 |---|---|---|---|---|
-| slow_cold | 1.08 to 2.93 GHz | 0.295 to 0.359 V, under the 0.3 V row in band 0 | 84.6% | 731 to 1021 MHz/V |
-| fast_hot | 1.81 to 4.08 GHz | 0.339 to 0.400 V | 77.7% | 630 to 825 MHz/V |
-| slow_fast_passives | 1.73 to 3.75 GHz | 0.323 to 0.378 V | 75.4% | 503 to 702 MHz/V |
-| fast_slow_passives | 1.14 to 3.12 GHz | 0.337 to 0.396 V | 85.3% | 862 to 1002 MHz/V |
+| slow_cold | 1.09 to 2.94 GHz | 0.306 to 0.359 V | 85.1% | 701 to 1010 MHz/V |
+| fast_hot | 1.83 to 4.11 GHz | 0.350 to 0.399 V | 78.6% | 607 to 818 MHz/V |
+| slow_fast_passives | 1.74 to 3.77 GHz | 0.334 to 0.379 V | 76.4% | 482 to 698 MHz/V |
+| fast_slow_passives | 1.15 to 3.13 GHz | 0.346 to 0.396 V | 85.2% | 831 to 993 MHz/V |
 
-The ring start-up run (`benches/ring_start.sp`, band 16, vctrl at vmid, supplies ramped in 2 ns, bias cell included) starts the ring 241 ns after the ramp at slow_cold and 133 ns at fast_hot, and ends with 0.32 and 0.37 V single-ended swing. The other two crossings were not run with it.
+The ring start-up run (`benches/ring_start.sp`, band 16, vctrl at vmid, supplies ramped in 2 ns, bias cell included) starts the ring 241 ns after the ramp at slow_cold and 133 ns at fast_hot (before the last change of the band slices), and 189 ns at slow_fast_passives and 164 ns at fast_slow_passives, and ends with 0.32, 0.37, 0.36 and 0.36 V single-ended swing.
 
 The sensitivity bench gave d ln f / d ln I (over the master-derived tail current) of 0.20 in band 0 and 0.05 in band 31 at tt, and 0.19 and 0.05 at slow. d ln f / dx, with x the latch over switching-pair current from the drawn ratios and the measured pin currents, is -1.02 and -0.94 at tt and -0.95 and -0.85 at slow. Current common to both pairs therefore moves the frequency little, most of all in the lower bands.
 
@@ -222,7 +222,7 @@ The ring deck (about 1,900 equations) costs about 13 ms a time point and 1 to 2 
 
 ## Loop filter
 
-The filter is R1 = 5.06 kohm (rppd), C1 = 116.6 pF and C2 = 4.87 pF (cap_cmim), sized for an open-loop crossover of 1.35 MHz, with the zero at a fifth and the pole at five times the crossover. It holds that crossover while I_cp x K_vco / N = 1754 uA MHz/V (C1 + C2 = 5 I_cp K_vco / (N (2 pi f_c)^2), R1 = 5 / (2 pi f_c C1)). The tuning bench measures K_vco from 407 MHz/V (slow) to 1366 MHz/V (fast) over all bands. In the bands that serve 2.0 and 2.4 GHz the pump current that restores the design loop gain, 1754 N / K_vco, is:
+The filter is R1 = 5.06 kohm (rppd), C1 = 116.6 pF and C2 = 4.87 pF (cap_cmim), sized for an open-loop crossover of 1.35 MHz, with the zero at a fifth and the pole at five times the crossover. It holds that crossover while I_cp x K_vco / N = 1754 uA MHz/V (C1 + C2 = 5 I_cp K_vco / (N (2 pi f_c)^2), R1 = 5 / (2 pi f_c C1)). The tuning bench measures K_vco from 396 MHz/V (slow) to 1351 MHz/V (fast) over all bands. In the bands that serve 2.0 and 2.4 GHz the pump current that restores the design loop gain, 1754 N / K_vco, was as below before the last change of the band slices. On the present ring, band 7 at slow runs at 471 MHz/V and needs 89.4 uA, still inside the trim.
 
 | Corner | N = 20 | N = 24 |
 |---|---|---|
