@@ -5,7 +5,7 @@ PYTHON := $(PYTHON_ENV)/bin/python3
 export PATH := $(CURDIR)/$(PYTHON_ENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all env lock tuning bench divider crossings test check clean
+.PHONY: all env lock tuning bench divider crossings swing test check clean
 
 CORNER ?= tt
 
@@ -45,6 +45,15 @@ crossings: all
 	  for bench in cmlbuf prescaler counter divider; do \
 	    signoff sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench.$$corner || exit 1; \
 	  done; \
+	done
+
+# Sweep the prescaler's input swing at tt, slow, fast and the four crossings
+swing: all
+	@for corner in tt slow fast; do \
+	  signoff sim signoff/smira.toml prescaler_swing --corner $$corner --out build/swing/$$corner || exit 1; \
+	done
+	@for corner in slow_cold fast_hot slow_fast_passives fast_slow_passives; do \
+	  signoff sim benches/crossings.toml prescaler_swing --corner $$corner --out build/swing/$$corner || exit 1; \
 	done
 
 test: all
