@@ -12,6 +12,7 @@
 .param vcm={vdd-0.175}
 .param rbuffer=1
 .param rsource=1e9
+.param start=0
 
 Vvdd vdd 0 {vdd}
 Vvdd_cmos vdd_cmos 0 {vdd_cmos}
@@ -39,24 +40,25 @@ cw_bufp bufp 0 8f
 cw_bufn bufn 0 8f
 
 * ideal differential source at the buffer's common mode, amplitude single-ended peak to peak
-* Its edges are as slow as the buffer's slower edge, because with a sine the offset clock pair
-* sees a skewed duty. A 0.48 V sine at tt gave /4 in every period.
+* Its ramps are as slow as the buffer's slower edge. A 0.48 V sine at tt gave /4 in every period,
+* with the offset clock pair high for 65% of the cycle against 54% from the buffer.
 vsource_p sourcep 0 pulse({vcm-amplitude/2} {vcm+amplitude/2} 0 {ramp} {ramp} {period/2-ramp} {period})
 vsource_n sourcen 0 pulse({vcm+amplitude/2} {vcm-amplitude/2} 0 {ramp} {ramp} {period/2-ramp} {period})
 
 * Select the clock source by resistance, so that both runs see one netlist.
 * The open path is 1 Gohm, far above the 150 fF coupling capacitors' reactance. The source
-* closes through 350 ohm, the buffer's load, because with 1 ohm the transient stopped with
-* a time step too small at inp.
+* closes through 350 ohm, the buffer's load and output resistance. Through 1 ohm a sine
+* source stopped the transient with a time step too small at inp.
 rselect_bufp bufp inp {rbuffer}
 rselect_bufn bufn inn {rbuffer}
 rselect_sourcep sourcep inp {rsource}
 rselect_sourcen sourcen inn {rsource}
 
+* first amplitude of the descent, or 0 for the buffer's swing, on a node for the control
+vstart start_value 0 {start}
+
 * prescaler with mc toggled by a kit flip-flop on out, alternating /4 and /5
-vsense_pre vdd vdd_pre 0
-vsense_pre_cmos vdd_cmos vdd_pre_cmos 0
-xdut inp inn mc out iref_pre vdd_pre vdd_pre_cmos 0 prescaler
+xdut inp inn mc out iref_pre vdd vdd_cmos 0 prescaler
 cload out 0 30f
 vrst rst_n 0 pwl(0 0 1n 0 1.05n {vdd_cmos})
 xflop mc mc_b out mc_b rst_n vdd_cmos 0 sg13g2_dfrbp_1
@@ -71,6 +73,7 @@ let worst_min_mv = 0
 let worst_buffer_mv = 0
 let worst_fin_ghz = 0
 let buffer_wrong_total = 0
+let large_wrong_total = 0
 let unresolved = 0
 let stopped_runs = 0
 
@@ -78,8 +81,12 @@ let stopped_runs = 0
 * a vector made after a transient is lost with its plot at the next.
 let fghz = 0
 let stage = 0
+let retry = 0
+let tstep = 0
 let amplitude = 0
 let amplitude_mv = 0
+let start_amplitude = 0
+let large = 0.5
 let coarse = 0.05
 let fine = 0.01
 let passed = 0
@@ -97,13 +104,13 @@ foreach frequency 2.4e9 2.5e9
   alterparam fin=$frequency
   let fghz = $frequency / 1e9
 
-  * stage 0 is the buffer, 1 the coarse and 2 the fine amplitude steps, 3 the end
+  * stages: 0 buffer, 1 large swing, 2 coarse and 3 fine steps down from the start, 4 end
   let stage = 0
-  let amplitude = 0.5
+  let retry = 0
   let passed = 0
   let passed_mv = 0
   let failed = 0
-  while stage < 3
+  while stage < 4
 
     * choose the clock source
     if stage = 0
@@ -119,16 +126,18 @@ foreach frequency 2.4e9 2.5e9
     end
     reset
 
-    * run 8 output periods after 3 ns
+    * run 8 output periods after 3 ns, with a shorter step on a retry
     let tin = 1 / $frequency
     let tstep = tin / 50
     if tstep > 10e-12
       let tstep = 10e-12
     end
+    if retry = 1
+      let tstep = 0.8 * tstep
+    end
     let tstop = 3e-9 + 12 * 4.5 * tin
     tran $&tstep $&tstop 0 $&tstep
     let tin = 1 / $frequency
-    let tstep = tin / 50
     let tstop = 3e-9 + 12 * 4.5 * tin
     let tend = time[length(time) - 1]
     let vmid = v(vdd_cmos)[0] / 2
@@ -172,20 +181,34 @@ foreach frequency 2.4e9 2.5e9
       let input_mv = 1000 * (inn_max - inn_min)
     end
 
-    * A stopped transient leaves the frequency without a figure.
+    * Retry a stopped transient once with a shorter step, because the stops seen
+    * came and went with the source's ramp in the last digits. A second stop
+    * leaves the frequency without a figure.
     if tend < tstop - tstep
       let stopped_ns = 1e9 * tend
       echo "fin $&fghz GHz, stage $&stage: transient stopped at $&stopped_ns ns"
       let stopped_runs = stopped_runs + 1
-      let passed = 0
-      let stage = 3
+      if retry = 0
+        let retry = 1
+      else
+        let retry = 0
+        if stage = 1
+          let large_wrong_total = large_wrong_total + 8
+          let amplitude = start_amplitude
+          let stage = 2
+        else
+          let passed = 0
+          let stage = 4
+        end
+      end
     else
+      let retry = 0
       if stage = 0
         let buffer_mv = input_mv
         let common_mode = (inp_mean + inn_mean) / 2
         let common_mode_mv = 1000 * common_mode
 
-        * take the slower 10 to 90% edge of inp as the source's full ramp
+        * take the slower 10 to 90% edge of inp, whole picoseconds, as the source's full ramp
         let level10 = inp_min + 0.1 * (inp_max - inp_min)
         let level90 = inp_min + 0.9 * (inp_max - inp_min)
         meas tran rise10 when v(inp)=$&level10 rise=1 td=$&tfrom
@@ -196,42 +219,53 @@ foreach frequency 2.4e9 2.5e9
         if fall10 - fall90 > ramp
           let ramp = fall10 - fall90
         end
-        let ramp = ramp / 0.8
-        let ramp_ps = 1e12 * ramp
+        let ramp_ps = floor(1e12 * ramp / 0.8 + 0.5)
+        let ramp = 1e-12 * ramp_ps
         let buffer_wrong_total = buffer_wrong_total + wrong
         echo "fin $&fghz GHz, buffer: $&buffer_mv mV single-ended, common mode $&common_mode_mv mV, source ramp $&ramp_ps ps, $&wrong wrong periods of 8"
+        let start_amplitude = 0.01 * floor(buffer_mv / 10)
+        if v(start_value)[0] > 0
+          let start_amplitude = v(start_value)[0]
+        end
+        let amplitude = large
         let stage = 1
       else
         let amplitude_mv = 1000 * amplitude
         echo "fin $&fghz GHz, source $&amplitude_mv mV, $&input_mv mV at the input: $&wrong wrong periods of 8"
-
-        * step down coarsely to the first failure, then finely from the last pass
-        if wrong = 0
-          let passed = amplitude
-          let passed_mv = input_mv
-          let amplitude = amplitude - coarse
-          if stage = 2
-            let amplitude = amplitude + coarse - fine
-          end
-          if amplitude < fine / 2
-            let stage = 3
-          end
+        if stage = 1
+          let large_wrong_total = large_wrong_total + wrong
+          let amplitude = start_amplitude
+          let stage = 2
         else
-          if passed = 0
-            let stage = 3
+
+          * step down coarsely to the first failure, then finely from the last pass
+          if wrong = 0
+            let passed = amplitude
+            let passed_mv = input_mv
+            let amplitude = amplitude - coarse
+            if stage = 3
+              let amplitude = amplitude + coarse - fine
+            end
+            if amplitude < fine / 2
+              let stage = 4
+            end
           else
-            if stage = 1
-              let failed = amplitude
-              let stage = 2
-              let amplitude = passed - fine
+            if passed = 0
+              let stage = 4
             else
-              let stage = 3
+              if stage = 2
+                let failed = amplitude
+                let stage = 3
+                let amplitude = passed - fine
+              else
+                let stage = 4
+              end
             end
           end
-        end
-        if stage = 2
-          if amplitude < failed + fine / 2
-            let stage = 3
+          if stage = 3
+            if amplitude < failed + fine / 2
+              let stage = 4
+            end
           end
         end
       end
@@ -267,6 +301,7 @@ if unresolved = 0
   print min_swing_mv buffer_swing_mv swing_ratio swing_fin_ghz
 end
 let buffer_wrong_periods = buffer_wrong_total
-print buffer_wrong_periods unresolved stopped_runs
+let large_swing_wrong_periods = large_wrong_total
+print buffer_wrong_periods large_swing_wrong_periods unresolved stopped_runs
 .endc
 .end
