@@ -181,9 +181,9 @@ foreach frequency 2.4e9 2.5e9
       let input_mv = 1000 * (inn_max - inn_min)
     end
 
-    * Retry a stopped transient once with a shorter step, because the stops seen
-    * came and went with the source's ramp in the last digits. A second stop
-    * leaves the frequency without a figure.
+    * Retry a stopped transient once with a step 20% shorter. At 125 C some source runs
+    * at 2.4 GHz stopped at 0.48 ns in the buffer's replica HBT and ran through on the retry.
+    * A second stop in the descent leaves the frequency without a figure.
     if tend < tstop - tstep
       let stopped_ns = 1e9 * tend
       echo "fin $&fghz GHz, stage $&stage: transient stopped at $&stopped_ns ns"
