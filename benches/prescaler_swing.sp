@@ -72,9 +72,12 @@ let worst_ratio = 0
 let worst_min_mv = 0
 let worst_buffer_mv = 0
 let worst_fin_ghz = 0
+let upper_ratio_worst = 0
+let upper_mv_worst = 0
 let buffer_wrong_total = 0
 let large_wrong_total = 0
 let unresolved = 0
+let upper_unresolved = 0
 let stopped_runs = 0
 
 * Declare every vector that lives across runs before the first one, because
@@ -87,11 +90,14 @@ let amplitude = 0
 let amplitude_mv = 0
 let start_amplitude = 0
 let large = 0.5
+let climb = 0.02
 let coarse = 0.05
 let fine = 0.01
 let passed = 0
 let passed_mv = 0
 let failed = 0
+let highest_mv = 0
+let large_wrong = 0
 let buffer_mv = 0
 let common_mode = 0
 let common_mode_mv = 0
@@ -104,13 +110,16 @@ foreach frequency 2.4e9 2.5e9
   alterparam fin=$frequency
   let fghz = $frequency / 1e9
 
-  * stages: 0 buffer, 1 large swing, 2 coarse and 3 fine steps down from the start, 4 end
+  * stages: 0 buffer, 1 large swing, 2 steps up from the start when the large swing fails,
+  * 3 coarse and 4 fine steps down from the start, 5 end
   let stage = 0
   let retry = 0
   let passed = 0
   let passed_mv = 0
   let failed = 0
-  while stage < 4
+  let highest_mv = 0
+  let large_wrong = 0
+  while stage < 5
 
     * choose the clock source
     if stage = 0
@@ -126,7 +135,7 @@ foreach frequency 2.4e9 2.5e9
     end
     reset
 
-    * run 8 output periods after 3 ns, with a shorter step on a retry
+    * run 8 output periods after 8 ns, with a shorter step on a retry
     let tin = 1 / $frequency
     let tstep = tin / 50
     if tstep > 10e-12
@@ -135,21 +144,23 @@ foreach frequency 2.4e9 2.5e9
     if retry = 1
       let tstep = 0.8 * tstep
     end
-    let tstop = 3e-9 + 12 * 4.5 * tin
+    let tstop = 8e-9 + 12 * 4.5 * tin
     tran $&tstep $&tstop 0 $&tstep
     let tin = 1 / $frequency
-    let tstop = 3e-9 + 12 * 4.5 * tin
+    let tstop = 8e-9 + 12 * 4.5 * tin
     let tend = time[length(time) - 1]
     let vmid = v(vdd_cmos)[0] / 2
 
-    * count periods that are not 4 or 5 input cycles, or do not alternate
+    * Count from 8 ns, four time constants of the clock coupling (10 kohm and about 190 fF),
+    * because both sources start with a full step on the coupling capacitors. Counted from 3 ns,
+    * a source at the buffer's swing gave /4 twice in its first two periods at fast.
     let wrong = 0
     let previous = 0
     let k = 2
     while k < 10
       let kn = k + 1
       let per = 0
-      meas tran per trig v(out) val=$&vmid rise=$&k td=3n targ v(out) val=$&vmid rise=$&kn td=3n
+      meas tran per trig v(out) val=$&vmid rise=$&k td=8n targ v(out) val=$&vmid rise=$&kn td=8n
       let cycles = floor(per / tin + 0.5)
       let bad = 0
       if cycles < 4
@@ -183,7 +194,7 @@ foreach frequency 2.4e9 2.5e9
 
     * Retry a stopped transient once with a step 20% shorter. At 125 C some source runs
     * at 2.4 GHz stopped at 0.48 ns in the buffer's replica HBT and ran through on the retry.
-    * A second stop in the descent leaves the frequency without a figure.
+    * A second stop leaves the figure of that search out.
     if tend < tstop - tstep
       let stopped_ns = 1e9 * tend
       echo "fin $&fghz GHz, stage $&stage: transient stopped at $&stopped_ns ns"
@@ -192,13 +203,13 @@ foreach frequency 2.4e9 2.5e9
         let retry = 1
       else
         let retry = 0
-        if stage = 1
-          let large_wrong_total = large_wrong_total + 8
+        if stage < 3
+          let upper_unresolved = upper_unresolved + 1
           let amplitude = start_amplitude
-          let stage = 2
+          let stage = 3
         else
           let passed = 0
-          let stage = 4
+          let stage = 5
         end
       end
     else
@@ -233,38 +244,60 @@ foreach frequency 2.4e9 2.5e9
         let amplitude_mv = 1000 * amplitude
         echo "fin $&fghz GHz, source $&amplitude_mv mV, $&input_mv mV at the input: $&wrong wrong periods of 8"
         if stage = 1
+          let large_wrong = wrong
           let large_wrong_total = large_wrong_total + wrong
-          let amplitude = start_amplitude
-          let stage = 2
-        else
-
-          * step down coarsely to the first failure, then finely from the last pass
           if wrong = 0
-            let passed = amplitude
-            let passed_mv = input_mv
-            let amplitude = amplitude - coarse
-            if stage = 3
-              let amplitude = amplitude + coarse - fine
-            end
-            if amplitude < fine / 2
-              let stage = 4
+            let amplitude = start_amplitude
+            let stage = 3
+          else
+            let amplitude = start_amplitude + climb
+            let stage = 2
+          end
+        else
+          if stage = 2
+
+            * step up until the first failure, short of the large swing
+            if wrong = 0
+              let highest_mv = input_mv
+              let amplitude = amplitude + climb
+              if amplitude > large - fine / 2
+                let amplitude = start_amplitude
+                let stage = 3
+              end
+            else
+              let amplitude = start_amplitude
+              let stage = 3
             end
           else
-            if passed = 0
-              let stage = 4
+
+            * step down coarsely to the first failure, then finely from the last pass
+            if wrong = 0
+              let passed = amplitude
+              let passed_mv = input_mv
+              let amplitude = amplitude - coarse
+              if stage = 4
+                let amplitude = amplitude + coarse - fine
+              end
+              if amplitude < fine / 2
+                let stage = 5
+              end
             else
-              if stage = 2
-                let failed = amplitude
-                let stage = 3
-                let amplitude = passed - fine
+              if passed = 0
+                let stage = 5
               else
-                let stage = 4
+                if stage = 3
+                  let failed = amplitude
+                  let stage = 4
+                  let amplitude = passed - fine
+                else
+                  let stage = 5
+                end
               end
             end
-          end
-          if stage = 3
-            if amplitude < failed + fine / 2
-              let stage = 4
+            if stage = 4
+              if amplitude < failed + fine / 2
+                let stage = 5
+              end
             end
           end
         end
@@ -272,7 +305,7 @@ foreach frequency 2.4e9 2.5e9
     end
   end
 
-  * keep the frequency with the smaller margin
+  * keep the frequency with the smaller margin below
   if passed > 0
     let min_mv = passed_mv
     let ratio = buffer_mv / min_mv
@@ -290,9 +323,27 @@ foreach frequency 2.4e9 2.5e9
     let unresolved = unresolved + 1
     echo "fin $&fghz GHz: no smallest right swing found"
   end
+
+  * and the margin above, where the large swing failed
+  if large_wrong > 0
+    if highest_mv > 0
+      let ratio = highest_mv / buffer_mv
+      echo "fin $&fghz GHz: largest right swing $&highest_mv mV, ratio to the buffer $&ratio"
+      if upper_ratio_worst = 0
+        let upper_ratio_worst = ratio + 1
+      end
+      if ratio < upper_ratio_worst
+        let upper_ratio_worst = ratio
+        let upper_mv_worst = highest_mv
+      end
+    else
+      let upper_unresolved = upper_unresolved + 1
+      echo "fin $&fghz GHz: wrong periods on the first step above the buffer's swing"
+    end
+  end
 end
 
-* a frequency with no right amplitude gives no figure
+* a search with no right amplitude gives no figure
 if unresolved = 0
   let min_swing_mv = worst_min_mv
   let buffer_swing_mv = worst_buffer_mv
@@ -300,8 +351,15 @@ if unresolved = 0
   let swing_fin_ghz = worst_fin_ghz
   print min_swing_mv buffer_swing_mv swing_ratio swing_fin_ghz
 end
+if upper_ratio_worst > 0
+  if upper_unresolved = 0
+    let max_swing_mv = upper_mv_worst
+    let upper_ratio = upper_ratio_worst
+    print max_swing_mv upper_ratio
+  end
+end
 let buffer_wrong_periods = buffer_wrong_total
 let large_swing_wrong_periods = large_wrong_total
-print buffer_wrong_periods large_swing_wrong_periods unresolved stopped_runs
+print buffer_wrong_periods large_swing_wrong_periods unresolved upper_unresolved stopped_runs
 .endc
 .end
