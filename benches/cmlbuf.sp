@@ -33,6 +33,7 @@ cload_n outn 0 30f
 .options noopiter
 
 .control
+set num_threads=1
 set wr_singlescale
 tran 4p 12n 0 4p
 let vin = v(inp) - v(inn)

@@ -56,6 +56,7 @@ cq11 q11 0 5f
 .tran 10p 115n 0 33p
 
 .control
+set num_threads=1
 run
 let fclk = 600e6
 let tclk = 1 / fclk

@@ -78,6 +78,7 @@ Vgate gate 0 pwl(0 0 {2*tref+0.4n} 0 {2*tref+0.45n} {vdd_cmos} {6*tref+0.4n} {vd
 .options method=trap noopiter rshunt=1e12
 
 .control
+set num_threads=1
 let count_errors = 0
 let gate_errors = 0
 

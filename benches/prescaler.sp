@@ -57,6 +57,7 @@ vfin fin_value 0 {fin}
 .options noopiter rshunt=1e12
 
 .control
+set num_threads=1
 let f_low_ghz = 0
 let f_high_ghz = 0
 let searching = 1

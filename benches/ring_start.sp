@@ -55,6 +55,7 @@ cw_ckb ckb vss 8f
 
 .option method=trap
 .control
+set num_threads=1
 tran 10p 800n 0 20p
 let diff = v(o0p) - v(o0n)
 meas tran t_start when diff=0.1 rise=1
