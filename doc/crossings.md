@@ -13,13 +13,14 @@ Every figure below is from the schematic. A row that misses is listed in `signof
 
 | Block and bench | Crossing | Result | Pass |
 |---|---|---|---|
-| ring, `tuning_ends` (bands 0, 1, 30 and 31) | slow_cold | range holds, smallest single-ended swing 0.295 V against the 0.3 V row | no |
-| ring, `tuning_ends` | fast_hot | range holds, largest swing 0.3995 V | yes |
+| ring, `tuning_ends` (bands 0, 1, 30 and 31) | slow_cold | range holds, smallest single-ended swing 0.306 V against the 0.3 V row (0.295 V before the upper switching-pair slices were widened) | yes |
+| ring, `tuning_ends` | fast_hot | range holds, largest swing 0.3994 V | yes |
 | ring, `tuning_ends` | slow_fast_passives | range and swing hold | yes |
 | ring, `tuning_ends` | fast_slow_passives | range and swing hold | yes |
-| ring, `ring_start` (800 ns from a supply ramp) | slow_cold | starts at 241 ns, swing 0.32 V | yes |
-| ring, `ring_start` | fast_hot | starts at 133 ns, swing 0.37 V | yes |
-| ring, `ring_start` | both passive crossings | not run | |
+| ring, `ring_start` (800 ns from a supply ramp) | slow_cold | starts at 241 ns, swing 0.32 V (ring before the slice change) | yes |
+| ring, `ring_start` | fast_hot | starts at 133 ns, swing 0.37 V (ring before the slice change) | yes |
+| ring, `ring_start` | slow_fast_passives | starts at 189 ns, swing 0.355 V, 171 s | yes |
+| ring, `ring_start` | fast_slow_passives | starts at 164 ns, swing 0.362 V, 253 s | yes |
 | pump and detector, `pump` | slow_cold | static offset 36.4 ps against 15 ps (code 0 at vmid), with the pump that steers at its cascode drains; 39.3 ps with the earlier pump, whose forced levels settled to 5 mV in 311 ns | no |
 | pump and detector, `pump` | fast_hot | static offset 5.4 ps with the pump that steers at its cascode drains (46.4 ps with the earlier pump) | yes |
 | pump and detector, `pump` | slow_fast_passives | static offset 31.3 ps with the earlier pump, not rerun | no |
@@ -30,19 +31,19 @@ Every figure below is from the schematic. A row that misses is listed in `signof
 
 The divider's benches were rerun on the schematic with the prescaler's clock offset at 90 mV and the prescaler and divider benches' 1 Tohm node shunt (see the design notes). Every row comes from `signoff sim benches/crossings.toml BENCH --corner CROSSING`, or `signoff sim signoff/smira.toml BENCH --corner CORNER` at tt, slow and fast, each ngspice run on one thread while other runs shared the machine.
 
-The divider bench counts the input cycles of 16 divider periods (1.93, 2.07, 2.32 and 2.48 GHz, S = 0 and 4, 20 + S expected) and reads two cal-mode gates of 40 ns at 2.48 GHz (24.8 expected). The power columns are taken at 2.48 GHz with S = 4. In the runs marked (a) the buffer took its reference from the bias block's vtoi output, which falls with temperature, and drew 0.79 to 1.00 mA. In the runs marked (b) it takes its share of iref_buf, as in the top level, and the bench is as committed.
+The divider bench counts the input cycles of 16 divider periods (1.93, 2.07, 2.32 and 2.48 GHz, S = 0 and 4, 20 + S expected) and reads two cal-mode gates of 40 ns at 2.48 GHz (24.8 expected). The power columns are taken at 2.48 GHz with S = 4. In the runs marked (b) the buffer takes its share of iref_buf, as in the top level, and the bench is as committed. An earlier form of the bench, (a), took the buffer's reference from the bias block's vtoi output, which falls with temperature.
 
 | Corner | Wrong periods | Gated counts | mc_margin_mv | prescaler_mw, cmlbuf_mw, counter_mw | CPU |
 |---|---|---|---|---|---|
 | tt (b) | 0 of 16 | 24 and 25 | 238 | 4.71, 2.03, 0.056 | 878 s |
 | slow (b) | 0 of 16 | 25 and 25 | 237 | 4.13, 1.69, 0.050 | 822 s |
-| fast (a) | 0 of 16 | 25 and 25 | 226 | 5.40, 1.90, 0.062 | 905 s |
-| slow_cold (a) | 0 of 16 | 25 and 25 | 226 | 3.78, 1.35, 0.049 | 868 s |
+| fast (b) | 0 of 16 | 25 and 25 | 229 | 5.43, 2.42, 0.062 | 1,024 s |
+| slow_cold (b) | 0 of 16 | 25 and 25 | 221 | 3.79, 1.73, 0.049 | 898 s |
 | fast_hot (b) | 0 of 16 | 25 and 25 | 256 | 5.10, 2.07, 0.055 | 802 s |
 | slow_fast_passives (b) | 0 of 16 | 25 and 25 | 243 | 4.97, 1.96, 0.051 | 861 s |
-| fast_slow_passives (a) | 0 of 16 | 25 and 25 | 236 | 4.48, 1.56, 0.062 | 946 s |
+| fast_slow_passives (b) | 0 of 16 | 25 and 25 | 233 | 4.50, 2.01, 0.062 | 963 s |
 
-With the vtoi feed the buffer drew only 0.36 mA at slow, and the bench counted 20 input cycles in every S = 4 period at 1.93 and 2.07 GHz there. At fast_hot and slow_fast_passives it counted 10 and 12, a prescaler dividing by 2 and 2.5. The slow run ended with those four wrong periods, the other two were stopped, and all three were rerun as (b). The buffer in the (a) runs drew 0.79 to 1.00 mA, against 0.99 to 1.21 mA in the (b) runs, and those three runs were not repeated with the (b) bench.
+With the vtoi feed the buffer drew only 0.36 mA at slow, and the bench counted 20 input cycles in every S = 4 period at 1.93 and 2.07 GHz there. At fast_hot and slow_fast_passives it counted 10 and 12, a prescaler dividing by 2 and 2.5. The slow run ended with those four wrong periods, the other two were stopped, and all three were rerun as (b). Every row of the table is now a (b) run on the committed bench.
 
 The prescaler bench's sweep starts at 1 GHz and gives the range up to the first frequency with a wrong period. Above that gap some higher frequencies divide right again, as noted for slow in the design notes. With the (a) feed the prescaler at fast divided right from 1 to 8 GHz (251 s).
 
