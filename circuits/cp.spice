@@ -172,6 +172,7 @@ xup_mir_vn up_z upb vctrl vss sg13_lv_nmos w=4u l=0.13u ng=1
 xup_mir_dp up_z upb dump vdd_cmos sg13_lv_pmos w=8u l=0.13u ng=1
 xup_mir_dn up_z up dump vss sg13_lv_nmos w=4u l=0.13u ng=1
 xpgate_off pgate pump_on vdd_cmos vdd_cmos sg13_lv_pmos w=1u l=0.13u ; holds the up source off
+xup_pad up_y vss up_y vss sg13_lv_nmos w=128u l=2u ng=16 ; off, carries the down cascode's drain capacitance without its channel leakage
 cw_up_x up_x vss 3f ; estimated wires
 cw_up_y up_y vss 3f
 cw_pgate pgate vss 5f
@@ -222,10 +223,11 @@ cw_dump dump vss 10f
 * down output. Over the reset overlap this cancels the timing asymmetry that
 * the switches leave, largest at vmid (12 ps at tt and 20 ps at slow without
 * it), and it scales with the overlap over the corners as that asymmetry does.
-xrep_up_src rep_ux pgate vdd_cmos vdd_cmos sg13_lv_pmos w=48.6u l=0.5u ng=12 ; a quarter of the up output, 1.2% wide
-xrep_up_cas rep_uy pcas rep_ux vdd_cmos sg13_lv_pmos w=12.15u l=0.5u ng=3
+xrep_up_src rep_ux pgate vdd_cmos vdd_cmos sg13_lv_pmos w=48u l=0.5u ng=12 ; a quarter of the up output, 1.2% wide
+xrep_up_cas rep_uy pcas rep_ux vdd_cmos sg13_lv_pmos w=12u l=0.5u ng=3
 xrep_up_p rep vss rep_uy vdd_cmos sg13_lv_pmos w=4u l=0.13u ng=1
 xrep_up_n rep vdd_cmos rep_uy vss sg13_lv_nmos w=2u l=0.13u ng=1
+xrep_up_pad rep_uy vss rep_uy vss sg13_lv_nmos w=32u l=2u ng=4 ; a quarter of the pad, so its junction leakage is matched too
 xrep_dn_src rep_nx nsum vss vss sg13_lv_nmos w=16u l=2u ng=4
 xrep_dn_cas rep_ny ncas rep_nx vss sg13_lv_nmos w=64u l=2u ng=8
 xrep_dn_n rep vdd_cmos rep_ny vss sg13_lv_nmos w=2u l=0.13u ng=1
