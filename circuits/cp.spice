@@ -172,7 +172,11 @@ xup_mir_vn up_z upb vctrl vss sg13_lv_nmos w=4u l=0.13u ng=1
 xup_mir_dp up_z upb dump vdd_cmos sg13_lv_pmos w=8u l=0.13u ng=1
 xup_mir_dn up_z up dump vss sg13_lv_nmos w=4u l=0.13u ng=1
 xpgate_off pgate pump_on vdd_cmos vdd_cmos sg13_lv_pmos w=1u l=0.13u ; holds the up source off
-xup_pad up_y vss up_y vss sg13_lv_nmos w=128u l=2u ng=16 ; off, carries the down cascode's drain capacitance without its channel leakage
+* Near vmid each side conducts mostly through the half whose source is its
+* steering node, the PMOS here and the NMOS on the down side. The gates hand
+* over at different moments on the two sides, so up_y gets the same load as
+* dn_y from an off device, and the detector lines up its complementary edges.
+xup_pad up_y vss up_y vss sg13_lv_nmos w=128u l=2u ng=16 ; drain and source both on up_y, so no channel leakage when hot
 cw_up_x up_x vss 3f ; estimated wires
 cw_up_y up_y vss 3f
 cw_pgate pgate vss 5f
@@ -219,11 +223,7 @@ cw_dump dump vss 10f
 * carry the same current at the actual vctrl. The 50 kohm to the dump line
 * lowers the impedance of rep, which keeps the loop stable with the large gate
 * capacitance of the up source as its dominant pole.
-* The replica's up devices are 1.2% wide, so the up output runs 1.2% below the
-* down output. Over the reset overlap this cancels the timing asymmetry that
-* the switches leave, largest at vmid (12 ps at tt and 20 ps at slow without
-* it), and it scales with the overlap over the corners as that asymmetry does.
-xrep_up_src rep_ux pgate vdd_cmos vdd_cmos sg13_lv_pmos w=48u l=0.5u ng=12 ; a quarter of the up output, 1.2% wide
+xrep_up_src rep_ux pgate vdd_cmos vdd_cmos sg13_lv_pmos w=48u l=0.5u ng=12 ; a quarter of the up output
 xrep_up_cas rep_uy pcas rep_ux vdd_cmos sg13_lv_pmos w=12u l=0.5u ng=3
 xrep_up_p rep vss rep_uy vdd_cmos sg13_lv_pmos w=4u l=0.13u ng=1
 xrep_up_n rep vdd_cmos rep_uy vss sg13_lv_nmos w=2u l=0.13u ng=1
