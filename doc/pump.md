@@ -1,12 +1,14 @@
 # Detector, pump and mid reference
 
-The detector (`circuits/pfd.spice`) is a tri-state PFD of two kit flip-flops whose reset comes from a NAND of their outputs through one buffer cell (about 60 ps). The flop's reset path and the buffer keep both pulses on for the reset overlap (303 to 594 ps over the corners with this pump), long enough to turn the pump fully on. Without the buffer the loop stalled 60 to 115 ps off lock at tt. Complementary outputs (up, upb, dn, dnb) are aligned by an always-on transmission gate and weak cross-coupled inverters.
+The detector (`circuits/pfd.spice`) is a tri-state PFD of two kit flip-flops whose reset comes from a NAND of their outputs through one buffer cell (about 60 ps). The flop's reset path and the buffer keep both pulses on for the reset overlap (305 to 598 ps over the corners with this pump), long enough to turn the pump fully on. Without the buffer the loop stalled 60 to 115 ps off lock at tt. Complementary outputs (up, upb, dn, dnb) are aligned by an always-on transmission gate and weak cross-coupled inverters, and an inv_1 that loads the node ahead of each up and dn driver delays up and dn by about 20 ps at slow_cold, so that they cross upb and dnb near the same moment.
 
 The pump (`circuits/cp.spice`) has triode sources and cascodes that carry their current all the time. Transmission gates steer each cascode's current at its drain, either to vctrl or to a dump line, so the cascode sources never move between pulses. A two-stage follower holds the dump line at vctrl. The idle up and down currents cancel on that line, so the follower carries a net current only while one side pulses, and its output device runs at the current density of its first-stage load, which leaves it no built-in offset.
 
-The down output is a copy of the DAC current. The up output is matched to it by a quarter-size replica of both outputs, whose switches are closed and whose up and down halves meet at a node tied to the dump line through 50 kohm. An amplifier moves the gate of the up sources until that node sits at the dump line, so up and down carry the same current at the actual vctrl. The amplifier's loads are 1/32 copies of the up source and its cascode, and its tail is a copy of the DAC current, so its two drains sit at one level at every code and corner. The replica's up half is 1.2% wide, so the up output runs 1.2% below the down output, for the reason given under "Known limits".
+The down output is a copy of the DAC current. The up output is matched to it by a quarter-size replica of both outputs, whose switches are closed and whose up and down halves meet at a node tied to the dump line through 50 kohm. An amplifier moves the gate of the up sources until that node sits at the dump line, so up and down carry the same current at the actual vctrl. The amplifier's loads are 1/32 copies of the up source and its cascode, and its tail is a copy of the DAC current, so its two drains sit at one level at every code and corner. Both halves of the replica are exact quarters, and its up half carries a quarter of the pad on up_y described below, so the pad's junction leakage is matched as well.
 
 The edges of up and upb couple charge onto the steering node of each side, and that charge leaves to vctrl or to the dump line depending on which gate is on at that moment. A skew between up and upb (about 5 ps at the rising edge and 15 ps at the falling edge at tt) therefore moves net charge into vctrl. Each side has a half-size pair of gates on a spare node, wired the other way round, which moves charge of the opposite sign.
+
+Near vmid neither half of a steering gate has much overdrive at 1.14 V, and each side conducts through the half whose source is its steering node. On the up side that is the PMOS, because up_y sits above vctrl, and on the down side the NMOS. The PMOS halves switch with upb and the NMOS halves with up and dn, so any lead of up over upb makes the two sides hand over at different moments and acts like a longer up pulse. The hand-over also depends on how fast the steering node moves, and dn_y carries the drain of the wide down cascode. up_y therefore carries an off NMOS of the same drain size (drain and source on the node, so its channel never leaks), and the detector delays up and dn to meet their complements.
 
 vmid, the reference of vtoi, is the mid-supply divider filtered by 1.4 Mohm of rppd and 19.5 pF of cap_cmim (about 27 us, 22 us at bcs). A step on vdd_cmos therefore reaches vtoi as a slow ramp. While force_en is high, vmid is tied to the mid tap of the force ladder, so it settles within the precharge and every forced level comes from the same ladder.
 
@@ -44,17 +46,17 @@ Schematic runs of this version, `signoff sim signoff/smira.toml pump --corner C`
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Static offset, worst of codes 0 and 15 at vmid and vmid plus or minus 0.2 V | 10.81 ps (code 0, vmid + 0.2 V) | 12.79 ps (code 15, vmid) | 6.65 ps (code 0, vmid + 0.2 V) |
-| Offset at vmid - 0.2 V, vmid and vmid + 0.2 V, code 0 | 0.3, -6.9 and 10.8 ps | -1.9, -12.3 and 12.4 ps | 0.4, -4.5 and 6.7 ps |
-| Offset at vmid - 0.2 V, vmid and vmid + 0.2 V, code 15 | 1.7, -6.8 and 6.5 ps | 1.3, -12.8 and 8.5 ps | 1.1, -2.5 and 4.7 ps |
-| Pump gain near lock, code 0 and code 15 | 27.9 and 110.8 uA | 24.7 and 96.5 uA | 31.4 and 124.5 uA |
-| Largest drift of the measured cycle from the one before | 0.20 ps | 0.16 ps | 0.07 ps |
-| Reset overlap | 419 ps | 594 ps | 303 ps |
+| Static offset, worst of codes 0 and 15 at vmid and vmid plus or minus 0.2 V | 7.68 ps (code 0, vmid + 0.2 V) | 6.49 ps (code 0, vmid + 0.2 V) | 8.97 ps (code 0, vmid + 0.2 V) |
+| Offset at vmid - 0.2 V, vmid and vmid + 0.2 V, code 0 | 4.7, -1.3 and 7.7 ps | 1.7, -3.0 and 6.5 ps | 7.7, -0.5 and 9.0 ps |
+| Offset at vmid - 0.2 V, vmid and vmid + 0.2 V, code 15 | -0.5, -1.2 and 1.0 ps | -2.5, -4.0 and -0.2 ps | 0.6, -0.6 and 1.9 ps |
+| Pump gain near lock, code 0 and code 15 | 30.2 and 117.1 uA | 26.3 and 99.3 uA | 33.5 and 131.8 uA |
+| Largest drift of the measured cycle from the one before | 0.26 ps | 0.17 ps | 0.13 ps |
+| Reset overlap | 423 ps | 598 ps | 306 ps |
 | Lock window | 708 ps | 1020 ps | 518 ps |
 | phase_ok at zero offset | 1 | 1 | 1 |
-| CPU of the pump bench | 106 s | 106 s | 110 s |
+| CPU of the pump bench | 109 s | 105 s | 109 s |
 
-The pump gain near lock is the charge per picosecond of extra pulse width. It lies 2 to 4% above the static current of the code (30.2 and 121.7 uA at fast in the model bench's sweep).
+The pump gain near lock is the charge per picosecond of extra pulse width. At fast it lies 8 to 11% above the static current of the code (30.2 and 121.7 uA in the model bench's sweep). Before the steering mend it lay 2 to 4% above, and 1.2% of the rise is the replica's return to equal halves. The rest was not traced, and the offset takes the gain from the same run.
 
 The supply bench was not rerun on this pump. Its figures below come from the previous pump, which steered at the cascode sources, with the supply bench at N = 22.
 
@@ -70,14 +72,27 @@ The filtered vmid was compared with the plain divider (6 kohm and 10 pF) in the 
 
 ## Crossings
 
-This pump was run by hand at two of the crossings of `benches/crossings.toml` (`signoff sim benches/crossings.toml pump --corner NAME`). No row reads these runs.
+This pump was run by hand at the four crossings of `benches/crossings.toml` (`signoff sim benches/crossings.toml pump --corner NAME`), schematic. No row reads these runs, and the offset row's 15 ps is the aim.
 
-| Crossing | Offset, worst | Offset at vmid, code 0 and code 15 | Pump gain near lock, code 0 and code 15 | Reset overlap | Lock window |
-|---|---|---|---|---|---|
-| slow_cold | 36.4 ps (code 0, vmid) | -36.4 and -23.0 ps | 26.4 and 102.8 uA | 576 ps | 794 ps |
-| fast_hot | 5.4 ps (code 0, vmid) | -5.4 and -2.0 ps | 31.3 and 116.9 uA | 388 ps | 783 ps |
+| Crossing | Offset, worst | Offset at vmid - 0.2 V, vmid and vmid + 0.2 V, code 0 | The same, code 15 | Pump gain near lock, code 0 and code 15 | Reset overlap | Lock window | CPU |
+|---|---|---|---|---|---|---|---|
+| slow_cold | 13.47 ps (code 15, vmid) | -2.7, -7.2 and -3.8 ps | 0.3, -13.5 and -10.2 ps | 28.2 and 106.4 uA | 581 ps | 794 ps | 121 s |
+| fast_hot | 8.75 ps (code 0, vmid + 0.2 V) | 6.6, 1.2 and 8.8 ps | -0.4, -0.8 and 1.8 ps | 32.6 and 120.3 uA | 389 ps | 783 ps | 114 s |
+| slow_fast_passives | 5.29 ps (code 0, vmid + 0.2 V) | 1.6, -2.5 and 5.3 ps | -3.0, -5.0 and -1.0 ps | 32.3 and 120.3 uA | 598 ps | 1020 ps | 117 s |
+| fast_slow_passives | 11.35 ps (code 0, vmid + 0.2 V) | 9.8, -0.2 and 11.4 ps | 1.2, -0.4 and 2.6 ps | 27.7 and 108.1 uA | 306 ps | 518 ps | 124 s |
 
-At slow_cold the offset stays within 11.3 ps at vmid plus or minus 0.2 V, but the timing asymmetry of the switches at vmid is two to three times that at slow, likely because the transmission gates have the least overdrive near the crossing of up and upb when cold at 1.14 V. A transmission gate twice as wide in the detector's upb and dnb paths moved it from -36.4 to -30.3 ps there (code 0, scratch run) and is not taken.
+Before the steering mend (pad on up_y, load on the detector's up and dn nodes, replica halves equal) the same runs gave 36.38 ps at slow_cold (code 0 at vmid, -36.4 ps, and code 15 at vmid -23.0 ps), 5.41 ps at fast_hot, 13.64 ps at slow_fast_passives and 7.84 ps at fast_slow_passives (both at code 0, vmid and vmid + 0.2 V). The mend therefore trades about 3.5 ps at fast_slow_passives and 3.3 ps at fast_hot, and 2.3 ps at fast, for the 23 ps at slow_cold. The steps that led to it are listed below. Scratch runs took the net charge of the fourth cycle at slow_cold, vmid and zero offset, which was 0.96 fC at code 0 and 2.37 fC at code 15 as committed before.
+
+| Step | Run | Result |
+|---|---|---|
+| 250 fF on up_y | scratch, slow_cold | 0.09 fC at code 0, while code 15 (replica halves equal) moved only from 3.05 to 2.91 fC |
+| 6 fF on the detector's upa and dna | scratch, slow_cold | 0.35 fC at code 0 and -1.17 fC at code 15, with up now 21 ps after upb at the rising edge |
+| Pad on up_y with gate and source on vss, one inv_1 load, replica 1.2% wide | pump bench | slow_cold code 0 within 3.3 ps, code 15 stopped on an operating point that failed at the bias block's HBT; tt 13.81 ps with every point positive |
+| The same with equal replica halves | pump bench | slow_cold 13.85 ps, slow 44.09 ps, because the pad's channel drew 74 nA from up_y at 125 C |
+| Pad with drain and source on up_y, a quarter of it in the replica | pump bench | taken, figures above and under "Results" |
+| A second inv_1 load | scratch | slow_cold code 15 at vmid from -13.5 to about +7 ps, fast_slow_passives code 0 at vmid + 0.2 V from 11.4 to about 48 ps, not taken |
+
+An earlier trial, a transmission gate twice as wide in the detector's upb and dnb paths, moved slow_cold from -36.4 to -30.3 ps (code 0, scratch run) and was not taken.
 
 Earlier runs at all four crossings were made on the previous pump, on the detector without its reset delay and with the earlier form of the bench (fifth cycle, charge from .meas), and have not been repeated.
 
@@ -105,9 +120,9 @@ At fast_slow_passives the net charge at code 0 is the same with fb on time and 4
 
 The supply step row is missed at slow and fast through the vdd step, because the ring with its bias moves 0.43 to 0.49% within 40 ns of a 5% step on vdd. That sensitivity lies in the ring and bias blocks, and the row stands in `signoff/pending`.
 
-The offset row is met at every corner, with the least margin at slow, where both codes sit at -12 to -13 ps at vmid and code 0 at 12.4 ps at vmid + 0.2 V. Two effects are left in it. The half-size mirrored pairs cancel the charge that the skew between up and upb moves into vctrl only in part, and the switches leave a timing asymmetry that acts as a longer up pulse, largest at vmid (-12 ps at tt, -20 ps at slow and -8 ps at fast before the replica's 1.2%) and small at vmid plus or minus 0.2 V. The 1.2% current ratio acts over the reset overlap, which scales with the gate delays as that asymmetry does, so it centres every corner between vmid and the edges of the span. The cause of the asymmetry was not found, and both effects depend on the skew between the detector's complementary outputs, so a change to the detector's drivers or to the pump's switch sizes needs the pump bench at every corner.
+The offset row is met at every corner, with the least margin at fast (8.97 ps, code 0 at vmid + 0.2 V). Of the crossings, slow_cold keeps only 1.5 ps of margin (code 15 at vmid) and fast_slow_passives 3.6 ps (code 0 at vmid + 0.2 V). The two move the same way with the delay of up and dn against upb and dnb, fast_slow_passives at vmid + 0.2 V about twice as fast as slow_cold at vmid, so that delay cannot widen both margins. What is left at vmid + 0.2 V and code 0 is the charge that the skew between up and upb moves into vctrl, which the half-size mirrored pairs cancel only in part. Every offset depends on the skew between the detector's complementary outputs, so a change to the detector's drivers or to the pump's switch sizes needs the pump bench at every corner and crossing.
 
-In the block testbench at slow (`signoff sim signoff/smira.toml cp --corner slow`, 25 uA reference) the up current lies 1.08 to 1.18% below the down current over all codes, as the replica sets it, and the two move alike with vctrl (at code 15 by -1.94 and +1.84% for up and -1.84 and +1.78% for down over vmid plus or minus 0.25 V). Idle, the pump leaks 7.1 nA into vctrl at vmid and at most 10.1 nA over that span, about 3 ps at code 0, against 9.7 and 11.9 nA for the previous pump in the same bench. Before the 1.2% ratio was set, scratch operating points with the bias block gave up and down within 0.16% of each other over vmid plus or minus 0.2 V at tt, slow and fast.
+In the block testbench at slow (`signoff sim signoff/smira.toml cp --corner slow`, 25 uA reference), run while the replica's up half was 1.2% wide and not repeated since, the up current lay 1.08 to 1.18% below the down current over all codes, as the replica set it, and the two move alike with vctrl (at code 15 by -1.94 and +1.84% for up and -1.84 and +1.78% for down over vmid plus or minus 0.25 V). Idle, the pump leaked 7.1 nA into vctrl at vmid and at most 10.1 nA over that span, about 3 ps at code 0, against 9.7 and 11.9 nA for the previous pump in the same bench. Before the 1.2% ratio was set, scratch operating points with the bias block gave up and down within 0.16% of each other over vmid plus or minus 0.2 V at tt, slow and fast.
 
 The dump line follower runs at 150 uA, so it can sink the whole up current of code 15 at fast in a static test with the down output on, and the dump line stays at vctrl in every static test. The follower, the replica and its amplifier raise the pump's idle supply current at code 8 from 309 to 437 uA (block testbench at slow).
 
