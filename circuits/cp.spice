@@ -159,18 +159,18 @@ cw_nd_x nd_x vss 2f
 * The edges couple charge onto the steering node, and it leaves to vctrl or to
 * the dump line depending on which switch is on at that moment, so any skew
 * between up and upb moves net charge into vctrl (about -0.8 fC at vmid and -3
-* fC at vmid + 0.2 V at tt). A half-size pair on a spare node, wired the other
-* way round, moves charge of the opposite sign and cancels most of it.
+* fC at vmid + 0.2 V at tt). A pair of 0.3 size on a spare node, wired the
+* other way round, moves charge of the opposite sign and cancels most of it.
 xup_src up_x pgate vdd_cmos vdd_cmos sg13_lv_pmos w=192u l=0.5u ng=48 ; wide, so pgate sits high enough for the amplifier at slow
 xup_cas up_y pcas up_x vdd_cmos sg13_lv_pmos w=48u l=0.5u ng=12
 xup_out_p vctrl upb up_y vdd_cmos sg13_lv_pmos w=16u l=0.13u ng=2 ; about 0.5 kohm with the NMOS half at vmid, 58 mV at 107 uA
 xup_out_n vctrl up up_y vss sg13_lv_nmos w=8u l=0.13u ng=2
 xup_dump_p dump up up_y vdd_cmos sg13_lv_pmos w=16u l=0.13u ng=2 ; same gate load on up and upb
 xup_dump_n dump upb up_y vss sg13_lv_nmos w=8u l=0.13u ng=2
-xup_mir_vp up_z up vctrl vdd_cmos sg13_lv_pmos w=8u l=0.13u ng=1 ; full size overcompensates by about 2 fC
-xup_mir_vn up_z upb vctrl vss sg13_lv_nmos w=4u l=0.13u ng=1
-xup_mir_dp up_z upb dump vdd_cmos sg13_lv_pmos w=8u l=0.13u ng=1
-xup_mir_dn up_z up dump vss sg13_lv_nmos w=4u l=0.13u ng=1
+xup_mir_vp up_z up vctrl vdd_cmos sg13_lv_pmos w=4.8u l=0.13u ng=1 ; half size overcompensates once up meets upb
+xup_mir_vn up_z upb vctrl vss sg13_lv_nmos w=2.4u l=0.13u ng=1
+xup_mir_dp up_z upb dump vdd_cmos sg13_lv_pmos w=4.8u l=0.13u ng=1
+xup_mir_dn up_z up dump vss sg13_lv_nmos w=2.4u l=0.13u ng=1
 xpgate_off pgate pump_on vdd_cmos vdd_cmos sg13_lv_pmos w=1u l=0.13u ; holds the up source off
 * Near vmid each side conducts mostly through the half whose source is its
 * steering node, the PMOS here and the NMOS on the down side. The gates hand
@@ -188,10 +188,10 @@ xdn_out_n vctrl dn dn_y vss sg13_lv_nmos w=8u l=0.13u ng=2
 xdn_out_p vctrl dnb dn_y vdd_cmos sg13_lv_pmos w=16u l=0.13u ng=2
 xdn_dump_n dump dnb dn_y vss sg13_lv_nmos w=8u l=0.13u ng=2
 xdn_dump_p dump dn dn_y vdd_cmos sg13_lv_pmos w=16u l=0.13u ng=2
-xdn_mir_vn dn_z dnb vctrl vss sg13_lv_nmos w=4u l=0.13u ng=1
-xdn_mir_vp dn_z dn vctrl vdd_cmos sg13_lv_pmos w=8u l=0.13u ng=1
-xdn_mir_dn dn_z dn dump vss sg13_lv_nmos w=4u l=0.13u ng=1
-xdn_mir_dp dn_z dnb dump vdd_cmos sg13_lv_pmos w=8u l=0.13u ng=1
+xdn_mir_vn dn_z dnb vctrl vss sg13_lv_nmos w=2.4u l=0.13u ng=1
+xdn_mir_vp dn_z dn vctrl vdd_cmos sg13_lv_pmos w=4.8u l=0.13u ng=1
+xdn_mir_dn dn_z dn dump vss sg13_lv_nmos w=2.4u l=0.13u ng=1
+xdn_mir_dp dn_z dnb dump vdd_cmos sg13_lv_pmos w=4.8u l=0.13u ng=1
 cw_dn_x dn_x vss 3f ; estimated wires
 cw_dn_y dn_y vss 3f
 cw_vctrl vctrl vss 10f ; runs to the filter
