@@ -1,12 +1,12 @@
 # Detector, pump and mid reference
 
-The detector (`circuits/pfd.spice`) is a tri-state PFD of two kit flip-flops whose reset comes from a NAND of their outputs through one buffer cell (about 60 ps). The flop's reset path and the buffer keep both pulses on for the reset overlap (305 to 598 ps over the corners with this pump), long enough to turn the pump fully on. Without the buffer the loop stalled 60 to 115 ps off lock at tt. Complementary outputs (up, upb, dn, dnb) are aligned by an always-on transmission gate and weak cross-coupled inverters, and an inv_1 that loads the node ahead of each up and dn driver delays up and dn by about 20 ps at slow_cold, so that they cross upb and dnb near the same moment.
+The detector (`circuits/pfd.spice`) is a tri-state PFD of two kit flip-flops whose reset comes from a NAND of their outputs through one buffer cell (about 60 ps). The flop's reset path and the buffer keep both pulses on for the reset overlap (307 to 601 ps over the corners with this pump), long enough to turn the pump fully on. Without the buffer the loop stalled 60 to 115 ps off lock at tt. Complementary outputs (up, upb, dn, dnb) are aligned by an always-on transmission gate and weak cross-coupled inverters, and an inv_2 that loads the node ahead of each up and dn driver delays up and dn, so that they cross upb and dnb near the same moment.
 
 The pump (`circuits/cp.spice`) has triode sources and cascodes that carry their current all the time. Transmission gates steer each cascode's current at its drain, either to vctrl or to a dump line, so the cascode sources never move between pulses. A two-stage follower holds the dump line at vctrl. The idle up and down currents cancel on that line, so the follower carries a net current only while one side pulses, and its output device runs at the current density of its first-stage load, which leaves it no built-in offset.
 
 The down output is a copy of the DAC current. The up output is matched to it by a quarter-size replica of both outputs, whose switches are closed and whose up and down halves meet at a node tied to the dump line through 50 kohm. An amplifier moves the gate of the up sources until that node sits at the dump line, so up and down carry the same current at the actual vctrl. The amplifier's loads are 1/32 copies of the up source and its cascode, and its tail is a copy of the DAC current, so its two drains sit at one level at every code and corner. Both halves of the replica are exact quarters, and its up half carries a quarter of the pad on up_y described below, so the pad's junction leakage is matched as well.
 
-The edges of up and upb couple charge onto the steering node of each side, and that charge leaves to vctrl or to the dump line depending on which gate is on at that moment. A skew between up and upb (about 5 ps at the rising edge and 15 ps at the falling edge at tt) therefore moves net charge into vctrl. Each side has a half-size pair of gates on a spare node, wired the other way round, which moves charge of the opposite sign.
+The edges of up and upb couple charge onto the steering node of each side, and that charge leaves to vctrl or to the dump line depending on which gate is on at that moment. A skew between up and upb (about 5 ps at the rising edge and 15 ps at the falling edge at tt) therefore moves net charge into vctrl. Each side has a pair of gates of 0.3 times the size of its steering gates on a spare node, wired the other way round, which moves charge of the opposite sign.
 
 Near vmid neither half of a steering gate has much overdrive at 1.14 V, and each side conducts through the half whose source is its steering node. On the up side that is the PMOS, because up_y sits above vctrl, and on the down side the NMOS. The PMOS halves switch with upb and the NMOS halves with up and dn, so any lead of up over upb makes the two sides hand over at different moments and acts like a longer up pulse. The hand-over also depends on how fast the steering node moves, and dn_y carries the drain of the wide down cascode. up_y therefore carries an off NMOS of the same drain size (drain and source on the node, so its channel never leaks), and the detector delays up and dn to meet their complements.
 
@@ -46,17 +46,17 @@ Schematic runs of this version, `signoff sim signoff/smira.toml pump --corner C`
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Static offset, worst of codes 0 and 15 at vmid and vmid plus or minus 0.2 V | 7.68 ps (code 0, vmid + 0.2 V) | 6.49 ps (code 0, vmid + 0.2 V) | 8.97 ps (code 0, vmid + 0.2 V) |
-| Offset at vmid - 0.2 V, vmid and vmid + 0.2 V, code 0 | 4.7, -1.3 and 7.7 ps | 1.7, -3.0 and 6.5 ps | 7.7, -0.5 and 9.0 ps |
-| Offset at vmid - 0.2 V, vmid and vmid + 0.2 V, code 15 | -0.5, -1.2 and 1.0 ps | -2.5, -4.0 and -0.2 ps | 0.6, -0.6 and 1.9 ps |
-| Pump gain near lock, code 0 and code 15 | 30.2 and 117.1 uA | 26.3 and 99.3 uA | 33.5 and 131.8 uA |
-| Largest drift of the measured cycle from the one before | 0.26 ps | 0.17 ps | 0.13 ps |
-| Reset overlap | 423 ps | 598 ps | 306 ps |
+| Static offset, worst of codes 0 and 15 at vmid and vmid plus or minus 0.2 V | 4.91 ps (code 15, vmid) | 6.55 ps (code 15, vmid) | 4.40 ps (code 0, vmid - 0.2 V) |
+| Offset at vmid - 0.2 V, vmid and vmid + 0.2 V, code 0 | -0.6, 3.7 and 2.8 ps | 0.1, 4.7 and 4.0 ps | -4.4, 0.9 and -0.9 ps |
+| Offset at vmid - 0.2 V, vmid and vmid + 0.2 V, code 15 | -1.9, 4.9 and 0.3 ps | -2.9, 6.6 and 0.2 ps | -2.5, 2.0 and -0.3 ps |
+| Pump gain near lock, code 0 and code 15 | 29.4 and 116.8 uA | 25.9 and 98.7 uA | 32.3 and 130.9 uA |
+| Largest drift of the measured cycle from the one before | 0.17 ps | 0.33 ps | 0.10 ps |
+| Reset overlap | 426 ps | 601 ps | 307 ps |
 | Lock window | 708 ps | 1020 ps | 518 ps |
 | phase_ok at zero offset | 1 | 1 | 1 |
-| CPU of the pump bench | 109 s | 105 s | 109 s |
+| CPU of the pump bench | 115 s | 105 s | 110 s |
 
-The pump gain near lock is the charge per picosecond of extra pulse width. At fast it lies 8 to 11% above the static current of the code (30.2 and 121.7 uA in the model bench's sweep). Before the steering mend it lay 2 to 4% above, and 1.2% of the rise is the replica's return to equal halves. The rest was not traced, and the offset takes the gain from the same run.
+The pump gain near lock is the charge per picosecond of extra pulse width. At fast it lies 7 to 8% above the static current of the code (30.2 and 121.7 uA in the model bench's sweep). Before the steering mend it lay 2 to 4% above, and 1.2% of the rise is the replica's return to equal halves. The rest was not traced, and the offset takes the gain from the same run.
 
 The supply bench was not rerun on this pump. Its figures below come from the previous pump, which steered at the cascode sources, with the supply bench at N = 22.
 
@@ -76,12 +76,12 @@ This pump was run by hand at the four crossings of `benches/crossings.toml` (`si
 
 | Crossing | Offset, worst | Offset at vmid - 0.2 V, vmid and vmid + 0.2 V, code 0 | The same, code 15 | Pump gain near lock, code 0 and code 15 | Reset overlap | Lock window | CPU |
 |---|---|---|---|---|---|---|---|
-| slow_cold | 13.47 ps (code 15, vmid) | -2.7, -7.2 and -3.8 ps | 0.3, -13.5 and -10.2 ps | 28.2 and 106.4 uA | 581 ps | 794 ps | 121 s |
-| fast_hot | 8.75 ps (code 0, vmid + 0.2 V) | 6.6, 1.2 and 8.8 ps | -0.4, -0.8 and 1.8 ps | 32.6 and 120.3 uA | 389 ps | 783 ps | 114 s |
-| slow_fast_passives | 5.29 ps (code 0, vmid + 0.2 V) | 1.6, -2.5 and 5.3 ps | -3.0, -5.0 and -1.0 ps | 32.3 and 120.3 uA | 598 ps | 1020 ps | 117 s |
-| fast_slow_passives | 11.35 ps (code 0, vmid + 0.2 V) | 9.8, -0.2 and 11.4 ps | 1.2, -0.4 and 2.6 ps | 27.7 and 108.1 uA | 306 ps | 518 ps | 124 s |
+| slow_cold | 7.83 ps (code 0, vmid - 0.2 V) | 7.8, 5.5 and 6.2 ps | 3.4, 4.3 and -4.6 ps | 28.1 and 106.2 uA | 584 ps | 794 ps | 137 s |
+| fast_hot | 12.74 ps (code 0, vmid - 0.2 V) | -12.7, -2.9 and -10.6 ps | -5.6, 0.4 and -3.0 ps | 31.6 and 119.9 uA | 390 ps | 783 ps | 102 s |
+| slow_fast_passives | 7.15 ps (code 15, vmid) | 1.0, 4.6 and 3.7 ps | -3.1, 7.2 and -0.2 ps | 31.6 and 121.4 uA | 601 ps | 1020 ps | 108 s |
+| fast_slow_passives | 5.03 ps (code 0, vmid - 0.2 V) | -5.0, 1.4 and -1.2 ps | -2.7, 1.8 and -0.3 ps | 26.6 and 107.5 uA | 307 ps | 518 ps | 115 s |
 
-Before the steering mend (pad on up_y, load on the detector's up and dn nodes, replica halves equal) the same runs gave 36.38 ps at slow_cold (code 0 at vmid, -36.4 ps, and code 15 at vmid -23.0 ps), 5.41 ps at fast_hot, 13.64 ps at slow_fast_passives and 7.84 ps at fast_slow_passives (both at code 0, vmid and vmid + 0.2 V). The mend therefore trades about 3.5 ps at fast_slow_passives and 3.3 ps at fast_hot, and 2.3 ps at fast, for the 23 ps at slow_cold. The steps that led to it are listed below. Scratch runs took the net charge of the fourth cycle at slow_cold, vmid and zero offset, which was 0.96 fC at code 0 and 2.37 fC at code 15 as committed before.
+Before the steering mend (pad on up_y, load on the detector's up and dn nodes, smaller mirrored pairs, replica halves equal) the same runs gave 36.38 ps at slow_cold (code 0 at vmid, -36.4 ps, and code 15 at vmid -23.0 ps), 5.41 ps at fast_hot, 13.64 ps at slow_fast_passives and 7.84 ps at fast_slow_passives. The mend trades fast_hot, which moves from 5.41 to 12.74 ps, for the 28.6 ps gained at slow_cold. Every other corner and crossing improves. The steps that led to it are listed below. Scratch runs took the net charge of the fourth cycle at zero offset, which was 0.96 fC at code 0 and 2.37 fC at code 15 at slow_cold and vmid as committed before.
 
 | Step | Run | Result |
 |---|---|---|
@@ -89,8 +89,11 @@ Before the steering mend (pad on up_y, load on the detector's up and dn nodes, r
 | 6 fF on the detector's upa and dna | scratch, slow_cold | 0.35 fC at code 0 and -1.17 fC at code 15, with up now 21 ps after upb at the rising edge |
 | Pad on up_y with gate and source on vss, one inv_1 load, replica 1.2% wide | pump bench | slow_cold code 0 within 3.3 ps, code 15 stopped on an operating point that failed at the bias block's HBT; tt 13.81 ps with every point positive |
 | The same with equal replica halves | pump bench | slow_cold 13.85 ps, slow 44.09 ps, because the pad's channel drew 74 nA from up_y at 125 C |
-| Pad with drain and source on up_y, a quarter of it in the replica | pump bench | taken, figures above and under "Results" |
-| A second inv_1 load | scratch | slow_cold code 15 at vmid from -13.5 to about +7 ps, fast_slow_passives code 0 at vmid + 0.2 V from 11.4 to about 48 ps, not taken |
+| Pad with drain and source on up_y, a quarter of it in the replica | pump bench | 7.68, 6.49 and 8.97 ps at tt, slow and fast, 13.47, 8.75, 5.29 and 11.35 ps at slow_cold, fast_hot, slow_fast_passives and fast_slow_passives |
+| A second inv_1 load | scratch | slow_cold code 15 at vmid from -13.5 to about +7 ps, fast_slow_passives code 0 at vmid + 0.2 V from 11.4 to about 48 ps |
+| Mirrored pairs at 0.75 and 0.5 of half size, one inv_1 load | scratch | fast_slow_passives code 0 at vmid + 0.2 V from -0.31 to -0.13 and +0.02 fC, slow_cold code 15 at vmid unchanged at 1.38 to 1.41 fC |
+| Mirrored pairs at 0.5 of half size, two inv_1 loads | scratch | slow_cold code 15 at vmid -0.70 fC (about +7 ps), fast_slow_passives code 0 at vmid + 0.2 V +0.39 fC (about -14 ps) |
+| Mirrored pairs at 0.6 of half size (0.3 of the steering gates), one inv_2 load | pump bench | taken, figures above and under "Results" |
 
 An earlier trial, a transmission gate twice as wide in the detector's upb and dnb paths, moved slow_cold from -36.4 to -30.3 ps (code 0, scratch run) and was not taken.
 
@@ -120,7 +123,7 @@ At fast_slow_passives the net charge at code 0 is the same with fb on time and 4
 
 The supply step row is missed at slow and fast through the vdd step, because the ring with its bias moves 0.43 to 0.49% within 40 ns of a 5% step on vdd. That sensitivity lies in the ring and bias blocks, and the row stands in `signoff/pending`.
 
-The offset row is met at every corner, with the least margin at fast (8.97 ps, code 0 at vmid + 0.2 V). Of the crossings, slow_cold keeps only 1.5 ps of margin (code 15 at vmid) and fast_slow_passives 3.6 ps (code 0 at vmid + 0.2 V). The two move the same way with the delay of up and dn against upb and dnb, fast_slow_passives at vmid + 0.2 V about twice as fast as slow_cold at vmid, so that delay cannot widen both margins. What is left at vmid + 0.2 V and code 0 is the charge that the skew between up and upb moves into vctrl, which the half-size mirrored pairs cancel only in part. Every offset depends on the skew between the detector's complementary outputs, so a change to the detector's drivers or to the pump's switch sizes needs the pump bench at every corner and crossing.
+The offset row is met at every corner, with the least margin at slow (6.55 ps, code 15 at vmid). Of the crossings, fast_hot has the least margin (12.74 ps, code 0 at vmid - 0.2 V), where the smaller mirrored pairs leave the charge of the skew between up and upb less well cancelled. Larger pairs bring fast_slow_passives back up at vmid + 0.2 V, and a longer delay of up and dn moves slow_cold and fast_slow_passives in opposite directions once the pairs are small, so these three crossings bound the choice. Every offset depends on the skew between the detector's complementary outputs, so a change to the detector's drivers or to the pump's switch sizes needs the pump bench at every corner and crossing.
 
 In the block testbench at slow (`signoff sim signoff/smira.toml cp --corner slow`, 25 uA reference), run while the replica's up half was 1.2% wide and not repeated since, the up current lay 1.08 to 1.18% below the down current over all codes, as the replica set it, and the two move alike with vctrl (at code 15 by -1.94 and +1.84% for up and -1.84 and +1.78% for down over vmid plus or minus 0.25 V). Idle, the pump leaked 7.1 nA into vctrl at vmid and at most 10.1 nA over that span, about 3 ps at code 0, against 9.7 and 11.9 nA for the previous pump in the same bench. Before the 1.2% ratio was set, scratch operating points with the bias block gave up and down within 0.16% of each other over vmid plus or minus 0.2 V at tt, slow and fast.
 
