@@ -97,6 +97,17 @@ Before the steering mend (pad on up_y, load on the detector's up and dn nodes, s
 
 An earlier trial, a transmission gate twice as wide in the detector's upb and dnb paths, moved slow_cold from -36.4 to -30.3 ps (code 0, scratch run) and was not taken.
 
+The pfd bench (`signoff sim benches/crossings.toml pfd --corner NAME`, code 8, vctrl at vmid) ran on this version at the four crossings. Its deck carries a 1 Tohm shunt on every node, without which the operating point failed at slow_cold. At fast_slow_passives the figures with and without the shunt agree within 0.0001 fC.
+
+| Crossing | Pulse width at zero offset, up and dn | Net charge at zero offset | phase_ok at +0.5 and -0.5 ns | phase_ok at +0.9 and -0.9 ns |
+|---|---|---|---|---|
+| slow_cold | 584 and 584 ps | -0.25 fC | 1 and 1 | 0 and 0 |
+| fast_hot | 392 and 391 ps | +0.19 fC | 1 and 1 | 0 and 0 |
+| slow_fast_passives | 599 and 598 ps | -0.30 fC | 1 and 1 | 0 and 0 |
+| fast_slow_passives | 309 and 309 ps | -0.03 fC | 0 and 0 | 0 and 0 |
+
+At fast_slow_passives the lock window is 518 ps, so an input 0.5 ns late reaches the window's flop within its setup time and phase_ok stays low, as it did before this change.
+
 Earlier runs at all four crossings were made on the previous pump, on the detector without its reset delay and with the earlier form of the bench (fifth cycle, charge from .meas), and have not been repeated.
 
 | Crossing | Offset, worst | Pump gain near lock, code 0 | Reset overlap | Lock window |
