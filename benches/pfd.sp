@@ -30,9 +30,9 @@ Iref vdd_cmos iref 25u
 Vctrl vctrl 0 {vdd_cmos/2}
 xcp up upb dn dnb 0 0 0 vdd_cmos vdd_cmos 0 0 0 vctrl vctrl vmid iref vdd_cmos 0 cp
 
-* The operating point failed at slow_cold (every stepping method) once the
-* pump's up steering node got its pad. A 1 Tohm shunt on every node lets source
-* stepping finish, and at 1 pA a volt it moves no figure here.
+* Without a shunt the operating point fails at slow_cold under every stepping
+* method. A 1 Tohm shunt on every node lets source stepping finish, and at 1 pA
+* a volt it moves no figure here.
 .options rshunt=1e12
 
 .control

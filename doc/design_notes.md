@@ -91,9 +91,9 @@ The blocks were brought up on their own testbenches and then assembled. The step
 - Steering gate charge: with drain steering the first pump read 28 ps at vmid and up to 111 ps at vmid + 0.2 V (tt, code 0), with about -0.8 to -3 fC a cycle at every code. The edges of up and upb couple charge onto the steering node, and it leaves to vctrl or to the dump line depending on which gate is on, so the 5 ps (rising) and 15 ps (falling) skew between up and upb moved net charge into vctrl. With ideal aligned drive the same pump gave under 0.1 fC. Wider gates made it worse, NMOS-only gates with dummies failed at vmid + 0.2 V, and stronger alignment inverters or a wider transmission gate in the detector's upb path changed it by under 0.3 fC. A pair of gates on a spare node, wired the other way round, moves charge of the opposite sign. At full size it overcompensated by about 2 fC, and at half size the charge part fell to about zero.
 - Static pump sweep at fast: the model bench's sweep of the down current (every code, vctrl from vmid - 0.25 V) stopped at code 6 and vmid - 0.25 V, where gmin and source stepping and the transient fallback failed at the bias block's HBT. The dump line follower then sank only 60 uA, so from about code 9 the up current sent to the dump line drove that line to the supply, and the sweep stepped between far-apart states. The follower now runs at 150 uA, the line stays at vctrl in every static test, and the same sweep runs without a stepping failure.
 - Switch timing at vmid: the half-size pairs left a timing asymmetry that acts like the up pulse being longer, largest at vmid (-12 ps at tt, -20 ps at slow, -8 ps at fast, alike at codes 0 and 15) and small at vmid plus or minus 0.2 V. For a while the replica's up half was 1.2% wide to centre it, which held tt, slow and fast within 15 ps but left 36.4 ps at slow_cold (code 0 at vmid).
-- Cause of that asymmetry: near vmid neither half of a steering gate has much overdrive, and each side conducts through the half whose source is its steering node, the PMOS on the up side (up_y sits 75 mV above vctrl at slow_cold and code 0) and the NMOS on the down side (dn_y 61 mV below). The PMOS halves follow upb and the NMOS halves follow up and dn, and up led upb by 9 ps at the rising edge and 28 ps at the falling edge at slow_cold. So the up side handed over late at the falling edge and early at the rising edge, and the down side the other way round. On top of that dn_y carries the drain of the 256 um down cascode, about five times the load of up_y, so up_y swung 42 mV in the hand-over where dn_y moved 3 mV, and its PMOS turned on early. Scratch runs at slow_cold (net charge of the fourth cycle at vmid, 0.96 fC at code 0 and 2.37 fC at code 15 as committed): 250 fF on up_y gave 0.09 fC at code 0 but left code 15 at 2.9 fC, and 6 fF on the detector nodes ahead of the up and dn drivers (up now 21 ps late at the rise and 7 ps at the fall) gave 0.35 fC and -1.17 fC.
+- Cause of that asymmetry: near vmid neither half of a steering gate has much overdrive, and each side conducts through the half whose source is its steering node, the PMOS on the up side (up_y sits 75 mV above vctrl at slow_cold and code 0) and the NMOS on the down side (dn_y 61 mV below). The PMOS halves follow upb and the NMOS halves follow up and dn, and up led upb by 9 ps at the rising edge and 28 ps at the falling edge at slow_cold. So the up side kept sending to vctrl longer than the down side at both edges. On top of that dn_y carries the drain of the 256 um down cascode, about five times the load of up_y, so up_y swung 42 mV in the hand-over where dn_y moved 3 mV, and its PMOS turned on early. Scratch runs at slow_cold (net charge of the fourth cycle at vmid, 0.96 fC at code 0 and 2.37 fC at code 15 as committed): 250 fF on up_y gave 0.09 fC at code 0 but left code 15 at 2.9 fC, and 6 fF on the detector nodes ahead of the up and dn drivers (up now 21 ps late at the rise and 7 ps at the fall) gave 0.35 fC and -1.17 fC.
 - Mend: an off NMOS on up_y, w=128u with drain and source both on the node (the drain capacitance of the down cascode), a quarter of it in the replica's up half, an inv_2 as a load on each of the detector's upa and dna, the mirrored pairs cut from half to 0.3 of the steering gates, and the replica back to equal halves. A first pad with its source and gate on vss leaked 74 nA out of up_y at slow (125 C) and read 44.1 ps there, so its channel was removed. With the 1.2% replica kept, tt read 13.8 ps with every point positive. With one inv_1 load and the half-size pairs the offset was 13.47 ps at slow_cold and 11.35 ps at fast_slow_passives (code 0 at vmid + 0.2 V), and more delay helped the first and hurt the second, because the half-size pairs now overcompensated the skew charge. The mend gives 4.91, 6.55 and 4.40 ps at tt, slow and fast and 7.83, 12.74, 7.15 and 5.03 ps at slow_cold, fast_hot, slow_fast_passives and fast_slow_passives. fast_hot moved from 5.41 to 12.74 ps (code 0 at vmid - 0.2 V), the price of the smaller pairs.
-- pfd bench operating point: with the pad on up_y the pfd bench's operating point failed at slow_cold under every stepping method, at every offset. A 1 Tohm shunt on every node (.options rshunt) lets source stepping finish, and at fast_slow_passives it changed no figure by more than 0.0001 fC. In one run of an intermediate version at fast_hot the detector's flops started with dn high, so fb 0.9 ns late was read as fb 9.1 ns early (dn 9.5 ns wide). The kit flops' starting state is not fixed, so the bench's up and dn widths at plus or minus 0.9 ns can come from either reading, while phase_ok is low in both.
+- pfd bench operating point: with the final mend the pfd bench's operating point failed at slow_cold under every stepping method, at every offset. A 1 Tohm shunt on every node (.options rshunt) lets source stepping finish, and at fast_slow_passives it changed no figure by more than 0.0001 fC. In one run of an intermediate version at fast_hot the detector's flops started with dn high, so fb 0.9 ns late was read as fb 9.1 ns early (dn 9.5 ns wide). The kit flops' starting state is not fixed, so the bench's up and dn widths at plus or minus 0.9 ns can come from either reading, while phase_ok is low in both.
 
 ## Behavioural model
 

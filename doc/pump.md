@@ -6,7 +6,7 @@ The pump (`circuits/cp.spice`) has triode sources and cascodes that carry their 
 
 The down output is a copy of the DAC current. The up output is matched to it by a quarter-size replica of both outputs, whose switches are closed and whose up and down halves meet at a node tied to the dump line through 50 kohm. An amplifier moves the gate of the up sources until that node sits at the dump line, so up and down carry the same current at the actual vctrl. The amplifier's loads are 1/32 copies of the up source and its cascode, and its tail is a copy of the DAC current, so its two drains sit at one level at every code and corner. Both halves of the replica are exact quarters, and its up half carries a quarter of the pad on up_y described below, so the pad's junction leakage is matched as well.
 
-The edges of up and upb couple charge onto the steering node of each side, and that charge leaves to vctrl or to the dump line depending on which gate is on at that moment. A skew between up and upb (about 5 ps at the rising edge and 15 ps at the falling edge at tt) therefore moves net charge into vctrl. Each side has a pair of gates of 0.3 times the size of its steering gates on a spare node, wired the other way round, which moves charge of the opposite sign.
+The edges of up and upb couple charge onto the steering node of each side, and that charge leaves to vctrl or to the dump line depending on which gate is on at that moment. A skew between up and upb therefore moves net charge into vctrl. Each side has a pair of gates of 0.3 times the size of its steering gates on a spare node, wired the other way round, which moves charge of the opposite sign.
 
 Near vmid neither half of a steering gate has much overdrive at 1.14 V, and each side conducts through the half whose source is its steering node. On the up side that is the PMOS, because up_y sits above vctrl, and on the down side the NMOS. The PMOS halves switch with upb and the NMOS halves with up and dn, so any lead of up over upb makes the two sides hand over at different moments and acts like a longer up pulse. The hand-over also depends on how fast the steering node moves, and dn_y carries the drain of the wide down cascode. up_y therefore carries an off NMOS of the same drain size (drain and source on the node, so its channel never leaks), and the detector delays up and dn to meet their complements.
 
