@@ -136,7 +136,7 @@ The supply step row is missed at slow and fast through the vdd step, because the
 
 The offset row is met at every corner, with the least margin at slow (6.55 ps, code 15 at vmid). Of the crossings, fast_hot has the least margin (12.74 ps, code 0 at vmid - 0.2 V), where the smaller mirrored pairs leave the charge of the skew between up and upb less well cancelled. Larger pairs bring fast_slow_passives back up at vmid + 0.2 V, and a longer delay of up and dn moves slow_cold and fast_slow_passives in opposite directions once the pairs are small, so these three crossings bound the choice. Every offset depends on the skew between the detector's complementary outputs, so a change to the detector's drivers or to the pump's switch sizes needs the pump bench at every corner and crossing.
 
-In the block testbench at slow (`signoff sim signoff/smira.toml cp --corner slow`, 25 uA reference), run while the replica's up half was 1.2% wide and not repeated since, the up current lay 1.08 to 1.18% below the down current over all codes, as the replica set it, and the two move alike with vctrl (at code 15 by -1.94 and +1.84% for up and -1.84 and +1.78% for down over vmid plus or minus 0.25 V). Idle, the pump leaked 7.1 nA into vctrl at vmid and at most 10.1 nA over that span, about 3 ps at code 0, against 9.7 and 11.9 nA for the previous pump in the same bench. Before the 1.2% ratio was set, scratch operating points with the bias block gave up and down within 0.16% of each other over vmid plus or minus 0.2 V at tt, slow and fast.
+In the block testbench at slow (`signoff sim signoff/smira.toml cp --corner slow`, 25 uA reference, schematic) the up current lies within 0.02 to 0.09% of the down current over all codes, and the two move alike with vctrl (at code 15 by -1.93 and +1.82% for up and -1.84 and +1.78% for down over vmid plus or minus 0.25 V). Idle, the pump leaks 6.1 nA into vctrl at vmid and at most 8.5 nA over that span, about 2.5 ps at code 0, against 7.1 and 10.1 nA for the version with the 1.2% replica and without the pad in the same bench. The same bench gives 461 ns for the forced step to settle within 5 mV at slow, on this version and on the one before it (461.3 ns).
 
 The dump line follower runs at 150 uA, so it can sink the whole up current of code 15 at fast in a static test with the down output on, and the dump line stays at vctrl in every static test. The follower, the replica and its amplifier raise the pump's idle supply current at code 8 from 309 to 437 uA (block testbench at slow).
 
