@@ -159,19 +159,24 @@ cw_nd_x nd_x vss 2f
 * The edges couple charge onto the steering node, and it leaves to vctrl or to
 * the dump line depending on which switch is on at that moment, so any skew
 * between up and upb moves net charge into vctrl (about -0.8 fC at vmid and -3
-* fC at vmid + 0.2 V at tt). A half-size pair on a spare node, wired the other
-* way round, moves charge of the opposite sign and cancels most of it.
+* fC at vmid + 0.2 V at tt). A pair of 0.3 size on a spare node, wired the
+* other way round, moves charge of the opposite sign and cancels most of it.
 xup_src up_x pgate vdd_cmos vdd_cmos sg13_lv_pmos w=192u l=0.5u ng=48 ; wide, so pgate sits high enough for the amplifier at slow
 xup_cas up_y pcas up_x vdd_cmos sg13_lv_pmos w=48u l=0.5u ng=12
 xup_out_p vctrl upb up_y vdd_cmos sg13_lv_pmos w=16u l=0.13u ng=2 ; about 0.5 kohm with the NMOS half at vmid, 58 mV at 107 uA
 xup_out_n vctrl up up_y vss sg13_lv_nmos w=8u l=0.13u ng=2
 xup_dump_p dump up up_y vdd_cmos sg13_lv_pmos w=16u l=0.13u ng=2 ; same gate load on up and upb
 xup_dump_n dump upb up_y vss sg13_lv_nmos w=8u l=0.13u ng=2
-xup_mir_vp up_z up vctrl vdd_cmos sg13_lv_pmos w=8u l=0.13u ng=1 ; full size overcompensates by about 2 fC
-xup_mir_vn up_z upb vctrl vss sg13_lv_nmos w=4u l=0.13u ng=1
-xup_mir_dp up_z upb dump vdd_cmos sg13_lv_pmos w=8u l=0.13u ng=1
-xup_mir_dn up_z up dump vss sg13_lv_nmos w=4u l=0.13u ng=1
+xup_mir_vp up_z up vctrl vdd_cmos sg13_lv_pmos w=4.8u l=0.13u ng=1 ; half size overcompensates once up meets upb
+xup_mir_vn up_z upb vctrl vss sg13_lv_nmos w=2.4u l=0.13u ng=1
+xup_mir_dp up_z upb dump vdd_cmos sg13_lv_pmos w=4.8u l=0.13u ng=1
+xup_mir_dn up_z up dump vss sg13_lv_nmos w=2.4u l=0.13u ng=1
 xpgate_off pgate pump_on vdd_cmos vdd_cmos sg13_lv_pmos w=1u l=0.13u ; holds the up source off
+* Near vmid each side conducts mostly through the half whose source is its
+* steering node, the PMOS here and the NMOS on the down side. The gates hand
+* over at different moments on the two sides, so up_y gets the same load as
+* dn_y from an off device, and the detector lines up its complementary edges.
+xup_pad up_y vss up_y vss sg13_lv_nmos w=128u l=2u ng=16 ; drain and source both on up_y, so no channel leakage when hot
 cw_up_x up_x vss 3f ; estimated wires
 cw_up_y up_y vss 3f
 cw_pgate pgate vss 5f
@@ -183,10 +188,10 @@ xdn_out_n vctrl dn dn_y vss sg13_lv_nmos w=8u l=0.13u ng=2
 xdn_out_p vctrl dnb dn_y vdd_cmos sg13_lv_pmos w=16u l=0.13u ng=2
 xdn_dump_n dump dnb dn_y vss sg13_lv_nmos w=8u l=0.13u ng=2
 xdn_dump_p dump dn dn_y vdd_cmos sg13_lv_pmos w=16u l=0.13u ng=2
-xdn_mir_vn dn_z dnb vctrl vss sg13_lv_nmos w=4u l=0.13u ng=1
-xdn_mir_vp dn_z dn vctrl vdd_cmos sg13_lv_pmos w=8u l=0.13u ng=1
-xdn_mir_dn dn_z dn dump vss sg13_lv_nmos w=4u l=0.13u ng=1
-xdn_mir_dp dn_z dnb dump vdd_cmos sg13_lv_pmos w=8u l=0.13u ng=1
+xdn_mir_vn dn_z dnb vctrl vss sg13_lv_nmos w=2.4u l=0.13u ng=1
+xdn_mir_vp dn_z dn vctrl vdd_cmos sg13_lv_pmos w=4.8u l=0.13u ng=1
+xdn_mir_dn dn_z dn dump vss sg13_lv_nmos w=2.4u l=0.13u ng=1
+xdn_mir_dp dn_z dnb dump vdd_cmos sg13_lv_pmos w=4.8u l=0.13u ng=1
 cw_dn_x dn_x vss 3f ; estimated wires
 cw_dn_y dn_y vss 3f
 cw_vctrl vctrl vss 10f ; runs to the filter
@@ -218,14 +223,11 @@ cw_dump dump vss 10f
 * carry the same current at the actual vctrl. The 50 kohm to the dump line
 * lowers the impedance of rep, which keeps the loop stable with the large gate
 * capacitance of the up source as its dominant pole.
-* The replica's up devices are 1.2% wide, so the up output runs 1.2% below the
-* down output. Over the reset overlap this cancels the timing asymmetry that
-* the switches leave, largest at vmid (12 ps at tt and 20 ps at slow without
-* it), and it scales with the overlap over the corners as that asymmetry does.
-xrep_up_src rep_ux pgate vdd_cmos vdd_cmos sg13_lv_pmos w=48.6u l=0.5u ng=12 ; a quarter of the up output, 1.2% wide
-xrep_up_cas rep_uy pcas rep_ux vdd_cmos sg13_lv_pmos w=12.15u l=0.5u ng=3
+xrep_up_src rep_ux pgate vdd_cmos vdd_cmos sg13_lv_pmos w=48u l=0.5u ng=12 ; a quarter of the up output
+xrep_up_cas rep_uy pcas rep_ux vdd_cmos sg13_lv_pmos w=12u l=0.5u ng=3
 xrep_up_p rep vss rep_uy vdd_cmos sg13_lv_pmos w=4u l=0.13u ng=1
 xrep_up_n rep vdd_cmos rep_uy vss sg13_lv_nmos w=2u l=0.13u ng=1
+xrep_up_pad rep_uy vss rep_uy vss sg13_lv_nmos w=32u l=2u ng=4 ; a quarter of the pad, so its junction leakage is matched too
 xrep_dn_src rep_nx nsum vss vss sg13_lv_nmos w=16u l=2u ng=4
 xrep_dn_cas rep_ny ncas rep_nx vss sg13_lv_nmos w=64u l=2u ng=8
 xrep_dn_n rep vdd_cmos rep_ny vss sg13_lv_nmos w=2u l=0.13u ng=1

@@ -1,12 +1,14 @@
 # Detector, pump and mid reference
 
-The detector (`circuits/pfd.spice`) is a tri-state PFD of two kit flip-flops whose reset comes from a NAND of their outputs through one buffer cell (about 60 ps). The flop's reset path and the buffer keep both pulses on for the reset overlap (303 to 594 ps over the corners with this pump), long enough to turn the pump fully on. Without the buffer the loop stalled 60 to 115 ps off lock at tt. Complementary outputs (up, upb, dn, dnb) are aligned by an always-on transmission gate and weak cross-coupled inverters.
+The detector (`circuits/pfd.spice`) is a tri-state PFD of two kit flip-flops whose reset comes from a NAND of their outputs through one buffer cell (about 60 ps). The flop's reset path and the buffer keep both pulses on for the reset overlap (307 to 601 ps over the corners with this pump), long enough to turn the pump fully on. Without the buffer the loop stalled 60 to 115 ps off lock at tt. Complementary outputs (up, upb, dn, dnb) are aligned by an always-on transmission gate and weak cross-coupled inverters, and an inv_2 that loads the node ahead of each up and dn driver delays up and dn, so that they cross upb and dnb near the same moment.
 
 The pump (`circuits/cp.spice`) has triode sources and cascodes that carry their current all the time. Transmission gates steer each cascode's current at its drain, either to vctrl or to a dump line, so the cascode sources never move between pulses. A two-stage follower holds the dump line at vctrl. The idle up and down currents cancel on that line, so the follower carries a net current only while one side pulses, and its output device runs at the current density of its first-stage load, which leaves it no built-in offset.
 
-The down output is a copy of the DAC current. The up output is matched to it by a quarter-size replica of both outputs, whose switches are closed and whose up and down halves meet at a node tied to the dump line through 50 kohm. An amplifier moves the gate of the up sources until that node sits at the dump line, so up and down carry the same current at the actual vctrl. The amplifier's loads are 1/32 copies of the up source and its cascode, and its tail is a copy of the DAC current, so its two drains sit at one level at every code and corner. The replica's up half is 1.2% wide, so the up output runs 1.2% below the down output, for the reason given under "Known limits".
+The down output is a copy of the DAC current. The up output is matched to it by a quarter-size replica of both outputs, whose switches are closed and whose up and down halves meet at a node tied to the dump line through 50 kohm. An amplifier moves the gate of the up sources until that node sits at the dump line, so up and down carry the same current at the actual vctrl. The amplifier's loads are 1/32 copies of the up source and its cascode, and its tail is a copy of the DAC current, so its two drains sit at one level at every code and corner. Both halves of the replica are exact quarters, and its up half carries a quarter of the pad on up_y described below, so the pad's junction leakage is matched as well.
 
-The edges of up and upb couple charge onto the steering node of each side, and that charge leaves to vctrl or to the dump line depending on which gate is on at that moment. A skew between up and upb (about 5 ps at the rising edge and 15 ps at the falling edge at tt) therefore moves net charge into vctrl. Each side has a half-size pair of gates on a spare node, wired the other way round, which moves charge of the opposite sign.
+The edges of up and upb couple charge onto the steering node of each side, and that charge leaves to vctrl or to the dump line depending on which gate is on at that moment. A skew between up and upb therefore moves net charge into vctrl. Each side has a pair of gates of 0.3 times the size of its steering gates on a spare node, wired the other way round, which moves charge of the opposite sign.
+
+Near vmid neither half of a steering gate has much overdrive at 1.14 V, and each side conducts through the half whose source is its steering node. On the up side that is the PMOS, because up_y sits above vctrl, and on the down side the NMOS. The PMOS halves switch with upb and the NMOS halves with up and dn, so any lead of up over upb makes the two sides hand over at different moments and acts like a longer up pulse. The hand-over also depends on how fast the steering node moves, and dn_y carries the drain of the wide down cascode. up_y therefore carries an off NMOS of the same drain size (drain and source on the node, so its channel never leaks), and the detector delays up and dn to meet their complements.
 
 vmid, the reference of vtoi, is the mid-supply divider filtered by 1.4 Mohm of rppd and 19.5 pF of cap_cmim (about 27 us, 22 us at bcs). A step on vdd_cmos therefore reaches vtoi as a slow ramp. While force_en is high, vmid is tied to the mid tap of the force ladder, so it settles within the precharge and every forced level comes from the same ladder.
 
@@ -44,17 +46,17 @@ Schematic runs of this version, `signoff sim signoff/smira.toml pump --corner C`
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Static offset, worst of codes 0 and 15 at vmid and vmid plus or minus 0.2 V | 10.81 ps (code 0, vmid + 0.2 V) | 12.79 ps (code 15, vmid) | 6.65 ps (code 0, vmid + 0.2 V) |
-| Offset at vmid - 0.2 V, vmid and vmid + 0.2 V, code 0 | 0.3, -6.9 and 10.8 ps | -1.9, -12.3 and 12.4 ps | 0.4, -4.5 and 6.7 ps |
-| Offset at vmid - 0.2 V, vmid and vmid + 0.2 V, code 15 | 1.7, -6.8 and 6.5 ps | 1.3, -12.8 and 8.5 ps | 1.1, -2.5 and 4.7 ps |
-| Pump gain near lock, code 0 and code 15 | 27.9 and 110.8 uA | 24.7 and 96.5 uA | 31.4 and 124.5 uA |
-| Largest drift of the measured cycle from the one before | 0.20 ps | 0.16 ps | 0.07 ps |
-| Reset overlap | 419 ps | 594 ps | 303 ps |
+| Static offset, worst of codes 0 and 15 at vmid and vmid plus or minus 0.2 V | 4.91 ps (code 15, vmid) | 6.55 ps (code 15, vmid) | 4.40 ps (code 0, vmid - 0.2 V) |
+| Offset at vmid - 0.2 V, vmid and vmid + 0.2 V, code 0 | -0.6, 3.7 and 2.8 ps | 0.1, 4.7 and 4.0 ps | -4.4, 0.9 and -0.9 ps |
+| Offset at vmid - 0.2 V, vmid and vmid + 0.2 V, code 15 | -1.9, 4.9 and 0.3 ps | -2.9, 6.6 and 0.2 ps | -2.5, 2.0 and -0.3 ps |
+| Pump gain near lock, code 0 and code 15 | 29.4 and 116.8 uA | 25.9 and 98.7 uA | 32.3 and 130.9 uA |
+| Largest drift of the measured cycle from the one before | 0.17 ps | 0.33 ps | 0.10 ps |
+| Reset overlap | 426 ps | 601 ps | 307 ps |
 | Lock window | 708 ps | 1020 ps | 518 ps |
 | phase_ok at zero offset | 1 | 1 | 1 |
-| CPU of the pump bench | 106 s | 106 s | 110 s |
+| CPU of the pump bench | 115 s | 105 s | 110 s |
 
-The pump gain near lock is the charge per picosecond of extra pulse width. It lies 2 to 4% above the static current of the code (30.2 and 121.7 uA at fast in the model bench's sweep).
+The pump gain near lock is the charge per picosecond of extra pulse width. At fast it lies 7 to 8% above the static current of the code (30.2 and 121.7 uA in the model bench's sweep). Before the steering mend it lay 2 to 4% above, and 1.2% of the rise is the replica's return to equal halves. The rest was not traced, and the offset takes the gain from the same run.
 
 The supply bench was not rerun on this pump. Its figures below come from the previous pump, which steered at the cascode sources, with the supply bench at N = 22.
 
@@ -70,14 +72,41 @@ The filtered vmid was compared with the plain divider (6 kohm and 10 pF) in the 
 
 ## Crossings
 
-This pump was run by hand at two of the crossings of `benches/crossings.toml` (`signoff sim benches/crossings.toml pump --corner NAME`). No row reads these runs.
+This pump was run by hand at the four crossings of `benches/crossings.toml` (`signoff sim benches/crossings.toml pump --corner NAME`), schematic. No row reads these runs, and the offset row's 15 ps is the aim.
 
-| Crossing | Offset, worst | Offset at vmid, code 0 and code 15 | Pump gain near lock, code 0 and code 15 | Reset overlap | Lock window |
-|---|---|---|---|---|---|
-| slow_cold | 36.4 ps (code 0, vmid) | -36.4 and -23.0 ps | 26.4 and 102.8 uA | 576 ps | 794 ps |
-| fast_hot | 5.4 ps (code 0, vmid) | -5.4 and -2.0 ps | 31.3 and 116.9 uA | 388 ps | 783 ps |
+| Crossing | Offset, worst | Offset at vmid - 0.2 V, vmid and vmid + 0.2 V, code 0 | The same, code 15 | Pump gain near lock, code 0 and code 15 | Reset overlap | Lock window | CPU |
+|---|---|---|---|---|---|---|---|
+| slow_cold | 7.83 ps (code 0, vmid - 0.2 V) | 7.8, 5.5 and 6.2 ps | 3.4, 4.3 and -4.6 ps | 28.1 and 106.2 uA | 584 ps | 794 ps | 137 s |
+| fast_hot | 12.74 ps (code 0, vmid - 0.2 V) | -12.7, -2.9 and -10.6 ps | -5.6, 0.4 and -3.0 ps | 31.6 and 119.9 uA | 390 ps | 783 ps | 102 s |
+| slow_fast_passives | 7.15 ps (code 15, vmid) | 1.0, 4.6 and 3.7 ps | -3.1, 7.2 and -0.2 ps | 31.6 and 121.4 uA | 601 ps | 1020 ps | 108 s |
+| fast_slow_passives | 5.03 ps (code 0, vmid - 0.2 V) | -5.0, 1.4 and -1.2 ps | -2.7, 1.8 and -0.3 ps | 26.6 and 107.5 uA | 307 ps | 518 ps | 115 s |
 
-At slow_cold the offset stays within 11.3 ps at vmid plus or minus 0.2 V, but the timing asymmetry of the switches at vmid is two to three times that at slow, likely because the transmission gates have the least overdrive near the crossing of up and upb when cold at 1.14 V. A transmission gate twice as wide in the detector's upb and dnb paths moved it from -36.4 to -30.3 ps there (code 0, scratch run) and is not taken.
+Before the steering mend (pad on up_y, load on the detector's up and dn nodes, smaller mirrored pairs, replica halves equal) the same runs gave 36.38 ps at slow_cold (code 0 at vmid, -36.4 ps, and code 15 at vmid -23.0 ps), 5.41 ps at fast_hot, 13.64 ps at slow_fast_passives and 7.84 ps at fast_slow_passives. The mend trades fast_hot, which moves from 5.41 to 12.74 ps, for the 28.6 ps gained at slow_cold. Every other corner and crossing improves. The steps that led to it are listed below. Scratch runs took the net charge of the fourth cycle at zero offset, which was 0.96 fC at code 0 and 2.37 fC at code 15 at slow_cold and vmid as committed before.
+
+| Step | Run | Result |
+|---|---|---|
+| 250 fF on up_y | scratch, slow_cold | 0.09 fC at code 0, while code 15 (replica halves equal) moved only from 3.05 to 2.91 fC |
+| 6 fF on the detector's upa and dna | scratch, slow_cold | 0.35 fC at code 0 and -1.17 fC at code 15, with up now 21 ps after upb at the rising edge |
+| Pad on up_y with gate and source on vss, one inv_1 load, replica 1.2% wide | pump bench | slow_cold code 0 within 3.3 ps, code 15 stopped on an operating point that failed at the bias block's HBT; tt 13.81 ps with every point positive |
+| The same with equal replica halves | pump bench | slow_cold 13.85 ps, slow 44.09 ps, because the pad's channel drew 74 nA from up_y at 125 C |
+| Pad with drain and source on up_y, a quarter of it in the replica | pump bench | 7.68, 6.49 and 8.97 ps at tt, slow and fast, 13.47, 8.75, 5.29 and 11.35 ps at slow_cold, fast_hot, slow_fast_passives and fast_slow_passives |
+| A second inv_1 load | scratch | slow_cold code 15 at vmid from -13.5 to about +7 ps, fast_slow_passives code 0 at vmid + 0.2 V from 11.4 to about 48 ps |
+| Mirrored pairs at 0.75 and 0.5 of half size, one inv_1 load | scratch | fast_slow_passives code 0 at vmid + 0.2 V from -0.31 to -0.13 and +0.02 fC, slow_cold code 15 at vmid unchanged at 1.38 to 1.41 fC |
+| Mirrored pairs at 0.5 of half size, two inv_1 loads | scratch | slow_cold code 15 at vmid -0.70 fC (about +7 ps), fast_slow_passives code 0 at vmid + 0.2 V +0.39 fC (about -14 ps) |
+| Mirrored pairs at 0.6 of half size (0.3 of the steering gates), one inv_2 load | pump bench | taken, figures above and under "Results" |
+
+An earlier trial, a transmission gate twice as wide in the detector's upb and dnb paths, moved slow_cold from -36.4 to -30.3 ps (code 0, scratch run) and was not taken.
+
+The pfd bench (`signoff sim benches/crossings.toml pfd --corner NAME`, code 8, vctrl at vmid) ran on this version at the four crossings. Its deck carries a 1 Tohm shunt on every node, without which the operating point failed at slow_cold. At fast_slow_passives the figures with and without the shunt agree within 0.0001 fC.
+
+| Crossing | Pulse width at zero offset, up and dn | Net charge at zero offset | phase_ok at +0.5 and -0.5 ns | phase_ok at +0.9 and -0.9 ns |
+|---|---|---|---|---|
+| slow_cold | 584 and 584 ps | -0.25 fC | 1 and 1 | 0 and 0 |
+| fast_hot | 392 and 391 ps | +0.19 fC | 1 and 1 | 0 and 0 |
+| slow_fast_passives | 599 and 598 ps | -0.30 fC | 1 and 1 | 0 and 0 |
+| fast_slow_passives | 309 and 309 ps | -0.03 fC | 0 and 0 | 0 and 0 |
+
+At fast_slow_passives the lock window is 518 ps, so an input 0.5 ns late reaches the window's flop within its setup time and phase_ok stays low, as it did before this change.
 
 Earlier runs at all four crossings were made on the previous pump, on the detector without its reset delay and with the earlier form of the bench (fifth cycle, charge from .meas), and have not been repeated.
 
@@ -105,9 +134,9 @@ At fast_slow_passives the net charge at code 0 is the same with fb on time and 4
 
 The supply step row is missed at slow and fast through the vdd step, because the ring with its bias moves 0.43 to 0.49% within 40 ns of a 5% step on vdd. That sensitivity lies in the ring and bias blocks, and the row stands in `signoff/pending`.
 
-The offset row is met at every corner, with the least margin at slow, where both codes sit at -12 to -13 ps at vmid and code 0 at 12.4 ps at vmid + 0.2 V. Two effects are left in it. The half-size mirrored pairs cancel the charge that the skew between up and upb moves into vctrl only in part, and the switches leave a timing asymmetry that acts as a longer up pulse, largest at vmid (-12 ps at tt, -20 ps at slow and -8 ps at fast before the replica's 1.2%) and small at vmid plus or minus 0.2 V. The 1.2% current ratio acts over the reset overlap, which scales with the gate delays as that asymmetry does, so it centres every corner between vmid and the edges of the span. The cause of the asymmetry was not found, and both effects depend on the skew between the detector's complementary outputs, so a change to the detector's drivers or to the pump's switch sizes needs the pump bench at every corner.
+The offset row is met at every corner, with the least margin at slow (6.55 ps, code 15 at vmid). Of the crossings, fast_hot has the least margin (12.74 ps, code 0 at vmid - 0.2 V), where the smaller mirrored pairs leave the charge of the skew between up and upb less well cancelled. Larger pairs bring fast_slow_passives back up at vmid + 0.2 V, and a longer delay of up and dn moves slow_cold and fast_slow_passives in opposite directions once the pairs are small, so these three crossings bound the choice. Every offset depends on the skew between the detector's complementary outputs, so a change to the detector's drivers or to the pump's switch sizes needs the pump bench at every corner and crossing.
 
-In the block testbench at slow (`signoff sim signoff/smira.toml cp --corner slow`, 25 uA reference) the up current lies 1.08 to 1.18% below the down current over all codes, as the replica sets it, and the two move alike with vctrl (at code 15 by -1.94 and +1.84% for up and -1.84 and +1.78% for down over vmid plus or minus 0.25 V). Idle, the pump leaks 7.1 nA into vctrl at vmid and at most 10.1 nA over that span, about 3 ps at code 0, against 9.7 and 11.9 nA for the previous pump in the same bench. Before the 1.2% ratio was set, scratch operating points with the bias block gave up and down within 0.16% of each other over vmid plus or minus 0.2 V at tt, slow and fast.
+In the block testbench at slow (`signoff sim signoff/smira.toml cp --corner slow`, 25 uA reference, schematic) the up current lies within 0.02 to 0.09% of the down current over all codes, and the two move alike with vctrl (at code 15 by -1.93 and +1.82% for up and -1.84 and +1.78% for down over vmid plus or minus 0.25 V). Idle, the pump leaks 6.1 nA into vctrl at vmid and at most 8.5 nA over that span, about 2.5 ps at code 0, against 7.1 and 10.1 nA for the version with the 1.2% replica and without the pad in the same bench. The same bench gives 461 ns for the forced step to settle within 5 mV at slow, on this version and on the one before it (461.3 ns).
 
 The dump line follower runs at 150 uA, so it can sink the whole up current of code 15 at fast in a static test with the down output on, and the dump line stays at vctrl in every static test. The follower, the replica and its amplifier raise the pump's idle supply current at code 8 from 309 to 437 uA (block testbench at slow).
 
