@@ -82,7 +82,7 @@ The blocks were brought up on their own testbenches and then assembled. The step
 - NMOS mirror mismatch: the NMOS source was so wide that its Vgs (0.18 V hot) dropped below Vds plus Vdsat. The diode-side cascode went into triode and mismatch reached 7.5%. A narrower source, a lower cascode bias and 2u-long devices fixed it.
 - DAC ratio: units in weak inversion gave +20% from drain-bias effects, and moderate-inversion units still left +6% at cold. A cascode on the DAC, gated from a stacked reference diode, brings every corner within 1.8%.
 - Leakage: junction leakage at 125 C of the wide PMOS cascode and the force switches was 27 nA. Narrowing them gives 9 nA at vmid (11.2 nA at vmid - 0.25 V, above the 10 nA aim).
-- Force settling: a 500-ohm-unit ladder with small switches took 408 ns for 60 pF. 250-ohm units and doubled tap switches give 254 ns at slow.
+- Force settling: a 500-ohm-unit ladder with small switches took 408 ns for 60 pF. 250-ohm units and doubled tap switches give 254 ns at slow. After the loop filter was scaled to C1 = 116.6 pF the same cp bench at slow gives 461 ns from the high to the low tap (0.4 V) to within 5 mV on vc1, beyond the gain state's 32 settling cycles. The count is not moved much by it, because the force drives vctrl and vc1 together. If the settling is taken as one exponential (about 105 ns from 461 ns to 5 mV of 0.4 V, an estimate, not a separate run), about 19 mV is left at the start of the 256-cycle count and its mean over the count is under 1 mV, about 0.2% of the 0.4 V span of the gain count and well under the trim's 9.7% step. At the end of acquire's 50 forced cycles about 2 mV of the last 0.2 V step is left when the pump turns on.
 
 - Reset delay removed, then put back: the 60 ps delay in the detector's reset path was taken out to shorten the reset overlap for the static offset. In the lock bench's settling run at tt the loop then stalled at -91 ps for 60 cycles and settled at -57.7 ps (N = 24) and -57.8 ps (N = 20), over the 50 ps of the lock rows, although the pump bench gave 13.7 ps there. Rerun on the same deck: with the delay back the error stalled at -115 ps for 40 cycles and then settled at -14 to -15 ps; with the down copy at 1.5% narrow instead of 7% it still crept at -33 to -46 ps after 1.6 us. The delay is back and the 7% copy is kept. The stalls mean the pump gives almost no net charge over a band of errors, and the pump bench's offset, measured with vctrl held by a source, does not see it. Its cause is open.
 
