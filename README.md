@@ -28,7 +28,7 @@ Each figure names the run that made it and whether it comes from the model, the 
 | K_vco over vmid +- 0.2 V over the bands (tt, slow, fast) | 665 to 901, 396 to 531, 1031 to 1351 MHz/V | tuning bench, rerun | schematic |
 | Largest vctrl excursion that holds codes from one temperature extreme at the other (tt, slow, fast) | 0.104, 0.168, 0.086 V (tt before the last change of the band slices) | drift bench, rerun | schematic |
 | Peak phase error after a 5% supply step, and lol (tt, slow, fast) | 77.0, 240.1, 123.3 ps, lol low | supply bench, rerun | ring, vtoi, bias, pump and filter on transistors, loop in the model |
-| Static phase offset of detector and pump, codes 0 and 15 at vmid and vmid +- 0.2 V (tt, slow, fast) | 10.8, 12.8, 6.7 ps | pump bench, rerun | schematic |
+| Static phase offset of detector and pump, codes 0 and 15 at vmid and vmid +- 0.2 V (tt, slow, fast) | 4.9, 6.6, 4.4 ps | pump bench, rerun | schematic |
 | Bandwidth, phase margin and lock time after calibration (N = 20 / 24 at tt, slow, fast) | 2.05 / 2.00 MHz, 64.7 / 64.7 deg at tt; 2.00 / 2.09 MHz, 64.5 / 64.2 deg at slow; 2.23 / 2.10 MHz, 64.3 / 64.3 deg at fast; lock in 13.37 us at every point | model bench, rerun | model fitted to schematic runs, with the logic in d_cosim |
 | Logic bench | 0 of 55 cases failed | `signoff sim signoff/smira.toml logic` | testbench in Icarus, and the behavioural loop with the logic in d_cosim |
 | Unknown outputs after reset | 0 | reset test, CI run | logic in Icarus |

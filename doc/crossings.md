@@ -21,11 +21,11 @@ Every figure below is from the schematic. A row that misses is listed in `signof
 | ring, `ring_start` | fast_hot | starts at 133 ns, swing 0.37 V (ring before the slice change) | yes |
 | ring, `ring_start` | slow_fast_passives | starts at 189 ns, swing 0.355 V, 171 s | yes |
 | ring, `ring_start` | fast_slow_passives | starts at 164 ns, swing 0.362 V, 253 s | yes |
-| pump and detector, `pump` | slow_cold | static offset 36.4 ps against 15 ps (code 0 at vmid), with the pump that steers at its cascode drains; 39.3 ps with the earlier pump, whose forced levels settled to 5 mV in 311 ns | no |
-| pump and detector, `pump` | fast_hot | static offset 5.4 ps with the pump that steers at its cascode drains (46.4 ps with the earlier pump) | yes |
-| pump and detector, `pump` | slow_fast_passives | static offset 31.3 ps with the earlier pump, not rerun | no |
-| pump and detector, `pump` | fast_slow_passives | with the earlier pump, no zero of the net charge near lock at trim code 0 (a dead zone, 0.1 uA of gain) and code 15 within 8 ps; not rerun | no |
-| detector, `pfd` | every crossing | phase_ok high at plus and minus 0.5 ns except at fast_slow_passives, low at plus and minus 0.9 ns everywhere | no at fast_slow_passives |
+| pump and detector, `pump` | slow_cold | static offset 7.8 ps against 15 ps (36.4 ps before the steering nodes were balanced), 137 s | yes |
+| pump and detector, `pump` | fast_hot | static offset 12.7 ps (code 0 at vmid - 0.2 V; 5.4 ps before the steering nodes were balanced), 102 s | yes |
+| pump and detector, `pump` | slow_fast_passives | static offset 7.2 ps, 108 s | yes |
+| pump and detector, `pump` | fast_slow_passives | static offset 5.0 ps, 115 s | yes |
+| detector, `pfd` | every crossing | on the balanced pump and detector, phase_ok high at plus and minus 0.5 ns at slow_cold, fast_hot and slow_fast_passives and low at fast_slow_passives, where the lock window is narrower than 0.5 ns; low at plus and minus 0.9 ns everywhere | no at fast_slow_passives |
 
 ## Divider blocks
 
@@ -59,4 +59,4 @@ The prescaler bench's sweep starts at 1 GHz and gives the range up to the first 
 | prescaler | slow_fast_passives (b) | /4 and /5 right, duty 53.2% and 42.6%, clk to mc 257 ps, out edges 52 and 72 ps, 2.74 mA and 0.28 mA, right from 1 to 5 GHz, wrong at 5.5 GHz | 195 s | yes |
 | prescaler | fast_slow_passives (b) | /4 and /5 right, duty 50.0% and 40.0%, clk to mc 131 ps, out edges 28 and 38 ps, 2.23 mA and 0.29 mA, right from 1 to 7 GHz, wrong at 8 GHz | 228 s | yes |
 
-The crossings that fail are open: the pump's offset (the idle side's cascode source sags through the cycle and its recharge depends on vctrl, temperature and code), and the ring's swing at slow and -40 C, where the same current that gives 0.395 V at fast and -40 C leaves 0.295 V. The runs that were not made are listed too.
+The crossings that fail are open: the detector's lock window at fast_slow_passives, which is too narrow to give phase_ok at 0.5 ns of phase error, and the prescaler's fifth state at clock swings just above the buffer's at fast_slow_passives (see the prescaler swing table). The pump's earlier offset at slow_cold came from the steering nodes, whose capacitances differed by five times and whose gates switched on different edges (design notes).
