@@ -174,6 +174,14 @@ Ikick o0n 0 pwl(0 0 10p 0.5m 100p 0.5m 110p 0)
 RING_SAVE = "v(o0p) v(o0n) v(xring.vb) v(iref_ring)"
 
 
+def step_cap(ndiv):
+    """Largest time step of the ring runs and the transistor run, 50 a cycle at N x 100 MHz.
+
+    The ring runs take the transistor run's cap, because trap integration at this cap runs the ring
+    fast by up to 0.75% (at fast), and the settling run must hold the ring that the whole deck simulates."""
+    return 1 / (ndiv * REFERENCE * STEPS_PER_CYCLE)
+
+
 def ring_run(options, band, levels):
     """Ring frequency in one band at each vctrl level, and the filtered bias it settles to."""
     bits = "\n".join(f"Vb{bit} b{bit} 0 {'{vdd_cmos}' if band >> bit & 1 else '0'}" for bit in range(5))
@@ -181,7 +189,7 @@ def ring_run(options, band, levels):
     name = f"ring_b{band:02d}"
     runs = []
     for index, level in enumerate(levels):
-        runs += [f"alterparam level={level:.6g}", "reset", f"tran 2p {RING_STOP:g} 0 5p",
+        runs += [f"alterparam level={level:.6g}", "reset", f"tran 2p {RING_STOP:g} 0 {step_cap(options.ndiv):.4g}",
                  f"write {name}_{index}.raw {RING_SAVE}"]
     ngspice(options.folder, name, RING % dict(
         header=options.header, netlist=options.netlist, root=ROOT, vmid=options.vdd_cmos / 2, bits=bits,
@@ -607,7 +615,7 @@ def transistor_deck(options, fit, trim, settled, name, shunt=1e12):
     state = {f"xsmira.{node}": value for node, value in settled.guess.items() if node not in held}
     held = {f"xsmira.{node}": value for node, value in held.items()}
     period = 1 / REFERENCE
-    step = 1 / (options.ndiv * REFERENCE * STEPS_PER_CYCLE)
+    step = step_cap(options.ndiv)
     nodeset = " ".join(f"v(xsmira.xcore.o{stage}{side})={{vdd-0.12}}" for stage in range(4) for side in "pn")
     min_cycles = WINDOW + 1
     edges = config_edges(fit.band)

@@ -1,5 +1,6 @@
 # Lock bench measurement tests
 
+import re
 import sys
 from pathlib import Path
 from types import SimpleNamespace
@@ -211,6 +212,39 @@ def test_band_nearest_when_the_steps_are_not_even(monkeypatch):
     assert band == 20
     assert len(runs) <= 8
 
+
+
+def spice_seconds(text):
+    """A SPICE time such as 10.000p or 1e-11, in seconds."""
+    return float(text[:-1]) * 1e-12 if text.endswith("p") else float(text)
+
+
+@pytest.mark.parametrize("ndiv", [20, 24])
+def test_ring_runs_and_transistor_run_share_the_step_cap(monkeypatch, tmp_path, ndiv):
+    # Capture the ring run's deck instead of simulating it
+    decks = []
+
+    def capture(folder, name, text, account, stepping=False):
+        decks.append(text)
+        raise loop.SimulationError("captured")
+
+    monkeypatch.setattr(loop, "ngspice", capture)
+    options = SimpleNamespace(header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice", folder=tmp_path,
+                              ndiv=ndiv, vdd_cmos=1.2)
+    with pytest.raises(loop.SimulationError):
+        loop.ring_run(options, 31, [0.55, 0.65])
+    ring_caps = re.findall(r"(?m)^tran \S+ \S+ 0 (\S+)$", decks[0])
+
+    # Build the transistor deck from a made-up lock state
+    settled = SimpleNamespace(vctrl=0.64, vc1=0.64, pump={node: 0.5 for node in loop.PUMP_NODES},
+                              guess={"xcore.iref_cp": 0.74, "xcore.xring.vb": 0.97})
+    deck = loop.transistor_deck(options, SimpleNamespace(band=31), 0, settled, "transistors")
+    transistor_cap = re.search(r"(?m)^tran \S+ \S+ 0 (\S+)$", deck).group(1)
+    print(f"N = {ndiv}: ring runs {ring_caps}, transistor run {transistor_cap}")
+    assert len(ring_caps) == 2
+    expected = 1 / (ndiv * loop.REFERENCE * loop.STEPS_PER_CYCLE)
+    for cap in ring_caps + [transistor_cap]:
+        assert spice_seconds(cap) == pytest.approx(expected, rel=1e-3)
 
 def test_core_guess_names_and_sources():
     ring = {"vdd": 1.8, "vctrl": 0.6, "o0p": 1.6, "xbias.gp": 0.96, "iref_cp": 0.26, "xring.vb": 1.06,
