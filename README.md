@@ -96,20 +96,20 @@ Every printed figure names its run in the bench's log. The bench fails when a si
 
 Note that the whole deck still starts from an operating point found by dynamic gmin stepping, so the start from a known state under uic is not met. The deck sets rshunt (a resistor from every node to ground) to 1 Tohm, and to 100 Gohm and then 10 Gohm where the operating point fails, which draws under 0.1 nA from vctrl. Without it the operating point failed at slow with N = 24, and slow with N = 20 needed 100 Gohm. A start under uic was built twice and dropped, because ngspice starts every device's internal nodes at zero under uic and ignores an .ic on them, so the held nodes lose their charge to the devices at the first step, and the bias cell then takes 0.35 us or more to come up (the design notes give the figures).
 
-Results of `signoff sim signoff/smira.toml lock --corner CORNER --at ndiv=N --out build/lock_CORNER_N` on this version (the logic in the deck and the drain-steered pump), each ngspice run on one thread while the machine's eight cores were busy. phase_error_ps comes from the settling run, count_errors, wrong_sign and power_mw from the whole transistor deck, and step_error_pct from the transistor deck against the model. Every point's writes reached the logic, which drove the written band and trim at the step. phase_ok rose once the error came inside the detector's lock window (from the first cycle at slow, the third or fourth at tt and the ninth at fast with N = 24) and stayed high, while at fast with N = 20 the error stayed outside the window in all twenty cycles. The lock flag stayed low at every point, as the run is shorter than 64 cycles. Every run but slow with N = 20 came from the bench before the shunt steps were added (tt and fast with N = 20 also before two more vectors were saved), and its deck is the same wherever 1 Tohm converges.
+Results of `signoff sim signoff/smira.toml lock --corner CORNER --at ndiv=N --out build/lock_CORNER_N` on the bench as committed, with the logic in the deck, each ngspice run on one thread while the machine's eight cores were busy. These runs came before the last two circuit changes (the pump's balanced steering nodes and the ring's wider upper switching-pair slices); the CI run under "Getting started" is on this version. phase_error_ps comes from the settling run, count_errors, wrong_sign and power_mw from the whole transistor deck, and step_error_pct from the transistor deck against the model. Every point's writes reached the logic, which drove the written band and trim at the step, and every point ran 11 cycles with the 1 Tohm node shunt. phase_ok rose once the error came inside the detector's lock window (from the first cycle at slow, the third at tt, the sixth at fast with N = 24 and the seventh at fast with N = 20) and stayed high. The lock flag stayed low, as the run is shorter than 64 cycles.
 
-| Point | Band, trim | phase_error_ps | count_errors | wrong_sign | power_mw | step_error_pct (cycles run, error at half) | rshunt | CPU: ring and blocks, settling, transistors, total |
+| Point | Band, trim | phase_error_ps | count_errors | wrong_sign | power_mw | step_error_pct (half at cycle) | Ring in place | CPU: ring and blocks, settling, transistors, total |
 |---|---|---|---|---|---|---|---|---|
-| tt, N = 20 | 24, 5 | 30.2 | 0 | 0 | 22.47 | 3.9 (13 cycles, half at cycle 11) | 1 Tohm | 35, 162, 625, 822 s |
-| tt, N = 24 | 17, 7 | 29.4 | 0 | 0 | 22.50 | 3.7 (11 cycles, half at cycle 9) | 1 Tohm | 35, 163, 623, 821 s |
-| slow, N = 20 | 16, 11 | 24.0 | 0 | 0 | 19.15 | 4.4 (11 cycles, half at cycle 8) | 100 Gohm | 44, 184, 697, 926 s |
-| slow, N = 24 | 7, 13 | 24.6 | 0 | 0 | 19.18 | 3.8 (11 cycles, half at cycle 7) | 1 Tohm | 46, 178, 639, 864 s |
-| fast, N = 20 | 31, 0 | 33.4 | 0 | 0 | 26.67 | 6.4 (20 cycles, not at half) | 1 Tohm | 35, 164, 1146, 1346 s |
-| fast, N = 24 | 25, 3 | 30.6 | 0 | 0 | 26.68 | 3.7 (14 cycles, half at cycle 12) | 1 Tohm | 52, 182, 1000, 1234 s |
+| tt, N = 20 | 24, 5 | 30.3 | 0 | 0 | 22.45 | 4.2 (8) | 1.9989 GHz | 26, 152, 530, 708 s |
+| tt, N = 24 | 17, 7 | 29.5 | 0 | 0 | 22.48 | 3.7 (8) | 2.3985 GHz | 29, 157, 587, 774 s |
+| slow, N = 20 | 16, 11 | 24.2 | 0 | 0 | 19.14 | 4.6 (9) | 1.9980 GHz | 35, 150, 428, 613 s |
+| slow, N = 24 | 7, 13 | 25.0 | 0 | 0 | 19.17 | 3.8 (8) | 2.3974 GHz | 35, 152, 545, 732 s |
+| fast, N = 20 | 31, 0 | 39.0 | 0 | 0 | 26.66 | 4.5 (8) | 1.9991 GHz | 29, 160, 613, 802 s |
+| fast, N = 24 | 25, 3 | 30.3 | 0 | 0 | 26.66 | 3.9 (7) | 2.3972 GHz | 40, 158, 805, 1,003 s |
 
-At fast with N = 20 the transistor run does not reach half of its step within the twenty cycles it allows, because the ring in the whole deck runs 0.51% fast at the settled vctrl (2.0102 GHz), so the error first grows from 660 to 718 ps and has only fallen to 525 ps at the end. The comparison there covers only the start of the response. The settling error on this pump is still moving at the end of the 1 us run (about -45 ps at 500 ns and -30 ps at 1 us at fast with N = 20, -37 to -30 ps at tt), so the readings are larger than the settled error would be.
+The ring runs of step 1 limit the time step to 1/(N x 100 MHz x 50), as the transistor run does, because with trap integration the ring runs faster as the step grows. At fast in band 31, with vctrl held by a source, both the ring deck and the whole deck read 2.011 GHz with a 10 ps limit and 2.000 GHz with 5 ps, and a ring deck with 1.25 ps read 1.997 GHz. With the ring runs at 5 ps and the transistor run at 10 ps, the whole deck's ring ran 0.5% fast against the settling run at fast with N = 20, and its error had not fallen to half after twenty cycles. No lock figure depends on the absolute error, because the bench reads phases and the model takes the ring's frequency measured in place. The settling error is still moving at the end of the 1 us run (about -45 ps at 500 ns and -30 ps at 1 us at fast with N = 20), so the readings are larger than the settled error would be.
 
-A point costs 820 to 1,350 s of CPU on a loaded machine, against 1,500 to 1,860 s before: 35 to 52 s for the ring and blocks, 162 to 184 s for the settling run and 623 to 1,146 s for the transistor run, which spends 15 to 27 ns before the step and ends once the error has halved. Fast with N = 20 runs all twenty cycles. The 700 s aimed for is not reached, because the transistor run alone needs about 120 to 130 ns at 5 s of CPU a nanosecond.
+A point costs 610 to 1,000 s of CPU on a loaded machine: 26 to 40 s for the ring and blocks, 150 to 160 s for the settling run and 430 to 805 s for the transistor run, which spends 15 to 27 ns before the step and ends once the error has halved.
 
 Use `make lock` to run the bench at tt. `doc/plots.py --lock LABEL=settle.raw --step LABEL=step.csv` draws `doc/lock.png` from a run's folder.
 
