@@ -162,10 +162,10 @@ where it still fails.
        so mcb falls 211 mV below vref at slow where it fell 30 mV, and the
        clock pair is biased from a share of vdd.
      - ``benches/divider.sp`` at 1.93, 2.07, 2.32 and 2.48 GHz with S = 0
-       and 4 (``count_errors``): 0 at tt, slow, slow_cold and fast_hot. Not
-       run at fast and at the two passive crossings, and not in CI, because
-       it costs about 1,600 s of CPU a corner (listed in ``signoff/pending``).
-       The lock bench's ``count_errors`` covers the loop at every corner.
+       and 4 (``count_errors``): 0 of 16 periods wrong and both gated counts
+       right at tt, slow, fast and the four crossings (runs by hand, not in
+       CI, because it costs about 900 s of CPU a corner). The lock bench's
+       ``count_errors`` is 0 at all six lock points in CI.
    * - L2
      - The whole deck failed its operating point or stopped at its first
        time steps at two of six lock points.
@@ -173,14 +173,14 @@ where it still fails.
      - The deck starts from an operating point in which the lock state of
        the settling run (filter, pump nodes, pump bias and the ring's bias
        line) is held by bench conductances and ``.ic``, with a node shunt of
-       1 Tohm (100 or 10 Gohm where that fails). The start under uic with
+       1 Tohm (the bench steps to 100 or 10 Gohm where that fails). The start under uic with
        ramped supplies was built and dropped, because ngspice starts the
        devices' internal nodes at zero under uic and the bias cell then needs
        about 0.35 us to come up.
      - Lock bench in the clean-clone CI run: every figure at all six points
-       (settling error 24.0 to 33.4 ps, count 0, first correction right,
-       step error 3.7 to 6.1%). The start still rests on gmin stepping
-       (listed as ``lock_start``).
+       (settling error, count, first correction and step error; figures in
+       the README). The start still rests on gmin stepping (listed as
+       ``lock_start``).
    * - L3
      - Static phase offset of -29 ps at tt and about -50 ps at fast, from
        up/dn mismatch over the reset overlap and a kick into C2.
@@ -189,12 +189,13 @@ where it still fails.
        drains to vctrl or to a dump line held at vctrl by a 150 uA follower,
        a quarter-size replica with an amplifier sets the up current to the
        down current at the actual vctrl, and half-size gates wired the other
-       way cancel the charge of the switch skew. The 60 ps reset delay stays.
-     - Pump bench, project row ``offset`` (at most 15 ps): 10.8, 12.8 and
-       6.7 ps at tt, slow and fast (rerun, schematic), and the swapped-pump
-       fault reads 5000 ps. The lock bench's settling error is 24.0 to
-       33.4 ps at every corner. At the slow_cold crossing the offset is
-       36.4 ps (listed).
+       way cancel the charge of the switch skew. The up steering node carries
+       a pad that matches the down node's capacitance, and the detector
+       delays up and dn to meet their complements. The 60 ps reset delay
+       stays.
+     - Pump bench, project row ``offset`` (at most 15 ps): 4.9, 6.6 and
+       4.4 ps at tt, slow and fast, and 5.0 to 12.7 ps at the four crossings
+       (reruns, schematic). The swapped-pump fault reads 5000 ps.
    * - L4
      - Band slices added latch current, so the swing fell to 0.18 V in the
        bands that serve 2.0 to 2.4 GHz at slow.
@@ -202,13 +203,16 @@ where it still fails.
      - Slices steer between the pairs at a constant stage current, and the
        master current is a bandgap current across rppd.
      - Tuning bench, project row ``swing`` (at least 0.3 V) at every corner:
-       0.327, 0.318 and 0.341 V at tt, slow and fast. At the slow_cold
-       crossing it is 0.295 V (listed).
+       0.337, 0.329 and 0.351 V at tt, slow and fast (reruns, schematic),
+       and 0.306 V at the slow_cold crossing, after the two upper
+       switching-pair slices were widened by one finger in eight.
    * - V1
      - At slow with N = 24 the fine range over vmid plus or minus 0.2 V could
        not cover half a 5.1% band step and one count.
      - serious
-     - Five-bit band code with a step near 2.5%, and a vtoi gain that covers
+     - Five-bit band code with a step near 2.5% (up to 4.8% at the steps
+       between bands 7 and 8, 15 and 16 and 23 and 24 at slow_cold, where
+       the wider upper slices add current), and a vtoi gain that covers
        well over 3.5% at slow. The pump trim is centred on the new gain by
        scaling the loop filter (R1 5.06 kohm, C1 116.6 pF, C2 4.87 pF).
      - Drift bench (project row ``drift``, at most 0.2 V) and the tuning

@@ -22,7 +22,7 @@ phase_ok is low in any reference cycle in which one input edge arrives more than
 
 The bench also prints the reset overlap (largest), the lock window (smallest) and phase_ok over the last two measured cycles (lowest).
 
-The planted fault `tests/faults/pump_swapped.patch` swaps up and dn at the pump's ports. In a patched copy of this version the bench printed 5000 ps at tt (pump gain -26.6 uA at code 0 and -108.8 uA at code 15, 118 s of CPU), where the clean design gives 10.81 ps.
+The planted fault `tests/faults/pump_swapped.patch` swaps up and dn at the pump's ports. In a patched copy of this version the bench printed 5000 ps at tt (pump gain -29.0 uA at code 0 and -113.8 uA at code 15, 114 s of CPU), where the clean design gives 4.91 ps.
 
 Run it with:
 
