@@ -63,9 +63,14 @@ xr_ckp ck_bias ck vss rppd w=0.5u l=19u ; 10 kohm, high-pass corner near 80 MHz,
 xr_ckn ck_bias_low ckb vss rppd w=0.5u l=19u
 
 * mid-level reference for the NOR inputs, half the latch swing below vdd
-xr_vref vdd vref vss rppd w=2u l=26.4u ; three load resistors
-xn_vref vref iref vss vss sg13_hv_nmos w=20u l=1u ng=4 ; 50 uA
-xc_vref vdd vref cap_cmim w=10u l=10u ; 150 fF
+* vref comes from a replica of a latch's clock pair, because every latch tail dips with the
+* higher clock base at each crossover and its large drain capacitance takes the tail current.
+* The latch outputs then float up together, and at fast with 0.36 V of clock the low side of
+* m3 passed a fixed vref. The replica starves in step and holds vref between the two levels.
+xr_vref vdd vref vss rppd w=2u l=13.15u ; 1.75 kohm, 1.5 load resistors
+xq_vrefck vref ck vref_tail vss npn13G2 Nx=1 selft=0 ; collectors joined, 100 uA
+xq_vrefckb vref ckb vref_tail vss npn13G2 Nx=1 selft=0
+xn_vref vref_tail iref vss vss sg13_hv_nmos w=40u l=1u ng=8 ; 100 uA, a third of a latch tail
 
 * modulus input to CML, mcb pulled one swing below vdd while mc is high
 * The pair is HBT, driven straight from CMOS levels. An hv NMOS pair with its gate at
@@ -117,11 +122,12 @@ xn_inv3 out inv2 vss vss sg13_lv_nmos w=6u l=0.13u ; edges under 80 ps into the 
 xp_inv3 out inv2 vdd_cmos vdd_cmos sg13_lv_pmos w=20u l=0.13u
 
 * estimated wire load
-cw_ck ck vss 8f ; runs to six clock pairs
+cw_ck ck vss 8f ; runs to seven clock pairs
 cw_ckb ckb vss 8f
 cw_ck_bias ck_bias vss 2f
 cw_ck_bias_low ck_bias_low vss 1f
 cw_vref vref vss 4f
+cw_vref_tail vref_tail vss 1f
 cw_mcb mcb vss 4f
 cw_mc_n mc_n vss 1f
 cw_mc_source mc_source vss 1f
