@@ -90,7 +90,10 @@ let amplitude = 0
 let amplitude_mv = 0
 let start_amplitude = 0
 let large = 0.5
+let large_mv = 0
 let climb = 0.02
+let step_up = 0
+let climb_failed = 0
 let coarse = 0.05
 let fine = 0.01
 let passed = 0
@@ -110,7 +113,7 @@ foreach frequency 2.4e9 2.5e9
   alterparam fin=$frequency
   let fghz = $frequency / 1e9
 
-  * stages: 0 buffer, 1 large swing, 2 steps up from the start when the large swing fails,
+  * stages: 0 buffer, 1 large swing, 2 steps up from the start (fine when the large swing fails),
   * 3 coarse and 4 fine steps down from the start, 5 end
   let stage = 0
   let retry = 0
@@ -119,6 +122,8 @@ foreach frequency 2.4e9 2.5e9
   let failed = 0
   let highest_mv = 0
   let large_wrong = 0
+  let large_mv = 0
+  let climb_failed = 0
   while stage < 5
 
     * choose the clock source
@@ -238,6 +243,12 @@ foreach frequency 2.4e9 2.5e9
         if v(start_value)[0] > 0
           let start_amplitude = v(start_value)[0]
         end
+
+        * Take the large swing as 1.5 times the buffer's, and at least 0.5 V.
+        let large = 0.01 * floor(1.5 * buffer_mv / 10 + 0.999)
+        if large < 0.5
+          let large = 0.5
+        end
         let amplitude = large
         let stage = 1
       else
@@ -246,12 +257,16 @@ foreach frequency 2.4e9 2.5e9
         if stage = 1
           let large_wrong = wrong
           let large_wrong_total = large_wrong_total + wrong
+          let large_mv = input_mv
+          let step_up = climb
           if wrong = 0
+            let step_up = coarse
+          end
+          let amplitude = start_amplitude + step_up
+          let stage = 2
+          if amplitude > large - fine / 2
             let amplitude = start_amplitude
             let stage = 3
-          else
-            let amplitude = start_amplitude + climb
-            let stage = 2
           end
         else
           if stage = 2
@@ -259,12 +274,13 @@ foreach frequency 2.4e9 2.5e9
             * step up until the first failure, short of the large swing
             if wrong = 0
               let highest_mv = input_mv
-              let amplitude = amplitude + climb
+              let amplitude = amplitude + step_up
               if amplitude > large - fine / 2
                 let amplitude = start_amplitude
                 let stage = 3
               end
             else
+              let climb_failed = 1
               let amplitude = start_amplitude
               let stage = 3
             end
@@ -324,8 +340,13 @@ foreach frequency 2.4e9 2.5e9
     echo "fin $&fghz GHz: no smallest right swing found"
   end
 
-  * and the margin above, where the large swing failed
-  if large_wrong > 0
+  * and the margin above, the large swing itself when it and every step below it divided right
+  if large_wrong + climb_failed = 0
+    if large_mv > 0
+      let highest_mv = large_mv
+    end
+  end
+  if large_mv > 0
     if highest_mv > 0
       let ratio = highest_mv / buffer_mv
       echo "fin $&fghz GHz: largest right swing $&highest_mv mV, ratio to the buffer $&ratio"
