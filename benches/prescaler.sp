@@ -122,12 +122,14 @@ foreach frequency 2.4g
   print out_rise_time out_fall_time vdd_ma vdd_ma_mc_high vdd_cmos_ma
 end
 * sweep the input with mc toggled from the start, alternating /4 and /5
+* Take 64 steps an input cycle. With 50 the 9 GHz run at fast stopped at half a cycle
+* with a time step too small in the first master's clock HBT.
 alterparam tmode=0.5n
 foreach frequency 1e9 1.5e9 2e9 2.5e9 3e9 3.5e9 4e9 4.5e9 5e9 5.5e9 6e9 7e9 8e9 9e9 10e9
   alterparam fin=$frequency
   reset
   let tin = 1 / $frequency
-  let tstep = tin / 50
+  let tstep = tin / 64
   if tstep > 10e-12
     let tstep = 10e-12
   end

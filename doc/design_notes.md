@@ -70,7 +70,8 @@ The blocks were brought up on their own testbenches and then assembled. The step
 - Prescaler swing bench, sine source: a first form of the bench drove the clock inputs with an ideal sine. At tt and 2.4 GHz a 0.48 V single-ended sine gave /4 in every period with mc toggling, and at 2.5 GHz its transients stopped with a time step too small in the clock pairs. The 90 mV clock offset moves the switching point along the sine's slow edge, so the clock pair was high for 65% of the cycle against 54% with the buffer. /4 with mc toggling is also the symptom of the large swings at fast below. The bench now drives trapezoids whose ramps are as slow as the buffer's slower edge at that corner (67 to 90 ps), through the buffer's 350 ohm.
 - Prescaler swing bench, start-up: counted from 3 ns, a source at the buffer's own swing gave /4 in the first two periods at fast and fast_slow_passives and alternated right after them. Both the buffer and the source start with a full step on the AC-coupled clock inputs, whose 10 kohm and 190 fF settle in about 2 ns. The bench counts from 8 ns.
 - Prescaler swing bench, stopped transients: some source runs stopped with a time step too small, at 0.48 ns in the buffer's replica HBT at 2.4 GHz and 125 C (slow and slow_fast_passives), and once at 15 ns in the prescaler's modulus HBT (xq_mcdump) at fast_slow_passives. A run by hand at slow with the ramp 0.04 ps shorter ran through. The bench rounds the ramp to whole picoseconds and retries a stopped run once with a step 20% shorter, and every retry has run through. It prints the number of stops.
-- Prescaler at large clock swings at fast (open): at fast and fast_slow_passives (1.89 V, -40 C) the prescaler divides right with the buffer's clock of 0.344 V single-ended and with an ideal source of the same swing, but not much above it. A source of 0.363 V gives /4 in 6 or 7 of 8 periods at fast (2.4 and 2.5 GHz) and at fast_slow_passives at 2.4 GHz. At fast_slow_passives and 2.5 GHz 0.365 V divides right and 0.384 V does not. The margin above the buffer's swing is therefore under 6% at those two corners (prescaler_swing bench, schematic), while at tt, slow and the other crossings a 0.5 V source divides right. With mc held high by a source in place of the bench's flip-flop, runs by hand at fast and 2.4 GHz gave /4 at 0.36 and 0.5 V and /5 at 0.3 V, so the third flip-flop loses its fifth state at large clock swings whatever the timing of mc. In the 0.5 V run q3 went high while ck was high and fell at the next clock crossover, although m3 stayed high, as m3b rose 70 mV above vref for a moment there. The NOR slave compares m3b with vref, at half the margin of a differential input. The clock transistor of its slave, the NOR latch that gates the modulus, has its base 0.60 V above its collector with the buffer's clock and 0.68 V with a 0.5 V clock, against at most 0.49 V in the other latches. A clock bias 100 mV lower (cktop 28.9 um) still gave /4 at 0.36 and 0.5 V with mc toggling, so that forward bias alone does not explain the failure. The cause is not found yet and the prescaler is unchanged.
+- Prescaler swing bench, upper swing: the bench tried a fixed 0.5 V as its large swing, which is less than 1.5 times the buffer's 0.344 V at fast, and it searched for the largest right swing only when the large swing failed. The large swing is now 1.5 times the buffer's swing, rounded up to 10 mV, and at least 0.5 V. When it divides right the bench also steps up from the buffer's swing in 50 mV steps, and if every step divides right, max_swing_mv and upper_ratio give the large swing itself, a bound and not a limit.
+- Prescaler at large clock swings at fast: at fast and fast_slow_passives (1.89 V, -40 C) the prescaler divided right with the buffer's clock of 0.344 V single-ended, but a source of 0.363 V gave /4 in 6 or 7 of 8 periods with mc toggling, and with mc held high runs by hand at fast and 2.4 GHz gave /4 at 0.36 and 0.5 V. The cause is the clock pair's shared tail. Its node follows the higher clock base, so at every crossover it falls by about half the clock swing at the bases (0.58 to 0.36 V at 0.5 V), and the 55 fF on the drain of the 120 um tail NMOS takes most of the 0.3 mA while it falls. Every latch then starves for about 50 ps and both its outputs float up. The differential latches keep their sign, but the NOR latches compare one input with a fixed vref. At the end of the third slave's track phase the low side m3b rose from 1.52 to 1.81 V, 114 mV above vref, so q3 was lost, and q3's low side reached vref at the first master's sampling edge. With ideal 0.3 mA tails the same runs divided by 5 at 0.5 and 0.7 V, and with 20 fF across the ideal tails they divided by 4 at 0.55 V, so a smaller NMOS does not cure it. vref now comes from a replica of a latch's clock pair (two HBTs on the clock with their collectors joined, a 100 uA tail of a third of the size and 1.75 kohm to vdd), which starves at the same crossovers and keeps vref between the latch levels. By hand the prescaler then divided by 5 with mc held high at 0.5 and 0.7 V and by 4 with mc low at 0.7 V at fast, alternated right with mc toggling at 0.3, 0.55 and 0.8 V at fast and at 0.6 V at tt, slow and the four crossings, and stayed still with no input at slow, fast_hot and slow_fast_passives. The replica takes 50 uA more than the old reference, and the prescaler draws 4.79 mW at tt, 2.48 GHz with S = 4 (divider bench, schematic).
 
 ## Reference buffer, detector and pump
 
