@@ -69,7 +69,7 @@ The blocks were brought up on their own testbenches and then assembled. The step
 - Divider bench CPU: at tt the bench took 1,610 s of CPU for 390 ns of simulated time (about 4 s a nanosecond), most of it in the counter's 15 static kit flip-flops, which evaluate at every time point even while they idle in normal mode. With the node shunt its operating points take 3 to 8 s by dynamic gmin stepping, and a corner took 802 to 946 s. Two divider periods a case and two 40 ns gates are the least that checks every case. Each case spends 7 to 10 ns before its first counted edge (reset until 3.35 ns, then up to one divider period), about a sixth of the total. Running S = 0 and S = 4 in one transient would trade that lead-in for a period in which the modulus change settles, so it saves only the operating points. Continuing the 2.48 GHz run into cal mode saves one operating point and about 15 ns, near 5% of the CPU. The bench therefore does not fit a 300 s CI share and stays a make target.
 - Prescaler swing bench, sine source: a first form of the bench drove the clock inputs with an ideal sine. At tt and 2.4 GHz a 0.48 V single-ended sine gave /4 in every period with mc toggling, and at 2.5 GHz its transients stopped with a time step too small in the clock pairs. The 90 mV clock offset moves the switching point along the sine's slow edge, so the clock pair was high for 65% of the cycle against 54% with the buffer. /4 with mc toggling is also the symptom of the large swings at fast below. The bench now drives trapezoids whose ramps are as slow as the buffer's slower edge at that corner (67 to 90 ps), through the buffer's 350 ohm.
 - Prescaler swing bench, start-up: counted from 3 ns, a source at the buffer's own swing gave /4 in the first two periods at fast and fast_slow_passives and alternated right after them. Both the buffer and the source start with a full step on the AC-coupled clock inputs, whose 10 kohm and 190 fF settle in about 2 ns. The bench counts from 8 ns.
-- Prescaler swing bench, stopped transients: some source runs stopped with a time step too small, at 0.48 ns in the buffer's replica HBT at 2.4 GHz and 125 C (slow and slow_fast_passives), and once at 15 ns in the prescaler's modulus HBT (xq_mcdump) at fast_slow_passives. A run by hand at slow with the ramp 0.04 ps shorter ran through. The bench rounds the ramp to whole picoseconds and retries a stopped run once with a step 20% shorter, and every retry has run through. It prints the number of stops. With the replica vref of the entry below, 8 source runs at fast_hot and 2.4 GHz stopped at 0.075 ns in the same HBT, and 2 at slow and at slow_fast_passives at 0.48 ns, and every retry ran through. The sign-off tool still reports the bench as failed at those three corners, because a transient stopped.
+- Prescaler swing bench, stopped transients: some source runs stopped with a time step too small, at 0.48 ns in the buffer's replica HBT at 2.4 GHz and 125 C (slow and slow_fast_passives), and once at 15 ns in the prescaler's modulus HBT (xq_mcdump) at fast_slow_passives. A run by hand at slow with the ramp 0.04 ps shorter ran through. The bench rounds the ramp to whole picoseconds and retries a stopped run once with a step 20% shorter, and every retry has run through. It prints the number of stops. With the replica vref of the entry below, 8 source runs at fast_hot and 2.4 GHz stopped at 0.075 ns in the same HBT, and 2 at slow and at slow_fast_passives at 0.48 ns, and every retry ran through. The sign-off tool still reports the bench as failed at those three corners, because a transient stopped. Switching the buffer and the ring stand-in off during source runs did not help. The stops then moved into the prescaler's own latch HBTs at the same instants (0.075 ns at fast_hot, where the source's ramp ends, and 0.48 ns at slow and slow_fast_passives), so they follow the time grid and not the buffer, and the bench was left as it is.
 - Prescaler swing bench, upper swing: the bench tried a fixed 0.5 V as its large swing, which is less than 1.5 times the buffer's 0.344 V at fast, and it searched for the largest right swing only when the large swing failed. The large swing is now 1.5 times the buffer's swing, rounded up to 10 mV, and at least 0.5 V. When it divides right the bench also steps up from the buffer's swing in 50 mV steps, and if every step divides right, max_swing_mv and upper_ratio give the large swing itself, a bound and not a limit.
 - Prescaler at large clock swings at fast: at fast and fast_slow_passives (1.89 V, -40 C) the prescaler divided right with the buffer's clock of 0.344 V single-ended, but a source of 0.363 V gave /4 in 6 or 7 of 8 periods with mc toggling, and with mc held high runs by hand at fast and 2.4 GHz gave /4 at 0.36 and 0.5 V. The cause is the clock pair's shared tail. Its node follows the higher clock base, so at every crossover it falls by about half the clock swing at the bases (0.58 to 0.36 V at 0.5 V), and the 55 fF on the drain of the 120 um tail NMOS takes most of the 0.3 mA while it falls. Every latch then starves for about 50 ps and both its outputs float up. The differential latches keep their sign, but the NOR latches compare one input with a fixed vref. At the end of the third slave's track phase the low side m3b rose from 1.52 to 1.81 V, 114 mV above vref, so q3 was lost, and q3's low side reached vref at the first master's sampling edge. With ideal 0.3 mA tails the same runs divided by 5 at 0.5 and 0.7 V, and with 20 fF across the ideal tails they divided by 4 at 0.55 V, so a smaller NMOS does not cure it. vref now comes from a replica of a latch's clock pair (two HBTs on the clock with their collectors joined, a 100 uA tail of a third of the size and 1.75 kohm to vdd), which starves at the same crossovers and keeps vref between the latch levels. By hand the prescaler then divided by 5 with mc held high at 0.5 and 0.7 V and by 4 with mc low at 0.7 V at fast, alternated right with mc toggling at 0.3, 0.55 and 0.8 V at fast and at 0.6 V at tt, slow and the four crossings, and stayed still with no input at slow, fast_hot and slow_fast_passives. The replica takes 50 uA more than the old reference, and the prescaler draws 4.79 mW at tt, 2.48 GHz with S = 4 (divider bench, schematic). The prescaler_swing bench then found every swing right from 39.6 mV at slow and from 89 to 149 mV at tt, fast and the four crossings up to its large swing of 0.50 to 0.52 V, at least 1.52 times the buffer's swing at every corner (schematic).
 - Prescaler bench sweep with the replica vref: sweep runs stopped half an input cycle after the start with a time step too small in the first master's clock HBT, at 9 GHz at fast and at 4.5 to 9 GHz at slow_cold, where the old prescaler ran through at fast and up to 7 GHz at slow_cold. The sweep now takes 64 steps an input cycle instead of 50, and the runs at fast and slow_cold go through.
