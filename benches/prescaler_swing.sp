@@ -140,9 +140,9 @@ foreach frequency 2.4e9 2.5e9
     end
     reset
 
-    * run 8 output periods after 8 ns, with a shorter step on a retry
+    * run 8 output periods after 8 ns, 64 steps an input cycle as in the prescaler bench, shorter on a retry
     let tin = 1 / $frequency
-    let tstep = tin / 50
+    let tstep = tin / 64
     if tstep > 10e-12
       let tstep = 10e-12
     end

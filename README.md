@@ -34,7 +34,7 @@ Each figure names the run that made it and whether it comes from the model, the 
 | Unknown outputs after reset | 0 | reset test, CI run | logic in Icarus |
 | Lock bench figures at tt, slow and fast (N = 20 / 24) | settling error 30.2 / 29.4 ps at tt, 24.0 / 24.6 ps at slow, 33.4 / 30.6 ps at fast; count 0, first correction right at all six points; step error 3.9 / 3.7%, 4.4 / 3.8%, 6.4 / 3.7%; power 22.5 mW at tt N = 24 | lock bench, rerun, logic in the transistor deck | settling run: model of the ring and divider with transistor refbuf, detector, pump, filter and bias; transistor run: schematic with the logic in d_cosim; agreement: schematic and model |
 | Divider count errors, 1.93 to 2.48 GHz, S = 0 and 4 | 0 of 16 periods wrong and both gated counts right at tt, slow, fast and the four crossings | divider bench | schematic |
-| Prescaler and buffer power at tt, 2.48 GHz, S = 4 | prescaler 4.71 mW, each cmlbuf 2.03 mW, counter 0.06 mW | divider bench at tt | schematic |
+| Prescaler and buffer power at tt, 2.48 GHz, S = 4 | prescaler 4.79 mW, each cmlbuf 2.03 mW, counter 0.06 mW | divider bench at tt | schematic |
 | Jitter, spur, quadrature, duty | not measured yet | listed in `signoff/pending` | |
 
 The crossing runs are in `doc/crossings.md`. Only `SIGNOFF PASS` from the sign-off tool signs the design off. The current verdict is `SIGNOFF OPEN`: every row, cell and fault that is not met or not built stands in `signoff/pending` with its reason, and CI prints that list.
@@ -78,6 +78,7 @@ Other targets:
 | `make logic` | the logic's Verilator libraries for d_cosim and the include that names them |
 | `make divider` | divider bench at tt, slow and fast, about 15 minutes a corner |
 | `make crossings` | cmlbuf, prescaler, counter and divider benches at the four crossing corners of `benches/crossings.toml` |
+| `make swing` | the prescaler swing bench at tt, slow, fast and the four crossings (about 300 to 400 s of CPU a corner, not in CI) |
 | `make test` | pytest only |
 
 ## Closed-loop bench

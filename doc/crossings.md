@@ -53,10 +53,28 @@ The prescaler bench's sweep starts at 1 GHz and gives the range up to the first 
 | cmlbuf | fast_slow_passives | 0.359 V swing, 50% duty, 10 ps delay, 1.05 mA | 3 s | yes |
 | counter, `counter` (600 MHz clock, S = 0 and 4, and cal mode) | slow_fast_passives | no count error, mc high in 20 of 25 clk periods with S = 4, cal count 48 of 48, clk to mc 160 ps rising and 180 ps falling | 207 s | yes |
 | counter | fast_slow_passives | no count error, cal count 48 of 48, clk to mc 84 and 96 ps | 241 s | yes |
-| prescaler, `prescaler` (buffer and ring stand-in, mc from a kit flip-flop) | fast (b) | /4 and /5 right at 2.4 GHz and with mc toggled, duty 50.5% and 40.4%, clk to mc 130 ps, out edges 28 and 38 ps, 2.68 mA from vdd and 0.31 mA from vdd_cmos, right from 1 to 7 GHz, wrong at 8 GHz | 260 s | yes |
-| prescaler | slow_cold (b) | /4 and /5 right at 2.4 GHz and with mc toggled, duty 54.3% and 43.5%, clk to mc 251 ps through the bench's kit flip-flop, out edges 45 and 62 ps, 2.13 mA from vdd and 0.21 mA from vdd_cmos, right from 1 to 4.5 GHz, wrong at 5 and 5.5 GHz | 209 s | yes |
-| prescaler | fast_hot (b) | /4 and /5 right, duty 50.8% and 40.6%, clk to mc 166 ps, out edges 37 and 53 ps, 2.79 mA and 0.32 mA, right from 1 to 6 GHz, wrong at 7 GHz | 153 s | yes |
-| prescaler | slow_fast_passives (b) | /4 and /5 right, duty 53.2% and 42.6%, clk to mc 257 ps, out edges 52 and 72 ps, 2.74 mA and 0.28 mA, right from 1 to 5 GHz, wrong at 5.5 GHz | 195 s | yes |
-| prescaler | fast_slow_passives (b) | /4 and /5 right, duty 50.0% and 40.0%, clk to mc 131 ps, out edges 28 and 38 ps, 2.23 mA and 0.29 mA, right from 1 to 7 GHz, wrong at 8 GHz | 228 s | yes |
+| prescaler, `prescaler` (buffer and ring stand-in, mc from a kit flip-flop), with vref from the clock-pair replica | fast | /4, /5 and 4-5-4-5 right, duty 50.5% and 40.4%, clk to mc 130 ps, out edges 28 and 38 ps, 2.73 mA from vdd, right from 1 to 8 GHz | 288 s | yes |
+| prescaler | slow_cold | /4, /5 and 4-5-4-5 right, duty 54.2% and 43.5%, clk to mc 251 ps through the bench's kit flip-flop, right from 1 to 4.5 GHz | 229 s | yes |
+| prescaler | fast_hot | /4, /5 and 4-5-4-5 right, duty 50.8% and 40.6%, clk to mc 166 ps, right from 1 to 7 GHz | 199 s | yes |
+| prescaler | slow_fast_passives | /4, /5 and 4-5-4-5 right, duty 53.2% and 42.6%, clk to mc 257 ps, right from 1 to 5 GHz | 200 s | yes |
+| prescaler | fast_slow_passives | /4, /5 and 4-5-4-5 right, duty 50.0% and 40.0%, clk to mc 131 ps, right from 1 to 7 GHz | 273 s | yes |
 
-The crossings that fail are open: the detector's lock window at fast_slow_passives, which is too narrow to give phase_ok at 0.5 ns of phase error, and the prescaler's fifth state at clock swings just above the buffer's at fast_slow_passives (see the prescaler swing table). The pump's earlier offset at slow_cold came from the steering nodes, whose capacitances differed by five times and whose gates switched on different edges (design notes).
+The divider bench's table above came before vref was taken from the clock-pair replica. On the replica the divider bench gave 0 wrong periods and both gated counts right at tt, slow and fast (mc_margin_mv 254.5, 255.4 and 247.3, prescaler 4.79, 4.20 and 5.52 mW, 769, 815 and 1,092 s) and was not rerun at the crossings.
+
+## Prescaler input swing
+
+The prescaler swing bench (`benches/prescaler_swing.sp`) first runs the buffer into the prescaler to take its single-ended swing, then drives the clock inputs from a trapezoid source through the buffer's 350 ohm with the buffer's slower edge, at 2.4 and 2.5 GHz, S = 0 and 4 with mc toggled, and counts eight periods from 8 ns. It gives the smallest swing that divides right and checks a large swing of 1.5 times the buffer's, at least 0.5 V. The figures below are the worse of the two frequencies, on the schematic with vref from the clock-pair replica.
+
+| Corner | Smallest swing | Buffer swing | Ratio | Largest swing run, all right | Ratio | CPU |
+|---|---|---|---|---|---|---|
+| tt | 137.8 mV | 335.7 mV | 2.44 | 514.2 mV | 1.53 | 282 s |
+| slow | 39.6 mV | 326.5 mV | 8.25 | 503.2 mV | 1.54 | 402 s |
+| fast | 149.0 mV | 343.6 mV | 2.31 | 524.0 mV | 1.52 | 381 s |
+| slow_cold | 88.7 mV | 328.9 mV | 3.71 | 505.2 mV | 1.53 | 374 s |
+| fast_hot | 147.3 mV | 329.9 mV | 2.24 | 504.0 mV | 1.53 | 329 s |
+| slow_fast_passives | 128.0 mV | 312.2 mV | 2.44 | 503.0 mV | 1.61 | 338 s |
+| fast_slow_passives | 138.9 mV | 343.7 mV | 2.48 | 523.9 mV | 1.52 | 358 s |
+
+Before the replica, vref was a fixed level, and at fast and fast_slow_passives a source of 0.363 V, 6% above the buffer's swing, gave /4 in 6 or 7 of 8 periods (design notes). At slow, fast_hot and slow_fast_passives some source runs of these figures stopped with a time step too small and ran through on the bench's retry with a shorter step.
+
+The crossings that fail are open: the detector's lock window at fast_slow_passives, which is too narrow to give phase_ok at 0.5 ns of phase error, The pump's earlier offset at slow_cold came from the steering nodes, whose capacitances differed by five times and whose gates switched on different edges (design notes).
