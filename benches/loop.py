@@ -363,10 +363,15 @@ Rref ref_source ref_in 50
 Cpad ref_in 0 200f
 %(codes)s
 
-""" + BLOCKS + """Cfb fb 0 15f
+""" + BLOCKS + """
+* The model's divider drives fb through the counter's kit buffer, as on the chip,
+* because the detector's flops time the model's slow ideal edge differently.
+xfbbuf fb divided vdd_cmos 0 sg13g2_buf_2
+cw_ref ref 0 15f
+cw_fb fb 0 15f
 
 .model ring_model smira_vco f0=%(f0)g kvco=%(kvco)g v0=%(v0)g ndiv=%(ndiv)d level=%(level)g phase0=%(phase0)g
-Nring vctrl ring_p ring_n fb phase ring_model
+Nring vctrl ring_p ring_n divided phase ring_model
 
 * Start from the idle blocks' own operating point, vctrl and the ring phase held
 %(nodeset)s
@@ -375,7 +380,7 @@ Nring vctrl ring_p ring_n fb phase ring_model
 .control
 pre_osdi %(osdi)s
 tran 10p %(stop)s 0 50p
-write settle.raw v(ref) v(fb) v(vctrl) v(vc1) v(up) v(dn) %(pump)s
+write settle.raw v(ref) v(fb) v(divided) v(vctrl) v(vc1) v(up) v(dn) %(pump)s
 .endc
 .end
 """
@@ -393,17 +398,22 @@ def lock_state(wave, ref, nodes):
     return {node: float(np.interp(sample, wave.time, wave[f"v({node})"])) for node in nodes}
 
 
-def settle(options, fit, trim):
-    """Settling run from the vctrl that gives N x 100 MHz, with the divider edge late."""
-    vctrl = fit.vmid + (options.ndiv * REFERENCE - fit.f0) / fit.kvco
+def settling_deck(options, fit, trim, vctrl):
+    """Settling deck text, with the divider edge late by SETTLE_ERROR at the model's output."""
     phase0 = -2 * np.pi * REFERENCE * (SETTLE_EDGE + SETTLE_ERROR)
     idle = {node: value for node, value in options.blocks.idle.items() if node not in ("fb", "vctrl", "vc1")}
-    ngspice(options.folder, "settle", SETTLING % dict(
+    return SETTLING % dict(
         header=options.header, netlist=options.netlist, ref_delay=seconds(SETTLE_EDGE),
         codes=code_sources(options.ndiv, fit.band, trim), f0=fit.f0, kvco=fit.kvco, v0=fit.vmid,
         ndiv=options.ndiv, level=options.vdd_cmos, phase0=phase0, nodeset=state_lines(".nodeset", idle),
         vctrl=vctrl, stop=seconds(SETTLE_TIME), osdi=OSDI,
-        pump=" ".join(f"v({node})" for node in PUMP_NODES)), "settling", stepping=True)
+        pump=" ".join(f"v({node})" for node in PUMP_NODES))
+
+
+def settle(options, fit, trim):
+    """Settling run from the vctrl that gives N x 100 MHz, with the divider edge late."""
+    vctrl = fit.vmid + (options.ndiv * REFERENCE - fit.f0) / fit.kvco
+    ngspice(options.folder, "settle", settling_deck(options, fit, trim, vctrl), "settling", stepping=True)
     wave = read_raw(options.folder / "settle.raw")
     if wave.time[-1] < 0.999 * SETTLE_TIME:
         raise SimulationError(f"the settling run stopped at {wave.time[-1] * 1e9:.1f} ns")
@@ -412,15 +422,21 @@ def settle(options, fit, trim):
         raise MeasureError(f"the settling run paired only {len(ref)} edges")
     window = (wave.time >= ref[-WINDOW]) & (wave.time <= ref[-1])
 
+    # Delays of the fb buffer and the reference path
+    half = options.vdd_cmos / 2
+    buffer_delay = float(phase_error(crossings(wave.time, wave["divided"], half, "rise"),
+                                     crossings(wave.time, wave["fb"], half, "rise"))[0])
+
     state = lock_state(wave, ref, ("vctrl", "vc1") + PUMP_NODES)
     settled = SimpleNamespace(
         start_vctrl=vctrl, initial_error=float(errors[0]), phase_error=float(np.max(np.abs(errors[-WINDOW:]))),
         final_error=float(np.mean(errors[-WINDOW:])), vctrl=state["vctrl"], vc1=state["vc1"], pump=state,
-        reference_delay=SETTLE_ERROR - float(errors[0]))
+        reference_delay=SETTLE_ERROR + buffer_delay - float(errors[0]))
     print(f"lock: settling run: {settled.initial_error * 1e12:.0f} ps at the first reference edge, "
           f"{settled.phase_error * 1e12:.1f} ps at most over the last {WINDOW} cycles (mean "
           f"{settled.final_error * 1e12:.1f} ps), vctrl {vctrl:.4f} V to {settled.vctrl:.4f} V, vc1 "
-          f"{settled.vc1:.4f} V, {CPU['settling']:.0f} s of CPU", flush=True)
+          f"{settled.vc1:.4f} V, fb buffer {buffer_delay * 1e12:.0f} ps, reference path "
+          f"{settled.reference_delay * 1e12:.0f} ps, {CPU['settling']:.0f} s of CPU", flush=True)
     print("lock: settling run, error every tenth cycle: "
           + " ".join(f"{error * 1e12:.0f}" for error in errors[::10]) + " ps", flush=True)
     return settled

@@ -246,6 +246,29 @@ def test_ring_runs_and_transistor_run_share_the_step_cap(monkeypatch, tmp_path, 
     for cap in ring_caps + [transistor_cap]:
         assert spice_seconds(cap) == pytest.approx(expected, rel=1e-3)
 
+def test_settling_run_drives_the_detector_as_the_top_level_does(tmp_path):
+    options = SimpleNamespace(header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice", ndiv=NDIV,
+                              vdd_cmos=1.2, blocks=SimpleNamespace(idle={"xcp.nref": 0.4, "fb": 0.0}))
+    fit = SimpleNamespace(band=31, f0=2.0e9, kvco=KVCO, vmid=0.6)
+    deck = loop.settling_deck(options, fit, 0, 0.6)
+
+    # Find the top level's fb driver and wire loads
+    root = Path(loop.ROOT)
+    counter = (root / "circuits" / "counter.spice").read_text()
+    top = (root / "circuits" / "smira.spice").read_text()
+    driver = re.search(r"(?m)^xfbbuf fb \S+ vdd_cmos vss (\S+)", counter).group(1)
+    wires = {node: re.search(rf"(?m)^cw_{node} {node} vss (\S+)", top).group(1) for node in ("ref", "fb")}
+    print(f"fb driver {driver}, wires {wires}")
+
+    # Check the deck against them
+    assert re.search(rf"(?m)^xfbbuf fb divided vdd_cmos 0 {driver}$", deck)
+    assert re.search(r"(?m)^Nring vctrl ring_p ring_n divided phase ring_model$", deck)
+    for node, value in wires.items():
+        assert re.search(rf"(?m)^cw_{node} {node} 0 {value}$", deck)
+    assert "v(divided)" in deck
+    assert "v(fb)=" not in deck
+
+
 def test_core_guess_names_and_sources():
     ring = {"vdd": 1.8, "vctrl": 0.6, "o0p": 1.6, "xbias.gp": 0.96, "iref_cp": 0.26, "xring.vb": 1.06,
             "xbias.xqa.t": 0.0, "p0": 1.6, "xload1.ck": 1.8, "pre_p": 1.6, "b3": 1.2, "xring.g3": 1.06,
