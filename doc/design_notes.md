@@ -16,7 +16,9 @@ The blocks were brought up on their own testbenches and then assembled. The step
 - The start under uic was tried again on the revised blocks at tt (N = 24, band 17), with the supplies ramped in 20 ns, .ic on vctrl, vc1 and every plate of the filter, on the vmid filter, on the ring's bias filter (xring.vb) and on the pump's bias nodes, and the bias cell's and prescaler's nodesets set to zero by .ic. The deck ran, but not from the state it was given. The PSP and VBIC internal nodes start at zero under uic and take their charge from the node they hang on (an .ic on an internal node is ignored, which a one-HBT, one-MOSFET deck showed), so vctrl fell from 0.594 to 0.446 V in 4 ns and xring.vb from 1.05 to 0.49 V, the ring's tail gates taking their charge from its 1.4 pF. With the bias filters set relative to vdd, the bias outputs were still 0.1 to 0.4 V off at 80 ns (iref_cp 0.38 V against 0.78 V), vc1 had lost 6 mV and vmid 1.7 mV, and the ring had not started. A power-up with a 100 ps step limit stopped at 110 ns, when the ring started by itself. With the supplies on at t = 0 and every known node set from the blocks' operating points, the first time point failed (time step too small at the bias cell's xqa, and at a ring level shifter when the HBT nodes started at zero). At slow (N = 20, band 16) with a 20 ps step limit the ramped deck ran 400 ns without a numerical failure, but the ring started by itself only at about 80 ns, xring.vb came within 1% of its 1.173 V after about 350 ns (with precharge high, so its filter was bypassed), vc1 had fallen 4.5 mV and vmid 2 mV by then, and the power-up alone took 1,375 s of CPU on a loaded machine. The bias cell comes up from its trickle in that time, which is more than a lock point's whole budget. The deck therefore still starts from its operating point.
 - The settling run was shortened from 1.6 us (from 0.59 ns at the detector) to 0.5 us (from about 0.2 ns), which took its CPU at tt from 674 to 202 s. At fast with N = 20 it then read 73.4 ps against 41.5 ps before. The loop's zero at a fifth of the crossover leaves a tail that passes beyond the settled error by about 14% of the starting error and decays over about 0.6 us, and the model of that loop at fast, started 246 ps off, is still 30 to 38 ps beyond it from 300 to 500 ns. The run now starts 0.3 ns off at the source (0.12 to 0.16 ns at the detector) and lasts 1 us, where the same model leaves about 6 ps.
 - The first correction on transistors had the wrong sign at tt because the transistor run started with the pump's cascode sources where an idle pump leaves them. With no pulses in the operating point, dn_y and up_y sit at vctrl (0.590 and 0.592 V), while in the settling run's lock they are 0.28 and 0.89 V just before a pulse and 0.20 and 1.06 V just after it. The first 0.68 ns dn pulse then only pulled dn_y down (vctrl moved +0.05 mV over the cycle, where the next pulse moved it -4.5 mV), and the responses lagged the model by about two cycles. The settling run now gives vctrl, vc1, dn_y and up_y at the point of the cycle that lies as far before a pulse as the transistor run's first pulse lies after its start (8 ns), and the operating point holds them by .ic. In the same tt run the first correction moved vctrl by -3.7 mV, the right sign, and the step error fell from 18.0 to 11.5%.
-- Settling error at fast with N = 20: the settling run read 58.6 ps on the pump that steered at its cascode sources. Its error stood at -60.0 ps (mean of cycles 70 to 89, within 0.5 ps) from 700 to 900 ns, so the loop's tail from the 0.3 ns start was under 1 ps by then and the reading was the static error of detector and pump at trim 0 (vctrl 0.648 V), not the bench's start. Over the last six cycles it moved 8 ps towards zero, which was not explained. On the drain-steered pump the same point read 33.4 ps, with the error still moving from -45 ps at 500 ns to about -30 ps at 1 us, so the run no longer ends settled there. With the lock bench's ring runs on the transistor run's step limit and the pump's balanced steering nodes, the same point (band 31, trim 0, vctrl 0.633 V) read -45 ps in every tenth cycle from 700 ns to 1 us, so the run ends settled, and 44.6 ps is the static error of the loop there, within the 50 ps of the lock row with 5.4 ps to spare (rerun of the lock bench at fast, N = 20). The pump bench gives at most 4.4 ps at fast for codes 0 and 15, with vctrl held by a source and both edges through a refbuf, while the settling run has the real filter, whose vctrl moves during each pulse, and the behavioural divider's edge on fb. Which of the two makes the 40 ps difference has not been traced.
+- Settling error at fast with N = 20: the settling run read 58.6 ps on the pump that steered at its cascode sources. Its error stood at -60.0 ps (mean of cycles 70 to 89, within 0.5 ps) from 700 to 900 ns, so the loop's tail from the 0.3 ns start was under 1 ps by then and the reading was the static error of detector and pump at trim 0 (vctrl 0.648 V), not the bench's start. Over the last six cycles it moved 8 ps towards zero, which was not explained. On the drain-steered pump the same point read 33.4 ps, with the error still moving from -45 ps at 500 ns to about -30 ps at 1 us, so the run no longer ends settled there. With the lock bench's ring runs on the transistor run's step limit and the pump's balanced steering nodes, the same point (band 31, trim 0, vctrl 0.633 V) read 44.6 ps (-45 ps in every tenth cycle from 700 ns to 1 us), within the 50 ps of the lock row with 5.4 ps to spare (rerun of the lock bench at fast, N = 20). The pump bench gives at most 4.4 ps at fast for codes 0 and 15, with vctrl held by a source and both edges through a refbuf, while the settling run has the real filter, whose vctrl moves during each pulse, and the behavioural divider's edge on fb. Short settling runs at that point (500 ns from an error near the settled one, with the pump's output current metered) traced the difference to three parts. With vctrl held by a source and the model's edge on fb, detector and pump delivered zero net charge at about -9 ps (80 ns runs at -4, -53 and -94 ps, and a 500 ns run at -44 ps whose charge stayed at -0.85 fC a cycle within 0.05 fC, so the pump has no slow drift). The model's edge (about 70 ps from 10 to 90%) straight on the detector's fb pin is therefore read about 10 ps later by the flops than a buffer's edge, which the chip does not do. On the real filter the pump's output carries spikes of up to -84 and +150 uA for about 100 ps at the start and end of each pulse, which move vctrl by about 1.8 mV across C2 within the pulse, and the same skew then gave 0.87 fC a cycle more than with vctrl held (+0.12 fC at -36 ps against about -0.75 fC), which is about 30 ps at the pump's gain of 27.5 uA. That part belongs to the circuit, and the pump bench cannot show it because it holds vctrl. Where in the pump the spikes arise was not traced. The rest is the loop's slow tail, whose time constant is near R1 x C1 (470 ns), so the run does not end settled, although its last 300 ns looked flat. From -55 ps the old deck read -36 ps after 500 ns and was still moving towards the -44 ps of the 1 us run from +155 ps.
+
+  The settling run now drives fb from the model through the counter's kit buffer (sg13g2_buf_2, 77 to 107 ps from the model's crossing) and loads ref and fb with the top level's 15 fF wires, so the detector sees the chip's edges and the error is read at the detector's pins, where the transistor run reads it. A 500 ns run of that deck from -21 ps held -19 ps (mean of the last ten cycles), and one without the ref wire from -12 ps settled at -26 ps. With vc1 held by a source and vctrl free on R1 and C2, 80 ns runs with the model's edge on fb gave zero net charge near -40 ps, against -9 ps with vctrl held, so the offset appears without the loop once vctrl can move within the pulse. On the mended bench the lock bench read 40.7 ps at fast with N = 20 (band 31, trim 0, schematic, mean -37.8 ps, moving from -50 ps at 700 ns to -41 ps at 1 us) and 24.7 ps at tt with N = 24 (band 18, trim 7, -30 ps to -25 ps over the last 300 ns). Both readings still carry part of the slow tail and lie above the settled error.
 - The settling run took 0.79 s of CPU a nanosecond at tt with chgtol=1e-18, an option taken over from the behavioural loop, whose edge detectors hold little charge. The transistor detector does not need it. Without it the run takes 0.31 to 0.41 s a nanosecond, and the phase errors of a 300 ns run moved by at most 5.7 ps. The settling run now starts from its own operating point, guessed from the idle blocks with vctrl held. It converges there by direct Newton iteration at tt and fast, and at slow with N = 20 it needs gmin stepping.
 - The top level's dummy load for the stage-3 buffer was placed in the prescaler's file, and the sign-off netlist keeps only subcircuits that a listed cell uses, so the deck failed with an unknown subcircuit. The dummy now lives in the top level.
 
