@@ -67,7 +67,7 @@ The prescaler swing bench (`benches/prescaler_swing.sp`) first runs the buffer i
 
 | Corner | Smallest swing | Buffer swing | Ratio | Largest swing run, all right | Ratio | CPU |
 |---|---|---|---|---|---|---|
-| tt | 137.8 mV | 335.7 mV | 2.44 | 514.2 mV | 1.53 | 282 s |
+| tt | 137.8 mV | 335.6 mV | 2.44 | 514.2 mV | 1.53 | 363 s |
 | slow | 39.6 mV | 326.5 mV | 8.24 | 502.9 mV | 1.54 | 361 s |
 | fast | 149.0 mV | 343.5 mV | 2.30 | 523.7 mV | 1.52 | 408 s |
 | slow_cold | 88.7 mV | 328.8 mV | 3.71 | 504.6 mV | 1.53 | 414 s |
@@ -75,6 +75,6 @@ The prescaler swing bench (`benches/prescaler_swing.sp`) first runs the buffer i
 | slow_fast_passives | 128.0 mV | 312.1 mV | 2.44 | 503.1 mV | 1.61 | 319 s |
 | fast_slow_passives | 138.9 mV | 343.6 mV | 2.47 | 523.6 mV | 1.52 | 404 s |
 
-Before the replica, vref was a fixed level, and at fast and fast_slow_passives a source of 0.363 V, 6% above the buffer's swing, gave /4 in 6 or 7 of 8 periods (design notes). With 50 time steps an input cycle some source runs stopped with a time step too small at slow, fast_hot and slow_fast_passives. The bench now takes 64, as the prescaler bench does, and no run stopped at any corner. The tt row came from the bench with 50 steps.
+Before the replica, vref was a fixed level, and at fast and fast_slow_passives a source of 0.363 V, 6% above the buffer's swing, gave /4 in 6 or 7 of 8 periods (design notes). With 50 time steps an input cycle some source runs stopped with a time step too small at slow, fast_hot and slow_fast_passives. The bench now takes 64, as the prescaler bench does, and no run stopped at any corner.
 
 The crossings that fail are open: the detector's lock window at fast_slow_passives, which is too narrow to give phase_ok at 0.5 ns of phase error, The pump's earlier offset at slow_cold came from the steering nodes, whose capacitances differed by five times and whose gates switched on different edges (design notes).
