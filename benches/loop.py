@@ -37,7 +37,6 @@ HOLD_CONDUCTANCE = 1.0
 BAND_SETTLE = 8e-9
 SHIFTER_SETTLE = 15e-9
 SHUNTS = (1e12, 1e11, 1e10)
-RESET_BAND = 16
 
 # Register writes in manual mode, one a configuration edge from the third after reset release
 RESET_RELEASE = 0.2e-9
@@ -569,10 +568,10 @@ write %(raw)s v(xsmira.ref) v(xsmira.xcore.fb) v(p0) v(p180) v(xsmira.xcore.vctr
 
 
 def config_edges(band):
-    """Configuration edges, with one more edge later when a band bit that the reset band sets must fall,
-    because the ring's level shifter releases a band bit through a weak pull-up (about 10 ns at slow)."""
-    if band & RESET_BAND == RESET_BAND:
-        return CONFIG_EDGES
+    """Configuration edges, and one more edge after the writes. A band bit that the reset band
+    sets falls through the ring's weak level-shifter pull-up (about 10 ns at slow), and a divider
+    edge just before the last write can leave the detector in reset at that write's edge, which
+    is then lost and leaves nothing for a divider edge to clear."""
     return CONFIG_EDGES + (CONFIG_EDGES[-1] + SHIFTER_SETTLE,)
 
 

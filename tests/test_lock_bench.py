@@ -280,11 +280,11 @@ def test_core_guess_names_and_sources():
                      "phase_ok": 0.0, "xcore.vmid": 0.6, "xcore.iref_cp": 0.78}
 
 
-def test_extra_edge_only_when_a_band_bit_of_the_reset_band_falls():
-    assert loop.config_edges(17) == loop.CONFIG_EDGES
-    assert loop.config_edges(16) == loop.CONFIG_EDGES
-    edges = loop.config_edges(7)
-    assert edges[:-1] == loop.CONFIG_EDGES and edges[-1] == pytest.approx(loop.CONFIG_EDGES[-1] + loop.SHIFTER_SETTLE)
+def test_one_edge_after_the_writes_at_every_band():
+    for band in (7, 16, 17, 31):
+        edges = loop.config_edges(band)
+        assert edges[:-1] == loop.CONFIG_EDGES
+        assert edges[-1] == pytest.approx(loop.CONFIG_EDGES[-1] + loop.SHIFTER_SETTLE)
 
 
 def test_register_writes_follow_the_logic_guide():

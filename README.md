@@ -88,7 +88,7 @@ The lock bench (`benches/loop.py lock`) uses the two-run form, because the whole
 1. The band is chosen from ring runs (ring, vtoi, bias and four loaded buffers) at vmid, as the band whose frequency lies nearest N x 100 MHz. The search runs bands 0 and 31 and then narrows the bracket by interpolating the logarithm of the frequency in the code, because the bands step by a near-constant ratio, which takes five ring runs at tt with N = 24. Two more runs at vmid plus and minus 0.1 V give K_vco, and the trim is the code whose current lies nearest 1754 uA MHz/V x N / K_vco. The presets therefore follow the ring without a table.
 2. The pump current at that trim and the filter's R1, C1 and C2 are measured with the model's block routines (`model/fit.py`), and the idle operating point of refbuf, pfd, cp, lpf and bias is taken at the start vctrl.
 3. The settling run places transistor refbuf, pfd, cp, lpf and bias around the Verilog-A ring and divider (`model/vco.va`) with the fitted f0 and K_vco. It starts from its own operating point, with the idle blocks' voltages as the guess and vctrl held at the value that gives N x 100 MHz. The reference reaches the detector through the refbuf, and the model's divider output through the kit buffer that drives fb on the chip (sg13g2_buf_2), each with the top level's 15 fF wire. The first divider edge is 0.3 ns after the reference edge at the sources (about 0.22 to 0.23 ns at the detector), and the run lasts 1 us. Starting with fb late keeps the reading on the safe side, because the slow tail of the response then passes beyond the settled error, toward fb early, where every corner's static offset lies. `phase_error_ps` is the largest error over its last ten reference cycles. The run also gives the state in lock that the transistor run starts from: vctrl, vc1 and the pump's bias, cascode, dump line and replica nodes, taken 9 ns before a reference edge. The transistor run lets them go 1.5 to 8.5 ns before its first pulse (8.3 to 8.5 ns at tt and fast, 5.0 and 1.5 ns at slow with N = 24 and 20).
-4. The whole transistor deck is the top level `smira` of `circuits/smira.spice`, with the calibration logic in d_cosim. The bench drives only ref_in, rst_n and the register port, and sets the codes in manual mode as the logic guide describes: rst_n rises at 0.2 ns, and the third, fourth and fifth reference edges write BAND, TRIM and CTRL (manual set, N). These configuration edges come 1 ns apart rather than 10 ns, because the logic in d_cosim has no timing of its own. Where the chosen band lacks bit 4, which the reset band 16 sets, a sixth edge follows 15 ns after the writes, because the ring's level shifter releases a band bit slowly (about 10 ns at slow).
+4. The whole transistor deck is the top level `smira` of `circuits/smira.spice`, with the calibration logic in d_cosim. The bench drives only ref_in, rst_n and the register port, and sets the codes in manual mode as the logic guide describes: rst_n rises at 0.2 ns, and the third, fourth and fifth reference edges write BAND, TRIM and CTRL (manual set, N). These configuration edges come 1 ns apart rather than 10 ns, because the logic in d_cosim has no timing of its own. A sixth edge follows 15 ns after the writes at every point, because the ring's level shifter releases a band bit of the reset band 16 slowly (about 10 ns at slow), and because a divider edge just before the last write can leave the detector in reset at that write's edge.
 5. The logic starts with its reset codes (band 0, trim 0, pump off), and the pump's bias needs about 50 ns to recover from even a few nanoseconds off. The deck therefore starts from an operating point in which bench conductances hold the filter (vctrl, vc1), the pump's nodes of step 3, its reference current and the ring's filtered bias line at their lock values, and .ic holds the other nodes that the block runs know (the ring deck's operating point in the chosen band at the settled vctrl and the idle detector and reference path). The .ic nodes are released at the start and the ring is kicked. The configuration edges leave the detector's up flop set, so the conductances stay on until 1 ns after a divider edge has cleared the detector after the last configuration edge, and no sooner than 8 ns after the writes. The bench checks that the detector is idle and the pump enabled at that moment, and that the logic drives the written band and trim at the step. At the next divider edge the reference is placed 0.5 ns after it at the source (about 0.66 ns at the detector, with fb early), so the run starts in lock with a phase step.
 6. The run goes on cycle by cycle, measuring the error in ngspice, until the error has fallen to half of the step, one cycle more and at least eleven cycles, at most twenty. The log lists the error, phase_ok, the logic's lock flag, vctrl and the ring cycle count of every cycle. The lock flag stays low in a run this short, because the logic raises it after 64 cycles with phase_ok. The run gives `count_errors` (divider periods after the last configuration edge whose ring cycle count is not N), `wrong_sign` (1 when vctrl before the second pulse has moved the wrong way from its value before the first) and `power_mw` (both supplies over the last ten cycles, all four phases loaded with 30 fF).
 7. The model (`model/loop.sp`) is started from the transistors' vctrl and vc1 at the step and their measured step, with K_vco from step 1, f0 moved to the ring frequency measured in place (over the two cycles after the step's divider edge, less K_vco times the loop's own change of vctrl), and the pump current and filter from step 2. `step_error_pct` is the largest difference between the model's and the transistors' phase error over the transistor run, as a share of the step.

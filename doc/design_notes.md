@@ -27,6 +27,7 @@ The blocks were brought up on their own testbenches and then assembled. The step
 - Holds released with the pump off: in the first form of that deck the holds were released 1 ns after the first divider edge. At tt with N = 24 the counter, released at 0.2 ns, gave its first edge at 3.28 ns, between the configuration edges, so the holds let go before the pump was on, and the ring then ran 2.5% slow (divider period 10.25 ns). The release now waits for the fall of the detector's up flop after the last configuration edge, which only a divider edge can cause, and the bench checks that the detector is idle and en high at the release.
 - The whole transistor deck's operating point failed at slow with N = 24 (band 7, trim 13), in the form with bench sources on the core and again with the logic in d_cosim: gmin and source stepping and the transient fallback all failed after NaN in the HBTs' temperature limiting. With noopiter, with no .ic at all, with no holds at all, and with the ring's kick already on in the operating point it failed the same way. A 1 Tohm shunt from every node to ground (rshunt=1e12) lets dynamic gmin stepping finish (56 s of CPU for the operating point there), and it draws under 1 pA from vctrl, against tens of microamperes of pump current. With the drain-steered pump merged, the operating point at slow with N = 20 failed the same way with 1 Tohm and converged with 100 Gohm, so the bench tries 1 Tohm, 100 Gohm and 10 Gohm in turn and logs the one used.
 - Band bit 4 released slowly at slow: at slow with N = 24 (band 7) the ring ran at 1.70 GHz while the lock state was held, against 2.42 GHz for band 7, and at 2.29 GHz once the holds let go 13 ns into the run. The logic's first edge sets its reset band 16, and the write of band 7 two edges later makes bit 4 fall. The ring's band level shifter pulls its input node up through a weak PMOS (0.3 um by 5 um), which at slow took 8.5 ns (its output fell at 11.6 ns for a write at 3.2 ns), so the bit-4 slices were still on while the writes looked done, and the slice gates then took charge from the ring's bias filter after the release. Where a band bit of the reset band must fall, the bench now adds a sixth reference edge 15 ns after the writes, so that the detector is cleared, and the holds released, only after the shifter has switched. The same point then held the ring at 2.394 GHz from 18 ns on and measured 2.395 GHz in place after the release. A write of a band below 16 in manual mode at slow therefore settles tens of nanoseconds later than one above.
+- Configuration edge lost in reset: in a clean-clone CI run at slow with N = 20 (band 17, which keeps bit 4, so there was no sixth edge) the divider's first edge came at 4.02 ns, just before the fourth configuration edge at 4.16 ns. Both of the detector's flops were then high, and its reset, about 0.6 ns at slow, still held them when the fifth edge arrived at 5.16 ns, so that edge was lost and the up flop stayed low. The bench waited for the up flop to fall after the last edge, which never came, the next divider edge at 13.5 ns started a down pulse with no reference edge to end it, and the run stopped with a failed measure. The sixth edge, 15 ns after the writes, now comes at every point, so the last edge always finds the detector out of reset and the release waits for a divider edge after it.
 - Step edge after the prescaler change: at slow with N = 24 the lock bench stopped with "measure step_edge out of interval". The deck waited 6 ns after the detector was cleared before it looked for the step's divider edge, and with the prescaler's clock offset at 90 mV a divider edge fell inside that wait (25.8 ns, with the release at 22.1 ns). A first mend that waited for fb to fall skipped that edge, so the detector saw it with no reference edge for 10 ns, vctrl fell 110 mV before the step, and the run read wrong_sign 1 and a step error of 29%. The step is now placed at the first divider edge after the holds' release, the edge that the bench's own judgement already takes.
 - Ring frequency in place: the transistor run first took the ring's frequency in the 8 ns before the divider's first edge, while the ring was still settling from its kick (2.0414 GHz at fast with N = 20), which gave the model a frequency error that the transistors did not have and a step error of 171.6%. It is now taken over the two cycles after that edge, less K_vco times the loop's own change of vctrl, which gave 2.0112 and 2.0111 GHz in two windows of the same run.
 - Ring fast in the whole deck at fast: at fast with N = 20 (band 31) the ring in the whole deck ran 0.51% fast at the settled vctrl (2.0102 GHz for 2.00), so the transistor run's error grew from 660 to 718 ps before the loop turned it and had only fallen to 525 ps after twenty cycles. The cause was the time step and not the circuit. The ring runs that the settling run is fitted to capped the step at 5 ps, the transistor run at 10 ps (50 steps a cycle at N x 100 MHz), and with trap integration the ring runs faster as the step grows. With vctrl held at 0.6483 V by a source and the reference off after the writes, the ring deck ran at 2.0113, 2.0001, 1.9973 and 1.9966 GHz with caps of 10, 5, 2.5 and 1.25 ps, and the whole deck at 2.0105 GHz with 10 ps and 1.9994 GHz with 5 ps. The bias, vtoi and ring bias nodes of the two decks agreed within 0.2 mV. The same two caps gave +0.12% at tt (band 24 at vmid) and -0.07% at slow (band 16 at 0.57 V), close to the 0.1% and -0.05% that the transistor runs had shown there. The lock bench's ring runs now take the transistor run's cap, so the settling run holds the ring that the whole deck simulates. A 5 ps cap in the transistor run was not taken, because it cost 8.5 s of CPU a nanosecond against 5.8 s at 10 ps in a 20 ns probe of the whole deck and would still leave the ring 0.15% fast. Both decks therefore carry the same integration error (about +0.75% at fast against the 1.9964 GHz that the four caps extrapolate to), and no lock figure depends on it, because the bench reads phases and the model takes the ring's frequency measured in place. At fast with N = 20 the ring then ran at 1.9991 GHz in place at the step's vctrl, the error fell to half in 8 cycles and the step error was 4.5% over 11 cycles, for 802 s of CPU against 1,355 s. The settling error there read 39.0 ps against 33.4 ps, with the run's start moved from 0.648 to 0.640 V of vctrl. At the other five points the ring ran within 0.12% of N x 100 MHz in place, every transistor run reached half in 7 to 9 cycles and ended after 11, with step errors of 3.7 to 4.6%, and the six points took 4,630 s of CPU against 6,010 s. Slow with N = 20 now converges with the 1 Tohm shunt.
