@@ -26,13 +26,13 @@ Each figure names the run that made it and whether it comes from the model, the 
 | Smallest band overlap over vmid +- 0.2 V (tt, slow, fast) | 76.5%, 69.7%, 80.8% | tuning bench, rerun | schematic |
 | Smallest single-ended ring swing over all bands (tt, slow, fast) | 0.337, 0.329, 0.351 V | tuning bench, rerun | schematic |
 | K_vco over vmid +- 0.2 V over the bands (tt, slow, fast) | 665 to 901, 396 to 531, 1031 to 1351 MHz/V | tuning bench, rerun | schematic |
-| Largest vctrl excursion that holds codes from one temperature extreme at the other (tt, slow, fast) | 0.104, 0.168, 0.086 V (tt before the last change of the band slices) | drift bench, rerun | schematic |
-| Peak phase error after a 5% supply step, and lol (tt, slow, fast) | 77.0, 240.1, 123.3 ps, lol low | supply bench, rerun | ring, vtoi, bias, pump and filter on transistors, loop in the model |
+| Largest vctrl excursion that holds codes from one temperature extreme at the other (tt, slow, fast) | 0.108, 0.168, 0.086 V | drift bench, CI run | schematic |
+| Peak phase error after a 5% supply step, and lol (tt, slow, fast) | 86.3, 232.5, 112.2 ps, lol low | supply bench, CI run | ring, vtoi, bias, pump and filter on transistors, loop in the model |
 | Static phase offset of detector and pump, codes 0 and 15 at vmid and vmid +- 0.2 V (tt, slow, fast) | 4.9, 6.6, 4.4 ps | pump bench, rerun | schematic |
-| Bandwidth, phase margin and lock time after calibration (N = 20 / 24 at tt, slow, fast) | 2.05 / 2.00 MHz, 64.7 / 64.7 deg at tt; 2.00 / 2.09 MHz, 64.5 / 64.2 deg at slow; 2.23 / 2.10 MHz, 64.3 / 64.3 deg at fast; lock in 13.37 us at every point | model bench, rerun | model fitted to schematic runs, with the logic in d_cosim |
+| Bandwidth, phase margin and lock time after calibration (N = 20 / 24 at tt, slow, fast) | 2.15 / 2.23 MHz, 64.6 / 64.4 deg at tt; 2.15 / 2.22 MHz, 64.1 / 63.9 deg at slow; 2.39 / 2.23 MHz, 64.3 / 64.3 deg at fast; lock in 13.37 us at every point | model bench, CI run | model fitted to schematic runs, with the logic in d_cosim |
 | Logic bench | 0 of 55 cases failed | `signoff sim signoff/smira.toml logic` | testbench in Icarus, and the behavioural loop with the logic in d_cosim |
 | Unknown outputs after reset | 0 | reset test, CI run | logic in Icarus |
-| Lock bench figures at tt, slow and fast (N = 20 / 24) | settling error 30.2 / 29.4 ps at tt, 24.0 / 24.6 ps at slow, 33.4 / 30.6 ps at fast; count 0, first correction right at all six points; step error 3.9 / 3.7%, 4.4 / 3.8%, 6.4 / 3.7%; power 22.5 mW at tt N = 24 | lock bench, rerun, logic in the transistor deck | settling run: model of the ring and divider with transistor refbuf, detector, pump, filter and bias; transistor run: schematic with the logic in d_cosim; agreement: schematic and model |
+| Lock bench figures at tt, slow and fast (N = 20 / 24) | settling error 25.9 / 24.7 ps at tt, 27.4 / 26.6 ps at slow, 40.7 / 28.3 ps at fast; count 0, first correction right at all six points; step error 5.6 / 4.7%, 4.7 / 4.0%, 7.1 / 6.4%, half reached in 8 or 9 cycles; power 22.7 mW at tt N = 24 | lock bench, CI run, logic in the transistor deck | settling run: model of the ring and divider with transistor refbuf, detector, pump, filter and bias; transistor run: schematic with the logic in d_cosim; agreement: schematic and model |
 | Divider count errors, 1.93 to 2.48 GHz, S = 0 and 4 | 0 of 16 periods wrong and both gated counts right at tt, slow, fast and the four crossings | divider bench | schematic |
 | Prescaler and buffer power at tt, 2.48 GHz, S = 4 | prescaler 4.79 mW, each cmlbuf 2.03 mW, counter 0.06 mW | divider bench at tt | schematic |
 | Jitter, spur, quadrature, duty | not measured yet | listed in `signoff/pending` | |
@@ -57,7 +57,7 @@ make check
 
 `bash .ci/run` installs the system packages it needs, checks for the tools above and then runs `make check`.
 
-CI runs every bench at every corner, each ngspice run on one thread, and its CPU time is set by the benches below (CPU seconds as each bench printed them in the CI run and the reruns, summed over its corners and values of N). Four planted faults (`tests/faults/`) rerun their rows at every corner: C1 a decade low (phase margin row), a swapped pump (offset row), the band-3 slice pair with its gates swapped (band overlap row) and a band search that steps the wrong way (logic bench). A run of `bash .ci/run` on a clean clone of this version with an empty HOME (before two later changes that keep behaviour, a renamed constant in the pump bench and one shared band ratio for the ring benches, which pytest alone ran) and 8 cores took 2,031 s (34 minutes) and 10,351 s of CPU (user 10,283 s, system 68 s, from `time`), under the 12,000 s that CI is held to, and ended SIGNOFF OPEN with every row met except those in `signoff/pending` and all four faults caught.
+CI runs every bench at every corner, each ngspice run on one thread, and its CPU time is set by the benches below (CPU seconds as each bench printed them in the CI run and the reruns, summed over its corners and values of N). Four planted faults (`tests/faults/`) rerun their rows at every corner: C1 a decade low (phase margin row), a swapped pump (offset row), the band-3 slice pair with its gates swapped (band overlap row) and a band search that steps the wrong way (logic bench). A run of `bash .ci/run` on a clean clone of this version with an empty HOME and 8 cores took 1,953 s (33 minutes) and 10,551 s of CPU (user 10,484 s, system 67 s, from `time`), under the 12,000 s that CI is held to, and ended SIGNOFF OPEN with every row met except those in `signoff/pending` and all four faults caught. In that run the six lock points took 855 to 1,328 s of CPU each (6,115 s in all).
 
 | Bench | CPU, all corners |
 |---|---|
@@ -97,7 +97,7 @@ Every printed figure names its run in the bench's log. The bench fails when a si
 
 Note that the whole deck still starts from an operating point found by dynamic gmin stepping, so the start from a known state under uic is not met. The deck sets rshunt (a resistor from every node to ground) to 1 Tohm, and to 100 Gohm and then 10 Gohm where the operating point fails, which draws under 0.1 nA from vctrl. Without it the operating point failed at slow with N = 24, and slow with N = 20 needed 100 Gohm. A start under uic was built twice and dropped, because ngspice starts every device's internal nodes at zero under uic and ignores an .ic on them, so the held nodes lose their charge to the devices at the first step, and the bias cell then takes 0.35 us or more to come up (the design notes give the figures).
 
-Results of `signoff sim signoff/smira.toml lock --corner CORNER --at ndiv=N --out build/lock_CORNER_N` on the bench as committed, with the logic in the deck, each ngspice run on one thread while the machine's eight cores were busy. These runs came before the last two circuit changes (the pump's balanced steering nodes and the ring's wider upper switching-pair slices); the CI run under "Getting started" is on this version. phase_error_ps comes from the settling run, count_errors, wrong_sign and power_mw from the whole transistor deck, and step_error_pct from the transistor deck against the model. Every point's writes reached the logic, which drove the written band and trim at the step, and every point ran 11 cycles with the 1 Tohm node shunt. phase_ok rose once the error came inside the detector's lock window (from the first cycle at slow, the third at tt, the sixth at fast with N = 24 and the seventh at fast with N = 20) and stayed high. The lock flag stayed low, as the run is shorter than 64 cycles.
+Results of `signoff sim signoff/smira.toml lock --corner CORNER --at ndiv=N --out build/lock_CORNER_N` on the bench as committed, with the logic in the deck, each ngspice run on one thread while the machine's eight cores were busy. These runs came before the last circuit changes (the pump's balanced steering nodes, the ring's wider upper switching-pair slices, the prescaler's replica vref) and before the settling run fed fb through the chip's buffer and every point took a sixth configuration edge; the Results table gives the CI run on this version. phase_error_ps comes from the settling run, count_errors, wrong_sign and power_mw from the whole transistor deck, and step_error_pct from the transistor deck against the model. Every point's writes reached the logic, which drove the written band and trim at the step, and every point ran 11 cycles with the 1 Tohm node shunt. phase_ok rose once the error came inside the detector's lock window (from the first cycle at slow, the third at tt, the sixth at fast with N = 24 and the seventh at fast with N = 20) and stayed high. The lock flag stayed low, as the run is shorter than 64 cycles.
 
 | Point | Band, trim | phase_error_ps | count_errors | wrong_sign | power_mw | step_error_pct (half at cycle) | Ring in place | CPU: ring and blocks, settling, transistors, total |
 |---|---|---|---|---|---|---|---|---|

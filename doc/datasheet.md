@@ -29,28 +29,28 @@ The digital pins switch at vdd_cmos levels. The registers and the start-up seque
 
 ## Figures
 
-Each figure is from a run of `signoff sim signoff/smira.toml BENCH` on this version, one bench at one corner, except the lock bench's, which come from the clean-clone CI run (`signoff run signoff/smira.toml` in `bash .ci/run`).
+Each figure is from the clean-clone CI run of this version (`signoff run signoff/smira.toml` in `bash .ci/run`).
 
 | Parameter | tt | slow | fast | Limit | Run | Source |
 |---|---|---|---|---|---|---|
-| Lowest frequency over all bands | 1.42 GHz | 1.24 GHz | 1.64 GHz | at most 2.0 GHz | tuning bench | schematic |
-| Highest frequency over all bands | 3.45 GHz | 2.78 GHz | 4.28 GHz | at least 2.4 GHz | tuning bench | schematic |
-| Smallest overlap of adjacent bands, vmid +- 0.25 V / +- 0.2 V | 83.1 / 81.9% | 77.3 / 76.1% | 86.0 / 84.9% | at least 10% | tuning bench | schematic |
-| Smallest single-ended ring swing | 0.327 V | 0.318 V | 0.341 V | at least 0.3 V | tuning bench | schematic |
-| K_vco over vmid +- 0.2 V over the bands | 692 to 900 MHz/V | 409 to 530 MHz/V | 1073 to 1348 MHz/V | | tuning bench | schematic |
-| vctrl excursion that holds codes over -40 to 125 C | 0.104 V | 0.171 V | 0.088 V | at most 0.2 V | drift bench | schematic |
-| Peak phase error after a 5% supply step | 77.0 ps | 240.1 ps | 123.3 ps | at most 250 ps, lol low | supply bench | ring, vtoi, bias, pump and filter on transistors, loop in the model |
-| Static phase offset, codes 0 and 15, vmid and vmid +- 0.2 V | 10.8 ps | 12.8 ps | 6.7 ps | at most 15 ps | pump bench | schematic |
-| Closed-loop bandwidth, N = 20 / 24 | 2.05 / 2.00 MHz | 2.00 / 2.09 MHz | 2.23 / 2.10 MHz | 1.4 to 2.6 MHz | model bench | model fitted to schematic runs |
-| Phase margin, N = 20 / 24 | 64.7 / 64.7 deg | 64.5 / 64.2 deg | 64.3 / 64.3 deg | at least 55 deg | model bench | model fitted to schematic runs |
+| Lowest frequency over all bands | 1.43 GHz | 1.24 GHz | 1.65 GHz | at most 2.0 GHz | tuning bench | schematic |
+| Highest frequency over all bands | 3.48 GHz | 2.80 GHz | 4.32 GHz | at least 2.4 GHz | tuning bench | schematic |
+| Smallest overlap of adjacent bands, vmid +- 0.25 V / +- 0.2 V | 79.3 / 76.5% | 71.8 / 69.7% | 83.1 / 80.8% | at least 10% | tuning bench | schematic |
+| Smallest single-ended ring swing | 0.337 V | 0.329 V | 0.351 V | at least 0.3 V | tuning bench | schematic |
+| K_vco over vmid +- 0.2 V over the bands | 665 to 901 MHz/V | 396 to 531 MHz/V | 1031 to 1351 MHz/V | | tuning bench | schematic |
+| vctrl excursion that holds codes over -40 to 125 C | 0.108 V | 0.168 V | 0.086 V | at most 0.2 V | drift bench | schematic |
+| Peak phase error after a 5% supply step | 86.3 ps | 232.5 ps | 112.2 ps | at most 250 ps, lol low | supply bench | ring, vtoi, bias, pump and filter on transistors, loop in the model |
+| Static phase offset, codes 0 and 15, vmid and vmid +- 0.2 V | 4.9 ps | 6.6 ps | 4.4 ps | at most 15 ps | pump bench, vctrl held by a source | schematic |
+| Closed-loop bandwidth, N = 20 / 24 | 2.15 / 2.23 MHz | 2.15 / 2.22 MHz | 2.39 / 2.23 MHz | 1.4 to 2.6 MHz | model bench | model fitted to schematic runs |
+| Phase margin, N = 20 / 24 | 64.6 / 64.4 deg | 64.1 / 63.9 deg | 64.3 / 64.3 deg | at least 55 deg | model bench | model fitted to schematic runs |
 | Lock time from reset release, N = 20 / 24 | 13.4 / 13.4 us | 13.4 / 13.4 us | 13.4 / 13.4 us | at most 20 us (slow) | model bench | model with the logic in d_cosim |
-| Phase error in lock, N = 20 / 24 | 30.2 / 29.4 ps | 24.0 / 24.6 ps | 33.4 / 30.6 ps | at most 50 ps | lock bench, settling run, CI run | model ring and divider, transistor detector, pump, filter and bias |
-| Divider periods with a wrong ring count, N = 20 / 24 | 0 / 0 | 0 / 0 | 0 / 0 | 0 | lock bench, transistor run, CI run | schematic with the logic in d_cosim |
-| First correction of the wrong sign, N = 20 / 24 | 0 / 0 | 0 / 0 | 0 / 0 | 0 | lock bench, transistor run, CI run | schematic with the logic in d_cosim |
-| Power, N = 20 / 24 | 22.5 / 22.5 mW | 19.1 / 19.2 mW | 26.7 / 26.7 mW | at most 30 mW (tt) | lock bench, transistor run, CI run | schematic |
-| Step response against the model, N = 20 / 24 | 4.0 / 3.7% | 4.5 / 3.9% | 6.1 / 4.0% | at most 20% | lock bench, CI run | schematic and model |
+| Phase error in lock, N = 20 / 24 | 25.9 / 24.7 ps | 27.4 / 26.6 ps | 40.7 / 28.3 ps | at most 50 ps | lock bench, settling run | model ring and divider, transistor detector, pump, filter and bias |
+| Divider periods with a wrong ring count, N = 20 / 24 | 0 / 0 | 0 / 0 | 0 / 0 | 0 | lock bench, transistor run | schematic with the logic in d_cosim |
+| First correction of the wrong sign, N = 20 / 24 | 0 / 0 | 0 / 0 | 0 / 0 | 0 | lock bench, transistor run | schematic with the logic in d_cosim |
+| Power, N = 20 / 24 | 22.6 / 22.7 mW | 19.3 / 19.4 mW | 26.7 / 26.7 mW | at most 30 mW (tt) | lock bench, transistor run | schematic |
+| Step response against the model, N = 20 / 24 | 5.6 / 4.7% | 4.7 / 4.0% | 7.1 / 6.4% | at most 20% | lock bench | schematic and model |
 
-At fast with N = 20 the transistor run ended after 20 cycles before its error had fallen to half of the step, so its step response is compared over the start of the response only. The rows that miss their limit, and the items not yet built, are listed in `signoff/pending` and described in the design notes. Jitter, reference spur, quadrature spacing and duty cycle are not measured yet.
+Every transistor run reached half of its step within 8 or 9 cycles. The phase error in lock still carries part of the loop's slow tail at the end of the 1 us settling run. The offset row holds vctrl by a source, and in the loop the pump's current spikes at the pulse edges move vctrl across C2, so at fast with N = 20 the loop settles further off than the offset row shows (listed in `signoff/pending`). The rows that miss their limit, and the items not yet built, are listed in `signoff/pending` and described in the design notes. Jitter, reference spur, quadrature spacing and duty cycle are not measured yet.
 
 ## Blocks
 
