@@ -567,7 +567,7 @@ write %(raw)s v(xsmira.ref) v(xsmira.xcore.fb) v(p0) v(p180) v(xsmira.xcore.vctr
 """
 
 
-def config_edges(band):
+def config_edges():
     """Configuration edges, and one more edge after the writes. A band bit that the reset band
     sets falls through the ring's weak level-shifter pull-up (about 10 ns at slow), and a divider
     edge just before the last write can leave the detector in reset at that write's edge, which
@@ -633,7 +633,7 @@ def transistor_deck(options, fit, trim, settled, name, shunt=1e12):
     step = step_cap(options.ndiv)
     nodeset = " ".join(f"v(xsmira.xcore.o{stage}{side})={{vdd-0.12}}" for stage in range(4) for side in "pn")
     min_cycles = WINDOW + 1
-    edges = config_edges(fit.band)
+    edges = config_edges()
     return TRANSISTORS % dict(
         header=options.header, netlist=options.netlist, root=ROOT, config=config_pulses(edges),
         release=seconds(RESET_RELEASE), release_end=seconds(RESET_RELEASE + 0.1e-9),
@@ -769,7 +769,7 @@ def step_error(transistors, model):
 def step_response(options, fit, trim, settled):
     """Transistor run started in lock with the phase step, and the model started from the same state."""
     writes = config_writes(options.ndiv, fit.band, trim)
-    edges = config_edges(fit.band)
+    edges = config_edges()
     print("lock: transistor run: reset released at " f"{RESET_RELEASE * 1e9:.1f} ns, configuration edges at "
           + ", ".join(f"{edge * 1e9:.0f}" for edge in edges) + " ns, writes from the third: "
           + ", ".join(f"address {address} = 0x{data:02x}" for address, data in writes), flush=True)

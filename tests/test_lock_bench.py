@@ -280,11 +280,10 @@ def test_core_guess_names_and_sources():
                      "phase_ok": 0.0, "xcore.vmid": 0.6, "xcore.iref_cp": 0.78}
 
 
-def test_one_edge_after_the_writes_at_every_band():
-    for band in (7, 16, 17, 31):
-        edges = loop.config_edges(band)
-        assert edges[:-1] == loop.CONFIG_EDGES
-        assert edges[-1] == pytest.approx(loop.CONFIG_EDGES[-1] + loop.SHIFTER_SETTLE)
+def test_one_edge_after_the_writes():
+    edges = loop.config_edges()
+    assert edges[:-1] == loop.CONFIG_EDGES
+    assert edges[-1] == pytest.approx(loop.CONFIG_EDGES[-1] + loop.SHIFTER_SETTLE)
 
 
 def test_register_writes_follow_the_logic_guide():
