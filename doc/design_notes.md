@@ -71,7 +71,7 @@ The blocks were brought up on their own testbenches and then assembled. The step
 - Operating point at fast: the prescaler and divider benches failed at fast (dynamic and true gmin stepping, source stepping, then the transient fallback), with NaN at every node by the end. The bias block alone converged, and so did the counter alone, but the bias block with open outputs, the buffer with the bias block and the whole bench needed more than gmin stepping. A .nodeset on the buffer's replica and swing reference mended the prescaler bench but not the divider bench, so such hints only move the luck. Both benches now put 1 Tohm from every node to ground (rshunt=1e12, about 1 pA, far below the devices' own leakage), and dynamic gmin stepping then converges at fast. Without it the operating point still fails at fast and fast_slow_passives after the clock offset change below.
 - prescaler free-running at 125 C: with ckb only 30 mV below ck and no input (ring stand-in held still), the divider ran by itself, q1 toggling at 1.66 GHz at slow and 1.72 GHz at fast_hot. Its operating point is therefore an unstable balance, and the divider bench's operating point failed at slow_fast_passives even with the node shunt, and at slow as soon as any start hint was moved. A stopped ring would also give a count, which the logic reads as a running one. With 60 mV and with 90 mV it stayed still at both corners. ckb now sits 90 mV below ck (offset resistor 1.8 kohm, bottom resistor 22.6 kohm so that ck keeps its level), and the divider bench's operating point converges by dynamic gmin stepping at tt, slow, fast and the four crossings.
 - Buffer reference in the divider and prescaler benches: the buffer took its reference from the bias block's vtoi output, which stood in for its 50 uA share of iref_buf before the bias block was revised. That output now falls by half from -40 to 125 C, so in the divider bench the buffer drew 0.36 mA at slow and 0.69 mA at tt instead of about 1 mA, and its swing fell with it. With that small clock and ckb 90 mV low, the divider bench at slow counted 20 input cycles in every S = 4 period at 1.93 and 2.07 GHz. At fast_hot and slow_fast_passives the same bench counted 10 input cycles in every S = 0 period and 12 with S = 4, so the prescaler divided by 2 and 2.5. The benches now split iref_buf between the buffer and three copies of its reference diode, as the top level does, and the slow case counts 24 with the buffer at 0.99 mA. The 90 mV clock offset therefore costs input sensitivity, and the prescaler needs most of the buffer's swing at 125 C. With 90 mV it needs 128 to 149 mV single-ended at tt, fast and the four crossings and 40 mV at slow, at most 0.45 of the buffer's swing at the worse of 2.4 and 2.5 GHz (prescaler swing bench, schematic). With 60 mV it is not measured.
-- Divider bench CPU: at tt the bench took 1,610 s of CPU for 390 ns of simulated time (about 4 s a nanosecond), most of it in the counter's 15 static kit flip-flops, which evaluate at every time point even while they idle in normal mode. With the node shunt its operating points take 3 to 8 s by dynamic gmin stepping, and a corner took 802 to 946 s. Two divider periods a case and two 40 ns gates are the least that checks every case. Each case spends 7 to 10 ns before its first counted edge (reset until 3.35 ns, then up to one divider period), about a sixth of the total. Running S = 0 and S = 4 in one transient would trade that lead-in for a period in which the modulus change settles, so it saves only the operating points. Continuing the 2.48 GHz run into cal mode saves one operating point and about 15 ns, near 5% of the CPU. The bench therefore does not fit a 300 s CI share and stays a make target.
+- Divider bench CPU: at tt the bench took 1,610 s of CPU for 390 ns of simulated time (about 4 s a nanosecond), most of it in the counter's 15 static kit flip-flops, which evaluate at every time point even while they idle in normal mode. With the node shunt its operating points take 3 to 8 s by dynamic gmin stepping, and a corner took 802 to 946 s. Two divider periods a case and two 40 ns gates are the least that checks every case. Each case spends 7 to 10 ns before its first counted edge (reset until 3.35 ns, then up to one divider period), about a sixth of the total. Running S = 0 and S = 4 in one transient would trade that start for a period in which the modulus change settles, so it saves only the operating points. Continuing the 2.48 GHz run into cal mode saves one operating point and about 15 ns, near 5% of the CPU. The bench therefore does not fit a 300 s CI share and stays a make target.
 - Prescaler swing bench, sine source: a first form of the bench drove the clock inputs with an ideal sine. At tt and 2.4 GHz a 0.48 V single-ended sine gave /4 in every period with mc toggling, and at 2.5 GHz its transients stopped with a time step too small in the clock pairs. The 90 mV clock offset moves the switching point along the sine's slow edge, so the clock pair was high for 65% of the cycle against 54% with the buffer. /4 with mc toggling is also the symptom of the large swings at fast below. The bench now drives trapezoids whose ramps are as slow as the buffer's slower edge at that corner (67 to 90 ps), through the buffer's 350 ohm.
 - Prescaler swing bench, start-up: counted from 3 ns, a source at the buffer's own swing gave /4 in the first two periods at fast and fast_slow_passives and alternated right after them. Both the buffer and the source start with a full step on the AC-coupled clock inputs, whose 10 kohm and 190 fF settle in about 2 ns. The bench counts from 8 ns.
 - Prescaler swing bench, stopped transients: some source runs stopped with a time step too small, at 0.48 ns in the buffer's replica HBT at 2.4 GHz and 125 C (slow and slow_fast_passives), and once at 15 ns in the prescaler's modulus HBT (xq_mcdump) at fast_slow_passives. A run by hand at slow with the ramp 0.04 ps shorter ran through. The bench rounds the ramp to whole picoseconds and retries a stopped run once with a step 20% shorter, and every retry has run through. It prints the number of stops. With the replica vref of the entry below, 8 source runs at fast_hot and 2.4 GHz stopped at 0.075 ns in the same HBT, and 2 at slow and at slow_fast_passives at 0.48 ns, and every retry ran through. The sign-off tool still reports the bench as failed at those three corners, because a transient stopped. Switching the buffer and the ring stand-in off during source runs did not help. The stops then moved into the prescaler's own latch HBTs at the same instants (0.075 ns at fast_hot, where the source's ramp ends, and 0.48 ns at slow and slow_fast_passives), so they follow the time grid and not the buffer, and the bench was left as it is.

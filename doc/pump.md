@@ -8,7 +8,7 @@ The down output is a copy of the DAC current. The up output is matched to it by 
 
 The edges of up and upb couple charge onto the steering node of each side, and that charge leaves to vctrl or to the dump line depending on which gate is on at that moment. A skew between up and upb therefore moves net charge into vctrl. Each side has a pair of gates of 0.3 times the size of its steering gates on a spare node, wired the other way round, which moves charge of the opposite sign.
 
-Near vmid neither half of a steering gate has much overdrive at 1.14 V, and each side conducts through the half whose source is its steering node. On the up side that is the PMOS, because up_y sits above vctrl, and on the down side the NMOS. The PMOS halves switch with upb and the NMOS halves with up and dn, so any lead of up over upb makes the two sides hand over at different moments and acts like a longer up pulse. The hand-over also depends on how fast the steering node moves, and dn_y carries the drain of the wide down cascode. up_y therefore carries an off NMOS of the same drain size (drain and source on the node, so its channel never leaks), and the detector delays up and dn to meet their complements.
+Near vmid neither half of a steering gate has much overdrive at 1.14 V, and each side conducts through the half whose source is its steering node. On the up side that is the PMOS, because up_y sits above vctrl, and on the down side the NMOS. The PMOS halves switch with upb and the NMOS halves with up and dn, so when up switches before upb, the two sides hand over at different moments, which acts like a longer up pulse. The hand-over also depends on how fast the steering node moves, and dn_y carries the drain of the wide down cascode. up_y therefore carries an off NMOS of the same drain size (drain and source on the node, so its channel never leaks), and the detector delays up and dn to meet their complements.
 
 vmid, the reference of vtoi, is the mid-supply divider filtered by 1.4 Mohm of rppd and 19.5 pF of cap_cmim (about 27 us, 22 us at bcs). A step on vdd_cmos therefore reaches vtoi as a slow ramp. While force_en is high, vmid is tied to the mid tap of the force ladder, so it settles within the precharge and every forced level comes from the same ladder.
 
