@@ -5,6 +5,7 @@ import json
 import math
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -22,7 +23,7 @@ from model.loop import DESIGN_GAIN  # noqa: E402
 CORNERS = ("tt", "slow", "fast")
 LOGIC_SOURCES = [ROOT / "logic" / "smira_logic.sv", ROOT / "logic" / "smira_bench.v"]
 TESTBENCH = ROOT / "benches" / "logic_tb.sv"
-TESTBENCH_CASES = 28
+TESTBENCH_CASES = 32
 FREF = 100e6
 LOOP_GAIN = DESIGN_GAIN
 I0 = 25e-6
@@ -31,6 +32,11 @@ PUMP = [I0 * STEP ** k for k in range(16)]
 FILTER = {"r1": 5.06e3, "c1": 116.6e-12, "c2": 4.87e-12}
 PHASE_LIMIT_PS = 50.0
 LOCK_LIMIT_US = 20.0
+# A plain cold start locks 13.37 us after release. Band 0 is counted once at vmid and
+# once more at its force tap, band 31 only at its tap, and each count takes 51 cycles.
+# cal_fail from the band search comes 4.74 us after release at the latest.
+END_BAND_LOCK_US = {31: 13.88, 0: 14.38}
+FAIL_LIMIT_US = 5.0
 WORKERS = 2
 
 
@@ -143,8 +149,8 @@ def scaled(bands, factor):
     return [[[v, f * factor] for v, f in points] for points in bands]
 
 
-def check_cold_start(case, result, corner, ndiv):
-    figures = band_figures(load_ring(corner))
+def check_cold_start(case, result, ring, ndiv):
+    figures = band_figures(ring)
     allowed = acceptable_bands(figures, ndiv)
     ideal = ideal_trim(figures[result["band"]][1], ndiv)
     error = result["phase_error_ps"]
@@ -157,6 +163,16 @@ def check_cold_start(case, result, corner, ndiv):
     error_text = f"{error:.1f} ps" if error is not None else "none"
     case.detail = (f"band {result['band']} (allowed {sorted(allowed)}), trim {result['trim']} "
                    f"(ideal {ideal:.2f}), lock {lock_text}, phase error {error_text}")
+
+
+def check_end_band(case, result, ring, ndiv, band):
+    """Lock in the end band, with the lock time showing its count at the force tap."""
+    check_cold_start(case, result, ring, ndiv)
+    lock_time = result["lock_time_us"]
+    expected = END_BAND_LOCK_US[band]
+    on_time = lock_time is not None and abs(lock_time - expected) < 0.015
+    case.ok = case.ok and result["band"] == band and on_time
+    case.detail += f", end band {band} with lock expected at {expected:.2f} us"
 
 
 def check_failure(case, result, latest_us):
@@ -185,18 +201,32 @@ def closed_loop_cases():
     """Name, params, checker for every closed-loop case."""
     cases = []
     for corner in CORNERS:
+        ring = load_ring(corner)
         for ndiv in (20, 24):
             cases.append((f"cold_start_{corner}_n{ndiv}", loop_params(corner, ndiv),
-                          lambda case, result, c=corner, n=ndiv: check_cold_start(case, result, c, n)))
+                          lambda case, result, r=ring, n=ndiv: check_cold_start(case, result, r, n)))
 
-    # ring too slow for the target, and too fast
+    # End bands beyond the target at vmid. The tt ring is scaled so that band 31 runs
+    # 3.4% fast at vmid for N = 20 and band 0 2.1% slow for N = 24, both inside the
+    # fine range of vmid -/+ 0.2 V, and then so that each misses by 3% at its force tap.
     tt = load_ring("tt")
+    for name, ndiv, band, factor in (("end_band_31_inside_fine_range", 20, 31, 1.249),
+                                     ("end_band_0_inside_fine_range", 24, 0, 0.71)):
+        ring = dict(tt, bands=scaled(tt["bands"], factor))
+        cases.append((name, loop_params("tt", ndiv, bands=ring["bands"]),
+                      lambda case, result, r=ring, n=ndiv, b=band: check_end_band(case, result, r, n, b)))
+    cases.append(("end_band_31_beyond_fine_range", loop_params("tt", 20, bands=scaled(tt["bands"], 1.397)),
+                  lambda case, result: check_failure(case, result, FAIL_LIMIT_US)))
+    cases.append(("end_band_0_beyond_fine_range", loop_params("tt", 24, bands=scaled(tt["bands"], 0.676)),
+                  lambda case, result: check_failure(case, result, FAIL_LIMIT_US)))
+
+    # ring far too slow for the target, far too fast, and still
     cases.append(("range_misses_above_band_0", loop_params("tt", 24, bands=scaled(tt["bands"], 0.65)),
-                  lambda case, result: check_failure(case, result, 4.5)))
+                  lambda case, result: check_failure(case, result, FAIL_LIMIT_US)))
     cases.append(("range_misses_below_top_band", loop_params("tt", 20, bands=scaled(tt["bands"], 1.6)),
-                  lambda case, result: check_failure(case, result, 4.5)))
+                  lambda case, result: check_failure(case, result, FAIL_LIMIT_US)))
     cases.append(("still_ring", loop_params("tt", 22, bands=scaled(tt["bands"], 0.0)),
-                  lambda case, result: check_failure(case, result, 4.5)))
+                  lambda case, result: check_failure(case, result, FAIL_LIMIT_US)))
 
     # a detector whose window no pulse fits, so that phase_ok never rises
     cases.append(("no_phase_ok_watchdog", loop_params("tt", 22, window=20e-12),
@@ -211,6 +241,20 @@ def closed_loop_cases():
     cases.append(("loss_of_lock_auto_relock",
                   loop_params("tt", 22, stop=28.5e-6, hold=None, auto_relock=True, kick=(14e-6, 0.05)),
                   lambda case, result: check_relock(case, result, True, 22)))
+    return cases
+
+
+def skip_closed_loop(failures):
+    """Count every closed-loop case as a failure without running it."""
+    planned = closed_loop_cases()
+    print(f"the testbench reported {failures} failure(s), so the {len(planned)} closed-loop cases "
+          f"were not run; each is counted as a failure", flush=True)
+    cases = []
+    for name, _, _ in planned:
+        case = Case(name)
+        case.detail = "not run, because the testbench failed"
+        print(case.line(), flush=True)
+        cases.append(case)
     return cases
 
 
@@ -247,10 +291,18 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     try:
         cases = run_testbench(folder)
-        cases += run_closed_loop(folder)
+        # A logic that fails its testbench is not run around the loop, to save the CPU
+        testbench_failures = sum(1 for case in cases if not case.ok)
+        if testbench_failures:
+            cases += skip_closed_loop(testbench_failures)
+        else:
+            cases += run_closed_loop(folder)
     except (RuntimeError, ValueError, subprocess.TimeoutExpired) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    finally:
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"logic: {usage.ru_utime + usage.ru_stime:.0f} s of CPU", flush=True)
 
     failed = [case for case in cases if not case.ok]
     print(f"{len(cases)} cases, {len(failed)} failed")

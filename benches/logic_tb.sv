@@ -154,6 +154,27 @@ module logic_tb;
         end
     endtask
 
+    // Wait for lock or cal_fail like settle, listing each gate window as its length and force tap
+    task automatic settle_windows(input int limit, output int waited, output string windows);
+        int run;
+        string tap;
+        run = 0;
+        tap = "";
+        windows = "";
+        waited = 0;
+        while (!lock && !cal_fail && waited < limit) begin
+            @(negedge ref_clk);
+            waited++;
+            if (gate) begin
+                run++;
+                tap = force_sel == 2'b01 ? "l" : force_sel == 2'b10 ? "h" : "m";
+            end else if (run > 0) begin
+                windows = {windows, windows == "" ? "" : " ", $sformatf("%0d%s", run, tap)};
+                run = 0;
+            end
+        end
+    endtask
+
     task automatic report(input string name, input bit ok, input string detail);
         last_case = name;
         if (ok)
@@ -313,6 +334,44 @@ module logic_tb;
                 settle(3000, waited);
                 $sformat(detail, "band %0d, expected %0d", band, c);
                 report(c == 0 ? "band_0_kept" : "band_1_after_band_0", lock && band == 5'(c), detail);
+            end
+        end
+
+        // End bands judged by the fine range. The force taps move the ring by 160 MHz, and
+        // band 31 (N = 20) or band 0 (N = 24) sits 0.3 or 1.2 taps beyond the target at vmid.
+        begin
+            static string names [4] = '{"band_31_inside_fine_range", "band_31_beyond_fine_range",
+                                        "band_0_inside_fine_range", "band_0_beyond_fine_range"};
+            static real beyond [4] = '{0.3, 1.2, 0.3, 1.2};
+            static string expected_windows [4] = '{"32m 32m 32m 32m 32m 32l 256l 256h",
+                                                   "32m 32m 32m 32m 32m 32l",
+                                                   "32m 32m 32m 32m 32m 32m 32h 256l 256h",
+                                                   "32m 32m 32m 32m 32m 32m 32h"};
+            static int lock_cycles [4] = '{1389, 0, 1439, 0};
+            string windows;
+            bit ok;
+            int n;
+            for (int c = 0; c < 4; c++) begin
+                n = c < 2 ? 20 : 24;
+                if (c < 2)
+                    make_ring((n * FREF + beyond[c] * 160e6) * (1.0244 ** 31), 1.0244, 800e6);
+                else
+                    make_ring(n * FREF - beyond[c] * 160e6, 1.0244, 800e6);
+                start(n);
+                settle_windows(3000, waited, windows);
+                ok = windows == expected_windows[c];
+                if (lock_cycles[c] > 0) begin
+                    ideal = ideal_trim(800e6, n);
+                    ok &= lock && !cal_fail && band == (c < 2 ? 5'd31 : 5'd0) && cycles == lock_cycles[c]
+                          && $abs(trim - ideal) <= 0.6;
+                    $sformat(detail, "band %0d, trim %0d (ideal %0.2f), windows %s, lock after %0d cycles",
+                             band, trim, ideal, windows, cycles);
+                end else begin
+                    ok &= cal_fail && !lock;
+                    $sformat(detail, "cal_fail %0d after %0d cycles, band %0d, windows %s",
+                             cal_fail, waited, band, windows);
+                end
+                report(names[c], ok, detail);
             end
         end
 

@@ -3,6 +3,7 @@
 
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -38,6 +39,8 @@ def main():
     result = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True, timeout=300)
     output = result.stdout
     print(output, end="")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"reset: {usage.ru_utime + usage.ru_stime:.1f} s of CPU")
     found = re.findall(r"^unknown_outputs = (\d+)$", output, re.M)
     if result.returncode != 0 or len(found) != 1:
         print(result.stderr, file=sys.stderr)

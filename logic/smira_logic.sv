@@ -51,6 +51,7 @@ module smira_logic #(
         PRECHARGE,
         SEARCH,
         CHOOSE,
+        END_BAND,
         GAIN_LOW,
         GAIN_HIGH,
         TRIM,
@@ -96,33 +97,34 @@ module smira_logic #(
         endcase
     endfunction
 
-    state_t state;
-    logic [11:0] cycle;
-    logic [11:0] watchdog;
-    logic        watchdog_on;
+    state_t      state, state_next;
+    logic [11:0] cycle, cycle_next;
+    logic [11:0] watchdog, watchdog_next;
+    logic        watchdog_on, watchdog_on_next;
 
     // registers
-    logic [2:0] n_minus_20;
-    logic       auto_relock;
+    logic [2:0] n_minus_20, n_minus_20_next;
+    logic       auto_relock, auto_relock_next;
     logic       manual;
-    logic [4:0] band_reg;
-    logic [3:0] trim_reg;
+    logic [4:0] band_reg, band_reg_next;
+    logic [3:0] trim_reg, trim_reg_next;
 
     // calibration results
-    logic [4:0]  band_cal;
-    logic [3:0]  trim_cal;
-    logic [4:0]  trial;
-    logic [2:0]  bit_index;
-    logic [11:0] count_base;
-    logic [11:0] count_fast;
-    logic [11:0] count_slow;
-    logic        fast_seen;
-    logic [11:0] count_low;
-    logic [15:0] gain_diff;
+    logic [4:0]  band_cal, band_cal_next;
+    logic [3:0]  trim_cal, trim_cal_next;
+    logic [4:0]  trial, trial_next;
+    logic [2:0]  bit_index, bit_index_next;
+    logic [11:0] count_base, count_base_next;
+    logic [11:0] count_fast, count_fast_next;
+    logic [11:0] count_slow, count_slow_next;
+    logic        fast_seen, fast_seen_next;
+    logic [11:0] count_low, count_low_next;
+    logic [15:0] gain_diff, gain_diff_next;
 
-    // lock detector
-    logic [6:0] ok_run;
-    logic [2:0] bad_run;
+    // lock detector and flags
+    logic [6:0] ok_run, ok_run_next;
+    logic [2:0] bad_run, bad_run_next;
+    logic       lock_next, lol_next, cal_fail_next;
 
     // register writes
     wire write_ctrl = reg_we && reg_addr == 4'd0;
@@ -154,9 +156,9 @@ module smira_logic #(
     endfunction
 
     // One product a cycle in the trim state, against the goal 4598 x N
-    logic [3:0] trim_pick;
-    logic       trim_low_limit;
-    logic       trim_high_limit;
+    logic [3:0] trim_pick, trim_pick_next;
+    logic       trim_low_limit, trim_low_limit_next;
+    logic       trim_high_limit, trim_high_limit_next;
     wire [4:0]  trim_step = cycle[4:0];
     wire [22:0] trim_product = 23'(gain_diff[11:0]) * 23'(threshold(32'(trim_step)));
     wire [22:0] trim_goal = 23'(TARGET_PER_N) * (23'd20 + 23'(n_minus_20));
@@ -173,7 +175,241 @@ module smira_logic #(
             rst_sync <= {rst_sync[0], 1'b1};
     end
 
-    // sequencer
+    // next state of the sequencer
+    always_comb begin
+        state_next = state;
+        cycle_next = cycle + 12'd1;
+        watchdog_next = watchdog;
+        watchdog_on_next = watchdog_on;
+        n_minus_20_next = n_minus_20;
+        auto_relock_next = auto_relock;
+        band_reg_next = band_reg;
+        trim_reg_next = trim_reg;
+        band_cal_next = band_cal;
+        trim_cal_next = trim_cal;
+        trial_next = trial;
+        bit_index_next = bit_index;
+        count_base_next = count_base;
+        count_fast_next = count_fast;
+        count_slow_next = count_slow;
+        fast_seen_next = fast_seen;
+        count_low_next = count_low;
+        gain_diff_next = gain_diff;
+        trim_pick_next = trim_pick;
+        trim_low_limit_next = trim_low_limit;
+        trim_high_limit_next = trim_high_limit;
+        ok_run_next = ok_run;
+        bad_run_next = bad_run;
+        lock_next = lock;
+        lol_next = lol;
+        cal_fail_next = cal_fail;
+
+        // register block
+        if (write_ctrl) begin
+            if (n_valid)
+                n_minus_20_next = reg_wdata[2:0];
+            auto_relock_next = reg_wdata[4];
+        end
+        if (write_band)
+            band_reg_next = reg_wdata[4:0];
+        if (write_trim)
+            trim_reg_next = reg_wdata[3:0];
+        if (write_status && reg_wdata[1])
+            lol_next = 1'b0;
+
+        // lock detector
+        if (state == TRACK || state == MANUAL) begin
+            if (phase_ok) begin
+                bad_run_next = '0;
+                if (!lock) begin
+                    ok_run_next = ok_run + 7'd1;
+                    if (ok_run == 7'(LOCK_CYCLES - 1)) begin
+                        lock_next = 1'b1;
+                        watchdog_on_next = 1'b0;
+                    end
+                end
+            end else begin
+                ok_run_next = '0;
+                if (lock) begin
+                    bad_run_next = bad_run + 3'd1;
+                    if (bad_run == 3'(LOSS_CYCLES - 1)) begin
+                        lock_next = 1'b0;
+                        lol_next = 1'b1;
+                        bad_run_next = '0;
+                    end
+                end
+            end
+        end else begin
+            ok_run_next = '0;
+            bad_run_next = '0;
+            lock_next = 1'b0;
+        end
+
+        case (state)
+            IDLE: begin
+                if (cycle == 12'(IDLE_CYCLES - 1)) begin
+                    state_next = PRECHARGE;
+                    cycle_next = '0;
+                end
+            end
+
+            PRECHARGE: begin
+                trial_next = 5'd16;
+                bit_index_next = 3'd4;
+                fast_seen_next = 1'b0;
+                if (cycle == 12'(PRECHARGE_CYCLES - 1)) begin
+                    state_next = SEARCH;
+                    cycle_next = '0;
+                end
+            end
+
+            // binary steps from the top bit, keeping a bit while the ring is too fast
+            SEARCH: begin
+                if (cycle == 12'(SEARCH_SETTLE - 1))
+                    count_base_next = q;
+                if (cycle == 12'(SEARCH_STEP - 1)) begin
+                    cycle_next = '0;
+                    if (too_fast) begin
+                        count_fast_next = count_now;
+                        fast_seen_next = 1'b1;
+                    end else begin
+                        count_slow_next = count_now;
+                    end
+                    band_cal_next = kept;
+                    if (bit_index == 3'd0) begin
+                        state_next = CHOOSE;
+                    end else begin
+                        bit_index_next = bit_index - 3'd1;
+                        trial_next = kept | (5'd1 << (bit_index - 3'd1));
+                    end
+                end
+            end
+
+            // keep c or c + 1, counting band 0 when the search ended there, or check band 31
+            CHOOSE: begin
+                if (fast_seen) begin
+                    if (band_cal == 5'd31) begin
+                        state_next = END_BAND;
+                    end else begin
+                        if (!fast_is_nearer(count_fast, count_slow, target))
+                            band_cal_next = band_cal + 5'd1;
+                        state_next = GAIN_LOW;
+                    end
+                    cycle_next = '0;
+                end else begin
+                    if (cycle == 12'(SEARCH_SETTLE - 1))
+                        count_base_next = q;
+                    if (cycle == 12'(SEARCH_STEP - 1)) begin
+                        cycle_next = '0;
+                        if (count_now < 12'(target)) begin
+                            state_next = END_BAND;
+                        end else begin
+                            if (!fast_is_nearer(count_now, count_slow, target))
+                                band_cal_next = 5'd1;
+                            state_next = GAIN_LOW;
+                        end
+                    end
+                end
+            end
+
+            // Count band 31 (fast at vmid) or band 0 (slow) again at the force tap toward the
+            // target, and keep it when its fine range reaches the target.
+            END_BAND: begin
+                if (cycle == 12'(SEARCH_SETTLE - 1))
+                    count_base_next = q;
+                if (cycle == 12'(SEARCH_STEP - 1)) begin
+                    cycle_next = '0;
+                    if (band_cal == 5'd0 ? count_now < 12'(target) : too_fast) begin
+                        cal_fail_next = 1'b1;
+                        state_next = FAIL;
+                    end else begin
+                        state_next = GAIN_LOW;
+                    end
+                end
+            end
+
+            GAIN_LOW: begin
+                if (cycle == 12'(GAIN_SETTLE - 1))
+                    count_base_next = q;
+                if (cycle == 12'(GAIN_STEP - 1)) begin
+                    count_low_next = count_now;
+                    state_next = GAIN_HIGH;
+                    cycle_next = '0;
+                end
+            end
+
+            GAIN_HIGH: begin
+                if (cycle == 12'(GAIN_SETTLE - 1))
+                    count_base_next = q;
+                if (cycle == 12'(GAIN_STEP - 1)) begin
+                    gain_diff_next = 16'(count_now) - 16'(count_low);
+                    state_next = TRIM;
+                    cycle_next = '0;
+                end
+            end
+
+            // codes 1 to 15 below the goal, and the range limits at -0.5 and 15.5
+            TRIM: begin
+                if (trim_step == 5'd0) begin
+                    trim_pick_next = 4'd0;
+                    trim_low_limit_next = trim_product > trim_goal;
+                end else if (trim_step < 5'd16) begin
+                    if (trim_product < trim_goal)
+                        trim_pick_next = trim_step[3:0];
+                end else if (trim_step == 5'd16) begin
+                    trim_high_limit_next = trim_product < trim_goal;
+                end else begin
+                    if (trim_out_of_range) begin
+                        cal_fail_next = 1'b1;
+                        state_next = FAIL;
+                    end else begin
+                        trim_cal_next = trim_pick;
+                        state_next = ACQUIRE;
+                    end
+                    cycle_next = '0;
+                end
+            end
+
+            ACQUIRE: begin
+                if (cycle == 12'(ACQUIRE_CYCLES - 1)) begin
+                    state_next = TRACK;
+                    cycle_next = '0;
+                end
+            end
+
+            default: ;
+        endcase
+
+        // watchdog from reset release or restart until lock
+        if (watchdog_on && !lock && state != FAIL && state != MANUAL) begin
+            watchdog_next = watchdog + 12'd1;
+            if (watchdog == 12'(WATCHDOG_CYCLES - 1)) begin
+                cal_fail_next = 1'b1;
+                watchdog_on_next = 1'b0;
+                state_next = FAIL;
+            end
+        end
+
+        // mode changes
+        if (manual_next) begin
+            if (state != MANUAL) begin
+                state_next = MANUAL;
+                cycle_next = '0;
+                cal_fail_next = 1'b0;
+                watchdog_on_next = 1'b0;
+            end
+        end else if (restart_request || relock_request) begin
+            if (state != IDLE) begin
+                state_next = PRECHARGE;
+                cycle_next = '0;
+            end
+            watchdog_next = '0;
+            watchdog_on_next = 1'b1;
+            cal_fail_next = 1'b0;
+        end
+    end
+
+    // sequencer registers
     always_ff @(posedge ref_clk or negedge reset_n) begin
         if (!reset_n) begin
             state <= IDLE;
@@ -204,252 +440,119 @@ module smira_logic #(
             lol <= 1'b0;
             cal_fail <= 1'b0;
         end else begin
-            cycle <= cycle + 12'd1;
-
-            // register block
-            if (write_ctrl) begin
-                if (n_valid)
-                    n_minus_20 <= reg_wdata[2:0];
-                auto_relock <= reg_wdata[4];
-                manual <= reg_wdata[5];
-            end
-            if (write_band)
-                band_reg <= reg_wdata[4:0];
-            if (write_trim)
-                trim_reg <= reg_wdata[3:0];
-            if (write_status && reg_wdata[1])
-                lol <= 1'b0;
-
-            // lock detector
-            if (state == TRACK || state == MANUAL) begin
-                if (phase_ok) begin
-                    bad_run <= '0;
-                    if (!lock) begin
-                        ok_run <= ok_run + 7'd1;
-                        if (ok_run == 7'(LOCK_CYCLES - 1)) begin
-                            lock <= 1'b1;
-                            watchdog_on <= 1'b0;
-                        end
-                    end
-                end else begin
-                    ok_run <= '0;
-                    if (lock) begin
-                        bad_run <= bad_run + 3'd1;
-                        if (bad_run == 3'(LOSS_CYCLES - 1)) begin
-                            lock <= 1'b0;
-                            lol <= 1'b1;
-                            bad_run <= '0;
-                        end
-                    end
-                end
-            end else begin
-                ok_run <= '0;
-                bad_run <= '0;
-                lock <= 1'b0;
-            end
-
-            case (state)
-                IDLE: begin
-                    if (cycle == 12'(IDLE_CYCLES - 1)) begin
-                        state <= PRECHARGE;
-                        cycle <= '0;
-                    end
-                end
-
-                PRECHARGE: begin
-                    trial <= 5'd16;
-                    bit_index <= 3'd4;
-                    fast_seen <= 1'b0;
-                    if (cycle == 12'(PRECHARGE_CYCLES - 1)) begin
-                        state <= SEARCH;
-                        cycle <= '0;
-                    end
-                end
-
-                // binary steps from the top bit, keeping a bit while the ring is too fast
-                SEARCH: begin
-                    if (cycle == 12'(SEARCH_SETTLE - 1))
-                        count_base <= q;
-                    if (cycle == 12'(SEARCH_STEP - 1)) begin
-                        cycle <= '0;
-                        if (too_fast) begin
-                            count_fast <= count_now;
-                            fast_seen <= 1'b1;
-                        end else begin
-                            count_slow <= count_now;
-                        end
-                        band_cal <= kept;
-                        if (bit_index == 3'd0) begin
-                            state <= CHOOSE;
-                            if (too_fast && trial == 5'd31) begin
-                                cal_fail <= 1'b1;
-                                state <= FAIL;
-                            end
-                        end else begin
-                            bit_index <= bit_index - 3'd1;
-                            trial <= kept | (5'd1 << (bit_index - 3'd1));
-                        end
-                    end
-                end
-
-                // keep c or c + 1, counting band 0 when the search ended there
-                CHOOSE: begin
-                    if (fast_seen) begin
-                        if (!fast_is_nearer(count_fast, count_slow, target))
-                            band_cal <= band_cal + 5'd1;
-                        state <= GAIN_LOW;
-                        cycle <= '0;
-                    end else begin
-                        if (cycle == 12'(SEARCH_SETTLE - 1))
-                            count_base <= q;
-                        if (cycle == 12'(SEARCH_STEP - 1)) begin
-                            cycle <= '0;
-                            if (count_now < 12'(target)) begin
-                                cal_fail <= 1'b1;
-                                state <= FAIL;
-                            end else begin
-                                if (!fast_is_nearer(count_now, count_slow, target))
-                                    band_cal <= 5'd1;
-                                state <= GAIN_LOW;
-                            end
-                        end
-                    end
-                end
-
-                GAIN_LOW: begin
-                    if (cycle == 12'(GAIN_SETTLE - 1))
-                        count_base <= q;
-                    if (cycle == 12'(GAIN_STEP - 1)) begin
-                        count_low <= count_now;
-                        state <= GAIN_HIGH;
-                        cycle <= '0;
-                    end
-                end
-
-                GAIN_HIGH: begin
-                    if (cycle == 12'(GAIN_SETTLE - 1))
-                        count_base <= q;
-                    if (cycle == 12'(GAIN_STEP - 1)) begin
-                        gain_diff <= 16'(count_now) - 16'(count_low);
-                        state <= TRIM;
-                        cycle <= '0;
-                    end
-                end
-
-                // codes 1 to 15 below the goal, and the range limits at -0.5 and 15.5
-                TRIM: begin
-                    if (trim_step == 5'd0) begin
-                        trim_pick <= 4'd0;
-                        trim_low_limit <= trim_product > trim_goal;
-                    end else if (trim_step < 5'd16) begin
-                        if (trim_product < trim_goal)
-                            trim_pick <= trim_step[3:0];
-                    end else if (trim_step == 5'd16) begin
-                        trim_high_limit <= trim_product < trim_goal;
-                    end else begin
-                        if (trim_out_of_range) begin
-                            cal_fail <= 1'b1;
-                            state <= FAIL;
-                        end else begin
-                            trim_cal <= trim_pick;
-                            state <= ACQUIRE;
-                        end
-                        cycle <= '0;
-                    end
-                end
-
-                ACQUIRE: begin
-                    if (cycle == 12'(ACQUIRE_CYCLES - 1)) begin
-                        state <= TRACK;
-                        cycle <= '0;
-                    end
-                end
-
-                default: ;
-            endcase
-
-            // watchdog from reset release or restart until lock
-            if (watchdog_on && !lock && state != FAIL && state != MANUAL) begin
-                watchdog <= watchdog + 12'd1;
-                if (watchdog == 12'(WATCHDOG_CYCLES - 1)) begin
-                    cal_fail <= 1'b1;
-                    watchdog_on <= 1'b0;
-                    state <= FAIL;
-                end
-            end
-
-            // mode changes
-            if (manual_next) begin
-                if (state != MANUAL) begin
-                    state <= MANUAL;
-                    cycle <= '0;
-                    cal_fail <= 1'b0;
-                    watchdog_on <= 1'b0;
-                end
-            end else if (restart_request || relock_request) begin
-                if (state != IDLE) begin
-                    state <= PRECHARGE;
-                    cycle <= '0;
-                end
-                watchdog <= '0;
-                watchdog_on <= 1'b1;
-                cal_fail <= 1'b0;
-            end
+            state <= state_next;
+            cycle <= cycle_next;
+            watchdog <= watchdog_next;
+            watchdog_on <= watchdog_on_next;
+            n_minus_20 <= n_minus_20_next;
+            auto_relock <= auto_relock_next;
+            manual <= manual_next;
+            band_reg <= band_reg_next;
+            trim_reg <= trim_reg_next;
+            band_cal <= band_cal_next;
+            trim_cal <= trim_cal_next;
+            trial <= trial_next;
+            bit_index <= bit_index_next;
+            count_base <= count_base_next;
+            count_fast <= count_fast_next;
+            count_slow <= count_slow_next;
+            fast_seen <= fast_seen_next;
+            count_low <= count_low_next;
+            gain_diff <= gain_diff_next;
+            trim_pick <= trim_pick_next;
+            trim_low_limit <= trim_low_limit_next;
+            trim_high_limit <= trim_high_limit_next;
+            ok_run <= ok_run_next;
+            bad_run <= bad_run_next;
+            lock <= lock_next;
+            lol <= lol_next;
+            cal_fail <= cal_fail_next;
         end
     end
 
-    // analog controls
+    // Decode the analog controls from the next state and register them, so that each
+    // leaves a flip-flop on the edge that starts its state, with no decode glitch.
+    logic [4:0] band_next;
+    logic [3:0] trim_next;
+    logic       en_next, force_en_next, precharge_next, cal_next, gate_next;
+    logic [1:0] force_sel_next;
     always_comb begin
-        band = band_cal;
-        trim = trim_cal;
-        en = 1'b0;
-        force_en = 1'b1;
-        force_sel = FORCE_MID;
-        precharge = 1'b0;
-        cal = 1'b0;
-        gate = 1'b0;
-        case (state)
+        band_next = band_cal_next;
+        trim_next = trim_cal_next;
+        en_next = 1'b0;
+        force_en_next = 1'b1;
+        force_sel_next = FORCE_MID;
+        precharge_next = 1'b0;
+        cal_next = 1'b0;
+        gate_next = 1'b0;
+        case (state_next)
             IDLE: begin
-                band = band_reg;
-                trim = trim_reg;
-                force_en = 1'b0;
+                band_next = band_reg_next;
+                trim_next = trim_reg_next;
+                force_en_next = 1'b0;
             end
             PRECHARGE, TRIM: begin
-                if (state == PRECHARGE)
-                    band = 5'd16;
-                precharge = 1'b1;
-                cal = 1'b1;
+                if (state_next == PRECHARGE)
+                    band_next = 5'd16;
+                precharge_next = 1'b1;
+                cal_next = 1'b1;
             end
-            SEARCH, CHOOSE: begin
-                if (state == SEARCH)
-                    band = trial;
-                precharge = 1'b1;
-                cal = 1'b1;
-                gate = cycle >= 12'(SEARCH_SETTLE) && cycle < 12'(SEARCH_SETTLE + SEARCH_COUNT)
-                       && !(state == CHOOSE && fast_seen);
+            SEARCH, CHOOSE, END_BAND: begin
+                if (state_next == SEARCH)
+                    band_next = trial_next;
+                // band 31 slows toward the target at vmid - 0.2 V, band 0 speeds up at vmid + 0.2 V
+                if (state_next == END_BAND)
+                    force_sel_next = band_cal_next == 5'd0 ? FORCE_HIGH : FORCE_LOW;
+                precharge_next = 1'b1;
+                cal_next = 1'b1;
+                gate_next = cycle_next >= 12'(SEARCH_SETTLE) && cycle_next < 12'(SEARCH_SETTLE + SEARCH_COUNT)
+                            && !(state_next == CHOOSE && fast_seen_next);
             end
             GAIN_LOW, GAIN_HIGH: begin
-                precharge = 1'b1;
-                cal = 1'b1;
-                force_sel = state == GAIN_LOW ? FORCE_LOW : FORCE_HIGH;
-                gate = cycle >= 12'(GAIN_SETTLE) && cycle < 12'(GAIN_SETTLE + GAIN_COUNT);
+                precharge_next = 1'b1;
+                cal_next = 1'b1;
+                force_sel_next = state_next == GAIN_LOW ? FORCE_LOW : FORCE_HIGH;
+                gate_next = cycle_next >= 12'(GAIN_SETTLE) && cycle_next < 12'(GAIN_SETTLE + GAIN_COUNT);
             end
             ACQUIRE: begin
-                force_en = cycle < 12'(FORCE_CYCLES);
-                en = cycle >= 12'(FORCE_CYCLES);
+                force_en_next = cycle_next < 12'(FORCE_CYCLES);
+                en_next = cycle_next >= 12'(FORCE_CYCLES);
             end
             TRACK: begin
-                force_en = 1'b0;
-                en = 1'b1;
+                force_en_next = 1'b0;
+                en_next = 1'b1;
             end
             MANUAL: begin
-                band = band_reg;
-                trim = trim_reg;
-                force_en = 1'b0;
-                en = 1'b1;
+                band_next = band_reg_next;
+                trim_next = trim_reg_next;
+                force_en_next = 1'b0;
+                en_next = 1'b1;
             end
             default: ;
         endcase
+    end
+
+    // control registers
+    always_ff @(posedge ref_clk or negedge reset_n) begin
+        if (!reset_n) begin
+            band <= 5'd16;
+            trim <= 4'd8;
+            en <= 1'b0;
+            force_en <= 1'b0;
+            force_sel <= FORCE_MID;
+            precharge <= 1'b0;
+            cal <= 1'b0;
+            gate <= 1'b0;
+        end else begin
+            band <= band_next;
+            trim <= trim_next;
+            en <= en_next;
+            force_en <= force_en_next;
+            force_sel <= force_sel_next;
+            precharge <= precharge_next;
+            cal <= cal_next;
+            gate <= gate_next;
+        end
     end
 
     assign s = n_minus_20;

@@ -1,7 +1,9 @@
 # Logic, cold start and logic bench tests
 
 import importlib.util
+import json
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -234,6 +236,52 @@ def test_logic_bench_needs_iverilog(monkeypatch, tmp_path):
     monkeypatch.setattr(logic_bench.shutil, "which", lambda tool: None)
     with pytest.raises(RuntimeError, match="missing"):
         logic_bench.run_testbench(tmp_path)
+
+
+def test_logic_bench_skips_loop_after_testbench_failure(monkeypatch, tmp_path, capsys):
+    failed = logic_bench.Case("sequence")
+    failed.detail = "planted"
+
+    def refuse(folder):
+        raise AssertionError("closed-loop cases ran after a testbench failure")
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(logic_bench, "run_testbench", lambda folder: [failed])
+    monkeypatch.setattr(logic_bench, "run_closed_loop", refuse)
+    assert logic_bench.main() == 0
+    output = capsys.readouterr().out
+    planned = len(logic_bench.closed_loop_cases())
+    assert re.search(rf"^failures = {planned + 1}$", output, re.M)
+    skipped = re.findall(r"^case \S+: FAIL \(not run, because the testbench failed\)$", output, re.M)
+    assert len(skipped) == planned
+    assert re.search(r"^logic: \d+ s of CPU$", output, re.M)
+
+
+# controls straight from flip-flops after synthesis
+
+CONTROLS = ["band", "trim", "en", "force_en", "force_sel", "precharge", "cal", "gate", "s"]
+
+
+def test_controls_leave_flip_flops(tmp_path):
+    assert shutil.which("yosys"), "yosys is missing"
+    netlist = tmp_path / "logic.json"
+    script = (f"read_slang {ROOT / 'logic' / 'smira_logic.sv'}; synth -top smira_logic -flatten; "
+              f"write_json {netlist}")
+    run = subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True, timeout=300)
+    assert run.returncode == 0 and netlist.is_file(), (run.stdout + run.stderr)[-3000:]
+    module = json.loads(netlist.read_text())["modules"]["smira_logic"]
+
+    # Map every net bit to the cell output that drives it
+    drivers = {}
+    for cell in module["cells"].values():
+        for port, direction in cell["port_directions"].items():
+            if direction == "output":
+                for bit in cell["connections"][port]:
+                    drivers[bit] = (cell["type"], port)
+    for name in CONTROLS:
+        for index, bit in enumerate(module["ports"][name]["bits"]):
+            kind, port = drivers.get(bit, (f"constant {bit}", ""))
+            assert kind.startswith("$_DFF") and port == "Q", f"{name}[{index}] comes from {kind} {port}"
 
 
 # top level with stand-in blocks, through the real d_cosim library
