@@ -80,6 +80,13 @@ def ideal_codes(table, vmid, ndiv):
     return band, trim, vlock
 
 
+def code_margin(code, codes):
+    """Codes between a chosen code and the nearer end of its range."""
+    if code not in codes:
+        raise MeasureError(f"code {code} lies outside {codes[0]} to {codes[-1]}")
+    return min(code - codes[0], codes[-1] - code)
+
+
 def pump_stand_ins(pump):
     """(vctrl, current) lists of all 16 trim codes, the codes not run scaled
     from the nearest code run by the nominal trim step. The pump is off until
@@ -184,6 +191,7 @@ def main():
     say("figures below come from the behavioural model fitted to transistor runs at this corner")
     figures = {
         "band": band, "trim": trim, "cal_fail": start["cal_fail"],
+        "band_margin": code_margin(band, fit.BANDS), "trim_margin": code_margin(trim, fit.CODES),
         "kvco_mhz_per_v": kvco / 1e6, "icp_ua": icp * 1e6, "detector_gain_ua": gain * 1e6,
         "vctrl_lock_v": vlock,
         "r1_kohm": r1 / 1e3, "c1_pf": c1 * 1e12, "c2_pf": c2 * 1e12,

@@ -11,6 +11,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import model_bench  # noqa: E402
+from measure import MeasureError  # noqa: E402
 
 VMID = 0.6
 OFFSETS = (-0.25, -0.2, 0.0, 0.2, 0.25)
@@ -97,3 +98,19 @@ def test_cold_start_holds_skip_the_band_bits_own_edges():
     assert stretches[1][3:] == (0.59, 0.61)
     enabled = time >= 25e-9
     assert [stretch[0] for stretch in coldstart._holds(Wave(time, band=band, vctrl=vctrl), "band", enabled)] == [31]
+
+
+def test_code_margin_counts_to_the_nearer_end():
+    assert model_bench.code_margin(2, range(32)) == 2
+    assert model_bench.code_margin(29, range(32)) == 2
+    assert model_bench.code_margin(0, range(32)) == 0
+    assert model_bench.code_margin(15, range(16)) == 0
+    assert model_bench.code_margin(7, range(16)) == 7
+    assert model_bench.code_margin(8, range(16)) == 7
+
+
+def test_code_margin_refuses_a_code_outside_the_range():
+    with pytest.raises(MeasureError):
+        model_bench.code_margin(16, range(16))
+    with pytest.raises(MeasureError):
+        model_bench.code_margin(-1, range(32))

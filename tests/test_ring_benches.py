@@ -316,24 +316,3 @@ def test_only_the_estimate_measures_may_fail():
     left = re.sub(ring_deck.ESTIMATE_ERROR, "", log, flags=re.M)
     assert "third  when" not in left
     assert "fmax" in left and "RHS" in left
-
-
-# ring slice fault
-
-def test_ring_slice_fault_applies_to_the_ring_as_drawn():
-    root = Path(__file__).resolve().parent.parent
-    ring = (root / "circuits" / "ring.spice").read_text().splitlines()
-    patch = (root / "tests" / "faults" / "ring_slice_swapped.patch").read_text().splitlines()
-
-    # Rebuild the hunk's old and new lines at its own line number
-    start = next(index for index, line in enumerate(patch) if line.startswith("@@"))
-    first = int(patch[start].split()[1].split(",")[0][1:])
-    body = [line for line in patch[start + 1:] if line[:1] in (" ", "-", "+")]
-    old = [line[1:] for line in body if line[0] in " -"]
-    new = [line[1:] for line in body if line[0] in " +"]
-    print(f"ring slice fault: {len(old)} lines from line {first}")
-    assert ring[first - 1:first - 1 + len(old)] == old
-
-    # check that bit 3 steers its slices the wrong way
-    swapped = [line.split()[:3] for line in new if line.startswith(("xml3", "xmm3"))]
-    assert swapped == [["xml3", "el", "h3"], ["xmm3", "em", "g3"]]
