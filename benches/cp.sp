@@ -22,7 +22,8 @@ Vdnb dnb 0 {vdd_cmos*(1-dn_on)}
 Vtrim0 trim0 0 {vdd_cmos*(code-2*floor(code/2))}
 Vtrim1 trim1 0 {vdd_cmos*(floor(code/2)-2*floor(code/4))}
 Vtrim2 trim2 0 {vdd_cmos*(floor(code/4)-2*floor(code/8))}
-Vtrim3 trim3 0 {vdd_cmos*floor(code/8)}
+Vtrim3 trim3 0 {vdd_cmos*(floor(code/8)-2*floor(code/16))}
+Vtrim4 trim4 0 {vdd_cmos*floor(code/16)}
 Ven en 0 {vdd_cmos*pump_en}
 Vforce force_en 0 {vdd_cmos*force}
 Vsel0 force_sel0 0 pwl(0 0 10n 0 10.1n {vdd_cmos*sel_start})
@@ -34,13 +35,13 @@ Vctrl vctrl_hold mid_ref 0
 Rctrl vctrl_hold vctrl {hold}
 Rc1 vctrl_hold vc1 {hold}
 xlpf vctrl vc1 0 lpf
-xcp up upb dn dnb trim0 trim1 trim2 trim3 en force_en force_sel0 force_sel1 vctrl vc1 vmid iref vdd_cmos 0 cp
+xcp up upb dn dnb trim0 trim1 trim2 trim3 trim4 en force_en force_sel0 force_sel1 vctrl vc1 vmid iref vdd_cmos 0 cp
 
 .control
 
 * Tabulate every code at vmid
 echo "code  i_up_uA  i_dn_uA  mismatch_pct  target_uA  error_pct"
-foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 31
   alterparam code = $k
   alterparam up_on = 1
   alterparam dn_on = 0
@@ -54,15 +55,15 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   op
   let idn = -i(Vctrl)*1e6
   let iup = $iup
-  let target = 25*1.097^$k
+  let target = 15*1.097^$k
   let mismatch = 200*(iup - idn)/(iup + idn)
   let error = 100*((iup + idn)/2/target - 1)
   echo "$k  $&iup  $&idn  $&mismatch  $&target  $&error"
 end
 
-* Sweep vctrl over vmid +- 0.25 V for codes 0, 8 and 15
+* Sweep vctrl over vmid +- 0.25 V for codes 0, 10 and 20
 echo "code  side  i_vmid_uA  low_pct  high_pct"
-foreach k 0 8 15
+foreach k 0 10 20
   alterparam code = $k
   alterparam up_on = 1
   alterparam dn_on = 0
@@ -85,7 +86,7 @@ foreach k 0 8 15
 end
 
 * Measure leakage into vctrl with both sides idle, then with the pump off
-alterparam code = 15
+alterparam code = 20
 alterparam up_on = 0
 alterparam dn_on = 0
 reset
@@ -102,9 +103,9 @@ let worst = vecmax(abs(leak))
 let at_mid = leak[5]
 echo "leak_off_nA  worst $&worst  at_vmid $&at_mid"
 
-* Measure supply current, code 8, idle
+* Measure supply current, code 10, idle
 alterparam pump_en = 1
-alterparam code = 8
+alterparam code = 10
 reset
 op
 let supply = -i(Vvdd_cmos)*1e6

@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from measure import MeasureError  # noqa: E402
 from model import coldstart  # noqa: E402
-from model.loop import DESIGN_GAIN  # noqa: E402
+from model.loop import DESIGN_GAIN, TRIM_CODES, TRIM_STEP, TRIM_UNIT  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
 LOGIC_SOURCES = [ROOT / "logic" / "smira_logic.sv", ROOT / "logic" / "smira_bench.v"]
@@ -26,16 +26,16 @@ TESTBENCH = ROOT / "benches" / "logic_tb.sv"
 TESTBENCH_CASES = 32
 FREF = 100e6
 LOOP_GAIN = DESIGN_GAIN
-I0 = 25e-6
-STEP = 1.097
-PUMP = [I0 * STEP ** k for k in range(16)]
-FILTER = {"r1": 5.06e3, "c1": 116.6e-12, "c2": 4.87e-12}
+I0 = TRIM_UNIT
+STEP = TRIM_STEP
+PUMP = [I0 * STEP ** k for k in TRIM_CODES]
+FILTER = {"r1": 6.67e3, "c1": 88.2e-12, "c2": 3.68e-12}
 PHASE_LIMIT_PS = 50.0
 LOCK_LIMIT_US = 20.0
-# A plain cold start locks 13.37 us after release. Band 0 is counted once at vmid and
+# A plain cold start locks 13.42 us after release. Band 0 is counted once at vmid and
 # once more at its force tap, band 31 only at its tap, and each count takes 51 cycles.
 # cal_fail from the band search comes 4.74 us after release at the latest.
-END_BAND_LOCK_US = {31: 13.88, 0: 14.38}
+END_BAND_LOCK_US = {31: 13.93, 0: 14.43}
 FAIL_LIMIT_US = 5.0
 WORKERS = 2
 

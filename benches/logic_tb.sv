@@ -5,7 +5,7 @@
 module logic_tb;
 
     localparam real FREF = 100e6;
-    localparam real TRIM_TARGET = 1754e-6 * 1e6;  // I_cp x K_vco / N in A Hz/V
+    localparam real TRIM_TARGET = 1330e-6 * 1e6;  // I_cp x K_vco / N in A Hz/V
 
     logic        ref_clk = 1'b0;
     logic        rst_n = 1'b0;
@@ -16,7 +16,7 @@ module logic_tb;
     logic [7:0]  reg_wdata = 8'd0;
     wire  [7:0]  reg_rdata;
     wire  [4:0]  band;
-    wire  [3:0]  trim;
+    wire  [4:0]  trim;
     wire         en, force_en, precharge, cal, gate, lock, lol, cal_fail;
     wire  [1:0]  force_sel;
     wire  [2:0]  s;
@@ -187,7 +187,7 @@ module logic_tb;
 
     // Ideal trim from the loop design, unrounded
     function automatic real ideal_trim(input real kvco, input int n);
-        return $ln(TRIM_TARGET * n / (25e-6 * kvco)) / $ln(1.097);
+        return $ln(TRIM_TARGET * n / (15e-6 * kvco)) / $ln(1.097);
     endfunction
 
     // Band nearest the target by frequency at vmid
@@ -242,11 +242,11 @@ module logic_tb;
             ok = 1'b1;
             read_reg(4'd0, value); ok &= value == 8'h00;
             read_reg(4'd1, value); ok &= value == 8'h10;
-            read_reg(4'd2, value); ok &= value == 8'h08;
+            read_reg(4'd2, value); ok &= value == 8'h0a;
             read_reg(4'd3, value); ok &= value == 8'h08;
             read_reg(4'd4, value); ok &= value == 8'h00;
             read_reg(4'd5, value); ok &= value == 8'h00;
-            report("reset_values", ok, "CTRL 0, BAND 16, TRIM 8, STATUS busy, GAIN 0");
+            report("reset_values", ok, "CTRL 0, BAND 16, TRIM 10, STATUS busy, GAIN 0");
         end
         begin
             bit ok;
@@ -347,7 +347,7 @@ module logic_tb;
                                                    "32m 32m 32m 32m 32m 32l",
                                                    "32m 32m 32m 32m 32m 32m 32h 256l 256h",
                                                    "32m 32m 32m 32m 32m 32m 32h"};
-            static int lock_cycles [4] = '{1389, 0, 1439, 0};
+            static int lock_cycles [4] = '{1394, 0, 1444, 0};
             string windows;
             bit ok;
             int n;
@@ -543,7 +543,7 @@ module logic_tb;
             write_reg(4'd2, 8'd5);
             write_reg(4'd0, 8'h23);
             repeat (2) @(posedge ref_clk);
-            #1 ok = band == 5'd13 && trim == 4'd5 && en && !force_en && !precharge && !cal && s == 3'd3;
+            #1 ok = band == 5'd13 && trim == 5'd5 && en && !force_en && !precharge && !cal && s == 3'd3;
             write_reg(4'd0, 8'h24);
             repeat (20) @(posedge ref_clk);
             #1 ok &= s == 3'd4 && en && !precharge && !cal && band == 5'd13;

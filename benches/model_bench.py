@@ -15,14 +15,13 @@ sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError  # noqa: E402
 from model import coldstart, fit  # noqa: E402
-from model.loop import DESIGN_GAIN  # noqa: E402
+from model.loop import DESIGN_GAIN, TRIM_STEP, TRIM_UNIT  # noqa: E402
 
 LIBRARY = ROOT / "build" / "logic" / "smira_bench.so"
 GAIN_SPREAD = 0.25
 RETAKE = 0.05
 COLDSTART_HOLD = 0.3e-6
-NOMINAL_UNIT = 25e-6
-TRIM_STEP = 1.097
+NOMINAL_UNIT = TRIM_UNIT
 VCTRL_SLACK = 5e-3
 
 

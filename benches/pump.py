@@ -17,7 +17,7 @@ from measure import MeasureError, crossings, read_raw  # noqa: E402
 from measure.charge import charge_zero, pulse_overlap, window_charge, worst_offset, zero_at  # noqa: E402
 
 SPANS = (-0.2, 0.0, 0.2)
-CODES = (0, 15)
+CODES = (0, 20)
 PERIOD = 10e-9
 FIRST_EDGE = 2e-9
 # The pump's cascodes conduct all the time, so its nodes start at their
@@ -56,7 +56,7 @@ xfbbuf fb_pad fb vdd_cmos 0 refbuf
 
 * detector and pump with the top level's wire loads, vctrl held and metered
 xpfd ref fb up upb dn dnb phase_ok vdd_cmos 0 pfd
-xcp up upb dn dnb trim0 trim1 trim2 trim3 en force_en force_sel0 force_sel1 pump_out vc1 vmid iref_cp vdd_cmos 0 cp
+xcp up upb dn dnb trim0 trim1 trim2 trim3 trim4 en force_en force_sel0 force_sel1 pump_out vc1 vmid iref_cp vdd_cmos 0 cp
 Vsense pump_out vctrl 0
 Vhold vctrl 0 {{vdd_cmos/2+span}}
 xlpf vctrl vc1 0 lpf
@@ -84,7 +84,8 @@ Vsel1 force_sel1 0 0
 Vtrim0 trim0 0 {{vdd_cmos*(code-2*floor(code/2))}}
 Vtrim1 trim1 0 {{vdd_cmos*(floor(code/2)-2*floor(code/4))}}
 Vtrim2 trim2 0 {{vdd_cmos*(floor(code/4)-2*floor(code/8))}}
-Vtrim3 trim3 0 {{vdd_cmos*floor(code/8)}}
+Vtrim3 trim3 0 {{vdd_cmos*(floor(code/8)-2*floor(code/16))}}
+Vtrim4 trim4 0 {{vdd_cmos*floor(code/16)}}
 
 * The pump's charges are far below the default chgtol (10 fC), so time-step
 * control would not see them. With the 20 ps step limit alone the net charge

@@ -71,10 +71,11 @@ Vtrim0 trim0 0 0
 Vtrim1 trim1 0 0
 Vtrim2 trim2 0 0
 Vtrim3 trim3 0 0
+Vtrim4 trim4 0 0
 
 xbias iref_ring iref_buf iref_pre iref_cp iref_vtoi vdd 0 bias
 Rpre iref_pre 0 10k
-xcp up upb dn dnb trim0 trim1 trim2 trim3 en force_en force_sel0 force_sel1 vctrl vc1 vmid iref_cp vdd_cmos 0 cp
+xcp up upb dn dnb trim0 trim1 trim2 trim3 trim4 en force_en force_sel0 force_sel1 vctrl vc1 vmid iref_cp vdd_cmos 0 cp
 xlpf vctrl vc1 0 lpf
 xvtoi vctrl vmid iref_vtoi fine_main fine_latch vdd_cmos 0 vtoi
 xring o0p o0n o1p o1n o2p o2n o3p o3n fine_main fine_latch b0 b1 b2 b3 b4 precharge iref_ring vdd 0 ring

@@ -7,7 +7,7 @@
 + reg_wdata0 reg_wdata1 reg_wdata2 reg_wdata3 reg_wdata4 reg_wdata5 reg_wdata6 reg_wdata7
 + reg_rdata0 reg_rdata1 reg_rdata2 reg_rdata3 reg_rdata4 reg_rdata5 reg_rdata6 reg_rdata7
 + p0 p90 p180 p270 lock lol cal_fail band0 band1 band2 band3 band4
-+ cp_trim0 cp_trim1 cp_trim2 cp_trim3 vdd vdd_cmos vss
++ cp_trim0 cp_trim1 cp_trim2 cp_trim3 cp_trim4 vdd vdd_cmos vss
 
 * calibration logic, vectors most significant bit first
 asense [ref rst_n phase_ok q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 reg_we
@@ -20,15 +20,15 @@ asense [ref rst_n phase_ok q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 reg_we
 alogic [ref_d rst_n_d phase_ok_d q11_d q10_d q9_d q8_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d q0_d reg_we_d
 + reg_addr3_d reg_addr2_d reg_addr1_d reg_addr0_d
 + reg_wdata7_d reg_wdata6_d reg_wdata5_d reg_wdata4_d reg_wdata3_d reg_wdata2_d reg_wdata1_d reg_wdata0_d]
-+ [band4_d band3_d band2_d band1_d band0_d cp_trim3_d cp_trim2_d cp_trim1_d cp_trim0_d
++ [band4_d band3_d band2_d band1_d band0_d cp_trim4_d cp_trim3_d cp_trim2_d cp_trim1_d cp_trim0_d
 + en_d force_en_d force_sel1_d force_sel0_d precharge_d cal_d gate_d s2_d s1_d s0_d
 + lock_d lol_d cal_fail_d reg_rdata7_d reg_rdata6_d reg_rdata5_d reg_rdata4_d
 + reg_rdata3_d reg_rdata2_d reg_rdata1_d reg_rdata0_d] smira_logic
-adrive [band4_d band3_d band2_d band1_d band0_d cp_trim3_d cp_trim2_d cp_trim1_d cp_trim0_d
+adrive [band4_d band3_d band2_d band1_d band0_d cp_trim4_d cp_trim3_d cp_trim2_d cp_trim1_d cp_trim0_d
 + en_d force_en_d force_sel1_d force_sel0_d precharge_d cal_d gate_d s2_d s1_d s0_d
 + lock_d lol_d cal_fail_d reg_rdata7_d reg_rdata6_d reg_rdata5_d reg_rdata4_d
 + reg_rdata3_d reg_rdata2_d reg_rdata1_d reg_rdata0_d]
-+ [band4 band3 band2 band1 band0 cp_trim3 cp_trim2 cp_trim1 cp_trim0
++ [band4 band3 band2 band1 band0 cp_trim4 cp_trim3 cp_trim2 cp_trim1 cp_trim0
 + en force_en force_sel1 force_sel0 precharge cal gate s2 s1 s0
 + lock lol cal_fail reg_rdata7 reg_rdata6 reg_rdata5 reg_rdata4
 + reg_rdata3 reg_rdata2 reg_rdata1 reg_rdata0] logic_out
@@ -38,14 +38,14 @@ adrive [band4_d band3_d band2_d band1_d band0_d cp_trim3_d cp_trim2_d cp_trim1_d
 
 * analog core
 xcore ref_in rst_n ref phase_ok q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11
-+ band0 band1 band2 band3 band4 cp_trim0 cp_trim1 cp_trim2 cp_trim3
++ band0 band1 band2 band3 band4 cp_trim0 cp_trim1 cp_trim2 cp_trim3 cp_trim4
 + en force_en force_sel0 force_sel1 precharge cal gate s0 s1 s2
 + p0 p90 p180 p270 vdd vdd_cmos vss smira_core
 .ends smira
 
 * Analog blocks of the top level, with the logic's pins as ports
 .subckt smira_core ref_in rst_n ref phase_ok q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11
-+ band0 band1 band2 band3 band4 cp_trim0 cp_trim1 cp_trim2 cp_trim3
++ band0 band1 band2 band3 band4 cp_trim0 cp_trim1 cp_trim2 cp_trim3 cp_trim4
 + en force_en force_sel0 force_sel1 precharge cal gate s0 s1 s2
 + p0 p90 p180 p270 vdd vdd_cmos vss
 
@@ -54,7 +54,7 @@ xrefbuf ref_in ref vdd_cmos vss refbuf
 xpfd ref fb up upb dn dnb phase_ok vdd_cmos vss pfd
 
 * pump and filter
-xcp up upb dn dnb cp_trim0 cp_trim1 cp_trim2 cp_trim3 en force_en force_sel0 force_sel1 vctrl vc1 vmid iref_cp vdd_cmos vss cp
+xcp up upb dn dnb cp_trim0 cp_trim1 cp_trim2 cp_trim3 cp_trim4 en force_en force_sel0 force_sel1 vctrl vc1 vmid iref_cp vdd_cmos vss cp
 xlpf vctrl vc1 vss lpf
 
 * oscillator and its bias
@@ -122,6 +122,7 @@ cw_cp_trim0 cp_trim0 vss 10f ; logic to pump and pin
 cw_cp_trim1 cp_trim1 vss 10f
 cw_cp_trim2 cp_trim2 vss 10f
 cw_cp_trim3 cp_trim3 vss 10f
+cw_cp_trim4 cp_trim4 vss 10f
 cw_en en vss 5f
 cw_force_en force_en vss 5f
 cw_force_sel0 force_sel0 vss 5f

@@ -2,7 +2,7 @@
 
 module smira_bench (
     input  wire [27:0] din,
-    output wire [29:0] dout
+    output wire [30:0] dout
 );
 
     wire        ref_clk = din[27];
@@ -14,7 +14,7 @@ module smira_bench (
     wire [7:0] reg_wdata = din[7:0];
 
     wire [4:0] band;
-    wire [3:0] trim;
+    wire [4:0] trim;
     wire       en, force_en, precharge, cal, gate;
     wire [1:0] force_sel;
     wire [2:0] s;

@@ -31,7 +31,7 @@ module smira_logic #(
 
     // analog controls
     output logic [4:0]  band,
-    output logic [3:0]  trim,
+    output logic [4:0]  trim,
     output logic        en,
     output logic        force_en,
     output logic [1:0]  force_sel,
@@ -69,11 +69,12 @@ module smira_logic #(
     localparam int SEARCH_STEP = SEARCH_SETTLE + SEARCH_COUNT + READ_DELAY;
     localparam int GAIN_STEP = GAIN_SETTLE + GAIN_COUNT + READ_DELAY;
 
-    // Keep I_cp x K_vco / N at 1754 uA MHz/V. With K_vco = difference x 100 MHz / (64 x 0.4 V)
-    // and I_cp = 25 uA x 1.097^k the ideal code meets difference x 1.097^k = 17.961 x N.
+    // Keep I_cp x K_vco / N at 1330 uA MHz/V. With K_vco = difference x 100 MHz / (64 x 0.4 V)
+    // and I_cp = 15 uA x 1.097^k the ideal code meets difference x 1.097^k = 22.699 x N.
     // threshold(j) is 256 x 1.097^(j - 0.5), so code j is taken when difference x threshold(j)
     // is below the goal, which puts every decision at the geometric midpoint of two codes.
-    localparam int TARGET_PER_N = 4598;  // 256 x 17.961
+    localparam int TARGET_PER_N = 5811;  // 256 x 22.699
+    localparam int TRIM_LAST = 20;
     function automatic logic [10:0] threshold(input int j);
         case (j)
             0: return 11'd244;
@@ -93,6 +94,11 @@ module smira_logic #(
             14: return 11'd893;
             15: return 11'd980;
             16: return 11'd1075;
+            17: return 11'd1179;
+            18: return 11'd1294;
+            19: return 11'd1419;
+            20: return 11'd1557;
+            21: return 11'd1708;
             default: return 11'd0;
         endcase
     endfunction
@@ -107,11 +113,11 @@ module smira_logic #(
     logic       auto_relock, auto_relock_next;
     logic       manual;
     logic [4:0] band_reg, band_reg_next;
-    logic [3:0] trim_reg, trim_reg_next;
+    logic [4:0] trim_reg, trim_reg_next;
 
     // calibration results
     logic [4:0]  band_cal, band_cal_next;
-    logic [3:0]  trim_cal, trim_cal_next;
+    logic [4:0]  trim_cal, trim_cal_next;
     logic [4:0]  trial, trial_next;
     logic [2:0]  bit_index, bit_index_next;
     logic [11:0] count_base, count_base_next;
@@ -155,8 +161,8 @@ module smira_logic #(
         return above <= below;
     endfunction
 
-    // One product a cycle in the trim state, against the goal 4598 x N
-    logic [3:0] trim_pick, trim_pick_next;
+    // One product a cycle in the trim state, against the goal 5811 x N
+    logic [4:0] trim_pick, trim_pick_next;
     logic       trim_low_limit, trim_low_limit_next;
     logic       trim_high_limit, trim_high_limit_next;
     wire [4:0]  trim_step = cycle[4:0];
@@ -213,7 +219,7 @@ module smira_logic #(
         if (write_band)
             band_reg_next = reg_wdata[4:0];
         if (write_trim)
-            trim_reg_next = reg_wdata[3:0];
+            trim_reg_next = reg_wdata[4:0];
         if (write_status && reg_wdata[1])
             lol_next = 1'b0;
 
@@ -348,15 +354,15 @@ module smira_logic #(
                 end
             end
 
-            // codes 1 to 15 below the goal, and the range limits at -0.5 and 15.5
+            // codes 1 to 20 below the goal, and the range limits at -0.5 and 20.5
             TRIM: begin
                 if (trim_step == 5'd0) begin
-                    trim_pick_next = 4'd0;
+                    trim_pick_next = 5'd0;
                     trim_low_limit_next = trim_product > trim_goal;
-                end else if (trim_step < 5'd16) begin
+                end else if (trim_step <= 5'(TRIM_LAST)) begin
                     if (trim_product < trim_goal)
-                        trim_pick_next = trim_step[3:0];
-                end else if (trim_step == 5'd16) begin
+                        trim_pick_next = trim_step;
+                end else if (trim_step == 5'(TRIM_LAST + 1)) begin
                     trim_high_limit_next = trim_product < trim_goal;
                 end else begin
                     if (trim_out_of_range) begin
@@ -420,9 +426,9 @@ module smira_logic #(
             auto_relock <= 1'b0;
             manual <= 1'b0;
             band_reg <= 5'd16;
-            trim_reg <= 4'd8;
+            trim_reg <= 5'd10;
             band_cal <= 5'd16;
-            trim_cal <= 4'd8;
+            trim_cal <= 5'd10;
             trial <= 5'd16;
             bit_index <= 3'd4;
             count_base <= '0;
@@ -431,7 +437,7 @@ module smira_logic #(
             fast_seen <= 1'b0;
             count_low <= '0;
             gain_diff <= '0;
-            trim_pick <= 4'd0;
+            trim_pick <= 5'd0;
             trim_low_limit <= 1'b0;
             trim_high_limit <= 1'b0;
             ok_run <= '0;
@@ -473,7 +479,7 @@ module smira_logic #(
     // Decode the analog controls from the next state and register them, so that each
     // leaves a flip-flop on the edge that starts its state, with no decode glitch.
     logic [4:0] band_next;
-    logic [3:0] trim_next;
+    logic [4:0] trim_next;
     logic       en_next, force_en_next, precharge_next, cal_next, gate_next;
     logic [1:0] force_sel_next;
     always_comb begin
@@ -536,7 +542,7 @@ module smira_logic #(
     always_ff @(posedge ref_clk or negedge reset_n) begin
         if (!reset_n) begin
             band <= 5'd16;
-            trim <= 4'd8;
+            trim <= 5'd10;
             en <= 1'b0;
             force_en <= 1'b0;
             force_sel <= FORCE_MID;
@@ -563,7 +569,7 @@ module smira_logic #(
         case (reg_addr)
             4'd0: reg_rdata = {2'b00, manual, auto_relock, 1'b0, n_minus_20};
             4'd1: reg_rdata = {3'b000, band};
-            4'd2: reg_rdata = {4'b0000, trim};
+            4'd2: reg_rdata = {3'b000, trim};
             4'd3: reg_rdata = {4'b0000, busy, cal_fail, lol, lock};
             4'd4: reg_rdata = gain_diff[7:0];
             4'd5: reg_rdata = gain_diff[15:8];

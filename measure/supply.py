@@ -5,9 +5,9 @@ import numpy as np
 from .edges import _edge_train
 from .errors import MeasureError
 
-TRIM_BASE = 25e-6
+TRIM_BASE = 15e-6
 TRIM_RATIO = 1.097
-TRIM_CODES = 16
+TRIM_CODES = 21
 
 
 def window_average(edges, width, start=0.0):

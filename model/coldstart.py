@@ -14,7 +14,7 @@ params (dict), SI units throughout:
     vmid          vctrl at the force switches' middle tap (V)
     bands         32 lists of (vctrl, f) points, one list per band code, f in
                   Hz; band 0 is the fastest
-    icp           16 pump currents (A), one per trim code at vmid, or 16 lists
+    icp           21 pump currents (A), one per trim code at vmid, or 21 lists
                   of (vctrl, I) points
     r1, c1, c2    loop filter (ohm, F, F)
     reset_width   detector reset path delay (s)
@@ -76,7 +76,7 @@ FIRST_EDGE = 2.5e-9
 HOLD = 2e-9
 RELEASE = 20e-9
 BANDS = 32
-TRIMS = 16
+TRIMS = 21
 DEFAULTS = {
     "window": 0.8e-9,
     "auto_relock": False,

@@ -28,17 +28,17 @@ awide [width] [wide_d] window_edge
 .model sample adc_bridge in_low={0.45*vdd_cmos} in_high={0.55*vdd_cmos} rise_delay=10p fall_delay=10p
 .model window_edge adc_bridge in_low={window/1n - 0.01} in_high={window/1n} rise_delay=10p fall_delay=10p
 alogic [ref_d rst_d wide_d q11_d q10_d q9_d q8_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d q0_d we_d a3_d a2_d a1_d a0_d w7_d w6_d w5_d w4_d w3_d w2_d w1_d w0_d]
-+ [b4_d b3_d b2_d b1_d b0_d t3_d t2_d t1_d t0_d en_d fen_d fs1_d fs0_d pc_d cal_d gate_d
++ [b4_d b3_d b2_d b1_d b0_d t4_d t3_d t2_d t1_d t0_d en_d fen_d fs1_d fs0_d pc_d cal_d gate_d
 + s2_d s1_d s0_d lock_d lol_d fail_d r7_d r6_d r5_d r4_d r3_d r2_d r1_d r0_d] logic
 .model logic d_cosim simulation="%(library)s" delay=10p
-adrive [b4_d b3_d b2_d b1_d b0_d t3_d t2_d t1_d t0_d en_d fen_d fs1_d fs0_d pc_d cal_d
+adrive [b4_d b3_d b2_d b1_d b0_d t4_d t3_d t2_d t1_d t0_d en_d fen_d fs1_d fs0_d pc_d cal_d
 + gate_d s2_d s1_d s0_d lock_d lol_d fail_d]
-+ [b4 b3 b2 b1 b0 t3 t2 t1 t0 en fen fs1 fs0 pc cal gate s2 s1 s0 lock lol cal_fail] drive
++ [b4 b3 b2 b1 b0 t4 t3 t2 t1 t0 en fen fs1 fs0 pc cal gate s2 s1 s0 lock lol cal_fail] drive
 .model drive dac_bridge out_low=0 out_high={vdd_cmos} out_undef={vdd_cmos/2} t_rise=50p t_fall=50p
 
 * band and trim codes
 Bband band 0 V={hi(v(b0)) + 2*hi(v(b1)) + 4*hi(v(b2)) + 8*hi(v(b3)) + 16*hi(v(b4))}
-Btrim trim 0 V={hi(v(t0)) + 2*hi(v(t1)) + 4*hi(v(t2)) + 8*hi(v(t3))}
+Btrim trim 0 V={hi(v(t0)) + 2*hi(v(t1)) + 4*hi(v(t2)) + 8*hi(v(t3)) + 16*hi(v(t4))}
 Bratio ratio 0 V={20 + hi(v(s0)) + 2*hi(v(s1)) + 4*hi(v(s2))}
 
 * ring frequency in GHz from the band table, following the bias line

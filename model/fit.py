@@ -38,12 +38,13 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import ring_deck  # noqa: E402
 from measure import MeasureError, crossings, read_raw  # noqa: E402
-from model.loop import Loop  # noqa: E402
+from model.loop import TRIM_CODES, Loop  # noqa: E402
 
 REFERENCE = 100e6
 BANDS = range(32)
-CODES = range(16)
+CODES = TRIM_CODES
 BAND_BITS = 5
+TRIM_BITS = 5
 FIRST_PERIOD = 1 / 2.6e9
 SEARCH_CYCLES = 32
 PRESCALE = 4
@@ -72,7 +73,8 @@ Rvtoi iref_vtoi 0 10k
 TRIM = """Vtrim0 trim0 0 {vdd_cmos*(code-2*floor(code/2))}
 Vtrim1 trim1 0 {vdd_cmos*(floor(code/2)-2*floor(code/4))}
 Vtrim2 trim2 0 {vdd_cmos*(floor(code/4)-2*floor(code/8))}
-Vtrim3 trim3 0 {vdd_cmos*floor(code/8)}
+Vtrim3 trim3 0 {vdd_cmos*(floor(code/8)-2*floor(code/16))}
+Vtrim4 trim4 0 {vdd_cmos*floor(code/16)}
 Ven en 0 {vdd_cmos}
 Vforce force_en 0 0
 Vsel0 force_sel0 0 0
@@ -190,8 +192,9 @@ def search_walk(known, ndiv, margin=COUNT_MARGIN):
     A step keeps its bit when the count exceeds 8 x N. A count within margin
     of that boundary can go either way, so both ways are followed. Returns
     (missing, finals): the bands that the walk needs and known lacks, and
-    the bands that the logic can end in. The walk ends without a band where
-    the logic raises cal_fail.
+    the bands that the logic can end in. An end band that still misses the
+    target at vmid is a final band too, because the logic counts it again at
+    the force tap and keeps it if the fine range reaches the target.
     """
     boundary = SEARCH_CYCLES / PRESCALE * ndiv + 0.5
     missing, finals = set(), set()
@@ -208,13 +211,15 @@ def search_walk(known, ndiv, margin=COUNT_MARGIN):
             if bit > 0:
                 pending.append((kept | (1 << (bit - 1)), bit - 1, seen))
             elif fast and trial == BANDS[-1]:
-                continue
+                finals.add(trial)
             elif seen:
                 finals.update({kept, kept + 1})
             elif 0 not in known:
                 missing.add(0)
             elif search_count(known[0]) - boundary > -margin:
                 finals.update({0, 1})
+            else:
+                finals.add(0)
     return missing, finals
 
 
@@ -360,17 +365,17 @@ def pump_deck(corner, stem, first, last):
               "* trim code as a swept voltage, decoded to the trim inputs",
               "Vcode code 0 0"]
     lines += [f"Btrim{k} trim{k} 0 V={{vdd_cmos*(floor((v(code)+0.5)/{2 ** k})"
-              f" - 2*floor((v(code)+0.5)/{2 ** (k + 1)}))}}" for k in range(4)]
+              f" - 2*floor((v(code)+0.5)/{2 ** (k + 1)}))}}" for k in range(TRIM_BITS)]
     lines += [line for line in TRIM.splitlines() if not line.startswith("Vtrim")]
     lines += [BIAS, f"Vhold vctrl 0 {corner.vmid:g}", "xlpf vctrl vc1 0 lpf",
-              "xcp up upb dn dnb trim0 trim1 trim2 trim3 en force_en force_sel0 force_sel1 "
+              "xcp up upb dn dnb trim0 trim1 trim2 trim3 trim4 en force_en force_sel0 force_sel1 "
               "vctrl vc1 vmid iref_cp vdd_cmos 0 cp", "", ".control", "op",
               f"write {stem}_vmid.raw v(vmid)"]
     low, high = corner.vmid - PUMP_SPAN, corner.vmid + PUMP_SPAN
     sweep = f"dc Vhold {low:.4f} {high + PUMP_STEP / 2:.4f} {PUMP_STEP:g} Vcode {first} {last} 1"
     for side, up_on in (("up", 1), ("dn", 0)):
         lines += [f"alterparam up_on={up_on}", f"alterparam dn_on={1 - up_on}", "reset", sweep,
-                  f"write {stem}_{side}.raw i(Vhold) v(trim0) v(trim1) v(trim2) v(trim3)"]
+                  f"write {stem}_{side}.raw i(Vhold) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)"]
     return "\n".join(lines + [".endc", ".end", ""])
 
 
@@ -395,8 +400,8 @@ def pump_currents(corner, codes=CODES):
         vctrl = np.asarray(waves.scale.real).reshape(len(swept), -1)[0]
         tables[side] = np.asarray(waves["i(vhold)"]).real.reshape(len(swept), -1)
         bits = np.array([np.asarray(waves[f"v(trim{k})"]).real.reshape(len(swept), -1)[:, 0]
-                         for k in range(4)])
-        applied = (bits > corner.vdd_cmos / 2).astype(int).T @ (1 << np.arange(4))
+                         for k in range(TRIM_BITS)])
+        applied = (bits > corner.vdd_cmos / 2).astype(int).T @ (1 << np.arange(TRIM_BITS))
         if list(applied) != swept:
             raise MeasureError(f"pump sweep applied trim codes {list(applied)}, not {swept}")
     up = {code: tables["up"][row] for row, code in enumerate(swept)}
@@ -499,7 +504,7 @@ def detector_deck(corner, stem, code, vctrl, skews):
               TRIM, BIAS,
               f"Vhold vctrl 0 {vctrl:g}",
               "xlpf vctrl vc1 0 lpf",
-              "xcp up upb dn dnb trim0 trim1 trim2 trim3 en force_en force_sel0 force_sel1 "
+              "xcp up upb dn dnb trim0 trim1 trim2 trim3 trim4 en force_en force_sel0 force_sel1 "
               "vctrl vc1 vmid iref_cp vdd_cmos 0 cp", "",
               "* The kit cells' inner nodes hold a few fC, below the default chgtol, so",
               "* without a lower one the time step ignores their edges and the pulse widths",

@@ -9,7 +9,12 @@ import numpy as np
 CAPACITOR_RATIO = 24.0
 
 # I_cp x K_vco / N that the loop filter is designed for, A Hz/V
-DESIGN_GAIN = 1754e-6 * 1e6
+DESIGN_GAIN = 1330e-6 * 1e6
+
+# Trim law of the pump: code k gives TRIM_UNIT x TRIM_STEP^k
+TRIM_UNIT = 15e-6
+TRIM_STEP = 1.097
+TRIM_CODES = range(21)
 ZERO_SPACING = 5.0
 
 

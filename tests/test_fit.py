@@ -320,9 +320,11 @@ def test_search_walk_counts_band_0_when_every_step_is_slow():
     assert finals == [0, 1]
 
 
-def test_search_walk_ends_without_a_band_in_cal_fail():
-    assert walk(centres(top=1.5e9), 20)[1] == []
-    assert walk(centres(top=9e9), 20)[1] == []
+def test_search_walk_keeps_an_end_band_for_its_count_at_the_force_tap():
+    # every band too slow: band 0 is counted again at vmid + 0.2 V
+    assert walk(centres(top=1.5e9), 20)[1] == [0]
+    # every band too fast: band 31 is counted again at vmid - 0.2 V
+    assert walk(centres(top=9e9), 20)[1] == [31]
 
 
 def test_stand_ins_fill_the_bands_not_run_flat():

@@ -58,7 +58,7 @@ def closed_loop(step=-600 * PS, cycles=12, drop=-1e-3, skip_ring=None, vdd_ma=10
         "v(xsmira.xcore.xpfd.qu)": np.zeros_like(time), "v(xsmira.xcore.xpfd.qd)": np.zeros_like(time),
         "i(vvdd)": np.full_like(time, -vdd_ma * 1e-3), "i(vvdd_cmos)": np.full_like(time, -cmos_ma * 1e-3)}
     waves |= {f"v(band{bit})": np.full_like(time, 1.2 * (band >> bit & 1)) for bit in range(5)}
-    waves |= {f"v(cp_trim{bit})": np.full_like(time, 1.2 * (trim >> bit & 1)) for bit in range(4)}
+    waves |= {f"v(cp_trim{bit})": np.full_like(time, 1.2 * (trim >> bit & 1)) for bit in range(5)}
     return Wave(time, waves)
 
 
@@ -148,12 +148,12 @@ def test_cycles_to_half():
 
 
 def test_trim_restores_design_loop_gain():
-    # 1754 uA MHz/V x 20 / 800 MHz/V = 43.85 uA, code 6 gives 25 x 1.097^6 = 43.6 uA
-    assert loop.choose_trim(800e6, 20) == (6, pytest.approx(43.850e-6, rel=1e-3))
-    assert loop.choose_trim(400e6, 20)[0] == 14
-    assert loop.choose_trim(800e6, 24)[0] == 8
+    # 1330 uA MHz/V x 20 / 800 MHz/V = 33.25 uA, code 9 gives 15 x 1.097^9 = 34.5 uA
+    assert loop.choose_trim(800e6, 20) == (9, pytest.approx(33.25e-6, rel=1e-3))
+    assert loop.choose_trim(400e6, 20)[0] == 16
+    assert loop.choose_trim(800e6, 24)[0] == 11
     assert loop.choose_trim(5e9, 20)[0] == 0
-    assert loop.choose_trim(50e6, 24)[0] == 15
+    assert loop.choose_trim(50e6, 24)[0] == 20
 
 
 def test_state_lines_cover_every_node():

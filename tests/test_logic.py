@@ -141,7 +141,7 @@ def test_measure_missing_file(tmp_path):
 def ring_params():
     bands = [[[0.3, 3.0e9 / 1.025 ** k - 1e8], [0.9, 3.0e9 / 1.025 ** k + 1e8]] for k in range(32)]
     return {"ndiv": 22, "vdd_cmos": 1.2, "vmid": 0.6, "bands": bands,
-            "icp": [25e-6 * 1.097 ** k for k in range(16)], "r1": 10e3, "c1": 59e-12,
+            "icp": [15e-6 * 1.097 ** k for k in range(21)], "r1": 10e3, "c1": 59e-12,
             "c2": 2.5e-12, "reset_width": 100e-12, "offset": 0.0}
 
 
@@ -167,7 +167,7 @@ def test_stimulus_rejects_overlap():
 def test_deck_tables(tmp_path):
     coldstart.write_deck(ring_params(), tmp_path)
     deck = (tmp_path / "coldstart.sp").read_text()
-    assert deck.count("abs(v(band) -") == 32 and deck.count("abs(v(trim) -") == 16
+    assert deck.count("abs(v(band) -") == 32 and deck.count("abs(v(trim) -") == 21
     assert "pwl(v(vctrl), -9.7, 2.9, 0.3, 2.9, 0.9, 3.1, 10.9, 3.1)" in deck
     assert "%(" not in deck
 
@@ -203,9 +203,9 @@ def test_deck_rejects_bad_pump(tmp_path):
 # logic bench helpers
 
 def test_ideal_trim_known_answer():
-    # 1754 uA MHz/V x 22 / 800 MHz/V = 48.2 uA, which is 25 uA x 1.097^7.10
-    assert logic_bench.ideal_trim(800e6, 22) == pytest.approx(7.10, abs=0.01)
-    assert logic_bench.ideal_trim(400e6, 22) == pytest.approx(7.10 + np.log(2) / np.log(1.097), abs=0.01)
+    # 1330 uA MHz/V x 22 / 800 MHz/V = 36.6 uA, which is 15 uA x 1.097^9.63
+    assert logic_bench.ideal_trim(800e6, 22) == pytest.approx(9.63, abs=0.01)
+    assert logic_bench.ideal_trim(400e6, 22) == pytest.approx(9.63 + np.log(2) / np.log(1.097), abs=0.01)
 
 
 def test_acceptable_bands_either_order():
@@ -321,7 +321,7 @@ def test_top_level_port_order():
     expected = (["ref_in", "rst_n", "reg_we"] + [f"reg_addr{k}" for k in range(4)]
                 + [f"reg_wdata{k}" for k in range(8)] + [f"reg_rdata{k}" for k in range(8)]
                 + ["p0", "p90", "p180", "p270", "lock", "lol", "cal_fail"]
-                + [f"band{k}" for k in range(5)] + [f"cp_trim{k}" for k in range(4)]
+                + [f"band{k}" for k in range(5)] + [f"cp_trim{k}" for k in range(5)]
                 + ["vdd", "vdd_cmos", "vss"])
     assert pins() == expected
 
@@ -365,7 +365,7 @@ def test_top_level_bit_order(tmp_path):
     for name, value in sources.items():
         deck.append(f"v{name} {name} 0 {value}")
     deck.append("xsmira " + " ".join(ports[:-1]) + " 0 smira")
-    probes = [f"reg_rdata{k}" for k in range(8)] + [f"band{k}" for k in range(5)] + [f"cp_trim{k}" for k in range(4)]
+    probes = [f"reg_rdata{k}" for k in range(8)] + [f"band{k}" for k in range(5)] + [f"cp_trim{k}" for k in range(5)]
     deck += [".tran 50p 130n", ".control", "set num_threads=1", "run"]
     deck += [f"meas tran in_reset_{name} find v({name}) at=25n" for name in probes]
     deck += [f"meas tran written_{name} find v({name}) at=125n" for name in probes]
@@ -379,9 +379,9 @@ def test_top_level_bit_order(tmp_path):
     def word(prefix, name, width):
         return sum((values[f"{prefix}_{name}{k}"] > 0.6) << k for k in range(width))
 
-    # in reset: BAND at address 0 reads CTRL = 0, band pins 16, trim pins 8
+    # in reset: BAND at address 0 reads CTRL = 0, band pins 16, trim pins 10
     assert word("in_reset", "band", 5) == 16
-    assert word("in_reset", "cp_trim", 4) == 8
+    assert word("in_reset", "cp_trim", 5) == 10
     assert word("in_reset", "reg_rdata", 8) == 0x00
     # after the writes: manual mode puts BAND = 5 on the pins, and address 1 reads it back
     assert word("written", "band", 5) == 5

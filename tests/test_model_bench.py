@@ -22,9 +22,9 @@ def straight_table(gain):
     return {band: [(VMID + dv, 3.0e9 * 0.975 ** band + gain * dv) for dv in OFFSETS] for band in range(32)}
 
 
-@pytest.mark.parametrize("gain, trim", [(800e6, 7), (400e6, 15), (300e6, 15), (1600e6, 0)])
+@pytest.mark.parametrize("gain, trim", [(800e6, 10), (400e6, 17), (300e6, 20), (250e6, 20), (2400e6, 0)])
 def test_ideal_codes_follow_the_nominal_trim_law(gain, trim):
-    # 1754 uA MHz/V x 22 over 25 uA x 800 MHz/V is 1.097^7.10, so trim 7
+    # 1330 uA MHz/V x 22 over 15 uA x 800 MHz/V is 1.097^9.63, so trim 10
     band, chosen, vlock = model_bench.ideal_codes(straight_table(gain), VMID, 22)
     assert band == 12
     assert chosen == trim
@@ -34,7 +34,7 @@ def test_ideal_codes_follow_the_nominal_trim_law(gain, trim):
 def test_ideal_codes_rise_as_the_gain_falls():
     trims = [model_bench.ideal_codes(straight_table(gain), VMID, 22)[1] for gain in (1000e6, 600e6)]
     assert trims[1] > trims[0]
-    expected = math.log(model_bench.DESIGN_GAIN * 22 / (25e-6 * 600e6)) / math.log(1.097)
+    expected = math.log(model_bench.DESIGN_GAIN * 22 / (15e-6 * 600e6)) / math.log(1.097)
     assert trims[1] == round(expected)
 
 
@@ -46,16 +46,16 @@ def test_ideal_codes_keep_to_the_bands_given():
 
 def pump_of(codes):
     vctrl = np.array([0.35, 0.6, 0.85])
-    currents = {code: np.full(3, 25e-6 * 1.097 ** code) for code in codes}
+    currents = {code: np.full(3, 15e-6 * 1.097 ** code) for code in codes}
     return SimpleNamespace(vctrl=vctrl, up=currents, down=currents)
 
 
 def test_pump_stand_ins_scale_the_nearest_code_run():
     entries = model_bench.pump_stand_ins(pump_of([6, 7, 8]))
-    assert len(entries) == 16
-    assert entries[7][1][1] == pytest.approx(25e-6 * 1.097 ** 7)
-    assert entries[0][1][1] == pytest.approx(25e-6 * 1.097 ** 0)
-    assert entries[15][2][1] == pytest.approx(25e-6 * 1.097 ** 15)
+    assert len(entries) == 21
+    assert entries[7][1][1] == pytest.approx(15e-6 * 1.097 ** 7)
+    assert entries[0][1][1] == pytest.approx(15e-6 * 1.097 ** 0)
+    assert entries[20][2][1] == pytest.approx(15e-6 * 1.097 ** 20)
 
 
 HOLDS_TABLE = {16: [(0.6, 3.0e9), (0.65, 3.05e9)],

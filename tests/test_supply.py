@@ -61,11 +61,11 @@ def test_loss_of_lock_rejects_empty():
 
 
 def test_trim_code_picks_nearest():
-    assert trim_code(25e-6) == (0, pytest.approx(25e-6))
-    code, current = trim_code(50e-6)
+    assert trim_code(15e-6) == (0, pytest.approx(15e-6))
+    code, current = trim_code(30e-6)
     assert code == 7
-    assert current == pytest.approx(25e-6 * 1.097 ** 7)
-    assert trim_code(1e-3)[0] == 15
+    assert current == pytest.approx(15e-6 * 1.097 ** 7)
+    assert trim_code(1e-3)[0] == 20
     assert trim_code(1e-6)[0] == 0
     with pytest.raises(MeasureError):
         trim_code(-1e-6)
