@@ -274,3 +274,135 @@ where it still fails.
      - Nothing is regulated through the filter; the slices steer at a
        constant master current.
      - Sensitivity bench (run by hand). The noise budget is not built yet.
+
+Findings on the logic, model and corners
+----------------------------------------
+
+The landed design was reviewed from its netlists, logic, benches, logs and a
+clean-clone CI run, and the model, supply, pump and tuning benches were run at
+the four crossings and the lock bench at values of N that the rows do not use.
+A reviewer who had no part in the design then read the specification, the plan
+and the built cells and worked cases by hand without simulating, and its
+estimates are marked as such. Where a finding is open, the last column names
+the entry in ``signoff/pending`` that holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - At the fast-hot crossing with N = 20 the cold start ended in
+       cal_fail, because the search ended at band 31 counting 160.1 against
+       160, although band 31 reaches 1.84 GHz at vmid - 0.2 V.
+     - serious
+     - Before cal_fail the end band is counted again with vctrl forced to
+       the tap that moves it toward the target, and the logic fails only if
+       that count is still on the wrong side.
+     - Logic bench, testbench cases ``band_31_inside_fine_range``,
+       ``band_0_inside_fine_range``, ``band_31_beyond_fine_range`` and
+       ``band_0_beyond_fine_range``, and closed-loop cases
+       ``end_band_31_inside_fine_range``, ``end_band_0_inside_fine_range``,
+       ``end_band_31_beyond_fine_range`` and ``end_band_0_beyond_fine_range``.
+       ``tests/test_fit.py`` checks that the model bench's search walk keeps
+       an end band. The model bench at the four crossings is recorded in the
+       crossing table of the crossing runs.
+   * - C2
+     - The chosen codes sat at their ends (band 31 and trim 1 at fast with
+       N = 20, trim 14 of 15 at slow with N = 24), and extraction would push
+       slow into cal_fail (reviewer's estimate).
+     - serious
+     - The pump trim has five bits (codes 0 to 20 at 15 uA x 1.097^k, codes
+       above 20 saturate), the loop filter is redesigned for a design gain of
+       1330 uA MHz/V, and the bands are re-centred in the ring.
+     - Rows ``band_margin`` and ``trim_margin`` (at least 2 codes from either
+       end) of the model bench at every corner for N = 20 and 24, and the
+       crossing table.
+   * - C3
+     - CI used 10,250 s of its 12,000 s of CPU before the drawn ring,
+       quadrature, duty, ISF, spur and flow benches were built, 5,760 s of it
+       in the lock bench.
+     - serious
+     - Every bench has a CPU budget. The C1 fault aims at the ``lock_time``
+       row (slow only, two runs). The ring slice fault is retired, because
+       the specification asks for two circuit faults and one layout fault and
+       the layout fault comes with the drawn ring. The logic bench skips its
+       closed-loop cases, counting each as failed, once the testbench fails.
+     - Each bench prints its CPU time, and the README lists each bench's CPU
+       share and the clean-clone CI run's wall and CPU time.
+   * - C4
+     - The bias filter resistor and the fine path put about 6 ps of jitter
+       at slow, at the stretch row (reviewer's estimate).
+     - serious
+     - The fine path is a degenerated PMOS vtoi pair from vdd into 1:1
+       degenerated mirrors, and the ring's bias filter has 19.5 pF.
+     - The noise estimate in the design notes (Ring and vtoi).
+   * - C5
+     - A ring drawn in a row has a 200 to 300 um wrap-around wire, about
+       4 ps of spacing error against the 3 ps row (reviewer's estimate).
+     - serious
+     - A folded ring with equal hops and taps, per-net capacitances equal
+       within about 1 fF, and loads sized for matching.
+     - Open until the ring is drawn (``ring_layout``): the quadrature row on
+       the extraction, and every ring node's extracted capacitance in the
+       design notes.
+   * - C6
+     - Under trap the ring's period follows the time step, so an ISF read
+       from kicks under a changing step measures the integrator.
+     - serious
+     - A fixed step of T/400 or less, smooth kicks of 5 to 10 ps, each shift
+       read against a line fitted before its kick, and two kick sizes that
+       must agree in proportion within 5%.
+     - Open, because the ISF bench is not built (``jitter``).
+   * - C7
+     - The ring's 10 fF node estimate holds the route to the buffers, which
+       the ring's extraction drops, so extracted benches would read fast.
+     - minor
+     - The route estimates move to the top level, outside the drawn cell.
+     - Open with the drawn ring (``ring_layout``): the tuning bench on the
+       extraction with the top-level routes.
+   * - C8
+     - gate, en, force_en and precharge were decoded combinationally, so
+       after synthesis gate could glitch and add or drop a prescaler edge.
+     - minor
+     - Every analog control output comes from a flip-flop.
+     - ``tests/test_logic.py`` synthesises the logic in Yosys and checks
+       that every control bit is driven by a flip-flop.
+   * - C9
+     - About 10 mV of Metal1 drop between the master and a far tail leaves
+       that stage 5% less current (reviewer's estimate).
+     - minor
+     - A star ground from the master to every tail, or degenerated tails.
+     - Open until the ring is drawn (``ring_layout``): the ground path's
+       resistance from the layout script, in the design notes.
+   * - C10
+     - A spur bench that holds vctrl by a source sees no ripple and passes
+       falsely.
+     - minor
+     - The spur is read in a closed loop in lock, after settling, from the
+       ripple on vctrl at 100 MHz and its harmonics, at the corner's largest
+       gain.
+     - Open, because the spur bench is not built (``ref_spur``).
+   * - C11
+     - The force taps follow vdd_cmos while the logic takes their span as
+       0.4 V, so the bandwidth moves by 5% with the supply, and fast with
+       N = 20 read 2.39 MHz, 8% under its 2.6 MHz limit.
+     - minor
+     - The design gain and the trim are re-centred so that the supply's
+       share leaves margin.
+     - Bandwidth row at every corner. The design gain and the five-bit trim
+       leave room, so quantisation no longer pushes the fast corner to the
+       end of the trim.
+   * - C12
+     - The plots showed the first ring's 16 bands and a run from before the
+       time-step fix, the README carried two bench essays, and design notes
+       ran to ten-line paragraphs.
+     - minor
+     - Plots redrawn from runs of this version, the bench methods moved to
+       the bench guide, and each design note cut to a few lines.
+     - Reading: the plots, each naming its run, the README, the bench guide
+       and the design notes.
