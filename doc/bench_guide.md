@@ -1,0 +1,190 @@
+# Bench guide
+
+Smira is judged on its benches. Each bench simulates what it reports at its own corner from the header and netlists that signoff gives it, prints its figures as `name = value`, and prints its own CPU time. The sign-off configuration is of kind models, so signoff does not check that a bench loads the corner, that its blocks are on transistors, or that a figure came from a simulation. Every bench therefore refuses a header that loads no corner library or carries another temperature, refuses a netlist that lacks its blocks or the kit's devices, and exits non-zero when a simulation fails.
+
+## Running a bench
+
+You run one bench at one corner with:
+
+```
+signoff sim signoff/smira.toml BENCH --corner CORNER --at ndiv=N --out build/FOLDER
+```
+
+Without `--at` the bench runs at both values of N that its rows use. Give every run its own `--out` folder, because signoff empties it first and parallel runs would collide. signoff prints a bench's lines only when the bench ends. While it runs, a command bench writes them to `build/FOLDER/spec/BENCH/CORNER_ndiv_N/command.log` (the folder ends in `ndiv_24.0` when N is given with `--at`), and the same folder holds every deck, log and raw file of the run. The crossings of the specification's ranges are corners of `benches/crossings.toml`, which takes the same command.
+
+## Closed-loop bench
+
+The lock bench (`benches/loop.py lock`) holds the rows lock, lock_tt, lock_count, lock_sign, power and agreement. The whole transistor deck costs about 3.3 s of CPU a nanosecond at tt (5 to 12 s on a loaded machine), and settling from a 0.5 ns error takes about 1.5 us. The bench therefore uses two runs, a settling run with the ring and divider in the model and a short run of the whole deck that starts in lock. `make lock` runs it at tt for N = 20 and 24 and prints each line of its log as it appears, stamped with the elapsed time.
+
+A point goes through these steps:
+
+1. Presets. Ring runs (ring, vtoi, bias and four loaded buffers) at vmid find the band whose frequency lies nearest N x 100 MHz. The search runs bands 0 and 31 and then interpolates the logarithm of the frequency in the code, because the bands step by a near-constant ratio (five ring runs at tt with N = 24). Two more runs at vmid +- 0.1 V give K_vco, and the trim is the code whose current lies nearest the design gain x N / K_vco. The presets follow the ring without a table.
+2. Blocks. The pump current at that trim and the filter's R1, C1 and C2 are measured with the model's routines (`model/fit.py`), and the idle operating point of refbuf, pfd, cp, lpf and bias is taken.
+3. Settling run. Transistor refbuf, pfd, cp, lpf and bias are placed around the Verilog-A ring and divider (`model/vco.va`) with the fitted f0 and K_vco. The reference reaches the detector through refbuf, and the model's divider output through the kit buffer that drives fb on the chip (sg13g2_buf_2), each with the top level's 15 fF wire. fb starts late, so the slow tail of the response passes the settled error toward fb early, where every corner's static offset lies, and the reading stays on the safe side. `phase_error_ps` is the largest error over the last ten reference cycles. The run also gives the state in lock that the transistor run starts from (vctrl, vc1 and the pump's bias, cascode, dump line and replica nodes).
+4. Configuration. The whole deck is the top level `smira` of `circuits/smira.spice` with the logic in d_cosim, and the bench drives only ref_in, rst_n and the register port. rst_n rises at 0.2 ns, and the third, fourth and fifth reference edges write BAND, TRIM and CTRL (manual set, N) in manual mode, as the logic guide describes. The edges come 1 ns apart, because the logic in d_cosim has no timing of its own. A sixth edge follows the writes, because a divider edge just before the last write can leave the detector in reset at that write's edge.
+5. Start in lock. The logic starts with band 0, trim 0 and the pump off, and the pump's bias needs about 50 ns to recover from even a few nanoseconds off. The deck therefore starts from an operating point in which bench conductances hold the filter, the pump's nodes from step 3, its reference current and the ring's filtered bias line at their lock values, `.ic` holds the nodes that the block runs know, and the ring is kicked. The holds are released 1 ns after a divider edge has cleared the detector after the last configuration edge, once the ring's band lines have settled. The bench checks that the detector is idle, the pump enabled and the written band and trim driven at that moment. At the next divider edge the reference is placed 0.5 ns after it at the source (about 0.66 ns at the detector, with fb early).
+6. Transistor run. The run measures the error in ngspice cycle by cycle until it has fallen to half of the step, then one cycle more, at least eleven cycles and at most twenty. The log lists the error, phase_ok, the lock flag, vctrl and the ring cycle count of every cycle. The lock flag stays low, because the logic raises it after 64 cycles with phase_ok. The run gives `count_errors` (divider periods after the last configuration edge whose ring cycle count is not N), `wrong_sign` (1 when vctrl before the second pulse has moved the wrong way from its value before the first) and `power_mw` (both supplies over the last ten cycles, all four phases into 30 fF).
+7. Agreement. The model (`model/loop.sp`) starts from the transistors' vctrl, vc1 and step, with K_vco from step 1, f0 from the ring frequency measured in place (over the two cycles after the step's divider edge, less K_vco times the loop's own change of vctrl), and the pump and filter from step 2. `step_error_pct` is the largest difference between the model's and the transistors' phase error over the transistor run, as a share of the step.
+
+The bench fails when a simulation fails, when the settling run starts less than 0.1 ns off or the transistor run less than 0.5 ns off, or when the configuration, the release or the codes are not as described. A transistor run whose error has not fallen to half by its end says so in the log.
+
+The whole deck starts from an operating point found by dynamic gmin stepping, with rshunt (a resistor from every node to ground) at 1 Tohm, and at 100 Gohm and then 10 Gohm where that fails. The shunt draws under 0.1 nA from vctrl. Without it the operating point failed at slow with N = 24, and slow with N = 20 needed 100 Gohm. A start under uic was built twice and dropped, because ngspice starts every device's internal nodes at zero under uic and ignores an `.ic` on them (design notes, Whole loop). The start from a known state therefore stands in `signoff/pending` as lock_start.
+
+### Reading the lock figures
+
+The ring runs of step 1 cap the time step at the transistor run's 1/(N x 100 MHz x 50), because under trap a ring runs faster as the step grows. At fast in band 31 with vctrl held by a source, the ring deck and the whole deck both read 2.011 GHz with a 10 ps cap and 2.000 GHz with 5 ps, and a ring deck with 1.25 ps read 1.997 GHz. Both decks carry the same integration error, and no lock figure depends on it, because the bench reads phases and the model takes the ring's frequency measured in place.
+
+The settling error is still moving at the end of the run, because the loop's slow tail has a time constant near R1 x C1 (about 470 ns), so the reading lies above the settled error. The pump's current spikes at the edges of each pulse move vctrl by about 1.8 mV across C2 within the pulse. The pump bench holds vctrl by a source and does not see them, and at fast with N = 20 they move the loop's zero-charge point by about 30 ps against it (design notes).
+
+As the bench stood for the README's CI run, the settling run started 0.3 ns off at the source (about 0.22 to 0.23 ns at the detector) and lasted 1 us, the sixth edge came 15 ns after the writes, and the transistor run let the held nodes go 1.5 to 8.5 ns before its first pulse (8.3 to 8.5 ns at tt and fast, 5.0 and 1.5 ns at slow with N = 24 and 20).
+
+### Lock runs
+
+The reruns below (`signoff sim signoff/smira.toml lock --corner CORNER --at ndiv=N --out build/lock_CORNER_N`, logic in the deck, each ngspice run on one thread while the machine's eight cores were busy) came before the pump's balanced steering nodes, the ring's wider upper switching-pair slices, the prescaler's replica vref, the fb buffer in the settling run and the sixth edge at every point. The README gives the CI run of the later version. phase_error_ps comes from the settling run, count_errors, wrong_sign and power_mw from the whole transistor deck, and step_error_pct from the transistor deck against the model. At every point the writes reached the logic, which drove the written band and trim at the step, and the run took 11 cycles with the 1 Tohm shunt. phase_ok rose once the error came inside the detector's lock window (from the first cycle at slow, the third at tt, the sixth at fast with N = 24 and the seventh at fast with N = 20) and stayed high.
+
+| Point | Band, trim | phase_error_ps | count_errors | wrong_sign | power_mw | step_error_pct (half at cycle) | Ring in place | CPU: ring and blocks, settling, transistors, total |
+|---|---|---|---|---|---|---|---|---|
+| tt, N = 20 | 24, 5 | 30.3 | 0 | 0 | 22.45 | 4.2 (8) | 1.9989 GHz | 26, 152, 530, 708 s |
+| tt, N = 24 | 17, 7 | 29.5 | 0 | 0 | 22.48 | 3.7 (8) | 2.3985 GHz | 29, 157, 587, 774 s |
+| slow, N = 20 | 16, 11 | 24.2 | 0 | 0 | 19.14 | 4.6 (9) | 1.9980 GHz | 35, 150, 428, 613 s |
+| slow, N = 24 | 7, 13 | 25.0 | 0 | 0 | 19.17 | 3.8 (8) | 2.3974 GHz | 35, 152, 545, 732 s |
+| fast, N = 20 | 31, 0 | 39.0 | 0 | 0 | 26.66 | 4.5 (8) | 1.9991 GHz | 29, 160, 613, 802 s |
+| fast, N = 24 | 25, 3 | 30.3 | 0 | 0 | 26.66 | 3.9 (7) | 2.3972 GHz | 40, 158, 805, 1,003 s |
+
+A point cost 610 to 1,000 s of CPU on a loaded machine: 26 to 40 s for the ring and blocks, 150 to 160 s for the settling run and 430 to 805 s for the transistor run, which spends 15 to 27 ns before the step and ends once the error has halved.
+
+`doc/plots.py --lock LABEL=settle.raw --step LABEL=step.csv` draws the lock plot from a run's folder.
+
+## Model bench and cold start
+
+The model bench (`benches/model_bench.py`, bench `model`) holds the rows bandwidth, phase_margin, lock_time, band_margin and trim_margin. It fits the behavioural loop to transistor runs of the blocks at its own corner, runs the cold start from reset release through the real logic, and prints the loop's bandwidth, phase margin and lock time and how many codes the chosen band and trim lie from the nearer end of their ranges. You run it at one corner and N with:
+
+```
+signoff sim signoff/smira.toml model --corner slow --at ndiv=24 --out build/model_slow_24
+```
+
+Every figure comes from decks that the bench builds from `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` and simulates itself. It refuses a header whose `.temp` is not the corner's or that loads no corner library, and a netlist that lacks one of the blocks or the kit's HBT, MOS, rppd and cap_cmim devices. The measurements live in `model/fit.py`, which the lock bench imports for its model side.
+
+| Measurement | Circuit and run | Function in `model/fit.py` |
+|---|---|---|
+| ring frequency against vctrl | the ring bench's deck (`benches/ring_deck.py`: ring, vtoi, bias, four loaded buffers), an operating point at each offset and a second point 0.05 V further, in the bands that the logic's search visits | `search_table()` |
+| pump current of the trim code that the logic should choose and the codes either side | cp with the filter and the bias cell, vctrl held by a source at vmid, vmid +- 0.125 V and vmid +- 0.25 V, up and down separately | `pump_currents()` |
+| R1, C1 and C2 | `circuits/lpf.spice` driven by 1 V AC at 1.35 MHz, checked at 0.3 and 4 MHz | `filter_values()` |
+| detector gain, static offset, reset width, delay | two refbufs fed through 50 ohm with 150 ps edges, pfd, and cp into vctrl held by a source, at the trim and lock point that the logic should choose | `detector_timing()` |
+
+The ring runs follow the logic's band search, because a run of the ring deck costs 3 to 8 s of CPU and most bands are never used. The bench starts with band 16 at vmid and vmid + 0.05 V and takes each search step as the logic does, keeping the bit when the count of a 32-cycle window at /4 (f x 80 ns) exceeds 8 x N. A count within 2 of that boundary can go either way in the logic, whose count carries its fraction and up to half a count of sampling jitter, so the bench then follows both ways. A search visits five bands, more where steps are followed both ways, and band 0 when every step counted slow (five to nine bands at tt, slow and fast). The bands that the logic can end in are also run at vmid +- 0.2 and 0.25 V. The pump is run at the trim that the nominal law gives over the gain count in the nearer of those bands and at the codes either side, because the logic's trim lies within 0.6 of a code of that law.
+
+The cold start's table gives every band that was not run a flat entry interpolated from its neighbours, and every trim code that was not run the nearest code's current scaled by the nominal step of 1.097. The bench fails if, from reset release on, the logic holds for 2 ns or more a band that was not run, a band run near vmid alone while vctrl lies more than 5 mV outside its points, or a trim code that was not run while the pump is enabled.
+
+The cold start (`model/coldstart.py`) runs the behavioural loop with the logic in d_cosim from reset release to 0.3 us after the lock flag, and gives `lock_time_us`. If the logic's trim differs from the detector run's, or its lock point lies more than 50 mV from it, the detector is run again there. For the chosen band and trim the bench fits a parabola through that band's points to find the lock point and K_vco there, and computes the closed-loop -3 dB bandwidth and phase margin of the linear loop (`model/loop.py`) with the detector's gain as the pump current, the measured R1, C1 and C2, the half-period sampling delay and the detector's delay. It also prints the mean of the up and down currents of that trim at the lock point (`icp_ua`), which the cold start uses.
+
+### Model runs
+
+All figures below come from the model fitted to schematic runs at that corner (`signoff sim signoff/smira.toml model --corner CORNER --at ndiv=N`, with the pump that steers at its cascode drains, the four-bit trim and the filter for 1754 uA MHz/V).
+
+| Corner, N | Band, trim | K_vco (MHz/V) | Pump current, detector gain (uA) | R1 (kohm), C1, C2 (pF) | Reset width, offset (ps) | Bandwidth (MHz) | Phase margin (deg) | Lock time (us) |
+|---|---|---|---|---|---|---|---|---|
+| tt, 20 | 24, 5 | 822 | 42.4, 42.5 | 5.02, 116.5, 4.89 | 410, -5.5 | 2.05 | 64.7 | 13.37 |
+| tt, 24 | 17, 7 | 801 | 50.3, 51.1 | 5.02, 116.5, 4.89 | 411, -5.6 | 2.00 | 64.7 | 13.37 |
+| slow, 20 | 16, 11 | 467 | 64.1, 64.8 | 5.63, 128.2, 5.38 | 586, -10.6 | 2.00 | 64.5 | 13.37 |
+| slow, 24 | 7, 14 | 438 | 85.0, 86.3 | 5.63, 128.2, 5.38 | 589, -11.3 | 2.09 | 64.2 | 13.37 |
+| fast, 20 | 31, 1 | 1302 | 33.2, 32.7 | 4.48, 104.9, 4.40 | 301, -4.6 | 2.23 | 64.3 | 13.37 |
+| fast, 24 | 25, 3 | 1243 | 39.1, 38.7 | 4.48, 104.9, 4.40 | 301, -3.8 | 2.10 | 64.3 | 13.37 |
+
+The detector's gain lies within 1.6% of the pump's current at every point. With the earlier pump, which steered at its cascode sources, the gain fell up to 21% below the current at fast and the bandwidth read 1.65 to 1.99 MHz.
+
+One run took 92 s of CPU (N = 20) and 83 s (N = 24) at tt, 94 and 107 s at slow (the second ran the detector again at the logic's trim 14, because the nominal law gave 13.4) and 89 and 93 s at fast (`cpu_s` in the bench's log), on a machine that other simulations shared but less loaded than in CI. The ring runs take 28 to 39 s of it, the pump 4 to 10 s, one detector run about 25 s and the cold start 17 to 19 s. In the same conditions the earlier bench that ran all 32 bands and every trim code took 193 s at fast with N = 20 (ring 126 s, pump 23 s).
+
+The planted fault `tests/faults/c1_decade_low.patch` draws every C1 plate a tenth as long and aims at the lock_time row, which runs at slow alone. With the earlier pump, at fast with N = 20 on a patched copy, the bench measured C1 = 10.60 pF, a phase margin of 15.6 degrees and a bandwidth of 2.86 MHz, and the cold start raised cal_fail without lock. At the other five points the phase margin was 17.8 and 17.9 degrees at tt, 20.3 and 20.8 degrees at slow and 15.3 degrees at fast with N = 24, with cal_fail and no lock at every point. A faulty run took 106 to 133 s of CPU, 45 to 55 s of it in the cold start, which runs on to the watchdog.
+
+## Detector and pump
+
+The model bench's detector run holds the feedback edge level with the reference for six cycles while the pump's bias nodes settle from the operating point, then places it 30 ps early, 30 ps late and level again, one cycle each. The net charge into vctrl in each of these cycles (from 2 ns before its reference edge to 2 ns before the next) gives the gain, the current per second of skew that the linear loop sees, and the offset, where the straight line through the four charges crosses zero. The run fails when the two level cycles differ by more than 4 ps of skew (pump not settled), when the slopes below and above the centre differ by more than 25% (charge not straight over the skews run), or when the charge does not grow as feedback comes later. When the offset lies outside the skews run, a second run is centred on it. The bench fails when the gain differs from the pump's own mean current at that trim and vctrl by more than 25%.
+
+The detector deck sets chgtol=1e-16 with a 100 ps step limit. The kit cells' inner nodes hold a few fC, below the default chgtol of 10 fC, so without it the time step ignores their edges. At fast with trim 8 the pulse widths then moved by about 28 ps and the gain from 58 to 78 uA between a 5 ps and a 40 ps step limit (skews of 0 and -30 ps). With chgtol=1e-16 the gain and offset of a run with 25 ps skews agreed with a 10 ps run at chgtol=1e-17 within 2% and 0.1 ps at tt (48.4 uA and -5.5 ps at trim 8), and a 250 ps limit failed the straightness check at fast.
+
+The pump bench (bench `pump`, row offset) measures the static offset of refbuf, pfd and cp with vctrl held by a source, and its method and results are in the guide "Detector, pump and mid reference", under "Pump and detector bench". Because vctrl is held, that bench cannot see the pump's spikes within a pulse (see "Reading the lock figures").
+
+## Divider bench
+
+The divider bench (`benches/divider.sp`) runs cmlbuf, prescaler and counter on transistors, with their reference currents from the bias block. A ring-stage stand-in drives the buffer: 600 ohm loads switched by 0.5 mA, which give the 0.3 V single-ended swing that is the least a ring stage may have, with edges of 15% of a period. It runs eight cases, at 1.93, 2.07, 2.32 and 2.48 GHz (the ends of the bands that serve N = 20 and N = 24, plus or minus 3.5%) with S = 0 and S = 4, and counts the input cycles in two divider periods of each. It then runs the counter in cal mode at 2.48 GHz with S = 4 and reads the ripple counter before and after two 40 ns gates.
+
+| Figure | Meaning |
+|---|---|
+| `count_errors` | divider periods, of 16, whose input-cycle count is not 20 + S |
+| `gate_errors` | gated counts that differ from 40 ns x f_in / 4 by one or more, plus 1 if mc rises in cal mode |
+| `mc_margin_mv` | how far mcb falls below vref at 2.48 GHz with S = 4 |
+| `prescaler_mw`, `cmlbuf_mw`, `counter_mw` | power of each block in the same case |
+
+A measure that finds no divider edge voids the run, so a stopped divider fails the bench. You run it at one corner with `make bench BENCH=divider CORNER=slow`, at tt, slow and fast with `make divider`, and at the crossings with `make crossings`. It takes 800 to 950 s of CPU a corner, so CI does not run it.
+
+Results on the schematics (`signoff sim signoff/smira.toml divider --corner CORNER`):
+
+| Corner | count_errors | gate_errors | Gated counts (expected 24.8) | mc_margin_mv | CPU |
+|---|---|---|---|---|---|
+| tt | 0 | 0 | 24 and 25 | 238 | 878 s |
+| slow | 0 | 0 | 25 and 25 | 237 | 822 s |
+| fast | 0 | 0 | 25 and 25 | 226 | 905 s |
+
+The tt and slow runs used the bench and prescaler as then committed. The fast run came before the bench fed its buffer from iref_buf, when the buffer's reference came from the bias block's vtoi output, and its buffer drew 1.00 mA (1.13 mA at tt with the committed bench). On the prescaler with the replica vref the divider bench at tt gave the prescaler 4.79 mW, each cmlbuf 2.03 mW and the counter 0.06 mW (2.48 GHz, S = 4, schematic). The crossing runs give the same counts at all four crossings.
+
+## Ring benches
+
+The ring's master current is a bandgap current across the bias cell's rppd resistors, so the stage current times the rppd load, which is the swing, holds over process and temperature. The band slices steer current between the switching and latch pairs at a constant stage current. The two upper switching-pair slices are one finger in eight wider than their latch halves, so the lower bands, whose stages switch only about 86% of I x R, run up to 3% more stage current and keep their swing at slow process, -40 C and 1.71 V. The fine currents from vtoi carry most of the remaining temperature correction, since their reference falls by half from -40 to 125 C. The ring's own reference leans PTAT and rises about 16% over the range, which holds the swing while the fine currents fall and speeds the upper bands when hot.
+
+Three command benches run the ring with its bias cell, vtoi and four loaded buffers. Each refuses a header that loads no corner and a ring with no HBT stages, and exits non-zero when ngspice fails or a point does not oscillate.
+
+| Bench | What it runs | Figures |
+|---|---|---|
+| tuning | every band at vmid +- 0.2 V and vmid +- 0.25 V | f_low_ghz, f_high_ghz, overlap_pct (+- 0.25 V), overlap_0p2_pct (+- 0.2 V), swing_min_v, swing_max_v, kvco_min_mhz_per_v, kvco_max_mhz_per_v |
+| drift | the bands that serve 2.0 and 2.4 GHz, searched at one temperature extreme, then held at the other extreme at 1.71 and 1.89 V | drift_excursion_v |
+| sensitivity | bands 0 and 31 at vmid, with the ring's reference moved by +-4% and vctrl by +-0.05 V | dlnf_dlni_b0, dlnf_dx_b0, dlnf_dlni_b31, dlnf_dx_b31 (run by hand) |
+
+Every +-0.2 V point of the tuning bench starts from its own operating point, and the +-0.25 V point follows in the same run by a 0.05 V step. Each frequency is read over the first whole period that begins 0.25 ns after the 100 ps kick that starts the ring, or 0.4 ns after the step. The fine currents still settle after the step with a time constant of about 1.2 ns, so the +-0.25 V point reads up to 1.7% nearer vmid than it is, and the range and the wide overlap read small. Band 31 at vmid - 0.25 V at tt read 1.419 GHz, against 1.399 GHz from its own operating point and 1.398 GHz once settled after the step (124 time points a cycle). The first period after the operating point still runs up to 0.4% slow, because the HBTs' self-heating settles over about 5 ns. K_vco is taken over vmid +- 0.2 V, the two points that the gain count uses. In the tuning reruns of the README it spans 665 to 901 MHz/V at tt, 396 to 531 MHz/V at slow and 1031 to 1351 MHz/V at fast over the bands (schematic).
+
+The drift bench keeps the corner's process and passives and sets the temperature and supplies itself. At the calibration extreme it searches for the band whose centre lies nearest the target and measures both neighbours. It then places the target half the neighbouring band step plus one search count (0.6%) above and below that centre, and finds the vctrl that reaches it at the other extreme with 1.71 V and 1.89 V supplies. Each point of that curve (vmid +- 0.15 V and +- 0.2 V) starts from its own operating point, because a point reached by a vctrl step is read while the fine currents still settle.
+
+At the crossings the tuning bench runs bands 0, 1, 30 and 31 (bench tuning_ends, run with `signoff sim benches/crossings.toml tuning_ends --corner CROSSING`):
+
+| Crossing | Range | Swing | Overlap over +- 0.2 V | K_vco |
+|---|---|---|---|---|
+| slow_cold | 1.09 to 2.94 GHz | 0.306 to 0.359 V | 85.1% | 701 to 1010 MHz/V |
+| fast_hot | 1.83 to 4.11 GHz | 0.350 to 0.399 V | 78.6% | 607 to 818 MHz/V |
+| slow_fast_passives | 1.74 to 3.77 GHz | 0.334 to 0.379 V | 76.4% | 482 to 698 MHz/V |
+| fast_slow_passives | 1.15 to 3.13 GHz | 0.346 to 0.396 V | 85.2% | 831 to 993 MHz/V |
+
+The ring start-up run (`benches/ring_start.sp`, band 16, vctrl at vmid, supplies ramped in 2 ns, bias cell included) starts the ring 241 ns after the ramp at slow_cold and 133 ns at fast_hot (before the last change of the band slices), and 189 ns at slow_fast_passives and 164 ns at fast_slow_passives, and ends with 0.32, 0.37, 0.36 and 0.36 V single-ended swing.
+
+The sensitivity bench gave d ln f / d ln I (over the master-derived tail current) of 0.20 in band 0 and 0.05 in band 31 at tt, and 0.19 and 0.05 at slow. d ln f / dx, with x the latch over switching-pair current from the drawn ratios and the measured pin currents, is -1.02 and -0.94 at tt and -0.95 and -0.85 at slow. Current common to both pairs therefore moves the frequency little, most of all in the lower bands.
+
+CPU time a corner, each ngspice run on one thread, from `signoff sim` reruns while other simulations shared the machine (the same tuning run at tt took 283 s and 319 s). The ring slice fault of the second row has since been retired.
+
+| Bench | tt | slow | fast |
+|---|---|---|---|
+| tuning | 319 s | 362 s | 393 s |
+| tuning with the ring slice fault | 299 s | 497 s | 558 s |
+| drift | 224 s | 212 s | 166 s |
+| supply | 357 s | 390 s | 472 s |
+
+The ring deck (about 1,900 equations) costs about 13 ms a time point and 1 to 2 s for each operating point, which always needs dynamic gmin stepping. The benches therefore change their sources with alter between runs in one deck, read each frequency over one whole period, and take each run's window and time step from the period of the neighbouring band or from a measured one. A run that outgrows its window is rerun alone with a long first estimate. The supply bench spends about 80% of its time in its two 50 ns stepped runs with the pump and filter.
+
+## Loop filter
+
+The filter is R1 (rppd) in series with C1, with C2 across both (cap_cmim). It is sized for an open-loop crossover f_c of 1.35 MHz, with the zero at a fifth and the pole at five times the crossover, and holds that crossover while I_cp x K_vco / N equals the design gain:
+
+```
+C1 + C2 = 5 I_cp K_vco / (N (2 pi f_c)^2)
+R1 = 5 / (2 pi f_c C1)
+```
+
+The design gain is one constant in `model/loop.py`, which the logic's trim, the benches and the tests share. With the five-bit trim (15 uA x 1.097^k, codes 0 to 20) it is 1330 uA MHz/V. The runs in this guide and in the README were made with the four-bit trim (25 uA x 1.097^k, codes 0 to 15), a design gain of 1754 uA MHz/V and R1 = 5.06 kohm, C1 = 116.6 pF and C2 = 4.87 pF, of which C1 takes about 0.078 mm2 of cap_cmim.
+
+For that filter the pump current that restores the design gain, 1754 N / K_vco, was as below in the bands that serve 2.0 and 2.4 GHz, with the tuning bench's gains at vmid, before the last change of the band slices. On the later ring, band 7 at slow ran at 471 MHz/V and needed 89.4 uA, still inside the trim.
+
+| Corner | N = 20 | N = 24 |
+|---|---|---|
+| tt | 40.7 uA (band 24, 862 MHz/V) | 49.9 uA (band 17, 843 MHz/V) |
+| slow | 68.8 uA (band 16, 510 MHz/V) | 86.4 uA (band 7, 487 MHz/V) |
+| fast | 25.6 uA (band 31, 1369 MHz/V) | 32.5 uA (band 25, 1296 MHz/V) |
+
+That design gain was the geometric centre of the span in the pump's 25 to 100 uA. With the first filter (10 kohm, 58.9 pF, 2.5 pF, designed for 886 uA MHz/V) the span fell to 12.9 uA at fast, and the logic raised cal_fail at tt with N = 20 and at fast.
