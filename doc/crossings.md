@@ -11,6 +11,8 @@ The corners in the sign-off configuration put slow transistors with slow passive
 
 Every figure below is from the schematic. A row that misses is listed in `signoff/pending`.
 
+## Ring, pump and detector
+
 | Block and bench | Crossing | Result | Pass |
 |---|---|---|---|
 | ring, `tuning_ends` (bands 0, 1, 30 and 31) | slow_cold | range holds, smallest single-ended swing 0.306 V against the 0.3 V row (0.295 V before the upper switching-pair slices were widened) | yes |
@@ -27,9 +29,13 @@ Every figure below is from the schematic. A row that misses is listed in `signof
 | pump and detector, `pump` | fast_slow_passives | static offset 5.0 ps, 115 s | yes |
 | detector, `pfd` | every crossing | on the balanced pump and detector, phase_ok high at plus and minus 0.5 ns at slow_cold, fast_hot and slow_fast_passives and low at fast_slow_passives, where the lock window is narrower than 0.5 ns; low at plus and minus 0.9 ns everywhere | no at fast_slow_passives |
 
+The pump's earlier offset at slow_cold came from the steering nodes, whose capacitances differed by five times and whose gates switched on different edges (design notes).
+
 ## Divider blocks
 
 The divider's benches were rerun on the schematic with the prescaler's clock offset at 90 mV and the prescaler and divider benches' 1 Tohm node shunt (see the design notes). Every row comes from `signoff sim benches/crossings.toml BENCH --corner CROSSING`, or `signoff sim signoff/smira.toml BENCH --corner CORNER` at tt, slow and fast, each ngspice run on one thread while other runs shared the machine.
+
+### Divider bench
 
 The divider bench counts the input cycles of 16 divider periods (1.93, 2.07, 2.32 and 2.48 GHz, S = 0 and 4, 20 + S expected) and reads two cal-mode gates of 40 ns at 2.48 GHz (24.8 expected). The power columns are taken at 2.48 GHz with S = 4. In the runs marked (b) the buffer takes its share of iref_buf, as in the top level, and the bench is as committed. An earlier form of the bench, (a), took the buffer's reference from the bias block's vtoi output, which falls with temperature.
 
@@ -45,6 +51,10 @@ The divider bench counts the input cycles of 16 divider periods (1.93, 2.07, 2.3
 
 With the vtoi feed the buffer drew only 0.36 mA at slow, and the bench counted 20 input cycles in every S = 4 period at 1.93 and 2.07 GHz there. At fast_hot and slow_fast_passives it counted 10 and 12, a prescaler dividing by 2 and 2.5. The slow run ended with those four wrong periods, the other two were stopped, and all three were rerun as (b). Every row of the table is now a (b) run on the committed bench.
 
+The divider bench's table above came before vref was taken from the clock-pair replica. On the replica the divider bench gave 0 wrong periods and both gated counts right at tt, slow and fast (mc_margin_mv 254.5, 255.4 and 247.3, prescaler 4.79, 4.20 and 5.52 mW, 769, 815 and 1,092 s) and was not rerun at the crossings.
+
+### Buffer, counter and prescaler benches
+
 The prescaler bench's sweep starts at 1 GHz and gives the range up to the first frequency with a wrong period. Above that gap some higher frequencies divide right again, as noted for slow in the design notes. With the (a) feed the prescaler at fast divided right from 1 to 8 GHz (251 s).
 
 | Bench | Corner | Result | CPU | Pass |
@@ -58,8 +68,6 @@ The prescaler bench's sweep starts at 1 GHz and gives the range up to the first 
 | prescaler | fast_hot | /4, /5 and 4-5-4-5 right, duty 50.8% and 40.6%, clk to mc 166 ps, right from 1 to 7 GHz | 199 s | yes |
 | prescaler | slow_fast_passives | /4, /5 and 4-5-4-5 right, duty 53.2% and 42.6%, clk to mc 257 ps, right from 1 to 5 GHz | 200 s | yes |
 | prescaler | fast_slow_passives | /4, /5 and 4-5-4-5 right, duty 50.0% and 40.0%, clk to mc 131 ps, right from 1 to 7 GHz | 273 s | yes |
-
-The divider bench's table above came before vref was taken from the clock-pair replica. On the replica the divider bench gave 0 wrong periods and both gated counts right at tt, slow and fast (mc_margin_mv 254.5, 255.4 and 247.3, prescaler 4.79, 4.20 and 5.52 mW, 769, 815 and 1,092 s) and was not rerun at the crossings.
 
 ## Prescaler input swing
 
@@ -77,4 +85,6 @@ The prescaler swing bench (`benches/prescaler_swing.sp`) first runs the buffer i
 
 Before the replica, vref was a fixed level, and at fast and fast_slow_passives a source of 0.363 V, 6% above the buffer's swing, gave /4 in 6 or 7 of 8 periods (design notes). With 50 time steps an input cycle some source runs stopped with a time step too small at slow, fast_hot and slow_fast_passives. The bench now takes 64, as the prescaler bench does, and no run stopped at any corner.
 
-The crossings that fail are open: the detector's lock window at fast_slow_passives, which is too narrow to give phase_ok at 0.5 ns of phase error, The pump's earlier offset at slow_cold came from the steering nodes, whose capacitances differed by five times and whose gates switched on different edges (design notes).
+## Open crossings
+
+The crossings that fail are open: the detector's lock window at fast_slow_passives, which is too narrow to give phase_ok at 0.5 ns of phase error.

@@ -17,7 +17,7 @@ Every figure below is from schematic simulation with estimated wire loads, at th
 | band[4:0], cp_trim[3:0] | out | band code (0 is the fastest band) and pump trim (I_cp = 25 uA x 1.097^k) |
 | vdd, vdd_cmos, vss | supply | 1.8 V HBT supply, 1.2 V CMOS supply, ground |
 
-The digital pins switch at vdd_cmos levels. The registers and the start-up sequence are described in the logic guide (`doc/logic.md`).
+The digital pins switch at vdd_cmos levels. The registers and the start-up sequence are described in the logic guide, Calibration logic.
 
 ## Operating conditions
 
@@ -50,7 +50,7 @@ Each figure is from the clean-clone CI run of this version (`signoff run signoff
 | Power, N = 20 / 24 | 22.6 / 22.7 mW | 19.3 / 19.4 mW | 26.7 / 26.7 mW | at most 30 mW (tt) | lock bench, transistor run | schematic |
 | Step response against the model, N = 20 / 24 | 5.6 / 4.7% | 4.7 / 4.0% | 7.1 / 6.4% | at most 20% | lock bench | schematic and model |
 
-Every transistor run reached half of its step within 8 or 9 cycles. The phase error in lock still carries part of the loop's slow tail at the end of the 1 us settling run. The offset row holds vctrl by a source, and in the loop the pump's current spikes at the pulse edges move vctrl across C2, so at fast with N = 20 the loop settles further off than the offset row shows (listed in `signoff/pending`). The rows that miss their limit, and the items not yet built, are listed in `signoff/pending` and described in the design notes. Jitter, reference spur, quadrature spacing and duty cycle are not measured yet.
+Every transistor run reached half of its step within 8 or 9 cycles. The phase error in lock still carries part of the loop's slow tail at the end of the 1 us settling run. The offset row holds vctrl by a source, while in the loop the pump's current spikes at the pulse edges move vctrl across C2, so at fast with N = 20 the loop settles further off than the offset row shows. Jitter, reference spur, quadrature spacing and duty cycle are not measured yet. Every row that misses its limit and every item not yet built stands in `signoff/pending`, and the design notes describe each failure. The bench guide gives the method of each bench and the runs behind its figures.
 
 ## Blocks
 
