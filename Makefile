@@ -22,9 +22,39 @@ $(PYTHON_ENV)/.done: requirements.txt
 include model/model.mk
 include logic/logic.mk
 
-# Run the transistor loop at the typical corner
+LOCK_OUT := build/lock
+
+# Run the transistor loop at the typical corner, N = 20 and 24. signoff sim
+# prints a bench's lines only when the bench ends, so the recipe follows each
+# point's own command.log while signoff runs, stamps every new line with the
+# elapsed time, and then prints signoff's report and returns its status.
 lock: all
-	signoff sim signoff/smira.toml lock --corner tt
+	@rm -rf $(LOCK_OUT) $(LOCK_OUT).shown; mkdir -p $(LOCK_OUT).shown; \
+	start=$$(date +%s); \
+	echo "signoff sim signoff/smira.toml lock --corner tt --out $(LOCK_OUT)"; \
+	signoff sim signoff/smira.toml lock --corner tt --out $(LOCK_OUT) > $(LOCK_OUT).out 2>&1 & \
+	pid=$$!; \
+	trap 'kill $$pid 2>/dev/null; exit 130' INT TERM; \
+	show() { \
+	  for log in $(LOCK_OUT)/spec/lock/*/command.log; do \
+	    [ -f "$$log" ] || continue; \
+	    point=$$(basename "$$(dirname "$$log")"); \
+	    shown=$$(cat "$(LOCK_OUT).shown/$$point" 2>/dev/null || echo 0); \
+	    total=$$(wc -l < "$$log"); \
+	    [ "$$total" -gt "$$shown" ] || continue; \
+	    elapsed=$$(( $$(date +%s) - start )); \
+	    stamp=$$(printf '%3d:%02d' $$((elapsed / 60)) $$((elapsed % 60))); \
+	    head -n "$$total" "$$log" | tail -n +$$((shown + 1)) | sed "s|^|$$stamp $$point  |"; \
+	    echo "$$total" > "$(LOCK_OUT).shown/$$point"; \
+	  done; \
+	}; \
+	while kill -0 $$pid 2>/dev/null; do show; sleep 2; done; \
+	show; \
+	wait $$pid; status=$$?; \
+	elapsed=$$(( $$(date +%s) - start )); \
+	echo "== signoff sim ended after $$((elapsed / 60)) min $$((elapsed % 60)) s, exit status $$status"; \
+	cat $(LOCK_OUT).out; \
+	exit $$status
 
 tuning: all
 	signoff sim signoff/smira.toml tuning --corner $(CORNER)
