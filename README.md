@@ -60,7 +60,7 @@ Each row below is a row of the sign-off configuration, with its figure at tt, sl
 
 In the lock bench's transistor runs every point reached half of its step in 8 or 9 cycles. Jitter (at most 8 ps at slow, stretch 6 ps), reference spur (at most -35 dBc), quadrature spacing (at most 3 ps), duty cycle (48 to 52%) and the logic flow's setup slack, hold slack and route violations are not measured yet, and each stands in `signoff/pending` with its reason, as do the drawn ring and the layout fault.
 
-The sign-off configuration is of kind models, and signoff does not check that a bench loads the corner, that its blocks are on transistors or that its figures were simulated. Each bench therefore refuses a header without the corner's library and temperature and a netlist without its blocks on the kit's devices, simulates everything it prints at its own corner, and fails when a simulation fails. The [Bench guide](doc/bench_guide.md) gives each bench's method and the runs behind these figures, the [Crossing runs](doc/crossings.md) the block benches at the crossings of the specification's ranges, and the [Smira datasheet](doc/datasheet.md) the figures by corner.
+The sign-off configuration is of kind models, and signoff does not check that a bench loads the corner, that its blocks are on transistors or that its figures were simulated. Each command bench therefore refuses a header without the corner's library and temperature and a netlist without its blocks on the kit's devices, simulates everything it prints at its own corner, and fails when a simulation fails. The [Bench guide](doc/bench_guide.md) gives each bench's method and the runs behind these figures, the [Crossing runs](doc/crossings.md) the block benches at the crossings of the specification's ranges, and the [Smira datasheet](doc/datasheet.md) the figures by corner.
 
 ## Getting started
 

@@ -1,6 +1,6 @@
 # Bench guide
 
-Smira is judged on its benches. Each bench simulates what it reports at its own corner from the header and netlists that signoff gives it, prints its figures as `name = value`, and prints its own CPU time. The sign-off configuration is of kind models, so signoff does not check that a bench loads the corner, that its blocks are on transistors, or that a figure came from a simulation. Every bench therefore refuses a header that loads no corner library or carries another temperature, refuses a netlist that lacks its blocks or the kit's devices, and exits non-zero when a simulation fails.
+Smira is judged on its benches. Each bench simulates what it reports at its own corner from the header and netlists that signoff gives it, prints its figures as `name = value`, and prints its own CPU time. The sign-off configuration is of kind models, so signoff does not check that a bench loads the corner, that its blocks are on transistors, or that a figure came from a simulation. Every command bench therefore refuses a header that loads no corner library or carries another temperature, refuses a netlist that lacks its blocks or the kit's devices, and exits non-zero when a simulation fails.
 
 ## Running a bench
 
