@@ -22,8 +22,8 @@ from model.run_model import edge_errors, write_deck  # noqa: E402
 
 REFERENCE = 100e6
 BANDS = 32
-TRIMS = 16
-PUMP_UNIT = 25e-6
+TRIMS = 21
+PUMP_UNIT = 15e-6
 PUMP_STEP = 1.097
 LOOP_GAIN = DESIGN_GAIN
 FIT_OFFSET = 0.1
@@ -95,7 +95,7 @@ def ngspice(folder, name, text, account, stepping=False):
 def code_sources(ndiv, band, trim):
     """Bench sources for the logic's outputs: band, trim, pump and divider controls."""
     levels = {f"b{bit}": band >> bit & 1 for bit in range(5)}
-    levels |= {f"trim{bit}": trim >> bit & 1 for bit in range(4)}
+    levels |= {f"trim{bit}": trim >> bit & 1 for bit in range(5)}
     levels |= {f"s{bit}": (ndiv - 20) >> bit & 1 for bit in range(3)}
     levels |= {"en": 1, "force_en": 0, "force_sel0": 0, "force_sel1": 0, "precharge": 0, "cal": 0, "gate": 0}
     return "\n".join(f"V{name} {name} 0 {'{vdd_cmos}' if level else '0'}" for name, level in levels.items())
@@ -288,7 +288,7 @@ def choose_trim(kvco, ndiv):
 # Reference path, detector, pump, filter and bias, as the idle and settling decks both hold them
 BLOCKS = """xrefbuf ref_in ref vdd_cmos 0 refbuf
 xpfd ref fb up upb dn dnb phase_ok vdd_cmos 0 pfd
-xcp up upb dn dnb trim0 trim1 trim2 trim3 en force_en force_sel0 force_sel1 vctrl vc1 vmid iref_cp vdd_cmos 0 cp
+xcp up upb dn dnb trim0 trim1 trim2 trim3 trim4 en force_en force_sel0 force_sel1 vctrl vc1 vmid iref_cp vdd_cmos 0 cp
 xlpf vctrl vc1 0 lpf
 xbias iref_ring iref_buf iref_pre iref_cp iref_vtoi vdd 0 bias
 Rring iref_ring 0 5k
@@ -466,7 +466,7 @@ xsmira ref_in rst_n reg_we reg_addr0 reg_addr1 reg_addr2 reg_addr3
 + reg_wdata0 reg_wdata1 reg_wdata2 reg_wdata3 reg_wdata4 reg_wdata5 reg_wdata6 reg_wdata7
 + reg_rdata0 reg_rdata1 reg_rdata2 reg_rdata3 reg_rdata4 reg_rdata5 reg_rdata6 reg_rdata7
 + p0 p90 p180 p270 lock lol cal_fail band0 band1 band2 band3 band4
-+ cp_trim0 cp_trim1 cp_trim2 cp_trim3 vdd vdd_cmos 0 smira
++ cp_trim0 cp_trim1 cp_trim2 cp_trim3 cp_trim4 vdd vdd_cmos 0 smira
 
 * serializer inputs
 Cp0 p0 0 30f
@@ -560,7 +560,7 @@ end
 echo "transistor run: $&cycle cycles, half at cycle $&half_at"
 write %(raw)s v(xsmira.ref) v(xsmira.xcore.fb) v(p0) v(p180) v(xsmira.xcore.vctrl) v(xsmira.xcore.vc1)
 + v(xsmira.phase_ok) v(lock) v(band0) v(band1) v(band2) v(band3) v(band4) v(cp_trim0) v(cp_trim1) v(cp_trim2)
-+ v(cp_trim3) v(xsmira.en) v(hold) i(vvdd) i(vvdd_cmos) v(xsmira.xcore.xcp.up_y) v(xsmira.xcore.xcp.dn_y)
++ v(cp_trim3) v(cp_trim4) v(xsmira.en) v(hold) i(vvdd) i(vvdd_cmos) v(xsmira.xcore.xcp.up_y) v(xsmira.xcore.xcp.dn_y)
 + v(xsmira.xcore.xpfd.qu) v(xsmira.xcore.xpfd.qd) v(xsmira.xcore.xring.s4) v(xsmira.xcore.xring.vb)
 .endc
 .end
@@ -649,7 +649,7 @@ def transistor_deck(options, fit, trim, settled, name, shunt=1e12):
 def logic_codes(wave, level, time):
     """Band and trim that the logic drives at a time."""
     band = sum(int(np.interp(time, wave.time, wave[f"v(band{bit})"]) > level) << bit for bit in range(5))
-    trim = sum(int(np.interp(time, wave.time, wave[f"v(cp_trim{bit})"]) > level) << bit for bit in range(4))
+    trim = sum(int(np.interp(time, wave.time, wave[f"v(cp_trim{bit})"]) > level) << bit for bit in range(5))
     return band, trim
 
 
