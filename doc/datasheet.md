@@ -14,7 +14,7 @@ Every figure below is from schematic simulation with estimated wire loads, at th
 | reg_rdata[7:0] | out | register read data, following reg_addr |
 | p0, p90, p180, p270 | out | CML phases, each into 30 fF |
 | lock, lol, cal_fail | out | lock, sticky loss of lock, calibration failure |
-| band[4:0], cp_trim[3:0] | out | band code (0 is the fastest band) and pump trim (I_cp = 25 uA x 1.097^k) |
+| band[4:0], cp_trim[4:0] | out | band code (0 is the fastest band) and pump trim (I_cp = 15 uA x 1.097^k, codes 0 to 20) |
 | vdd, vdd_cmos, vss | supply | 1.8 V HBT supply, 1.2 V CMOS supply, ground |
 
 The digital pins switch at vdd_cmos levels. The registers and the start-up sequence are described in the logic guide, Calibration logic.
@@ -58,8 +58,8 @@ Every transistor run reached half of its step within 8 or 9 cycles. The phase er
 |---|---|---|
 | refbuf | vdd_cmos | two kit inverters, 45/39 ps edges into 20 fF, 100 ps delay |
 | pfd | vdd_cmos | kit flip-flops with a 60 ps reset delay; phase_ok compares the reference and divider edges directly, with a lock window of 710 ps at tt (522 ps at fast, 1021 ps at slow) |
-| cp | vdd_cmos | 25 to 100 uA in 16 codes spaced by 1.097, cascodes steered at their drains to vctrl or to a dump line held at vctrl by a follower, up matched to down at the actual vctrl by a replica and amplifier, vmid filtered at about 27 us and tied to the force ladder while forcing |
-| lpf | none | R1 5.06 kohm (rppd), C1 116.6 pF and C2 4.87 pF (cap_cmim), designed for I_cp x K_vco / N = 1754 uA MHz/V |
+| cp | vdd_cmos | 15 to 95 uA in 21 codes spaced by 1.097 (codes 21 to 31 give code 20), cascodes steered at their drains to vctrl or to a dump line held at vctrl by a follower, up matched to down at the actual vctrl by a replica and amplifier, vmid filtered at about 27 us and tied to the force ladder while forcing |
+| lpf | none | R1 6.67 kohm (rppd), C1 88.2 pF and C2 3.68 pF (cap_cmim), designed for I_cp x K_vco / N = 1330 uA MHz/V |
 | vtoi | vdd_cmos | rppd-degenerated pair, about 50 uA/V into each fine pin, 28 uA a pin at vmid from a reference that falls by half from -40 to 125 C |
 | bias | vdd | bandgap reference (PTAT and VBE/R cores), I x R of rppd within 1% over temperature at the buffer, prescaler and pump outputs, 275 uA into the ring master, 1.5 mW |
 | ring | vdd | 32 steered bands, 1.43 to 3.48 GHz, 1.3 to 3.1% apart, 0.33 to 0.39 V single-ended swing, 7.4 mW |
