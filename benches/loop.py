@@ -34,9 +34,13 @@ RING_SETTLE = 2e-9
 FIRST_PULSE = 9e-9
 HOLD_RELEASE = 1e-9
 HOLD_CONDUCTANCE = 1.0
-BAND_SETTLE = 8e-9
-SHIFTER_SETTLE = 15e-9
 SHUNTS = (1e12, 1e11, 1e10)
+
+# Keep the holds on for BAND_SETTLE after the writes, because a band bit of the reset band falls
+# about 8.5 ns after its write at slow. The extra edge comes after the detector's reset and early
+# enough that the divider edge after the one that clears it finds the holds released.
+BAND_SETTLE = 10e-9
+LAST_EDGE_GAP = 3e-9
 
 # Register writes in manual mode, one a configuration edge from the third after reset release
 RESET_RELEASE = 0.2e-9
@@ -53,7 +57,8 @@ MIN_SETTLE_ERROR = 0.1e-9
 WINDOW = 10
 MAX_CYCLES = 20
 CYCLES_PAST_HALF = 1
-STEPS_PER_CYCLE = 50
+PAST_EDGE = 2e-9
+STEPS_PER_CYCLE = 40
 MODEL_START = 2.5e-9
 
 # Pump nodes that hold charge between pulses, taken in lock from the settling run
@@ -82,7 +87,9 @@ def ngspice(folder, name, text, account, stepping=False):
     after = os.times()
     output = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(output)
-    CPU[account] += after.children_user + after.children_system - before.children_user - before.children_system
+    cpu = after.children_user + after.children_system - before.children_user - before.children_system
+    CPU[account] += cpu
+    print(f"lock: {deck.name} took {cpu:.1f} s of CPU", flush=True)
     trouble = re.search(r"(?m)^\s*Error\b.*|.*simulation\(s\) aborted.*|.*[Tt]imestep too small.*|"
                         r".*no simulations run.*" + ("" if stepping else r"|.*gmin stepping.*|.*source stepping.*"),
                         output)
@@ -174,10 +181,11 @@ RING_SAVE = "v(o0p) v(o0n) v(xring.vb) v(iref_ring)"
 
 
 def step_cap(ndiv):
-    """Largest time step of the ring runs and the transistor run, 50 a cycle at N x 100 MHz.
+    """Largest time step of the ring runs and the transistor run, 40 a cycle at N x 100 MHz.
 
     The ring runs take the transistor run's cap, because trap integration at this cap runs the ring
-    fast by up to 0.75% (at fast), and the settling run must hold the ring that the whole deck simulates."""
+    fast (band 31 at fast read 2.0040 GHz at 40 steps a cycle and 1.9954 GHz at 50), and the settling
+    run must hold the ring that the whole deck simulates."""
     return 1 / (ndiv * REFERENCE * STEPS_PER_CYCLE)
 
 
@@ -338,6 +346,8 @@ def measure_blocks(options, trim, vctrl):
     corner = Corner(options.header, options.netlist, options.folder, options.corner, options.vdd, options.vdd_cmos)
     pump = pump_currents(corner, codes=[trim])
     r1, c1, c2 = filter_values(corner)
+    for task, cpu in corner.cpu.items():
+        print(f"lock: {task}.sp took {cpu:.1f} s of CPU", flush=True)
     CPU["blocks"] += sum(corner.cpu.values())
     blocks = SimpleNamespace(icp=pump.current(trim, vctrl), vmid=pump.vmid, r1=r1, c1=c1, c2=c2,
                              idle=idle_state(options, trim, vctrl))
@@ -492,11 +502,15 @@ Ikick xsmira.xcore.o0n 0 pwl(0 0 10p 0.5m 100p 0.5m 110p 0)
 * under 0.1 nA from vctrl
 .options method=trap rshunt=%(shunt)g
 .control
+
+* The logic's XSPICE devices make ngspice cut trtol from 7 to 1. Keep 7, as in the ring runs,
+* which have none, so that both decks integrate the ring alike at the coarse step limit.
+set xtrtol=7
 stop when time > %(config_done)g
 tran %(step)s %(limit)s 0 %(step)s
 
 * Release the holds once a divider edge has cleared the detector after the writes, and no
-* sooner than 8 ns after the last write, so that the ring's band lines have settled
+* sooner than %(band_settle)s after the last write, so that the ring's band lines have settled
 delete all
 stop when v(xsmira.xcore.xpfd.qu) < %(half)g
 resume
@@ -568,11 +582,10 @@ write %(raw)s v(xsmira.ref) v(xsmira.xcore.fb) v(p0) v(p180) v(xsmira.xcore.vctr
 
 
 def config_edges():
-    """Configuration edges, and one more edge after the writes. A band bit that the reset band
-    sets falls through the ring's weak level-shifter pull-up (about 10 ns at slow), and a divider
-    edge just before the last write can leave the detector in reset at that write's edge, which
-    is then lost and leaves nothing for a divider edge to clear."""
-    return CONFIG_EDGES + (CONFIG_EDGES[-1] + SHIFTER_SETTLE,)
+    """Configuration edges, and one more edge after the writes. A divider edge just before the
+    last write can leave the detector in reset at that write's edge, which is then lost and leaves
+    nothing for a divider edge to clear."""
+    return CONFIG_EDGES + (CONFIG_EDGES[-1] + LAST_EDGE_GAP,)
 
 
 def config_writes(ndiv, band, trim):
@@ -641,8 +654,9 @@ def transistor_deck(options, fit, trim, settled, name, shunt=1e12):
         holds=hold_lines(held), state=state_lines(".ic", state), nodeset=nodeset, half=options.vdd_cmos / 2,
         step=f"{step * 1e12:.3f}p", limit=seconds(edges[-1] + (MAX_CYCLES + 4) * period),
         config_done=edges[-1] + 0.5e-9, last_edge=edges[-1], earliest=CONFIG_EDGES[-1] + BAND_SETTLE,
+        band_settle=f"{BAND_SETTLE * 1e9:g} ns",
         hold_release=HOLD_RELEASE, offset=STEP, level=options.vdd_cmos, period=period,
-        late=0.5 * period, early=0.05 * period, max_cycles=MAX_CYCLES, past_half=CYCLES_PAST_HALF,
+        late=PAST_EDGE, early=0.05 * period, max_cycles=MAX_CYCLES, past_half=CYCLES_PAST_HALF,
         min_cycles=min_cycles, shunt=shunt, raw=f"{name}.raw")
 
 
@@ -766,6 +780,14 @@ def step_error(transistors, model):
     return float(np.max(np.abs(model[:len(transistors)] - transistors)) / abs(transistors[0]))
 
 
+def early_failure(message, configured):
+    """True for a failed operating point, or a time step too small before the configuration is done."""
+    if "op failed" in message:
+        return True
+    stopped = re.search(r"[Tt]imestep too small; time = ([-+0-9.eE]+)", message)
+    return bool(stopped) and float(stopped.group(1)) < configured
+
+
 def step_response(options, fit, trim, settled):
     """Transistor run started in lock with the phase step, and the model started from the same state."""
     writes = config_writes(options.ndiv, fit.band, trim)
@@ -773,16 +795,17 @@ def step_response(options, fit, trim, settled):
     print("lock: transistor run: reset released at " f"{RESET_RELEASE * 1e9:.1f} ns, configuration edges at "
           + ", ".join(f"{edge * 1e9:.0f}" for edge in edges) + " ns, writes from the third: "
           + ", ".join(f"address {address} = 0x{data:02x}" for address, data in writes), flush=True)
-    # Step the node shunt down only where the operating point fails with the larger one
+    # Step the node shunt down only where the operating point fails with the larger one, or the run
+    # stops on its time step before the configuration is done, as it did once at 26 ps at fast
     for shunt in SHUNTS:
         try:
             ngspice(options.folder, "transistors", transistor_deck(options, fit, trim, settled, "transistors", shunt),
                     "transistors", stepping=True)
             break
         except SimulationError as error:
-            if "op failed" not in str(error) or shunt == SHUNTS[-1]:
+            if not early_failure(str(error), edges[-1]) or shunt == SHUNTS[-1]:
                 raise
-            print(f"lock: transistor run: operating point failed with rshunt={shunt:g} ({error}), "
+            print(f"lock: transistor run: failed at the start with rshunt={shunt:g} ({error}), "
                   f"{CPU['transistors']:.0f} s of CPU so far", flush=True)
     print(f"lock: transistor run: rshunt={shunt:g}", flush=True)
     wave = read_raw(options.folder / "transistors.raw")
@@ -873,6 +896,9 @@ def main():
     print("lock: step_error_pct from the transistor run against the model (behavioural loop with the ring, pump "
           "and filter measured at this corner)")
     total = sum(CPU.values())
+    print(f"lock: CPU of the point: ring runs {CPU['ring']:.0f} s, block runs {CPU['blocks']:.0f} s, settling run "
+          f"{CPU['settling']:.0f} s, transistor run {CPU['transistors']:.0f} s, model {CPU['model']:.1f} s, "
+          f"total {total:.0f} s", flush=True)
     figures = {
         "phase_error_ps": settled.phase_error * 1e12,
         "initial_error_ps": settled.initial_error * 1e12,

@@ -246,6 +246,12 @@ def test_ring_runs_and_transistor_run_share_the_step_cap(monkeypatch, tmp_path, 
     for cap in ring_caps + [transistor_cap]:
         assert spice_seconds(cap) == pytest.approx(expected, rel=1e-3)
 
+    # The ring deck has no XSPICE device, so its trtol stays 7, and the transistor deck keeps 7 too
+    assert not re.search(r"(?im)^a", decks[0][:decks[0].index(".control")])
+    control = deck[deck.index(".control"):]
+    assert re.search(r"(?m)^set xtrtol=7$", control)
+    assert control.index("set xtrtol=7") < control.index("\ntran ")
+
 def test_settling_run_drives_the_detector_as_the_top_level_does(tmp_path):
     options = SimpleNamespace(header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice", ndiv=NDIV,
                               vdd_cmos=1.2, blocks=SimpleNamespace(idle={"xcp.nref": 0.4, "fb": 0.0}))
@@ -283,7 +289,22 @@ def test_core_guess_names_and_sources():
 def test_one_edge_after_the_writes():
     edges = loop.config_edges()
     assert edges[:-1] == loop.CONFIG_EDGES
-    assert edges[-1] == pytest.approx(loop.CONFIG_EDGES[-1] + loop.SHIFTER_SETTLE)
+    assert edges[-1] == pytest.approx(loop.CONFIG_EDGES[-1] + loop.LAST_EDGE_GAP)
+
+
+def test_holds_release_before_the_step_edge():
+    # The holds let go at the later of 1 ns after the divider edge that clears the extra edge and the
+    # band settling time, and the step comes at the next divider edge, a period after the clearing one
+    earliest = loop.CONFIG_EDGES[-1] + loop.BAND_SETTLE
+    extra = loop.config_edges()[-1]
+    period = 1 / loop.REFERENCE
+    for clear in extra + np.linspace(0.1, 1.0, 10) * period:
+        release = max(clear + loop.HOLD_RELEASE, earliest)
+        print(f"clearing edge {clear * 1e9:.1f} ns, release {release * 1e9:.1f} ns, step edge {(clear + period) * 1e9:.1f} ns")
+        assert release < clear + period
+
+    # A band bit of the reset band falls about 8.5 ns after the band write at slow
+    assert earliest - loop.CONFIG_EDGES[2] > 8.5e-9
 
 
 def test_register_writes_follow_the_logic_guide():
@@ -317,3 +338,25 @@ def test_lock_state_fails_on_a_missing_node_or_short_run():
         loop.lock_state(wave, np.array([80e-9, 90e-9]), ("vctrl", "xcp.dn_y"))
     with pytest.raises(MeasureError):
         loop.lock_state(wave, np.array([5e-9]), ("vctrl",))
+
+
+def test_each_run_logs_its_cpu(monkeypatch, tmp_path, capsys):
+    def finished(command, cwd, capture_output, text):
+        return SimpleNamespace(returncode=0, stdout="done\n", stderr="")
+
+    monkeypatch.setattr(loop.subprocess, "run", finished)
+    monkeypatch.setitem(loop.CPU, "model", 1.5)
+    loop.ngspice(tmp_path, "probe", "* probe\n.end\n", "model")
+    assert re.search(r"(?m)^lock: probe\.sp took \d+\.\d s of CPU$", capsys.readouterr().out)
+    assert loop.CPU["model"] >= 1.5
+
+
+def test_early_failures_step_the_shunt():
+    configured = loop.config_edges()[-1]
+    early = ("ngspice failed on transistors (doAnalyses: TRAN:  Timestep too small; time = 2.63467e-11, "
+             "timestep = 1.25e-23: trouble with q.xsmira.xcore.xprescaler.xm1.xq_ckb.qnpn13g2)")
+    late = early.replace("2.63467e-11", "4.51e-08")
+    assert loop.early_failure(early, configured)
+    assert not loop.early_failure(late, configured)
+    assert loop.early_failure("ngspice failed on transistors (Error: op failed)", configured)
+    assert not loop.early_failure("ngspice failed on transistors (exit 1)", configured)
