@@ -14,44 +14,57 @@ Without `--at` the bench runs at both values of N that its rows use. Give every 
 
 ## Closed-loop bench
 
-The lock bench (`benches/loop.py lock`) holds the rows lock, lock_tt, lock_count, lock_sign, power and agreement. The whole transistor deck costs about 3.3 s of CPU a nanosecond at tt (5 to 12 s on a loaded machine), and settling from a 0.5 ns error takes about 1.5 us. The bench therefore uses two runs, a settling run with the ring and divider in the model and a short run of the whole deck that starts in lock. `make lock` runs it at tt for N = 20 and 24 and prints each line of its log as it appears, stamped with the elapsed time.
+The lock bench (`benches/loop.py lock`) holds the rows lock, lock_tt, lock_count, lock_sign, power and agreement. The whole transistor deck costs about 3.7 s of CPU a nanosecond at tt and 4.5 s at fast, and a loop started 0.3 ns off takes about 2 us to settle. The bench therefore uses two runs, a settling run with the ring and divider in the model and a short run of the whole deck that starts in lock. `make lock` runs it at tt for N = 20 and 24 and prints each line of its log as it appears, stamped with the elapsed time.
 
 A point goes through these steps:
 
 1. Presets. Ring runs (ring, vtoi, bias and four loaded buffers) at vmid find the band whose frequency lies nearest N x 100 MHz. The search runs bands 0 and 31 and then interpolates the logarithm of the frequency in the code, because the bands step by a near-constant ratio (five ring runs at tt with N = 24). Two more runs at vmid +- 0.1 V give K_vco, and the trim is the code whose current lies nearest the design gain x N / K_vco. The presets follow the ring without a table.
 2. Blocks. The pump current at that trim and the filter's R1, C1 and C2 are measured with the model's routines (`model/fit.py`), and the idle operating point of refbuf, pfd, cp, lpf and bias is taken.
-3. Settling run. Transistor refbuf, pfd, cp, lpf and bias are placed around the Verilog-A ring and divider (`model/vco.va`) with the fitted f0 and K_vco. The reference reaches the detector through refbuf, and the model's divider output through the kit buffer that drives fb on the chip (sg13g2_buf_2), each with the top level's 15 fF wire. fb starts late, so the slow tail of the response passes the settled error toward fb early, where every corner's static offset lies, and the reading stays on the safe side. `phase_error_ps` is the largest error over the last ten reference cycles. The run also gives the state in lock that the transistor run starts from (vctrl, vc1 and the pump's bias, cascode, dump line and replica nodes).
-4. Configuration. The whole deck is the top level `smira` of `circuits/smira.spice` with the logic in d_cosim, and the bench drives only ref_in, rst_n and the register port. rst_n rises at 0.2 ns, and the third, fourth and fifth reference edges write BAND, TRIM and CTRL (manual set, N) in manual mode, as the logic guide describes. The edges come 1 ns apart, because the logic in d_cosim has no timing of its own. A sixth edge follows the writes, because a divider edge just before the last write can leave the detector in reset at that write's edge.
-5. Start in lock. The logic starts with band 0, trim 0 and the pump off, and the pump's bias needs about 50 ns to recover from even a few nanoseconds off. The deck therefore starts from an operating point in which bench conductances hold the filter, the pump's nodes from step 3, its reference current and the ring's filtered bias line at their lock values, `.ic` holds the nodes that the block runs know, and the ring is kicked. The holds are released 1 ns after a divider edge has cleared the detector after the last configuration edge, once the ring's band lines have settled. The bench checks that the detector is idle, the pump enabled and the written band and trim driven at that moment. At the next divider edge the reference is placed 0.5 ns after it at the source (about 0.66 ns at the detector, with fb early).
-6. Transistor run. The run measures the error in ngspice cycle by cycle until it has fallen to half of the step, then one cycle more, at least eleven cycles and at most twenty. The log lists the error, phase_ok, the lock flag, vctrl and the ring cycle count of every cycle. The lock flag stays low, because the logic raises it after 64 cycles with phase_ok. The run gives `count_errors` (divider periods after the last configuration edge whose ring cycle count is not N), `wrong_sign` (1 when vctrl before the second pulse has moved the wrong way from its value before the first) and `power_mw` (both supplies over the last ten cycles, all four phases into 30 fF).
+3. Settling run. Transistor refbuf, pfd, cp, lpf and bias are placed around the Verilog-A ring and divider (`model/vco.va`) with the fitted f0 and K_vco. The reference reaches the detector through refbuf, and the model's divider output through the kit buffer that drives fb on the chip (sg13g2_buf_2), each with the top level's 15 fF wire. The run starts with vctrl and vc1 at the lock point and fb 0.3 ns late at the model's output, and lasts 1 us with a 50 ps step limit. The slow tail of the response passes the settled error toward fb early, where every corner's static offset lies, so the reading stays on the safe side. `phase_error_ps` is the largest error over the last ten reference cycles. The run also gives the state in lock that the transistor run starts from (vctrl, vc1 and the pump's bias, cascode, dump line and replica nodes).
+4. Configuration. The whole deck is the top level `smira` of `circuits/smira.spice` with the logic in d_cosim, and the bench drives only ref_in, rst_n and the register port. rst_n rises at 0.2 ns, and the third, fourth and fifth reference edges write BAND, TRIM and CTRL (manual set, N) in manual mode, as the logic guide describes. The edges come 1 ns apart, because the logic in d_cosim has no timing of its own. A sixth edge follows 3 ns after the fifth, because a divider edge just before the last write can leave the detector in reset at that write's edge.
+5. Start in lock. The logic starts with band 0, trim 0 and the pump off, and the pump's bias needs about 50 ns to recover from even a few nanoseconds off. The deck therefore starts from an operating point in which bench conductances hold the filter, the pump's nodes from step 3, its reference current and the ring's filtered bias line at their lock values, `.ic` holds the nodes that the block runs know, and the ring is kicked. The holds are released 1 ns after a divider edge has cleared the detector after the sixth edge, and no sooner than 10 ns after the last write, because a band bit of the reset band falls about 8.5 ns after its write at slow. The bench checks that the detector is idle, the pump enabled and the written band and trim driven at that moment. At the next divider edge the reference is placed 0.5 ns after it at the source (about 0.66 ns at the detector, with fb early), 22 to 27 ns into the run.
+6. Transistor run. The run measures the error in ngspice cycle by cycle until it has fallen to half of the step, then one cycle more, at least eleven cycles and at most twenty, and stops 2 ns after the last reference edge. The log lists the error, phase_ok, the lock flag, vctrl and the ring cycle count of every cycle. The lock flag stays low, because the logic raises it after 64 cycles with phase_ok. The run gives `count_errors` (divider periods after the last configuration edge whose ring cycle count is not N), `wrong_sign` (1 when vctrl before the second pulse has moved the wrong way from its value before the first) and `power_mw` (both supplies over the last ten cycles, all four phases into 30 fF).
 7. Agreement. The model (`model/loop.sp`) starts from the transistors' vctrl, vc1 and step, with K_vco from step 1, f0 from the ring frequency measured in place (over the two cycles after the step's divider edge, less K_vco times the loop's own change of vctrl), and the pump and filter from step 2. `step_error_pct` is the largest difference between the model's and the transistors' phase error over the transistor run, as a share of the step.
 
 The bench fails when a simulation fails, when the settling run starts less than 0.1 ns off or the transistor run less than 0.5 ns off, or when the configuration, the release or the codes are not as described. A transistor run whose error has not fallen to half by its end says so in the log.
 
-The whole deck starts from an operating point found by dynamic gmin stepping, with rshunt (a resistor from every node to ground) at 1 Tohm, and at 100 Gohm and then 10 Gohm where that fails. The shunt draws under 0.1 nA from vctrl. Without it the operating point failed at slow with N = 24, and slow with N = 20 needed 100 Gohm. A start under uic was built twice and dropped, because ngspice starts every device's internal nodes at zero under uic and ignores an `.ic` on them (design notes, Whole loop). The start from a known state therefore stands in `signoff/pending` as lock_start.
+The whole deck starts from an operating point found by dynamic gmin stepping, with rshunt (a resistor from every node to ground) at 1 Tohm. Where the operating point fails, or the run stops on its time step before the sixth edge, the bench runs the deck again at 100 Gohm and then 10 Gohm. The shunt draws under 0.1 nA from vctrl. Without it the operating point failed at slow with N = 24, and slow with N = 20 needed 100 Gohm. At fast with N = 20 one start stopped 26 ps into the run on a prescaler HBT with 1 Tohm and ran on with 100 Gohm. A start under uic was built twice and dropped, because ngspice starts every device's internal nodes at zero under uic and ignores an `.ic` on them (design notes, Whole loop). The start from a known state therefore stands in `signoff/pending` as lock_start.
 
 ### Reading the lock figures
 
-The ring runs of step 1 cap the time step at the transistor run's 1/(N x 100 MHz x 50), because under trap a ring runs faster as the step grows. At fast in band 31 with vctrl held by a source, the ring deck and the whole deck both read 2.011 GHz with a 10 ps cap and 2.000 GHz with 5 ps, and a ring deck with 1.25 ps read 1.997 GHz. Both decks carry the same integration error, and no lock figure depends on it, because the bench reads phases and the model takes the ring's frequency measured in place.
+The ring runs of step 1 and the transistor run cap the time step at 1/(N x 100 MHz x 40). Under trap a ring runs faster as the step grows, and band 31 at fast read 2.0040 GHz at vmid with 40 steps a cycle against 1.9954 GHz with 50. Both decks carry the same integration error only if they integrate alike. ngspice cuts trtol from 7 to 1 in any deck with XSPICE devices, which the whole deck has for the logic and the ring decks have not, so the transistor deck sets `xtrtol=7`. With trtol at 1 and 40 steps a cycle, the ring ran at 1.9967 GHz in place at fast with N = 20 against the 2.0 GHz that the settling run held, and with 7 it ran at 1.9995 GHz. No lock figure depends on the remaining error, because the bench reads phases and the model takes the ring's frequency measured in place.
 
-The settling error is still moving at the end of the run, because the loop's slow tail has a time constant near R1 x C1 (about 470 ns), so the reading lies above the settled error. The pump's current spikes at the edges of each pulse move vctrl by about 1.8 mV across C2 within the pulse. The pump bench holds vctrl by a source and does not see them, and at fast with N = 20 they move the loop's zero-charge point by about 30 ps against it (design notes).
+The step limit of 40 a cycle moved no figure by more than its spread. At tt with N = 24 the transistor run's errors moved by at most 2.3 ps against 50 steps a cycle. At fast with N = 20 the step response ran about 5% slower, because the ring in place lay nearer the target (1.9995 against 1.9987 GHz) and helped the step less, and `step_error_pct` stayed at 9.45%. At slow with N = 24 it ran faster for the same reason (2.3968 against 2.3977 GHz), and `step_error_pct` moved from 5.3 to 5.6%. With 32 steps a cycle band 31 at fast read 2.0184 GHz, the lock point lay 17 mV below the one at 50 steps and the settling run read 50.6 ps, over the row, so the bench keeps 40.
 
-As the bench stood for the README's CI run, the settling run started 0.3 ns off at the source (about 0.22 to 0.23 ns at the detector) and lasted 1 us, the sixth edge came 15 ns after the writes, and the transistor run let the held nodes go 1.5 to 8.5 ns before its first pulse (8.3 to 8.5 ns at tt and fast, 5.0 and 1.5 ns at slow with N = 24 and 20).
+The settling error is still moving at the end of the run. After about 0.3 us the error creeps back from its largest early value (about -50 ps at tt and -76 ps at fast) toward its final value and pauses for 200 to 300 ns on the way (near -30 ps at tt and -49 ps at fast), while the pump gives almost no net charge (design notes, Reset delay removed and put back). Settling runs of 3 us (tt with N = 24 and fast with N = 20, with the transistor blocks of the schematic) read 20.9 and 34.0 ps over their last ten cycles, against 30.8 and 48.8 ps at 1 us, so the bench's reading lies 10 to 15 ps above the settled error. A start with vctrl and vc1 set so that the whole error lies on the loop's fastest mode read 20.2 and 34.1 ps after 0.5 us at the same points. With 0.88 of that start the loop paused near -41 ps at fast for 0.6 us, and a 100 ps step limit held it near -54 ps for 0.3 us, so where such a run ends depends on its path. The bench keeps the plain start and the 1 us run, whose reading moved by under 0.6 ps when the ring runs' step changed.
+
+The pump's current spikes at the edges of each pulse move vctrl by about 1.8 mV across C2 within the pulse. The pump bench holds vctrl by a source and does not see them, and at fast with N = 20 they move the loop's zero-charge point by about 30 ps against it (design notes).
+
+### CPU of a point
+
+The bench prints the CPU of every deck and a line that sums them by part. The table gives the runs below and the previous version of the bench (50 steps a cycle with trtol 1 in the whole deck, the sixth edge 15 ns after the writes, the transistor run stopping 5 ns after its last reference edge), each ngspice run on one thread while other simulations shared the machine. Both versions run the same settling run.
+
+| Part (CPU s) | tt, N = 24: before, after | fast, N = 20: before, after | slow, N = 24: before, after |
+|---|---|---|---|
+| ring runs | 23, 22 | 20, 17 | 27, 25 |
+| pump, filter and idle runs | 8, 7 | 18, 16 | 10, 8 |
+| settling run | 186, 188 | 195, 191 | 185, 182 |
+| transistor run | 582, 465 | stopped at 26 ps, 559 | 553, 444 |
+| total | 799, 681 | -, 784 | 776, 660 |
+
+The transistor run spent 16,848 time points over 138 ns before and 12,191 over 125 ns after at tt with N = 24 (16,109 and 12,558 at slow), with about 4.2 Newton iterations a point at tt and 6.5 at fast. Nearly all of its CPU goes to device evaluation, and neither reltol 2e-3, vntol 10 uV with abstol 0.1 nA, nor trtol changed the iterations a point by more than 6%. A 100 ps step limit in the settling run would halve its points, but it moved the reading by up to 9 ps. At fast with N = 20 the previous version stopped on its time step 26 ps into the transistor run, and a transistor run at 50 steps a cycle with the present configuration timing took 630 s.
 
 ### Lock runs
 
-The reruns below (`signoff sim signoff/smira.toml lock --corner CORNER --at ndiv=N --out build/lock_CORNER_N`, logic in the deck, each ngspice run on one thread while the machine's eight cores were busy) came before the pump's balanced steering nodes, the ring's wider upper switching-pair slices, the prescaler's replica vref, the fb buffer in the settling run and the sixth edge at every point. The README gives the CI run of the later version. phase_error_ps comes from the settling run, count_errors, wrong_sign and power_mw from the whole transistor deck, and step_error_pct from the transistor deck against the model. At every point the writes reached the logic, which drove the written band and trim at the step, and the run took 11 cycles with the 1 Tohm shunt. phase_ok rose once the error came inside the detector's lock window (from the first cycle at slow, the third at tt, the sixth at fast with N = 24 and the seventh at fast with N = 20) and stayed high.
+The runs below (`signoff sim signoff/smira.toml lock --corner CORNER --at ndiv=N --out build/lock/new_CORNER_N`, logic in the deck) are of this version. phase_error_ps comes from the settling run (schematic refbuf, pfd, cp, lpf and bias around the behavioural ring and divider), count_errors, wrong_sign and power_mw from the whole transistor deck (schematic), and step_error_pct from the transistor deck against the model. The figures in parentheses come from the previous version of the bench at the same point. At every point the writes reached the logic, which drove the written band and trim at the step, and the run took 11 cycles with the 1 Tohm shunt.
 
-| Point | Band, trim | phase_error_ps | count_errors | wrong_sign | power_mw | step_error_pct (half at cycle) | Ring in place | CPU: ring and blocks, settling, transistors, total |
-|---|---|---|---|---|---|---|---|---|
-| tt, N = 20 | 24, 5 | 30.3 | 0 | 0 | 22.45 | 4.2 (8) | 1.9989 GHz | 26, 152, 530, 708 s |
-| tt, N = 24 | 17, 7 | 29.5 | 0 | 0 | 22.48 | 3.7 (8) | 2.3985 GHz | 29, 157, 587, 774 s |
-| slow, N = 20 | 16, 11 | 24.2 | 0 | 0 | 19.14 | 4.6 (9) | 1.9980 GHz | 35, 150, 428, 613 s |
-| slow, N = 24 | 7, 13 | 25.0 | 0 | 0 | 19.17 | 3.8 (8) | 2.3974 GHz | 35, 152, 545, 732 s |
-| fast, N = 20 | 31, 0 | 39.0 | 0 | 0 | 26.66 | 4.5 (8) | 1.9991 GHz | 29, 160, 613, 802 s |
-| fast, N = 24 | 25, 3 | 30.3 | 0 | 0 | 26.66 | 3.9 (7) | 2.3972 GHz | 40, 158, 805, 1,003 s |
+| Point | Band, trim | phase_error_ps | count_errors | wrong_sign | power_mw | step_error_pct (half at cycle) | Ring in place |
+|---|---|---|---|---|---|---|---|
+| tt, N = 24 | 18, 10 | 30.3 (30.8) | 0 (0) | 0 (0) | 22.63 (22.63) | 6.5 (6.3), 9 (9) | 2.3987 GHz (2.3988) |
+| fast, N = 20 | 31, 3 | 48.6 (48.8) | 0 | 0 | 26.72 | 9.5, 9 | 1.9995 GHz |
+| slow, N = 24 | 8, 16 | 28.3 (28.0) | 0 (0) | 0 (0) | 19.33 (19.34) | 5.6 (5.3), 8 (9) | 2.3968 GHz (2.3977) |
 
-A point cost 610 to 1,000 s of CPU on a loaded machine: 26 to 40 s for the ring and blocks, 150 to 160 s for the settling run and 430 to 805 s for the transistor run, which spends 15 to 27 ns before the step and ends once the error has halved.
+At fast with N = 20 the previous version gave only its settling figure, and a run at 50 steps a cycle with the present configuration timing gave 26.72 mW and 9.45%, with half at cycle 8.
 
 `doc/plots.py --lock LABEL=settle.raw --step LABEL=step.csv` draws the lock plot from a run's folder.
 
