@@ -142,7 +142,7 @@ Vprecharge precharge 0 0
 xbias iref_ring iref_buf iref_pre iref_cp iref_vtoi vdd 0 bias
 Rpre iref_pre 0 5k
 Rcp iref_cp 0 10k
-xvtoi vctrl vmid iref_vtoi fine_main fine_latch vdd_cmos 0 vtoi
+xvtoi vctrl vmid iref_vtoi fine_main fine_latch vdd 0 vtoi
 xring o0p o0n o1p o1n o2p o2n o3p o3n fine_main fine_latch b0 b1 b2 b3 b4 precharge iref_ring vdd 0 ring
 
 * buffers, phases into 30 fF and 10 fF of wire

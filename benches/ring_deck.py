@@ -151,7 +151,7 @@ def deck_text(header, netlist, runs, stem, extra=(), probes=(), cycles=CYCLES,
               "xbias iref_ring iref_buf iref_pre iref_cp iref_vtoi vdd 0 bias",
               "Rpre iref_pre 0 5k",
               "Rcp iref_cp 0 10k",
-              "xvtoi vctrl vmid iref_vtoi fine_main_v fine_latch_v vdd_cmos 0 vtoi",
+              "xvtoi vctrl vmid iref_vtoi fine_main_v fine_latch_v vdd 0 vtoi",
               "Vfine_main fine_main fine_main_v 0",
               "Vfine_latch fine_latch fine_latch_v 0",
               "xring o0p o0n o1p o1n o2p o2n o3p o3n fine_main fine_latch "

@@ -26,7 +26,7 @@ Rpre iref_pre 0 5k
 Rcp iref_cp 0 10k
 
 * vtoi and ring
-xvtoi vctrl vmid iref_vtoi fine_main fine_latch vdd_cmos 0 vtoi
+xvtoi vctrl vmid iref_vtoi fine_main fine_latch vdd 0 vtoi
 xring o0p o0n o1p o1n o2p o2n o3p o3n fine_main fine_latch b0 b1 b2 b3 b4 precharge iref_ring vdd 0 ring
 
 * buffers, 30 fF on the phase outputs and the prescaler dummy on the others

@@ -16,12 +16,12 @@ TAIL_STEPS = (-0.04, 0.0, 0.04)
 SHARE_OFFSETS = (-0.05, 0.0, 0.05)
 
 # Tail widths of one stage in um, as drawn in the ring cell, against the
-# master's 20.25u, which takes the ring's iref; the fine pins are mirrored 1:4.
+# master's 20.25u, which takes the ring's iref; each stage takes a third of each fine pin.
 FIXED_MAIN = 30.75
 LATCH_SLICES = (0.75, 1.5, 3.0, 6.0, 12.0)
 MAIN_SLICES = (0.75, 1.5, 3.0, 6.75, 13.5)
 MASTER = 20.25
-FINE = 4.0
+FINE = 1 / 3
 
 
 def parse_args():

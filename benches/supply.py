@@ -77,7 +77,7 @@ xbias iref_ring iref_buf iref_pre iref_cp iref_vtoi vdd 0 bias
 Rpre iref_pre 0 10k
 xcp up upb dn dnb trim0 trim1 trim2 trim3 trim4 en force_en force_sel0 force_sel1 vctrl vc1 vmid iref_cp vdd_cmos 0 cp
 xlpf vctrl vc1 0 lpf
-xvtoi vctrl vmid iref_vtoi fine_main fine_latch vdd_cmos 0 vtoi
+xvtoi vctrl vmid iref_vtoi fine_main fine_latch vdd 0 vtoi
 xring o0p o0n o1p o1n o2p o2n o3p o3n fine_main fine_latch b0 b1 b2 b3 b4 precharge iref_ring vdd 0 ring
 xbuf0 o0p o0n p0 p180 iref_buf vdd 0 cmlbuf
 xbuf1 o1p o1n pre_p pre_n iref_buf vdd 0 cmlbuf

@@ -2,17 +2,22 @@
 .subckt ring o0p o0n o1p o1n o2p o2n o3p o3n fine_main fine_latch b0 b1 b2 b3 b4 precharge iref vdd vss
 
 * stages, stage 3 fed back crossed
-x0 o3n o3p o0p o0n vb g0 g1 g2 g3 g4 h0 h1 h2 h3 h4 vfm vfl vdd vss ring_stage
-x1 o0p o0n o1p o1n vb g0 g1 g2 g3 g4 h0 h1 h2 h3 h4 vfm vfl vdd vss ring_stage
-x2 o1p o1n o2p o2n vb g0 g1 g2 g3 g4 h0 h1 h2 h3 h4 vfm vfl vdd vss ring_stage
-x3 o2p o2n o3p o3n vb g0 g1 g2 g3 g4 h0 h1 h2 h3 h4 vfm vfl vdd vss ring_stage
+x0 o3n o3p o0p o0n vb g0 g1 g2 g3 g4 h0 h1 h2 h3 h4 fine_main fine_latch vdd vss ring_stage
+x1 o0p o0n o1p o1n vb g0 g1 g2 g3 g4 h0 h1 h2 h3 h4 fine_main fine_latch vdd vss ring_stage
+x2 o1p o1n o2p o2n vb g0 g1 g2 g3 g4 h0 h1 h2 h3 h4 fine_main fine_latch vdd vss ring_stage
+x3 o2p o2n o3p o3n vb g0 g1 g2 g3 g4 h0 h1 h2 h3 h4 fine_main fine_latch vdd vss ring_stage
 
 * master, fed straight from the bias cell
 xmm iref iref vss vss sg13_hv_nmos w=20.25u l=0.9u ng=27 ; 27 fingers of 0.75u like every tail slice, a stage tail is 1:2.9 of it
 
 * bias filter
-xrf iref vb vss rppd w=0.5u l=20u b=9 ; about 100 kohm, filter corner near 1 MHz
-xcf vb vss cap_cmim w=30u l=30u ; about 1.4 pF
+* The corner lies near 80 kHz, far below the loop zero, where the loop removes little of
+* the resistor's and the master's noise.
+xrf iref vb vss rppd w=0.5u l=20u b=9 ; about 100 kohm
+xcf1 vb vss cap_cmim w=57u l=57u ; 19.5 pF in all
+xcf2 vb vss cap_cmim w=57u l=57u
+xcf3 vb vss cap_cmim w=57u l=57u
+xcf4 vb vss cap_cmim w=57u l=57u
 cw_iref iref vss 10f ; wire estimate, from the bias cell
 cw_vb vb vss 20f ; wire estimate, bias line to all four stages
 
@@ -49,18 +54,15 @@ cw_h2 h2 vss 10f ; wire estimate
 cw_h3 h3 vss 10f ; wire estimate
 cw_h4 h4 vss 10f ; wire estimate
 
-* Fine current mirrors, one PMOS turn-around per pin. The turn-around gains 1:4 so the NMOS
-* gate lines are driven from a 4-unit diode and settle in about 0.15 ns.
-xpfm fine_main fine_main vdd vdd sg13_hv_pmos w=5u l=0.45u ng=1
-xpfm2 vfm fine_main vdd vdd sg13_hv_pmos w=20u l=0.45u ng=4 ; 1:4
-xnfm vfm vfm vss vss sg13_hv_nmos w=8u l=0.45u ng=4 ; fine diode, mirrored 1:1 into each stage
-xpfl fine_latch fine_latch vdd vdd sg13_hv_pmos w=5u l=0.45u ng=1
-xpfl2 vfl fine_latch vdd vdd sg13_hv_pmos w=20u l=0.45u ng=4 ; 1:4
-xnfl vfl vfl vss vss sg13_hv_nmos w=8u l=0.45u ng=4
-cw_fm fine_main vss 5f ; wire estimate, pin
-cw_fl fine_latch vss 5f ; wire estimate, pin
-cw_vfm vfm vss 10f ; wire estimate, gate line to all four stages
-cw_vfl vfl vss 10f ; wire estimate
+* Fine current diodes, mirrored 3:1 into each stage. The vtoi pair runs at three times
+* the stage current, which puts a third of its noise current, relative to the signal, into
+* the ring; 1:1 left the fine path near 1.2 ps at slow.
+xnfm fine_main fine_main nfm vss sg13_hv_nmos w=240u l=2u ng=24
+xrfm nfm vss vss rppd w=3u l=2.5u ; 220 ohm, 65 mV at 25 C
+xnfl fine_latch fine_latch nfl vss sg13_hv_nmos w=240u l=2u ng=24
+xrfl nfl vss vss rppd w=3u l=2.5u
+cw_fm fine_main vss 10f ; wire estimate, gate line to all four stages
+cw_fl fine_latch vss 10f ; wire estimate
 .ends
 
 * ring stage
@@ -84,7 +86,8 @@ cw_el el vss 2f ; wire estimate
 
 * fixed switching-pair tail
 xmm em vb vss vss sg13_hv_nmos w=30.75u l=0.9u ng=41 ; 0.42 mA
-xmf em vfm vss vss sg13_hv_nmos w=8u l=0.45u ng=4 ; fine main, four times the pin current
+xmf em vfm sf vss sg13_hv_nmos w=80u l=2u ng=8 ; fine main, a third of the pin current
+xrsf sf vss vss rppd w=1u l=2.5u
 
 * Band slices, one half to each pair, of equal 0.75u fingers like the master, so the tail
 * tracks the master at every corner. The LSB is 1% of the stage current. The two upper
@@ -100,7 +103,8 @@ xml3 el g3 vss vss sg13_hv_nmos w=6u l=0.9u ng=8
 xmm3 em h3 vss vss sg13_hv_nmos w=6.75u l=0.9u ng=9
 xml4 el g4 vss vss sg13_hv_nmos w=12u l=0.9u ng=16
 xmm4 em h4 vss vss sg13_hv_nmos w=13.5u l=0.9u ng=18
-xmlf el vfl vss vss sg13_hv_nmos w=8u l=0.45u ng=4 ; fine latch, four times the pin current
+xmlf el vfl slf vss sg13_hv_nmos w=80u l=2u ng=8 ; fine latch, a third of the pin current
+xrslf slf vss vss rppd w=1u l=2.5u
 .ends
 
 * band slice gate switch

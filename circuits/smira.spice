@@ -59,7 +59,7 @@ xlpf vctrl vc1 vss lpf
 
 * oscillator and its bias
 xbias iref_ring iref_buf iref_pre iref_cp iref_vtoi vdd vss bias
-xvtoi vctrl vmid iref_vtoi fine_main fine_latch vdd_cmos vss vtoi
+xvtoi vctrl vmid iref_vtoi fine_main fine_latch vdd vss vtoi
 xring o0p o0n o1p o1n o2p o2n o3p o3n fine_main fine_latch band0 band1 band2 band3 band4 precharge iref_ring vdd vss ring
 
 * output buffers, one on every stage so that each node sees the same load

@@ -1,19 +1,37 @@
 * Control voltage to fine tuning currents
-.subckt vtoi vctrl vmid iref fine_main fine_latch vdd_cmos vss
+.subckt vtoi vctrl vmid iref fine_main fine_latch vdd vss
 
-* reference diode, 5 uA a finger
-xmi iref iref vss vss sg13_lv_nmos w=20u l=1u ng=10 ; 36 uA from the bias block at 25 C
+* Reference diode and its 1:1 copy. Both are lv, like the bias block's sink, so that
+* iref sits near 0.3 V as before; the copy's drain stays below 1.1 V.
+xmi iref iref vss vss sg13_lv_nmos w=40u l=2u ng=10 ; 34 uA from the bias block at 25 C
+xmc pc iref vss vss sg13_lv_nmos w=40u l=2u ng=10
 
-* split tails
-xt1 sm iref vss vss sg13_lv_nmos w=16u l=1u ng=8 ; 28 uA at 25 C, 15 to 37 uA over the corners
-xt2 sl iref vss vss sg13_lv_nmos w=16u l=1u ng=8
+* PMOS copy diode, 16 fingers, into tails of 120 fingers each
+xpc pc pc rpc vdd sg13_hv_pmos w=160u l=2u ng=16
+xrpc vdd rpc vss rppd w=0.8u l=4u ; 1.3 kohm, the tails' degeneration scaled by width
 
-* degenerated pair, rising vctrl moves current to fine_main
-xm1 fine_main vctrl sm vss sg13_lv_nmos w=20u l=1u ng=4 ; wide for low Vgs, the sources stay above the tails at vctrl = 0.32 V
-xm2 fine_latch vmid sl vss sg13_lv_nmos w=20u l=1u ng=4
-xrd sm sl vss rppd w=0.5u l=32u ; 16 kohm, about 50 uA/V with the pair's 2/gm
+* Filter the tail gates with a time constant of 1 us. Noise from the bias block and the
+* reference reaches both fine lines alike, and would otherwise set the fine path's jitter.
+xrg pc pg vss rppd w=1u l=95u ; 25 kohm
+xcg1 pg vdd cap_cmim w=115u l=115u ; 20 pF
+xcg2 pg vdd cap_cmim w=115u l=115u ; 20 pF
 
-cw_sm sm vss 2f ; wire estimate
-cw_sl sl vss 2f ; wire estimate
+* split tails, 310 uA each at 25 C, 3 times the fine current of a stage
+xt1 sl pg rt1 vdd sg13_hv_pmos w=1200u l=2u ng=120
+xrt1 vdd rt1 vss rppd w=6u l=4u ; 170 ohm
+xt2 sm pg rt2 vdd sg13_hv_pmos w=1200u l=2u ng=120
+xrt2 vdd rt2 vss rppd w=6u l=4u
+
+* Degenerated PMOS pair, each device in its own well. Rising vctrl moves current to
+* fine_main. The pair is short and wide for a low Vsg, because at ss, -40 C and 1.71 V
+* the tails run out of headroom at vmid + 0.25 V.
+xm1 fine_latch vctrl sl sl sg13_hv_pmos w=2400u l=0.4u ng=240
+xm2 fine_main vmid sm sm sg13_hv_pmos w=2400u l=0.4u ng=240
+xrd sl sm vss rppd w=2u l=10.7u ; 1.4 kohm
+
+cw_sm sm vss 5f ; wire estimate
+cw_sl sl vss 5f ; wire estimate
+cw_pc pc vss 3f ; wire estimate
+cw_pg pg vss 5f ; wire estimate, to both tails
 cw_iref iref vss 3f ; wire estimate
 .ends
