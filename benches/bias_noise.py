@@ -24,22 +24,18 @@ BAND_ENDS = (0, 31)
 LOW, HIGH = 10e3, 50e6
 POINTS_PER_DECADE = 40
 NUDGE = 2e-3
-MAIN_TAILS = ("xmm", "xmm0", "xmm1", "xmm2", "xmm3", "xmm4")
-LATCH_TAILS = ("xml0", "xml1", "xml2", "xml3", "xml4")
-FINE_TAILS = ("xmf", "xmlf")
 MODEL_FIGURES = ("band", "trim", "kvco_mhz_per_v", "detector_gain_ua", "vctrl_lock_v",
                  "r1_kohm", "c1_pf", "c2_pf", "delay_ps")
+SOURCES = ("bias line", "fine lines", "both")
 
 DECK = """* ring bias and fine-path noise
 .include {header}
 .include {netlist}
-.param vctrl_offset=0
 
 Vvdd vdd 0 {{vdd}}
 Vvdd_cmos vdd_cmos 0 {{vdd_cmos}}
 Vvmid vmid 0 {{vdd_cmos/2}}
-Vvctrl vctrl vmid dc {{vctrl_offset}} ac 1
-Iprobe vdd iref_ring 0
+Vvctrl vctrl vmid dc {offset} ac 1
 {bands}
 Vprecharge precharge 0 0
 
@@ -47,7 +43,7 @@ xbias iref_ring iref_buf iref_pre iref_cp iref_vtoi vdd 0 bias
 Rbuf iref_buf 0 2.5k
 Rpre iref_pre 0 5k
 Rcp iref_cp 0 10k
-{vtoi}
+xvtoi vctrl vmid iref_vtoi fine_main fine_latch {supply} 0 vtoi
 xring o0p o0n o1p o1n o2p o2n o3p o3n fine_main fine_latch b0 b1 b2 b3 b4 precharge iref_ring vdd 0 ring
 .nodeset {nodeset}
 
@@ -56,30 +52,20 @@ set num_threads=1
 set width=1000
 set height=100000
 option sparse
-alterparam vctrl_offset = {offset}
-reset
 save all {saved}
 op
 print {op_vectors}
 dc vvctrl {sweep_low} {sweep_high} {nudge}
 print {dc_vectors}
-dc iprobe 0 {probe} {probe}
-print {probe_vectors}
-noise v({vb}) vvctrl dec {points} 1e3 1e8
-setplot previous
-wrdata {work}/noise_vb onoise_spectrum
-noise v({main}) vvctrl dec {points} 1e3 1e8
-setplot previous
-wrdata {work}/noise_main onoise_spectrum
-noise v({latch}) vvctrl dec {points} 1e3 1e8
-setplot previous
-wrdata {work}/noise_latch onoise_spectrum
-noise v({main},{latch}) vvctrl dec {points} 1e3 1e8
-setplot previous
-wrdata {work}/noise_diff onoise_spectrum
+{noise}
 .endc
 .end
 """
+
+# Each noise run leaves an integrated plot current; the spectrum is the plot before it
+NOISE = """noise v({output}) vvctrl dec {points} 1e3 1e8
+setplot previous
+wrdata {path} onoise_spectrum"""
 
 
 def say(text):
@@ -88,36 +74,36 @@ def say(text):
 
 def parse_args():
     parser = argparse.ArgumentParser(
-        description="Estimate the ring's frequency noise from its bias line and fine lines, "
-                    "and the jitter each leaves through the loop")
+        description="Estimate the jitter that the ring's bias line and fine lines leave "
+                    "through the loop, from .noise and the sensitivity fit (run by hand)")
     parser.add_argument("--sensitivity", required=True, type=Path,
-                        help="run folder of the sensitivity bench at the corner")
+                        help="signoff run folder of the sensitivity bench at the corner")
     parser.add_argument("--model", required=True, type=Path, action="append",
-                        help="run folder of the model bench at the corner, once for each N")
+                        help="signoff run folder of the model bench at the same corner, once for each N")
     parser.add_argument("--dir", type=Path, default=ROOT / "build" / "bias_noise")
     return parser.parse_args()
 
 
 def bench_folder(run, bench):
     """The one point folder of a bench inside a signoff run folder."""
-    folders = sorted((run / "spec" / bench).glob("*/command.log"))
-    if len(folders) != 1:
-        raise MeasureError(f"{run} holds {len(folders)} {bench} points, not one")
-    return folders[0].parent
+    logs = sorted((run / "spec" / bench).glob("*/command.log"))
+    if len(logs) != 1:
+        raise MeasureError(f"{run} holds {len(logs)} {bench} points, not one")
+    return logs[0].parent
 
 
 def figures(log_path):
     """The 'name = value' lines of a bench log."""
     values = {}
     for line in log_path.read_text().splitlines():
-        found = re.match(r"^(\w+) = ([-+0-9.eE]+|nan|inf)\s*$", line)
+        found = re.match(r"^(\w+) = ([-+0-9.eE]+)\s*$", line)
         if found:
             values[found.group(1)] = float(found.group(2))
     return values
 
 
 def read_model(run):
-    """Codes, lock point and loop of one model bench run."""
+    """Codes, lock point and fitted loop of one model bench run."""
     folder = bench_folder(run, "model")
     log = (folder / "command.log").read_text()
     values = figures(folder / "command.log")
@@ -125,18 +111,19 @@ def read_model(run):
     if missing:
         raise MeasureError(f"{folder}: no {', '.join(missing)}")
     pump = re.search(r"pump vmid ([0-9.]+) V", log)
-    ndiv = re.search(r"N = (\d+)", log)
-    corner = re.search(r"model: corner (\S+),", log)
-    if not (pump and ndiv and corner):
-        raise MeasureError(f"{folder}: no pump vmid, N or corner in the log")
+    header = re.search(r"model: corner (\S+), N = (\d+),", log)
+    if not (pump and header):
+        raise MeasureError(f"{folder}: no pump vmid, corner or N in the log")
+
+    # The lock point is kept as an offset from the pump's vmid, because the ring deck's
+    # vmid is vdd_cmos / 2
     values["offset"] = values["vctrl_lock_v"] - float(pump.group(1))
-    values["ndiv"] = int(ndiv.group(1))
-    values["corner"] = corner.group(1).rstrip(",")
+    values["corner"], values["ndiv"] = header.group(1), int(header.group(2))
     return values
 
 
 def read_sensitivity(run):
-    """Header, netlist and the end-band fits of a sensitivity bench run."""
+    """Header, netlist and end-band fits of one sensitivity bench run."""
     folder = bench_folder(run, "sensitivity")
     values = figures(folder / "command.log")
     fits = {}
@@ -146,7 +133,8 @@ def read_sensitivity(run):
             if key not in values:
                 raise MeasureError(f"{folder}: no {key}")
             fits[key] = values[key]
-    return folder / "header.spice", folder / "cells.spice", fits
+    corner = re.search(r"sensitivity: corner (\S+)", (folder / "command.log").read_text())
+    return folder / "header.spice", folder / "cells.spice", fits, corner.group(1) if corner else "?"
 
 
 def at_band(fits, name, band):
@@ -155,53 +143,94 @@ def at_band(fits, name, band):
     return low + (high - low) * (band - BAND_ENDS[0]) / (BAND_ENDS[1] - BAND_ENDS[0])
 
 
-def ring_lines(netlist):
-    """The nets of the ring that carry the bias and the two fine gate lines,
-    named as the deck sees them."""
-    text = netlist.read_text()
-    start = re.search(r"^\s*\.subckt\s+ring\s+(.*)$", text, re.I | re.M)
-    ports = start.group(1).split()
+def subcircuit(text, name):
+    """Ports and body lines of one subcircuit."""
+    start = re.search(rf"^\s*\.subckt\s+{name}\s+(.*)$", text, re.I | re.M)
+    if not start:
+        raise MeasureError(f"the netlist holds no subcircuit {name}")
     body = text[start.end():]
     body = body[:re.search(r"^\s*\.ends", body, re.I | re.M).start()]
-    stage = re.search(r"^\s*x0\s+(.*\bring_stage\b)", body, re.I | re.M)
-    if not stage:
+    lines = [line.split(";")[0].split() for line in body.splitlines()]
+    return start.group(1).split(), [line for line in lines if line and not line[0].startswith("*")]
+
+
+def ring_layout(netlist):
+    """The ring's bias and fine gate lines as the deck names them, and the
+    tail devices of one stage by the pair they feed and the line they follow."""
+    text = netlist.read_text()
+    ports, body = subcircuit(text, "ring")
+    stage = next((line for line in body if line[0].lower() == "x0"), None)
+    if not stage or stage[-1].lower() != "ring_stage":
         raise MeasureError("the ring holds no stage x0")
-    nets = stage.group(1).split()
 
     # stage ports: inp inn outp outn vb g0..g4 h0..h4 vfm vfl vdd vss
-    names = {"vb": nets[4], "main": nets[15], "latch": nets[16]}
-    return {key: net if net in ports else f"xring.{net}" for key, net in names.items()}
+    stage_ports, stage_body = subcircuit(text, "ring_stage")
+    nets = dict(zip(stage_ports, stage[1:-1]))
+    lines = {"vb": nets["vb"], "main": nets["vfm"], "latch": nets["vfl"]}
+    lines = {key: net if net in ports else f"xring.{net}" for key, net in lines.items()}
+    tails = {"main": [], "latch": [], "fine main": [], "fine latch": []}
+    for device in stage_body:
+        if len(device) < 6 or not device[5].startswith("sg13_hv_nmos"):
+            continue
+        name, drain, gate = device[0], device[1], device[2]
+        pair = {"em": "main", "el": "latch"}.get(drain)
+        if pair is None:
+            continue
+        if gate == "vfm" or gate == "vfl":
+            tails[f"fine {pair}"].append(name)
+        else:
+            tails[pair].append(name)
+    if not all(tails.values()):
+        raise MeasureError(f"the ring stage lacks a tail group: {tails}")
+    return lines, tails
 
 
-def deck_text(header, netlist, vtoi_supply, band, offset, lines, work):
-    """The noise deck at one band and vctrl offset."""
-    bits = "\n".join(f"Vb{k} b{k} 0 {{{(band >> k) & 1}*vdd_cmos}}" for k in range(5))
-    nodeset = " ".join(f"v(o{k}{side})={{vdd-0.2}}" for k in range(4) for side in "pn")
-    devices = [f"@n.xring.x0.{name}.nsg13_hv_nmos" for name in MAIN_TAILS + LATCH_TAILS + FINE_TAILS]
-    op = [f"{device}[ids]" for device in devices] + \
-         ["@n.xring.x0.xmm.nsg13_hv_nmos[gm]", f"v({lines['vb']})"]
-    fine = [f"@n.xring.x0.{name}.nsg13_hv_nmos[ids]" for name in FINE_TAILS]
+def current(name):
+    return f"@n.xring.x0.{name}.nsg13_hv_nmos[ids]"
+
+
+def deck_text(header, netlist, supply, band, offset, lines, tails, folder):
+    """The operating point, the fine lines' transfer and the four noise runs
+    at one band and lock point."""
+    devices = [name for group in tails.values() for name in group]
+    reference = tails["main"][0]
+    op = [current(name) for name in devices] + [f"@n.xring.x0.{reference}.nsg13_hv_nmos[gm]"]
+    sweep = [current(name) for name in tails["fine main"] + tails["fine latch"]] + \
+            [f"v({lines['main']})", f"v({lines['latch']})"]
+    outputs = (("vb", lines["vb"]), ("main", lines["main"]), ("latch", lines["latch"]),
+               ("diff", f"{lines['main']},{lines['latch']}"))
+    noise = "\n".join(NOISE.format(output=output, points=POINTS_PER_DECADE,
+                                   path=folder / f"noise_{name}") for name, output in outputs)
     return DECK.format(
-        header=header, netlist=netlist, bands=bits, nodeset=nodeset,
-        vtoi=f"xvtoi vctrl vmid iref_vtoi fine_main fine_latch {vtoi_supply} 0 vtoi",
-        offset=f"{offset:.6f}", op_vectors=" ".join(op),
-        sweep_low=f"{offset - NUDGE:.6f}", sweep_high=f"{offset + NUDGE:.6f}", nudge=f"{NUDGE:g}",
-        dc_vectors=" ".join(fine + [f"v({lines['main']})", f"v({lines['latch']})"]),
-        probe="2u", probe_vectors=f"@n.xring.x0.xmm.nsg13_hv_nmos[ids] v({lines['vb']})",
-        vb=lines["vb"], main=lines["main"], latch=lines["latch"],
-        saved=" ".join(op + fine + [f"v({lines['main']})", f"v({lines['latch']})"]),
-        points=POINTS_PER_DECADE, work=work)
+        header=header, netlist=netlist, supply=supply, offset=f"{offset:.6f}",
+        bands="\n".join(f"Vb{k} b{k} 0 {{{(band >> k) & 1}*vdd_cmos}}" for k in range(5)),
+        nodeset=" ".join(f"v(o{k}{side})={{vdd-0.2}}" for k in range(4) for side in "pn"),
+        saved=" ".join(op + sweep), op_vectors=" ".join(op), dc_vectors=" ".join(sweep),
+        sweep_low=f"{offset - NUDGE:.6f}", sweep_high=f"{offset + NUDGE:.6f}",
+        nudge=f"{NUDGE:g}", noise=noise)
 
 
-def printed(log, vectors):
-    """Values of each vector from ngspice's print output, in order of
-    appearance, one list per vector."""
-    values = {vector: [] for vector in vectors}
-    for vector in vectors:
-        name = re.escape(vector.lower())
-        values[vector] = [float(found) for found in re.findall(
-            rf"^{name} = ([-+0-9.eE]+)\s*$", log.lower(), re.M)]
-    return values
+def printed(log, vector):
+    """The value that ngspice printed for a vector at the operating point."""
+    found = re.search(rf"^{re.escape(vector.lower())} = ([-+0-9.eE]+)\s*$", log.lower(), re.M)
+    if not found:
+        raise MeasureError(f"ngspice printed no {vector}")
+    return float(found.group(1))
+
+
+def sweep_table(log):
+    """Rows of the DC sweep's print table: sweep value, then each vector."""
+    start = log.index("DC transfer characteristic")
+    rows = []
+    for line in log[start:].splitlines():
+        fields = line.split()
+        if len(fields) > 2 and fields[0].isdigit():
+            rows.append([float(field) for field in fields[1:]])
+        elif rows:
+            break
+    if len(rows) < 2:
+        raise MeasureError("the fine lines' sweep printed fewer than two rows")
+    return np.array(rows)
 
 
 def read_spectrum(path):
@@ -209,169 +238,131 @@ def read_spectrum(path):
     return data[:, 0], data[:, 1]
 
 
-def main():
-    args = parse_args()
-    work = args.dir.resolve()
-    work.mkdir(parents=True, exist_ok=True)
-    ring_deck.ensure_spiceinit(work)
-    started = sum(os.times()[:4])
-    say("every figure below is an estimate: .noise at the lock point on the schematic, "
-        "taken through the sensitivity fit and the fitted loop")
-
-    try:
-        header, netlist, fits = read_sensitivity(args.sensitivity.resolve())
-        models = [read_model(run.resolve()) for run in args.model]
-        lines = ring_lines(netlist)
-        text = netlist.read_text()
-        vtoi = re.search(r"^\s*\.subckt\s+vtoi\s+(.*)$", text, re.I | re.M).group(1).split()
-        supply = vtoi[5]
-        say(f"header {header}, vtoi on {supply}, bias line {lines['vb']}, "
-            f"fine lines {lines['main']} and {lines['latch']}")
-        results = []
-        for model in models:
-            results.append(estimate(header, netlist, supply, lines, fits, model, work))
-    except (MeasureError, OSError, ValueError) as error:
-        print(f"error: {error}")
-        return 1
-
-    # table of rms jitter by source
-    say("rms jitter from 10 kHz to 50 MHz through 1 - H(s), estimate")
-    print("| source | " + " | ".join(f"N = {result['ndiv']}" for result in results) + " |")
-    print("|---|" + "---|" * len(results))
-    for source in ("bias line", "fine lines", "both"):
-        print(f"| {source} | " + " | ".join(f"{result['jitter'][source] * 1e12:.2f} ps"
-                                           for result in results) + " |")
-    for result in results:
-        tag = f"n{result['ndiv']}"
-        print(f"jitter_bias_ps_{tag} = {result['jitter']['bias line'] * 1e12:.4f}")
-        print(f"jitter_fine_ps_{tag} = {result['jitter']['fine lines'] * 1e12:.4f}")
-        print(f"jitter_both_ps_{tag} = {result['jitter']['both'] * 1e12:.4f}")
-    say(f"{sum(os.times()[:4]) - started:.0f} s of CPU")
-    return 0
-
-
-def estimate(header, netlist, supply, lines, fits, model, work):
-    """Frequency-noise spectra of the bias and fine lines at one lock point,
-    and the jitter each leaves through the loop."""
+def estimate(header, netlist, supply, lines, tails, fits, model, work):
+    """Frequency noise of the bias and fine lines at one lock point, and the
+    rms jitter each leaves through the loop's high-pass."""
     ndiv, band, offset = model["ndiv"], int(model["band"]), model["offset"]
     folder = work / f"n{ndiv}"
-    folder.mkdir(exist_ok=True)
+    folder.mkdir(parents=True, exist_ok=True)
     ring_deck.ensure_spiceinit(folder)
     say(f"N = {ndiv}: band {band}, trim {model['trim']:.0f}, lock point {1e3 * offset:+.1f} mV "
         f"from vmid, K_vco {model['kvco_mhz_per_v']:.1f} MHz/V")
 
-    # Run the operating point, the two transfers and the four noise runs
-    deck = deck_text(header, netlist, supply, band, offset, lines, folder)
+    # Simulate the operating point, the fine lines' transfer and the noise
     path = folder / "noise.sp"
-    path.write_text(deck)
+    path.write_text(deck_text(header, netlist, supply, band, offset, lines, tails, folder))
     result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / "noise.log").write_text(log)
     if result.returncode != 0 or re.search(r"^\s*(Error|doAnalyses:)", log, re.M):
         raise MeasureError(f"ngspice failed, see {folder / 'noise.log'}")
 
-    # stage currents at the lock point
-    names = MAIN_TAILS + LATCH_TAILS + FINE_TAILS
-    vectors = [f"@n.xring.x0.{name}.nsg13_hv_nmos[ids]" for name in names]
-    values = printed(log, vectors + ["@n.xring.x0.xmm.nsg13_hv_nmos[gm]"])
-    current = {name: values[vector][0] for name, vector in zip(names, vectors)}
-    main_master = sum(current[name] for name in MAIN_TAILS)
-    latch_master = sum(current[name] for name in LATCH_TAILS)
-    main = main_master + current["xmf"]
-    latch = latch_master + current["xmlf"]
+    # Sum the stage currents at the lock point
+    total = {group: sum(printed(log, current(name)) for name in names)
+             for group, names in tails.items()}
+    main_master, latch_master = total["main"], total["latch"]
+    main = main_master + total["fine main"]
+    latch = latch_master + total["fine latch"]
     share = latch / main
-    gm_per_id = values["@n.xring.x0.xmm.nsg13_hv_nmos[gm]"][0] / current["xmm"]
+    reference = tails["main"][0]
+    gm_per_id = printed(log, f"@n.xring.x0.{reference}.nsg13_hv_nmos[gm]") / \
+        printed(log, current(reference))
 
-    # Transfer from each gate line to its stage current, from a 2 mV vctrl sweep
-    blocks = parse_tables(log)
-    fine_rows, probe_rows = blocks[0], blocks[1]
-    d_main = (fine_rows[-1][1] - fine_rows[0][1])
-    d_latch = (fine_rows[-1][2] - fine_rows[0][2])
-    d_vmain = (fine_rows[-1][3] - fine_rows[0][3])
-    d_vlatch = (fine_rows[-1][4] - fine_rows[0][4])
-    span = fine_rows[-1][0] - fine_rows[0][0]
-    to_main, to_latch = d_main / d_vmain, d_latch / d_vlatch
-    slope_main, slope_latch = d_main / span, d_latch / span
+    # Take each line's transfer to its stage current from the 2 mV sweep
+    rows = sweep_table(log)
+    count = len(tails["fine main"])
+    rise = rows[-1] - rows[0]
+    fine_main, fine_latch = rise[1:1 + count].sum(), rise[1 + count:1 + 2 * count].sum()
+    to_main, to_latch = fine_main / rise[-2], fine_latch / rise[-1]
+    slope_main, slope_latch = fine_main / rise[0], fine_latch / rise[0]
 
-    # Partial sensitivities of ln f to each pair's current, from the two fits
+    # Split the two fits into partial sensitivities of ln f to each pair's current:
+    # scaling the master-derived currents gives d ln f / d ln I, and the fine
+    # steering, along the measured chords, gives d ln f / dx
     s_current = at_band(fits, "dlnf_dlni", band)
     s_share = at_band(fits, "dlnf_dx", band)
     along = s_share * (slope_latch - share * slope_main) / main
     partial_latch = (s_current - along * main_master / slope_main) / (
         latch_master - main_master * slope_latch / slope_main)
     partial_main = (along - partial_latch * slope_latch) / slope_main
-    say(f"N = {ndiv}: stage currents {1e6 * main:.1f} uA main, {1e6 * latch:.1f} uA latch, "
-        f"x {share:.3f}, fine {1e6 * current['xmf']:.1f} and {1e6 * current['xmlf']:.1f} uA, "
-        f"fine chords {1e6 * slope_main:.1f} and {1e6 * slope_latch:.1f} uA/V a stage")
-    say(f"N = {ndiv}: d ln f / d ln I {s_current:.4f}, d ln f / dx {s_share:.4f} (end-band fits "
-        f"taken linearly to band {band}), tail gm/Id {gm_per_id:.2f} /V, line transfers "
-        f"{1e3 * to_main:.3f} and {1e3 * to_latch:.3f} mA/V")
+    weight_main, weight_latch = partial_main * to_main, partial_latch * to_latch
+    say(f"N = {ndiv}: stage currents {1e6 * main:.1f} uA main and {1e6 * latch:.1f} uA latch "
+        f"(x {share:.3f}), fine {1e6 * total['fine main']:.1f} and {1e6 * total['fine latch']:.1f} uA, "
+        f"fine slopes {1e6 * slope_main:.1f} and {1e6 * slope_latch:.1f} uA/V")
+    say(f"N = {ndiv}: d ln f / d ln I {s_current:.4f} and d ln f / dx {s_share:.4f} (end-band fits "
+        f"taken linearly to band {band}), tail gm/Id {gm_per_id:.2f} /V, d ln f per volt on the "
+        f"fine lines {weight_main:.4f} and {weight_latch:.4f}")
 
-    # Frequency noise of each source, as one-sided spectra of ln f
+    # One-sided spectra of ln f from each source; the main and latch lines are
+    # correlated, and their difference run gives the cross term
     frequency, vb = read_spectrum(folder / "noise_vb")
     _, line_main = read_spectrum(folder / "noise_main")
     _, line_latch = read_spectrum(folder / "noise_latch")
     _, line_diff = read_spectrum(folder / "noise_diff")
-    weight_main, weight_latch = partial_main * to_main, partial_latch * to_latch
-    say(f"N = {ndiv}: d ln f per volt on the fine lines {weight_main:.4f} and {weight_latch:.4f}, "
-        f"per ampere a stage {partial_main:.1f} and {partial_latch:.1f}")
     cross = 0.5 * (line_main ** 2 + line_latch ** 2 - line_diff ** 2)
     fine = np.sqrt(np.maximum(weight_main ** 2 * line_main ** 2 + weight_latch ** 2 * line_latch ** 2
                               + 2 * weight_main * weight_latch * cross, 0.0))
     bias = abs(s_current * gm_per_id) * vb
     f0 = ndiv * REFERENCE
-    spot = np.argmin(abs(frequency - 1e6))
-    gain = abs(slope_latch - slope_main) / 2
-    say(f"N = {ndiv}: at 1 MHz vb {1e9 * vb[spot]:.1f} nV/rtHz, fine lines "
-        f"{1e9 * line_main[spot]:.1f} and {1e9 * line_latch[spot]:.1f} nV/rtHz, "
+    spot = int(np.argmin(abs(frequency - 1e6)))
+    kvco = model["kvco_mhz_per_v"] * 1e6
+    say(f"N = {ndiv}: at 1 MHz, vb {1e9 * vb[spot]:.1f} nV/rtHz and fine lines "
         f"{1e12 * line_main[spot] * to_main:.2f} and {1e12 * line_latch[spot] * to_latch:.2f} pA/rtHz "
-        f"a stage; frequency noise {f0 * bias[spot]:.1f} Hz/rtHz from vb, {f0 * fine[spot]:.1f} "
-        f"Hz/rtHz from the fine lines ({1e9 * fine[spot] * f0 / (1e6 * model['kvco_mhz_per_v']):.1f} "
-        f"nV/rtHz referred to vctrl, differential chord {1e6 * gain:.1f} uA/V a stage)")
+        f"a stage; frequency noise {f0 * bias[spot]:.1f} Hz/rtHz from vb and {f0 * fine[spot]:.1f} "
+        f"Hz/rtHz from the fine lines ({1e9 * f0 * fine[spot] / kvco:.1f} nV/rtHz referred to vctrl)")
 
-    # Phase noise through the loop's high-pass, integrated from 10 kHz to 50 MHz
-    loop = Loop(model["detector_gain_ua"] * 1e-6, model["kvco_mhz_per_v"] * 1e6, ndiv,
-                model["r1_kohm"] * 1e3, model["c1_pf"] * 1e-12, model["c2_pf"] * 1e-12,
-                fref=REFERENCE, delay=model["delay_ps"] * 1e-12)
+    # Integrate the phase noise through 1 - H(s) of the fitted loop
+    loop = Loop(model["detector_gain_ua"] * 1e-6, kvco, ndiv, model["r1_kohm"] * 1e3,
+                model["c1_pf"] * 1e-12, model["c2_pf"] * 1e-12, fref=REFERENCE,
+                delay=model["delay_ps"] * 1e-12)
     inside = (frequency >= LOW) & (frequency <= HIGH)
     grid = frequency[inside]
     high_pass = np.abs(1.0 / (1.0 + loop.open_loop(grid))) ** 2
-    say(f"N = {ndiv}: loop bandwidth {loop.bandwidth() / 1e6:.3f} MHz, phase margin "
-        f"{loop.phase_margin():.1f} deg")
     jitter = {}
-    for source, spectrum in (("bias line", bias), ("fine lines", fine),
-                             ("both", np.sqrt(bias ** 2 + fine ** 2))):
+    for source, spectrum in zip(SOURCES, (bias, fine, np.hypot(bias, fine))):
         phase = (f0 * spectrum[inside]) ** 2 / grid ** 2 * high_pass
-        variance = float(np.trapezoid(phase, grid)) if hasattr(np, "trapezoid") else \
-            float(np.trapezoid(phase, grid))
-        jitter[source] = math.sqrt(variance) / (2 * math.pi * f0)
-    say(f"N = {ndiv}: " + ", ".join(f"{source} {value * 1e12:.2f} ps" for source, value in jitter.items()))
+        jitter[source] = math.sqrt(float(np.trapezoid(phase, grid))) / (2 * math.pi * f0)
+    say(f"N = {ndiv}: loop bandwidth {loop.bandwidth() / 1e6:.3f} MHz, phase margin "
+        f"{loop.phase_margin():.1f} deg; " +
+        ", ".join(f"{source} {value * 1e12:.2f} ps" for source, value in jitter.items()))
     return {"ndiv": ndiv, "jitter": jitter}
 
 
-def parse_tables(log):
-    """The numeric rows of each DC print table in the log, in order, with
-    the columns of a split table joined."""
-    blocks, current, index_seen = [], None, {}
-    for line in log.splitlines():
-        if "DC transfer characteristic" in line:
-            if current is not None and current.get("rows"):
-                blocks.append(current)
-            current = {"rows": {}}
-            continue
-        if current is None:
-            continue
-        fields = line.split()
-        if len(fields) >= 2 and fields[0].isdigit():
-            try:
-                numbers = [float(field) for field in fields[1:]]
-            except ValueError:
-                continue
-            row = current["rows"].setdefault(int(fields[0]), [])
-            row.extend(numbers[1:] if row else numbers[:1] + numbers[1:])
-    if current is not None and current.get("rows"):
-        blocks.append(current)
-    return [[rows for _, rows in sorted(block["rows"].items())] for block in blocks]
+def main():
+    args = parse_args()
+    work = args.dir.resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    started = sum(os.times()[:4])
+    say("every figure below is an estimate from .noise at the lock point on the schematic, "
+        "the sensitivity fit and the fitted loop; the stages' own tail devices are left out")
+
+    try:
+        header, netlist, fits, corner = read_sensitivity(args.sensitivity.resolve())
+        models = [read_model(run.resolve()) for run in args.model]
+        for model in models:
+            if model["corner"] != corner:
+                raise MeasureError(f"the model ran at {model['corner']}, the sensitivity at {corner}")
+        lines, tails = ring_layout(netlist)
+        vtoi, _ = subcircuit(netlist.read_text(), "vtoi")
+        say(f"corner {corner}, vtoi on {vtoi[5]}, bias line {lines['vb']}, fine lines "
+            f"{lines['main']} and {lines['latch']}")
+        results = [estimate(header, netlist, vtoi[5], lines, tails, fits, model, work)
+                   for model in models]
+    except (MeasureError, OSError, ValueError) as error:
+        print(f"error: {error}")
+        return 1
+
+    # rms jitter by source, 10 kHz to 50 MHz
+    print("| source | " + " | ".join(f"N = {result['ndiv']}" for result in results) + " |")
+    print("|---|" + "---|" * len(results))
+    for source in SOURCES:
+        print(f"| {source} | " + " | ".join(f"{result['jitter'][source] * 1e12:.2f} ps"
+                                           for result in results) + " |")
+    for result in results:
+        for source, key in zip(SOURCES, ("bias", "fine", "both")):
+            print(f"jitter_{key}_ps_n{result['ndiv']} = {result['jitter'][source] * 1e12:.4f}")
+    say(f"{sum(os.times()[:4]) - started:.0f} s of CPU")
+    return 0
 
 
 if __name__ == "__main__":

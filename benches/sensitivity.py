@@ -17,7 +17,8 @@ SHARE_OFFSETS = (-0.05, 0.0, 0.05)
 
 # Tail widths of one stage in um, as drawn in the ring cell, against the
 # master's 20.25u, which takes the ring's iref; each stage takes a third of each fine pin.
-FIXED_MAIN = 30.75
+FIXED_MAIN = 28.5
+FIXED_LATCH = 2.25
 LATCH_SLICES = (0.75, 1.5, 3.0, 6.0, 12.0)
 MAIN_SLICES = (0.75, 1.5, 3.0, 6.75, 13.5)
 MASTER = 20.25
@@ -30,7 +31,7 @@ def parse_args():
 
 def stage_currents(band, iref, fine_main, fine_latch):
     """Nominal switching-pair and latch-pair currents of one stage."""
-    latch = sum(width for bit, width in enumerate(LATCH_SLICES) if (band >> bit) & 1)
+    latch = FIXED_LATCH + sum(width for bit, width in enumerate(LATCH_SLICES) if (band >> bit) & 1)
     main = FIXED_MAIN + sum(width for bit, width in enumerate(MAIN_SLICES)
                             if not (band >> bit) & 1)
     scale = iref / MASTER

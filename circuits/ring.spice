@@ -84,8 +84,12 @@ xq4 outp outn el vss npn13G2 Nx=1
 cw_em em vss 2f ; wire estimate
 cw_el el vss 2f ; wire estimate
 
-* fixed switching-pair tail
-xmm em vb vss vss sg13_hv_nmos w=30.75u l=0.9u ng=41 ; 0.42 mA
+* Fixed tails. Three fingers of the fixed tail go to the latch pair, which shifts every
+* band three codes slower, so 2.0 and 2.4 GHz lie at least three codes from the ends at
+* every corner. A fixed share moves the latch share by more in the upper bands, where the
+* band steps are larger, so the shift in codes is about equal at every corner.
+xmm em vb vss vss sg13_hv_nmos w=28.5u l=0.9u ng=38 ; 0.39 mA
+xmlx el vb vss vss sg13_hv_nmos w=2.25u l=0.9u ng=3
 xmf em vfm sf vss sg13_hv_nmos w=80u l=2u ng=8 ; fine main, a third of the pin current
 xrsf sf vss vss rppd w=1u l=2.5u
 
