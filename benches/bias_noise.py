@@ -173,13 +173,10 @@ def ring_layout(netlist):
         if len(device) < 6 or not device[5].startswith("sg13_hv_nmos"):
             continue
         name, drain, gate = device[0], device[1], device[2]
-        pair = {"em": "main", "el": "latch"}.get(drain)
-        if pair is None:
-            continue
-        if gate == "vfm" or gate == "vfl":
-            tails[f"fine {pair}"].append(name)
-        else:
-            tails[pair].append(name)
+        if gate in ("vfm", "vfl"):
+            tails["fine main" if gate == "vfm" else "fine latch"].append(name)
+        elif drain in ("em", "el") and (gate == "vb" or re.fullmatch(r"[gh]\d", gate)):
+            tails["main" if drain == "em" else "latch"].append(name)
     if not all(tails.values()):
         raise MeasureError(f"the ring stage lacks a tail group: {tails}")
     return lines, tails

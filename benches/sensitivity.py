@@ -17,8 +17,8 @@ SHARE_OFFSETS = (-0.05, 0.0, 0.05)
 
 # Tail widths of one stage in um, as drawn in the ring cell, against the
 # master's 20.25u, which takes the ring's iref; each stage takes a third of each fine pin.
-FIXED_MAIN = 28.5
-FIXED_LATCH = 2.25
+FIXED_MAIN = 27.0
+FIXED_LATCH = 3.75
 LATCH_SLICES = (0.75, 1.5, 3.0, 6.0, 12.0)
 MAIN_SLICES = (0.75, 1.5, 3.0, 6.75, 13.5)
 MASTER = 20.25

@@ -2,10 +2,10 @@
 .subckt ring o0p o0n o1p o1n o2p o2n o3p o3n fine_main fine_latch b0 b1 b2 b3 b4 precharge iref vdd vss
 
 * stages, stage 3 fed back crossed
-x0 o3n o3p o0p o0n vb g0 g1 g2 g3 g4 h0 h1 h2 h3 h4 fine_main fine_latch vdd vss ring_stage
-x1 o0p o0n o1p o1n vb g0 g1 g2 g3 g4 h0 h1 h2 h3 h4 fine_main fine_latch vdd vss ring_stage
-x2 o1p o1n o2p o2n vb g0 g1 g2 g3 g4 h0 h1 h2 h3 h4 fine_main fine_latch vdd vss ring_stage
-x3 o2p o2n o3p o3n vb g0 g1 g2 g3 g4 h0 h1 h2 h3 h4 fine_main fine_latch vdd vss ring_stage
+x0 o3n o3p o0p o0n vb g0 g1 g2 g3 g4 h0 h1 h2 h3 h4 fine_main fine_latch vcas vdd vss ring_stage
+x1 o0p o0n o1p o1n vb g0 g1 g2 g3 g4 h0 h1 h2 h3 h4 fine_main fine_latch vcas vdd vss ring_stage
+x2 o1p o1n o2p o2n vb g0 g1 g2 g3 g4 h0 h1 h2 h3 h4 fine_main fine_latch vcas vdd vss ring_stage
+x3 o2p o2n o3p o3n vb g0 g1 g2 g3 g4 h0 h1 h2 h3 h4 fine_main fine_latch vcas vdd vss ring_stage
 
 * master, fed straight from the bias cell
 xmm iref iref vss vss sg13_hv_nmos w=20.25u l=0.9u ng=27 ; 27 fingers of 0.75u like every tail slice, a stage tail is 1:2.9 of it
@@ -54,25 +54,34 @@ cw_h2 h2 vss 10f ; wire estimate
 cw_h3 h3 vss 10f ; wire estimate
 cw_h4 h4 vss 10f ; wire estimate
 
-* Fine current diodes, mirrored 3:1 into each stage. The vtoi pair runs at three times
-* the stage current, which puts a third of its noise current, relative to the signal, into
-* the ring; 1:1 left the fine path near 1.2 ps at slow.
+* Fine current diodes, mirrored 3:1 into each stage. The vtoi pair runs at three times the
+* stage current, so its noise and the diodes' fall by the square root of 3 against the
+* signal; at 1:1 the fine lines' jitter estimate at slow was 1.2 ps.
 xnfm fine_main fine_main nfm vss sg13_hv_nmos w=240u l=2u ng=24
 xrfm nfm vss vss rppd w=3u l=2.5u ; 220 ohm, 65 mV at 25 C
 xnfl fine_latch fine_latch nfl vss sg13_hv_nmos w=240u l=2u ng=24
 xrfl nfl vss vss rppd w=3u l=2.5u
 cw_fm fine_main vss 10f ; wire estimate, gate line to all four stages
 cw_fl fine_latch vss 10f ; wire estimate
+
+* Cascode gate bias: a replica of one cascode at the largest fine current, above a resistor
+* that puts the fine devices' drains near 0.4 V. The cascodes keep the 2 um fine devices'
+* drain capacitance off the emitters, where it made band 31 at fast 30% faster.
+xrcb vdd vcas vss rppd w=0.5u l=32u ; 17 kohm, 20 to 28 uA
+xcr vcas vcas ncr vss sg13_hv_nmos w=1.5u l=0.45u
+xrcx ncr vss vss rppd w=0.5u l=36u ; 19 kohm
+xccas vcas vss cap_cmim w=20u l=20u ; 0.6 pF, holds vcas against the cascodes' drain coupling
+cw_vcas vcas vss 10f ; wire estimate
 .ends
 
 * ring stage
-.subckt ring_stage inp inn outp outn vb g0 g1 g2 g3 g4 h0 h1 h2 h3 h4 vfm vfl vdd vss
+.subckt ring_stage inp inn outp outn vb g0 g1 g2 g3 g4 h0 h1 h2 h3 h4 vfm vfl vcas vdd vss
 
 * loads
 xrp vdd outp vss rppd w=2u l=2.84u ; 400 ohm, I x R is 0.35 to 0.41 V over the corners
 xrn vdd outn vss rppd w=2u l=2.84u
-xcp outp vss cap_cmim w=7.85u l=7.85u ; about 94 fF
-xcn outn vss cap_cmim w=7.85u l=7.85u
+xcp outp vss cap_cmim w=7.68u l=7.68u ; about 90 fF
+xcn outn vss cap_cmim w=7.68u l=7.68u
 cw_op outp vss 10f ; wire estimate, to next stage and buffer, top-level route included
 cw_on outn vss 10f ; wire estimate
 
@@ -84,13 +93,14 @@ xq4 outp outn el vss npn13G2 Nx=1
 cw_em em vss 2f ; wire estimate
 cw_el el vss 2f ; wire estimate
 
-* Fixed tails. Three fingers of the fixed tail go to the latch pair, which shifts every
-* band three codes slower, so 2.0 and 2.4 GHz lie at least three codes from the ends at
-* every corner. A fixed share moves the latch share by more in the upper bands, where the
-* band steps are larger, so the shift in codes is about equal at every corner.
-xmm em vb vss vss sg13_hv_nmos w=28.5u l=0.9u ng=38 ; 0.39 mA
-xmlx el vb vss vss sg13_hv_nmos w=2.25u l=0.9u ng=3
-xmf em vfm sf vss sg13_hv_nmos w=80u l=2u ng=8 ; fine main, a third of the pin current
+* Fixed tails. Five fingers of the fixed tail feed the latch pair, which moves every band
+* about four codes slower at each corner, so that 2.0 GHz at fast and 2.4 GHz at slow lie
+* three codes or more from the ends. A change of load moves the fast corner's upper bands,
+* whose steps are twice as large, by too few codes.
+xmm em vb vss vss sg13_hv_nmos w=27u l=0.9u ng=36 ; 0.37 mA
+xmlx el vb vss vss sg13_hv_nmos w=3.75u l=0.9u ng=5
+xcm em vcas df vss sg13_hv_nmos w=12u l=0.45u ng=4 ; cascode
+xmf df vfm sf vss sg13_hv_nmos w=80u l=2u ng=8 ; fine main, a third of the pin current
 xrsf sf vss vss rppd w=1u l=2.5u
 
 * Band slices, one half to each pair, of equal 0.75u fingers like the master, so the tail
@@ -107,7 +117,8 @@ xml3 el g3 vss vss sg13_hv_nmos w=6u l=0.9u ng=8
 xmm3 em h3 vss vss sg13_hv_nmos w=6.75u l=0.9u ng=9
 xml4 el g4 vss vss sg13_hv_nmos w=12u l=0.9u ng=16
 xmm4 em h4 vss vss sg13_hv_nmos w=13.5u l=0.9u ng=18
-xmlf el vfl slf vss sg13_hv_nmos w=80u l=2u ng=8 ; fine latch, a third of the pin current
+xcl el vcas dlf vss sg13_hv_nmos w=12u l=0.45u ng=4 ; cascode
+xmlf dlf vfl slf vss sg13_hv_nmos w=80u l=2u ng=8 ; fine latch, a third of the pin current
 xrslf slf vss vss rppd w=1u l=2.5u
 .ends
 
