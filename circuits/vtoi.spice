@@ -25,9 +25,9 @@ xrt2 vdd rt2 vss rppd w=6u l=4u
 * Degenerated PMOS pair, each device in its own well. Rising vctrl moves current to
 * fine_main. The pair is short and wide for a low Vsg, because at ss, -40 C and 1.71 V
 * the tails run out of headroom at vmid + 0.25 V.
-xm1 fine_latch vctrl sl sl sg13_hv_pmos w=2400u l=0.4u ng=240
-xm2 fine_main vmid sm sm sg13_hv_pmos w=2400u l=0.4u ng=240
-xrd sl sm vss rppd w=2u l=10.45u ; 1.4 kohm
+xm1 fine_latch vctrl sl sl sg13_hv_pmos w=600u l=0.4u ng=60
+xm2 fine_main vmid sm sm sg13_hv_pmos w=600u l=0.4u ng=60
+xrd sl sm vss rppd w=2u l=10u ; 1.3 kohm
 
 cw_sm sm vss 5f ; wire estimate
 cw_sl sl vss 5f ; wire estimate
