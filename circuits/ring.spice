@@ -56,16 +56,18 @@ cw_h4 h4 vss 10f ; wire estimate
 
 * Fine current diodes, mirrored 3:1 into each stage. The vtoi pair runs at three times the
 * stage current, so its noise and the diodes' fall by the square root of 3 against the
-* signal; at 1:1 the fine lines' jitter estimate at slow was 1.2 ps.
-xnfm fine_main fine_main nfm vss sg13_hv_nmos w=240u l=2u ng=24
+* signal; at 1:1 the fine lines' jitter estimate at slow was 1.2 ps. The mirror is 1 um
+* long, not 2 um: its gates would load the lines with about 4 pF and the fine current
+* would settle in 2.5 ns at slow, which the ring benches' stepped points do not wait for.
+xnfm fine_main fine_main nfm vss sg13_hv_nmos w=120u l=1u ng=24
 xrfm nfm vss vss rppd w=3u l=2.5u ; 220 ohm, 65 mV at 25 C
-xnfl fine_latch fine_latch nfl vss sg13_hv_nmos w=240u l=2u ng=24
+xnfl fine_latch fine_latch nfl vss sg13_hv_nmos w=120u l=1u ng=24
 xrfl nfl vss vss rppd w=3u l=2.5u
 cw_fm fine_main vss 10f ; wire estimate, gate line to all four stages
 cw_fl fine_latch vss 10f ; wire estimate
 
 * Cascode gate bias: a replica of one cascode at the largest fine current, above a resistor
-* that puts the fine devices' drains near 0.4 V. The cascodes keep the 2 um fine devices'
+* that puts the fine devices' drains near 0.4 V. The cascodes keep the wide fine devices'
 * drain capacitance off the emitters, where it made band 31 at fast 30% faster.
 xrcb vdd vcas vss rppd w=0.5u l=32u ; 17 kohm, 20 to 28 uA
 xcr vcas vcas ncr vss sg13_hv_nmos w=1.5u l=0.45u
@@ -93,14 +95,15 @@ xq4 outp outn el vss npn13G2 Nx=1
 cw_em em vss 2f ; wire estimate
 cw_el el vss 2f ; wire estimate
 
-* Fixed tails. Five fingers of the fixed tail feed the latch pair, which moves every band
-* about four codes slower at each corner, so that 2.0 GHz at fast and 2.4 GHz at slow lie
-* three codes or more from the ends. A change of load moves the fast corner's upper bands,
-* whose steps are twice as large, by too few codes.
+* Fixed tails. Five fingers of the fixed tail feed the latch pair, which, with the
+* cascodes' drains on the emitters, moves every band three codes slower at each corner, so
+* that 2.0 GHz at fast and 2.4 GHz at slow lie three codes or more from the ends. A change
+* of load moves the fast corner's upper bands, whose steps are twice as large, by too few
+* codes.
 xmm em vb vss vss sg13_hv_nmos w=27u l=0.9u ng=36 ; 0.37 mA
 xmlx el vb vss vss sg13_hv_nmos w=3.75u l=0.9u ng=5
 xcm em vcas df vss sg13_hv_nmos w=12u l=0.45u ng=4 ; cascode
-xmf df vfm sf vss sg13_hv_nmos w=80u l=2u ng=8 ; fine main, a third of the pin current
+xmf df vfm sf vss sg13_hv_nmos w=40u l=1u ng=8 ; fine main, a third of the pin current
 xrsf sf vss vss rppd w=1u l=2.5u
 
 * Band slices, one half to each pair, of equal 0.75u fingers like the master, so the tail
@@ -118,7 +121,7 @@ xmm3 em h3 vss vss sg13_hv_nmos w=6.75u l=0.9u ng=9
 xml4 el g4 vss vss sg13_hv_nmos w=12u l=0.9u ng=16
 xmm4 em h4 vss vss sg13_hv_nmos w=13.5u l=0.9u ng=18
 xcl el vcas dlf vss sg13_hv_nmos w=12u l=0.45u ng=4 ; cascode
-xmlf dlf vfl slf vss sg13_hv_nmos w=80u l=2u ng=8 ; fine latch, a third of the pin current
+xmlf dlf vfl slf vss sg13_hv_nmos w=40u l=1u ng=8 ; fine latch, a third of the pin current
 xrslf slf vss vss rppd w=1u l=2.5u
 .ends
 

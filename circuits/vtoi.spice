@@ -23,11 +23,13 @@ xt2 sm pg rt2 vdd sg13_hv_pmos w=1200u l=2u ng=120
 xrt2 vdd rt2 vss rppd w=6u l=4u
 
 * Degenerated PMOS pair, each device in its own well. Rising vctrl moves current to
-* fine_main. The pair is short and wide for a low Vsg, because at ss, -40 C and 1.71 V
-* the tails run out of headroom at vmid + 0.25 V.
+* fine_main. The pair is short for a low Vsg, because at ss, -40 C and 1.71 V the tails
+* reach the edge of saturation at vmid + 0.25 V. A wider pair couples a vctrl step into
+* fine_latch through its drain overlap faster than the fine lines settle (about 2.5 ns),
+* so the first response ran the wrong way.
 xm1 fine_latch vctrl sl sl sg13_hv_pmos w=600u l=0.4u ng=60
 xm2 fine_main vmid sm sm sg13_hv_pmos w=600u l=0.4u ng=60
-xrd sl sm vss rppd w=2u l=10u ; 1.3 kohm
+xrd sl sm vss rppd w=2u l=9.75u ; 1.3 kohm
 
 cw_sm sm vss 5f ; wire estimate
 cw_sl sl vss 5f ; wire estimate
