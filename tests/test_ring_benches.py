@@ -192,9 +192,9 @@ def test_check_inputs(tmp_path):
 def test_stage_currents_follow_the_slices():
     top = sensitivity.stage_currents(0, 275e-6, 30e-6, 30e-6)
     bottom = sensitivity.stage_currents(31, 275e-6, 30e-6, 30e-6)
-    assert top[1] == pytest.approx(120e-6)
-    assert top[0] == pytest.approx(275e-6 * 56.25 / 20.25 + 120e-6)
-    assert bottom[0] == pytest.approx(275e-6 * 30.75 / 20.25 + 120e-6)
+    assert top[1] == pytest.approx(275e-6 * 3.75 / 20.25 + 10e-6)
+    assert top[0] == pytest.approx(275e-6 * 52.5 / 20.25 + 10e-6)
+    assert bottom[0] == pytest.approx(275e-6 * 27 / 20.25 + 10e-6)
     assert bottom[1] - top[1] == pytest.approx(275e-6 * 23.25 / 20.25)
 
 
@@ -204,7 +204,9 @@ def test_slice_widths_match_the_ring_cell():
               re.findall(r"^x(m[lm]\d) \S+ \S+ \S+ \S+ \S+ w=([\d.]+)u", text, re.M)}
     assert tuple(widths[f"ml{bit}"] for bit in range(5)) == sensitivity.LATCH_SLICES
     assert tuple(widths[f"mm{bit}"] for bit in range(5)) == sensitivity.MAIN_SLICES
-    assert re.search(r"^xmm em vb \S+ \S+ sg13_hv_nmos w=30.75u", text, re.M)
+    fixed = {name: float(width) for name, width in
+             re.findall(r"^x(mm|mlx) e[ml] vb \S+ \S+ sg13_hv_nmos w=([\d.]+)u", text, re.M)}
+    assert fixed == {"mm": sensitivity.FIXED_MAIN, "mlx": sensitivity.FIXED_LATCH}
 
 
 def test_slope_known_answer_and_sign():
