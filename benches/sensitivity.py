@@ -88,10 +88,11 @@ def main():
             share = [points[len(TAIL_STEPS) + index]
                      for index in range(len(SHARE_OFFSETS) - 1)]
             share.insert(1, points[1])
+            # The vtoi sources the pin currents, so their ammeters read them negative
             ratios, log_freq = [], []
             for point in share:
-                main, latch = stage_currents(band, point["iref"],
-                                             point["fine_main"], point["fine_latch"])
+                main, latch = stage_currents(band, point["iref"], abs(point["fine_main"]),
+                                             abs(point["fine_latch"]))
                 ratios.append(latch / main)
                 log_freq.append(np.log(point["frequency"]))
             share_fit = slope(ratios, log_freq)
