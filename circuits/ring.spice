@@ -60,19 +60,19 @@ cw_h4 h4 vss 10f ; wire estimate
 * long, not 2 um: its gates would load the lines with about 4 pF and the fine current
 * would settle in 2.5 ns at slow, which the ring benches' stepped points do not wait for.
 xnfm fine_main fine_main nfm vss sg13_hv_nmos w=120u l=1u ng=24
-xrfm nfm vss vss rppd w=3u l=2.5u ; 220 ohm, 65 mV at 25 C
+xrfm nfm vss vss rppd w=6u l=2.5u ; 110 ohm, 35 mV at 25 C
 xnfl fine_latch fine_latch nfl vss sg13_hv_nmos w=120u l=1u ng=24
-xrfl nfl vss vss rppd w=3u l=2.5u
+xrfl nfl vss vss rppd w=6u l=2.5u
 cw_fm fine_main vss 10f ; wire estimate, gate line to all four stages
 cw_fl fine_latch vss 10f ; wire estimate
 
-* Cascode gate bias: a replica of one cascode at the largest fine current, above a resistor
-* that puts the fine devices' drains near 0.4 V. The cascodes keep the wide fine devices'
-* drain capacitance off the emitters, where it made band 31 at fast 30% faster.
-xrcb vdd vcas vss rppd w=0.5u l=32u ; 17 kohm, 20 to 28 uA
-xcr vcas vcas ncr vss sg13_hv_nmos w=1.5u l=0.45u
-xrcx ncr vss vss rppd w=0.5u l=36u ; 19 kohm
-xccas vcas vss cap_cmim w=20u l=20u ; 0.6 pF, holds vcas against the cascodes' drain coupling
+* Cascode gate bias, a fixed drop below vdd from one master finger's current, so that
+* the cascodes follow the emitters when vdd steps. The fine devices' drains sit near
+* 0.4 V. The cascodes keep the wide fine devices' drain capacitance off the emitters,
+* where it made band 31 at fast 30% faster.
+xrcb vdd vcas vss rppd w=0.5u l=75u ; 39 kohm, 0.33 to 0.43 V below vdd
+xcb vcas vb vss vss sg13_hv_nmos w=0.75u l=0.9u ng=1 ; 10 uA at 25 C
+xccas vcas vdd cap_cmim w=20u l=20u ; 0.6 pF, to vdd, so vcas follows a supply step
 cw_vcas vcas vss 10f ; wire estimate
 .ends
 
@@ -104,7 +104,7 @@ xmm em vb vss vss sg13_hv_nmos w=27u l=0.9u ng=36 ; 0.37 mA
 xmlx el vb vss vss sg13_hv_nmos w=3.75u l=0.9u ng=5
 xcm em vcas df vss sg13_hv_nmos w=12u l=0.45u ng=4 ; cascode
 xmf df vfm sf vss sg13_hv_nmos w=40u l=1u ng=8 ; fine main, a third of the pin current
-xrsf sf vss vss rppd w=1u l=2.5u
+xrsf sf vss vss rppd w=2u l=2.5u
 
 * Band slices, one half to each pair, of equal 0.75u fingers like the master, so the tail
 * tracks the master at every corner. The LSB is 1% of the stage current. The two upper
@@ -122,7 +122,7 @@ xml4 el g4 vss vss sg13_hv_nmos w=12u l=0.9u ng=16
 xmm4 em h4 vss vss sg13_hv_nmos w=13.5u l=0.9u ng=18
 xcl el vcas dlf vss sg13_hv_nmos w=12u l=0.45u ng=4 ; cascode
 xmlf dlf vfl slf vss sg13_hv_nmos w=40u l=1u ng=8 ; fine latch, a third of the pin current
-xrslf slf vss vss rppd w=1u l=2.5u
+xrslf slf vss vss rppd w=2u l=2.5u
 .ends
 
 * band slice gate switch

@@ -27,9 +27,9 @@ xrt2 vdd rt2 vss rppd w=6u l=4u
 * reach the edge of saturation at vmid + 0.25 V. A wider pair couples a vctrl step into
 * fine_latch through its drain overlap faster than the fine lines settle (about 2.5 ns),
 * so the first response ran the wrong way.
-xm1 fine_latch vctrl sl sl sg13_hv_pmos w=600u l=0.4u ng=60
-xm2 fine_main vmid sm sm sg13_hv_pmos w=600u l=0.4u ng=60
-xrd sl sm vss rppd w=2u l=10.5u ; 1.4 kohm
+xm1 fine_latch vctrl sl sl sg13_hv_pmos w=300u l=0.4u ng=30
+xm2 fine_main vmid sm sm sg13_hv_pmos w=300u l=0.4u ng=30
+xrd sl sm vss rppd w=2u l=9.8u ; 1.4 kohm
 
 cw_sm sm vss 5f ; wire estimate
 cw_sl sl vss 5f ; wire estimate
