@@ -57,22 +57,26 @@ cw_h4 h4 vss 10f ; wire estimate
 * Fine current diodes, mirrored 3:1 into each stage. The vtoi pair runs at three times the
 * stage current, so its noise and the diodes' fall by the square root of 3 against the
 * signal; at 1:1 the fine lines' jitter estimate at slow was 1.2 ps. The mirror is 1 um
-* long, not 2 um: its gates would load the lines with about 4 pF and the fine current
-* would settle in 2.5 ns at slow, which the ring benches' stepped points do not wait for.
-xnfm fine_main fine_main nfm vss sg13_hv_nmos w=120u l=1u ng=24
-xrfm nfm vss vss rppd w=6u l=2.5u ; 110 ohm, 35 mV at 25 C
-xnfl fine_latch fine_latch nfl vss sg13_hv_nmos w=120u l=1u ng=24
-xrfl nfl vss vss rppd w=6u l=2.5u
+* long, not 2 um: at 2 um its gates loaded the lines with about 4 pF, the fine current
+* settled in 2.5 ns at slow, and the ring benches' stepped points read no rise.
+xnfm fine_main fine_main nfm vss sg13_hv_nmos w=180u l=1u ng=36
+xrfm nfm vss vss rppd w=9u l=2.5u ; 75 ohm, 25 mV at 25 C
+xnfl fine_latch fine_latch nfl vss sg13_hv_nmos w=180u l=1u ng=36
+xrfl nfl vss vss rppd w=9u l=2.5u
 cw_fm fine_main vss 10f ; wire estimate, gate line to all four stages
 cw_fl fine_latch vss 10f ; wire estimate
 
-* Cascode gate bias, a fixed drop below vdd from one master finger's current, so that
-* the cascodes follow the emitters when vdd steps. The fine devices' drains sit near
-* 0.4 V. The cascodes keep the wide fine devices' drain capacitance off the emitters,
-* where it made band 31 at fast 30% faster.
-xrcb vdd vcas vss rppd w=0.5u l=75u ; 39 kohm, 0.33 to 0.43 V below vdd
+* Cascode gate bias, a drop below vdd from one master finger's current through rppd, so
+* that the cascodes follow the emitters, with the fine devices' drains near 0.4 V. The
+* cascodes keep the wide fine devices' drain capacitance off the emitters, where it made
+* band 31 at fast 30% faster. The weak PMOS makes vcas move about 1.1 times a vdd step at
+* fast: the cascodes' capacitance on the emitters then offsets the ring's own rise in
+* frequency when vdd falls, which a 20 pF bias filter no longer masks (0.31% at 50 ns
+* after a 5% step at fast without it, 0.12% with it).
+xrcb vdd vcas vss rppd w=0.5u l=80u ; 41 kohm
 xcb vcas vb vss vss sg13_hv_nmos w=0.75u l=0.9u ng=1 ; 10 uA at 25 C
-xccas vcas vdd cap_cmim w=20u l=20u ; 0.6 pF, to vdd, so vcas follows a supply step
+xpk vcas vb vdd vdd sg13_hv_pmos w=1.5u l=2u
+xccas vcas vdd cap_cmim w=12u l=12u ; 0.2 pF, to vdd, so vcas follows a supply step
 cw_vcas vcas vss 10f ; wire estimate
 .ends
 
@@ -102,9 +106,9 @@ cw_el el vss 2f ; wire estimate
 * codes.
 xmm em vb vss vss sg13_hv_nmos w=27u l=0.9u ng=36 ; 0.37 mA
 xmlx el vb vss vss sg13_hv_nmos w=3.75u l=0.9u ng=5
-xcm em vcas df vss sg13_hv_nmos w=12u l=0.45u ng=4 ; cascode
-xmf df vfm sf vss sg13_hv_nmos w=40u l=1u ng=8 ; fine main, a third of the pin current
-xrsf sf vss vss rppd w=2u l=2.5u
+xcm em vcas df vss sg13_hv_nmos w=16u l=0.45u ng=4 ; cascode
+xmf df vfm sf vss sg13_hv_nmos w=60u l=1u ng=12 ; fine main, a third of the pin current
+xrsf sf vss vss rppd w=3u l=2.5u
 
 * Band slices, one half to each pair, of equal 0.75u fingers like the master, so the tail
 * tracks the master at every corner. The LSB is 1% of the stage current. The two upper
@@ -120,9 +124,9 @@ xml3 el g3 vss vss sg13_hv_nmos w=6u l=0.9u ng=8
 xmm3 em h3 vss vss sg13_hv_nmos w=6.75u l=0.9u ng=9
 xml4 el g4 vss vss sg13_hv_nmos w=12u l=0.9u ng=16
 xmm4 em h4 vss vss sg13_hv_nmos w=13.5u l=0.9u ng=18
-xcl el vcas dlf vss sg13_hv_nmos w=12u l=0.45u ng=4 ; cascode
-xmlf dlf vfl slf vss sg13_hv_nmos w=40u l=1u ng=8 ; fine latch, a third of the pin current
-xrslf slf vss vss rppd w=2u l=2.5u
+xcl el vcas dlf vss sg13_hv_nmos w=16u l=0.45u ng=4 ; cascode
+xmlf dlf vfl slf vss sg13_hv_nmos w=60u l=1u ng=12 ; fine latch, a third of the pin current
+xrslf slf vss vss rppd w=3u l=2.5u
 .ends
 
 * band slice gate switch
