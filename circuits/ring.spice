@@ -24,8 +24,12 @@ cw_vb vb vss 20f ; wire estimate, bias line to all four stages
 * Bypass the filter resistor while precharge is high. The switch needs
 * full 1.8 V gate levels because it passes the 0.9 V mirror gate.
 xlp precharge pc pcb vdd vss ring_shift
-xsn iref pc vb vss sg13_hv_nmos w=20u l=0.45u ng=4 ; precharge bypass, wide because both devices see little overdrive at the 1.1 V gate level
-xsp iref pcb vb vdd sg13_hv_pmos w=20u l=0.45u ng=4
+* The switches are wide, and the PMOS sits in its own well, because both see little
+* overdrive at the 1 V bias level and must charge 19.5 pF while the bias cell comes up:
+* with 20 um switches and the well at vdd, vb was still 0.17 V short when precharge fell
+* 600 ns after the supply ramp at ss, -40 C and 1.71 V.
+xsn iref pc vb vss sg13_hv_nmos w=80u l=0.45u ng=16 ; precharge bypass
+xsp iref pcb vb iref sg13_hv_pmos w=80u l=0.45u ng=16 ; own well at iref, so the threshold does not rise
 
 * band switches, each bit steers its slice to the latch (g) or the switching pair (h)
 xl0 b0 s0 s0b vdd vss ring_shift
