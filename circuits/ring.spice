@@ -73,10 +73,10 @@ cw_fl fine_latch vss 10f ; wire estimate
 * Cascode gate bias, a drop below vdd from one master finger's current through rppd, so
 * that the cascodes follow the emitters, with the fine devices' drains near 0.4 V. The
 * cascodes keep the wide fine devices' drain capacitance off the emitters, where it made
-* band 31 at fast 30% faster. The weak PMOS makes vcas move about 1.1 times a vdd step at
+* band 31 at fast 30% faster. The weak PMOS makes vcas move about 1.15 times a vdd step at
 * fast: the cascodes' capacitance on the emitters then offsets the ring's own rise in
 * frequency when vdd falls, which a 20 pF bias filter no longer masks (0.31% at 50 ns
-* after a 5% step at fast without it, 0.12% with it).
+* after a 5% step at fast without it, 0.09% with it).
 xrcb vdd vcas vss rppd w=0.5u l=80u ; 41 kohm
 xcb vcas vb vss vss sg13_hv_nmos w=0.75u l=0.9u ng=1 ; 10 uA at 25 C
 xpk vcas vb vdd vdd sg13_hv_pmos w=1.5u l=2u

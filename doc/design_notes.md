@@ -45,7 +45,18 @@ The blocks were brought up on their own testbenches and then assembled. Between 
 - **Drift curve read while settling.** The drift bench at slow read 0.213 V (band 8, calibrated at -40 C, run at 125 C and 1.71 V), over the 0.2 V row, because its vmid + 0.2 V point was reached by a step. Every curve point now starts from its own operating point, and the same case reads 0.171 V.
 - **Ring bench CPU.** A ring deck (about 1,900 equations) costs about 13 ms a time point and 0.9 s for its operating point, which always needs dynamic gmin stepping, and a reset between runs 0.5 s more. The runs change their sources with alter in one parse. Classic gmin stepping hung at slow process and -40 C, a gmin factor of 100 took more iterations, and KLU saved 2%, so none is used.
 - **Swing at slow_cold.** Band 0 swung 0.297 V at slow_cold, under the 0.3 V row, because a stage with little latch current switches only 86% of I x R, and the tails, at 0.64 to 0.71 V with VBE near 1 V, carry less current there. The upper switching-pair slice halves now have 9 and 18 fingers against 8 and 16 on the latch side (about 3% more current in bands 0 to 7), and band 0 reads 0.306 V with the largest swing still 0.395 V at fast. The steps at bands 7/8, 15/16 and 23/24 at slow_cold grow to 2.74, 3.70 and 4.78%, and the smallest overlap at slow falls from 76.1 to 69.7%. The vtoi tail's headroom at low vctrl is open.
-- **Ring bias and fine-path noise.** A hand estimate at slow, not a simulation, put about 49 nV/rtHz of the 100 kohm bias filter resistor on vb, with the filter's pole (1.4 pF with about 0.75 pF of gates, near 0.65 MHz) inside the loop's band, and about 14 pA/rtHz on each fine line from the vtoi tails and the 1:4 turn-around, 12 times R1's noise referred to vctrl. Together that is about 6 ps, at the stretch row. The fine path is now a degenerated PMOS vtoi pair from vdd into 1:1 degenerated mirrors, and the bias filter's capacitor is 19.5 pF, which puts its pole far below the loop zero.
+- **Ring bias and fine-path noise.** A hand estimate at slow put about 6 ps of jitter on the ring's bias filter and fine path. The bias noise estimate (`benches/bias_noise.py`, run by hand on the sensitivity bench and model bench runs at slow) confirmed it on the former design: the filter's pole (1.4 pF, near 0.65 MHz) lay inside the loop band, and the 1:4 PMOS turn-around multiplied the vtoi's noise. The filter now has 19.5 pF (pole near 80 kHz). The vtoi is a PMOS pair on vdd whose drains feed the ring's fine diodes, mirrored 3:1 into each stage, with rppd degeneration, 2 um reference and tail mirrors and a 1 us filter on the tail gates, which holds the bias block's noise off both fine lines. The table gives the estimate, from the schematic, of rms jitter from 10 kHz to 50 MHz through the fitted loop's high-pass; the stages' own fine devices and the cascode bias are not in it.
+
+| Source, slow | Before, N = 20 / 24 | After, N = 20 / 24 |
+|---|---|---|
+| bias line (vb) | 1.94 / 2.76 ps | 0.44 / 0.61 ps |
+| fine lines | 4.00 / 3.87 ps | 0.87 / 0.75 ps |
+| both | 4.44 / 4.75 ps | 0.98 / 0.97 ps |
+
+- **Fine path headroom and settling.** With the pair's drains on the NMOS diodes, each diode must sit below vctrl plus the PMOS threshold, which at vmid - 0.25 V holds only with wide diodes. At 2 um length they loaded each fine line with about 4 pF, the fine current settled in about 2.5 ns at slow, and the model bench at slow stopped on "band 4 does not rise with vctrl", because its stepped points read no change. A 600 um pair also coupled a vctrl step into fine_latch through its overlap faster than the line settled, so the first response ran the wrong way. The ring's fine mirror is now 1 um long and settles in about 1 ns, the pair is 300 um, and the mirror's degeneration drop is about 25 mV. Below vmid - 0.2 V the pair's vctrl side still nears triode at the hot corners, where the fine gain falls to about three quarters.
+- **Fine devices on the emitters.** Fine devices of 80 by 2 um put their drain capacitance on the stage emitters, and at fast band 31 ran at 2.29 instead of 1.77 GHz (hand run at vmid, schematic), which lifted the lowest frequency at fast above 2.0 GHz. Each fine device now sits under a 16 um cascode, whose gate bias vcas is a drop below vdd from one master finger's current.
+- **Supply step and the slow bias filter.** With 19.5 pF on vb the supply bench at fast read a 0.31% ring shift 50 ns after the 5% vdd step and a 394.6 ps peak error, over its 250 ps row. The small filter had let a vdd step reach vb within nanoseconds through the band switches' wells, and the lower tail current then offset the ring's own rise in frequency; the large filter holds vb for microseconds. A weak PMOS from vdd into vcas now makes vcas follow about 1.15 times a vdd step at fast, where the cascodes' capacitance on the emitters offsets that rise. The supply bench (schematic) reads 123.3 ps for the vdd step and 152.0 ps for the vdd_cmos step at fast (143.6 and 16.2 ps before), and 109.1 ps at slow. The rise of the vdd_cmos figure is not explained yet.
+- **Band map.** The model bench chose band 31 at fast with N = 20 (band margin 0) and band 8 at slow with N = 24. The band steps are about 3.7% near band 30 and 1.8% near band 6, so a larger load moved the slow corner two codes for every code it moved the fast one. Five fingers of the fixed tail now feed the latch pair, which moves every band by whole codes, and the loads are 90 fF (94 fF before). The model bench (schematic) now chooses band 28 with trim 3 at fast and band 28 with trim 8 at fast_hot with N = 20, and band 5 with trim 16 at slow and band 7 with trim 9 at slow_cold with N = 24. The shift raised K_vco at the lock points by 4 to 10% for the same fine current, so the vtoi's gain was set for K_vco: it is 1308 and 462 MHz/V at fast with N = 20 and slow with N = 24 (1306 and 443 before), while the fine gain a stage over vmid +- 0.2 V (122 to 198 uA/V) is 7, 4 and 10% under its former value at tt, slow and fast.
 
 ## Bias, CML buffer and prescaler
 
