@@ -16,12 +16,13 @@ TAIL_STEPS = (-0.04, 0.0, 0.04)
 SHARE_OFFSETS = (-0.05, 0.0, 0.05)
 
 # Tail widths of one stage in um, as drawn in the ring cell, against the
-# master's 20.25u, which takes the ring's iref; the fine pins are mirrored 1:4.
-FIXED_MAIN = 30.75
+# master's 20.25u, which takes the ring's iref; each stage takes a third of each fine pin.
+FIXED_MAIN = 27.0
+FIXED_LATCH = 3.75
 LATCH_SLICES = (0.75, 1.5, 3.0, 6.0, 12.0)
 MAIN_SLICES = (0.75, 1.5, 3.0, 6.75, 13.5)
 MASTER = 20.25
-FINE = 4.0
+FINE = 1 / 3
 
 
 def parse_args():
@@ -30,7 +31,7 @@ def parse_args():
 
 def stage_currents(band, iref, fine_main, fine_latch):
     """Nominal switching-pair and latch-pair currents of one stage."""
-    latch = sum(width for bit, width in enumerate(LATCH_SLICES) if (band >> bit) & 1)
+    latch = FIXED_LATCH + sum(width for bit, width in enumerate(LATCH_SLICES) if (band >> bit) & 1)
     main = FIXED_MAIN + sum(width for bit, width in enumerate(MAIN_SLICES)
                             if not (band >> bit) & 1)
     scale = iref / MASTER
@@ -87,10 +88,11 @@ def main():
             share = [points[len(TAIL_STEPS) + index]
                      for index in range(len(SHARE_OFFSETS) - 1)]
             share.insert(1, points[1])
+            # The vtoi sources the pin currents, so their ammeters read them negative
             ratios, log_freq = [], []
             for point in share:
-                main, latch = stage_currents(band, point["iref"],
-                                             point["fine_main"], point["fine_latch"])
+                main, latch = stage_currents(band, point["iref"], abs(point["fine_main"]),
+                                             abs(point["fine_latch"]))
                 ratios.append(latch / main)
                 log_freq.append(np.log(point["frequency"]))
             share_fit = slope(ratios, log_freq)

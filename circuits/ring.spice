@@ -2,25 +2,34 @@
 .subckt ring o0p o0n o1p o1n o2p o2n o3p o3n fine_main fine_latch b0 b1 b2 b3 b4 precharge iref vdd vss
 
 * stages, stage 3 fed back crossed
-x0 o3n o3p o0p o0n vb g0 g1 g2 g3 g4 h0 h1 h2 h3 h4 vfm vfl vdd vss ring_stage
-x1 o0p o0n o1p o1n vb g0 g1 g2 g3 g4 h0 h1 h2 h3 h4 vfm vfl vdd vss ring_stage
-x2 o1p o1n o2p o2n vb g0 g1 g2 g3 g4 h0 h1 h2 h3 h4 vfm vfl vdd vss ring_stage
-x3 o2p o2n o3p o3n vb g0 g1 g2 g3 g4 h0 h1 h2 h3 h4 vfm vfl vdd vss ring_stage
+x0 o3n o3p o0p o0n vb g0 g1 g2 g3 g4 h0 h1 h2 h3 h4 fine_main fine_latch vcas vdd vss ring_stage
+x1 o0p o0n o1p o1n vb g0 g1 g2 g3 g4 h0 h1 h2 h3 h4 fine_main fine_latch vcas vdd vss ring_stage
+x2 o1p o1n o2p o2n vb g0 g1 g2 g3 g4 h0 h1 h2 h3 h4 fine_main fine_latch vcas vdd vss ring_stage
+x3 o2p o2n o3p o3n vb g0 g1 g2 g3 g4 h0 h1 h2 h3 h4 fine_main fine_latch vcas vdd vss ring_stage
 
 * master, fed straight from the bias cell
 xmm iref iref vss vss sg13_hv_nmos w=20.25u l=0.9u ng=27 ; 27 fingers of 0.75u like every tail slice, a stage tail is 1:2.9 of it
 
 * bias filter
-xrf iref vb vss rppd w=0.5u l=20u b=9 ; about 100 kohm, filter corner near 1 MHz
-xcf vb vss cap_cmim w=30u l=30u ; about 1.4 pF
+* The corner lies near 80 kHz, far below the loop zero, where the loop removes little of
+* the resistor's and the master's noise.
+xrf iref vb vss rppd w=0.5u l=20u b=9 ; about 100 kohm
+xcf1 vb vss cap_cmim w=57u l=57u ; 19.5 pF in all
+xcf2 vb vss cap_cmim w=57u l=57u
+xcf3 vb vss cap_cmim w=57u l=57u
+xcf4 vb vss cap_cmim w=57u l=57u
 cw_iref iref vss 10f ; wire estimate, from the bias cell
 cw_vb vb vss 20f ; wire estimate, bias line to all four stages
 
 * Bypass the filter resistor while precharge is high. The switch needs
 * full 1.8 V gate levels because it passes the 0.9 V mirror gate.
 xlp precharge pc pcb vdd vss ring_shift
-xsn iref pc vb vss sg13_hv_nmos w=20u l=0.45u ng=4 ; precharge bypass, wide because both devices see little overdrive at the 1.1 V gate level
-xsp iref pcb vb vdd sg13_hv_pmos w=20u l=0.45u ng=4
+* The switches are wide, and the PMOS sits in its own well, because both see little
+* overdrive at the 1 V bias level and must charge 19.5 pF while the bias cell comes up:
+* with 20 um switches and the well at vdd, vb was still 0.17 V short when precharge fell
+* 600 ns after the supply ramp at ss, -40 C and 1.71 V.
+xsn iref pc vb vss sg13_hv_nmos w=80u l=0.45u ng=16 ; precharge bypass
+xsp iref pcb vb iref sg13_hv_pmos w=80u l=0.45u ng=16 ; own well at iref, so the threshold does not rise
 
 * band switches, each bit steers its slice to the latch (g) or the switching pair (h)
 xl0 b0 s0 s0b vdd vss ring_shift
@@ -49,28 +58,40 @@ cw_h2 h2 vss 10f ; wire estimate
 cw_h3 h3 vss 10f ; wire estimate
 cw_h4 h4 vss 10f ; wire estimate
 
-* Fine current mirrors, one PMOS turn-around per pin. The turn-around gains 1:4 so the NMOS
-* gate lines are driven from a 4-unit diode and settle in about 0.15 ns.
-xpfm fine_main fine_main vdd vdd sg13_hv_pmos w=5u l=0.45u ng=1
-xpfm2 vfm fine_main vdd vdd sg13_hv_pmos w=20u l=0.45u ng=4 ; 1:4
-xnfm vfm vfm vss vss sg13_hv_nmos w=8u l=0.45u ng=4 ; fine diode, mirrored 1:1 into each stage
-xpfl fine_latch fine_latch vdd vdd sg13_hv_pmos w=5u l=0.45u ng=1
-xpfl2 vfl fine_latch vdd vdd sg13_hv_pmos w=20u l=0.45u ng=4 ; 1:4
-xnfl vfl vfl vss vss sg13_hv_nmos w=8u l=0.45u ng=4
-cw_fm fine_main vss 5f ; wire estimate, pin
-cw_fl fine_latch vss 5f ; wire estimate, pin
-cw_vfm vfm vss 10f ; wire estimate, gate line to all four stages
-cw_vfl vfl vss 10f ; wire estimate
+* Fine current diodes, mirrored 3:1 into each stage. The vtoi pair runs at three times the
+* stage current, so its noise and the diodes' fall by the square root of 3 against the
+* signal; at 1:1 the fine lines' jitter estimate at slow was 1.2 ps. The mirror is 1 um
+* long, not 2 um: at 2 um its gates loaded the lines with about 4 pF, the fine current
+* settled in 2.5 ns at slow, and the ring benches' stepped points read no rise.
+xnfm fine_main fine_main nfm vss sg13_hv_nmos w=180u l=1u ng=36
+xrfm nfm vss vss rppd w=9u l=2.5u ; 75 ohm, 25 mV at 25 C
+xnfl fine_latch fine_latch nfl vss sg13_hv_nmos w=180u l=1u ng=36
+xrfl nfl vss vss rppd w=9u l=2.5u
+cw_fm fine_main vss 10f ; wire estimate, gate line to all four stages
+cw_fl fine_latch vss 10f ; wire estimate
+
+* Cascode gate bias, a drop below vdd from one master finger's current through rppd, so
+* that the cascodes follow the emitters, with the fine devices' drains near 0.4 V. The
+* cascodes keep the wide fine devices' drain capacitance off the emitters, where it made
+* band 31 at fast 30% faster. The weak PMOS makes vcas move about 1.15 times a vdd step at
+* fast: the cascodes' capacitance on the emitters then offsets the ring's own rise in
+* frequency when vdd falls, which a 20 pF bias filter no longer masks (0.31% at 50 ns
+* after a 5% step at fast without it, 0.09% with it).
+xrcb vdd vcas vss rppd w=0.5u l=80u ; 41 kohm
+xcb vcas vb vss vss sg13_hv_nmos w=0.75u l=0.9u ng=1 ; 10 uA at 25 C
+xpk vcas vb vdd vdd sg13_hv_pmos w=1.5u l=2u
+xccas vcas vdd cap_cmim w=12u l=12u ; 0.2 pF, to vdd, so vcas follows a supply step
+cw_vcas vcas vss 10f ; wire estimate
 .ends
 
 * ring stage
-.subckt ring_stage inp inn outp outn vb g0 g1 g2 g3 g4 h0 h1 h2 h3 h4 vfm vfl vdd vss
+.subckt ring_stage inp inn outp outn vb g0 g1 g2 g3 g4 h0 h1 h2 h3 h4 vfm vfl vcas vdd vss
 
 * loads
 xrp vdd outp vss rppd w=2u l=2.84u ; 400 ohm, I x R is 0.35 to 0.41 V over the corners
 xrn vdd outn vss rppd w=2u l=2.84u
-xcp outp vss cap_cmim w=7.85u l=7.85u ; about 94 fF
-xcn outn vss cap_cmim w=7.85u l=7.85u
+xcp outp vss cap_cmim w=7.68u l=7.68u ; about 90 fF
+xcn outn vss cap_cmim w=7.68u l=7.68u
 cw_op outp vss 10f ; wire estimate, to next stage and buffer, top-level route included
 cw_on outn vss 10f ; wire estimate
 
@@ -82,9 +103,16 @@ xq4 outp outn el vss npn13G2 Nx=1
 cw_em em vss 2f ; wire estimate
 cw_el el vss 2f ; wire estimate
 
-* fixed switching-pair tail
-xmm em vb vss vss sg13_hv_nmos w=30.75u l=0.9u ng=41 ; 0.42 mA
-xmf em vfm vss vss sg13_hv_nmos w=8u l=0.45u ng=4 ; fine main, four times the pin current
+* Fixed tails. Five fingers of the fixed tail feed the latch pair, which, with the
+* cascodes' drains on the emitters, moves every band three codes slower at each corner, so
+* that 2.0 GHz at fast and 2.4 GHz at slow lie three codes or more from the ends. A change
+* of load moves the fast corner's upper bands, whose steps are twice as large, by too few
+* codes.
+xmm em vb vss vss sg13_hv_nmos w=27u l=0.9u ng=36 ; 0.37 mA
+xmlx el vb vss vss sg13_hv_nmos w=3.75u l=0.9u ng=5
+xcm em vcas df vss sg13_hv_nmos w=16u l=0.45u ng=4 ; cascode
+xmf df vfm sf vss sg13_hv_nmos w=60u l=1u ng=12 ; fine main, a third of the pin current
+xrsf sf vss vss rppd w=3u l=2.5u
 
 * Band slices, one half to each pair, of equal 0.75u fingers like the master, so the tail
 * tracks the master at every corner. The LSB is 1% of the stage current. The two upper
@@ -100,7 +128,9 @@ xml3 el g3 vss vss sg13_hv_nmos w=6u l=0.9u ng=8
 xmm3 em h3 vss vss sg13_hv_nmos w=6.75u l=0.9u ng=9
 xml4 el g4 vss vss sg13_hv_nmos w=12u l=0.9u ng=16
 xmm4 em h4 vss vss sg13_hv_nmos w=13.5u l=0.9u ng=18
-xmlf el vfl vss vss sg13_hv_nmos w=8u l=0.45u ng=4 ; fine latch, four times the pin current
+xcl el vcas dlf vss sg13_hv_nmos w=16u l=0.45u ng=4 ; cascode
+xmlf dlf vfl slf vss sg13_hv_nmos w=60u l=1u ng=12 ; fine latch, a third of the pin current
+xrslf slf vss vss rppd w=3u l=2.5u
 .ends
 
 * band slice gate switch
