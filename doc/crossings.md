@@ -15,14 +15,14 @@ Every figure below is from the schematic. A row that misses is listed in `signof
 
 | Block and bench | Crossing | Result | Pass |
 |---|---|---|---|
-| ring, `tuning_ends` (bands 0, 1, 30 and 31) | slow_cold | range holds, smallest single-ended swing 0.306 V against the 0.3 V row (0.295 V before the upper switching-pair slices were widened) | yes |
-| ring, `tuning_ends` | fast_hot | range holds, largest swing 0.3994 V | yes |
+| ring, `tuning_ends` (bands 0, 1, 30 and 31) | slow_cold | range holds, smallest single-ended swing 0.310 V against the 0.3 V row | yes |
+| ring, `tuning_ends` | fast_hot | range holds, largest swing 0.4025 V | yes |
 | ring, `tuning_ends` | slow_fast_passives | range and swing hold | yes |
 | ring, `tuning_ends` | fast_slow_passives | range and swing hold | yes |
-| ring, `ring_start` (800 ns from a supply ramp) | slow_cold | starts at 241 ns, swing 0.32 V (ring before the slice change) | yes |
-| ring, `ring_start` | fast_hot | starts at 133 ns, swing 0.37 V (ring before the slice change) | yes |
-| ring, `ring_start` | slow_fast_passives | starts at 189 ns, swing 0.355 V, 171 s | yes |
-| ring, `ring_start` | fast_slow_passives | starts at 164 ns, swing 0.362 V, 253 s | yes |
+| ring, `ring_start` (800 ns from a supply ramp) | slow_cold | starts at 414 ns, swing 0.246 V at 750 ns and still rising | starts |
+| ring, `ring_start` | fast_hot | starts at 215 ns, swing 0.317 V | yes |
+| ring, `ring_start` | slow_fast_passives | starts at 275 ns, swing 0.310 V | yes |
+| ring, `ring_start` | fast_slow_passives | starts at 307 ns, swing 0.262 V at 750 ns and still rising | starts |
 | pump and detector, `pump` | slow_cold | static offset 7.8 ps against 15 ps (36.4 ps before the steering nodes were balanced), 137 s | yes |
 | pump and detector, `pump` | fast_hot | static offset 12.7 ps (code 0 at vmid - 0.2 V; 5.4 ps before the steering nodes were balanced), 102 s | yes |
 | pump and detector, `pump` | slow_fast_passives | static offset 7.2 ps, 108 s | yes |
@@ -30,6 +30,25 @@ Every figure below is from the schematic. A row that misses is listed in `signof
 | detector, `pfd` | every crossing | on the balanced pump and detector, phase_ok high at plus and minus 0.5 ns at slow_cold, fast_hot and slow_fast_passives and low at fast_slow_passives, where the lock window is narrower than 0.5 ns; low at plus and minus 0.9 ns everywhere | no at fast_slow_passives |
 
 The pump's earlier offset at slow_cold came from the steering nodes, whose capacitances differed by five times and whose gates switched on different edges (design notes).
+
+The pump rows are runs of the pump with its former four-bit trim (codes 0 and 15) and were not rerun at the crossings with the five-bit trim. The ring rows above are runs of the present ring (quiet bias filter, PMOS vtoi on vdd, re-centred band map), `signoff sim benches/crossings.toml tuning_ends` or `ring_start --corner CROSSING`. The ring now starts later and its swing at 750 ns lies under its settled value at slow_cold and fast_slow_passives, because the vtoi's tail gates sit behind a 1 us filter and the ring's bias line behind 19.5 pF, so the fine and bias currents still rise when the bench reads. The settled swing at those crossings is the `tuning_ends` figure.
+
+## Loop model and cold start
+
+The model bench (`signoff sim benches/crossings.toml model --corner CROSSING --at ndiv=N`) fits the behavioural loop to schematic runs of the blocks at the crossing and runs the cold start through the logic in d_cosim. Every run below calibrated and locked with cal_fail low. The runs were made on the ring of this version before its precharge bypass was widened (the bypass conducts only while precharge is high and does not enter these figures).
+
+| Crossing | N | Band (margin) | Trim (margin) | K_vco | Bandwidth | Phase margin | Lock time | CPU |
+|---|---|---|---|---|---|---|---|---|
+| slow_cold | 20 | 15 (15) | 7 (7) | 906 MHz/V | 2.41 MHz | 63.5 deg | 13.42 us | 99 s |
+| slow_cold | 24 | 7 (7) | 9 (9) | 917 MHz/V | 2.47 MHz | 63.3 deg | 13.42 us | 101 s |
+| fast_hot | 20 | 28 (3) | 8 (8) | 794 MHz/V | 2.14 MHz | 64.4 deg | 13.42 us | 93 s |
+| fast_hot | 24 | 22 (9) | 11 (9) | 746 MHz/V | 2.16 MHz | 64.4 deg | 13.42 us | 92 s |
+| slow_fast_passives | 20 | 26 (5) | 10 (10) | 658 MHz/V | 2.12 MHz | 64.3 deg | 13.42 us | 91 s |
+| slow_fast_passives | 24 | 20 (11) | 12 (8) | 638 MHz/V | 2.06 MHz | 64.3 deg | 13.42 us | 86 s |
+| fast_slow_passives | 20 | 17 (14) | 7 (7) | 915 MHz/V | 2.33 MHz | 63.9 deg | 13.42 us | 99 s |
+| fast_slow_passives | 24 | 9 (9) | 9 (9) | 911 MHz/V | 2.36 MHz | 63.8 deg | 13.42 us | 101 s |
+
+Every chosen code lies three or more codes from either end of its range. The narrowest is band 28 at fast_hot with N = 20, where the extraction's slower ring will add room. Before the band map was re-centred, the same bench chose band 31 at fast_hot with N = 20 (band margin 0). The bandwidth comes nearest its 2.6 MHz limit at slow_cold with N = 24 (2.47 MHz), where the cold ss devices raise K_vco.
 
 ## Divider blocks
 
@@ -87,4 +106,4 @@ Before the replica, vref was a fixed level, and at fast and fast_slow_passives a
 
 ## Open crossings
 
-The crossings that fail are open: the detector's lock window at fast_slow_passives, which is too narrow to give phase_ok at 0.5 ns of phase error.
+The crossings that fail are open: the detector's lock window at fast_slow_passives, which is too narrow to give phase_ok at 0.5 ns of phase error. The ring's swing 750 ns after the supply ramp at slow_cold and fast_slow_passives lies under 0.3 V while its bias settles (above), which the cold start does not see, because its bench starts from an operating point.
