@@ -332,15 +332,30 @@ the entry in ``signoff/pending`` that holds it.
        the specification asks for two circuit faults and one layout fault and
        the layout fault comes with the drawn ring. The logic bench skips its
        closed-loop cases, counting each as failed, once the testbench fails.
+       The lock bench's ring and transistor runs take 40 steps a ring cycle
+       and the whole deck sets xtrtol=7, as the ring decks do, which cut a
+       point to 660 to 784 s in reruns at tt, slow and fast (the aim was about
+       600 s; the settling run's 1 us stays, see the design notes).
      - Each bench prints its CPU time, and the README lists each bench's CPU
        share and the clean-clone CI run's wall and CPU time.
    * - C4
      - The bias filter resistor and the fine path put about 6 ps of jitter
        at slow, at the stretch row (reviewer's estimate).
      - serious
-     - The fine path is a degenerated PMOS vtoi pair from vdd into 1:1
-       degenerated mirrors, and the ring's bias filter has 19.5 pF.
-     - The noise estimate in the design notes (Ring and vtoi).
+     - The fine path is a degenerated PMOS vtoi pair from vdd whose drains
+       feed the ring's degenerated fine diodes, mirrored 3:1 into each stage,
+       so no current gain follows the pair, and the ring's bias filter has
+       19.5 pF (pole near 80 kHz). The vtoi's mirrors are 2 um long. The
+       ring's fine mirror is 1 um long, against the 2 um the fix asks for,
+       because at 2 um its 4 pF held the fine lines' settling at about 2.5 ns
+       at slow and the model bench's stepped points read no change.
+     - ``benches/bias_noise.py`` (run by hand on the sensitivity and model
+       bench runs at slow): .noise of vb and the fine lines with the
+       sensitivity fit, integrated from 10 kHz to 50 MHz through the fitted
+       loop's high-pass. Estimate on the schematic: vb 0.44 / 0.61 ps and the
+       fine lines 0.87 / 0.75 ps at N = 20 / 24 (1.94 / 2.76 and 4.00 / 3.87
+       ps before), in the design notes (Ring and vtoi). The stages' own fine
+       devices and the cascode bias are not in the estimate yet.
    * - C5
      - A ring drawn in a row has a 200 to 300 um wrap-around wire, about
        4 ps of spacing error against the 3 ps row (reviewer's estimate).
