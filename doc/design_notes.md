@@ -59,6 +59,7 @@ The blocks were brought up on their own testbenches and then assembled. Between 
 - **Fine devices on the emitters.** Fine devices of 80 by 2 um put their drain capacitance on the stage emitters, and at fast band 31 ran at 2.29 instead of 1.77 GHz (hand run at vmid, schematic), which lifted the lowest frequency at fast above 2.0 GHz. Each fine device now sits under a 16 um cascode, whose gate bias vcas is a drop below vdd from one master finger's current.
 - **Supply step and the slow bias filter.** With 19.5 pF on vb the supply bench at fast read a 0.31% ring shift 50 ns after the 5% vdd step and a 394.6 ps peak error, over its 250 ps row. The small filter had let a vdd step reach vb within nanoseconds through the band switches' wells, and the lower tail current then offset the ring's own rise in frequency; the large filter holds vb for microseconds. A weak PMOS from vdd into vcas now makes vcas follow about 1.15 times a vdd step at fast, where the cascodes' capacitance on the emitters offsets that rise. The supply bench (schematic) reads 123.3 ps for the vdd step and 152.0 ps for the vdd_cmos step at fast (143.6 and 16.2 ps before), and 109.1 ps at slow. The rise of the vdd_cmos figure is not explained yet.
 - **Band map.** The model bench chose band 31 at fast with N = 20 (band margin 0) and band 8 at slow with N = 24. The band steps are about 3.7% near band 30 and 1.8% near band 6, so a larger load moved the slow corner two codes for every code it moved the fast one. Five fingers of the fixed tail now feed the latch pair, which moves every band by whole codes, and the loads are 90 fF (94 fF before). The model bench (schematic) now chooses band 28 with trim 3 at fast and band 28 with trim 8 at fast_hot with N = 20, and band 5 with trim 16 at slow and band 7 with trim 9 at slow_cold with N = 24. The shift raised K_vco at the lock points by 4 to 10% for the same fine current, so the vtoi's gain was set for K_vco: it is 1308 and 462 MHz/V at fast with N = 20 and slow with N = 24 (1306 and 443 before), while the fine gain a stage over vmid +- 0.2 V (122 to 198 uA/V) is 7, 4 and 10% under its former value at tt, slow and fast.
+- **Drift margin.** On the quiet fine path the drift bench (schematic) reads 0.149, 0.1945 and 0.131 V at tt, slow and fast, against 0.108, 0.168 and 0.086 V on the former fine path, so the slow corner holds the 0.2 V row by 5 mV. The fine gain a stage at slow is 4% lower, which accounts for only part of it, and the rest is not traced. The extraction will lower K_vco at slow, so this row is the ring's tightest going into the layout.
 
 ## Bias, CML buffer and prescaler
 
