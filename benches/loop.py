@@ -58,7 +58,10 @@ WINDOW = 10
 MAX_CYCLES = 20
 CYCLES_PAST_HALF = 1
 PAST_EDGE = 2e-9
-STEPS_PER_CYCLE = 40
+
+# At 40 steps a cycle the whole deck at tt with N = 20 stopped on a time step too small at 14 to
+# 62 ns, at every node shunt, with the present ring. It runs through at 50.
+STEPS_PER_CYCLE = 50
 MODEL_START = 2.5e-9
 
 # Pump nodes that hold charge between pulses, taken in lock from the settling run

@@ -24,15 +24,15 @@ def tuning_plot(table, output, caption):
     bands = {}
     with open(table) as handle:
         for row in csv.DictReader(handle):
-            bands.setdefault(int(row["band"]), []).append((float(row["vctrl"]), float(row["frequency_hz"])))
+            bands.setdefault(int(row["band"]), []).append((float(row["offset_v"]), float(row["frequency_hz"])))
     figure, axes = plt.subplots(figsize=(7, 4), dpi=100)
     colours = plt.cm.viridis(np.linspace(0, 0.9, len(bands)))
     for colour, (band, points) in zip(colours, sorted(bands.items())):
-        vctrl, frequency = np.array(points).T
-        axes.plot(vctrl, frequency / 1e9, marker=".", linewidth=1, color=colour, label=str(band))
+        offset, frequency = np.array(points).T
+        axes.plot(offset, frequency / 1e9, marker=".", linewidth=1, color=colour, label=str(band))
     for limit in (2.0, 2.4):
         axes.axhline(limit, color="grey", linestyle="--", linewidth=0.8)
-    axes.set_xlabel("vctrl (V)")
+    axes.set_xlabel("vctrl - vmid (V)")
     axes.set_ylabel("frequency (GHz)")
     axes.set_title(caption, fontsize=9)
     axes.legend(title="band", fontsize=6, ncol=4, loc="upper left", bbox_to_anchor=(1.0, 1.0))

@@ -24,7 +24,7 @@ The blocks were brought up on their own testbenches and then assembled. Between 
 - **Holds released with the pump off.** The holds were first let go 1 ns after the first divider edge, which at tt with N = 24 came at 3.28 ns, between the configuration edges, and the ring then ran 2.5% slow. The release now waits for the detector's up flop to fall after the last configuration edge, and the bench checks that the detector is idle and en high at that moment.
 - **Operating point at slow.** The whole deck's operating point failed at slow with N = 24 with NaN in the HBTs' temperature limiting, with or without `.ic`, holds, noopiter or the kick. A 1 Tohm shunt from every node to ground (rshunt=1e12) lets dynamic gmin stepping finish (56 s of CPU there) and draws under 1 pA from vctrl. Slow with N = 20 then needed 100 Gohm, so the bench tries 1 Tohm, 100 Gohm and 10 Gohm and logs the one used.
 - **Band bit 4 released slowly.** At slow with N = 24 (band 7) the ring ran at 1.70 GHz while the lock state was held and 2.29 GHz after the release, against 2.42 GHz. Writing band 7 over the reset band 16 lets bit 4 fall through the level shifter's weak pull-up (0.3 by 5 um), which took 8.5 ns, so its slices took charge from the ring's bias filter after the release. A sixth reference edge 15 ns after the writes then delayed the release until the shifter had switched, and the ring held 2.394 GHz. The bench now keeps the holds on for 10 ns after the last write instead, with the sixth edge 3 ns after it. A manual band write below 16 at slow therefore settles about 10 ns later than one above.
-- **Lock bench CPU.** The six lock points took 755 to 1,414 s of CPU each, most of it in the transistor run. ngspice lowers trtol from 7 to 1 in any deck with XSPICE devices, so the whole deck (logic in d_cosim) and the ring decks (none) integrated the ring differently. The transistor deck now sets xtrtol=7 and both decks take 40 steps a ring cycle, which brought tt with N = 24 from 799 to 681 s and slow with N = 24 from 776 to 660 s with phase_error_ps within 0.4 ps and step_error_pct within 0.4% (lock bench reruns before and after on the same machine). 32 steps a cycle raised the settling reading at fast with N = 20 to 50.6 ps and was dropped. A settling run started on the loop's fastest mode and cut to 0.5 us read 10 to 15 ps lower than the 1 us run, near the value of 3 us runs, but a start at 0.88 of that state sat near -41 ps for 0.6 us, so the reading depends on the path and the 1 us run from a plain start stays.
+- **Lock bench CPU.** The six lock points took 755 to 1,414 s of CPU each, most of it in the transistor run. ngspice lowers trtol from 7 to 1 in any deck with XSPICE devices, so the whole deck (logic in d_cosim) and the ring decks (none) integrated the ring differently. The transistor deck now sets xtrtol=7 and both decks take 40 steps a ring cycle, which brought tt with N = 24 from 799 to 681 s and slow with N = 24 from 776 to 660 s with phase_error_ps within 0.4 ps and step_error_pct within 0.4% (lock bench reruns before and after on the same machine). 32 steps a cycle raised the settling reading at fast with N = 20 to 50.6 ps and was dropped. On the present ring the clean-clone CI run's transistor run at tt with N = 20 then stopped on a time step too small at 62 ns at 40 steps a cycle, and reruns of its deck stopped at 14 ns with a 100 Gohm shunt, at 42 ps with 10 Gohm and at 28 ns without xtrtol, while 50 steps a cycle and reltol=2e-4 each ran through. The bench is back at 50 steps a cycle, with xtrtol=7 kept. A settling run started on the loop's fastest mode and cut to 0.5 us read 10 to 15 ps lower than the 1 us run, near the value of 3 us runs, but a start at 0.88 of that state sat near -41 ps for 0.6 us, so the reading depends on the path and the 1 us run from a plain start stays.
 - **Early time-step stop at fast.** With N = 20 at fast the transistor run stopped 26 ps in with "Timestep too small" on a prescaler HBT at the 1 Tohm shunt. The same deck runs through at 100 Gohm, so the bench now steps the shunt on such an early stop as it does on a failed operating point.
 - **Configuration edge lost in reset.** In a clean-clone CI run at slow with N = 20 a divider edge at 4.02 ns, just before the fourth configuration edge, left the detector in its 0.6 ns reset when the fifth edge came, so that edge was lost and the run stopped on a failed measure. The sixth edge now comes at every point, so the last edge always finds the detector out of reset.
 - **Step edge after the prescaler change.** At slow with N = 24 the bench stopped with "measure step_edge out of interval", because with the prescaler's clock offset at 90 mV a divider edge fell inside the 6 ns wait after the release. Skipping that edge gave wrong_sign 1 and a 29% step error. The step is now placed at the first divider edge after the release.
