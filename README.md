@@ -32,33 +32,35 @@ The digital pins switch at vdd_cmos levels. Trim code k sets I_cp = 15 uA x 1.09
 
 ## Results
 
-Each row below is a row of the sign-off configuration, with its figure at tt, slow and fast (N = 20 / 24 where the row runs at both) and its margin, the distance of the worst figure from its limit. A negative margin is a miss, and a row that counts errors has no margin. Nothing is drawn yet, so every figure comes from the schematic or from the model fitted to schematic runs. The runs were made with the four-bit pump trim (25 uA x 1.097^k) and the loop filter for 1754 uA MHz/V. "Rerun" means `signoff sim signoff/smira.toml BENCH` on that version, one bench at one corner, and "CI run" the clean-clone run under "Getting started".
+Each row below is a row of the sign-off configuration, with its figure at tt, slow and fast (N = 20 / 24 where the row runs at both) and its margin, the distance of the worst figure from its limit. A negative margin is a miss, and a row that counts errors has no margin. Nothing is drawn yet, so every figure comes from the schematic or from the model fitted to schematic runs. Every figure comes from the clean-clone CI run under "Getting started".
 
 | Row | Limit | Figure (tt, slow, fast) | Margin | Run | Source |
 |---|---|---|---|---|---|
-| range_low | at most 2.0 GHz | 1.43, 1.24, 1.65 GHz | 0.35 GHz | tuning bench, rerun | schematic |
-| range_high | at least 2.4 GHz | 3.48, 2.80, 4.32 GHz | 0.40 GHz | tuning bench, rerun | schematic |
-| band_overlap (vmid +- 0.25 V) | at least 10% | 79.3, 71.8, 83.1% | 61.8% | tuning bench, rerun | schematic |
-| overlap_0p2 (vmid +- 0.2 V) | at least 10% | 76.5, 69.7, 80.8% | 59.7% | tuning bench, rerun | schematic |
-| swing (smallest single-ended, all bands) | at least 0.3 V | 0.337, 0.329, 0.351 V | 0.029 V | tuning bench, rerun | schematic |
-| drift (vctrl excursion over -40 to 125 C) | at most 0.2 V | 0.108, 0.168, 0.086 V | 0.032 V | drift bench, CI run | schematic |
-| supply_step_error (5% step) | at most 250 ps | 86.3, 232.5, 112.2 ps | 17.5 ps | supply bench, CI run | ring, vtoi, bias, pump and filter on transistors, loop in the model |
-| supply_step_lol | 0 | 0, 0, 0 | count | supply bench, CI run | as above |
-| offset (codes 0 and 15, vmid and vmid +- 0.2 V) | at most 15 ps | 4.9, 6.6, 4.4 ps | 8.4 ps | pump bench, rerun | schematic, vctrl held by a source |
-| bandwidth | 1.4 to 2.6 MHz | 2.15 / 2.23, 2.15 / 2.22, 2.39 / 2.23 MHz | 0.21 MHz (8%) | model bench, CI run | model fitted to schematic runs |
-| phase_margin | at least 55 deg | 64.6 / 64.4, 64.1 / 63.9, 64.3 / 64.3 deg | 8.9 deg | model bench, CI run | model fitted to schematic runs |
-| lock_time (slow) | at most 20 us | 13.37 / 13.37 us at slow | 6.63 us | model bench, CI run | model with the logic in d_cosim |
-| band_margin (codes to the nearer end) | at least 2 | 7 / 14, 15 / 7, 0 / 6 | -2 | bands chosen in the model reruns, counted from the bench guide's table | model with the logic in d_cosim |
-| trim_margin (codes to the nearer end) | at least 2 | 5 / 7, 4 / 1, 1 / 3 | -1 | trims chosen in the same reruns, of codes 0 to 15 | model with the logic in d_cosim |
-| lock and lock_tt (phase error in lock) | at most 50 ps | 25.9 / 24.7, 27.4 / 26.6, 40.7 / 28.3 ps | 9.3 ps | lock bench, CI run | settling run, with the model ring and divider around transistor refbuf, detector, pump, filter and bias |
-| lock_count | 0 | 0 at all six points | count | lock bench, CI run | schematic with the logic in d_cosim |
-| lock_sign | 0 | 0 at all six points | count | lock bench, CI run | schematic with the logic in d_cosim |
-| power (tt, N = 24) | at most 30 mW | 22.7 mW at tt | 7.3 mW | lock bench, CI run | schematic |
-| agreement (step response) | at most 20% | 5.6 / 4.7, 4.7 / 4.0, 7.1 / 6.4% | 12.9% | lock bench, CI run | schematic against the model |
-| logic_bench | 0 failures | 0 of 55 cases failed | count | `signoff sim signoff/smira.toml logic` | testbench in Icarus, and the behavioural loop with the logic in d_cosim |
-| logic_reset | 0 unknown outputs | 0 | count | reset test, CI run | logic in Icarus |
+| range_low | at most 2.0 GHz | 1.23, 1.08, 1.45 GHz | 0.55 GHz | tuning bench | schematic |
+| range_high | at least 2.4 GHz | 3.41, 2.72, 4.26 GHz | 0.32 GHz | tuning bench | schematic |
+| band_overlap (vmid +- 0.25 V) | at least 10% | 78.9, 71.8, 82.1% | 61.8% | tuning bench | schematic |
+| overlap_0p2 (vmid +- 0.2 V) | at least 10% | 75.2, 68.5, 78.8% | 58.5% | tuning bench | schematic |
+| swing (smallest single-ended, all bands) | at least 0.3 V | 0.340, 0.337, 0.349 V | 0.037 V | tuning bench | schematic |
+| drift (vctrl excursion over -40 to 125 C) | at most 0.2 V | 0.149, 0.195, 0.131 V | 0.006 V | drift bench | schematic |
+| supply_step_error (5% step) | at most 250 ps | 105.1, 109.1, 152.0 ps | 98 ps | supply bench | ring, vtoi, bias, pump and filter on transistors, loop in the model |
+| supply_step_lol | 0 | 0, 0, 0 | count | supply bench | as above |
+| offset (codes 0 and 20, vmid and vmid +- 0.2 V) | at most 15 ps | 4.8, 6.6, 6.1 ps | 8.4 ps | pump bench | schematic, vctrl held by a source |
+| bandwidth | 1.4 to 2.6 MHz | 2.31 / 2.22, 2.08 / 2.16, 2.36 / 2.36 MHz | 0.24 MHz (9%) | model bench | model fitted to schematic runs |
+| phase_margin | at least 55 deg | 64.4 / 64.5, 64.3 / 64.1, 64.3 / 64.3 deg | 9.1 deg | model bench | model fitted to schematic runs |
+| lock_time (slow) | at most 20 us | 13.42 / 13.42 us at slow | 6.58 us | model bench | model with the logic in d_cosim |
+| band_margin (codes to the nearer end) | at least 2 | 9 / 15, 14 / 5, 3 / 8 (bands 22 / 15, 14 / 5, 28 / 23) | 1 | model bench | model with the logic in d_cosim |
+| trim_margin (codes to the nearer end) | at least 2 | 8 / 10, 7 / 4, 3 / 6 (trims 8 / 10, 13 / 16, 3 / 6 of 0 to 20) | 1 | model bench | model with the logic in d_cosim |
+| lock and lock_tt (phase error in lock) | at most 50 ps | 34.3 / 35.2, 29.4 / 30.9, 51.0 / 44.5 ps | -1.0 ps (miss at fast, N = 20) | lock bench | settling run, with the model ring and divider around transistor refbuf, detector, pump, filter and bias |
+| lock_count | 0 | 0 at all six points | count | lock bench | schematic with the logic in d_cosim |
+| lock_sign | 0 | 0 at all six points | count | lock bench | schematic with the logic in d_cosim |
+| power (tt, N = 24) | at most 30 mW | 23.4 mW at tt | 6.6 mW | lock bench | schematic |
+| agreement (step response) | at most 20% | 8.2 / 7.5, 7.4 / 6.7, 8.2 / 8.0% | 11.8% | lock bench | schematic against the model |
+| logic_bench | 0 failures | 0 of 63 cases failed | count | logic bench | testbench in Icarus, and the behavioural loop with the logic in d_cosim |
+| logic_reset | 0 unknown outputs | 0 | count | reset test | logic in Icarus |
 
-In the lock bench's transistor runs every point reached half of its step in 8 or 9 cycles. Jitter (at most 8 ps at slow, stretch 6 ps), reference spur (at most -35 dBc), quadrature spacing (at most 3 ps), duty cycle (48 to 52%) and the logic flow's setup slack, hold slack and route violations are not measured yet, and each stands in `signoff/pending` with its reason, as do the drawn ring and the layout fault.
+The lock row misses at fast with N = 20 (51.0 ps), where the settling run still carries the loop's slow tail and the pump's band of near-zero net charge, and stands in `signoff/pending` with its reason. In the lock bench's transistor runs every point reached half of its step in 7 to 12 cycles. Jitter (at most 8 ps at slow, stretch 6 ps), reference spur (at most -35 dBc), quadrature spacing (at most 3 ps), duty cycle (48 to 52%) and the logic flow's setup slack, hold slack and route violations are not measured yet, and each stands in `signoff/pending` with its reason, as do the drawn ring and the layout fault. The model bench at the four crossings of the specification's ranges chose every code three or more codes from either end and locked at N = 20 and 24 (crossing table in the crossing runs guide).
+
+![Tuning curves](doc/tuning.png)
 
 The sign-off configuration is of kind models, and signoff does not check that a bench loads the corner, that its blocks are on transistors or that its figures were simulated. Each command bench therefore refuses a header without the corner's library and temperature and a netlist without its blocks on the kit's devices, simulates everything it prints at its own corner, and fails when a simulation fails. The [Bench guide](doc/bench_guide.md) gives each bench's method and the runs behind these figures, the [Crossing runs](doc/crossings.md) the block benches at the crossings of the specification's ranges, and the [Smira datasheet](doc/datasheet.md) the figures by corner.
 

@@ -32,9 +32,9 @@ The whole deck starts from an operating point found by dynamic gmin stepping, wi
 
 ### Reading the lock figures
 
-The ring runs of step 1 and the transistor run cap the time step at 1/(N x 100 MHz x 40). Under trap a ring runs faster as the step grows, and band 31 at fast read 2.0040 GHz at vmid with 40 steps a cycle against 1.9954 GHz with 50. Both decks carry the same integration error only if they integrate alike. ngspice cuts trtol from 7 to 1 in any deck with XSPICE devices, which the whole deck has for the logic and the ring decks have not, so the transistor deck sets `xtrtol=7`. With trtol at 1 and 40 steps a cycle, the ring ran at 1.9967 GHz in place at fast with N = 20 against the 2.0 GHz that the settling run held, and with 7 it ran at 1.9995 GHz. No lock figure depends on the remaining error, because the bench reads phases and the model takes the ring's frequency measured in place.
+The ring runs of step 1 and the transistor run cap the time step at 1/(N x 100 MHz x 50). Under trap a ring runs faster as the step grows, and band 31 at fast read 2.0040 GHz at vmid with 40 steps a cycle against 1.9954 GHz with 50. Both decks carry the same integration error only if they integrate alike. ngspice cuts trtol from 7 to 1 in any deck with XSPICE devices, which the whole deck has for the logic and the ring decks have not, so the transistor deck sets `xtrtol=7`. With trtol at 1 and 40 steps a cycle, the ring ran at 1.9967 GHz in place at fast with N = 20 against the 2.0 GHz that the settling run held, and with 7 it ran at 1.9995 GHz. No lock figure depends on the remaining error, because the bench reads phases and the model takes the ring's frequency measured in place.
 
-The step limit of 40 a cycle moved no figure by more than its spread. At tt with N = 24 the transistor run's errors moved by at most 2.3 ps against 50 steps a cycle. At fast with N = 20 the step response ran about 5% slower, because the ring in place lay nearer the target (1.9995 against 1.9987 GHz) and helped the step less, and `step_error_pct` stayed at 9.45%. At slow with N = 24 it ran faster for the same reason (2.3968 against 2.3977 GHz), and `step_error_pct` moved from 5.3 to 5.6%. With 32 steps a cycle band 31 at fast read 2.0184 GHz, the lock point lay 17 mV below the one at 50 steps and the settling run read 50.6 ps, over the row, so the bench keeps 40.
+A step limit of 40 a cycle, tried to save CPU, moved no figure by more than its spread on the former ring, but on the present ring the whole deck at tt with N = 20 stopped on a time step too small at every node shunt (design notes, Lock bench CPU), so the bench is back at 50. At tt with N = 24 the transistor run's errors moved by at most 2.3 ps against 50 steps a cycle. At fast with N = 20 the step response ran about 5% slower, because the ring in place lay nearer the target (1.9995 against 1.9987 GHz) and helped the step less, and `step_error_pct` stayed at 9.45%. At slow with N = 24 it ran faster for the same reason (2.3968 against 2.3977 GHz), and `step_error_pct` moved from 5.3 to 5.6%. With 32 steps a cycle band 31 at fast read 2.0184 GHz, the lock point lay 17 mV below the one at 50 steps and the settling run read 50.6 ps, over the row, and was dropped.
 
 The settling error is still moving at the end of the run. After about 0.3 us the error creeps back from its largest early value (about -50 ps at tt and -76 ps at fast) toward its final value and pauses for 200 to 300 ns on the way (near -30 ps at tt and -49 ps at fast), while the pump gives almost no net charge (design notes, Reset delay removed and put back). Settling runs of 3 us (tt with N = 24 and fast with N = 20, with the transistor blocks of the schematic) read 20.9 and 34.0 ps over their last ten cycles, against 30.8 and 48.8 ps at 1 us, so the bench's reading lies 10 to 15 ps above the settled error. A start with vctrl and vc1 set so that the whole error lies on the loop's fastest mode read 20.2 and 34.1 ps after 0.5 us at the same points. With 0.88 of that start the loop paused near -41 ps at fast for 0.6 us, and a 100 ps step limit held it near -54 ps for 0.3 us, so where such a run ends depends on its path. The bench keeps the plain start and the 1 us run, whose reading moved by under 0.6 ps when the ring runs' step changed.
 
@@ -42,7 +42,7 @@ The pump's current spikes at the edges of each pulse move vctrl by about 1.8 mV 
 
 ### CPU of a point
 
-The bench prints the CPU of every deck and a line that sums them by part. The table gives the runs below and the previous version of the bench (50 steps a cycle with trtol 1 in the whole deck, the sixth edge 15 ns after the writes, the transistor run stopping 5 ns after its last reference edge), each ngspice run on one thread while other simulations shared the machine. Both versions run the same settling run.
+The bench prints the CPU of every deck and a line that sums them by part. In the clean-clone CI run of this version (50 steps a cycle, xtrtol=7) the six points took 820 to 1,128 s each, 5,354 s in all: ring and block runs 29 to 45 s, the settling run 186 to 209 s and the transistor run 592 to 874 s. The table gives reruns on the former ring at 40 steps a cycle and the version of the bench before them (50 steps a cycle with trtol 1 in the whole deck, the sixth edge 15 ns after the writes, the transistor run stopping 5 ns after its last reference edge), each ngspice run on one thread while other simulations shared the machine. Both versions run the same settling run.
 
 | Part (CPU s) | tt, N = 24: before, after | fast, N = 20: before, after | slow, N = 24: before, after |
 |---|---|---|---|
@@ -56,7 +56,18 @@ The transistor run spent 16,848 time points over 138 ns before and 12,191 over 1
 
 ### Lock runs
 
-The runs below (`signoff sim signoff/smira.toml lock --corner CORNER --at ndiv=N --out build/lock/new_CORNER_N`, logic in the deck) are of this version. phase_error_ps comes from the settling run (schematic refbuf, pfd, cp, lpf and bias around the behavioural ring and divider), count_errors, wrong_sign and power_mw from the whole transistor deck (schematic), and step_error_pct from the transistor deck against the model. The figures in parentheses come from the previous version of the bench at the same point. At every point the writes reached the logic, which drove the written band and trim at the step, and the run took 11 cycles with the 1 Tohm shunt.
+In the clean-clone CI run of this version every point ran with the 1 Tohm shunt, the logic drove the written band and trim at the step, and the figures were as below (schematic, settling run for phase_error_ps).
+
+| Point | Band, trim | phase_error_ps | count_errors | wrong_sign | power_mw | step_error_pct (half at cycle) | CPU |
+|---|---|---|---|---|---|---|---|
+| tt, N = 20 | 22, 8 | 34.3 | 0 | 0 | 23.33 | 8.2 (12) | 836 s |
+| tt, N = 24 | 15, 10 | 35.2 | 0 | 0 | 23.43 | 7.5 (9) | 848 s |
+| slow, N = 20 | 14, 13 | 29.4 | 0 | 0 | 19.80 | 7.4 (11) | 820 s |
+| slow, N = 24 | 5, 16 | 30.9 | 0 | 0 | 19.90 | 6.7 (10) | 849 s |
+| fast, N = 20 | 28, 3 | 51.0 | 0 | 0 | 27.74 | 8.2 (7) | 872 s |
+| fast, N = 24 | 23, 6 | 44.5 | 0 | 0 | 27.84 | 8.0 (8) | 1,128 s |
+
+The lock row misses at fast with N = 20 by 1.0 ps and stands in `signoff/pending`. The reruns below (`signoff sim signoff/smira.toml lock --corner CORNER --at ndiv=N --out build/lock/new_CORNER_N`, logic in the deck) were made on the former ring at 40 steps a cycle. phase_error_ps comes from the settling run (schematic refbuf, pfd, cp, lpf and bias around the behavioural ring and divider), count_errors, wrong_sign and power_mw from the whole transistor deck (schematic), and step_error_pct from the transistor deck against the model. The figures in parentheses come from the previous version of the bench at the same point. At every point the writes reached the logic, which drove the written band and trim at the step, and the run took 11 cycles with the 1 Tohm shunt.
 
 | Point | Band, trim | phase_error_ps | count_errors | wrong_sign | power_mw | step_error_pct (half at cycle) | Ring in place |
 |---|---|---|---|---|---|---|---|
@@ -93,22 +104,18 @@ The cold start (`model/coldstart.py`) runs the behavioural loop with the logic i
 
 ### Model runs
 
-All figures below come from the model fitted to schematic runs at that corner (`signoff sim signoff/smira.toml model --corner CORNER --at ndiv=N`, with the pump that steers at its cascode drains, the four-bit trim and the filter for 1754 uA MHz/V).
+All figures below come from the model fitted to schematic runs at that corner, in the clean-clone CI run of this version (the pump with the five-bit trim, the filter for 1330 uA MHz/V and the re-centred band map).
 
-| Corner, N | Band, trim | K_vco (MHz/V) | Pump current, detector gain (uA) | R1 (kohm), C1, C2 (pF) | Reset width, offset (ps) | Bandwidth (MHz) | Phase margin (deg) | Lock time (us) |
-|---|---|---|---|---|---|---|---|---|
-| tt, 20 | 24, 5 | 822 | 42.4, 42.5 | 5.02, 116.5, 4.89 | 410, -5.5 | 2.05 | 64.7 | 13.37 |
-| tt, 24 | 17, 7 | 801 | 50.3, 51.1 | 5.02, 116.5, 4.89 | 411, -5.6 | 2.00 | 64.7 | 13.37 |
-| slow, 20 | 16, 11 | 467 | 64.1, 64.8 | 5.63, 128.2, 5.38 | 586, -10.6 | 2.00 | 64.5 | 13.37 |
-| slow, 24 | 7, 14 | 438 | 85.0, 86.3 | 5.63, 128.2, 5.38 | 589, -11.3 | 2.09 | 64.2 | 13.37 |
-| fast, 20 | 31, 1 | 1302 | 33.2, 32.7 | 4.48, 104.9, 4.40 | 301, -4.6 | 2.23 | 64.3 | 13.37 |
-| fast, 24 | 25, 3 | 1243 | 39.1, 38.7 | 4.48, 104.9, 4.40 | 301, -3.8 | 2.10 | 64.3 | 13.37 |
+| Corner, N | Band, trim | K_vco (MHz/V) | Pump current, detector gain (uA) | R1 (kohm), C1, C2 (pF) | Reset width, offset (ps) | Bandwidth (MHz) | Phase margin (deg) | Lock time (us) | CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 20 | 22, 8 | 847 | 33.4, 34.9 | 6.62, 88.4, 3.69 | 422, 3.1 | 2.31 | 64.4 | 13.42 | 83 s |
+| tt, 24 | 15, 10 | 822 | 40.0, 41.6 | 6.62, 88.4, 3.69 | 425, 3.2 | 2.22 | 64.5 | 13.42 | 87 s |
+| slow, 20 | 14, 13 | 486 | 46.9, 48.8 | 7.43, 97.3, 4.06 | 600, 6.6 | 2.08 | 64.3 | 13.42 | 92 s |
+| slow, 24 | 5, 16 | 462 | 62.0, 63.9 | 7.43, 97.3, 4.06 | 593, 8.4 | 2.16 | 64.1 | 13.42 | 116 s |
+| fast, 20 | 28, 3 | 1308 | 24.3, 26.0 | 5.91, 79.6, 3.32 | 306, 0.4 | 2.36 | 64.3 | 13.42 | 99 s |
+| fast, 24 | 23, 6 | 1237 | 31.8, 33.0 | 5.91, 79.6, 3.32 | 305, 0.5 | 2.36 | 64.3 | 13.42 | 95 s |
 
-The detector's gain lies within 1.6% of the pump's current at every point. With the earlier pump, which steered at its cascode sources, the gain fell up to 21% below the current at fast and the bandwidth read 1.65 to 1.99 MHz.
-
-One run took 92 s of CPU (N = 20) and 83 s (N = 24) at tt, 94 and 107 s at slow (the second ran the detector again at the logic's trim 14, because the nominal law gave 13.4) and 89 and 93 s at fast (`cpu_s` in the bench's log), on a machine that other simulations shared but less loaded than in CI. The ring runs take 28 to 39 s of it, the pump 4 to 10 s, one detector run about 25 s and the cold start 17 to 19 s. In the same conditions the earlier bench that ran all 32 bands and every trim code took 193 s at fast with N = 20 (ring 126 s, pump 23 s).
-
-The planted fault `tests/faults/c1_decade_low.patch` draws every C1 plate a tenth as long and aims at the lock_time row, which runs at slow alone. With the earlier pump, at fast with N = 20 on a patched copy, the bench measured C1 = 10.60 pF, a phase margin of 15.6 degrees and a bandwidth of 2.86 MHz, and the cold start raised cal_fail without lock. At the other five points the phase margin was 17.8 and 17.9 degrees at tt, 20.3 and 20.8 degrees at slow and 15.3 degrees at fast with N = 24, with cal_fail and no lock at every point. A faulty run took 106 to 133 s of CPU, 45 to 55 s of it in the cold start, which runs on to the watchdog.
+The detector's gain lies within 7% of the pump's current at every point. The crossing runs guide gives the same bench at the four crossings. The bandwidth at fast reads 2.29 to 2.36 MHz from run to run, because the detector run's measured gain moves by about 3% between runs of the same netlists.
 
 ## Detector and pump
 
@@ -190,7 +197,7 @@ C1 + C2 = 5 I_cp K_vco / (N (2 pi f_c)^2)
 R1 = 5 / (2 pi f_c C1)
 ```
 
-The design gain is one constant in `model/loop.py`, which the logic's trim, the benches and the tests share. With the five-bit trim (15 uA x 1.097^k, codes 0 to 20) it is 1330 uA MHz/V. The runs in this guide and in the README were made with the four-bit trim (25 uA x 1.097^k, codes 0 to 15), a design gain of 1754 uA MHz/V and R1 = 5.06 kohm, C1 = 116.6 pF and C2 = 4.87 pF, of which C1 takes about 0.078 mm2 of cap_cmim.
+The design gain is one constant in `model/loop.py`, which the logic's trim, the benches and the tests share. With the five-bit trim (15 uA x 1.097^k, codes 0 to 20) it is 1330 uA MHz/V. At tt the filter is R1 = 6.62 kohm, C1 = 88.4 pF and C2 = 3.69 pF (model bench, CI run). The four-bit trim before it (25 uA x 1.097^k, codes 0 to 15) had a design gain of 1754 uA MHz/V and R1 = 5.06 kohm, C1 = 116.6 pF and C2 = 4.87 pF.
 
 For that filter the pump current that restores the design gain, 1754 N / K_vco, was as below in the bands that serve 2.0 and 2.4 GHz, with the tuning bench's gains at vmid, before the last change of the band slices. On the later ring, band 7 at slow ran at 471 MHz/V and needed 89.4 uA, still inside the trim.
 

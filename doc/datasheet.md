@@ -33,24 +33,25 @@ Each figure is from the clean-clone CI run of this version (`signoff run signoff
 
 | Parameter | tt | slow | fast | Limit | Run | Source |
 |---|---|---|---|---|---|---|
-| Lowest frequency over all bands | 1.43 GHz | 1.24 GHz | 1.65 GHz | at most 2.0 GHz | tuning bench | schematic |
-| Highest frequency over all bands | 3.48 GHz | 2.80 GHz | 4.32 GHz | at least 2.4 GHz | tuning bench | schematic |
-| Smallest overlap of adjacent bands, vmid +- 0.25 V / +- 0.2 V | 79.3 / 76.5% | 71.8 / 69.7% | 83.1 / 80.8% | at least 10% | tuning bench | schematic |
-| Smallest single-ended ring swing | 0.337 V | 0.329 V | 0.351 V | at least 0.3 V | tuning bench | schematic |
-| K_vco over vmid +- 0.2 V over the bands | 665 to 901 MHz/V | 396 to 531 MHz/V | 1031 to 1351 MHz/V | | tuning bench | schematic |
-| vctrl excursion that holds codes over -40 to 125 C | 0.108 V | 0.168 V | 0.086 V | at most 0.2 V | drift bench | schematic |
-| Peak phase error after a 5% supply step | 86.3 ps | 232.5 ps | 112.2 ps | at most 250 ps, lol low | supply bench | ring, vtoi, bias, pump and filter on transistors, loop in the model |
-| Static phase offset, codes 0 and 15, vmid and vmid +- 0.2 V | 4.9 ps | 6.6 ps | 4.4 ps | at most 15 ps | pump bench, vctrl held by a source | schematic |
-| Closed-loop bandwidth, N = 20 / 24 | 2.15 / 2.23 MHz | 2.15 / 2.22 MHz | 2.39 / 2.23 MHz | 1.4 to 2.6 MHz | model bench | model fitted to schematic runs |
-| Phase margin, N = 20 / 24 | 64.6 / 64.4 deg | 64.1 / 63.9 deg | 64.3 / 64.3 deg | at least 55 deg | model bench | model fitted to schematic runs |
+| Lowest frequency over all bands | 1.23 GHz | 1.08 GHz | 1.45 GHz | at most 2.0 GHz | tuning bench | schematic |
+| Highest frequency over all bands | 3.41 GHz | 2.72 GHz | 4.26 GHz | at least 2.4 GHz | tuning bench | schematic |
+| Smallest overlap of adjacent bands, vmid +- 0.25 V / +- 0.2 V | 78.9 / 75.2% | 71.8 / 68.5% | 82.1 / 78.8% | at least 10% | tuning bench | schematic |
+| Smallest single-ended ring swing | 0.340 V | 0.337 V | 0.349 V | at least 0.3 V | tuning bench | schematic |
+| K_vco over vmid +- 0.2 V over the bands | 745 to 936 MHz/V | 454 to 554 MHz/V | 1087 to 1398 MHz/V | | tuning bench | schematic |
+| vctrl excursion that holds codes over -40 to 125 C | 0.149 V | 0.195 V | 0.131 V | at most 0.2 V | drift bench | schematic |
+| Peak phase error after a 5% supply step | 105.1 ps | 109.1 ps | 152.0 ps | at most 250 ps, lol low | supply bench | ring, vtoi, bias, pump and filter on transistors, loop in the model |
+| Static phase offset, codes 0 and 20, vmid and vmid +- 0.2 V | 4.8 ps | 6.6 ps | 6.1 ps | at most 15 ps | pump bench, vctrl held by a source | schematic |
+| Band and trim chosen, N = 20 / 24 | 22, 8 / 15, 10 | 14, 13 / 5, 16 | 28, 3 / 23, 6 | two codes or more from either end | model bench | model with the logic in d_cosim |
+| Closed-loop bandwidth, N = 20 / 24 | 2.31 / 2.22 MHz | 2.08 / 2.16 MHz | 2.36 / 2.36 MHz | 1.4 to 2.6 MHz | model bench | model fitted to schematic runs |
+| Phase margin, N = 20 / 24 | 64.4 / 64.5 deg | 64.3 / 64.1 deg | 64.3 / 64.3 deg | at least 55 deg | model bench | model fitted to schematic runs |
 | Lock time from reset release, N = 20 / 24 | 13.4 / 13.4 us | 13.4 / 13.4 us | 13.4 / 13.4 us | at most 20 us (slow) | model bench | model with the logic in d_cosim |
-| Phase error in lock, N = 20 / 24 | 25.9 / 24.7 ps | 27.4 / 26.6 ps | 40.7 / 28.3 ps | at most 50 ps | lock bench, settling run | model ring and divider, transistor detector, pump, filter and bias |
+| Phase error in lock, N = 20 / 24 | 34.3 / 35.2 ps | 29.4 / 30.9 ps | 51.0 / 44.5 ps | at most 50 ps (missed at fast, N = 20) | lock bench, settling run | model ring and divider, transistor detector, pump, filter and bias |
 | Divider periods with a wrong ring count, N = 20 / 24 | 0 / 0 | 0 / 0 | 0 / 0 | 0 | lock bench, transistor run | schematic with the logic in d_cosim |
 | First correction of the wrong sign, N = 20 / 24 | 0 / 0 | 0 / 0 | 0 / 0 | 0 | lock bench, transistor run | schematic with the logic in d_cosim |
-| Power, N = 20 / 24 | 22.6 / 22.7 mW | 19.3 / 19.4 mW | 26.7 / 26.7 mW | at most 30 mW (tt) | lock bench, transistor run | schematic |
-| Step response against the model, N = 20 / 24 | 5.6 / 4.7% | 4.7 / 4.0% | 7.1 / 6.4% | at most 20% | lock bench | schematic and model |
+| Power, N = 20 / 24 | 23.3 / 23.4 mW | 19.8 / 19.9 mW | 27.7 / 27.8 mW | at most 30 mW (tt) | lock bench, transistor run | schematic |
+| Step response against the model, N = 20 / 24 | 8.2 / 7.5% | 7.4 / 6.7% | 8.2 / 8.0% | at most 20% | lock bench | schematic and model |
 
-Every transistor run reached half of its step within 8 or 9 cycles. The phase error in lock still carries part of the loop's slow tail at the end of the 1 us settling run. The offset row holds vctrl by a source, while in the loop the pump's current spikes at the pulse edges move vctrl across C2, so at fast with N = 20 the loop settles further off than the offset row shows. Jitter, reference spur, quadrature spacing and duty cycle are not measured yet. Every row that misses its limit and every item not yet built stands in `signoff/pending`, and the design notes describe each failure. The bench guide gives the method of each bench and the runs behind its figures.
+Every transistor run reached half of its step within 7 to 12 cycles. The phase error in lock still carries part of the loop's slow tail at the end of the 1 us settling run, and at fast with N = 20 it misses its row by 1.0 ps. The offset row holds vctrl by a source, while in the loop the pump's current spikes at the pulse edges move vctrl across C2, so at fast with N = 20 the loop settles further off than the offset row shows. Jitter, reference spur, quadrature spacing and duty cycle are not measured yet. Every row that misses its limit and every item not yet built stands in `signoff/pending`, and the design notes describe each failure. The bench guide gives the method of each bench and the runs behind its figures.
 
 ## Blocks
 
@@ -60,9 +61,9 @@ Every transistor run reached half of its step within 8 or 9 cycles. The phase er
 | pfd | vdd_cmos | kit flip-flops with a 60 ps reset delay; phase_ok compares the reference and divider edges directly, with a lock window of 710 ps at tt (522 ps at fast, 1021 ps at slow) |
 | cp | vdd_cmos | 15 to 95 uA in 21 codes spaced by 1.097 (codes 21 to 31 give code 20), cascodes steered at their drains to vctrl or to a dump line held at vctrl by a follower, up matched to down at the actual vctrl by a replica and amplifier, vmid filtered at about 27 us and tied to the force ladder while forcing |
 | lpf | none | R1 6.67 kohm (rppd), C1 88.2 pF and C2 3.68 pF (cap_cmim), designed for I_cp x K_vco / N = 1330 uA MHz/V |
-| vtoi | vdd_cmos | rppd-degenerated pair, about 50 uA/V into each fine pin, 28 uA a pin at vmid from a reference that falls by half from -40 to 125 C |
+| vtoi | vdd | rppd-degenerated hv PMOS pair from vdd, tails of about 300 uA each at 25 C behind a 1 us gate filter, drains straight into the ring's fine diodes; each stage takes a third of each pin, about 100 uA a stage at vmid and 163 uA/V over vmid +- 0.2 V at tt (122 and 198 uA/V at slow and fast), from a reference that falls by half from -40 to 125 C |
 | bias | vdd | bandgap reference (PTAT and VBE/R cores), I x R of rppd within 1% over temperature at the buffer, prescaler and pump outputs, 275 uA into the ring master, 1.5 mW |
-| ring | vdd | 32 steered bands, 1.43 to 3.48 GHz, 1.3 to 3.1% apart, 0.33 to 0.39 V single-ended swing, 7.4 mW |
+| ring | vdd | 32 steered bands, 1.23 to 3.41 GHz at tt, 0.34 to 0.39 V single-ended swing, fine devices cascoded off the emitters, bias line filtered by 100 kohm and 19.5 pF (pole near 80 kHz) with a precharge bypass |
 | cmlbuf | vdd | 0.34 V single-ended swing into 30 fF at 2.4 GHz, 50.1% duty, 1.09 mA |
 | prescaler | vdd, vdd_cmos | alternates /4 and /5 from 1 GHz (lowest tested) to 4 GHz at slow, 4.4 mW at tt (divider bench, 2.48 GHz, S = 4) |
 | counter | vdd_cmos | pulse-swallow program and swallow counts, 12-bit calibration counter, 61 uW at 600 MHz |
