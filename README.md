@@ -82,17 +82,20 @@ Run the tests and the whole sign-off, as CI does:
 make check
 ```
 
-`make check` runs pytest, the behavioural loop at N = 20 and 24 and `signoff run` on every configuration under `signoff/`, which prints as it goes, and it ends by printing `signoff/pending`. `bash .ci/run` installs the system packages it needs, checks for the tools above and then runs `make check`. Either takes about 33 minutes on 8 cores (below). The last line of each `signoff run` is its verdict. Only `SIGNOFF PASS` signs the design off. `SIGNOFF OPEN` (exit status 0) means that every item that failed is listed in `signoff/pending` with its reason, and `SIGNOFF FAIL` (exit status 1) that an item failed that is not listed there.
+`make check` runs pytest, the behavioural loop at N = 20 and 24 and `signoff run` on every configuration under `signoff/`, which prints as it goes, and it ends by printing `signoff/pending`. `bash .ci/run` installs the system packages it needs, checks for the tools above and then runs `make check`. Either takes about 25 minutes on 8 cores (below). The last line of each `signoff run` is its verdict. Only `SIGNOFF PASS` signs the design off. `SIGNOFF OPEN` (exit status 0) means that every item that failed is listed in `signoff/pending` with its reason, and `SIGNOFF FAIL` (exit status 1) that an item failed that is not listed there.
 
-CI runs every bench at every corner, each ngspice run on one thread, and reruns the row of each planted fault (`tests/faults/`): C1 a decade low (lock_time row), a swapped pump (offset row) and a band search that steps the wrong way (logic bench). A run of `bash .ci/run` on a clean clone with an empty HOME and 8 cores took 1,953 s (33 minutes) and 10,551 s of CPU (user 10,484 s, system 67 s, from `time`), under the 12,000 s that CI is held to, and ended `SIGNOFF OPEN` with every row met except those in `signoff/pending` and all four faults of that version caught (C1 then aimed at the phase margin row, and a fourth fault swapped the gates of the band-3 slice pair). In that run the six lock points took 855 to 1,328 s of CPU each (6,115 s in all). Each bench prints its own CPU time, and the table gives each bench's share, summed over its corners and values of N, from that run and from reruns.
+CI runs every bench at every corner, each ngspice run on one thread, and reruns the row of each planted fault (`tests/faults/`): C1 a decade low (lock_time row), a swapped pump (offset row) and a band search that steps the wrong way (logic bench). A run of `bash .ci/run` on a clean clone of commit c62e73c with an empty HOME and 8 cores took 1,486 s (25 minutes) and 8,076 s of CPU (user 8,026 s, system 50 s, from `time`), under the 12,000 s that CI is held to. It ended `SIGNOFF OPEN`, with every row met except the lock row at fast with N = 20 and the rows in `signoff/pending`, and all three faults caught. Each bench prints its own CPU time, and the table gives each bench's share from that run, summed over its corners and values of N, beside its share in the architecture's CPU budget.
 
-| Bench | CPU, all corners |
-|---|---|
-| lock (6 points) | 6,036 s (755 to 1,414 s a point) |
-| model (6 runs) and its fault (6 more) | 614 s for the six clean runs (87 to 137 s a run); the faulty runs were not timed on their own |
-| tuning and its fault, drift, supply (3 corners each) | not timed on their own in the CI run; in reruns on a lightly loaded machine tuning took 140 s and its fault 156 s at fast, drift 70 s and supply 116 s at tt |
-| pump and its fault | not timed on their own in the CI run; 106 to 110 s a corner and 118 s faulty at tt in reruns |
-| logic and its fault | about 1,160 s in an earlier CI run |
+| Bench | CPU in the CI run | Budget |
+|---|---|---|
+| lock (6 points) | 5,003 s (766 to 1,027 s a point) | 3,600 s |
+| model (6 runs) | 588 s | 700 s |
+| tuning, drift, supply, pump (3 corners each) | 402, 250, 468 and 368 s, 1,488 s in all | 1,300 s |
+| logic | 284 s | 400 s with reset |
+| faults (C1 at slow twice, the pump at three corners, the logic once) | 613 s | 800 s |
+| build, pytest and the behavioural loop | the rest of the 8,076 s | 300 s |
+
+The lock bench and the ring benches are over their shares. The lock bench runs at 50 steps a ring cycle, because at 40 the whole deck at tt with N = 20 stopped on its time step (bench guide, Closed-loop bench).
 
 Other targets:
 
