@@ -184,7 +184,7 @@ RING_SAVE = "v(o0p) v(o0n) v(xring.vb) v(iref_ring)"
 
 
 def step_cap(ndiv):
-    """Largest time step of the ring runs and the transistor run, 40 a cycle at N x 100 MHz.
+    """Largest time step of the ring runs and the transistor run, STEPS_PER_CYCLE a cycle at N x 100 MHz.
 
     The ring runs take the transistor run's cap, because trap integration at this cap runs the ring
     fast (band 31 at fast read 2.0040 GHz at 40 steps a cycle and 1.9954 GHz at 50), and the settling
