@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
 # Ring frequency sensitivity bench
 
+import re
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 
@@ -15,27 +17,72 @@ BANDS = (0, 31)
 TAIL_STEPS = (-0.04, 0.0, 0.04)
 SHARE_OFFSETS = (-0.05, 0.0, 0.05)
 
-# Tail widths of one stage in um, as drawn in the ring cell, against the
-# master's 20.25u, which takes the ring's iref; each stage takes a third of each fine pin.
-FIXED_MAIN = 27.0
-FIXED_LATCH = 3.75
-LATCH_SLICES = (0.75, 1.5, 3.0, 6.0, 12.0)
-MAIN_SLICES = (0.75, 1.5, 3.0, 6.75, 13.5)
-MASTER = 20.25
-FINE = 1 / 3
+SCHEMATIC = Path(__file__).resolve().parent.parent / "circuits" / "ring.spice"
+
+
+def subcircuit(text, name):
+    """Ports and device lines of one subcircuit, each line split into words."""
+    start = re.search(rf"^\s*\.subckt\s+{name}\s+(.*)$", text, re.I | re.M)
+    if not start:
+        raise MeasureError(f"the ring schematic holds no subcircuit {name}")
+    body = text[start.end():]
+    body = body[:re.search(r"^\s*\.ends", body, re.I | re.M).start()]
+    lines = [line.split(";")[0].split() for line in body.splitlines()]
+    return start.group(1).split(), [line for line in lines if line and not line[0].startswith("*")]
+
+
+def width(device):
+    """Total width of a device line in um."""
+    found = [word for word in device if word.lower().startswith("w=")]
+    if len(found) != 1 or not found[0].lower().endswith("u"):
+        raise MeasureError(f"no width in um on {' '.join(device)}")
+    return float(found[0][2:-1])
+
+
+def tail_widths(path=SCHEMATIC):
+    """Tail widths of one stage by the pair they feed, the master's width, and the
+    stage's share of each fine pin, read from the ring's schematic.
+
+    The widths come from the schematic and not from the netlist under test,
+    because an extracted ring is flat and names no stage."""
+    text = Path(path).read_text()
+    _, ring = subcircuit(text, "ring")
+    _, stage = subcircuit(text, "ring_stage")
+    master = [width(device) for device in ring if device[1] == "iref" and device[2] == "iref"]
+    fine_diode = [width(device) for device in ring if device[1] == "fine_main" and device[2] == "fine_main"]
+    widths = SimpleNamespace(fixed_main=0.0, fixed_latch=0.0, main_slices=[0.0] * 5, latch_slices=[0.0] * 5)
+    fine_stage = []
+    for device in stage:
+        if len(device) < 6 or not device[5].startswith("sg13_hv_nmos"):
+            continue
+        drain, gate = device[1], device[2]
+        if gate == "vfm":
+            fine_stage.append(width(device))
+        elif drain in ("em", "el") and gate == "vb":
+            pair = "fixed_main" if drain == "em" else "fixed_latch"
+            setattr(widths, pair, getattr(widths, pair) + width(device))
+        elif drain in ("em", "el") and re.fullmatch(r"[gh]\d", gate):
+            slices = widths.main_slices if drain == "em" else widths.latch_slices
+            slices[int(gate[1])] += width(device)
+    if len(master) != 1 or len(fine_diode) != 1 or len(fine_stage) != 1:
+        raise MeasureError("the ring schematic has no single master, fine diode or stage fine device")
+    if not widths.fixed_main or not widths.fixed_latch or not all(widths.main_slices + widths.latch_slices):
+        raise MeasureError(f"the ring stage lacks a tail group: {widths}")
+    widths.master = master[0]
+    widths.fine = fine_stage[0] / fine_diode[0]
+    return widths
 
 
 def parse_args():
     return ring_deck.bench_args("Fit the ring's frequency sensitivities")
 
 
-def stage_currents(band, iref, fine_main, fine_latch):
+def stage_currents(widths, band, iref, fine_main, fine_latch):
     """Nominal switching-pair and latch-pair currents of one stage."""
-    latch = FIXED_LATCH + sum(width for bit, width in enumerate(LATCH_SLICES) if (band >> bit) & 1)
-    main = FIXED_MAIN + sum(width for bit, width in enumerate(MAIN_SLICES)
-                            if not (band >> bit) & 1)
-    scale = iref / MASTER
-    return scale * main + FINE * fine_main, scale * latch + FINE * fine_latch
+    latch = widths.fixed_latch + sum(width for bit, width in enumerate(widths.latch_slices) if (band >> bit) & 1)
+    main = widths.fixed_main + sum(width for bit, width in enumerate(widths.main_slices) if not (band >> bit) & 1)
+    scale = iref / widths.master
+    return scale * main + widths.fine * fine_main, scale * latch + widths.fine * fine_latch
 
 
 def slope(xs, ys):
@@ -53,6 +100,7 @@ def main():
     ring_deck.ensure_spiceinit(work)
     try:
         ring_deck.check_inputs(args.header, args.netlist)
+        widths = tail_widths()
     except MeasureError as error:
         print(f"error: {error}")
         return 1
@@ -91,7 +139,7 @@ def main():
             # The vtoi sources the pin currents, so their ammeters read them negative
             ratios, log_freq = [], []
             for point in share:
-                main, latch = stage_currents(band, point["iref"], abs(point["fine_main"]),
+                main, latch = stage_currents(widths, band, point["iref"], abs(point["fine_main"]),
                                              abs(point["fine_latch"]))
                 ratios.append(latch / main)
                 log_freq.append(np.log(point["frequency"]))

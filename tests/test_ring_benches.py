@@ -189,24 +189,57 @@ def test_check_inputs(tmp_path):
 
 # sensitivity fit
 
-def test_stage_currents_follow_the_slices():
-    top = sensitivity.stage_currents(0, 275e-6, 30e-6, 30e-6)
-    bottom = sensitivity.stage_currents(31, 275e-6, 30e-6, 30e-6)
+STAGE = """* ring under test
+.subckt ring a b iref fine_main vss
+x0 a b c ring_stage
+xmm iref iref vss vss sg13_hv_nmos w=20.25u l=0.9u ng=27 ; master
+xnfm fine_main fine_main nfm vss sg13_hv_nmos w=180u l=1u ng=36
+.ends
+.subckt ring_stage inp inn outp outn vb g0 g1 g2 g3 g4 h0 h1 h2 h3 h4 vfm vfl vcas vdd vss
+xq1 outn inp em vss npn13G2 Nx=1
+xmm em vb vss vss sg13_hv_nmos w=27u l=0.9u ng=36
+xmlx el vb vss vss sg13_hv_nmos w=3.75u l=0.9u ng=5
+xmf df vfm sf vss sg13_hv_nmos w=60u l=1u ng=12
+xmlf dlf vfl slf vss sg13_hv_nmos w=60u l=1u ng=12
+{slices}
+.ends
+"""
+SLICES = "\n".join(f"xml{bit} el g{bit} vss vss sg13_hv_nmos w={0.75 * 2 ** bit:g}u l=0.9u\n"
+                    f"xmm{bit} em h{bit} vss vss sg13_hv_nmos w={0.75 * 2 ** bit:g}u l=0.9u" for bit in range(5))
+
+
+def test_tail_widths_read_from_the_schematic(tmp_path):
+    path = tmp_path / "ring.spice"
+    path.write_text(STAGE.format(slices=SLICES))
+    widths = sensitivity.tail_widths(path)
+    assert widths.fixed_main == 27 and widths.fixed_latch == 3.75 and widths.master == 20.25
+    assert widths.latch_slices == widths.main_slices == [0.75, 1.5, 3.0, 6.0, 12.0]
+    assert widths.fine == pytest.approx(1 / 3)
+
+
+def test_tail_widths_refuse_a_missing_slice(tmp_path):
+    path = tmp_path / "ring.spice"
+    path.write_text(STAGE.format(slices=SLICES.replace("xmm4 em h4", "xmm4 em vss")))
+    with pytest.raises(MeasureError, match="tail group"):
+        sensitivity.tail_widths(path)
+
+
+def test_the_ring_schematic_has_every_tail_group():
+    widths = sensitivity.tail_widths()
+    assert widths.fixed_main > widths.fixed_latch > 0
+    assert all(width > 0 for width in widths.main_slices + widths.latch_slices)
+
+
+def test_stage_currents_follow_the_slices(tmp_path):
+    path = tmp_path / "ring.spice"
+    path.write_text(STAGE.format(slices=SLICES))
+    widths = sensitivity.tail_widths(path)
+    top = sensitivity.stage_currents(widths, 0, 275e-6, 30e-6, 30e-6)
+    bottom = sensitivity.stage_currents(widths, 31, 275e-6, 30e-6, 30e-6)
     assert top[1] == pytest.approx(275e-6 * 3.75 / 20.25 + 10e-6)
-    assert top[0] == pytest.approx(275e-6 * 52.5 / 20.25 + 10e-6)
+    assert top[0] == pytest.approx(275e-6 * (27 + 23.25) / 20.25 + 10e-6)
     assert bottom[0] == pytest.approx(275e-6 * 27 / 20.25 + 10e-6)
     assert bottom[1] - top[1] == pytest.approx(275e-6 * 23.25 / 20.25)
-
-
-def test_slice_widths_match_the_ring_cell():
-    text = (ROOT / "circuits" / "ring.spice").read_text()
-    widths = {name: float(width) for name, width in
-              re.findall(r"^x(m[lm]\d) \S+ \S+ \S+ \S+ \S+ w=([\d.]+)u", text, re.M)}
-    assert tuple(widths[f"ml{bit}"] for bit in range(5)) == sensitivity.LATCH_SLICES
-    assert tuple(widths[f"mm{bit}"] for bit in range(5)) == sensitivity.MAIN_SLICES
-    fixed = {name: float(width) for name, width in
-             re.findall(r"^x(mm|mlx) e[ml] vb \S+ \S+ sg13_hv_nmos w=([\d.]+)u", text, re.M)}
-    assert fixed == {"mm": sensitivity.FIXED_MAIN, "mlx": sensitivity.FIXED_LATCH}
 
 
 def test_slope_known_answer_and_sign():
