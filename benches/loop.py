@@ -192,14 +192,14 @@ def step_cap(ndiv):
     return 1 / (ndiv * REFERENCE * STEPS_PER_CYCLE)
 
 
-def ring_run(options, band, levels):
+def ring_run(options, band, levels, stop=RING_STOP):
     """Ring frequency in one band at each vctrl level, and the filtered bias it settles to."""
     bits = "\n".join(f"Vb{bit} b{bit} 0 {'{vdd_cmos}' if band >> bit & 1 else '0'}" for bit in range(5))
     nodeset = " ".join(f"v(o{stage}{side})={{vdd-0.12}}" for stage in range(4) for side in "pn")
     name = f"ring_b{band:02d}"
     runs = []
     for index, level in enumerate(levels):
-        runs += [f"alterparam level={level:.6g}", "reset", f"tran 2p {RING_STOP:g} 0 {step_cap(options.ndiv):.4g}",
+        runs += [f"alterparam level={level:.6g}", "reset", f"tran 2p {stop:g} 0 {step_cap(options.ndiv):.4g}",
                  f"write {name}_{index}.raw {RING_SAVE}"]
     ngspice(options.folder, name, RING % dict(
         header=options.header, netlist=options.netlist, root=ROOT, vmid=options.vdd_cmos / 2, bits=bits,

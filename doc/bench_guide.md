@@ -125,6 +125,20 @@ The detector deck sets chgtol=1e-16 with a 100 ps step limit. The kit cells' inn
 
 The pump bench (bench `pump`, row offset) measures the static offset of refbuf, pfd and cp with vctrl held by a source, and its method and results are in the guide "Detector, pump and mid reference", under "Pump and detector bench". Because vctrl is held, that bench cannot see the pump's spikes within a pulse (see "Reading the lock figures").
 
+## Reference spur
+
+The spur bench (`benches/spur.py`, bench `spur`, row ref_spur) closes the loop in lock with refbuf, pfd, cp, lpf and the bias cell on transistors around the behavioural ring and divider, with vctrl free on R1, C1 and C2. It first runs the ring in bands 0 and 31 at vmid - 0.2 V to vmid + 0.2 V in 0.1 V steps and takes the largest chord of the two bands as the corner's gain. The behavioural ring runs at N x 100 MHz at vmid with that gain, N = 24, and the pump gets the trim that the logic would give that gain. N = 24 is the worse case, because the trim sets I_cp to the design gain times N over K_vco, so the product of gain and ripple grows with N.
+
+The run starts at vmid with the divider edge placed about 70 ps after the reference edge, near the lock point, and lasts 500 ns with a 100 ps step limit. The bench removes the straight-line trend of vctrl over the last ten reference cycles and takes the amplitude of its first five harmonics by trapezoid integration over the simulator's time points. Each amplitude A_n becomes a sideband of narrow-band FM, 20 log10(K_vco A_n / (2 n f_ref)). ref_spur_dbc is the sideband at 100 MHz offset. The ripple is read on vctrl, ahead of the vtoi's input capacitance, so the figure is an upper bound on what reaches the ring. The bench also prints static_error_ps, the mean phase error over those ten cycles with vctrl free, beside the offset row's figure with vctrl held.
+
+| Corner | Band, gain | Trim | Ripple at 100 MHz | ref_spur_dbc | Static error, vctrl free | CPU |
+|---|---|---|---|---|---|---|
+| tt | 31, 964 MHz/V | 9 | 134 uV | -63.8 | -24.7 ps | 100 s |
+| slow | 31, 569 MHz/V | 14 | 122 uV | -69.2 | -7.4 ps | 134 s |
+| fast | 31, 1478 MHz/V | 4 | 121 uV | -61.0 | -29.1 ps | 122 s |
+
+These figures are from `signoff sim signoff/smira.toml spur --corner C` runs of the schematic. The ripple is about the same at every harmonic up to the fifth, so it is a narrow kick at each pulse rather than a sawtooth. The static error with vctrl free is the pump-in-loop offset listed in `signoff/pending`.
+
 ## Divider bench
 
 The divider bench (`benches/divider.sp`) runs cmlbuf, prescaler and counter on transistors, with their reference currents from the bias block. A ring-stage stand-in drives the buffer: 600 ohm loads switched by 0.5 mA, which give the 0.3 V single-ended swing that is the least a ring stage may have, with edges of 15% of a period. It runs eight cases, at 1.93, 2.07, 2.32 and 2.48 GHz (the ends of the bands that serve N = 20 and N = 24, plus or minus 3.5%) with S = 0 and S = 4, and counts the input cycles in two divider periods of each. It then runs the counter in cal mode at 2.48 GHz with S = 4 and reads the ripple counter before and after two 40 ns gates.
