@@ -137,7 +137,7 @@ The run starts at vmid with the divider edge placed about 70 ps after the refere
 | slow | 31, 569 MHz/V | 14 | 122 uV | -69.2 | -7.4 ps | 134 s |
 | fast | 31, 1478 MHz/V | 4 | 121 uV | -61.0 | -29.1 ps | 122 s |
 
-These figures are from `signoff sim signoff/smira.toml spur --corner C` runs of the schematic. The ripple is about the same at every harmonic up to the fifth, so it is a narrow kick at each pulse rather than a sawtooth. The static error with vctrl free is the pump-in-loop offset listed in `signoff/pending`.
+These figures are from `signoff sim signoff/smira.toml spur --corner C` runs of the schematic. The ripple is about the same at every harmonic up to the fifth, so it is a narrow kick at each pulse rather than a sawtooth. The static error with vctrl free is the pump-in-loop offset listed in `signoff/pending`. The fast run's deck rerun by hand with a 50 ps step limit gave -60.9 dBc and -33.4 ps, so the spur does not depend on the step limit, while the static error moves by a few ps with the path through the pump's band of near-zero net charge.
 
 ## Divider bench
 
