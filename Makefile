@@ -5,7 +5,7 @@ PYTHON := $(PYTHON_ENV)/bin/python3
 export PATH := $(CURDIR)/$(PYTHON_ENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all env lock tuning bench divider crossings swing test check clean
+.PHONY: all env lock tuning bench divider crossings swing flow test check clean
 
 CORNER ?= tt
 
@@ -85,6 +85,10 @@ swing: all
 	@for corner in slow_cold fast_hot slow_fast_passives fast_slow_passives; do \
 	  signoff sim benches/crossings.toml prescaler_swing --corner $$corner --out build/swing/$$corner || exit 1; \
 	done
+
+# Take the logic through the stock OpenROAD flow and time it, about 7 minutes of CPU
+flow:
+	python3 flow/flow.py --out build/flow/run
 
 test: all
 	$(PYTHON) -m pytest -q tests
