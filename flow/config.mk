@@ -27,7 +27,10 @@ export ABC_AREA = 1
 export CORE_UTILIZATION = 45
 export CORE_ASPECT_RATIO = 1
 export PLACE_DENSITY = 0.55
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 export MAKE_TRACKS = $(SMIRA_ROOT)/flow/tracks.tcl
+export IO_CONSTRAINTS = $(SMIRA_ROOT)/flow/pins.tcl
 
 # Clock tree
 export CTS_CLUSTER_SIZE = 8

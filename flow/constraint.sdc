@@ -29,11 +29,11 @@ source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival ref_clk]
 
 # Register interface: launched and captured by flip-flops on the reference outside the block,
-# so 4 ns each way for their clock-to-output, wiring and setup, and 2 ns inside for reg_addr
+# so 3.5 ns each way for their clock-to-output, wiring and setup, and 3 ns inside for reg_addr
 # through the read mux to reg_rdata
-set_input_delay {*}$outside -max 4.0 $register_inputs
+set_input_delay {*}$outside -max 3.5 $register_inputs
 set_input_delay {*}$outside -min 0.0 $register_inputs
-set_output_delay {*}$outside -max 4.0 $register_outputs
+set_output_delay {*}$outside -max 3.5 $register_outputs
 set_output_delay {*}$outside -min 0.0 $register_outputs
 
 # phase_ok leaves the detector's window flip-flops within about 2 ns of the reference edge.

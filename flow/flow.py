@@ -34,13 +34,13 @@ adjust_rc -res_factor {scale} -cc_factor {scale} -gndc_factor {scale}
 write_spef {spef}
 read_spef {spef}
 
-# Constraints with the built tree, then the parasitics again for the port loads
+# Read the constraints with the built tree, then the parasitics again for the port loads
 set ::clock_tree_built 1
 read_sdc {sdc}
 set_propagated_clock [all_clocks]
 read_spef {spef}
 
-# Reports
+# Report paths and slack
 report_checks -path_delay max -group_path_count 5 -format full_clock_expanded -digits 3 > {reports}/setup.rpt
 report_checks -path_delay min -group_path_count 5 -format full_clock_expanded -digits 3 > {reports}/hold.rpt
 check_setup -verbose > {reports}/check_setup.rpt
@@ -55,7 +55,7 @@ LAYOUT_TCL = """\
 # Antenna check on the final layout
 check_antennas -report_file {reports}/antennas.rpt
 
-# Cells and area, fillers aside
+# Count cells and area, fillers aside
 set block [ord::get_db_block]
 set micron [[$block getDb] getTech]
 set dbu [$micron getDbUnitsPerMicron]
@@ -185,6 +185,9 @@ def time_corners(results, flow_home, environment, work):
         if corner == "slow":
             names += ["cells", "cell_area_um2", "die_width_um", "die_height_um"]
         found = read_figures(text, names, f"timing at {corner}")
+        for name in names[:4]:
+            if abs(found[name]) > 1000:
+                fail(f"{name} at {corner} reads {found[name]}: no constrained path")
 
         # Unclocked or unconstrained ends would leave paths out of the slack
         issues = (folder / "check_setup.rpt").read_text(errors="replace").strip()
@@ -192,7 +195,7 @@ def time_corners(results, flow_home, environment, work):
             print(issues, file=sys.stderr)
             fail(f"check_setup at {corner} reports unconstrained timing, see {folder / 'check_setup.rpt'}")
 
-        # Antenna summary, from the same session
+        # Read the antenna summary from the same session
         if corner == "slow":
             nets = re.findall(r"ANT-0002\].*?Found (\d+) net violations", text)
             pins = re.findall(r"ANT-0001\].*?Found (\d+) pin violations", text)
@@ -262,7 +265,7 @@ def main():
     print(f"flow: {drc} routing violations, {slow['antenna_nets']} nets ({slow['antenna_pins']} pins) "
           "breaking the antenna rule")
 
-    # Figures
+    # Print the figures
     setup = min(figures[corner]["setup_slack"] for corner in CORNERS)
     hold = min(figures[corner]["hold_slack"] for corner in CORNERS)
     print(f"setup_slack_ns = {setup:.4f}")
