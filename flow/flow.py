@@ -17,7 +17,8 @@ SDC = ROOT / "flow" / "constraint.sdc"
 STEPS = ["synth", "floorplan", "place", "cts", "route", "finish"]
 THREADS = 2
 
-# Slow with the extraction raised by 11%, fast with it lowered as much
+# The platform has one set of extraction rules, so the slow corner raises its values by 11%
+# and the fast corner lowers them as much
 CORNERS = {
     "slow": ("sg13g2_stdcell_slow_1p08V_125C.lib", 1.11),
     "fast": ("sg13g2_stdcell_fast_1p32V_m40C.lib", 0.89),
@@ -52,13 +53,12 @@ puts "figure hold_tns [total_negative_slack -min]"
 """
 
 LAYOUT_TCL = """\
-# Antenna check on the final layout
+# Check antennas on the final layout
 check_antennas -report_file {reports}/antennas.rpt
 
 # Count cells and area, fillers aside
 set block [ord::get_db_block]
-set micron [[$block getDb] getTech]
-set dbu [$micron getDbUnitsPerMicron]
+set dbu [[[$block getDb] getTech] getDbUnitsPerMicron]
 set cells 0
 set area 0.0
 foreach inst [$block getInsts] {{

@@ -115,3 +115,73 @@ The testbench runs first. When it reports a failure, the closed-loop cases are n
 ## Reset test
 
 `benches/reset.py` (bench `reset`) runs `benches/reset_tb.sv` on the co-simulated wrapper in Icarus and prints `unknown_outputs`, the number of output bits that were X or Z at any of four checks (in reset, 4 cycles after release, in precharge and in the search), reading every register address at each. It prints its CPU time, 0.1 s in the run of this version.
+
+## Layout flow
+
+`flow/flow.py` takes the logic through the stock OpenROAD flow scripts (`$FLOW_HOME`) on the ihp-sg13g2 platform and then checks the routed block itself. Yosys reads the SystemVerilog with read_slang and synthesises for area. OpenROAD floorplans, places, builds the clock tree, repairs timing, routes and places filler. The script then extracts the routed layout with the platform's OpenRCX rules and times it at the slow and at the fast standard-cell corner, one corner to an OpenROAD session, with the constraints of `flow/constraint.sdc`. It reads the detailed router's violation report and runs the antenna check on the final layout. It prints its progress and CPU time after every step, and the three figures that the rows setup_slack, hold_slack and route_violations read:
+
+| Figure | Meaning |
+|---|---|
+| setup_slack_ns | worst setup or recovery slack of the two corners |
+| hold_slack_ns | worst hold or removal slack of the two corners |
+| violations | the router's remaining violations plus the nets that break the antenna rule |
+
+A failed step, a missing report, a figure it cannot read, or an unconstrained path that check_setup reports ends the script with an error, so a figure is never printed for something that was not read.
+
+### Settings
+
+| Setting | Value | Reason |
+|---|---|---|
+| CORNERS | slow fast | the flow repairs at both corners (1.08 V, 125 C and 1.32 V, -40 C libraries) |
+| SETUP_SLACK_MARGIN, HOLD_SLACK_MARGIN | 0.2 ns, 0.1 ns | margin for the difference between the flow's estimated parasitics and the extraction |
+| ABC_AREA | 1 | 100 MHz leaves ample slack |
+| CORE_UTILIZATION, PLACE_DENSITY | 45%, 0.55 | a square core, with room for the router |
+| CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, _DETAIL_PLACEMENT | 2, 1 | spreads the cells, so that the router finds access to their pins on Metal2 more easily |
+| IO_CONSTRAINTS | `flow/pins.tcl` | register interface, reset and flags on the left edge, analog status and controls on the right |
+| MAKE_TRACKS | `flow/tracks.tcl` | Metal1 to Metal5 on a 0.48 um pitch in x and 0.42 um in y, the cells' grid, which the platform's tracks miss |
+| CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 um | the library's fanout limit of 8 binds the clock tree too |
+| SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, `flow/post_cts.tcl` | the constraints are read again once the tree is built, so that port delays count from the mean clock arrival before timing repair |
+| FASTROUTE_TCL | `flow/fastroute.tcl` | layer adjustment 0.3 on Metal2 to Metal5 |
+| FILL_CELLS, PRE_DETAIL_ROUTE_TCL | sg13g2_fill_1 and sg13g2_fill_2, `flow/fill.tcl` | no decap cells, and placed before detailed routing, so that the router's check covers them |
+
+The timing sessions scale the extracted resistance and capacitance up by 11% at the slow corner and down by 11% at the fast one, because the platform has one set of extraction rules. The kit's libraries at 1.08 V and 1.32 V lie outside the 1.14 to 1.26 V range of vdd_cmos, so both corners are pessimistic.
+
+### Constraints
+
+The reference clock has a 10 ns period, with 0.2 ns of setup and 0.05 ns of hold uncertainty and a 5% derate, early and late, on cells and nets. Port delays count from the mean clock arrival at the registers once the tree is built (`at_mean_arrival` of signoff's `sdc.tcl`).
+
+| Ports | Delay, max and min | Driver or load | Reason |
+|---|---|---|---|
+| reg_we, reg_addr, reg_wdata | 3.5 ns, 0 | sg13g2_buf_2 | launched by flip-flops on the reference outside the block |
+| reg_rdata, lock, lol, cal_fail | 3.5 ns, 0 | 10 fF | captured by flip-flops on the reference, which leaves 3 ns for reg_addr through the read mux |
+| phase_ok, q | 4 ns, 0 | sg13g2_buf_1 | phase_ok settles within about 2 ns of the reference edge, and q is read three cycles after the gate closes |
+| band, trim, en, force_en, force_sel, precharge, cal, gate, s | 5 ns, 0 | 15 fF | static for many cycles, so half a period bounds the skew across each bus |
+| rst_n | 2 ns maximum delay, no hold check | sg13g2_buf_2 | asserted at any time, released through the two-stage synchroniser |
+
+### Results
+
+In the run of this version (`signoff sim signoff/smira.toml flow --out build/flow/sim2`, routed layout extracted at each corner):
+
+| Figure | Value | Path |
+|---|---|---|
+| setup slack | 0.500 ns at slow | q[1] through the count comparison to force_sel[0] |
+| hold slack | 0.115 ns at fast | the en and force_sel flip-flops to their output ports |
+| setup slack at fast, hold slack at slow | 1.579 ns, 0.342 ns | |
+| routing violations | 0 | |
+| antenna violations | 0 | |
+| cells, fillers aside | 2,734, of which 162 flip-flops and 53 clock buffers | |
+| cell area | 31,861 um2, 49% of the core | |
+| die | 291.6 x 291.6 um | |
+| CPU time | 286 s, 177 s of wall time on 2 threads | |
+
+The routing step takes about three quarters of the CPU time. A rerun from a clean clone with an empty environment and HOME (`make flow`) gave the same figures in 295 s of CPU.
+
+### Running the flow
+
+```
+make flow                                   # run folder build/flow/run
+signoff sim signoff/smira.toml flow         # the bench, in signoff's run folder
+python3 flow/flow.py --out build/flow/run --time-only
+```
+
+The last line times an earlier run's layout again, for example after you change the constraints. Each run starts from an empty `orfs/` folder inside its run folder, which holds the flow's results (`6_final.odb`, `6_final.gds`, the netlist `1_2_yosys.v`), its logs and reports, and the timing sessions' paths in `timing/slow/` and `timing/fast/`. None of these are committed. The script needs `$FLOW_HOME`, openroad, yosys, klayout, GNU time and a Python 3 with PyYAML for the flow's own helpers, which `.ci/run` checks or installs.
