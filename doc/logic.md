@@ -160,7 +160,7 @@ The reference clock has a 10 ns period, with 0.2 ns of setup and 0.05 ns of hold
 
 ### Results
 
-In the run of this version (`signoff sim signoff/smira.toml flow --out build/flow/sim2`, routed layout extracted at each corner):
+In the run of this version (`signoff sim signoff/smira.toml flow --out build/flow/sim3`, routed layout extracted at each corner):
 
 | Figure | Value | Path |
 |---|---|---|
@@ -172,9 +172,9 @@ In the run of this version (`signoff sim signoff/smira.toml flow --out build/flo
 | cells, fillers aside | 2,734, of which 162 flip-flops and 53 clock buffers | |
 | cell area | 31,861 um2, 49% of the core | |
 | die | 291.6 x 291.6 um | |
-| CPU time | 286 s, 177 s of wall time on 2 threads | |
+| CPU time | 346 s, 213 s of wall time on 2 threads | |
 
-The routing step takes about three quarters of the CPU time. A rerun from a clean clone with an empty environment and HOME (`make flow`) gave the same figures in 295 s of CPU.
+Two more runs of these settings, one from a clean clone with an empty environment and HOME (`make flow`), gave the same figures in 286 and 295 s of CPU. The routing step takes about three quarters of the CPU time, and its share grows when the machine is loaded.
 
 ### Running the flow
 
