@@ -26,6 +26,11 @@ HINT_MARGIN = 1.1
 BAND_RATIO = 1.025
 ESTIMATE_ERROR = r"^Error: measure\s+(first|third)\s+when\(WHEN\) : out of interval\s*$"
 
+# Top-level route from each ring node to its buffer. It stays at zero while
+# the ring's schematic carries that route in its own node estimates (cw_op,
+# cw_on). Set it to 10e-15 once the ring is drawn and extracted.
+TOP_ROUTE = 0.0
+
 
 class ShortWindow(MeasureError):
     """A window that ended before its whole periods, because the run was
@@ -108,7 +113,7 @@ def header_supplies(header):
 
 def deck_text(header, netlist, runs, stem, extra=(), probes=(), cycles=CYCLES,
               guess=0, steps_per_cycle=STEPS_PER_CYCLE, first_period=FIRST_PERIOD,
-              hints=None, alter=False, band_ratio=None, stretch=None):
+              hints=None, alter=False, band_ratio=None, stretch=None, commands=()):
     """One deck with an operating point and a short transient for every
     (band, (offset, second offset), settings) run.
 
@@ -119,7 +124,7 @@ def deck_text(header, netlist, runs, stem, extra=(), probes=(), cycles=CYCLES,
     index to a factor on the estimate it takes from the run before. With
     alter, the runs change their sources in place instead of re-parsing the
     deck, which saves a reset and part of each operating point, and take no
-    settings.
+    settings. commands are control lines run before the first analysis.
     """
     if hints is not None and len(hints) != len(runs):
         raise MeasureError(f"{len(hints)} period hints for {len(runs)} runs")
@@ -191,6 +196,7 @@ def deck_text(header, netlist, runs, stem, extra=(), probes=(), cycles=CYCLES,
     lines += [
               "Ikick o0n 0 pwl(0 0 10p 0.5m 100p 0.5m 110p 0)",
               ".option method=trap noopiter", ".control"]
+    lines += list(commands)
 
     # Each run starts from its own operating point, because the HBTs'
     # self-heating settles over about 5 ns and would bias a point reached by
@@ -256,6 +262,17 @@ def deck_text(header, netlist, runs, stem, extra=(), probes=(), cycles=CYCLES,
                   "set step = \"$&cap\""]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def route_lines(cap=None):
+    """Capacitors of the top-level route on every ring node, none at zero."""
+    cap = TOP_ROUTE if cap is None else cap
+    if cap < 0:
+        raise MeasureError(f"route capacitance {cap:g} F is negative")
+    if not cap:
+        return []
+    return [f"Croute_o{k}{side} o{k}{side} 0 {cap:g}" for k in range(4)
+            for side in "pn"]
 
 
 def period_hint(known, band, band_ratio):
