@@ -24,6 +24,7 @@ FIT_OFFSET = 0.1
 MAX_OFFSET = 0.25
 SETTLE = 2e-9
 PERIODS = 5
+KINDS = ("mos", "res", "cap", "hbt")
 
 # Phases as the top level names them: buffer 0 gives p0 and p180, buffer 2
 # gives p90 and p270
@@ -41,12 +42,12 @@ TOP_WIRES = ("Cw_pre_p q1p 0 8f", "Cw_pre_n q1n 0 8f",
 # Instance values that show the kit's mismatch draws: HBT emitter area, MOS
 # threshold shift and the rppd sheet-resistance deviation
 SHOW = ("show q : area", "show n : delvto", "show n : nsmm_rsh")
-SPREADS = (("ring HBT area", "xring.", "area", 100, "%"),
-           ("buffer HBT area", "xbuf", "area", 100, "%"),
-           ("ring MOS delvto", "xring.", "delvto", 1e3, " mV"),
-           ("buffer MOS delvto", "xbuf", "delvto", 1e3, " mV"),
-           ("ring rppd", "xring.", "nsmm_rsh", 1, " sigma"),
-           ("buffer rppd", "xbuf", "nsmm_rsh", 1, " sigma"))
+SPREADS = (("ring HBT area", "hbt", "xring.", "area", 100, "%"),
+           ("buffer HBT area", "hbt", "xbuf", "area", 100, "%"),
+           ("ring MOS delvto", "mos", "xring.", "delvto", 1e3, " mV"),
+           ("buffer MOS delvto", "mos", "xbuf", "delvto", 1e3, " mV"),
+           ("ring rppd", "res", "xring.", "nsmm_rsh", 1, " sigma"),
+           ("buffer rppd", "res", "xbuf", "nsmm_rsh", 1, " sigma"))
 
 
 def add_options(parser):
@@ -55,9 +56,10 @@ def add_options(parser):
     parser.add_argument("--route", type=float, default=None,
                         help="top-level route on each ring node in F "
                              f"(default {ring_deck.TOP_ROUTE:g})")
-    parser.add_argument("--nominal", action="store_true",
-                        help="replace the header's mismatch libraries by their "
-                             "nominal ones, for the systematic part")
+    parser.add_argument("--mismatch", default=None,
+                        help="kinds of the header's mismatch libraries to keep, "
+                             f"comma-separated from {', '.join(KINDS)}, or none; "
+                             "the others load their nominal sections")
 
 
 def children_cpu():
@@ -86,16 +88,30 @@ def shown_values(log):
     return values
 
 
-def nominal_header(header, work):
-    """Copy of a sample's header with every mismatch library replaced by
-    its nominal section and the seed dropped."""
+def partial_header(header, work, keep):
+    """Copy of a sample's header whose mismatch libraries load their nominal
+    sections, except those of the kinds in keep. The seed goes when no
+    kind is kept."""
+    unknown = set(keep) - set(KINDS)
+    if unknown:
+        raise MeasureError(f"unknown mismatch kinds {', '.join(sorted(unknown))}")
     text = Path(header).read_text()
-    text, count = re.subn(r"^(\s*\.lib\s+\S+\s+\w+?)_mismatch\s*$", r"\1", text,
-                          flags=re.I | re.M)
-    text = re.sub(r"^\s*\.option\s+seed\s*=.*$", "", text, flags=re.I | re.M)
-    path = Path(work) / "header_nominal.spice"
+    dropped = 0
+
+    def nominal(found):
+        nonlocal dropped
+        if found.group(2).lower() in keep:
+            return found.group(0)
+        dropped += 1
+        return found.group(1)
+
+    text = re.sub(r"^(\s*\.lib\s+\S*corner(MOS|RES|CAP|HBT)\w*\.lib\s+\w+?)_mismatch[ \t]*$",
+                  nominal, text, flags=re.I | re.M)
+    if not keep:
+        text = re.sub(r"^\s*\.option\s+seed\s*=.*$", "", text, flags=re.I | re.M)
+    path = Path(work) / "header_partial.spice"
     path.write_text(text)
-    return path, count
+    return path, dropped
 
 
 class RingBench:
@@ -121,15 +137,16 @@ class RingBench:
         self.target = self.ndiv * REFERENCE
         self.header = args.header
         header_text = Path(self.header).read_text()
-        self.mismatch = bool(re.search(r"^\s*\.lib\s+\S+\s+\w+_mismatch\s*$",
-                                       header_text, re.I | re.M))
-        if args.nominal:
-            self.header, count = nominal_header(self.header, self.work)
-            print(f"{name}: {count} mismatch libraries replaced by nominal ones",
-                  flush=True)
-            self.mismatch = False
+        if args.mismatch is not None:
+            keep = [] if args.mismatch == "none" else args.mismatch.lower().split(",")
+            self.header, count = partial_header(self.header, self.work, keep)
+            print(f"{name}: {count} mismatch libraries replaced by nominal ones, "
+                  f"kept {', '.join(keep) or 'none'}", flush=True)
+        self.kinds = {kind.lower() for kind in re.findall(
+            r"^\s*\.lib\s+\S*corner(MOS|RES|CAP|HBT)\w*\.lib\s+\w+_mismatch\s*$",
+            Path(self.header).read_text(), re.I | re.M)}
         seed = re.search(r"^\s*\.option\s+seed\s*=\s*(\S+)", header_text, re.I | re.M)
-        self.seed = seed.group(1) if seed and self.mismatch else None
+        self.seed = seed.group(1) if seed else "default"
         route = ring_deck.TOP_ROUTE if args.route is None else args.route
         self.extra = list(TOP_WIRES) + ring_deck.route_lines(route)
         self.shown = None
@@ -172,17 +189,20 @@ class RingBench:
 
     def report_spreads(self):
         parts = []
-        for label, group, param, scale, unit in SPREADS:
+        for label, kind, group, param, scale, unit in SPREADS:
             found = [value for (device, name), value in self.shown.items()
                      if name == param and group in device]
             if not found:
                 raise MeasureError(f"no {label} values listed")
             spread = float(np.std(found)) * scale
-            if self.mismatch and spread == 0:
-                raise MeasureError(f"the header loads mismatch but every {label} "
-                                   "value is the same")
+            if kind in self.kinds and spread == 0:
+                raise MeasureError(f"the header loads {kind} mismatch but every "
+                                   f"{label} value is the same")
             parts.append(f"{label} {spread:.3g}{unit} ({len(found)})")
-        state = f"seed {self.seed}" if self.mismatch else "off"
+        if self.kinds:
+            state = f"{', '.join(sorted(self.kinds))} with seed {self.seed}"
+        else:
+            state = "off"
         print(f"{self.name}: mismatch {state}, spread of " + ", ".join(parts),
               flush=True)
 
