@@ -60,7 +60,8 @@ def main():
         band = nearest_band(bench)
         waves, skip = quadrature.settled_run(bench, "final", band, 0.0, SETTLE, PERIODS)
         result = measure(waves, skip)
-        worst, value = worst_duty(result["paired"])
+        # Take one phase of each pair, since its complement lies as far off
+        worst, value = worst_duty({name: result["paired"][name] for name in ("p0", "p90")})
         _, single = worst_duty(result["single"])
     except MeasureError as error:
         print(f"error: {error}")

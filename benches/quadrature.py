@@ -39,6 +39,12 @@ TOP_WIRES = ("Cw_pre_p q1p 0 8f", "Cw_pre_n q1n 0 8f",
              "Cw_iref_buf iref_buf 0 40f", "Cw_iref_ring iref_ring 0 20f",
              "Cw_fine_main fine_main 0 15f", "Cw_fine_latch fine_latch 0 15f")
 
+# Find every operating point by a 50 us transient alone. Under mismatch the
+# gmin and source stepping failed in about four samples of ten, and the
+# fallback's 10 us transient left the ring's filtered bias (time constant
+# about 2 us) 10 mV short.
+OPERATING_POINT = ("optran 0 0 0 100n 50u 0",)
+
 # Instance values that show the kit's mismatch draws: HBT emitter area, MOS
 # threshold shift and the rppd sheet-resistance deviation
 SHOW = ("show q : area", "show n : delvto", "show n : nsmm_rsh")
@@ -165,7 +171,7 @@ class RingBench:
             self.header, self.args.netlist, deck_runs, self.work / name,
             extra=self.extra, probes=PROBES, cycles=cycles, guess=guess,
             steps_per_cycle=STEPS_PER_CYCLE, hints=hints, alter=True,
-            commands=SHOW))
+            commands=OPERATING_POINT + SHOW))
         self.decks += 1
         self.check_draws(stem.with_suffix(".log").read_text(), name)
         text = ", ".join(f"band {band} at {offset:+.3f} V" for band, offset in runs)
