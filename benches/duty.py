@@ -20,8 +20,8 @@ def nearest_band(bench):
     """Band expected nearest the target at vmid, from one run at the middle
     band and the nominal ratio from one band to the next."""
     runs = [(quadrature.START_BAND, 0.0)]
-    stem = bench.run("start", runs, [1 / bench.target])
-    at_start = bench.frequencies(stem, runs)[0]
+    raws = bench.run("start", runs, [1 / bench.target])
+    at_start = bench.frequencies(raws, runs)[0]
     steps = math.log(at_start / bench.target) / math.log(ring_deck.BAND_RATIO)
     band = min(max(round(quadrature.START_BAND + steps), 0), quadrature.BANDS - 1)
     print(f"duty: band {quadrature.START_BAND} at vmid {at_start / 1e9:.4f} GHz, "

@@ -39,11 +39,17 @@ TOP_WIRES = ("Cw_pre_p q1p 0 8f", "Cw_pre_n q1n 0 8f",
              "Cw_iref_buf iref_buf 0 40f", "Cw_iref_ring iref_ring 0 20f",
              "Cw_fine_main fine_main 0 15f", "Cw_fine_latch fine_latch 0 15f")
 
-# Find every operating point by a 50 us transient alone. Under mismatch the
-# gmin and source stepping failed in about four samples of ten, and the
-# fallback's 10 us transient left the ring's filtered bias (time constant
-# about 2 us) 10 mV short.
-OPERATING_POINT = ("optran 0 0 0 100n 50u 0",)
+# Operating point by a transient alone, with each buffer guess, then with a
+# longer transient and a finer one, and last by gmin and source stepping. The
+# transient lasts 50 us or more, because the ring's filtered bias settles with
+# a time constant of about 2 us and ngspice's own 10 us left it 10 mV short.
+# Under mismatch at tt the stepping failed in about four samples of ten, so
+# it comes last. At fast and -40 C the transient failed on an HBT at its first
+# point with some guesses and bands, and another length or step went through.
+TRANSIENT = "optran 0 0 0 100n 50u 0"
+ATTEMPTS = ((TRANSIENT, 0), (TRANSIENT, 1), (TRANSIENT, 2),
+            ("optran 0 0 0 100n 200u 0", 0), ("optran 0 0 0 20n 50u 0", 0),
+            ("optran 1 1 1 100n 50u 0", 0), ("optran 1 1 1 100n 50u 0", 1))
 
 # Instance values that show the kit's mismatch draws: HBT emitter area, MOS
 # threshold shift and the rppd sheet-resistance deviation
@@ -162,21 +168,43 @@ class RingBench:
               f"{route * 1e15:g} fF a ring node", flush=True)
 
     def run(self, label, runs, hints, cycles=ring_deck.CYCLES):
-        """Simulate one deck of runs at (band, vctrl offset) and return its
-        raw files' stem."""
+        """Raw files of runs at (band, vctrl offset), simulated in one deck,
+        or one deck a run where the whole deck fails."""
+        try:
+            return self.deck(label, runs, hints, cycles)
+        except MeasureError:
+            if len(runs) == 1:
+                raise
+        print(f"{self.name}_{label}: running its {len(runs)} runs one by one", flush=True)
+        raws = []
+        for index, (run, hint) in enumerate(zip(runs, hints)):
+            raws += self.deck(f"{label}_{index}", [run], [hint], cycles)
+        return raws
+
+    def deck(self, label, runs, hints, cycles):
         started = children_cpu()
         deck_runs = [(band, (offset, None), ()) for band, offset in runs]
         name = f"{self.name}_{label}"
-        stem = ring_deck.simulate(self.work, name, lambda guess: ring_deck.deck_text(
-            self.header, self.args.netlist, deck_runs, self.work / name,
-            extra=self.extra, probes=PROBES, cycles=cycles, guess=guess,
-            steps_per_cycle=STEPS_PER_CYCLE, hints=hints, alter=True,
-            commands=OPERATING_POINT + SHOW))
+        for attempt, (method, guess) in enumerate(ATTEMPTS):
+            deck = ring_deck.deck_text(
+                self.header, self.args.netlist, deck_runs, self.work / name,
+                extra=self.extra, probes=PROBES, cycles=cycles, guess=guess,
+                steps_per_cycle=STEPS_PER_CYCLE, hints=hints, alter=True,
+                commands=(method,) + SHOW)
+            try:
+                stem = ring_deck.run_deck(self.work, name, deck)
+                break
+            except MeasureError:
+                print(f"{name}: ngspice failed with '{method}' and guess {guess}"
+                      + (", trying the next" if attempt < len(ATTEMPTS) - 1 else ""),
+                      flush=True)
+                if attempt == len(ATTEMPTS) - 1:
+                    raise
         self.decks += 1
         self.check_draws(stem.with_suffix(".log").read_text(), name)
         text = ", ".join(f"band {band} at {offset:+.3f} V" for band, offset in runs)
         print(f"{name}: {text}, {children_cpu() - started:.1f} s of CPU", flush=True)
-        return stem
+        return [Path(f"{stem}_{index}.raw") for index in range(len(runs))]
 
     def check_draws(self, log, name):
         """Refuse a deck whose devices differ from the first deck's, and a
@@ -212,14 +240,10 @@ class RingBench:
         print(f"{self.name}: mismatch {state}, spread of " + ", ".join(parts),
               flush=True)
 
-    def frequencies(self, stem, runs):
+    def frequencies(self, raws, runs):
         """Frequency over the first whole period of each run."""
-        result = []
-        for index, (band, _) in enumerate(runs):
-            point = ring_deck.measure_run(Path(f"{stem}_{index}.raw"), band,
-                                          periods=1, windows=1)[0]
-            result.append(point["frequency"])
-        return result
+        return [ring_deck.measure_run(raw, band, periods=1, windows=1)[0]["frequency"]
+                for raw, (band, _) in zip(raws, runs)]
 
 
 def estimate_band(known, target):
@@ -256,8 +280,8 @@ def search_band(bench):
         runs = [(band, 0.0) for band in bands]
         hints = [ring_deck.period_hint(known, band, ring_deck.BAND_RATIO)
                  or 1 / bench.target for band in bands]
-        stem = bench.run(f"search{deck}", runs, hints)
-        for band, freq in zip(bands, bench.frequencies(stem, runs)):
+        raws = bench.run(f"search{deck}", runs, hints)
+        for band, freq in zip(bands, bench.frequencies(raws, runs)):
             known[band] = freq
             print(f"{bench.name}: band {band:2d} at vmid {freq / 1e9:.4f} GHz",
                   flush=True)
@@ -282,8 +306,8 @@ def place(bench):
     band, at_vmid = search_band(bench)
     offset = FIT_OFFSET if at_vmid < bench.target else -FIT_OFFSET
     runs = [(band, offset)]
-    stem = bench.run("vctrl", runs, [1 / bench.target])
-    moved = bench.frequencies(stem, runs)[0]
+    raws = bench.run("vctrl", runs, [1 / bench.target])
+    moved = bench.frequencies(raws, runs)[0]
     if (moved - at_vmid) / offset <= 0:
         raise MeasureError(f"band {band} does not rise with vctrl: {at_vmid / 1e9:.4f} "
                            f"GHz at vmid, {moved / 1e9:.4f} GHz at {offset:+g} V")
@@ -301,8 +325,8 @@ def settled_run(bench, label, band, vctrl, settle, periods):
     """Waveforms of one run from its own operating point, and the start of
     the settled window."""
     cycles = settle * bench.target + periods + 1.5
-    stem = bench.run(label, [(band, vctrl)], [1 / bench.target], cycles=cycles)
-    waves = read_raw(Path(f"{stem}_0.raw"))
+    raws = bench.run(label, [(band, vctrl)], [1 / bench.target], cycles=cycles)
+    waves = read_raw(raws[0])
     return waves, ring_deck.START + settle
 
 
