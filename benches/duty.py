@@ -14,11 +14,13 @@ import ring_deck  # noqa: E402
 
 SETTLE = 1e-9
 PERIODS = 4
+RETRY_STEPS = 1.5
 
 
 def nearest_band(bench):
     """Band expected nearest the target at vmid, from one run at the middle
-    band and the nominal ratio from one band to the next."""
+    band and the nominal ratio from one band to the next, with that run's
+    frequency."""
     runs = [(quadrature.START_BAND, 0.0)]
     raws = bench.run("start", runs, [1 / bench.target])
     at_start = bench.frequencies(raws, runs)[0]
@@ -26,7 +28,12 @@ def nearest_band(bench):
     band = min(max(round(quadrature.START_BAND + steps), 0), quadrature.BANDS - 1)
     print(f"duty: band {quadrature.START_BAND} at vmid {at_start / 1e9:.4f} GHz, "
           f"band {band} expected nearest", flush=True)
-    return band
+    return band, at_start
+
+
+def settled(bench, band, label="final"):
+    waves, skip = quadrature.settled_run(bench, label, band, 0.0, SETTLE, PERIODS)
+    return waves, skip, measure(waves, skip)
 
 
 def measure(waves, skip):
@@ -57,9 +64,21 @@ def main():
                                 quadrature.add_options)
     try:
         bench = quadrature.RingBench("duty", args)
-        band = nearest_band(bench)
-        waves, skip = quadrature.settled_run(bench, "final", band, 0.0, SETTLE, PERIODS)
-        result = measure(waves, skip)
+        band, at_start = nearest_band(bench)
+        waves, skip, result = settled(bench, band)
+
+        # Run a better band once where the nominal ratio missed by more than
+        # a step and a half, as it does at fast, whose upper bands step wider
+        off = abs(math.log(result["frequency"] / bench.target))
+        if off > RETRY_STEPS * math.log(ring_deck.BAND_RATIO):
+            known = {quadrature.START_BAND: at_start, band: result["frequency"]}
+            estimate = quadrature.estimate_band(known, bench.target)
+            better = min(max(round(estimate), 0), quadrature.BANDS - 1)
+            if better != band:
+                print(f"duty: band {band} at {result['frequency'] / 1e9:.4f} GHz, "
+                      f"running band {better}", flush=True)
+                band = better
+                waves, skip, result = settled(bench, band, "retry")
         # Take one phase of each pair, since its complement lies as far off
         worst, value = worst_duty({name: result["paired"][name] for name in ("p0", "p90")})
         _, single = worst_duty(result["single"])
