@@ -188,6 +188,88 @@ CPU time a corner, each ngspice run on one thread, from `signoff sim` reruns whi
 
 The ring deck (about 1,900 equations) costs about 13 ms a time point and 1 to 2 s for each operating point, which always needs dynamic gmin stepping. The benches therefore change their sources with alter between runs in one deck, read each frequency over one whole period, and take each run's window and time step from the period of the neighbouring band or from a measured one. A run that outgrows its window is rerun alone with a long first estimate. The supply bench spends about 80% of its time in its two 50 ns stepped runs with the pump and filter.
 
+## Quadrature and duty benches
+
+The quadrature bench (`benches/quadrature.py`, row quadrature) and the duty bench (`benches/duty.py`, row duty) run the ring deck of the ring benches: the ring from `$SIGNOFF_NETLIST` with its bias cell, vtoi and four buffers loaded as in the top level. Buffer 0 gives p0 and p180 and buffer 2 gives p90 and p270, each into 40 fF (the serializer's 30 fF input and 10 fF of wire). Buffers 1 and 3 drive the prescaler's input dummy through 8 fF of wire, and iref_buf, iref_ring, fine_main and fine_latch carry the top level's wire estimates. The ring's schematic holds the route from each ring node to its buffer in its own node estimates (cw_op and cw_on). Once the ring is drawn, the extraction drops them, and you set `TOP_ROUTE` in `benches/ring_deck.py` to 10 fF, which places that route on each of the eight ring nodes in both benches. `--route` sets it for a single run.
+
+Both rows are judged at tt over ten mismatch samples for each N. Every run starts from its own operating point and caps the time step at 50 steps a cycle. The operating point comes from a transient of 50 us alone, because gmin and source stepping failed in about four samples of ten and cost up to 7 s, and because ngspice's own fallback transient of 10 us left the ring's filtered bias 10 mV short (its time constant is about 2 us). Where that transient fails, the bench tries the other buffer guesses, a longer and a finer transient and then stepping, and where a deck of several runs still fails it runs them one by one. At tt no run needed more than the buffer guesses.
+
+### Mismatch
+
+For a sample, signoff writes a header that loads the kit's mismatch sections (`mos_tt_mismatch`, `res_typ_mismatch`, `cap_typ_mismatch` and `hbt_typ_mismatch`) and sets `.option seed` to the sample's number. The kit's device subcircuits then draw values for every instance: the emitter area of each npn13G2 (10% sigma whatever its size), the threshold and mobility of each MOS device, the sheet resistance and size of each rppd and the area of each cap_cmim. ngspice restarts from the seed in every run, so all decks of one sample draw the same values as long as they hold the same devices in the same order, and both benches build every deck from one circuit.
+
+Each deck lists the HBT areas, MOS threshold shifts and rppd deviations of all its devices with `show`. The bench stops when a deck's values differ from those of its first deck, or when the header loads a kind of mismatch and all the ring's or buffers' values of that kind are equal. It prints the spread of each group, for example 8.1% of HBT area in the ring and 7.8% in the buffers with seed 1.
+
+With `--mismatch` you keep some kinds (`hbt`, `res`, `mos`, `cap`, comma-separated) and load the nominal sections for the rest, and `--mismatch none` gives the systematic part. Because the draws follow the devices in order, a run with fewer kinds draws other values than the full sample with the same seed. Compare such runs over several seeds, not sample by sample.
+
+### Quadrature bench
+
+The bench places the ring at N x 100 MHz, as the locked loop holds it.
+
+1. Band 16 is run at vmid. The code where the frequency would meet the target is estimated from the nominal ratio of 1.025 between adjacent bands, and once two bands are known by interpolating the logarithm of the frequency. The two codes around the estimate are run until two adjacent bands lie either side of the target, and the band nearer the target at vmid is kept.
+2. One more run in that band, 0.1 V from vmid toward the target, and the run at vmid give K_vco, and vctrl is interpolated to the target. The bench stops if vctrl lies more than 0.25 V from vmid.
+3. The ring runs at that vctrl for 2 ns plus five periods, and the phases are read over the whole periods after 2.25 ns.
+
+The serializer takes each pair of phases at a differential input, so the bench takes the edges from the pairs. The rising crossings of p0 - p180 and p90 - p270 are the edges of p0 and p90, and their falling crossings are those of p180 and p270. Each spacing of adjacent phases, p270 to the next p0 included, is averaged over the periods and compared with a quarter of the mean period (`measure/phases.py`, `measure/edges.py`). A pair's duty error therefore appears in the spacings, because p180 follows p0 by the pair's high time.
+
+| Figure | Meaning |
+|---|---|
+| `spacing_error_ps` | largest spacing error of the four phases (row quadrature) |
+| `ring_spacing_error_ps` | the same from the ring nodes o0 and o2 ahead of the buffers |
+| `single_ended_spacing_error_ps` | the same from each phase's own rising crossing of the middle of its swing |
+| `frequency_ghz`, `band`, `vctrl_offset_v` | where the ring was measured |
+
+The log gives each deck's CPU, the four spacing errors and both pairs' duty cycles. The search reads the first period after each operating point, while the HBTs' self-heating still settles, so the settled run lies up to 0.45% above the target (2.008 GHz for N = 20 and 2.401 GHz for N = 24 at tt). The spacing errors scale with the period and move by under 0.03 ps for this. A step limit of 100 a cycle moved the largest error of seed 1 at band 16 by 0.04 ps against 50.
+
+### Duty bench
+
+The duty bench drives the buffers from the ring itself in a short run of the same deck. A stand-in source would need the ring's swing and slew at the corner, which the bench would have to simulate anyway because benches share no results, and it would leave out the ring's own duty error. That error is a large part of the figure. At N = 20 the ring's stage 0 reads 50.71% and p0 50.94% with seed 1, and 49.50% and 48.90% with seed 4. One run of band 16 at vmid and the nominal ratio of 1.025 a band give the band expected nearest N x 100 MHz. That band runs at vmid for 1 ns plus four periods, and the duty cycles are read over the whole periods after 1.25 ns. Where the run lies more than one and a half nominal steps from the target, a better band is interpolated from the two runs and run once more. This happens at fast, whose upper bands step about twice as wide, and did not happen at tt. The bench skips the quadrature bench's search and vctrl run to stay near 10 s of CPU a run. It therefore lands up to a band step from the target (1.955 to 2.008 GHz for N = 20 and 2.398 to 2.456 GHz for N = 24 at tt). A pair's duty cycle hardly depends on where the ring lies within that step, and it settles within the first period after the kick (50.90% in the first period and 50.88% in the tenth with seed 1 in band 16).
+
+| Figure | Meaning |
+|---|---|
+| `duty_pct` | duty cycle of p0 against p180 or of p90 against p270, whichever lies further from 50% (row duty); p180 and p270 lie as far on the other side |
+| `single_ended_duty_pct` | duty cycle of each phase at the middle of its own swing, the one furthest from 50% |
+| `frequency_ghz`, `band` | where the ring was measured |
+
+Each phase taken alone at the middle of its own swing reads 1.0% to 1.2% high without mismatch, while each pair reads 50.00%. That offset is common to both outputs of a buffer, so a differential input does not see it. A serializer input that compared one phase with a fixed level would see the single-ended figures.
+
+### Running them
+
+You run a row at tt with
+
+```
+signoff sim signoff/smira.toml quadrature --corner tt --out build/FOLDER
+```
+
+and one N with `--at ndiv=20`. signoff runs the row's ten samples, and with `--samples` no fewer than two. For a single run, or a breakdown by kind of mismatch, call the bench on a sample's folder:
+
+```
+python3 benches/quadrature.py --header DIR/header.spice --netlist DIR/cells.spice --dir build/FOLDER --ndiv 20 --mismatch hbt
+```
+
+### Quadrature and duty runs
+
+All figures come from the schematics of the ring, vtoi, bias and cmlbuf, with the ring's own wire estimates and no top-level route, at tt. The rows are from `signoff sim signoff/smira.toml quadrature --corner tt -j 2 --out build/quad/quadrature_tt` and the same for duty, the systematic parts from `--mismatch none` on the header of sample 1.
+
+| Row, N | Without mismatch | Ten samples | Samples outside | CPU a run |
+|---|---|---|---|---|
+| quadrature, 20 | 0.015 ps | 1.57 to 5.80 ps (sigma 1.29 ps) | 1, 4 and 6 (3.72, 5.80, 3.39 ps) | 16 to 25 s |
+| quadrature, 24 | 0.044 ps | 1.21 to 5.26 ps (sigma 1.24 ps) | 1 and 4 (3.36, 5.26 ps) | 16 to 32 s |
+| duty, 20 | 50.002% | 48.90 to 50.94% | none | 7.5 to 11.4 s |
+| duty, 24 | 49.996% | 48.76 to 50.86% | none | 8.2 to 13.6 s |
+
+The quadrature row misses in five runs of twenty, and it stands in `signoff/pending`. The systematic part is under 0.05 ps, because every stage carries the same load. The random part comes mostly from the pair p0 and p180, whose duty error is the largest spacing error in the worst samples (48.89% at sample 4 with N = 20 gives 5.80 ps). The ring's own nodes read 1.27 to 4.12 ps with N = 20, so the ring and the buffers both add to it. The table below splits it by kind of mismatch, each kind alone over seeds 1 to 10 at N = 20 (`benches/quadrature.py --mismatch KIND` on the headers of samples 1 to 10 of the row run).
+
+| Mismatch kept | Largest spacing error | RMS over the seeds | Over 3 ps |
+|---|---|---|---|
+| HBT | 1.28 to 5.60 ps | 2.94 ps | 4 of 10 |
+| rppd | 0.30 to 1.95 ps | 1.12 ps | none |
+| MOS | 0.02 to 0.38 ps | 0.21 ps | none |
+
+The kit's 10% sigma of emitter area on the single-emitter HBTs of the ring stages and of the buffers' input pair sets the figure. The rppd loads add about a third as much. Outside the rows, two samples at slow with N = 24 read 3.04 and 4.77 ps and duty cycles of 48.99 and 51.15%, and two at fast with N = 20 read 1.51 and 2.83 ps and 49.57 and 50.86% (schematic). There the search and the operating points cost 67 to 132 s of CPU a quadrature run.
+
+The quadrature row took 390 s of CPU over its twenty runs and the duty row 185 s, each ngspice run on one thread with two runs at a time.
+
 ## Loop filter
 
 The filter is R1 (rppd) in series with C1, with C2 across both (cap_cmim). It is sized for an open-loop crossover f_c of 1.35 MHz, with the zero at a fifth and the pole at five times the crossover, and holds that crossover while I_cp x K_vco / N equals the design gain:
