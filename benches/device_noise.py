@@ -30,7 +30,7 @@ SENSITIVITY_CYCLES = 8
 # The reference source's edge (150 ps from 0 to vdd_cmos) sets the slew at the receiver
 REFERENCE_RAMP = 150e-12
 
-GROUPS = ("pair", "load", "tail", "stage fine", "buffer", "bias line", "fine mirrors", "vtoi", "vcas", "pump", "R1", "other")
+GROUPS = ("pair", "load", "tail", "stage fine", "buffer", "bias line", "band switches", "fine mirrors", "vtoi", "vcas", "pump", "R1", "other")
 
 for account in ("noise", "sensitivity"):
     loop.CPU.setdefault(account, 0.0)
@@ -107,7 +107,9 @@ class Layout:
                 fine |= {net for net in nodes(line) if net not in ("vss", "vdd")}
         for name, line in lines.items():
             nets = set(nodes(line))
-            if "vcas" in nets:
+            if line[-1].lower() in ("ring_gate", "ring_shift"):
+                self.ring_groups[name] = "band switches"
+            elif "vcas" in nets:
                 self.ring_groups[name] = "vcas"
             elif fine & nets:
                 self.ring_groups[name] = "fine mirrors"
@@ -155,14 +157,17 @@ def frozen_deck(options, band, vctrl, result, states, weights, lines):
     slice gate, fine and cascode lines held at their levels, and an output that sums the hold
     currents weighted by each node's ISF, so that its noise is that of d(phase)/dt.
 
-    Each point is set by alterparam and reset, so that its operating point starts afresh: started
-    from the point before, the bias cell's core HBT went to NaN at slow."""
+    Each point is set by alterparam and reset, so that its operating point starts afresh. The bias
+    cell gives way to sources of its output currents in the ISF run, because its core HBT went to
+    NaN in the operating point of some frozen states at slow; with the lines held it only fed the
+    buffers' references."""
     holds = [f"Vh_{node} {node} 0 dc {{h_{node}}}" + (" ac 1" if node == "o0p" else "") for node in isf.NODES]
     holds += [f"Vline{index} {line} 0 dc {result.levels[line]:.6f}" for index, line in enumerate(lines)]
     holds += [f"Vw_{node} w_{node} 0 dc {{w_{node}}}" for node in isf.NODES]
     holds += ["Vnin nin 0 dc 0 ac 1", "Rnin nin 0 1k",
               "Bsum sum 0 V=" + " + ".join(f"v(w_{node})*i(Vh_{node})" for node in isf.NODES),
               ".param " + " ".join(f"h_{node}={states[0][node]:.6f} w_{node}=0" for node in isf.NODES)]
+    holds += [f"Ibias_{name} vdd bias_{name} dc {result.currents[name]:.6e}" for name in isf.BIAS_OUTPUTS]
 
     def point(state, weight):
         return [f"alterparam h_{node}={state[node]:.6f}" for node in isf.NODES] + \
@@ -177,6 +182,9 @@ def frozen_deck(options, band, vctrl, result, states, weights, lines):
     text = isf.ring_deck(options, band, vctrl, "\n".join(runs))
     text = re.sub(r"(?m)^\.nodeset .*$", "\n".join(holds), text, count=1)
     text = re.sub(r"(?m)^Ikick .*$", "", text, count=1)
+    text, count = re.subn(r"(?m)^xbias .*$", "", text)
+    if count != 1:
+        raise MeasureError(f"the ISF deck holds {count} bias cells, not one")
     return text
 
 

@@ -21,6 +21,8 @@ from model.fit import Corner, check_corner  # noqa: E402
 
 REFERENCE = loop.REFERENCE
 NODES = tuple(f"o{stage}{side}" for stage in range(4) for side in "pn")
+BIAS_OUTPUTS = ("ring", "buf", "pre", "cp", "vtoi")
+BIAS = "xbias iref_ring iref_buf iref_pre iref_cp iref_vtoi vdd 0 bias"
 LINES = ("xring.vb", "fine_main", "fine_latch", "xring.vcas",
          *(f"xring.{kind}{bit}" for kind in "gh" for bit in range(5)))
 
@@ -69,6 +71,13 @@ def ring_deck(options, band, vctrl, runs, kick=""):
     nodeset = " ".join(f"v(o{stage}{side})={{vdd-0.12}}" for stage in range(4) for side in "pn")
     text = loop.RING % dict(header=options.header, netlist=options.netlist, root=ROOT, vmid=vctrl, bits=bits,
                             nodeset=nodeset, runs=runs)
+
+    # Meter the bias cell's outputs, which the frozen decks take over
+    if BIAS not in text:
+        raise MeasureError("the lock bench's ring deck no longer holds the bias cell line")
+    meters = [f"xbias {' '.join(f'bias_{name}' for name in BIAS_OUTPUTS)} vdd 0 bias"]
+    meters += [f"Vbias_{name} bias_{name} iref_{name} 0" for name in BIAS_OUTPUTS]
+    text = text.replace(BIAS, "\n".join(meters))
     if kick:
         text = text.replace("\n.nodeset", f"\n{kick}\n.nodeset", 1)
     return text
@@ -135,17 +144,18 @@ def agreement(small, large):
     return worst, float(abs(small.rms / large.rms - 1))
 
 
-def run(options, band, vctrl, node="o0p"):
+def run(options, band, vctrl, node="o0p", period=None):
     """Kick one node at every phase with both charges in one transient at a fixed step, and read the
-    settled shifts. The ISF is returned per unit charge (q_max = 1 C), as Gamma / q_max in rad/C."""
+    settled shifts. The ISF is returned per unit charge (q_max = 1 C), as Gamma / q_max in rad/C.
+    A period already measured at the fixed step spares the period run."""
     step = time_step(options.ndiv)
-    period = fixed_period(options, band, vctrl, step)
+    period = period or fixed_period(options, band, vctrl, step)
     say(f"{node}: fixed step {step * 1e12:.3f} ps, {period / step:.0f} steps a cycle, ring at "
         f"{1e-9 / period:.4f} GHz at that step (target {options.ndiv * REFERENCE / 1e9:.2f} GHz), "
         f"{loop.CPU['isf']:.0f} s of CPU so far")
     plan = kick_plan(period)
     stop = plan[-1][0] + SPACING * period
-    saved = " ".join(f"v({item})" for item in NODES + LINES)
+    saved = " ".join([f"v({item})" for item in NODES + LINES] + [f"i(vbias_{name})" for name in BIAS_OUTPUTS])
     name = f"kicks_{node}"
     runs = f"tran {step:.6g} {stop:.6g} 0 {step:.6g}\nwrite {name}.raw {saved}"
     loop.ngspice(options.folder, name, ring_deck(options, band, vctrl, runs, kick_source(node, plan)), "isf",
@@ -187,12 +197,14 @@ def read(raw, node, plan, step, period, stop):
     cycle = (wave.time >= reference) & (wave.time <= reference + period)
     swing = float(np.ptp(np.asarray(wave[f"v({node})"])[cycle]))
     levels = {item: float(np.mean(np.asarray(wave[f"v({item})"])[cycle])) for item in LINES}
+    currents = {name: float(np.mean(np.asarray(wave[f"i(vbias_{name})"])[cycle])) for name in BIAS_OUTPUTS}
     say(f"{node}: {len(shifts)} kicks of {', '.join(f'{charge * 1e15:g}' for charge in results)} fC, "
         f"{KICK_WIDTH * 1e12:g} ps wide, {SPACING} cycles apart; sizes agree within {100 * worst:.2f}% of the "
         f"largest shift ({100 * rms_difference:.2f}% in rms); settled shifts spread by at most {100 * spread:.1f}% of the largest")
     return SimpleNamespace(node=node, step=step, period=period, plan=plan, shifts=shifts, isf=results,
                            small=small, large=large, worst=worst, rms_difference=rms_difference, spread=spread,
-                           raw=raw, reference=reference, swing=swing, levels=levels)
+                           raw=raw, reference=reference, swing=swing, levels=levels,
+                           currents=currents)
 
 
 def check_agreement(result):
@@ -271,7 +283,7 @@ def main():
         figures = {"isf_agreement_pct": 100 * first.worst, "isf_rms_per_fc": first.large.rms * 1e-15,
                    "isf_mean_per_fc": first.large.mean * 1e-15}
         if options.symmetry:
-            second = run(options, fit.band, vctrl, options.symmetry)
+            second = run(options, fit.band, vctrl, options.symmetry, first.period)
             print_isf(second)
             worst, rms = symmetry(first, second)
             say(f"{options.symmetry} against o0p moved by {node_delay(options.symmetry) * 360:.0f} deg: largest "

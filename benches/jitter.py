@@ -37,7 +37,8 @@ ROWS = (
     ("pairs_flicker", "pairs and buffers, flicker (ISF mean, bound)", "ring phase"),
     ("tails_flicker", "stage tails, flicker (sensitivity)", "ring frequency"),
     ("stage_fine_flicker", "stage fine devices, flicker (sensitivity)", "ring frequency"),
-    ("bias_line", "bias line vb: filter, master, bias cell, band switches (sensitivity)", "ring frequency"),
+    ("bias_line", "bias line vb: filter, master and bias cell (sensitivity)", "ring frequency"),
+    ("band_switches", "band switches on the slice gate lines (sensitivity)", "ring frequency"),
     ("fine_mirrors", "fine mirror diodes (sensitivity)", "ring frequency"),
     ("vtoi", "vtoi (sensitivity)", "ring frequency"),
     ("vcas", "cascode bias vcas (sensitivity)", "ring frequency"),
@@ -87,8 +88,8 @@ def sources(white, flicker, slow_frequency, slow, frequency, pump, resistor, ref
     }
     result = [Source(key, kind, frequency, spectra[key]) for key, _, kind in ROWS[:7]]
     slow_keys = {"tails_flicker": "tail", "stage_fine_flicker": "stage fine", "bias_line": "bias line",
-                 "fine_mirrors": "fine mirrors", "vtoi": "vtoi", "vcas": "vcas"}
-    result += [Source(key, kind, slow_frequency, slow[slow_keys[key]]) for key, _, kind in ROWS[7:13]]
+                 "band_switches": "band switches", "fine_mirrors": "fine mirrors", "vtoi": "vtoi", "vcas": "vcas"}
+    result += [Source(key, kind, slow_frequency, slow[slow_keys[key]]) for key, _, kind in ROWS[7:14]]
     result += [Source("pump", "pump current", frequency, pump), Source("r1", "pump current", frequency, resistor),
                Source("reference", "reference phase", frequency, np.full(len(frequency), reference.psd))]
     return result
@@ -138,7 +139,8 @@ def main():
         frozen = device_noise.frozen(options, band, vctrl, result, layout)
         q_max = frozen.capacitance * result.swing
         white, flicker = device_noise.isf_phase_noise(frozen, layout)
-        leak = sum(float(white[group][-1]) for group in ("bias line", "fine mirrors", "vtoi", "vcas", "other"))
+        leak = sum(float(white[group][-1]) for group in ("bias line", "band switches", "fine mirrors", "vtoi", "vcas",
+                                                          "other"))
         ring_white = sum(float(white[group][-1]) for group in ("pair", "load", "tail", "stage fine", "buffer"))
         say(f"o0p: {frozen.capacitance * 1e15:.1f} fF at the crossing, {result.swing:.3f} V swing, q_max "
             f"{q_max * 1e15:.1f} fC; ISF rms {result.large.rms * q_max:.4f}, mean {result.large.mean * q_max:+.4f}; "

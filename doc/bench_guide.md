@@ -139,6 +139,84 @@ The run starts at vmid with the divider edge placed about 70 ps after the refere
 
 These figures are from `signoff sim signoff/smira.toml spur --corner C` runs of the schematic. The ripple is about the same at every harmonic up to the fifth, so it is a narrow kick at each pulse rather than a sawtooth. The static error with vctrl free is the pump-in-loop offset listed in `signoff/pending`.
 
+## Jitter bench
+
+The jitter bench (`benches/jitter.py`, bench `jitter`) holds the rows jitter and jitter_stretch, which read `jitter.rms_ps` at slow for N = 20 and 24. ngspice has no periodic noise analysis and its devices are silent in transient, so the bench never takes jitter from a transient. Every noise figure it prints is an estimate, built from the ring's impulse sensitivity function (ISF), .noise device spectra and measured frequency sensitivities, all combined through the loop fitted at the corner. You run it at one point with:
+
+```
+signoff sim signoff/smira.toml jitter --corner slow --at ndiv=24 --out build/jitter_slow_24
+```
+
+### Method
+
+1. Loop fit. The bench measures the blocks as the model bench does (`benches/model_bench.py`): the bands that the logic's search visits, the pump at the trim that the logic's rule gives, R1, C1 and C2, and the detector at that trim and lock point. The loop is `model/loop.py` with K_vco at the lock point, the detector's gain and its delay. The cold start is not run, so the band is the one whose frequency at vmid lies nearest N x 100 MHz. At slow with N = 24 that is band 6, where the model bench's logic chose band 5 (bandwidth 2.27 against 2.16 MHz).
+2. Sensitivities. Seven ring bench runs at one time step, at the lock point, move the ring's reference current by 4%, vctrl by 0.05 V and vcas by a 1 uA pull, each either side. An operating point and a 2 mV sweep of vctrl give the stage currents and the fine slopes. As in the bias noise estimate, the reference fit (d ln f / d ln I, with the vcas share taken out) and the vctrl fit are split into partial sensitivities of ln f to the switching-pair and latch-pair currents of every stage, and d ln f / dx is printed from them.
+3. ISF. The ring deck of the lock bench (ring, vtoi, bias and four loaded buffers) runs in the lock band at the lock point with a fixed step of T/400 or less on a 10 fs grid, given as both the step and the maximum step, under trap. A 3 ns run at that step gives the period. One transient then injects 40 Gaussian charge pulses (7 ps wide at half height) into o0p: 1 fC and 2 fC at each of 20 evenly spaced phases, the phases in rising order and the kicks two cycles apart. The kicks come from a behavioural source, which sets no breakpoints. The bench fails when any step after the quiet window differs from the fixed step. Every zero crossing of the four differential stage outputs is used, after each crossing class's offset from one straight line is taken from the 2.5 undisturbed cycles before the first kick. Each shift is the mean departure, from a line fitted to the crossings of up to one cycle before the kick, of the crossings from 0.75 to 1.75 cycles after it. The phase is the kick's time after the last rising crossing of o0p - o0n. `measure/isf.py` turns shifts into the ISF per unit charge (Gamma / q_max). The bench fails when the two sizes differ by more than 5% of the largest value, the smaller size's ISF taken at the larger's phases, or when their rms differ by more than 5% (design review, finding C6). The other seven nodes take the same ISF delayed by an eighth of a cycle a stage and half a cycle for the n side.
+4. Ring devices at frozen points. The same deck is frozen at 24 evenly spaced points of the quiet cycle. Ideal sources hold the eight ring nodes at their values at that moment, and the bias line vb, the ten slice gate lines, both fine lines and vcas at their cycle means. The short-circuit noise current that each device drives into the held nodes is what it injects into the running ring. An output sums the eight hold currents, each weighted by its node's ISF per unit charge, so its noise is that of d(phase)/dt, correlations between nodes included. `.noise` with `option sparse` gives each device's share of it from 1 kHz to 1 GHz. Each point is set by alterparam and reset, because an operating point started from the point before put the bias cell's core HBT at NaN at slow. For the same reason the bias cell gives way to sources of its output currents, metered in the ISF run, which with the lines held only feed the buffers' references.
+5. Stage currents. A deck of bias, vtoi and ring at the lock point holds the eight stage emitter nodes at their operating point. Its output sums the emitter hold currents, each weighted by a quarter of the partial sensitivity of its pair, so its noise is that of ln f. vcas is left to its own sensitivity, times the .noise of vcas.
+6. Pump, R1 and reference. .noise of the pump at the lock point and trim, with vctrl held, gives the current into vctrl with both sources off and with both on. In lock both are on for the detector's reset width each reference cycle (6.0% of it at slow), so white noise is weighted by that duty and flicker by its square. R1 reaches vctrl through C1 in either state. The reference receiver's output noise at its switching point, over its low-frequency gain and against the source's edge of 150 ps, gives its edge jitter, once a reference cycle.
+
+### The budget
+
+`model/noise_budget.py` puts every source through the fitted loop and integrates from 10 kHz to 50 MHz. Every device's PSD is split into a white level, its value at 1 GHz, and the flicker above it.
+
+| Source | How it is taken | Through the loop |
+|---|---|---|
+| ring devices, white (pairs, loads, tails, stage fine devices, buffer inputs) | cycle mean of the weighted PSD over (2 pi f)^2, the rms ISF of the cyclostationary noise | 1 / (1 + G) |
+| loads, flicker | square of the cycle mean of the weighted amplitude, signed by the ISF of the node the load feeds | 1 / (1 + G) |
+| pairs and buffers, flicker | the same, with the sign along the cycle not known, so the mean of the magnitude, a bound | 1 / (1 + G) |
+| stage tails and stage fine devices, flicker | PSD of ln f from the held emitters, above the white level, which step 4 holds | f0^2 / f^2 and 1 / (1 + G) |
+| bias line (filter, master, bias cell), band switches, fine mirrors, vtoi | PSD of ln f from the held emitters | f0^2 / f^2 and 1 / (1 + G) |
+| vcas | (d ln f / d vcas)^2 times the PSD of vcas | f0^2 / f^2 and 1 / (1 + G) |
+| detector and pump, R1 | current into vctrl, referred to the reference by 2 pi / I_cp | N^2 G / (1 + G) |
+| 50 ohm source and refbuf | white phase at the reference | N^2 G / (1 + G) |
+
+G is the open-loop gain of `model/loop.py`, including the detector's half-period sampling delay. Sources add in power. The bench prints each source's jitter and share, writes `phase_noise.csv` (L(f) of each source and the total at the output, 1 kHz to 100 MHz) into its folder, and prints the CPU of every part.
+
+The freeze leaves out the dynamics of the stage's inner nodes, which sit at the operating point that the held nodes give them, and the noise that the held lines carry, which steps 5 and 6 take instead. The flicker of the pairs and buffers is a bound. The detector's flops and the divider add edge jitter that no run here measures. Every spectrum comes from the schematic.
+
+### Jitter runs
+
+Estimates from the schematic, `signoff sim signoff/smira.toml jitter --corner slow --at ndiv=N --out build/isf/j_slowN`:
+
+| Source, ps rms | N = 20 | N = 24 |
+|---|---|---|
+| switching and latch pairs, white | 3.19 | 2.90 |
+| loads, white | 2.77 | 2.34 |
+| stage tails, white | 1.97 | 1.61 |
+| band switches on the slice gate lines | 1.08 | 0.62 |
+| stage fine devices, white | 0.99 | 0.82 |
+| stage tails, flicker | 0.97 | 0.62 |
+| detector and pump | 0.87 | 0.73 |
+| bias line vb (filter, master and bias cell) | 0.71 | 0.72 |
+| fine mirror diodes | 0.64 | 0.50 |
+| vtoi | 0.56 | 0.46 |
+| pairs and buffers, flicker (bound) | 0.55 | 0.50 |
+| R1 | 0.54 | 0.42 |
+| stage fine devices, flicker | 0.35 | 0.27 |
+| buffer inputs, white | 0.33 | 0.28 |
+| loads, flicker | 0.22 | 0.20 |
+| vcas | 0.08 | 0.04 |
+| 50 ohm source and refbuf | 0.005 | 0.005 |
+| `rms_ps`, root sum of squares | 5.27 | 4.48 |
+
+| Figure | N = 20 | N = 24 |
+|---|---|---|
+| band, trim | 14, 13 | 6, 16 |
+| K_vco, bandwidth, phase margin | 486 MHz/V, 2.08 MHz, 64.3 deg | 469 MHz/V, 2.27 MHz, 63.8 deg |
+| ring at the ISF run's fixed step | 2.0038 GHz (1.24 ps) | 2.4084 GHz (1.04 ps) |
+| node capacitance at the crossing, swing, q_max | 140.1 fF, 0.362 V, 50.7 fC | 139.3 fF, 0.351 V, 48.8 fC |
+| rms ISF, mean ISF | 0.452, -0.0033 | 0.451, -0.0042 |
+| kick sizes apart (largest, rms) | 2.73%, 0.86% | 2.76%, 0.79% |
+| d ln f / d ln I, d ln f / dx | 0.120, -0.940 | 0.148, -0.996 |
+| CPU | 267 s | 261 s |
+
+Both points meet the 8 ps row and the 6 ps stretch row. The ring's own white noise gives 82 to 86% of the variance, pairs and loads the most, and the close-in sources that the bias filter and the quiet fine path were sized for lie near or below 1 ps each. The largest of them at N = 20 is the band switches, because each slice gate line is driven from vb through its switch and carries only its wire and gates, so the switches' channel noise reaches the slices unfiltered by the 19.5 pF on vb (design notes, Ring and vtoi). The ISF is largest near 165 degrees after the rising crossing of o0p - o0n (negative, a kick there delays the falling edge) and near 345 degrees (positive, about 15% smaller), and its mean is under 1% of its rms. Kicks of 1.5 and 3 fC agreed within 4.2% only, because a kick on the ISF's steep flank moves its own sampling point, and the bench uses 1 and 2 fC. The CPU of a point splits into the loop fit (71 s), the sensitivity runs (25 s), the ISF runs (128 to 132 s) and the noise decks (36 to 37 s), 528 s over both points.
+
+`benches/isf.py --symmetry o1p` runs the ISF alone at a point with the lock bench's placement and kicks o1p as well, as a check of the four-stage symmetry that the bench assumes. At slow with N = 24 (band 6, schematic) o1p's ISF differed from o0p's moved by 45 degrees by at most 4.67% of the peak, on the steep flanks where the two runs' phases fall apart, and their rms by 0.80% (`build/isf/sym_slow24`).
+
+`doc/phase_noise.py LABEL=phase_noise.csv ...` draws `doc/phase_noise.png` from the bench's tables.
+
 ## Divider bench
 
 The divider bench (`benches/divider.sp`) runs cmlbuf, prescaler and counter on transistors, with their reference currents from the bias block. A ring-stage stand-in drives the buffer: 600 ohm loads switched by 0.5 mA, which give the 0.3 V single-ended swing that is the least a ring stage may have, with edges of 15% of a period. It runs eight cases, at 1.93, 2.07, 2.32 and 2.48 GHz (the ends of the bands that serve N = 20 and N = 24, plus or minus 3.5%) with S = 0 and S = 4, and counts the input cycles in two divider periods of each. It then runs the counter in cal mode at 2.48 GHz with S = 4 and reads the ripple counter before and after two 40 ns gates.

@@ -60,6 +60,20 @@ The blocks were brought up on their own testbenches and then assembled. Between 
 - **Supply step and the slow bias filter.** With 19.5 pF on vb the supply bench at fast read a 0.31% ring shift 50 ns after the 5% vdd step and a 394.6 ps peak error, over its 250 ps row. The small filter had let a vdd step reach vb within nanoseconds through the band switches' wells, and the lower tail current then offset the ring's own rise in frequency; the large filter holds vb for microseconds. A weak PMOS from vdd into vcas now makes vcas follow about 1.15 times a vdd step at fast, where the cascodes' capacitance on the emitters offsets that rise. The supply bench (schematic) reads 123.3 ps for the vdd step and 152.0 ps for the vdd_cmos step at fast (143.6 and 16.2 ps before), and 109.1 ps at slow. The rise of the vdd_cmos figure is not explained yet.
 - **Band map.** The model bench chose band 31 at fast with N = 20 (band margin 0) and band 8 at slow with N = 24. The band steps are about 3.7% near band 30 and 1.8% near band 6, so a larger load moved the slow corner two codes for every code it moved the fast one. Five fingers of the fixed tail now feed the latch pair, which moves every band by whole codes, and the loads are 90 fF (94 fF before). The model bench (schematic) now chooses band 28 with trim 3 at fast and band 28 with trim 8 at fast_hot with N = 20, and band 5 with trim 16 at slow and band 7 with trim 9 at slow_cold with N = 24. The shift raised K_vco at the lock points by 4 to 10% for the same fine current, so the vtoi's gain was set for K_vco: it is 1308 and 462 MHz/V at fast with N = 20 and slow with N = 24 (1306 and 443 before), while the fine gain a stage over vmid +- 0.2 V (122 to 198 uA/V) is 7, 4 and 10% under its former value at tt, slow and fast.
 - **Drift margin.** On the quiet fine path the drift bench (schematic) reads 0.149, 0.1945 and 0.131 V at tt, slow and fast, against 0.108, 0.168 and 0.086 V on the former fine path, so the slow corner holds the 0.2 V row by 5 mV. The fine gain a stage at slow is 4% lower, which accounts for only part of it, and the rest is not traced. The extraction will lower K_vco at slow, so this row is the ring's tightest going into the layout.
+- **Jitter budget.** The jitter bench failed three times on its way. Kicks of 1.5 and 3 fC agreed within only 4.2% of the peak, because a kick on the ISF's steep flank moves its own sampling point, so the kicks are now 1 and 2 fC (2.7 to 2.8%). Kicks ordered in pairs of opposite phases left neighbouring phases 7 degrees apart instead of 18, as the period drifted and the shifts added up, so the phases now rise in order. At slow with N = 20 the operating point of one frozen point put the bias cell's core HBT at NaN, so the frozen decks set each point afresh and take the bias cell's output currents from the ISF run. The budget (schematic, estimate, slow, jitter bench runs of the bench guide) is below. The band switches' channel noise reaches the slice gate lines without passing the 19.5 pF on vb, and at N = 20 it is the largest close-in source.
+
+| Source, slow | N = 20 | N = 24 |
+|---|---|---|
+| ring devices, white (ISF rms) | 4.78 ps | 4.15 ps |
+| ring devices, flicker (ISF mean, pairs and buffers a bound) | 0.60 ps | 0.54 ps |
+| stage tails and stage fine devices, flicker | 1.03 ps | 0.68 ps |
+| bias line vb (filter, master, bias cell) | 0.71 ps | 0.72 ps |
+| band switches | 1.08 ps | 0.62 ps |
+| fine path (fine mirrors and vtoi) | 0.85 ps | 0.68 ps |
+| vcas | 0.08 ps | 0.04 ps |
+| detector, pump and R1 | 1.03 ps | 0.84 ps |
+| reference | 0.005 ps | 0.005 ps |
+| all | 5.27 ps | 4.48 ps |
 
 ## Bias, CML buffer and prescaler
 
