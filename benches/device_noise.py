@@ -392,7 +392,7 @@ def slow_noise(options, band, vctrl, layout, fits, split):
     """Frequency noise, as the PSD of ln f in 1/Hz, of every device that moves the stage currents,
     from the short-circuit noise currents of the eight held emitters weighted by the partial
     sensitivities (a quarter of the whole ring's for one stage), and of the cascode bias through its
-    own sensitivity. Returns frequencies and {group: PSD}."""
+    own sensitivity. Returns frequencies, {group: PSD} and the noise of vb at 1 MHz in V/rtHz."""
     offset = vctrl - options.vdd_cmos / 2
     holds = [f"Vh{index} {node} 0 dc {split.levels[node]:.6f}" for index, node in enumerate(emitters(layout))]
     terms = [f"{(split.partial_main if node.endswith('em') else split.partial_latch) / 4:.6e}*i(Vh{index})"

@@ -45,8 +45,7 @@ GUARD = 3 * TAU
 AGREEMENT = 0.05
 STEADY = 1e-9
 
-for account in ("isf",):
-    loop.CPU.setdefault(account, 0.0)
+loop.CPU.setdefault("isf", 0.0)
 
 
 def say(text):

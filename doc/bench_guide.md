@@ -173,7 +173,7 @@ signoff sim signoff/smira.toml jitter --corner slow --at ndiv=24 --out build/jit
 
 G is the open-loop gain of `model/loop.py`, including the detector's half-period sampling delay. Sources add in power. The bench prints each source's jitter and share, writes `phase_noise.csv` (L(f) of each source and the total at the output, 1 kHz to 100 MHz) into its folder, and prints the CPU of every part.
 
-The freeze leaves out the dynamics of the stage's inner nodes, which sit at the operating point that the held nodes give them, and the noise that the held lines carry, which steps 5 and 6 take instead. The flicker of the pairs and buffers is a bound. The detector's flops and the divider add edge jitter that no run here measures. Every spectrum comes from the schematic.
+The freeze leaves out the dynamics of the stage's inner nodes, which sit at the operating point that the held nodes give them, and the noise that the held lines carry, which steps 5 and 6 take instead. The flicker of the pairs and buffers is a bound. The detector's flops and the divider add edge jitter that no run here measures. Every spectrum comes from the schematic. The device groups and the stage currents are read from the ring's stage subcircuit, so a flat extracted ring needs its devices mapped to those groups before the bench can run on it.
 
 ### Jitter runs
 
