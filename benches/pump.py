@@ -30,15 +30,18 @@ PRE_EDGE = 3e-9
 RAMP = 150e-12
 MAXSTEP = 40e-12
 HALF_PERIOD_PS = 5000.0
+HELD = 1e-3
+FREE = 1e12
 DRIFT_LIMIT_PS = 1.5
-SIGNALS = "v(vdd_cmos) v(ref) v(fb) v(up) v(dn) v(xpfd.refd) v(phase_ok) i(Vsense)"
+SIGNALS = "v(vdd_cmos) v(ref) v(fb) v(up) v(dn) v(xpfd.refd) v(phase_ok) v(vctrl) i(Vsense)"
 
-# vctrl is held by a source that meters the charge. The filter's kick moves
-# vctrl by a few mV in the loop, which changes the pump current by under 0.1%.
+# vctrl is either held through a small resistor or left free on the filter
+# with vc1 held, as in the loop, where C1 (24 times C2) hardly moves in a
+# cycle. Vsense meters the pump's own charge in both cases.
 DECK = """* Pump and detector bench
 .include {header}
 .include {netlist}
-.param step=0 span=0 code={code}
+.param step=0 span=0 code={code} hold={hold}
 
 * supplies
 Vvdd vdd 0 {{vdd}}
@@ -54,11 +57,13 @@ Rfb fb_source fb_pad 50
 Cfb_pad fb_pad 0 200f
 xfbbuf fb_pad fb vdd_cmos 0 refbuf
 
-* detector and pump with the top level's wire loads, vctrl held and metered
+* detector and pump with the top level's wire loads, pump current metered
 xpfd ref fb up upb dn dnb phase_ok vdd_cmos 0 pfd
 xcp up upb dn dnb trim0 trim1 trim2 trim3 trim4 en force_en force_sel0 force_sel1 pump_out vc1 vmid iref_cp vdd_cmos 0 cp
 Vsense pump_out vctrl 0
-Vhold vctrl 0 {{vdd_cmos/2+span}}
+Rhold vctrl vctrl_hold {{hold}}
+Vhold vctrl_hold 0 {{vdd_cmos/2+span}}
+Vhold_vc1 vc1 0 {{vdd_cmos/2+span}}
 xlpf vctrl vc1 0 lpf
 xbias iref_ring iref_buf iref_pre iref_cp iref_vtoi vdd 0 bias
 Rring iref_ring 0 5k
@@ -126,12 +131,16 @@ def parse_args():
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "?"))
     parser.add_argument("--codes", default=",".join(str(code) for code in CODES))
+    parser.add_argument("--modes", default="held,free", help="held, free or both, comma separated")
     args = parser.parse_args()
     for name in ("header", "netlist", "dir"):
         if not getattr(args, name):
             parser.error(f"--{name} or SIGNOFF_{name.upper()} is required")
         setattr(args, name, str(Path(getattr(args, name)).resolve()))
     args.codes = [int(code) for code in args.codes.split(",")]
+    args.modes = set(args.modes.split(","))
+    if not args.modes or not args.modes <= {"held", "free"}:
+        parser.error("--modes takes held, free or both")
     return args
 
 
@@ -158,25 +167,31 @@ def check_inputs(header, netlist):
             raise MeasureError(f"subcircuit {name} holds no kit transistors or flops")
 
 
-def run_code(args, code):
-    """Run every span at one trim code and return the raw file of each."""
+def run_code(args, code, free=False):
+    """Run one trim code and return the raw file of each span, with the CPU time.
+
+    Held, vctrl sits at vmid and vmid +- 0.2 V. Free, vctrl is left on the
+    filter with vc1 at vmid. The run at vmid carries the offset step.
+    """
     work = Path(args.dir)
     settle_edges = ["0"] * SETTLE_EDGES
     step_edges = settle_edges + ["step"] * STEP_EDGES
+    spans = (0.0,) if free else SPANS
+    name = f"pump_code{code:02d}" + ("_free" if free else "")
     runs = []
     raws = {}
-    for index, span in enumerate(SPANS):
+    for index, span in enumerate(spans):
         edges = len(step_edges) if span == 0 else SETTLE_EDGES
         stop = FIRST_EDGE + edges * PERIOD - PRE_EDGE + 1e-9
-        raw = work / f"pump_code{code:02d}_span{index}.raw"
+        raw = work / f"{name}_span{index}.raw"
         raw.unlink(missing_ok=True)
         raws[span] = raw
         runs.append(RUN.format(span=f"{span:g}", step=f"{STEP_OFFSET:g}", stop=f"{stop:.4e}",
                                maxstep=f"{MAXSTEP:g}", raw=raw.name, signals=SIGNALS))
-    deck = DECK.format(header=args.header, netlist=args.netlist, code=code,
+    deck = DECK.format(header=args.header, netlist=args.netlist, code=code, hold=FREE if free else HELD,
                        ref_edges=edge_list(["0"] * len(step_edges)), fb_edges=edge_list(step_edges),
                        runs="".join(runs))
-    path = work / f"pump_code{code:02d}.sp"
+    path = work / f"{name}.sp"
     path.write_text(deck)
 
     before = os.times()
@@ -234,6 +249,41 @@ def cycle_point(raw, cycles, wanted):
     return points, phase_ok
 
 
+def pump_gain(code, raw, label):
+    """Pump gain (A) from the offset step of the run at vmid."""
+    last = SETTLE_EDGES + STEP_EDGES - 1
+    cycles, _ = cycle_point(raw, last + 1, (SETTLE_EDGES - 1, last))
+    settled, stepped = cycles[SETTLE_EDGES - 1], cycles[last]
+    _, slope = charge_zero([settled["skew"], stepped["skew"]], [settled["charge"], stepped["charge"]])
+    print(f"code {code:2d} {label}: {settled['charge'] * 1e15:+.3f} fC at {settled['skew'] * 1e12:+.1f} ps, "
+          f"{stepped['charge'] * 1e15:+.3f} fC at {stepped['skew'] * 1e12:+.1f} ps, "
+          f"pump gain {slope * 1e6:.1f} uA", flush=True)
+    return slope
+
+
+def span_offset(code, raw, span, slope, label):
+    """Zero-charge offset of the measured cycle of one run, with that cycle's figures and phase_ok."""
+    cycles, ok = cycle_point(raw, SETTLE_EDGES + (STEP_EDGES if span == 0 else 0),
+                             (SETTLE_EDGES - 2, SETTLE_EDGES - 1))
+    point, previous = cycles[SETTLE_EDGES - 1], cycles[SETTLE_EDGES - 2]
+    if slope <= 0:
+        print(f"code {code} {label}: net charge falls as fb lags, so the loop "
+              f"has no stable lock point and the offset is printed as half a period")
+        return HALF_PERIOD_PS * 1e-12, point, ok
+
+    # Refuse a cycle that still carries the start-up charge
+    drift = (point["charge"] - previous["charge"]) / slope
+    if abs(drift) > DRIFT_LIMIT_PS * 1e-12:
+        raise MeasureError(f"code {code} {label}: the net charge still moves by "
+                           f"{drift * 1e12:+.2f} ps of offset a cycle, over {DRIFT_LIMIT_PS} ps")
+    zero = zero_at(point["skew"], point["charge"], slope)
+    print(f"code {code:2d} {label}: net {point['charge'] * 1e15:+.3f} fC "
+          f"at {point['skew'] * 1e12:+.1f} ps, zero at {zero * 1e12:+.2f} ps "
+          f"(drift {drift * 1e12:+.2f} ps a cycle), overlap {point['overlap'] * 1e12:.0f} ps, "
+          f"window {point['window'] * 1e12:.0f} ps, phase_ok {ok:d}", flush=True)
+    return zero, point, ok
+
+
 def main():
     args = parse_args()
     work = Path(args.dir)
@@ -243,64 +293,54 @@ def main():
     except MeasureError as error:
         print(f"error: {error}")
         return 1
-    print(f"pump: corner {args.corner}, codes {args.codes}, vctrl at vmid and vmid +- 0.2 V, "
-          f"cycle {SETTLE_EDGES} of each run", flush=True)
+    print(f"pump: corner {args.corner}, codes {args.codes}, vctrl held at vmid and vmid +- 0.2 V "
+          f"and free on the filter with vc1 at vmid, cycle {SETTLE_EDGES} of each run", flush=True)
 
     offsets = []
+    loop_offsets = []
     overlaps = []
     windows = []
     phase_ok = []
-    total_cpu = 0.0
+    held_cpu = free_cpu = 0.0
     try:
         for code in args.codes:
-            raws, cpu = run_code(args, code)
-            total_cpu += cpu
-            print(f"pump: code {code} took {cpu:.0f} s of CPU", flush=True)
+            # Held vctrl
+            if "held" in args.modes:
+                raws, cpu = run_code(args, code)
+                held_cpu += cpu
+                print(f"pump: code {code}, vctrl held, took {cpu:.0f} s of CPU", flush=True)
+                slope = pump_gain(code, raws[0.0], "vctrl held")
+                for span in SPANS:
+                    zero, point, ok = span_offset(code, raws[span], span, slope, f"vctrl vmid{span:+.1f} V")
+                    offsets.append(zero)
+                    overlaps.append(point["overlap"])
+                    windows.append(point["window"])
+                    phase_ok.append(ok)
 
-            # Take the pump's gain from the offset step at vmid
-            last = SETTLE_EDGES + STEP_EDGES - 1
-            cycles, _ = cycle_point(raws[0.0], last + 1, (SETTLE_EDGES - 1, last))
-            settled, stepped = cycles[SETTLE_EDGES - 1], cycles[last]
-            _, slope = charge_zero([settled["skew"], stepped["skew"]],
-                                   [settled["charge"], stepped["charge"]])
-            print(f"code {code:2d}: {settled['charge'] * 1e15:+.3f} fC at {settled['skew'] * 1e12:+.1f} ps, "
-                  f"{stepped['charge'] * 1e15:+.3f} fC at {stepped['skew'] * 1e12:+.1f} ps, "
-                  f"pump gain {slope * 1e6:.1f} uA", flush=True)
-
-            for span in SPANS:
-                cycles, ok = cycle_point(raws[span], SETTLE_EDGES + (STEP_EDGES if span == 0 else 0),
-                                         (SETTLE_EDGES - 2, SETTLE_EDGES - 1))
-                point, previous = cycles[SETTLE_EDGES - 1], cycles[SETTLE_EDGES - 2]
-                overlaps.append(point["overlap"])
-                windows.append(point["window"])
-                phase_ok.append(ok)
-                if slope <= 0:
-                    print(f"code {code} vmid{span:+.1f} V: net charge falls as fb lags, so the loop "
-                          f"has no stable lock point and the offset is printed as half a period")
-                    offsets.append(HALF_PERIOD_PS * 1e-12)
-                    continue
-
-                # Refuse a cycle that still carries the start-up charge
-                drift = (point["charge"] - previous["charge"]) / slope
-                if abs(drift) > DRIFT_LIMIT_PS * 1e-12:
-                    raise MeasureError(f"code {code} vmid{span:+.1f} V: the net charge still moves by "
-                                       f"{drift * 1e12:+.2f} ps of offset a cycle, over {DRIFT_LIMIT_PS} ps")
-                zero = zero_at(point["skew"], point["charge"], slope)
-                offsets.append(zero)
-                print(f"code {code:2d} vctrl vmid{span:+.1f} V: net {point['charge'] * 1e15:+.3f} fC "
-                      f"at {point['skew'] * 1e12:+.1f} ps, zero at {zero * 1e12:+.2f} ps "
-                      f"(drift {drift * 1e12:+.2f} ps a cycle), overlap {point['overlap'] * 1e12:.0f} ps, "
-                      f"window {point['window'] * 1e12:.0f} ps, phase_ok {ok:d}", flush=True)
-        worst, _ = worst_offset(offsets)
+            # vctrl free on the filter
+            if "free" in args.modes:
+                raws, cpu = run_code(args, code, free=True)
+                free_cpu += cpu
+                print(f"pump: code {code}, vctrl free, took {cpu:.0f} s of CPU", flush=True)
+                slope = pump_gain(code, raws[0.0], "vctrl free")
+                zero, _, _ = span_offset(code, raws[0.0], 0.0, slope, "vctrl free, vc1 vmid")
+                loop_offsets.append(zero)
+        worst = worst_offset(offsets)[0] if offsets else None
+        loop_worst = worst_offset(loop_offsets)[0] if loop_offsets else None
     except MeasureError as error:
         print(f"error: {error}")
         return 1
 
-    print(f"pump: {total_cpu:.0f} s of CPU in all", flush=True)
-    print(f"offset_abs_ps = {worst * 1e12:.2f}")
-    print(f"reset_overlap_ps = {max(overlaps) * 1e12:.1f}")
-    print(f"lock_window_ps = {min(windows) * 1e12:.0f}")
-    print(f"phase_ok_at_zero = {min(phase_ok):d}")
+    print(f"pump: {held_cpu + free_cpu:.0f} s of CPU in all, {held_cpu:.0f} s held and "
+          f"{free_cpu:.0f} s free", flush=True)
+    if worst is not None:
+        print(f"offset_abs_ps = {worst * 1e12:.2f}")
+        print(f"reset_overlap_ps = {max(overlaps) * 1e12:.1f}")
+        print(f"lock_window_ps = {min(windows) * 1e12:.0f}")
+        print(f"phase_ok_at_zero = {min(phase_ok):d}")
+    if loop_worst is not None:
+        print(f"offset_loop_ps = {loop_worst * 1e12:.2f}")
+        print(f"offset_loop_cpu_s = {free_cpu:.0f}")
     return 0
 
 
