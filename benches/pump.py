@@ -21,27 +21,25 @@ CODES = (0, 20)
 PERIOD = 10e-9
 FIRST_EDGE = 2e-9
 # The pump's cascodes conduct all the time, so its nodes start at their
-# pulsed levels and the fourth cycle is measured. The drift check below
-# refuses a cycle that still moves.
-SETTLE_EDGES = 4
-STEP_EDGES = 2
+# pulsed levels and the third cycle is measured. The drift check below
+# refuses a cycle that still moves. The gain is taken from the first cycle
+# with fb late, which lay within 2% of the second at every corner.
+SETTLE_EDGES = 3
+STEP_EDGES = 1
 STEP_OFFSET = 40e-12
 PRE_EDGE = 3e-9
 RAMP = 150e-12
 MAXSTEP = 40e-12
 HALF_PERIOD_PS = 5000.0
-HELD = 1e-3
-FREE = 1e12
 DRIFT_LIMIT_PS = 1.5
 SIGNALS = "v(vdd_cmos) v(ref) v(fb) v(up) v(dn) v(xpfd.refd) v(phase_ok) v(vctrl) i(Vsense)"
 
-# vctrl is either held through a small resistor or left free on the filter
-# with vc1 held, as in the loop, where C1 (24 times C2) hardly moves in a
-# cycle. Vsense meters the pump's own charge in both cases.
+# Vhold holds either vctrl or, as in the loop, vc1, where C1 (24 times C2)
+# hardly moves in a cycle. Vsense meters the pump's own charge in both cases.
 DECK = """* Pump and detector bench
 .include {header}
 .include {netlist}
-.param step=0 span=0 code={code} hold={hold}
+.param step=0 span=0 code={code}
 
 * supplies
 Vvdd vdd 0 {{vdd}}
@@ -61,9 +59,7 @@ xfbbuf fb_pad fb vdd_cmos 0 refbuf
 xpfd ref fb up upb dn dnb phase_ok vdd_cmos 0 pfd
 xcp up upb dn dnb trim0 trim1 trim2 trim3 trim4 en force_en force_sel0 force_sel1 pump_out vc1 vmid iref_cp vdd_cmos 0 cp
 Vsense pump_out vctrl 0
-Rhold vctrl vctrl_hold {{hold}}
-Vhold vctrl_hold 0 {{vdd_cmos/2+span}}
-Vhold_vc1 vc1 0 {{vdd_cmos/2+span}}
+Vhold {hold} 0 {{vdd_cmos/2+span}}
 xlpf vctrl vc1 0 lpf
 xbias iref_ring iref_buf iref_pre iref_cp iref_vtoi vdd 0 bias
 Rring iref_ring 0 5k
@@ -188,7 +184,7 @@ def run_code(args, code, free=False):
         raws[span] = raw
         runs.append(RUN.format(span=f"{span:g}", step=f"{STEP_OFFSET:g}", stop=f"{stop:.4e}",
                                maxstep=f"{MAXSTEP:g}", raw=raw.name, signals=SIGNALS))
-    deck = DECK.format(header=args.header, netlist=args.netlist, code=code, hold=FREE if free else HELD,
+    deck = DECK.format(header=args.header, netlist=args.netlist, code=code, hold="vc1" if free else "vctrl",
                        ref_edges=edge_list(["0"] * len(step_edges)), fb_edges=edge_list(step_edges),
                        runs="".join(runs))
     path = work / f"{name}.sp"
