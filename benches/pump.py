@@ -23,7 +23,7 @@ FIRST_EDGE = 2e-9
 # The pump's cascodes conduct all the time, so its nodes start at their
 # pulsed levels and the third cycle is measured. The drift check below
 # refuses a cycle that still moves. The gain is taken from the first cycle
-# with fb late, which lay within 2% of the second at every corner.
+# with fb late, which lay within about 2% of the second at every corner.
 SETTLE_EDGES = 3
 STEP_EDGES = 1
 STEP_OFFSET = 40e-12

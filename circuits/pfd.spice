@@ -23,7 +23,7 @@ cw_rstb rstb vss 3f ; estimated wire, runs to both flops
 xup_a upa qu vdd_cmos vss sg13g2_inv_1 ; minimum load on Q
 xup_b up upa vdd_cmos vss sg13g2_inv_4 ; drives the pump switch gates
 xup_load up_load upa vdd_cmos vss sg13g2_inv_2 ; load only, delays up to meet upb
-xupb_tn qun vdd_cmos upbt vss sg13_lv_nmos w=0.42u l=0.26u ; long, delays the fall of upb, which led up by 39 ps at slow
+xupb_tn qun vdd_cmos upbt vss sg13_lv_nmos w=0.42u l=0.26u ; long, delays the fall of upb, which led the rise of up by 27 ps at slow
 xupb_tp qun vss upbt vdd_cmos sg13_lv_pmos w=0.42u l=0.13u
 xupb_a upba upbt vdd_cmos vss sg13g2_inv_1
 xupb_b upb upba vdd_cmos vss sg13g2_inv_4

@@ -1,12 +1,14 @@
 # Detector, pump and mid reference
 
-The detector (`circuits/pfd.spice`) is a tri-state PFD of two kit flip-flops whose reset comes from a NAND of their outputs through one buffer cell (about 60 ps). The flop's reset path and the buffer keep both pulses on for the reset overlap (307 to 601 ps over the corners with this pump), long enough to turn the pump fully on. Without the buffer the loop stalled 60 to 115 ps off lock at tt. Complementary outputs (up, upb, dn, dnb) are aligned by an always-on transmission gate and weak cross-coupled inverters, and an inv_2 that loads the node ahead of each up and dn driver delays up and dn, so that they cross upb and dnb near the same moment.
+The detector (`circuits/pfd.spice`) is a tri-state PFD of two kit flip-flops whose reset comes from a NAND of their outputs through one buffer cell (about 60 ps). The flop's reset path and the buffer keep both pulses on for the reset overlap (307 to 599 ps over the corners with this pump), long enough to turn the pump fully on. Without the buffer the loop stalled 60 to 115 ps off lock at tt. Complementary outputs (up, upb, dn, dnb) are aligned by an always-on transmission gate and weak cross-coupled inverters, and an inv_2 that loads the node ahead of each up and dn driver delays up and dn, so that they cross upb and dnb near the same moment. At the start of a pulse Q_N of the kit flop falls well before Q rises, and upb and dnb crossed half supply 27 ps before up and dn at slow. The NMOS of each always-on gate is therefore twice minimum length, which delays the fall of upb and dnb more than their rise and brings that lead to 18 ps.
 
 The pump (`circuits/cp.spice`) has triode sources and cascodes that carry their current all the time. Transmission gates steer each cascode's current at its drain, either to vctrl or to a dump line, so the cascode sources never move between pulses. A two-stage follower holds the dump line at vctrl. The idle up and down currents cancel on that line, so the follower carries a net current only while one side pulses, and its output device runs at the current density of its first-stage load, which leaves it no built-in offset.
 
 The down output is a copy of the DAC current. The up output is matched to it by a quarter-size replica of both outputs, whose switches are closed and whose up and down halves meet at a node tied to the dump line through 50 kohm. An amplifier moves the gate of the up sources until that node sits at the dump line, so up and down carry the same current at the actual vctrl. The amplifier's loads are 1/32 copies of the up source and its cascode, and its tail is a copy of the DAC current, so its two drains sit at one level at every code and corner. Both halves of the replica are exact quarters, and its up half carries a quarter of the pad on up_y described below, so the pad's junction leakage is matched as well.
 
 The edges of up and upb couple charge onto the steering node of each side, and that charge leaves to vctrl or to the dump line depending on which gate is on at that moment. A skew between up and upb therefore moves net charge into vctrl. Each side has a pair of gates of 0.3 times the size of its steering gates on a spare node, wired the other way round, which moves charge of the opposite sign.
+
+The PMOS half of each steering gate is twice as wide as its NMOS half, so the falling upb and dnb outweigh the rising up and dn, and the gates at vctrl draw about 5 fC from it at the start of each pulse and return it at the end. With vctrl held by a source that charge cancels. On the filter it holds vctrl about 2 mV low for the length of the pulse. up_y and dn_y, which sit near the dump line between pulses, follow vctrl down while they are steered to it, and the charge of that step moves from the dump line into vctrl in every cycle. Each side therefore has a 2 um PMOS with its drain and source on vctrl and its gate on up or dn, which couples the same charge the other way.
 
 Near vmid neither half of a steering gate has much overdrive at 1.14 V, and each side conducts through the half whose source is its steering node. On the up side that is the PMOS, because up_y sits above vctrl, and on the down side the NMOS. The PMOS halves switch with upb and the NMOS halves with up and dn, so when up switches before upb, the two sides hand over at different moments, which acts like a longer up pulse. The hand-over also depends on how fast the steering node moves, and dn_y carries the drain of the wide down cascode. up_y therefore carries an off NMOS of the same drain size (drain and source on the node, so its channel never leaks), and the detector delays up and dn to meet their complements.
 
@@ -18,11 +20,20 @@ phase_ok is low in any reference cycle in which one input edge arrives more than
 
 ## Pump and detector bench
 
-`benches/pump.py` (bench `pump`, row `offset`) drives refbuf, pfd and cp on transistors from two 50 ohm sources, with the bias block and the top level's wire loads. vctrl is held by a source that meters the charge. Each run starts from the idle operating point and runs four reference cycles at zero offset. The pump's nodes start at their pulsed levels, so the fourth cycle is measured, and the bench fails when its net charge differs from the third by more than 1.5 ps of offset. At vmid two more cycles follow with fb 40 ps late, to take the pump's gain. The net charge of a cycle is integrated by the trapezoid rule from the written time points of the source current, from 3 ns before a reference edge to 3 ns before the next. The runs use chgtol=1e-17 and a 40 ps step limit, because the charges of interest lie far below ngspice's default chgtol of 10 fC. With the default chgtol and a 20 ps limit the net charge at tt and code 0 was 0.16 fC (7 ps) off a run with a 5 ps limit, and with chgtol=1e-17 it lay within 0.02 fC of it at 20, 40 and 100 ps. The static offset is the fb-minus-ref delay at the detector inputs at which that charge is zero, for trim codes 0 and 15 and vctrl at vmid and vmid plus or minus 0.2 V. `offset_abs_ps` is the largest magnitude. A pump whose net charge falls as fb lags has no stable lock point, and the bench then prints half a period.
+`benches/pump.py` (bench `pump`, row `offset`) drives refbuf, pfd and cp on transistors from two 50 ohm sources, with the bias block, the filter and the top level's wire loads. A source in series with the pump's output meters its charge. Each run starts from the idle operating point and runs three reference cycles at zero offset. The pump's nodes start at their pulsed levels, so the third cycle is measured, and the bench fails when its net charge differs from the second by more than 1.5 ps of offset. At vmid one more cycle follows with fb 40 ps late, to take the pump's gain, which lay within about 2% of the gain from a second late cycle at every corner. The net charge of a cycle is integrated by the trapezoid rule from the written time points of the source current, from 3 ns before a reference edge to 3 ns before the next. The runs use chgtol=1e-17 and a 40 ps step limit, because the charges of interest lie far below ngspice's default chgtol of 10 fC. With the default chgtol and a 20 ps limit the net charge at tt and code 0 was 0.16 fC (7 ps) off a run with a 5 ps limit, and with chgtol=1e-17 it lay within 0.02 fC of it at 20, 40 and 100 ps. The static offset is the fb-minus-ref delay at the detector inputs at which that charge is zero. A pump whose net charge falls as fb lags has no stable lock point, and the bench then prints half a period.
 
-The bench also prints the reset overlap (largest), the lock window (smallest) and phase_ok over the last two measured cycles (lowest).
+Each of the trim codes 0 and 20 is run in two ways:
 
-The planted fault `tests/faults/pump_swapped.patch` swaps up and dn at the pump's ports. In a patched copy of this version the bench printed 5000 ps at tt (pump gain -29.0 uA at code 0 and -113.8 uA at code 15, 114 s of CPU), where the clean design gives 4.91 ps.
+| Run | Held by the source | Offsets | Figure |
+|---|---|---|---|
+| Held | vctrl, at vmid and vmid plus or minus 0.2 V | three, one a level | `offset_abs_ps`, the largest magnitude |
+| Free | vc1, at vmid, with vctrl on C2 behind R1 | one | `offset_loop_ps`, the larger magnitude, with its CPU time as `offset_loop_cpu_s` |
+
+The free run is the loop's case. C1 is 24 times C2, so vc1 hardly moves within a cycle, while vctrl moves with the pump's own charge during each pulse. A held source hides any charge that depends on that movement. At fast and code 3, before the couplers on vctrl, the free run gave -24.6 ps and the held run 1.0 ps, and the settling run of the lock bench settled 20 to 26 ps off at that corner and code.
+
+The bench also prints the reset overlap (largest), the lock window (smallest) and phase_ok over the last two measured cycles (lowest), all from the held runs.
+
+The planted fault `tests/faults/pump_swapped.patch` swaps up and dn at the pump's ports. In a patched copy of an earlier version (held runs only, codes 0 and 15) the bench printed 5000 ps at tt (pump gain -29.0 uA at code 0 and -113.8 uA at code 15, 114 s of CPU), where the clean design gave 4.91 ps.
 
 Run it with:
 
@@ -46,17 +57,34 @@ Schematic runs of this version, `signoff sim signoff/smira.toml pump --corner C`
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Static offset, worst of codes 0 and 15 at vmid and vmid plus or minus 0.2 V | 4.91 ps (code 15, vmid) | 6.55 ps (code 15, vmid) | 4.40 ps (code 0, vmid - 0.2 V) |
-| Offset at vmid - 0.2 V, vmid and vmid + 0.2 V, code 0 | -0.6, 3.7 and 2.8 ps | 0.1, 4.7 and 4.0 ps | -4.4, 0.9 and -0.9 ps |
-| Offset at vmid - 0.2 V, vmid and vmid + 0.2 V, code 15 | -1.9, 4.9 and 0.3 ps | -2.9, 6.6 and 0.2 ps | -2.5, 2.0 and -0.3 ps |
-| Pump gain near lock, code 0 and code 15 | 29.4 and 116.8 uA | 25.9 and 98.7 uA | 32.3 and 130.9 uA |
-| Largest drift of the measured cycle from the one before | 0.17 ps | 0.33 ps | 0.10 ps |
-| Reset overlap | 426 ps | 601 ps | 307 ps |
+| Static offset with vctrl held, worst of codes 0 and 20 at vmid and vmid plus or minus 0.2 V | 7.48 ps (code 0, vmid + 0.2 V) | 10.02 ps (code 0, vmid + 0.2 V) | 3.23 ps (code 0, vmid - 0.2 V) |
+| Offset with vctrl held at vmid - 0.2 V, vmid and vmid + 0.2 V, code 0 | 2.9, 2.8 and 7.5 ps | 4.5, 1.2 and 10.0 ps | -3.2, 0.4 and 1.4 ps |
+| The same, code 20 | -1.5, 3.1 and 0.9 ps | -2.1, 2.4 and 1.1 ps | -2.1, 1.2 and 0.1 ps |
+| Offset with vctrl free (offset_loop_ps), code 0 and code 20 | 1.06 and 2.85 ps | -0.88 and 1.89 ps | -1.06 and 0.97 ps |
+| Pump gain near lock, vctrl held, code 0 and code 20 | 17.7 and 109.2 uA | 16.1 and 95.8 uA | 19.3 and 121.4 uA |
+| Pump gain near lock, vctrl free, code 0 and code 20 | 15.6 and 96.7 uA | 14.2 and 85.7 uA | 16.9 and 105.2 uA |
+| Largest drift of the measured cycle from the one before | 0.24 ps | 0.23 ps | 0.36 ps |
+| Reset overlap | 425 ps | 599 ps | 307 ps |
 | Lock window | 708 ps | 1020 ps | 518 ps |
 | phase_ok at zero offset | 1 | 1 | 1 |
-| CPU of the pump bench | 115 s | 105 s | 110 s |
+| CPU of the pump bench, of it the free runs | 127 s, 37 s | 122 s, 36 s | 126 s, 38 s |
 
-The pump gain near lock is the charge per picosecond of extra pulse width. At fast it lies 7 to 8% above the static current of the code (30.2 and 121.7 uA in the model bench's sweep). Before the steering mend it lay 2 to 4% above, and 1.2% of the rise is the replica's return to equal halves. The rest was not traced, and the offset takes the gain from the same run.
+The pump gain near lock is the charge per picosecond of extra pulse width. With vctrl free it lies 11 to 13% below the held gain, because vctrl moves with the extra charge within the pulse. Each run takes its gain from its own step.
+
+The same bench was run by hand at the trim codes that the model bench chooses at N = 20 and 24 (`python3 benches/pump.py --codes A,B` on the run's netlist). Before is the pump and detector without the couplers and the long NMOS, on this bench.
+
+| Corner and code | Free, before | Free, this version | Held at vmid, this version |
+|---|---|---|---|
+| fast, 3 | -24.80 ps | -0.73 ps | 0.45 ps |
+| fast, 6 | -19.02 ps | -0.57 ps | 0.40 ps |
+| tt, 8 | -10.55 ps | 1.60 ps | 2.55 ps |
+| tt, 10 | -8.25 ps | 1.72 ps | 2.54 ps |
+| slow, 13 | -2.26 ps | 1.90 ps | 2.73 ps |
+| slow, 16 | 0.25 ps | 2.04 ps | 2.66 ps |
+
+At slow the free run read near zero before only because the coupled charge (about +0.4 fC a cycle) and the detector's lead of upb (+5.7 and +6.1 ps held at vmid) cancelled.
+
+The lock bench at fast with N = 20 (`signoff sim signoff/smira.toml lock --corner fast --at ndiv=20`) reads 27.9 ps on this version (51.0 ps before). Its settling run gave an error every tenth cycle of 224, 73, -17, -40, -41, -39, -31, -31, -30 and -27 ps, 184 s of CPU, and the point took 795 s of CPU.
 
 The supply bench was not rerun on this pump. Its figures below come from the previous pump, which steered at the cascode sources, with the supply bench at N = 22.
 
@@ -72,14 +100,18 @@ The filtered vmid was compared with the plain divider (6 kohm and 10 pF) in the 
 
 ## Crossings
 
-This pump was run by hand at the four crossings of `benches/crossings.toml` (`signoff sim benches/crossings.toml pump --corner NAME`), schematic. No row reads these runs, and the offset row's 15 ps is the aim.
+This version was run by hand at the four crossings of `benches/crossings.toml` (`signoff sim benches/crossings.toml pump --corner NAME`), schematic. No row reads these runs, and the offset row's 15 ps is the aim. At slow_cold the bench's operating point fails in the bias cell's HBTs (time step too small at the first point) on this version and on the one before it, so that row comes from a copy of the run's deck with a 1 Tohm shunt on every node (`.options rshunt=1e12`).
 
-| Crossing | Offset, worst | Offset at vmid - 0.2 V, vmid and vmid + 0.2 V, code 0 | The same, code 15 | Pump gain near lock, code 0 and code 15 | Reset overlap | Lock window | CPU |
-|---|---|---|---|---|---|---|---|
-| slow_cold | 7.83 ps (code 0, vmid - 0.2 V) | 7.8, 5.5 and 6.2 ps | 3.4, 4.3 and -4.6 ps | 28.1 and 106.2 uA | 584 ps | 794 ps | 137 s |
-| fast_hot | 12.74 ps (code 0, vmid - 0.2 V) | -12.7, -2.9 and -10.6 ps | -5.6, 0.4 and -3.0 ps | 31.6 and 119.9 uA | 390 ps | 783 ps | 102 s |
-| slow_fast_passives | 7.15 ps (code 15, vmid) | 1.0, 4.6 and 3.7 ps | -3.1, 7.2 and -0.2 ps | 31.6 and 121.4 uA | 601 ps | 1020 ps | 108 s |
-| fast_slow_passives | 5.03 ps (code 0, vmid - 0.2 V) | -5.0, 1.4 and -1.2 ps | -2.7, 1.8 and -0.3 ps | 26.6 and 107.5 uA | 307 ps | 518 ps | 115 s |
+| Crossing | Held, worst | Held at vmid - 0.2 V, vmid and vmid + 0.2 V, code 0 | The same, code 20 | Free, code 0 and code 20 | Held gain, code 0 and code 20 | Reset overlap | Lock window | CPU |
+|---|---|---|---|---|---|---|---|---|
+| slow_cold (shunt) | 15.14 ps (code 0, vmid - 0.2 V) | 15.1, 7.2 and 11.1 ps | 2.9, 3.1 and -3.8 ps | 7.15 and 3.23 ps | 16.7 and 99.0 uA | 584 ps | 794 ps | 139 s |
+| fast_hot | 10.44 ps (code 0, vmid - 0.2 V) | -10.4, -4.5 and -4.8 ps | -4.1, -0.8 and -0.9 ps | -6.58 and -1.23 ps | 19.9 and 113.2 uA | 389 ps | 783 ps | 117 s |
+| slow_fast_passives | 8.30 ps (code 0, vmid + 0.2 V) | 5.9, 1.1 and 8.3 ps | -2.5, 2.1 and 0.5 ps | -0.79 and 1.71 ps | 19.4 and 115.6 uA | 599 ps | 1020 ps | 125 s |
+| fast_slow_passives | 3.36 ps (code 0, vmid - 0.2 V) | -3.4, 1.2 and 2.4 ps | -2.2, 1.1 and 0.4 ps | -0.36 and 0.85 ps | 16.0 and 100.1 uA | 307 ps | 518 ps | 129 s |
+
+Before the couplers and the long NMOS, the same crossings gave 15.08 ps held and -0.88 and 2.89 ps free at slow_cold (shunt, this bench), 18.03 ps held and -34.18 and -5.20 ps free at fast_hot, 7.03 ps held and -22.34 and 3.63 ps free at slow_fast_passives, and 6.93 ps held and -30.72 and -3.66 ps free at fast_slow_passives (the last three with the bench's earlier fourth cycle and two late cycles). At slow_cold the coupled charge used to cancel the detector's lead of upb at code 0, and free code 0 moves from -0.88 to 7.15 ps.
+
+The figures below come from earlier versions with codes 0 and 15 of the four-bit trim.
 
 Before the steering mend (pad on up_y, load on the detector's up and dn nodes, smaller mirrored pairs, replica halves equal) the same runs gave 36.38 ps at slow_cold (code 0 at vmid, -36.4 ps, and code 15 at vmid -23.0 ps), 5.41 ps at fast_hot, 13.64 ps at slow_fast_passives and 7.84 ps at fast_slow_passives. The mend trades fast_hot, which moves from 5.41 to 12.74 ps, for the 28.6 ps gained at slow_cold. Every other corner and crossing improves. The steps that led to it are listed below. Scratch runs took the net charge of the fourth cycle at zero offset, which was 0.96 fC at code 0 and 2.37 fC at code 15 at slow_cold and vmid as committed before.
 
@@ -134,10 +166,12 @@ At fast_slow_passives the net charge at code 0 is the same with fb on time and 4
 
 The supply step row is missed at slow and fast through the vdd step, because the ring with its bias moves 0.43 to 0.49% within 40 ns of a 5% step on vdd. That sensitivity lies in the ring and bias blocks, and the row stands in `signoff/pending`.
 
-The offset row is met at every corner, with the least margin at slow (6.55 ps, code 15 at vmid). Of the crossings, fast_hot has the least margin (12.74 ps, code 0 at vmid - 0.2 V), where the smaller mirrored pairs leave the charge of the skew between up and upb less well cancelled. Larger pairs bring fast_slow_passives back up at vmid + 0.2 V, and a longer delay of up and dn moves slow_cold and fast_slow_passives in opposite directions once the pairs are small, so these three crossings bound the choice. Every offset depends on the skew between the detector's complementary outputs, so a change to the detector's drivers or to the pump's switch sizes needs the pump bench at every corner and crossing.
+The offset row is met at every corner, with the least margin at slow (10.02 ps, code 0 at vmid + 0.2 V), where the net charge of -0.16 fC does not scale with the code (1.1 ps at code 20). It rose from 5.9 ps with the long NMOS, which leaves the mirrored pairs less skew charge to cancel. Pairs of 0.25 size balanced that point at tt and slow but gave 15.15 ps at fast (code 0, vmid - 0.2 V) and were not taken. The free run checks vctrl at vmid only, and in the loop the held figure at the loop's vctrl plus the small coupled remainder is the better guide. Of the crossings, slow_cold misses the offset aim (15.14 ps held at code 0 and vmid - 0.2 V, 7.15 ps free at code 0), much as before this change, and its operating point needs the node shunt. Every offset depends on the skew between the detector's complementary outputs, so a change to the detector's drivers or to the pump's switch sizes needs the pump bench at every corner and crossing.
+
+The lock bench at fast with N = 20 still settles about 10 ps off (-10.3 ps over cycles 290 to 299 of a 3 us copy of its settling run), where the pump bench gives -0.7 ps free at code 3. That part is not traced. The bench drives both detector inputs through refbuf, while in the loop fb comes through the counter's kit buffer.
 
 In the block testbench at slow (`signoff sim signoff/smira.toml cp --corner slow`, 25 uA reference, schematic) the up current lies within 0.02 to 0.09% of the down current over all codes, and the two move alike with vctrl (at code 15 by -1.93 and +1.82% for up and -1.84 and +1.78% for down over vmid plus or minus 0.25 V). Idle, the pump leaks 6.1 nA into vctrl at vmid and at most 8.5 nA over that span, about 2.5 ps at code 0, against 7.1 and 10.1 nA for the version with the 1.2% replica and without the pad in the same bench. The same bench gives 461 ns for the forced step to settle within 5 mV at slow, on this version and on the one before it (461.3 ns).
 
 The dump line follower runs at 150 uA, so it can sink the whole up current of code 15 at fast in a static test with the down output on, and the dump line stays at vctrl in every static test. The follower, the replica and its amplifier raise the pump's idle supply current at code 8 from 309 to 437 uA (block testbench at slow).
 
-The lock and supply benches were not rerun on this pump.
+The supply bench, the cp and pfd block testbenches and the planted fault were not rerun on this version.
