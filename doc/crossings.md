@@ -23,15 +23,15 @@ Every figure below is from the schematic. A row that misses is listed in `signof
 | ring, `ring_start` | fast_hot | starts at 215 ns, swing 0.317 V | yes |
 | ring, `ring_start` | slow_fast_passives | starts at 275 ns, swing 0.310 V | yes |
 | ring, `ring_start` | fast_slow_passives | starts at 307 ns, swing 0.262 V at 750 ns and still rising | starts |
-| pump and detector, `pump` | slow_cold | static offset 7.8 ps against 15 ps (36.4 ps before the steering nodes were balanced), 137 s | yes |
-| pump and detector, `pump` | fast_hot | static offset 12.7 ps (code 0 at vmid - 0.2 V; 5.4 ps before the steering nodes were balanced), 102 s | yes |
-| pump and detector, `pump` | slow_fast_passives | static offset 7.2 ps, 108 s | yes |
-| pump and detector, `pump` | fast_slow_passives | static offset 5.0 ps, 115 s | yes |
+| pump and detector, `pump` | slow_cold | the operating point fails (bias cell HBT xbias.xqa, time step too small), with the present pump and the one before it; in a copy with a 1 Tohm node shunt the held offset read 15.14 ps against 15 ps (15.08 ps before the coupler fix, code 0 at vmid - 0.2 V) and the free offset 7.15 ps at code 0 | no |
+| pump and detector, `pump` | fast_hot | held offset 10.44 ps (18.03 ps before the coupler fix), free offset -6.58 ps | yes held, no free (5 ps) |
+| pump and detector, `pump` | slow_fast_passives | held offset 8.30 ps, free offset -0.79 and 1.71 ps | yes |
+| pump and detector, `pump` | fast_slow_passives | held offset 3.36 ps, free offset 0.85 ps | yes |
 | detector, `pfd` | every crossing | on the balanced pump and detector, phase_ok high at plus and minus 0.5 ns at slow_cold, fast_hot and slow_fast_passives and low at fast_slow_passives, where the lock window is narrower than 0.5 ns; low at plus and minus 0.9 ns everywhere | no at fast_slow_passives |
 
 The pump's earlier offset at slow_cold came from the steering nodes, whose capacitances differed by five times and whose gates switched on different edges (design notes).
 
-The pump rows are runs of the pump with its former four-bit trim (codes 0 and 15) and were not rerun at the crossings with the five-bit trim. The ring rows above are runs of the present ring (quiet bias filter, PMOS vtoi on vdd, re-centred band map), `signoff sim benches/crossings.toml tuning_ends` or `ring_start --corner CROSSING`. The ring now starts later and its swing at 750 ns lies under its settled value at slow_cold and fast_slow_passives, because the vtoi's tail gates sit behind a 1 us filter and the ring's bias line behind 19.5 pF, so the fine and bias currents still rise when the bench reads. The settled swing at those crossings is the `tuning_ends` figure.
+The pump rows are runs of the present pump (five-bit trim, codes 0 and 20, couplers on vctrl) with `signoff sim benches/crossings.toml pump --corner CROSSING`, held offset against the offset row's 15 ps and free offset against the offset_loop row's 5 ps. The ring rows above are runs of the present ring (quiet bias filter, PMOS vtoi on vdd, re-centred band map), `signoff sim benches/crossings.toml tuning_ends` or `ring_start --corner CROSSING`. The ring now starts later and its swing at 750 ns lies under its settled value at slow_cold and fast_slow_passives, because the vtoi's tail gates sit behind a 1 us filter and the ring's bias line behind 19.5 pF, so the fine and bias currents still rise when the bench reads. The settled swing at those crossings is the `tuning_ends` figure.
 
 ## Loop model and cold start
 
