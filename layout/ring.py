@@ -1,0 +1,355 @@
+#!/usr/bin/env python3
+# Ring oscillator layout
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+sys.path.insert(0, str(KIT / "libs.tech/klayout/python"))
+sys.path.insert(0, str(KIT / "libs.tech/klayout/python/pycell4klayout-api/source/python"))
+import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# GDS layers
+ACTIV, GATPOLY, CONT, PSD, NWELL, TGO, SUBSTRATE = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0), (44, 0), (40, 0)
+EXTBLOCK, SALBLOCK = (111, 0), (28, 0)
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0), 7: (134, 0)}
+CUT = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0), 6: (133, 0)}
+TEXT = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25), 5: (67, 25), 6: (126, 25), 7: (134, 25)}
+PIN = {1: (8, 2), 2: (10, 2), 3: (30, 2), 4: (50, 2), 5: (67, 2), 6: (126, 2), 7: (134, 2)}
+
+# Sheet resistance in ohm a square and resistance of one cut, typical, from
+# the kit's Magic extraction rules
+SHEET = {1: 0.110, 2: 0.088, 3: 0.088, 4: 0.088, 5: 0.088, 6: 0.018, 7: 0.011}
+CUT_OHMS = {1: 9.0, 2: 9.0, 3: 9.0, 4: 9.0, 5: 2.2, 6: 1.1}
+
+# Cut size, cut space, enclosure by the metal below and by the metal above
+CUT_RULES = {1: (0.19, 0.22, 0.05, 0.05), 2: (0.19, 0.22, 0.05, 0.05), 3: (0.19, 0.22, 0.05, 0.05),
+             4: (0.19, 0.22, 0.05, 0.05), 5: (0.42, 0.42, 0.10, 0.42), 6: (0.90, 1.06, 0.50, 0.50)}
+# Smallest square pad on each metal, from its least area or width
+MIN_PAD = {1: 0.30, 2: 0.38, 3: 0.38, 4: 0.38, 5: 0.38, 6: 1.64, 7: 2.0}
+MIN_WIDTH = {1: 0.16, 2: 0.2, 3: 0.2, 4: 0.2, 5: 0.2, 6: 1.64, 7: 2.0}
+
+
+class Canvas:
+    """A cell to draw into, in um, with the kit's PCells at hand."""
+
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.name = name
+
+    def box(self, layer, x1, y1, x2, y2):
+        if x2 < x1:
+            x1, x2 = x2, x1
+        if y2 < y1:
+            y1, y2 = y2, y1
+        self.cell.shapes(self.layout.layer(*layer)).insert(db.DBox(x1, y1, x2, y2))
+
+    def hwire(self, metal, x1, x2, y, width):
+        """Horizontal wire with square ends half a width beyond x1 and x2."""
+        self.box(METAL[metal], min(x1, x2) - width / 2, y - width / 2,
+                 max(x1, x2) + width / 2, y + width / 2)
+
+    def vwire(self, metal, x, y1, y2, width):
+        self.box(METAL[metal], x - width / 2, min(y1, y2) - width / 2,
+                 x + width / 2, max(y1, y2) + width / 2)
+
+    def cut(self, level, x, y, columns=1, rows=1):
+        """An array of cuts between metal level and level + 1, centred on (x, y)."""
+        size, space = CUT_RULES[level][:2]
+        pitch = size + space
+        for i in range(columns):
+            for j in range(rows):
+                cx = x + (i - (columns - 1) / 2) * pitch
+                cy = y + (j - (rows - 1) / 2) * pitch
+                self.box(CUT[level], cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
+
+    def via(self, low, high, x, y, columns=1, rows=1):
+        """Stack cuts and pads from metal low to metal high at (x, y)."""
+        for level in range(low, high):
+            size, space, below, above = CUT_RULES[level]
+            pitch = size + space
+            width = (columns - 1) * pitch + size
+            height = (rows - 1) * pitch + size
+            self.cut(level, x, y, columns, rows)
+            for metal, margin in ((level, below), (level + 1, above)):
+                half_w = max(width / 2 + margin, MIN_PAD[metal] / 2)
+                half_h = max(height / 2 + margin, MIN_PAD[metal] / 2)
+                self.box(METAL[metal], x - half_w, y - half_h, x + half_w, y + half_h)
+
+    def label(self, metal, text, x, y, pin=None):
+        self.cell.shapes(self.layout.layer(*TEXT[metal])).insert(db.DText(text, x, y))
+        if pin:
+            self.box(PIN[metal], *pin)
+
+    def place(self, child, x=0.0, y=0.0, mirror_x=False, rotate=0):
+        """Place a cell; mirror_x flips y (about the x axis) before the move."""
+        trans = db.DTrans(rotate, mirror_x, db.DVector(x, y))
+        self.cell.insert(db.DCellInstArray(child.cell_index(), trans))
+        return trans
+
+
+class Kit:
+    """The kit's devices as cells of one layout: PCells and the cells of sg13g2_pr."""
+
+    def __init__(self, layout):
+        self.layout = layout
+        self.cache = {}
+        self.library = db.Layout()
+        self.library.read(str(KIT / "libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"))
+
+    def pcell(self, name, **params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.cache:
+            cell = self.layout.create_cell(name, "SG13_dev", {k: v for k, v in params.items()})
+            if cell is None:
+                raise SystemExit(f"ring.py: the kit has no PCell {name}")
+            self.cache[key] = cell
+        return self.cache[key]
+
+    def fixed(self, name):
+        if name not in self.cache:
+            cell = self.layout.create_cell(name)
+            cell.copy_tree(self.library.cell(name))
+            self.cache[name] = cell
+        return self.cache[name]
+
+
+class Mos:
+    """One multi-finger MOS PCell placed at (x, y) with its gate fingers tied
+    by a poly strap above (or below) the channel, and its terminals:
+    stripe x positions, channel top and bottom, and the gate strap's M1."""
+
+    PITCH = 0.38  # finger pitch beyond the gate length
+    STRIPE = 0.16
+
+    def __init__(self, canvas, kit, kind, w, l, ng, x, y, strap="top"):
+        self.canvas, self.w, self.l, self.ng = canvas, w, l, ng
+        self.finger = round(w / ng, 3)
+        model = "nmosHV" if kind == "n" else "pmosHV"
+        cell = kit.pcell(model, w=f"{w:.4g}u", l=f"{l:.4g}u", ng=ng)
+        canvas.place(cell, x, y)
+        self.x, self.y = x, y
+        pitch = l + self.PITCH
+        self.stripes = [x + 0.15 + k * pitch for k in range(ng + 1)]
+        self.gates = [x + 0.34 + k * pitch + l / 2 for k in range(ng)]
+        self.left, self.right = x, x + ng * pitch + 0.30
+        self.bottom, self.top = y, y + self.finger
+
+        # Tie the fingers with a poly strap and contact it along its length
+        if strap == "top":
+            low, high = self.top + 0.18, self.top + 0.54
+        else:
+            low, high = self.bottom - 0.54, self.bottom - 0.18
+        first, last = x + 0.34, x + 0.34 + (ng - 1) * pitch + l
+        canvas.box(GATPOLY, first, low, last, high)
+        centre = (low + high) / 2
+        contacts = [gate + offset for gate in self.gates
+                    for offset in self._offsets(l)]
+        for cx in contacts:
+            canvas.box(CONT, cx - 0.08, centre - 0.08, cx + 0.08, centre + 0.08)
+        self.gate_y = centre
+        canvas.box(METAL[1], first, centre - 0.13, last, centre + 0.13)
+
+    @staticmethod
+    def _offsets(length):
+        """Contact positions across one gate finger, 0.36 um apart."""
+        count = max(1, int((length - 0.16 - 0.14) / 0.34) + 1)
+        span = (count - 1) * 0.34
+        return [-span / 2 + k * 0.34 for k in range(count)]
+
+    def sources(self):
+        return self.stripes[0::2]
+
+    def drains(self):
+        return self.stripes[1::2]
+
+    def stripes_to_rail(self, xs, y1, y2):
+        """Extend the M1 stripes at xs from the channel to a rail spanning y1..y2."""
+        for sx in xs:
+            low = min(y1, self.bottom) if y1 < self.bottom else self.bottom
+            high = max(y2, self.top) if y2 > self.top else self.top
+            self.canvas.box(METAL[1], sx - 0.08, low, sx + 0.08, high)
+        self.canvas.box(METAL[1], min(xs) - 0.08, y1, max(xs) + 0.08, y2)
+
+    def stripes_to_m2(self, xs, y, width=0.38):
+        """Via1 on each stripe at height y and an M2 rail over them."""
+        for sx in xs:
+            self.canvas.box(METAL[1], sx - 0.145, y - 0.145, sx + 0.145, y + 0.145)
+            self.canvas.cut(1, sx, y)
+        self.canvas.hwire(2, min(xs), max(xs), y, width)
+
+
+# Stage core: the HBT quad, its loads and load capacitors. The p half
+# (q2, q4, xrp, xcp) lies above the axis y = 0 and mirrors the n half
+# (q1, q3, xrn, xcn) below it; inputs enter on the left, outputs leave on
+# the right, both 0.6 um from the axis.
+CORE_X1, CORE_X2, CORE_YQ = 4.2, 11.4, 3.78
+# npn13G2 pads from the device centre, collector side up: collector M1, base M1
+COLLECTOR = (1.01, 1.25)
+BASE = (-1.26, -1.02)
+RAIL_D = CORE_YQ - sum(COLLECTOR) / 2  # collector rail from the axis
+BASE_D = CORE_YQ - sum(BASE) / 2 + 0.01  # base taps from the axis
+CORE_OUT_X = 13.0
+CORE_LANE = 0.6
+CORE_LEFT, CORE_RIGHT, CORE_HALF = -0.1, 29.8, 9.95
+LANE_WIDTH = 0.3
+LOAD_X = (16.3, 20.7, 25.1)  # dummy, load, dummy
+MIM_X, MIM_SIDE = 7.8, 7.68
+
+
+def base_tap(canvas, x, y, side):
+    """Via1 and Via2 onto an HBT base pad at (x, y). The M2 pad keeps 0.215 um
+    from the emitter's M2; side is +1 when the emitter lies above."""
+    canvas.cut(1, x, y)
+    canvas.cut(2, x, y)
+    near, far = y + side * 0.145, y - side * 0.20
+    canvas.box(METAL[2], x - 0.21, near, x + 0.21, far)
+    canvas.box(METAL[3], x - 0.15, near, x + 0.15, far)
+
+
+def rail_tap(canvas, x, y, side):
+    """Via1 and Via2 onto a 0.24 um collector rail at (x, y); side is +1 when
+    the emitter's M2 lies above."""
+    canvas.cut(1, x, y)
+    canvas.cut(2, x, y)
+    near, far = y + side * 0.14, y - side * 0.23
+    canvas.box(METAL[2], x - 0.2, near, x + 0.2, far)
+    canvas.box(METAL[3], x - 0.15, near, x + 0.15, far)
+
+
+def ptap_ring(canvas, x1, y1, x2, y2, width=0.5):
+    """A substrate tie ring of Activ, pSD and contacts, with its Metal1."""
+    sides = [(x1, y1, x2, y1 + width), (x1, y2 - width, x2, y2),
+             (x1, y1, x1 + width, y2), (x2 - width, y1, x2, y2)]
+    for box in sides:
+        canvas.box(ACTIV, *box)
+        canvas.box(SUBSTRATE, *box)
+        canvas.box(METAL[1], box[0] + 0.05, box[1] + 0.05, box[2] - 0.05, box[3] - 0.05)
+    canvas.box(PSD, x1 - 0.03, y1 - 0.03, x2 + 0.03, y1 + width + 0.03)
+    canvas.box(PSD, x1 - 0.03, y2 - width - 0.03, x2 + 0.03, y2 + 0.03)
+    canvas.box(PSD, x1 - 0.03, y1 - 0.03, x1 + width + 0.03, y2 + 0.03)
+    canvas.box(PSD, x2 - width - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
+    contacts(canvas, x1 + width / 2, y1 + width / 2, x2 - width / 2, y1 + width / 2)
+    contacts(canvas, x1 + width / 2, y2 - width / 2, x2 - width / 2, y2 - width / 2)
+    contacts(canvas, x1 + width / 2, y1 + width + 0.3, x1 + width / 2, y2 - width - 0.3)
+    contacts(canvas, x2 - width / 2, y1 + width + 0.3, x2 - width / 2, y2 - width - 0.3)
+
+
+def contacts(canvas, x1, y1, x2, y2, pitch=0.36):
+    """A line of contacts from (x1, y1) to (x2, y2), horizontal or vertical."""
+    length = max(abs(x2 - x1), abs(y2 - y1))
+    count = int(length / pitch) + 1
+    for k in range(count):
+        t = 0.5 if count == 1 else k / (count - 1)
+        cx = round((x1 + (x2 - x1) * t) / 0.005) * 0.005
+        cy = round((y1 + (y2 - y1) * t) / 0.005) * 0.005
+        canvas.box(CONT, cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08)
+
+
+def stage_core(layout, kit):
+    canvas = Canvas(layout, "ring_core")
+    npn = kit.fixed("npn13G2")
+    load = kit.pcell("rppd", w="4u", l="5.93u", b=0)
+    mim = kit.pcell("cmim", w=f"{MIM_SIDE}u", l=f"{MIM_SIDE}u")
+    x1, x2, xo = CORE_X1, CORE_X2, CORE_OUT_X
+
+    for s in (-1, 1):
+        def y(d):
+            return s * d
+
+        # HBTs, bases away from the axis
+        canvas.place(npn, x1, y(CORE_YQ), mirror_x=s > 0)
+        canvas.place(npn, x2, y(CORE_YQ), mirror_x=s > 0)
+
+        # collector rail out to the output column
+        canvas.box(METAL[1], x1 - 0.925, y(CORE_YQ - COLLECTOR[1]), xo + 0.35, y(CORE_YQ - COLLECTOR[0]))
+        canvas.via(1, 3, xo, y(RAIL_D), columns=2)
+        canvas.vwire(3, xo, y(RAIL_D), y(CORE_LANE), LANE_WIDTH)
+        canvas.hwire(3, xo, CORE_RIGHT - LANE_WIDTH / 2, y(CORE_LANE), LANE_WIDTH)
+
+        # input lane down to the switching transistor's base
+        xi = x1 - 0.7
+        canvas.hwire(3, CORE_LEFT + LANE_WIDTH / 2, xi, y(CORE_LANE), LANE_WIDTH)
+        canvas.vwire(3, xi, y(CORE_LANE), y(BASE_D), LANE_WIDTH)
+        base_tap(canvas, xi, y(BASE_D), -s)
+
+        # latch transistor's base across the axis to the other collector rail
+        xl = x2 - 0.7 if s < 0 else x2 + 0.7
+        base_tap(canvas, xl, y(BASE_D), -s)
+        canvas.vwire(3, xl, y(BASE_D), y(-RAIL_D), LANE_WIDTH)
+        rail_tap(canvas, xl, y(-RAIL_D), -s)
+
+        # emitters onto the em and el columns
+        for x in (x1, x2):
+            canvas.cut(2, x, y(CORE_YQ), rows=2)
+
+        # load capacitor, top plate to the output column through TopMetal1
+        origin = y(0.94) if s > 0 else y(0.94 + MIM_SIDE)
+        canvas.place(mim, MIM_X - MIM_SIDE / 2, origin)
+        canvas.via(3, 6, xo, y(1.82))
+        canvas.box(METAL[6], MIM_X + MIM_SIDE / 2 - 0.6, y(1.0), xo, y(2.64))
+        for x in (MIM_X - 2.8, MIM_X, MIM_X + 2.8):
+            canvas.via(1, 5, x, y(8.92))
+
+        # loads, outer ends on vdd, inner ends on the output lane
+        for k, x in enumerate(LOAD_X):
+            canvas.place(load, x, y(6.54), mirror_x=s > 0)
+            centre = x + 2.0
+            canvas.cut(1, centre - 1.2, y(6.82), columns=4)
+            canvas.cut(1, centre + 1.2, y(6.82), columns=4)
+            if k == 1:
+                canvas.cut(1, centre, y(0.33), columns=2)
+                canvas.box(METAL[2], centre - 0.35, y(0.14), centre + 0.35, y(0.75))
+                canvas.cut(2, centre, y(CORE_LANE), columns=2)
+            else:
+                canvas.cut(1, centre, y(0.33))
+                canvas.box(METAL[2], centre - 0.2, y(0.14), centre + 0.2, y(6.82))
+        canvas.box(METAL[2], LOAD_X[0], y(6.6), LOAD_X[2] + 4.0, y(7.05))
+        for x in (LOAD_X[0] - 0.2, LOAD_X[2] + 4.2):
+            canvas.box(METAL[2], x - 0.2, y(6.6), x + 0.2, y(CORE_HALF))
+
+        # edge rails: vss on Metal1, vdd on Metal2
+        canvas.box(METAL[1], CORE_LEFT, y(8.6), CORE_RIGHT, y(9.2))
+        canvas.box(METAL[2], CORE_LEFT, y(9.45), CORE_RIGHT, y(CORE_HALF))
+
+    # one implant and one block over the load rows, so no slivers between them
+    canvas.box(PSD, LOAD_X[0] - 0.18, -7.15, LOAD_X[2] + 4.18, 7.15)
+    canvas.box(EXTBLOCK, LOAD_X[0] - 0.2, -7.15, LOAD_X[2] + 4.2, 7.15)
+
+    # em and el columns through the whole core
+    for x in (x1, x2):
+        canvas.vwire(3, x, -CORE_HALF + 0.15, CORE_HALF - 0.15, LANE_WIDTH)
+
+    # guard ring around the HBT quad
+    ptap_ring(canvas, -0.05, -9.2, 15.65, 9.2, width=0.5)
+    return canvas.cell
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Draw the ring cell")
+    parser.add_argument("--out", default=str(ROOT / "build/gds/ring.gds"))
+    parser.add_argument("--only", default=None, help="draw one part alone, for checks")
+    args = parser.parse_args()
+    layout = db.Layout()
+    layout.dbu = 0.001
+    kit = Kit(layout)
+    if args.only == "core":
+        top = stage_core(layout, kit)
+    else:
+        raise SystemExit("ring.py: nothing to draw yet")
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    options = db.SaveLayoutOptions()
+    options.write_context_info = False
+    layout.write(args.out, options)
+    print(f"ring.py: wrote {top.name} to {args.out}")
+
+
+if __name__ == "__main__":
+    main()
