@@ -197,11 +197,17 @@ BASE = (-1.26, -1.02)
 RAIL_D = CORE_YQ - sum(COLLECTOR) / 2  # collector rail from the axis
 BASE_D = CORE_YQ - sum(BASE) / 2 + 0.01  # base taps from the axis
 CORE_OUT_X = 13.0
-CORE_LANE = 0.6
-CORE_LEFT, CORE_RIGHT, CORE_HALF = -0.1, 29.8, 9.95
+CORE_LANE = 2.0
+CORE_LEFT, CORE_RIGHT, CORE_HALF = -0.1, 25.2, 10.55
+CORE_EM_X, CORE_EL_X = CORE_X1 + 2.0, CORE_X2 - 3.0  # emitter columns, clear of the base lines
+CORE_VSS = (9.2, 9.8)  # Metal1 rail over the guard ring
+CORE_VDD = (10.05, CORE_HALF)  # Metal2 rail
+MIM_D = 1.5  # load capacitors from the axis, far enough that their plates barely couple
 LANE_WIDTH = 0.3
-LOAD_X = (16.3, 20.7, 25.1)  # dummy, load, dummy
+LOAD_X = (16.3, 20.7)  # dummy, load
+LOAD_D = CORE_LANE + 0.28  # inner end of the load body, its head under the lane
 MIM_X, MIM_SIDE = 7.8, 7.68
+PLATE_D = MIM_D + 0.06 + MIN_PAD[6] / 2  # TopVia1 under the top plate's tab
 
 
 def base_tap(canvas, x, y, side):
@@ -271,65 +277,230 @@ def stage_core(layout, kit):
         # collector rail out to the output column
         canvas.box(METAL[1], x1 - 0.925, y(CORE_YQ - COLLECTOR[1]), xo + 0.35, y(CORE_YQ - COLLECTOR[0]))
         canvas.via(1, 3, xo, y(RAIL_D), columns=2)
-        canvas.vwire(3, xo, y(RAIL_D), y(CORE_LANE), LANE_WIDTH)
+        canvas.box(METAL[3], xo - 0.35, y(CORE_LANE - LANE_WIDTH / 2), xo + 0.35, y(RAIL_D))
         canvas.hwire(3, xo, CORE_RIGHT - LANE_WIDTH / 2, y(CORE_LANE), LANE_WIDTH)
 
         # input lane down to the switching transistor's base
-        xi = x1 - 0.7
+        xi = x1 - 0.8
         canvas.hwire(3, CORE_LEFT + LANE_WIDTH / 2, xi, y(CORE_LANE), LANE_WIDTH)
         canvas.vwire(3, xi, y(CORE_LANE), y(BASE_D), LANE_WIDTH)
         base_tap(canvas, xi, y(BASE_D), -s)
 
         # latch transistor's base across the axis to the other collector rail
-        xl = x2 - 0.7 if s < 0 else x2 + 0.7
+        xl = x2 - 0.8 if s < 0 else x2 + 0.8
         base_tap(canvas, xl, y(BASE_D), -s)
         canvas.vwire(3, xl, y(BASE_D), y(-RAIL_D), LANE_WIDTH)
         rail_tap(canvas, xl, y(-RAIL_D), -s)
 
-        # emitters onto the em and el columns
-        for x in (x1, x2):
-            canvas.cut(2, x, y(CORE_YQ), rows=2)
+        # emitters out along Metal2 to the em and el columns
+        for x, column in ((x1, CORE_EM_X), (x2, CORE_EL_X)):
+            low, high = CORE_YQ - 0.77, CORE_YQ + 0.785
+            canvas.box(METAL[2], min(x, column - 0.2), y(low), max(x, column + 0.2), y(high))
+            canvas.cut(2, column, y(CORE_YQ), rows=2)
 
         # load capacitor, top plate to the output column through TopMetal1
-        origin = y(0.94) if s > 0 else y(0.94 + MIM_SIDE)
+        origin = y(MIM_D) if s > 0 else y(MIM_D + MIM_SIDE)
         canvas.place(mim, MIM_X - MIM_SIDE / 2, origin)
-        canvas.via(3, 6, xo, y(1.82))
-        canvas.box(METAL[6], MIM_X + MIM_SIDE / 2 - 0.6, y(1.0), xo, y(2.64))
+        canvas.via(3, 6, xo, y(PLATE_D))
+        canvas.box(METAL[6], MIM_X + MIM_SIDE / 2 - 0.6, y(MIM_D + 0.06), xo,
+                   y(MIM_D + 0.06 + MIN_PAD[6]))
         for x in (MIM_X - 2.8, MIM_X, MIM_X + 2.8):
-            canvas.via(1, 5, x, y(8.92))
+            canvas.via(1, 5, x, y(sum(CORE_VSS) / 2))
 
-        # loads, outer ends on vdd, inner ends on the output lane
+        # load and its dummy, outer ends on vdd, the load's inner end on the lane
+        outer = LOAD_D + 5.93 + 0.28
         for k, x in enumerate(LOAD_X):
-            canvas.place(load, x, y(6.54), mirror_x=s > 0)
+            canvas.place(load, x, y(LOAD_D + 5.93) if s < 0 else y(LOAD_D), mirror_x=False)
             centre = x + 2.0
-            canvas.cut(1, centre - 1.2, y(6.82), columns=4)
-            canvas.cut(1, centre + 1.2, y(6.82), columns=4)
-            if k == 1:
-                canvas.cut(1, centre, y(0.33), columns=2)
-                canvas.box(METAL[2], centre - 0.35, y(0.14), centre + 0.35, y(0.75))
-                canvas.cut(2, centre, y(CORE_LANE), columns=2)
+            canvas.cut(1, centre - 1.2, y(outer), columns=4)
+            canvas.cut(1, centre + 1.2, y(outer), columns=4)
+            if x == LOAD_X[-1]:
+                canvas.via(1, 3, centre, y(CORE_LANE), columns=3)
             else:
-                canvas.cut(1, centre, y(0.33))
-                canvas.box(METAL[2], centre - 0.2, y(0.14), centre + 0.2, y(6.82))
-        canvas.box(METAL[2], LOAD_X[0], y(6.6), LOAD_X[2] + 4.0, y(7.05))
-        for x in (LOAD_X[0] - 0.2, LOAD_X[2] + 4.2):
-            canvas.box(METAL[2], x - 0.2, y(6.6), x + 0.2, y(CORE_HALF))
+                canvas.cut(1, centre, y(CORE_LANE))
+                canvas.box(METAL[2], centre - 0.2, y(CORE_LANE - 0.19), centre + 0.2, y(outer))
+        canvas.box(METAL[2], LOAD_X[0], y(outer - 0.22), LOAD_X[-1] + 4.0, y(outer + 0.22))
+        for x in (LOAD_X[0] - 0.2, LOAD_X[-1] + 4.2):
+            canvas.box(METAL[2], x - 0.2, y(outer - 0.22), x + 0.2, y(CORE_HALF))
+
+        # one implant and one block over the load row, so no slivers between them
+        canvas.box(PSD, LOAD_X[0] - 0.18, y(LOAD_D - 0.61), LOAD_X[-1] + 4.18, y(LOAD_D + 6.54))
+        canvas.box(EXTBLOCK, LOAD_X[0] - 0.2, y(LOAD_D - 0.61), LOAD_X[-1] + 4.2, y(LOAD_D + 6.54))
 
         # edge rails: vss on Metal1, vdd on Metal2
-        canvas.box(METAL[1], CORE_LEFT, y(8.6), CORE_RIGHT, y(9.2))
-        canvas.box(METAL[2], CORE_LEFT, y(9.45), CORE_RIGHT, y(CORE_HALF))
-
-    # one implant and one block over the load rows, so no slivers between them
-    canvas.box(PSD, LOAD_X[0] - 0.18, -7.15, LOAD_X[2] + 4.18, 7.15)
-    canvas.box(EXTBLOCK, LOAD_X[0] - 0.2, -7.15, LOAD_X[2] + 4.2, 7.15)
+        canvas.box(METAL[1], CORE_LEFT, y(CORE_VSS[0]), CORE_RIGHT, y(CORE_VSS[1]))
+        canvas.box(METAL[2], CORE_LEFT, y(CORE_VDD[0]), CORE_RIGHT, y(CORE_VDD[1]))
 
     # em and el columns through the whole core
-    for x in (x1, x2):
+    for x in (CORE_EM_X, CORE_EL_X):
         canvas.vwire(3, x, -CORE_HALF + 0.15, CORE_HALF - 0.15, LANE_WIDTH)
 
     # guard ring around the HBT quad
-    ptap_ring(canvas, -0.05, -9.2, 15.65, 9.2, width=0.5)
+    ptap_ring(canvas, -0.05, -CORE_VSS[1], 15.65, CORE_VSS[1], width=0.5)
     return canvas.cell
+
+
+# Ring block: the four cores in two rows around a centre line, stage 0 top
+# left, 1 top right, 2 bottom right, 3 bottom left. Hops 0-1 and 2-3 run
+# straight across the central gap, hops 1-2 and 3-0 turn around the right
+# and left ends; the crossed feedback is the left turn. Every ring node
+# leaves by a stub on Metal4 to a pin on the bottom edge. The turns' columns
+# are chosen so that every lane, from core edge to pin, is as long as the
+# longest (o0p's, which drops straight from the top row).
+GAP = 14.0  # central gap, the length of the straight hops
+ROW = CORE_HALF + 0.5  # row axis from the centre line
+CORE_WIDTH = CORE_RIGHT - CORE_LEFT
+TRACKS = [-ROW - CORE_HALF - 1.2 - k * 2 * CORE_LANE for k in range(2)]
+BOTTOM = TRACKS[-1] - 1.2
+RAIL_REACH = GAP / 2 + CORE_LANE + 4.5  # rails beyond the outer core edges, past the turns
+BRIDGE = 0.7  # half length of a Metal4 bridge over another lane
+
+
+def core_placements():
+    """(stage, DTrans) of each core; the transforms take core to block coordinates."""
+    half = GAP / 2
+    return [
+        (0, db.DTrans(0, False, db.DVector(-half - CORE_RIGHT, ROW))),
+        (1, db.DTrans(0, True, db.DVector(half - CORE_LEFT, ROW))),
+        (2, db.DTrans(2, False, db.DVector(half + CORE_RIGHT, -ROW))),
+        (3, db.DTrans(2, True, db.DVector(-half + CORE_LEFT, -ROW))),
+    ]
+
+
+class Lanes:
+    """Centre lines of the ring node wires, kept per net to add up lengths."""
+
+    def __init__(self, canvas):
+        self.canvas = canvas
+        self.length = {}
+
+    def run(self, net, metal, points):
+        """A wire through points (each turn a right angle) on one metal."""
+        for (xa, ya), (xb, yb) in zip(points, points[1:]):
+            if abs(ya - yb) < 1e-9:
+                self.canvas.hwire(metal, xa, xb, ya, LANE_WIDTH)
+            else:
+                self.canvas.vwire(metal, xa, ya, yb, LANE_WIDTH)
+            self.length[net] = self.length.get(net, 0.0) + abs(xb - xa) + abs(yb - ya)
+
+
+def ring_block(canvas, kit, core):
+    """Draw the cores, hops and stubs; return the points that the rest of the
+    cell connects to."""
+    for _, trans in core_placements():
+        canvas.cell.insert(db.DCellInstArray(core.cell_index(), trans))
+    lanes = Lanes(canvas)
+    half, lane = GAP / 2, CORE_LANE
+    east = half + CORE_WIDTH  # outer edge of the right cores
+    west = -east
+
+    # straight hops across the central gap
+    for net, y in (("o0p", ROW + lane), ("o0n", ROW - lane),
+                   ("o2p", -ROW - lane), ("o2n", -ROW + lane)):
+        lanes.run(net, 3, [(-half, y), (half, y)])
+
+    # Right turn, stage 1 to stage 2. Its lanes cross twice, so that both
+    # are equally long, and each bridges once.
+    near, far = east + half - lane, east + half + lane
+    lanes.run("o1p", 3, [(east, ROW - lane), (near - BRIDGE, ROW - lane)])
+    lanes.run("o1p", 4, [(near - BRIDGE, ROW - lane), (near + BRIDGE, ROW - lane)])
+    lanes.run("o1p", 3, [(near + BRIDGE, ROW - lane), (far, ROW - lane),
+                         (far, -ROW + lane), (east, -ROW + lane)])
+    lanes.run("o1n", 3, [(east, ROW + lane), (near, ROW + lane),
+                         (near, -ROW + lane + BRIDGE)])
+    lanes.run("o1n", 4, [(near, -ROW + lane + BRIDGE), (near, -ROW + lane - BRIDGE)])
+    lanes.run("o1n", 3, [(near, -ROW + lane - BRIDGE), (near, -ROW - lane), (east, -ROW - lane)])
+    for x, y in ((near - BRIDGE, ROW - lane), (near + BRIDGE, ROW - lane),
+                 (near, -ROW + lane + BRIDGE), (near, -ROW + lane - BRIDGE)):
+        canvas.via(3, 4, x, y)
+
+    # Left turn, stage 3 to stage 0, crossed once: o3n bridges over o3p
+    near, far = west - half + lane, west - half - lane
+    lanes.run("o3p", 3, [(west, -ROW + lane), (near, -ROW + lane),
+                         (near, ROW + lane), (west, ROW + lane)])
+    lanes.run("o3n", 3, [(west, -ROW - lane), (far, -ROW - lane),
+                         (far, ROW - lane), (near - BRIDGE, ROW - lane)])
+    lanes.run("o3n", 4, [(near - BRIDGE, ROW - lane), (near + BRIDGE, ROW - lane)])
+    lanes.run("o3n", 3, [(near + BRIDGE, ROW - lane), (west, ROW - lane)])
+    for x in (near - BRIDGE, near + BRIDGE):
+        canvas.via(3, 4, x, ROW - lane)
+
+    # Stubs: where each leaves its lane, and the track and direction of
+    # its turn along the bottom margin (None: it drops straight). Of a pair
+    # that turns together, the lane nearer the turn's direction takes the
+    # upper track and the longer run.
+    starts = {
+        "o0n": (-half + 1.0, ROW - lane), "o0p": (-half + 1.0 + 2 * lane, ROW + lane),
+        "o2n": (1.0, -ROW + lane), "o2p": (1.0 + 2 * lane, -ROW - lane),
+        "o1p": (east + half + lane, -ROW + lane), "o1n": (east + half - lane, -ROW - lane),
+        "o3p": (west - half + lane, -ROW + lane), "o3n": (west - half - lane, -ROW - lane),
+    }
+    turns = {"o0p": None, "o0n": (TRACKS[0], -1), "o2p": (TRACKS[0], 1),
+             "o2n": (TRACKS[1], 1), "o1p": None, "o1n": (TRACKS[0], -1),
+             "o3p": (TRACKS[0], 1), "o3n": None}
+    drop = {net: y - BOTTOM for net, (x, y) in starts.items()}
+    target = max(lanes.length[net] + drop[net] for net in starts)
+    pins = {}
+    for net, (x, y) in starts.items():
+        canvas.via(3, 4, x, y)
+        turn = turns[net]
+        if turn is None:
+            extra = target - lanes.length[net] - drop[net]
+            if abs(extra) > 1e-6:
+                raise SystemExit(f"ring.py: stub of {net} can't be straight, {extra:.2f} um short")
+            lanes.run(net, 4, [(x, y), (x, BOTTOM)])
+            pins[net] = x
+            continue
+        track, direction = turn
+        along = target - lanes.length[net] - drop[net]
+        if along < -1e-6:
+            raise SystemExit(f"ring.py: stub of {net} is {-along:.2f} um too long")
+        end = x + direction * along
+        lanes.run(net, 4, [(x, y), (x, track)])
+        lanes.run(net, 4, [(x, track), (end, track)])
+        lanes.run(net, 4, [(end, track), (end, BOTTOM)])
+        pins[net] = end
+    for net, x in pins.items():
+        canvas.label(4, net, x, BOTTOM + 0.2,
+                     pin=(x - LANE_WIDTH / 2, BOTTOM, x + LANE_WIDTH / 2, BOTTOM + 0.4))
+
+    # Supply rails along the core edges, joined across the gap and the
+    # centre line, and tied at both ends of the block by vertical straps
+    side = east + RAIL_REACH
+    top, bottom = ROW + CORE_HALF, -ROW - CORE_HALF
+    for edge in (top, bottom):
+        inner = -1 if edge > 0 else 1
+        canvas.box(METAL[2], -side, edge, side, edge + inner * 0.5)
+        canvas.box(METAL[1], -side, edge + inner * (CORE_HALF - CORE_VSS[1]), side,
+                   edge + inner * (CORE_HALF - CORE_VSS[0]))
+    canvas.box(METAL[2], -side, -ROW + CORE_HALF - 0.5, side, ROW - CORE_HALF + 0.5)
+    canvas.box(METAL[1], -side, -ROW + CORE_VSS[0], side, ROW - CORE_VSS[0])
+    for x in (-side, side):
+        canvas.box(METAL[2], x - 1.0, bottom, x, top)
+        canvas.box(METAL[1], x - 2.6, bottom + CORE_HALF - CORE_VSS[1], x - 1.4,
+                   top - CORE_HALF + CORE_VSS[1])
+        canvas.box(METAL[1], x - 2.6, -ROW + CORE_VSS[0], x, ROW - CORE_VSS[0])
+    canvas.box(METAL[2], side - 1.0, bottom, side, top)
+
+    # Emitter lines. Rows A's go straight up; row B's rise to Metal5 on the
+    # centre line, run to the central gap and go up through it.
+    ends = {}
+    placements = dict(core_placements())
+    for stage in (0, 1):
+        for net, x in (("em", CORE_EM_X), ("el", CORE_EL_X)):
+            point = placements[stage] * db.DPoint(x, 0)
+            ends[f"{net}{stage}"] = (point.x, top, 3)
+    for stage, column in ((3, {"el": (0.6, 0.6), "em": (-0.6, 1.8)}),
+                          (2, {"el": (-0.6, 3.0), "em": (0.6, 4.2)})):
+        for net, x in (("em", CORE_EM_X), ("el", CORE_EL_X)):
+            track, rise = column[net]
+            point = placements[stage] * db.DPoint(x, 0)
+            canvas.vwire(3, point.x, -ROW + CORE_HALF - 0.15, track, LANE_WIDTH)
+            canvas.via(3, 5, point.x, track)
+            canvas.hwire(5, point.x, rise, track, LANE_WIDTH)
+            canvas.vwire(5, rise, track, top, LANE_WIDTH)
+            ends[f"{net}{stage}"] = (rise, top, 5)
+    return lanes, pins, ends
 
 
 def main():
@@ -342,6 +513,17 @@ def main():
     kit = Kit(layout)
     if args.only == "core":
         top = stage_core(layout, kit)
+    elif args.only == "block":
+        core = stage_core(layout, kit)
+        canvas = Canvas(layout, "ring_block")
+        lanes, pins, ends = ring_block(canvas, kit, core)
+        for net, (x, y, metal) in ends.items():
+            canvas.label(metal, net, x, y - 0.2)
+        canvas.label(2, 'vdd', 0, 0)
+        canvas.label(1, 'vss', 0, 0)
+        top = canvas.cell
+        for net in sorted(lanes.length):
+            print(f"ring.py: {net} lane {lanes.length[net]:.2f} um, pin at x = {pins[net]:.2f}")
     else:
         raise SystemExit("ring.py: nothing to draw yet")
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
