@@ -186,6 +186,45 @@ class Mos:
         self.canvas.hwire(2, min(xs), max(xs), y, width)
 
 
+def mos_row(canvas, kit, y, x, specs, gap=0.7, kind="n", strap="top"):
+    """Place MOS devices left to right from x with gap between channels.
+    specs: (key, width, length, fingers). Returns {key: Mos}."""
+    placed = {}
+    for key, w, l, ng in specs:
+        device = Mos(canvas, kit, kind, w, l, ng, x, y, strap=strap)
+        placed[key] = device
+        x = device.right + gap
+    return placed
+
+
+def ptap_strip(canvas, x1, x2, y1, y2):
+    """A substrate tie strip with a line of contacts and its Metal1."""
+    canvas.box(ACTIV, x1, y1, x2, y2)
+    canvas.box(SUBSTRATE, x1, y1, x2, y2)
+    canvas.box(PSD, x1 - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
+    canvas.box(METAL[1], x1, y1, x2, y2)
+    contacts(canvas, x1 + 0.18, (y1 + y2) / 2, x2 - 0.18, (y1 + y2) / 2)
+
+
+def source_rail(canvas, devices, x1, x2):
+    """Tie the sources of a row of 0.75 um fingers to a substrate strip below
+    them; the strip keeps 0.4 um of pSD from the gates (pSD.j1)."""
+    bottom = min(device.bottom for device in devices)
+    top, low = bottom - 0.43, bottom - 0.79
+    ptap_strip(canvas, x1, x2, low, top)
+    for device in devices:
+        device.stripes_to_rail(device.sources(), low, top)
+    return (low + top) / 2
+
+
+def gate_tap(canvas, device, x, bus_y):
+    """Take the gate strap at x up to a Metal4 bus at bus_y."""
+    canvas.via(1, 3, x, device.gate_y)
+    if abs(bus_y - device.gate_y) > 1e-6:
+        canvas.vwire(3, x, device.gate_y, bus_y, LANE_WIDTH)
+    canvas.via(3, 4, x, bus_y)
+
+
 # Stage core: the HBT quad, its loads and load capacitors. The p half
 # (q2, q4, xrp, xcp) lies above the axis y = 0 and mirrors the n half
 # (q1, q3, xrn, xcn) below it; inputs enter on the left, outputs leave on
@@ -337,6 +376,103 @@ def stage_core(layout, kit):
 
     # guard ring around the HBT quad
     ptap_ring(canvas, -0.05, -CORE_VSS[1], 15.65, CORE_VSS[1], width=0.5)
+    return canvas.cell
+
+
+# Stage tail: the band slices, fixed tails, cascodes and fine devices of
+# one stage, all sg13_hv_nmos, in four rows. Sources sit on substrate
+# strips, drains on Metal2 rails over the channels, and every gate goes up
+# to a Metal4 bus that runs the width of the cell. The bias lines enter at
+# the outer edge (x = 0); em and el leave at the top, vss at the bottom.
+TAIL_ROWS = (1.2, 3.8, 6.4)  # channel bottoms of the three slice rows
+TAIL_R4 = 9.2
+TAIL_BUS = {"vb": 2.31, "h0": 3.0, "h1": 3.9, "h2": 5.55, "h3": 6.45, "h4": 7.35,
+            "g0": 8.25, "g1": 9.15, "g2": 10.05, "g3": 10.95, "g4": 11.85,
+            "vb2": 12.75, "vcas": 15.6, "vfm": 16.5, "vfl": 17.4}
+TAIL_WIDTH, TAIL_HEIGHT = 53.2, 18.0
+TAIL_VSS_X, TAIL_EM_X, TAIL_EL_X = 0.5, 24.2, 50.2
+
+
+def stage_tail(layout, kit):
+    canvas = Canvas(layout, "ring_tail")
+    slices = 0.75  # every slice finger, as the master's
+    rows = [
+        mos_row(canvas, kit, TAIL_ROWS[0], 1.0, [("xmm", 27.0, 0.9, 36)]),
+        mos_row(canvas, kit, TAIL_ROWS[1], 1.0, [
+            (f"xmm{k}", slices * n, 0.9, n) for k, n in enumerate((1, 2, 4, 9, 18))]),
+        mos_row(canvas, kit, TAIL_ROWS[2], 1.0, [("xmlx", 3.75, 0.9, 5)] + [
+            (f"xml{k}", slices * n, 0.9, n) for k, n in enumerate((1, 2, 4, 8, 16))]),
+    ]
+    cascodes = {}
+    cascodes.update(mos_row(canvas, kit, TAIL_R4, 4.8, [("xmf", 60.0, 1.0, 12), ("xcm", 16.0, 0.45, 4)], gap=0.74))
+    cascodes.update(mos_row(canvas, kit, TAIL_R4, 30.8, [("xmlf", 60.0, 1.0, 12), ("xcl", 16.0, 0.45, 4)], gap=0.74))
+
+    # sources on substrate strips, drains on Metal2 rails
+    for row, drain_end in zip(rows, (TAIL_EM_X, TAIL_EM_X, TAIL_EL_X)):
+        devices = list(row.values())
+        rail = source_rail(canvas, devices, 0.3, max(d.right for d in devices) + 0.2)
+        canvas.via(1, 3, TAIL_VSS_X, rail)
+        drains = [x for d in devices for x in d.drains()]
+        middle = devices[0].bottom + devices[0].finger / 2
+        for d in devices:
+            d.stripes_to_m2(d.drains(), middle)
+        canvas.hwire(2, min(drains), max(max(drains), drain_end), middle, 0.38)
+        canvas.cut(2, drain_end, middle)
+
+    # cascodes and fine devices: em or el above, the middle node below
+    for fine, cascode, drain_x in (("xmf", "xcm", TAIL_EM_X), ("xmlf", "xcl", TAIL_EL_X)):
+        low, high = TAIL_R4 + 1.2, TAIL_R4 + 3.6
+        cascodes[fine].stripes_to_m2(cascodes[fine].drains(), high)
+        cascodes[cascode].stripes_to_m2(cascodes[cascode].sources(), high)
+        canvas.hwire(2, cascodes[fine].drains()[0], cascodes[cascode].sources()[-1], high, 0.38)
+        cascodes[fine].stripes_to_m2(cascodes[fine].sources(), low)
+        cascodes[cascode].stripes_to_m2(cascodes[cascode].drains(), low)
+        canvas.hwire(2, cascodes[cascode].drains()[0], max(cascodes[cascode].drains()[-1], drain_x), low, 0.38)
+        canvas.cut(2, drain_x, low)
+
+    # source resistors, one end to the fine device's sources, the other to vss
+    resistor = kit.pcell("rppd", w="3u", l="2.5u", b=0)
+    for x, fine in ((1.0, "xmf"), (27.0, "xmlf")):
+        canvas.place(resistor, x, TAIL_R4 + 1.0)
+        low_head, high_head = TAIL_R4 + 1.0 - 0.28, TAIL_R4 + 1.0 + 2.5 + 0.28
+        canvas.cut(1, x + 1.5, low_head, columns=3)
+        canvas.box(METAL[2], x + 0.8, low_head - 0.19, cascodes[fine].sources()[0], TAIL_R4 + 1.2 + 0.19)
+        canvas.cut(1, x + 1.5, high_head, columns=3)
+        if fine == "xmf":
+            canvas.box(METAL[2], TAIL_VSS_X - 0.19, high_head - 0.19, x + 2.2, high_head + 0.19)
+            canvas.cut(2, TAIL_VSS_X, high_head)
+        else:
+            canvas.box(METAL[2], x + 0.8, high_head - 0.19, x + 2.2, high_head + 0.19)
+            canvas.via(2, 3, x + 1.5, high_head)
+            canvas.vwire(3, x + 1.5, high_head, TAIL_ROWS[2] - 0.61, LANE_WIDTH)
+            canvas.via(1, 3, x + 1.5, TAIL_ROWS[2] - 0.61)
+
+    # thick oxide over the channels, the resistors left out
+    canvas.box(TGO, 0.0, TAIL_ROWS[0] - 1.1, TAIL_WIDTH, TAIL_R4 - 0.6)
+    for left, right in ((4.5, 26.3), (30.5, 52.3)):
+        canvas.box(TGO, left, TAIL_R4 - 0.9, right, TAIL_R4 + 5.55)
+
+    # gates onto their buses
+    taps = {"xmm": ("vb", 0)}
+    taps.update({f"xmm{k}": (f"h{k}", 1) for k in range(5)})
+    taps.update({"xmlx": ("vb2", 2)})
+    taps.update({f"xml{k}": (f"g{k}", 2) for k in range(5)})
+    for key, (net, row) in taps.items():
+        device = rows[row][key]
+        x = sum(device.gates) / len(device.gates)
+        if key == "xmm":
+            x = device.gates[3]
+        gate_tap(canvas, device, x, TAIL_BUS[net])
+    for key, net in (("xmf", "vfm"), ("xcm", "vcas"), ("xmlf", "vfl"), ("xcl", "vcas")):
+        device = cascodes[key]
+        gate_tap(canvas, device, device.gates[0], TAIL_BUS[net])
+    for net, y in TAIL_BUS.items():
+        canvas.hwire(4, 0.15, TAIL_WIDTH - 0.15, y, LANE_WIDTH)
+
+    # vss along the outer edge, em and el up to the top
+    canvas.vwire(3, TAIL_VSS_X, 0.15, TAIL_R4 + 1.0 + 2.5 + 0.28, LANE_WIDTH)
+    for x, bottom in ((TAIL_EM_X, TAIL_ROWS[0]), (TAIL_EL_X, TAIL_ROWS[2])):
+        canvas.vwire(3, x, bottom + 0.375, TAIL_HEIGHT - 0.15, LANE_WIDTH)
     return canvas.cell
 
 
@@ -513,6 +649,8 @@ def main():
     kit = Kit(layout)
     if args.only == "core":
         top = stage_core(layout, kit)
+    elif args.only == "tail":
+        top = stage_tail(layout, kit)
     elif args.only == "block":
         core = stage_core(layout, kit)
         canvas = Canvas(layout, "ring_block")
