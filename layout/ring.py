@@ -410,8 +410,9 @@ def stage_tail(layout, kit):
     # sources on substrate strips, drains on Metal2 rails
     for row, drain_end in zip(rows, (TAIL_EM_X, TAIL_EM_X, TAIL_EL_X)):
         devices = list(row.values())
-        rail = source_rail(canvas, devices, 0.3, max(d.right for d in devices) + 0.2)
+        rail = source_rail(canvas, devices, 0.3, TAIL_WIDTH - 0.3)
         canvas.via(1, 3, TAIL_VSS_X, rail)
+        canvas.via(1, 3, TAIL_WIDTH - TAIL_VSS_X, rail)
         drains = [x for d in devices for x in d.drains()]
         middle = devices[0].bottom + devices[0].finger / 2
         for d in devices:
@@ -469,8 +470,9 @@ def stage_tail(layout, kit):
     for net, y in TAIL_BUS.items():
         canvas.hwire(4, 0.15, TAIL_WIDTH - 0.15, y, LANE_WIDTH)
 
-    # vss along the outer edge, em and el up to the top
-    canvas.vwire(3, TAIL_VSS_X, 0.15, TAIL_R4 + 1.0 + 2.5 + 0.28, LANE_WIDTH)
+    # vss along both edges, the inner one down to the strap; em and el up to the top
+    canvas.vwire(3, TAIL_VSS_X, TAIL_ROWS[0] - 0.61, TAIL_R4 + 1.0 + 2.5 + 0.28, LANE_WIDTH)
+    canvas.vwire(3, TAIL_WIDTH - TAIL_VSS_X, 0.15, TAIL_ROWS[2] - 0.61, LANE_WIDTH)
     for x, bottom in ((TAIL_EM_X, TAIL_ROWS[0]), (TAIL_EL_X, TAIL_ROWS[2])):
         canvas.vwire(3, x, bottom + 0.375, TAIL_HEIGHT - 0.15, LANE_WIDTH)
     return canvas.cell
@@ -618,25 +620,87 @@ def ring_block(canvas, kit, core):
         canvas.box(METAL[1], x - 2.6, -ROW + CORE_VSS[0], x, ROW - CORE_VSS[0])
     canvas.box(METAL[2], side - 1.0, bottom, side, top)
 
-    # Emitter lines. Rows A's go straight up; row B's rise to Metal5 on the
-    # centre line, run to the central gap and go up through it.
+    # Emitter lines leave row A's cores at the top edge and row B's at the
+    # centre line
     ends = {}
     placements = dict(core_placements())
-    for stage in (0, 1):
+    for stage in range(4):
         for net, x in (("em", CORE_EM_X), ("el", CORE_EL_X)):
             point = placements[stage] * db.DPoint(x, 0)
-            ends[f"{net}{stage}"] = (point.x, top, 3)
-    for stage, column in ((3, {"el": (0.6, 0.6), "em": (-0.6, 1.8)}),
-                          (2, {"el": (-0.6, 3.0), "em": (0.6, 4.2)})):
-        for net, x in (("em", CORE_EM_X), ("el", CORE_EL_X)):
-            track, rise = column[net]
-            point = placements[stage] * db.DPoint(x, 0)
-            canvas.vwire(3, point.x, -ROW + CORE_HALF - 0.15, track, LANE_WIDTH)
-            canvas.via(3, 5, point.x, track)
-            canvas.hwire(5, point.x, rise, track, LANE_WIDTH)
-            canvas.vwire(5, rise, track, top, LANE_WIDTH)
-            ends[f"{net}{stage}"] = (rise, top, 5)
+            ends[f"{net}{stage}"] = (point.x, top if stage < 2 else -ROW + CORE_HALF)
     return lanes, pins, ends
+
+
+# The whole cell: ring block in the middle, the tails of stages 0 and 3 to
+# its left, of 1 and 2 to its right, the bias circuits above.
+SIDE = GAP / 2 + CORE_WIDTH + RAIL_REACH  # ring block's half width
+TAIL_INNER = SIDE + 6.0
+TAIL_OUTER = TAIL_INNER + TAIL_WIDTH
+RING_TOP = ROW + CORE_HALF
+TAIL_Y = {0: RING_TOP - TAIL_HEIGHT, 3: -2.0 - TAIL_HEIGHT}
+EMITTER_TRACKS = {"em": (RING_TOP + 1.4, -0.4), "el": (RING_TOP + 0.7, 0.4)}
+BIAS_NETS = ["vb", "g0", "g1", "g2", "g3", "g4", "h0", "h1", "h2", "h3", "h4", "vcas", "vfm", "vfl"]
+BUNDLE_PITCH = 0.7
+
+
+def tail_placements():
+    """(stage, DTrans) of each tail; the transforms take tail to cell coordinates."""
+    return [
+        (0, db.DTrans(0, False, db.DVector(-TAIL_OUTER, TAIL_Y[0]))),
+        (3, db.DTrans(0, False, db.DVector(-TAIL_OUTER, TAIL_Y[3]))),
+        (1, db.DTrans(2, True, db.DVector(TAIL_OUTER, TAIL_Y[0]))),
+        (2, db.DTrans(2, True, db.DVector(TAIL_OUTER, TAIL_Y[3]))),
+    ]
+
+
+def bundle_x(net, sign):
+    """x of a bias line in the bundle beside the tails on one side."""
+    return sign * (TAIL_OUTER + 0.8 + BUNDLE_PITCH * BIAS_NETS.index(net))
+
+
+def tails_and_emitters(canvas, tail, ends):
+    """Place the tails, run each core's em and el to its tail, and bring the
+    tails' buses out to the bias bundles. Returns the emitter line lengths."""
+    lengths = {}
+    for stage, trans in tail_placements():
+        canvas.cell.insert(db.DCellInstArray(tail.cell_index(), trans))
+        sign = -1 if stage in (0, 3) else 1
+        for net in ("em", "el"):
+            x0, y0 = ends[f"{net}{stage}"]
+            port = trans * db.DPoint(TAIL_EM_X if net == "em" else TAIL_EL_X, TAIL_HEIGHT)
+            if stage in (0, 1):
+                track = EMITTER_TRACKS[net][0]
+                canvas.vwire(3, x0, y0 - 0.15, track, LANE_WIDTH)
+                canvas.via(3, 4, x0, track)
+                canvas.hwire(4, x0, port.x, track, LANE_WIDTH)
+                canvas.via(3, 4, port.x, track)
+                canvas.vwire(3, port.x, track, port.y - 0.15, LANE_WIDTH)
+                run = abs(track - y0) + abs(port.x - x0) + abs(track - port.y)
+            else:
+                track = EMITTER_TRACKS[net][1]
+                canvas.vwire(3, x0, y0 - 0.15, track, LANE_WIDTH)
+                canvas.via(3, 5, x0, track)
+                canvas.hwire(5, x0, port.x, track, LANE_WIDTH)
+                canvas.via(3, 5, port.x, track)
+                canvas.vwire(3, port.x, track, port.y - 0.15, LANE_WIDTH)
+                run = abs(track - y0) + abs(port.x - x0) + abs(track - port.y)
+            lengths[f"{net}{stage}"] = run
+
+        # buses out to the bundle
+        for net, y in TAIL_BUS.items():
+            line = "vb" if net == "vb2" else net
+            point = trans * db.DPoint(0.0, y)
+            x = bundle_x(line, sign)
+            canvas.hwire(4, point.x, x, point.y, LANE_WIDTH)
+            canvas.via(3, 4, x, point.y)
+    low = TAIL_Y[3] + min(TAIL_BUS.values())
+    for sign in (-1, 1):
+        for net in BIAS_NETS:
+            canvas.vwire(3, bundle_x(net, sign), low, BIAS_BOTTOM, LANE_WIDTH)
+    return lengths
+
+
+BIAS_BOTTOM = RING_TOP + 3.0
 
 
 def main():
@@ -649,14 +713,22 @@ def main():
     kit = Kit(layout)
     if args.only == "core":
         top = stage_core(layout, kit)
+    elif args.only == "lower":
+        core, tail = stage_core(layout, kit), stage_tail(layout, kit)
+        canvas = Canvas(layout, "ring_lower")
+        lanes, pins, ends = ring_block(canvas, kit, core)
+        lengths = tails_and_emitters(canvas, tail, ends)
+        top = canvas.cell
+        for net, value in sorted(lengths.items()):
+            print(f"ring.py: {net} line {value:.1f} um")
     elif args.only == "tail":
         top = stage_tail(layout, kit)
     elif args.only == "block":
         core = stage_core(layout, kit)
         canvas = Canvas(layout, "ring_block")
         lanes, pins, ends = ring_block(canvas, kit, core)
-        for net, (x, y, metal) in ends.items():
-            canvas.label(metal, net, x, y - 0.2)
+        for net, (x, y) in ends.items():
+            canvas.label(3, net, x, y - 0.2)
         canvas.label(2, 'vdd', 0, 0)
         canvas.label(1, 'vss', 0, 0)
         top = canvas.cell
