@@ -478,6 +478,126 @@ def stage_tail(layout, kit):
     return canvas.cell
 
 
+def ntap_strip(canvas, x1, x2, y1, y2):
+    """An NWell tie strip with a line of contacts and its Metal1."""
+    canvas.box(ACTIV, x1, y1, x2, y2)
+    canvas.box(METAL[1], x1, y1, x2, y2)
+    contacts(canvas, x1 + 0.18, (y1 + y2) / 2, x2 - 0.18, (y1 + y2) / 2)
+
+
+# Level shifter of a control bit, NMOS row below, PMOS row above in an
+# NWell on vdd. Ports: in at the bottom, out and outb at the top (Metal3).
+SHIFT_PITCH = 10.6
+SHIFT_PMOS = 3.0  # PMOS channel bottom
+SHIFT_HEIGHT = 5.6
+SHIFT_IN, SHIFT_OUT, SHIFT_OUTB = 0.565, 7.38, 9.28
+SHIFT_RAILS = ((-0.79, -0.43), (4.55, 4.91))  # vss and vdd strips
+
+
+def level_shifter(layout, kit):
+    canvas = Canvas(layout, "ring_shift")
+    n = mos_row(canvas, kit, 0.0, 0.0, [("xmn", 1.0, 0.45, 1)])
+    n.update(mos_row(canvas, kit, 0.0, 6.4, [("xn1", 0.5, 0.45, 1), ("xn2", 0.5, 0.45, 1)], gap=0.77))
+    p = mos_row(canvas, kit, SHIFT_PMOS, 0.0, [("xmp", 0.3, 5.0, 1)], kind="p", strap="bottom")
+    p.update(mos_row(canvas, kit, SHIFT_PMOS, 6.4, [("xp1", 1.0, 0.45, 1), ("xp2", 1.0, 0.45, 1)],
+                     gap=0.77, kind="p", strap="bottom"))
+    right = n["xn2"].right + 0.3
+
+    # rails: sources down to vss, up to vdd
+    vss, vdd = SHIFT_RAILS
+    ptap_strip(canvas, -0.3, right, *vss)
+    for key in ("xmn", "xn1", "xn2"):
+        n[key].stripes_to_rail(n[key].sources(), *vss)
+    ntap_strip(canvas, 0.0, right - 0.3, *vdd)
+    p["xmp"].stripes_to_rail([p["xmp"].stripes[1]], *vdd)
+    for key in ("xp1", "xp2"):
+        p[key].stripes_to_rail(p[key].sources(), *vdd)
+    canvas.box(NWELL, -0.62, SHIFT_PMOS - 0.62, right + 0.62, vdd[1] + 0.62)
+    canvas.box(TGO, -0.62, vss[0] - 0.3, right + 0.62, vdd[1] + 0.62)
+
+    # inverter gates joined across the middle
+    for a, b, y in (("xn1", "xp1", 2.0), ("xn2", "xp2", 1.2)):
+        x = n[a].gates[0]
+        canvas.box(METAL[1], x - 0.145, n[a].gate_y, x + 0.145, p[b].gate_y)
+        canvas.cut(1, x, y)
+
+    # nb: the input stage's drain and the weak pull-up's drain to the first inverter
+    x = n["xmn"].drains()[0]
+    canvas.box(METAL[1], x - 0.145, 0.35, x + 0.145, 0.64)
+    canvas.cut(1, x, 0.5)
+    canvas.hwire(2, x, 2.0, 0.5, 0.38)
+    canvas.vwire(2, 2.0, 0.5, 2.0, 0.38)
+    x = p["xmp"].stripes[0]
+    canvas.box(METAL[1], x - 0.145, SHIFT_PMOS - 0.05, x + 0.145, SHIFT_PMOS + 0.35)
+    canvas.cut(1, x, SHIFT_PMOS + 0.15)
+    canvas.vwire(2, x, 2.0, SHIFT_PMOS + 0.15, 0.38)
+    canvas.hwire(2, x, n["xn1"].gates[0], 2.0, 0.38)
+
+    # out and outb: drains joined on Metal3 up to the top, out on to the second inverter
+    for a, b, x in (("xn1", "xp1", SHIFT_OUT), ("xn2", "xp2", SHIFT_OUTB)):
+        canvas.via(1, 3, x, 0.25)
+        canvas.via(1, 3, x, SHIFT_PMOS + 0.5)
+        canvas.vwire(3, x, 0.25, SHIFT_HEIGHT, LANE_WIDTH)
+    canvas.cut(2, SHIFT_OUT, 1.2)
+    canvas.hwire(2, SHIFT_OUT, n["xn2"].gates[0], 1.2, 0.38)
+
+    # weak pull-up's gate to vss, input gate down to the bottom
+    canvas.via(1, 3, 3.0, p["xmp"].gate_y)
+    canvas.vwire(3, 3.0, p["xmp"].gate_y, sum(vss) / 2, LANE_WIDTH)
+    canvas.via(1, 3, 3.0, sum(vss) / 2)
+    canvas.via(1, 3, SHIFT_IN, n["xmn"].gate_y)
+    canvas.vwire(3, SHIFT_IN, n["xmn"].gate_y, vss[0] - 0.6, LANE_WIDTH)
+    return canvas.cell
+
+
+# Band slice gate switch: pull-down at the bottom, NMOS pass device above
+# it, PMOS pass device on top in the vdd NWell. Four Metal3 columns cross
+# the cell: vb, sb, s and the switched gate line g. Cells abut at GATE_PITCH.
+GATE_PITCH = 3.8
+GATE_VB, GATE_SB, GATE_S, GATE_G = -0.6, 0.565, 1.3, 2.4
+GATE_LOW, GATE_HIGH = -1.2, 16.4
+GATE_RAILS = ((-0.79, -0.43), (14.85, 15.21))
+
+
+def gate_switch(layout, kit):
+    canvas = Canvas(layout, "ring_gate")
+    pd = Mos(canvas, kit, "n", 2.0, 0.45, 1, 0.0, 0.0)
+    tn = Mos(canvas, kit, "n", 10.0, 0.45, 2, 0.0, 3.0)
+    tp = Mos(canvas, kit, "p", 10.0, 0.45, 2, 0.0, 9.4, strap="bottom")
+    left, right = -0.9, GATE_PITCH - 0.9
+    vss, vdd = GATE_RAILS
+    ptap_strip(canvas, left, right, *vss)
+    pd.stripes_to_rail(pd.sources(), *vss)
+    ntap_strip(canvas, 0.0, 1.96, *vdd)
+    canvas.box(METAL[1], left, vdd[0], right, vdd[1])
+    canvas.box(NWELL, left, tp.bottom - 0.62, right, vdd[1] + 0.62)
+    canvas.box(TGO, left - 0.3, vss[0] - 0.3, right + 0.3, vdd[1] + 0.62)
+
+    # g: pull-down drain and both pass devices' outer stripes
+    canvas.box(METAL[1], pd.drains()[0] - 0.145, 0.85, pd.drains()[0] + 0.145, 1.15)
+    canvas.cut(1, pd.drains()[0], 1.0)
+    canvas.hwire(2, pd.drains()[0], GATE_G, 1.0, 0.38)
+    for device, y in ((tn, 6.5), (tp, 13.4)):
+        device.stripes_to_m2(device.sources(), y)
+        canvas.hwire(2, device.sources()[-1], GATE_G, y, 0.38)
+    for y in (1.0, 6.5, 13.4):
+        canvas.cut(2, GATE_G, y)
+
+    # vb: both pass devices' middle stripes
+    for device, y in ((tn, 4.0), (tp, 10.4)):
+        device.stripes_to_m2(device.drains(), y)
+        canvas.hwire(2, GATE_VB, device.drains()[0], y, 0.38)
+        canvas.cut(2, GATE_VB, y)
+
+    # s to the NMOS pass gate, sb to the PMOS pass gate and the pull-down
+    canvas.via(1, 3, GATE_S, tn.gate_y)
+    canvas.via(1, 3, GATE_SB, pd.gate_y)
+    canvas.via(1, 3, GATE_SB, tp.gate_y)
+    for x in (GATE_VB, GATE_SB, GATE_S, GATE_G):
+        canvas.vwire(3, x, GATE_LOW + 0.15, GATE_HIGH - 0.15, LANE_WIDTH)
+    return canvas.cell
+
+
 # Ring block: the four cores in two rows around a centre line, stage 0 top
 # left, 1 top right, 2 bottom right, 3 bottom left. Hops 0-1 and 2-3 run
 # straight across the central gap, hops 1-2 and 3-0 turn around the right
@@ -721,6 +841,10 @@ def main():
         top = canvas.cell
         for net, value in sorted(lengths.items()):
             print(f"ring.py: {net} line {value:.1f} um")
+    elif args.only == "gate":
+        top = gate_switch(layout, kit)
+    elif args.only == "shift":
+        top = level_shifter(layout, kit)
     elif args.only == "tail":
         top = stage_tail(layout, kit)
     elif args.only == "block":
