@@ -18,8 +18,6 @@ xcf1 vb vss cap_cmim w=57u l=57u ; 19.5 pF in all
 xcf2 vb vss cap_cmim w=57u l=57u
 xcf3 vb vss cap_cmim w=57u l=57u
 xcf4 vb vss cap_cmim w=57u l=57u
-cw_iref iref vss 10f ; wire estimate, from the bias cell
-cw_vb vb vss 20f ; wire estimate, bias line to all four stages
 
 * Bypass the filter resistor while precharge is high. The switch needs
 * full 1.8 V gate levels because it passes the 0.9 V mirror gate.
@@ -47,16 +45,6 @@ xv1 vb s1b s1 h1 vdd vss ring_gate
 xv2 vb s2b s2 h2 vdd vss ring_gate
 xv3 vb s3b s3 h3 vdd vss ring_gate
 xv4 vb s4b s4 h4 vdd vss ring_gate
-cw_g0 g0 vss 10f ; wire estimate, gate line to all four stages
-cw_g1 g1 vss 10f ; wire estimate
-cw_g2 g2 vss 10f ; wire estimate
-cw_g3 g3 vss 10f ; wire estimate
-cw_g4 g4 vss 10f ; wire estimate
-cw_h0 h0 vss 10f ; wire estimate
-cw_h1 h1 vss 10f ; wire estimate
-cw_h2 h2 vss 10f ; wire estimate
-cw_h3 h3 vss 10f ; wire estimate
-cw_h4 h4 vss 10f ; wire estimate
 
 * Fine current diodes, mirrored 3:1 into each stage. The vtoi pair runs at three times the
 * stage current, so its noise and the diodes' fall by the square root of 3 against the
@@ -67,8 +55,6 @@ xnfm fine_main fine_main nfm vss sg13_hv_nmos w=180u l=1u ng=36
 xrfm nfm vss vss rppd w=9u l=2.5u ; 75 ohm, 25 mV at 25 C
 xnfl fine_latch fine_latch nfl vss sg13_hv_nmos w=180u l=1u ng=36
 xrfl nfl vss vss rppd w=9u l=2.5u
-cw_fm fine_main vss 10f ; wire estimate, gate line to all four stages
-cw_fl fine_latch vss 10f ; wire estimate
 
 * Cascode gate bias, a drop below vdd from one master finger's current through rppd, so
 * that the cascodes follow the emitters, with the fine devices' drains near 0.4 V. The
@@ -81,27 +67,23 @@ xrcb vdd vcas vss rppd w=0.5u l=80u ; 41 kohm
 xcb vcas vb vss vss sg13_hv_nmos w=0.75u l=0.9u ng=1 ; 10 uA at 25 C
 xpk vcas vb vdd vdd sg13_hv_pmos w=1.5u l=2u
 xccas vcas vdd cap_cmim w=12u l=12u ; 0.2 pF, to vdd, so vcas follows a supply step
-cw_vcas vcas vss 10f ; wire estimate
 .ends
 
 * ring stage
 .subckt ring_stage inp inn outp outn vb g0 g1 g2 g3 g4 h0 h1 h2 h3 h4 vfm vfl vcas vdd vss
 
-* loads
-xrp vdd outp vss rppd w=2u l=2.84u ; 400 ohm, I x R is 0.35 to 0.41 V over the corners
-xrn vdd outn vss rppd w=2u l=2.84u
+* Loads of four times the area for matching. At w = 4 um the heads add less,
+* so l is 5.93 um, not 5.68 um, for the same 402 ohm at 27 C.
+xrp vdd outp vss rppd w=4u l=5.93u ; 400 ohm, I x R is 0.35 to 0.41 V over the corners
+xrn vdd outn vss rppd w=4u l=5.93u
 xcp outp vss cap_cmim w=7.68u l=7.68u ; about 90 fF
 xcn outn vss cap_cmim w=7.68u l=7.68u
-cw_op outp vss 10f ; wire estimate, to next stage and buffer, top-level route included
-cw_on outn vss 10f ; wire estimate
 
 * switching and latch pairs
 xq1 outn inp em vss npn13G2 Nx=1 ; one emitter, 0.55 to 0.9 mA
 xq2 outp inn em vss npn13G2 Nx=1
 xq3 outn outp el vss npn13G2 Nx=1 ; latch, 0.12 to 0.44 mA
 xq4 outp outn el vss npn13G2 Nx=1
-cw_em em vss 2f ; wire estimate
-cw_el el vss 2f ; wire estimate
 
 * Fixed tails. Five fingers of the fixed tail feed the latch pair, which, with the
 * cascodes' drains on the emitters, moves every band three codes slower at each corner, so
@@ -148,7 +130,4 @@ xp1 out nb vdd vdd sg13_hv_pmos w=1u l=0.45u
 xn1 out nb vss vss sg13_hv_nmos w=0.5u l=0.45u
 xp2 outb out vdd vdd sg13_hv_pmos w=1u l=0.45u
 xn2 outb out vss vss sg13_hv_nmos w=0.5u l=0.45u
-cw_nb nb vss 1f ; wire estimate
-cw_out out vss 2f ; wire estimate
-cw_outb outb vss 2f ; wire estimate
 .ends
