@@ -63,6 +63,8 @@ class Canvas:
     def cut(self, level, x, y, columns=1, rows=1):
         """An array of cuts between metal level and level + 1, centred on (x, y)."""
         size, space = CUT_RULES[level][:2]
+        if columns > 3 and rows > 3 and level < 5:
+            space = 0.29  # V*.b1, arrays of more than three rows and columns
         pitch = size + space
         for i in range(columns):
             for j in range(rows):
@@ -74,6 +76,8 @@ class Canvas:
         """Stack cuts and pads from metal low to metal high at (x, y)."""
         for level in range(low, high):
             size, space, below, above = CUT_RULES[level]
+            if columns > 3 and rows > 3 and level < 5:
+                space = 0.29
             pitch = size + space
             width = (columns - 1) * pitch + size
             height = (rows - 1) * pitch + size
@@ -197,13 +201,14 @@ def mos_row(canvas, kit, y, x, specs, gap=0.7, kind="n", strap="top"):
     return placed
 
 
-def ptap_strip(canvas, x1, x2, y1, y2):
+def ptap_strip(canvas, x1, x2, y1, y2, contacted=True):
     """A substrate tie strip with a line of contacts and its Metal1."""
     canvas.box(ACTIV, x1, y1, x2, y2)
     canvas.box(SUBSTRATE, x1, y1, x2, y2)
     canvas.box(PSD, x1 - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
     canvas.box(METAL[1], x1, y1, x2, y2)
-    contacts(canvas, x1 + 0.18, (y1 + y2) / 2, x2 - 0.18, (y1 + y2) / 2)
+    if contacted:
+        contacts(canvas, x1 + 0.18, (y1 + y2) / 2, x2 - 0.18, (y1 + y2) / 2)
 
 
 def source_rail(canvas, devices, x1, x2):
@@ -486,10 +491,10 @@ def ntap_strip(canvas, x1, x2, y1, y2):
 
 
 # Level shifter of a control bit, NMOS row below, PMOS row above in an
-# NWell on vdd. Ports: in at the bottom, out and outb at the top (Metal3).
+# NWell on vdd. Ports on Metal3: in at the top, out and outb at the bottom.
 SHIFT_PITCH = 10.6
 SHIFT_PMOS = 3.0  # PMOS channel bottom
-SHIFT_HEIGHT = 5.6
+SHIFT_HEIGHT, SHIFT_LOW = 5.6, -1.4
 SHIFT_IN, SHIFT_OUT, SHIFT_OUTB = 0.565, 7.38, 9.28
 SHIFT_RAILS = ((-0.79, -0.43), (4.55, 4.91))  # vss and vdd strips
 
@@ -537,16 +542,16 @@ def level_shifter(layout, kit):
     for a, b, x in (("xn1", "xp1", SHIFT_OUT), ("xn2", "xp2", SHIFT_OUTB)):
         canvas.via(1, 3, x, 0.25)
         canvas.via(1, 3, x, SHIFT_PMOS + 0.5)
-        canvas.vwire(3, x, 0.25, SHIFT_HEIGHT, LANE_WIDTH)
+        canvas.vwire(3, x, SHIFT_LOW + 0.15, SHIFT_PMOS + 0.5, LANE_WIDTH)
     canvas.cut(2, SHIFT_OUT, 1.2)
     canvas.hwire(2, SHIFT_OUT, n["xn2"].gates[0], 1.2, 0.38)
 
-    # weak pull-up's gate to vss, input gate down to the bottom
+    # weak pull-up's gate to vss, input gate up to the top
     canvas.via(1, 3, 3.0, p["xmp"].gate_y)
     canvas.vwire(3, 3.0, p["xmp"].gate_y, sum(vss) / 2, LANE_WIDTH)
     canvas.via(1, 3, 3.0, sum(vss) / 2)
     canvas.via(1, 3, SHIFT_IN, n["xmn"].gate_y)
-    canvas.vwire(3, SHIFT_IN, n["xmn"].gate_y, vss[0] - 0.6, LANE_WIDTH)
+    canvas.vwire(3, SHIFT_IN, n["xmn"].gate_y, SHIFT_HEIGHT - 0.15, LANE_WIDTH)
     return canvas.cell
 
 
@@ -733,12 +738,10 @@ def ring_block(canvas, kit, core):
                    edge + inner * (CORE_HALF - CORE_VSS[0]))
     canvas.box(METAL[2], -side, -ROW + CORE_HALF - 0.5, side, ROW - CORE_HALF + 0.5)
     canvas.box(METAL[1], -side, -ROW + CORE_VSS[0], side, ROW - CORE_VSS[0])
-    for x in (-side, side):
-        canvas.box(METAL[2], x - 1.0, bottom, x, top)
-        canvas.box(METAL[1], x - 2.6, bottom + CORE_HALF - CORE_VSS[1], x - 1.4,
-                   top - CORE_HALF + CORE_VSS[1])
-        canvas.box(METAL[1], x - 2.6, -ROW + CORE_VSS[0], x, ROW - CORE_VSS[0])
-    canvas.box(METAL[2], side - 1.0, bottom, side, top)
+    for sign in (-1, 1):
+        canvas.box(METAL[2], sign * (side - 1.0), bottom, sign * side, top)
+        canvas.box(METAL[1], sign * (side - 2.6), bottom + CORE_HALF - CORE_VSS[1],
+                   sign * (side - 1.4), top - CORE_HALF + CORE_VSS[1])
 
     # Emitter lines leave row A's cores at the top edge and row B's at the
     # centre line
@@ -823,6 +826,368 @@ def tails_and_emitters(canvas, tail, ends):
 BIAS_BOTTOM = RING_TOP + 3.0
 
 
+# Bias section above the ring: the master and its star ground at the
+# bottom, a bus of the bias lines that joins the two bundles, the band
+# switches and level shifters in the middle, the precharge bypass and the
+# filter resistor to the right, the fine current diodes and the cascode
+# bias to the left, and the 19.5 pF filter over all of it.
+MASTER_Y = RING_TOP + 4.7
+BUS_ORDER = ["g0", "g1", "g2", "g3", "vb", "g4", "h0", "h1", "h2", "h3", "h4", "vcas", "vfm", "vfl"]
+BUS_Y = {net: RING_TOP + 7.9 + 0.7 * k for k, net in enumerate(BUS_ORDER)}
+LOCAL_Y = {"iref": 39.75, "vss": 40.45}
+GATE_Y0, SHIFT_Y0 = 43.0, 63.8
+CHANNEL_Y = {"s": 60.3, "sb": 61.4}
+BIT_X = [-26.5 + 10.6 * k for k in range(6)]  # bit 5 is the precharge shifter
+SHIFT_OFFSET = -3.0
+MIM_Y, FILTER_SIDE = 34.6, 57.0
+CELL_TOP = MIM_Y + FILTER_SIDE + 0.6
+STAR_TRACKS = (MASTER_Y - 0.88, MASTER_Y + 1.58, MASTER_Y + 4.86)  # TopMetal1 centres
+STRAP = MIN_PAD[6]
+SWITCH_X, FILTER_R_X = 50.0, 66.0
+IREF_X = SWITCH_X + 16 * (0.45 + Mos.PITCH) + 0.30 + 0.7  # right of the precharge switches
+FINE_X, FINE_R_X = -100.0, -112.5
+VCAS_Y = 74.0
+
+
+STACK_CUTS = {1: 5, 2: 5, 3: 5, 4: 5, 5: 3}  # cuts a side in a strap's via stack
+
+
+def strap_stack(canvas, low, high, x, y, cuts=None):
+    """Via arrays from metal low to high for a strap; returns their ohms."""
+    ohms = 0.0
+    for level in range(low, high):
+        count = min(STACK_CUTS[level], cuts or 99)
+        canvas.via(level, level + 1, x, y, columns=count, rows=count)
+        ohms += CUT_OHMS[level] / count ** 2
+    return ohms
+
+
+def strap_run(canvas, points, log, name):
+    """A TopMetal1 strap through points; adds its squares to log[name]."""
+    for (xa, ya), (xb, yb) in zip(points, points[1:]):
+        if abs(ya - yb) < 1e-9:
+            canvas.hwire(6, xa, xb, ya, STRAP)
+        else:
+            canvas.vwire(6, xa, ya, yb, STRAP)
+        log[name] = log.get(name, 0.0) + (abs(xb - xa) + abs(yb - ya)) / STRAP
+
+
+def star_ground(canvas, master_rail):
+    """Four separate TopMetal1 straps of equal length from the master's
+    source rail to the tails. Returns {tail: (length um, ohms)}."""
+    squares, result = {}, {}
+    channel_in, channel_out = SIDE + 0.82, TAIL_INNER - 0.82
+    land_x = TAIL_INNER + 0.5
+    for sign, (upper, lower) in ((-1, (0, 3)), (1, (1, 2))):
+        start_low, start_high = sign * 25.0, sign * 20.0
+        # lower tail: along the bottom track, down the inner side of the channel
+        low_y = TAIL_Y[3] - 1.5
+        path_low = [(start_low, master_rail), (start_low, STAR_TRACKS[0]),
+                    (sign * channel_in, STAR_TRACKS[0]), (sign * channel_in, low_y),
+                    (sign * land_x, low_y)]
+        length_low = sum(abs(b[0] - a[0]) + abs(b[1] - a[1]) for a, b in zip(path_low, path_low[1:]))
+        # upper tail: as long again, by running out past the channel and back
+        high_y = TAIL_Y[0] - 1.6
+        fixed = (STAR_TRACKS[2] - master_rail) + (STAR_TRACKS[2] - STAR_TRACKS[1]) \
+            + (STAR_TRACKS[1] - high_y) + abs(land_x - channel_out)
+        # horizontal run: out from start_high to far, back to channel_out
+        far = (length_low - fixed + abs(start_high) + abs(channel_out)) / 2
+        path_high = [(start_high, master_rail), (start_high, STAR_TRACKS[2]),
+                     (sign * far, STAR_TRACKS[2]), (sign * far, STAR_TRACKS[1]),
+                     (sign * channel_out, STAR_TRACKS[1]), (sign * channel_out, high_y),
+                     (sign * land_x, high_y)]
+        for tail, path in ((lower, path_low), (upper, path_high)):
+            strap_run(canvas, path, squares, tail)
+            cuts = strap_stack(canvas, 1, 6, *path[0]) + strap_stack(canvas, 3, 6, *path[-1], cuts=4)
+            length = sum(abs(b[0] - a[0]) + abs(b[1] - a[1]) for a, b in zip(path, path[1:]))
+            result[tail] = (length, squares[tail] * SHEET[6] + cuts)
+    return result
+
+
+def bias_section(canvas, kit, shifter, gate):
+    """Draw everything above the ring block; returns the star's figures."""
+    # master, its source strip the star point
+    master = Mos(canvas, kit, "n", 20.25, 0.9, 27, -17.43, MASTER_Y)
+    rail = MASTER_Y - 0.61
+    ptap_strip(canvas, -28.0, 28.0, MASTER_Y - 0.79, MASTER_Y - 0.43)
+    master.stripes_to_rail(master.sources(), MASTER_Y - 0.79, MASTER_Y - 0.43)
+    master.stripes_to_m2(master.drains(), MASTER_Y + 0.375)
+    iref_x = -6.0
+    canvas.cut(2, iref_x, MASTER_Y + 0.375)
+    canvas.via(1, 3, iref_x, master.gate_y)
+    canvas.vwire(3, iref_x, MASTER_Y + 0.375, LOCAL_Y["iref"], LANE_WIDTH)
+    canvas.via(3, 4, iref_x, LOCAL_Y["iref"])
+    canvas.box(TGO, -28.3, MASTER_Y - 1.1, 28.3, master.gate_y + 0.5)
+    star = star_ground(canvas, rail)
+
+    # bias bus joining the two bundles
+    for net in BUS_ORDER:
+        canvas.hwire(4, bundle_x(net, -1), bundle_x(net, 1), BUS_Y[net], LANE_WIDTH)
+    canvas.hwire(4, iref_x, IREF_X, LOCAL_Y["iref"], LANE_WIDTH)
+    canvas.hwire(4, -112.0, 70.0, LOCAL_Y["vss"], LANE_WIDTH)
+    canvas.via(1, 3, BIT_X[2] + 8.2, rail)
+    canvas.vwire(3, BIT_X[2] + 8.2, rail, LOCAL_Y["vss"], LANE_WIDTH)
+
+    # ring block's vss to the star point
+    for sign in (-1, 1):
+        x = sign * (SIDE - 2.0)
+        canvas.via(1, 3, x, RING_TOP - CORE_HALF + CORE_VSS[1] - 0.4)
+        canvas.vwire(3, x, RING_TOP - CORE_HALF + CORE_VSS[1] - 0.4, rail, LANE_WIDTH)
+        canvas.hwire(3, x, sign * 27.5, rail, LANE_WIDTH)
+        canvas.via(1, 3, sign * 27.5, rail)
+
+    # band switches in pairs under their level shifters
+    gate_top, gate_bottom = GATE_Y0 + GATE_HIGH, GATE_Y0 + GATE_LOW
+    for k in range(5):
+        for m, (net, s_net, sb_net) in enumerate(((f"g{k}", "s", "sb"), (f"h{k}", "sb", "s"))):
+            x = BIT_X[k] + m * GATE_PITCH
+            canvas.place(gate, x, GATE_Y0)
+            for column, bus in ((GATE_VB, "vb"), (GATE_G, net)):
+                canvas.vwire(3, x + column, BUS_Y[bus], gate_bottom + 0.15, LANE_WIDTH)
+                canvas.via(3, 4, x + column, BUS_Y[bus])
+            for column, channel in ((GATE_S, s_net), (GATE_SB, sb_net)):
+                canvas.vwire(3, x + column, gate_top - 0.15, CHANNEL_Y[channel], LANE_WIDTH)
+                canvas.via(3, 4, x + column, CHANNEL_Y[channel])
+        left = BIT_X[k] + SHIFT_OFFSET
+        for column, channel, ends in ((SHIFT_OUT, "s", (BIT_X[k] + GATE_S, BIT_X[k] + GATE_PITCH + GATE_SB)),
+                                      (SHIFT_OUTB, "sb", (BIT_X[k] + GATE_SB, BIT_X[k] + GATE_PITCH + GATE_S))):
+            x = left + column
+            canvas.vwire(3, x, SHIFT_Y0 + SHIFT_LOW + 0.15, CHANNEL_Y[channel], LANE_WIDTH)
+            if min(abs(x - end) for end in ends) > 0.4:
+                canvas.via(3, 4, x, CHANNEL_Y[channel])
+            canvas.hwire(4, min(ends + (x,)), max(ends + (x,)), CHANNEL_Y[channel], LANE_WIDTH)
+    for k in range(6):
+        canvas.place(shifter, BIT_X[k] + SHIFT_OFFSET, SHIFT_Y0)
+        x = BIT_X[k] + SHIFT_OFFSET + SHIFT_IN
+        canvas.vwire(3, x, SHIFT_Y0 + SHIFT_HEIGHT - 0.15, CELL_TOP, LANE_WIDTH)
+
+    # rails, wells and thick oxide across both rows
+    first, last = BIT_X[0] - 0.9, BIT_X[4] + GATE_PITCH + 2.9
+    vss, vdd = GATE_RAILS
+    ptap_strip(canvas, first, last, GATE_Y0 + vss[0], GATE_Y0 + vss[1], contacted=False)
+    canvas.box(METAL[1], first, GATE_Y0 + vdd[0], last, GATE_Y0 + vdd[1])
+    canvas.box(NWELL, first, GATE_Y0 + 8.78, last, GATE_Y0 + vdd[1] + 0.62)
+    canvas.box(TGO, first - 0.3, GATE_Y0 + vss[0] - 0.3, last + 0.3, GATE_Y0 + vdd[1] + 0.62)
+    shift_first, shift_last = BIT_X[0] + SHIFT_OFFSET - 0.62, BIT_X[5] + SHIFT_OFFSET + 10.05
+    vss_s, vdd_s = SHIFT_RAILS
+    canvas.box(METAL[1], shift_first, SHIFT_Y0 + vss_s[0], shift_last, SHIFT_Y0 + vss_s[1])
+    canvas.box(METAL[1], shift_first, SHIFT_Y0 + vdd_s[0], shift_last, SHIFT_Y0 + vdd_s[1])
+    canvas.box(NWELL, shift_first, SHIFT_Y0 + SHIFT_PMOS - 0.62, shift_last, SHIFT_Y0 + vdd_s[1] + 0.62)
+    canvas.box(TGO, shift_first, SHIFT_Y0 + vss_s[0] - 0.3, shift_last, SHIFT_Y0 + vdd_s[1] + 0.62)
+    for k in range(5):
+        x = BIT_X[k] + 8.2
+        canvas.via(1, 3, x, GATE_Y0 + sum(vss) / 2)
+        canvas.via(1, 3, x, SHIFT_Y0 + sum(vss_s) / 2)
+        canvas.vwire(3, x, LOCAL_Y["vss"], SHIFT_Y0 + sum(vss_s) / 2, LANE_WIDTH)
+        canvas.via(3, 4, x, LOCAL_Y["vss"])
+
+    # vdd from the ring block's side straps up to both rows
+    vdd_x = SIDE - 0.5
+    for sign in (-1, 1):
+        canvas.vwire(2, sign * vdd_x, RING_TOP, VCAS_Y + 5.0, 1.0)
+    for y, bits in ((GATE_Y0 + sum(vdd) / 2, range(4)), (SHIFT_Y0 + sum(vdd_s) / 2, range(5))):
+        canvas.hwire(2, -vdd_x, vdd_x, y, 0.36)
+        for k in bits:
+            canvas.cut(1, BIT_X[k] + 9.0, y)
+    canvas.vwire(3, -vdd_x, VCAS_Y - 2.0, CELL_TOP, LANE_WIDTH)
+    canvas.via(2, 3, -vdd_x, VCAS_Y - 2.0)
+
+    precharge_bypass(canvas, kit)
+    fine_diodes(canvas, kit)
+    cascode_bias(canvas, kit, vdd_x)
+    bias_filter(canvas, kit, rail)
+    return star
+
+
+def precharge_bypass(canvas, kit):
+    """xsn and xsp between iref and vb, gated from the precharge shifter,
+    and the filter resistor xrf."""
+    sn = Mos(canvas, kit, "n", 80.0, 0.45, 16, SWITCH_X, GATE_Y0 - 1.0)
+    sp = Mos(canvas, kit, "p", 80.0, 0.45, 16, SWITCH_X, GATE_Y0 + 6.5, strap="bottom")
+    vb_x, iref_x = SWITCH_X - 0.7, IREF_X
+    ptap_strip(canvas, SWITCH_X - 0.3, sn.right + 0.3, sn.bottom - 0.79, sn.bottom - 0.43)
+    canvas.via(1, 3, SWITCH_X + 1.0, sn.bottom - 0.61)
+    canvas.vwire(3, SWITCH_X + 1.0, LOCAL_Y["vss"], sn.bottom - 0.61, LANE_WIDTH)
+    canvas.via(3, 4, SWITCH_X + 1.0, LOCAL_Y["vss"])
+    for device, (source_y, drain_y) in ((sn, (sn.bottom + 1.0, sn.bottom + 3.0)),
+                                       (sp, (sp.bottom + 1.0, sp.bottom + 3.5))):
+        device.stripes_to_m2(device.sources(), source_y)
+        canvas.hwire(2, vb_x, device.sources()[-1], source_y, 0.38)
+        canvas.cut(2, vb_x, source_y)
+        device.stripes_to_m2(device.drains(), drain_y)
+        canvas.hwire(2, device.drains()[0], iref_x, drain_y, 0.38)
+        canvas.cut(2, iref_x, drain_y)
+
+    # xsp's own NWell, tied to iref
+    well_top = sp.top + 0.4 + 0.05 + 0.36
+    ntap_strip(canvas, SWITCH_X, sp.right, sp.top + 0.45, well_top)
+    canvas.box(NWELL, SWITCH_X - 0.62, sp.bottom - 0.62, sp.right + 0.62, well_top + 0.62)
+    canvas.via(1, 3, iref_x - 0.2, well_top - 0.18)
+    canvas.box(METAL[1], sp.right - 0.3, well_top - 0.36, iref_x, well_top)
+    canvas.box(TGO, SWITCH_X - 0.9, sn.bottom - 1.1, sp.right + 0.9, well_top + 0.62)
+
+    # vb down to the bus, iref down to its track and up to the port
+    canvas.vwire(3, vb_x, BUS_Y["vb"], sp.bottom + 1.0, LANE_WIDTH)
+    canvas.via(3, 4, vb_x, BUS_Y["vb"])
+    canvas.vwire(3, iref_x, LOCAL_Y["iref"], CELL_TOP, LANE_WIDTH)
+    canvas.via(3, 4, iref_x, LOCAL_Y["iref"])
+
+    # pc and pcb from the precharge shifter
+    left = BIT_X[5] + SHIFT_OFFSET
+    for column, channel, device, x in ((SHIFT_OUT, "s", sn, SWITCH_X + 5.0), (SHIFT_OUTB, "sb", sp, SWITCH_X + 8.0)):
+        canvas.vwire(3, left + column, SHIFT_Y0 + SHIFT_LOW + 0.15, CHANNEL_Y[channel], LANE_WIDTH)
+        canvas.via(3, 4, left + column, CHANNEL_Y[channel])
+        canvas.hwire(4, left + column, x, CHANNEL_Y[channel], LANE_WIDTH)
+        canvas.via(3, 4, x, CHANNEL_Y[channel])
+        canvas.via(1, 3, x, device.gate_y)
+        canvas.vwire(3, x, device.gate_y, CHANNEL_Y[channel], LANE_WIDTH)
+
+    # filter resistor, iref at its left end, vb at its right
+    resistor = kit.pcell("rppd", w="0.5u", l="20u", b=9)
+    bottom = sn.bottom + 0.43
+    canvas.place(resistor, FILTER_R_X, bottom)
+    head = bottom - 0.28
+    canvas.via(1, 2, FILTER_R_X + 0.25, head)
+    canvas.hwire(2, iref_x, FILTER_R_X + 0.25, head, 0.38)
+    canvas.cut(2, iref_x, head)
+    right_end = FILTER_R_X + 6.37
+    canvas.via(1, 3, right_end, head - 0.05)
+    canvas.vwire(3, right_end, BUS_Y["vb"], head - 0.05, LANE_WIDTH)
+    canvas.via(3, 4, right_end, BUS_Y["vb"])
+
+
+def fine_diodes(canvas, kit):
+    """The two fine current diodes with their degeneration resistors."""
+    resistor = kit.pcell("rppd", w="9u", l="2.5u", b=0)
+    for net, y, port_x in (("vfm", GATE_Y0 - 1.0, -49.2), ("vfl", GATE_Y0 + 6.5, -48.0)):
+        diode = Mos(canvas, kit, "n", 180.0, 1.0, 36, FINE_X, y)
+        ptap_strip(canvas, FINE_X - 0.3, diode.right + 0.3, y - 0.79, y - 0.43)
+        diode.stripes_to_m2(diode.sources(), y + 1.0)
+        diode.stripes_to_m2(diode.drains(), y + 3.0)
+        canvas.box(TGO, FINE_X - 0.6, y - 1.1, diode.right + 0.6, diode.gate_y + 1.5)
+
+        # drain and gate on the port's column, down to the bus
+        canvas.hwire(2, diode.drains()[-1], port_x, y + 3.0, 0.38)
+        canvas.cut(2, port_x, y + 3.0)
+        canvas.via(1, 3, port_x, diode.gate_y)
+        canvas.box(METAL[1], diode.gates[-1], diode.gate_y - 0.13, port_x + 0.15, diode.gate_y + 0.13)
+        canvas.vwire(3, port_x, BUS_Y[net], CELL_TOP, LANE_WIDTH)
+        canvas.via(3, 4, port_x, BUS_Y[net])
+
+        # source resistor: upper head to the sources, lower head to vss
+        canvas.place(resistor, FINE_R_X, y + 0.43)
+        low_head, high_head = y + 0.15, y + 0.43 + 2.5 + 0.28
+        canvas.cut(1, FINE_R_X + 4.5, high_head, columns=6)
+        canvas.box(METAL[2], FINE_R_X + 2.0, high_head - 0.19, FINE_R_X + 7.0, high_head + 0.19)
+        canvas.vwire(2, FINE_R_X + 6.8, high_head, y + 1.0, 0.38)
+        canvas.hwire(2, FINE_R_X + 6.8, diode.sources()[0], y + 1.0, 0.38)
+        canvas.cut(1, FINE_R_X + 4.5, low_head, columns=6)
+        canvas.box(METAL[2], FINE_R_X + 2.0, low_head - 0.19, FINE_R_X + 7.0, low_head + 0.19)
+        canvas.via(2, 4, FINE_R_X + 2.2, low_head)
+        canvas.vwire(4, FINE_R_X + 2.2, LOCAL_Y["vss"], low_head, LANE_WIDTH)
+        canvas.via(1, 4, FINE_X + 0.2, y - 0.61)
+        canvas.vwire(4, FINE_X + 0.2, LOCAL_Y["vss"], y - 0.61, LANE_WIDTH)
+
+
+def cascode_bias(canvas, kit, vdd_x):
+    """vcas: xrcb from vdd, xcb and xpk from vb, and the bus line."""
+    # xrcb lies along x, its vdd end at the right
+    resistor = kit.pcell("rppd", w="0.5u", l="80u", b=0)
+    right = -32.0
+    canvas.place(resistor, right, VCAS_Y, rotate=1)
+    vdd_head, vcas_head = right + 0.28, right - 80.28
+    y_head = VCAS_Y + 0.25
+    canvas.via(1, 2, vdd_head, y_head)
+    canvas.hwire(2, -vdd_x, vdd_head, y_head, 0.38)
+    canvas.via(1, 3, vcas_head, y_head)
+
+    # xcb and xpk above its vcas end, gates below them
+    cb = Mos(canvas, kit, "n", 0.75, 0.9, 1, -108.0, VCAS_Y + 2.0, strap="bottom")
+    pk = Mos(canvas, kit, "p", 1.5, 2.0, 1, -104.0, VCAS_Y + 2.0, strap="bottom")
+    tie = (cb.top + 0.43, cb.top + 0.79)
+    ptap_strip(canvas, -108.3, -106.2, *tie)
+    cb.stripes_to_rail(cb.sources(), *tie)
+    ntap_strip(canvas, -104.0, pk.right, pk.top + 0.45, pk.top + 0.81)
+    pk.stripes_to_rail(pk.sources(), pk.top + 0.45, pk.top + 0.81)
+    canvas.box(NWELL, -104.62, pk.bottom - 0.62, pk.right + 0.62, pk.top + 1.43)
+    canvas.box(TGO, -108.6, cb.gate_y - 0.5, pk.right + 0.62, pk.top + 1.43)
+    canvas.via(1, 4, -108.0, sum(tie) / 2)
+    canvas.vwire(4, -108.0, LOCAL_Y["vss"], sum(tie) / 2, LANE_WIDTH)
+    canvas.via(1, 2, pk.right - 0.5, pk.top + 0.63)
+    canvas.hwire(2, -vdd_x, pk.right - 0.5, pk.top + 0.63, 0.38)
+
+    # drains and the resistor's end on vcas, gates on vb
+    x_vcas, x_vb = -110.0, -105.0
+    for device in (cb, pk):
+        x = device.drains()[0]
+        canvas.via(1, 2, x, device.bottom + device.finger / 2)
+        canvas.hwire(2, x_vcas, x, device.bottom + device.finger / 2, 0.38)
+    canvas.hwire(3, x_vcas, vcas_head, y_head, LANE_WIDTH)
+    canvas.cut(2, x_vcas, cb.bottom + cb.finger / 2)
+    canvas.vwire(3, x_vcas, BUS_Y["vcas"], pk.bottom + pk.finger / 2, LANE_WIDTH)
+    canvas.via(3, 4, x_vcas, BUS_Y["vcas"])
+    canvas.box(METAL[1], cb.gates[0], cb.gate_y - 0.13, pk.gates[0], cb.gate_y + 0.13)
+    canvas.via(1, 3, x_vb, cb.gate_y)
+    canvas.vwire(3, x_vb, BUS_Y["vb"], cb.gate_y, LANE_WIDTH)
+    canvas.via(3, 4, x_vb, BUS_Y["vb"])
+
+    # vcas capacitor to vdd, over the tail of stage 1
+    cap = kit.pcell("cmim", w="12u", l="12u")
+    x0, y0 = 70.0, TAIL_Y[0] + 2.4
+    canvas.place(cap, x0, y0)
+    tap_y = TAIL_Y[0] + TAIL_BUS["vcas"]
+    canvas.box(METAL[6], x0 + 5.0, y0 + 6.0, x0 + 5.0 + MIN_PAD[6], tap_y + 0.82)
+    canvas.via(4, 6, x0 + 5.82, tap_y)
+    canvas.via(2, 5, vdd_x, y0 + 6.0)
+    canvas.hwire(5, vdd_x, x0, y0 + 6.0, 1.0)
+
+
+def bias_filter(canvas, kit, rail):
+    """Four 57 um MIMs side by side on vb, their bottom plates on vss."""
+    cap = kit.pcell("cmim", w=f"{FILTER_SIDE:g}u", l=f"{FILTER_SIDE:g}u")
+    left = -(4 * FILTER_SIDE + 3 * 0.6) / 2
+    for k in range(4):
+        canvas.place(cap, left + k * (FILTER_SIDE + 0.6), MIM_Y)
+    canvas.box(METAL[6], left + 0.15, MIM_Y + 0.15, -left - 0.15, MIM_Y + FILTER_SIDE - 0.15)
+
+    # top plates down to the vb bus, bottom plates to the star point
+    for x in (-10.0, 10.0):
+        canvas.via(4, 6, x, BUS_Y["vb"])
+        canvas.box(METAL[6], x - 0.82, BUS_Y["vb"], x + 0.82, MIM_Y + 1.0)
+    for x in (-60.0, 0.0, 60.0):
+        canvas.via(4, 5, x, LOCAL_Y["vss"], columns=3)
+
+
+PORTS_TOP = {"iref": None, "b0": None, "b1": None, "b2": None, "b3": None, "b4": None,
+             "precharge": None, "fine_main": -49.2, "fine_latch": -48.0, "vdd": -(SIDE - 0.5)}
+
+
+def ring_cell(layout, kit):
+    core, tail = stage_core(layout, kit), stage_tail(layout, kit)
+    shifter, gate = level_shifter(layout, kit), gate_switch(layout, kit)
+    canvas = Canvas(layout, "ring")
+    lanes, pins, ends = ring_block(canvas, kit, core)
+    emitters = tails_and_emitters(canvas, tail, ends)
+
+    # tails' vss columns down to the star straps' landings
+    for sign, y_tail, y_land in ((-1, TAIL_Y[0], TAIL_Y[0] - 1.6), (-1, TAIL_Y[3], TAIL_Y[3] - 1.5),
+                                 (1, TAIL_Y[0], TAIL_Y[0] - 1.6), (1, TAIL_Y[3], TAIL_Y[3] - 1.5)):
+        canvas.vwire(3, sign * (TAIL_INNER + 0.5), y_land, y_tail + 0.3, LANE_WIDTH)
+    star = bias_section(canvas, kit, shifter, gate)
+
+    # labels: ring nodes at the bottom edge, the rest at the top
+    ports = dict(PORTS_TOP)
+    ports["iref"] = IREF_X
+    for k in range(5):
+        ports[f"b{k}"] = BIT_X[k] + SHIFT_OFFSET + SHIFT_IN
+    ports["precharge"] = BIT_X[5] + SHIFT_OFFSET + SHIFT_IN
+    for net, x in ports.items():
+        canvas.label(3, net, x, CELL_TOP - 0.2,
+                     pin=(x - LANE_WIDTH / 2, CELL_TOP - 0.4, x + LANE_WIDTH / 2, CELL_TOP))
+    canvas.label(5, "vss", 0.0, CELL_TOP - 0.3, pin=(-1.0, CELL_TOP - 0.6, 1.0, CELL_TOP))
+    return canvas.cell, lanes, pins, emitters, star
+
+
 def main():
     parser = argparse.ArgumentParser(description="Draw the ring cell")
     parser.add_argument("--out", default=str(ROOT / "build/gds/ring.gds"))
@@ -831,7 +1196,16 @@ def main():
     layout = db.Layout()
     layout.dbu = 0.001
     kit = Kit(layout)
-    if args.only == "core":
+    if args.only is None:
+        top, lanes, pins, emitters, star = ring_cell(layout, kit)
+        for net in sorted(lanes.length):
+            print(f"ring.py: {net} lane {lanes.length[net]:.2f} um from core edge to pin at x = {pins[net]:.2f}")
+        for net in sorted(emitters):
+            print(f"ring.py: {net} line {emitters[net]:.1f} um")
+        for tail in sorted(star):
+            length, ohms = star[tail]
+            print(f"ring.py: ground strap to stage {tail}'s tail {length:.1f} um, {ohms:.2f} ohm")
+    elif args.only == "core":
         top = stage_core(layout, kit)
     elif args.only == "lower":
         core, tail = stage_core(layout, kit), stage_tail(layout, kit)
@@ -859,7 +1233,7 @@ def main():
         for net in sorted(lanes.length):
             print(f"ring.py: {net} lane {lanes.length[net]:.2f} um, pin at x = {pins[net]:.2f}")
     else:
-        raise SystemExit("ring.py: nothing to draw yet")
+        raise SystemExit(f"ring.py: no part called {args.only}")
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     options = db.SaveLayoutOptions()
     options.write_context_info = False
