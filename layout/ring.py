@@ -819,11 +819,9 @@ def tails_and_emitters(canvas, tail, ends):
     low = TAIL_Y[3] + min(TAIL_BUS.values())
     for sign in (-1, 1):
         for net in BIAS_NETS:
-            canvas.vwire(3, bundle_x(net, sign), low, BIAS_BOTTOM, LANE_WIDTH)
+            canvas.vwire(3, bundle_x(net, sign), low, BUS_Y[net], LANE_WIDTH)
+            canvas.via(3, 4, bundle_x(net, sign), BUS_Y[net])
     return lengths
-
-
-BIAS_BOTTOM = RING_TOP + 3.0
 
 
 # Bias section above the ring: the master and its star ground at the
@@ -912,7 +910,7 @@ def bias_section(canvas, kit, shifter, gate):
     ptap_strip(canvas, -28.0, 28.0, MASTER_Y - 0.79, MASTER_Y - 0.43)
     master.stripes_to_rail(master.sources(), MASTER_Y - 0.79, MASTER_Y - 0.43)
     master.stripes_to_m2(master.drains(), MASTER_Y + 0.375)
-    iref_x = -6.0
+    iref_x = -7.8  # between the band switches' columns that drop to the bus
     canvas.cut(2, iref_x, MASTER_Y + 0.375)
     canvas.via(1, 3, iref_x, master.gate_y)
     canvas.vwire(3, iref_x, MASTER_Y + 0.375, LOCAL_Y["iref"], LANE_WIDTH)
@@ -1117,7 +1115,7 @@ def cascode_bias(canvas, kit, vdd_x):
     canvas.hwire(2, -vdd_x, pk.right - 0.5, pk.top + 0.63, 0.38)
 
     # drains and the resistor's end on vcas, gates on vb
-    x_vcas, x_vb = -110.0, -105.0
+    x_vcas, x_vb = bundle_x("vcas", -1), -105.0
     for device in (cb, pk):
         x = device.drains()[0]
         canvas.via(1, 2, x, device.bottom + device.finger / 2)
