@@ -154,6 +154,15 @@ Rpre iref_pre 0 5k
 Rcp iref_cp 0 10k
 xvtoi vctrl vmid iref_vtoi fine_main fine_latch vdd 0 vtoi
 xring o0p o0n o1p o1n o2p o2n o3p o3n fine_main fine_latch b0 b1 b2 b3 b4 precharge iref_ring vdd 0 ring
+* top-level route from each ring node to its buffer, estimated
+Croute_o0p o0p 0 10f
+Croute_o0n o0n 0 10f
+Croute_o1p o1p 0 10f
+Croute_o1n o1n 0 10f
+Croute_o2p o2p 0 10f
+Croute_o2n o2n 0 10f
+Croute_o3p o3p 0 10f
+Croute_o3n o3n 0 10f
 
 * buffers, phases into 30 fF and 10 fF of wire
 xbuf0 o0p o0n p0 p180 iref_buf vdd 0 cmlbuf
@@ -234,7 +243,7 @@ def core_guess(ring, idle):
     for node, value in ring.items():
         if (re.fullmatch(r"vdd|vdd_cmos|vctrl|vmid|precharge|b\d|o\d[pn]|iref_(cp|pre)|p\d+|(pre|dummy)_[pn]", node)
                 or node.startswith("xload") or re.search(r"\.(t|dt|s1)$", node)
-                or re.fullmatch(r"xring\.([gh]\d|s\d|s\db|xl\d\.nb)", node)):
+                or re.fullmatch(r"xring\.([gh]\d|s\d|s\db|xl\d[._]nb)", node)):
             continue
         guess[f"xcore.{node}"] = value
     for node, value in idle.items():

@@ -160,7 +160,8 @@ class RingBench:
         seed = re.search(r"^\s*\.option\s+seed\s*=\s*(\S+)", header_text, re.I | re.M)
         self.seed = seed.group(1) if seed else "default"
         route = ring_deck.TOP_ROUTE if args.route is None else args.route
-        self.extra = list(TOP_WIRES) + ring_deck.route_lines(route)
+        self.extra = list(TOP_WIRES)
+        self.route = route
         self.shown = None
         self.decks = 0
         print(f"{name}: corner {args.corner} at {temp:g} C, N = {self.ndiv}, "
@@ -188,7 +189,7 @@ class RingBench:
         for attempt, (method, guess) in enumerate(ATTEMPTS):
             deck = ring_deck.deck_text(
                 self.header, self.args.netlist, deck_runs, self.work / name,
-                extra=self.extra, probes=PROBES, cycles=cycles, guess=guess,
+                extra=self.extra, route=self.route, probes=PROBES, cycles=cycles, guess=guess,
                 steps_per_cycle=STEPS_PER_CYCLE, hints=hints, alter=True,
                 commands=(method,) + SHOW)
             try:

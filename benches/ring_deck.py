@@ -26,10 +26,8 @@ HINT_MARGIN = 1.1
 BAND_RATIO = 1.025
 ESTIMATE_ERROR = r"^Error: measure\s+(first|third)\s+when\(WHEN\) : out of interval\s*$"
 
-# Top-level route from each ring node to its buffer. It stays at zero while
-# the ring's schematic carries that route in its own node estimates (cw_op,
-# cw_on). Set it to 10e-15 once the ring is drawn and extracted.
-TOP_ROUTE = 0.0
+# Top-level route from each ring node to its buffer, outside the drawn cell
+TOP_ROUTE = 10e-15
 
 
 class ShortWindow(MeasureError):
@@ -73,8 +71,10 @@ def check_inputs(header, netlist):
     ring_text = netlist_text[start.start():]
     ring_text = ring_text[:re.search(r"^\s*\.ends", ring_text,
                                      re.I | re.M).start()]
-    if "npn13g2" not in netlist_text.lower() or not re.search(
-            r"^\s*x\S+\s.*\bring_stage\b", ring_text, re.I | re.M):
+    # The schematic holds four ring_stage instances, an extraction is flat
+    staged = re.search(r"^\s*x\S+\s.*\bring_stage\b", ring_text, re.I | re.M)
+    flat = len(re.findall(r"^\s*x\S+\s.*\bnpn13g2\b", ring_text, re.I | re.M)) >= 16
+    if "npn13g2" not in netlist_text.lower() or not (staged or flat):
         raise MeasureError("ring subcircuit holds no transistor stages")
     return float(temp.group(1))
 
@@ -113,7 +113,7 @@ def header_supplies(header):
 
 def deck_text(header, netlist, runs, stem, extra=(), probes=(), cycles=CYCLES,
               guess=0, steps_per_cycle=STEPS_PER_CYCLE, first_period=FIRST_PERIOD,
-              hints=None, alter=False, band_ratio=None, stretch=None, commands=()):
+              hints=None, alter=False, band_ratio=None, stretch=None, commands=(), route=None):
     """One deck with an operating point and a short transient for every
     (band, (offset, second offset), settings) run.
 
@@ -125,6 +125,7 @@ def deck_text(header, netlist, runs, stem, extra=(), probes=(), cycles=CYCLES,
     alter, the runs change their sources in place instead of re-parsing the
     deck, which saves a reset and part of each operating point, and take no
     settings. commands are control lines run before the first analysis.
+    route is the top-level route on each ring node, TOP_ROUTE unless given.
     """
     if hints is not None and len(hints) != len(runs):
         raise MeasureError(f"{len(hints)} period hints for {len(runs)} runs")
@@ -161,6 +162,7 @@ def deck_text(header, netlist, runs, stem, extra=(), probes=(), cycles=CYCLES,
               "Vfine_latch fine_latch fine_latch_v 0",
               "xring o0p o0n o1p o1n o2p o2n o3p o3n fine_main fine_latch "
               "b0 b1 b2 b3 b4 precharge iref_ring vdd 0 ring"]
+    lines += route_lines(route)
     lines += list(extra)
 
     # Load every stage with a buffer as in the top level. Stages 1 and 3

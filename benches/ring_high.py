@@ -12,7 +12,6 @@ from measure import MeasureError  # noqa: E402
 import ring_deck  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-NODES = [f"o{k}{side}" for k in range(4) for side in "pn"]
 
 # Band 0 is the fastest band. As in the tuning bench, its run starts at
 # vmid + 0.2 V and steps to vmid + 0.25 V, and the higher of the two is
@@ -23,9 +22,6 @@ OFFSETS = (0.2, 0.25)
 CYCLES = 1.6
 STEPS_PER_CYCLE = 50
 FIRST_PERIOD = 0.5e-9
-
-# Route from each ring pin to its buffer, outside the drawn cell
-ROUTE = "10f"
 
 # Schematic blocks that feed and load the ring, as in the tuning bench
 FIXTURE = ("bias", "vtoi", "cmlbuf")
@@ -87,11 +83,10 @@ def main():
     print(f"ring_high: {kind} ring at corner {args.corner}, {temp:g} C", flush=True)
 
     # run band 0 at the top of the fine range
-    routes = [f"Croute_{node} {node} 0 {ROUTE}" for node in NODES]
     started = sum(os.times()[:4])
     try:
         stem = ring_deck.simulate(work, "ring_high", lambda guess: ring_deck.deck_text(
-            args.header, netlist, [(BAND, OFFSETS, ())] * 2, work / "ring_high", extra=routes,
+            args.header, netlist, [(BAND, OFFSETS, ())] * 2, work / "ring_high",
             guess=guess, cycles=CYCLES, steps_per_cycle=STEPS_PER_CYCLE,
             first_period=FIRST_PERIOD, alter=True))
         points = ring_deck.measure_run(Path(f"{stem}_1.raw"), BAND, periods=1)

@@ -28,6 +28,15 @@ Rcp iref_cp 0 10k
 * vtoi and ring
 xvtoi vctrl vmid iref_vtoi fine_main fine_latch vdd 0 vtoi
 xring o0p o0n o1p o1n o2p o2n o3p o3n fine_main fine_latch b0 b1 b2 b3 b4 precharge iref_ring vdd 0 ring
+* top-level route from each ring node to its buffer, estimated
+Croute_o0p o0p 0 10f
+Croute_o0n o0n 0 10f
+Croute_o1p o1p 0 10f
+Croute_o1n o1n 0 10f
+Croute_o2p o2p 0 10f
+Croute_o2n o2n 0 10f
+Croute_o3p o3p 0 10f
+Croute_o3n o3n 0 10f
 
 * buffers, 30 fF on the phase outputs and the prescaler dummy on the others
 xbuf0 o0p o0n q0p q0n iref_buf vdd 0 cmlbuf

@@ -79,6 +79,15 @@ xcp up upb dn dnb trim0 trim1 trim2 trim3 trim4 en force_en force_sel0 force_sel
 xlpf vctrl vc1 0 lpf
 xvtoi vctrl vmid iref_vtoi fine_main fine_latch vdd 0 vtoi
 xring o0p o0n o1p o1n o2p o2n o3p o3n fine_main fine_latch b0 b1 b2 b3 b4 precharge iref_ring vdd 0 ring
+* top-level route from each ring node to its buffer, estimated
+Croute_o0p o0p 0 10f
+Croute_o0n o0n 0 10f
+Croute_o1p o1p 0 10f
+Croute_o1n o1n 0 10f
+Croute_o2p o2p 0 10f
+Croute_o2n o2n 0 10f
+Croute_o3p o3p 0 10f
+Croute_o3n o3n 0 10f
 xbuf0 o0p o0n p0 p180 iref_buf vdd 0 cmlbuf
 xbuf1 o1p o1n pre_p pre_n iref_buf vdd 0 cmlbuf
 xbuf2 o2p o2n p90 p270 iref_buf vdd 0 cmlbuf

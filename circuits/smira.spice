@@ -61,6 +61,15 @@ xlpf vctrl vc1 vss lpf
 xbias iref_ring iref_buf iref_pre iref_cp iref_vtoi vdd vss bias
 xvtoi vctrl vmid iref_vtoi fine_main fine_latch vdd vss vtoi
 xring o0p o0n o1p o1n o2p o2n o3p o3n fine_main fine_latch band0 band1 band2 band3 band4 precharge iref_ring vdd vss ring
+* route from each ring node to its buffer, outside the drawn ring, estimated
+cw_route_o0p o0p vss 10f
+cw_route_o0n o0n vss 10f
+cw_route_o1p o1p vss 10f
+cw_route_o1n o1n vss 10f
+cw_route_o2p o2p vss 10f
+cw_route_o2n o2n vss 10f
+cw_route_o3p o3p vss 10f
+cw_route_o3n o3n vss 10f
 
 * output buffers, one on every stage so that each node sees the same load
 xbuf0 o0p o0n p0 p180 iref_buf vdd vss cmlbuf
