@@ -364,7 +364,9 @@ the entry in ``signoff/pending`` that holds it.
        within about 1 fF, and loads sized for matching.
      - Open until the ring is drawn (``ring_layout``): the quadrature row on
        the extraction, and every ring node's extracted capacitance in the
-       design notes.
+       design notes. A first drawing (not in this version) put 11.10 to
+       11.96 fF on the eight nodes; on the schematic the quadrature row
+       misses under the kit's HBT area mismatch (pending ``quadrature``).
    * - C6
      - Under trap the ring's period follows the time step, so an ISF read
        from kicks under a changing step measures the integrator.
@@ -372,7 +374,10 @@ the entry in ``signoff/pending`` that holds it.
      - A fixed step of T/400 or less, smooth kicks of 5 to 10 ps, each shift
        read against a line fitted before its kick, and two kick sizes that
        must agree in proportion within 5%.
-     - Open, because the ISF bench is not built (``jitter``).
+     - ``benches/isf.py`` runs a fixed step of T/400 or less (1.24 ps at
+       N = 20) and fails when the step changes or when the 1 fC and 2 fC
+       kicks disagree by more than 5% (2.7% at most at slow, schematic);
+       ``tests/test_isf.py`` checks the unit cosine's 1/sqrt(2).
    * - C7
      - The ring's 10 fF node estimate holds the route to the buffers, which
        the ring's extraction drops, so extracted benches would read fast.
@@ -401,7 +406,10 @@ the entry in ``signoff/pending`` that holds it.
      - The spur is read in a closed loop in lock, after settling, from the
        ripple on vctrl at 100 MHz and its harmonics, at the corner's largest
        gain.
-     - Open, because the spur bench is not built (``ref_spur``).
+     - ``benches/spur.py`` (bench ``spur``, row ``ref_spur``) reads the
+       ripple with vctrl free on the filter in lock, at the largest gain of
+       the end bands, at every corner; ``tests/test_spur.py`` checks the
+       harmonic and sideband arithmetic.
    * - C11
      - The force taps follow vdd_cmos while the logic takes their span as
        0.4 V, so the bandwidth moves by 5% with the supply, and fast with

@@ -75,6 +75,8 @@ The blocks were brought up on their own testbenches and then assembled. Between 
 | reference | 0.005 ps | 0.005 ps |
 | all | 5.27 ps | 4.48 ps |
 
+- **Quadrature under HBT mismatch.** The quadrature bench read 5.80 ps at N = 20 and 5.26 ps at N = 24 at tt over 10 samples (under 0.05 ps with no mismatch), on the schematic. The kit draws one emitter-area factor of 10% sigma for each npn13G2 instance whatever its Nx, so only separate units average. HBT mismatch kept in one group at a time gave an rms worst error of 1.99 ps from the ring's switching pairs, 1.57 ps from its latch pairs and 1.75 ps from the buffers' input pairs. Two units for each of these devices, with the stage MIM loads cut from 90 to 68 fF to keep the bands within about 2%, gave 0.95 to 4.02 ps at N = 20 and 0.55 to 2.95 ps at N = 24, and four units 1.42 to 4.70 ps with the slow bands moved 3 to 6%. The rest is mostly the rppd loads: 1.18 ps rms alone, 0.56 ps with loads of four times the area. Neither change is in this version, because the ring's drawing follows the present stage; units and larger loads together are the next attempt.
+
 ## Bias, CML buffer and prescaler
 
 - **bias loop.** The VBE/R loop with an NMOS on the mirror gate oscillated (phase margin -138 degrees at 36 MHz). An npn follower closing a local loop around q1 gives about 90 degrees.
@@ -167,4 +169,5 @@ The blocks were brought up on their own testbenches and then assembled. Between 
 These were met in the lock bench and are not fixed yet. Each stands in `signoff/pending`.
 
 - **Start from a known state.** The whole transistor deck starts from an operating point and not under uic (see "Start under uic"), so the start from a known state is not met. It needs a bias cell that comes up within a few nanoseconds of the supply, or a way to set the devices' internal nodes.
-- **Pump in the loop.** The pump's output spikes at each pulse edge move the loop's zero-charge point by about 30 ps at fast with N = 20 against the pump bench, which holds vctrl by a source. Where in the pump the spikes arise is not traced.
+- **Pump in the loop.** The couplers on vctrl (see "Reference buffer, detector and pump") bring the pump bench's free-vctrl offset to 2.85 ps or less, but a 3 us copy of the settling run at fast with N = 20 still settles at -10.3 ps, against -0.7 ps from the pump bench at that code. The rest is not traced.
+- **Ring on its extraction.** A drawing of the ring passed DRC and LVS and met ring_high alone (2.54 GHz at slow), but with the extraction in the loop's benches the drift bench read 0.45 V at slow against 0.2 V, and 2.4 GHz lay in band 2 at 125 C. The extraction also lists every finger as its own device, and the tuning bench took 537 s of CPU at slow against about 140 s. The ring is to be re-centred for the extraction, with a wider fine range at slow, before the drawing goes in.
