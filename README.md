@@ -42,23 +42,30 @@ Each row below is a row of the sign-off configuration, with its figure at tt, sl
 | overlap_0p2 (vmid +- 0.2 V) | at least 10% | 75.2, 68.5, 78.8% | 58.5% | tuning bench | schematic |
 | swing (smallest single-ended, all bands) | at least 0.3 V | 0.340, 0.337, 0.349 V | 0.037 V | tuning bench | schematic |
 | drift (vctrl excursion over -40 to 125 C) | at most 0.2 V | 0.149, 0.195, 0.131 V | 0.006 V | drift bench | schematic |
-| supply_step_error (5% step) | at most 250 ps | 105.1, 109.1, 152.0 ps | 98 ps | supply bench | ring, vtoi, bias, pump and filter on transistors, loop in the model |
+| supply_step_error (5% step) | at most 250 ps | 105.7, 109.0, 152.4 ps | 98 ps | supply bench | ring, vtoi, bias, pump and filter on transistors, loop in the model |
 | supply_step_lol | 0 | 0, 0, 0 | count | supply bench | as above |
-| offset (codes 0 and 20, vmid and vmid +- 0.2 V) | at most 15 ps | 4.8, 6.6, 6.1 ps | 8.4 ps | pump bench | schematic, vctrl held by a source |
-| bandwidth | 1.4 to 2.6 MHz | 2.31 / 2.22, 2.08 / 2.16, 2.36 / 2.36 MHz | 0.24 MHz (9%) | model bench | model fitted to schematic runs |
-| phase_margin | at least 55 deg | 64.4 / 64.5, 64.3 / 64.1, 64.3 / 64.3 deg | 9.1 deg | model bench | model fitted to schematic runs |
+| offset (codes 0 and 20, vmid and vmid +- 0.2 V) | at most 15 ps | 7.5, 10.0, 3.2 ps | 5.0 ps | pump bench | schematic, vctrl held by a source |
+| offset_loop (codes 0 and 20, vctrl free, vc1 held) | at most 5 ps | 2.85, 1.89, 1.06 ps | 2.15 ps | pump bench | schematic |
+| bandwidth | 1.4 to 2.6 MHz | 2.35 / 2.24, 2.09 / 2.28, 2.28 / 2.38 MHz | 0.22 MHz (8%) | model bench | model fitted to schematic runs |
+| phase_margin | at least 55 deg | 64.3 / 64.5, 64.3 / 63.7, 64.3 / 64.3 deg | 8.7 deg | model bench | model fitted to schematic runs |
 | lock_time (slow) | at most 20 us | 13.42 / 13.42 us at slow | 6.58 us | model bench | model with the logic in d_cosim |
 | band_margin (codes to the nearer end) | at least 2 | 9 / 15, 14 / 5, 3 / 8 (bands 22 / 15, 14 / 5, 28 / 23) | 1 | model bench | model with the logic in d_cosim |
 | trim_margin (codes to the nearer end) | at least 2 | 8 / 10, 7 / 4, 3 / 6 (trims 8 / 10, 13 / 16, 3 / 6 of 0 to 20) | 1 | model bench | model with the logic in d_cosim |
-| lock and lock_tt (phase error in lock) | at most 50 ps | 34.3 / 35.2, 29.4 / 30.9, 51.0 / 44.5 ps | -1.0 ps (miss at fast, N = 20) | lock bench | settling run, with the model ring and divider around transistor refbuf, detector, pump, filter and bias |
+| lock and lock_tt (phase error in lock) | at most 50 ps | 24.1 / 24.9, 24.7 / 29.0, 27.9 / 25.4 ps | 21.0 ps | lock bench | settling run, with the model ring and divider around transistor refbuf, detector, pump, filter and bias |
 | lock_count | 0 | 0 at all six points | count | lock bench | schematic with the logic in d_cosim |
 | lock_sign | 0 | 0 at all six points | count | lock bench | schematic with the logic in d_cosim |
 | power (tt, N = 24) | at most 30 mW | 23.4 mW at tt | 6.6 mW | lock bench | schematic |
-| agreement (step response) | at most 20% | 8.2 / 7.5, 7.4 / 6.7, 8.2 / 8.0% | 11.8% | lock bench | schematic against the model |
+| agreement (step response) | at most 20% | 7.0 / 6.7, 7.0 / 6.6, 6.2 / 6.2% | 13.0% | lock bench | schematic against the model |
 | logic_bench | 0 failures | 0 of 63 cases failed | count | logic bench | testbench in Icarus, and the behavioural loop with the logic in d_cosim |
 | logic_reset | 0 unknown outputs | 0 | count | reset test | logic in Icarus |
+| jitter and jitter_stretch (slow) | at most 8 ps, stretch 6 ps | 5.25 / 4.47 ps at slow | 2.75 ps (0.75 ps to the stretch) | jitter bench | estimate from the ISF, .noise device spectra and the fitted loop, schematic |
+| ref_spur (N = 24, largest gain) | at most -35 dBc | -81.3, -91.3, -77.4 dBc | 42.4 dB | spur bench | schematic detector, pump, filter and bias around the model ring |
+| quadrature (tt, 10 samples) | at most 3 ps | 1.57 to 5.80 / 1.21 to 5.26 ps | -2.80 ps (miss) | quadrature bench | schematic ring and buffers, fixed-seed mismatch |
+| duty (tt, 10 samples) | 48 to 52% | 48.90 to 50.94 / 48.76 to 50.86% | 0.76% | duty bench | schematic ring and buffers, fixed-seed mismatch |
+| setup_slack, hold_slack | at least 0 ns | 0.500 ns (slow), 0.115 ns (fast) | 0.115 ns | flow bench | routed logic, OpenROAD flow, 5% derate |
+| route_violations | 0 | 0 | count | flow bench | routed logic |
 
-The lock row misses at fast with N = 20 (51.0 ps), where the settling run still carries the loop's slow tail and the pump's band of near-zero net charge, and stands in `signoff/pending` with its reason. In the lock bench's transistor runs every point reached half of its step in 7 to 12 cycles. Jitter (at most 8 ps at slow, stretch 6 ps), reference spur (at most -35 dBc), quadrature spacing (at most 3 ps), duty cycle (48 to 52%) and the logic flow's setup slack, hold slack and route violations are not measured yet, and each stands in `signoff/pending` with its reason, as do the drawn ring and the layout fault. The model bench at the four crossings of the specification's ranges chose every code three or more codes from either end and locked at N = 20 and 24 (crossing table in the crossing runs guide).
+Every row is met except quadrature, which misses under the kit's HBT area mismatch and stands in `signoff/pending` with its reason and its first attempt. The lock row at fast with N = 20, missed before, reads 27.9 ps since the pump's switch charge into vctrl was cancelled. The ring is not yet drawn in this version, so the area is not stated and the layout fault is not planted (`signoff/pending`). The model bench at the four crossings of the specification's ranges chose every code three or more codes from either end and locked at N = 20 and 24 (crossing table in the crossing runs guide).
 
 ![Tuning curves](doc/tuning.png)
 
@@ -74,7 +81,7 @@ Run the closed loop at the typical corner for N = 20 and 24:
 make lock
 ```
 
-The two points run at once. signoff prints a bench's lines only when the bench ends, so `make lock` follows each point's own log (`build/lock/spec/lock/tt_ndiv_N/command.log`) and prints every new line as it appears, prefixed with the elapsed minutes and seconds and the point. The transistor run is the longest step, and it prints one line as it starts and its cycle table when it ends. When signoff ends, `make lock` prints signoff's own output (`build/lock.out`, every figure and whether each row is met) and returns signoff's exit status. On the 8-core machine, with other simulations sharing it and the tree already built, `make lock` took 21 minutes, about 17 of them in the two transistor runs, which run side by side.
+The two points run at once. signoff prints a bench's lines only when the bench ends, so `make lock` follows each point's own log (`build/lock/spec/lock/tt_ndiv_N/command.log`) and prints every new line as it appears, prefixed with the elapsed minutes and seconds and the point. The transistor run is the longest step, and it prints one line as it starts and its cycle table when it ends. When signoff ends, `make lock` prints signoff's own output (`build/lock.out`, every figure and whether each row is met) and returns signoff's exit status. In the clean-clone CI run the two tt points took 736 and 769 s of CPU, so `make lock` needs about 13 minutes on two free cores once the tree is built. That time comes from the CI run; `make lock` itself was last timed on an earlier version of the bench, at 21 minutes on a shared machine.
 
 Run the tests and the whole sign-off, as CI does:
 
@@ -84,18 +91,23 @@ make check
 
 `make check` runs pytest, the behavioural loop at N = 20 and 24 and `signoff run` on every configuration under `signoff/`, which prints as it goes, and it ends by printing `signoff/pending`. `bash .ci/run` installs the system packages it needs, checks for the tools above and then runs `make check`. Either takes about 25 minutes on 8 cores (below). The last line of each `signoff run` is its verdict. Only `SIGNOFF PASS` signs the design off. `SIGNOFF OPEN` (exit status 0) means that every item that failed is listed in `signoff/pending` with its reason, and `SIGNOFF FAIL` (exit status 1) that an item failed that is not listed there.
 
-CI runs every bench at every corner, each ngspice run on one thread, and reruns the row of each planted fault (`tests/faults/`): C1 a decade low (lock_time row), a swapped pump (offset row) and a band search that steps the wrong way (logic bench). A run of `bash .ci/run` on a clean clone of commit c62e73c with an empty HOME and 8 cores took 1,486 s (25 minutes) and 8,076 s of CPU (user 8,026 s, system 50 s, from `time`), under the 12,000 s that CI is held to. It ended `SIGNOFF OPEN`, with every row met except the lock row at fast with N = 20 and the rows in `signoff/pending`, and all three faults caught. Each bench prints its own CPU time, and the table gives each bench's share from that run, summed over its corners and values of N, beside its share in the architecture's CPU budget.
+CI runs every bench at every corner, each ngspice run on one thread, and reruns the row of each planted fault (`tests/faults/`): C1 a decade low (lock_time row), a swapped pump (offset row) and a band search that steps the wrong way (logic bench). A run of `bash .ci/run` on a clean clone of commit d5c4eb1 with an empty HOME and 8 cores took 1,579 s (26 minutes) and 9,590 s of CPU (user 9,506 s, system 84 s, from `time`), under the 12,000 s that CI is held to. It ended `SIGNOFF OPEN`, with every row met except quadrature, which stands in `signoff/pending` with the items not built yet, and all three faults caught. Each bench prints its own CPU time, and the table gives each bench's share from that run, summed over its corners, values of N and samples, beside its share in the architecture's CPU budget.
 
 | Bench | CPU in the CI run | Budget |
 |---|---|---|
-| lock (6 points) | 5,003 s (766 to 1,027 s a point) | 3,600 s |
-| model (6 runs) | 588 s | 700 s |
-| tuning, drift, supply, pump (3 corners each) | 402, 250, 468 and 368 s, 1,488 s in all | 1,300 s |
-| logic | 284 s | 400 s with reset |
-| faults (C1 at slow twice, the pump at three corners, the logic once) | 613 s | 800 s |
-| build, pytest and the behavioural loop | the rest of the 8,076 s | 300 s |
+| lock (6 points) | 4,825 s (736 to 924 s a point) | 3,600 s |
+| model (6 runs) | 536 s | 700 s |
+| tuning, drift, supply, pump (3 corners each) | 384, 251, 459 and 385 s, 1,479 s in all | 1,300 s |
+| logic | 299 s | 400 s with reset |
+| faults (C1 at slow twice, the pump at three corners, the logic once) | 264 s | 800 s |
+| quadrature (10 samples, N = 20 and 24) | 391 s | 800 s |
+| duty (10 samples, N = 20 and 24) | 159 s | 200 s |
+| jitter (slow, N = 20 and 24) | 525 s | 800 s |
+| spur (3 corners) | 359 s | 400 s |
+| flow (one run) | 284 s | 600 s |
+| build, pytest and the behavioural loop | the rest of the 9,590 s | 300 s |
 
-The lock bench and the ring benches are over their shares. The lock bench runs at 50 steps a ring cycle, because at 40 the whole deck at tt with N = 20 stopped on its time step (bench guide, Closed-loop bench).
+The lock bench and the ring benches are over their shares. The lock bench runs at 50 steps a ring cycle, because at 40 the whole deck at tt with N = 20 stopped on its time step (bench guide, Closed-loop bench), and its transistor run takes about 46 ms of CPU a time step over the whole deck.
 
 Other targets:
 

@@ -29,7 +29,7 @@ The digital pins switch at vdd_cmos levels. The registers and the start-up seque
 
 ## Figures
 
-Each figure is from the clean-clone CI run of this version (`signoff run signoff/smira.toml` in `bash .ci/run`).
+Each figure is from the clean-clone CI run of commit d5c4eb1 (`signoff run signoff/smira.toml` in `bash .ci/run`).
 
 | Parameter | tt | slow | fast | Limit | Run | Source |
 |---|---|---|---|---|---|---|
@@ -39,19 +39,25 @@ Each figure is from the clean-clone CI run of this version (`signoff run signoff
 | Smallest single-ended ring swing | 0.340 V | 0.337 V | 0.349 V | at least 0.3 V | tuning bench | schematic |
 | K_vco over vmid +- 0.2 V over the bands | 745 to 936 MHz/V | 454 to 554 MHz/V | 1087 to 1398 MHz/V | | tuning bench | schematic |
 | vctrl excursion that holds codes over -40 to 125 C | 0.149 V | 0.195 V | 0.131 V | at most 0.2 V | drift bench | schematic |
-| Peak phase error after a 5% supply step | 105.1 ps | 109.1 ps | 152.0 ps | at most 250 ps, lol low | supply bench | ring, vtoi, bias, pump and filter on transistors, loop in the model |
-| Static phase offset, codes 0 and 20, vmid and vmid +- 0.2 V | 4.8 ps | 6.6 ps | 6.1 ps | at most 15 ps | pump bench, vctrl held by a source | schematic |
+| Peak phase error after a 5% supply step | 105.7 ps | 109.0 ps | 152.4 ps | at most 250 ps, lol low | supply bench | ring, vtoi, bias, pump and filter on transistors, loop in the model |
+| Static phase offset, codes 0 and 20, vmid and vmid +- 0.2 V | 7.5 ps | 10.0 ps | 3.2 ps | at most 15 ps | pump bench, vctrl held by a source | schematic |
+| Static phase offset, codes 0 and 20, vctrl free on the filter | 2.85 ps | 1.89 ps | 1.06 ps | at most 5 ps | pump bench, vc1 held by a source | schematic |
 | Band and trim chosen, N = 20 / 24 | 22, 8 / 15, 10 | 14, 13 / 5, 16 | 28, 3 / 23, 6 | two codes or more from either end | model bench | model with the logic in d_cosim |
-| Closed-loop bandwidth, N = 20 / 24 | 2.31 / 2.22 MHz | 2.08 / 2.16 MHz | 2.36 / 2.36 MHz | 1.4 to 2.6 MHz | model bench | model fitted to schematic runs |
-| Phase margin, N = 20 / 24 | 64.4 / 64.5 deg | 64.3 / 64.1 deg | 64.3 / 64.3 deg | at least 55 deg | model bench | model fitted to schematic runs |
+| Closed-loop bandwidth, N = 20 / 24 | 2.35 / 2.24 MHz | 2.09 / 2.28 MHz | 2.28 / 2.38 MHz | 1.4 to 2.6 MHz | model bench | model fitted to schematic runs |
+| Phase margin, N = 20 / 24 | 64.3 / 64.5 deg | 64.3 / 63.7 deg | 64.3 / 64.3 deg | at least 55 deg | model bench | model fitted to schematic runs |
 | Lock time from reset release, N = 20 / 24 | 13.4 / 13.4 us | 13.4 / 13.4 us | 13.4 / 13.4 us | at most 20 us (slow) | model bench | model with the logic in d_cosim |
-| Phase error in lock, N = 20 / 24 | 34.3 / 35.2 ps | 29.4 / 30.9 ps | 51.0 / 44.5 ps | at most 50 ps (missed at fast, N = 20) | lock bench, settling run | model ring and divider, transistor detector, pump, filter and bias |
+| Phase error in lock, N = 20 / 24 | 24.1 / 24.9 ps | 24.7 / 29.0 ps | 27.9 / 25.4 ps | at most 50 ps | lock bench, settling run | model ring and divider, transistor detector, pump, filter and bias |
 | Divider periods with a wrong ring count, N = 20 / 24 | 0 / 0 | 0 / 0 | 0 / 0 | 0 | lock bench, transistor run | schematic with the logic in d_cosim |
 | First correction of the wrong sign, N = 20 / 24 | 0 / 0 | 0 / 0 | 0 / 0 | 0 | lock bench, transistor run | schematic with the logic in d_cosim |
 | Power, N = 20 / 24 | 23.3 / 23.4 mW | 19.8 / 19.9 mW | 27.7 / 27.8 mW | at most 30 mW (tt) | lock bench, transistor run | schematic |
-| Step response against the model, N = 20 / 24 | 8.2 / 7.5% | 7.4 / 6.7% | 8.2 / 8.0% | at most 20% | lock bench | schematic and model |
+| Step response against the model, N = 20 / 24 | 7.0 / 6.7% | 7.0 / 6.6% | 6.2 / 6.2% | at most 20% | lock bench | schematic against the model |
+| Integrated jitter, 10 kHz to 50 MHz, N = 20 / 24 | | 5.25 / 4.47 ps | | at most 8 ps (stretch 6 ps), slow | jitter bench | estimate from the ISF, .noise spectra and the fitted loop, schematic |
+| Reference spur at 100 MHz, N = 24, largest gain | -81.3 dBc | -91.3 dBc | -77.4 dBc | at most -35 dBc | spur bench | schematic detector, pump, filter and bias around the model ring |
+| Quadrature spacing error, 10 samples, N = 20 / 24 | 1.57 to 5.80 / 1.21 to 5.26 ps | | | at most 3 ps (missed) | quadrature bench | schematic ring and buffers, fixed-seed mismatch |
+| Duty cycle, 10 samples, N = 20 / 24 | 48.90 to 50.94 / 48.76 to 50.86% | | | 48 to 52% | duty bench | schematic ring and buffers, fixed-seed mismatch |
+| Logic setup and hold slack, 5% derate | 0.500 ns at slow, 0.115 ns at fast, 0 violations | | | at least 0 ns | flow bench | routed logic |
 
-Every transistor run reached half of its step within 7 to 12 cycles. The phase error in lock still carries part of the loop's slow tail at the end of the 1 us settling run, and at fast with N = 20 it misses its row by 1.0 ps. The offset row holds vctrl by a source, while in the loop the pump's current spikes at the pulse edges move vctrl across C2, so at fast with N = 20 the loop settles further off than the offset row shows. Jitter, reference spur, quadrature spacing and duty cycle are not measured yet. Every row that misses its limit and every item not yet built stands in `signoff/pending`, and the design notes describe each failure. The bench guide gives the method of each bench and the runs behind its figures.
+The quadrature row misses under the kit's HBT area mismatch and the ring is not drawn in this version, so no figure comes from an extraction and the area is not stated. Every row that misses its limit and every item not yet built stands in `signoff/pending`, and the design notes describe each failure. The [margin table](margins.md) lists every row's smallest margin over the corners, weakest first, and the bench guide gives the method of each bench and the runs behind its figures.
 
 ## Blocks
 
