@@ -56,18 +56,18 @@ The transistor run spent 16,848 time points over 138 ns before and 12,191 over 1
 
 ### Lock runs
 
-In the clean-clone CI run of this version every point ran with the 1 Tohm shunt, the logic drove the written band and trim at the step, and the figures were as below (schematic, settling run for phase_error_ps).
+In the clean-clone CI run of commit d5c4eb1 every point ran with the 1 Tohm shunt, the logic drove the written band and trim at the step, and the figures were as below (schematic, settling run for phase_error_ps).
 
 | Point | Band, trim | phase_error_ps | count_errors | wrong_sign | power_mw | step_error_pct (half at cycle) | CPU |
 |---|---|---|---|---|---|---|---|
-| tt, N = 20 | 22, 8 | 34.3 | 0 | 0 | 23.33 | 8.2 (12) | 836 s |
-| tt, N = 24 | 15, 10 | 35.2 | 0 | 0 | 23.43 | 7.5 (9) | 848 s |
-| slow, N = 20 | 14, 13 | 29.4 | 0 | 0 | 19.80 | 7.4 (11) | 820 s |
-| slow, N = 24 | 5, 16 | 30.9 | 0 | 0 | 19.90 | 6.7 (10) | 849 s |
-| fast, N = 20 | 28, 3 | 51.0 | 0 | 0 | 27.74 | 8.2 (7) | 872 s |
-| fast, N = 24 | 23, 6 | 44.5 | 0 | 0 | 27.84 | 8.0 (8) | 1,128 s |
+| tt, N = 20 | 22, 8 | 24.1 | 0 | 0 | 23.33 | 7.0 (11) | 736 s |
+| tt, N = 24 | 15, 10 | 24.9 | 0 | 0 | 23.43 | 6.7 (9) | 769 s |
+| slow, N = 20 | 14, 13 | 24.7 | 0 | 0 | 19.80 | 7.0 (11) | 756 s |
+| slow, N = 24 | 6, 16 | 29.0 | 0 | 0 | 19.90 | 6.6 (10) | 796 s |
+| fast, N = 20 | 28, 3 | 27.9 | 0 | 0 | 27.74 | 6.2 (7) | 844 s |
+| fast, N = 24 | 23, 6 | 25.4 | 0 | 0 | 27.84 | 6.4 (7) | 924 s |
 
-The lock row misses at fast with N = 20 by 1.0 ps and stands in `signoff/pending`. The reruns below (`signoff sim signoff/smira.toml lock --corner CORNER --at ndiv=N --out build/lock/new_CORNER_N`, logic in the deck) were made on the former ring at 40 steps a cycle. phase_error_ps comes from the settling run (schematic refbuf, pfd, cp, lpf and bias around the behavioural ring and divider), count_errors, wrong_sign and power_mw from the whole transistor deck (schematic), and step_error_pct from the transistor deck against the model. The figures in parentheses come from the previous version of the bench at the same point. At every point the writes reached the logic, which drove the written band and trim at the step, and the run took 11 cycles with the 1 Tohm shunt.
+Before the pump's couplers on vctrl, the same CI points read 29.4 to 51.0 ps, and fast with N = 20 missed the row by 1.0 ps. The reruns below (`signoff sim signoff/smira.toml lock --corner CORNER --at ndiv=N --out build/lock/new_CORNER_N`, logic in the deck) were made on the former ring at 40 steps a cycle. phase_error_ps comes from the settling run (schematic refbuf, pfd, cp, lpf and bias around the behavioural ring and divider), count_errors, wrong_sign and power_mw from the whole transistor deck (schematic), and step_error_pct from the transistor deck against the model. The figures in parentheses come from the previous version of the bench at the same point. At every point the writes reached the logic, which drove the written band and trim at the step, and the run took 11 cycles with the 1 Tohm shunt.
 
 | Point | Band, trim | phase_error_ps | count_errors | wrong_sign | power_mw | step_error_pct (half at cycle) | Ring in place |
 |---|---|---|---|---|---|---|---|
@@ -137,7 +137,7 @@ The run starts at vmid with the divider edge placed about 70 ps after the refere
 | slow | 31, 569 MHz/V | 14 | 122 uV | -69.2 | -7.4 ps | 134 s |
 | fast | 31, 1478 MHz/V | 4 | 121 uV | -61.0 | -29.1 ps | 122 s |
 
-These figures are from `signoff sim signoff/smira.toml spur --corner C` runs of the schematic. The ripple is about the same at every harmonic up to the fifth, so it is a narrow kick at each pulse rather than a sawtooth. The static error with vctrl free is the pump-in-loop offset listed in `signoff/pending`. The fast run's deck rerun by hand with a 50 ps step limit gave -60.9 dBc and -33.4 ps, so the spur does not depend on the step limit, while the static error moves by a few ps with the path through the pump's band of near-zero net charge.
+These figures are from `signoff sim signoff/smira.toml spur --corner C` runs of the schematic before the pump's couplers on vctrl. In the clean-clone CI run of commit d5c4eb1, with the couplers, the bench read -81.3, -91.3 and -77.4 dBc at tt, slow and fast (ripple 17.8, 9.5 and 18.4 uV, static error -11.1, -1.9 and -8.6 ps, 111, 119 and 130 s of CPU). The ripple is about the same at every harmonic up to the fifth, so it is a narrow kick at each pulse rather than a sawtooth. The static error with vctrl free is the pump-in-loop offset listed in `signoff/pending`. The fast run's deck rerun by hand with a 50 ps step limit gave -60.9 dBc and -33.4 ps, so the spur does not depend on the step limit, while the static error moves by a few ps with the path through the pump's band of near-zero net charge.
 
 ## Jitter bench
 
