@@ -1,9 +1,7 @@
 #!/usr/bin/env python3
 """Ring ISF bench"""
 
-import argparse
 import math
-import os
 import sys
 from pathlib import Path
 from types import SimpleNamespace
@@ -233,28 +231,8 @@ def place(options):
     return fit, vctrl
 
 
-def bench_options(description):
-    parser = argparse.ArgumentParser(description=description)
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
-    parser.add_argument("--ndiv", type=lambda text: int(float(text)), default=os.environ.get("SIGNOFF_NDIV"))
-    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
-    parser.add_argument("--vdd-cmos", type=float, default=os.environ.get("SIGNOFF_VDD_CMOS"))
-    return parser
-
-
 def prepare(options, name):
-    missing = [key for key in ("header", "netlist", "dir", "corner", "ndiv", "vdd", "vdd_cmos")
-               if getattr(options, key) is None]
-    if missing:
-        sys.exit(f"{name}: missing {', '.join(missing)} (set the SIGNOFF_ variables or give the options)")
-    options.folder = Path(options.dir).resolve()
-    options.folder.mkdir(parents=True, exist_ok=True)
-    options.header = Path(options.header).resolve()
-    options.netlist = Path(options.netlist).resolve()
-    loop.ensure_spiceinit(options.folder)
+    loop.prepare(options, name)
     check_corner(Corner(options.header, options.netlist, options.folder, options.corner, options.vdd,
                         options.vdd_cmos))
 
@@ -268,7 +246,7 @@ def print_isf(result):
 
 
 def main():
-    parser = bench_options(__doc__)
+    parser = loop.bench_options(__doc__)
     parser.add_argument("--symmetry", choices=[node for node in NODES if node != "o0p"],
                         help="kick this node as well and compare its ISF with o0p's moved by the stage symmetry")
     options = parser.parse_args()

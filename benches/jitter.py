@@ -105,7 +105,7 @@ def write_table(path, rows, labels):
 
 
 def main():
-    options = isf.bench_options(__doc__).parse_args()
+    options = loop.bench_options(__doc__).parse_args()
     started = cpu()
     parts = {}
     try:

@@ -841,27 +841,42 @@ def step_response(options, fit, trim, settled):
     return run
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", choices=["lock"])
+BENCH_KEYS = ("header", "netlist", "dir", "corner", "ndiv", "vdd", "vdd_cmos")
+
+
+def bench_options(description, ndiv=True):
+    """Options of a bench that signoff runs, each defaulting to its SIGNOFF_ variable."""
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
-    parser.add_argument("--ndiv", type=lambda text: int(float(text)), default=os.environ.get("SIGNOFF_NDIV"))
+    if ndiv:
+        parser.add_argument("--ndiv", type=lambda text: int(float(text)), default=os.environ.get("SIGNOFF_NDIV"))
     parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
     parser.add_argument("--vdd-cmos", type=float, default=os.environ.get("SIGNOFF_VDD_CMOS"))
-    options = parser.parse_args()
-    missing = [name for name, value in vars(options).items() if value is None]
+    return parser
+
+
+def prepare(options, name, keys=BENCH_KEYS):
+    """Refuse a missing option, resolve the paths and set up the run folder."""
+    missing = [key for key in keys if getattr(options, key) is None]
     if missing:
-        sys.exit(f"lock: missing {', '.join(missing)} (set the SIGNOFF_ variables or give the options)")
-    if not OSDI.is_file():
-        sys.exit(f"lock: {OSDI} is missing, run make model first")
+        sys.exit(f"{name}: missing {', '.join(missing)} (set the SIGNOFF_ variables or give the options)")
     options.folder = Path(options.dir).resolve()
     options.folder.mkdir(parents=True, exist_ok=True)
     options.header = Path(options.header).resolve()
     options.netlist = Path(options.netlist).resolve()
     ensure_spiceinit(options.folder)
+
+
+def main():
+    parser = bench_options(__doc__)
+    parser.add_argument("mode", choices=["lock"])
+    options = parser.parse_args()
+    prepare(options, "lock")
+    if not OSDI.is_file():
+        sys.exit(f"lock: {OSDI} is missing, run make model first")
     print(f"lock: corner {options.corner}, N = {options.ndiv}", flush=True)
 
     try:

@@ -1,11 +1,8 @@
 #!/usr/bin/env python3
 """Reference spur bench"""
 
-import argparse
-import os
 import sys
 from pathlib import Path
-from types import SimpleNamespace
 
 import numpy as np
 
@@ -100,25 +97,11 @@ def spur_dbc(kvco, amplitude, offset):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
-    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
-    parser.add_argument("--vdd-cmos", type=float, default=os.environ.get("SIGNOFF_VDD_CMOS"))
-    options = parser.parse_args()
-    missing = [name for name, value in vars(options).items() if value is None]
-    if missing:
-        sys.exit(f"spur: missing {', '.join(missing)} (set the SIGNOFF_ variables or give the options)")
+    options = loop.bench_options(__doc__, ndiv=False).parse_args()
+    loop.prepare(options, "spur", tuple(key for key in loop.BENCH_KEYS if key != "ndiv"))
     if not loop.OSDI.is_file():
         sys.exit(f"spur: {loop.OSDI} is missing, run make model first")
     options.ndiv = NDIV
-    options.folder = Path(options.dir).resolve()
-    options.folder.mkdir(parents=True, exist_ok=True)
-    options.header = Path(options.header).resolve()
-    options.netlist = Path(options.netlist).resolve()
-    loop.ensure_spiceinit(options.folder)
     print(f"spur: corner {options.corner}, N = {options.ndiv}", flush=True)
 
     try:
