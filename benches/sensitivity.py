@@ -12,23 +12,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import MeasureError  # noqa: E402
 import ring_deck  # noqa: E402
+from bias_noise import subcircuit  # noqa: E402
 
 BANDS = (0, 31)
 TAIL_STEPS = (-0.04, 0.0, 0.04)
 SHARE_OFFSETS = (-0.05, 0.0, 0.05)
 
 SCHEMATIC = Path(__file__).resolve().parent.parent / "circuits" / "ring.spice"
-
-
-def subcircuit(text, name):
-    """Ports and device lines of one subcircuit, each line split into words."""
-    start = re.search(rf"^\s*\.subckt\s+{name}\s+(.*)$", text, re.I | re.M)
-    if not start:
-        raise MeasureError(f"the ring schematic holds no subcircuit {name}")
-    body = text[start.end():]
-    body = body[:re.search(r"^\s*\.ends", body, re.I | re.M).start()]
-    lines = [line.split(";")[0].split() for line in body.splitlines()]
-    return start.group(1).split(), [line for line in lines if line and not line[0].startswith("*")]
 
 
 def width(device):
