@@ -127,7 +127,7 @@ The blocks were brought up on their own testbenches and then assembled. Between 
 - **Static pump sweep at fast.** The model bench's sweep stopped at code 6 and vmid - 0.25 V, because the dump line follower sank only 60 uA and from about code 9 the up current drove the dump line to the supply. The follower now runs at 150 uA, and the line stays at vctrl in every static test.
 - **Switch timing at vmid.** The half-size pairs left an offset that acts like a longer up pulse, largest at vmid (-20 ps at slow), and a replica half 1.2% wide left 36.4 ps at slow_cold. Near vmid the up side conducts through its PMOS, which follows upb, and the down side through its NMOS, up led upb by 9 and 28 ps, and dn_y carries five times up_y's capacitance. The mend is an off NMOS pad on up_y (drain and source on the node), an inv_2 load on the detector's upa and dna, mirrored pairs of 0.3 of the steering gates and equal replica halves. A first pad with its channel to vss leaked 74 nA at 125 C (44.1 ps at slow). The mend gives 4.91, 6.55 and 4.40 ps at tt, slow and fast and 5.03 to 12.74 ps at the crossings, where fast_hot moves from 5.41 to 12.74 ps.
 - **pfd bench operating point.** With the mend the pfd bench's operating point failed at slow_cold under every stepping method. A 1 Tohm shunt on every node lets source stepping finish and changed no figure at fast_slow_passives by more than 0.0001 fC. The kit flops' starting state is not fixed, so the bench's widths at +-0.9 ns can come from either reading of the edges, while phase_ok is low in both.
-- **Pump in the loop.** At fast with N = 20 the settling run settled about 20 to 26 ps off, and the lock row read 51.0 ps there, while the pump bench with vctrl held gave at most 6.1 ps. The pump bench now also runs with vc1 held and vctrl free on C2 behind R1, and at fast and code 3 that run gave -24.6 ps against 1.0 ps held (schematic). Sense sources on every device at vctrl and the dump line, held against free in the same run, traced the charge to the steering gates. Their PMOS halves are twice as wide as their NMOS halves and the mirrored pairs are 0.3 size, so at the start of each pulse the gates draw about 5 fC from vctrl (spikes of -156 and +148 uA at the two edges), and return it at the end. Held, that cancels. Free, vctrl sat 2.1 mV low for the pulse, and up_y and dn_y, which follow vctrl while steered to it and return to the dump line afterwards, moved 0.32 and 0.27 fC a cycle more into vctrl than held, 0.57 fC in all. The mirrored pairs, the follower's input and the force switches moved the same charge held and free, and the output conductance changes the current by under 0.02% over 2 mV. Ideal 2 fF capacitors from up and dn to vctrl brought the free run to -1.0 ps and 4 fF to +23.0 ps. The fix is a 2 um PMOS on each side with its gate on up or dn and its drain and source on vctrl. The held offset at vmid (+5.7 to +6.1 ps at slow for codes 13 and 16) came from the detector, where upb and dnb crossed half supply 27 ps before up and dn at the start of a pulse at slow. The NMOS of its always-on gates is now twice minimum length, which brings that lead to 18 ps. The free run then gives -0.7 to 2.0 ps at the loop's codes (fast 3 and 6, tt 8 and 10, slow 13 and 16) against -24.8 to 0.3 ps before (vctrl now stays within 0.2 mV during the pulse at fast and code 3), the held offset 7.48, 10.02 and 3.23 ps at tt, slow and fast (4.78, 6.57 and 6.07 ps before), and the lock bench at fast with N = 20 reads 27.9 ps against 51.0 ps. A 3 us copy of that settling run settles at -10.3 ps, so about 10 ps of static error in the loop is left that the pump bench does not show, and it is not traced. Mirrored pairs of 0.25 size, with 2.4 um couplers, balanced vmid + 0.2 V at tt and slow but gave 15.15 ps at fast and were not taken.
+- **Pump in the loop.** At fast with N = 20 the settling run settled about 20 to 26 ps off, and the lock row read 51.0 ps there, while the pump bench with vctrl held gave at most 6.1 ps. The pump bench now also runs with vc1 held and vctrl free on C2 behind R1, and at fast and code 3 that run gave -24.6 ps against 1.0 ps held (schematic). Sense sources on every device at vctrl and the dump line, held against free in the same run, traced the charge to the steering gates. Their PMOS halves are twice as wide as their NMOS halves and the mirrored pairs are 0.3 size, so at the start of each pulse the gates draw about 5 fC from vctrl (spikes of -156 and +148 uA at the two edges), and return it at the end. Held, that cancels. Free, vctrl sat 2.1 mV low for the pulse, and up_y and dn_y, which follow vctrl while steered to it and return to the dump line afterwards, moved 0.32 and 0.27 fC a cycle more into vctrl than held, 0.57 fC in all. The mirrored pairs, the follower's input and the force switches moved the same charge held and free, and the output conductance changes the current by under 0.02% over 2 mV. Ideal 2 fF capacitors from up and dn to vctrl brought the free run to -1.0 ps and 4 fF to +23.0 ps. The fix is a 2 um PMOS on each side with its gate on up or dn and its drain and source on vctrl. The held offset at vmid (+5.7 to +6.1 ps at slow for codes 13 and 16) came from the detector, where upb and dnb crossed half supply 27 ps before up and dn at the start of a pulse at slow. The NMOS of its always-on gates is now twice minimum length, which brings that early crossing to 18 ps. The free run then gives -0.7 to 2.0 ps at the loop's codes (fast 3 and 6, tt 8 and 10, slow 13 and 16) against -24.8 to 0.3 ps before (vctrl now stays within 0.2 mV during the pulse at fast and code 3), the held offset 7.48, 10.02 and 3.23 ps at tt, slow and fast (4.78, 6.57 and 6.07 ps before), and the lock bench at fast with N = 20 reads 27.9 ps against 51.0 ps. A 3 us copy of that settling run settles at -10.3 ps, so about 10 ps of static error in the loop is left that the pump bench does not show, and it is not traced. Mirrored pairs of 0.25 size, with 2.4 um couplers, balanced vmid + 0.2 V at tt and slow but gave 15.15 ps at fast and were not taken.
 
 ## Behavioural model
 

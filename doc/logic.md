@@ -118,7 +118,7 @@ The testbench runs first. When it reports a failure, the closed-loop cases are n
 
 ## Layout flow
 
-`flow/flow.py` takes the logic through the stock OpenROAD flow scripts (`$FLOW_HOME`) on the ihp-sg13g2 platform and then checks the routed block itself. Yosys reads the SystemVerilog with read_slang and synthesises for area. OpenROAD floorplans, places, builds the clock tree, repairs timing, routes and places filler. The script then extracts the routed layout with the platform's OpenRCX rules and times it at the slow and at the fast standard-cell corner, one corner to an OpenROAD session, with the constraints of `flow/constraint.sdc`. It reads the detailed router's violation report and runs the antenna check on the final layout. It prints its progress and CPU time after every step, and the three figures that the rows setup_slack, hold_slack and route_violations read:
+`flow/flow.py` takes the logic through the stock OpenROAD flow scripts (`$FLOW_HOME`) on the ihp-sg13g2 platform and then checks the routed block itself. Yosys reads the SystemVerilog with read_slang and synthesises for area. OpenROAD floorplans, places, builds the clock tree, repairs timing, routes and places filler. The script then extracts the routed layout with the platform's OpenRCX rules and times it at the slow and at the fast standard-cell corner, one corner to an OpenROAD run, with the constraints of `flow/constraint.sdc`. It reads the detailed router's violation report and runs the antenna check on the final layout. It prints its progress and CPU time after every step, and the three figures that the rows setup_slack, hold_slack and route_violations read:
 
 | Figure | Meaning |
 |---|---|
@@ -144,7 +144,7 @@ A failed step, a missing report, a figure it cannot read, or an unconstrained pa
 | FASTROUTE_TCL | `flow/fastroute.tcl` | layer adjustment 0.3 on Metal2 to Metal5 |
 | FILL_CELLS, PRE_DETAIL_ROUTE_TCL | sg13g2_fill_1 and sg13g2_fill_2, `flow/fill.tcl` | no decap cells, and placed before detailed routing, so that the router's check covers them |
 
-The timing sessions scale the extracted resistance and capacitance up by 11% at the slow corner and down by 11% at the fast one, because the platform has one set of extraction rules. The kit's libraries at 1.08 V and 1.32 V lie outside the 1.14 to 1.26 V range of vdd_cmos, so both corners are pessimistic.
+The timing runs scale the extracted resistance and capacitance up by 11% at the slow corner and down by 11% at the fast one, because the platform has one set of extraction rules. The kit's libraries at 1.08 V and 1.32 V lie outside the 1.14 to 1.26 V range of vdd_cmos, so both corners are pessimistic.
 
 ### Constraints
 
@@ -184,4 +184,4 @@ signoff sim signoff/smira.toml flow         # the bench, in signoff's run folder
 python3 flow/flow.py --out build/flow/run --time-only
 ```
 
-The last line times an earlier run's layout again, for example after you change the constraints. Each run starts from an empty `orfs/` folder inside its run folder, which holds the flow's results (`6_final.odb`, `6_final.gds`, the netlist `1_2_yosys.v`), its logs and reports, and the timing sessions' paths in `timing/slow/` and `timing/fast/`. None of these are committed. The script needs `$FLOW_HOME`, openroad, yosys, klayout, GNU time and a Python 3 with PyYAML for the flow's own helpers, which `.ci/run` checks or installs.
+The last line times an earlier run's layout again, for example after you change the constraints. Each run starts from an empty `orfs/` folder inside its run folder, which holds the flow's results (`6_final.odb`, `6_final.gds`, the netlist `1_2_yosys.v`), its logs and reports, and the timing runs' paths in `timing/slow/` and `timing/fast/`. None of these are committed. The script needs `$FLOW_HOME`, openroad, yosys, klayout, GNU time and a Python 3 with PyYAML for the flow's own utility scripts, which `.ci/run` checks or installs.

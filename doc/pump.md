@@ -1,6 +1,6 @@
 # Detector, pump and mid reference
 
-The detector (`circuits/pfd.spice`) is a tri-state PFD of two kit flip-flops whose reset comes from a NAND of their outputs through one buffer cell (about 60 ps). The flop's reset path and the buffer keep both pulses on for the reset overlap (307 to 599 ps over the corners with this pump), long enough to turn the pump fully on. Without the buffer the loop stalled 60 to 115 ps off lock at tt. Complementary outputs (up, upb, dn, dnb) are aligned by an always-on transmission gate and weak cross-coupled inverters, and an inv_2 that loads the node ahead of each up and dn driver delays up and dn, so that they cross upb and dnb near the same moment. At the start of a pulse Q_N of the kit flop falls well before Q rises, and upb and dnb crossed half supply 27 ps before up and dn at slow. The NMOS of each always-on gate is therefore twice minimum length, which delays the fall of upb and dnb more than their rise and brings that lead to 18 ps.
+The detector (`circuits/pfd.spice`) is a tri-state PFD of two kit flip-flops whose reset comes from a NAND of their outputs through one buffer cell (about 60 ps). The flop's reset path and the buffer keep both pulses on for the reset overlap (307 to 599 ps over the corners with this pump), long enough to turn the pump fully on. Without the buffer the loop stalled 60 to 115 ps off lock at tt. Complementary outputs (up, upb, dn, dnb) are aligned by an always-on transmission gate and weak cross-coupled inverters, and an inv_2 that loads the node ahead of each up and dn driver delays up and dn, so that they cross upb and dnb near the same moment. At the start of a pulse Q_N of the kit flop falls well before Q rises, and upb and dnb crossed half supply 27 ps before up and dn at slow. The NMOS of each always-on gate is therefore twice minimum length, which delays the fall of upb and dnb more than their rise and brings that early crossing to 18 ps.
 
 The pump (`circuits/cp.spice`) has triode sources and cascodes that carry their current all the time. Transmission gates steer each cascode's current at its drain, either to vctrl or to a dump line, so the cascode sources never move between pulses. A two-stage follower holds the dump line at vctrl. The idle up and down currents cancel on that line, so the follower carries a net current only while one side pulses, and its output device runs at the current density of its first-stage load, which leaves it no built-in offset.
 
@@ -82,7 +82,7 @@ The same bench was run by hand at the trim codes that the model bench chooses at
 | slow, 13 | -2.26 ps | 1.90 ps | 2.73 ps |
 | slow, 16 | 0.25 ps | 2.04 ps | 2.66 ps |
 
-At slow the free run read near zero before only because the coupled charge (about +0.4 fC a cycle) and the detector's lead of upb (+5.7 and +6.1 ps held at vmid) cancelled.
+At slow the free run read near zero before only because the coupled charge (about +0.4 fC a cycle) and the detector's early crossing of upb (+5.7 and +6.1 ps held at vmid) cancelled.
 
 The lock bench at fast with N = 20 (`signoff sim signoff/smira.toml lock --corner fast --at ndiv=20`) reads 27.9 ps on this version (51.0 ps before). Its settling run gave an error every tenth cycle of 224, 73, -17, -40, -41, -39, -31, -31, -30 and -27 ps, 184 s of CPU, and the point took 795 s of CPU.
 
@@ -109,7 +109,7 @@ This version was run by hand at the four crossings of `benches/crossings.toml` (
 | slow_fast_passives | 8.30 ps (code 0, vmid + 0.2 V) | 5.9, 1.1 and 8.3 ps | -2.5, 2.1 and 0.5 ps | -0.79 and 1.71 ps | 19.4 and 115.6 uA | 599 ps | 1020 ps | 125 s |
 | fast_slow_passives | 3.36 ps (code 0, vmid - 0.2 V) | -3.4, 1.2 and 2.4 ps | -2.2, 1.1 and 0.4 ps | -0.36 and 0.85 ps | 16.0 and 100.1 uA | 307 ps | 518 ps | 129 s |
 
-Before the couplers and the long NMOS, the same crossings gave 15.08 ps held and -0.88 and 2.89 ps free at slow_cold (shunt, this bench), 18.03 ps held and -34.18 and -5.20 ps free at fast_hot, 7.03 ps held and -22.34 and 3.63 ps free at slow_fast_passives, and 6.93 ps held and -30.72 and -3.66 ps free at fast_slow_passives (the last three with the bench's earlier fourth cycle and two late cycles). At slow_cold the coupled charge used to cancel the detector's lead of upb at code 0, and free code 0 moves from -0.88 to 7.15 ps.
+Before the couplers and the long NMOS, the same crossings gave 15.08 ps held and -0.88 and 2.89 ps free at slow_cold (shunt, this bench), 18.03 ps held and -34.18 and -5.20 ps free at fast_hot, 7.03 ps held and -22.34 and 3.63 ps free at slow_fast_passives, and 6.93 ps held and -30.72 and -3.66 ps free at fast_slow_passives (the last three with the bench's earlier fourth cycle and two late cycles). At slow_cold the coupled charge used to cancel the detector's early crossing of upb at code 0, and free code 0 moves from -0.88 to 7.15 ps.
 
 The figures below come from earlier versions with codes 0 and 15 of the four-bit trim.
 
