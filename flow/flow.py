@@ -106,7 +106,7 @@ def flow_environment(work):
     if not Path("/opt/signoff/sdc.tcl").is_file():
         fail("/opt/signoff/sdc.tcl is missing, which the constraints source")
 
-    # The flow's Python helpers run as python3 from PATH
+    # The flow's Python utilities run as python3 from PATH
     shim = work / "bin"
     shim.mkdir(parents=True, exist_ok=True)
     python = yaml_python()
@@ -195,7 +195,7 @@ def time_corners(results, flow_home, environment, work):
             print(issues, file=sys.stderr)
             fail(f"check_setup at {corner} reports unconstrained timing, see {folder / 'check_setup.rpt'}")
 
-        # Read the antenna summary from the same session
+        # Read the antenna summary from the same OpenROAD run
         if corner == "slow":
             nets = re.findall(r"ANT-0002\].*?Found (\d+) net violations", text)
             pins = re.findall(r"ANT-0001\].*?Found (\d+) pin violations", text)

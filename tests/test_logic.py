@@ -200,7 +200,7 @@ def test_deck_rejects_bad_pump(tmp_path):
         coldstart.write_deck(params, tmp_path)
 
 
-# logic bench helpers
+# logic bench functions
 
 def test_ideal_trim_known_answer():
     # 1330 uA MHz/V x 22 / 800 MHz/V = 36.6 uA, which is 15 uA x 1.097^9.63
