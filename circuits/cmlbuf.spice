@@ -23,8 +23,12 @@ xp_amp_out bias amp_mirror vdd vdd sg13_hv_pmos w=4u l=1u ; mirror load, output 
 xc_bias bias vss cap_cmim w=12u l=12u ; 0.2 pF, dominant pole of the swing loop
 
 * output stage
-xq_inp outn inp tail vss npn13G2 Nx=1 selft=0 ; one emitter keeps the ring load small
-xq_inn outp inn tail vss npn13G2 Nx=1 selft=0 ; one emitter keeps the ring load small
+* Each input device is two Nx=1 units, because the kit's area mismatch is drawn once for
+* each instance. Units in a row, xq_inpa xq_inna xq_innb xq_inpb.
+xq_inpa outn inp tail vss npn13G2 Nx=1 selft=0
+xq_inpb outn inp tail vss npn13G2 Nx=1 selft=0
+xq_inna outp inn tail vss npn13G2 Nx=1 selft=0
+xq_innb outp inn tail vss npn13G2 Nx=1 selft=0
 xr_loadp vdd outp vss rppd w=4u l=4.9u ; 350 ohm, 0.35 V at 1 mA
 xr_loadn vdd outn vss rppd w=4u l=4.9u ; 350 ohm, 0.35 V at 1 mA
 xn_tail tail bias vss vss sg13_hv_nmos w=100u l=1u ng=20 ; 1 mA, twenty replica slices
