@@ -75,94 +75,12 @@ The blocks were brought up on their own testbenches and then assembled. Between 
 | reference | 0.005 ps | 0.005 ps |
 | all | 5.27 ps | 4.48 ps |
 
-- **Quadrature under HBT mismatch.** The quadrature bench read 5.80 ps at N = 20 and 5.26 ps at N = 24 at tt over 10 samples (under 0.05 ps with no mismatch), on the schematic. The kit draws one emitter-area factor of 10% sigma for each npn13G2 instance whatever its Nx, so only separate units average. HBT mismatch kept in one group at a time gave an rms worst error of 1.99 ps from the ring's switching pairs, 1.57 ps from its latch pairs and 1.75 ps from the buffers' input pairs. Two units for each of these devices, with the stage MIM loads cut from 90 to 68 fF to keep the bands within about 2%, gave 0.95 to 4.02 ps at N = 20 and 0.55 to 2.95 ps at N = 24, and four units 1.42 to 4.70 ps with the slow bands moved 3 to 6%. The rest is mostly the rppd loads: 1.18 ps rms alone, 0.56 ps with loads of four times the area. Neither change is in this version, because the ring's drawing follows the present stage; units and larger loads together are the next attempt.
-
-## Bias, CML buffer and prescaler
-
-- **bias loop.** The VBE/R loop with an NMOS on the mirror gate oscillated (phase margin -138 degrees at 36 MHz). An npn follower closing a local loop around q1 gives about 90 degrees.
-- **bias follower.** An NMOS follower with body effect put the sense node at 1.74 V and left the PMOS in triode. An npn follower and doubled PMOS widths leave about 0.2 V on the follower's VCE.
-- **bias start-up.** A switched start-up through a saturated HBT stopped transients (VBIC NaN), and with a zero-current state the operating point failed. An always-on 1 uA PMOS trickle into the core fixes both.
-- **cmlbuf tail.** A 40u/1u tail could not reach 1 mA, so the error amplifier railed (replica 1.64 V against 1.46 V). The tail is now 100u/1u.
-- **prescaler clock headroom.** A stacked clock pair at -40 C and 1.89 V has only about 0.2 V of tail headroom. The clock is AC-coupled onto vdd - VBE.
-- **prescaler at DC.** A balanced clock bias let the divider free-run, so the operating point failed. ckb was biased 30 mV low, the sink current is steered to vdd while mc is low so no node floats, and a `.nodeset` sets the latch state.
-- **prescaler modulus window.** With mc gated at the third master the window boundary fell 0 to 250 ps after out rose, inside the counter's delay. Gating moved to the third slave and out is in phase with q1.
-- **prescaler duty.** The converter delays the rise of out 55 to 85 ps more than the fall, so /5 duty was 35%. A skewed inverter chain brings it to 41%.
-- **prescaler bench thresholds.** Edges at fixed 0.12/1.08 V read 100 ps at slow. They are measured at 10% and 90% of vdd_cmos.
-- **prescaler modulus at slow.** With N = 24 the transistor run at slow counted 20 ring cycles in every divider period. The hv NMOS pair that steered the modulus current had too little overdrive at 1.14 V and 125 C, so mcb fell only 30 mV below vref and the third flip-flop never passed the fifth state. The pair is now two npn13G2 driven from mc and its inverse, and mcb falls 211 mV below vref at slow (divider bench, 2.48 GHz, S = 4).
-- **prescaler clock bias at slow_cold.** The clock pair's bias, one VBE-like drop below vdd, left the tail node at 0.15 V at slow_cold, and the prescaler did not toggle with an ideal 50 uA reference. The clock bias is now a fixed share of vdd (0.58 V below it at 1.8 V), which leaves 0.33 V of tail headroom at slow_cold.
-- **Self-heating in the operating point.** The divider bench's operating point failed at slow and fast_hot with NaN in the buffer's HBTs. Self-heating is off in every prescaler and cmlbuf HBT (about 3 to 10 K), and those benches use noopiter, so the operating point converges at tt, slow, fast and the four crossings.
-- **Bias block in short transients.** A prescaler transient at 0.5 GHz stopped at 0.13 ns with a time step too small at the bias block's core HBT, under trap and gear alike. The prescaler and divider benches limit the step to 10 ps, and the sweep starts at 1 GHz.
-- **Divider bench in cal mode.** With cal and s2 high from the start, the cal-mode run's operating point failed at slow. s2 and cal now rise at 1 ns, so every case starts from the same operating point.
-- **Bias block at slow_cold.** One divider transient (2.32 GHz, S = 0) stopped with a time step too small at the earlier bias block's core HBT just before its end. With the bandgap-referenced bias block the whole bench runs through at slow_cold.
-- **Prescaler gap at slow.** With mc from the bench's kit flip-flop the prescaler divides right from 1 to 4 GHz, fails at 4.5 and 5 GHz and works again from 5.5 to 7 GHz, which points to the flip-flop's delay crossing the modulus window. The ring tops out at 2.53 GHz at slow, so it was not pursued.
-- **Operating point at fast.** The prescaler and divider benches failed at fast under every stepping method, and start hints only moved the luck. Both benches put 1 Tohm from every node to ground (rshunt=1e12, about 1 pA), and dynamic gmin stepping then converges at fast.
-- **prescaler free-running at 125 C.** With ckb only 30 mV below ck and no input, the divider ran by itself at 1.66 GHz at slow and 1.72 GHz at fast_hot, so a stopped ring would still give a count and the operating point was an unstable balance. ckb now sits 90 mV below ck (1.8 kohm offset, 22.6 kohm bottom resistor), and the divider stays still at both corners.
-- **Buffer reference in the benches.** The divider and prescaler benches fed the buffer from the bias block's vtoi output, which now falls by half from -40 to 125 C, so the buffer drew 0.36 mA at slow and the prescaler divided by 2 and 2.5 at fast_hot and slow_fast_passives. The benches split iref_buf as the top level does, and the buffer draws 0.99 mA at slow. With the 90 mV offset the prescaler needs 128 to 149 mV of single-ended swing at tt, fast and the crossings and 40 mV at slow, at most 0.45 of the buffer's swing (prescaler swing bench). With 60 mV it is not measured.
-- **Divider bench CPU.** At tt the bench took 1,610 s of CPU for 390 ns (about 4 s a nanosecond), mostly in the counter's 15 static kit flip-flops, and with the node shunt a corner takes 802 to 946 s. Merging cases saves only operating points, about 5%, so the bench does not fit a 300 s CI share and stays a make target.
-- **Prescaler swing bench, source.** An ideal sine moved the switching point along its slow edge (clock pair high 65% of the cycle against 54% with the buffer), gave /4 at 0.48 V at tt and stopped transients at 2.5 GHz. The bench drives trapezoids with the buffer's slower edge (67 to 90 ps) through the buffer's 350 ohm, and counts from 8 ns, because the AC-coupled inputs (10 kohm, 190 fF) settle in about 2 ns and gave /4 in the first two periods at fast.
-- **Prescaler swing bench, stopped transients.** Some source runs stopped with a time step too small at 0.075 ns (fast_hot) or 0.48 ns (slow, slow_fast_passives), in the buffer's replica or the prescaler's latch HBTs. The stops follow the time grid, not the circuit, so the bench rounds the ramp to whole picoseconds and retries a stopped run once with a 20% shorter step, and every retry has run through. The sign-off tool still reports a stopped transient as a failure at those corners.
-- **Prescaler swing bench, upper swing.** A fixed 0.5 V large swing was less than 1.5 times the buffer's 0.344 V at fast. The large swing is now 1.5 times the buffer's, at least 0.5 V, and when it divides right max_swing_mv is a bound, not a limit.
-- **Prescaler at large clock swings.** At fast and fast_slow_passives a 0.363 V source gave /4 in 6 or 7 of 8 periods. The clock pair's shared tail falls by about half the clock swing at each crossover and starves every latch for about 50 ps, and the NOR latches, which compare one side with a fixed vref, lost q3. vref now comes from a replica of a latch's clock pair, which starves alike. Every swing then divided right from 39.6 mV at slow and 89 to 149 mV elsewhere up to at least 1.52 times the buffer's swing, and the prescaler draws 4.79 mW at tt. The prescaler bench's sweep then needed 64 steps an input cycle instead of 50 to run through at fast and slow_cold.
-
-## Reference buffer, detector and pump
-
-- **Kit MOS width.** The first pump was sized as if w were per finger, and its currents came out far too low. Every w is now the total.
-- **Flop output skew.** Q of sg13g2_dfrbp_1 is one gate after Q_N, which gave 32 ps of up/upb skew. An always-on transmission gate in the Q_N path and weak cross-coupled inverters bring it under 6 ps.
-- **phase_ok at zero offset.** Sampling the pulse 0.7 ns after ref raced the 270 ps flop reset path, so phase_ok was low at zero offset. Three 350 ps delay cells fixed it.
-- **Time step at a pulse breakpoint.** ngspice stopped with "timestep too small" with a 4 ps step limit. A 5 ps limit runs.
-- **Pump headroom.** At 1.14 V and 125 C there is no room for a saturated source, a saturated cascode and a switch. The pump steered at the cascode source, ran the source in triode and biased the cascodes from 1/20 replica stacks, later replaced by drain steering (below).
-- **NMOS mirror mismatch.** The NMOS source was so wide that its Vgs (0.18 V hot) fell below Vds plus Vdsat, the diode-side cascode went into triode and mismatch reached 7.5%. A narrower source, a lower cascode bias and 2 um long devices fixed it.
-- **DAC ratio.** Units in weak inversion gave +20% from drain bias, and moderate inversion still +6% at cold. A cascode on the DAC, gated from a stacked reference diode, brings every corner within 1.8%.
-- **Leakage.** Junction leakage at 125 C of the wide PMOS cascode and the force switches was 27 nA. Narrower devices give 9 nA at vmid (11.2 nA at vmid - 0.25 V, above the 10 nA aim).
-- **Force settling.** A ladder of 500 ohm units with small switches took 408 ns for 60 pF, and 250 ohm units with doubled tap switches 254 ns at slow. With C1 = 116.6 pF the cp bench at slow gives 461 ns for the 0.4 V step to settle within 5 mV, beyond the gain state's 32 settling cycles. Taken as one exponential (an estimate, not a run), about 19 mV is left at the start of the 256-cycle count and its mean is under 1 mV, about 0.2% of the count's span against the trim's 9.7% step.
-- **Reset delay removed and put back.** Without the detector's 60 ps reset delay the settling run at tt stalled at -91 ps for 60 cycles and settled at -57.7 ps, over the 50 ps rows, though the pump bench gave 13.7 ps. With the delay back it stalled at -115 ps for 40 cycles and settled at -14 to -15 ps, and a 1.5% down copy instead of 7% still crept at -33 to -46 ps after 1.6 us. The delay and the 7% copy stay. The stall means the pump gives almost no net charge over a band of errors, which the pump bench with vctrl held does not see, and its cause is open.
-- **Pump bench integral.** ngspice's `.meas integ` differed from the trapezoid rule on the same points by +0.09 fC a cycle at code 0 and +0.25 fC at code 15 at tt, 4.5 ps of offset at 20 uA. The bench integrates the written source current in Python (`measure/charge.py`).
-- **Pump bench settling.** The fifth cycle after the idle operating point still carried about 0.09 fC at tt and code 0, because the idle cascode sources settle over about six cycles, and at fast the seventh still moved by 1.9 ps a cycle. The bench measured the eighth cycle and failed when it differed from the seventh by more than 1.5 ps. On the drain-steered pump it measures the fourth cycle against the third.
-- **Pump bench time step.** Charges of a fraction of a fC lie far below the default chgtol (10 fC), so only the step limit bounded the error, and at tt and code 0 the net charge a cycle was +0.45, -0.01 and -0.17 fC with 40, 20 and 5 ps limits. With chgtol=1e-17 it was -0.15 to -0.17 fC at 20, 40 and 100 ps, and the bench uses that with a 40 ps limit. The tt offset moved from 13.2 to 20.2 ps, so the row that looked met was missed.
-- **Pump bench at slow.** The bench stopped at code 15 and vmid - 0.2 V, because the count of dn rises no longer matched the reference edges after an operating point found by source stepping. Edges are found in windows around each reference edge, and a missing pulse is an error.
-- **Pump offset against vctrl.** With steering at the cascode sources, the idle cascode source sagged towards vctrl between pulses, and the static up and down currents moved by 2.4 and 2.6 uA over vmid +- 0.2 V at slow, so the offset read 20.2, 30.9 and 24.2 ps at tt, slow and fast. The cascodes now conduct all the time, transmission gates steer their drains to vctrl or to a dump line that a follower holds at vctrl, and a quarter-size replica with an amplifier matches up to down at the actual vctrl. The static currents then agree within 0.16% over vmid +- 0.2 V at every corner.
-- **Replica amplifier gain.** With PMOS diode loads the amplifier's gain was about 20, which left 0.7% of mismatch at code 0 at slow. Loads of 1/32 copies of the up source and cascode and a tail copying the DAC current hold its drains at one level at every code, and the mismatch is under 0.16%.
-- **Follower headroom.** A 40 by 1 um input pair ran at 0.05 V drain to source at vctrl = 0.77 V at slow, and its offset grew to 1 mV. A 10 by 1 um pair leaves the tail 0.2 V at the bottom of the range and the pair 0.1 V at the top.
-- **Steering gate charge.** With drain steering the first pump read 28 ps at vmid and up to 111 ps at vmid + 0.2 V (tt, code 0), because the 5 and 15 ps skews between up and upb moved the gates' coupled charge into vctrl. Wider gates, NMOS-only gates and stronger alignment each failed or changed it by under 0.3 fC. A pair of gates on a spare node, wired the other way round, cancels it, and at half size the charge fell to about zero.
-- **Static pump sweep at fast.** The model bench's sweep stopped at code 6 and vmid - 0.25 V, because the dump line follower sank only 60 uA and from about code 9 the up current drove the dump line to the supply. The follower now runs at 150 uA, and the line stays at vctrl in every static test.
-- **Switch timing at vmid.** The half-size pairs left an offset that acts like a longer up pulse, largest at vmid (-20 ps at slow), and a replica half 1.2% wide left 36.4 ps at slow_cold. Near vmid the up side conducts through its PMOS, which follows upb, and the down side through its NMOS, up led upb by 9 and 28 ps, and dn_y carries five times up_y's capacitance. The mend is an off NMOS pad on up_y (drain and source on the node), an inv_2 load on the detector's upa and dna, mirrored pairs of 0.3 of the steering gates and equal replica halves. A first pad with its channel to vss leaked 74 nA at 125 C (44.1 ps at slow). The mend gives 4.91, 6.55 and 4.40 ps at tt, slow and fast and 5.03 to 12.74 ps at the crossings, where fast_hot moves from 5.41 to 12.74 ps.
-- **pfd bench operating point.** With the mend the pfd bench's operating point failed at slow_cold under every stepping method. A 1 Tohm shunt on every node lets source stepping finish and changed no figure at fast_slow_passives by more than 0.0001 fC. The kit flops' starting state is not fixed, so the bench's widths at +-0.9 ns can come from either reading of the edges, while phase_ok is low in both.
-- **Pump in the loop.** At fast with N = 20 the settling run settled about 20 to 26 ps off, and the lock row read 51.0 ps there, while the pump bench with vctrl held gave at most 6.1 ps. The pump bench now also runs with vc1 held and vctrl free on C2 behind R1, and at fast and code 3 that run gave -24.6 ps against 1.0 ps held (schematic). Sense sources on every device at vctrl and the dump line, held against free in the same run, traced the charge to the steering gates. Their PMOS halves are twice as wide as their NMOS halves and the mirrored pairs are 0.3 size, so at the start of each pulse the gates draw about 5 fC from vctrl (spikes of -156 and +148 uA at the two edges), and return it at the end. Held, that cancels. Free, vctrl sat 2.1 mV low for the pulse, and up_y and dn_y, which follow vctrl while steered to it and return to the dump line afterwards, moved 0.32 and 0.27 fC a cycle more into vctrl than held, 0.57 fC in all. The mirrored pairs, the follower's input and the force switches moved the same charge held and free, and the output conductance changes the current by under 0.02% over 2 mV. Ideal 2 fF capacitors from up and dn to vctrl brought the free run to -1.0 ps and 4 fF to +23.0 ps. The fix is a 2 um PMOS on each side with its gate on up or dn and its drain and source on vctrl. The held offset at vmid (+5.7 to +6.1 ps at slow for codes 13 and 16) came from the detector, where upb and dnb crossed half supply 27 ps before up and dn at the start of a pulse at slow. The NMOS of its always-on gates is now twice minimum length, which brings that early crossing to 18 ps. The free run then gives -0.7 to 2.0 ps at the loop's codes (fast 3 and 6, tt 8 and 10, slow 13 and 16) against -24.8 to 0.3 ps before (vctrl now stays within 0.2 mV during the pulse at fast and code 3), the held offset 7.48, 10.02 and 3.23 ps at tt, slow and fast (4.78, 6.57 and 6.07 ps before), and the lock bench at fast with N = 20 reads 27.9 ps against 51.0 ps. A 3 us copy of that settling run settles at -10.3 ps, so about 10 ps of static error in the loop is left that the pump bench does not show, and it is not traced. Mirrored pairs of 0.25 size, with 2.4 um couplers, balanced vmid + 0.2 V at tt and slow but gave 15.15 ps at fast and were not taken.
-
-## Behavioural model
-
-- **pi in .param.** The phase offset expression failed with "Undefined parameter [pi]". twopi is now a parameter.
-- **Residual phase error.** It sat near 1 ps, drifted and moved when an unrelated resistor was removed, because the PFD latch and edge-detector capacitors hold less charge than the default chgtol (1e-14 C). Fixed with chgtol=1e-18.
-- **Crash on a cycle slip.** With a swapped pump the phase-error pairing raised an error and the script stopped with a traceback. It now reports the divider frequency, says that the loop did not lock and exits 1.
-- **Ring cost in the model bench.** Every ring operating point takes about 700 Newton iterations of gmin stepping at tt and 1,100 at slow, where direct Newton gives NaN whatever the guess, but the transient (7 to 8 s at fast against 3.4 s) is most of the cost. KLU cut the ring decks' CPU by 8 to 13% but failed band 31's operating point at slow, and did not help the pump or detector decks, so the decks keep the default solver.
-- **Model bench CPU.** The bench and its C1 fault took about 6,200 s of CPU in CI, over half in 38 ring runs a run, of which the logic uses five to seven. The bench runs only the bands that the logic's search visits, one deck a search step with alter, and the pump at the predicted trim and the codes either side. At fast with N = 20 a run fell from 193 to 81 s with band, trim and lock time unchanged and the bandwidth moved from 1.717 to 1.728 MHz.
-- **Cold start band check.** The check failed on band 0 held from 0 to 3 ns, because the d_cosim bridges hold their initial low state until the logic's first evaluation. The check starts at reset release.
-- **Ring windows.** With windows of 1.5 cycles the deck's measure of the third zero crossing fell outside the run and the bench failed at tt and fast, and 1.8 against 2.3 cycles moved readings by up to 0.27% at fast. The bench keeps 2.3 cycles.
-- **Detector gain at fast.** The detector run's slope (95 uA) differed from the pump's 61 uA at trim 8 by over 25%, because its third cycle still carried up to 4 fC of the pump's settling and the kit cells' inner nodes hold less than the default chgtol (pulse widths moved about 28 ps between 5 and 40 ps limits). The run now settles six cycles, steps the edge 30 ps either side and back, checks that the charge is straight, and uses chgtol=1e-16 with a 100 ps limit, within 2% and 0.1 ps of a 10 ps run at chgtol=1e-17. With the pump of that time the gain lay 1% above to 21% below the pump's current.
-- **Detector trim.** The detector ran at the trim nearest the design gain in measured currents, one code below the logic's choice at fast. The bench now predicts the trim from the nominal law over the gain count's chord, as the logic does.
-- **Pump sweeps.** Every dc sweep started with about 400 iterations of gmin stepping, at every code of a nested sweep (about 1.7 s each at fast), and nodesets, itl2, rshunt, gmin, KLU or a quarter-step code sweep each left the starts in place or cost more. The current moves by under 0.6% over vmid +- 0.25 V, so the bench keeps one start a code and side on a 0.125 V grid (58 s of CPU at fast against 63 s).
-- **Script name.** A bench script named model.py in benches/ shadowed the model package, and the first run stopped with a circular import. The script is `benches/model_bench.py`.
-
-## Counter
-
-- **mc delay at slow.** With the first TSPC sizing, clk to mc was 205 ps into the prescaler's 10 um hv modulus gate, over the 200 ps aim. The mc flip-flop has twice the stage-two and stage-three devices and a 4u/2u output inverter, giving 178 to 188 ps at slow. The state flip-flops keep the small sizing to hold the clk load near 30 fF.
-- **Divider bench operating point.** With ideal 50 uA iref sources, gmin and source stepping failed in the prescaler's latches. A `.nodeset` of one valid latch state fixes it.
-- **Static ripple counter.** The q bits must hold for hundreds of ns at 125 C while the gated clock is stopped, and TSPC nodes are dynamic. The ripple counter, its synchroniser and the fb flip-flop are static kit flip-flops, and only the 600 MHz state and mc flip-flops are TSPC.
-- **ngspice .control blocks.** .param values are not vectors there, and $&(expression) is not evaluated. Every figure is computed with let and then echoed.
-- **Raw files.** The 360 ns divider run wrote a 740 MB raw file. The block benches print figures and write no raw file.
-
-## Calibration logic and cold start
-
-- **Cold start speed.** The first cold start deck took about 13 s of CPU a microsecond, because XSPICE cuts trtol to 1 with A devices present and the detector's edges and a 550 MHz prescaler clock set the time step. The deck sets xtrtol=7, holds the detector's inputs low in cal mode and counts with an integrator of f/4 that drives q, and a cold start to 1 us past lock took 39 to 44 s.
-- **Undersampled prescaler.** With a 1 ns step limit the first search step counted band 16 slow at tt with N = 22, because a 550 MHz square wave sampled every nanosecond loses edges. The integrator removes the dependence on the step.
-- **Large phase nodes.** The ring and divider phases, integrated in cycles, reached thousands of volts, and ngspice scales its tolerances with the node's value. The divider phase is integrated as an error against the reference.
-- **Detector accuracy.** Sharper edges with a 1 ns step limit, slower latches or reltol=1e-3 each left the loop 0.5 to 5 ns off or kept it from locking. The deck keeps reltol=1e-4, 20 ps latches and a tanh slope of 10.
-- **Slow tail after lock.** 1 us after lock the behavioural loop was still 34 to 40 ps off at slow and fast, near the 50 ps limit, because of the tail of the zero at a fifth of the crossover. The cold start runs 2 us past lock.
-- **Runaway vctrl.** With the planted wrong-way search the pump drove vctrl past the rails while the detector slipped cycles, and each cold start took about 230 s. The pump fades within 0.15 V of either rail and a run ends at cal_fail, which brings such a run to about 100 s and the faulty bench to 709 s.
-- **Logic size.** Comparing the gain difference with all 17 thresholds at once gave 4,801 cells in Yosys, mostly constant multipliers. One shared product a cycle over 18 cycles gives 1,810 cells and adds 17 cycles (1,338 in all).
-- **Writes lost after reset.** Writes in the first two cycles after rst_n rose were dropped, because the release passes a two-flop synchroniser. The testbench and the cold start write from the third reference edge, as the logic guide says.
-- **Loss-of-lock timing.** The testbench expected lock to fall three cycles after phase_ok dropped, while the logic counts 4 sampled cycles. The testbench now checks from the falling edge of phase_ok.
-- **End band at the fast-hot crossing.** At ff, 125 C, 1.71 V and 1.14 V with N = 20 the cold start ended in cal_fail, because the search ended at band 31 counting 160.1 against 160 (2.0012 GHz at vmid), though band 31 reaches 1.84 GHz at vmid - 0.2 V. The logic now counts an end band again with vctrl at the tap that moves it toward the target, and raises cal_fail only if that count is still on the wrong side, which adds 51 cycles to those paths.
+- **Quadrature under HBT mismatch.** The quadrature bench read 5.80 ps at N = 20 and 5.26 ps at N = 24 at tt over 10 samples (under 0.05 ps with no mismatch), on the schematic. The kit draws one emitter-area factor of 10% sigma for each npn13G2 instance whatever its Nx, so only separate units average. HBT mismatch kept in one group at a time gave an rms worst error of 1.99 ps from the ring's switching pairs, 1.57 ps from its latch pairs and 1.75 ps from the buffers' input pairs, and the rppd loads gave 1.18 ps alone. Three attempts are recorded:
+  1. Two units for each ring and buffer device, stage MIM loads cut from 90 to 68 fF: 0.95 to 4.02 ps at N = 20 and 0.55 to 2.95 ps at N = 24. Four units: 1.42 to 4.70 ps, with the slow bands moved 3 to 6%.
+  2. Loads of four times the area (0.56 ps rms alone) with two units a device in the ring and the buffers: in the drift bench at slow (schematic with the drawn cell's wiring estimated) a band fell 4.7% from -40 to 125 C, against 2.3% with one HBT a device, and the drift row read 0.30 V against 0.2 V. The units' junction and diffusion capacitance, which grows when hot, then holds most of the node capacitance. The ring therefore keeps one HBT a device.
+  3. Loads of four times the area, two units in each buffer input device and one HBT a device in the ring: 0.98 to 4.31 ps at N = 20 and 0.55 to 4.10 ps at N = 24 (3 of 20 samples over 3 ps), schematic with the drawn cell's wiring estimated, tt.
+  The ring's own pairs are then the limit. Halving their part needs four units a device, which the drift row does not allow with this stage, so the row is out of reach for this ring and stays open with its best figure.
+- **Drift on the drawn ring.** On the first drawing the drift bench read 0.45 V at slow. Copies of the extracted netlist with groups of capacitors removed traced it to the wiring on the stage emitter nodes (about 28 fF on each em, from 56 to 70 um lines to tails beside the ring block): emitter capacitance peaks the pair's switching, more so when cold, so a band ran 12% fast at -40 C and 7% fast at 125 C, and it fell 6.0% between them against 2.7% on the schematic. A quarter of that wiring gave 2.9%. The tails now sit against their cores. The ring's bias share also leans further to PTAT (34 to 12 fingers, was 24 to 20), which took the drift bench on the schematic with estimated wiring from 0.217 to 0.144 V at slow, with the smallest swing at ss, -40 C and 1.71 V at 0.305 V.
 
 ## Open failures
 
