@@ -22,6 +22,23 @@ $(PYTHON_ENV)/.done: requirements.txt
 include model/model.mk
 include logic/logic.mk
 
+# Draw the ring cell into build/gds/ring.gds. The script needs KLayout's
+# Python module and the kit's PCells; $PYTHON_EXE has the module on this
+# machine, the project's venv does not.
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+.PHONY: layout extracted
+
+layout:
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "layout: set PYTHON_EXE to a Python with the klayout module" >&2; exit 1; }
+	$(KLAYOUT_PYTHON) layout/ring.py
+
+# Extract the drawn ring and merge its parallel fingers into
+# build/ring/ring.spice, the netlist that signoff simulates for the ring
+extracted: env layout
+	signoff extract signoff/ring.toml ring
+	$(PYTHON) layout/merge.py
+
 LOCK_OUT := build/lock
 
 # Run the transistor loop at the typical corner, N = 20 and 24. signoff sim
@@ -94,7 +111,7 @@ test: all
 	$(PYTHON) -m pytest -q tests
 
 # Run the tests and the behavioural loop, then sign-off on every configuration
-check: test model-lock
+check: test model-lock extracted
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
