@@ -34,9 +34,11 @@ layout:
 	$(KLAYOUT_PYTHON) layout/ring.py
 
 # Extract the drawn ring and merge its parallel fingers into
-# build/ring/ring.spice, the netlist that signoff simulates for the ring
+# build/ring/ring.spice, the netlist that signoff simulates for the ring.
+# With that netlist named in the configuration, signoff extract would write
+# it back in place of Magic's, so the extraction runs with the name emptied.
 extracted: env layout
-	signoff extract signoff/ring.toml ring
+	signoff extract -D merged= signoff/ring.toml ring
 	$(PYTHON) layout/merge.py
 
 LOCK_OUT := build/lock

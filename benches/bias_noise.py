@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+SCHEMATIC = ROOT / "circuits" / "ring.spice"
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
@@ -163,17 +164,52 @@ def subcircuit(text, name):
     return start.group(1).split(), [line for line in lines if line and not line[0].startswith("*")]
 
 
+def model_name(line):
+    return next(word for word in reversed(line) if "=" not in word).lower()
+
+
+def flat_names(text, name="ring", path=()):
+    """Schematic path of every device below a subcircuit, keyed by its name in
+    the merged extraction: x0.xmm is x0_xmm, and the ring's own xnfm is xxnfm."""
+    names = {}
+    for line in subcircuit(text, name)[1]:
+        inner = path + (line[0].lower(),)
+        if re.search(rf"^\s*\.subckt\s+{model_name(line)}\s", text, re.I | re.M):
+            names |= flat_names(text, model_name(line), inner)
+        else:
+            names["_".join(inner) if len(inner) > 1 else "x" + inner[0]] = inner
+    return names
+
+
+def ring_hierarchy(text):
+    """Ports and body of the ring, ports and body of its stage, and the map of flat
+    device names to schematic paths, which is None for a ring built of stages.
+
+    An extracted ring is flat, so its subcircuits are read from the schematic, and
+    every schematic device must be found in it under its merged name."""
+    ports, body = subcircuit(text, "ring")
+    if any(model_name(line) == "ring_stage" for line in body):
+        return ports, body, *subcircuit(text, "ring_stage"), None
+    schematic = SCHEMATIC.read_text()
+    flat = flat_names(schematic)
+    missing = sorted(set(flat) - {line[0].lower() for line in body})
+    if missing:
+        raise MeasureError(f"the flat ring holds no {', '.join(missing[:4])}"
+                           f"{' and more' if len(missing) > 4 else ''}; is it merged by layout/merge.py?")
+    return ports, subcircuit(schematic, "ring")[1], *subcircuit(schematic, "ring_stage"), flat
+
+
 def ring_layout(netlist):
     """The ring's bias and fine gate lines as the deck names them, and the
-    tail devices of one stage by the pair they feed and the line they follow."""
-    text = netlist.read_text()
-    ports, body = subcircuit(text, "ring")
+    tail devices of one stage, as paths below the ring, by the pair they feed
+    and the line they follow."""
+    ports, body, stage_ports, stage_body, flat = ring_hierarchy(netlist.read_text())
     stage = next((line for line in body if line[0].lower() == "x0"), None)
-    if not stage or stage[-1].lower() != "ring_stage":
+    if not stage or model_name(stage) != "ring_stage":
         raise MeasureError("the ring holds no stage x0")
 
     # stage ports: inp inn outp outn vb g0..g4 h0..h4 vfm vfl vdd vss
-    stage_ports, stage_body = subcircuit(text, "ring_stage")
+    separator = "." if flat is None else "_"
     nets = dict(zip(stage_ports, stage[1:-1]))
     lines = {"vb": nets["vb"], "main": nets["vfm"], "latch": nets["vfl"]}
     lines = {key: net if net in ports else f"xring.{net}" for key, net in lines.items()}
@@ -182,17 +218,18 @@ def ring_layout(netlist):
         if len(device) < 6 or not device[5].startswith("sg13_hv_nmos"):
             continue
         name, drain, gate = device[0], device[1], device[2]
+        path = f"x0{separator}{name}"
         if gate in ("vfm", "vfl"):
-            tails["fine main" if gate == "vfm" else "fine latch"].append(name)
+            tails["fine main" if gate == "vfm" else "fine latch"].append(path)
         elif drain in ("em", "el") and (gate == "vb" or re.fullmatch(r"[gh]\d", gate)):
-            tails["main" if drain == "em" else "latch"].append(name)
+            tails["main" if drain == "em" else "latch"].append(path)
     if not all(tails.values()):
         raise MeasureError(f"the ring stage lacks a tail group: {tails}")
     return lines, tails
 
 
-def current(name):
-    return f"@n.xring.x0.{name}.nsg13_hv_nmos[ids]"
+def current(path, value="ids"):
+    return f"@n.xring.{path}.nsg13_hv_nmos[{value}]"
 
 
 def deck_text(header, netlist, supply, band, offset, lines, tails, folder):
@@ -200,7 +237,7 @@ def deck_text(header, netlist, supply, band, offset, lines, tails, folder):
     at one band and lock point."""
     devices = [name for group in tails.values() for name in group]
     reference = tails["main"][0]
-    op = [current(name) for name in devices] + [f"@n.xring.x0.{reference}.nsg13_hv_nmos[gm]"]
+    op = [current(name) for name in devices] + [current(reference, "gm")]
     sweep = [current(name) for name in tails["fine main"] + tails["fine latch"]] + \
             [f"v({lines['main']})", f"v({lines['latch']})"]
     outputs = (("vb", lines["vb"]), ("main", lines["main"]), ("latch", lines["latch"]),
@@ -271,7 +308,7 @@ def estimate(header, netlist, supply, lines, tails, fits, model, work):
     latch = latch_master + total["fine latch"]
     share = latch / main
     reference = tails["main"][0]
-    gm_per_id = printed(log, f"@n.xring.x0.{reference}.nsg13_hv_nmos[gm]") / \
+    gm_per_id = printed(log, current(reference, "gm")) / \
         printed(log, current(reference))
 
     # Take each line's transfer to its stage current from the 2 mV sweep
@@ -339,8 +376,8 @@ def main():
     work = args.dir.resolve()
     work.mkdir(parents=True, exist_ok=True)
     started = sum(os.times()[:4])
-    say("every figure below is an estimate from .noise at the lock point on the schematic, "
-        "the sensitivity fit and the fitted loop; the stages' own tail devices are left out")
+    say("every figure below is an estimate from .noise at the lock point on the ring that the sensitivity "
+        "bench ran, the sensitivity fit and the fitted loop; the stages' own tail devices are left out")
 
     try:
         header, netlist, fits, corner = read_sensitivity(args.sensitivity.resolve())

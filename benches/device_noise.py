@@ -81,12 +81,15 @@ def nodes(line):
 
 
 class Layout:
-    """Groups of the ring's devices, read from the ring's schematic subcircuits."""
+    """Groups of the ring's devices, read from the ring's schematic subcircuits.
+
+    A flat ring's devices carry their schematic paths joined by '_' (xring.x0_xmm),
+    and are grouped as the devices of those paths."""
 
     def __init__(self, netlist):
         text = Path(netlist).read_text()
-        ports, body = bias_noise.subcircuit(text, "ring")
-        stage_ports, self.stage_body = bias_noise.subcircuit(text, "ring_stage")
+        ports, body, stage_ports, self.stage_body, self.flat = bias_noise.ring_hierarchy(text)
+        self.separator = "." if self.flat is None else "_"
         self.stages = {line[0].lower(): dict(zip(stage_ports, line[1:-1])) for line in body
                        if line[-1].lower() == "ring_stage"}
         if len(self.stages) != 4:
@@ -116,8 +119,19 @@ class Layout:
             else:
                 self.ring_groups[name] = "bias line"
 
-    def group(self, path):
+    def schematic_path(self, path):
+        """A device path's parts, with a flat ring's device name split into its schematic path."""
         parts = path.lower().split(".")
+        if self.flat and parts[0] == "xring" and len(parts) > 1 and parts[1] in self.flat:
+            parts = [parts[0], *self.flat[parts[1]], *parts[2:]]
+        return parts
+
+    def node(self, stage, net):
+        """Deck name of a net inside a stage: xring.x0.em, or xring.x0_em in a flat ring."""
+        return f"xring.{stage}{self.separator}{net}"
+
+    def group(self, path):
+        parts = self.schematic_path(path)
         if parts[0] == "xring" and len(parts) > 2 and parts[1] in self.stages:
             line = self.stage_devices.get(parts[2])
             if line is None:
@@ -144,7 +158,7 @@ class Layout:
 
     def load_node(self, path):
         """Ring node that a stage's load resistor feeds."""
-        parts = path.lower().split(".")
+        parts = self.schematic_path(path)
         line = self.stage_devices[parts[2]]
         side = "outp" if "outp" in nodes(line) else "outn"
         return self.stages[parts[1]][side]
@@ -343,7 +357,7 @@ def dc_deck(options, band, offset, supply, saved, analyses, holds=""):
 
 
 def emitters(layout):
-    return [f"xring.{stage}.{node}" for stage in sorted(layout.stages) for node in ("em", "el")]
+    return [layout.node(stage, node) for stage in sorted(layout.stages) for node in ("em", "el")]
 
 
 def stage_split(options, band, vctrl, layout, fits):

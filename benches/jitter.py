@@ -110,6 +110,7 @@ def main():
     parts = {}
     try:
         isf.prepare(options, "jitter")
+        layout = device_noise.Layout(options.netlist)
         say(f"corner {options.corner}, N = {options.ndiv}; every noise figure below is an estimate from simulated "
             "sensitivities and .noise device spectra, because ngspice has no periodic noise analysis and its "
             "devices are silent in transient")
@@ -121,7 +122,6 @@ def main():
 
         # Frequency sensitivities and stage currents at the lock point
         fits = device_noise.sensitivity_runs(options, band, vctrl, 1 / (options.ndiv * REFERENCE))
-        layout = device_noise.Layout(options.netlist)
         split = device_noise.stage_split(options, band, vctrl, layout, fits)
         say(f"stage currents {split.main * 1e6:.1f} uA main, {split.latch * 1e6:.1f} uA latch (x {split.share:.3f}); "
             f"d ln f / d ln I {split.dlnf_dlni:.4f}, d ln f / dx {split.dlnf_dx:.4f}; partials "
@@ -164,7 +164,7 @@ def main():
         sys.exit(f"jitter: {error}")
 
     print(f"jitter: rms jitter {BAND[0] / 1e3:.0f} kHz to {BAND[1] / 1e6:.0f} MHz by source, N = {options.ndiv}, "
-          f"corner {options.corner} (estimate, schematic devices, fitted loop)")
+          f"corner {options.corner} (estimate, {'extracted' if layout.flat else 'schematic'} ring, fitted loop)")
     print("  source                                                          ps rms   share")
     for share in sorted(shares, key=lambda item: -item.share):
         print(f"  {labels[share.name]:62s}  {share.jitter * 1e12:6.3f}  {100 * share.share:5.1f}%")

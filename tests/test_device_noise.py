@@ -11,8 +11,12 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
+import bias_noise  # noqa: E402
 import device_noise  # noqa: E402
 from measure import MeasureError  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "layout"))
+import merge  # noqa: E402
 
 PAIR = "onoise_q.xring.x0.xq1.qnpn13g2"
 LOAD = "onoise_n.xring.x2.xrn.nr1"
@@ -46,6 +50,64 @@ def test_ring_devices_fall_in_their_groups(layout, path, group):
 def test_loads_feed_the_node_their_stage_drives(layout):
     assert layout.load_node("xring.x0.xrp") == "o0p"
     assert layout.load_node("xring.x2.xrn") == "o2n"
+
+
+def flat_ring(path, drop=()):
+    """The ring schematic flattened and named as the merged extraction names it, with a
+    dummy and a wire capacitor as Magic writes them."""
+    text = (ROOT / "circuits" / "ring.spice").read_text()
+    cells = merge.subcircuits(text)
+    lines = [f".subckt ring {' '.join(cells['ring'][0])}"]
+    for device_path, pins, model, parameters in merge.flatten(cells, "ring"):
+        if merge.flat_name(device_path) not in drop:
+            lines.append(f"{merge.flat_name(device_path)} {' '.join(pins)} {model} "
+                         + " ".join(f"{key}={value:g}" for key, value in parameters.items()))
+    lines += ["X19 vdd vdd vss rppd l=5.93u w=4u b=0", "Cw0 x0_em vss 1e-15", ".ends ring"]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.fixture(scope="module")
+def flat(tmp_path_factory):
+    return device_noise.Layout(flat_ring(tmp_path_factory.mktemp("flat") / "ring.spice"))
+
+
+@pytest.mark.parametrize("path, group", [
+    ("xring.x0_xq1", "pair"), ("xring.x3_xq4", "pair"), ("xring.x1_xrp", "load"), ("xring.x2_xmm", "tail"),
+    ("xring.x0_xcm", "tail"), ("xring.x0_xml4", "tail"), ("xring.x2_xmf", "stage fine"),
+    ("xring.x0_xrslf", "stage fine"), ("xring.xxnfm", "fine mirrors"), ("xring.xxrfl", "fine mirrors"),
+    ("xring.xxcb", "vcas"), ("xring.xxrcb", "vcas"), ("xring.xxmm", "bias line"), ("xring.xxrf", "bias line"),
+    ("xring.xw3_xtn", "band switches"), ("xring.xl0_xmn", "band switches"), ("xring.xxsn", "bias line"),
+    ("xring.x19", "other"), ("xring.rfloat0", "other"), ("xbias.xqa", "bias line"), ("xbuf2.xq_inp", "buffer"),
+])
+def test_flat_ring_devices_fall_in_their_schematic_groups(flat, path, group):
+    assert flat.group(path) == group
+
+
+def test_flat_ring_loads_and_emitters(flat, layout):
+    assert flat.load_node("xring.x0_xrp") == "o0p"
+    assert flat.load_node("xring.x2_xrn") == "o2n"
+    assert device_noise.emitters(flat)[:2] == ["xring.x0_em", "xring.x0_el"]
+    assert device_noise.emitters(layout)[:2] == ["xring.x0.em", "xring.x0.el"]
+    assert len(device_noise.emitters(flat)) == 8
+
+
+def test_tail_devices_are_named_for_either_ring(tmp_path):
+    lines, tails = bias_noise.ring_layout(ROOT / "circuits" / "ring.spice")
+    flat_lines, flat_tails = bias_noise.ring_layout(flat_ring(tmp_path / "ring.spice"))
+    assert lines == flat_lines == {"vb": "xring.vb", "main": "fine_main", "latch": "fine_latch"}
+    assert "x0.xmm" in tails["main"] and "x0_xmm" in flat_tails["main"]
+    assert [path.replace("_", ".", 1) for group in flat_tails.values() for path in group] == \
+        [path for group in tails.values() for path in group]
+    assert bias_noise.current("x0_xmm") == "@n.xring.x0_xmm.nsg13_hv_nmos[ids]"
+
+
+def test_a_flat_ring_without_the_merged_names_fails(tmp_path):
+    path = flat_ring(tmp_path / "ring.spice", drop=("X0_xmm",))
+    with pytest.raises(MeasureError, match="holds no x0_xmm"):
+        device_noise.Layout(path)
+    with pytest.raises(MeasureError, match="holds no x0_xmm"):
+        bias_noise.ring_layout(path)
 
 
 def frozen(spectra, signs=None, points=2):

@@ -286,6 +286,13 @@ def test_core_guess_names_and_sources():
                      "phase_ok": 0.0, "xcore.vmid": 0.6, "xcore.iref_cp": 0.78}
 
 
+def test_core_guess_of_a_flat_ring():
+    ring = {"xring.vb": 1.06, "xring.x0_em": 0.72, "xring.x0_xq1.t": 0.0, "xring.xl4_nb": 1.8, "xring.g3": 1.06,
+            "xring.net_n112_74": 0.4}
+    assert loop.core_guess(ring, {}) == {"xcore.xring.vb": 1.06, "xcore.xring.x0_em": 0.72,
+                                         "xcore.xring.net_n112_74": 0.4}
+
+
 def test_one_edge_after_the_writes():
     edges = loop.config_edges()
     assert edges[:-1] == loop.CONFIG_EDGES
