@@ -128,6 +128,8 @@ def merge(extracted, schematic):
             raise NetlistError(f"cannot read the line: {line}")
     cell = next((line.split()[1].lower() for line, _ in lines if line.lower().startswith(".subckt")), None)
     cells = subcircuits(schematic)
+    if cell is None:
+        raise NetlistError("the extraction holds no .subckt line")
     if cell not in cells:
         raise NetlistError(f"the schematic holds no subcircuit {cell}")
 
@@ -204,8 +206,8 @@ def merge(extracted, schematic):
             f"l={parameters['l'] * 1e6:.6g}u ng={total['ng']:.0f} ad={total['ad'] * 1e12:.6g}p "
             f"as={total['as'] * 1e12:.6g}p pd={total['pd'] * 1e6:.6g}u ps={total['ps'] * 1e6:.6g}u pre_layout=0")
     text = "* " + cell + ", extracted by Magic, parallel fingers merged\n" + "\n".join(written) + "\n"
-    flat = [word.split()[0] for word in written if not word.startswith(".")]
-    if len({name.lower() for name in flat}) != len(flat):
+    flat = [line.split()[0].lower() for line in written if not line.startswith(".")]
+    if len(set(flat)) != len(flat):
         raise NetlistError("two devices of the merged netlist share a name")
     return text, counts(lines), counts((line, device(line) if line[0] in "xX" else None) for line in written)
 
