@@ -111,6 +111,28 @@ def header_supplies(header):
     return values
 
 
+
+def buffer_nodeset(guess, outputs=None):
+    """Nodeset lines for the four buffers' own loops. No one guess converged
+    everywhere: the full one failed at -40 C and 1.89 V in a band at typical
+    process, the short one at -40 C and 1.71 V at fast, and the last guess
+    leaves the buffers to the operating point, so callers try each in turn."""
+    outputs = outputs or [(f"q{k}p", f"q{k}n") for k in range(4)]
+    lines = []
+    for k, (plus, minus) in enumerate(outputs):
+        if guess == 0:
+            lines.append(f".nodeset v(xbuf{k}.bias)=1.0 v(xbuf{k}.replica)={{vdd-0.29}} "
+                         f"v(xbuf{k}.swing_ref)={{vdd-0.3}} v(xbuf{k}.tail)={{vdd-1.08}} "
+                         f"v(xbuf{k}.replica_tail)={{vdd-0.83}} v(xbuf{k}.amp_tail)=0.47 "
+                         f"v(xbuf{k}.amp_mirror)={{vdd-1.04}} "
+                         f"v({plus})={{vdd-0.17}} v({minus})={{vdd-0.17}}")
+        elif guess == 1:
+            lines.append(f".nodeset v(xbuf{k}.bias)=1.0 v(xbuf{k}.replica)={{vdd-0.35}} "
+                         f"v(xbuf{k}.swing_ref)={{vdd-0.35}} v(xbuf{k}.tail)={{vdd-1.15}} "
+                         f"v({plus})={{vdd-0.17}} v({minus})={{vdd-0.17}}")
+    return lines
+
+
 def deck_text(header, netlist, runs, stem, extra=(), probes=(), cycles=CYCLES,
               guess=0, steps_per_cycle=STEPS_PER_CYCLE, first_period=FIRST_PERIOD,
               hints=None, alter=False, band_ratio=None, stretch=None, commands=(), route=None):
@@ -181,20 +203,7 @@ def deck_text(header, netlist, runs, stem, extra=(), probes=(), cycles=CYCLES,
     lines += ["", f".nodeset {nodes}"]
 
 
-    # Guess the buffers' own loop too. No one guess converged everywhere: the
-    # full one failed at -40 C and 1.89 V in a band at typical process, the
-    # short one at -40 C and 1.71 V at fast, so simulate() tries each.
-    for k in range(4):
-        if guess == 0:
-            lines.append(f".nodeset v(xbuf{k}.bias)=1.0 v(xbuf{k}.replica)={{vdd-0.29}} "
-                         f"v(xbuf{k}.swing_ref)={{vdd-0.3}} v(xbuf{k}.tail)={{vdd-1.08}} "
-                         f"v(xbuf{k}.replica_tail)={{vdd-0.83}} v(xbuf{k}.amp_tail)=0.47 "
-                         f"v(xbuf{k}.amp_mirror)={{vdd-1.04}} "
-                         f"v(q{k}p)={{vdd-0.17}} v(q{k}n)={{vdd-0.17}}")
-        elif guess == 1:
-            lines.append(f".nodeset v(xbuf{k}.bias)=1.0 v(xbuf{k}.replica)={{vdd-0.35}} "
-                         f"v(xbuf{k}.swing_ref)={{vdd-0.35}} v(xbuf{k}.tail)={{vdd-1.15}} "
-                         f"v(q{k}p)={{vdd-0.17}} v(q{k}n)={{vdd-0.17}}")
+    lines += buffer_nodeset(guess)
     lines += [
               "Ikick o0n 0 pwl(0 0 10p 0.5m 100p 0.5m 110p 0)",
               ".option method=trap noopiter", ".control"]

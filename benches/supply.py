@@ -104,6 +104,7 @@ cw_vmid vmid 0 10f
 
 * Guess the balanced point and kick the ring to start
 .nodeset {nodeset}
+{buffers}
 Ikick o0n 0 pwl(0 0 10p 0.5m 100p 0.5m 110p 0)
 .ic v(vctrl)={{vctrl_start}} v(vc1)={{vctrl_start}}
 
@@ -176,7 +177,10 @@ def ngspice(folder, name, text):
     return log, after.children_user + after.children_system - before.children_user - before.children_system
 
 
-def step_deck(args, supplies, band, vctrl, runs, stepped=None):
+BUFFER_OUTPUTS = [("p0", "p180"), ("pre_p", "pre_n"), ("p90", "p270"), ("dummy_p", "dummy_n")]
+
+
+def step_deck(args, supplies, band, vctrl, runs, stepped=None, guess=0):
     """Ring deck text, with one supply stepped at STEP_START when asked."""
     sources = {}
     for name, level in supplies.items():
@@ -191,7 +195,8 @@ def step_deck(args, supplies, band, vctrl, runs, stepped=None):
     return RING.format(header=args.header, netlist=args.netlist, root=ROOT, vctrl=f"{vctrl:.5f}",
                        vdd_level=f"{supplies['vdd']:.4f}", vdd_cmos_level=f"{supplies['vdd_cmos']:.4f}",
                        vdd_source=sources["vdd"], vdd_cmos_source=sources["vdd_cmos"],
-                       band_sources=band_sources, nodeset=nodeset, runs=runs)
+                       band_sources=band_sources, nodeset=nodeset, runs=runs,
+                       buffers="\n".join(ring_deck.buffer_nodeset(guess, BUFFER_OUTPUTS)))
 
 
 def ring_points(args, name, runs, hints, periods, cycles):
@@ -294,7 +299,18 @@ def step_run(args, supplies, band, vctrl, stepped):
     name = f"step_{stepped}"
     runs = "\n".join([f"tran {step * 1e12:.3f}p {STEP_STOP * 1e9:g}n 0 {step * 1e12:.3f}p",
                       f"write {name}.raw v(o0p) v(o0n) v(vctrl) v(vmid) v(vdd) v(vdd_cmos)"])
-    _, cpu = ngspice(Path(args.dir), name, step_deck(args, supplies, band, vctrl, runs, stepped))
+
+    # Try each guess of the buffers' loops until the operating point converges
+    cpu = 0.0
+    for guess in range(ring_deck.GUESSES):
+        try:
+            _, spent = ngspice(Path(args.dir), name, step_deck(args, supplies, band, vctrl, runs, stepped, guess))
+            cpu += spent
+            break
+        except MeasureError as error:
+            if guess == ring_deck.GUESSES - 1:
+                raise
+            print(f"{name}: ngspice failed with guess {guess}, trying the next ({error})", flush=True)
     waves = read_raw(Path(args.dir) / f"{name}.raw")
     differential = np.asarray(waves["o0p"]) - np.asarray(waves["o0n"])
     edges = crossings(waves.time, differential, 0.0, "rise")
