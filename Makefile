@@ -5,7 +5,7 @@ PYTHON := $(PYTHON_ENV)/bin/python3
 export PATH := $(CURDIR)/$(PYTHON_ENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all env lock tuning bench divider crossings swing test check clean
+.PHONY: all env layout layout-plot lock tuning bench divider crossings swing test check clean
 
 CORNER ?= tt
 
@@ -21,6 +21,19 @@ $(PYTHON_ENV)/.done: requirements.txt
 
 include model/model.mk
 include logic/logic.mk
+
+# Draw the ring cell into build/gds/ring.gds. The script needs KLayout's
+# Python module and the kit's PCells; $PYTHON_EXE has the module on this
+# machine, the project's venv does not.
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+layout:
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "layout: set PYTHON_EXE to a Python with the klayout module" >&2; exit 1; }
+	$(KLAYOUT_PYTHON) layout/ring.py
+
+# Redraw doc/layout.png from the GDS
+layout-plot: layout
+	$(KLAYOUT_PYTHON) layout/plot.py
 
 LOCK_OUT := build/lock
 
@@ -90,7 +103,7 @@ test: all
 	$(PYTHON) -m pytest -q tests
 
 # Run the tests and the behavioural loop, then sign-off on every configuration
-check: test model-lock
+check: test model-lock layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
