@@ -396,6 +396,7 @@ TAIL_BUS = {"vb": 2.31, "h0": 3.0, "h1": 3.9, "h2": 5.55, "h3": 6.45, "h4": 7.35
             "vb2": 12.75, "vcas": 15.6, "vfm": 16.5, "vfl": 17.4}
 TAIL_WIDTH, TAIL_HEIGHT = 53.2, 18.0
 TAIL_VSS_X, TAIL_EM_X, TAIL_EL_X = 0.5, 24.2, 50.2
+TAIL_COLUMN = 1.0  # width of the inner vss column that takes the star strap
 
 
 def stage_tail(layout, kit):
@@ -417,7 +418,8 @@ def stage_tail(layout, kit):
         devices = list(row.values())
         rail = source_rail(canvas, devices, 0.3, TAIL_WIDTH - 0.3)
         canvas.via(1, 3, TAIL_VSS_X, rail)
-        canvas.via(1, 3, TAIL_WIDTH - TAIL_VSS_X, rail)
+        canvas.via(1, 3, TAIL_WIDTH - TAIL_VSS_X, rail, columns=3 if row is rows[2] else 4,
+                   rows=1 if row is rows[2] else 4)
         drains = [x for d in devices for x in d.drains()]
         middle = devices[0].bottom + devices[0].finger / 2
         for d in devices:
@@ -477,7 +479,7 @@ def stage_tail(layout, kit):
 
     # vss along both edges, the inner one down to the strap; em and el up to the top
     canvas.vwire(3, TAIL_VSS_X, TAIL_ROWS[0] - 0.61, TAIL_R4 + 1.0 + 2.5 + 0.28, LANE_WIDTH)
-    canvas.vwire(3, TAIL_WIDTH - TAIL_VSS_X, 0.15, TAIL_ROWS[2] - 0.61, LANE_WIDTH)
+    canvas.vwire(3, TAIL_WIDTH - TAIL_VSS_X, 0.5, TAIL_ROWS[2] - 0.61, TAIL_COLUMN)
     for x, bottom in ((TAIL_EM_X, TAIL_ROWS[0]), (TAIL_EL_X, TAIL_ROWS[2])):
         canvas.vwire(3, x, bottom + 0.375, TAIL_HEIGHT - 0.15, LANE_WIDTH)
     return canvas.cell
@@ -841,13 +843,14 @@ MIM_Y, FILTER_SIDE = 34.6, 57.0
 CELL_TOP = MIM_Y + FILTER_SIDE + 0.6
 STAR_TRACKS = (MASTER_Y - 0.88, MASTER_Y + 1.58, MASTER_Y + 4.86)  # TopMetal1 centres
 STRAP = MIN_PAD[6]
+LANDING = {0: 1.6, 3: 2.2}  # straps land this far below the upper and lower tails
 SWITCH_X, FILTER_R_X = 50.0, 66.0
 IREF_X = SWITCH_X + 16 * (0.45 + Mos.PITCH) + 0.30 + 0.7  # right of the precharge switches
 FINE_X, FINE_R_X = -100.0, -112.5
 VCAS_Y = 74.0
 
 
-STACK_CUTS = {1: 5, 2: 5, 3: 5, 4: 5, 5: 3}  # cuts a side in a strap's via stack
+STACK_CUTS = {1: 6, 2: 6, 3: 6, 4: 6, 5: 3}  # cuts a side in a strap's via stack
 
 
 def strap_stack(canvas, low, high, x, y, cuts=None):
@@ -879,13 +882,13 @@ def star_ground(canvas, master_rail):
     for sign, (upper, lower) in ((-1, (0, 3)), (1, (1, 2))):
         start_low, start_high = sign * 25.0, sign * 20.0
         # lower tail: along the bottom track, down the inner side of the channel
-        low_y = TAIL_Y[3] - 1.5
+        low_y = TAIL_Y[3] - LANDING[3]
         path_low = [(start_low, master_rail), (start_low, STAR_TRACKS[0]),
                     (sign * channel_in, STAR_TRACKS[0]), (sign * channel_in, low_y),
                     (sign * land_x, low_y)]
         length_low = sum(abs(b[0] - a[0]) + abs(b[1] - a[1]) for a, b in zip(path_low, path_low[1:]))
         # upper tail: as long again, by running out past the channel and back
-        high_y = TAIL_Y[0] - 1.6
+        high_y = TAIL_Y[0] - LANDING[0]
         fixed = (STAR_TRACKS[2] - master_rail) + (STAR_TRACKS[2] - STAR_TRACKS[1]) \
             + (STAR_TRACKS[1] - high_y) + abs(land_x - channel_out)
         # horizontal run: out from start_high to far, back to channel_out
@@ -896,8 +899,11 @@ def star_ground(canvas, master_rail):
                      (sign * land_x, high_y)]
         for tail, path in ((lower, path_low), (upper, path_high)):
             strap_run(canvas, path, squares, tail)
-            cuts = strap_stack(canvas, 1, 6, *path[0]) + strap_stack(canvas, 3, 6, *path[-1], cuts=4)
+            cuts = strap_stack(canvas, 1, 6, *path[0]) + strap_stack(canvas, 3, 6, *path[-1], cuts=5)
             length = sum(abs(b[0] - a[0]) + abs(b[1] - a[1]) for a, b in zip(path, path[1:]))
+            # and inside the tail, up its vss column to the first source strip
+            column = TAIL_ROWS[0] - 0.61 - (path[-1][1] - TAIL_Y[3 if tail in (2, 3) else 0])
+            cuts += 2 * CUT_OHMS[1] / 16 + column / TAIL_COLUMN * SHEET[3]
             result[tail] = (length, squares[tail] * SHEET[6] + cuts)
     return result
 
@@ -1168,9 +1174,9 @@ def ring_cell(layout, kit):
     emitters = tails_and_emitters(canvas, tail, ends)
 
     # tails' vss columns down to the star straps' landings
-    for sign, y_tail, y_land in ((-1, TAIL_Y[0], TAIL_Y[0] - 1.6), (-1, TAIL_Y[3], TAIL_Y[3] - 1.5),
-                                 (1, TAIL_Y[0], TAIL_Y[0] - 1.6), (1, TAIL_Y[3], TAIL_Y[3] - 1.5)):
-        canvas.vwire(3, sign * (TAIL_INNER + 0.5), y_land, y_tail + 0.3, LANE_WIDTH)
+    for sign in (-1, 1):
+        for row in (0, 3):
+            canvas.vwire(3, sign * (TAIL_INNER + 0.5), TAIL_Y[row] - LANDING[row], TAIL_Y[row] + 0.5, TAIL_COLUMN)
     star = bias_section(canvas, kit, shifter, gate)
 
     # labels: ring nodes at the bottom edge, the rest at the top
