@@ -233,7 +233,7 @@ def gate_tap(canvas, device, x, bus_y):
 # Stage core: the HBT quad, its loads and load capacitors. The p half
 # (q2, q4, xrp, xcp) lies above the axis y = 0 and mirrors the n half
 # (q1, q3, xrn, xcn) below it; inputs enter on the left, outputs leave on
-# the right, both 0.6 um from the axis.
+# the right, both CORE_LANE from the axis.
 CORE_X1, CORE_X2, CORE_YQ = 4.2, 11.4, 3.78
 # npn13G2 pads from the device centre, collector side up: collector M1, base M1
 COLLECTOR = (1.01, 1.25)
