@@ -147,6 +147,35 @@ The blocks were brought up on their own testbenches and then assembled. Between 
 - **Loss-of-lock timing.** The testbench expected lock to fall three cycles after phase_ok dropped, while the logic counts 4 sampled cycles. The testbench now checks from the falling edge of phase_ok.
 - **End band at the fast-hot crossing.** At ff, 125 C, 1.71 V and 1.14 V with N = 20 the cold start ended in cal_fail, because the search ended at band 31 counting 160.1 against 160 (2.0012 GHz at vmid), though band 31 reaches 1.84 GHz at vmid - 0.2 V. The logic now counts an end band again with vctrl at the tap that moves it toward the target, and raises cal_fail only if that count is still on the wrong side, which adds 51 cycles to those paths.
 
+## Ring layout
+
+The ring cell is drawn by `layout/ring.py` (`make layout`) into `build/gds/ring.gds`, and `doc/layout.png` shows it. It is 231 by 120.5 um, and sign-off gives ring.area_um2 = 27,836 um².
+
+The four stage cores (HBT quad, loads and load capacitors) form a two-by-two block at the bottom: stage 0 top left, 1 top right, 2 bottom right and 3 bottom left. In each core the p half mirrors the n half about the core's axis, and the inputs enter on one side and the outputs leave on the other, 2 um either side of the axis. Hops 0-1 and 2-3 run straight across the central gap, hops 1-2 and 3-0 turn round the right and left ends, and the crossed feedback is the left turn, where o3n bridges once over o3p on Metal4. The right turn's lanes cross twice so that both are equally long. Every ring node leaves by a Metal4 stub to a pin on the bottom edge, and the script cuts the stubs so that all eight lanes run 55.05 um from core edge to pin. Each load has a dummy of its own size beside it, and a substrate ring surrounds every HBT quad. The tails of stages 0 and 3 sit left of the block and those of 1 and 2 right of it, the bias circuits above it, and the 19.5 pF filter (four 57 um MIMs) lies over the bias circuits. The vcas capacitor lies over the tail of stage 1.
+
+Extracted wiring capacitance of the ring nodes, the sum of every capacitor on the node in `build/extracted/ring.spice` from `signoff extract signoff/ring.toml ring`:
+
+| Node | o0p | o0n | o1p | o1n | o2p | o2n | o3p | o3n |
+|---|---|---|---|---|---|---|---|---|
+| Capacitance (fF) | 11.34 | 11.28 | 11.96 | 11.63 | 11.52 | 11.10 | 11.67 | 11.72 |
+| of which to its partner (fF) | 1.83 | 1.83 | 1.89 | 1.89 | 1.76 | 1.76 | 1.81 | 1.81 |
+
+The spread is 0.87 fF. The layout gives no capacitance on the route from the pins to the buffers; the ring bench adds 10 fF on each pin for it.
+
+The tails take their ground from the master's source strip through four separate TopMetal1 straps, each 75.2 um long and 1.64 um wide. The script adds sheet resistance times squares and the cut arrays at both ends, and the vss column inside the tail up to its first source strip: 4.35 ohm to the tails of stages 0 and 1, 4.40 ohm to those of 2 and 3, whose column is 0.6 um longer. About 4 mV is dropped at 1 mA, nearly the same for every stage.
+
+Top of the range, band 0 at vmid + 0.25 V, from the ring bench (`signoff run signoff/ring.toml`, extraction) and from the same bench on the schematic, which now holds no wire estimates (`signoff sim signoff/ring.toml ring --schematic`); both have the 10 fF route on every pin:
+
+| Ring | tt | slow | fast |
+|---|---|---|---|
+| extraction (GHz) | 3.209 | 2.540 | 4.047 |
+| schematic (GHz) | 3.372 | 2.677 | 4.227 |
+| bench CPU, extraction (s) | 18.7 | 23.5 | 27.7 |
+
+- **Ring nodes too heavy.** The first drawn block put 14.3 to 14.7 fF on each ring node, 4.5 to 4.9 fF of it between p and n, and a hand run of the ring bench on the extracted cores and lanes with the schematic's tails read 2.427 GHz at slow, too close to the 2.4 GHz row. The p and n lanes ran 0.6 um from the axis, the two loads' inner heads faced each other 0.36 um apart, and the emitter columns ran beside the base lines. The lanes now run 2 um from the axis, the loads' inner heads sit under the lanes, the load capacitors keep 1.5 um from the axis, the emitter columns moved 2 to 3 um away, and the left load dummy was dropped. The nodes now carry 11.1 to 12.0 fF with 1.8 to 1.9 fF between p and n.
+- **Nested turn.** Lanes nested round a turn differ by twice their spacing on each of three sides, 16 um at a 4 um pitch, and o1p then needed a horizontal stub that collided with o2's. The right turn's lanes now cross twice, and the columns of both turns are set from the gap, so that no turn's stub needs more than 4 um along the bottom edge.
+- **Emitter lines.** The lines from each core to its tail are 56.5 to 70.3 um long for em and 32.4 to 42.6 um for el, longer for stages 1 and 3, whose emitter columns lie nearer the block's middle. em carries 28.2 to 31.5 fF of wiring and el 21.9 to 24.0 fF. The effect on the phase spacing is not measured yet.
+
 ## Open failures
 
 These were met in the lock bench and are not fixed yet. Each stands in `signoff/pending`.
