@@ -33,7 +33,6 @@ CUT_RULES = {1: (0.19, 0.22, 0.05, 0.05), 2: (0.19, 0.22, 0.05, 0.05), 3: (0.19,
              4: (0.19, 0.22, 0.05, 0.05), 5: (0.42, 0.42, 0.10, 0.42), 6: (0.90, 1.06, 0.50, 0.50)}
 # Smallest square pad on each metal, from its least area or width
 MIN_PAD = {1: 0.30, 2: 0.38, 3: 0.38, 4: 0.38, 5: 0.38, 6: 1.64, 7: 2.0}
-MIN_WIDTH = {1: 0.16, 2: 0.2, 3: 0.2, 4: 0.2, 5: 0.2, 6: 1.64, 7: 2.0}
 
 
 class Canvas:
@@ -131,7 +130,6 @@ class Mos:
     stripe x positions, channel top and bottom, and the gate strap's M1."""
 
     PITCH = 0.38  # finger pitch beyond the gate length
-    STRIPE = 0.16
 
     def __init__(self, canvas, kit, kind, w, l, ng, x, y, strap="top"):
         self.canvas, self.w, self.l, self.ng = canvas, w, l, ng
@@ -494,7 +492,6 @@ def ntap_strip(canvas, x1, x2, y1, y2):
 
 # Level shifter of a control bit, NMOS row below, PMOS row above in an
 # NWell on vdd. Ports on Metal3: in at the top, out and outb at the bottom.
-SHIFT_PITCH = 10.6
 SHIFT_PMOS = 3.0  # PMOS channel bottom
 SHIFT_HEIGHT, SHIFT_LOW = 5.6, -1.4
 SHIFT_IN, SHIFT_OUT, SHIFT_OUTB = 0.565, 7.38, 9.28
@@ -1192,15 +1189,22 @@ def ring_cell(layout, kit):
     return canvas.cell, lanes, pins, emitters, star
 
 
+PARTS = {"core": stage_core, "tail": stage_tail, "shift": level_shifter, "gate": gate_switch}
+
+
 def main():
     parser = argparse.ArgumentParser(description="Draw the ring cell")
     parser.add_argument("--out", default=str(ROOT / "build/gds/ring.gds"))
-    parser.add_argument("--only", default=None, help="draw one part alone, for checks")
+    parser.add_argument("--only", choices=sorted(PARTS), help="draw one leaf cell alone, for checks")
     args = parser.parse_args()
     layout = db.Layout()
     layout.dbu = 0.001
     kit = Kit(layout)
-    if args.only is None:
+
+    # draw the cell and report the figures the design notes quote
+    if args.only:
+        top = PARTS[args.only](layout, kit)
+    else:
         top, lanes, pins, emitters, star = ring_cell(layout, kit)
         for net in sorted(lanes.length):
             print(f"ring.py: {net} lane {lanes.length[net]:.2f} um from core edge to pin at x = {pins[net]:.2f}")
@@ -1209,35 +1213,8 @@ def main():
         for tail in sorted(star):
             length, ohms = star[tail]
             print(f"ring.py: ground strap to stage {tail}'s tail {length:.1f} um, {ohms:.2f} ohm")
-    elif args.only == "core":
-        top = stage_core(layout, kit)
-    elif args.only == "lower":
-        core, tail = stage_core(layout, kit), stage_tail(layout, kit)
-        canvas = Canvas(layout, "ring_lower")
-        lanes, pins, ends = ring_block(canvas, kit, core)
-        lengths = tails_and_emitters(canvas, tail, ends)
-        top = canvas.cell
-        for net, value in sorted(lengths.items()):
-            print(f"ring.py: {net} line {value:.1f} um")
-    elif args.only == "gate":
-        top = gate_switch(layout, kit)
-    elif args.only == "shift":
-        top = level_shifter(layout, kit)
-    elif args.only == "tail":
-        top = stage_tail(layout, kit)
-    elif args.only == "block":
-        core = stage_core(layout, kit)
-        canvas = Canvas(layout, "ring_block")
-        lanes, pins, ends = ring_block(canvas, kit, core)
-        for net, (x, y) in ends.items():
-            canvas.label(3, net, x, y - 0.2)
-        canvas.label(2, 'vdd', 0, 0)
-        canvas.label(1, 'vss', 0, 0)
-        top = canvas.cell
-        for net in sorted(lanes.length):
-            print(f"ring.py: {net} lane {lanes.length[net]:.2f} um, pin at x = {pins[net]:.2f}")
-    else:
-        raise SystemExit(f"ring.py: no part called {args.only}")
+
+    # write a plain GDS, with no PCell context
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     options = db.SaveLayoutOptions()
     options.write_context_info = False
