@@ -5,7 +5,7 @@ PYTHON := $(PYTHON_ENV)/bin/python3
 export PATH := $(CURDIR)/$(PYTHON_ENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all env layout layout-plot lock tuning bench divider crossings swing test check clean
+.PHONY: all env lock tuning bench divider crossings swing test check clean
 
 CORNER ?= tt
 
@@ -26,6 +26,8 @@ include logic/logic.mk
 # Python module and the kit's PCells; $PYTHON_EXE has the module on this
 # machine, the project's venv does not.
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+.PHONY: layout layout-plot
 
 layout:
 	@test -n "$(KLAYOUT_PYTHON)" || { echo "layout: set PYTHON_EXE to a Python with the klayout module" >&2; exit 1; }
