@@ -33,7 +33,6 @@ CUT_RULES = {1: (0.19, 0.22, 0.05, 0.05), 2: (0.19, 0.22, 0.05, 0.05), 3: (0.19,
              4: (0.19, 0.22, 0.05, 0.05), 5: (0.42, 0.42, 0.10, 0.42), 6: (0.90, 1.06, 0.50, 0.50)}
 # Smallest square pad on each metal, from its least area or width
 MIN_PAD = {1: 0.30, 2: 0.38, 3: 0.38, 4: 0.38, 5: 0.38, 6: 1.64, 7: 2.0}
-MIN_WIDTH = {1: 0.16, 2: 0.2, 3: 0.2, 4: 0.2, 5: 0.2, 6: 1.64, 7: 2.0}
 
 
 class Canvas:
@@ -131,7 +130,6 @@ class Mos:
     stripe x positions, channel top and bottom, and the gate strap's M1."""
 
     PITCH = 0.38  # finger pitch beyond the gate length
-    STRIPE = 0.16
 
     def __init__(self, canvas, kit, kind, w, l, ng, x, y, strap="top"):
         self.canvas, self.w, self.l, self.ng = canvas, w, l, ng
@@ -233,7 +231,7 @@ def gate_tap(canvas, device, x, bus_y):
 # Stage core: the HBT quad, its loads and load capacitors. The p half
 # (q2, q4, xrp, xcp) lies above the axis y = 0 and mirrors the n half
 # (q1, q3, xrn, xcn) below it; inputs enter on the left, outputs leave on
-# the right, both 0.6 um from the axis.
+# the right, both CORE_LANE from the axis.
 CORE_X1, CORE_X2, CORE_YQ = 4.2, 11.4, 3.78
 # npn13G2 pads from the device centre, collector side up: collector M1, base M1
 COLLECTOR = (1.01, 1.25)
@@ -396,6 +394,7 @@ TAIL_BUS = {"vb": 2.31, "h0": 3.0, "h1": 3.9, "h2": 5.55, "h3": 6.45, "h4": 7.35
             "vb2": 12.75, "vcas": 15.6, "vfm": 16.5, "vfl": 17.4}
 TAIL_WIDTH, TAIL_HEIGHT = 53.2, 18.0
 TAIL_VSS_X, TAIL_EM_X, TAIL_EL_X = 0.5, 24.2, 50.2
+TAIL_COLUMN = 1.0  # width of the inner vss column that takes the star strap
 
 
 def stage_tail(layout, kit):
@@ -417,7 +416,8 @@ def stage_tail(layout, kit):
         devices = list(row.values())
         rail = source_rail(canvas, devices, 0.3, TAIL_WIDTH - 0.3)
         canvas.via(1, 3, TAIL_VSS_X, rail)
-        canvas.via(1, 3, TAIL_WIDTH - TAIL_VSS_X, rail)
+        canvas.via(1, 3, TAIL_WIDTH - TAIL_VSS_X, rail, columns=3 if row is rows[2] else 4,
+                   rows=1 if row is rows[2] else 4)
         drains = [x for d in devices for x in d.drains()]
         middle = devices[0].bottom + devices[0].finger / 2
         for d in devices:
@@ -477,7 +477,7 @@ def stage_tail(layout, kit):
 
     # vss along both edges, the inner one down to the strap; em and el up to the top
     canvas.vwire(3, TAIL_VSS_X, TAIL_ROWS[0] - 0.61, TAIL_R4 + 1.0 + 2.5 + 0.28, LANE_WIDTH)
-    canvas.vwire(3, TAIL_WIDTH - TAIL_VSS_X, 0.15, TAIL_ROWS[2] - 0.61, LANE_WIDTH)
+    canvas.vwire(3, TAIL_WIDTH - TAIL_VSS_X, 0.5, TAIL_ROWS[2] - 0.61, TAIL_COLUMN)
     for x, bottom in ((TAIL_EM_X, TAIL_ROWS[0]), (TAIL_EL_X, TAIL_ROWS[2])):
         canvas.vwire(3, x, bottom + 0.375, TAIL_HEIGHT - 0.15, LANE_WIDTH)
     return canvas.cell
@@ -492,7 +492,6 @@ def ntap_strip(canvas, x1, x2, y1, y2):
 
 # Level shifter of a control bit, NMOS row below, PMOS row above in an
 # NWell on vdd. Ports on Metal3: in at the top, out and outb at the bottom.
-SHIFT_PITCH = 10.6
 SHIFT_PMOS = 3.0  # PMOS channel bottom
 SHIFT_HEIGHT, SHIFT_LOW = 5.6, -1.4
 SHIFT_IN, SHIFT_OUT, SHIFT_OUTB = 0.565, 7.38, 9.28
@@ -841,13 +840,14 @@ MIM_Y, FILTER_SIDE = 34.6, 57.0
 CELL_TOP = MIM_Y + FILTER_SIDE + 0.6
 STAR_TRACKS = (MASTER_Y - 0.88, MASTER_Y + 1.58, MASTER_Y + 4.86)  # TopMetal1 centres
 STRAP = MIN_PAD[6]
+LANDING = {0: 1.6, 3: 2.2}  # straps land this far below the upper and lower tails
 SWITCH_X, FILTER_R_X = 50.0, 66.0
 IREF_X = SWITCH_X + 16 * (0.45 + Mos.PITCH) + 0.30 + 0.7  # right of the precharge switches
 FINE_X, FINE_R_X = -100.0, -112.5
 VCAS_Y = 74.0
 
 
-STACK_CUTS = {1: 5, 2: 5, 3: 5, 4: 5, 5: 3}  # cuts a side in a strap's via stack
+STACK_CUTS = {1: 6, 2: 6, 3: 6, 4: 6, 5: 3}  # cuts a side in a strap's via stack
 
 
 def strap_stack(canvas, low, high, x, y, cuts=None):
@@ -879,13 +879,13 @@ def star_ground(canvas, master_rail):
     for sign, (upper, lower) in ((-1, (0, 3)), (1, (1, 2))):
         start_low, start_high = sign * 25.0, sign * 20.0
         # lower tail: along the bottom track, down the inner side of the channel
-        low_y = TAIL_Y[3] - 1.5
+        low_y = TAIL_Y[3] - LANDING[3]
         path_low = [(start_low, master_rail), (start_low, STAR_TRACKS[0]),
                     (sign * channel_in, STAR_TRACKS[0]), (sign * channel_in, low_y),
                     (sign * land_x, low_y)]
         length_low = sum(abs(b[0] - a[0]) + abs(b[1] - a[1]) for a, b in zip(path_low, path_low[1:]))
         # upper tail: as long again, by running out past the channel and back
-        high_y = TAIL_Y[0] - 1.6
+        high_y = TAIL_Y[0] - LANDING[0]
         fixed = (STAR_TRACKS[2] - master_rail) + (STAR_TRACKS[2] - STAR_TRACKS[1]) \
             + (STAR_TRACKS[1] - high_y) + abs(land_x - channel_out)
         # horizontal run: out from start_high to far, back to channel_out
@@ -896,8 +896,11 @@ def star_ground(canvas, master_rail):
                      (sign * land_x, high_y)]
         for tail, path in ((lower, path_low), (upper, path_high)):
             strap_run(canvas, path, squares, tail)
-            cuts = strap_stack(canvas, 1, 6, *path[0]) + strap_stack(canvas, 3, 6, *path[-1], cuts=4)
+            cuts = strap_stack(canvas, 1, 6, *path[0]) + strap_stack(canvas, 3, 6, *path[-1], cuts=5)
             length = sum(abs(b[0] - a[0]) + abs(b[1] - a[1]) for a, b in zip(path, path[1:]))
+            # and inside the tail, up its vss column to the first source strip
+            column = TAIL_ROWS[0] - 0.61 - (path[-1][1] - TAIL_Y[3 if tail in (2, 3) else 0])
+            cuts += 2 * CUT_OHMS[1] / 16 + column / TAIL_COLUMN * SHEET[3]
             result[tail] = (length, squares[tail] * SHEET[6] + cuts)
     return result
 
@@ -1168,9 +1171,9 @@ def ring_cell(layout, kit):
     emitters = tails_and_emitters(canvas, tail, ends)
 
     # tails' vss columns down to the star straps' landings
-    for sign, y_tail, y_land in ((-1, TAIL_Y[0], TAIL_Y[0] - 1.6), (-1, TAIL_Y[3], TAIL_Y[3] - 1.5),
-                                 (1, TAIL_Y[0], TAIL_Y[0] - 1.6), (1, TAIL_Y[3], TAIL_Y[3] - 1.5)):
-        canvas.vwire(3, sign * (TAIL_INNER + 0.5), y_land, y_tail + 0.3, LANE_WIDTH)
+    for sign in (-1, 1):
+        for row in (0, 3):
+            canvas.vwire(3, sign * (TAIL_INNER + 0.5), TAIL_Y[row] - LANDING[row], TAIL_Y[row] + 0.5, TAIL_COLUMN)
     star = bias_section(canvas, kit, shifter, gate)
 
     # labels: ring nodes at the bottom edge, the rest at the top
@@ -1186,15 +1189,22 @@ def ring_cell(layout, kit):
     return canvas.cell, lanes, pins, emitters, star
 
 
+PARTS = {"core": stage_core, "tail": stage_tail, "shift": level_shifter, "gate": gate_switch}
+
+
 def main():
     parser = argparse.ArgumentParser(description="Draw the ring cell")
     parser.add_argument("--out", default=str(ROOT / "build/gds/ring.gds"))
-    parser.add_argument("--only", default=None, help="draw one part alone, for checks")
+    parser.add_argument("--only", choices=sorted(PARTS), help="draw one leaf cell alone, for checks")
     args = parser.parse_args()
     layout = db.Layout()
     layout.dbu = 0.001
     kit = Kit(layout)
-    if args.only is None:
+
+    # draw the cell and report the figures the design notes quote
+    if args.only:
+        top = PARTS[args.only](layout, kit)
+    else:
         top, lanes, pins, emitters, star = ring_cell(layout, kit)
         for net in sorted(lanes.length):
             print(f"ring.py: {net} lane {lanes.length[net]:.2f} um from core edge to pin at x = {pins[net]:.2f}")
@@ -1203,35 +1213,8 @@ def main():
         for tail in sorted(star):
             length, ohms = star[tail]
             print(f"ring.py: ground strap to stage {tail}'s tail {length:.1f} um, {ohms:.2f} ohm")
-    elif args.only == "core":
-        top = stage_core(layout, kit)
-    elif args.only == "lower":
-        core, tail = stage_core(layout, kit), stage_tail(layout, kit)
-        canvas = Canvas(layout, "ring_lower")
-        lanes, pins, ends = ring_block(canvas, kit, core)
-        lengths = tails_and_emitters(canvas, tail, ends)
-        top = canvas.cell
-        for net, value in sorted(lengths.items()):
-            print(f"ring.py: {net} line {value:.1f} um")
-    elif args.only == "gate":
-        top = gate_switch(layout, kit)
-    elif args.only == "shift":
-        top = level_shifter(layout, kit)
-    elif args.only == "tail":
-        top = stage_tail(layout, kit)
-    elif args.only == "block":
-        core = stage_core(layout, kit)
-        canvas = Canvas(layout, "ring_block")
-        lanes, pins, ends = ring_block(canvas, kit, core)
-        for net, (x, y) in ends.items():
-            canvas.label(3, net, x, y - 0.2)
-        canvas.label(2, 'vdd', 0, 0)
-        canvas.label(1, 'vss', 0, 0)
-        top = canvas.cell
-        for net in sorted(lanes.length):
-            print(f"ring.py: {net} lane {lanes.length[net]:.2f} um, pin at x = {pins[net]:.2f}")
-    else:
-        raise SystemExit(f"ring.py: no part called {args.only}")
+
+    # write a plain GDS, with no PCell context
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     options = db.SaveLayoutOptions()
     options.write_context_info = False
