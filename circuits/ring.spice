@@ -79,17 +79,13 @@ xrn vdd outn vss rppd w=4u l=5.93u
 xcp outp vss cap_cmim w=7.68u l=7.68u ; about 90 fF
 xcn outn vss cap_cmim w=7.68u l=7.68u
 
-* Switching and latch pairs, every device two Nx=1 units in parallel. The kit draws one
-* emitter-area factor for each instance whatever its Nx, so only separate units average
-* out. Units in a row, each pair in common-centroid order (xq1a xq2a xq2b xq1b).
-xq1a outn inp em vss npn13G2 Nx=1 ; 0.28 to 0.45 mA a unit
-xq1b outn inp em vss npn13G2 Nx=1
-xq2a outp inn em vss npn13G2 Nx=1
-xq2b outp inn em vss npn13G2 Nx=1
-xq3a outn outp el vss npn13G2 Nx=1 ; latch, 0.06 to 0.22 mA a unit
-xq3b outn outp el vss npn13G2 Nx=1
-xq4a outp outn el vss npn13G2 Nx=1
-xq4b outp outn el vss npn13G2 Nx=1
+* Switching and latch pairs, one unit each. Two Nx=1 units a device halve the area
+* mismatch, but their junctions doubled the fall of frequency from -40 to 125 C in the
+* upper bands at slow (4.7% against 2.3%), which the fine range can't hold.
+xq1 outn inp em vss npn13G2 Nx=1 ; one emitter, 0.55 to 0.9 mA
+xq2 outp inn em vss npn13G2 Nx=1
+xq3 outn outp el vss npn13G2 Nx=1 ; latch, 0.12 to 0.44 mA
+xq4 outp outn el vss npn13G2 Nx=1
 
 * Fixed tails. Five fingers of the fixed tail feed the latch pair, which, with the
 * cascodes' drains on the emitters, moves every band three codes slower at each corner, so
