@@ -40,11 +40,12 @@ xsc y vss vdd vdd sg13_hv_pmos w=1u l=0.5u ; about 20 uA
 
 * Sum the cores at each output, 6.25 uA a 10u/1u finger of either core at 25 C. Five PTAT
 * fingers to eleven CTAT fingers hold I x R of an rppd resistor within 1% over temperature.
-* The ring's share leans PTAT on purpose (24 to 20): it rises 19% from -40 to 125 C. That
-* makes up for the fine currents, which fall, so the swing holds, and it speeds the upper
-* bands when hot, where the HBTs slow them most.
-xrp_ring iref_ring gp vdd vdd sg13_hv_pmos w=240u l=1u ng=24 ; 150 uA
-xrc_ring iref_ring gcf vdd vdd sg13_hv_pmos w=200u l=1u ng=20 ; 125 uA, the ring master takes 275 uA
+* The ring's share leans well to PTAT on purpose (34 to 12). It makes up for the fine
+* currents, which fall, so the swing holds, and it speeds the upper bands when hot, where the
+* HBTs slow them most. At 24 to 20, with the drawn ring's wiring estimated, a band at slow ran 2.3% slower
+* at 125 C than at -40 C, beyond what the fine range holds with codes set at the other end.
+xrp_ring iref_ring gp vdd vdd sg13_hv_pmos w=340u l=1u ng=34 ; 212 uA
+xrc_ring iref_ring gcf vdd vdd sg13_hv_pmos w=120u l=1u ng=12 ; 75 uA, the ring master takes 288 uA
 xrp_buf iref_buf gp vdd vdd sg13_hv_pmos w=100u l=1u ng=10 ; 62 uA
 xrc_buf iref_buf gcf vdd vdd sg13_hv_pmos w=220u l=1u ng=22 ; 138 uA
 xrp_pre iref_pre gp vdd vdd sg13_hv_pmos w=30u l=1u ng=3 ; 19 uA

@@ -76,8 +76,8 @@ xccas vcas vdd cap_cmim w=12u l=12u ; 0.2 pF, to vdd, so vcas follows a supply s
 * so l is 5.93 um, not 5.68 um, for the same 402 ohm at 27 C.
 xrp vdd outp vss rppd w=4u l=5.93u ; 400 ohm, I x R is 0.35 to 0.41 V over the corners
 xrn vdd outn vss rppd w=4u l=5.93u
-xcp outp vss cap_cmim w=7.68u l=7.68u ; about 90 fF
-xcn outn vss cap_cmim w=7.68u l=7.68u
+xcp outp vss cap_cmim w=7.2u l=7.2u ; about 79 fF, with about 12 fF of wiring in the cell
+xcn outn vss cap_cmim w=7.2u l=7.2u
 
 * Switching and latch pairs, one unit each. Two Nx=1 units a device halve the area
 * mismatch, but their junctions doubled the fall of frequency from -40 to 125 C in the
