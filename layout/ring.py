@@ -3,6 +3,7 @@
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -230,46 +231,31 @@ def gate_tap(canvas, device, x, bus_y):
 
 # Stage core: the HBT quad, its loads and load capacitors. The p half
 # (q2, q4, xrp, xcp) lies above the axis y = 0 and mirrors the n half
-# (q1, q3, xrn, xcn) below it; inputs enter on the left, outputs leave on
-# the right, both CORE_LANE from the axis.
-CORE_X1, CORE_X2, CORE_YQ = 4.2, 11.4, 3.78
-# npn13G2 pads from the device centre, collector side up: collector M1, base M1
-COLLECTOR = (1.01, 1.25)
-BASE = (-1.26, -1.02)
-RAIL_D = CORE_YQ - sum(COLLECTOR) / 2  # collector rail from the axis
-BASE_D = CORE_YQ - sum(BASE) / 2 + 0.01  # base taps from the axis
-CORE_OUT_X = 13.0
-CORE_LANE = 2.0
-CORE_LEFT, CORE_RIGHT, CORE_HALF = -0.1, 25.2, 10.55
-CORE_EM_X, CORE_EL_X = CORE_X1 + 2.0, CORE_X2 - 3.0  # emitter columns, clear of the base lines
-CORE_VSS = (9.2, 9.8)  # Metal1 rail over the guard ring
-CORE_VDD = (10.05, CORE_HALF)  # Metal2 rail
-MIM_D = 1.5  # load capacitors from the axis, far enough that their plates barely couple
+# (q1, q3, xrn, xcn) below it. Inputs enter on the left and outputs leave
+# on the right, both CORE_LANE from the axis; the tail sits on the top
+# edge, where the emitter lines leave.
+UNIT_X = 5.8  # column pitch at which the units share their substrate rings
+UNIT_Y = 2.88  # unit centre from the axis, bases facing it, rings shared on it
+CORE_XS = 4.5  # switching column; the latch column is UNIT_X to its right
+CORE_XL = CORE_XS + UNIT_X
+COLLECTOR_D, BASE_D = UNIT_Y + 1.13, UNIT_Y - 1.14  # strips from the axis
+CORE_LANE = COLLECTOR_D
+LATCH_X = (1.6, 2.6)  # cross-coupled base lines right of the latch column
+GUARD = (CORE_XS - 3.35 - 0.9, -UNIT_Y - 3.78 - 0.9, CORE_XL + 3.35 + 0.9, UNIT_Y + 3.78 + 0.9)
 LANE_WIDTH = 0.3
-LOAD_X = (16.3, 20.7)  # dummy, load
-LOAD_D = CORE_LANE + 0.28  # inner end of the load body, its head under the lane
-MIM_X, MIM_SIDE = 7.8, 7.68
-PLATE_D = MIM_D + 0.06 + MIN_PAD[6] / 2  # TopVia1 under the top plate's tab
-
-
-def base_tap(canvas, x, y, side):
-    """Via1 and Via2 onto an HBT base pad at (x, y). The M2 pad keeps 0.215 um
-    from the emitter's M2; side is +1 when the emitter lies above."""
-    canvas.cut(1, x, y)
-    canvas.cut(2, x, y)
-    near, far = y + side * 0.145, y - side * 0.20
-    canvas.box(METAL[2], x - 0.21, near, x + 0.21, far)
-    canvas.box(METAL[3], x - 0.15, near, x + 0.15, far)
-
-
-def rail_tap(canvas, x, y, side):
-    """Via1 and Via2 onto a 0.24 um collector rail at (x, y); side is +1 when
-    the emitter's M2 lies above."""
-    canvas.cut(1, x, y)
-    canvas.cut(2, x, y)
-    near, far = y + side * 0.14, y - side * 0.23
-    canvas.box(METAL[2], x - 0.2, near, x + 0.2, far)
-    canvas.box(METAL[3], x - 0.15, near, x + 0.15, far)
+LOAD_X = GUARD[2] + 0.45  # left edge of the load column
+LOAD_ORIGIN = LOAD_X + 6.54  # the rotated PCell's origin, at its vdd head
+LOAD_Y = (2.3, 6.7)  # load and dummy centres from the axis
+MIM_X = LOAD_X  # load capacitors over the load column
+MIM_GAP = 0.85  # MIM edge from the axis
+MIM_MAX = 7.7
+PLATE_X = MIM_X + MIM_MAX + 0.6 + 0.55  # stack from the top plate's tab down to the lane
+VDD_X = LOAD_ORIGIN + 0.28  # column over the loads' vdd heads
+VDD_STACK = (PLATE_X + 0.5, 7.6)  # up to TopMetal2, 0.6 um clear of the MIM
+CORE_LEFT, CORE_RIGHT = -0.1, VDD_STACK[0] + 1.0
+CORE_TOP = LOAD_Y[1] + 2.2 + 0.7  # clear of the dummies' implant
+CORE_BOTTOM = -CORE_TOP
+MIM_VSS = (GUARD[2] - 0.25, 6.0)  # stacks from the bottom plates to the guard ring
 
 
 def ptap_ring(canvas, x1, y1, x2, y2, width=0.5):
@@ -301,185 +287,340 @@ def contacts(canvas, x1, y1, x2, y2, pitch=0.36):
         canvas.box(CONT, cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08)
 
 
+def load_capacitor():
+    """Side of the load MIM, read from the schematic's xcp line."""
+    text = (ROOT / "circuits" / "ring.spice").read_text()
+    found = re.search(r"^\s*xcp\s+\S+\s+\S+\s+cap_cmim\s+(.*)$", text, re.I | re.M)
+    if not found:
+        raise SystemExit("ring.py: circuits/ring.spice has no xcp cap_cmim line")
+    size = {}
+    for key in ("w", "l"):
+        value = re.search(rf"\b{key}\s*=\s*([0-9.]+)u\b", found.group(1), re.I)
+        if not value:
+            raise SystemExit(f"ring.py: xcp has no {key} in um")
+        size[key] = float(value.group(1))
+    if max(size.values()) > MIM_MAX:
+        raise SystemExit(f"ring.py: xcp is {size['w']} by {size['l']} um, the core holds {MIM_MAX} um at most")
+    return size["w"], size["l"]
+
+
+def strip_tap(canvas, x, y, rail_x):
+    """Via1 on a collector or base strip at (x, y) and Metal2 across to a
+    Metal3 line at rail_x."""
+    canvas.cut(1, x, y)
+    canvas.hwire(2, x, rail_x, y, 0.29)
+    canvas.cut(2, rail_x, y)
+    canvas.box(METAL[3], rail_x - 0.15, y - 0.145, rail_x + 0.15, y + 0.145)
+
+
 def stage_core(layout, kit):
     canvas = Canvas(layout, "ring_core")
     npn = kit.fixed("npn13G2")
-    load = kit.pcell("rppd", w="4u", l="5.93u", b=0)
-    mim = kit.pcell("cmim", w=f"{MIM_SIDE}u", l=f"{MIM_SIDE}u")
-    x1, x2, xo = CORE_X1, CORE_X2, CORE_OUT_X
+    xs, xl = CORE_XS, CORE_XL
 
     for s in (-1, 1):
         def y(d):
             return s * d
 
-        # HBTs, bases away from the axis
-        canvas.place(npn, x1, y(CORE_YQ), mirror_x=s > 0)
-        canvas.place(npn, x2, y(CORE_YQ), mirror_x=s > 0)
+        # q2 and q4 above the axis, q1 and q3 below, bases facing it
+        canvas.place(npn, xs, y(UNIT_Y), mirror_x=s < 0)
+        canvas.place(npn, xl, y(UNIT_Y), mirror_x=s < 0)
 
-        # collector rail out to the output column
-        canvas.box(METAL[1], x1 - 0.925, y(CORE_YQ - COLLECTOR[1]), xo + 0.35, y(CORE_YQ - COLLECTOR[0]))
-        canvas.via(1, 3, xo, y(RAIL_D), columns=2)
-        canvas.box(METAL[3], xo - 0.35, y(CORE_LANE - LANE_WIDTH / 2), xo + 0.35, y(RAIL_D))
-        canvas.hwire(3, xo, CORE_RIGHT - LANE_WIDTH / 2, y(CORE_LANE), LANE_WIDTH)
+        # both collectors on one Metal2 bridge, and up to the output lane
+        canvas.cut(1, xs + 0.78, y(COLLECTOR_D))
+        canvas.cut(1, xl - 0.78, y(COLLECTOR_D))
+        canvas.hwire(2, xs + 0.78, xl - 0.78, y(COLLECTOR_D), 0.29)
+        canvas.via(2, 4, (xs + xl) / 2, y(CORE_LANE))
+        canvas.hwire(4, (xs + xl) / 2, CORE_RIGHT - LANE_WIDTH / 2, y(CORE_LANE), LANE_WIDTH)
 
-        # input lane down to the switching transistor's base
-        xi = x1 - 0.8
-        canvas.hwire(3, CORE_LEFT + LANE_WIDTH / 2, xi, y(CORE_LANE), LANE_WIDTH)
-        canvas.vwire(3, xi, y(CORE_LANE), y(BASE_D), LANE_WIDTH)
-        base_tap(canvas, xi, y(BASE_D), -s)
+        # switching base up to the input lane
+        strip_tap(canvas, xs - 0.8, y(BASE_D), xs - 1.6)
+        canvas.vwire(3, xs - 1.6, y(BASE_D), y(CORE_LANE), LANE_WIDTH)
+        canvas.via(3, 4, xs - 1.6, y(CORE_LANE))
+        canvas.hwire(4, CORE_LEFT + LANE_WIDTH / 2, xs - 1.6, y(CORE_LANE), LANE_WIDTH)
 
-        # latch transistor's base across the axis to the other collector rail
-        xl = x2 - 0.8 if s < 0 else x2 + 0.8
-        base_tap(canvas, xl, y(BASE_D), -s)
-        canvas.vwire(3, xl, y(BASE_D), y(-RAIL_D), LANE_WIDTH)
-        rail_tap(canvas, xl, y(-RAIL_D), -s)
+        # latch base across the axis to the other output lane
+        x = xl + LATCH_X[0 if s < 0 else 1]
+        strip_tap(canvas, xl + 0.8, y(BASE_D), x)
+        canvas.vwire(3, x, y(BASE_D), y(-CORE_LANE), LANE_WIDTH)
+        canvas.via(3, 4, x, y(-CORE_LANE))
 
-        # emitters out along Metal2 to the em and el columns
-        for x, column in ((x1, CORE_EM_X), (x2, CORE_EL_X)):
-            low, high = CORE_YQ - 0.77, CORE_YQ + 0.785
-            canvas.box(METAL[2], min(x, column - 0.2), y(low), max(x, column + 0.2), y(high))
-            canvas.cut(2, column, y(CORE_YQ), rows=2)
+    # emitters up Metal2 columns through the top edge
+    for x in (xs, xl):
+        canvas.vwire(2, x, -UNIT_Y, CORE_TOP, LANE_WIDTH)
 
-        # load capacitor, top plate to the output column through TopMetal1
-        origin = y(MIM_D) if s > 0 else y(MIM_D + MIM_SIDE)
-        canvas.place(mim, MIM_X - MIM_SIDE / 2, origin)
-        canvas.via(3, 6, xo, y(PLATE_D))
-        canvas.box(METAL[6], MIM_X + MIM_SIDE / 2 - 0.6, y(MIM_D + 0.06), xo,
-                   y(MIM_D + 0.06 + MIN_PAD[6]))
-        for x in (MIM_X - 2.8, MIM_X, MIM_X + 2.8):
-            canvas.via(1, 5, x, y(sum(CORE_VSS) / 2))
+    # guard ring around the quad, tied up to the tail's first strip
+    ptap_ring(canvas, *GUARD, width=0.5)
+    for x in (GUARD[0] + 0.25, GUARD[2] - 0.25):
+        canvas.box(METAL[1], x - 0.2, GUARD[3] - 0.45, x + 0.2, CORE_TOP)
 
-        # load and its dummy, outer ends on vdd, the load's inner end on the lane
-        outer = LOAD_D + 5.93 + 0.28
-        for k, x in enumerate(LOAD_X):
-            canvas.place(load, x, y(LOAD_D + 5.93) if s < 0 else y(LOAD_D), mirror_x=False)
-            centre = x + 2.0
-            canvas.cut(1, centre - 1.2, y(outer), columns=4)
-            canvas.cut(1, centre + 1.2, y(outer), columns=4)
-            if x == LOAD_X[-1]:
-                canvas.via(1, 3, centre, y(CORE_LANE), columns=3)
+    # loads and their dummies, lying along x with the vdd head at the right
+    load = kit.pcell("rppd", w="4u", l="5.93u", b=0)
+    inner = LOAD_ORIGIN - 6.21  # inner head's centre
+    for sign in (-1, 1):
+        for k, centre in enumerate(LOAD_Y):
+            y = sign * centre
+            canvas.place(load, LOAD_ORIGIN, y - 2.0, rotate=1)
+            canvas.cut(1, VDD_X, y, rows=4)
+            if k == 0:
+                canvas.via(1, 4, inner, sign * CORE_LANE)
             else:
-                canvas.cut(1, centre, y(CORE_LANE))
-                canvas.box(METAL[2], centre - 0.2, y(CORE_LANE - 0.19), centre + 0.2, y(outer))
-        canvas.box(METAL[2], LOAD_X[0], y(outer - 0.22), LOAD_X[-1] + 4.0, y(outer + 0.22))
-        for x in (LOAD_X[0] - 0.2, LOAD_X[-1] + 4.2):
-            canvas.box(METAL[2], x - 0.2, y(outer - 0.22), x + 0.2, y(CORE_HALF))
+                # dummy, shorted to vdd along Metal2
+                canvas.cut(1, inner, y, rows=4)
+                canvas.box(METAL[2], inner - 0.19, y - 1.0, VDD_X, y + 1.0)
+    canvas.box(PSD, LOAD_X - 0.02, -LOAD_Y[1] - 2.2, LOAD_ORIGIN + 0.61, LOAD_Y[1] + 2.2)
+    canvas.box(EXTBLOCK, LOAD_X, -LOAD_Y[1] - 2.2, LOAD_ORIGIN + 0.61, LOAD_Y[1] + 2.2)
+    canvas.box(SALBLOCK, LOAD_ORIGIN - 5.93, -0.3, LOAD_ORIGIN, 0.3)
+    canvas.vwire(2, VDD_X, -LOAD_Y[1] - 1.8, LOAD_Y[1] + 1.8, 0.4)
+    canvas.hwire(2, VDD_X, VDD_STACK[0], VDD_STACK[1], 0.4)
+    canvas.via(2, 7, *VDD_STACK)
 
-        # one implant and one block over the load row, so no slivers between them
-        canvas.box(PSD, LOAD_X[0] - 0.18, y(LOAD_D - 0.61), LOAD_X[-1] + 4.18, y(LOAD_D + 6.54))
-        canvas.box(EXTBLOCK, LOAD_X[0] - 0.2, y(LOAD_D - 0.61), LOAD_X[-1] + 4.2, y(LOAD_D + 6.54))
-
-        # edge rails: vss on Metal1, vdd on Metal2
-        canvas.box(METAL[1], CORE_LEFT, y(CORE_VSS[0]), CORE_RIGHT, y(CORE_VSS[1]))
-        canvas.box(METAL[2], CORE_LEFT, y(CORE_VDD[0]), CORE_RIGHT, y(CORE_VDD[1]))
-
-    # em and el columns through the whole core
-    for x in (CORE_EM_X, CORE_EL_X):
-        canvas.vwire(3, x, -CORE_HALF + 0.15, CORE_HALF - 0.15, LANE_WIDTH)
-
-    # guard ring around the HBT quad
-    ptap_ring(canvas, -0.05, -CORE_VSS[1], 15.65, CORE_VSS[1], width=0.5)
+    # load capacitors, top plates out to the lanes through TopMetal1, bottom
+    # plates down to the guard ring
+    width, length = load_capacitor()
+    mim = kit.pcell("cmim", w=f"{width:g}u", l=f"{length:g}u")
+    for sign in (-1, 1):
+        origin = MIM_GAP if sign > 0 else -MIM_GAP - length
+        canvas.place(mim, MIM_X, origin)
+        y = sign * CORE_LANE
+        canvas.box(METAL[6], MIM_X + width - 1.0, y - 0.82, PLATE_X + 0.82, y + 0.82)
+        canvas.via(4, 6, PLATE_X, y)
+        x, tab = MIM_VSS[0], sign * MIM_VSS[1]
+        canvas.box(METAL[5], x - 0.3, tab - 0.3, MIM_X + 1.0, tab + 0.3)
+        canvas.via(1, 5, x, tab)
     return canvas.cell
 
 
-# Stage tail: the band slices, fixed tails, cascodes and fine devices of
-# one stage, all sg13_hv_nmos, in four rows. Sources sit on substrate
-# strips, drains on Metal2 rails over the channels, and every gate goes up
-# to a Metal4 bus that runs the width of the cell. The bias lines enter at
-# the outer edge (x = 0); em and el leave at the top, vss at the bottom.
-TAIL_ROWS = (1.2, 3.8, 6.4)  # channel bottoms of the three slice rows
-TAIL_R4 = 9.2
-TAIL_BUS = {"vb": 2.31, "h0": 3.0, "h1": 3.9, "h2": 5.55, "h3": 6.45, "h4": 7.35,
-            "g0": 8.25, "g1": 9.15, "g2": 10.05, "g3": 10.95, "g4": 11.85,
-            "vb2": 12.75, "vcas": 15.6, "vfm": 16.5, "vfl": 17.4}
-TAIL_WIDTH, TAIL_HEIGHT = 53.2, 18.0
-TAIL_VSS_X, TAIL_EM_X, TAIL_EL_X = 0.5, 24.2, 50.2
-TAIL_COLUMN = 1.0  # width of the inner vss column that takes the star strap
+# Stage tail, drawn in the core's coordinates over its top edge. The
+# 0.75 um slices and fixed tails sit in pairs of rows whose drains meet on
+# a Metal1 comb between the rows, so em and el need no rail over the
+# channels. Each row's gate strap is poly alone, contacted at one end, and
+# the sources cross it to a substrate strip shared with the next pair.
+# From the core up: em pairs E1 and E2, row B (xcm, xmf, xrsf), the el
+# pair L1 and row A (xcl, xmlf, xrslf). Bias lines run along x on Metal4
+# over the strips and channels, never over a comb, to both ends.
+COMB_GAP = 0.9
+STRAP_D = (0.18, 0.54)  # gate strap from its channel
+TIE_D = (0.66, 1.02)  # substrate strip from its channel
+PAIR_PITCH = 0.75 + COMB_GAP + 0.75 + 2 * TIE_D[0] + (TIE_D[1] - TIE_D[0])
+LINE_PITCH = 0.6
+TAIL_X0 = 0.6  # first channel's left edge
+DEVICE_GAP = 0.6  # room for a strap contact between devices of a row
+E1_Y = CORE_TOP + 0.8  # E1's lower channel, its sources on the guard ring; oxide keeps 0.28 um clear of it
+E2_Y = E1_Y + PAIR_PITCH
+ROW_B_Y = E2_Y + 0.75 + COMB_GAP + 0.75 + 1.75
+L1_Y = ROW_B_Y + 5.0 + 1.5
+ROW_A_Y = L1_Y + 0.75 + COMB_GAP + 0.75 + 1.5
+TAIL_TOP = ROW_A_Y + 5.0 + STRAP_D[1] + 1.55
+TAIL_LEFT, TAIL_RIGHT = -1.6, 28.0
+VSS_COLUMNS = (TAIL_LEFT + 0.5, TAIL_RIGHT - 0.5)
+SPINE_SPLIT = CORE_TOP + 0.35  # el leaves Metal2 for Metal3 here
+SLICE = 0.75
+PAIRS = {
+    "E1": (E1_Y, [("xmm", 18, "vb")], [("xmm", 18, "vb")], ("left", "left")),
+    "E2": (E2_Y, [("xmm3", 9, "h3"), ("xmm2", 4, "h2"), ("xmm1", 2, "h1"), ("xmm0", 1, "h0")],
+           [("xmm4", 18, "h4")], ("right", "left")),
+    "L1": (L1_Y, [("xml4", 16, "g4"), ("xml1", 2, "g1")],
+           [("xml3", 8, "g3"), ("xmlx", 5, "vb"), ("xml2", 4, "g2"), ("xml0", 1, "g0")], ("left", "left")),
+}
+
+
+TAIL_BAR = TAIL_TOP + 0.75  # TopMetal1 bar over the tail's outer edge
+TAIL_EDGE = TAIL_BAR + 1.0
+VSS_COLUMN = 1.6
+# Band lines: each band takes the gate nets of the rows on either side of
+# a strip, over strips and channels and clear of the combs.
+BAND_Y = (CORE_TOP + 0.05, E1_Y + 0.75 + COMB_GAP + 0.15, E2_Y + 0.75 + COMB_GAP + 0.15,
+          ROW_B_Y + 5.3, L1_Y + 0.75 + COMB_GAP + 0.15, ROW_A_Y + 5.0 + STRAP_D[1] + 0.45)
+BAND_NETS = (["vb"], ["vb", "h3", "h2", "h1", "h0"], ["h4", "vcas", "vfm"], ["g4", "g1"],
+             ["g3", "vb", "g2", "g0"], ["vcas", "vfl"])
+
+
+def band_lines():
+    """{(band, net): y} of every bias line in a tail."""
+    return {(band, net): y0 + k * LINE_PITCH for band, (y0, nets) in enumerate(zip(BAND_Y, BAND_NETS))
+            for k, net in enumerate(nets)}
+
+
+class CombDevice:
+    """A multi-finger nmosHV PCell in one row of a comb pair. side is -1
+    for the lower row (strap below, comb above) and +1 for the upper row."""
+
+    def __init__(self, canvas, kit, w, l, ng, x, y, side, contact, tie_y=None):
+        self.canvas, self.ng, self.side = canvas, ng, side
+        finger = round(w / ng, 3)
+        canvas.place(kit.pcell("nmosHV", w=f"{w:.4g}u", l=f"{l:.4g}u", ng=ng), x, y)
+        pitch = l + Mos.PITCH
+        self.stripes = [x + 0.15 + k * pitch for k in range(ng + 1)]
+        self.left, self.right = x, x + ng * pitch + 0.30
+        self.bottom, self.top = y, y + finger
+        edge = self.top if side > 0 else self.bottom
+        self.strap_y = edge + side * sum(STRAP_D) / 2
+        self.tie_y = edge + side * sum(TIE_D) / 2 if tie_y is None else tie_y
+        self.comb_edge = self.bottom if side > 0 else self.top
+
+        # poly strap, contacted beyond one end of the row of fingers
+        first, last = x + 0.34, x + 0.34 + (ng - 1) * pitch + l
+        low, high = sorted((edge + side * STRAP_D[0], edge + side * STRAP_D[1]))
+        self.contact_x = x - 0.3 if contact == "left" else self.right + 0.3
+        canvas.box(GATPOLY, min(first, self.contact_x - 0.3), low, max(last, self.contact_x + 0.3), high)
+        cx, cy = self.contact_x, self.strap_y
+        canvas.box(CONT, cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08)
+        canvas.box(METAL[1], cx - 0.15, cy - 0.15, cx + 0.15, cy + 0.15)
+
+        # sources across the strap to the substrate strip
+        for sx in self.stripes[0::2]:
+            canvas.box(METAL[1], sx - 0.08, min(edge, self.tie_y), sx + 0.08, max(edge, self.tie_y))
+
+    def drains(self):
+        return self.stripes[1::2]
+
+
+def tie_strip(canvas, x1, x2, y):
+    """Substrate strip of 0.36 um centred on y, its Metal1 inset so that a
+    strap contact 0.15 um beside it keeps its spacing."""
+    low, high = y - 0.18, y + 0.18
+    canvas.box(ACTIV, x1, low, x2, high)
+    canvas.box(SUBSTRATE, x1, low, x2, high)
+    canvas.box(PSD, x1 - 0.03, low - 0.03, x2 + 0.03, high + 0.03)
+    canvas.box(METAL[1], x1, low + 0.05, x2, high - 0.05)
+    contacts(canvas, x1 + 0.18, y, x2 - 0.18, y)
+
+
+def comb_pair(canvas, kit, y, lower, upper, contacts_at, tie_y=None):
+    """Two rows of 0.75 um fingers, drains on a Metal1 comb between them.
+    Returns the devices, keyed by name and row, and the comb's y."""
+    devices = {}
+    for side, row, channel, contact in ((-1, lower, y, contacts_at[0]),
+                                        (1, upper, y + 0.75 + COMB_GAP, contacts_at[1])):
+        x = TAIL_X0
+        for key, ng, net in row:
+            device = CombDevice(canvas, kit, SLICE * ng, 0.9, ng, x, channel, side, contact,
+                                tie_y if side < 0 else None)
+            device.net = net
+            devices[(key, side)] = device
+            x = device.right + DEVICE_GAP
+    comb = y + 0.75 + COMB_GAP / 2
+    drains = [x for device in devices.values() for x in device.drains()]
+    canvas.hwire(1, min(drains), max(drains), comb, 0.2)
+    for device in devices.values():
+        for x in device.drains():
+            canvas.box(METAL[1], x - 0.08, min(device.comb_edge, comb), x + 0.08, max(device.comb_edge, comb))
+    return devices, comb
 
 
 def stage_tail(layout, kit):
     canvas = Canvas(layout, "ring_tail")
-    slices = 0.75  # every slice finger, as the master's
-    rows = [
-        mos_row(canvas, kit, TAIL_ROWS[0], 1.0, [("xmm", 27.0, 0.9, 36)]),
-        mos_row(canvas, kit, TAIL_ROWS[1], 1.0, [
-            (f"xmm{k}", slices * n, 0.9, n) for k, n in enumerate((1, 2, 4, 9, 18))]),
-        mos_row(canvas, kit, TAIL_ROWS[2], 1.0, [("xmlx", 3.75, 0.9, 5)] + [
-            (f"xml{k}", slices * n, 0.9, n) for k, n in enumerate((1, 2, 4, 8, 16))]),
-    ]
-    cascodes = {}
-    cascodes.update(mos_row(canvas, kit, TAIL_R4, 4.8, [("xmf", 60.0, 1.0, 12), ("xcm", 16.0, 0.45, 4)], gap=0.74))
-    cascodes.update(mos_row(canvas, kit, TAIL_R4, 30.8, [("xmlf", 60.0, 1.0, 12), ("xcl", 16.0, 0.45, 4)], gap=0.74))
 
-    # sources on substrate strips, drains on Metal2 rails
-    for row, drain_end in zip(rows, (TAIL_EM_X, TAIL_EM_X, TAIL_EL_X)):
-        devices = list(row.values())
-        rail = source_rail(canvas, devices, 0.3, TAIL_WIDTH - 0.3)
-        canvas.via(1, 3, TAIL_VSS_X, rail)
-        canvas.via(1, 3, TAIL_WIDTH - TAIL_VSS_X, rail, columns=3 if row is rows[2] else 4,
-                   rows=1 if row is rows[2] else 4)
-        drains = [x for d in devices for x in d.drains()]
-        middle = devices[0].bottom + devices[0].finger / 2
-        for d in devices:
-            d.stripes_to_m2(d.drains(), middle)
-        canvas.hwire(2, min(drains), max(max(drains), drain_end), middle, 0.38)
-        canvas.cut(2, drain_end, middle)
+    # comb pairs and their substrate strips
+    combs, pairs = {}, {}
+    strips = [CORE_TOP - 0.18]  # the band-0 strip, along the core's top edge
+    for name, (y, lower, upper, contacts_at) in PAIRS.items():
+        pairs[name], combs[name] = comb_pair(canvas, kit, y, lower, upper, contacts_at,
+                                             strips[0] if name == "E1" else None)
+    strips += [E1_Y + 0.75 + COMB_GAP + 0.75 + sum(TIE_D) / 2, E2_Y + 0.75 + COMB_GAP + 0.75 + sum(TIE_D) / 2,
+               L1_Y - sum(TIE_D) / 2, L1_Y + 0.75 + COMB_GAP + 0.75 + sum(TIE_D) / 2]
+    for y in strips:
+        tie_strip(canvas, TAIL_LEFT, TAIL_RIGHT, y)
 
-    # cascodes and fine devices: em or el above, the middle node below
-    for fine, cascode, drain_x in (("xmf", "xcm", TAIL_EM_X), ("xmlf", "xcl", TAIL_EL_X)):
-        low, high = TAIL_R4 + 1.2, TAIL_R4 + 3.6
-        cascodes[fine].stripes_to_m2(cascodes[fine].drains(), high)
-        cascodes[cascode].stripes_to_m2(cascodes[cascode].sources(), high)
-        canvas.hwire(2, cascodes[fine].drains()[0], cascodes[cascode].sources()[-1], high, 0.38)
-        cascodes[fine].stripes_to_m2(cascodes[fine].sources(), low)
-        cascodes[cascode].stripes_to_m2(cascodes[cascode].drains(), low)
-        canvas.hwire(2, cascodes[cascode].drains()[0], max(cascodes[cascode].drains()[-1], drain_x), low, 0.38)
-        canvas.cut(2, drain_x, low)
-
-    # source resistors, one end to the fine device's sources, the other to vss
+    # rows A and B: cascode, fine device and source resistor
     resistor = kit.pcell("rppd", w="3u", l="2.5u", b=0)
-    for x, fine in ((1.0, "xmf"), (27.0, "xmlf")):
-        canvas.place(resistor, x, TAIL_R4 + 1.0)
-        low_head, high_head = TAIL_R4 + 1.0 - 0.28, TAIL_R4 + 1.0 + 2.5 + 0.28
-        canvas.cut(1, x + 1.5, low_head, columns=3)
-        canvas.box(METAL[2], x + 0.8, low_head - 0.19, cascodes[fine].sources()[0], TAIL_R4 + 1.2 + 0.19)
-        canvas.cut(1, x + 1.5, high_head, columns=3)
-        if fine == "xmf":
-            canvas.box(METAL[2], TAIL_VSS_X - 0.19, high_head - 0.19, x + 2.2, high_head + 0.19)
-            canvas.cut(2, TAIL_VSS_X, high_head)
+    rows, holes = {}, []
+    for name, y, strap, cascode, fine in (("B", ROW_B_Y, "bottom", "xcm", "xmf"),
+                                          ("A", ROW_A_Y, "top", "xcl", "xmlf")):
+        row = mos_row(canvas, kit, y, TAIL_X0, [(cascode, 16.0, 0.45, 4), (fine, 60.0, 1.0, 12)],
+                      gap=0.7, strap=strap)
+        rows[name] = row
+        c, f = row[cascode], row[fine]
+        emitter_y, mid_y, source_y = (y + 0.8, y + 3.0, y + 1.8) if name == "B" else (y + 0.8, y + 2.0, y + 3.2)
+        c.stripes_to_m2(c.drains(), emitter_y)
+        c.stripes_to_m2(c.sources(), mid_y)
+        f.stripes_to_m2(f.drains(), mid_y)
+        canvas.hwire(2, c.sources()[0], f.drains()[-1], mid_y, 0.38)
+        f.stripes_to_m2(f.sources(), source_y)
+        x_res = f.right + 1.0
+        base = y + (1.5 if name == "B" else 0.5)
+        holes.append((x_res - 0.6, base - 0.7, TAIL_RIGHT + 1.0, base + 3.4))
+        if name == "B":
+            # resistor from the sources up to the strip under L1
+            canvas.place(resistor, x_res, y + 1.5)
+            low_head, high_head = y + 1.5 - 0.28, y + 1.5 + 2.5 + 0.28
+            canvas.cut(1, x_res + 1.5, low_head, columns=4)
+            canvas.box(METAL[2], f.sources()[-1], low_head - 0.19, x_res + 2.3, source_y + 0.19)
+            canvas.box(METAL[1], x_res + 0.4, high_head - 0.15, x_res + 2.6, strips[3])
         else:
-            canvas.box(METAL[2], x + 0.8, high_head - 0.19, x + 2.2, high_head + 0.19)
-            canvas.via(2, 3, x + 1.5, high_head)
-            canvas.vwire(3, x + 1.5, high_head, TAIL_ROWS[2] - 0.61, LANE_WIDTH)
-            canvas.via(1, 3, x + 1.5, TAIL_ROWS[2] - 0.61)
+            # resistor from the strip over L1 up to the sources
+            canvas.place(resistor, x_res, y + 0.5)
+            low_head, high_head = y + 0.5 - 0.28, y + 0.5 + 2.5 + 0.28
+            canvas.cut(1, x_res + 1.5, high_head, columns=4)
+            canvas.box(METAL[2], f.sources()[-1], source_y - 0.19, x_res + 2.3, high_head + 0.19)
+            canvas.box(METAL[1], x_res + 0.4, strips[4], x_res + 2.6, low_head + 0.15)
 
-    # thick oxide over the channels, the resistors left out
-    canvas.box(TGO, 0.0, TAIL_ROWS[0] - 1.1, TAIL_WIDTH, TAIL_R4 - 0.6)
-    for left, right in ((4.5, 26.3), (30.5, 52.3)):
-        canvas.box(TGO, left, TAIL_R4 - 0.9, right, TAIL_R4 + 5.55)
+    # Emitter links. em climbs Metal2 at the core's switching column, down
+    # to each em comb and on to xcm's drains; el climbs Metal3 at the latch
+    # column to L1's comb, and a Metal2 link takes L1's comb up to xcl.
+    em_x, el_x = CORE_XS, CORE_XL
+    xcm, xcl = rows["B"]["xcm"], rows["A"]["xcl"]
+    canvas.vwire(2, em_x, CORE_TOP - 0.3, ROW_B_Y + 0.8, LANE_WIDTH)
+    canvas.hwire(2, xcm.drains()[0], em_x, ROW_B_Y + 0.8, 0.38)
+    for name in ("E1", "E2"):
+        canvas.box(METAL[1], em_x - 0.15, combs[name] - 0.15, em_x + 0.15, combs[name] + 0.15)
+        canvas.cut(1, em_x, combs[name])
+    canvas.vwire(2, el_x, CORE_TOP - 0.3, SPINE_SPLIT, LANE_WIDTH)
+    canvas.via(2, 3, el_x, SPINE_SPLIT)
+    canvas.vwire(3, el_x, SPINE_SPLIT, combs["L1"], LANE_WIDTH)
+    canvas.via(1, 3, el_x, combs["L1"])
+    link_x = sum(pairs["L1"][("xml4", -1)].drains()[:2]) / 2  # between two drains of L1
+    canvas.hwire(2, xcl.drains()[-1], link_x, ROW_A_Y + 0.8, 0.38)
+    canvas.box(METAL[1], link_x - 0.15, combs["L1"] - 0.15, link_x + 0.15, combs["L1"] + 0.15)
+    canvas.cut(1, link_x, combs["L1"])
+    canvas.vwire(2, link_x, combs["L1"], ROW_A_Y + 0.8, LANE_WIDTH)
 
-    # gates onto their buses
-    taps = {"xmm": ("vb", 0)}
-    taps.update({f"xmm{k}": (f"h{k}", 1) for k in range(5)})
-    taps.update({"xmlx": ("vb2", 2)})
-    taps.update({f"xml{k}": (f"g{k}", 2) for k in range(5)})
-    for key, (net, row) in taps.items():
-        device = rows[row][key]
-        x = sum(device.gates) / len(device.gates)
-        if key == "xmm":
-            x = device.gates[3]
-        gate_tap(canvas, device, x, TAIL_BUS[net])
-    for key, net in (("xmf", "vfm"), ("xcm", "vcas"), ("xmlf", "vfl"), ("xcl", "vcas")):
-        device = cascodes[key]
-        gate_tap(canvas, device, device.gates[0], TAIL_BUS[net])
-    for net, y in TAIL_BUS.items():
-        canvas.hwire(4, 0.15, TAIL_WIDTH - 0.15, y, LANE_WIDTH)
+    # thick oxide over the whole tail but the resistors
+    oxide = db.Region(db.Box(*(round(v * 1000) for v in (TAIL_LEFT - 0.3, CORE_TOP + 0.28,
+                                                         TAIL_RIGHT + 0.3, TAIL_TOP - 0.3))))
+    for hole in holes:
+        oxide -= db.Region(db.Box(*(round(v * 1000) for v in hole)))
+    canvas.cell.shapes(layout.layer(*TGO)).insert(oxide)
 
-    # vss along both edges, the inner one down to the strap; em and el up to the top
-    canvas.vwire(3, TAIL_VSS_X, TAIL_ROWS[0] - 0.61, TAIL_R4 + 1.0 + 2.5 + 0.28, LANE_WIDTH)
-    canvas.vwire(3, TAIL_WIDTH - TAIL_VSS_X, 0.5, TAIL_ROWS[2] - 0.61, TAIL_COLUMN)
-    for x, bottom in ((TAIL_EM_X, TAIL_ROWS[0]), (TAIL_EL_X, TAIL_ROWS[2])):
-        canvas.vwire(3, x, bottom + 0.375, TAIL_HEIGHT - 0.15, LANE_WIDTH)
+    # band lines
+    lines = band_lines()
+    for (band, net), y in lines.items():
+        canvas.hwire(4, TAIL_LEFT + LANE_WIDTH / 2, TAIL_RIGHT - LANE_WIDTH / 2, y, LANE_WIDTH)
+
+    # gate taps: each strap contact up to its line in the nearest band
+    def band_of(y):
+        return max(band for band, y0 in enumerate(BAND_Y) if y0 - 0.7 <= y)
+
+    for (name, side), device in ((k, d) for pair in pairs.values() for k, d in pair.items()):
+        band = band_of(device.strap_y)
+        target = lines[(band, device.net)]
+        canvas.via(1, 3, device.contact_x, device.strap_y)
+        canvas.vwire(3, device.contact_x, device.strap_y, target, MIN_PAD[3])
+        canvas.via(3, 4, device.contact_x, target)
+    for name, row in rows.items():
+        for key, net, x in (("xcm", "vcas", 2.0), ("xmf", "vfm", 12.0), ("xcl", "vcas", 2.0), ("xmlf", "vfl", 12.0)):
+            if key in row:
+                device = row[key]
+                band = 2 if name == "B" else 5
+                gate_tap(canvas, device, x, lines[(band, net)])
+
+    # vss columns at both ends, from the guard ring's strip up to a
+    # TopMetal1 bar, where the star strap lands
+    for x in VSS_COLUMNS:
+        canvas.vwire(3, x, strips[0], TAIL_BAR, VSS_COLUMN)
+        for y in strips:
+            canvas.via(1, 3, x, y, columns=3)
+        strap_stack(canvas, 3, 6, x, TAIL_BAR, cuts=3)
+    canvas.hwire(6, VSS_COLUMNS[0], VSS_COLUMNS[1], TAIL_BAR, MIN_PAD[6])
+    return canvas.cell
+
+
+def stage_cell(layout, kit):
+    """Core and tail of one stage in one cell, in the core's coordinates."""
+    canvas = Canvas(layout, "ring_stage")
+    canvas.place(stage_core(layout, kit))
+    canvas.place(stage_tail(layout, kit))
     return canvas.cell
 
 
@@ -602,31 +743,48 @@ def gate_switch(layout, kit):
     return canvas.cell
 
 
-# Ring block: the four cores in two rows around a centre line, stage 0 top
-# left, 1 top right, 2 bottom right, 3 bottom left. Hops 0-1 and 2-3 run
-# straight across the central gap, hops 1-2 and 3-0 turn around the right
-# and left ends; the crossed feedback is the left turn. Every ring node
-# leaves by a stub on Metal4 to a pin on the bottom edge. The turns' columns
-# are chosen so that every lane, from core edge to pin, is as long as the
-# longest (o0p's, which drops straight from the top row).
-GAP = 14.0  # central gap, the length of the straight hops
-ROW = CORE_HALF + 0.5  # row axis from the centre line
+# Ring block: the four stages in two rows about the centre line, stage 0
+# top left, 1 top right, 2 bottom right and 3 bottom left. The bottom two
+# are turned half round, so that every tail lies on the block's outer edge
+# and every stage is the same cell. A core takes inn on the lane above its
+# axis and inp below it, so the hops 0-1 and 2-3 across the central gap
+# and the turn 1-2 round the right end cross their lanes, and the crossed
+# feedback 3-0 round the left end is nested. Lanes run along x on Metal4
+# and along y on Metal3, so they cross without bridges; a crossed hop
+# takes one lane through the middle track, so both lanes are as long.
+# Every ring node leaves by a stub to a pin on the bottom edge, and the
+# stubs meander below the tails so that all eight lanes are equally long
+# from core edge to pin.
+GAP = 18.0
+ROW = -CORE_BOTTOM + 0.5  # row axis from the centre line
 CORE_WIDTH = CORE_RIGHT - CORE_LEFT
-TRACKS = [-ROW - CORE_HALF - 1.2 - k * 2 * CORE_LANE for k in range(2)]
-BOTTOM = TRACKS[-1] - 1.2
-RAIL_REACH = GAP / 2 + CORE_LANE + 4.5  # rails beyond the outer core edges, past the turns
-BRIDGE = 0.7  # half length of a Metal4 bridge over another lane
+EAST = GAP / 2 + CORE_WIDTH  # outer core edges
+TURN = {"o1n": 3.5, "o1p": 6.5, "o3n": 3.5, "o3p": 6.5}  # turn columns beyond the outer core edges
+HOP_X = {"top": (-2.0, -0.5, 1.0), "bottom": (-2.3, -0.8, 0.7)}  # jogs of the crossed hops
+CENTRE_STUBS = {"o2n": -6.0, "o0n": -3.3, "o0p": 2.0, "o2p": 4.7}
+MEANDER = {"o3p": -1, "o3n": 1, "o2n": -1, "o0n": 1, "o0p": 1, "o2p": 1, "o1n": -1, "o1p": 1}
+BLOCK_EDGE = ROW + TAIL_EDGE  # the tails' outer edge from the centre line
+TRACKS = (-BLOCK_EDGE - 1.5, -BLOCK_EDGE - 3.5)  # meanders below the bottom tails
+BOTTOM = -BLOCK_EDGE - 5.0
+BIAS_NETS = ["vb", "g0", "g1", "g2", "g3", "g4", "h0", "h1", "h2", "h3", "h4", "vcas", "vfm", "vfl"]
+BUNDLE_X0, BUNDLE_PITCH = EAST + 13.0, 0.7
 
 
-def core_placements():
-    """(stage, DTrans) of each core; the transforms take core to block coordinates."""
+def stage_placements():
+    """(stage, DTrans) of each stage; the transforms take the stage cell to
+    block coordinates."""
     half = GAP / 2
     return [
         (0, db.DTrans(0, False, db.DVector(-half - CORE_RIGHT, ROW))),
-        (1, db.DTrans(0, True, db.DVector(half - CORE_LEFT, ROW))),
+        (1, db.DTrans(0, False, db.DVector(half - CORE_LEFT, ROW))),
         (2, db.DTrans(2, False, db.DVector(half + CORE_RIGHT, -ROW))),
-        (3, db.DTrans(2, True, db.DVector(-half + CORE_LEFT, -ROW))),
+        (3, db.DTrans(2, False, db.DVector(-half + CORE_LEFT, -ROW))),
     ]
+
+
+def bundle_x(net, sign):
+    """x of a bias line in the bundle down one side of the block."""
+    return sign * (BUNDLE_X0 + BUNDLE_PITCH * BIAS_NETS.index(net))
 
 
 class Lanes:
@@ -636,191 +794,112 @@ class Lanes:
         self.canvas = canvas
         self.length = {}
 
-    def run(self, net, metal, points):
-        """A wire through points (each turn a right angle) on one metal."""
+    def run(self, net, points):
+        """A wire through points, Metal4 along x and Metal3 along y, with a
+        via at every turn."""
         for (xa, ya), (xb, yb) in zip(points, points[1:]):
             if abs(ya - yb) < 1e-9:
-                self.canvas.hwire(metal, xa, xb, ya, LANE_WIDTH)
+                self.canvas.hwire(4, xa, xb, ya, LANE_WIDTH)
             else:
-                self.canvas.vwire(metal, xa, ya, yb, LANE_WIDTH)
+                self.canvas.vwire(3, xa, ya, yb, LANE_WIDTH)
             self.length[net] = self.length.get(net, 0.0) + abs(xb - xa) + abs(yb - ya)
+        for (xa, ya), (xb, yb), (xc, yc) in zip(points, points[1:], points[2:]):
+            if (abs(ya - yb) < 1e-9) != (abs(yb - yc) < 1e-9):
+                self.canvas.via(3, 4, xb, yb)
 
 
-def ring_block(canvas, kit, core):
-    """Draw the cores, hops and stubs; return the points that the rest of the
-    cell connects to."""
-    for _, trans in core_placements():
-        canvas.cell.insert(db.DCellInstArray(core.cell_index(), trans))
+def crossed_hop(lanes, down, up, x_from, x_to, axis, jogs):
+    """Two lanes that swap sides of a row axis on their way from x_from to
+    x_to: down goes from the upper lane to the lower one at the middle jog,
+    up climbs from the lower lane to the axis at the first jog and on to the
+    upper lane at the last."""
+    a = CORE_LANE
+    first, middle, last = jogs if x_to > x_from else jogs[::-1]
+    lanes.run(down, [(x_from, axis + a), (middle, axis + a), (middle, axis - a), (x_to, axis - a)])
+    lanes.run(up, [(x_from, axis - a), (first, axis - a), (first, axis), (last, axis),
+                   (last, axis + a), (x_to, axis + a)])
+
+
+def ring_block(canvas, stage):
+    """Place the stages and draw the hops, turns and stubs; returns the
+    lanes and the pins' x."""
+    for _, trans in stage_placements():
+        canvas.cell.insert(db.DCellInstArray(stage.cell_index(), trans))
     lanes = Lanes(canvas)
-    half, lane = GAP / 2, CORE_LANE
-    east = half + CORE_WIDTH  # outer edge of the right cores
-    west = -east
+    half, a = GAP / 2, CORE_LANE
 
-    # straight hops across the central gap
-    for net, y in (("o0p", ROW + lane), ("o0n", ROW - lane),
-                   ("o2p", -ROW - lane), ("o2n", -ROW + lane)):
-        lanes.run(net, 3, [(-half, y), (half, y)])
+    # crossed hops across the central gap, the bottom one running leftwards
+    crossed_hop(lanes, "o0p", "o0n", -half, half, ROW, HOP_X["top"])
+    crossed_hop(lanes, "o2n", "o2p", half, -half, -ROW, HOP_X["bottom"])
 
-    # Right turn, stage 1 to stage 2. Its lanes cross twice, so that both
-    # are equally long, and each bridges once.
-    near, far = east + half - lane, east + half + lane
-    lanes.run("o1p", 3, [(east, ROW - lane), (near - BRIDGE, ROW - lane)])
-    lanes.run("o1p", 4, [(near - BRIDGE, ROW - lane), (near + BRIDGE, ROW - lane)])
-    lanes.run("o1p", 3, [(near + BRIDGE, ROW - lane), (far, ROW - lane),
-                         (far, -ROW + lane), (east, -ROW + lane)])
-    lanes.run("o1n", 3, [(east, ROW + lane), (near, ROW + lane),
-                         (near, -ROW + lane + BRIDGE)])
-    lanes.run("o1n", 4, [(near, -ROW + lane + BRIDGE), (near, -ROW + lane - BRIDGE)])
-    lanes.run("o1n", 3, [(near, -ROW + lane - BRIDGE), (near, -ROW - lane), (east, -ROW - lane)])
-    for x, y in ((near - BRIDGE, ROW - lane), (near + BRIDGE, ROW - lane),
-                 (near, -ROW + lane + BRIDGE), (near, -ROW + lane - BRIDGE)):
-        canvas.via(3, 4, x, y)
+    # Right turn, crossed: o1p outside, o1n's column crosses o1p's return.
+    # Left turn, nested: o3p outside o3n.
+    starts = {}
+    for net, top, bottom in (("o1p", ROW + a, -ROW + a), ("o1n", ROW - a, -ROW - a)):
+        x = EAST + TURN[net]
+        lanes.run(net, [(EAST, top), (x, top), (x, bottom), (EAST, bottom)])
+        starts[net] = (x, bottom)
+    for net, low, high in (("o3p", -ROW - a, ROW + a), ("o3n", -ROW + a, ROW - a)):
+        x = -EAST - TURN[net]
+        lanes.run(net, [(-EAST, low), (x, low), (x, high), (-EAST, high)])
+        starts[net] = (x, low)
+    for net, x in CENTRE_STUBS.items():
+        starts[net] = (x, (ROW if net.startswith("o0") else -ROW) - a)
 
-    # Left turn, stage 3 to stage 0, crossed once: o3n bridges over o3p
-    near, far = west - half + lane, west - half - lane
-    lanes.run("o3p", 3, [(west, -ROW + lane), (near, -ROW + lane),
-                         (near, ROW + lane), (west, ROW + lane)])
-    lanes.run("o3n", 3, [(west, -ROW - lane), (far, -ROW - lane),
-                         (far, ROW - lane), (near - BRIDGE, ROW - lane)])
-    lanes.run("o3n", 4, [(near - BRIDGE, ROW - lane), (near + BRIDGE, ROW - lane)])
-    lanes.run("o3n", 3, [(near + BRIDGE, ROW - lane), (west, ROW - lane)])
-    for x in (near - BRIDGE, near + BRIDGE):
-        canvas.via(3, 4, x, ROW - lane)
-
-    # Stubs: where each leaves its lane, and the track and direction of
-    # its turn along the bottom margin (None: it drops straight). Of a pair
-    # that turns together, the lane nearer the turn's direction takes the
-    # upper track and the longer run.
-    starts = {
-        "o0n": (-half + 1.0, ROW - lane), "o0p": (-half + 1.0 + 2 * lane, ROW + lane),
-        "o2n": (1.0, -ROW + lane), "o2p": (1.0 + 2 * lane, -ROW - lane),
-        "o1p": (east + half + lane, -ROW + lane), "o1n": (east + half - lane, -ROW - lane),
-        "o3p": (west - half + lane, -ROW + lane), "o3n": (west - half - lane, -ROW - lane),
-    }
-    turns = {"o0p": None, "o0n": (TRACKS[0], -1), "o2p": (TRACKS[0], 1),
-             "o2n": (TRACKS[1], 1), "o1p": None, "o1n": (TRACKS[0], -1),
-             "o3p": (TRACKS[0], 1), "o3n": None}
-    drop = {net: y - BOTTOM for net, (x, y) in starts.items()}
-    target = max(lanes.length[net] + drop[net] for net in starts)
+    # Stubs. Each drops to the first track, runs out and back along the two
+    # tracks as far as its lane is short, and drops to its pin.
+    natural = {net: lanes.length[net] + starts[net][1] - BOTTOM for net in starts}
+    target = max(natural.values())
     pins = {}
     for net, (x, y) in starts.items():
         canvas.via(3, 4, x, y)
-        turn = turns[net]
-        if turn is None:
-            extra = target - lanes.length[net] - drop[net]
-            if abs(extra) > 1e-6:
-                raise SystemExit(f"ring.py: stub of {net} can't be straight, {extra:.2f} um short")
-            lanes.run(net, 4, [(x, y), (x, BOTTOM)])
-            pins[net] = x
-            continue
-        track, direction = turn
-        along = target - lanes.length[net] - drop[net]
-        if along < -1e-6:
-            raise SystemExit(f"ring.py: stub of {net} is {-along:.2f} um too long")
-        end = x + direction * along
-        lanes.run(net, 4, [(x, y), (x, track)])
-        lanes.run(net, 4, [(x, track), (end, track)])
-        lanes.run(net, 4, [(end, track), (end, BOTTOM)])
-        pins[net] = end
-    for net, x in pins.items():
-        canvas.label(4, net, x, BOTTOM + 0.2,
-                     pin=(x - LANE_WIDTH / 2, BOTTOM, x + LANE_WIDTH / 2, BOTTOM + 0.4))
-
-    # Supply rails along the core edges, joined across the gap and the
-    # centre line, and tied at both ends of the block by vertical straps
-    side = east + RAIL_REACH
-    top, bottom = ROW + CORE_HALF, -ROW - CORE_HALF
-    for edge in (top, bottom):
-        inner = -1 if edge > 0 else 1
-        canvas.box(METAL[2], -side, edge, side, edge + inner * 0.5)
-        canvas.box(METAL[1], -side, edge + inner * (CORE_HALF - CORE_VSS[1]), side,
-                   edge + inner * (CORE_HALF - CORE_VSS[0]))
-    canvas.box(METAL[2], -side, -ROW + CORE_HALF - 0.5, side, ROW - CORE_HALF + 0.5)
-    canvas.box(METAL[1], -side, -ROW + CORE_VSS[0], side, ROW - CORE_VSS[0])
-    for sign in (-1, 1):
-        canvas.box(METAL[2], sign * (side - 1.0), bottom, sign * side, top)
-        canvas.box(METAL[1], sign * (side - 2.6), bottom + CORE_HALF - CORE_VSS[1],
-                   sign * (side - 1.4), top - CORE_HALF + CORE_VSS[1])
-
-    # Emitter lines leave row A's cores at the top edge and row B's at the
-    # centre line
-    ends = {}
-    placements = dict(core_placements())
-    for stage in range(4):
-        for net, x in (("em", CORE_EM_X), ("el", CORE_EL_X)):
-            point = placements[stage] * db.DPoint(x, 0)
-            ends[f"{net}{stage}"] = (point.x, top if stage < 2 else -ROW + CORE_HALF)
-    return lanes, pins, ends
+        width = (target - natural[net]) / 2
+        if width < 1e-6:
+            lanes.run(net, [(x, y), (x, BOTTOM)])
+        else:
+            out = x + MEANDER[net] * width
+            lanes.run(net, [(x, y), (x, TRACKS[0]), (out, TRACKS[0]), (out, TRACKS[1]),
+                            (x, TRACKS[1]), (x, BOTTOM)])
+        pins[net] = x
+        canvas.label(3, net, x, BOTTOM + 0.2, pin=(x - LANE_WIDTH / 2, BOTTOM, x + LANE_WIDTH / 2, BOTTOM + 0.4))
+    spread = max(lanes.length.values()) - min(lanes.length.values())
+    if spread > 1e-6:
+        raise SystemExit(f"ring.py: lanes differ by {spread:.2f} um")
+    return lanes, pins
 
 
-# The whole cell: ring block in the middle, the tails of stages 0 and 3 to
-# its left, of 1 and 2 to its right, the bias circuits above.
-SIDE = GAP / 2 + CORE_WIDTH + RAIL_REACH  # ring block's half width
-TAIL_INNER = SIDE + 6.0
-TAIL_OUTER = TAIL_INNER + TAIL_WIDTH
-RING_TOP = ROW + CORE_HALF
-TAIL_Y = {0: RING_TOP - TAIL_HEIGHT, 3: -2.0 - TAIL_HEIGHT}
-EMITTER_TRACKS = {"em": (RING_TOP + 1.4, -0.4), "el": (RING_TOP + 0.7, 0.4)}
-BIAS_NETS = ["vb", "g0", "g1", "g2", "g3", "g4", "h0", "h1", "h2", "h3", "h4", "vcas", "vfm", "vfl"]
-BUNDLE_PITCH = 0.7
-
-
-def tail_placements():
-    """(stage, DTrans) of each tail; the transforms take tail to cell coordinates."""
-    return [
-        (0, db.DTrans(0, False, db.DVector(-TAIL_OUTER, TAIL_Y[0]))),
-        (3, db.DTrans(0, False, db.DVector(-TAIL_OUTER, TAIL_Y[3]))),
-        (1, db.DTrans(2, True, db.DVector(TAIL_OUTER, TAIL_Y[0]))),
-        (2, db.DTrans(2, True, db.DVector(TAIL_OUTER, TAIL_Y[3]))),
-    ]
-
-
-def bundle_x(net, sign):
-    """x of a bias line in the bundle beside the tails on one side."""
-    return sign * (TAIL_OUTER + 0.8 + BUNDLE_PITCH * BIAS_NETS.index(net))
-
-
-def tails_and_emitters(canvas, tail, ends):
-    """Place the tails, run each core's em and el to its tail, and bring the
-    tails' buses out to the bias bundles. Returns the emitter line lengths."""
-    lengths = {}
-    for stage, trans in tail_placements():
-        canvas.cell.insert(db.DCellInstArray(tail.cell_index(), trans))
+def tail_links(canvas, lines):
+    """Take every tail's band lines out at its block-side end to the bias
+    bundles, and run the bundles up to the bias bus."""
+    lowest = {}
+    for stage, trans in stage_placements():
+        outer = TAIL_LEFT if stage in (0, 2) else TAIL_RIGHT
         sign = -1 if stage in (0, 3) else 1
-        for net in ("em", "el"):
-            x0, y0 = ends[f"{net}{stage}"]
-            port = trans * db.DPoint(TAIL_EM_X if net == "em" else TAIL_EL_X, TAIL_HEIGHT)
-            if stage in (0, 1):
-                track = EMITTER_TRACKS[net][0]
-                canvas.vwire(3, x0, y0 - 0.15, track, LANE_WIDTH)
-                canvas.via(3, 4, x0, track)
-                canvas.hwire(4, x0, port.x, track, LANE_WIDTH)
-                canvas.via(3, 4, port.x, track)
-                canvas.vwire(3, port.x, track, port.y - 0.15, LANE_WIDTH)
-                run = abs(track - y0) + abs(port.x - x0) + abs(track - port.y)
-            else:
-                track = EMITTER_TRACKS[net][1]
-                canvas.vwire(3, x0, y0 - 0.15, track, LANE_WIDTH)
-                canvas.via(3, 5, x0, track)
-                canvas.hwire(5, x0, port.x, track, LANE_WIDTH)
-                canvas.via(3, 5, port.x, track)
-                canvas.vwire(3, port.x, track, port.y - 0.15, LANE_WIDTH)
-                run = abs(track - y0) + abs(port.x - x0) + abs(track - port.y)
-            lengths[f"{net}{stage}"] = run
+        for (band, net), y in lines.items():
+            end = trans * db.DPoint(outer, y)
+            x = bundle_x(net, sign)
+            canvas.hwire(4, end.x, x, end.y, LANE_WIDTH)
+            canvas.via(3, 4, x, end.y)
+            lowest[net] = min(lowest.get(net, end.y), end.y)
+    for net in BIAS_NETS:
+        for sign in (-1, 1):
+            canvas.vwire(3, bundle_x(net, sign), lowest[net], BIAS_SHIFT + BUS_Y[net], LANE_WIDTH)
+            canvas.via(3, 4, bundle_x(net, sign), BIAS_SHIFT + BUS_Y[net])
 
-        # buses out to the bundle
-        for net, y in TAIL_BUS.items():
-            line = "vb" if net == "vb2" else net
-            point = trans * db.DPoint(0.0, y)
-            x = bundle_x(line, sign)
-            canvas.hwire(4, point.x, x, point.y, LANE_WIDTH)
-            canvas.via(3, 4, x, point.y)
-    low = TAIL_Y[3] + min(TAIL_BUS.values())
+
+def supply(canvas):
+    """vdd on TopMetal2: down both sides from the bias section, across the
+    top and bottom of the block, and into every core's load column."""
+    top, bottom = VDD_ROWS
     for sign in (-1, 1):
-        for net in BIAS_NETS:
-            canvas.vwire(3, bundle_x(net, sign), low, BUS_Y[net], LANE_WIDTH)
-            canvas.via(3, 4, bundle_x(net, sign), BUS_Y[net])
-    return lengths
+        x, y = sign * VDD_SIDE, BIAS_SHIFT + BIAS_FLOOR + 3.0
+        canvas.via(2, 7, x, y)
+        canvas.vwire(7, x, bottom, y, MIN_PAD[7])
+    for y in (top, bottom):
+        canvas.hwire(7, -VDD_SIDE, VDD_SIDE, y, MIN_PAD[7])
+    for stage, trans in stage_placements():
+        point = trans * db.DPoint(*VDD_STACK)
+        canvas.vwire(7, point.x, point.y, top if stage < 2 else bottom, MIN_PAD[7])
 
 
 # Bias section above the ring: the master and its star ground at the
@@ -828,9 +907,10 @@ def tails_and_emitters(canvas, tail, ends):
 # switches and level shifters in the middle, the precharge bypass and the
 # filter resistor to the right, the fine current diodes and the cascode
 # bias to the left, and the 19.5 pF filter over all of it.
-MASTER_Y = RING_TOP + 4.7
+BIAS_FLOOR = 21.6  # the section's own coordinates start here
+MASTER_Y = BIAS_FLOOR + 4.7
 BUS_ORDER = ["g0", "g1", "g2", "g3", "vb", "g4", "h0", "h1", "h2", "h3", "h4", "vcas", "vfm", "vfl"]
-BUS_Y = {net: RING_TOP + 7.9 + 0.7 * k for k, net in enumerate(BUS_ORDER)}
+BUS_Y = {net: BIAS_FLOOR + 7.9 + 0.7 * k for k, net in enumerate(BUS_ORDER)}
 LOCAL_Y = {"iref": 39.75, "vss": 40.45}
 GATE_Y0, SHIFT_Y0 = 43.0, 63.8
 CHANNEL_Y = {"s": 60.3, "sb": 61.4}
@@ -838,9 +918,15 @@ BIT_X = [-26.5 + 10.6 * k for k in range(6)]  # bit 5 is the precharge shifter
 SHIFT_OFFSET = -3.0
 MIM_Y, FILTER_SIDE = 34.6, 57.0
 CELL_TOP = MIM_Y + FILTER_SIDE + 0.6
-STAR_TRACKS = (MASTER_Y - 0.88, MASTER_Y + 1.58, MASTER_Y + 4.86)  # TopMetal1 centres
 STRAP = MIN_PAD[6]
-LANDING = {0: 1.6, 3: 2.2}  # straps land this far below the upper and lower tails
+BIAS_SHIFT = BLOCK_EDGE + 7.5 - BIAS_FLOOR  # the section's place over the block
+BUS_HALF = 116.0  # bias bus across the whole section
+STAR_TRACKS = (BLOCK_EDGE + 6.3, BLOCK_EDGE + 3.0)  # lower and upper straps
+STAR_LANES = (BUNDLE_X0 + 16 * BUNDLE_PITCH + 8.2, BUNDLE_X0 + 16 * BUNDLE_PITCH + 4.9,
+              BUNDLE_X0 + 16 * BUNDLE_PITCH + 1.6)  # out, down and up lanes of TopMetal1
+VDD_SIDE = 45.3  # vdd columns of the section, clear of the bundles
+VDD_ROWS = (BLOCK_EDGE - 3.0, -BLOCK_EDGE + 3.0)  # TopMetal2 across the top and bottom tails
+VCAS_CAP = (STAR_LANES[0] + 5.5, BLOCK_EDGE - 14.0)  # block coordinates
 SWITCH_X, FILTER_R_X = 50.0, 66.0
 IREF_X = SWITCH_X + 16 * (0.45 + Mos.PITCH) + 0.30 + 0.7  # right of the precharge switches
 FINE_X, FINE_R_X = -100.0, -112.5
@@ -860,6 +946,11 @@ def strap_stack(canvas, low, high, x, y, cuts=None):
     return ohms
 
 
+def stack_ohms(low, high, cuts=None):
+    """Resistance of a strap's via stack from metal low to high."""
+    return sum(CUT_OHMS[level] / min(STACK_CUTS[level], cuts or 99) ** 2 for level in range(low, high))
+
+
 def strap_run(canvas, points, log, name):
     """A TopMetal1 strap through points; adds its squares to log[name]."""
     for (xa, ya), (xb, yb) in zip(points, points[1:]):
@@ -872,41 +963,42 @@ def strap_run(canvas, points, log, name):
 
 def star_ground(canvas, master_rail):
     """Four separate TopMetal1 straps of equal length from the master's
-    source rail to the tails. Returns {tail: (length um, ohms)}."""
+    source rail to the tails' bars, down the sides of the block. The upper
+    tails' straps go down and back up beside the lower ones. Returns
+    {tail: (length um, ohms)}."""
     squares, result = {}, {}
-    channel_in, channel_out = SIDE + 0.82, TAIL_INNER - 0.82
-    land_x = TAIL_INNER + 0.5
+    lower_track, upper_track = STAR_TRACKS
+    lane_out, lane_down, lane_up = STAR_LANES
     for sign, (upper, lower) in ((-1, (0, 3)), (1, (1, 2))):
-        start_low, start_high = sign * 25.0, sign * 20.0
-        # lower tail: along the bottom track, down the inner side of the channel
-        low_y = TAIL_Y[3] - LANDING[3]
-        path_low = [(start_low, master_rail), (start_low, STAR_TRACKS[0]),
-                    (sign * channel_in, STAR_TRACKS[0]), (sign * channel_in, low_y),
-                    (sign * land_x, low_y)]
+        bar = {}
+        for stage, trans in stage_placements():
+            if stage in (upper, lower):
+                column = VSS_COLUMNS[0] if stage in (0, 2) else VSS_COLUMNS[1]
+                bar[stage] = trans * db.DPoint(column, TAIL_BAR)
+        low, high = bar[lower], bar[upper]
+        path_low = [(sign * 25.0, master_rail), (sign * 25.0, lower_track), (sign * lane_out, lower_track),
+                    (sign * lane_out, low.y), (low.x, low.y)]
         length_low = sum(abs(b[0] - a[0]) + abs(b[1] - a[1]) for a, b in zip(path_low, path_low[1:]))
-        # upper tail: as long again, by running out past the channel and back
-        high_y = TAIL_Y[0] - LANDING[0]
-        fixed = (STAR_TRACKS[2] - master_rail) + (STAR_TRACKS[2] - STAR_TRACKS[1]) \
-            + (STAR_TRACKS[1] - high_y) + abs(land_x - channel_out)
-        # horizontal run: out from start_high to far, back to channel_out
-        far = (length_low - fixed + abs(start_high) + abs(channel_out)) / 2
-        path_high = [(start_high, master_rail), (start_high, STAR_TRACKS[2]),
-                     (sign * far, STAR_TRACKS[2]), (sign * far, STAR_TRACKS[1]),
-                     (sign * channel_out, STAR_TRACKS[1]), (sign * channel_out, high_y),
-                     (sign * land_x, high_y)]
+        # upper: as long again, by running down one lane and back up the next
+        fixed = (master_rail - upper_track) + abs(sign * lane_down - sign * 20.0) \
+            + (lane_down - lane_up) + abs(sign * lane_up - high.x)
+        turn = (upper_track + high.y - (length_low - fixed)) / 2
+        path_high = [(sign * 20.0, master_rail), (sign * 20.0, upper_track), (sign * lane_down, upper_track),
+                     (sign * lane_down, turn), (sign * lane_up, turn), (sign * lane_up, high.y),
+                     (high.x, high.y)]
         for tail, path in ((lower, path_low), (upper, path_high)):
             strap_run(canvas, path, squares, tail)
-            cuts = strap_stack(canvas, 1, 6, *path[0]) + strap_stack(canvas, 3, 6, *path[-1], cuts=5)
+            cuts = strap_stack(canvas, 1, 6, *path[0])
             length = sum(abs(b[0] - a[0]) + abs(b[1] - a[1]) for a, b in zip(path, path[1:]))
-            # and inside the tail, up its vss column to the first source strip
-            column = TAIL_ROWS[0] - 0.61 - (path[-1][1] - TAIL_Y[3 if tail in (2, 3) else 0])
-            cuts += 2 * CUT_OHMS[1] / 16 + column / TAIL_COLUMN * SHEET[3]
+            # and inside the tail, down its vss column to the band-0 strip
+            column = TAIL_BAR - (CORE_TOP - 0.18)
+            cuts += stack_ohms(3, 6, 3) / 2 + column / VSS_COLUMN * SHEET[3] / 2
             result[tail] = (length, squares[tail] * SHEET[6] + cuts)
     return result
 
 
 def bias_section(canvas, kit, shifter, gate):
-    """Draw everything above the ring block; returns the star's figures."""
+    """Draw the bias section in its own cell; returns the master's source rail."""
     # master, its source strip the star point
     master = Mos(canvas, kit, "n", 20.25, 0.9, 27, -17.43, MASTER_Y)
     rail = MASTER_Y - 0.61
@@ -919,23 +1011,14 @@ def bias_section(canvas, kit, shifter, gate):
     canvas.vwire(3, iref_x, MASTER_Y + 0.375, LOCAL_Y["iref"], LANE_WIDTH)
     canvas.via(3, 4, iref_x, LOCAL_Y["iref"])
     canvas.box(TGO, -28.3, MASTER_Y - 1.1, 28.3, master.gate_y + 0.5)
-    star = star_ground(canvas, rail)
 
     # bias bus joining the two bundles
     for net in BUS_ORDER:
-        canvas.hwire(4, bundle_x(net, -1), bundle_x(net, 1), BUS_Y[net], LANE_WIDTH)
+        canvas.hwire(4, -BUS_HALF, BUS_HALF, BUS_Y[net], LANE_WIDTH)
     canvas.hwire(4, iref_x, IREF_X, LOCAL_Y["iref"], LANE_WIDTH)
     canvas.hwire(4, -112.0, 70.0, LOCAL_Y["vss"], LANE_WIDTH)
     canvas.via(1, 3, BIT_X[2] + 8.2, rail)
     canvas.vwire(3, BIT_X[2] + 8.2, rail, LOCAL_Y["vss"], LANE_WIDTH)
-
-    # ring block's vss to the star point
-    for sign in (-1, 1):
-        x = sign * (SIDE - 2.0)
-        canvas.via(1, 3, x, RING_TOP - CORE_HALF + CORE_VSS[1] - 0.4)
-        canvas.vwire(3, x, RING_TOP - CORE_HALF + CORE_VSS[1] - 0.4, rail, LANE_WIDTH)
-        canvas.hwire(3, x, sign * 27.5, rail, LANE_WIDTH)
-        canvas.via(1, 3, sign * 27.5, rail)
 
     # band switches in pairs under their level shifters
     gate_top, gate_bottom = GATE_Y0 + GATE_HIGH, GATE_Y0 + GATE_LOW
@@ -982,22 +1065,21 @@ def bias_section(canvas, kit, shifter, gate):
         canvas.vwire(3, x, LOCAL_Y["vss"], SHIFT_Y0 + sum(vss_s) / 2, LANE_WIDTH)
         canvas.via(3, 4, x, LOCAL_Y["vss"])
 
-    # vdd from the ring block's side straps up to both rows
-    vdd_x = SIDE - 0.5
+    # vdd up both sides to both rows
     for sign in (-1, 1):
-        canvas.vwire(2, sign * vdd_x, RING_TOP, VCAS_Y + 5.0, 1.0)
+        canvas.vwire(2, sign * VDD_SIDE, BIAS_FLOOR, VCAS_Y + 5.0, 1.0)
     for y, bits in ((GATE_Y0 + sum(vdd) / 2, range(4)), (SHIFT_Y0 + sum(vdd_s) / 2, range(5))):
-        canvas.hwire(2, -vdd_x, vdd_x, y, 0.36)
+        canvas.hwire(2, -VDD_SIDE, VDD_SIDE, y, 0.36)
         for k in bits:
             canvas.cut(1, BIT_X[k] + 9.0, y)
-    canvas.vwire(3, -vdd_x, VCAS_Y - 2.0, CELL_TOP, LANE_WIDTH)
-    canvas.via(2, 3, -vdd_x, VCAS_Y - 2.0)
+    canvas.vwire(3, -VDD_SIDE, VCAS_Y - 2.0, CELL_TOP, LANE_WIDTH)
+    canvas.via(2, 3, -VDD_SIDE, VCAS_Y - 2.0)
 
     precharge_bypass(canvas, kit)
     fine_diodes(canvas, kit)
-    cascode_bias(canvas, kit, vdd_x)
+    cascode_bias(canvas, kit, VDD_SIDE)
     bias_filter(canvas, kit, rail)
-    return star
+    return rail
 
 
 def precharge_bypass(canvas, kit):
@@ -1118,7 +1200,7 @@ def cascode_bias(canvas, kit, vdd_x):
     canvas.hwire(2, -vdd_x, pk.right - 0.5, pk.top + 0.63, 0.38)
 
     # drains and the resistor's end on vcas, gates on vb
-    x_vcas, x_vb = bundle_x("vcas", -1), -105.0
+    x_vcas, x_vb = -(BUS_HALF - 2.5), -105.0
     for device in (cb, pk):
         x = device.drains()[0]
         canvas.via(1, 2, x, device.bottom + device.finger / 2)
@@ -1131,16 +1213,6 @@ def cascode_bias(canvas, kit, vdd_x):
     canvas.via(1, 3, x_vb, cb.gate_y)
     canvas.vwire(3, x_vb, BUS_Y["vb"], cb.gate_y, LANE_WIDTH)
     canvas.via(3, 4, x_vb, BUS_Y["vb"])
-
-    # vcas capacitor to vdd, over the tail of stage 1
-    cap = kit.pcell("cmim", w="12u", l="12u")
-    x0, y0 = 70.0, TAIL_Y[0] + 2.4
-    canvas.place(cap, x0, y0)
-    tap_y = TAIL_Y[0] + TAIL_BUS["vcas"]
-    canvas.box(METAL[6], x0 + 5.0, y0 + 6.0, x0 + 5.0 + MIN_PAD[6], tap_y + 0.82)
-    canvas.via(4, 6, x0 + 5.82, tap_y)
-    canvas.via(2, 5, vdd_x, y0 + 6.0)
-    canvas.hwire(5, vdd_x, x0, y0 + 6.0, 1.0)
 
 
 def bias_filter(canvas, kit, rail):
@@ -1159,22 +1231,42 @@ def bias_filter(canvas, kit, rail):
         canvas.via(4, 5, x, LOCAL_Y["vss"], columns=3)
 
 
+def vcas_capacitor(canvas, kit):
+    """xccas beside the upper right tail, top plate to the vcas bundle line,
+    bottom plate to the vdd column on TopMetal2."""
+    cap = kit.pcell("cmim", w="12u", l="12u")
+    x0, y0 = VCAS_CAP
+    canvas.place(cap, x0, y0)
+    tap = (x0 + 2.0, y0 + 6.0)
+    canvas.box(METAL[6], x0 + 0.06, tap[1] - 0.82, tap[0] + 0.82, tap[1] + 0.82)
+    canvas.box(METAL[6], x0 - 2.6, tap[1] - 0.82, x0 + 0.06, tap[1] + 0.82)
+    canvas.via(4, 6, x0 - 1.8, tap[1])
+    canvas.hwire(4, bundle_x("vcas", 1), x0 - 1.8, tap[1], LANE_WIDTH)
+    canvas.via(3, 4, bundle_x("vcas", 1), tap[1])
+    plate = (x0 + 6.0, y0 - 2.6)
+    canvas.box(METAL[5], plate[0] - 0.5, plate[1] - 0.5, plate[0] + 0.5, y0)
+    canvas.via(5, 7, *plate)
+    canvas.hwire(7, VDD_SIDE, plate[0], plate[1], MIN_PAD[7])
+
+
 PORTS_TOP = {"iref": None, "b0": None, "b1": None, "b2": None, "b3": None, "b4": None,
-             "precharge": None, "fine_main": -49.2, "fine_latch": -48.0, "vdd": -(SIDE - 0.5)}
+             "precharge": None, "fine_main": -49.2, "fine_latch": -48.0, "vdd": -VDD_SIDE}
 
 
 def ring_cell(layout, kit):
-    core, tail = stage_core(layout, kit), stage_tail(layout, kit)
+    stage = stage_cell(layout, kit)
     shifter, gate = level_shifter(layout, kit), gate_switch(layout, kit)
     canvas = Canvas(layout, "ring")
-    lanes, pins, ends = ring_block(canvas, kit, core)
-    emitters = tails_and_emitters(canvas, tail, ends)
+    lanes, pins = ring_block(canvas, stage)
+    tail_links(canvas, band_lines())
 
-    # tails' vss columns down to the star straps' landings
-    for sign in (-1, 1):
-        for row in (0, 3):
-            canvas.vwire(3, sign * (TAIL_INNER + 0.5), TAIL_Y[row] - LANDING[row], TAIL_Y[row] + 0.5, TAIL_COLUMN)
-    star = bias_section(canvas, kit, shifter, gate)
+    # bias section above the block, and its star ground
+    bias = Canvas(layout, "ring_bias")
+    rail = bias_section(bias, kit, shifter, gate)
+    canvas.place(bias.cell, 0.0, BIAS_SHIFT)
+    star = star_ground(canvas, BIAS_SHIFT + rail)
+    supply(canvas)
+    vcas_capacitor(canvas, kit)
 
     # labels: ring nodes at the bottom edge, the rest at the top
     ports = dict(PORTS_TOP)
@@ -1182,14 +1274,15 @@ def ring_cell(layout, kit):
     for k in range(5):
         ports[f"b{k}"] = BIT_X[k] + SHIFT_OFFSET + SHIFT_IN
     ports["precharge"] = BIT_X[5] + SHIFT_OFFSET + SHIFT_IN
+    top = BIAS_SHIFT + CELL_TOP
     for net, x in ports.items():
-        canvas.label(3, net, x, CELL_TOP - 0.2,
-                     pin=(x - LANE_WIDTH / 2, CELL_TOP - 0.4, x + LANE_WIDTH / 2, CELL_TOP))
-    canvas.label(5, "vss", 0.0, CELL_TOP - 0.3, pin=(-1.0, CELL_TOP - 0.6, 1.0, CELL_TOP))
-    return canvas.cell, lanes, pins, emitters, star
+        canvas.label(3, net, x, top - 0.2, pin=(x - LANE_WIDTH / 2, top - 0.4, x + LANE_WIDTH / 2, top))
+    canvas.label(5, "vss", 0.0, top - 0.3, pin=(-1.0, top - 0.6, 1.0, top))
+    return canvas.cell, lanes, pins, star
 
 
-PARTS = {"core": stage_core, "tail": stage_tail, "shift": level_shifter, "gate": gate_switch}
+PARTS = {"core": stage_core, "tail": stage_tail, "stage": stage_cell, "shift": level_shifter,
+         "gate": gate_switch}
 
 
 def main():
@@ -1205,11 +1298,11 @@ def main():
     if args.only:
         top = PARTS[args.only](layout, kit)
     else:
-        top, lanes, pins, emitters, star = ring_cell(layout, kit)
+        top, lanes, pins, star = ring_cell(layout, kit)
+        width, length = load_capacitor()
+        print(f"ring.py: load capacitors {width:g} by {length:g} um, from circuits/ring.spice")
         for net in sorted(lanes.length):
             print(f"ring.py: {net} lane {lanes.length[net]:.2f} um from core edge to pin at x = {pins[net]:.2f}")
-        for net in sorted(emitters):
-            print(f"ring.py: {net} line {emitters[net]:.1f} um")
         for tail in sorted(star):
             length, ohms = star[tail]
             print(f"ring.py: ground strap to stage {tail}'s tail {length:.1f} um, {ohms:.2f} ohm")
