@@ -412,7 +412,8 @@ ROW_B_Y = E2_Y + 0.75 + COMB_GAP + 0.75 + 1.75
 L1_Y = ROW_B_Y + 5.0 + 1.5
 ROW_A_Y = L1_Y + 0.75 + COMB_GAP + 0.75 + 1.5
 TAIL_TOP = ROW_A_Y + 5.0 + STRAP_D[1] + 1.55
-TAIL_LEFT, TAIL_RIGHT = -1.6, 28.0
+TAIL_RIGHT = 28.0
+TAIL_LEFT = CORE_LEFT - (TAIL_RIGHT - CORE_RIGHT)  # overhanging the core equally on both sides
 VSS_COLUMNS = (TAIL_LEFT + 0.5, TAIL_RIGHT - 0.5)
 SPINE_SPLIT = CORE_TOP + 0.35  # el leaves Metal2 for Metal3 here
 SLICE = 0.75
@@ -755,13 +756,13 @@ def gate_switch(layout, kit):
 # Every ring node leaves by a stub to a pin on the bottom edge, and the
 # stubs meander below the tails so that all eight lanes are equally long
 # from core edge to pin.
-GAP = 18.0
+GAP = 23.0
 ROW = -CORE_BOTTOM + 0.5  # row axis from the centre line
 CORE_WIDTH = CORE_RIGHT - CORE_LEFT
 EAST = GAP / 2 + CORE_WIDTH  # outer core edges
-TURN = {"o1n": 3.5, "o1p": 6.5, "o3n": 3.5, "o3p": 6.5}  # turn columns beyond the outer core edges
-HOP_X = {"top": (-2.0, -0.5, 1.0), "bottom": (-2.3, -0.8, 0.7)}  # jogs of the crossed hops
-CENTRE_STUBS = {"o2n": -6.0, "o0n": -3.3, "o0p": 2.0, "o2p": 4.7}
+TURN = {"o1n": 5.5, "o1p": 8.5, "o3n": 5.5, "o3p": 8.5}  # turn columns beyond the outer core edges
+HOP_X = (-1.5, 0.0, 1.5)  # jogs of the crossed hops, the bottom one mirrored
+CENTRE_STUBS = {"o2n": -6.0, "o0n": -3.0, "o0p": 3.0, "o2p": 6.0}
 MEANDER = {"o3p": -1, "o3n": 1, "o2n": -1, "o0n": 1, "o0p": 1, "o2p": 1, "o1n": -1, "o1p": 1}
 BLOCK_EDGE = ROW + TAIL_EDGE  # the tails' outer edge from the centre line
 TRACKS = (-BLOCK_EDGE - 1.5, -BLOCK_EDGE - 3.5)  # meanders below the bottom tails
@@ -829,8 +830,8 @@ def ring_block(canvas, stage):
     half, a = GAP / 2, CORE_LANE
 
     # crossed hops across the central gap, the bottom one running leftwards
-    crossed_hop(lanes, "o0p", "o0n", -half, half, ROW, HOP_X["top"])
-    crossed_hop(lanes, "o2n", "o2p", half, -half, -ROW, HOP_X["bottom"])
+    crossed_hop(lanes, "o0p", "o0n", -half, half, ROW, HOP_X)
+    crossed_hop(lanes, "o2n", "o2p", half, -half, -ROW, HOP_X)
 
     # Right turn, crossed: o1p outside, o1n's column crosses o1p's return.
     # Left turn, nested: o3p outside o3n.
