@@ -210,17 +210,6 @@ def ptap_strip(canvas, x1, x2, y1, y2, contacted=True):
         contacts(canvas, x1 + 0.18, (y1 + y2) / 2, x2 - 0.18, (y1 + y2) / 2)
 
 
-def source_rail(canvas, devices, x1, x2):
-    """Tie the sources of a row of 0.75 um fingers to a substrate strip below
-    them; the strip keeps 0.4 um of pSD from the gates (pSD.j1)."""
-    bottom = min(device.bottom for device in devices)
-    top, low = bottom - 0.43, bottom - 0.79
-    ptap_strip(canvas, x1, x2, low, top)
-    for device in devices:
-        device.stripes_to_rail(device.sources(), low, top)
-    return (low + top) / 2
-
-
 def gate_tap(canvas, device, x, bus_y):
     """Take the gate strap at x up to a Metal4 bus at bus_y."""
     canvas.via(1, 3, x, device.gate_y)
@@ -406,7 +395,7 @@ PAIR_PITCH = 0.75 + COMB_GAP + 0.75 + 2 * TIE_D[0] + (TIE_D[1] - TIE_D[0])
 LINE_PITCH = 0.6
 TAIL_X0 = 0.6  # first channel's left edge
 DEVICE_GAP = 0.6  # room for a strap contact between devices of a row
-E1_Y = CORE_TOP + 0.8  # E1's lower channel, its sources on the guard ring; oxide keeps 0.28 um clear of it
+E1_Y = CORE_TOP + 0.8  # the oxide's edge keeps 0.28 um from the strip along the core's top edge
 E2_Y = E1_Y + PAIR_PITCH
 ROW_B_Y = E2_Y + 0.75 + COMB_GAP + 0.75 + 1.75
 L1_Y = ROW_B_Y + 5.0 + 1.5
@@ -424,8 +413,6 @@ PAIRS = {
     "L1": (L1_Y, [("xml4", 16, "g4"), ("xml1", 2, "g1")],
            [("xml3", 8, "g3"), ("xmlx", 5, "vb"), ("xml2", 4, "g2"), ("xml0", 1, "g0")], ("left", "left")),
 }
-
-
 TAIL_BAR = TAIL_TOP + 0.75  # TopMetal1 bar over the tail's outer edge
 TAIL_EDGE = TAIL_BAR + 1.0
 VSS_COLUMN = 1.6
@@ -448,7 +435,6 @@ class CombDevice:
     for the lower row (strap below, comb above) and +1 for the upper row."""
 
     def __init__(self, canvas, kit, w, l, ng, x, y, side, contact, tie_y=None):
-        self.canvas, self.ng, self.side = canvas, ng, side
         finger = round(w / ng, 3)
         canvas.place(kit.pcell("nmosHV", w=f"{w:.4g}u", l=f"{l:.4g}u", ng=ng), x, y)
         pitch = l + Mos.PITCH
@@ -903,11 +889,13 @@ def supply(canvas):
         canvas.vwire(7, point.x, point.y, top if stage < 2 else bottom, MIN_PAD[7])
 
 
-# Bias section above the ring: the master and its star ground at the
-# bottom, a bus of the bias lines that joins the two bundles, the band
-# switches and level shifters in the middle, the precharge bypass and the
-# filter resistor to the right, the fine current diodes and the cascode
-# bias to the left, and the 19.5 pF filter over all of it.
+# Bias section, its own cell over the block: the master at the bottom,
+# whose source strip is the star point, a bus of the bias lines that joins
+# the two bundles, the band switches and level shifters in the middle, the
+# precharge bypass and the filter resistor to the right, the fine current
+# diodes and the cascode bias to the left, and the 19.5 pF filter over all
+# of it. The star straps, the vdd columns and the vcas capacitor lie in the
+# top cell, beside the block.
 BIAS_FLOOR = 21.6  # the section's own coordinates start here
 MASTER_Y = BIAS_FLOOR + 4.7
 BUS_ORDER = ["g0", "g1", "g2", "g3", "vb", "g4", "h0", "h1", "h2", "h3", "h4", "vcas", "vfm", "vfl"]
