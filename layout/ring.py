@@ -240,7 +240,7 @@ MIM_GAP = 0.85  # MIM edge from the axis
 MIM_MAX = 7.7
 PLATE_X = MIM_X + MIM_MAX + 0.6 + 0.55  # stack from the top plate's tab down to the lane
 VDD_X = LOAD_ORIGIN + 0.28  # column over the loads' vdd heads
-VDD_STACK = (PLATE_X + 0.5, 7.6)  # up to TopMetal2, 0.6 um clear of the MIM
+VDD_STACK = (PLATE_X + 1.5, 7.6)  # up to TopMetal2, its TopMetal1 pad 1.64 um clear of a 7.7 um MIM
 CORE_LEFT, CORE_RIGHT = -0.1, VDD_STACK[0] + 1.0
 CORE_TOP = LOAD_Y[1] + 2.2 + 0.7  # clear of the dummies' implant
 CORE_BOTTOM = -CORE_TOP
@@ -742,7 +742,7 @@ def gate_switch(layout, kit):
 # Every ring node leaves by a stub to a pin on the bottom edge, and the
 # stubs meander below the tails so that all eight lanes are equally long
 # from core edge to pin.
-GAP = 23.0
+GAP = 21.0
 ROW = -CORE_BOTTOM + 0.5  # row axis from the centre line
 CORE_WIDTH = CORE_RIGHT - CORE_LEFT
 EAST = GAP / 2 + CORE_WIDTH  # outer core edges
