@@ -172,7 +172,7 @@ Each stage is one cell, its core (HBT quad, loads and load capacitors) with its 
 
 The emitter columns leave the core's top edge straight into the tail. There the slices and fixed tails stand in pairs of rows whose drains meet on a Metal1 comb between the rows: two pairs for em, then the row of xcm, xmf and xrsf, the pair for el, and the row of xcl, xmlf and xrslf. Every tail device is a multi-finger nmosHV PCell with shared source and drain diffusion, the fixed tail as two of 18 fingers. The gate straps are poly, contacted at one end, so the sources cross them to substrate strips shared by neighbouring pairs and neither em nor el runs a rail over the channels.
 
-A core takes inn on the lane above its axis and inp below it, so the hops 0-1 and 2-3 across the central gap and the turn 1-2 round the right end cross their lanes, and the crossed feedback 3-0 round the left end is nested. Lanes run along x on Metal4 and along y on Metal3, and in a crossed hop one lane takes the middle track, so both are equally long. Every ring node leaves by a stub to a pin on the bottom edge, and the short ones meander below the bottom tails, so that all eight lanes run 90.08 um from core edge to pin.
+A core takes inn on the lane above its axis and inp below it, so the hops 0-1 and 2-3 across the central gap and the turn 1-2 round the right end cross their lanes, and the crossed feedback 3-0 round the left end is nested. Lanes run along x on Metal4 and along y on Metal3, and in a crossed hop one lane takes the middle track, so both are equally long. Every ring node leaves by a stub to a pin on the bottom edge, and the short ones meander below the bottom tails, so that all eight lanes run 88.08 um from core edge to pin.
 
 The bias lines run along x over each tail's strips to both of its ends, and two bundles beside the block take them up to the bias bus. They cross the emitter lines only inside the tails, at right angles, and cross the stubs of o1 and o3 where they enter the bottom tails. vdd reaches each load column on TopMetal2.
 
@@ -180,31 +180,31 @@ Extracted wiring capacitance, the sum of every capacitor on the net in `build/ex
 
 | Node | o0p | o0n | o1p | o1n | o2p | o2n | o3p | o3n |
 |---|---|---|---|---|---|---|---|---|
-| Capacitance (fF) | 13.61 | 13.57 | 14.13 | 13.90 | 13.57 | 13.30 | 14.07 | 13.96 |
-| of which to its partner (fF) | 1.89 | 1.89 | 1.97 | 1.97 | 1.55 | 1.55 | 1.97 | 1.97 |
+| Capacitance (fF) | 13.48 | 13.52 | 14.01 | 13.84 | 13.43 | 13.25 | 13.95 | 13.90 |
+| of which to its partner (fF) | 1.88 | 1.88 | 1.98 | 1.98 | 1.55 | 1.55 | 1.98 | 1.98 |
 
-The spread is 0.83 fF. The layout gives no capacitance on the route from the pins to the buffers; the ring bench adds 10 fF on each pin for it.
+The spread is 0.76 fF. The layout gives no capacitance on the route from the pins to the buffers; the ring bench adds 10 fF on each pin for it.
 
 | Stage | 0 | 1 | 2 | 3 |
 |---|---|---|---|---|
 | em (fF) | 14.70 | 14.70 | 14.70 | 14.70 |
-| el (fF) | 11.73 | 11.73 | 11.73 | 11.73 |
+| el (fF) | 11.73 | 11.74 | 11.74 | 11.74 |
 | em to el (fF) | 0.21 | 0.21 | 0.21 | 0.21 |
 
 Of em's 14.7 fF, 2.4 fF lie in the core (the units' emitter pads and the Metal2 column), 9.7 fF in the 70 fingers of slices and fixed tail (their drain metal and the combs, 0.14 fF a finger, about half of it from the PCell's drain stripes to their gates), and 2.6 fF in the spine up to the combs and xcm. el's 11.7 fF splits the same way, 2.5 fF in the core and 9.2 fF in the tail. The fingers set this floor, so em stays well above 6 fF as long as the slices keep the master's 0.75 um fingers.
 
-The tails take their ground from the master's source strip through four separate TopMetal1 straps, each 181.1 um long and 1.64 um wide, down the sides of the block to a TopMetal1 bar over each tail; the upper tails' straps run down beside the lower ones and back up, so all four are as long. The script adds sheet resistance times squares, the cut arrays at both ends and the tail's two vss columns: 5.11 ohm to every tail, about 5 mV at 1 mA, the same for every stage.
+The tails take their ground from the master's source strip through four separate TopMetal1 straps, each 182.1 um long and 1.64 um wide, down the sides of the block to a TopMetal1 bar over each tail; the upper tails' straps run down beside the lower ones and back up, so all four are as long. The script adds sheet resistance times squares, the cut arrays at both ends and the tail's two vss columns: 5.12 ohm to every tail, about 5 mV at 1 mA, the same for every stage.
 
 Top of the range, band 0 at vmid + 0.25 V, from the ring bench in `signoff run signoff/ring.toml` (extraction) and from the same bench on the schematic (`signoff sim signoff/ring.toml ring --schematic`); both have the 10 fF route on every pin:
 
 | Ring | tt | slow | fast |
 |---|---|---|---|
-| extraction (GHz) | 3.214 | 2.594 | 3.979 |
+| extraction (GHz) | 3.216 | 2.596 | 3.983 |
 | schematic (GHz) | 3.545 | 2.837 | 4.417 |
-| bench CPU, extraction (s) | 19.6 | 23.3 | 31.4 |
+| bench CPU, extraction (s) | 19.9 | 23.0 | 28.9 |
 
 - **Ring nodes too heavy.** The first drawn block put 14.3 to 14.7 fF on each ring node, 4.5 to 4.9 fF of it between p and n, and a hand run of the ring bench on the extracted cores and lanes with the schematic's tails read 2.427 GHz at slow, too close to the 2.4 GHz row. The p and n lanes ran 0.6 um from the axis, the two loads' inner heads faced each other 0.36 um apart, and the emitter columns ran beside the base lines. The lanes were moved 2 um from the axis and later to the collector strips, 4.01 um from it, and the loads' inner heads sit under the lanes.
-- **Stubs beside the tails.** With the tails on the block's outer edges the central stubs first passed 0.4 um from the bottom tails' vss columns and o2 carried 2 fF more than the other nodes. The central gap was widened to 23 um and the tails overhang their cores equally on both sides.
+- **Stubs beside the tails.** With the tails on the block's outer edges the central stubs first passed 0.4 um from the bottom tails' vss columns and o2 carried 2 fF more than the other nodes. The tails now overhang their cores equally on both sides and the central gap is 21 um, which keeps every stub 2.4 um or more from a vss column.
 - **Long emitter lines.** The first drawing put the tails beside the ring block, with emitter lines of 56.5 to 70.3 um for em and 32.4 to 42.6 um for el and a rail over every row of fingers. em carried 28.2 to 31.5 fF of wiring and el 21.9 to 24.0 fF, and at slow in band 7 at vmid the extracted ring fell 6.0% from -40 to 125 C against 2.7% on the schematic, so the drift row missed (0.45 V against 0.2 V). Emitter capacitance peaks the pair's switching, and that peaking depends strongly on temperature. Each tail now sits on its own core with the emitter columns running straight into it, and the fingers' drains meet on combs between rows, which brings em to 14.7 fF and el to 11.7 fF. Hand runs of that case with the present bias give a fall of 3.1% for the first drawing, 1.4% for this one and 0.7% for the schematic.
 
 ## Open failures
