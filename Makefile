@@ -27,7 +27,7 @@ include logic/logic.mk
 # machine, the project's venv does not.
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: layout extracted
+.PHONY: layout layout-plot extracted
 
 layout:
 	@test -n "$(KLAYOUT_PYTHON)" || { echo "layout: set PYTHON_EXE to a Python with the klayout module" >&2; exit 1; }
@@ -40,6 +40,10 @@ layout:
 extracted: env layout
 	signoff extract -D merged= signoff/ring.toml ring
 	$(PYTHON) layout/merge.py
+
+# Redraw doc/layout.png from the GDS
+layout-plot: layout
+	$(KLAYOUT_PYTHON) layout/plot.py
 
 LOCK_OUT := build/lock
 
