@@ -29,7 +29,9 @@ xrt2 vdd rt2 vss rppd w=6u l=4u
 * first response to a step below vmid ran the wrong way.
 xm1 fine_latch vctrl sl sl sg13_hv_pmos w=300u l=0.4u ng=30
 xm2 fine_main vmid sm sm sg13_hv_pmos w=300u l=0.4u ng=30
-xrd sl sm vss rppd w=2u l=9.8u ; 1.3 kohm
+* The degeneration sets K_vco. At 1.3 kohm the drawn ring's lower K_vco at slow left the
+* pump trim one code from the top of its range with N = 24.
+xrd sl sm vss rppd w=2u l=7.8u ; 1.04 kohm
 
 cw_sm sm vss 5f ; wire estimate
 cw_sl sl vss 5f ; wire estimate

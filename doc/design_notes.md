@@ -80,7 +80,7 @@ The blocks were brought up on their own testbenches and then assembled. Between 
   2. Loads of four times the area (0.56 ps rms alone) with two units a device in the ring and the buffers: in the drift bench at slow (schematic with the drawn cell's wiring estimated) a band fell 4.7% from -40 to 125 C, against 2.3% with one HBT a device, and the drift row read 0.30 V against 0.2 V. The units' junction and diffusion capacitance, which grows when hot, then holds most of the node capacitance. The ring therefore keeps one HBT a device.
   3. Loads of four times the area, two units in each buffer input device and one HBT a device in the ring: 0.98 to 4.31 ps at N = 20 and 0.55 to 4.10 ps at N = 24 (3 of 20 samples over 3 ps), schematic with the drawn cell's wiring estimated, tt.
   The ring's own pairs are then the limit. Halving their part needs four units a device, which the drift row does not allow with this stage, so the row is out of reach for this ring and stays open with its best figure.
-- **Drift on the drawn ring.** On the first drawing the drift bench read 0.45 V at slow. Copies of the extracted netlist with groups of capacitors removed traced it to the wiring on the stage emitter nodes (about 28 fF on each em, from 56 to 70 um lines to tails beside the ring block): emitter capacitance peaks the pair's switching, more so when cold, so a band ran 12% fast at -40 C and 7% fast at 125 C, and it fell 6.0% between them against 2.7% on the schematic. A quarter of that wiring gave 2.9%. The tails now sit against their cores. The ring's bias share also leans further to PTAT (34 to 12 fingers, was 24 to 20), which took the drift bench on the schematic with estimated wiring from 0.217 to 0.144 V at slow, with the smallest swing at ss, -40 C and 1.71 V at 0.305 V.
+- **Drift on the drawn ring.** On the first drawing the drift bench read 0.45 V at slow, from the wiring on the stage emitter nodes (Ring layout, Long emitter lines). Copies of that extracted netlist with groups of capacitors removed showed that the emitter wiring made a band run 12% fast at -40 C and 7% fast at 125 C, and that a quarter of it would give a fall of 2.9% instead of 6.0%. Besides the shorter emitter lines, the ring's bias share now leans further to PTAT (34 to 12 fingers, was 24 to 20). On the schematic with the drawn cell's wiring estimated this took the drift bench at slow from 0.217 to 0.144 V, with the smallest swing at ss, -40 C and 1.71 V at 0.305 V (crossing bench tuning_ends). On the redrawn ring's extraction the drift bench reads 0.178 V at slow (`signoff sim signoff/smira.toml drift --corner slow`). The K_vco at slow fell with the PTAT share (352 to 475 MHz/V over the bands on the extraction), so the pump trims higher there.
 
 ## Ring layout
 
@@ -113,11 +113,12 @@ Of em's 14.7 fF, 2.4 fF lie in the core (the units' emitter pads and the Metal2 
 
 The tails take their ground from the master's source strip through four separate TopMetal1 straps, each 182.1 um long and 1.64 um wide, down the sides of the block to a TopMetal1 bar over each tail; the upper tails' straps run down beside the lower ones and back up, so all four are as long. The script adds sheet resistance times squares, the cut arrays at both ends and the tail's two vss columns: 5.12 ohm to every tail, about 5 mV at 1 mA, the same for every stage.
 
-Top of the range, band 0 at vmid + 0.25 V, from the ring bench in `signoff run signoff/ring.toml` (extraction) and from the same bench on the schematic (`signoff sim signoff/ring.toml ring --schematic`); both have the 10 fF route on every pin:
+Top of the range, band 0 at vmid + 0.25 V, from the ring bench in `signoff run signoff/ring.toml` (extraction, with Magic's netlist and with the merged one that sign-off simulates, see below) and from the same bench on the schematic (`signoff sim signoff/ring.toml ring --schematic`); both have the 10 fF route on every pin:
 
 | Ring | tt | slow | fast |
 |---|---|---|---|
-| extraction (GHz) | 3.216 | 2.596 | 3.983 |
+| extraction, fingers merged, as signed off (GHz) | 3.192 | 2.578 | 3.950 |
+| extraction, Magic's fingers (GHz) | 3.216 | 2.596 | 3.983 |
 | schematic (GHz) | 3.545 | 2.837 | 4.417 |
 | bench CPU, extraction (s) | 19.9 | 23.0 | 28.9 |
 
