@@ -362,11 +362,12 @@ the entry in ``signoff/pending`` that holds it.
      - serious
      - A folded ring with equal hops and taps, per-net capacitances equal
        within about 1 fF, and loads sized for matching.
-     - Open until the ring is drawn (``ring_layout``): the quadrature row on
-       the extraction, and every ring node's extracted capacitance in the
-       design notes. A first drawing (not in this version) put 11.10 to
-       11.96 fF on the eight nodes; on the schematic the quadrature row
-       misses under the kit's HBT area mismatch (pending ``quadrature``).
+     - ``layout/ring.py`` draws the four stages as a two-by-two block with
+       eight lanes of 88.08 um each; ``signoff extract`` puts 13.25 to
+       14.01 fF on the eight nodes (design notes, Ring layout), and the
+       loads have four times the area. The quadrature bench runs on the
+       extraction and still misses under the kit's HBT area mismatch
+       (pending ``quadrature``, three attempts in the design notes).
    * - C6
      - Under trap the ring's period follows the time step, so an ISF read
        from kicks under a changing step measures the integrator.
@@ -383,8 +384,9 @@ the entry in ``signoff/pending`` that holds it.
        the ring's extraction drops, so extracted benches would read fast.
      - minor
      - The route estimates move to the top level, outside the drawn cell.
-     - Open with the drawn ring (``ring_layout``): the tuning bench on the
-       extraction with the top-level routes.
+     - Every ring deck adds a 10 fF route on each ring pin at the top
+       level, and the ring's schematic holds no wire estimate; the tuning,
+       drift, quadrature and ring benches run the extraction with them.
    * - C8
      - gate, en, force_en and precharge were decoded combinationally, so
        after synthesis gate could glitch and add or drop a prescaler edge.
@@ -397,8 +399,9 @@ the entry in ``signoff/pending`` that holds it.
        that stage 5% less current (reviewer's estimate).
      - minor
      - A star ground from the master to every tail, or degenerated tails.
-     - Open until the ring is drawn (``ring_layout``): the ground path's
-       resistance from the layout script, in the design notes.
+     - Four equal TopMetal1 straps from the master's source to the tails,
+       5.12 ohm each from the layout script's own figures (about 5 mV at
+       1 mA, the same for every stage), in the design notes (Ring layout).
    * - C10
      - A spur bench that holds vctrl by a source sees no ripple and passes
        falsely.

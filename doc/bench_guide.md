@@ -173,7 +173,7 @@ signoff sim signoff/smira.toml jitter --corner slow --at ndiv=24 --out build/jit
 
 G is the open-loop gain of `model/loop.py`, including the detector's half-period sampling delay. Sources add in power. The bench prints each source's jitter and share, writes `phase_noise.csv` (L(f) of each source and the total at the output, 1 kHz to 100 MHz) into its folder, and prints the CPU of every part.
 
-The freeze leaves out the dynamics of the stage's inner nodes, which sit at the operating point that the held nodes give them, and the noise that the held lines carry, which steps 5 and 6 take instead. The flicker of the pairs and buffers is a bound. The detector's flops and the divider add edge jitter that no run here measures. Every spectrum comes from the schematic. The device groups and the stage currents are read from the ring's stage subcircuit, so a flat extracted ring needs its devices mapped to those groups before the bench can run on it.
+The freeze leaves out the dynamics of the stage's inner nodes, which sit at the operating point that the held nodes give them, and the noise that the held lines carry, which steps 5 and 6 take instead. The flicker of the pairs and buffers is a bound. The detector's flops and the divider add edge jitter that no run here measures. Every spectrum comes from the schematic. The device groups and the stage currents are read from the ring's schematic subcircuits and mapped to the names of the flat extraction (xring.x0_xmm for xmm of stage x0), which `layout/merge.py` gives every merged device.
 
 ### Jitter runs
 
@@ -282,7 +282,7 @@ The ring deck (about 1,900 equations) costs about 13 ms a time point and 1 to 2 
 
 ## Quadrature and duty benches
 
-The quadrature bench (`benches/quadrature.py`, row quadrature) and the duty bench (`benches/duty.py`, row duty) run the ring deck of the ring benches: the ring from `$SIGNOFF_NETLIST` with its bias cell, vtoi and four buffers loaded as in the top level. Buffer 0 gives p0 and p180 and buffer 2 gives p90 and p270, each into 40 fF (the serializer's 30 fF input and 10 fF of wire). Buffers 1 and 3 drive the prescaler's input dummy through 8 fF of wire, and iref_buf, iref_ring, fine_main and fine_latch carry the top level's wire estimates. The ring's schematic holds the route from each ring node to its buffer in its own node estimates (cw_op and cw_on). Once the ring is drawn, the extraction drops them, and you set `TOP_ROUTE` in `benches/ring_deck.py` to 10 fF, which places that route on each of the eight ring nodes in both benches. `--route` sets it for a single run.
+The quadrature bench (`benches/quadrature.py`, row quadrature) and the duty bench (`benches/duty.py`, row duty) run the ring deck of the ring benches: the ring from `$SIGNOFF_NETLIST` with its bias cell, vtoi and four buffers loaded as in the top level. Buffer 0 gives p0 and p180 and buffer 2 gives p90 and p270, each into 40 fF (the serializer's 30 fF input and 10 fF of wire). Buffers 1 and 3 drive the prescaler's input dummy through 8 fF of wire, and iref_buf, iref_ring, fine_main and fine_latch carry the top level's wire estimates. The ring is its extraction, which holds the wiring inside the cell only, so `TOP_ROUTE` in `benches/ring_deck.py` places 10 fF for the route from each ring pin to its buffer on each of the eight ring nodes in both benches. `--route` sets it for a single run.
 
 Both rows are judged at tt over ten mismatch samples for each N. Every run starts from its own operating point and caps the time step at 50 steps a cycle. The operating point comes from a transient of 50 us alone, because gmin and source stepping failed in about four samples of ten and cost up to 7 s, and because ngspice's own fallback transient of 10 us left the ring's filtered bias 10 mV short (its time constant is about 2 us). Where that transient fails, the bench tries the other buffer guesses, a longer and a finer transient and then stepping, and where a deck of several runs still fails it runs them one by one. At tt no run needed more than the buffer guesses.
 

@@ -132,4 +132,3 @@ These were met in the lock bench and are not fixed yet. Each stands in `signoff/
 
 - **Start from a known state.** The whole transistor deck starts from an operating point and not under uic (see "Start under uic"), so the start from a known state is not met. It needs a bias cell that comes up within a few nanoseconds of the supply, or a way to set the devices' internal nodes.
 - **Pump in the loop.** The couplers on vctrl (see "Reference buffer, detector and pump") bring the pump bench's free-vctrl offset to 2.85 ps or less, but a 3 us copy of the settling run at fast with N = 20 still settles at -10.3 ps, against -0.7 ps from the pump bench at that code. The rest is not traced.
-- **Ring on its extraction.** A drawing of the ring passed DRC and LVS and met ring_high alone (2.54 GHz at slow), but with the extraction in the loop's benches the drift bench read 0.45 V at slow against 0.2 V, and 2.4 GHz lay in band 2 at 125 C. The extraction also lists every finger as its own device, and the tuning bench took 537 s of CPU at slow against about 140 s. The ring is to be re-centred for the extraction, with a wider fine range at slow, before the drawing goes in.
