@@ -9,16 +9,16 @@ The corners in the sign-off configuration put slow transistors with slow passive
 | slow_fast_passives | ss | bcs passives, wcs HBT | 1.71 V, 1.14 V | 125 C |
 | fast_slow_passives | ff | wcs passives, bcs HBT | 1.89 V, 1.26 V | -40 C |
 
-Every figure below is from the schematic. A row that misses is listed in `signoff/pending`.
+The ring's `tuning_ends` rows and the loop model come from the ring's extraction, every other figure from the schematic. A row that misses is listed in `signoff/pending`.
 
 ## Ring, pump and detector
 
 | Block and bench | Crossing | Result | Pass |
 |---|---|---|---|
-| ring, `tuning_ends` (bands 0, 1, 30 and 31) | slow_cold | range holds, smallest single-ended swing 0.310 V against the 0.3 V row | yes |
-| ring, `tuning_ends` | fast_hot | range holds, largest swing 0.4025 V | yes |
-| ring, `tuning_ends` | slow_fast_passives | range and swing hold | yes |
-| ring, `tuning_ends` | fast_slow_passives | range and swing hold | yes |
+| ring, `tuning_ends` (bands 0, 1, 30 and 31) | slow_cold | 0.907 to 2.747 GHz, smallest single-ended swing 0.306 V against the 0.3 V row | yes |
+| ring, `tuning_ends` | fast_hot | 1.499 to 3.769 GHz, largest swing 0.447 V | yes |
+| ring, `tuning_ends` | slow_fast_passives | 1.423 to 3.409 GHz, swing 0.378 to 0.426 V | yes |
+| ring, `tuning_ends` | fast_slow_passives | 0.926 to 2.957 GHz, swing 0.341 to 0.395 V | yes |
 | ring, `ring_start` (800 ns from a supply ramp) | slow_cold | starts at 414 ns, swing 0.246 V at 750 ns and still rising | starts |
 | ring, `ring_start` | fast_hot | starts at 215 ns, swing 0.317 V | yes |
 | ring, `ring_start` | slow_fast_passives | starts at 275 ns, swing 0.310 V | yes |
@@ -31,24 +31,24 @@ Every figure below is from the schematic. A row that misses is listed in `signof
 
 The pump's earlier offset at slow_cold came from the steering nodes, whose capacitances differed by five times and whose gates switched on different edges (design notes).
 
-The pump rows are runs of the present pump (five-bit trim, codes 0 and 20, couplers on vctrl) with `signoff sim benches/crossings.toml pump --corner CROSSING`, held offset against the offset row's 15 ps and free offset against the offset_loop row's 5 ps. The ring rows above are runs of the present ring (quiet bias filter, PMOS vtoi on vdd, re-centred band map), `signoff sim benches/crossings.toml tuning_ends` or `ring_start --corner CROSSING`. The ring now starts later and its swing at 750 ns lies under its settled value at slow_cold and fast_slow_passives, because the vtoi's tail gates sit behind a 1 us filter and the ring's bias line behind 19.5 pF, so the fine and bias currents still rise when the bench reads. The settled swing at those crossings is the `tuning_ends` figure.
+The pump rows are runs of the present pump (five-bit trim, codes 0 and 20, couplers on vctrl) with `signoff sim benches/crossings.toml pump --corner CROSSING`, held offset against the offset row's 15 ps and free offset against the offset_loop row's 5 ps. The `tuning_ends` rows are runs of the drawn ring's extraction with its present bias and vtoi (`signoff sim benches/crossings.toml tuning_ends --corner CROSSING`). The `ring_start` rows are earlier runs of the schematic ring before it was drawn (quiet bias filter, PMOS vtoi on vdd, re-centred band map) and were not repeated. The ring now starts later and its swing at 750 ns lies under its settled value at slow_cold and fast_slow_passives, because the vtoi's tail gates sit behind a 1 us filter and the ring's bias line behind 19.5 pF, so the fine and bias currents still rise when the bench reads. The settled swing at those crossings is the `tuning_ends` figure.
 
 ## Loop model and cold start
 
-The model bench (`signoff sim benches/crossings.toml model --corner CROSSING --at ndiv=N`) fits the behavioural loop to schematic runs of the blocks at the crossing and runs the cold start through the logic in d_cosim. Every run below calibrated and locked with cal_fail low. The runs were made on the ring of this version before its precharge bypass was widened (the bypass conducts only while precharge is high and does not enter these figures).
+The model bench (`signoff sim benches/crossings.toml model --corner CROSSING --at ndiv=N`) fits the behavioural loop to runs of the blocks at the crossing and runs the cold start through the logic in d_cosim. The ring is the extraction of the drawn cell with its fingers merged (`make extracted`), the other blocks are schematics. Every run that finished calibrated and locked with cal_fail low.
 
 | Crossing | N | Band (margin) | Trim (margin) | K_vco | Bandwidth | Phase margin | Lock time | CPU |
 |---|---|---|---|---|---|---|---|---|
-| slow_cold | 20 | 15 (15) | 7 (7) | 906 MHz/V | 2.41 MHz | 63.5 deg | 13.42 us | 99 s |
-| slow_cold | 24 | 7 (7) | 9 (9) | 917 MHz/V | 2.47 MHz | 63.3 deg | 13.42 us | 101 s |
-| fast_hot | 20 | 28 (3) | 8 (8) | 794 MHz/V | 2.14 MHz | 64.4 deg | 13.42 us | 93 s |
-| fast_hot | 24 | 22 (9) | 11 (9) | 746 MHz/V | 2.16 MHz | 64.4 deg | 13.42 us | 92 s |
-| slow_fast_passives | 20 | 26 (5) | 10 (10) | 658 MHz/V | 2.12 MHz | 64.3 deg | 13.42 us | 91 s |
-| slow_fast_passives | 24 | 20 (11) | 12 (8) | 638 MHz/V | 2.06 MHz | 64.3 deg | 13.42 us | 86 s |
-| fast_slow_passives | 20 | 17 (14) | 7 (7) | 915 MHz/V | 2.33 MHz | 63.9 deg | 13.42 us | 99 s |
-| fast_slow_passives | 24 | 9 (9) | 9 (9) | 911 MHz/V | 2.36 MHz | 63.8 deg | 13.42 us | 101 s |
+| slow_cold | 20 | the detector's run failed at its operating point (bias cell HBT xbias.xqa, time step too small), as the pump bench's does at this crossing | | | | | | |
+| slow_cold | 24 | 4 (4) | 9 (9) | 891 MHz/V | 2.38 MHz | 63.6 deg | 13.42 us | 116 s |
+| fast_hot | 20 | 26 (5) | 9 (9) | 730 MHz/V | 2.18 MHz | 64.4 deg | 13.43 us | 105 s |
+| fast_hot | 24 | 21 (10) | 11 (9) | 720 MHz/V | 2.12 MHz | 64.4 deg | 13.42 us | 95 s |
+| slow_fast_passives | 20 | 24 (7) | 11 (9) | 594 MHz/V | 2.10 MHz | 64.3 deg | 13.42 us | 107 s |
+| slow_fast_passives | 24 | 17 (14) | 14 (6) | 557 MHz/V | 2.18 MHz | 64.3 deg | 13.42 us | 105 s |
+| fast_slow_passives | 20 | 16 (15) | 6 (6) | 1013 MHz/V | 2.41 MHz | 63.6 deg | 13.42 us | 123 s |
+| fast_slow_passives | 24 | 8 (8) | 8 (8) | 988 MHz/V | 2.25 MHz | 64.1 deg | 13.42 us | 100 s |
 
-Every chosen code lies three or more codes from either end of its range. The narrowest is band 28 at fast_hot with N = 20, where the extraction's slower ring will add room. Before the band map was re-centred, the same bench chose band 31 at fast_hot with N = 20 (band margin 0). The bandwidth comes nearest its 2.6 MHz limit at slow_cold with N = 24 (2.47 MHz), where the cold ss devices raise K_vco.
+Every chosen code lies four or more codes from either end of its range. The bandwidth comes nearest its 2.6 MHz limit at fast_slow_passives with N = 20 (2.41 MHz). The slow_cold run with N = 20 stands in `signoff/pending` (crossing_runs).
 
 ## Divider blocks
 
