@@ -30,6 +30,12 @@ FIT_OFFSET = 0.1
 RING_STOP = 4e-9
 RING_SKIP = 1.5e-9
 
+# The lower half of the bands runs longer, because the slowest band of the drawn
+# ring runs near 1.0 GHz at slow and 0.91 GHz at ss and -40 C, which left two
+# crossings after the skip in 4 ns
+SLOW_BANDS = 16
+SLOW_RING_STOP = 6e-9
+
 RING_SETTLE = 2e-9
 FIRST_PULSE = 9e-9
 HOLD_RELEASE = 1e-9
@@ -201,8 +207,10 @@ def step_cap(ndiv):
     return 1 / (ndiv * REFERENCE * STEPS_PER_CYCLE)
 
 
-def ring_run(options, band, levels, stop=RING_STOP):
+def ring_run(options, band, levels, stop=None):
     """Ring frequency in one band at each vctrl level, and the filtered bias it settles to."""
+    if stop is None:
+        stop = SLOW_RING_STOP if band >= SLOW_BANDS else RING_STOP
     bits = "\n".join(f"Vb{bit} b{bit} 0 {'{vdd_cmos}' if band >> bit & 1 else '0'}" for bit in range(5))
     nodeset = " ".join(f"v(o{stage}{side})={{vdd-0.12}}" for stage in range(4) for side in "pn")
     name = f"ring_b{band:02d}"
