@@ -13,7 +13,7 @@ Smira is a clock IP for IHP SG13G2. It is an integer-N charge-pump PLL that mult
                               +------+-- band, precharge, cal, gate, swallow --> ring, counter      mc ----+
 ```
 
-Every analog block is a transistor-level SPICE subcircuit on the PDK's devices, one block a file under `circuits/`, with the reason for each size beside the device. You instantiate the top level `smira` of `circuits/smira.spice`, which holds the calibration logic (SystemVerilog under `logic/`) through d_cosim with Verilator. Nothing is drawn yet.
+Every analog block is a transistor-level SPICE subcircuit on the PDK's devices, one block a file under `circuits/`, with the reason for each size beside the device. You instantiate the top level `smira` of `circuits/smira.spice`, which holds the calibration logic (SystemVerilog under `logic/`) through d_cosim with Verilator. The ring with its bias filter is drawn by `layout/ring.py` (`make layout`, 41,661 um²), signed off as a block in `signoff/ring.toml`, and simulated from its extraction in every bench of the loop's configuration.
 
 ## Ports
 
@@ -73,7 +73,7 @@ The sign-off configuration is of kind models, and signoff does not check that a 
 
 ## Getting started
 
-The project needs the sign-off tool `signoff` on the PATH, ngspice 45, OpenVAF, Verilator, Icarus Verilog, Yosys, g++ and the IHP SG13G2 PDK under `$PDK_ROOT`. Both commands below first run `make all`, which installs the Python packages into `build/venv`, compiles the oscillator model and builds the logic's d_cosim libraries into `build/logic/`, so on a fresh machine they are all you need.
+The project needs the sign-off tool `signoff` on the PATH (only its last line `SIGNOFF PASS` signs a design off), ngspice 45, OpenVAF, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout with a Python that imports its `klayout` module named by `$PYTHON_EXE`, g++ and the IHP SG13G2 PDK under `$PDK_ROOT`. Both commands below first run `make all`, which installs the Python packages into `build/venv`, compiles the oscillator model and builds the logic's d_cosim libraries into `build/logic/`, so on a fresh machine they are all you need.
 
 Run the closed loop at the typical corner for N = 20 and 24:
 
@@ -121,6 +121,9 @@ Other targets:
 | `make divider` | divider bench at tt, slow and fast, about 15 minutes a corner |
 | `make crossings` | cmlbuf, prescaler, counter and divider benches at the four crossing corners of `benches/crossings.toml` |
 | `make swing` | the prescaler swing bench at tt, slow, fast and the four crossings (about 300 to 400 s of CPU a corner, not in CI) |
+| `make layout` | draws the ring into `build/gds/ring.gds` |
+| `make extracted` | draws the ring, extracts it with `signoff extract` and merges its parallel fingers into `build/ring/ring.spice` |
+| `make layout-plot` | redraws `doc/layout.png` from the GDS |
 | `make test` | pytest only |
 
 ## Documents and layout
@@ -141,6 +144,7 @@ Other targets:
 | `logic/` | calibration logic, its d_cosim wrappers and build rules |
 | `benches/` | sign-off benches (Python) and block testbenches (ngspice decks) |
 | `model/` | Verilog-A oscillator, behavioural loop deck and loop equations |
+| `layout/` | the ring's layout script, its picture script and the extraction's finger merge |
 | `measure/` | edge, period, duty, phase and raw-file routines used by the benches |
 | `tests/` | pytest tests, with test inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `signoff/` | sign-off configuration, the locked rows and the pending list |

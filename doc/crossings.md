@@ -9,7 +9,7 @@ The corners in the sign-off configuration put slow transistors with slow passive
 | slow_fast_passives | ss | bcs passives, wcs HBT | 1.71 V, 1.14 V | 125 C |
 | fast_slow_passives | ff | wcs passives, bcs HBT | 1.89 V, 1.26 V | -40 C |
 
-The ring's `tuning_ends` rows and the loop model come from the ring's extraction, every other figure from the schematic. A row that misses is listed in `signoff/pending`.
+The ring rows and the loop model come from the ring's extraction, every other figure from the schematic. A row that misses is listed in `signoff/pending`.
 
 ## Ring, pump and detector
 
@@ -19,10 +19,10 @@ The ring's `tuning_ends` rows and the loop model come from the ring's extraction
 | ring, `tuning_ends` | fast_hot | 1.499 to 3.769 GHz, largest swing 0.447 V | yes |
 | ring, `tuning_ends` | slow_fast_passives | 1.423 to 3.409 GHz, swing 0.378 to 0.426 V | yes |
 | ring, `tuning_ends` | fast_slow_passives | 0.926 to 2.957 GHz, swing 0.341 to 0.395 V | yes |
-| ring, `ring_start` (800 ns from a supply ramp) | slow_cold | starts at 414 ns, swing 0.246 V at 750 ns and still rising | starts |
-| ring, `ring_start` | fast_hot | starts at 215 ns, swing 0.317 V | yes |
-| ring, `ring_start` | slow_fast_passives | starts at 275 ns, swing 0.310 V | yes |
-| ring, `ring_start` | fast_slow_passives | starts at 307 ns, swing 0.262 V at 750 ns and still rising | starts |
+| ring, `ring_start` (800 ns from a supply ramp) | slow_cold | starts at 463 ns, swing 0.231 V at 750 ns and still rising | starts |
+| ring, `ring_start` | fast_hot | starts at 220 ns, swing 0.358 V | yes |
+| ring, `ring_start` | slow_fast_passives | starts at 285 ns, swing 0.348 V | yes |
+| ring, `ring_start` | fast_slow_passives | starts at 338 ns, swing 0.256 V at 750 ns and still rising | starts |
 | pump and detector, `pump` | slow_cold | the operating point fails (bias cell HBT xbias.xqa, time step too small), with the present pump and the one before it; in a copy with a 1 Tohm node shunt the held offset read 15.14 ps against 15 ps (15.08 ps before the coupler fix, code 0 at vmid - 0.2 V) and the free offset 7.15 ps at code 0 | no |
 | pump and detector, `pump` | fast_hot | held offset 10.44 ps (18.03 ps before the coupler fix), free offset -6.58 ps | yes held, no free (5 ps) |
 | pump and detector, `pump` | slow_fast_passives | held offset 8.30 ps, free offset -0.79 and 1.71 ps | yes |
@@ -31,7 +31,7 @@ The ring's `tuning_ends` rows and the loop model come from the ring's extraction
 
 The pump's earlier offset at slow_cold came from the steering nodes, whose capacitances differed by five times and whose gates switched on different edges (design notes).
 
-The pump rows are runs of the present pump (five-bit trim, codes 0 and 20, couplers on vctrl) with `signoff sim benches/crossings.toml pump --corner CROSSING`, held offset against the offset row's 15 ps and free offset against the offset_loop row's 5 ps. The `tuning_ends` rows are runs of the drawn ring's extraction with its present bias and vtoi (`signoff sim benches/crossings.toml tuning_ends --corner CROSSING`). The `ring_start` rows are earlier runs of the schematic ring before it was drawn (quiet bias filter, PMOS vtoi on vdd, re-centred band map) and were not repeated. The ring now starts later and its swing at 750 ns lies under its settled value at slow_cold and fast_slow_passives, because the vtoi's tail gates sit behind a 1 us filter and the ring's bias line behind 19.5 pF, so the fine and bias currents still rise when the bench reads. The settled swing at those crossings is the `tuning_ends` figure.
+The pump rows are runs of the present pump (five-bit trim, codes 0 and 20, couplers on vctrl) with `signoff sim benches/crossings.toml pump --corner CROSSING`, held offset against the offset row's 15 ps and free offset against the offset_loop row's 5 ps. The ring rows are runs of the drawn ring's extraction with its present bias and vtoi (`signoff sim benches/crossings.toml tuning_ends` or `ring_start --corner CROSSING`). The ring now starts later and its swing at 750 ns lies under its settled value at slow_cold and fast_slow_passives, because the vtoi's tail gates sit behind a 1 us filter and the ring's bias line behind 19.5 pF, so the fine and bias currents still rise when the bench reads. The settled swing at those crossings is the `tuning_ends` figure.
 
 ## Loop model and cold start
 

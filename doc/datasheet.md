@@ -2,7 +2,13 @@
 
 Smira is an integer-N charge-pump PLL for IHP SG13G2 that multiplies a 100 MHz reference by N = 20 to 24 and drives four quadrature CML phases at 2.0 to 2.4 GHz. Its oscillator is a four-stage differential HBT ring tuned by the latch share of each stage's tail current.
 
-Every figure below is from schematic simulation with estimated wire loads, at the run named beside it. Nothing is drawn yet, so no figure comes from an extraction, and the area is not stated. Figures that the specification asks for and that are not yet measured are listed in `signoff/pending`.
+The ring with its bias filter is drawn. Every bench that runs the ring simulates its extraction (capacitance only, parallel fingers merged by `layout/merge.py`), with a 10 fF route estimate on each ring pin, and every other block runs from its schematic with estimated wire loads, at the run named beside each figure. The Source column says which. Figures that the specification asks for and that are not yet met are listed in `signoff/pending`.
+
+## Area
+
+The drawn ring cell, with its four stages, band switches, fine mirrors and its rppd and cap_cmim bias filter, measures 232.3 by 179.3 um, 41,661 um² (ring.area_um2 from `signoff run signoff/ring.toml`). The other blocks are not drawn, so the area of the whole IP is not stated.
+
+![Ring layout](layout.png)
 
 ## Ports
 
@@ -57,7 +63,7 @@ Each figure is from the clean-clone CI run of commit d5c4eb1 (`signoff run signo
 | Duty cycle, 10 samples, N = 20 / 24 | 48.90 to 50.94 / 48.76 to 50.86% | | | 48 to 52% | duty bench | schematic ring and buffers, fixed-seed mismatch |
 | Logic setup and hold slack, 5% derate | 0.500 ns at slow, 0.115 ns at fast, 0 violations | | | at least 0 ns | flow bench | routed logic |
 
-The quadrature row misses under the kit's HBT area mismatch and the ring is not drawn in this version, so no figure comes from an extraction and the area is not stated. Every row that misses its limit and every item not yet built stands in `signoff/pending`, and the design notes describe each failure. The [margin table](margins.md) lists every row's smallest margin over the corners, weakest first, and the bench guide gives the method of each bench and the runs behind its figures.
+The quadrature row misses under the kit's HBT area mismatch, and three recorded attempts in the design notes show it out of reach for this ring, so it is printed as unmet with its best figure. Every row that misses its limit and every item not yet built stands in `signoff/pending`, and the design notes describe each failure. The [margin table](margins.md) lists every row's smallest margin over the corners, weakest first, and the bench guide gives the method of each bench and the runs behind its figures.
 
 ## Blocks
 
@@ -68,7 +74,7 @@ The quadrature row misses under the kit's HBT area mismatch and the ring is not 
 | cp | vdd_cmos | 15 to 95 uA in 21 codes spaced by 1.097 (codes 21 to 31 give code 20), cascodes steered at their drains to vctrl or to a dump line held at vctrl by a follower, up matched to down at the actual vctrl by a replica and amplifier, vmid filtered at about 27 us and tied to the force ladder while forcing |
 | lpf | none | R1 6.67 kohm (rppd), C1 88.2 pF and C2 3.68 pF (cap_cmim), designed for I_cp x K_vco / N = 1330 uA MHz/V |
 | vtoi | vdd | rppd-degenerated hv PMOS pair from vdd, tails of about 300 uA each at 25 C behind a 1 us gate filter, drains straight into the ring's fine diodes; each stage takes a third of each pin, about 100 uA a stage at vmid and 163 uA/V over vmid +- 0.2 V at tt (122 and 198 uA/V at slow and fast), from a reference that falls by half from -40 to 125 C |
-| bias | vdd | bandgap reference (PTAT and VBE/R cores), I x R of rppd within 1% over temperature at the buffer, prescaler and pump outputs, 275 uA into the ring master, 1.5 mW |
+| bias | vdd | bandgap reference (PTAT and VBE/R cores), I x R of rppd within 1% over temperature at the buffer, prescaler and pump outputs, 288 uA into the ring master (34 PTAT to 12 VBE/R fingers), 1.5 mW |
 | ring | vdd | 32 steered bands, 1.23 to 3.41 GHz at tt, 0.34 to 0.39 V single-ended swing, fine devices cascoded off the emitters, bias line filtered by 100 kohm and 19.5 pF (pole near 80 kHz) with a precharge bypass |
 | cmlbuf | vdd | 0.34 V single-ended swing into 30 fF at 2.4 GHz, 50.1% duty, 1.09 mA |
 | prescaler | vdd, vdd_cmos | alternates /4 and /5 from 1 GHz (lowest tested) to 4 GHz at slow, 4.4 mW at tt (divider bench, 2.48 GHz, S = 4) |
@@ -78,4 +84,6 @@ The quadrature row misses under the kit's HBT area mismatch and the ring is not 
 
 ![Lock transient](lock.png)
 
-The plots are made by `doc/plots.py` from the runs named in their captions.
+![Phase noise by source](phase_noise.png)
+
+The tuning and lock plots are made by `doc/plots.py` from the runs named in their captions, which were made on the schematic ring before it was drawn and were not remade. The phase noise plot is made by `doc/phase_noise.py` from a jitter bench run, and the layout picture by `layout/plot.py` from `build/gds/ring.gds`.
