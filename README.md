@@ -32,40 +32,41 @@ The digital pins switch at vdd_cmos levels. Trim code k sets I_cp = 15 uA x 1.09
 
 ## Results
 
-Each row below is a row of the sign-off configuration, with its figure at tt, slow and fast (N = 20 / 24 where the row runs at both) and its margin, the distance of the worst figure from its limit. A negative margin is a miss, and a row that counts errors has no margin. Nothing is drawn yet, so every figure comes from the schematic or from the model fitted to schematic runs. Every figure comes from the clean-clone CI run under "Getting started".
+Each row below is a row of the sign-off configuration, with its figure at tt, slow and fast (N = 20 / 24 where the row runs at both) and its margin, the distance of the worst figure from its limit. A negative margin is a miss, and a row that counts errors has no margin. Wherever the ring runs on transistors it is the extraction of the drawn cell (fingers merged, 10 fF route on each pin), and every other block is its schematic. Every figure comes from the clean-clone CI run of commit 5d2b043 (see "Getting started").
 
 | Row | Limit | Figure (tt, slow, fast) | Margin | Run | Source |
 |---|---|---|---|---|---|
-| range_low | at most 2.0 GHz | 1.23, 1.08, 1.45 GHz | 0.55 GHz | tuning bench | schematic |
-| range_high | at least 2.4 GHz | 3.41, 2.72, 4.26 GHz | 0.32 GHz | tuning bench | schematic |
-| band_overlap (vmid +- 0.25 V) | at least 10% | 78.9, 71.8, 82.1% | 61.8% | tuning bench | schematic |
-| overlap_0p2 (vmid +- 0.2 V) | at least 10% | 75.2, 68.5, 78.8% | 58.5% | tuning bench | schematic |
-| swing (smallest single-ended, all bands) | at least 0.3 V | 0.340, 0.337, 0.349 V | 0.037 V | tuning bench | schematic |
-| drift (vctrl excursion over -40 to 125 C) | at most 0.2 V | 0.149, 0.195, 0.131 V | 0.006 V | drift bench | schematic |
-| supply_step_error (5% step) | at most 250 ps | 105.7, 109.0, 152.4 ps | 98 ps | supply bench | ring, vtoi, bias, pump and filter on transistors, loop in the model |
+| ring_high (signoff/ring.toml) | at least 2.4 GHz | 3.19, 2.58, 3.95 GHz | 0.18 GHz | ring bench | extracted ring alone, schematic vtoi, bias and buffers |
+| range_low | at most 2.0 GHz | 1.16, 1.02, 1.34 GHz | 0.66 GHz | tuning bench | extracted ring, schematic vtoi, bias and buffers |
+| range_high | at least 2.4 GHz | 3.21, 2.59, 3.97 GHz | 0.19 GHz | tuning bench | extracted ring, schematic vtoi, bias and buffers |
+| band_overlap (vmid +- 0.25 V) | at least 10% | 80.4, 70.3, 84.4% | 60.3% | tuning bench | extracted ring, schematic vtoi, bias and buffers |
+| overlap_0p2 (vmid +- 0.2 V) | at least 10% | 77.2, 67.5, 81.8% | 57.5% | tuning bench | extracted ring, schematic vtoi, bias and buffers |
+| swing (smallest single-ended, all bands) | at least 0.3 V | 0.352, 0.376, 0.342 V | 0.042 V | tuning bench | extracted ring, schematic vtoi, bias and buffers |
+| drift (vctrl excursion over -40 to 125 C) | at most 0.2 V | 0.127, 0.156, 0.128 V | 0.044 V | drift bench | extracted ring, schematic vtoi, bias and buffers |
+| supply_step_error (5% step) | at most 250 ps | 156.4, 219.6, 242.4 ps | 7.6 ps | supply bench | extracted ring, schematic vtoi, bias, pump and filter, loop in the model |
 | supply_step_lol | 0 | 0, 0, 0 | count | supply bench | as above |
-| offset (codes 0 and 20, vmid and vmid +- 0.2 V) | at most 15 ps | 7.5, 10.0, 3.2 ps | 5.0 ps | pump bench | schematic, vctrl held by a source |
-| offset_loop (codes 0 and 20, vctrl free, vc1 held) | at most 5 ps | 2.85, 1.89, 1.06 ps | 2.15 ps | pump bench | schematic |
-| bandwidth | 1.4 to 2.6 MHz | 2.35 / 2.24, 2.09 / 2.28, 2.28 / 2.38 MHz | 0.22 MHz (8%) | model bench | model fitted to schematic runs |
-| phase_margin | at least 55 deg | 64.3 / 64.5, 64.3 / 63.7, 64.3 / 64.3 deg | 8.7 deg | model bench | model fitted to schematic runs |
+| offset (codes 0 and 20, vmid and vmid +- 0.2 V) | at most 15 ps | 7.5, 9.8, 3.2 ps | 5.2 ps | pump bench | schematic, vctrl held by a source |
+| offset_loop (codes 0 and 20, vctrl free, vc1 held) | at most 5 ps | 2.85, 1.98, 1.02 ps | 2.15 ps | pump bench | schematic |
+| bandwidth | 1.4 to 2.6 MHz | 2.27 / 2.27, 2.22 / 2.26, 2.16 / 2.31 MHz | 0.29 MHz (11%) | model bench | model fitted to runs of the extracted ring and schematic blocks |
+| phase_margin | at least 55 deg | 64.4 / 64.4, 63.9 / 63.8, 64.3 / 64.3 deg | 8.8 deg | model bench | as above |
 | lock_time (slow) | at most 20 us | 13.42 / 13.42 us at slow | 6.58 us | model bench | model with the logic in d_cosim |
-| band_margin (codes to the nearer end) | at least 2 | 9 / 15, 14 / 5, 3 / 8 (bands 22 / 15, 14 / 5, 28 / 23) | 1 | model bench | model with the logic in d_cosim |
-| trim_margin (codes to the nearer end) | at least 2 | 8 / 10, 7 / 4, 3 / 6 (trims 8 / 10, 13 / 16, 3 / 6 of 0 to 20) | 1 | model bench | model with the logic in d_cosim |
-| lock and lock_tt (phase error in lock) | at most 50 ps | 24.1 / 24.9, 24.7 / 29.0, 27.9 / 25.4 ps | 21.0 ps | lock bench | settling run, with the model ring and divider around transistor refbuf, detector, pump, filter and bias |
-| lock_count | 0 | 0 at all six points | count | lock bench | schematic with the logic in d_cosim |
-| lock_sign | 0 | 0 at all six points | count | lock bench | schematic with the logic in d_cosim |
-| power (tt, N = 24) | at most 30 mW | 23.4 mW at tt | 6.6 mW | lock bench | schematic |
-| agreement (step response) | at most 20% | 7.0 / 6.7, 7.0 / 6.6, 6.2 / 6.2% | 13.0% | lock bench | schematic against the model |
-| logic_bench | 0 failures | 0 of 63 cases failed | count | logic bench | testbench in Icarus, and the behavioural loop with the logic in d_cosim |
+| band_margin (codes to the nearer end) | at least 2 | 10 / 13, 13 / 3, 4 / 10 | 1 | model bench | model with the logic in d_cosim |
+| trim_margin (codes to the nearer end) | at least 2 | 7 / 10, 6 / 2, 2 / 5 | 0 | model bench | model with the logic in d_cosim |
+| lock and lock_tt (phase error in lock) | at most 50 ps | 21.6 / 24.9, 29.7 / 26.7, 29.4 / 27.9 ps | 20.3 ps | lock bench | settling run, model ring and divider around transistor refbuf, detector, pump, filter and bias |
+| lock_count | 0 | 0 at all six points | count | lock bench | transistor run, extracted ring, logic in d_cosim |
+| lock_sign | 0 | 0 at all six points | count | lock bench | as above |
+| power (tt, N = 24) | at most 30 mW | 23.7 mW at tt | 6.3 mW | lock bench | as above |
+| agreement (step response) | at most 20% | 8.8 / 7.7, 7.0 / 7.0, 26.3 / 19.2% | -6.3% (miss) | lock bench | transistor run against the model |
+| logic_bench | 0 failures | 0 | count | logic bench | testbench in Icarus, and the behavioural loop with the logic in d_cosim |
 | logic_reset | 0 unknown outputs | 0 | count | reset test | logic in Icarus |
-| jitter and jitter_stretch (slow) | at most 8 ps, stretch 6 ps | 5.25 / 4.47 ps at slow | 2.75 ps (0.75 ps to the stretch) | jitter bench | estimate from the ISF, .noise device spectra and the fitted loop, schematic |
-| ref_spur (N = 24, largest gain) | at most -35 dBc | -81.3, -91.3, -77.4 dBc | 42.4 dB | spur bench | schematic detector, pump, filter and bias around the model ring |
-| quadrature (tt, 10 samples) | at most 3 ps | 1.57 to 5.80 / 1.21 to 5.26 ps | -2.80 ps (miss) | quadrature bench | schematic ring and buffers, fixed-seed mismatch |
-| duty (tt, 10 samples) | 48 to 52% | 48.90 to 50.94 / 48.76 to 50.86% | 0.76% | duty bench | schematic ring and buffers, fixed-seed mismatch |
+| jitter and jitter_stretch (slow) | at most 8 ps, stretch 6 ps | 4.55 / 3.98 ps at slow | 3.45 ps (1.45 ps to the stretch) | jitter bench | estimate from the ISF, .noise device spectra and the fitted loop, extracted ring |
+| ref_spur (N = 24, largest gain) | at most -35 dBc | -80.4, -86.2, -79.8 dBc | 44.8 dB | spur bench | schematic detector, pump, filter and bias around the model ring, gain from the extracted ring |
+| quadrature (tt, 10 samples) | at most 3 ps | 1.92 to 5.89 / 1.89 to 5.10 ps | -2.89 ps (miss) | quadrature bench | extracted ring, schematic buffers, fixed-seed mismatch |
+| duty (tt, 10 samples) | 48 to 52% | 48.78 to 51.28 / 48.80 to 51.48% | 0.52% | duty bench | extracted ring, schematic buffers, fixed-seed mismatch |
 | setup_slack, hold_slack | at least 0 ns | 0.500 ns (slow), 0.115 ns (fast) | 0.115 ns | flow bench | routed logic, OpenROAD flow, 5% derate |
 | route_violations | 0 | 0 | count | flow bench | routed logic |
 
-Every row is met except quadrature, which misses under the kit's HBT area mismatch and stands in `signoff/pending` with its reason and its first attempt. The lock row at fast with N = 20, missed before, reads 27.9 ps since the pump's switch charge into vctrl was cancelled. The ring is not yet drawn in this version, so the area is not stated and the layout fault is not planted (`signoff/pending`). The model bench at the four crossings of the specification's ranges chose every code three or more codes from either end and locked at N = 20 and 24 (crossing table in the crossing runs guide).
+The drawn ring's configuration (`signoff/ring.toml`) ends `SIGNOFF PASS`: DRC clean, LVS matched, the merged extraction matched, ring_high met at every corner, the area 41,661 um² and its layout fault caught. `signoff run signoff/ring.toml --release` also ended `SIGNOFF PASS`. In the loop's configuration every row is met except two, which stand in `signoff/pending`. Quadrature misses under the kit's HBT area mismatch, and three recorded attempts show it out of reach for this ring, so its best figure is printed. The model's agreement with the transistor step misses at fast with N = 20, since the drawn ring went in, and its cause is not traced. `signoff run signoff/smira.toml --release` was not run, because its pending list is not empty and a release run allows no open item. The model bench at the four crossings of the specification's ranges, on the extraction, chose every code four or more codes from either end and locked, except at slow_cold with N = 20, where its detector run does not reach an operating point (crossing table in the crossing runs guide).
 
 ![Tuning curves](doc/tuning.png)
 
@@ -81,7 +82,7 @@ Run the closed loop at the typical corner for N = 20 and 24:
 make lock
 ```
 
-The two points run at once. signoff prints a bench's lines only when the bench ends, so `make lock` follows each point's own log (`build/lock/spec/lock/tt_ndiv_N/command.log`) and prints every new line as it appears, prefixed with the elapsed minutes and seconds and the point. The transistor run is the longest step, and it prints one line as it starts and its cycle table when it ends. When signoff ends, `make lock` prints signoff's own output (`build/lock.out`, every figure and whether each row is met) and returns signoff's exit status. In the clean-clone CI run the two tt points took 736 and 769 s of CPU, so `make lock` needs about 13 minutes on two free cores once the tree is built. That time comes from the CI run; `make lock` itself was last timed on an earlier version of the bench, at 21 minutes on a shared machine.
+The two points run at once. signoff prints a bench's lines only when the bench ends, so `make lock` follows each point's own log (`build/lock/spec/lock/tt_ndiv_N/command.log`) and prints every new line as it appears, prefixed with the elapsed minutes and seconds and the point. The transistor run is the longest step, and it prints one line as it starts and its cycle table when it ends. When signoff ends, `make lock` prints signoff's own output (`build/lock.out`, every figure and whether each row is met) and returns signoff's exit status. In the clean-clone CI run the two tt points took 944 and 914 s of CPU, so `make lock` needs about 16 minutes on two free cores once the tree is built and the ring extracted. That time comes from the CI run; `make lock` itself was last timed on an earlier version of the bench, at 21 minutes on a shared machine.
 
 Run the tests and the whole sign-off, as CI does:
 
@@ -89,25 +90,26 @@ Run the tests and the whole sign-off, as CI does:
 make check
 ```
 
-`make check` runs pytest, the behavioural loop at N = 20 and 24 and `signoff run` on every configuration under `signoff/`, which prints as it goes, and it ends by printing `signoff/pending`. `bash .ci/run` installs the system packages it needs, checks for the tools above and then runs `make check`. Either takes about 25 minutes on 8 cores (below). The last line of each `signoff run` is its verdict. Only `SIGNOFF PASS` signs the design off. `SIGNOFF OPEN` (exit status 0) means that every item that failed is listed in `signoff/pending` with its reason, and `SIGNOFF FAIL` (exit status 1) that an item failed that is not listed there.
+`make check` runs pytest, the behavioural loop at N = 20 and 24 and `signoff run` on every configuration under `signoff/`, which prints as it goes, and it ends by printing `signoff/pending`. `bash .ci/run` installs the system packages it needs, checks for the tools above and then runs `make check`. Either takes about 35 minutes on 8 cores (below). The last line of each `signoff run` is its verdict. Only `SIGNOFF PASS` signs the design off. `SIGNOFF OPEN` (exit status 0) means that every item that failed is listed in `signoff/pending` with its reason, and `SIGNOFF FAIL` (exit status 1) that an item failed that is not listed there.
 
-CI runs every bench at every corner, each ngspice run on one thread, and reruns the row of each planted fault (`tests/faults/`): C1 a decade low (lock_time row), a swapped pump (offset row) and a band search that steps the wrong way (logic bench). A run of `bash .ci/run` on a clean clone of commit d5c4eb1 with an empty HOME and 8 cores took 1,579 s (26 minutes) and 9,590 s of CPU (user 9,506 s, system 84 s, from `time`), under the 12,000 s that CI is held to. It ended `SIGNOFF OPEN`, with every row met except quadrature, which stands in `signoff/pending` with the items not built yet, and all three faults caught. Each bench prints its own CPU time, and the table gives each bench's share from that run, summed over its corners, values of N and samples, beside its share in the architecture's CPU budget.
+CI draws and extracts the ring, signs it off in `signoff/ring.toml` with its layout fault (a load's via stack one level too high, caught by LVS), runs every bench of `signoff/smira.toml` at every corner, each ngspice run on one thread, and reruns the row of each planted fault (`tests/faults/`): C1 a decade low (lock_time row), a swapped pump (offset row) and a band search that steps the wrong way (logic bench). CI_LINE Each bench prints its own CPU time, and the table gives each bench's share from the clean-clone run of commit 5d2b043 (35 minutes, 11,686 s of CPU, the same benches and figures), summed over its corners, values of N and samples, beside its share in the architecture's CPU budget.
 
 | Bench | CPU in the CI run | Budget |
 |---|---|---|
-| lock (6 points) | 4,825 s (736 to 924 s a point) | 3,600 s |
-| model (6 runs) | 536 s | 700 s |
-| tuning, drift, supply, pump (3 corners each) | 384, 251, 459 and 385 s, 1,479 s in all | 1,300 s |
-| logic | 299 s | 400 s with reset |
-| faults (C1 at slow twice, the pump at three corners, the logic once) | 264 s | 800 s |
-| quadrature (10 samples, N = 20 and 24) | 391 s | 800 s |
-| duty (10 samples, N = 20 and 24) | 159 s | 200 s |
-| jitter (slow, N = 20 and 24) | 525 s | 800 s |
-| spur (3 corners) | 359 s | 400 s |
-| flow (one run) | 284 s | 600 s |
-| build, pytest and the behavioural loop | the rest of the 9,590 s | 300 s |
+| lock (6 points) | 5,879 s (813 to 1,221 s a point) | 3,600 s |
+| model (6 runs) | 603 s | 700 s |
+| tuning, drift, supply, pump (3 corners each) | 447, 354, 569 and 405 s, 1,775 s in all | 1,300 s |
+| logic | 309 s | 400 s with reset |
+| faults (C1 at slow twice, the pump at three corners, the logic once) | 328 s | 800 s |
+| quadrature (10 samples, N = 20 and 24) | 535 s | 800 s |
+| duty (10 samples, N = 20 and 24) | 181 s | 200 s |
+| jitter (slow, N = 20 and 24) | 637 s | 800 s |
+| spur (3 corners) | 486 s | 400 s |
+| drawn ring: DRC, LVS, extraction, ring bench at 3 corners, its fault | under 60 s of signoff's own time | 400 s |
+| flow (one run) | 303 s | 600 s |
+| build, pytest and the behavioural loop | the rest | 300 s |
 
-The lock bench and the ring benches are over their shares. The lock bench runs at 50 steps a ring cycle, because at 40 the whole deck at tt with N = 20 stopped on its time step (bench guide, Closed-loop bench), and its transistor run takes about 46 ms of CPU a time step over the whole deck.
+The lock bench, the ring benches and the spur bench are over their shares, and `signoff/pending` lists them. The lock bench runs at 50 steps a ring cycle, because at 40 the whole deck at tt with N = 20 stopped on its time step (bench guide, Closed-loop bench), and its transistor run takes about 46 ms of CPU a time step over the whole deck. The drawn ring added about 20% to the ring benches and the transistor run, although its extraction's parallel fingers are merged (the tuning bench at slow took 537 s of CPU on Magic's netlist of every finger and 144 s on the merged one).
 
 Other targets:
 
