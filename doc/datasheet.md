@@ -35,32 +35,32 @@ The digital pins switch at vdd_cmos levels. The registers and the start-up seque
 
 ## Figures
 
-Each figure is from the clean-clone CI run of commit d5c4eb1 (`signoff run signoff/smira.toml` in `bash .ci/run`).
+Each figure is from the clean-clone CI run of commit 5d2b043 (`signoff run signoff/smira.toml` and `signoff run signoff/ring.toml` in `bash .ci/run`).
 
 | Parameter | tt | slow | fast | Limit | Run | Source |
 |---|---|---|---|---|---|---|
-| Lowest frequency over all bands | 1.23 GHz | 1.08 GHz | 1.45 GHz | at most 2.0 GHz | tuning bench | schematic |
-| Highest frequency over all bands | 3.41 GHz | 2.72 GHz | 4.26 GHz | at least 2.4 GHz | tuning bench | schematic |
-| Smallest overlap of adjacent bands, vmid +- 0.25 V / +- 0.2 V | 78.9 / 75.2% | 71.8 / 68.5% | 82.1 / 78.8% | at least 10% | tuning bench | schematic |
-| Smallest single-ended ring swing | 0.340 V | 0.337 V | 0.349 V | at least 0.3 V | tuning bench | schematic |
-| K_vco over vmid +- 0.2 V over the bands | 745 to 936 MHz/V | 454 to 554 MHz/V | 1087 to 1398 MHz/V | | tuning bench | schematic |
-| vctrl excursion that holds codes over -40 to 125 C | 0.149 V | 0.195 V | 0.131 V | at most 0.2 V | drift bench | schematic |
-| Peak phase error after a 5% supply step | 105.7 ps | 109.0 ps | 152.4 ps | at most 250 ps, lol low | supply bench | ring, vtoi, bias, pump and filter on transistors, loop in the model |
-| Static phase offset, codes 0 and 20, vmid and vmid +- 0.2 V | 7.5 ps | 10.0 ps | 3.2 ps | at most 15 ps | pump bench, vctrl held by a source | schematic |
-| Static phase offset, codes 0 and 20, vctrl free on the filter | 2.85 ps | 1.89 ps | 1.06 ps | at most 5 ps | pump bench, vc1 held by a source | schematic |
-| Band and trim chosen, N = 20 / 24 | 22, 8 / 15, 10 | 14, 13 / 5, 16 | 28, 3 / 23, 6 | two codes or more from either end | model bench | model with the logic in d_cosim |
-| Closed-loop bandwidth, N = 20 / 24 | 2.35 / 2.24 MHz | 2.09 / 2.28 MHz | 2.28 / 2.38 MHz | 1.4 to 2.6 MHz | model bench | model fitted to schematic runs |
-| Phase margin, N = 20 / 24 | 64.3 / 64.5 deg | 64.3 / 63.7 deg | 64.3 / 64.3 deg | at least 55 deg | model bench | model fitted to schematic runs |
+| Highest frequency of the ring alone | 3.19 GHz | 2.58 GHz | 3.95 GHz | at least 2.4 GHz | ring bench (signoff/ring.toml) | extracted ring, schematic vtoi, bias and buffers |
+| Lowest frequency over all bands | 1.16 GHz | 1.02 GHz | 1.34 GHz | at most 2.0 GHz | tuning bench | extracted ring, schematic vtoi, bias and buffers |
+| Highest frequency over all bands | 3.21 GHz | 2.59 GHz | 3.97 GHz | at least 2.4 GHz | tuning bench | extracted ring, schematic vtoi, bias and buffers |
+| Smallest overlap of adjacent bands, vmid +- 0.25 V / +- 0.2 V | 80.4 / 77.2% | 70.3 / 67.5% | 84.4 / 81.8% | at least 10% | tuning bench | extracted ring, schematic vtoi, bias and buffers |
+| Smallest single-ended ring swing | 0.352 V | 0.376 V | 0.342 V | at least 0.3 V | tuning bench | extracted ring, schematic vtoi, bias and buffers |
+| vctrl excursion that holds codes over -40 to 125 C | 0.127 V | 0.156 V | 0.128 V | at most 0.2 V | drift bench | extracted ring, schematic vtoi, bias and buffers |
+| Peak phase error after a 5% supply step | 156.4 ps | 219.6 ps | 242.4 ps | at most 250 ps, lol low | supply bench | extracted ring, schematic vtoi, bias, pump and filter, loop in the model |
+| Static phase offset, codes 0 and 20, vmid and vmid +- 0.2 V | 7.5 ps | 9.8 ps | 3.2 ps | at most 15 ps | pump bench, vctrl held by a source | schematic |
+| Static phase offset, codes 0 and 20, vctrl free on the filter | 2.85 ps | 1.98 ps | 1.02 ps | at most 5 ps | pump bench, vc1 held by a source | schematic |
+| Band and trim margins, N = 20 / 24 | 10, 7 / 13, 10 | 13, 6 / 3, 2 | 4, 2 / 10, 5 | two codes or more from either end | model bench | model with the logic in d_cosim |
+| Closed-loop bandwidth, N = 20 / 24 | 2.27 / 2.27 MHz | 2.22 / 2.26 MHz | 2.16 / 2.31 MHz | 1.4 to 2.6 MHz | model bench | model fitted to runs of the extracted ring and schematic blocks |
+| Phase margin, N = 20 / 24 | 64.4 / 64.4 deg | 63.9 / 63.8 deg | 64.3 / 64.3 deg | at least 55 deg | model bench | as above |
 | Lock time from reset release, N = 20 / 24 | 13.4 / 13.4 us | 13.4 / 13.4 us | 13.4 / 13.4 us | at most 20 us (slow) | model bench | model with the logic in d_cosim |
-| Phase error in lock, N = 20 / 24 | 24.1 / 24.9 ps | 24.7 / 29.0 ps | 27.9 / 25.4 ps | at most 50 ps | lock bench, settling run | model ring and divider, transistor detector, pump, filter and bias |
-| Divider periods with a wrong ring count, N = 20 / 24 | 0 / 0 | 0 / 0 | 0 / 0 | 0 | lock bench, transistor run | schematic with the logic in d_cosim |
-| First correction of the wrong sign, N = 20 / 24 | 0 / 0 | 0 / 0 | 0 / 0 | 0 | lock bench, transistor run | schematic with the logic in d_cosim |
-| Power, N = 20 / 24 | 23.3 / 23.4 mW | 19.8 / 19.9 mW | 27.7 / 27.8 mW | at most 30 mW (tt) | lock bench, transistor run | schematic |
-| Step response against the model, N = 20 / 24 | 7.0 / 6.7% | 7.0 / 6.6% | 6.2 / 6.2% | at most 20% | lock bench | schematic against the model |
-| Integrated jitter, 10 kHz to 50 MHz, N = 20 / 24 | | 5.25 / 4.47 ps | | at most 8 ps (stretch 6 ps), slow | jitter bench | estimate from the ISF, .noise spectra and the fitted loop, schematic |
-| Reference spur at 100 MHz, N = 24, largest gain | -81.3 dBc | -91.3 dBc | -77.4 dBc | at most -35 dBc | spur bench | schematic detector, pump, filter and bias around the model ring |
-| Quadrature spacing error, 10 samples, N = 20 / 24 | 1.57 to 5.80 / 1.21 to 5.26 ps | | | at most 3 ps (missed) | quadrature bench | schematic ring and buffers, fixed-seed mismatch |
-| Duty cycle, 10 samples, N = 20 / 24 | 48.90 to 50.94 / 48.76 to 50.86% | | | 48 to 52% | duty bench | schematic ring and buffers, fixed-seed mismatch |
+| Phase error in lock, N = 20 / 24 | 21.6 / 24.9 ps | 29.7 / 26.7 ps | 29.4 / 27.9 ps | at most 50 ps | lock bench, settling run | model ring and divider around schematic refbuf, detector, pump, filter and bias |
+| Divider periods with a wrong ring count, N = 20 / 24 | 0 / 0 | 0 / 0 | 0 / 0 | 0 | lock bench, transistor run | extracted ring, schematic blocks, logic in d_cosim |
+| First correction of the wrong sign, N = 20 / 24 | 0 / 0 | 0 / 0 | 0 / 0 | 0 | lock bench, transistor run | as above |
+| Power, N = 24 | 23.7 mW | | | at most 30 mW (tt) | lock bench, transistor run | as above |
+| Step response against the model, N = 20 / 24 | 8.8 / 7.7% | 7.0 / 7.0% | 26.3 / 19.2% | at most 20% (missed at fast, N = 20) | lock bench | transistor run against the model |
+| Integrated jitter, 10 kHz to 50 MHz, N = 20 / 24 | | 4.55 / 3.98 ps | | at most 8 ps (stretch 6 ps), slow | jitter bench | estimate from the ISF, .noise device spectra and the fitted loop, extracted ring |
+| Reference spur at 100 MHz, N = 24, largest gain | -80.4 dBc | -86.2 dBc | -79.8 dBc | at most -35 dBc | spur bench | schematic detector, pump, filter and bias around the model ring, gain from the extracted ring |
+| Quadrature spacing error, 10 samples, N = 20 / 24 | 1.92 to 5.89 / 1.89 to 5.10 ps | | | at most 3 ps (missed) | quadrature bench | extracted ring, schematic buffers, fixed-seed mismatch |
+| Duty cycle, 10 samples, N = 20 / 24 | 48.78 to 51.28 / 48.80 to 51.48% | | | 48 to 52% | duty bench | extracted ring, schematic buffers, fixed-seed mismatch |
 | Logic setup and hold slack, 5% derate | 0.500 ns at slow, 0.115 ns at fast, 0 violations | | | at least 0 ns | flow bench | routed logic |
 
 The quadrature row misses under the kit's HBT area mismatch, and three recorded attempts in the design notes show it out of reach for this ring, so it is printed as unmet with its best figure. Every row that misses its limit and every item not yet built stands in `signoff/pending`, and the design notes describe each failure. The [margin table](margins.md) lists every row's smallest margin over the corners, weakest first, and the bench guide gives the method of each bench and the runs behind its figures.
