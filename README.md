@@ -36,7 +36,7 @@ Each row below is a row of the sign-off configuration, with its figure at tt, sl
 
 | Row | Limit | Figure (tt, slow, fast) | Margin | Run | Source |
 |---|---|---|---|---|---|
-| ring_high (signoff/ring.toml) | at least 2.4 GHz | 3.19, 2.58, 3.95 GHz | 0.18 GHz | ring bench | extracted ring alone, schematic vtoi, bias and buffers |
+| ring_high (signoff/ring.toml) | at least 2.4 GHz | 3.21, 2.59, 3.98 GHz | 0.19 GHz | ring bench | extracted ring alone, schematic vtoi, bias and buffers |
 | range_low | at most 2.0 GHz | 1.16, 1.02, 1.34 GHz | 0.66 GHz | tuning bench | extracted ring, schematic vtoi, bias and buffers |
 | range_high | at least 2.4 GHz | 3.21, 2.59, 3.97 GHz | 0.19 GHz | tuning bench | extracted ring, schematic vtoi, bias and buffers |
 | band_overlap (vmid +- 0.25 V) | at least 10% | 80.4, 70.3, 84.4% | 60.3% | tuning bench | extracted ring, schematic vtoi, bias and buffers |

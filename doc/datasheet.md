@@ -39,7 +39,7 @@ Each figure is from the clean-clone CI run of commit 5d2b043 (`signoff run signo
 
 | Parameter | tt | slow | fast | Limit | Run | Source |
 |---|---|---|---|---|---|---|
-| Highest frequency of the ring alone | 3.19 GHz | 2.58 GHz | 3.95 GHz | at least 2.4 GHz | ring bench (signoff/ring.toml) | extracted ring, schematic vtoi, bias and buffers |
+| Highest frequency of the ring alone | 3.21 GHz | 2.59 GHz | 3.98 GHz | at least 2.4 GHz | ring bench (signoff/ring.toml) | extracted ring, schematic vtoi, bias and buffers |
 | Lowest frequency over all bands | 1.16 GHz | 1.02 GHz | 1.34 GHz | at most 2.0 GHz | tuning bench | extracted ring, schematic vtoi, bias and buffers |
 | Highest frequency over all bands | 3.21 GHz | 2.59 GHz | 3.97 GHz | at least 2.4 GHz | tuning bench | extracted ring, schematic vtoi, bias and buffers |
 | Smallest overlap of adjacent bands, vmid +- 0.25 V / +- 0.2 V | 80.4 / 77.2% | 70.3 / 67.5% | 84.4 / 81.8% | at least 10% | tuning bench | extracted ring, schematic vtoi, bias and buffers |
