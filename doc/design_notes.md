@@ -80,6 +80,7 @@ The blocks were brought up on their own testbenches and then assembled. Between 
   2. Loads of four times the area (0.56 ps rms alone) with two units a device in the ring and the buffers: in the drift bench at slow (schematic with the drawn cell's wiring estimated) a band fell 4.7% from -40 to 125 C, against 2.3% with one HBT a device, and the drift row read 0.30 V against 0.2 V. The units' junction and diffusion capacitance, which grows when hot, then holds most of the node capacitance. The ring therefore keeps one HBT a device.
   3. Loads of four times the area, two units in each buffer input device and one HBT a device in the ring: 0.98 to 4.31 ps at N = 20 and 0.55 to 4.10 ps at N = 24 (3 of 20 samples over 3 ps), schematic with the drawn cell's wiring estimated, tt.
   The ring's own pairs are then the limit. Halving their part needs four units a device, which the drift row does not allow with this stage, so the row is out of reach for this ring and stays open with its best figure.
+- **Slowest band in the lock bench.** On the extraction the lock bench's ring run of band 31 at slow read two crossings after its 1.5 ns skip in 4 ns, because that band runs near 1.02 GHz, and the bench stopped at slow with N = 20 and 24. The lower half of the bands now runs for 6 ns, and the slow points read 29.7 and 26.7 ps.
 - **Drift on the drawn ring.** On the first drawing the drift bench read 0.45 V at slow, from the wiring on the stage emitter nodes (Ring layout, Long emitter lines). Copies of that extracted netlist with groups of capacitors removed showed that the emitter wiring made a band run 12% fast at -40 C and 7% fast at 125 C, and that a quarter of it would give a fall of 2.9% instead of 6.0%. Besides the shorter emitter lines, the ring's bias share now leans further to PTAT (34 to 12 fingers, was 24 to 20). On the schematic with the drawn cell's wiring estimated this took the drift bench at slow from 0.217 to 0.144 V, with the smallest swing at ss, -40 C and 1.71 V at 0.305 V (crossing bench tuning_ends). On the redrawn ring's extraction the drift bench reads 0.178 V at slow (`signoff sim signoff/smira.toml drift --corner slow`). The K_vco at slow fell with the PTAT share (352 to 475 MHz/V over the bands on the extraction), so the pump trims higher there.
 
 ## Ring layout
@@ -132,3 +133,4 @@ These were met in the lock bench and are not fixed yet. Each stands in `signoff/
 
 - **Start from a known state.** The whole transistor deck starts from an operating point and not under uic (see "Start under uic"), so the start from a known state is not met. It needs a bias cell that comes up within a few nanoseconds of the supply, or a way to set the devices' internal nodes.
 - **Pump in the loop.** The couplers on vctrl (see "Reference buffer, detector and pump") bring the pump bench's free-vctrl offset to 2.85 ps or less, but a 3 us copy of the settling run at fast with N = 20 still settles at -10.3 ps, against -0.7 ps from the pump bench at that code. The rest is not traced.
+- **Model against transistors at fast.** With the drawn ring's extraction in the lock bench, the ring bias's larger PTAT share and the vtoi's 1.04 kohm degeneration, the transistor run's step response differs from the model's by 26.3% at fast with N = 20 and 19.2% with N = 24, against 20% (6.2% before), while tt and slow read 7.0 to 8.8% (clean-clone CI run of commit 5d2b043). The fast lock points sit at K_vco 1479 MHz/V with pump trim 2. The cause is not traced.
