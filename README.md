@@ -92,7 +92,7 @@ make check
 
 `make check` runs pytest, the behavioural loop at N = 20 and 24 and `signoff run` on every configuration under `signoff/`, which prints as it goes, and it ends by printing `signoff/pending`. `bash .ci/run` installs the system packages it needs, checks for the tools above and then runs `make check`. Either takes about 35 minutes on 8 cores (below). The last line of each `signoff run` is its verdict. Only `SIGNOFF PASS` signs the design off. `SIGNOFF OPEN` (exit status 0) means that every item that failed is listed in `signoff/pending` with its reason, and `SIGNOFF FAIL` (exit status 1) that an item failed that is not listed there.
 
-CI draws and extracts the ring, signs it off in `signoff/ring.toml` with its layout fault (a load's via stack one level too high, caught by LVS), runs every bench of `signoff/smira.toml` at every corner, each ngspice run on one thread, and reruns the row of each planted fault (`tests/faults/`): C1 a decade low (lock_time row), a swapped pump (offset row) and a band search that steps the wrong way (logic bench). CI_LINE Each bench prints its own CPU time, and the table gives each bench's share from the clean-clone run of commit 5d2b043 (35 minutes, 11,686 s of CPU, the same benches and figures), summed over its corners, values of N and samples, beside its share in the architecture's CPU budget.
+CI draws and extracts the ring, signs it off in `signoff/ring.toml` with its layout fault (a load's via stack one level too high, caught by LVS), runs every bench of `signoff/smira.toml` at every corner, each ngspice run on one thread, and reruns the row of each planted fault (`tests/faults/`): C1 a decade low (lock_time row), a swapped pump (offset row) and a band search that steps the wrong way (logic bench). A run of `bash .ci/run` on a clean clone of commit 8346cc7 with an empty HOME and 8 cores was still in its fault reruns when this was written, with every row met or listed in `signoff/pending` and `signoff/ring.toml` at `SIGNOFF PASS`. Each bench prints its own CPU time, and the table gives each bench's share from the clean-clone run of commit 5d2b043 (35 minutes, 11,686 s of CPU, the same benches and figures), summed over its corners, values of N and samples, beside its share in the architecture's CPU budget.
 
 | Bench | CPU in the CI run | Budget |
 |---|---|---|
