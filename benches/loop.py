@@ -245,7 +245,7 @@ def core_guess(ring, idle):
     The ring's outputs are left to the deck's own nodeset, the bias cell is taken from the ring deck,
     whose ring, buffer and vtoi loads are the real ones, and the pump, detector and reference path
     from the idle deck. Nodes that follow the band codes are left to the operating point, because the
-    logic drives reset codes there, and so is the pump, whose lock state the deck holds apart."""
+    logic drives band 0 and trim 0 there, and so is the pump, whose lock state the deck holds apart."""
     top = {"ref", "phase_ok"}
     guess = {}
     for node, value in ring.items():
@@ -504,11 +504,12 @@ Cp90 p90 0 30f
 Cp180 p180 0 30f
 Cp270 p270 0 30f
 
-* The logic starts with its reset codes and the pump off until the writes are in, so hold the
-* filter, the pump's bias and cascode nodes, its reference current and the ring's filtered
-* bias line at their lock values until the divider edge after the writes has cleared the
-* detector. Without the holds the pump's bias needs about 50 ns to come back from a few
-* nanoseconds off, and the band codes on the way take charge from the ring's bias filter.
+* The logic starts with band 0 and trim 0, takes its reset codes at the first edge and keeps the
+* pump off until the writes are in, so hold the filter, the pump's bias and cascode nodes, its
+* reference current and the ring's filtered bias line at their lock values until the divider
+* edge after the writes has cleared the detector. Without the holds the pump's bias needs about
+* 50 ns to come back from a few nanoseconds off, and the band codes on the way take charge from
+* the ring's bias filter.
 Vhold hold 0 pulse(1 1 0 100p 100p 1 2)
 %(holds)s
 

@@ -432,3 +432,9 @@ the entry in ``signoff/pending`` that holds it.
        the bench guide, and each design note cut to a few lines.
      - Reading: the plots, each naming its run, the README, the bench guide
        and the design notes.
+   * - C13
+     - The logic guide said that register writes alone start a transistor
+       deck in lock. The loop loses phase as the pump comes on.
+     - minor
+     - The guide now has such a deck hold the filter and pump nodes.
+     - Reading both guides.

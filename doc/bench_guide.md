@@ -22,7 +22,7 @@ A point goes through these steps:
 2. Blocks. The pump current at that trim and the filter's R1, C1 and C2 are measured with the model's routines (`model/fit.py`), and the idle operating point of refbuf, pfd, cp, lpf and bias is taken.
 3. Settling run. Transistor refbuf, pfd, cp, lpf and bias are placed around the Verilog-A ring and divider (`model/vco.va`) with the fitted f0 and K_vco. The reference reaches the detector through refbuf, and the model's divider output through the kit buffer that drives fb on the chip (sg13g2_buf_2), each with the top level's 15 fF wire. The run starts with vctrl and vc1 at the lock point and fb 0.3 ns late at the model's output, and lasts 1 us with a 50 ps step limit. The slow tail of the response passes the settled error toward fb early, where every corner's static offset lies, so the reading stays on the safe side. `phase_error_ps` is the largest error over the last ten reference cycles. The run also gives the state in lock that the transistor run starts from (vctrl, vc1 and the pump's bias, cascode, dump line and replica nodes).
 4. Configuration. The whole deck is the top level `smira` of `circuits/smira.spice` with the logic in d_cosim, and the bench drives only ref_in, rst_n and the register port. rst_n rises at 0.2 ns, and the third, fourth and fifth reference edges write BAND, TRIM and CTRL (manual set, N) in manual mode, as the logic guide describes. The edges come 1 ns apart, because the logic in d_cosim has no timing of its own. A sixth edge follows 3 ns after the fifth, because a divider edge just before the last write can leave the detector in reset at that write's edge.
-5. Start in lock. The logic starts with band 0, trim 0 and the pump off, and the pump's bias needs about 50 ns to recover from even a few nanoseconds off. The deck therefore starts from an operating point in which bench conductances hold the filter, the pump's nodes from step 3, its reference current and the ring's filtered bias line at their lock values, `.ic` holds the nodes that the block runs know, and the ring is kicked. The holds are released 1 ns after a divider edge has cleared the detector after the sixth edge, and no sooner than 10 ns after the last write, because a band bit of the reset band falls about 8.5 ns after its write at slow. The bench checks that the detector is idle, the pump enabled and the written band and trim driven at that moment. At the next divider edge the reference is placed 0.5 ns after it at the source (about 0.66 ns at the detector, with fb early), 22 to 27 ns into the run.
+5. Start in lock. The logic's model starts with every flop at zero, so the operating point sees band 0, trim 0 and the pump off, and the first configuration edge sets the reset codes, band 16 and trim 10. The pump stays off until the CTRL write, and its bias needs about 50 ns to recover from even a few nanoseconds off. The deck therefore starts from an operating point in which bench conductances hold the filter, the pump's nodes from step 3, its reference current and the ring's filtered bias line at their lock values, `.ic` holds the nodes that the block runs know, and the ring is kicked. The holds are released 1 ns after a divider edge has cleared the detector after the sixth edge, and no sooner than 10 ns after the last write, because a band bit of the reset band falls about 8.5 ns after its write at slow. The bench checks that the detector is idle, the pump enabled and the written band and trim driven at that moment. At the next divider edge the reference is placed 0.5 ns after it at the source (about 0.66 ns at the detector, with fb early), 22 to 27 ns into the run.
 6. Transistor run. The run measures the error in ngspice cycle by cycle until it has fallen to half of the step, then one cycle more, at least eleven cycles and at most twenty, and stops 2 ns after the last reference edge. The log lists the error, phase_ok, the lock flag, vctrl and the ring cycle count of every cycle. The lock flag stays low, because the logic raises it after 64 cycles with phase_ok. The run gives `count_errors` (divider periods after the last configuration edge whose ring cycle count is not N), `wrong_sign` (1 when vctrl before the second pulse has moved the wrong way from its value before the first) and `power_mw` (both supplies over the last ten cycles, all four phases into 30 fF).
 7. Agreement. The model (`model/loop.sp`) starts from the transistors' vctrl, vc1 and step, with K_vco from step 1, f0 from the ring frequency measured in place (over the two cycles after the step's divider edge, less K_vco times the loop's own change of vctrl), and the pump and filter from step 2. `step_error_pct` is the largest difference between the model's and the transistors' phase error over the transistor run, as a share of the step.
 

@@ -37,7 +37,7 @@ cal_fail is raised, and the logic holds vctrl at vmid with the pump off, in each
 
 A change of N, the restart bit, leaving manual mode, or a loss of lock with auto_relock set, starts the sequence again from precharge and clears cal_fail. Loss of lock is 4 consecutive cycles without phase_ok while locked. It sets lol, which stays high until 1 is written to its bit. Without auto_relock the logic keeps the pump on and can lock again.
 
-In manual mode the logic drives N, BAND and TRIM from the registers and keeps the pump on, with no precharge, search or acquire. A write of N in manual mode does not restart, and lock detection runs as in track. To start a transistor deck in lock, write BAND and TRIM first and then CTRL with manual set, within the 16 idle cycles. The band and trim outputs follow the registers during idle, so the preset codes reach the ring at once.
+In manual mode the logic drives N, BAND and TRIM from the registers and keeps the pump on, with no precharge, search or acquire. A write of N in manual mode does not restart, and lock detection runs as in track. A transistor deck that starts in manual mode writes BAND and TRIM first and then CTRL with manual set, within the 16 idle cycles, so the preset codes reach the ring at once. The pump stays off until the CTRL write and the loop loses phase while the pump comes on, so a deck that must start in lock also holds the filter and the pump's nodes at their lock values, as the lock bench does (Bench guide, Closed-loop bench).
 
 ## Registers
 
