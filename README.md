@@ -92,24 +92,24 @@ make check
 
 `make check` runs pytest, the behavioural loop at N = 20 and 24 and `signoff run` on every configuration under `signoff/`, which prints as it goes, and it ends by printing `signoff/pending`. `bash .ci/run` installs the system packages it needs, checks for the tools above and then runs `make check`. Either takes about 35 minutes on 8 cores (below). The last line of each `signoff run` is its verdict. Only `SIGNOFF PASS` signs the design off. `SIGNOFF OPEN` (exit status 0) means that every item that failed is listed in `signoff/pending` with its reason, and `SIGNOFF FAIL` (exit status 1) that an item failed that is not listed there.
 
-CI draws and extracts the ring, signs it off in `signoff/ring.toml` with its layout fault (a load's via stack one level too high, caught by LVS), runs every bench of `signoff/smira.toml` at every corner, each ngspice run on one thread, and reruns the row of each planted fault (`tests/faults/`): C1 a decade low (lock_time row), a swapped pump (offset row) and a band search that steps the wrong way (logic bench). A run of `bash .ci/run` on a clean clone of commit 8346cc7 with an empty HOME and 8 cores was still in its fault reruns when this was written, with every row met or listed in `signoff/pending` and `signoff/ring.toml` at `SIGNOFF PASS`. Each bench prints its own CPU time, and the table gives each bench's share from the clean-clone run of commit 5d2b043 (35 minutes, 11,686 s of CPU, the same benches and figures), summed over its corners, values of N and samples, beside its share in the architecture's CPU budget.
+CI draws and extracts the ring, signs it off in `signoff/ring.toml` with its layout fault (a load's via stack one level too high, caught by LVS), runs every bench of `signoff/smira.toml` at every corner, each ngspice run on one thread, and reruns the row of each planted fault (`tests/faults/`): C1 a decade low (lock_time row), a swapped pump (offset row) and a band search that steps the wrong way (logic bench). A run of `bash .ci/run` on a clean clone of commit 1ac4558 with an empty HOME and 8 cores took 34 minutes and ended green, with `signoff/ring.toml` at `SIGNOFF PASS`, `signoff/smira.toml` at `SIGNOFF OPEN` (quadrature and agreement failed, both listed in `signoff/pending`) and all three faults caught. `time` printed 12,402 s of user and 110 s of system CPU, 12,512 s in all, over the 12,000 s that CI may take, and `signoff/pending` lists that too. Each bench prints its own CPU time, and the table gives each bench's share from that run, summed over its corners, values of N and samples, beside its share in the architecture's CPU budget.
 
 | Bench | CPU in the CI run | Budget |
 |---|---|---|
-| lock (6 points) | 5,879 s (813 to 1,221 s a point) | 3,600 s |
-| model (6 runs) | 603 s | 700 s |
-| tuning, drift, supply, pump (3 corners each) | 447, 354, 569 and 405 s, 1,775 s in all | 1,300 s |
-| logic | 309 s | 400 s with reset |
-| faults (C1 at slow twice, the pump at three corners, the logic once) | 328 s | 800 s |
-| quadrature (10 samples, N = 20 and 24) | 535 s | 800 s |
-| duty (10 samples, N = 20 and 24) | 181 s | 200 s |
-| jitter (slow, N = 20 and 24) | 637 s | 800 s |
-| spur (3 corners) | 486 s | 400 s |
+| lock (6 points) | 6,017 s (867 to 1,181 s a point) | 3,600 s |
+| model (6 runs) | 786 s | 700 s |
+| tuning, drift, supply, pump (3 corners each) | 554, 336, 616 and 435 s, 1,941 s in all | 1,300 s |
+| logic | 317 s | 400 s with reset |
+| faults (C1 at slow twice, the pump at three corners, the logic once) | 679 s | 800 s |
+| quadrature (10 samples, N = 20 and 24) | 641 s | 800 s |
+| duty (10 samples, N = 20 and 24) | 202 s | 200 s |
+| jitter (slow, N = 20 and 24) | 792 s | 800 s |
+| spur (3 corners) | 630 s | 400 s |
 | drawn ring: DRC, LVS, extraction, ring bench at 3 corners, its fault | under 60 s of signoff's own time | 400 s |
-| flow (one run) | 303 s | 600 s |
+| flow (one run) | 310 s | 600 s |
 | build, pytest and the behavioural loop | the rest | 300 s |
 
-The lock bench, the ring benches and the spur bench are over their shares, and `signoff/pending` lists them. The lock bench runs at 50 steps a ring cycle, because at 40 the whole deck at tt with N = 20 stopped on its time step (bench guide, Closed-loop bench), and its transistor run takes about 46 ms of CPU a time step over the whole deck. The drawn ring added about 20% to the ring benches and the transistor run, although its extraction's parallel fingers are merged (the tuning bench at slow took 537 s of CPU on Magic's netlist of every finger and 144 s on the merged one).
+The lock bench, the ring benches, the spur bench, the model bench and the duty bench are over their shares, and so is the whole run, and `signoff/pending` lists them. The same benches took 11,686 s of CPU in all in the clean-clone run of commit 5d2b043, with 603 s for the model bench and 181 s for the duty bench, so a bench's CPU time moves by up to 30% from one run to the next on this machine. The lock bench runs at 50 steps a ring cycle, because at 40 the whole deck at tt with N = 20 stopped on its time step (bench guide, Closed-loop bench), and its transistor run takes about 46 ms of CPU a time step over the whole deck. The drawn ring added about 20% to the ring benches and the transistor run, although its extraction's parallel fingers are merged (the tuning bench at slow took 537 s of CPU on Magic's netlist of every finger and 144 s on the merged one).
 
 Other targets:
 
