@@ -109,7 +109,7 @@ CI draws and extracts the ring, signs it off in `signoff/ring.toml` with its lay
 | flow (one run) | 310 s | 600 s |
 | build, pytest and the behavioural loop | the rest | 300 s |
 
-The lock bench, the ring benches, the spur bench, the model bench and the duty bench are over their shares, and so is the whole run, and `signoff/pending` lists them. The same benches took 11,686 s of CPU in all in the clean-clone run of commit 5d2b043, with 603 s for the model bench and 181 s for the duty bench, so a bench's CPU time moves by up to 30% from one run to the next on this machine. The lock bench runs at 50 steps a ring cycle, because at 40 the whole deck at tt with N = 20 stopped on its time step (bench guide, Closed-loop bench), and its transistor run takes about 46 ms of CPU a time step over the whole deck. The drawn ring added about 20% to the ring benches and the transistor run, although its extraction's parallel fingers are merged (the tuning bench at slow took 537 s of CPU on Magic's netlist of every finger and 144 s on the merged one).
+The lock bench, the ring benches, the spur bench, the model bench and the duty bench are over their shares, and so is the whole run, and `signoff/pending` lists them. The clean-clone run of commit 5d2b043, whose benches are the same code, took 11,686 s in all, with 603 s for the model bench and 181 s for the duty bench, so the model bench's CPU time moved by 30% between the two runs. The lock bench runs at 50 steps a ring cycle, because at 40 the whole deck at tt with N = 20 stopped on its time step (bench guide, Closed-loop bench), and its transistor run takes about 46 ms of CPU a time step over the whole deck. The drawn ring added about 20% to the ring benches and the transistor run, although its extraction's parallel fingers are merged (the tuning bench at slow took 537 s of CPU on Magic's netlist of every finger and 144 s on the merged one).
 
 Other targets:
 
